@@ -1,0 +1,1 @@
+"""slewlab: graded SKY130 layout labs for logical-effort sizing."""

@@ -1,0 +1,1 @@
+"""Layout generator: hand schematic -> columns -> placement -> routing -> GDS."""

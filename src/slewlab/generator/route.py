@@ -1,0 +1,271 @@
+"""In-cell routing on the template's grid, solved with OR-Tools CP-SAT.
+
+The grid has one li1 and one met1 node per (slot, row); li1 runs both ways, met1
+both ways, mcon joins them. Each net is a set of terminal groups (diffusion contact
+strips, gate contacts, the pin bar); a single-commodity flow from a root group to the
+others proves connectivity. Spacing is enforced as forbidden pairs of nodes whose
+drawn shapes would be closer than the rule.
+"""
+from dataclasses import dataclass, field
+from itertools import product
+
+from ortools.sat.python import cp_model
+
+from .. import template as T
+from .. import tech
+from .netlist import NetlistError, POWER
+from .place import Placement
+
+PIN_ROWS = 3               # a pin is a vertical met1 bar over this many tracks
+COST = {"li": 2, "m1": 3, "via": 5}
+DET_TIME = 5.0
+
+Node = tuple[str, int, int]          # (layer, slot, row)
+Edge = tuple[Node, Node]
+
+
+@dataclass
+class Strip:
+    """li1 over the licons of one diffusion node: slot, side and the rows it covers."""
+    net: str
+    slot: int
+    side: str                # 'n' or 'p'
+    rows: list[int]
+    width: int               # narrowest finger at this contact (nm)
+
+
+@dataclass
+class Gate:
+    """A poly line of one column (or half a split column) and its contact choices."""
+    net: str
+    slot: int
+    side: str                # 'n', 'p' or 'np' (spans both)
+    rows: tuple[int, ...]    # allowed contact rows
+
+
+@dataclass
+class Routed:
+    strips: list[Strip]
+    gates: list[Gate]
+    gate_rows: dict[int, int]                 # index into gates -> chosen contact row
+    nodes: dict[str, set[Node]] = field(default_factory=dict)
+    edges: dict[str, set[Edge]] = field(default_factory=dict)
+    pins: dict[str, tuple[int, int, int]] = field(default_factory=dict)  # net -> slot, row0, row1
+    cost: int = 0
+
+
+def contact_rows(side: str, width: int) -> list[int]:
+    """Rows whose licon fits inside a finger of this width (licon.5a enclosure)."""
+    half = tech.CONT // 2 + tech.LICON_DIFF_ENC
+    if side == "n":
+        lo, hi = T.ND0, T.ND0 + width
+    else:
+        lo, hi = T.PD1 - width, T.PD1
+    return [r for r in T.rows() if T.row_y(r) - half >= lo and T.row_y(r) + half <= hi]
+
+
+def terminals(pl: Placement, ports: list[str]) -> tuple[list[Strip], list[Gate]]:
+    """Diffusion contact strips and gate lines of a placement."""
+    points: dict[tuple[int, str], tuple[str, int]] = {}
+    for c in pl.cols:
+        for side, f, left, right in (("n", c.col.n, c.n_left, c.n_right),
+                                     ("p", c.col.p, c.p_left, c.p_right)):
+            if f is None:
+                continue
+            for slot, net in ((c.gate_slot - 1, left), (c.gate_slot + 1, right)):
+                old = points.get((slot, side))
+                points[slot, side] = (net, min(old[1], f.w) if old else f.w)
+    gate_nets = {f.gate for c in pl.cols for f in (c.col.n, c.col.p) if f}
+    count: dict[str, int] = {}
+    for net, _ in points.values():
+        count[net] = count.get(net, 0) + 1
+    strips = []
+    for (slot, side), (net, w) in sorted(points.items()):
+        # a node shared by abutting fingers and nothing else needs no contact
+        if net not in ports and net not in gate_nets and count[net] == 1:
+            continue
+        if (net == "VGND" and side == "p") or (net == "VPWR" and side == "n"):
+            raise NetlistError(f"{net} on the {side} side of slot {slot} is not supported")
+        rows = contact_rows(side, w)
+        if not rows:
+            raise NetlistError(f"finger of {w} nm at slot {slot} is too narrow for a contact")
+        strips.append(Strip(net, slot, side, rows, w))
+    gates = []
+    for c in pl.cols:
+        n, p = c.col.n, c.col.p
+        for f in (n, p):
+            if f and f.gate in POWER:
+                raise NetlistError(f"gate tied to {f.gate} is not supported")
+        if n and p and not c.col.split:
+            gates.append(Gate(n.gate, c.gate_slot, "np", (T.PC_ROW_N, T.PC_ROW_P)))
+        else:
+            if n:
+                gates.append(Gate(n.gate, c.gate_slot, "n", (T.PC_ROW_N,)))
+            if p:
+                gates.append(Gate(p.gate, c.gate_slot, "p", (T.PC_ROW_P,)))
+    return strips, gates
+
+
+class _Grid:
+    def __init__(self, slots: int):
+        self.js = range(1, slots - 1)           # edge slots stay empty for the neighbour
+        self.rs = list(T.rows())
+        self.nodes: list[Node] = [(l, j, r) for l in ("li", "m1") for j in self.js for r in self.rs]
+        self.edges: list[Edge] = []
+        for l in ("li", "m1"):
+            for j in self.js:
+                for r in self.rs:
+                    if j + 1 in self.js:
+                        self.edges.append(((l, j, r), (l, j + 1, r)))
+                    if r + 1 <= T.LAST_ROW:
+                        self.edges.append(((l, j, r), (l, j, r + 1)))
+        for j in self.js:
+            for r in self.rs:
+                self.edges.append((("li", j, r), ("m1", j, r)))
+
+    def conflicts(self):
+        """Same-layer pairs that two different nets may not occupy together."""
+        for l in ("li", "m1"):
+            for j in self.js:
+                for r in self.rs:
+                    if j + 1 in self.js:
+                        yield (l, j, r), (l, j + 1, r)
+
+    def via_pairs(self):
+        """mcon sites closer than mcon.2 (any nets), and stacked met1 pads."""
+        for j in self.js:
+            for r in self.rs:
+                for dj, dr in ((1, 0), (0, 1), (1, 1), (-1, 1)):
+                    if j + dj in self.js and r + dr <= T.LAST_ROW:
+                        yield (j, r), (j + dj, r + dr)
+
+
+def solve(pl: Placement, ports: list[str]) -> Routed:
+    strips, gates = terminals(pl, ports)
+    grid = _Grid(pl.slots)
+    m = cp_model.CpModel()
+    signal_ports = [p for p in ports if p not in POWER]
+    nets = sorted({s.net for s in strips} | {g.net for g in gates} | set(signal_ports))
+    y = {(n, v): m.NewBoolVar(f"y{n}{v}") for n in nets for v in grid.nodes}
+    x = {(n, e): m.NewBoolVar(f"x{n}{e}") for n in nets for e in grid.edges}
+    node_set = set(grid.nodes)
+
+    def fix_node(net: str, v: Node):
+        if v not in node_set:
+            raise NetlistError(f"{net}: contact at {v} lies outside the routing grid")
+        m.Add(y[net, v] == 1)
+
+    for n in nets:
+        for e in grid.edges:
+            m.AddImplication(x[n, e], y[n, e[0]])
+            m.AddImplication(x[n, e], y[n, e[1]])
+    for v in grid.nodes:
+        m.AddAtMostOne(y[n, v] for n in nets)
+    for u, v in grid.conflicts():
+        for n in nets:
+            others = [y[o, v] for o in nets if o != n]
+            if others:
+                m.Add(y[n, u] + sum(others) <= 1)
+    via = {(j, r): sum(x[n, (("li", j, r), ("m1", j, r))] for n in nets)
+           for j in grid.js for r in grid.rs}
+    for a, b in grid.via_pairs():
+        m.Add(via[a] + via[b] <= 1)
+
+    groups: dict[str, list[dict[Node, object]]] = {n: [] for n in nets}
+    # diffusion strips: fixed li nodes and the li edges between them
+    for s in strips:
+        rows = s.rows
+        if s.net in ("VGND", "VPWR"):       # strip runs to its rail: nothing to route
+            rows = list(range(T.FIRST_ROW, max(rows) + 1)) if s.side == "n" else \
+                list(range(min(rows), T.LAST_ROW + 1))
+        for r in rows:
+            fix_node(s.net, ("li", s.slot, r))
+        for r in rows[:-1]:
+            m.Add(x[s.net, (("li", s.slot, r), ("li", s.slot, r + 1))] == 1)
+        if s.net not in ("VGND", "VPWR"):
+            groups[s.net].append({("li", s.slot, rows[0]): 1})
+        # the strip's li runs 80 nm past its inner end contact: keep other nets off
+        # the next row there (li.3 to the square and the corners)
+        halo = max(rows) + 1 if s.side == "n" else min(rows) - 1
+        for j in (s.slot - 1, s.slot, s.slot + 1):
+            v = ("li", j, halo)
+            if v in node_set:
+                for o in nets:
+                    if o != s.net:
+                        m.Add(y[o, v] == 0)
+    # gate contacts: one row chosen per poly line; pads two slots apart differ in row
+    choice = []
+    for gi, g in enumerate(gates):
+        lits = {}
+        for r in g.rows:
+            lits[r] = m.NewBoolVar(f"g{gi}r{r}")
+        m.AddExactlyOne(lits.values())
+        choice.append(lits)
+        dem = {}
+        for r, lit in lits.items():
+            v = ("li", g.slot, r)
+            if v not in node_set:
+                raise NetlistError(f"gate at slot {g.slot} lies outside the routing grid")
+            m.AddImplication(lit, y[g.net, v])
+            dem[v] = lit
+        groups[g.net].append(dem)
+    for a, b in product(range(len(gates)), repeat=2):
+        if a < b and abs(gates[a].slot - gates[b].slot) == 2:
+            for r in set(gates[a].rows) & set(gates[b].rows):
+                m.AddBoolOr([choice[a][r].Not(), choice[b][r].Not()])
+    # pins: a vertical met1 bar of PIN_ROWS tracks somewhere in the cell
+    bars = {}
+    for net in signal_ports:
+        opts = {}
+        for j in grid.js:
+            for r0 in grid.rs[: len(grid.rs) - PIN_ROWS + 1]:
+                z = m.NewBoolVar(f"pin{net}{j}{r0}")
+                opts[j, r0] = z
+                for r in range(r0, r0 + PIN_ROWS):
+                    m.AddImplication(z, y[net, ("m1", j, r)])
+                    if r > r0:
+                        m.AddImplication(z, x[net, (("m1", j, r - 1), ("m1", j, r))])
+        m.AddExactlyOne(opts.values())
+        bars[net] = opts
+        groups[net].append({("m1", j, r0): z for (j, r0), z in opts.items()})
+    # connectivity: a unit flow from the first group to each other group
+    for n in nets:
+        gs = groups[n]
+        for gi, grp in enumerate(gs[1:], 1):
+            inflow: dict[Node, list] = {v: [] for v in grid.nodes}
+            for e in grid.edges:
+                u, v = e
+                f1 = m.NewBoolVar("")
+                f2 = m.NewBoolVar("")
+                m.Add(f1 + f2 <= x[n, e])
+                inflow[v] += [f1, -f2]
+                inflow[u] += [f2, -f1]
+            for v in grid.nodes:
+                dem = [lit for vv, lit in grp.items() if vv == v]
+                dem += [-lit for vv, lit in gs[0].items() if vv == v]
+                m.Add(sum(inflow[v]) == sum(dem))
+    cost = []
+    for n in nets:
+        for e in grid.edges:
+            kind = "via" if e[0][0] != e[1][0] else e[0][0]
+            cost.append(COST[kind] * x[n, e])
+    m.Minimize(sum(cost))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.max_deterministic_time = DET_TIME
+    status = solver.Solve(m)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise NetlistError(f"routing: no solution on {pl.sites} sites "
+                           f"({solver.StatusName(status)})")
+    out = Routed(strips, gates, {})
+    for gi, lits in enumerate(choice):
+        out.gate_rows[gi] = next(r for r, lit in lits.items() if solver.Value(lit))
+    for n in nets:
+        out.nodes[n] = {v for v in grid.nodes if solver.Value(y[n, v])}
+        out.edges[n] = {e for e in grid.edges if solver.Value(x[n, e])}
+    for net, opts in bars.items():
+        j, r0 = next(k for k, z in opts.items() if solver.Value(z))
+        out.pins[net] = (j, r0, r0 + PIN_ROWS - 1)
+    out.cost = int(solver.ObjectiveValue())
+    return out

@@ -1,0 +1,59 @@
+"""SKY130 facts the generator relies on: GDS layer numbers, device names and the
+design rules (in nm) that shape the template. Technology only; no cell geometry here."""
+
+# (layer, datatype) in the kit's GDS map (libs.tech/magic cifoutput, sky130_fd_pr).
+NWELL = (64, 20)
+NWELL_LABEL = (64, 5)
+PWELL_LABEL = (64, 59)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+LI_LABEL = (67, 5)
+LI_PIN = (67, 16)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVTP = (78, 44)
+NPC = (95, 20)
+AREAID_SC = (81, 4)
+PR_BOUNDARY = (235, 4)
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+# Design rules (nm), names as in the SKY130 periphery rules.
+DIFF_W = 150            # difftap.1
+DIFF_S = 270            # difftap.3
+POLY_W = 150            # poly.1a (gate length of the 1v8 devices)
+POLY_S = 210            # poly.2
+POLY_EXT = 130          # poly.8: gate poly past diffusion
+DIFF_EXT = 250          # poly.7: diffusion past gate
+POLY_DIFF_S = 75        # poly.4
+CONT = 170              # licon.1 / mcon.1 square
+LICON_DIFF_ENC = 40     # licon.5a
+LICON_DIFF_ENC1 = 60    # licon.5c, one direction
+LICON_GATE_S = 55       # licon.11
+LICON_POLY_ENC = 50     # licon.8
+LICON_POLY_ENC1 = 80    # licon.8a, two opposite sides
+PLICON_DIFF_S = 190     # licon.14
+TAP_LICON_ENC1 = 120    # licon.7
+NPC_LICON_ENC = 100     # npc.5
+LI_W = 170              # li.1
+LI_S = 170              # li.3
+LI_LICON_ENC1 = 80      # li.5, one of two adjacent sides
+MET1_W = 140            # m1.1
+MET1_S = 140            # m1.2
+MET1_AREA = 83000       # m1.6, nm^2
+MET1_MCON_ENC = 30      # m1.4
+MET1_MCON_ENC1 = 60     # m1.5, one of two adjacent sides
+NWELL_PDIFF_ENC = 180   # nwell.5a? (diff.8): nwell enclosure of p+ diff
+NWELL_NDIFF_S = 340     # difftap.9: n+ diff to nwell
+NWELL_OVERHANG = 190    # nwell past the cell edge, as the kit draws it
+IMPLANT_ENC = 125       # nsdm/psdm enclosure of diff
+HVTP_W = 380            # hvtp.1
+LATCHUP_TAP_DIST = 15000  # LU.2 / LU.3: any diffusion within 15 um of a tap

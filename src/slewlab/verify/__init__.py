@@ -1,0 +1,1 @@
+"""Wrappers around Magic, KLayout and netgen for DRC, extraction and LVS."""

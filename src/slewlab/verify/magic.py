@@ -1,0 +1,195 @@
+"""Magic wrappers: full DRC and netlist extraction of one top cell of a GDS.
+
+Magic exits 0 and prints "No errors found" in many broken set-ups (no tech,
+unknown cell, unknown layer). Every script therefore runs inside a Tcl guard
+that prints sentinels, and the Python side refuses output without them.
+"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import gdstk
+
+from .tools import ToolError, clean_dir, pdk_path, run
+
+# Output lines that mean the run did not check what we asked for.
+_BAD_OUTPUT = (
+    "Unknown layer",          # GDS layer/datatype the tech does not map: geometry dropped
+    "Unrecognized layer",     # paint/select with a layer name the tech lacks
+    "is not one of the DRC styles",
+    "Error while reading cell",
+    "couldn't be read",       # `load` of a cell that is neither in memory nor on disk
+)
+
+# Text layers whose labels name pins, as in the kit's cells: nwell label (VPB),
+# pwell label (VNB), li and metal label purposes.
+_PIN_TEXT_LAYERS = {(64, 5), (64, 59), (67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (72, 5)}
+
+
+def _tcl(s: str | Path) -> str:
+    """Quote a string for Tcl as a braced word (paths and cell names)."""
+    s = str(s)
+    if any(c in s for c in "{}\\\n"):
+        raise ToolError(f"unsupported character in Tcl word: {s!r}")
+    return "{" + s + "}"
+
+
+def _run_magic(body: str, workdir: Path, name: str, timeout: float) -> str:
+    """Run `body` in batch Magic with the sky130A rcfile; return output after checks."""
+    rcfile = pdk_path("libs.tech", "magic", "sky130A.magicrc")
+    script = workdir / f"{name}.tcl"
+    # `catch` turns any Tcl error into a SLEWLAB_FAIL line; SLEWLAB_DONE proves
+    # the whole body ran; SLEWLAB_TECH proves the rcfile loaded the sky130A tech.
+    script.write_text(
+        'puts "SLEWLAB_TECH [tech name]"\n'
+        "if {[catch {\n" + body + "\n} err]} {\n"
+        '    puts "SLEWLAB_FAIL: [string map {\\n { }} $err]"\n'
+        "} else {\n"
+        '    puts "SLEWLAB_DONE"\n'
+        "}\n"
+        "quit -noprompt\n")
+    out = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script.name],
+              cwd=workdir, timeout=timeout)
+    (workdir / f"{name}.log").write_text(out)
+    if "SLEWLAB_TECH sky130A" not in out:
+        raise ToolError(f"Magic did not load the sky130A tech from {rcfile}")
+    for line in out.splitlines():
+        if line.startswith("SLEWLAB_FAIL:"):
+            raise ToolError(f"Magic {name}: {line[len('SLEWLAB_FAIL:'):].strip()}")
+    for bad in _BAD_OUTPUT:
+        for line in out.splitlines():
+            if bad in line:
+                raise ToolError(f"Magic {name}: {line.strip()}")
+    if "SLEWLAB_DONE" not in out:
+        raise ToolError(f"Magic {name} stopped early (see {workdir / (name + '.log')})")
+    return out
+
+
+def _read_top(gds: Path, top: str) -> str:
+    """Tcl that reads the GDS and loads `top`, failing if the GDS lacks it."""
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise ToolError(f"GDS not found: {gds}")
+    # `load` of a missing cell silently creates an empty one, or worse picks the
+    # kit's .mag of the same name from the rcfile's search path: check first.
+    return (f"gds read {_tcl(gds)}\n"
+            f"if {{[lsearch -exact [cellname list allcells] {_tcl(top)}] < 0}} "
+            f"{{ error {{top cell {top} not in {gds.name}}} }}\n"
+            f"load {_tcl(top)}\n"
+            "select top cell\n"
+            "set bb [box values]\n"
+            "if {[lindex $bb 2] - [lindex $bb 0] <= 1 || [lindex $bb 3] - [lindex $bb 1] <= 1} "
+            f"{{ error {{top cell {top} is empty}} }}\n")
+
+
+def drc(gds: Path, top: str, workdir: Path,
+        timeout: float = 600) -> dict[str, list[tuple[float, float, float, float]]]:
+    """Full DRC of `top` in `gds`: rule message -> error boxes (llx, lly, urx, ury) in um."""
+    wd = clean_dir(Path(workdir) / f"magic_drc_{top}")
+    flat = f"{top}__slewlab_flat"
+    body = _read_top(gds, top) + (
+        # Flatten so errors inside subcells and between abutting subcells all
+        # land in one cell that `drc listall why` reports.
+        f"flatten {_tcl(flat)}\n"
+        f"load {_tcl(flat)}\n"
+        # drc(fast), the rcfile default, lacks nwell.4 and the latch-up rules.
+        "drc style drc(full)\n"
+        'if {[drc list style] ne "drc(full)"} { error "drc(full) style not available" }\n'
+        "select top cell\n"
+        # Without the margin, errors on shapes touching the bounding box can be missed.
+        "box grow c 2um\n"
+        "drc check\n"
+        "drc catchup\n"
+        'puts "SLEWLAB_SCALE [cif scale out]"\n'
+        "set nbox 0\n"
+        "foreach {msg boxes} [drc listall why] {\n"
+        "    foreach b $boxes {\n"
+        '        puts "SLEWLAB_BOX\\t[join $b { }]\\t[string map {\\n { } \\t { }} $msg]"\n'
+        "        incr nbox\n"
+        "    }\n"
+        "}\n"
+        # Cross-check against Magic's own tally (not `drc count`, which can say 0).
+        "set tot [drc list count total]\n"
+        'if {$tot ne "" && $tot > 0 && $nbox == 0} { error "drc reports $tot errors but listed none" }\n'
+    )
+    out = _run_magic(body, wd, "drc", timeout)
+    scale = None
+    errors: dict[str, list[tuple[float, float, float, float]]] = {}
+    for line in out.splitlines():
+        if line.startswith("SLEWLAB_SCALE "):
+            scale = float(line.split()[1])  # microns per internal unit
+        elif line.startswith("SLEWLAB_BOX\t"):
+            _, coords, msg = line.split("\t", 2)
+            if scale is None:
+                raise ToolError("Magic drc: box before scale")
+            box = tuple(round(int(v) * scale, 4) for v in coords.split())
+            errors.setdefault(msg.strip(), []).append(box)  # type: ignore[arg-type]
+    if scale is None or not 0.0001 < scale < 1:
+        raise ToolError(f"Magic drc: bad CIF output scale {scale}")
+    return errors
+
+
+def gds_pin_labels(gds: Path, top: str) -> set[str]:
+    """Label texts on pin-text layers of the top cell itself (the ports it should have)."""
+    lib = gdstk.read_gds(str(gds))
+    cells = {c.name: c for c in lib.cells}
+    if top not in cells:
+        raise ToolError(f"top cell {top} not in {Path(gds).name}")
+    return {lb.text for lb in cells[top].labels if (lb.layer, lb.texttype) in _PIN_TEXT_LAYERS}
+
+
+def subckt_ports(spice: Path, cell: str) -> list[str]:
+    """Port names of `.subckt cell` in a SPICE file (with + continuation lines)."""
+    text = re.sub(r"\n\+", " ", Path(spice).read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [w for w in words[2:] if "=" not in w]
+    raise ToolError(f"no .subckt {cell} in {spice}")
+
+
+def extract(gds: Path, top: str, workdir: Path, mode: str,
+            ports: set[str] | None = None, timeout: float = 600) -> Path:
+    """Extract `top` to SPICE: mode 'lvs' (devices only) or 'rc' (R+C parasitics).
+
+    The subckt must carry every pin label of the top cell as a port (or the
+    given `ports`); missing ports raise ToolError.
+    """
+    if mode not in ("lvs", "rc"):
+        raise ToolError(f"extract mode must be 'lvs' or 'rc', not {mode!r}")
+    wd = clean_dir(Path(workdir) / f"magic_ext_{mode}_{top}")
+    out_spice = wd / f"{top}.{mode}.spice"
+    body = _read_top(gds, top)
+    if mode == "lvs":
+        # No parasitics: netgen would count every R and C as a device.
+        body += ("extract no all\n"
+                 "extract all\n"
+                 "ext2spice lvs\n")
+    else:
+        # TOOLCHAIN.md R+C recipe. `ext2spice lvs` first keeps the subckt
+        # wrapper/port list; cthresh 0 then re-enables all coupling caps.
+        body += ("extract do resistance\n"
+                 "extract all\n"
+                 "ext2sim labels on\n"
+                 "ext2sim\n"
+                 "extresist tolerance 10\n"
+                 "extresist all\n"
+                 "ext2spice lvs\n"
+                 "ext2spice extresist on\n"
+                 "ext2spice cthresh 0\n")
+    body += f"ext2spice -o {_tcl(out_spice)}\n"
+    _run_magic(body, wd, f"extract_{mode}", timeout)
+    if not out_spice.is_file():
+        raise ToolError(f"Magic extract: {out_spice.name} not written")
+    want = set(ports) if ports is not None else gds_pin_labels(gds, top)
+    have = set(subckt_ports(out_spice, top))
+    missing = sorted(want - have)
+    if missing:
+        # A label without a pin shape (or on an unmapped layer) is no port:
+        # the cell would not connect when placed.
+        raise ToolError(f"extracted {top} lacks ports: {' '.join(missing)}")
+    if mode == "lvs" and re.search(r"^\s*[RC]\S*\s", out_spice.read_text(), re.M | re.I):
+        raise ToolError(f"LVS netlist {out_spice.name} contains parasitic R/C")
+    return out_spice

@@ -1,0 +1,95 @@
+"""Fast checks that the verification wrappers pass good layout and catch faults.
+
+Uses the kit's inv_1, copied out of the PDK GDS into tmp at test time.
+"""
+
+import re
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from slewlab.verify import klayout_drc, lvs, magic
+from slewlab.verify.tools import ToolError, pdk_path
+
+CELL = "sky130_fd_sc_hd__inv_1"
+
+
+def _write(cell: gdstk.Cell, path: Path) -> Path:
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("verify")
+    kit = gdstk.read_gds(str(pdk_path("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")))
+    inv = next(c for c in kit.cells if c.name == CELL)
+    assert not inv.references  # flat cell: copying it alone is complete
+    good = _write(inv.copy(CELL), tmp / "inv_1.gds")
+    # met1 block 0.10 um below the VPWR rail (y 2.48): met1.2 needs 0.14 um.
+    bad_cell = inv.copy(CELL)
+    bad_cell.add(gdstk.rectangle((0.5, 2.0), (1.0, 2.38), layer=68, datatype=20))
+    bad = _write(bad_cell, tmp / "inv_1_m1space.gds")
+
+    spice = pdk_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice").read_text()
+    sub = re.search(rf"^\.subckt {CELL} .*?^\.ends\n", spice, re.M | re.S).group(0)
+    ref = tmp / "ref_inv_1.spice"
+    ref.write_text(sub)
+    # A and Y swapped in the devices (not just in the port order, which netgen
+    # matches by name and would accept).
+    swapped = tmp / "ref_inv_1_swapped.spice"
+    swapped.write_text(sub.replace("VGND A Y", "VGND Y A").replace("VPWR A Y", "VPWR Y A"))
+    assert swapped.read_text() != sub
+    return dict(tmp=tmp, good=good, bad=bad, ref=ref, swapped=swapped)
+
+
+def test_magic_drc_lone_cell_errors(work):
+    errs = magic.drc(work["good"], CELL, work["tmp"] / "m_good")
+    rules = " ".join(errs)
+    # drc(full) on a lone cell: no tap, so nwell.4 and latch-up rules fire.
+    assert "nwell.4" in rules and "LU.2" in rules and "LU.3" in rules
+    assert "met1.2" not in rules
+    assert all(len(boxes) > 0 for boxes in errs.values())
+
+
+def test_magic_drc_finds_spacing_fault(work):
+    errs = magic.drc(work["bad"], CELL, work["tmp"] / "m_bad")
+    boxes = [b for rule, bs in errs.items() if "met1.2" in rule for b in bs]
+    assert boxes
+    # Boxes are in microns, around the injected gap (y 2.38 .. 2.48).
+    assert any(2.3 <= b[1] <= 2.5 for b in boxes)
+
+
+def test_magic_drc_missing_top_cell(work):
+    with pytest.raises(ToolError, match="not in"):
+        magic.drc(work["good"], "no_such_cell", work["tmp"] / "m_missing")
+
+
+def test_klayout_deck_clean_and_fault(work):
+    assert klayout_drc.drc(work["good"], CELL, work["tmp"] / "k_good") == {}
+    bad = klayout_drc.drc(work["bad"], CELL, work["tmp"] / "k_bad")
+    assert bad.get("m1.2", 0) > 0
+
+
+def test_extract_and_lvs(work):
+    net = magic.extract(work["good"], CELL, work["tmp"] / "x", "lvs")
+    text = net.read_text()
+    assert set(magic.subckt_ports(net, CELL)) == {"A", "Y", "VPWR", "VGND", "VPB", "VNB"}
+    assert "sky130_fd_pr__nfet_01v8 " in text and "sky130_fd_pr__pfet_01v8_hvt " in text
+    assert re.search(r"w=0\.65 l=0\.15", text)  # microns, as the models expect
+
+    ok = lvs.lvs(net, CELL, work["ref"], CELL, work["tmp"] / "lvs_ok")
+    assert ok.passed, ok.reasons
+    assert ok.report.is_file()
+
+    bad = lvs.lvs(net, CELL, work["swapped"], CELL, work["tmp"] / "lvs_bad")
+    assert not bad.passed and bad.reasons
+
+
+def test_extract_rc_keeps_ports(work):
+    net = magic.extract(work["good"], CELL, work["tmp"] / "xrc", "rc")
+    assert set(magic.subckt_ports(net, CELL)) == {"A", "Y", "VPWR", "VGND", "VPB", "VNB"}
+    assert re.search(r"^R\d+ ", net.read_text(), re.M)  # parasitic resistors present
