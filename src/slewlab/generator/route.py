@@ -16,9 +16,11 @@ from .. import tech
 from .netlist import NetlistError, POWER
 from .place import Placement
 
+MIN_TRACKS = 2             # pin access: free met1 tracks each pin must reach
 PIN_ROWS = 3               # a pin is a vertical met1 bar over this many tracks
 COST = {"li": 2, "m1": 3, "via": 5}
-DET_TIME = 5.0
+WORKERS = 4               # fixed: with interleaved search the result depends on this, not on cores
+DET_TIME = (5.0, 40.0)     # CP-SAT deterministic time budgets (reproducible)
 
 Node = tuple[str, int, int]          # (layer, slot, row)
 Edge = tuple[Node, Node]
@@ -140,6 +142,36 @@ class _Grid:
                         yield (j, r), (j + dj, r + dr)
 
 
+def _pin_access(m, grid, y, nets, net, opts) -> None:
+    """The chosen bar must reach MIN_TRACKS tracks that are free of other nets' met1
+    all the way to the left or to the right cell edge (see pin_access.score)."""
+    js = list(grid.js)
+    for r in grid.rs:
+        other = {j: [y[o, ("m1", j, r)] for o in nets if o != net] for j in js}
+        left, right = {}, {}
+        for j in js:                       # left[j]: another net's met1 at k < j
+            left[j] = m.NewBoolVar("")
+            if j - 1 in left:
+                m.AddImplication(left[j - 1], left[j])
+                for lit in other[j - 1]:
+                    m.AddImplication(lit, left[j])
+        for j in reversed(js):
+            right[j] = m.NewBoolVar("")
+            if j + 1 in right:
+                m.AddImplication(right[j + 1], right[j])
+                for lit in other[j + 1]:
+                    m.AddImplication(lit, right[j])
+        for j in js:
+            free = m.NewBoolVar("")
+            m.AddBoolOr([free.Not(), left[j].Not(), right[j].Not()])
+            opts.setdefault(("free", j, r), free)
+    for (j, r0), z in [(k, v) for k, v in opts.items() if k[0] != "free"]:
+        frees = [opts["free", j, r] for r in range(r0, r0 + PIN_ROWS)]
+        m.Add(sum(frees) >= MIN_TRACKS).OnlyEnforceIf(z)
+    for k in [k for k in opts if k[0] == "free"]:
+        del opts[k]
+
+
 def solve(pl: Placement, ports: list[str]) -> Routed:
     strips, gates = terminals(pl, ports)
     grid = _Grid(pl.slots)
@@ -226,6 +258,7 @@ def solve(pl: Placement, ports: list[str]) -> Routed:
                     if r > r0:
                         m.AddImplication(z, x[net, (("m1", j, r - 1), ("m1", j, r))])
         m.AddExactlyOne(opts.values())
+        _pin_access(m, grid, y, nets, net, opts)
         bars[net] = opts
         groups[net].append({("m1", j, r0): z for (j, r0), z in opts.items()})
     # connectivity: a unit flow from the first group to each other group
@@ -250,11 +283,17 @@ def solve(pl: Placement, ports: list[str]) -> Routed:
             kind = "via" if e[0][0] != e[1][0] else e[0][0]
             cost.append(COST[kind] * x[n, e])
     m.Minimize(sum(cost))
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = 1
-    solver.parameters.max_deterministic_time = DET_TIME
-    status = solver.Solve(m)
+    # deterministic budgets (same source, same layout); a larger one only when the
+    # first finds nothing
+    for budget in DET_TIME:
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = WORKERS
+        solver.parameters.interleave_search = True   # deterministic with several workers
+        solver.parameters.random_seed = 1
+        solver.parameters.max_deterministic_time = budget
+        status = solver.Solve(m)
+        if status != cp_model.UNKNOWN:
+            break
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise NetlistError(f"routing: no solution on {pl.sites} sites "
                            f"({solver.StatusName(status)})")

@@ -1,0 +1,3 @@
+// slewlab_fill_8: filler, no logic
+module slewlab_fill_8 ();
+endmodule

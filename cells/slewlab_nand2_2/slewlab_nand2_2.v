@@ -1,0 +1,6 @@
+// slewlab_nand2_2: Y = !(A & B); A is the input next to the output (inner), B next to VGND
+module slewlab_nand2_2 (Y, A, B);
+  output Y;
+  input A, B;
+  assign Y = ~(A & B);
+endmodule

@@ -1,0 +1,3 @@
+// slewlab_tap: well tap, no logic
+module slewlab_tap ();
+endmodule

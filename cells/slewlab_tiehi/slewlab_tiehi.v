@@ -1,0 +1,5 @@
+// slewlab_tiehi: HI = 1
+module slewlab_tiehi (HI);
+  output HI;
+  assign HI = 1'b1;
+endmodule
