@@ -1,7 +1,7 @@
 * slewlab_buf_2: buffer, 1x inverter driving a 2x inverter (stage effort <= 4)
 .subckt slewlab_buf_2 A VGND VNB VPB VPWR X
-XMN1 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMP1 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.1 l=0.15
-XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
-XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.2 l=0.15
+XMN1 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP1 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
 .ends

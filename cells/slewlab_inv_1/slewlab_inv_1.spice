@@ -1,5 +1,5 @@
-* slewlab_inv_1: inverter, 1x drive (1x = n 0.55 / p 1.10 um)
+* slewlab_inv_1: inverter, 1x drive (1x = n 0.54 / p 1.08 um)
 .subckt slewlab_inv_1 A VGND VNB VPB VPWR Y
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.1 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
 .ends

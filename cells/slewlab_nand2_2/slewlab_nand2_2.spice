@@ -1,7 +1,7 @@
 * slewlab_nand2_2: 2-input NAND, 2x: series n 2x the inverter's, parallel p equal to it
 .subckt slewlab_nand2_2 A B VGND VNB VPB VPWR Y
-XMNA Y A n1 VNB sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
-XMNB n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=2.2 l=0.15
-XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.2 l=0.15
-XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.2 l=0.15
+XMNA Y A n1 VNB sky130_fd_pr__nfet_01v8 w=2.16 l=0.15
+XMNB n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=2.16 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
 .ends

@@ -33,9 +33,10 @@ RAIL_LI_HALF = 85            # li1 rail 0.17 wide under the met1 rail
 ND0 = 385                    # bottom of every nfet (row 1 contacts fit with 40 nm enclosure)
 ND1_MAX = 1580               # highest nfet top: licon.14 to the row-5 poly contact
 PD1 = HEIGHT - ND0           # 5055, mirror of ND0
-PD0_MIN = 2825               # lowest pfet bottom: licon.14 to the row-7 poly contact
+PD0_MIN = 2870               # lowest pfet bottom: Magic's 0.235 from the row-7 poly licon
+                             # (licon.9 0.11 to psdm + psdm.5a 0.125 enclosure of pdiff)
 WN_MAX = ND1_MAX - ND0       # 1195 nm widest n finger
-WP_MAX = PD1 - PD0_MIN       # 2230 nm widest p finger
+WP_MAX = PD1 - PD0_MIN       # 2185 nm widest p finger
 
 # Gate contacts: n-side gates contact on row 5, p-side on row 7; a gate that spans
 # both may use either. Neighbouring gates (2 slots apart) must use different rows,
@@ -44,14 +45,18 @@ PC_ROW_N, PC_ROW_P = 5, 7
 
 # Wells and implants (full cell width, so neighbours merge when they abut).
 NWELL_Y = 2290               # nwell from here to HEIGHT + overhang; VPB is this nwell
-IMPLANT_Y = NWELL_Y          # nsdm below, psdm above (swapped in the tap cell)
+# nsdm below NSDM_Y1, psdm above PSDM_Y0 (swapped in the tap cell). The gap keeps the
+# poly licons out of both implants (licon.9) and, where a tap cell swaps them, keeps
+# the diagonal corners of like implants >= nsdm.2/psdm.2 (0.38) apart.
+NSDM_Y1 = ND1_MAX + tech.IMPLANT_ENC                            # 1705
+PSDM_Y0 = TRACK_OFFSET + PC_ROW_P * TRACK_PITCH + tech.CONT // 2 + 110   # 2745
 HVTP_Y = NWELL_Y             # hvtp over the whole p half: every pfet is _hvt
 NPC_Y0 = TRACK_OFFSET + PC_ROW_N * TRACK_PITCH - tech.CONT // 2 - tech.NPC_LICON_ENC
 NPC_Y1 = TRACK_OFFSET + PC_ROW_P * TRACK_PITCH + tech.CONT // 2 + tech.NPC_LICON_ENC
 
 # Unit (1x) device widths: the textbook 2:1 p/n ratio.
-WN_UNIT = 550
-WP_UNIT = 1100
+WN_UNIT = 540
+WP_UNIT = 1080               # 2x fits one p finger (WP_MAX)
 
 # Latch-up: every diffusion within LU distance of a tap; the tap cell holds both taps.
 TAP_SITES = 2

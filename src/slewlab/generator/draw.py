@@ -51,10 +51,10 @@ def power_labels(cell: gdstk.Cell, width: int) -> None:
 
 
 def implants(width: int, swapped: bool = False) -> list[gdstk.Polygon]:
-    """nsdm below IMPLANT_Y and psdm above (swapped for taps), full width."""
+    """nsdm over the n half and psdm over the p half (swapped for taps), full width."""
     lo, hi = (tech.PSDM, tech.NSDM) if swapped else (tech.NSDM, tech.PSDM)
     ov = tech.NWELL_OVERHANG
-    return [rect(lo, 0, -ov, width, T.IMPLANT_Y), rect(hi, 0, T.IMPLANT_Y, width, T.HEIGHT + ov)]
+    return [rect(lo, 0, -ov, width, T.NSDM_Y1), rect(hi, 0, T.PSDM_Y0, width, T.HEIGHT + ov)]
 
 
 def contact_strip(x: int, rows: list[int], rail_y: int | None) -> list[gdstk.Polygon]:
@@ -124,6 +124,11 @@ def wires(rt: Routed) -> list[gdstk.Polygon]:
     for net, edges in sorted(rt.edges.items()):
         for u, v in sorted(edges):
             (x0, y0), (x1, y1) = _xy(u), _xy(v)
+            if u[0] == v[0] == "m1" and y0 == y1:
+                # horizontal met1 as tall as a via pad: no steps, so no notches
+                h = tech.CONT // 2 + tech.MET1_MCON_ENC
+                shapes.append(rect(tech.MET1, min(x0, x1) - mw, y0 - h, max(x0, x1) + mw, y0 + h))
+                continue
             if u[0] != v[0]:
                 shapes.append(square(tech.MCON, x0, y0, tech.CONT // 2))
                 shapes.append(rect(tech.MET1, x0 - tech.CONT // 2 - tech.MET1_MCON_ENC1,

@@ -45,7 +45,9 @@ def _compatible(fa: Finger | None, fb: Finger | None, flip_a: bool, flip_b: bool
     """Can column a's right diffusion abut column b's left one in this row?"""
     if fa is None or fb is None:
         return fa is None and fb is None
-    return _ends(fa, flip_a)[1] == _ends(fb, flip_b)[0]
+    # a width step between two gates 0.46 apart leaves < poly.7 (0.25) of diffusion
+    # past one of them, so only equal fingers share
+    return fa.w == fb.w and _ends(fa, flip_a)[1] == _ends(fb, flip_b)[0]
 
 
 def _nets(c: Column) -> set[str]:

@@ -193,16 +193,48 @@ def solve(pl: Placement, ports: list[str]) -> Routed:
             m.AddImplication(x[n, e], y[n, e[1]])
     for v in grid.nodes:
         m.AddAtMostOne(y[n, v] for n in nets)
+    edge_set = set(grid.edges)
     for u, v in grid.conflicts():
         for n in nets:
             others = [y[o, v] for o in nets if o != n]
             if others:
                 m.Add(y[n, u] + sum(others) <= 1)
+            # the same net on both must be joined, or the gap is a notch (li.3/m1.2)
+            m.AddBoolOr([y[n, u].Not(), y[n, v].Not(), x[n, (u, v)]])
+    # no small loops: a closed unit square leaves a hole below m1.7 (0.14 um^2) in
+    # met1 and a notch below li.3 in li1
+    for l in ("li", "m1"):
+        for j in grid.js:
+            for r in grid.rs:
+                sq = [((l, j, r), (l, j + 1, r)), ((l, j, r + 1), (l, j + 1, r + 1)),
+                      ((l, j, r), (l, j, r + 1)), ((l, j + 1, r), (l, j + 1, r + 1))]
+                if all(e in edge_set for e in sq):
+                    for n in nets:
+                        m.Add(sum(x[n, e] for e in sq) <= 3)
     via = {(j, r): sum(x[n, (("li", j, r), ("m1", j, r))] for n in nets)
            for j in grid.js for r in grid.rs}
     for a, b in grid.via_pairs():
         m.Add(via[a] + via[b] <= 1)
-
+    # horizontal met1 is drawn 0.23 tall like the via pads (no steps, so no notches);
+    # two such bars in neighbouring rows are 0.11 apart: any net, they must not face
+    # each other (m1.2). Bar of edge j..j+1 spans x_j-0.07..x_j+0.30; pad x_k+-0.145.
+    def hbar(j, r):
+        e = (("m1", j, r), ("m1", j + 1, r))
+        return sum(x[n, e] for n in nets) if e in edge_set else None
+    for r in grid.rs[:-1]:
+        for j in grid.js:
+            bar = hbar(j, r)
+            for k in range(j - 2, j + 3):
+                up = hbar(k, r + 1)
+                if bar is not None and up is not None:
+                    m.Add(bar + up <= 1)
+            for rb, rv in ((r, r + 1), (r + 1, r)):
+                bar = hbar(j, rb)
+                if bar is None:
+                    continue
+                for k in range(j - 1, j + 3):
+                    if (k, rv) in via:
+                        m.Add(bar + via[k, rv] <= 1)
     groups: dict[str, list[dict[Node, object]]] = {n: [] for n in nets}
     # diffusion strips: fixed li nodes and the li edges between them
     for s in strips:
@@ -216,15 +248,23 @@ def solve(pl: Placement, ports: list[str]) -> Routed:
             m.Add(x[s.net, (("li", s.slot, r), ("li", s.slot, r + 1))] == 1)
         if s.net not in ("VGND", "VPWR"):
             groups[s.net].append({("li", s.slot, rows[0]): 1})
-        # the strip's li runs 80 nm past its inner end contact: keep other nets off
-        # the next row there (li.3 to the square and the corners)
-        halo = max(rows) + 1 if s.side == "n" else min(rows) - 1
+        # the strip's li runs 80 nm past its inner end contact: the next row there is
+        # closed to other nets, and to its own net unless joined to the strip; the
+        # diagonal neighbours are closed to every net (li.3 corner)
+        end = max(rows) if s.side == "n" else min(rows)
+        halo = end + 1 if s.side == "n" else end - 1
         for j in (s.slot - 1, s.slot, s.slot + 1):
             v = ("li", j, halo)
-            if v in node_set:
-                for o in nets:
-                    if o != s.net:
-                        m.Add(y[o, v] == 0)
+            if v not in node_set:
+                continue
+            for o in nets:
+                if j != s.slot:
+                    m.Add(y[o, v] == 0)
+                elif o != s.net:
+                    m.Add(y[o, v] == 0)
+                else:
+                    e = tuple(sorted([("li", j, end), v], key=lambda n: n[2]))
+                    m.AddImplication(y[o, v], x[o, e])
     # gate contacts: one row chosen per poly line; pads two slots apart differ in row
     choice = []
     for gi, g in enumerate(gates):
