@@ -1,0 +1,134 @@
+"""slewlab command line: build the library (generate, verify, summarise)."""
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from . import paths
+from .generator import build as gen
+from .generator.netlist import NetlistError
+from .verify import cell as check
+from .verify.model import SimError
+from .verify.tools import ToolError
+
+EXPECTED = (NetlistError, ToolError, SimError, FileNotFoundError, ValueError, OSError)
+
+
+def _cells(names: list[str]) -> list[str]:
+    known = paths.cell_names()
+    for n in names:
+        if n not in known:
+            raise ValueError(f"no cell source cells/{n}/{n}.spice")
+    return names or known
+
+
+def generate_all(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
+    """Generate every cell in parallel, printing one line per cell as it finishes."""
+    out = {}
+    with ProcessPoolExecutor(jobs) as ex:
+        futs = {ex.submit(gen.generate, n): n for n in names}
+        for i, f in enumerate(as_completed(futs), 1):
+            res = f.result()
+            out[res.name] = res
+            pins = " ".join(f"{p}:{s}" for p, s in sorted(res.pins.items())) or "-"
+            print(f"[{i}/{len(names)}] generated {res.name}: {res.sites} sites, "
+                  f"pin tracks {pins} ({res.seconds:.1f} s)", flush=True)
+            (paths.CELLS / res.name / "report.md").write_text(gen.report_md(res))
+    return out
+
+
+def verify_one(name: str) -> dict[str, str]:
+    """All checks of one cell, each as a short verdict for the summary table."""
+    row = {}
+    counts = check.drc(name)
+    row["drc"] = "0" if sum(sum(c.magic.values()) for c in counts) == 0 else \
+        str(sum(sum(c.magic.values()) for c in counts))
+    row["klayout"] = str(sum(sum(c.klayout.values()) for c in counts))
+    kind = paths.kind(name)
+    if kind == "logic":
+        row["lvs"] = "match" if check.lvs(name).passed else "FAIL"
+        if name.startswith(f"slewlab_tie"):
+            lv = check.tie(name)
+            ok = check.tie_ok(lv, high="tiehi" in name)
+            row["sim"] = ("ok " if ok else "FAIL ") + " ".join(f"{c}:{v:.3f}V" for c, (v, _) in lv.items())
+        else:
+            res = check.logic(name)
+            ok = all(r.passed for r in res.values())
+            row["sim"] = ("ok " if ok else "FAIL ") + " ".join(
+                f"{c}:{r.max_delay_ps:.0f}ps" for c, r in res.items())
+    else:
+        ports, devices = check.extracted_ports(name)
+        row["lvs"] = f"{devices} devices"
+        row["sim"] = "taps VPWR=VPB VGND=VNB" if kind == "tap" and set(ports) == {"VPB", "VNB"} \
+            else ("no device" if kind == "fill" and devices == 0 else "FAIL")
+    return row
+
+
+def summary(builds: dict[str, gen.CellBuild], rows: dict[str, dict[str, str]]) -> str:
+    head = "| cell | size (sites) | area um^2 | pin tracks | Magic DRC | KLayout DRC | LVS | sim |"
+    lines = [head, "|" + "---|" * 8]
+    for name in sorted(rows):
+        b, r = builds[name], rows[name]
+        pins = " ".join(f"{p}:{s}" for p, s in sorted(b.pins.items())) or "-"
+        lines.append(f"| {name} | {b.sites} | {b.area_um2} | {pins} | {r['drc']} | {r['klayout']} "
+                     f"| {r['lvs']} | {r['sim']} |")
+    return "\n".join(lines)
+
+
+def cmd_build(args) -> int:
+    names = _cells(args.cells)
+    t0 = time.perf_counter()
+    print(f"generating {len(names)} cells on {args.jobs} processes", flush=True)
+    builds = generate_all(names, args.jobs)
+    print(f"generated in {time.perf_counter() - t0:.1f} s", flush=True)
+    if args.no_verify:
+        return 0
+    if f"slewlab_tap" not in builds:
+        builds.update(generate_all(["slewlab_tap"], 1))
+    rows = {}
+    with ThreadPoolExecutor(args.jobs) as ex:
+        futs = {ex.submit(verify_one, n): n for n in names}
+        for i, f in enumerate(as_completed(futs), 1):
+            rows[futs[f]] = f.result()
+            print(f"[{i}/{len(names)}] verified {futs[f]}: {rows[futs[f]]}", flush=True)
+    table = summary(builds, rows)
+    (paths.BUILD / "summary.md").write_text(table + "\n")
+    print(table)
+    bad = [n for n, r in rows.items() if r["drc"] != "0" or r["klayout"] != "0"
+           or "FAIL" in r["lvs"] or "FAIL" in r["sim"]]
+    print(f"{len(names) - len(bad)} passed, {len(bad)} failed ({time.perf_counter() - t0:.0f} s)")
+    return 1 if bad else 0
+
+
+def cmd_template_png(args) -> int:
+    from .views import template_png
+    template_png.main(Path(args.out))
+    print(f"wrote {args.out}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="slewlab")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="generate the cells, verify them and print a summary")
+    b.add_argument("cells", nargs="*", help="cell names (default: all)")
+    b.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    b.add_argument("--no-verify", action="store_true", help="generate only")
+    b.set_defaults(func=cmd_build)
+    t = sub.add_parser("template-png", help="draw the row template as a PNG")
+    t.add_argument("out")
+    t.set_defaults(func=cmd_template_png)
+    args = ap.parse_args(argv)
+    try:
+        return args.func(args)
+    except EXPECTED as e:
+        print(f"slewlab: {e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

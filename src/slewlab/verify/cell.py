@@ -1,0 +1,110 @@
+"""Every check of one library cell, as the library's users place it. Each function
+runs one step and returns measured values; callers (tests, `slewlab build`) decide."""
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import paths
+from ..generator import arrange
+from . import klayout_drc, lvs as lvs_mod, magic, model, sim
+
+# Stated bench conditions for the logic check (docs/verification.md).
+LOAD_FF = 10.0        # every output
+SLEW_PS = 50.0        # input 10-90 %
+CORNERS = ("tt", "ss")
+TIE_LOAD_UA = 10.0    # DC load on a tie output
+TIE_MARGIN = 0.1      # tie-high >= (1 - m) VDD, tie-low <= m VDD
+
+
+def gds(name: str, build: Path = paths.BUILD) -> Path:
+    p = build / "cells" / name / f"{name}.gds"
+    if not p.exists():
+        raise FileNotFoundError(f"{p} is missing: run `slewlab build` first")
+    return p
+
+
+def schematic(name: str) -> Path:
+    return paths.CELLS / name / f"{name}.spice"
+
+
+def verilog(name: str) -> Path:
+    return paths.CELLS / name / f"{name}.v"
+
+
+@dataclass
+class DrcCount:
+    layout: str
+    magic: dict[str, int]
+    klayout: dict[str, int]
+
+    @property
+    def errors(self) -> int:
+        return sum(self.magic.values()) + sum(self.klayout.values())
+
+
+def drc_layout(gds_path: Path, top: str, workdir: Path) -> DrcCount:
+    """Magic drc(full) and the kit's KLayout deck on one layout."""
+    mg = {rule: len(boxes) for rule, boxes in magic.drc(gds_path, top, workdir).items()}
+    kl = klayout_drc.drc(gds_path, top, workdir, threads=1)
+    return DrcCount(top, mg, kl)
+
+
+def drc(name: str, build: Path = paths.BUILD) -> list[DrcCount]:
+    """The cell between taps and in an abutment array."""
+    out = []
+    for place in (arrange.between_taps, arrange.abutment_array):
+        g, top = place(name, build)
+        out.append(drc_layout(g, top, build / "drc" / top))
+    return out
+
+
+def lvs(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> lvs_mod.LvsResult:
+    """Extracted layout (devices only) against the hand schematic."""
+    wd = build / "lvs" / name
+    spice = magic.extract(layout or gds(name, build), name, wd, "lvs")
+    return lvs_mod.lvs(spice, name, schematic(name), name, wd)
+
+
+def io(name: str) -> tuple[list[str], list[str]]:
+    """Inputs and outputs of the Verilog model, in its port order."""
+    text = model._strip_comments(verilog(name).read_text())
+    ins = [p for decl in re.findall(r"\binput\s+([^;]+);", text) for p in re.split(r"\s*,\s*", decl.strip())]
+    outs = [p for decl in re.findall(r"\boutput\s+([^;]+);", text) for p in re.split(r"\s*,\s*", decl.strip())]
+    return ins, outs
+
+
+def logic(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> dict[str, sim.LogicResult]:
+    """ngspice on the R+C extraction against the Verilog truth table, tt and ss."""
+    wd = build / "sim" / name
+    spice = magic.extract(layout or gds(name, build), name, wd, "rc")
+    ins, outs = io(name)
+    table = model.truth_table(verilog(name), name, ins, outs)
+    ports = magic.subckt_ports(spice, name)
+    return sim.check_corners(spice, name, ports, table, CORNERS, LOAD_FF, SLEW_PS, wd,
+                             inputs=ins, outputs=outs)
+
+
+def tie(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> dict[str, tuple[float, float]]:
+    """Tie output (volts, VDD) at each corner under TIE_LOAD_UA."""
+    wd = build / "sim" / name
+    spice = magic.extract(layout or gds(name, build), name, wd, "rc")
+    _, outs = io(name)
+    ports = magic.subckt_ports(spice, name)
+    high = outs[0] == "HI"
+    return {c: (sim.tie_level(spice, name, ports, outs[0], c, TIE_LOAD_UA, wd, high=high),
+                sim.CORNERS[c][2]) for c in CORNERS}
+
+
+def tie_ok(levels: dict[str, tuple[float, float]], high: bool) -> bool:
+    return all((v >= (1 - TIE_MARGIN) * vdd) if high else (v <= TIE_MARGIN * vdd)
+               for v, vdd in levels.values())
+
+
+def extracted_ports(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> tuple[list[str], int]:
+    """Ports and device count of the devices-only extraction. Magic names a net once,
+    so a tap that joins VPWR to VPB and VGND to VNB shows only two ports."""
+    wd = build / "lvs" / name
+    spice = magic.extract(layout or gds(name, build), name, wd, "lvs", ports=set())
+    ports = magic.subckt_ports(spice, name)
+    devices = sum(1 for line in spice.read_text().splitlines() if line[:1] and line[0].upper() in "XM")
+    return ports, devices

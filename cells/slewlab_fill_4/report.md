@@ -1,0 +1,4 @@
+# slewlab_fill_4
+
+- size: 4 sites = 1.84 x 5.44 um (10.0096 um^2)
+- diffusion breaks: 0
