@@ -1,0 +1,31 @@
+# slewlab: two commands on a fresh machine of the `chip` kind.
+#   make        set up the venv, generate every cell, verify it, print the summary table
+#   make test   set up, generate, run the test suite (what CI runs)
+PYTHON ?= python3
+VENV   := .venv
+BIN    := $(VENV)/bin
+JOBS   ?= $(shell nproc)
+
+.PHONY: all setup cells build test clean
+all: build
+
+setup: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q -r requirements.txt
+	$(BIN)/pip install -q --no-deps -e .
+	touch $@
+
+# generate the layouts only (the tests verify them)
+cells: setup
+	$(BIN)/slewlab build --no-verify -j $(JOBS)
+
+# generate and verify, with the summary table
+build: setup
+	$(BIN)/slewlab build -j $(JOBS)
+
+test: cells
+	$(BIN)/python -m pytest -q -n $(JOBS)
+
+clean:
+	rm -rf build

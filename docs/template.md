@@ -7,10 +7,8 @@ disagree, the code is right. Dimensions are in µm. The code works in nm.
 Coordinates are cell-local: (0, 0) is the lower-left corner of the placement boundary,
 VGND runs along y = 0 and VPWR along y = 5.44.
 
-![template](template.png)
-
-Regenerate the picture (tap cell + 2-site fill cell, KLayout with the kit's colours):
-`python -m slewlab.views.template_png docs/template.png`.
+The drawing is made on request, not committed: `slewlab template-png template.png`.
+It shows a tap cell and a 2-site fill cell, rendered by KLayout with the kit's colours.
 
 ## Height, site and tracks
 
@@ -31,10 +29,10 @@ Rows 0 (y = 0.17) and 15 (y = 5.27) lie under the rails. **Signal routing uses r
  y=5.44 ═════ VPWR met1 0.48 (5.20..5.68), li1 0.17, mcon every site ═════
         row 15 (under rail)
  y=5.055 ─── top of every p diffusion (PD1)
-          p fingers grow DOWN, max 2.23 wide        psdm, hvtp, nwell (VPB)
- y=2.825 ─── lowest p diffusion bottom (PD0_MIN)
+          p fingers grow DOWN, max 2.185 wide        psdm, hvtp, nwell (VPB)
+ y=2.87  ─── lowest p diffusion bottom (PD0_MIN)
  y=2.735 ┐  npc band; row 7 (y=2.55) = p-side gate contacts
- y=2.29  ┼──── nwell edge = implant edge = hvtp edge ──────────────────
+ y=2.29  ┼──── nwell edge = hvtp edge (psdm from 2.745, nsdm to 1.705) ──────────────────
          │  row 5 (y=1.87) = n-side gate contacts
  y=1.685 ┘
  y=1.58  ─── highest n diffusion top (ND1_MAX)
@@ -59,8 +57,10 @@ Rows 0 (y = 0.17) and 15 (y = 5.27) lie under the rails. **Signal routing uses r
 - **VPB = the nwell, VNB = the p substrate.** No logic cell connects them to the rails.
   They reach VPWR/VGND only through the tap cell's tap diffusion. A block's LVS reference
   therefore needs global VPB/VNB connections.
-- **Implants**, full width: nsdm below y = 2.29, psdm above it. In the tap cell they are
-  swapped (psdm below for the p+ tap to VGND, nsdm above for the n+ tap to VPWR).
+- **Implants**, full width: nsdm below y = 1.705 (n diffusion top 1.58 + 0.125), psdm above
+  y = 2.745 (row-7 poly licon top + licon.9 0.11). The gap keeps poly licons out of both
+  implants and, where the tap cell swaps them, keeps like implants of neighbours 0.49 apart
+  at the diagonal corner (nsdm.2/psdm.2 0.38). In the tap cell they are swapped (psdm below for the p+ tap to VGND, nsdm above for the n+ tap to VPWR).
 - **hvtp** over the whole p half (y ≥ 2.29). Every pfet is `sky130_fd_pr__pfet_01v8_hvt`.
   Every nfet is `sky130_fd_pr__nfet_01v8`.
 - **npc** band, full width, from y = 1.685 to 2.735: it covers the licons of rows 5 and 7
@@ -71,10 +71,10 @@ Rows 0 (y = 0.17) and 15 (y = 5.27) lie under the rails. **Signal routing uses r
 | | from | extends | max finger width | limit |
 |---|---|---|---|---|
 | n (nfets) | ND0 = 0.385 | up | 1.195 (top ≤ 1.58) | licon.14 to the row-5 poly contact |
-| p (pfets) | PD1 = 5.055 | down | 2.23 (bottom ≥ 2.825) | licon.14 to the row-7 poly contact |
+| p (pfets) | PD1 = 5.055 | down | 2.185 (bottom ≥ 2.87) | Magic's 0.235 (licon.9 + psdm.5a) to the row-7 poly licon |
 
 ND0 is set so that row-1 contacts keep the 0.04 licon enclosure. PD1 = 5.44 − ND0 mirrors it.
-**Unit (1×) devices: n 0.55, p 1.10** (a 2:1 p/n ratio).
+**Unit (1×) devices: n 0.54, p 1.08** (a 2:1 p/n ratio).
 
 ## Horizontal grid
 
@@ -102,7 +102,7 @@ VPWR/VGND on met1, VPB on nwell and VNB on pwell labels.
 
 - Every diffusion must lie within 15 µm of a tap (Magic full DRC, LU.2 / LU.3).
 - The tap cell is 2 sites (0.92) wide. Its p+ tap (y 0.385..1.58) goes to VGND and its
-  n+ tap (y 2.825..5.055) to VPWR.
+  n+ tap (y 2.87..5.055) to VPWR.
 - **Place a tap cell at least every 28.16 µm in a row** (2 × 15 − 2 × 0.92; this is the
   distance between taps).
 - Lone cells fail nwell.4 / LU.2 / LU.3. Check cells placed between tap cells.
