@@ -6,7 +6,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: all setup cells build test clean
+.PHONY: all setup cells build test clean lef
 all: build
 
 setup: $(VENV)/.installed
@@ -23,6 +23,11 @@ cells: setup
 # generate and verify, with the summary table
 build: setup
 	$(BIN)/slewlab build -j $(JOBS)
+
+# regenerate the committed LEF view views/slewlab.lef from the generated cells
+# (`make test` checks it is up to date; it does not rewrite it)
+lef: cells
+	$(BIN)/slewlab lef
 
 test: cells
 	$(BIN)/python -m pytest -q -n $(JOBS)

@@ -109,6 +109,13 @@ def cmd_template_png(args) -> int:
     return 0
 
 
+def cmd_lef(args) -> int:
+    from .views import lef
+    res = lef.write_lef(Path(args.out) if args.out else lef.LEF_PATH)
+    print(f"wrote {res['path']}: {res['macros']} macros ({res['seconds']:.1f} s)")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="slewlab")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -120,6 +127,9 @@ def main(argv: list[str] | None = None) -> int:
     t = sub.add_parser("template-png", help="draw the row template as a PNG")
     t.add_argument("out")
     t.set_defaults(func=cmd_template_png)
+    lf = sub.add_parser("lef", help="write the LEF view (SITE + MACROs) from the built GDS")
+    lf.add_argument("--out", help="output file (default: views/slewlab.lef)")
+    lf.set_defaults(func=cmd_lef)
     args = ap.parse_args(argv)
     try:
         return args.func(args)

@@ -1,0 +1,156 @@
+"""The LEF view views/slewlab.lef: up to date, pins on real shapes, readable by OpenROAD.
+
+Each check is also run on a damaged input and must fail there.
+"""
+import re
+import shutil
+
+import pytest
+
+from slewlab import paths
+from slewlab import template as T
+from slewlab.views import lef
+
+from conftest import built_gds
+
+NAMES = paths.cell_names()
+
+
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory):
+    for n in NAMES:
+        built_gds(n)  # fails with "run make cells" when the build is missing
+    d = tmp_path_factory.mktemp("lef")
+    res = lef.write_lef(d / "slewlab.lef", workdir=d / "magic")
+    return res["path"].read_text()
+
+
+def test_committed_lef_is_regenerated(regenerated):
+    assert lef.LEF_PATH.is_file(), "views/slewlab.lef missing: run `slewlab lef`"
+    diff = lef.lef_diff(lef.LEF_PATH.read_text(), regenerated)
+    assert not diff, "views/slewlab.lef is stale (run `slewlab lef`):\n" + "\n".join(diff)
+
+
+def test_lef_diff_catches_a_change(regenerated):
+    damaged = regenerated.replace("SIZE 0.460 BY 5.440", "SIZE 0.460 BY 2.720", 1)
+    assert damaged != regenerated
+    assert lef.lef_diff(damaged, regenerated)
+
+
+def test_site_and_macros(regenerated):
+    site = re.search(rf"^SITE {T.SITE}\n(.*?)^END {T.SITE}\n", regenerated, re.M | re.S)
+    assert site, "no SITE slewlab_tall"
+    assert "CLASS CORE ;" in site.group(1) and "SYMMETRY Y ;" in site.group(1)
+    assert f"SIZE {T.SITE_W / 1000:.3f} BY {T.HEIGHT / 1000:.3f} ;" in site.group(1)
+    macros = re.findall(r"^MACRO (\S+)$", regenerated, re.M)
+    assert macros == sorted(NAMES)
+    for cls, cell in (("CORE WELLTAP", "slewlab_tap"), ("CORE SPACER", "slewlab_fill_1"),
+                      ("CORE TIEHIGH", "slewlab_tiehi"), ("CORE TIELOW", "slewlab_tielo"),
+                      ("CORE", "slewlab_inv_1")):
+        assert re.search(rf"^MACRO {cell}\n  CLASS {cls} ;", regenerated, re.M)
+    assert regenerated.count(f"  SITE {T.SITE} ;") == len(NAMES)
+    assert regenerated.count("  SYMMETRY X Y ;") == len(NAMES)
+    # reproducible: no dates or tool versions
+    assert not re.search(r"(?i)magic|20\d\d-\d\d|date", regenerated.split("VERSION")[1])
+
+
+def test_pin_directions_and_uses(regenerated):
+    pins = lef.parse_lef_pins(regenerated)
+    assert set(pins["slewlab_nand2_1"]) == {"A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"}
+    m = re.search(r"^MACRO slewlab_nand2_1\n(.*?)^END slewlab_nand2_1", regenerated, re.M | re.S)
+    body = m.group(1)
+    for pin, d, use in (("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
+                        ("VPWR", "INOUT", "POWER"), ("VGND", "INOUT", "GROUND"),
+                        ("VPB", "INOUT", "POWER"), ("VNB", "INOUT", "GROUND")):
+        assert re.search(rf"PIN {pin}\n    DIRECTION {d} ;\n    USE {use} ;", body), pin
+    # power pins span the cell: rails on met1, VPB the nwell
+    w = 1.84
+    assert ("met1", (0.0, -0.24, w, 0.24)) in pins["slewlab_nand2_1"]["VGND"]
+    assert ("met1", (0.0, 5.2, w, 5.68)) in pins["slewlab_nand2_1"]["VPWR"]
+    assert ("nwell", (-0.19, 2.29, 2.03, 5.63)) in pins["slewlab_nand2_1"]["VPB"]
+    # signal pins are the met1 pin bars only, the rest of the net is OBS
+    assert all(layer == "met1" for layer, _ in pins["slewlab_nand2_1"]["A"])
+
+
+def test_every_macro_has_obs(regenerated):
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1$", regenerated, re.M | re.S):
+        assert re.search(r"^  OBS\n.*RECT", body, re.M | re.S), name
+
+
+def test_macro_sanity_check_fails_on_damage(regenerated):
+    m = re.search(r"^MACRO slewlab_inv_1\n.*?^END slewlab_inv_1\n", regenerated, re.M | re.S)
+    macro = m.group(0)
+    box = (0, 0, 1.38, 5.44)
+    ports = {"A", "Y", "VPWR", "VGND", "VPB", "VNB"}
+    lef._check_macro("slewlab_inv_1", macro, box, ports)  # clean
+    with pytest.raises(lef.ToolError, match="SIZE"):
+        lef._check_macro("slewlab_inv_1", macro.replace("SIZE 1.380", "SIZE 2.760"), box, ports)
+    with pytest.raises(lef.ToolError, match="OBS"):
+        lef._check_macro("slewlab_inv_1", macro.split("  OBS")[0], box, ports)
+    with pytest.raises(lef.ToolError, match="pins"):
+        lef._check_macro("slewlab_inv_1", macro, box, ports | {"B"})
+
+
+def test_pins_on_their_net_shapes(regenerated):
+    pins = lef.parse_lef_pins(regenerated)
+    assert sum(len(p) for p in pins.values()) > 0
+    assert lef.pin_problems(regenerated) == []
+
+
+def _pin_rect_line(text, macro, pin):
+    body = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}$", text, re.M | re.S).group(1)
+    pin_body = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", body, re.S).group(1)
+    return re.search(r"RECT [^;]*;", pin_body).group(0)
+
+
+def _replace_in_macro(text, macro, old, new):
+    start = text.index(f"MACRO {macro}\n")
+    end = text.index(f"END {macro}\n", start)
+    part = text[start:end]
+    assert old in part
+    return text[:start] + part.replace(old, new, 1) + text[end:]
+
+
+def test_pin_moved_off_its_shape_fails(regenerated):
+    line = _pin_rect_line(regenerated, "slewlab_buf_1", "A")
+    x0, y0, x1, y1 = (float(v) for v in line.split()[1:5])
+    moved = f"RECT {x0 + 1:.3f} {y0:.3f} {x1 + 1:.3f} {y1:.3f} ;"
+    bad = lef.pin_problems(_replace_in_macro(regenerated, "slewlab_buf_1", line, moved))
+    assert len(bad) == 1 and bad[0].startswith("slewlab_buf_1/A: met1"), bad
+
+
+def test_pin_on_another_nets_shape_fails(regenerated):
+    a = _pin_rect_line(regenerated, "slewlab_buf_1", "A")
+    x = _pin_rect_line(regenerated, "slewlab_buf_1", "X")
+    bad = lef.pin_problems(_replace_in_macro(regenerated, "slewlab_buf_1", a, x))
+    assert len(bad) == 1 and bad[0].startswith("slewlab_buf_1/A: met1"), bad
+
+
+def test_power_pin_off_the_rail_fails(regenerated):
+    line = "RECT 0.000 5.200 1.380 5.680 ;"
+    bad = lef.pin_problems(_replace_in_macro(regenerated, "slewlab_inv_1", line,
+                                             "RECT 0.000 5.200 1.380 5.980 ;"))
+    assert len(bad) == 1 and bad[0].startswith("slewlab_inv_1/VPWR: met1"), bad
+
+
+@pytest.fixture(scope="module")
+def openroad_ok():
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad not on PATH")
+
+
+def test_openroad_reads_tech_lef_then_ours(openroad_ok, tmp_path):
+    assert lef.openroad_problems(lef.LEF_PATH, tmp_path / "or") == []
+
+
+def test_openroad_check_fails_on_damaged_lef(openroad_ok, regenerated, tmp_path):
+    # a macro on a site nobody defined: OpenROAD warns (ODB-0186) and the site is lost
+    bad_site = tmp_path / "bad_site.lef"
+    bad_site.write_text(_replace_in_macro(regenerated, "slewlab_inv_1",
+                                          f"SITE {T.SITE} ;", "SITE nosuch ;"))
+    probs = lef.openroad_problems(bad_site, tmp_path / "or1")
+    assert any("ODB-0186" in p for p in probs) and any("on site none" in p for p in probs)
+    # a truncated macro: OpenROAD discards the file
+    truncated = tmp_path / "truncated.lef"
+    truncated.write_text(regenerated.replace("END slewlab_inv_1\n", "", 1))
+    assert lef.openroad_problems(truncated, tmp_path / "or2")

@@ -27,6 +27,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | placement as users do it: between taps, abutment arrays | `src/slewlab/generator/arrange.py` |
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
 | command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png` |
+| LEF view (SITE `slewlab_tall` + one MACRO a cell, Magic `lef write -pinonly`), committed | `views/slewlab.lef`, `src/slewlab/views/lef.py`, `slewlab lef [--out FILE]` / `make lef` |
 
 ## The cells
 
@@ -51,5 +52,10 @@ holds `report.md` (size, diffusion breaks, free met1 tracks per pin), regenerate
 - Damaged copies: a met1 square 0.10 um from the rail (DRC), the only licon of inv_1's n drain
   removed (LVS, sim), A and B swapped on the NAND2 (LVS), the stage-2 gate contact of buf_1
   removed (LVS, sim), the tap's n+ contacts removed (tap check).
+- LEF (`tests/test_lef.py`): the committed `views/slewlab.lef` equals a fresh `slewlab lef`;
+  every pin rectangle lies on the layout of its own net (the connected piece of that layer
+  through the net's label point); OpenROAD reads the kit's `sky130_fd_sc_hd__nom.tlef` then
+  ours with no WARNING/ERROR line, every macro on `slewlab_tall`. Damaged: a pin moved 1 um,
+  a pin on another net's bar, a rail pin past the rail, an unknown site, a truncated macro.
 - Determinism (same source, same layout), pin access >= 2 free met1 tracks per pin, bad
   schematics give one-line errors.
