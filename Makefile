@@ -34,3 +34,8 @@ test: cells
 
 clean:
 	rm -rf build
+
+# re-measure the labs' reference cells, rewrite labs/*/report.md
+.PHONY: lab-report
+lab-report: cells
+	$(BIN)/slewlab lab-report

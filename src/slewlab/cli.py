@@ -127,6 +127,8 @@ def main(argv: list[str] | None = None) -> int:
     t = sub.add_parser("template-png", help="draw the row template as a PNG")
     t.add_argument("out")
     t.set_defaults(func=cmd_template_png)
+    from .labs import commands as lab_commands   # labs, grade, lab-report
+    lab_commands.add_parsers(sub)
     lf = sub.add_parser("lef", help="write the LEF view (SITE + MACROs) from the built GDS")
     lf.add_argument("--out", help="output file (default: views/slewlab.lef)")
     lf.set_defaults(func=cmd_lef)

@@ -94,3 +94,25 @@ def library_array(names: list[str], build: Path = paths.BUILD) -> tuple[Path, st
     _row(top, [(c, False) for c in cells], 0, tap)
     _row(top, [(c, True) for c in reversed(cells)], 1, tap)
     return _write(top, cells + [tap], build / "arrays" / f"{top.name}.gds"), top.name
+
+
+def between_taps_gds(gds: Path, name: str, out: Path, build: Path = paths.BUILD) -> tuple[Path, str, float]:
+    """tap | cell | tap for a cell of any GDS (a trainee's layout, with its subcells).
+    The library's tap is copied under a name of its own, so a trainee's cell may share
+    a name with a library cell. Returns the GDS, its top cell and the cell's x offset (um)."""
+    lib = gdstk.read_gds(str(gds))
+    cells = {c.name: c for c in lib.cells}
+    if name not in cells:
+        raise ValueError(f"{Path(gds).name} has no cell {name}")
+    cell = cells[name]
+    used = {name, *(c.name for c in cell.dependencies(True))}
+    tap = _load(TAP, build).copy(f"{TAP}__grader")
+    top = gdstk.Cell(f"{name}__grader_taps")
+    if {tap.name, top.name} & used:
+        raise ValueError(f"{name} uses a reserved cell name ({tap.name} or {top.name})")
+    _row(top, [(cell, False)], 0, tap)
+    lib_out = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib_out.add(top, cell, *cell.dependencies(True), tap)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib_out.write_gds(str(out))
+    return out, top.name, width(tap) * NM

@@ -1,0 +1,1 @@
+"""Graded layout labs: lab definitions (labs/<lab>/lab.toml), benches, the grader."""

@@ -1,0 +1,303 @@
+"""`slewlab grade`: the reference cells pass; damaged copies fail for the right reason;
+bad input gets a one-line error and its own exit code; the trainee's file is only read."""
+import hashlib
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from slewlab import template as T
+from slewlab import tech
+from slewlab.generator import build, columns, draw, netlist, place
+from slewlab.labs import grader
+from slewlab.labs.layout import EXIT
+from slewlab.verify import cell as check
+
+from conftest import built_gds
+
+LAB1, LAB2 = "lab1_inverter", "lab2_nand_nor"
+
+
+def copy_gds(name: str, dst: Path, fn=None) -> Path:
+    """A copy of a built cell's GDS, edited by fn(cell) if given."""
+    out = dst / f"{name}.gds"
+    lib = gdstk.read_gds(str(built_gds(name)))
+    if fn is not None:
+        fn(next(c for c in lib.cells if c.name == name))
+    lib.write_gds(str(out))
+    return out
+
+
+def variant(name: str, schematic: str, out: Path) -> Path:
+    """Generate a cell from a modified schematic (the library's generator, in tmp)."""
+    src = out / f"{name}.spice"
+    src.write_text(schematic)
+    sub = netlist.parse(src, name)
+    pl = place.solve(columns.columns(sub))
+    rt = build._route(name, pl, sub.ports)
+    gds = out / f"{name}.gds"
+    draw.write(draw.logic_cell(name, pl, rt), gds)
+    return gds
+
+
+def by_name(g: grader.Grade) -> dict[str, grader.Check]:
+    return {c.name: c for c in g.checks}
+
+
+def run_cli(*args: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "slewlab.cli", *args], capture_output=True, text=True,
+                          timeout=900)
+
+
+# ------------------------------------------------------------------ the reference cells pass
+
+
+@pytest.mark.parametrize("lab,name", [(LAB1, "slewlab_inv_1"), (LAB2, "slewlab_nand2_1"),
+                                      (LAB2, "slewlab_nor2_1")])
+def test_reference_cells_pass(lab, name, tmp_path):
+    g = grader.grade(lab, built_gds(name), workdir=tmp_path / "w")
+    assert g.passed, g.text()
+    assert [c.name for c in g.checks] == ["drc", "lvs", "delay"]
+    d = by_name(g)["delay"].data
+    for pin, x in d["inputs"].items():
+        # same bench, same run, same cell: the same numbers
+        assert x["dut"]["delay_ps"] == pytest.approx(x["ref"]["delay_ps"], rel=1e-9), pin
+        assert x["dut"]["g"] == pytest.approx(x["ref"]["g"], rel=1e-9)
+    assert d["tau_ps"] > 0
+
+
+def test_cli_pass_writes_json_and_leaves_input_alone(tmp_path):
+    src = copy_gds("slewlab_inv_1", tmp_path)
+    before = hashlib.sha256(src.read_bytes()).hexdigest()
+    listing = sorted(p.name for p in tmp_path.iterdir())
+    out = tmp_path / "out" / "v.json"
+    out.parent.mkdir()
+    r = run_cli("grade", LAB1, str(src), "--json", str(out))
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "[PASS] drc" in r.stdout and "[PASS] lvs" in r.stdout and "[PASS] delay" in r.stdout
+    assert "total: 3 of 3 checks passed -> PASS" in r.stdout
+    data = json.loads(out.read_text())
+    assert data["passed"] is True and data["total"] == "3/3"
+    assert data["checks"][2]["data"]["inputs"]["A"]["dut"]["delay_ps"] > 0
+    assert hashlib.sha256(src.read_bytes()).hexdigest() == before
+    assert sorted(p.name for p in tmp_path.iterdir() if p.name != "out") == listing
+
+
+def test_magic_mag_input_passes(tmp_path):
+    """A .mag (saved by Magic from the reference) is converted in the work folder."""
+    from slewlab.verify import magic
+    folder = tmp_path / "mag"
+    folder.mkdir()
+    gds = built_gds("slewlab_inv_1").resolve()
+    magic._run_magic(f"gds read {{{gds}}}\nload slewlab_inv_1\nsave slewlab_inv_1\n", folder, "save", 120)
+    mag = folder / "slewlab_inv_1.mag"
+    (folder / "save.tcl").unlink()
+    (folder / "save.log").unlink()
+    before = mag.read_bytes()
+    g = grader.grade(LAB1, mag, workdir=tmp_path / "w")
+    assert g.passed, g.text()
+    assert mag.read_bytes() == before
+    assert sorted(p.name for p in folder.iterdir()) == ["slewlab_inv_1.mag"]
+
+
+# ------------------------------------------------------------------ damaged copies fail
+
+
+def test_spacing_violation_fails_drc_only(tmp_path):
+    # a met1 square 0.10 um below the VPWR rail (met1.2 is 0.14)
+    y = (T.HEIGHT - T.RAIL_MET1_HALF - 100 - 300) / 1000
+    src = copy_gds("slewlab_inv_1", tmp_path,
+                   lambda c: c.add(gdstk.rectangle((0.5, y), (0.8, y + 0.3), layer=68, datatype=20)))
+    g = grader.grade(LAB1, src, workdir=tmp_path / "w")
+    c = by_name(g)
+    assert not g.passed
+    assert not c["drc"].passed and c["lvs"].passed and c["delay"].passed
+    rules = c["drc"].data["errors"]
+    assert any("met1.2" in r for r in rules), rules
+    # located in the cell frame, near the square
+    box = next(b for r, bs in rules.items() if "met1.2" in r for b in bs)
+    assert 0.3 < box[0] < 1.0 and y - 0.2 < box[1] < T.HEIGHT / 1000
+    assert "met1.2" in g.text()
+
+
+def test_swapped_inputs_fail_lvs(tmp_path):
+    def swap(cell):
+        for lab in cell.labels:
+            if lab.text in ("A", "B"):
+                lab.text = "B" if lab.text == "A" else "A"
+    src = copy_gds("slewlab_nand2_1", tmp_path, swap)
+    g = grader.grade(LAB2, src, workdir=tmp_path / "w")
+    c = by_name(g)
+    assert c["drc"].passed
+    assert not c["lvs"].passed
+    assert "pin" in c["lvs"].summary or "match" in c["lvs"].summary, c["lvs"].summary
+    assert not g.passed
+
+
+def _cut_inv_output(cell):
+    """inv_1's n drain (Y) has a single licon on row 1: remove it (as test_damage does)."""
+    y_row1 = T.row_y(1) / 1000
+    licons = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LICON
+              and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y_row1) < 1e-3]
+    vgnd = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LI
+            and p.bounding_box()[0][1] < 0.1 and p.bounding_box()[1][1] > 0.3]
+    vx = {round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) for p in vgnd}
+    victim = [p for p in licons if round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) not in vx]
+    assert len(victim) == 1
+    cell.remove(*victim)
+
+
+def test_cut_net_fails_lvs_and_delay(tmp_path):
+    src = copy_gds("slewlab_inv_1", tmp_path, _cut_inv_output)
+    g = grader.grade(LAB1, src, workdir=tmp_path / "w")
+    c = by_name(g)
+    assert c["drc"].passed
+    assert not c["lvs"].passed
+    assert not c["delay"].passed
+    x = c["delay"].data.get("inputs", {}).get("A")
+    # the output cannot fall: no delay measured, or far too slow
+    assert x is None or x["too_slow"], c["delay"].details
+
+
+def test_undersized_inverter_is_too_slow(tmp_path):
+    text = check.schematic("slewlab_inv_1").read_text().replace("w=0.54", "w=0.42").replace("w=1.08", "w=0.42")
+    src = variant("slewlab_inv_1", text, tmp_path)
+    g = grader.grade(LAB1, src, workdir=tmp_path / "w")
+    c = by_name(g)
+    assert c["drc"].passed
+    assert not c["lvs"].passed and "property" in c["lvs"].summary
+    d = c["delay"]
+    assert not d.passed and d.data["inputs"]["A"]["too_slow"], d.details
+    assert "TOO SLOW" in "\n".join(d.details)
+
+
+def test_undersized_nand2_is_too_slow_and_g_off(tmp_path):
+    lines = []
+    for ln in check.schematic("slewlab_nand2_1").read_text().replace("slewlab_nand2_1", "small_nand2").splitlines():
+        if "nfet" in ln:
+            ln = ln.replace("w=1.08", "w=0.54")
+        if "pfet" in ln:
+            ln = ln.replace("w=1.08", "w=0.42")
+        lines.append(ln)
+    src = variant("small_nand2", "\n".join(lines) + "\n", tmp_path)
+    g = grader.grade(LAB2, src, workdir=tmp_path / "w")     # target from the name: nand2
+    assert g.target == "nand2"
+    d = by_name(g)["delay"]
+    assert not d.passed
+    for pin in ("A", "B"):
+        x = d.data["inputs"][pin]
+        assert x["too_slow"] and x["g_off"], d.details
+        assert not x["input_too_heavy"]
+
+
+def test_oversized_inverter_loads_its_driver(tmp_path):
+    """inv_2 under the name of the lab's cell: fast, but its input is too heavy."""
+    def rename(cell):
+        cell.name = "my_inv"
+    src = copy_gds("slewlab_inv_2", tmp_path, rename)
+    g = grader.grade(LAB1, src, workdir=tmp_path / "w")
+    d = by_name(g)["delay"]
+    x = d.data["inputs"]["A"]
+    assert not x["too_slow"]
+    assert x["input_too_heavy"] and not d.passed, d.details
+
+
+# ------------------------------------------------------------------ bad input
+
+
+def _one_line_error(r, code):
+    assert r.returncode == code, (r.returncode, r.stdout, r.stderr)
+    err = r.stderr.strip()
+    assert err.count("\n") == 0 and err.startswith("slewlab grade: "), err
+    assert "Traceback" not in r.stderr + r.stdout
+    return err
+
+
+def test_bad_inputs_exit_codes_are_distinct():
+    codes = [v for k, v in EXIT.items()]
+    assert len(set(codes)) == len(codes) and not {0, 1, 2} & set(codes)
+
+
+def test_missing_file(tmp_path):
+    err = _one_line_error(run_cli("grade", LAB1, str(tmp_path / "none.gds")), EXIT["missing-file"])
+    assert "no such file" in err
+    _one_line_error(run_cli("grade", LAB1, str(tmp_path)), EXIT["missing-file"])
+
+
+def test_not_a_layout(tmp_path):
+    (tmp_path / "t.gds").write_text("hello\n")
+    err = _one_line_error(run_cli("grade", LAB1, str(tmp_path / "t.gds")), EXIT["not-a-layout"])
+    assert "neither" in err
+    trunc = tmp_path / "trunc.gds"
+    trunc.write_bytes(built_gds("slewlab_inv_1").read_bytes()[:300])
+    err = _one_line_error(run_cli("grade", LAB1, str(trunc)), EXIT["not-a-layout"])
+    assert "trunc.gds" in err
+    (tmp_path / "x.mag").write_text("magic\ntech gf180mcuD\n<< end >>\n")
+    _one_line_error(run_cli("grade", LAB1, str(tmp_path / "x.mag")), EXIT["not-a-layout"])
+
+
+def test_wrong_or_missing_top_cell(tmp_path):
+    src = copy_gds("slewlab_inv_1", tmp_path)
+    err = _one_line_error(run_cli("grade", LAB1, str(src), "--cell", "nope"), EXIT["top-cell"])
+    assert "no cell nope" in err
+    lib = gdstk.read_gds(str(src))
+    lib.add(gdstk.Cell("other"))
+    lib.cells[-1].add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    two = tmp_path / "two.gds"
+    lib.write_gds(str(two))
+    err = _one_line_error(run_cli("grade", LAB1, str(two)), EXIT["top-cell"])
+    assert "2 top cells" in err
+    empty = tmp_path / "empty.gds"
+    gdstk.Library().write_gds(str(empty))
+    _one_line_error(run_cli("grade", LAB1, str(empty)), EXIT["top-cell"])
+
+
+def test_missing_pins(tmp_path):
+    def drop_y(cell):
+        for lab in [lb for lb in cell.labels if lb.text == "Y"]:
+            cell.remove(lab)
+    src = copy_gds("slewlab_inv_1", tmp_path, drop_y)
+    err = _one_line_error(run_cli("grade", LAB1, str(src)), EXIT["missing-pins"])
+    assert "Y" in err.split("lacks")[1]
+    # the inverter handed in for the NAND2 lab lacks B
+    inv = built_gds("slewlab_inv_1")
+    err = _one_line_error(run_cli("grade", LAB2, str(inv), "--target", "nand2"), EXIT["missing-pins"])
+    assert ": B" in err
+
+
+def test_label_without_metal_is_no_pin(tmp_path):
+    """A pin label moved off every shape: the label exists, the extraction has no port."""
+    def float_a(cell):
+        for lab in cell.labels:
+            if lab.text == "A":
+                lab.origin = (-5.0, -5.0)
+    src = copy_gds("slewlab_inv_1", tmp_path, float_a)
+    err = _one_line_error(run_cli("grade", LAB1, str(src)), EXIT["missing-pins"])
+    assert "A" in err
+
+
+def test_no_placement_boundary(tmp_path):
+    def drop(cell):
+        cell.remove(*[p for p in cell.polygons if (p.layer, p.datatype) == tech.PR_BOUNDARY])
+    src = copy_gds("slewlab_inv_1", tmp_path, drop)
+    _one_line_error(run_cli("grade", LAB1, str(src)), EXIT["no-boundary"])
+
+
+def test_layout_magic_cannot_extract(tmp_path):
+    """Every shape on a layer the sky130A tech does not know."""
+    def unknown(cell):
+        for p in cell.polygons:
+            if (p.layer, p.datatype) != tech.PR_BOUNDARY:
+                p.layer, p.datatype = 1, 0
+    src = copy_gds("slewlab_inv_1", tmp_path, unknown)
+    err = _one_line_error(run_cli("grade", LAB1, str(src)), EXIT["extract"])
+    assert "Magic" in err
+
+
+def test_unknown_lab_and_target(tmp_path):
+    _one_line_error(run_cli("grade", "lab99", str(built_gds("slewlab_inv_1"))), 2)
+    err = _one_line_error(run_cli("grade", LAB2, str(built_gds("slewlab_inv_1"))), 2)
+    assert "--target" in err

@@ -59,3 +59,21 @@ holds `report.md` (size, diffusion breaks, free met1 tracks per pin), regenerate
   a pin on another net's bar, a rail pin past the rail, an unknown site, a truncated macro.
 - Determinism (same source, same layout), pin access >= 2 free met1 tracks per pin, bad
   schematics give one-line errors.
+
+## Labs and the grader
+
+`labs/<lab>/` holds the handout (`handout.md`), the grader configuration and bench
+(`lab.toml`, benches in `src/slewlab/labs/bench.py`) and the measured figures (`report.md`).
+
+```
+slewlab labs                                   # list the labs
+slewlab grade LAB LAYOUT [--cell NAME] [--target nand2|nor2] [--json OUT]
+slewlab lab-report [LAB...] [--png DIR]        # re-measure the reference cells, rewrite labs/*/report.md
+```
+
+`grade` takes a GDS or a Magic `.mag` (only read; work happens in `build/grade/`): Magic
+`drc(full)` between two tap cells, netgen LVS against the lab's reference schematic, and
+ngspice on the R+C extraction at tt, the trainee's cell and the reference in the same deck.
+Exit 0 all pass, 1 a check failed, 2 usage; bad input: 3 missing file, 4 not a layout,
+5 top cell, 6 missing pins, 7 no placement boundary, 8 Magic cannot extract, 9 set-up.
+Plots (`--png`) need matplotlib (in `requirements.txt`) and are never committed.
