@@ -6,6 +6,8 @@ import gdstk
 import pytest
 
 from slewlab import paths
+from slewlab import template as T
+from slewlab import tech
 
 
 def built_gds(name: str) -> Path:
@@ -32,3 +34,20 @@ def damaged(tmp_path):
         lib.write_gds(str(path))
         return path
     return tmp_path, edit
+
+
+def _cx(p) -> float:
+    return round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+
+
+def cut_inv_output(cell) -> None:
+    """inv_1's n drain (Y) has a single licon on row 1 (the other row-1 licon is on
+    VGND's strip, which runs down to the rail): remove it, cutting Y from the nfet."""
+    y_row1 = T.row_y(1) / 1000
+    licons = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LICON
+              and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y_row1) < 1e-3]
+    vgnd = {_cx(p) for p in cell.polygons if (p.layer, p.datatype) == tech.LI
+            and p.bounding_box()[0][1] < 0.1 and p.bounding_box()[1][1] > 0.3}
+    victim = [p for p in licons if _cx(p) not in vgnd]
+    assert len(victim) == 1
+    cell.remove(*victim)

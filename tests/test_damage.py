@@ -7,7 +7,7 @@ from slewlab import tech
 from slewlab.generator import columns, netlist, place
 from slewlab.verify import cell as check
 
-from conftest import built_gds
+from conftest import built_gds, cut_inv_output
 
 
 def _drop(cell, layer, keep):
@@ -37,20 +37,7 @@ def test_drc_catches_spacing_cut(damaged):
 def test_lvs_and_sim_catch_removed_only_contact(damaged):
     """inv_1's n drain (Y) has a single licon: without it Y leaves the nfet."""
     build, edit = damaged
-    y_row1 = T.row_y(1) / 1000
-    slot_y = None
-
-    def cut(cell):
-        licons = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LICON
-                  and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y_row1) < 1e-3]
-        # row-1 licons: VGND's strip and Y's strip; Y's is the one not on VGND's column
-        vgnd = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LI
-                and p.bounding_box()[0][1] < 0.1 and p.bounding_box()[1][1] > 0.3]
-        vx = {round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) for p in vgnd}
-        victim = [p for p in licons if round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) not in vx]
-        assert len(victim) == 1
-        cell.remove(*victim)
-    layout = edit("slewlab_inv_1", cut)
+    layout = edit("slewlab_inv_1", cut_inv_output)
     assert not check.lvs("slewlab_inv_1", build, layout).passed
     res = check.logic("slewlab_inv_1", build, layout)
     assert not res["tt"].passed

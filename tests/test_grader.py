@@ -16,7 +16,7 @@ from slewlab.labs import grader
 from slewlab.labs.layout import EXIT
 from slewlab.verify import cell as check
 
-from conftest import built_gds
+from conftest import built_gds, cut_inv_output
 
 LAB1, LAB2 = "lab1_inverter", "lab2_nand_nor"
 
@@ -137,21 +137,10 @@ def test_swapped_inputs_fail_lvs(tmp_path):
     assert not g.passed
 
 
-def _cut_inv_output(cell):
-    """inv_1's n drain (Y) has a single licon on row 1: remove it (as test_damage does)."""
-    y_row1 = T.row_y(1) / 1000
-    licons = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LICON
-              and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y_row1) < 1e-3]
-    vgnd = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LI
-            and p.bounding_box()[0][1] < 0.1 and p.bounding_box()[1][1] > 0.3]
-    vx = {round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) for p in vgnd}
-    victim = [p for p in licons if round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) not in vx]
-    assert len(victim) == 1
-    cell.remove(*victim)
 
 
 def test_cut_net_fails_lvs_and_delay(tmp_path):
-    src = copy_gds("slewlab_inv_1", tmp_path, _cut_inv_output)
+    src = copy_gds("slewlab_inv_1", tmp_path, cut_inv_output)
     g = grader.grade(LAB1, src, workdir=tmp_path / "w")
     c = by_name(g)
     assert c["drc"].passed
