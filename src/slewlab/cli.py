@@ -132,6 +132,8 @@ def main(argv: list[str] | None = None) -> int:
     lf = sub.add_parser("lef", help="write the LEF view (SITE + MACROs) from the built GDS")
     lf.add_argument("--out", help="output file (default: views/slewlab.lef)")
     lf.set_defaults(func=cmd_lef)
+    from .views import timing_commands   # liberty, compare
+    timing_commands.add_parsers(sub)
     args = ap.parse_args(argv)
     try:
         return args.func(args)

@@ -19,7 +19,7 @@ from .place import Placement
 MIN_TRACKS = 2             # pin access: free met1 tracks each pin must reach
 PIN_ROWS = 3               # a pin is a vertical met1 bar over this many tracks
 COST = {"li": 2, "m1": 3, "via": 5}
-WORKERS = 4               # fixed: with interleaved search the result depends on this, not on cores
+WORKERS = 1               # one worker: the only setting that is reproducible across runs
 DET_TIME = (5.0, 40.0)     # CP-SAT deterministic time budgets (reproducible)
 
 Node = tuple[str, int, int]          # (layer, slot, row)
@@ -283,7 +283,7 @@ def solve(pl: Placement, ports: list[str]) -> Routed:
         groups[g.net].append(dem)
     for a, b in product(range(len(gates)), repeat=2):
         if a < b and abs(gates[a].slot - gates[b].slot) == 2:
-            for r in set(gates[a].rows) & set(gates[b].rows):
+            for r in sorted(set(gates[a].rows) & set(gates[b].rows)):
                 m.AddBoolOr([choice[a][r].Not(), choice[b][r].Not()])
     # pins: a vertical met1 bar of PIN_ROWS tracks somewhere in the cell
     bars = {}
@@ -296,7 +296,8 @@ def solve(pl: Placement, ports: list[str]) -> Routed:
                 for r in range(r0, r0 + PIN_ROWS):
                     m.AddImplication(z, y[net, ("m1", j, r)])
                     if r > r0:
-                        m.AddImplication(z, x[net, (("m1", j, r - 1), ("m1", j, r))])
+                        e = (("m1", j, r - 1), ("m1", j, r))
+                        m.AddImplication(z, x[net, e])
         m.AddExactlyOne(opts.values())
         _pin_access(m, grid, y, nets, net, opts)
         bars[net] = opts
@@ -328,7 +329,6 @@ def solve(pl: Placement, ports: list[str]) -> Routed:
     for budget in DET_TIME:
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = WORKERS
-        solver.parameters.interleave_search = True   # deterministic with several workers
         solver.parameters.random_seed = 1
         solver.parameters.max_deterministic_time = budget
         status = solver.Solve(m)
@@ -347,4 +347,33 @@ def solve(pl: Placement, ports: list[str]) -> Routed:
         j, r0 = next(k for k, z in opts.items() if solver.Value(z))
         out.pins[net] = (j, r0, r0 + PIN_ROWS - 1)
     out.cost = int(solver.ObjectiveValue())
+    _prune(out)
     return out
+
+
+def _prune(rt: Routed) -> None:
+    """Drop routed pieces that touch no terminal of their net (the solver may leave
+    an unconnected detour when its budget ends before optimality). Removing a whole
+    unconnected piece only widens spacings."""
+    anchors: dict[str, set[Node]] = {}
+    for s in rt.strips:
+        anchors.setdefault(s.net, set()).update(("li", s.slot, r) for r in s.rows)
+    for gi, g in enumerate(rt.gates):
+        anchors.setdefault(g.net, set()).add(("li", g.slot, rt.gate_rows[gi]))
+    for net, (j, r0, r1) in rt.pins.items():
+        anchors.setdefault(net, set()).update(("m1", j, r) for r in range(r0, r1 + 1))
+    for net, edges in rt.edges.items():
+        adj: dict[Node, set[Node]] = {}
+        for u, v in edges:
+            adj.setdefault(u, set()).add(v)
+            adj.setdefault(v, set()).add(u)
+        seen = set()
+        stack = sorted(a for a in anchors.get(net, ()) if a in adj)
+        while stack:
+            u = stack.pop()
+            if u in seen:
+                continue
+            seen.add(u)
+            stack.extend(adj[u] - seen)
+        rt.edges[net] = {e for e in edges if e[0] in seen}
+        rt.nodes[net] = {v for v in rt.nodes[net] if v in seen or v in anchors.get(net, ())}

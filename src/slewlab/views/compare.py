@@ -1,0 +1,186 @@
+"""Our logic row cells against the sky130_fd_sc_hd cell of the same function and nearest
+drive, both simulated the same way on their Magic R+C extraction.
+
+The kit cell is extracted at run time from $PDK_ROOT/.../sky130_fd_sc_hd.gds into
+build/compare/ (measurement only; nothing of the kit is written into the repository).
+
+Per cell and corner, one ngspice process (views/characterize.py machinery), input pin A,
+input slew SLEW_NS (20-80 %) on both cells:
+  point 0: load 4x a guess of the input capacitance -> Cin0
+  point 1: load 4 x Cin0                            -> Cin (reported)
+  point 2: load 4 x Cin (FO4 of its own input)     -> delay, transition, energy
+Columns: area (placement boundary), Cin (mean of rise/fall input charge / VDD), delay
+(mean of rise and fall, 50-50), output transition (mean, 20-80), energy per output
+transition (VPWR energy, load included, mean of rise and fall), leakage (mean over the
+input states).
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from .. import paths
+from ..verify import magic
+from ..verify.tools import pdk_path
+from . import characterize as ch
+from .liberty import cell_area
+
+SLEW_NS = 0.05
+KIT = "sky130_fd_sc_hd"
+KIT_DRIVES = {"inv": (1, 2, 4, 8), "buf": (1, 2, 4, 8), "nand2": (1, 2), "nor2": (1, 2)}
+DOC = paths.ROOT / "docs" / "compare_kit.md"
+COLUMNS = (("area", "area um^2"), ("cin", "Cin fF"), ("delay", "delay ps"),
+           ("trans", "transition ps"), ("energy", "energy fJ"), ("leak", "leakage nW"))
+
+
+def kit_gds() -> Path:
+    return pdk_path("libs.ref", KIT, "gds", f"{KIT}.gds")
+
+
+def kit_match(name: str) -> str:
+    """Kit cell of the same function and nearest drive."""
+    m = re.fullmatch(r"slewlab_(\w+?)_(\d+)", name)
+    if not m or m.group(1) not in KIT_DRIVES:
+        raise ValueError(f"{name}: no kit counterpart")
+    fn, d = m.group(1), int(m.group(2))
+    best = min(KIT_DRIVES[fn], key=lambda k: (abs(math.log(k / d)), k))
+    return f"{KIT}__{fn}_{best}"
+
+
+def pairs() -> list[tuple[str, str]]:
+    return [(n, kit_match(n)) for n in paths.cell_names()
+            if re.fullmatch(r"slewlab_(inv|buf|nand2|nor2)_\d+", n)]
+
+
+def kit_area(name: str, lib: gdstk.Library) -> float:
+    c = next(c for c in lib.cells if c.name == name)
+    boxes = [p.bounding_box() for p in c.polygons if (p.layer, p.datatype) == (236, 0)]
+    if len(boxes) != 1:
+        raise ValueError(f"{name}: expected one prBoundary (236/0), found {len(boxes)}")
+    (x0, y0), (x1, y1) = boxes[0]
+    return round((x1 - x0) * (y1 - y0), 6)
+
+
+@dataclass
+class Measure:
+    area: float
+    cin: float      # fF
+    load: float     # fF (FO4)
+    delay: float    # ps
+    trans: float    # ps
+    energy: float   # fJ
+    leak: float     # nW
+
+
+def measure(info: ch.CellInfo, corner: str, area: float, workdir: Path) -> Measure:
+    _, _, vdd = ch.SIM_CORNERS[ch.CORNERS[corner]]
+    pin = info.arcs[0].pin
+    guess = 4 * 0.003 * ch.drive(info.name)  # pF, sizes the first window only
+    pts = [ch.Point(pin, SLEW_NS, guess, "cin0"),
+           ch.Point(pin, SLEW_NS, guess, "cin", fo4_of=0),
+           ch.Point(pin, SLEW_NS, guess, "fo4", fo4_of=1)]
+    res, leaks = ch.simulate(info, corner, pts, workdir / f"{info.name}__{corner}")
+    cin = (res["cin"].cap["rise"] + res["cin"].cap["fall"]) / 2
+    r = res["fo4"]
+    cl = r.load_pf
+    e_total = (r.energy["rise"] + cl * vdd * vdd + r.energy["fall"]) / 2  # pJ
+    return Measure(area, cin * 1e3, cl * 1e3,
+                   (r.delay["rise"] + r.delay["fall"]) / 2 * 1e3,
+                   (r.trans["rise"] + r.trans["fall"]) / 2 * 1e3,
+                   e_total * 1e3, sum(leaks) / len(leaks) * 1e9)
+
+
+def run(jobs: int = os.cpu_count() or 2, build: Path = paths.BUILD, log=print):
+    """{corner: {our cell: (ours, kit)}} of Measures."""
+    wd = build / "compare"
+    prs = pairs()
+    kgds = kit_gds()
+    klib = gdstk.read_gds(str(kgds))
+
+    def prep(pair):
+        ours, kit = pair
+        a = ch.cell_info(ours)
+        a.netlist = magic.extract(ch.vcell.gds(ours, build), ours, wd / "extract", "rc")
+        b = ch.CellInfo(kit, a.inputs, a.outputs, a.table, a.arcs,
+                        magic.extract(kgds, kit, wd / "extract", "rc"))
+        return a, b
+
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        infos = list(ex.map(prep, prs))
+    areas = {}
+    for (ours, kit), (a, b) in zip(prs, infos):
+        areas[ours] = cell_area(ours, build)
+        areas[kit] = kit_area(kit, klib)
+    tasks = [(info, c) for a, b in infos for info in (a, b) for c in ch.CORNERS]
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        futs = [ex.submit(measure, info, c, areas[info.name], wd / "sim") for info, c in tasks]
+        got = {}
+        for (info, c), f in zip(tasks, futs):
+            got[(info.name, c)] = f.result()
+            if log:
+                log(f"measured {info.name} {c}")
+    return {c: {ours: (got[(ours, c)], got[(kit, c)]) for ours, kit in prs} for c in ch.CORNERS}
+
+
+def ratios(data) -> dict[str, dict[str, float]]:
+    """Geometric mean over the cells of ours/kit, per corner and column."""
+    out = {}
+    for c, rows in data.items():
+        out[c] = {}
+        for key, _ in COLUMNS:
+            logs = [math.log(getattr(o, key) / getattr(k, key)) for o, k in rows.values()]
+            out[c][key] = math.exp(sum(logs) / len(logs))
+    return out
+
+
+def _f(x: float) -> str:
+    return f"{x:.3g}" if abs(x) < 100 else f"{x:.0f}"
+
+
+def report(data) -> str:
+    rat = ratios(data)
+    L = ["# slewlab row cells against sky130_fd_sc_hd",
+         "",
+         "Regenerate with `slewlab compare` (writes this file). Both cells of a row are",
+         "extracted with Magic (R+C) and simulated with ngspice the same way: input A, "
+         f"{SLEW_NS * 1e3:.0f} ps (20-80 %) input slew,",
+         "load = 4 x the cell's own input capacitance (FO4). Cin: input charge / VDD (mean of",
+         "rise and fall). Delay: mean of rise and fall, 50-50. Transition: mean, 20-80. Energy:",
+         "VPWR energy per output transition, load included (mean of rise and fall). Leakage:",
+         "mean over the input states. Area: placement boundary. Ratio row: geometric mean of",
+         "ours/kit over the cells.",
+         ""]
+    for c, rows in data.items():
+        L.append(f"## {c}")
+        L.append("")
+        hdr = ["cell", "kit cell"] + [f"{t} ours/kit" for _, t in COLUMNS]
+        L.append("| " + " | ".join(hdr) + " |")
+        L.append("|" + "---|" * len(hdr))
+        for ours, (o, k) in rows.items():
+            cells = [ours, kit_match(ours)] + [f"{_f(getattr(o, key))} / {_f(getattr(k, key))}"
+                                              for key, _ in COLUMNS]
+            L.append("| " + " | ".join(cells) + " |")
+        L.append("| ratio ours/kit | | " + " | ".join(f"{rat[c][key]:.2f}" for key, _ in COLUMNS) + " |")
+        L.append("")
+    return "\n".join(L)
+
+
+def main(jobs: int, out: Path = DOC, build: Path = paths.BUILD) -> dict:
+    t0 = time.perf_counter()
+    data = run(jobs, build, log=None)
+    text = report(data)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    print(text)
+    for c, r in ratios(data).items():
+        print(f"{c} ours/kit: " + ", ".join(f"{t} {r[k]:.2f}" for k, t in COLUMNS))
+    print(f"wrote {out} ({time.perf_counter() - t0:.0f} s)")
+    return data

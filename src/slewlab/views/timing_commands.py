@@ -1,0 +1,30 @@
+"""`slewlab liberty` and `slewlab compare` (hooked into cli.py by add_parsers)."""
+import os
+from pathlib import Path
+
+
+def cmd_liberty(args) -> int:
+    from . import liberty
+    run = liberty.generate(args.jobs, Path(args.outdir) if args.outdir else liberty.VIEWS)
+    for f in run.files:
+        print(f"wrote {f}")
+    print(f"characterized in {run.seconds:.1f} s on {args.jobs} jobs, "
+          f"{run.processes} ngspice processes")
+    return 0
+
+
+def cmd_compare(args) -> int:
+    from . import compare
+    compare.main(args.jobs, Path(args.out) if args.out else compare.DOC)
+    return 0
+
+
+def add_parsers(sub) -> None:
+    p = sub.add_parser("liberty", help="characterize the logic cells, write views/slewlab__<corner>.lib")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("--outdir", help="output folder (default: views/)")
+    p.set_defaults(func=cmd_liberty)
+    c = sub.add_parser("compare", help="our logic cells against sky130_fd_sc_hd: docs/compare_kit.md")
+    c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    c.add_argument("--out", help="output file (default: docs/compare_kit.md)")
+    c.set_defaults(func=cmd_compare)

@@ -1,0 +1,247 @@
+"""Liberty views: reproducible from the layouts, right off the grid, read and used by OpenSTA.
+
+The expensive steps (regenerating both Liberty files, the off-grid re-simulations) run
+once per pytest session, shared by the xdist workers through a lock in the session's
+common temp folder.
+"""
+import fcntl
+import os
+import pickle
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from slewlab import paths
+from slewlab.views import characterize as ch
+from slewlab.views import liberty as lb
+from slewlab.views import libcheck as lc
+
+from conftest import built_gds
+
+CORNERS = list(ch.CORNERS)
+# one arc per cell and corner: the first input at tt, the last at ss (B of nand2/nor2)
+RESIM_ARC = {"tt_025C_1v80": 0, "ss_100C_1v60": -1}
+RESIM_TOL = 0.10
+STA_SLEW, STA_LOAD = 0.08, 0.01          # ns at the chain input, pF at its output
+STA_TOL = 1e-4                           # relative: OpenSTA and our lookup do the same NLDM sums
+
+pytestmark = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("ngspice") is None,
+                                reason="needs ngspice and OpenSTA (sta)")
+
+
+def _shared_dir(tmp_path_factory) -> Path:
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+    base = tmp_path_factory.getbasetemp()
+    d = (base.parent / f"slewlab_liberty_{run}") if run else (base / "slewlab_liberty")
+    d.mkdir(exist_ok=True)
+    return d
+
+
+def _once(tmp_path_factory, name: str, make):
+    """make(folder) once per session (across xdist workers); its pickled result."""
+    d = _shared_dir(tmp_path_factory)
+    with open(d / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        out = d / f"{name}.pickle"
+        if not out.exists():
+            res = make(d / name)
+            out.write_bytes(pickle.dumps(res))
+        return pickle.loads(out.read_bytes())
+
+
+@pytest.fixture(scope="session")
+def regenerated(tmp_path_factory) -> Path:
+    for n in paths.cell_names():
+        built_gds(n)
+
+    def make(folder):
+        run = lb.generate(os.cpu_count() or 2, folder / "views", workdir=folder / "work", log=None)
+        return str(folder / "views"), run.seconds, run.processes
+    views, seconds, procs = _once(tmp_path_factory, "regenerated", make)
+    print(f"regenerated both Liberty files in {seconds:.0f} s, {procs} ngspice processes")
+    return Path(views)
+
+
+@pytest.fixture(scope="session")
+def offgrid(tmp_path_factory) -> dict:
+    def make(folder):
+        out = {}
+        for corner, idx in RESIM_ARC.items():
+            names = [n for n in ch.logic_cells() if ch.cell_info(n).arcs]
+            out[corner] = lc.measure_offgrid(corner, names, os.cpu_count() or 2,
+                                             folder / corner, arc=idx)
+        return out
+    return _once(tmp_path_factory, "offgrid", make)
+
+
+def halve_table(text: str, cell: str, pin: str, kind: str) -> str:
+    """The Liberty text with the `kind` table of arc pin -> output of `cell` halved."""
+    lines = text.splitlines(keepends=True)
+    i = lines.index(f'    cell ("{cell}") {{\n')
+    while f'related_pin : "{pin}";' not in lines[i] or "timing ()" not in lines[i - 1]:
+        i += 1
+    while f'{kind} ("del_1_7_7")' not in lines[i]:
+        i += 1
+    while "values(" not in lines[i]:
+        i += 1
+    while True:
+        lines[i] = re.sub(r"-?[0-9.]+(?:e-?\d+)?",
+                          lambda m: lb.fmt(float(m.group(0)) / 2), lines[i]) if '"' in lines[i] else lines[i]
+        if lines[i].rstrip().endswith(");"):
+            break
+        i += 1
+    return "".join(lines)
+
+
+# --------------------------------------------------------------------------- reproducible
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_is_regenerated(regenerated, corner):
+    committed = lb.lib_path(corner)
+    assert committed.exists(), f"{committed} missing: run `slewlab liberty`"
+    new = lb.lib_path(corner, regenerated).read_text()
+    assert new == committed.read_text(), f"{committed.name} differs from a fresh `slewlab liberty`"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_content(corner):
+    lib = lb.parse(lb.lib_path(corner).read_text())
+    _, temp, vdd = ch.SIM_CORNERS[ch.CORNERS[corner]]
+    assert float(lib.attrs["nom_voltage"]) == vdd and float(lib.attrs["nom_temperature"]) == temp
+    assert lib.attrs["default_operating_conditions"] == corner
+    cells = {c.name: c for c in lib.find("cell")}
+    assert sorted(cells) == paths.cell_names()
+    for name, c in cells.items():
+        assert float(c.attrs["area"]) > 0
+        assert sorted(p.name for p in c.find("pg_pin")) == ["VGND", "VNB", "VPB", "VPWR"]
+        kind = paths.kind(name)
+        if kind in ("tap", "fill"):
+            assert not c.find("pin"), f"{name}: area-only cell with signal pins"
+            continue
+        ins, outs = ch.vcell.io(name)
+        assert sorted(p.name for p in c.find("pin")) == sorted(ins + outs)
+        for p in c.find("pin"):
+            assert p.attrs["related_power_pin"] == "VPWR" and p.attrs["related_ground_pin"] == "VGND"
+        o = c.one("pin", outs[0])
+        assert len(o.find("timing")) == len(ins) and len(o.find("internal_power")) == len(ins)
+        assert len(c.find("leakage_power")) == (2 ** len(ins) if ins else 0)
+        for t in o.find("timing"):
+            for k in lc.KINDS:
+                tab = lb.table(t.one(k))
+                assert len(tab.index_1) == len(tab.index_2) == 7
+                assert all(v > 0 for row in tab.values for v in row) or k.startswith("cell_")
+                # delay grows with the load on every row
+                assert all(row[j + 1] > row[j] for row in tab.values for j in range(6)), (name, k)
+    # loads scale with the drive: inv_8's axis is 8x inv_1's
+    t1 = lb.arc_table(lib, "slewlab_inv_1", "Y", "A", "cell_rise")
+    t8 = lb.arc_table(lib, "slewlab_inv_8", "Y", "A", "cell_rise")
+    assert t8.index_2[-1] == pytest.approx(8 * t1.index_2[-1], rel=1e-3)
+
+
+# --------------------------------------------------------------------------- off the grid
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_offgrid_resimulation_matches_tables(offgrid, corner):
+    lib = lb.parse(lb.lib_path(corner).read_text())
+    errs = lc.offgrid_errors(lib, offgrid[corner])
+    assert sorted(errs) == sorted(n for n in ch.logic_cells() if ch.cell_info(n).arcs)
+    lines = [f"{n} {offgrid[corner][n].pin}: " + " ".join(f"{k} {100 * e:+.2f}%" for k, e in e_.items())
+             for n, e_ in errs.items()]
+    print("\n".join(lines))
+    bad = [ln for ln, e_ in zip(lines, errs.values()) if any(abs(e) > RESIM_TOL for e in e_.values())]
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_offgrid_check_fails_on_halved_table(offgrid, corner):
+    text = lb.lib_path(corner).read_text()
+    for n, m in offgrid[corner].items():
+        damaged = lb.parse(halve_table(text, n, m.pin, "cell_rise"))
+        errs = lc.offgrid_errors(damaged, {n: m})[n]
+        assert errs["cell_rise"] < -RESIM_TOL, f"{n}: halved cell_rise passes ({errs['cell_rise']:+.2%})"
+        # the other tables of the cell are untouched
+        assert all(abs(errs[k]) <= RESIM_TOL for k in lc.KINDS if k != "cell_rise")
+
+
+def test_halve_table_edits_only_that_table():
+    text = lb.lib_path(CORNERS[0]).read_text()
+    lib, bad = lb.parse(text), lb.parse(halve_table(text, "slewlab_nand2_1", "B", "cell_fall"))
+    for pin in ("A", "B"):
+        for k in lc.KINDS:
+            a = lb.arc_table(lib, "slewlab_nand2_1", "Y", pin, k).values
+            b = lb.arc_table(bad, "slewlab_nand2_1", "Y", pin, k).values
+            if (pin, k) == ("B", "cell_fall"):
+                assert all(y == pytest.approx(x / 2, rel=2e-3, abs=1e-5) for r, s in zip(a, b) for x, y in zip(r, s))
+            else:
+                assert a == b
+
+
+# --------------------------------------------------------------------------- OpenSTA
+
+
+def _sta_problems(log: str) -> list[str]:
+    return [ln for ln in log.splitlines() if re.match(r"^\s*(warning|error)", ln, re.I)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_chain_through_every_cell(tmp_path, corner):
+    path = lb.lib_path(corner)
+    lib = lb.parse(path.read_text())
+    log, arrival, stages = lc.sta_chain(path, tmp_path, STA_SLEW, STA_LOAD, lib)
+    assert not _sta_problems(log), _sta_problems(log)
+    combinational = sorted(n for n in ch.logic_cells() if ch.cell_info(n).arcs)
+    assert sorted(s.cell for s in stages) == combinational
+    for s in stages:  # every stage appears on the reported paths
+        assert f"{s.inst}/{s.out} ({s.cell})" in log
+    for edge in ("rise", "fall"):
+        want = lc.chain_arrival(lib, stages, STA_SLEW, STA_LOAD, edge)
+        assert arrival[edge] > 0
+        assert arrival[edge] == pytest.approx(want, rel=STA_TOL, abs=2e-6), edge
+
+
+def test_opensta_check_fails_on_damaged_liberty(tmp_path):
+    corner = CORNERS[0]
+    text = lb.lib_path(corner).read_text()
+    lib = lb.parse(text)
+    stages = lc.chain(lib)
+    # a halved delay table on the path: OpenSTA's arrival no longer matches the tables
+    last = stages[-1]
+    bad = tmp_path / "halved.lib"
+    bad.write_text(halve_table(text, last.cell, last.pin, "cell_rise"))
+    _, arrival, _ = lc.sta_chain(bad, tmp_path / "halved", STA_SLEW, STA_LOAD)
+    off = [e for e in ("rise", "fall") if arrival[e] != pytest.approx(
+        lc.chain_arrival(lib, stages, STA_SLEW, STA_LOAD, e), rel=STA_TOL, abs=2e-6)]
+    assert off, "OpenSTA on a halved table still matches the committed tables"
+    # a table naming an undefined template: OpenSTA warns, and the check sees it
+    broken = tmp_path / "template.lib"
+    broken.write_text(text.replace('cell_rise ("del_1_7_7")', 'cell_rise ("del_9_9_9")', 1))
+    log, _, _ = lc.sta_chain(broken, tmp_path / "template", STA_SLEW, STA_LOAD, lib)
+    assert _sta_problems(log)
+
+
+# --------------------------------------------------------------------------- extraction
+
+
+def test_floating_node_is_grounded_and_detected(tmp_path):
+    """An extracted shape with only capacitors has no DC solution: it is given a 1e15 ohm
+    path to ground; without it ngspice's op warns (singular matrix) and the run fails."""
+    src = ch.vcell.gds("slewlab_inv_1")
+    info = ch.cell_info("slewlab_inv_1")
+    net = ch.magic.extract(src, "slewlab_inv_1", tmp_path, "rc")
+    text = net.read_text().replace(".ends", "Cfloat_test island VNB 0.05f\n.ends")
+    info.netlist = tmp_path / "float.spice"
+    info.netlist.write_text(text)
+    assert ch.floating_nodes(text, "slewlab_inv_1") == ["island"]
+    assert ch.floating_nodes(net.read_text(), "slewlab_inv_1") == []
+    _, leaks = ch.simulate(info, "tt_025C_1v80", [], tmp_path / "grounded")
+    assert all(0 < v < 1e-9 for v in leaks)
+    ch.GROUND_FLOATING = False
+    try:
+        with pytest.raises(ch.SimError, match="singular matrix"):
+            ch.simulate(info, "tt_025C_1v80", [], tmp_path / "floating")
+    finally:
+        ch.GROUND_FLOATING = True

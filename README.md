@@ -28,6 +28,8 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
 | command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png` |
 | LEF view (SITE `slewlab_tall` + one MACRO a cell, Magic `lef write -pinonly`), committed | `views/slewlab.lef`, `src/slewlab/views/lef.py`, `slewlab lef [--out FILE]` / `make lef` |
+| Liberty views (NLDM 7x7, ngspice on the R+C extraction, tt_025C_1v80 and ss_100C_1v60), committed | `views/slewlab__<corner>.lib`, `src/slewlab/views/{characterize,liberty,libcheck}.py`, `slewlab liberty [-j N]` |
+| comparison with sky130_fd_sc_hd (same benches, kit cell extracted at run time into `build/`) | `docs/compare_kit.md`, `src/slewlab/views/compare.py`, `slewlab compare [-j N]` |
 
 ## The cells
 
@@ -57,6 +59,12 @@ holds `report.md` (size, diffusion breaks, free met1 tracks per pin), regenerate
   through the net's label point); OpenROAD reads the kit's `sky130_fd_sc_hd__nom.tlef` then
   ours with no WARNING/ERROR line, every macro on `slewlab_tall`. Damaged: a pin moved 1 um,
   a pin on another net's bar, a rail pin past the rail, an unknown site, a truncated macro.
+- Liberty (`tests/test_liberty.py`): the committed `views/slewlab__<corner>.lib` equal a fresh
+  `slewlab liberty`; per cell one arc re-simulated off the grid (slew and load between grid
+  points) within 10 % of the bilinear table value, at both corners; OpenSTA reads each file
+  with no warning and times a chain through every combinational cell, equal to the arrival
+  summed from the tables. Damaged: a halved delay table (off-grid check and OpenSTA), an
+  undefined table template (OpenSTA warning), a floating extracted node (ngspice op).
 - Determinism (same source, same layout), pin access >= 2 free met1 tracks per pin, bad
   schematics give one-line errors.
 

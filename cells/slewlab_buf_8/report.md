@@ -2,4 +2,4 @@
 
 - size: 7 sites = 3.22 x 5.44 um (17.5168 um^2)
 - diffusion breaks: 0
-- pin access (free met1 tracks per pin, minimum 2): A 3, X 13
+- pin access (free met1 tracks per pin, minimum 2): A 3, X 14
