@@ -242,6 +242,15 @@ def _instance(cell: str, header: list[str], ports: list[str], node_of: dict[str,
     return f"Xdut {' '.join(nodes)} {cell}"
 
 
+def _deck_head(title: str, corner: str, cell: str, header: list[str], ports: list[str],
+               node_of: dict[str, str]) -> list[str]:
+    """Models, temperature, supply and the instance: the start of every deck."""
+    lib_section, temp, vdd = _corner(corner)
+    return [f"* slewlab {title} corner={corner}", f".lib {model_lib()} {lib_section}",
+            ".include dut.spice", f".temp {temp}", f"Vdd vdd 0 {vdd}",
+            _instance(cell, header, ports, node_of)]
+
+
 def _write_deck(workdir: Path, prefix: str, netlist_text: str, body: str) -> Path:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -397,12 +406,7 @@ def check_logic(
     if bad:
         raise SimError(f"ports neither power, input nor output: {bad}")
 
-    L = [f"* slewlab check_logic {cell} corner={corner}",
-         f".lib {lib} {lib_section}",
-         ".include dut.spice",
-         f".temp {temp}",
-         f"Vdd vdd 0 {vdd}",
-         _instance(cell, header, ports, node_of)]
+    L = _deck_head(f"check_logic {cell}", corner, cell, header, ports, node_of)
     for i, p in enumerate(inputs):
         pts = [(0.0, seq[0][i])]
         for k in range(1, nsteps):
@@ -538,12 +542,7 @@ def tie_level(
             if p != output:
                 others.append(p)
     out = node_of[output]
-    L = [f"* slewlab tie_level {cell}.{output} corner={corner}",
-         f".lib {lib} {lib_section}",
-         ".include dut.spice",
-         f".temp {temp}",
-         f"Vdd vdd 0 {vdd}",
-         _instance(cell, header, ports, node_of)]
+    L = _deck_head(f"tie_level {cell}.{output}", corner, cell, header, ports, node_of)
     for p in others:
         L.append(f"R_{p} {node_of[p]} 0 1G")
     # Current flows into the source's + node and out of its - node.
