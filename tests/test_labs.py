@@ -42,8 +42,7 @@ def test_lab_folder(name):
 
 
 def test_handouts_cite_sections_that_exist():
-    if not REF_FILE.is_file():
-        pytest.skip("shared references not beside the repository")
+    assert REF_FILE.is_file(), f"{REF_FILE} missing: shared/ must lie beside the repository"
     ref = REF_FILE.read_text()
     for name in config.names():
         for sec in re.findall(r'section "([^"]+)"', config.load(name).handout.read_text()):
@@ -138,6 +137,5 @@ def test_lab2_figures_and_plot(tmp_path):
     assert 0.3 < x["n_stack"] < 1 and 0.3 < x["p_stack"] < 1
     md = report.lab2_md(r) + report.lab2_explain(r)
     assert "4/3" in md and "5/3" in md
-    pytest.importorskip("matplotlib")
     files = report.plot("lab2_nand_nor", r, tmp_path / "png")
     assert files and all(f.stat().st_size > 1000 and f.read_bytes()[:4] == b"\x89PNG" for f in files)

@@ -8,7 +8,6 @@ import fcntl
 import os
 import pickle
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -27,8 +26,6 @@ RESIM_TOL = 0.10
 STA_SLEW, STA_LOAD = 0.08, 0.01          # ns at the chain input, pF at its output
 STA_TOL = 1e-4                           # relative: OpenSTA and our lookup do the same NLDM sums
 
-pytestmark = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("ngspice") is None,
-                                reason="needs ngspice and OpenSTA (sta)")
 
 
 def _shared_dir(tmp_path_factory) -> Path:

@@ -6,8 +6,6 @@ once from one module fixture and run in parallel; the tests then only look at re
 
 from __future__ import annotations
 
-import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,10 +15,6 @@ from slewlab.verify.model import SimError, truth_table
 from slewlab.verify.sim import (CORNERS, arc_sequence, check_logic, gray_sequence, subckt_ports,
                                 tie_level)
 
-pytestmark = pytest.mark.skipif(
-    not (shutil.which("ngspice") and shutil.which("iverilog") and os.environ.get("PDK_ROOT")),
-    reason="needs ngspice, iverilog and PDK_ROOT",
-)
 
 N = "sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"
 P = "sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15"
