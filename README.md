@@ -85,3 +85,11 @@ ngspice on the R+C extraction at tt, the trainee's cell and the reference in the
 Exit 0 all pass, 1 a check failed, 2 usage; bad input: 3 missing file, 4 not a layout,
 5 top cell, 6 missing pins, 7 no placement boundary, 8 Magic cannot extract, 9 set-up.
 Plots (`--png`) need matplotlib (in `requirements.txt`) and are never committed.
+
+## Time on this kind of machine
+
+`make test` from a fresh clone on 2 cores: about 29 minutes (cell generation 6.6 min, the
+suite 20.5 min). Generating the library takes 749 s on 1 core and 188 s on 8 (the largest
+cells, buf_4/buf_8/nand2_2/nor2_2, route in 110-180 s each with one solver worker, the only
+setting whose result is reproducible). The full tool set named by the issues was available;
+nothing was substituted.
