@@ -4,9 +4,8 @@ import gdstk
 
 from .. import template as T
 from .. import tech
-from .netlist import POWER
 from .place import Placement
-from .route import Node, Routed
+from .route import Node, Routed, contact_rows
 
 NM = 1e-3  # gdstk works in um
 
@@ -171,7 +170,6 @@ def tap_cell(name: str) -> gdstk.Cell:
     x = width // 2
     cell = gdstk.Cell(name)
     cell.add(*frame(width), *implants(width, swapped=True))
-    from .route import contact_rows
     for side, rail in (("n", 0), ("p", T.HEIGHT)):
         y0, y1 = (T.ND0, T.ND1_MAX) if side == "n" else (T.PD0_MIN, T.PD1)
         cell.add(rect(tech.TAP, x - T.SLOT, y0, x + T.SLOT, y1))
