@@ -31,6 +31,7 @@ from .. import paths
 from ..verify import magic
 from ..verify.tools import pdk_path
 from . import characterize as ch
+from . import liberty
 from .liberty import cell_area
 
 SLEW_NS = 0.05
@@ -60,13 +61,11 @@ def pairs() -> list[tuple[str, str]]:
             if re.fullmatch(r"slewlab_(inv|buf|nand2|nor2)_\d+", n)]
 
 
+KIT_BOUNDARY = (236, 0)   # the kit's cells draw their boundary on 236/0
+
+
 def kit_area(name: str, lib: gdstk.Library) -> float:
-    c = next(c for c in lib.cells if c.name == name)
-    boxes = [p.bounding_box() for p in c.polygons if (p.layer, p.datatype) == (236, 0)]
-    if len(boxes) != 1:
-        raise ValueError(f"{name}: expected one prBoundary (236/0), found {len(boxes)}")
-    (x0, y0), (x1, y1) = boxes[0]
-    return round((x1 - x0) * (y1 - y0), 6)
+    return liberty.boundary_area(lib, name, KIT_BOUNDARY)
 
 
 @dataclass

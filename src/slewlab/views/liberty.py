@@ -21,7 +21,7 @@ from pathlib import Path
 
 import gdstk
 
-from .. import paths
+from .. import paths, tech
 from ..verify import cell as vcell
 from . import characterize as ch
 
@@ -36,15 +36,19 @@ def lib_path(corner: str, outdir: Path = VIEWS) -> Path:
     return Path(outdir) / f"{LIB}__{corner}.lib"
 
 
-def cell_area(name: str, build: Path = paths.BUILD) -> float:
-    """Area of the cell's placement boundary (235/4), um^2."""
-    lib = gdstk.read_gds(str(vcell.gds(name, build)))
+def boundary_area(lib: gdstk.Library, name: str, layer: tuple[int, int]) -> float:
+    """Area (um^2) of the one boundary rectangle of cell `name` on `layer`."""
     c = next(c for c in lib.cells if c.name == name)
-    boxes = [p.bounding_box() for p in c.polygons if (p.layer, p.datatype) == (235, 4)]
+    boxes = [p.bounding_box() for p in c.polygons if (p.layer, p.datatype) == layer]
     if len(boxes) != 1:
-        raise ValueError(f"{name}: expected one placement boundary (235/4), found {len(boxes)}")
+        raise ValueError(f"{name}: expected one boundary on {layer[0]}/{layer[1]}, found {len(boxes)}")
     (x0, y0), (x1, y1) = boxes[0]
     return round((x1 - x0) * (y1 - y0), 6)
+
+
+def cell_area(name: str, build: Path = paths.BUILD) -> float:
+    """Area of our cell's placement boundary (prBoundary 235/4), um^2."""
+    return boundary_area(gdstk.read_gds(str(vcell.gds(name, build))), name, tech.PR_BOUNDARY)
 
 
 def fmt(x: float) -> str:
