@@ -1,4 +1,5 @@
-"""One cell from its source folder to GDS and a short report: parse, place, route, draw."""
+"""One cell from its source folder to GDS and a short report: parse, fold, place, route,
+draw. Every step is deterministic; where a solver stopped at its budget, the gap is kept."""
 import json
 import time
 from dataclasses import dataclass, field
@@ -6,7 +7,12 @@ from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from . import columns, draw, netlist, pin_access, place, route
+from . import draw, fingers, layout, netlist, place, route
+from .netlist import NetlistError
+
+ORDER_TRIES = 2         # orders tried per folding and break count
+EXTRA_BREAKS = 2        # then placements with up to this many more diffusion breaks
+ACCESS_SLACK = 80       # a column this close to a met2 track can reach it with li1
 
 
 @dataclass
@@ -14,9 +20,13 @@ class CellBuild:
     name: str
     gds: Path
     sites: int
-    pins: dict[str, int] = field(default_factory=dict)   # pin -> free met1 tracks
+    pins: dict[str, int] = field(default_factory=dict)   # pin -> access points
     breaks: int = 0
     seconds: float = 0.0
+    place_gap: float = 0.0
+    route_gap: float = 0.0
+    met1_fraction: float = 0.0
+    layers: str = "li"
 
     @property
     def width_um(self) -> float:
@@ -31,19 +41,66 @@ def fill_sites(name: str) -> int:
     return int(name.rsplit("_", 1)[1])
 
 
-EXTRA_SITES = 2   # sites the router may add to the placer's width before giving up
+def _placements(sub: netlist.Subckt):
+    """Candidate placements, narrowest first: both foldings (even finger counts share
+    drains; the plain count may be narrower), then the next-best orders."""
+    found = []
+    for even in (True, False):
+        cols = fingers.columns(sub, prefer_even=even)
+        least = None
+        for extra in range(EXTRA_BREAKS + 1):
+            seen: list[tuple[int, ...]] = []
+            for _ in range(ORDER_TRIES):
+                try:
+                    pl = place.solve(cols, exclude=seen,
+                                     min_breaks=0 if least is None else least + extra)
+                except NetlistError:
+                    break
+                least = pl.breaks if least is None else least
+                seen.append(pl.order)
+                found.append((layout.sites_for(pl.span), not even, len(found), pl))
+    if not found:
+        raise NetlistError(f"{sub.name}: no placement of its gate columns exists")
+    return [pl for *_, pl in sorted(found, key=lambda f: f[:3])]
 
 
-def _route(name: str, pl: place.Placement, ports: list[str]) -> route.Routed:
-    """Route; if the placer's width leaves no room, widen one site at a time."""
-    base = pl.sites
-    for extra in range(EXTRA_SITES + 1):
-        pl.sites = base + extra
-        try:
-            return route.solve(pl, ports)
-        except netlist.NetlistError as e:
-            last = e
-    raise netlist.NetlistError(f"{name} does not fit in {base}..{pl.sites} sites: {last}")
+def _x0_candidates(pl: place.Placement, ports: list[str]) -> list[int]:
+    """First-gate positions in the site slack, best pin alignment with met2 first."""
+    lo, hi = layout.x_range(pl)
+    pins = set(ports)
+    scored = []
+    for x0 in range(lo, hi + 1, 5):
+        st = layout.realize(pl, x0, ports)
+        xs = [t.x for t in st.diff_terms if t.net in pins]
+        xs += [g.x + j for g in st.gate_terms if g.net in pins for j in (-T.HALF_PITCH, 0, T.HALF_PITCH)]
+        tracks = T.met2_tracks(st.width)
+        score = sum(min(abs(x - t) for t in tracks) <= ACCESS_SLACK for x in xs)
+        scored.append((-score, x0))
+    best = sorted(scored)
+    out = [best[0][1]]
+    out += [x0 for s, x0 in best if s != best[0][0]][:1]
+    return out
+
+
+def _route(sub: netlist.Subckt):
+    """The first placement, finger anchor and x offset that routes (li1 alone before
+    li1 + met1): narrowest placement first, short gates (anchor 'gate') first."""
+    last = None
+    for pl in _placements(sub):
+        for anchor in layout.ANCHORS:
+            for x0 in _x0_candidates(pl, sub.ports):
+                st = layout.realize(pl, x0, sub.ports, anchor)
+                try:
+                    return pl, st, route.solve(st, sub.ports)
+                except NetlistError as e:
+                    last = e
+    raise NetlistError(f"{sub.name}: no placement routes: {last}")
+
+
+def met1_fraction(st: layout.Static, shapes) -> float:
+    """Area of in-cell met1 over the cell's interior (between the rails)."""
+    interior = st.width * (T.HEIGHT - 2 * T.RAIL_MET1_HALF)
+    return sum(r.area for _, r in shapes if r.layer == "m1") / interior
 
 
 def generate(name: str, out_dir: Path | None = None) -> CellBuild:
@@ -60,18 +117,17 @@ def generate(name: str, out_dir: Path | None = None) -> CellBuild:
     elif kind == "fill":
         cell, res = draw.fill_cell(name, fill_sites(name)), CellBuild(name, gds, fill_sites(name))
     else:
-        pl = place.solve(columns.columns(sub))
-        rt = _route(name, pl, sub.ports)
-        scores = pin_access.score(rt, pl.slots)
-        low = {p: s for p, s in scores.items() if s < pin_access.MIN_TRACKS}
-        if low:
-            raise netlist.NetlistError(f"{name}: pins reach too few free met1 tracks: {low}")
-        cell = draw.logic_cell(name, pl, rt)
-        res = CellBuild(name, gds, pl.sites, scores, pl.breaks)
+        pl, st, rt = _route(sub)
+        cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access)
+        res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
+                        pl.breaks, place_gap=pl.gap, route_gap=rt.gap,
+                        met1_fraction=met1_fraction(st, rt.shapes), layers="+".join(rt.layers))
     draw.write(cell, gds)
     res.seconds = time.perf_counter() - t0
     (out_dir / "build.json").write_text(json.dumps(
         {"name": name, "sites": res.sites, "pins": res.pins, "breaks": res.breaks,
+         "place_gap": round(res.place_gap, 4), "route_gap": round(res.route_gap, 4),
+         "met1_fraction": round(res.met1_fraction, 4), "layers": res.layers,
          "seconds": round(res.seconds, 2)}, indent=1))
     return res
 
@@ -83,6 +139,9 @@ def report_md(res: CellBuild) -> str:
              f"({res.area_um2} um^2)",
              f"- diffusion breaks: {res.breaks}"]
     if res.pins:
-        lines.append(f"- pin access (free met1 tracks per pin, minimum {pin_access.MIN_TRACKS}): "
-                     + ", ".join(f"{p} {s}" for p, s in sorted(res.pins.items())))
+        lines += [f"- placement: {'optimal' if res.place_gap == 0 else f'gap {res.place_gap:.1%}'}; "
+                  f"routing ({res.layers}): {'optimal' if res.route_gap == 0 else f'gap {res.route_gap:.1%}'}",
+                  f"- met1 inside the cell: {res.met1_fraction:.1%} of the interior",
+                  "- pin access (via points on met1 x met2 track crossings): "
+                  + ", ".join(f"{p} {s}" for p, s in sorted(res.pins.items()))]
     return "\n".join(lines) + "\n"

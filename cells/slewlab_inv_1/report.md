@@ -2,4 +2,6 @@
 
 - size: 3 sites = 1.38 x 5.44 um (7.5072 um^2)
 - diffusion breaks: 0
-- pin access (free met1 tracks per pin, minimum 2): A 3, Y 3
+- placement: optimal; routing (li): optimal
+- met1 inside the cell: 0.0% of the interior
+- pin access (via points on met1 x met2 track crossings): A 2, Y 4

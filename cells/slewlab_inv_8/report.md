@@ -1,5 +1,7 @@
 # slewlab_inv_8
 
-- size: 6 sites = 2.76 x 5.44 um (15.0144 um^2)
+- size: 4 sites = 1.84 x 5.44 um (10.0096 um^2)
 - diffusion breaks: 0
-- pin access (free met1 tracks per pin, minimum 2): A 8, Y 8
+- placement: optimal; routing (li): optimal
+- met1 inside the cell: 0.0% of the interior
+- pin access (via points on met1 x met2 track crossings): A 2, Y 24

@@ -1,5 +1,7 @@
 # slewlab_nand2_2
 
-- size: 6 sites = 2.76 x 5.44 um (15.0144 um^2)
+- size: 5 sites = 2.30 x 5.44 um (12.512 um^2)
 - diffusion breaks: 0
-- pin access (free met1 tracks per pin, minimum 2): A 2, B 4, Y 13
+- placement: optimal; routing (li+m1): optimal
+- met1 inside the cell: 6.3% of the interior
+- pin access (via points on met1 x met2 track crossings): A 2, B 2, Y 4

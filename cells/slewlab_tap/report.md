@@ -1,4 +1,4 @@
 # slewlab_tap
 
-- size: 2 sites = 0.92 x 5.44 um (5.0048 um^2)
+- size: 1 sites = 0.46 x 5.44 um (2.5024 um^2)
 - diffusion breaks: 0
