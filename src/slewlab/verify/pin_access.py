@@ -1,0 +1,194 @@
+"""OpenROAD pin access per macro pin, read back from the database.
+
+How the access points are read (OpenROAD 26Q2): after `pin_access`, the block's
+`getAccessPoints` lists every dbAccessPoint; each gives its dbMPin (so master and pin),
+`getPoint` (relative to the lower-left corner of the placed instance, in its placed
+orientation), its layer and `hasAccess UP` (a via up from the pin layer is legal
+there). The access types (OnGrid, HalfGrid, ...) and the via lists come back as opaque
+SWIG pointers in Tcl and Python, and nothing in the API names the unique instance an
+access point belongs to. So:
+- every probe design holds ONE instance of each master in ONE orientation (one run per
+  orientation), so an access point's master pin identifies its unique instance;
+- "on a crossing" is decided here from the point itself: its design x on a met2 track
+  and its y on a met1 track, the tracks being those the database holds after sourcing
+  the kit's sky130hd platform's $FLOW_HOME/platforms/sky130hd/make_tracks.tcl;
+- a "via access point" is an access point with `hasAccess UP`.
+A pin whose access points all lack UP is planar-only; a pin OpenROAD finds no access
+point for (DRT-0073) counts 0.
+"""
+from __future__ import annotations
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .lef_macros import Macro
+from .tools import ToolError, clean_dir, run
+
+ORIENTS = ("N", "FN", "FS", "S")
+ROW_OF = {"N": "N", "FN": "N", "FS": "FS", "S": "FS"}
+GAP_SITES = 4
+DBU = 1000
+
+
+@dataclass(frozen=True)
+class Tracks:
+    """Track patterns (origin, pitch in nm) of the met2 columns and met1 rows."""
+    xs: tuple[tuple[int, int], ...]
+    ys: tuple[tuple[int, int], ...]
+
+    def crossing(self, x: int, y: int) -> bool:
+        return any((x - o) % p == 0 for o, p in self.xs) and \
+            any((y - o) % p == 0 for o, p in self.ys)
+
+
+def make_tracks_file() -> Path:
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise ToolError("FLOW_HOME is not set (OpenROAD-flow-scripts)")
+    p = Path(home) / "platforms" / "sky130hd" / "make_tracks.tcl"
+    if not p.exists():
+        raise ToolError(f"not found: {p}")
+    return p
+
+
+def parse_tracks(text: str) -> Tracks:
+    """Tracks as the database holds them after make_tracks (SLEWLAB_TRACK lines)."""
+    xs, ys = [], []
+    for ln in text.splitlines():
+        w = ln.split()
+        if w[:1] == ["SLEWLAB_TRACK"]:
+            (xs if w[1] == "met2" else ys).append((int(w[2]), int(w[4])))
+    if not xs or not ys:
+        raise ToolError("openroad reported no met1/met2 tracks")
+    return Tracks(tuple(xs), tuple(ys))
+
+
+@dataclass
+class PinAccess:
+    macro: str
+    pin: str
+    orient: str
+    total: int = 0          # access points of any kind
+    via: int = 0            # with a legal via up
+    via_on_grid: int = 0    # ... on a met1-track x met2-track crossing
+
+
+def probe_def(macros: list[Macro], orient: str, site: str, site_w: float,
+              row_h: float) -> str:
+    """One instance of each macro in `orient`, every signal pin on a net of its own."""
+    sw = round(site_w * DBU)
+    x0, y0 = 10 * sw, round(row_h * DBU)      # on both track grids (site = met2 pitch)
+    comps, nets, x = [], [], x0
+    for k, m in enumerate(macros):
+        comps.append(f"- u{k} {m.name} + PLACED ( {x} {y0} ) {orient} ;")
+        nets += [f"- u{k}_{p} ( u{k} {p} ) ;" for p in m.inputs + m.outputs]
+        x += round(m.width * DBU) + GAP_SITES * sw
+    width = x - x0
+    die = (x + x0, 3 * y0)
+    return "\n".join([
+        "VERSION 5.8 ;", "DESIGN probe ;", f"UNITS DISTANCE MICRONS {DBU} ;",
+        f"DIEAREA ( 0 0 ) ( {die[0]} {die[1]} ) ;",
+        f"ROW r0 {site} {x0} {y0} {ROW_OF[orient]} DO {width // sw} BY 1 STEP {sw} 0 ;",
+        f"COMPONENTS {len(comps)} ;", *comps, "END COMPONENTS",
+        f"NETS {len(nets)} ;", *nets, "END NETS", "END DESIGN", ""])
+
+
+def tcl_read(lefs: list[Path], def_file: str) -> str:
+    return "".join(f"read_lef {{{Path(p).resolve()}}}\n" for p in lefs) + \
+        f"read_def {{{def_file}}}\nsource {{{make_tracks_file()}}}\n"
+
+
+# met2 column patterns and met1 row patterns: "SLEWLAB_TRACK layer origin count step"
+TRACKS_TCL = """
+set blk [ord::get_db_block]
+foreach {layer axis} {met2 X met1 Y} {
+  set tg [$blk findTrackGrid [[ord::get_db_tech] findLayer $layer]]
+  for {set i 0} {$i < [$tg getNumGridPatterns$axis]} {incr i} {
+    puts "SLEWLAB_TRACK $layer [$tg getGridPattern$axis $i]"
+  }
+}
+"""
+
+DUMP_TCL = TRACKS_TCL + """
+if {[catch {pin_access} msg]} { puts "SLEWLAB_PA_ERROR $msg" }
+foreach inst [$blk getInsts] {
+  puts "SLEWLAB_INST [$inst getName] [[$inst getMaster] getName] [$inst getLocation]"
+}
+foreach ap [$blk getAccessPoints] {
+  set mp [$ap getMPin]
+  if {$mp eq "NULL"} { continue }
+  set mt [$mp getMTerm]
+  puts "SLEWLAB_AP [[$mt getMaster] getName] [$mt getName] [$ap getPoint] [$ap hasAccess UP]"
+}
+puts SLEWLAB_DONE
+"""
+
+def parse_probe(text: str, orient: str, macros: list[Macro]) -> list[PinAccess]:
+    if "SLEWLAB_DONE" not in text:
+        raise ToolError("openroad stopped before the pin-access dump")
+    tracks = parse_tracks(text)
+    loc = {}
+    for ln in text.splitlines():
+        w = ln.split()
+        if w[:1] == ["SLEWLAB_INST"]:
+            loc[w[2]] = (int(w[3]), int(w[4]))
+    res = {(m.name, p): PinAccess(m.name, p, orient) for m in macros for p in m.inputs + m.outputs}
+    for ln in text.splitlines():
+        w = ln.split()
+        if w[:1] != ["SLEWLAB_AP"] or (w[1], w[2]) not in res:
+            continue
+        pa = res[(w[1], w[2])]
+        x, y = loc[w[1]][0] + int(w[3]), loc[w[1]][1] + int(w[4])
+        up = w[5] == "1"
+        pa.total += 1
+        pa.via += up
+        pa.via_on_grid += up and tracks.crossing(x, y)
+    return list(res.values())
+
+
+def probe(lefs: list[Path], macros: list[Macro], site: str, site_w: float, row_h: float,
+          orient: str, workdir: Path) -> list[PinAccess]:
+    """Run OpenROAD pin access on one orientation of every macro."""
+    wd = clean_dir(workdir)
+    (wd / "probe.def").write_text(probe_def(macros, orient, site, site_w, row_h))
+    (wd / "probe.tcl").write_text(tcl_read(lefs, "probe.def") + DUMP_TCL)
+    out = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "probe.tcl"],
+              cwd=wd, timeout=600)
+    (wd / "probe.log").write_text(out)
+    return parse_probe(out, orient, macros)
+
+
+def probe_all(lefs: list[Path], macros: list[Macro], site: str, site_w: float,
+              row_h: float, workdir: Path, jobs: int = 2) -> list[PinAccess]:
+    """Pin access of every signal pin in all four orientations (one run each)."""
+    with ThreadPoolExecutor(jobs) as ex:
+        futs = [ex.submit(probe, lefs, macros, site, site_w, row_h, o, Path(workdir) / o)
+                for o in ORIENTS]
+        return [pa for f in futs for pa in f.result()]
+
+
+def worst(results: list[PinAccess]) -> dict[tuple[str, str], PinAccess]:
+    """Per (macro, pin) the orientation with the fewest on-grid via access points."""
+    out: dict[tuple[str, str], PinAccess] = {}
+    for r in results:
+        k = (r.macro, r.pin)
+        if k not in out or (r.via_on_grid, r.via, r.total) < \
+                (out[k].via_on_grid, out[k].via, out[k].total):
+            out[k] = r
+    return out
+
+
+def table(results: list[PinAccess]) -> str:
+    """Markdown: per pin the access points in each orientation (via on grid / via / all)."""
+    by = {}
+    for r in results:
+        by.setdefault((r.macro, r.pin), {})[r.orient] = r
+    lines = ["| cell | pin | " + " | ".join(ORIENTS) + " | min via on grid |",
+             "|---|---|" + "---|" * (len(ORIENTS) + 1)]
+    for (m, p), d in sorted(by.items()):
+        cells = [f"{d[o].via_on_grid}/{d[o].via}/{d[o].total}" if o in d else "-" for o in ORIENTS]
+        lo = min(d[o].via_on_grid for o in d)
+        lines.append(f"| {m} | {p} | " + " | ".join(cells) + f" | {lo} |")
+    return "\n".join(lines)
