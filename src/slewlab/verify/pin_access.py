@@ -112,6 +112,7 @@ foreach {layer axis} {met2 X met1 Y} {
 """
 
 DUMP_TCL = TRACKS_TCL + """
+set_routing_layers -signal met1-met5
 if {[catch {pin_access} msg]} { puts "SLEWLAB_PA_ERROR $msg" }
 foreach inst [$blk getInsts] {
   puts "SLEWLAB_INST [$inst getName] [[$inst getMaster] getName] [$inst getLocation]"

@@ -1,8 +1,8 @@
 """A dense placed design for the routability bench, written as DEF.
 
 Rows alternate N / FS as a placer abuts them (shared rails); in every row half the
-logic cells are mirrored (FN in N rows, S in FS rows), so every pin is seen in all
-four orientations. Taps start every `tap_pitch` sites, the logic cells between them
+logic cells are mirrored (FN in N rows, S in FS rows): each master alternates between
+the two orientations of a row, so every pin is seen in all four orientations. Taps start every `tap_pitch` sites, the logic cells between them
 are drawn in turn from a shuffled deck of all logic cells (so each appears about
 equally often), the free sites are spread between them at random and filled with the
 library's fillers. Nets: every output drives 1..3 nearby inputs, every input is driven,
@@ -24,6 +24,7 @@ N_PRIMARY = 4              # primary inputs and outputs each
 NEAREST = 6                # an output picks its loads among this many nearest free inputs
 ROW_ORIENT = ("N", "FS")
 MIRROR = {"N": "FN", "FS": "S"}
+POWER_NET, GROUND_NET = "VDD", "VSS"   # the names the sky130hd platform's pdn.tcl uses
 
 
 @dataclass
@@ -33,7 +34,7 @@ class Library:
     site_w: float              # um
     row_h: float
     logic: list[Macro]
-    tap: Macro
+    tap: Macro | None          # None: the library can be probed, not placed
     fills: list[Macro]         # any order
     tap_pitch_sites: int       # tap start to tap start
 
@@ -128,7 +129,8 @@ def _segment(free: int, tap_w: int, util: float, deck: _Deck, lib: Library,
     return out
 
 
-def _place_row(d: Design, r: int, deck: _Deck, util: float, rng: random.Random) -> None:
+def _place_row(d: Design, r: int, deck: _Deck, util: float, rng: random.Random,
+               seen: dict[tuple[str, str], int]) -> None:
     lib = d.lib
     x0, y0, _, _ = d.core
     y = y0 + r * lib.row_h
@@ -152,7 +154,8 @@ def _place_row(d: Design, r: int, deck: _Deck, util: float, rng: random.Random) 
                 for m in _fillers(item, fills):
                     put(m, orient)
             else:
-                put(item, MIRROR[orient] if rng.random() < 0.5 else orient)
+                k = seen[(item.name, orient)] = seen.get((item.name, orient), 0) + 1
+                put(item, MIRROR[orient] if k % 2 == 0 else orient)
 
 
 def _dist(a: tuple[float, float], b: tuple[float, float]) -> float:
@@ -214,11 +217,14 @@ def _name_nets(d: Design, outs, loads, primary_in) -> None:
 def build(lib: Library, rows: int, sites: int, util: float, seed: int,
           name: str = "routability") -> Design:
     """Place and connect the design; ValueError when it cannot reach `util`."""
+    if lib.tap is None or not lib.fills:
+        raise ValueError(f"library {lib.name} has no tap cell or no fillers to place")
     rng = random.Random(seed)
     d = Design(name, lib, rows, sites)
     deck = _Deck(sorted(lib.logic, key=lambda m: m.name), rng)
+    seen: dict[tuple[str, str], int] = {}
     for r in range(rows):
-        _place_row(d, r, deck, util, rng)
+        _place_row(d, r, deck, util, rng, seen)
     _connect(d, rng)
     return d
 
@@ -246,7 +252,8 @@ def to_def(d: Design) -> str:
               "+ USE SIGNAL ;" for p, dr in d.io.items()]
     lines.append("END PINS")
     lines.append("SPECIALNETS 2 ;")
-    lines += ["- VPWR + USE POWER ;", "- VGND + USE GROUND ;", "END SPECIALNETS"]
+    lines += [f"- {POWER_NET} + USE POWER ;", f"- {GROUND_NET} + USE GROUND ;",
+              "END SPECIALNETS"]
     lines.append(f"NETS {len(d.nets)} ;")
     for n, conns in d.nets.items():
         lines.append(f"- {n} " + " ".join(f"( {a} {b} )" for a, b in conns) + " ;")

@@ -15,17 +15,24 @@ distance) and fill_1/2/4/8. Kit cells are read from $PDK_ROOT at run time only.
 """
 from __future__ import annotations
 
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from .lef_macros import Macro, read_macros
-from .placed_design import Library, tap_pitch_sites
+from . import pin_access, placed_design, route_run
+from .lef_macros import Macro, obs_on_pins, read_macros
+from .pin_access import PinAccess
+from .placed_design import Design, Library, tap_pitch_sites
+from .route_run import RouteResult
 from .tools import pdk_path
 
 TECH_LEF = ("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 KIT_LEF = ("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 OUR_LEF = paths.ROOT / "views" / "slewlab.lef"
+REPORT = paths.ROOT / "docs" / "routability.md"
 KIT = "sky130_fd_sc_hd__"
 KIT_SITE = "unithd"
 KIT_TAP = KIT + "tapvpwrvgnd_1"
@@ -51,9 +58,10 @@ def our_library(lef: Path = OUR_LEF) -> tuple[Library, list[Path]]:
     macros = read_macros(lef)
     site_w, row_h = _site_size(lef, T.SITE)
     by_kind = {k: [m for m in macros.values() if m.kind == k] for k in ("logic", "tap", "fill")}
-    if not by_kind["logic"] or len(by_kind["tap"]) != 1 or not by_kind["fill"]:
-        raise ValueError(f"{lef}: needs logic cells, one tap cell and fillers")
-    lib = Library("ours", T.SITE, site_w, row_h, by_kind["logic"], by_kind["tap"][0],
+    if not by_kind["logic"] or len(by_kind["tap"]) > 1:
+        raise ValueError(f"{lef}: needs logic cells and at most one tap cell")
+    tap = by_kind["tap"][0] if by_kind["tap"] else None
+    lib = Library("ours", T.SITE, site_w, row_h, by_kind["logic"], tap,
                   by_kind["fill"], tap_pitch_sites(T.MAX_TAP_PITCH / 1000, site_w))
     return lib, [pdk_path(*TECH_LEF), Path(lef)]
 
@@ -88,3 +96,120 @@ def library(which: str, lef: Path = OUR_LEF) -> tuple[Library, list[Path]]:
 
 def signal_pins(macros: list[Macro]) -> list[tuple[str, str]]:
     return [(m.name, p) for m in macros for p in m.inputs + m.outputs]
+
+
+# ---- the measurement --------------------------------------------------------------------
+
+# Block size: two of our tap pitches wide (plus a tap), 8 of our rows (16 kit rows) tall.
+BLOCK_ROWS_TALL = 8
+DEFAULT_UTIL = 0.6
+DEFAULT_ITERS = 6     # detailed-route iterations 0..5 (the kit's block is clean after 4)
+MIN_VIA_AP = 2        # via access points on track crossings each signal pin needs
+
+
+@dataclass
+class Measurement:
+    lib: str
+    design: Design
+    access: list[PinAccess]
+    obs_on_pins: list[str]
+    route: RouteResult
+    seconds: float
+
+    def worst(self) -> dict[tuple[str, str], PinAccess]:
+        return pin_access.worst(self.access)
+
+    def short_pins(self, need: int = MIN_VIA_AP) -> list[str]:
+        """Signal pins with fewer than `need` via access points on crossings."""
+        return [f"{m}/{p} {r.orient}: {r.via_on_grid}" for (m, p), r in sorted(self.worst().items())
+                if r.via_on_grid < need]
+
+    def planar_only(self) -> list[str]:
+        return [f"{m}/{p}" for (m, p), r in sorted(self.worst().items()) if r.via == 0]
+
+
+def block_size(lib: Library) -> tuple[int, int]:
+    """(rows, sites per row) of the bench block for `lib`: the same area for every library."""
+    h = BLOCK_ROWS_TALL * T.HEIGHT / 1000
+    w = (2 * tap_pitch_sites(T.MAX_TAP_PITCH / 1000, T.SITE_W / 1000) + T.TAP_SITES) \
+        * T.SITE_W / 1000
+    return round(h / lib.row_h), round(w / lib.site_w)
+
+
+def measure(which: str, workdir: Path, util: float = DEFAULT_UTIL, seed: int = 1,
+            iters: int = DEFAULT_ITERS, jobs: int = 2, lef: Path = OUR_LEF,
+            log=print) -> Measurement:
+    """Pin access, LEF OBS check, placed design and routing of one library."""
+    t0 = time.perf_counter()
+    lib, lefs = library(which, lef)
+    rows, sites = block_size(lib)
+    design = placed_design.build(lib, rows, sites, util, seed)
+    log(f"[{which}] {len(design.insts)} instances in {rows} rows x {sites} sites, "
+        f"utilisation {design.utilisation():.1%}, {len(design.nets)} nets")
+    workdir = Path(workdir)
+    with ThreadPoolExecutor(2) as ex:
+        fr = ex.submit(route_run.route, lefs, placed_design.to_def(design), iters,
+                       workdir / "route", max(1, jobs))
+        access = pin_access.probe_all(lefs, lib.logic, lib.site, lib.site_w, lib.row_h,
+                                      workdir / "pin_access", max(1, jobs - 1))
+        log(f"[{which}] pin access done ({time.perf_counter() - t0:.0f} s), routing ...")
+        route = fr.result()
+    names = {m.name for m in lib.logic}
+    obs = obs_on_pins({n: m for n, m in read_macros(lefs[-1]).items() if n in names})
+    m = Measurement(which, design, access, obs, route, time.perf_counter() - t0)
+    log(f"[{which}] detailed route: violations per iteration {route.per_iter}, "
+        f"final {route.final} ({m.seconds:.0f} s)")
+    return m
+
+
+def verdict(m: Measurement) -> list[str]:
+    """What keeps the library from passing ([] = routable by this bench's rules)."""
+    bad = []
+    if m.route.final != 0:
+        bad.append(f"{m.route.final} detailed-route violations after {m.route.iterations} "
+                   "iterations")
+    short = m.short_pins()
+    if short:
+        bad.append(f"{len(short)} signal pins with < {MIN_VIA_AP} via access points on "
+                   f"track crossings: {', '.join(short)}")
+    if m.obs_on_pins:
+        bad.append(f"{len(m.obs_on_pins)} OBS rectangles touch a pin on its layer: "
+                   + "; ".join(m.obs_on_pins[:3]) + (" ..." if len(m.obs_on_pins) > 3 else ""))
+    return bad
+
+
+def _summary_rows(ms: list[Measurement]) -> list[str]:
+    rows = [("instances (logic cells)", lambda m: f"{len(m.design.insts)} "
+             f"({sum(i.macro.kind == 'logic' for i in m.design.insts)})"),
+            ("logic utilisation", lambda m: f"{m.design.utilisation():.1%}"),
+            ("nets", lambda m: str(len(m.design.nets))),
+            ("detailed-route violations per iteration", lambda m: " ".join(map(str, m.route.per_iter))),
+            ("**final violations**", lambda m: f"**{m.route.final}**"),
+            ("signal pins", lambda m: str(len(m.worst()))),
+            (f"pins with >= {MIN_VIA_AP} via APs on crossings (worst orientation)",
+             lambda m: str(len(m.worst()) - len(m.short_pins()))),
+            ("planar-only pins (no via AP)", lambda m: str(len(m.planar_only()))),
+            ("OBS touching a pin on its layer", lambda m: str(len(m.obs_on_pins))),
+            ("run time (s)", lambda m: f"{m.seconds:.0f}")]
+    out = ["| | " + " | ".join(m.lib for m in ms) + " |", "|---|" + "---|" * len(ms)]
+    out += [f"| {name} | " + " | ".join(f(m) for m in ms) + " |" for name, f in rows]
+    return out
+
+
+def report_md(ms: list[Measurement], util: float, seed: int, iters: int) -> str:
+    lines = ["# Routability, measured by OpenROAD", "",
+             "Generated by `slewlab routability --lib both --report` "
+             f"(utilisation target {util}, seed {seed}, detailed_route bounded to {iters} "
+             "iterations); see src/slewlab/verify/routability.py. Tech LEF: the kit's "
+             "sky130_fd_sc_hd__nom.tlef; tracks and power grid from the sky130hd platform. "
+             "The block is the same size for both libraries; rows alternate N/FS and every "
+             "logic cell is placed in all four orientations, with taps and fillers.", "",
+             *_summary_rows(ms), "",
+             "Pin access per signal pin: via access points on met1-track x met2-track "
+             "crossings / via access points / all access points, per orientation.", ""]
+    for m in ms:
+        lines += [f"## {m.lib}", "", pin_access.table(m.access), ""]
+        bad = verdict(m)
+        lines += [f"Verdict: {'routable' if not bad else 'NOT routable'}", ""]
+        lines += [f"- {b}" for b in bad] + ([""] if bad else [])
+    return "\n".join(lines)
