@@ -19,6 +19,7 @@ point for (DRT-0073) counts 0.
 from __future__ import annotations
 
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -76,14 +77,16 @@ class PinAccess:
 
 
 def probe_def(macros: list[Macro], orient: str, site: str, site_w: float,
-              row_h: float) -> str:
-    """One instance of each macro in `orient`, every signal pin on a net of its own."""
+              row_h: float, skip: frozenset = frozenset()) -> str:
+    """One instance of each macro in `orient`, every signal pin on a net of its own
+    (except the (macro, pin) pairs in `skip`, left unconnected)."""
     sw = round(site_w * DBU)
     x0, y0 = 10 * sw, round(row_h * DBU)      # on both track grids (site = met2 pitch)
     comps, nets, x = [], [], x0
     for k, m in enumerate(macros):
         comps.append(f"- u{k} {m.name} + PLACED ( {x} {y0} ) {orient} ;")
-        nets += [f"- u{k}_{p} ( u{k} {p} ) ;" for p in m.inputs + m.outputs]
+        nets += [f"- u{k}_{p} ( u{k} {p} ) ;" for p in m.inputs + m.outputs
+                 if (m.name, p) not in skip]
         x += round(m.width * DBU) + GAP_SITES * sw
     width = x - x0
     die = (x + x0, 3 * y0)
@@ -126,6 +129,14 @@ foreach ap [$blk getAccessPoints] {
 puts SLEWLAB_DONE
 """
 
+_NO_AP = re.compile(r"DRT-0073\] No access point for u(\d+)/(\S+?)[ .]")
+
+
+def no_access(text: str, macros: list[Macro]) -> set[tuple[str, str]]:
+    """(macro, pin) pairs OpenROAD found no access point for (it then stops pin access)."""
+    return {(macros[int(m.group(1))].name, m.group(2)) for m in _NO_AP.finditer(text)}
+
+
 def parse_probe(text: str, orient: str, macros: list[Macro]) -> list[PinAccess]:
     if "SLEWLAB_DONE" not in text:
         raise ToolError("openroad stopped before the pin-access dump")
@@ -151,14 +162,28 @@ def parse_probe(text: str, orient: str, macros: list[Macro]) -> list[PinAccess]:
 
 def probe(lefs: list[Path], macros: list[Macro], site: str, site_w: float, row_h: float,
           orient: str, workdir: Path) -> list[PinAccess]:
-    """Run OpenROAD pin access on one orientation of every macro."""
+    """Run OpenROAD pin access on one orientation of every macro. A pin without any
+    access point stops OpenROAD's pin access for all: it is counted 0 and the probe
+    runs again without it."""
     wd = clean_dir(workdir)
-    (wd / "probe.def").write_text(probe_def(macros, orient, site, site_w, row_h))
-    (wd / "probe.tcl").write_text(tcl_read(lefs, "probe.def") + DUMP_TCL)
-    out = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "probe.tcl"],
-              cwd=wd, timeout=600)
-    (wd / "probe.log").write_text(out)
-    return parse_probe(out, orient, macros)
+    skip: set[tuple[str, str]] = set()
+    while True:
+        (wd / "probe.def").write_text(probe_def(macros, orient, site, site_w, row_h,
+                                                frozenset(skip)))
+        (wd / "probe.tcl").write_text(tcl_read(lefs, "probe.def") + DUMP_TCL)
+        out = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                   "probe.tcl"], cwd=wd, timeout=600)
+        (wd / "probe.log").write_text(out)
+        if "SLEWLAB_PA_ERROR" not in out:
+            return parse_probe(out, orient, macros)
+        new = no_access(out, macros) - skip
+        if not new:
+            raise ToolError(f"openroad pin_access failed: {_pa_error(out)}")
+        skip |= new
+
+
+def _pa_error(text: str) -> str:
+    return next((ln for ln in text.splitlines() if "[ERROR" in ln), "no ERROR line")
 
 
 def probe_all(lefs: list[Path], macros: list[Macro], site: str, site_w: float,

@@ -30,6 +30,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | LEF view (SITE `slewlab_tall` + one MACRO a cell, Magic `lef write -pinonly`), committed | `views/slewlab.lef`, `src/slewlab/views/lef.py`, `slewlab lef [--out FILE]` / `make lef` |
 | Liberty views (NLDM 7x7, ngspice on the R+C extraction, tt_025C_1v80 and ss_100C_1v60), committed | `views/slewlab__<corner>.lib`, `src/slewlab/views/{characterize,liberty,libcheck}.py`, `slewlab liberty [-j N]` |
 | comparison with sky130_fd_sc_hd (same benches, kit cell extracted at run time into `build/`) | `docs/compare_kit.md`, `src/slewlab/views/compare.py`, `slewlab compare [-j N]` |
+| routability by OpenROAD: pin access per pin (all orientations), dense block routed, ours and the kit's | `docs/routability.md`, `src/slewlab/verify/{routability,pin_access,placed_design,route_run}.py`, `slewlab pin-access [--lib kit] [--lef F]`, `slewlab routability [--lib ours\|kit\|both] [--report] [--png OUT]` |
 
 ## The cells
 
@@ -65,6 +66,11 @@ holds `report.md` (size, diffusion breaks, free met1 tracks per pin), regenerate
   with no warning and times a chain through every combinational cell, equal to the arrival
   summed from the tables. Damaged: a halved delay table (off-grid check and OpenSTA), an
   undefined table template (OpenSTA warning), a floating extracted node (ngspice op).
+- Routability (`tests/test_routability.py`, about 1.5 min on 2 cores): a block of every logic
+  cell in all orientations (>= 60 % utilisation, taps, fillers, seeded nets) routed by OpenROAD
+  with 0 detailed-route violations; every signal pin >= 2 via access points on met1 x met2
+  track crossings; no OBS touching a pin on its layer. Damaged: an OBS over a pin, a pin
+  moved off the met2 grid, a shrunk pin. The kit's run: `slewlab routability --lib kit`.
 - Determinism (same source, same layout), pin access >= 2 free met1 tracks per pin, bad
   schematics give one-line errors.
 
