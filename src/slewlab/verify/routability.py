@@ -115,6 +115,7 @@ class Measurement:
     obs_on_pins: list[str]
     route: RouteResult
     seconds: float
+    util_target: float = DEFAULT_UTIL
 
     def worst(self) -> dict[tuple[str, str], PinAccess]:
         return pin_access.worst(self.access)
@@ -156,7 +157,7 @@ def measure(which: str, workdir: Path, util: float = DEFAULT_UTIL, seed: int = 1
         route = fr.result()
     names = {m.name for m in lib.logic}
     obs = obs_on_pins({n: m for n, m in read_macros(lefs[-1]).items() if n in names})
-    m = Measurement(which, design, access, obs, route, time.perf_counter() - t0)
+    m = Measurement(which, design, access, obs, route, time.perf_counter() - t0, util)
     log(f"[{which}] detailed route: violations per iteration {route.per_iter}, "
         f"final {route.final} ({m.seconds:.0f} s)")
     return m
@@ -165,6 +166,9 @@ def measure(which: str, workdir: Path, util: float = DEFAULT_UTIL, seed: int = 1
 def verdict(m: Measurement) -> list[str]:
     """What keeps the library from passing ([] = routable by this bench's rules)."""
     bad = []
+    if m.design.utilisation() < m.util_target:
+        bad.append(f"utilisation {m.design.utilisation():.1%} below the target "
+                   f"{m.util_target:.0%}")
     if m.route.final != 0:
         bad.append(f"{m.route.final} detailed-route violations after {m.route.iterations} "
                    "iterations")
