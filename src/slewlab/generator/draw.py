@@ -63,14 +63,13 @@ def power_labels(cell: gdstk.Cell, width: int) -> None:
 
 
 def pins(cell: gdstk.Cell, shapes: list[tuple[str, Rect]], access: dict) -> None:
-    """A pin is all of its net's li1, drawn again on the pin purpose (so that the LEF port
-    is the whole shape), labelled at its first access point."""
-    for net, points in sorted(access.items()):
+    """A pin is all of its net's li1: every rectangle drawn again on the pin purpose and
+    labelled, so that Magic's LEF port is the whole shape, not one piece of it."""
+    for net in sorted(access):
         for n, r in shapes:
             if n == net and r.layer == "li":
                 cell.add(shape(r, tech.LI_PIN))
-        t, row = points[0]
-        label(cell, tech.LI_LABEL, net, t, T.row_y(row))
+                label(cell, tech.LI_LABEL, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
 
 
 def npc(width: int) -> gdstk.Polygon:
