@@ -36,18 +36,32 @@ def damaged(tmp_path):
     return tmp_path, edit
 
 
-def _cx(p) -> float:
-    return round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+def _centre(p) -> tuple[float, float]:
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+def layer_shapes(cell, layer) -> list:
+    return [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+def pin_licons(cell, pin: str, side: str) -> list:
+    """Diffusion licons under pin's li1 on the n (below the gate line) or p side."""
+    li = [p for p in layer_shapes(cell, tech.LI_PIN)
+          if any(lb.text == pin and p.contain(lb.origin) for lb in cell.labels)]
+    diff = layer_shapes(cell, tech.DIFF)
+    out = []
+    for c in layer_shapes(cell, tech.LICON):
+        x, y = _centre(c)
+        if (y < T.GATE_Y / 1000) != (side == "n"):
+            continue
+        if any(p.contain((x, y)) for p in li) and any(d.contain((x, y)) for d in diff):
+            out.append(c)
+    return out
 
 
 def cut_inv_output(cell) -> None:
-    """inv_1's n drain (Y) has a single licon on row 1 (the other row-1 licon is on
-    VGND's strip, which runs down to the rail): remove it, cutting Y from the nfet."""
-    y_row1 = T.row_y(1) / 1000
-    licons = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LICON
-              and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y_row1) < 1e-3]
-    vgnd = {_cx(p) for p in cell.polygons if (p.layer, p.datatype) == tech.LI
-            and p.bounding_box()[0][1] < 0.1 and p.bounding_box()[1][1] > 0.3}
-    victim = [p for p in licons if _cx(p) not in vgnd]
-    assert len(victim) == 1
+    """inv_1's n drain (Y) has a single licon: remove it, cutting Y from the nfet."""
+    victim = pin_licons(cell, "Y", "n")
+    assert len(victim) == 1, victim
     cell.remove(*victim)

@@ -4,10 +4,9 @@ import pytest
 
 from slewlab import template as T
 from slewlab import tech
-from slewlab.generator import columns, netlist, place
 from slewlab.verify import cell as check
 
-from conftest import built_gds, cut_inv_output
+from conftest import _centre, built_gds, cut_inv_output, layer_shapes
 
 
 def _drop(cell, layer, keep):
@@ -17,10 +16,17 @@ def _drop(cell, layer, keep):
     cell.remove(*doomed)
 
 
-def _gate_slot(name, net):
-    sub = netlist.parse(check.schematic(name), name)
-    pl = place.solve(columns.columns(sub))
-    return next(c.gate_slot for c in pl.cols if c.col.n and c.col.n.gate == net)
+def gate_licons(cell) -> list:
+    """Licons on poly (gate contacts): on the gate line or away from diffusion."""
+    poly = layer_shapes(cell, tech.POLY)
+    diff = layer_shapes(cell, tech.DIFF)
+    return [c for c in layer_shapes(cell, tech.LICON)
+            if any(p.contain(_centre(c)) for p in poly) and not any(d.contain(_centre(c)) for d in diff)]
+
+
+def not_under_pin(cell, licons) -> list:
+    pins = layer_shapes(cell, tech.LI_PIN)
+    return [c for c in licons if not any(p.contain(_centre(c)) for p in pins)]
 
 
 def test_drc_catches_spacing_cut(damaged):
@@ -59,13 +65,12 @@ def test_lvs_catches_swapped_inputs_of_asymmetric_cell(damaged):
 def test_lvs_and_sim_catch_cut_inner_node(damaged):
     """buf_1: remove the poly contact of the second stage, cutting An from its gate."""
     build, edit = damaged
-    x = T.slot_x(_gate_slot("slewlab_buf_1", "An")) / 1000
-    rows = {T.row_y(T.PC_ROW_N) / 1000, T.row_y(T.PC_ROW_P) / 1000}
 
-    def on_gate(b):
-        cx, cy = (b[0][0] + b[1][0]) / 2, (b[0][1] + b[1][1]) / 2
-        return abs(cx - x) < 1e-3 and any(abs(cy - r) < 1e-3 for r in rows)
-    layout = edit("slewlab_buf_1", lambda c: _drop(c, tech.LICON, lambda b: not on_gate(b)))
+    def cut(cell):
+        inner = not_under_pin(cell, gate_licons(cell))     # An's: not under pin A's li1
+        assert len(inner) == 1, inner
+        cell.remove(*inner)
+    layout = edit("slewlab_buf_1", cut)
     assert not check.lvs("slewlab_buf_1", build, layout).passed
     assert not check.logic("slewlab_buf_1", build, layout)["tt"].passed
 

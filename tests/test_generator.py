@@ -8,7 +8,7 @@ import pytest
 
 from slewlab import paths
 from slewlab import template as T
-from slewlab.generator import build, columns, netlist, place, route
+from slewlab.generator import build, fingers, layout, netlist, place
 
 CASES = Path(__file__).parent / "cases"
 
@@ -36,14 +36,17 @@ def test_committed_report_matches_regenerated(tmp_path):
 def test_template_numbers():
     assert T.HEIGHT == 5440 and T.HEIGHT % 680 == 0      # 16 met1 tracks, 8 met3 pitches
     assert 15 <= T.N_TRACKS <= 18
-    assert T.SITE_W == 460 and T.SLOT * 2 == T.SITE_W
+    assert T.SITE_W == 460 and T.MET2_PITCH == T.SITE_W
+    assert T.HALF_PITCH == 210                       # 0.42 contacted gate pitch
     assert T.WP_MAX >= 2 * T.WP_UNIT and T.WN_MAX >= 2 * T.WN_UNIT
+    # an 8x inverter folds into 3 fingers of n 1.44 / p 2.88
+    assert T.WN_MAX >= 3 * T.WN_UNIT * 8 // 9 and T.WP_MAX >= 8 * T.WP_UNIT // 3
 
 
 def test_placement_shares_diffusion_in_nand2():
     sub = netlist.parse(paths.CELLS / "slewlab_nand2_1" / "slewlab_nand2_1.spice")
-    pl = place.solve(columns.columns(sub))
-    assert pl.breaks == 0 and pl.sites == 4
+    pl = place.solve(fingers.columns(sub, prefer_even=False))
+    assert pl.breaks == 0 and layout.sites_for(pl.span) == 3 and pl.optimal
 
 
 @pytest.mark.parametrize("case,message", [
@@ -57,11 +60,9 @@ def test_bad_schematic_gives_one_line_error(case, message):
     assert message in str(e.value) and "\n" not in str(e.value)
 
 
-def test_too_narrow_finger_is_refused():
-    sub = netlist.parse(CASES / "too_narrow.spice")
-    pl = place.solve(columns.columns(sub))
+def test_too_narrow_finger_is_refused(tmp_path):
     with pytest.raises(netlist.NetlistError, match="too narrow for a contact"):
-        route.terminals(pl, sub.ports)
+        build.generate("too_narrow", tmp_path, src=CASES / "too_narrow.spice")
 
 
 def test_cli_unknown_cell_exits_with_one_line():

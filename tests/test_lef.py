@@ -64,12 +64,12 @@ def test_pin_directions_and_uses(regenerated):
                         ("VPB", "INOUT", "POWER"), ("VNB", "INOUT", "GROUND")):
         assert re.search(rf"PIN {pin}\n    DIRECTION {d} ;\n    USE {use} ;", body), pin
     # power pins span the cell: rails on met1, VPB the nwell
-    w = 1.84
+    w = 1.38
     assert ("met1", (0.0, -0.24, w, 0.24)) in pins["slewlab_nand2_1"]["VGND"]
     assert ("met1", (0.0, 5.2, w, 5.68)) in pins["slewlab_nand2_1"]["VPWR"]
-    assert ("nwell", (-0.19, 2.29, 2.03, 5.63)) in pins["slewlab_nand2_1"]["VPB"]
-    # signal pins are the met1 pin bars only, the rest of the net is OBS
-    assert all(layer == "met1" for layer, _ in pins["slewlab_nand2_1"]["A"])
+    assert ("nwell", (-0.19, T.NWELL_Y / 1000, round(w + 0.19, 3), 5.63)) in pins["slewlab_nand2_1"]["VPB"]
+    # signal pins are li1, all of the net's li1 (none of it left in OBS)
+    assert all(layer == "li1" for layer, _ in pins["slewlab_nand2_1"]["A"])
 
 
 def test_every_macro_has_obs(regenerated):
@@ -116,14 +116,14 @@ def test_pin_moved_off_its_shape_fails(regenerated):
     x0, y0, x1, y1 = (float(v) for v in line.split()[1:5])
     moved = f"RECT {x0 + 1:.3f} {y0:.3f} {x1 + 1:.3f} {y1:.3f} ;"
     bad = lef.pin_problems(_replace_in_macro(regenerated, "slewlab_buf_1", line, moved))
-    assert len(bad) == 1 and bad[0].startswith("slewlab_buf_1/A: met1"), bad
+    assert len(bad) == 1 and bad[0].startswith("slewlab_buf_1/A: li1"), bad
 
 
 def test_pin_on_another_nets_shape_fails(regenerated):
     a = _pin_rect_line(regenerated, "slewlab_buf_1", "A")
     x = _pin_rect_line(regenerated, "slewlab_buf_1", "X")
     bad = lef.pin_problems(_replace_in_macro(regenerated, "slewlab_buf_1", a, x))
-    assert len(bad) == 1 and bad[0].startswith("slewlab_buf_1/A: met1"), bad
+    assert len(bad) == 1 and bad[0].startswith("slewlab_buf_1/A: li1"), bad
 
 
 def test_power_pin_off_the_rail_fails(regenerated):

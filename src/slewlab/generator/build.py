@@ -103,10 +103,11 @@ def met1_fraction(st: layout.Static, shapes) -> float:
     return sum(r.area for _, r in shapes if r.layer == "m1") / interior
 
 
-def generate(name: str, out_dir: Path | None = None) -> CellBuild:
-    """Build one cell's GDS in out_dir (default build/cells/NAME)."""
+def generate(name: str, out_dir: Path | None = None, src: Path | None = None) -> CellBuild:
+    """Build one cell's GDS in out_dir (default build/cells/NAME) from its hand schematic
+    (default cells/NAME/NAME.spice; another file for a variant of a cell)."""
     t0 = time.perf_counter()
-    src = paths.CELLS / name / f"{name}.spice"
+    src = src or paths.CELLS / name / f"{name}.spice"
     out_dir = out_dir or paths.BUILD / "cells" / name
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{name}.gds"
