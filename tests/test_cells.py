@@ -4,7 +4,7 @@ import json
 import pytest
 
 from slewlab import paths
-from slewlab.generator import arrange, pin_access
+from slewlab.generator import arrange, route
 from slewlab.verify import cell as check
 
 from conftest import built_gds
@@ -29,6 +29,16 @@ def test_library_array_drc():
     for n in CELLS:
         built_gds(n)
     gds, top = arrange.library_array([n for n in CELLS if paths.kind(n) != "tap"])
+    c = check.drc_layout(gds, top, paths.BUILD / "drc" / top)
+    assert c.magic == {} and c.klayout == {}, (c.magic, c.klayout)
+
+
+def test_staggered_array_drc():
+    """Taps and fillers offset from row to row, so that every kind of cell meets every
+    other at a corner (wells, implants and hvtp must continue through all of them)."""
+    for n in CELLS:
+        built_gds(n)
+    gds, top = arrange.staggered_array(LOGIC)
     c = check.drc_layout(gds, top, paths.BUILD / "drc" / top)
     assert c.magic == {} and c.klayout == {}, (c.magic, c.klayout)
 
@@ -76,7 +86,7 @@ def test_fill_has_no_device(name):
 def test_pin_access_and_report(name):
     built = json.loads((paths.BUILD / "cells" / name / "build.json").read_text())
     assert built["pins"], "a logic cell has pins"
-    assert min(built["pins"].values()) >= pin_access.MIN_TRACKS, built["pins"]
+    assert min(built["pins"].values()) >= route.MIN_ACCESS, built["pins"]
     report = (paths.CELLS / name / "report.md").read_text()
     for pin, tracks in built["pins"].items():
         assert f"{pin} {tracks}" in report

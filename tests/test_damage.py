@@ -4,6 +4,7 @@ import pytest
 
 from slewlab import template as T
 from slewlab import tech
+from slewlab.generator import arrange
 from slewlab.verify import cell as check
 
 from conftest import _centre, built_gds, cut_inv_output, layer_shapes
@@ -93,3 +94,16 @@ def test_tie_check_catches_wrong_level():
     """A tie-low judged as a tie-high fails."""
     built_gds("slewlab_tielo")
     assert not check.tie_ok(check.tie("slewlab_tielo"), high=True)
+
+
+def test_staggered_array_catches_tap_without_hvtp(damaged):
+    """A tap that stops hvtp (as the first library's did) breaks hvtp.1/.2 where it meets
+    a logic cell of the next row at a corner: the staggered array sees it."""
+    build, edit = damaged
+    edit("slewlab_tap", lambda c: _drop(c, tech.HVTP, lambda b: False))
+    names = ["slewlab_inv_1", "slewlab_nand2_1", "slewlab_fill_1", "slewlab_fill_2"]
+    for n in names:
+        edit(n, lambda c: None)
+    gds, top = arrange.staggered_array(names[:2], build)
+    c = check.drc_layout(gds, top, build / "drc" / top)
+    assert any(r.startswith("hvtp") for r in c.klayout), c.klayout

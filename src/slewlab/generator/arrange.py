@@ -46,8 +46,12 @@ def _place(top: gdstk.Cell, cell: gdstk.Cell, x: int, row: int, mirror_y: bool) 
     return x + w
 
 
-def _row(top, cells_in_row: list[tuple[gdstk.Cell, bool]], row: int, tap: gdstk.Cell) -> None:
+def _row(top, cells_in_row: list[tuple[gdstk.Cell, bool]], row: int, tap: gdstk.Cell,
+         lead: list[gdstk.Cell] = ()) -> None:
+    """lead: cells placed before the row's first tap (to offset taps between rows)."""
     x = 0
+    for c in lead:
+        x = _place(top, c, x, row, False)
     since_tap = 0
     x = _place(top, tap, x, row, False)
     for cell, my in cells_in_row:
@@ -94,6 +98,23 @@ def library_array(names: list[str], build: Path = paths.BUILD) -> tuple[Path, st
     _row(top, [(c, False) for c in cells], 0, tap)
     _row(top, [(c, True) for c in reversed(cells)], 1, tap)
     return _write(top, cells + [tap], build / "arrays" / f"{top.name}.gds"), top.name
+
+
+def staggered_array(names: list[str], build: Path = paths.BUILD, rows: int = 3) -> tuple[Path, str]:
+    """Rows whose first tap moves one site right from row to row (fillers before it), so
+    that taps, fillers and logic cells of neighbouring rows meet at every kind of corner;
+    a filler also sits between every two logic cells, and odd rows are flipped and
+    mirrored."""
+    cells = [_load(n, build) for n in names]
+    tap = _load(TAP, build)
+    fills = {k: _load(f"{T.LIB}_fill_{k}", build) for k in (1, 2)}
+    top = gdstk.Cell(f"{T.LIB}_staggered_array")
+    for r in range(rows):
+        seq: list[tuple[gdstk.Cell, bool]] = []
+        for i, c in enumerate(cells if r % 2 == 0 else reversed(cells)):
+            seq += [(c, r % 2 == 1), (fills[1 + (i + r) % 2], False)]
+        _row(top, seq, r, tap, lead=[fills[1]] * r)
+    return _write(top, cells + [tap, *fills.values()], build / "arrays" / f"{top.name}.gds"), top.name
 
 
 def between_taps_gds(gds: Path, name: str, out: Path, build: Path = paths.BUILD) -> tuple[Path, str, float]:
