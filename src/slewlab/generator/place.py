@@ -11,7 +11,7 @@ from .fingers import Column, Finger
 from .netlist import NetlistError, POWER
 
 BREAK_WEIGHT = 1000     # one break costs more than any wire-length saving
-DET_TIME = 20.0         # CP-SAT deterministic time budget (reproducible, not wall-clock)
+DET_TIME = 5.0          # CP-SAT deterministic time budget (reproducible, not wall-clock)
 SHARED_PITCH = 2 * T.HALF_PITCH                                   # gate to gate, shared contact
 BREAK_PITCH = 2 * T.HALF_PITCH + 2 * T.EDGE_CONTACT - 0          # gate to gate across a break
 

@@ -1,220 +1,336 @@
-"""In-cell routing as a choice among components (options.py), solved with OR-Tools CP-SAT.
+"""In-cell routing on the grid (grid.py), solved with OR-Tools CP-SAT.
 
-Per net: one trunk row and layer; every diffusion strip rises to it, every gate is
-contacted to it or strapped in poly to a contacted neighbour, and trunk segments join the
-attachments on that row. Components that would break a spacing rule together exclude each
-other (conflicts.py). A pin must own li1 over at least MIN_ACCESS met1-track x met2-track
-crossings that no other net's met1 or mcon crowds. The objective is the summed cost (li1
-length, vias, met1); the solver runs on one worker with a deterministic-time budget, so the
-same source gives the same layout, and the gap to its proven bound is reported."""
+Each net owns li1 (and, only where li1 cannot do it, met1) nodes and edges of the grid;
+a single-commodity flow from one terminal to the others proves it connected. Terminals
+are the contact strips (fixed nodes) and, per strapped gate group, one gate contact
+chosen among those gates.py allows. Spacing is local on the grid: neighbouring li1 nodes
+of a row hold one net, and one net's neighbours are joined (no notch); met1 and mcon keep
+their own neighbourhoods. A pin must own li1 over MIN_ACCESS met1-track x met2-track
+crossings that no other net's met1 or mcon crowds. The objective sums wire length, vias
+and contact jogs; one solver worker and a deterministic-time budget make the result
+reproducible, and the gap to the proven bound is reported."""
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
 from .. import template as T
 from .. import tech
-from . import conflicts
+from . import gates as G
 from .geometry import Rect
-from .layout import Static, rails
-from .netlist import NetlistError
-from .options import LAYERS, Comp, NetOptions, net_options
+from .grid import ROWS, Grid, Node, build as build_grid, strip_rows
+from .layout import Static, li_x, rails
+from .netlist import NetlistError, POWER
 
 MIN_ACCESS = 2          # via access points a pin must have
 WANT_ACCESS = 4         # more are rewarded up to this many
-ACCESS_BONUS = 400      # cost of each access point below WANT_ACCESS
-DET_TIME = 30.0         # deterministic-time budget of one solve
-MCON_HALF = tech.CONT // 2
-VIA_PAD = (145, 115)    # the router's met1 landing on an mcon (kit tech LEF L1M1_PR)
+ACCESS_BONUS = 300      # cost of each access point below WANT_ACCESS
+DET_TIME = 20.0         # deterministic-time budget of one solve
+WINDOW = 4              # columns a net may stray beyond its terminals
+COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
+VIA_PAD = (145, 115)    # the block router's met1 landing on an mcon (kit L1M1_PR)
+LAYERS = ("li", "m1")
 
 
 @dataclass
 class Routed:
-    shapes: list[tuple[str, Rect]]              # (net, shape) of the chosen components
+    shapes: list[tuple[str, Rect]]              # (net, shape) the router adds
     access: dict[str, list[tuple[int, int]]]    # pin -> crossings (x, row) it can be reached on
     cost: int
     optimal: bool
     gap: float
     layers: tuple[str, ...]
-    comps: list[Comp] = field(default_factory=list)
+    strips: dict = field(default_factory=dict)
 
 
-def _crossing_ok(r: Rect, t: int, y: int) -> bool:
-    return r.layer == "li" and r.contains(t - MCON_HALF, y - MCON_HALF, t + MCON_HALF, y + MCON_HALF)
+class _Net:
+    """Variables of one net."""
 
-
-def _blocks(r: Rect, t: int, y: int) -> bool:
-    """Would shape r of another net crowd the router's via at (t, y)?"""
-    if r.layer == "m1":
-        dx = max(r.x0 - (t + VIA_PAD[0]), (t - VIA_PAD[0]) - r.x1)
-        dy = max(r.y0 - (y + VIA_PAD[1]), (y - VIA_PAD[1]) - r.y1)
-        return dx < tech.MET1_S and dy < tech.MET1_S
-    if r.layer == "mcon":
-        dx = max(r.x0 - (t + MCON_HALF), (t - MCON_HALF) - r.x1)
-        dy = max(r.y0 - (y + MCON_HALF), (y - MCON_HALF) - r.y1)
-        return dx < tech.MCON_S and dy < tech.MCON_S
-    return False
+    def __init__(self, name: str, pin: bool, cols: range):
+        self.name, self.pin, self.cols = name, pin, cols
+        self.li: dict[Node, object] = {}
+        self.m1: dict[Node, object] = {}
+        self.via: dict[Node, object] = {}
+        self.edges: dict[tuple, object] = {}      # (layer, node a, node b) -> lit
+        self.contacts: list[int] = []             # indices into model.cs
+        self.terminals: list = []                 # [(kind, data)]
+        self.acc: list = []
 
 
 class _Model:
-    def __init__(self, st: Static, opts: list[NetOptions], layers: tuple[str, ...],
-                 excl: tuple[set, set]):
-        self.st, self.opts, self.layers, self.excl = st, opts, layers, excl
+    def __init__(self, st: Static, grid: Grid, cs: list[G.Contact], nets: dict[str, _Net],
+                 layers: tuple[str, ...]):
+        self.st, self.g, self.cs, self.nets, self.layers = st, grid, cs, nets, layers
         self.m = cp_model.CpModel()
-        self.comps: list[Comp] = [c for no in opts for c in no.comps()]
-        self.lit = [self.m.NewBoolVar(f"c{i}") for i in range(len(self.comps))]
-        self.index = {id(c): i for i, c in enumerate(self.comps)}
-        self.trunk: dict[tuple[str, str, int], cp_model.IntVar] = {}
+        self.cv = [self.m.NewBoolVar(f"gc{i}") for i in range(len(cs))]
+        self.cost = []
         self.bonus = []
 
-    def v(self, c: Comp):
-        return self.lit[self.index[id(c)]]
+    # -- variables ------------------------------------------------------------------
+    def variables(self) -> None:
+        m, g = self.m, self.g
+        for n in self.nets.values():
+            for i in n.cols:
+                for r in ROWS:
+                    owner = g.fixed.get((i, r))
+                    if owner is None or owner == n.name:
+                        n.li[i, r] = m.NewBoolVar("")
+                        if owner == n.name:
+                            m.Add(n.li[i, r] == 1)
+                    if "m1" in self.layers:
+                        n.m1[i, r] = m.NewBoolVar("")
+                        n.via[i, r] = m.NewBoolVar("")
+            self._edges(n)
 
-    def exclusions(self) -> None:
-        pairs, dead = self.excl
-        for i, c in enumerate(self.comps):
-            if i in dead or any(r.layer not in self.layers for r in c.shapes
-                                if r.layer in ("li", "m1")):
-                self.m.Add(self.lit[i] == 0)
-        for i, j in sorted(pairs):
-            self.m.AddBoolOr([self.lit[i].Not(), self.lit[j].Not()])
-
-    def trunks(self, no: NetOptions) -> None:
-        """A net uses one row, or two li1 rows (one each side of the channel) joined by a
-        bridge; every diffusion strip rises to one of its rows."""
-        keys = [(no.net, l, r) for l in LAYERS for r in T.rows()]
-        for k in keys:
-            self.trunk[k] = self.m.NewBoolVar(f"t{k}")
-        used = [self.trunk[k] for k in keys]
-        self.m.Add(sum(used) >= 1)
-        self.m.Add(sum(used) <= 2)
-        for k in keys:
-            if k[1] == "m1":                      # a met1 trunk is the net's only row
-                if "m1" in self.layers:
-                    self.m.Add(sum(used) == 1).OnlyEnforceIf(self.trunk[k])
-                else:
-                    self.m.Add(self.trunk[k] == 0)
-        for t in no.diff:
-            mine = [c for c in no.risers if c.key[0] is t]
-            self.m.AddExactlyOne(self.v(c) for c in mine)
-            for c in mine:
-                _, layer, r = c.key
-                self.m.AddImplication(self.v(c), self.trunk[no.net, layer, r])
-        pairs: dict[tuple[int, int], list] = {}
-        self.m.AddAtMostOne(self.v(c) for c in no.bridges)
-        for c in no.bridges:
-            _, _, ra, rb = c.key
-            self.m.AddImplication(self.v(c), self.trunk[no.net, "li", ra])
-            self.m.AddImplication(self.v(c), self.trunk[no.net, "li", rb])
-            pairs.setdefault((ra, rb), []).append(self.v(c))
-        li_rows = [r for r in T.rows()]
-        for ra in li_rows:
-            for rb in li_rows:
-                if ra >= rb:
-                    continue
-                both = [self.trunk[no.net, "li", ra].Not(), self.trunk[no.net, "li", rb].Not()]
-                self.m.AddBoolOr(both + pairs.get((ra, rb), []))
-
-    def gates(self, no: NetOptions) -> None:
-        """Each gate contacted (once, to the trunk row) or strapped; each strapped group
-        of gates holds at least one contact."""
-        contacted = []
-        for g in no.gates:
-            mine = [c for c in no.gcs if c.key[0] is g]
-            for c in mine:
-                layer, r = c.key[2:4]
-                self.m.AddImplication(self.v(c), self.trunk[no.net, layer, r])
-            self.m.AddAtMostOne(self.v(c) for c in mine)
-            contacted.append(sum(self.v(c) for c in mine))
-        s = [self.v(c) for c in no.straps]
-        k = len(no.gates)
-        for i in range(k):
-            for j in range(i, k):
-                # gates i..j joined by straps and cut off at both ends: one contact
-                clause = [s[i - 1]] if i > 0 else []
-                clause += [x.Not() for x in s[i:j]]
-                clause += [s[j]] if j < k - 1 else []
-                lits = [self.v(c) for c in no.gcs if c.key[0] in no.gates[i:j + 1]]
-                self.m.AddBoolOr(clause + lits)
-
-    def segments(self, no: NetOptions) -> None:
-        """Trunk segments on the chosen row join every attachment there; a pin's trunk
-        may run on past its attachments (to reach tracks) but never float."""
-        xs = no.stations
-        for layer in LAYERS:
-            for r in T.rows():
-                att = {x: [] for x in xs}
-                for c in no.risers:
-                    if c.key[1:] == (layer, r):
-                        att[c.key[0].x].append(self.v(c))
-                for c in no.gcs:
-                    if c.key[2:4] == (layer, r):
-                        att[c.key[0].x + c.key[1]].append(self.v(c))
-                for c in no.bridges:
-                    if layer == "li" and r in c.key[2:]:
-                        att[c.key[1]].append(self.v(c))
-                segs = [c for c in no.segs if c.key[1:3] == (layer, r)]
-                self._chain(no.net, [att[x] for x in xs], [self.v(c) for c in segs],
-                            self.trunk[no.net, layer, r])
-                if layer == "m1":     # a met1 trunk is never a lone via pad (m1.6)
-                    self.m.AddBoolOr([self.trunk[no.net, layer, r].Not()] + [self.v(c) for c in segs])
-
-    def _chain(self, net: str, att: list[list], seg: list, trunk) -> None:
-        m = self.m
-        a = []
-        for lits in att:
-            x = m.NewBoolVar("")
-            if lits:
-                m.AddMaxEquality(x, lits)
+    def _edges(self, n: _Net) -> None:
+        m, g = self.m, self.g
+        for (i, r) in list(n.li):
+            for nb, kind in (((i + 1, r), "li_h"), ((i, r + 1), "li_v")):
+                if nb in n.li:
+                    e = m.NewBoolVar("")
+                    n.edges["li", (i, r), nb] = e
+                    m.AddImplication(e, n.li[i, r])
+                    m.AddImplication(e, n.li[nb])
+                    d = g.xs[nb[0]] - g.xs[i] if kind == "li_h" else 1
+                    self.cost.append(COST[kind] * (d // 10 if kind == "li_h" else 1) * e)
+                    if (n.name, (i, r)) in g.fixed_v and kind == "li_v":
+                        m.Add(e == 1)
+        for (i, r) in list(n.m1):
+            for nb, kind in (((i + 1, r), "m1_h"), ((i, r + 1), "m1_v")):
+                if nb in n.m1:
+                    e = m.NewBoolVar("")
+                    n.edges["m1", (i, r), nb] = e
+                    m.AddImplication(e, n.m1[i, r])
+                    m.AddImplication(e, n.m1[nb])
+                    d = g.xs[nb[0]] - g.xs[i] if kind == "m1_h" else 1
+                    self.cost.append(COST[kind] * (d // 10 if kind == "m1_h" else 1) * e)
+            v = n.via[i, r]
+            m.AddImplication(v, n.m1[i, r])
+            if (i, r) in n.li:
+                m.AddImplication(v, n.li[i, r])
             else:
-                m.Add(x == 0)
-            a.append(x)
-        n = len(a)
-        left, right = [], []
-        for k in range(n):
-            left.append(m.NewBoolVar(""))
-            m.AddMaxEquality(left[k], a[:k + 1])
-        for k in range(n):
-            right.append(m.NewBoolVar(""))
-            m.AddMaxEquality(right[k], a[k:])
-        for k, g in enumerate(seg):          # segment k joins stations k and k+1
-            m.AddImplication(g, trunk)
-            m.AddBoolOr([g, left[k].Not(), right[k + 1].Not()])
-            m.AddBoolOr([g.Not(), left[k], a[k + 1]] + ([seg[k + 1]] if k + 1 < len(seg) else []))
-            m.AddBoolOr([g.Not(), right[k + 1], a[k]] + ([seg[k - 1]] if k > 0 else []))
+                m.Add(v == 0)
+            self.cost.append(COST["via"] * v)
+        for (i, r), u in n.m1.items():
+            # met1 only joins vias: a node lies on a met1 edge (and m1.6 holds)
+            inc = [e for (l, a, b), e in n.edges.items() if l == "m1" and (i, r) in (a, b)]
+            m.AddBoolOr([u.Not()] + inc)
+            self.cost.append(u)
 
-    def access(self, no: NetOptions) -> None:
-        """MIN_ACCESS crossings of the pin's li1 free of other nets' met1 and mcon."""
-        mine = [c for c in no.comps() if any(r.layer == "li" for r in c.shapes)]
-        fixed_li = [r for net, r in self.st.shapes if net == no.net and r.layer == "li"]
-        others = [c for c in self.comps if c.net != no.net
-                  and any(r.layer in ("m1", "mcon") for r in c.shapes)]
-        acc = []
-        for t in T.met2_tracks(self.st.width):
-            for row in T.rows():
-                y = T.row_y(row)
-                cov = [self.v(c) for c in mine if any(_crossing_ok(r, t, y) for r in c.shapes)]
-                fixed = any(_crossing_ok(r, t, y) for r in fixed_li)
-                if not cov and not fixed:
+    # -- spacing ----------------------------------------------------------------------
+    def _pairwise(self, pairs, get, join=None) -> None:
+        """Neighbouring nodes hold one net; one net on both is joined by its edge."""
+        m = self.m
+        for a, b in pairs:
+            occ = []
+            for n in self.nets.values():
+                la, lb = get(n).get(a), get(n).get(b)
+                if la is None and lb is None:
                     continue
-                x = self.m.NewBoolVar(f"acc{no.net}{t},{row}")
-                if not fixed:
-                    self.m.AddBoolOr([x.Not()] + cov)
-                for c in others:
-                    if any(_blocks(r, t, y) for r in c.shapes):
-                        self.m.AddImplication(x, self.v(c).Not())
-                acc.append(((t, row), x))
-        no.acc = acc
-        if len(acc) < MIN_ACCESS:
-            raise NetlistError(f"pin {no.net}: its li1 can reach only {len(acc)} of the "
-                               f"met1 x met2 crossings (needs {MIN_ACCESS})")
-        self.m.Add(sum(x for _, x in acc) >= MIN_ACCESS)
-        b = self.m.NewIntVar(0, WANT_ACCESS, f"bonus{no.net}")
-        self.m.AddMinEquality(b, [sum(x for _, x in acc), WANT_ACCESS])
+                w = m.NewBoolVar("")
+                m.AddMaxEquality(w, [x for x in (la, lb) if x is not None])
+                occ.append(w)
+                if join and la is not None and lb is not None:
+                    e = n.edges.get((join, a, b))
+                    m.AddBoolOr([la.Not(), lb.Not()] + ([e] if e is not None else []))
+            fixed = {self.g.fixed.get(a), self.g.fixed.get(b)} - {None}
+            if len(fixed) > 1:
+                raise NetlistError(f"contact strips of {' and '.join(sorted(fixed))} are too close")
+            if len(occ) > 1:
+                m.AddAtMostOne(occ)
+
+    def spacing(self) -> None:
+        self._pairwise(self.g.li_neighbours(), lambda n: n.li, "li")
+        for (i, r) in {(i, r) for n in self.nets.values() for (i, r) in n.li}:
+            holders = [n.li[i, r] for n in self.nets.values() if (i, r) in n.li]
+            if len(holders) > 1:
+                self.m.AddAtMostOne(holders)
+        if "m1" in self.layers:
+            self._pairwise(self.g.m1_neighbours(), lambda n: n.m1, "m1")
+            for (i, r) in {k for n in self.nets.values() for k in n.m1}:
+                self.m.AddAtMostOne([n.m1[i, r] for n in self.nets.values() if (i, r) in n.m1])
+            for a, b in self.g.via_neighbours():
+                lits = [x for n in self.nets.values() for x in (n.via.get(a), n.via.get(b)) if x is not None]
+                if len(lits) > 1:
+                    self.m.AddAtMostOne(lits)
+
+    def no_islands(self) -> None:
+        """An li1 node is a strip, a gate contact's, or on one of its net's edges: no lone
+        squares (li.6) left by the solver."""
+        m = self.m
+        own: dict[tuple[str, Node], list] = {}
+        for k, c in enumerate(self.cs):
+            for node in c.li:
+                own.setdefault((c.net, node), []).append(self.cv[k])
+        for n in self.nets.values():
+            inc: dict[Node, list] = {}
+            for (layer, a, b), e in n.edges.items():
+                if layer == "li":
+                    inc.setdefault(a, []).append(e)
+                    inc.setdefault(b, []).append(e)
+            for node, u in n.li.items():
+                if self.g.fixed.get(node) == n.name:
+                    continue
+                m.AddBoolOr([u.Not()] + inc.get(node, []) + own.get((n.name, node), []))
+                self.cost.append(u)
+
+    # -- gate contacts ----------------------------------------------------------------
+    def contacts(self, gs) -> None:
+        m = self.m
+        for i, j in G.clashes(self.cs):
+            m.AddBoolOr([self.cv[i].Not(), self.cv[j].Not()])
+        for gi, grp in enumerate(gs):
+            mine = [k for k, c in enumerate(self.cs) if c.group == gi]
+            if not mine:
+                raise NetlistError(f"gate {grp[0].net} at x={grp[0].x / 1000:.2f} um has no room for a contact")
+            m.AddExactlyOne(self.cv[k] for k in mine)
+            n = self.nets[grp[0].net]
+            n.contacts += mine
+            n.terminals.append(("gate", mine))
+            for k in mine:
+                c = self.cs[k]
+                self.cost.append(c.cost * self.cv[k])
+                for node in c.li:
+                    if node not in n.li:
+                        m.Add(self.cv[k] == 0)
+                        break
+                    m.AddImplication(self.cv[k], n.li[node])
+                if len(c.li) == 2 and all(x in n.li for x in c.li):
+                    e = n.edges.get(("li", c.li[0], c.li[1]))
+                    if e is not None:
+                        m.AddImplication(self.cv[k], e)
+
+    # -- connectivity -----------------------------------------------------------------
+    def connect(self, n: _Net) -> None:
+        """Flow from the first terminal to every other one over the net's edges."""
+        m = self.m
+        terms = n.terminals
+        if len(terms) < 2:
+            return
+        cap = len(terms) - 1
+        inflow: dict[tuple, list] = {}
+        for (layer, a, b), e in n.edges.items():
+            f1 = m.NewIntVar(0, cap, "")
+            f2 = m.NewIntVar(0, cap, "")
+            m.Add(f1 + f2 <= cap * e)
+            inflow.setdefault((layer, b), []).extend([f1, -f2])
+            inflow.setdefault((layer, a), []).extend([f2, -f1])
+        for node, v in n.via.items():
+            f1 = m.NewIntVar(0, cap, "")
+            f2 = m.NewIntVar(0, cap, "")
+            m.Add(f1 + f2 <= cap * v)
+            inflow.setdefault(("m1", node), []).extend([f1, -f2])
+            inflow.setdefault(("li", node), []).extend([f2, -f1])
+        demand: dict[tuple, list] = {}
+        for t, (kind, data) in enumerate(terms):
+            sign = -cap if t == 0 else 1
+            if kind == "strip":
+                demand.setdefault(("li", data), []).append(sign)
+            else:
+                for k in data:
+                    demand.setdefault(("li", self.cs[k].li[0]), []).append(sign * self.cv[k])
+        for key in set(inflow) | set(demand):
+            m.Add(sum(inflow.get(key, [])) == sum(demand.get(key, [])))
+
+    # -- pins ---------------------------------------------------------------------------
+    def access(self, n: _Net) -> None:
+        """Crossings of the pin's li1 with a free landing for the block router's via."""
+        g, m = self.g, self.m
+        h = tech.LI_W // 2
+        for t in T.met2_tracks(self.st.width):
+            for r in ROWS:
+                cov = [u for (i, rr), u in n.li.items() if rr == r and abs(g.xs[i] - t) <= li_slack()]
+                cov += [e for (l, a, b), e in n.edges.items()
+                        if l == "li" and a[1] == b[1] == r and g.xs[a[0]] <= t <= g.xs[b[0]]]
+                if not cov:
+                    continue
+                x = m.NewBoolVar("")
+                m.AddBoolOr([x.Not()] + cov)
+                for o in self.nets.values():
+                    if o is n:
+                        continue
+                    for (i, rr), u in list(o.m1.items()) + list(o.via.items()):
+                        if abs(rr - r) <= 1 and abs(g.xs[i] - t) < VIA_PAD[0] + tech.MET1_S + G_M1_HALF:
+                            m.AddImplication(x, u.Not())
+                n.acc.append(((t, r), x))
+        if len(n.acc) < MIN_ACCESS:
+            raise NetlistError(f"pin {n.name}: its li1 can reach only {len(n.acc)} met1 x met2 crossings")
+        m.Add(sum(x for _, x in n.acc) >= MIN_ACCESS)
+        b = m.NewIntVar(0, WANT_ACCESS, "")
+        m.AddMinEquality(b, [sum(x for _, x in n.acc), WANT_ACCESS])
         self.bonus.append(b)
 
     def objective(self) -> None:
-        self.m.Minimize(sum(c.cost * self.lit[i] for i, c in enumerate(self.comps))
-                        + ACCESS_BONUS * sum(WANT_ACCESS - b for b in self.bonus))
+        self.m.Minimize(sum(self.cost) + ACCESS_BONUS * sum(WANT_ACCESS - b for b in self.bonus))
+
+
+def li_slack() -> int:
+    from .layout import ACCESS_SLACK
+    return ACCESS_SLACK
+
+
+def _nets(st: Static, grid: Grid, gs, ports: list[str]) -> dict[str, _Net]:
+    """Each signal net with its window of columns and its strip terminals."""
+    cols: dict[str, list[int]] = {}
+    for t in st.diff_terms:
+        cols.setdefault(t.net, []).append(grid.col(t.x))
+    for grp in gs:
+        for g in grp:
+            cols.setdefault(g.net, []).append(grid.col(g.x))
+    nets = {}
+    last = len(grid.xs) - 1
+    for name in sorted(cols):
+        if name in POWER:
+            continue
+        lo, hi = max(0, min(cols[name]) - WINDOW), min(last, max(cols[name]) + WINDOW)
+        n = nets[name] = _Net(name, name in ports, range(lo, hi + 1))
+        for t in st.diff_terms:
+            if t.net == name:
+                n.terminals.append(("strip", (grid.col(t.x), strip_rows(t)[0])))
+    missing = [p for p in ports if p not in POWER and p not in nets]
+    if missing:
+        raise NetlistError(f"pins {' '.join(missing)} connect to no device")
+    return nets
+
+
+def _draw(model: _Model, solver) -> list[tuple[str, Rect]]:
+    g = model.g
+    h, mh = tech.LI_W // 2, G_M1_HALF
+    out = []
+    for n in model.nets.values():
+        for (i, r), u in n.li.items():
+            if solver.Value(u):
+                x0, x1 = li_x(g.xs[i], n.pin)
+                out.append((n.name, Rect("li", x0, T.row_y(r) - h, x1, T.row_y(r) + h)))
+        for (layer, a, b), e in n.edges.items():
+            if not solver.Value(e):
+                continue
+            (xa, ya), (xb, yb) = (g.xs[a[0]], T.row_y(a[1])), (g.xs[b[0]], T.row_y(b[1]))
+            if xa == xb:        # vertical: as wide as its nodes (a pin's widened li1 too)
+                x0, x1 = li_x(xa, n.pin) if layer == "li" else (xa - mh, xa + mh)
+                out.append((n.name, Rect(layer, x0, ya, x1, yb)))
+            else:
+                w = h if layer == "li" else mh
+                out.append((n.name, Rect(layer, xa, ya - w, xb, yb + w)))
+        for (i, r), u in n.m1.items():
+            if solver.Value(u):
+                # portrait over a via: m1.5 (0.06) above and below the mcon
+                hy = mh + (tech.MET1_MCON_ENC1 - tech.MET1_MCON_ENC) * bool(solver.Value(n.via[i, r]))
+                out.append((n.name, Rect("m1", g.xs[i] - mh, T.row_y(r) - hy, g.xs[i] + mh, T.row_y(r) + hy)))
+        for (i, r), v in n.via.items():
+            if solver.Value(v):
+                c = tech.CONT // 2
+                out.append((n.name, Rect("mcon", g.xs[i] - c, T.row_y(r) - c, g.xs[i] + c, T.row_y(r) + c)))
+    for k, c in enumerate(model.cs):
+        if solver.Value(model.cv[k]):
+            out += [(c.net, r) for r in c.poly]
+            if c.y != T.GATE_Y:     # a pad off the gate line: li1 0.08 past the licon in x
+                x = g.xs[c.col]
+                out.append((c.net, Rect("li", x - h - tech.LI_LICON_ENC1, c.y - h,
+                                        x + h + tech.LI_LICON_ENC1, c.y + h)))
+    return out
+
+
+G_M1_HALF = (tech.CONT + 2 * tech.MET1_MCON_ENC) // 2
 
 
 def _solve(model: _Model, det_time: float):
@@ -222,44 +338,38 @@ def _solve(model: _Model, det_time: float):
     solver.parameters.num_workers = 1         # the only reproducible setting
     solver.parameters.random_seed = 1
     solver.parameters.max_deterministic_time = det_time
-    status = solver.Solve(model.m)
-    return solver, status
+    return solver, solver.Solve(model.m)
 
 
-def _extract(model: _Model, solver, status) -> Routed:
-    chosen = [c for i, c in enumerate(model.comps) if solver.Value(model.lit[i])]
-    access = {no.net: [k for k, x in no.acc if solver.Value(x)]
-              for no in model.opts if no.pin}
-    optimal = status == cp_model.OPTIMAL
-    obj, bound = solver.ObjectiveValue(), solver.BestObjectiveBound()
-    gap = 0.0 if optimal or obj == 0 else (obj - bound) / obj
-    shapes = [(c.net, r) for c in chosen for r in c.shapes]
-    return Routed(shapes, access, int(obj), optimal, gap, model.layers, chosen)
-
-
-def exclusions(st: Static, opts: list[NetOptions]) -> tuple[set, set]:
-    comps = [c for no in opts for c in no.comps()]
-    fixed = st.shapes + rails(st.width) + conflicts.edge_keepouts(st.width)
-    return conflicts.compute(comps, fixed)
+def contact_columns(st: Static) -> list[int]:
+    return sorted({x + d for x in st.gate_x for d in (-T.HALF_PITCH, T.HALF_PITCH)})
 
 
 def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = (("li",), LAYERS),
           det_time: float = DET_TIME) -> Routed:
     """Route with the layers of the first phase that succeeds (li1 alone first)."""
-    opts = net_options(st, ports, phases[-1])
-    excl = exclusions(st, opts)
+    grid = build_grid(st, contact_columns(st))
+    gs = G.groups(st)
+    fixed = st.shapes + G.straps(gs) + rails(st.width)
+    cs = G.contacts(st, grid, gs, fixed)
     for layers in phases:
-        model = _Model(st, opts, layers, excl)
-        model.exclusions()
-        for no in opts:
-            model.trunks(no)
-            model.gates(no)
-            model.segments(no)
-            if no.pin:
-                model.access(no)
+        nets = _nets(st, grid, gs, ports)
+        model = _Model(st, grid, cs, nets, layers)
+        model.variables()
+        model.spacing()
+        model.contacts(gs)
+        model.no_islands()
+        for n in nets.values():
+            model.connect(n)
+            if n.pin:
+                model.access(n)
         model.objective()
         solver, status = _solve(model, det_time)
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            return _extract(model, solver, status)
+            optimal = status == cp_model.OPTIMAL
+            obj, bound = solver.ObjectiveValue(), solver.BestObjectiveBound()
+            gap = 0.0 if optimal or obj == 0 else (obj - bound) / obj
+            access = {n.name: [k for k, x in n.acc if solver.Value(x)] for n in nets.values() if n.pin}
+            return Routed(_draw(model, solver) + G.straps(gs), access, int(obj), optimal, gap, layers)
     raise NetlistError(f"routing: no solution on {st.sites} sites with "
                        f"{'+'.join(phases[-1])} ({solver.status_name(status)})")
