@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from .. import template as T
 from .. import tech
 from .geometry import Rect, box, conflict, span
-from .grid import Grid, Node
+from .grid import LI_REACH, Grid, Node
 from .layout import GateTerm, Static
 
 PAD_X = tech.CONT // 2 + tech.LICON_POLY_ENC        # poly pad half-width (licon.8)
@@ -26,6 +26,11 @@ class Contact:
     li: tuple[Node, ...]        # li1 nodes it owns (two channel rows on the gate line)
     poly: tuple[Rect, ...]      # pad, jog bar, stem; and the licon
     cost: int
+
+    @property
+    def wide(self) -> bool:
+        """A pad off the gate line: its li1 runs 0.08 past the licon left and right (li.5)."""
+        return self.y != T.GATE_Y
 
 
 def groups(st: Static) -> list[list[GateTerm]]:
@@ -103,10 +108,17 @@ def contacts(st: Static, grid: Grid, gs: list[list[GateTerm]],
     return out
 
 
+def _li_close(grid: Grid, a: Node, b: Node) -> bool:
+    """Two li1 nodes of one row closer than li.3 allows for two nets."""
+    return a[1] == b[1] and a != b and abs(grid.xs[a[0]] - grid.xs[b[0]]) < LI_REACH
+
+
 def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int) -> bool:
     """Not against the fixed geometry, the cell edge, or another net's fixed li1."""
-    if any(grid.fixed.get(n, c.net) != c.net for n in c.li):
-        return False
+    for node in c.li:
+        for f, owner in grid.fixed.items():
+            if owner != c.net and (f == node or _li_close(grid, f, node)):
+                return False
     for r in c.poly:
         if r.x0 < T.EDGE["poly"] or r.x1 > width - T.EDGE["poly"]:
             return False
@@ -116,8 +128,8 @@ def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int) ->
     return True
 
 
-def clashes(cs: list[Contact]) -> list[tuple[int, int]]:
-    """Pairs of contact choices whose poly or licons break a rule together."""
+def clashes(cs: list[Contact], grid: Grid) -> list[tuple[int, int]]:
+    """Pairs of contact choices whose poly, licons or li1 break a rule together."""
     out = []
     for i, a in enumerate(cs):
         for j in range(i + 1, len(cs)):
@@ -126,6 +138,7 @@ def clashes(cs: list[Contact]) -> list[tuple[int, int]]:
                 continue
             if abs(a.poly[0].x0 - b.poly[0].x0) > 2000:
                 continue
-            if any(conflict(ra, rb, a.net == b.net) for ra in a.poly for rb in b.poly):
+            li = a.net != b.net and any(na == nb or _li_close(grid, na, nb) for na in a.li for nb in b.li)
+            if li or any(conflict(ra, rb, a.net == b.net) for ra in a.poly for rb in b.poly):
                 out.append((i, j))
     return out

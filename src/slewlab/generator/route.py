@@ -16,12 +16,14 @@ from ortools.sat.python import cp_model
 from .. import template as T
 from .. import tech
 from . import gates as G
+from .pathfind import PathFinder
 from .geometry import Rect
-from .grid import ROWS, Grid, Node, build as build_grid, strip_rows
+from .grid import LI_REACH, ROWS, Grid, Node, build as build_grid, strip_rows
 from .layout import Static, li_x, rails
 from .netlist import NetlistError, POWER
 
 MIN_ACCESS = 2          # via access points a pin must have
+_DEBUG = __import__("os").environ.get("SLEWLAB_PF_DEBUG")
 WANT_ACCESS = 4         # more are rewarded up to this many
 ACCESS_BONUS = 300      # cost of each access point below WANT_ACCESS
 DET_TIME = 20.0         # deterministic-time budget of one solve
@@ -29,6 +31,8 @@ WINDOW = 4              # columns a net may stray beyond its terminals
 COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
 VIA_PAD = (145, 115)    # the block router's met1 landing on an mcon (kit L1M1_PR)
 LAYERS = ("li", "m1")
+# another net's met1 or mcon this close (x, and within a row) crowds a pin's via landing
+ACCESS_REACH = VIA_PAD[0] + tech.MET1_S + (tech.CONT + 2 * tech.MET1_MCON_ENC) // 2
 
 
 @dataclass
@@ -54,6 +58,7 @@ class _Net:
         self.contacts: list[int] = []             # indices into model.cs
         self.terminals: list = []                 # [(kind, data)]
         self.acc: list = []
+        self.flows: dict = {}                     # (key a, key b) -> (flow a->b, flow b->a)
 
 
 class _Model:
@@ -62,8 +67,9 @@ class _Model:
         self.st, self.g, self.cs, self.nets, self.layers = st, grid, cs, nets, layers
         self.m = cp_model.CpModel()
         self.cv = [self.m.NewBoolVar(f"gc{i}") for i in range(len(cs))]
-        self.cost = []
+        self.cost: list[tuple[int, object]] = []    # (coefficient, literal)
         self.bonus = []
+        self.hinted: dict[int, int] = {}      # variable index -> hinted value
 
     # -- variables ------------------------------------------------------------------
     def variables(self) -> None:
@@ -72,6 +78,10 @@ class _Model:
             for i in n.cols:
                 for r in ROWS:
                     owner = g.fixed.get((i, r))
+                    near = {g.fixed.get((j, r)) for j in (i - 1, i + 1)
+                            if 0 <= j < len(g.xs) and abs(g.xs[j] - g.xs[i]) < LI_REACH}
+                    if near - {None, n.name}:
+                        owner = "__near__"      # beside another net's strip: li.3
                     if owner is None or owner == n.name:
                         n.li[i, r] = m.NewBoolVar("")
                         if owner == n.name:
@@ -91,7 +101,7 @@ class _Model:
                     m.AddImplication(e, n.li[i, r])
                     m.AddImplication(e, n.li[nb])
                     d = g.xs[nb[0]] - g.xs[i] if kind == "li_h" else 1
-                    self.cost.append(COST[kind] * (d // 10 if kind == "li_h" else 1) * e)
+                    self.cost.append((COST[kind] * (d // 10 if kind == "li_h" else 1), e))
                     if (n.name, (i, r)) in g.fixed_v and kind == "li_v":
                         m.Add(e == 1)
         for (i, r) in list(n.m1):
@@ -102,19 +112,21 @@ class _Model:
                     m.AddImplication(e, n.m1[i, r])
                     m.AddImplication(e, n.m1[nb])
                     d = g.xs[nb[0]] - g.xs[i] if kind == "m1_h" else 1
-                    self.cost.append(COST[kind] * (d // 10 if kind == "m1_h" else 1) * e)
+                    self.cost.append((COST[kind] * (d // 10 if kind == "m1_h" else 1), e))
             v = n.via[i, r]
             m.AddImplication(v, n.m1[i, r])
-            if (i, r) in n.li:
+            if r in (T.FIRST_ROW, T.LAST_ROW):   # a via pad there is too close to the rail
+                m.Add(v == 0)
+            elif (i, r) in n.li:
                 m.AddImplication(v, n.li[i, r])
             else:
                 m.Add(v == 0)
-            self.cost.append(COST["via"] * v)
+            self.cost.append((COST["via"], v))
         for (i, r), u in n.m1.items():
             # met1 only joins vias: a node lies on a met1 edge (and m1.6 holds)
             inc = [e for (l, a, b), e in n.edges.items() if l == "m1" and (i, r) in (a, b)]
             m.AddBoolOr([u.Not()] + inc)
-            self.cost.append(u)
+            self.cost.append((1, u))
 
     # -- spacing ----------------------------------------------------------------------
     def _pairwise(self, pairs, get, join=None) -> None:
@@ -131,7 +143,10 @@ class _Model:
                 occ.append(w)
                 if join and la is not None and lb is not None:
                     e = n.edges.get((join, a, b))
-                    m.AddBoolOr([la.Not(), lb.Not()] + ([e] if e is not None else []))
+                    # one net's diagonal neighbours are fine when a corner node joins them
+                    corners = [get(n).get(c) for c in ((a[0], b[1]), (b[0], a[1]))]
+                    m.AddBoolOr([la.Not(), lb.Not()] + ([e] if e is not None else [])
+                                + ([c for c in corners if c is not None] if a[0] != b[0] and a[1] != b[1] else []))
             fixed = {self.g.fixed.get(a), self.g.fixed.get(b)} - {None}
             if len(fixed) > 1:
                 raise NetlistError(f"contact strips of {' and '.join(sorted(fixed))} are too close")
@@ -171,12 +186,12 @@ class _Model:
                 if self.g.fixed.get(node) == n.name:
                     continue
                 m.AddBoolOr([u.Not()] + inc.get(node, []) + own.get((n.name, node), []))
-                self.cost.append(u)
+                self.cost.append((1, u))
 
     # -- gate contacts ----------------------------------------------------------------
     def contacts(self, gs) -> None:
         m = self.m
-        for i, j in G.clashes(self.cs):
+        for i, j in G.clashes(self.cs, self.g):
             m.AddBoolOr([self.cv[i].Not(), self.cv[j].Not()])
         for gi, grp in enumerate(gs):
             mine = [k for k, c in enumerate(self.cs) if c.group == gi]
@@ -188,7 +203,7 @@ class _Model:
             n.terminals.append(("gate", mine))
             for k in mine:
                 c = self.cs[k]
-                self.cost.append(c.cost * self.cv[k])
+                self.cost.append((c.cost, self.cv[k]))
                 for node in c.li:
                     if node not in n.li:
                         m.Add(self.cv[k] == 0)
@@ -198,6 +213,8 @@ class _Model:
                     e = n.edges.get(("li", c.li[0], c.li[1]))
                     if e is not None:
                         m.AddImplication(self.cv[k], e)
+                for o, node in pad_crowds(self.g, c, self.nets):
+                    m.AddImplication(self.cv[k], o.li[node].Not())
 
     # -- connectivity -----------------------------------------------------------------
     def connect(self, n: _Net) -> None:
@@ -208,23 +225,20 @@ class _Model:
             return
         cap = len(terms) - 1
         inflow: dict[tuple, list] = {}
-        for (layer, a, b), e in n.edges.items():
-            f1 = m.NewIntVar(0, cap, "")
-            f2 = m.NewIntVar(0, cap, "")
+        arcs = [((layer, a), (layer, b), e) for (layer, a, b), e in n.edges.items()]
+        arcs += [(("li", node), ("m1", node), v) for node, v in n.via.items()]
+        for ka, kb, e in arcs:
+            f1 = m.NewIntVar(0, cap, "")       # a -> b
+            f2 = m.NewIntVar(0, cap, "")       # b -> a
             m.Add(f1 + f2 <= cap * e)
-            inflow.setdefault((layer, b), []).extend([f1, -f2])
-            inflow.setdefault((layer, a), []).extend([f2, -f1])
-        for node, v in n.via.items():
-            f1 = m.NewIntVar(0, cap, "")
-            f2 = m.NewIntVar(0, cap, "")
-            m.Add(f1 + f2 <= cap * v)
-            inflow.setdefault(("m1", node), []).extend([f1, -f2])
-            inflow.setdefault(("li", node), []).extend([f2, -f1])
+            n.flows[ka, kb] = (f1, f2)
+            inflow.setdefault(kb, []).extend([f1, -f2])
+            inflow.setdefault(ka, []).extend([f2, -f1])
         demand: dict[tuple, list] = {}
         for t, (kind, data) in enumerate(terms):
             sign = -cap if t == 0 else 1
             if kind == "strip":
-                demand.setdefault(("li", data), []).append(sign)
+                demand.setdefault(("li", (data[0], data[1][0])), []).append(sign)
             else:
                 for k in data:
                     demand.setdefault(("li", self.cs[k].li[0]), []).append(sign * self.cv[k])
@@ -249,7 +263,7 @@ class _Model:
                     if o is n:
                         continue
                     for (i, rr), u in list(o.m1.items()) + list(o.via.items()):
-                        if abs(rr - r) <= 1 and abs(g.xs[i] - t) < VIA_PAD[0] + tech.MET1_S + G_M1_HALF:
+                        if abs(rr - r) <= 1 and abs(g.xs[i] - t) < ACCESS_REACH:
                             m.AddImplication(x, u.Not())
                 n.acc.append(((t, r), x))
         if len(n.acc) < MIN_ACCESS:
@@ -259,8 +273,101 @@ class _Model:
         m.AddMinEquality(b, [sum(x for _, x in n.acc), WANT_ACCESS])
         self.bonus.append(b)
 
+    def hint(self, routes) -> None:
+        """Start the solver from the negotiated routing (pathfind.py), when there is one."""
+        if routes is None:
+            return
+        m = self.m
+        chosen = {k for rt in routes.values() for k in rt.contacts}
+        for k, v in enumerate(self.cv):
+            self._hint(v, k in chosen)
+        for n in self.nets.values():
+            rt = routes[n.name]
+            nodes = rt.nodes
+            for (i, r), u in n.li.items():
+                self._hint(u, ("li", i, r) in nodes)
+            for (i, r), u in n.m1.items():
+                self._hint(u, ("m1", i, r) in nodes)
+                self._hint(n.via[i, r], ("via", i, r) in nodes)
+            for (layer, a, b), e in n.edges.items():
+                ka, kb = (layer, *a), (layer, *b)
+                # neighbours of one net are joined (the notch rule), whichever layer
+                on = (ka, kb) in rt.edges or (kb, ka) in rt.edges or (ka in nodes and kb in nodes)
+                self._hint(e, on)
+            self._hint_flows(n, rt)
+
+    def _hint(self, var, value) -> None:
+        self.m.AddHint(var, value)
+        self.hinted[var.Index()] = int(value)
+
+    def _hint_flows(self, n: _Net, rt) -> None:
+        """Flows along a breadth-first tree of the hinted route: one unit from the first
+        terminal to each other one."""
+        adj: dict = {}
+        for (ka, kb), _ in n.flows.items():
+            if self.hinted.get(self._arc_var(n, ka, kb).Index()):
+                adj.setdefault(ka, []).append(kb)
+                adj.setdefault(kb, []).append(ka)
+        nodes = self._terminal_nodes(n)
+        if not nodes:
+            return
+        root, parent, queue = nodes[0], {nodes[0]: None}, [nodes[0]]
+        for k in queue:
+            for q in sorted(adj.get(k, [])):
+                if q not in parent:
+                    parent[q] = k
+                    queue.append(q)
+        units: dict = {}
+        for t in nodes[1:]:
+            k = t
+            while parent.get(k) is not None:
+                units[parent[k], k] = units.get((parent[k], k), 0) + 1
+                k = parent[k]
+        for (ka, kb), (f1, f2) in n.flows.items():
+            self._hint(f1, units.get((ka, kb), 0))
+            self._hint(f2, units.get((kb, ka), 0))
+
+    def _arc_var(self, n: _Net, ka, kb):
+        if ka[0] != kb[0]:
+            return n.via[ka[1]]
+        return n.edges[ka[0], ka[1], kb[1]]
+
+    def _terminal_nodes(self, n: _Net) -> list:
+        out = []
+        for kind, data in n.terminals:
+            if kind == "strip":
+                out.append(("li", (data[0], data[1][0])))
+            else:
+                k = next((k for k in data if self.hinted.get(self.cv[k].Index())), None)
+                if k is None:
+                    return []
+                out.append(("li", self.cs[k].li[0]))
+        return out
+
     def objective(self) -> None:
-        self.m.Minimize(sum(self.cost) + ACCESS_BONUS * sum(WANT_ACCESS - b for b in self.bonus))
+        self.m.Minimize(sum(c * v for c, v in self.cost)
+                        + ACCESS_BONUS * sum(WANT_ACCESS - b for b in self.bonus))
+
+
+def pad_crowds(g: Grid, c: G.Contact, nets: dict) -> list:
+    """(net, node) of other pins whose li1, widened toward a track, would come within li.3
+    of this wide pad two columns away."""
+    if not c.wide:
+        return []
+    out = []
+    xc, (_, r) = g.xs[c.col], c.li[0]
+    reach = tech.LI_S + tech.LI_W + tech.LI_LICON_ENC1
+    for n in nets.values():
+        if not n.pin or n.name == c.net:
+            continue
+        for (i, rr), u in n.li.items():
+            if rr != r or i == c.col:
+                continue
+            x0, x1 = li_x(g.xs[i], True)
+            if (x1 > xc and x0 - xc < reach) or (x1 <= xc and xc - x1 < reach):
+                if abs(g.xs[i] - xc) >= LI_REACH:     # nearer ones are excluded anyway
+                    out.append((n, (i, rr)))
+    return out
 
 
 def li_slack() -> int:
@@ -285,7 +392,7 @@ def _nets(st: Static, grid: Grid, gs, ports: list[str]) -> dict[str, _Net]:
         n = nets[name] = _Net(name, name in ports, range(lo, hi + 1))
         for t in st.diff_terms:
             if t.net == name:
-                n.terminals.append(("strip", (grid.col(t.x), strip_rows(t)[0])))
+                n.terminals.append(("strip", (grid.col(t.x), tuple(strip_rows(t)))))
     missing = [p for p in ports if p not in POWER and p not in nets]
     if missing:
         raise NetlistError(f"pins {' '.join(missing)} connect to no device")
@@ -320,17 +427,32 @@ def _draw(model: _Model, solver) -> list[tuple[str, Rect]]:
             if solver.Value(v):
                 c = tech.CONT // 2
                 out.append((n.name, Rect("mcon", g.xs[i] - c, T.row_y(r) - c, g.xs[i] + c, T.row_y(r) + c)))
+    out += _fill_pairs(model, solver)
     for k, c in enumerate(model.cs):
         if solver.Value(model.cv[k]):
             out += [(c.net, r) for r in c.poly]
-            if c.y != T.GATE_Y:     # a pad off the gate line: li1 0.08 past the licon in x
+            if c.wide:              # a pad off the gate line: li1 0.08 past the licon in x
                 x = g.xs[c.col]
-                out.append((c.net, Rect("li", x - h - tech.LI_LICON_ENC1, c.y - h,
-                                        x + h + tech.LI_LICON_ENC1, c.y + h)))
+                ext = tech.CONT // 2 + tech.LI_LICON_ENC1
+                out.append((c.net, Rect("li", x - ext, c.y - h, x + ext, c.y + h)))
     return out
 
 
 G_M1_HALF = (tech.CONT + 2 * tech.MET1_MCON_ENC) // 2
+
+
+def _fill_pairs(model: "_Model", values) -> list[tuple[str, Rect]]:
+    """One net's li1 going up two neighbouring columns closer than li.3 would leave a slot
+    (a notch, or a hole when both rows join too): fill it."""
+    g, out = model.g, []
+    for n in model.nets.values():
+        up = {a for (layer, a, b), e in n.edges.items() if layer == "li" and a[0] == b[0] and values.Value(e)}
+        for (i, r) in sorted(up):
+            if (i + 1, r) in up and g.xs[i + 1] - g.xs[i] < LI_REACH:
+                x0 = li_x(g.xs[i], n.pin)[0]
+                x1 = li_x(g.xs[i + 1], n.pin)[1]
+                out.append((n.name, Rect("li", x0, T.row_y(r) - tech.LI_W // 2, x1, T.row_y(r + 1) + tech.LI_W // 2)))
+    return out
 
 
 def _solve(model: _Model, det_time: float):
@@ -343,6 +465,17 @@ def _solve(model: _Model, det_time: float):
 
 def contact_columns(st: Static) -> list[int]:
     return sorted({x + d for x in st.gate_x for d in (-T.HALF_PITCH, T.HALF_PITCH)})
+
+
+class _Hinted:
+    """The negotiated routing read like a solver's values (when the solver, started from
+    it, has found nothing within its budget)."""
+
+    def __init__(self, hinted: dict[int, int]):
+        self.hinted = hinted
+
+    def Value(self, var) -> int:            # noqa: N802 (the solver's spelling)
+        return self.hinted.get(var.Index(), 0)
 
 
 def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = (("li",), LAYERS),
@@ -364,12 +497,46 @@ def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = ((
             if n.pin:
                 model.access(n)
         model.objective()
+        routes = PathFinder(grid, cs, nets, layers, st.width).run()
+        if _DEBUG:
+            print("pathfinder", layers, "ok" if routes else "none")
+        model.hint(routes)
         solver, status = _solve(model, det_time)
+        bound = solver.BestObjectiveBound()
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            optimal = status == cp_model.OPTIMAL
-            obj, bound = solver.ObjectiveValue(), solver.BestObjectiveBound()
-            gap = 0.0 if optimal or obj == 0 else (obj - bound) / obj
-            access = {n.name: [k for k, x in n.acc if solver.Value(x)] for n in nets.values() if n.pin}
-            return Routed(_draw(model, solver) + G.straps(gs), access, int(obj), optimal, gap, layers)
+            values, cost = solver, solver.ObjectiveValue()
+        elif model.hinted:
+            values = _Hinted(model.hinted)
+            cost = sum(c * values.Value(v) for c, v in model.cost)
+        else:
+            continue
+        optimal = status == cp_model.OPTIMAL
+        gap = 0.0 if optimal or cost <= 0 else max(0.0, (cost - bound) / cost)
+        access = {n.name: [k for k, x in n.acc if values.Value(x)] for n in nets.values() if n.pin}
+        if isinstance(values, _Hinted):
+            access = _access_of(model, values)
+        return Routed(_draw(model, values) + G.straps(gs), access, int(cost), optimal, gap, layers)
     raise NetlistError(f"routing: no solution on {st.sites} sites with "
                        f"{'+'.join(phases[-1])} ({solver.status_name(status)})")
+
+
+def _access_of(model: "_Model", values) -> dict[str, list[tuple[int, int]]]:
+    """Crossings each pin's li1 covers, free of other nets' met1 and mcon (route rules)."""
+    g = model.g
+    out = {}
+    for n in model.nets.values():
+        if not n.pin:
+            continue
+        pts = []
+        for (t, r), _ in n.acc:
+            cov = any(values.Value(u) for (i, rr), u in n.li.items()
+                      if rr == r and abs(g.xs[i] - t) <= li_slack()) or \
+                any(values.Value(e) for (l, a, b), e in n.edges.items()
+                    if l == "li" and a[1] == b[1] == r and g.xs[a[0]] <= t <= g.xs[b[0]])
+            crowd = any(values.Value(u) for o in model.nets.values() if o is not n
+                        for (i, rr), u in list(o.m1.items()) + list(o.via.items())
+                        if abs(rr - r) <= 1 and abs(g.xs[i] - t) < ACCESS_REACH)
+            if cov and not crowd:
+                pts.append((t, r))
+        out[n.name] = pts
+    return out
