@@ -18,7 +18,7 @@ from .layout import ACCESS_SLACK
 MIN_ACCESS = 2
 
 COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
-ROUNDS = 30
+ROUNDS = 100
 CONTACT_TRIES = 8
 _DEBUG = __import__("os").environ.get("SLEWLAB_PF_DEBUG")
 Key = tuple[str, int, int]          # (layer, column, row)

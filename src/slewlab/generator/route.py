@@ -464,7 +464,11 @@ def _solve(model: _Model, det_time: float):
 
 
 def contact_columns(st: Static) -> list[int]:
-    return sorted({x + d for x in st.gate_x for d in (-T.HALF_PITCH, T.HALF_PITCH)})
+    """Contact positions beside every gate, and a free routing column in the middle of
+    every diffusion break (on the 5 nm grid)."""
+    xs = sorted({x + d for x in st.gate_x for d in (-T.HALF_PITCH, T.HALF_PITCH)})
+    mids = [(a + b) // 10 * 5 for a, b in zip(xs, xs[1:]) if b - a > 2 * T.HALF_PITCH]
+    return sorted(set(xs) | set(mids))
 
 
 class _Hinted:
