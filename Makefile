@@ -39,3 +39,8 @@ clean:
 .PHONY: lab-report
 lab-report: cells
 	$(BIN)/slewlab lab-report
+
+# place and route slewlab_block, sign it off, compare with sky130hd (block/report.md)
+.PHONY: block
+block: cells
+	$(BIN)/slewlab block -j $(JOBS)

@@ -134,6 +134,8 @@ def main(argv: list[str] | None = None) -> int:
     lf.set_defaults(func=cmd_lef)
     from .views import timing_commands   # liberty, compare
     timing_commands.add_parsers(sub)
+    from .block import commands as block_commands   # block
+    block_commands.add_parsers(sub)
     args = ap.parse_args(argv)
     try:
         return args.func(args)

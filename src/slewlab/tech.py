@@ -57,3 +57,10 @@ NWELL_OVERHANG = 190    # nwell past the cell edge, as the kit draws it
 IMPLANT_ENC = 125       # nsdm/psdm enclosure of diff
 HVTP_W = 380            # hvtp.1
 LATCHUP_TAP_DIST = 15000  # LU.2 / LU.3: any diffusion within 15 um of a tap
+
+# Routing layers of the kit's tech LEF -> GDS layer number; purposes are datatypes
+# (KLayout's DEF reader writes a block's wires, pins and labels with these).
+ROUTING_GDS = {"li1": 67, "mcon": 67, "met1": 68, "via": 68, "met2": 69, "via2": 69,
+               "met3": 70, "via3": 70, "met4": 71, "via4": 71, "met5": 72}
+CUT_LAYERS = ("mcon", "via", "via2", "via3", "via4")
+DT_DRAWING, DT_PIN, DT_LABEL, DT_CUT = 20, 16, 5, 44

@@ -70,6 +70,11 @@ def lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: str,
         # e.g. "Cannot find cell X in file Y": netgen then skips the comparison.
         why = [ln.strip() for ln in out.splitlines() if ln.startswith(("Cannot", "Error"))]
         raise ToolError(f"netgen wrote no report: {why[0] if why else wd / 'netgen.log'}")
+    return judge(report, out)
+
+
+def judge(report: Path, out: str) -> LvsResult:
+    """The verdict of a netgen run from its report, its JSON and its console output."""
     text = report.read_text(errors="replace")
     reasons: list[str] = []
 

@@ -1,0 +1,14 @@
+# slewlab_block, the same on every platform (block/designs/<platform>.mk include this).
+export DESIGN_NAME = slewlab_block
+export DESIGN_NICKNAME = slewlab_block
+export VERILOG_FILES = $(SLEWLAB_ROOT)/block/rtl/slewlab_block.v
+export SDC_FILE = $(SLEWLAB_ROOT)/block/constraint.sdc
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+# the kept cells of the RTL (instances keep_*) stay as written through repair
+export PRE_FLOORPLAN_TCL = $(SLEWLAB_ROOT)/block/designs/dont_touch.tcl
+export OR_SEED = 1
+export PRE_PDN_TCL = $(SLEWLAB_ROOT)/block/designs/touch.tcl
+export POST_PDN_TCL = $(SLEWLAB_ROOT)/block/designs/dont_touch.tcl

@@ -1,0 +1,14 @@
+// The RTL's kept slewlab cells on the kit's platform: each maps to the kit cell of the
+// same function and drive, so both blocks carry the same drive ladder.
+module slewlab_buf_1 (input A, output X); (* keep *) sky130_fd_sc_hd__buf_1 u (.A(A), .X(X)); endmodule
+module slewlab_buf_2 (input A, output X); (* keep *) sky130_fd_sc_hd__buf_2 u (.A(A), .X(X)); endmodule
+module slewlab_buf_4 (input A, output X); (* keep *) sky130_fd_sc_hd__buf_4 u (.A(A), .X(X)); endmodule
+module slewlab_buf_8 (input A, output X); (* keep *) sky130_fd_sc_hd__buf_8 u (.A(A), .X(X)); endmodule
+module slewlab_inv_1 (input A, output Y); (* keep *) sky130_fd_sc_hd__inv_1 u (.A(A), .Y(Y)); endmodule
+module slewlab_inv_2 (input A, output Y); (* keep *) sky130_fd_sc_hd__inv_2 u (.A(A), .Y(Y)); endmodule
+module slewlab_inv_4 (input A, output Y); (* keep *) sky130_fd_sc_hd__inv_4 u (.A(A), .Y(Y)); endmodule
+module slewlab_inv_8 (input A, output Y); (* keep *) sky130_fd_sc_hd__inv_8 u (.A(A), .Y(Y)); endmodule
+module slewlab_nand2_2 (input A, B, output Y); (* keep *) sky130_fd_sc_hd__nand2_2 u (.A(A), .B(B), .Y(Y)); endmodule
+module slewlab_nor2_2 (input A, B, output Y); (* keep *) sky130_fd_sc_hd__nor2_2 u (.A(A), .B(B), .Y(Y)); endmodule
+module slewlab_tiehi (output HI); (* keep *) sky130_fd_sc_hd__conb_1 u (.HI(HI), .LO()); endmodule
+module slewlab_tielo (output LO); (* keep *) sky130_fd_sc_hd__conb_1 u (.HI(), .LO(LO)); endmodule

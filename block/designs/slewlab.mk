@@ -1,0 +1,3 @@
+export PLATFORM = slewlab
+export PLATFORM_DIR = $(SLEWLAB_ROOT)/block/platform
+include $(SLEWLAB_ROOT)/block/designs/common.mk

@@ -1,0 +1,107 @@
+"""OpenSTA on the routed block: setup and hold slack at every corner of a library,
+with the OpenRCX parasitics (SPEF) of the routed wires.
+
+Corners are the Liberty files found at run time (views/slewlab__<corner>.lib), so
+a corner added to views/ is timed without a code change.
+"""
+from __future__ import annotations
+
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..verify.tools import ToolError, clean_dir, run
+from . import platform
+
+KIT_LIBS = ("libs.ref", "sky130_fd_sc_hd", "lib")
+_NUM = r"(-?[\d.]+(?:e[-+]?\d+)?)"
+
+
+@dataclass
+class Corner:
+    name: str           # tt_025C_1v80
+    setup_ns: float     # worst setup slack
+    hold_ns: float      # worst hold slack
+    tns_ns: float
+    power_w: float      # total power (default activity), reported at every corner
+    unannotated: int    # nets the SPEF did not cover
+
+
+def slewlab_libs(views: Path = platform.VIEWS) -> dict[str, Path]:
+    libs = {p.stem.split("__", 1)[1]: p for p in sorted(views.glob("slewlab__*.lib"))}
+    if not libs:
+        raise ToolError(f"no Liberty views/slewlab__*.lib in {views}")
+    return libs
+
+
+def kit_libs(corners: list[str]) -> dict[str, Path]:
+    """The kit's sky130_fd_sc_hd Liberty for each of our corners it has."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ToolError("PDK_ROOT is not set")
+    d = Path(root, "sky130A", *KIT_LIBS)
+    return {c: d / f"sky130_fd_sc_hd__{c}.lib" for c in corners
+            if (d / f"sky130_fd_sc_hd__{c}.lib").is_file()}
+
+
+def _script(lib: Path, netlist: Path, spef: Path, sdc: Path, top: str) -> str:
+    return "\n".join([
+        f"read_liberty {{{lib}}}",
+        f"read_verilog {{{netlist}}}",
+        f"link_design {top}",
+        f"read_spef {{{spef}}}",
+        f"read_sdc {{{sdc}}}",
+        # a SPEF that misses nets would time them with no wire load
+        "report_parasitic_annotation",
+        'puts "SLEWLAB_SETUP [sta::format_time [sta::worst_slack_cmd max] 6]"',
+        'puts "SLEWLAB_HOLD [sta::format_time [sta::worst_slack_cmd min] 6]"',
+        'puts "SLEWLAB_TNS [sta::format_time [sta::total_negative_slack_cmd max] 6]"',
+        "report_checks -path_delay max -digits 3",
+        "report_checks -path_delay min -digits 3",
+        "report_power -digits 6",
+        "exit",
+    ]) + "\n"
+
+
+def _value(out: str, key: str) -> float:
+    m = re.search(rf"^{key} {_NUM}\s*$", out, re.M)
+    if not m:
+        raise ToolError(f"OpenSTA printed no {key} value")
+    return float(m.group(1))
+
+
+def _power(out: str) -> float:
+    m = re.search(rf"^Total\s+{_NUM}\s+{_NUM}\s+{_NUM}\s+{_NUM}", out, re.M)
+    if not m:
+        raise ToolError("OpenSTA report_power has no Total line")
+    return float(m.group(4))
+
+
+def _unannotated(out: str) -> int:
+    m = re.search(r"Not annotated nets\s*(\d+)|Found (\d+) unannotated", out)
+    if m:
+        return int(m.group(1) or m.group(2))
+    m = re.search(r"^\s*(\d+)\s+unannotated", out, re.M)
+    return int(m.group(1)) if m else 0
+
+
+def corner(name: str, lib: Path, netlist: Path, spef: Path, sdc: Path, work: Path,
+           top: str) -> Corner:
+    wd = clean_dir(work / f"sta_{name}")
+    (wd / "sta.tcl").write_text(_script(lib, netlist, spef, sdc, top))
+    out = run(["sta", "-no_init", "-no_splash", "-exit", "sta.tcl"], cwd=wd, timeout=600)
+    (wd / "sta.log").write_text(out)
+    bad = [ln for ln in out.splitlines() if ln.startswith(("Error", "Warning: ", "[ERROR"))]
+    if any(ln.startswith(("Error", "[ERROR")) for ln in bad):
+        raise ToolError(f"OpenSTA {name}: {bad[0]}")
+    return Corner(name, _value(out, "SLEWLAB_SETUP"), _value(out, "SLEWLAB_HOLD"),
+                  _value(out, "SLEWLAB_TNS"), _power(out), _unannotated(out))
+
+
+def all_corners(libs: dict[str, Path], netlist: Path, spef: Path, sdc: Path, work: Path,
+                top: str, jobs: int = 2) -> dict[str, Corner]:
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        futs = {c: ex.submit(corner, c, p, netlist, spef, sdc, work, top) for c, p in libs.items()}
+        return {c: f.result() for c, f in futs.items()}
