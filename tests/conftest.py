@@ -51,3 +51,21 @@ def cut_inv_output(cell) -> None:
     victim = [p for p in licons if _cx(p) not in vgnd]
     assert len(victim) == 1
     cell.remove(*victim)
+
+
+def once_per_session(tmp_path_factory, name: str, make):
+    """make(folder) once per pytest session, shared by the xdist workers through a lock
+    in the session's common temp folder; returns its (pickled) result."""
+    import fcntl
+    import os
+    import pickle
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+    base = tmp_path_factory.getbasetemp()
+    d = (base.parent / f"slewlab_{name}_{run}") if run else (base / f"slewlab_{name}")
+    d.mkdir(exist_ok=True)
+    with open(d / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        out = d / f"{name}.pickle"
+        if not out.exists():
+            out.write_bytes(pickle.dumps(make(d / name)))
+        return pickle.loads(out.read_bytes())

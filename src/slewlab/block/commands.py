@@ -21,7 +21,7 @@ def cmd_block(args) -> int:
 
 def add_parsers(sub) -> None:
     b = sub.add_parser("block", help="place and route slewlab_block, sign it off, compare with the kit")
-    b.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2,
+    b.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                    help="cores for OpenROAD and parallel checks")
     b.add_argument("--no-kit", action="store_true", help="skip the sky130hd comparison run")
     b.add_argument("--write-report", action="store_true", help="rewrite block/report.md")

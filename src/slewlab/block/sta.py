@@ -80,11 +80,11 @@ def _power(out: str) -> float:
 
 
 def _unannotated(out: str) -> int:
-    m = re.search(r"Not annotated nets\s*(\d+)|Found (\d+) unannotated", out)
-    if m:
-        return int(m.group(1) or m.group(2))
-    m = re.search(r"^\s*(\d+)\s+unannotated", out, re.M)
-    return int(m.group(1)) if m else 0
+    """Drivers without (or with partial) parasitics, from report_parasitic_annotation."""
+    found = re.findall(r"^Found (\d+) (?:partially )?unannotated drivers", out, re.M)
+    if len(found) != 2:
+        raise ToolError("OpenSTA report_parasitic_annotation gave no driver counts")
+    return sum(map(int, found))
 
 
 def corner(name: str, lib: Path, netlist: Path, spef: Path, sdc: Path, work: Path,

@@ -1,0 +1,197 @@
+"""slewlab_block: the library placed and routed by OpenROAD-flow-scripts, signed off on
+the merged GDS, timed at every corner, simulated against the RTL, beside the kit.
+
+The flow runs once per session (shared by the xdist workers); the damage tests
+edit copies of its outputs and run the same sign-off on them.
+"""
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from slewlab import paths, tech
+from slewlab import template as T
+from slewlab.block import checks, flow, gatesim, orfs, signoff, sta
+
+from conftest import built_gds, once_per_session
+
+TOP = flow.TOP
+
+
+@pytest.fixture(scope="session")
+def block(tmp_path_factory):
+    for n in paths.cell_names():
+        built_gds(n)
+
+    def make(folder):
+        return flow.run_block(folder, len(os.sched_getaffinity(0)), kit=True), folder
+    res, folder = once_per_session(tmp_path_factory, "block", make)
+    print(flow.summary(res))
+    return res, Path(folder)
+
+
+def _results(folder: Path) -> Path:
+    return orfs.Run("slewlab", folder / "slewlab").results
+
+
+def test_detailed_route_has_no_violations(block):
+    assert block[0].ours.metrics["drt_violations"] == 0
+
+
+def test_merged_gds_magic_full_drc_clean(block):
+    assert block[0].drc.magic == {}
+
+
+def test_merged_gds_klayout_deck_clean(block):
+    assert block[0].drc.klayout == {}
+
+
+def test_lvs_matches_routed_netlist_with_power(block):
+    res = block[0].lvs
+    assert res.passed, res.reasons
+
+
+def test_sta_setup_and_hold_at_every_corner(block):
+    corners = block[0].ours.corners
+    assert set(corners) == set(sta.slewlab_libs())
+    for c in corners.values():
+        assert c.unannotated == 0, c
+        assert c.setup_ns >= 0, c
+        assert c.hold_ns >= 0, c
+
+
+def test_gate_level_sim_matches_rtl(block):
+    sim = block[0].sim
+    assert (sim.vectors, sim.mismatches) == (gatesim.VECTORS, 0), sim.first
+
+
+def test_every_library_cell_is_in_the_block(block):
+    assert checks.unused(block[0].cells) == []
+
+
+def test_taps_within_template_pitch(block):
+    assert 0 < block[0].tap_pitch_um <= T.MAX_TAP_PITCH / 1000
+
+
+def test_kit_runs_the_same_rtl_at_every_corner(block):
+    kit = block[0].kit
+    assert kit is not None and kit.metrics["drt_violations"] == 0
+    assert set(kit.corners) == set(block[0].ours.corners)
+    assert kit.metrics["utilisation"] > 0 and kit.metrics["wirelength_um"] > 0
+
+
+def test_block_passes(block):
+    assert block[0].failures == []
+
+
+# ---- damage: each check fails on a damaged input ----
+
+def _met1_next_to_rail(cell) -> None:
+    """A met1 square 0.10 um below the VPWR rail (met1.2 is 0.14)."""
+    y = (T.HEIGHT - T.RAIL_MET1_HALF - 100 - 300) / 1000
+    cell.add(gdstk.rectangle((0.5, y), (0.8, y + 0.3), layer=tech.MET1[0], datatype=tech.MET1[1]))
+
+
+def test_drc_catches_spacing_error_in_a_cell_layout(block, tmp_path):
+    res, folder = block
+    lib = gdstk.read_gds(str(folder / "signoff" / f"{TOP}.gds"))
+    cell = next(c for c in lib.cells if c.name == "slewlab_inv_1")
+    _met1_next_to_rail(cell)
+    bad = tmp_path / f"{TOP}.gds"
+    lib.write_gds(str(bad))
+    counts = signoff.drc(bad, TOP, tmp_path)
+    instances = res.cells["slewlab_inv_1"]
+    met1_2 = sum(k for r, k in counts.magic.items() if "met1.2" in r)
+    clean = sum(k for r, k in res.drc.magic.items() if "met1.2" in r)
+    assert met1_2 >= clean + instances, counts.magic
+    # the deck checks hierarchically: the cell's error counts once per placement context
+    assert counts.klayout.get("m1.2", 0) > res.drc.klayout.get("m1.2", 0), counts.klayout
+
+
+def _swap_nets(text: str, inst_a: str, inst_b: str, pin: str) -> str:
+    """Exchange the nets on `pin` of two instances of a structural netlist."""
+    def net(inst):
+        m = re.search(rf"\b{inst} \((?:[^;]*?)\.{pin}\(([^()]+)\)", text, re.S)
+        assert m, inst
+        return m
+    ma, mb = net(inst_a), net(inst_b)
+    (a0, a1), (b0, b1) = ma.span(1), mb.span(1)
+    na, nb = text[a0:a1], text[b0:b1]
+    assert na != nb
+    first, second = sorted([(a0, a1, nb), (b0, b1, na)])
+    return (text[:first[0]] + first[2] + text[first[1]:second[0]] + second[2]
+            + text[second[1]:])
+
+
+def test_lvs_catches_two_swapped_nets(block, tmp_path):
+    _, folder = block
+    text = (_results(folder) / "6_final_pwr.v").read_text()
+    bad = tmp_path / "swapped_pwr.v"
+    bad.write_text(_swap_nets(text, "keep_buf_1", "keep_inv_1", "A"))
+    res = signoff.lvs(folder / "signoff" / f"{TOP}.gds", TOP, bad, tmp_path)
+    assert not res.passed and res.reasons
+
+
+def test_gate_sim_catches_two_swapped_nets(block, tmp_path):
+    _, folder = block
+    text = (_results(folder) / "6_final.v").read_text()
+    bad = tmp_path / "swapped.v"
+    bad.write_text(_swap_nets(text, "keep_buf_1", "keep_inv_1", "A"))
+    sim = gatesim.simulate(bad, tmp_path)
+    assert sim.vectors == gatesim.VECTORS and sim.mismatches > 0
+
+
+def test_sta_catches_a_short_clock_and_missing_parasitics(block, tmp_path):
+    _, folder = block
+    r = _results(folder)
+    sdc = tmp_path / "fast.sdc"
+    sdc.write_text(re.sub(r"(?m)^set period .*$", "set period 0.5",
+                          (paths.ROOT / "block" / "constraint.sdc").read_text()))
+    lib = next(iter(sta.slewlab_libs().items()))
+    fast = sta.corner(lib[0], lib[1], r / "6_final.v", r / "6_final.spef", sdc, tmp_path, TOP)
+    assert fast.setup_ns < 0
+    spef = tmp_path / "cut.spef"
+    text = (r / "6_final.spef").read_text()
+    spef.write_text(re.sub(r"\*D_NET .*?\*END\n", "", text, count=3, flags=re.S))
+    cut = sta.corner(lib[0], lib[1], r / "6_final.v", spef, r / "6_final.sdc",
+                     tmp_path / "cut", TOP)
+    assert cut.unannotated >= 3
+
+
+def test_cell_and_tap_checks_catch_damage(block, tmp_path):
+    res, folder = block
+    r = _results(folder)
+    text = (r / "6_final_pwr.v").read_text()
+    bad = tmp_path / "no_nor2_2.v"
+    bad.write_text(re.sub(r"(?ms)^\s*slewlab_nor2_2 .*?;\n", "", text))
+    assert checks.unused(checks.cells_used(bad)) == ["slewlab_nor2_2"]
+    d = (r / "6_final.def").read_text()
+    taps = re.findall(r"(?m)^\s*- TAP_\S+ slewlab_tap .*\n", d)
+    bad_def = tmp_path / "sparse.def"
+    bad_def.write_text(d.replace(taps[1], "", 1))
+    assert max(checks.tap_pitches(bad_def)) > T.MAX_TAP_PITCH / 1000
+
+
+def test_failures_lists_every_bad_figure(block):
+    res = block[0]
+    ours = dataclasses.replace(res.ours, metrics={**res.ours.metrics, "drt_violations": 3})
+    bad = dataclasses.replace(res, ours=ours, cells={**res.cells, "slewlab_inv_8": 0},
+                              tap_pitch_um=99.0)
+    text = " | ".join(flow.failures(bad))
+    assert "3 detailed-route violations" in text
+    assert "slewlab_inv_8" in text and "tap pitch 99.00" in text
+
+
+def test_block_command_without_cells_is_one_line_error(tmp_path):
+    env = dict(os.environ, SLEWLAB_BUILD=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "slewlab.cli", "block", "--no-kit"],
+                       capture_output=True, text=True, env=env, timeout=120)
+    assert r.returncode == 2
+    assert "Traceback" not in r.stderr and len(r.stderr.strip().splitlines()) == 1
+    assert "make cells" in r.stderr
+    assert not (tmp_path / "block").exists()

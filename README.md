@@ -93,3 +93,37 @@ suite 20.5 min). Generating the library takes 749 s on 1 core and 188 s on 8 (th
 cells, buf_4/buf_8/nand2_2/nor2_2, route in 110-180 s each with one solver worker, the only
 setting whose result is reproducible). The full tool set named by the issues was available;
 nothing was substituted.
+
+## The block: every cell placed and routed (`slewlab block`, `make block`)
+
+`block/rtl/slewlab_block.v` is a triple-redundant 16-bit word and its voter (majority and
+disagreement flag) plus a drive ladder through every buffer and inverter strength, nand2_2,
+nor2_2 and the tie cells (instances `keep_*`, kept through synthesis and repair). Lab cells
+join in a few lines (see the RTL's header: MAJ3 instances for the voter, voted flip-flops for
+a TMR register; the bench clocks `clk` once the block has it).
+
+- Platform: OpenROAD-flow-scripts at `$FLOW_HOME` with `PLATFORM_DIR=block/platform`
+  (config.mk, PDN, tracks, taps). ORFS rather than a plain openroad script because the
+  issue compares with the kit's sky130hd platform "through the same flow": both columns of
+  the report then come from the same scripts, stage by stage. The platform reads the kit's
+  tech LEF (`sky130_fd_sc_hd__nom.tlef`) from `$PDK_ROOT`, `views/slewlab.lef` (SITE
+  `slewlab_tall`), the tt Liberty, and every template number (rail width, row height,
+  met1/met2 tracks, tap pitch) from `template.py` through `SLEWLAB_*` variables set by
+  `src/slewlab/block/platform.py`, which also writes the KLayout layer map for the GDS merge
+  from `tech.py`. Taps: our own `tapcell.tcl` puts one in every row at the template's tap
+  pitch (OpenROAD's `tapcell` staggers rows and leaves odd rows at twice the pitch). Power:
+  met1 follow-pins on the rails, met4 straps and pins. Wire RC and RCX rules: the kit
+  platform's (same metal stack), read where they lie.
+- Sign-off of `6_final.gds` (merged by ORFS from `build/cells/*/*.gds`, pin shapes copied to
+  the drawing datatype): Magic drc(full) flattened, the kit's KLayout deck (feol, beol,
+  offgrid), netgen LVS of the Magic extraction against `write_verilog -include_pwr_gnd` read
+  on top of the cells' hand schematics (tap and fill ignored by name). OpenSTA at every
+  `views/slewlab__*.lib` with the OpenRCX SPEF, setup and hold (IO paths on a virtual clock
+  today). Icarus: routed netlist with `cells/*/*.v` against the RTL, 4000 vectors.
+- The same RTL on sky130hd (`block/designs/sky130hd.mk`, kept cells mapped to the kit cells
+  of the same function and drive): `block/report.md` (`slewlab block --write-report`).
+- Tests (`tests/test_block.py`) assert 0 route violations, 0 Magic and 0 KLayout errors, LVS
+  match, setup and hold >= 0 at every corner, 0 simulation mismatches, every cell used, taps
+  within the pitch; damaged: a met1 spacing error in a cell (Magic and KLayout), two nets
+  swapped in the routed netlist (LVS, simulation), a 0.5 ns clock and a SPEF missing nets
+  (STA), a missing cell and a missing tap.
