@@ -2,7 +2,7 @@
 # `slewlab block` (src/slewlab/block/) sets the SLEWLAB_* variables from
 # src/slewlab/template.py and paths.py, so no template number is repeated here.
 # The kit's tech LEF, RC tables and RCX rules are read where they lie.
-$(foreach v,SLEWLAB_ROOT SLEWLAB_BUILD SLEWLAB_LIB SLEWLAB_LYT SLEWLAB_SITE SLEWLAB_TAP_DISTANCE \
+$(foreach v,SLEWLAB_ROOT SLEWLAB_LIB SLEWLAB_GDS SLEWLAB_LYT SLEWLAB_SITE SLEWLAB_TAP_DISTANCE \
   SLEWLAB_RAIL_WIDTH SLEWLAB_ROW_HEIGHT SLEWLAB_TRACK_PITCH SLEWLAB_TRACK_OFFSET \
   SLEWLAB_SITE_W,$(if $($(v)),,$(error $(v) is not set: run the flow with `slewlab block`)))
 
@@ -12,7 +12,7 @@ export TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd
 export SC_LEF = $(SLEWLAB_ROOT)/views/slewlab.lef
 export LIB_FILES = $(SLEWLAB_LIB) $(ADDITIONAL_LIBS)
 # the cells' layouts as generated (build/cells/<cell>/<cell>.gds), never committed
-export GDS_FILES = $(wildcard $(SLEWLAB_BUILD)/cells/*/slewlab_*.gds) $(ADDITIONAL_GDS)
+export GDS_FILES = $(SLEWLAB_GDS) $(ADDITIONAL_GDS)
 
 # every cell of the library may be used
 export DONT_USE_CELLS ?=

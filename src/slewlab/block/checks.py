@@ -70,4 +70,11 @@ def metrics(logs: Path) -> dict[str, float]:
     missing = [k for k in want.values() if k not in merged]
     if missing:
         raise ToolError(f"ORFS metrics lack {', '.join(missing)}")
-    return {k: float(merged[v]) for k, v in want.items()}
+    out = {k: float(merged[v]) for k, v in want.items()}
+    iters = sorted((int(k.rsplit(":", 1)[1]), v) for k, v in merged.items()
+                   if k.startswith("detailedroute__route__drc_errors__iter:"))
+    if not iters:
+        raise ToolError("ORFS metrics lack the detailed-route iterations")
+    out["drt_first_iter"] = float(iters[0][1])
+    out["drt_iterations"] = float(len(iters))
+    return out

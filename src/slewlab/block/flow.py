@@ -72,8 +72,19 @@ def _signoff(run: orfs.Run, build: Path, work: Path, jobs: int, progress):
         out = {}
         for name, f in (("sim", f_sim), ("sta", f_sta), ("lvs", f_lvs), ("drc", f_drc)):
             out[name] = f.result()
-            progress(f"  {name} done")
+            progress(f"  {name}: {_brief(name, out[name])}")
     return pwr, out
+
+
+def _brief(step: str, res) -> str:
+    if step == "sim":
+        return f"{res.vectors} vectors, {res.mismatches} mismatches"
+    if step == "sta":
+        return ", ".join(f"{c.name} setup {c.setup_ns:+.3f} hold {c.hold_ns:+.3f} ns"
+                         for c in res.values())
+    if step == "lvs":
+        return "match" if res.passed else "FAIL"
+    return f"Magic {sum(res.magic.values())}, KLayout {sum(res.klayout.values())} errors"
 
 
 def _kit(build: Path, cores: int, progress) -> PlatformRun:
@@ -137,7 +148,8 @@ def summary(r: BlockResult) -> str:
         f"slewlab_block on the slewlab platform ({r.cores} cores, {r.seconds / 60:.1f} min)",
         f"  utilisation {m['utilisation']:.1%}, cell area {m['cell_area_um2']:.0f} um^2, "
         f"core {m['core_area_um2']:.0f} um^2, wire length {m['wirelength_um']:.0f} um",
-        f"  detailed-route violations {m['drt_violations']:.0f}",
+        f"  detailed-route violations {m['drt_violations']:.0f} "
+        f"({m['drt_first_iter']:.0f} after the 1st of {m['drt_iterations']:.0f} iterations)",
         f"  merged GDS: Magic drc(full) {sum(r.drc.magic.values())} "
         f"{_rules(r.drc.magic)}, KLayout deck {sum(r.drc.klayout.values())} "
         f"{_rules(r.drc.klayout)}",

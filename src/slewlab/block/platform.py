@@ -24,8 +24,9 @@ def flow_env(build: Path) -> dict[str, str]:
     """SLEWLAB_* variables that block/platform/config.mk and its Tcl read."""
     return {
         "SLEWLAB_ROOT": str(paths.ROOT),
-        "SLEWLAB_BUILD": str(paths.BUILD),
         "SLEWLAB_LIB": str(TT_LIB),
+        "SLEWLAB_GDS": " ".join(str(paths.BUILD / "cells" / n / f"{n}.gds")
+                                for n in paths.cell_names()),
         "SLEWLAB_LYT": str(write_lyt(build / "slewlab.lyt")),
         "SLEWLAB_SITE": template.SITE,
         # tapcell's distance is the pitch of the taps in a row (snapped to sites)

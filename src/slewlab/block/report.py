@@ -35,7 +35,11 @@ def comparison(r: BlockResult) -> list[str]:
              _row("utilisation", m(o.metrics, "utilisation", ".1%"), m(km, "utilisation", ".1%")),
              _row("wire length (um)", m(o.metrics, "wirelength_um", ".0f"),
                   m(km, "wirelength_um", ".0f")),
-             _row("detailed-route violations", m(o.metrics, "drt_violations", ".0f"),
+             _row("detailed-route violations after the 1st iteration",
+                  m(o.metrics, "drt_first_iter", ".0f"), m(km, "drt_first_iter", ".0f")),
+             _row("detailed-route iterations", m(o.metrics, "drt_iterations", ".0f"),
+                  m(km, "drt_iterations", ".0f")),
+             _row("detailed-route violations at the end", m(o.metrics, "drt_violations", ".0f"),
                   m(km, "drt_violations", ".0f"))]
     for corner in o.corners:
         lines.append(_row(f"worst setup slack {corner} (ns)", _corner(o, corner, "setup_ns"),

@@ -12,13 +12,15 @@ Timing: OpenSTA on the routed netlist with the OpenRCX SPEF, at every corner of
 | core area (um^2) | 3991 | 1454 |
 | utilisation | 61.9% | 79.3% |
 | wire length (um) | 2676 | 1529 |
-| detailed-route violations | 0 | 0 |
+| detailed-route violations after the 1st iteration | 109 | 7 |
+| detailed-route iterations | 6 | 3 |
+| detailed-route violations at the end | 0 | 0 |
 | worst setup slack ss_100C_1v60 (ns) | +0.033 | -1.265 |
 | worst hold slack ss_100C_1v60 (ns) | +1.815 | +2.463 |
 | worst setup slack tt_025C_1v80 (ns) | +0.590 | +0.145 |
 | worst hold slack tt_025C_1v80 (ns) | +1.617 | +1.914 |
 | power tt_025C_1v80 (uW, OpenSTA default activity) | 172.5 | 146.1 |
-| ORFS run (s) | 140 | 165 |
+| ORFS run (s) | 132 | 159 |
 
 ## Sign-off of the slewlab block (merged GDS from the generated cell layouts)
 
@@ -28,6 +30,6 @@ Timing: OpenSTA on the routed netlist with the OpenRCX SPEF, at every corner of
 - gate-level simulation (Icarus, cells' Verilog models) against the RTL: 4000 vectors, 0 mismatches
 - cells used: buf_1 66, buf_2 1, buf_4 1, buf_8 1, fill_1 70, fill_2 41, fill_4 32, fill_8 41, inv_1 32, inv_2 2, inv_4 1, inv_8 1, nand2_1 53, nand2_2 1, nor2_1 74, nor2_2 1, tap 33, tiehi 1, tielo 1
 - widest tap pitch in a row 28.06 um
-- whole flow: 2.8 min on 2 cores
+- whole flow: 2.7 min on 2 cores
 
 Verdict: FAIL: KLayout deck: 8 errors
