@@ -12,7 +12,7 @@ from typing import Callable
 from .. import paths, template
 from ..verify.cell import DrcCount
 from ..verify.lvs import LvsResult
-from . import checks, gatesim, orfs, signoff, sta
+from . import checks, gatesim, orfs, platform, signoff, sta
 
 TOP = orfs.DESIGN
 
@@ -40,6 +40,10 @@ class BlockResult:
 
 
 def require_cells(build: Path) -> None:
+    """The block reads the generated layouts and the committed LEF and Liberty views."""
+    for view in (platform.TT_LIB, platform.VIEWS / "slewlab.lef"):
+        if not view.is_file():
+            raise FileNotFoundError(f"view {view} missing")
     missing = [n for n in paths.cell_names()
                if not (build / "cells" / n / f"{n}.gds").is_file()]
     if missing:
@@ -151,8 +155,8 @@ def summary(r: BlockResult) -> str:
         f"  detailed-route violations {m['drt_violations']:.0f} "
         f"({m['drt_first_iter']:.0f} after the 1st of {m['drt_iterations']:.0f} iterations)",
         f"  merged GDS: Magic drc(full) {sum(r.drc.magic.values())} "
-        f"{_rules(r.drc.magic)}, KLayout deck {sum(r.drc.klayout.values())} "
-        f"{_rules(r.drc.klayout)}",
+        f"{rule_counts(r.drc.magic)}, KLayout deck {sum(r.drc.klayout.values())} "
+        f"{rule_counts(r.drc.klayout)}",
         f"  LVS: {'match' if r.lvs.passed else 'FAIL ' + '; '.join(r.lvs.reasons)}",
     ]
     for c in r.ours.corners.values():
@@ -165,5 +169,5 @@ def summary(r: BlockResult) -> str:
     return "\n".join(lines)
 
 
-def _rules(counts: dict[str, int]) -> str:
+def rule_counts(counts: dict[str, int]) -> str:
     return "(" + ", ".join(f"{k}: {v}" for k, v in sorted(counts.items())) + ")" if counts else ""

@@ -5,7 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import paths
-from .flow import BlockResult, PlatformRun, _rules
+from .flow import BlockResult, PlatformRun, rule_counts
 
 REPORT = paths.ROOT / "block" / "report.md"
 
@@ -71,8 +71,8 @@ def render(r: BlockResult) -> str:
         "",
         "## Sign-off of the slewlab block (merged GDS from the generated cell layouts)",
         "",
-        f"- Magic drc(full): {sum(d.magic.values())} {_rules(d.magic)}",
-        f"- KLayout kit deck (feol, beol, offgrid): {sum(d.klayout.values())} {_rules(d.klayout)}",
+        f"- Magic drc(full): {sum(d.magic.values())} {rule_counts(d.magic)}",
+        f"- KLayout kit deck (feol, beol, offgrid): {sum(d.klayout.values())} {rule_counts(d.klayout)}",
         f"- netgen LVS against the routed netlist with power pins: "
         f"{'match' if r.lvs.passed else 'FAIL (' + '; '.join(r.lvs.reasons) + ')'}",
         f"- gate-level simulation (Icarus, cells' Verilog models) against the RTL: "

@@ -127,3 +127,8 @@ a TMR register; the bench clocks `clk` once the block has it).
   within the pitch; damaged: a met1 spacing error in a cell (Magic and KLayout), two nets
   swapped in the routed netlist (LVS, simulation), a 0.5 ns clock and a SPEF missing nets
   (STA), a missing cell and a missing tap.
+- Time (machine shared with other jobs, load average 20-60 on 8 cores during the runs):
+  `slewlab block` pinned to 2 cores (`taskset -c 4,5`, `-j 2`) 2.7 min, both platforms;
+  `pytest -n 3 tests/test_block.py` on the same 2 cores 3.1-4.0 min (flow once, then the
+  damage re-runs); `-j 8` unpinned 3.8 min (no gain: the ORFS stages run one after the
+  other and the load took the spare cores). Today's figures are in `block/report.md`.
