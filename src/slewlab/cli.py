@@ -136,6 +136,8 @@ def main(argv: list[str] | None = None) -> int:
     timing_commands.add_parsers(sub)
     from .verify import routability_commands   # pin-access, routability
     routability_commands.add_parsers(sub)
+    from .block import commands as block_commands   # block
+    block_commands.add_parsers(sub)
     args = ap.parse_args(argv)
     try:
         return args.func(args)
