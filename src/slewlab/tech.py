@@ -22,6 +22,14 @@ HVTP = (78, 44)
 NPC = (95, 20)
 AREAID_SC = (81, 4)
 PR_BOUNDARY = (235, 4)
+# Other layers a placement boundary is found on: Magic reads areaid.sc (STDCELL) as the
+# cell boundary too, and the kit's sky130_fd_sc_* GDS carry a 236/0 outline.
+OUTLINE = (236, 0)
+BOUNDARY_LAYERS = (PR_BOUNDARY, AREAID_SC, OUTLINE)
+NWELL_PIN = (64, 16)
+PWELL = (64, 44)
+PWELL_PIN = (122, 16)
+LVTN = (125, 44)
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"

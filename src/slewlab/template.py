@@ -73,3 +73,12 @@ def slot_x(j: int) -> int:
 
 def rows() -> range:
     return range(FIRST_ROW, LAST_ROW + 1)
+
+
+# What may lie outside the placement boundary (the grader's template check): wells and
+# implants up to the nwell overhang on every side (neighbours' wells merge), rail layers
+# only in the rail bands (x inside the cell, |y - rail| <= RAIL_MET1_HALF); nothing else.
+WELL_OVERHANG = tech.NWELL_OVERHANG
+OVERHANG_LAYERS = (tech.NWELL, tech.NWELL_PIN, tech.PWELL, tech.PWELL_PIN, tech.NSDM, tech.PSDM,
+                   tech.HVTP, tech.LVTN)
+RAIL_LAYERS = (tech.LI, tech.LI_PIN, tech.MCON, tech.MET1, tech.MET1_PIN)

@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 
 from .. import paths
+from .. import tech
 from .. import template as T
 
 NM = 1e-3
@@ -96,23 +97,43 @@ def library_array(names: list[str], build: Path = paths.BUILD) -> tuple[Path, st
     return _write(top, cells + [tap], build / "arrays" / f"{top.name}.gds"), top.name
 
 
-def between_taps_gds(gds: Path, name: str, out: Path, build: Path = paths.BUILD) -> tuple[Path, str, float]:
-    """tap | cell | tap for a cell of any GDS (a trainee's layout, with its subcells).
-    The library's tap is copied under a name of its own, so a trainee's cell may share
-    a name with a library cell. Returns the GDS, its top cell and the cell's x offset (um)."""
+# The arrangements a library cell must survive (the grader checks each): rows of
+# (mirrored?) copies of the cell between taps; odd rows are flipped (MX).
+ARRANGEMENTS = {
+    "taps": ("between taps (tap | cell | tap)", [[False]]),
+    "copy": ("next to a copy of itself (tap | cell | cell | tap)", [[False, False]]),
+    "mirror": ("next to its mirror image (tap | cell | cell mirrored | cell | tap)", [[False, True, False]]),
+    "rows": ("with a flipped row above and a row above that (3 rows of tap | cell | tap)",
+             [[False], [False], [False]]),
+}
+GAP = 2 * tech.LATCHUP_TAP_DIST   # nm between arrangements: no rule (latch-up included) reaches across
+
+
+def arrangements_gds(gds: Path, name: str, out: Path, build: Path = paths.BUILD,
+                     kinds: tuple[str, ...] = tuple(ARRANGEMENTS)):
+    """Every arrangement of `name` (of any GDS, e.g. a trainee's) side by side, GAP apart,
+    under one top cell. Writes `out` (hierarchical, for Magic: a flat copy would hold many
+    boundaries) and `out`.flat.gds (for KLayout, whose report then is in top coordinates).
+    Returns both paths, the top cell, per arrangement (x of its origin, x range of its
+    shapes) in um, and the tap's width (um): the first cell's origin is origin + that."""
     lib = gdstk.read_gds(str(gds))
-    cells = {c.name: c for c in lib.cells}
-    if name not in cells:
+    cell = next((c for c in lib.cells if c.name == name), None)
+    if cell is None:
         raise ValueError(f"{Path(gds).name} has no cell {name}")
-    cell = cells[name]
-    used = {name, *(c.name for c in cell.dependencies(True))}
     tap = _load(TAP, build).copy(f"{TAP}__grader")
-    top = gdstk.Cell(f"{name}__grader_taps")
-    if {tap.name, top.name} & used:
-        raise ValueError(f"{name} uses a reserved cell name ({tap.name} or {top.name})")
-    _row(top, [(cell, False)], 0, tap)
-    lib_out = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib_out.add(top, cell, *cell.dependencies(True), tap)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib_out.write_gds(str(out))
-    return out, top.name, width(tap) * NM
+    top = gdstk.Cell(f"{name}__grader_arrangements")
+    subs = [gdstk.Cell(f"{name}__grader_{k}") for k in kinds]
+    if {tap.name, top.name, *(c.name for c in subs)} & {name, *(c.name for c in cell.dependencies(True))}:
+        raise ValueError(f"{name} uses a cell name the grader reserves (*__grader*)")
+    x, ranges = 0, {}
+    for kind, sub in zip(kinds, subs):
+        for r, row in enumerate(ARRANGEMENTS[kind][1]):
+            _row(sub, [(cell, my) for my in row], r, tap)
+        (bx0, _), (bx1, _) = sub.bounding_box()
+        origin = x * NM - bx0
+        top.add(gdstk.Reference(sub, (origin, 0)))
+        ranges[kind] = (origin, x * NM, x * NM + bx1 - bx0)
+        x += round((bx1 - bx0) / NM) + GAP
+    hier = _write(top, [*subs, cell, *cell.dependencies(True), tap], out)
+    flat = _write(top.copy(top.name, deep_copy=True).flatten(), [], out.with_suffix(".flat.gds"))
+    return hier, flat, top.name, ranges, width(tap) * NM

@@ -29,7 +29,7 @@ def cmd_labs(args) -> int:
 def cmd_grade(args) -> int:
     from . import grader
     try:
-        g = grader.grade(args.lab, Path(args.layout), args.cell, args.target)
+        g = grader.grade(args.lab, Path(args.layout), args.cell, args.target, keep=args.keep)
     except config.LabError as e:
         print(f"slewlab grade: {e}", file=sys.stderr)
         return USAGE
@@ -64,7 +64,8 @@ def add_parsers(sub) -> None:
     p = sub.add_parser("labs", help="list the labs")
     p.set_defaults(func=cmd_labs)
     g = sub.add_parser("grade", help="grade a trainee's layout (GDS or Magic .mag) for a lab",
-                       description="Checks: Magic DRC between taps, netgen LVS, ngspice delay against "
+                       description="Checks: the row template, Magic DRC and the kit's KLayout deck "
+                       "between taps and abutted (copy, mirror, flipped row), netgen LVS, ngspice delay against "
                        "the reference cell. Exit 0: every check passed; 1: a check failed; "
                        "2: usage or unknown lab; " + "; ".join(f"{v}: {k}" for k, v in EXIT.items()) + ".")
     g.add_argument("lab")
@@ -72,6 +73,8 @@ def add_parsers(sub) -> None:
     g.add_argument("--cell", help="top cell (default: the file's only top cell)")
     g.add_argument("--target", help="which kind of cell, when the lab has several (e.g. nand2, nor2)")
     g.add_argument("--json", metavar="OUT", help="write the verdict as JSON")
+    g.add_argument("--keep", action="store_true",
+                   help="keep the work folder under build/grade/ (removed after the grade by default)")
     g.set_defaults(func=cmd_grade)
     r = sub.add_parser("lab-report", help="measure the reference cells of the labs, write labs/<lab>/report.md")
     r.add_argument("labs", nargs="*", help="lab names (default: all)")

@@ -95,3 +95,21 @@ def names() -> list[str]:
     if not LABS.is_dir():
         return []
     return sorted(p.name for p in LABS.iterdir() if (p / "lab.toml").is_file())
+
+
+def fanouts(lab: Lab) -> list[int]:
+    """The fanouts of every fit (tau, p_inv, g, p): one list for `grade` and `lab-report`,
+    so both define tau and p the same way."""
+    hs = lab.bench.get("fanouts")
+    if not isinstance(hs, list) or len(hs) < 2 or not all(isinstance(h, int) and h >= 1 for h in hs):
+        raise LabError(f"labs/{lab.name}/lab.toml: [bench] fanouts must be a list of two or more fanouts >= 1")
+    return hs
+
+
+def fanout_text(hs: list[int]) -> str:
+    run = hs == list(range(hs[0], hs[-1] + 1))
+    return f"h = {hs[0]}..{hs[-1]}" if run and len(hs) > 2 else "h = " + ", ".join(map(str, hs))
+
+
+def fit_text(hs: list[int], tau: float) -> str:
+    return f"tau = {tau * 1e12:.1f} ps, fit over {fanout_text(hs)}"

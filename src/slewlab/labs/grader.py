@@ -1,22 +1,35 @@
-"""`slewlab grade LAB LAYOUT`: a trainee's cell through the lab's three checks.
+"""`slewlab grade LAB LAYOUT`: a trainee's cell through the lab's checks.
 
-1. drc   Magic drc(full), the cell placed between two of the library's tap cells.
-2. lvs   netgen, devices-only extraction against the target's reference schematic.
-3. delay ngspice on the R+C extraction at the lab's corner: the trainee's cell and the
-         reference cell in the same deck (same bench, same run), each input measured.
+The layout is copied into a work folder and flattened (a note says so), its placement
+boundary read from the layers Magic and the kit use, then:
+
+1. template  the cell against the slewlab_tall template (origin, height, width on the
+             site grid, rails, nothing outside the boundary but wells and rails).
+2. drc       Magic drc(full) of the cell between taps, next to a copy of itself, next to
+             its mirror image and under a flipped row (one Magic run, errors per arrangement).
+3. klayout   the kit's KLayout deck (feol, beol, offgrid) on the same arrangements.
+4. lvs       netgen, devices-only extraction against the target's reference schematic.
+5. delay     ngspice on the R+C extraction at the lab's corner: the trainee's cell and the
+             reference cell in the same deck (same bench, same run), each input measured.
+
+drc and klayout run only on a cell that fits the template (else their errors mislead);
+the work folder is removed after the grade unless asked to keep it.
 """
 from __future__ import annotations
 
 import json
 import math
+import shutil
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+import gdstk
+
 from .. import paths
-from ..generator import arrange
+from .. import template as T
 from ..verify import cell as libcell
 from ..verify import lvs as lvs_mod
 from ..verify import magic
@@ -24,9 +37,8 @@ from ..verify.model import SimError
 from ..verify.tools import ToolError
 from . import bench as B
 from . import config
+from . import abutment, lvs_verdict, template_check
 from .layout import InputError, Layout, check_pins, extract, resolve
-
-SHOW_BOXES = 5   # error locations printed per rule (all of them go to the JSON)
 
 
 @dataclass
@@ -47,7 +59,8 @@ class Grade:
     cell: str
     checks: list[Check]
     seconds: float = 0.0
-    workdir: str = ""
+    workdir: str = ""          # empty when the work folder was removed
+    notes: list[str] = field(default_factory=list)
 
     @property
     def passed(self) -> bool:
@@ -62,12 +75,15 @@ class Grade:
     def text(self) -> str:
         L = [f"{self.lab}: {self.layout} cell {self.cell} "
              f"(target {self.target}, reference {self.reference})"]
+        L += [f"note: {n}" for n in self.notes]
         for c in self.checks:
-            L.append(f"[{'PASS' if c.passed else 'FAIL'}] {c.name:6s} {c.summary}")
-            L += [f"         {d}" for d in c.details]
+            L.append(f"[{'PASS' if c.passed else 'FAIL'}] {c.name:8s} {c.summary}")
+            L += [f"           {d}" for d in c.details]
         n = sum(c.passed for c in self.checks)
         L.append(f"total: {n} of {len(self.checks)} checks passed -> "
                  f"{'PASS' if self.passed else 'FAIL'} ({self.seconds:.1f} s)")
+        if self.workdir:
+            L.append(f"work folder kept: {self.workdir}")
         return "\n".join(L)
 
 
@@ -81,37 +97,41 @@ def _ref_gds(name: str) -> Path:
 # ---------------------------------------------------------------------- checks
 
 
-def check_drc(lay: Layout, wd: Path) -> Check:
+def check_template(lay: Layout) -> Check:
+    cell = next(c for c in layout_cells(lay.gds) if c.name == lay.top)
+    faults = template_check.faults(cell, lay.boundary, lay.faults)
+    w, h = lay.boundary[2] - lay.boundary[0], lay.boundary[3] - lay.boundary[1]
+    what = f"row template {T.SITE} (boundary {w:.3f} x {h:.3f} um)"
+    if not faults:
+        return Check("template", True, f"{what}: origin, height, site grid, rails and overhang as the template wants")
+    return Check("template", False, f"{what}: {len(faults)} fault{'s' if len(faults) != 1 else ''}",
+                 faults, {"faults": faults})
+
+
+def layout_cells(gds: Path) -> list[gdstk.Cell]:
+    return gdstk.read_gds(str(gds)).cells
+
+
+def check_drc_both(lay: Layout, wd: Path, template_ok: bool) -> list[Check]:
+    """Magic and KLayout over the arrangements, or both not run (template faults)."""
+    if not template_ok:
+        why = "not run: the cell does not fit the template (see template), so its placement next to taps and copies would mislead"
+        return [Check("drc", False, why), Check("klayout", False, why)]
     try:
-        g, top, dx = arrange.between_taps_gds(lay.gds, lay.top, wd / "taps" / "cell_taps.gds")
+        res = abutment.check(lay.gds, lay.top, wd / "drc")
     except FileNotFoundError as e:
         raise InputError("setup", str(e)) from None
     except ValueError as e:
-        return Check("drc", False, f"cannot place the cell between taps: {e}")
-    errors = magic.drc(g, top, wd / "drc")
-    n = sum(len(b) for b in errors.values())
-    where = "Magic drc(full), cell between two slewlab_tap cells"
-    details, data = [], {}
-    for rule, boxes in sorted(errors.items()):
-        # cell coordinates: the left tap is dx um wide
-        local = [tuple(round(v - (dx if i % 2 == 0 else 0), 3) for i, v in enumerate(b)) for b in boxes]
-        data[rule] = local
-        shown = "; ".join(f"({b[0]:.3f},{b[1]:.3f})-({b[2]:.3f},{b[3]:.3f})" for b in local[:SHOW_BOXES])
-        more = f" and {len(local) - SHOW_BOXES} more" if len(local) > SHOW_BOXES else ""
-        details.append(f"{len(boxes)} x {rule}: {shown}{more}")
-    summary = f"{where}: {n} error{'s' if n != 1 else ''}" + (" (locations in um, cell frame)" if n else "")
-    return Check("drc", n == 0, summary, details, {"errors": data, "count": n})
+        why = f"cannot place the cell: {e}"
+        return [Check("drc", False, why), Check("klayout", False, why)]
+    return [Check(name, *res[name]) for name in ("drc", "klayout")]
 
 
-def check_lvs(spice: Path, lay: Layout, tgt: config.Target, wd: Path) -> Check:
-    ref = libcell.schematic(tgt.reference)
-    r = lvs_mod.lvs(spice, lay.top, ref, tgt.reference, wd / "lvs")
-    what = f"netgen: extraction vs the {tgt.reference} schematic"
-    if r.passed:
-        return Check("lvs", True, f"{what}: circuits match uniquely, no property errors",
-                     data={"report": str(r.report)})
-    return Check("lvs", False, f"{what}: {'; '.join(r.reasons)}", [f"report: {r.report}"],
-                 {"reasons": r.reasons, "report": str(r.report)})
+def check_lvs(lay: Layout, tgt: config.Target, wd: Path) -> Check:
+    spice = extract(lay, tgt.pins, wd / "ext", "lvs")
+    ok, summary, details, data = lvs_verdict.verdict(
+        spice, lay.top, libcell.schematic(tgt.reference), tgt.reference, [*tgt.inputs, tgt.output], wd / "lvs")
+    return Check("lvs", ok, summary, details, data)
 
 
 def _ps(x: float) -> str:
@@ -142,7 +162,7 @@ def bench_deck(lab: config.Lab, tgt: config.Target, dut: tuple[Path, str] | None
         t, h, s = B.netlist_text(dut[0], dut[1], "dut_")
         deck.add_cell(t)
         gates["dut"] = B.Gate(s, h, tgt.inputs, tgt.output, tgt.noncontrolling)
-    fanouts = [int(x) for x in bn["grade_fanouts"]]
+    fanouts = config.fanouts(lab)
     stages, measured = int(bn["stages"]), int(bn["measured_stage"])
     for h in fanouts:
         deck.chain(f"inv_h{h}", inv, "A", h, stages, measured)
@@ -159,7 +179,14 @@ def _chain_key(key: str, pin: str, ref_is_inv: bool) -> str:
     return "inv" if key == "ref" and ref_is_inv else f"{key}_{pin}".lower()
 
 
-def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, spice: Path, wd: Path) -> Check:
+def g_too_high(g: float, g_ref: float, tol: float) -> bool:
+    """One-sided: a lower logical effort (less input capacitance for the same drive) is
+    better; the delay and input-load checks catch a cell that is merely weak or small."""
+    return not (g <= g_ref * (1 + tol))          # nan (no fit) fails too
+
+
+def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> Check:
+    spice = extract(lay, tgt.pins, wd / "ext", "rc")
     gr, bn = lab.grade, lab.bench
     corner = gr["corner"]
     tol, tol_in = float(gr["delay_tolerance"]), float(gr["input_load_tolerance"])
@@ -168,15 +195,16 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, spice: Path, w
     # inverter chains for tau), run in parallel
     decks = [bench_deck(lab, tgt, (spice, lay.top), wd / "sim" / pin, corner, [pin])[0]
              for pin in tgt.inputs]
-    fanouts = [int(x) for x in bn["grade_fanouts"]]
+    fanouts = config.fanouts(lab)
     vals: dict[str, float] = {}
     with ThreadPoolExecutor(len(decks)) as ex:
         futs = [ex.submit(d.run, wd / "sim") for d in decks]
         for f in futs:
             try:
                 vals.update(f.result())
-            except SimError as e:
-                return Check("delay", False, f"ngspice could not run the bench on {lay.top}: {e}")
+            except SimError as e:   # the work folder's path means nothing to a trainee
+                why = str(e).replace(str(wd.resolve()), "").replace(str(wd), "")
+                return Check("delay", False, f"ngspice could not simulate the extracted {lay.top}: {why}")
     ref_is_inv = tgt.reference == bn["inverter"]
     tau = B.chain_fit(vals, "inv", fanouts).slope
     details, data, ok = [], {"corner": corner, "tau_ps": tau * 1e12, "inputs": {}}, True
@@ -200,7 +228,7 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, spice: Path, w
         heavy = not (dut["driver_ps"] <= lim_in)
         bad_g = False
         if g_tol is not None:
-            bad_g = not (abs(dut["g"] / ref["g"] - 1) <= float(g_tol))
+            bad_g = g_too_high(dut["g"], ref["g"], float(g_tol))
         ok = ok and not (slow or heavy or bad_g)
         if math.isnan(dut["delay_ps"]):
             details.append(f"input {pin}: output {tgt.output} does not switch (no 50 % crossing)")
@@ -213,10 +241,10 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, spice: Path, w
                 f"input {pin}: input load, driver delay {dut['driver_ps']:.1f} ps; reference "
                 f"{ref['driver_ps']:.1f} ps, limit {lim_in:.1f} ps" + (" -> INPUT TOO HEAVY" if heavy else ""))
             gline = (f"input {pin}: logical effort g = {dut['g']:.3f}, parasitic p = {dut['p']:.2f} "
-                     f"(reference g = {ref['g']:.3f}, p = {ref['p']:.2f}; tau = {tau * 1e12:.1f} ps)")
+                     f"(reference g = {ref['g']:.3f}, p = {ref['p']:.2f}; {config.fit_text(fanouts, tau)})")
             if g_tol is not None:
-                gline += (f", limit +-{float(g_tol) * 100:.0f} % of the reference's g"
-                          + (" -> G OFF" if bad_g else ""))
+                gline += (f"; limit g <= {ref['g'] * (1 + float(g_tol)):.3f} (reference + {float(g_tol) * 100:.0f} %, "
+                          "one-sided: a lower g passes)" + (" -> G TOO HIGH" if bad_g else ""))
             details.append(gline)
         d.update(too_slow=slow, input_too_heavy=heavy, g_off=bad_g, delay_limit_ps=lim, driver_limit_ps=lim_in)
         data["inputs"][pin] = d
@@ -227,7 +255,7 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, spice: Path, w
                f"{'n/a' if math.isnan(ratio) else f'{ratio:.3f}'} x reference (tolerance +{tol * 100:.0f} %)")
     problems = [f"{what} ({', '.join(p for p, x in data['inputs'].items() if x[flag])})"
                 for flag, what in (("too_slow", "too slow"), ("input_too_heavy", "input too heavy"),
-                                   ("g_off", "g off"))
+                                   ("g_off", "g too high"))
                 if any(x[flag] for x in data["inputs"].values())]
     if problems:
         summary += ": " + "; ".join(problems)
@@ -237,33 +265,50 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, spice: Path, w
 # ---------------------------------------------------------------------- grade
 
 
+def _workdir(lab_name: str, workdir: Path | None) -> tuple[Path, bool]:
+    """The work folder and whether the grader made it (then it may remove it)."""
+    if workdir is not None:
+        return Path(workdir), False
+    root = paths.BUILD / "grade"
+    root.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{lab_name}_", dir=root)), True
+
+
+def run_checks(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> list[Check]:
+    """Template first; then DRC (Magic + KLayout), LVS and delay in parallel."""
+    tmpl = check_template(lay)
+    # the devices-only extraction first: it is quick and names a missing pin or an
+    # unextractable cell (its own exit code) before the long checks start
+    extract(lay, tgt.pins, wd / "ext", "lvs")
+    with ThreadPoolExecutor(3) as ex:
+        f_drc = ex.submit(check_drc_both, lay, wd, tmpl.passed)
+        f_lvs = ex.submit(check_lvs, lay, tgt, wd)
+        f_sim = ex.submit(check_delay, lab, tgt, lay, wd)
+        return [tmpl, *f_drc.result(), f_lvs.result(), f_sim.result()]
+
+
 def grade(lab_name: str, layout: Path, cell: str | None = None, target: str | None = None,
-          workdir: Path | None = None) -> Grade:
-    """Grade one layout. Raises config.LabError (bad lab/target) or InputError (bad input)."""
+          workdir: Path | None = None, keep: bool = False) -> Grade:
+    """Grade one layout. Raises config.LabError (bad lab/target) or InputError (bad input).
+    A work folder the grader makes itself is removed afterwards unless `keep`."""
     t0 = time.perf_counter()
     lab = config.load(lab_name)
-    if workdir is None:
-        root = paths.BUILD / "grade"
-        root.mkdir(parents=True, exist_ok=True)
-        workdir = Path(tempfile.mkdtemp(prefix=f"{lab_name}_", dir=root))
-    wd = Path(workdir)
+    wd, made = _workdir(lab_name, workdir)
     try:
         lay = resolve(Path(layout), cell, wd)
         tgt = lab.target_for(lay.top, target)
         check_pins(lay, tgt.pins)
-        lvs_spice = extract(lay, tgt.pins, wd / "ext", "lvs")
-        rc_spice = extract(lay, tgt.pins, wd / "ext", "rc")
-        with ThreadPoolExecutor(3) as ex:
-            f_drc = ex.submit(check_drc, lay, wd)
-            f_lvs = ex.submit(check_lvs, lvs_spice, lay, tgt, wd)
-            f_sim = ex.submit(check_delay, lab, tgt, lay, rc_spice, wd)
-            checks = [f_drc.result(), f_lvs.result(), f_sim.result()]
+        checks = run_checks(lab, tgt, lay, wd)
     except ToolError as e:
         raise InputError("setup", str(e)) from None
     except SimError as e:   # the reference bench itself failed
         raise InputError("setup", f"reference bench: {e}") from None
+    finally:
+        if made and not keep:
+            shutil.rmtree(wd, ignore_errors=True)
+    kept = str(wd) if (keep or not made) else ""
     return Grade(lab_name, tgt.name, tgt.reference, str(layout), lay.top, checks,
-                 time.perf_counter() - t0, str(wd))
+                 time.perf_counter() - t0, kept, lay.notes)
 
 
 def write_json(g: Grade, out: Path) -> None:

@@ -6,13 +6,15 @@ from __future__ import annotations
 
 import contextlib
 import os
+import re
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
 from .. import tech
+from .. import template as T
 from ..verify import magic
 from ..verify.tools import ToolError, clean_dir
 
@@ -26,7 +28,10 @@ EXIT = {
     "extract": 8,          # Magic cannot extract the cell
     "setup": 9,            # tools, PDK or the library's reference cells missing
     "internal": 10,        # a bug of the grader (reported on one line as well)
+    "bad-name": 11,        # a file or cell name Magic/netgen cannot take (a space, a brace)
 }
+# A cell name Magic, ext2spice and netgen all take as one word.
+NAME_OK = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_$.-]*")
 GDS_MAGIC = b"\x00\x06\x00\x02"   # first record of every GDSII stream: HEADER
 
 
@@ -60,8 +65,19 @@ def read_gds(path: Path, shown: str) -> gdstk.Library:
         raise InputError("not-a-layout", f"{shown}: unreadable GDS ({e})") from None
 
 
+def check_name(name: str, what: str) -> None:
+    """Refuse, before any tool runs, a name the tools would split or choke on."""
+    if not NAME_OK.fullmatch(name):
+        bad = "a space" if re.search(r"\s", name) else f"the character(s) {' '.join(sorted(set(re.sub(r'[A-Za-z0-9_$.-]', '', name))))}"
+        raise InputError("bad-name", f"{what} {name!r} has {bad}: Magic and netgen take a cell name "
+                         "as one word of letters, digits and _ $ . - (rename it, e.g. "
+                         f"{re.sub(r'[^A-Za-z0-9_$.-]+', '_', name)!r})")
+
+
 def _mag_to_gds(src: Path, cell: str | None, wd: Path) -> tuple[Path, str]:
     """Convert a .mag (and the .mag files beside it, its possible subcells) with Magic."""
+    # Magic names the cell after the file: a space in it breaks every later step.
+    check_name(src.stem, f"{src.name}: Magic cell name")
     head = src.read_text(errors="replace").splitlines()[:2]
     if len(head) < 2 or head[0].strip() != "magic" or not head[1].startswith("tech "):
         raise InputError("not-a-layout", f"{src.name}: not a Magic layout (no 'magic'/'tech' header)")
@@ -72,7 +88,7 @@ def _mag_to_gds(src: Path, cell: str | None, wd: Path) -> tuple[Path, str]:
         raise InputError("top-cell", f"{src.name} holds cell {top}, not {cell}")
     mag = clean_dir(wd / "mag")
     for f in src.parent.glob("*.mag"):
-        if f.is_file():
+        if f.is_file() and NAME_OK.fullmatch(f.stem):
             shutil.copy(f, mag / f.name)
     shutil.copy(src, mag / src.name)
     out = wd / "input.gds"
@@ -95,12 +111,97 @@ def _mag_to_gds(src: Path, cell: str | None, wd: Path) -> tuple[Path, str]:
 @dataclass
 class Layout:
     source: Path       # the trainee's file (never written)
-    gds: Path          # our copy (or conversion) in the work folder
+    gds: Path          # our flat copy in the work folder (one cell, boundary on 235/4)
     top: str
+    boundary: tuple[float, float, float, float] = (0, 0, 0, 0)   # x0 y0 x1 y1, um
+    notes: list[str] = field(default_factory=list)     # what the grader did to its copy
+    faults: list[str] = field(default_factory=list)    # boundary faults for the template check
+
+
+def _layer_name(ld: tuple[int, int]) -> str:
+    return {tech.PR_BOUNDARY: "prBoundary", tech.AREAID_SC: "areaid.sc", tech.OUTLINE: "outline"}.get(
+        ld, "?") + f" {ld[0]}/{ld[1]}"
+
+
+def _is_rect(p: gdstk.Polygon) -> bool:
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return abs(p.area() - (x1 - x0) * (y1 - y0)) < 1e-6
+
+
+def find_boundary(cell: gdstk.Cell) -> tuple[tuple[float, float, float, float], list[str], list[str]]:
+    """The placement boundary of a flat cell from the layers Magic and the kit put it on.
+    Returns (x0, y0, x1, y1), notes, faults (a boundary that is not one rectangle, or
+    layers that disagree)."""
+    found = {}
+    for ld in tech.BOUNDARY_LAYERS:
+        ps = [p for p in cell.polygons if (p.layer, p.datatype) == ld]
+        if ps:
+            found[ld] = ps
+    if not found:
+        raise InputError("no-boundary", f"cell {cell.name} has no placement boundary (on "
+                         f"{', '.join(_layer_name(ld) for ld in tech.BOUNDARY_LAYERS)}; "
+                         "in Magic: property FIXED_BBOX)")
+    notes, faults, boxes = [], [], {}
+    for ld, ps in found.items():
+        (x0, y0), (x1, y1) = gdstk.Cell("bb").add(*[p.copy() for p in ps]).bounding_box()
+        boxes[ld] = tuple(round(v, 4) for v in (x0, y0, x1, y1))
+        if len(ps) != 1 or not _is_rect(ps[0]):
+            faults.append(f"boundary on {_layer_name(ld)} is {len(ps)} shape(s), not one rectangle; "
+                          f"the template wants one rectangle (0, 0)-(width, {T.HEIGHT / 1000:g})")
+    ld0 = next(iter(found))
+    box = boxes[ld0]
+    for ld, b in boxes.items():
+        if b != box:
+            faults.append(f"boundary on {_layer_name(ld)} {_box(b)} differs from {_layer_name(ld0)} "
+                          f"{_box(box)}: the template wants one boundary")
+    if ld0 != tech.PR_BOUNDARY:
+        notes.append(f"placement boundary read from {_layer_name(ld0)} (none on "
+                     f"{_layer_name(tech.PR_BOUNDARY)}); the grader's copy has it on "
+                     f"{_layer_name(tech.PR_BOUNDARY)} and {_layer_name(tech.AREAID_SC)}")
+    return box, notes, faults
+
+
+def _box(b) -> str:
+    return f"({b[0]:.3f}, {b[1]:.3f})-({b[2]:.3f}, {b[3]:.3f})"
+
+
+def flatten(lib: gdstk.Library, top: str) -> tuple[gdstk.Cell, list[str]]:
+    """A flat copy of `top` (its subcells' shapes and labels merged in), and a note."""
+    cell = next(c for c in lib.cells if c.name == top)
+    notes = []
+    subs = cell.dependencies(True)
+    if cell.references:
+        n = sum(1 for _ in _walk(cell))
+        notes.append(f"hierarchy flattened before the checks: {n} instance(s) of "
+                     f"{len(subs)} subcell(s) ({' '.join(sorted(c.name for c in subs)[:6])}) "
+                     f"merged into {top}")
+    flat = cell.copy(top, deep_copy=True).flatten()
+    return flat, notes
+
+
+def _walk(cell: gdstk.Cell):
+    for r in cell.references:
+        if isinstance(r.cell, gdstk.Cell):
+            reps = r.repetition.size if r.repetition.size else 1
+            for _ in range(reps):
+                yield r
+                yield from _walk(r.cell)
+
+
+def _write_flat(flat: gdstk.Cell, box, out: Path) -> None:
+    """Write the flat cell with its boundary as one prBoundary and one areaid.sc rectangle
+    (what the library's cells carry): Magic refuses a cell whose boundary is redefined."""
+    flat.remove(*[p for p in flat.polygons if (p.layer, p.datatype) in tech.BOUNDARY_LAYERS])
+    for ld in (tech.PR_BOUNDARY, tech.AREAID_SC):
+        flat.add(gdstk.rectangle(box[:2], box[2:], layer=ld[0], datatype=ld[1]))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(flat)
+    lib.write_gds(str(out))
 
 
 def resolve(src: Path, cell: str | None, wd: Path) -> Layout:
-    """Copy/convert the trainee's file into wd and find its top cell."""
+    """Copy/convert the trainee's file into wd, find its top cell, flatten it and find
+    its placement boundary."""
     src = Path(src)
     if not src.exists():
         raise InputError("missing-file", f"{src}: no such file")
@@ -110,7 +211,7 @@ def resolve(src: Path, cell: str | None, wd: Path) -> Layout:
     with open(src, "rb") as f:
         first = f.read(8)
     if first.startswith(GDS_MAGIC):
-        gds = wd / "input.gds"
+        gds = wd / "submitted.gds"
         shutil.copy(src, gds)
         top = None
     elif first.startswith(b"magic"):
@@ -133,14 +234,16 @@ def resolve(src: Path, cell: str | None, wd: Path) -> Layout:
                 raise InputError("top-cell", f"{src.name} has {len(tops)} top cells "
                                  f"({' '.join(tops[:8])}): name one with --cell")
             top = tops[0]
+    check_name(top, f"{src.name}: cell name")
     c = cells[top]
     bb = c.bounding_box()
     if bb is None or bb[1][0] - bb[0][0] <= 0 or bb[1][1] - bb[0][1] <= 0:
         raise InputError("top-cell", f"cell {top} of {src.name} is empty")
-    if not any((p.layer, p.datatype) == tech.PR_BOUNDARY for p in c.polygons):
-        raise InputError("no-boundary", f"cell {top} has no placement boundary (layer "
-                         f"{tech.PR_BOUNDARY[0]}/{tech.PR_BOUNDARY[1]}; in Magic: property FIXED_BBOX)")
-    return Layout(src, gds, top)
+    flat, notes = flatten(lib, top)
+    box, bnotes, faults = find_boundary(flat)
+    out = wd / "input.gds"
+    _write_flat(flat, box, out)
+    return Layout(src, out, top, box, notes + bnotes, faults)
 
 
 def check_pins(lay: Layout, pins: list[str]) -> None:

@@ -106,7 +106,7 @@ def lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: str,
                 pins[0] != pins[1] or any("no matching pin" in str(p) for p in pins[0] + pins[1])):
             bad = [f"{a}/{b}" for a, b in zip(pins[0], pins[1]) if a != b]
             reasons.append(f"pin mismatch: {' '.join(bad) or 'unmatched pins'}")
-        if "properties" in last:
+        if last.get("properties"):   # the key can be there with an empty list
             reasons.append("JSON lists property mismatches")
         for key, what in (("devices", "device counts"), ("nets", "net counts")):
             pair = last.get(key)

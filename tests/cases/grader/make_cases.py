@@ -1,0 +1,312 @@
+"""Grader cases made at test time from the built reference cells (never committed GDS, so
+they follow the cells when the layouts are redesigned). Every edit is derived from the
+cell itself: its boundary, its own shapes' edges and the template's numbers.
+
+    python tests/cases/grader/make_cases.py OUT_DIR     # write every case, print the table
+
+Each Case names the lab, the file to grade, the exit code and what the verdict must say.
+"""
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from slewlab import paths, tech
+from slewlab import template as T
+
+NM = 1e-3
+LAB1, LAB2 = "lab1_inverter", "lab2_nand_nor"
+
+
+@dataclass
+class Case:
+    name: str
+    lab: str
+    what: str                      # the fault, as the issue states it
+    exit: int                      # expected exit code of `slewlab grade`
+    expect: dict[str, bool] = field(default_factory=dict)    # check -> passed
+    says: list[str] = field(default_factory=list)            # text the verdict must contain
+    args: list[str] = field(default_factory=list)            # extra CLI arguments
+    path: Path | None = None
+
+
+def _ref(name: str) -> gdstk.Library:
+    p = paths.BUILD / "cells" / name / f"{name}.gds"
+    if not p.is_file():
+        raise FileNotFoundError(f"{p} missing: run `make cells` first")
+    return gdstk.read_gds(str(p))
+
+
+def _cell(lib: gdstk.Library, name: str) -> gdstk.Cell:
+    return next(c for c in lib.cells if c.name == name)
+
+
+def _write(lib: gdstk.Library, out: Path) -> Path:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    return out
+
+
+def boundary(cell: gdstk.Cell) -> tuple[float, float, float, float]:
+    (x0, y0), (x1, y1) = next(p for p in cell.polygons
+                              if (p.layer, p.datatype) == tech.PR_BOUNDARY).bounding_box()
+    return x0, y0, x1, y1
+
+
+def _set_boundary(cell: gdstk.Cell, box, layers=(tech.PR_BOUNDARY, tech.AREAID_SC)) -> None:
+    cell.remove(*[p for p in cell.polygons if (p.layer, p.datatype) in tech.BOUNDARY_LAYERS])
+    for ld in layers:
+        cell.add(gdstk.rectangle(box[:2], box[2:], layer=ld[0], datatype=ld[1]))
+
+
+# ---------------------------------------------------------------- template faults
+
+
+def shrunk_boundary(out: Path) -> Path:
+    """The boundary cut to half the height, the geometry left as it was (sticking out)."""
+    lib = _ref("slewlab_inv_1")
+    c = _cell(lib, "slewlab_inv_1")
+    x0, y0, x1, y1 = boundary(c)
+    _set_boundary(c, (x0, y0, x1, y0 + (y1 - y0) / 2))
+    return _write(lib, out / "shrunk_boundary.gds")
+
+
+def half_height(out: Path) -> Path:
+    """The whole cell drawn at half the template's height (the kit's 2.72 um)."""
+    lib = _ref("slewlab_inv_1")
+    c = _cell(lib, "slewlab_inv_1")
+    for p in c.polygons:
+        p.scale(1, 0.5)
+    for lb in c.labels:
+        lb.origin = (lb.origin[0], lb.origin[1] * 0.5)
+    return _write(lib, out / "half_height.gds")
+
+
+def _grow_right(c: gdstk.Cell, edge: float, dx: float) -> None:
+    """Move every vertex at or right of `edge` by dx (rectangles that reach the right side)."""
+    for p in list(c.polygons):
+        pts = p.points.copy()
+        pts[pts[:, 0] >= edge - 1e-6, 0] += dx
+        c.remove(p)
+        c.add(gdstk.Polygon(pts, layer=p.layer, datatype=p.datatype))
+
+
+def offgrid_width(out: Path) -> Path:
+    """The cell widened by half a site: boundary, rails, wells and implants all follow."""
+    lib = _ref("slewlab_inv_1")
+    c = _cell(lib, "slewlab_inv_1")
+    _grow_right(c, boundary(c)[2], T.SITE_W / 2 * NM)
+    return _write(lib, out / "offgrid_width.gds")
+
+
+# ---------------------------------------------------------------- clean alone, not abutted
+
+
+def _free_poly_spot(c: gdstk.Cell, x0: float, x1: float, ys: list[float], h: float) -> float:
+    """The first y (of ys) where a poly bar x0..x1, y..y+h keeps clear of the cell's own
+    shapes by more than the rules that apply: poly.2 (0.21) to poly, poly.4 (0.075) to
+    diff and tap, licon.11 (0.055) to licon."""
+    margins = {tech.POLY: 0.25, tech.DIFF: 0.1, tech.TAP: 0.1, tech.LICON: 0.1}
+    for y in ys:
+        hit = False
+        for ld, m in margins.items():
+            near = [p for p in c.polygons if (p.layer, p.datatype) == ld]
+            probe = gdstk.rectangle((x0 - m, y - m), (x1 + m, y + h + m))
+            if near and gdstk.boolean(probe, near, "and"):
+                hit = True
+                break
+        if not hit:
+            return y
+    raise ValueError(f"{c.name}: no free spot for a poly bar at x {x0:.3f}..{x1:.3f}")
+
+
+BAR = 0.2   # um, length of the added poly bar
+
+
+def _poly_bar(c: gdstk.Cell, x0: float, x1: float, y0: float, y1: float) -> None:
+    c.add(gdstk.rectangle((x0, y0), (x1, y1), layer=tech.POLY[0], datatype=tech.POLY[1]))
+
+
+def edge_poly_right(out: Path) -> Path:
+    """A poly bar inside the cell, 30 nm from its right edge: alone (next to a tap, which has
+    no poly) it is clean; next to the cell's mirror image two such bars face each other
+    60 nm apart (poly.2 wants 0.21). A copy puts the bar next to the clean left edge."""
+    lib = _ref("slewlab_inv_1")
+    c = _cell(lib, "slewlab_inv_1")
+    x0, y0, x1, y1 = boundary(c)
+    bx0, bx1 = x1 - 0.03 - tech.POLY_W * NM, x1 - 0.03
+    ys = [y0 + 0.5 + 0.01 * k for k in range(int((y1 - y0 - 1.0) / 0.01))]
+    y = _free_poly_spot(c, bx0, bx1, ys, BAR)
+    _poly_bar(c, bx0, bx1, y, y + BAR)
+    return _write(lib, out / "edge_poly_right.gds")
+
+
+def edge_poly_top(out: Path) -> Path:
+    """A poly bar 30 nm under the top edge: clean in its own row, 60 nm from its twin in the
+    flipped row above."""
+    lib = _ref("slewlab_inv_1")
+    c = _cell(lib, "slewlab_inv_1")
+    x0, y0, x1, y1 = boundary(c)
+    by0, by1 = y1 - 0.03 - tech.POLY_W * NM, y1 - 0.03
+    xs = [x0 + 0.05 + 0.01 * k for k in range(int((x1 - x0 - 0.1 - BAR) / 0.01))]
+    for x in xs:
+        try:
+            _free_poly_spot(c, x, x + BAR, [by0], by1 - by0)
+        except ValueError:
+            continue
+        _poly_bar(c, x, x + BAR, by0, by1)
+        return _write(lib, out / "edge_poly_top.gds")
+    raise ValueError("slewlab_inv_1: no free spot under the top edge for a poly bar")
+
+
+# ---------------------------------------------------------------- boundary and hierarchy
+
+
+def hierarchical(out: Path) -> Path:
+    """The reference cell placed in a top cell of the trainee's own (no shapes of its own)."""
+    lib = _ref("slewlab_inv_1")
+    inner = _cell(lib, "slewlab_inv_1")
+    inner.name = "my_inv_core"
+    top = gdstk.Cell("my_inv")
+    top.add(gdstk.Reference(inner))
+    lib.add(top)
+    return _write(lib, out / "hierarchical.gds")
+
+
+def kit_outline(out: Path) -> Path:
+    """The boundary only on the layer the kit's sky130_fd_sc_* GDS use (236/0)."""
+    lib = _ref("slewlab_inv_1")
+    c = _cell(lib, "slewlab_inv_1")
+    _set_boundary(c, boundary(c), layers=(tech.OUTLINE,))
+    return _write(lib, out / "kit_outline.gds")
+
+
+def areaid_only(out: Path) -> Path:
+    """The boundary only on areaid.sc 81/4 (Magic reads it as the cell boundary)."""
+    lib = _ref("slewlab_inv_1")
+    c = _cell(lib, "slewlab_inv_1")
+    _set_boundary(c, boundary(c), layers=(tech.AREAID_SC,))
+    return _write(lib, out / "areaid_only.gds")
+
+
+# ---------------------------------------------------------------- LVS, names
+
+
+def swapped_inputs(out: Path) -> Path:
+    """NAND2 with its A and B labels exchanged."""
+    lib = _ref("slewlab_nand2_1")
+    for lb in _cell(lib, "slewlab_nand2_1").labels:
+        if lb.text in ("A", "B"):
+            lb.text = "B" if lb.text == "A" else "A"
+    return _write(lib, out / "swapped_inputs.gds")
+
+
+def space_in_cell_name(out: Path) -> Path:
+    lib = _ref("slewlab_inv_1")
+    _cell(lib, "slewlab_inv_1").name = "my inv"
+    return _write(lib, out / "space_in_cell_name.gds")
+
+
+def generated(name: str, schematic: str, out: Path) -> Path:
+    """A cell generated by the library's own generator from an edited reference schematic."""
+    from slewlab.generator import build, columns, draw, netlist, place
+    src = out / f"{name}.spice"
+    out.mkdir(parents=True, exist_ok=True)
+    src.write_text(schematic)
+    sub = netlist.parse(src, name)
+    pl = place.solve(columns.columns(sub))
+    gds = out / f"{name}.gds"
+    draw.write(draw.logic_cell(name, pl, build._route(name, pl, sub.ports)), gds)
+    return gds
+
+
+def narrow_nfet(out: Path) -> Path:
+    """The inverter with its nfet narrowed from the reference's width to the minimum 0.42."""
+    text = (paths.CELLS / "slewlab_inv_1" / "slewlab_inv_1.spice").read_text()
+    lines = [ln.replace(f"w={T.WN_UNIT * NM:g}", f"w={NARROW:g}") if "nfet" in ln else ln
+             for ln in text.splitlines()]
+    return generated("slewlab_inv_1", "\n".join(lines) + "\n", out / "narrow_nfet")
+
+
+NARROW = 0.42
+
+
+def space_in_mag_name(out: Path) -> Path:
+    """The reference saved by Magic as a .mag, then renamed to a name with a space."""
+    from slewlab.verify import magic
+    folder = out / "mag_space"
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = (paths.BUILD / "cells" / "slewlab_inv_1" / "slewlab_inv_1.gds").resolve()
+    magic._run_magic(f"gds read {{{gds}}}\nload slewlab_inv_1\nsave slewlab_inv_1\n", folder, "save", 120)
+    dst = folder / "my inv.mag"
+    (folder / "slewlab_inv_1.mag").rename(dst)
+    return dst
+
+
+def reference(name: str):
+    def make(out: Path) -> Path:
+        return _write(_ref(name), out / f"{name}.gds")
+    make.__doc__ = f"the library's {name} itself"
+    return make
+
+
+H, H2 = f"{T.HEIGHT * NM:g}", f"{T.HEIGHT * NM / 2:g}"
+SITE = f"{T.SITE_W * NM:g}"
+PASS5 = dict(template=True, drc=True, klayout=True, lvs=True, delay=True)
+
+CASES: list[tuple[Case, object]] = [
+    (Case("ref_inv_1", LAB1, "reference inverter (kept work folder, issue 8.9)", 0, PASS5,
+          ["work folder kept:"], ["--keep"]), reference("slewlab_inv_1")),
+    (Case("ref_nand2_1", LAB2, "reference NAND2", 0, PASS5), reference("slewlab_nand2_1")),
+    (Case("ref_nor2_1", LAB2, "reference NOR2", 0, PASS5), reference("slewlab_nor2_1")),
+    (Case("shrunk_boundary", LAB1, "boundary cut to half height, geometry left (issue 8.1)", 1,
+          dict(template=False, drc=False, klayout=False),
+          [f"boundary height {H2} um; the template wants {H} um", "outside the placement boundary"]),
+     shrunk_boundary),
+    (Case("half_height", LAB1, "cell drawn half as tall (the kit's 2.72 um) (issue 8.2)", 1,
+          dict(template=False, drc=False, klayout=False),
+          [f"boundary height {H2} um; the template wants {H} um", "VPWR rail"]), half_height),
+    (Case("offgrid_width", LAB1, "widened by half a site (issue 8.2)", 1,
+          dict(template=False, drc=False, klayout=False, lvs=True),
+          [f"not a multiple of the {SITE} um site"]), offgrid_width),
+    (Case("edge_poly_right", LAB1, "clean between taps, poly.2 next to its mirror (issue 8.3)", 1,
+          dict(template=True, drc=False, klayout=False, lvs=True, delay=True),
+          ["clean between taps but fails when abutted: next to its mirror image ("]), edge_poly_right),
+    (Case("edge_poly_top", LAB1, "clean in its row, poly.2 against the flipped row above (issue 8.3)", 1,
+          dict(template=True, drc=False, klayout=False, lvs=True, delay=True),
+          ["clean between taps but fails when abutted: with a flipped row above"]), edge_poly_top),
+    (Case("hierarchical", LAB1, "top cell instantiates the drawn cell (issue 8.4)", 0, PASS5,
+          ["note: hierarchy flattened"]), hierarchical),
+    (Case("kit_outline", LAB1, "boundary only on the kit's 236/0 (issue 8.4)", 0, PASS5,
+          ["placement boundary read from outline 236/0"]), kit_outline),
+    (Case("areaid_only", LAB1, "boundary only on areaid.sc 81/4 (issue 8.4)", 0, PASS5,
+          ["placement boundary read from areaid.sc 81/4"]), areaid_only),
+    (Case("swapped_inputs", LAB2, "NAND2 with A and B swapped (issue 8.5)", 1,
+          dict(template=True, drc=True, klayout=True, lvs=False),
+          ["A and B are swapped"]), swapped_inputs),
+    (Case("narrow_nfet", LAB1, "nfet 0.42 wide instead of the reference's (issue 8.5)", 1,
+          dict(template=True, drc=True, klayout=True, lvs=False),
+          [f"W schematic {T.WN_UNIT * NM:g} um, layout {NARROW:g} um"]), narrow_nfet),
+    (Case("space_in_mag_name", LAB1, "Magic file 'my inv.mag' (issue 8.7)", 11, {},
+          ["has a space"]), space_in_mag_name),
+    (Case("space_in_cell_name", LAB1, "GDS top cell named 'my inv' (issue 8.7)", 11, {},
+          ["has a space"]), space_in_cell_name),
+]
+
+
+def make_all(out: Path) -> list[Case]:
+    cases = []
+    for case, make in CASES:
+        case.path = make(out)
+        cases.append(case)
+    return cases
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_cases.py OUT_DIR")
+    for c in make_all(Path(sys.argv[1])):
+        print(f"{c.name:20s} {c.lab:14s} exit {c.exit:2d}  {c.path}  ({c.what})")

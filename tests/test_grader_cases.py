@@ -1,0 +1,119 @@
+"""Issue 8: the grader as a trainee meets it. Each case is made at test time from the built
+reference cells by tests/cases/grader/make_cases.py and graded through the command line:
+exit code, pass/fail of every check and the words of the verdict are asserted."""
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from slewlab import tech
+from slewlab import template as T
+from slewlab.labs import grader, template_check
+from slewlab.labs.layout import EXIT, InputError
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "grader"))
+import make_cases  # noqa: E402
+
+CASES = {c.name: (c, make) for c, make in make_cases.CASES}
+
+
+def run_cli(*args: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "slewlab.cli", *args], capture_output=True, text=True,
+                          timeout=900)
+
+
+@pytest.mark.parametrize("name", list(CASES))
+def test_case(name, tmp_path):
+    case, make = CASES[name]
+    src = make(tmp_path / "in")
+    before = src.read_bytes()
+    out = tmp_path / "verdict.json"
+    r = run_cli("grade", case.lab, str(src), "--json", str(out), *case.args)
+    text = r.stdout + r.stderr
+    assert r.returncode == case.exit, text
+    assert "Traceback" not in text
+    for words in case.says:
+        assert words in text, (words, text)
+    if case.expect:
+        got = {c["name"]: c["passed"] for c in json.loads(out.read_text())["checks"]}
+        assert [c for c in got] == ["template", "drc", "klayout", "lvs", "delay"]
+        for check, passed in case.expect.items():
+            assert got[check] is passed, (check, text)
+    else:   # a bad input: one line, no verdict
+        assert r.stderr.count("\n") == 1 and not out.exists(), text
+    assert src.read_bytes() == before
+    kept = re.search(r"^work folder kept: (.+)$", r.stdout, re.M)
+    assert bool(kept) == ("--keep" in case.args), r.stdout
+    if kept:   # --keep: the folder is there, with the checks' files
+        folder = Path(kept.group(1))
+        assert (folder / "input.gds").is_file() and (folder / "drc").is_dir()
+        shutil.rmtree(folder)
+
+
+# ---------------------------------------------------------------- template check, no tools
+
+
+def _ref_cell(name="slewlab_inv_1") -> gdstk.Cell:
+    return make_cases._cell(make_cases._ref(name), name)
+
+
+def test_template_accepts_the_reference():
+    c = _ref_cell()
+    assert template_check.faults(c, make_cases.boundary(c), []) == []
+
+
+def test_template_names_each_fault_once():
+    c = _ref_cell()
+    x0, y0, x1, y1 = make_cases.boundary(c)
+    nm = 1e-3
+    # origin moved: one fault for the origin, none for rails or overhang (they follow the box)
+    moved = c.copy("moved", deep_copy=True)
+    for p in moved.polygons:
+        p.translate(0.46, 0)
+    f = template_check.faults(moved, (x0 + 0.46, y0, x1 + 0.46, y1), [])
+    assert len(f) == 1 and "origin" in f[0], f
+    # a diff shape past the right edge: "may not leave the boundary"
+    stray = c.copy("stray", deep_copy=True)
+    stray.add(gdstk.rectangle((x1 - 0.1, 1.0), (x1 + 0.2, 1.3), layer=tech.DIFF[0], datatype=tech.DIFF[1]))
+    f = template_check.faults(stray, (x0, y0, x1, y1), [])
+    assert len(f) == 1 and "diff 65/20 at" in f[0] and "may not leave it" in f[0], f
+    # nwell overhang beyond the allowed one
+    wide = c.copy("wide", deep_copy=True)
+    ov = T.WELL_OVERHANG * nm
+    wide.add(gdstk.rectangle((x0 - ov - 0.1, 3.0), (x0, 3.5), layer=tech.NWELL[0], datatype=tech.NWELL[1]))
+    f = template_check.faults(wide, (x0, y0, x1, y1), [])
+    assert len(f) == 1 and "wells and implants may overhang" in f[0], f
+    # a rail cut short
+    cut = c.copy("cut", deep_copy=True)
+    cut.remove(*[p for p in cut.polygons if (p.layer, p.datatype) == tech.MET1 and p.bounding_box()[0][1] < 0])
+    f = template_check.faults(cut, (x0, y0, x1, y1), [])
+    assert any(x.startswith("VGND rail: met1 must cover") for x in f), f
+
+
+def test_g_rule_is_one_sided():
+    assert not grader.g_too_high(0.80, 1.00, 0.10)     # lighter input: passes
+    assert not grader.g_too_high(1.10, 1.00, 0.10)
+    assert grader.g_too_high(1.11, 1.00, 0.10)
+    assert grader.g_too_high(float("nan"), 1.00, 0.10)
+
+
+# ---------------------------------------------------------------- work folder
+
+
+def test_work_folder_removed_unless_keep(tmp_path, monkeypatch):
+    """The grader removes the folder it made, on a verdict and on bad input alike."""
+    monkeypatch.setattr(grader.paths, "BUILD", tmp_path)
+    bad = make_cases.space_in_cell_name(tmp_path / "in")
+    with pytest.raises(InputError) as e:
+        grader.grade(make_cases.LAB1, bad)
+    assert e.value.code == EXIT["bad-name"]
+    assert list((tmp_path / "grade").iterdir()) == []
+    with pytest.raises(InputError):
+        grader.grade(make_cases.LAB1, bad, keep=True)
+    kept = list((tmp_path / "grade").iterdir())
+    assert len(kept) == 1 and (kept[0] / "submitted.gds").is_file()
