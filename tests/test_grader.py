@@ -12,7 +12,8 @@ import pytest
 from slewlab import template as T
 from slewlab import tech
 from slewlab.generator import build, columns, draw, netlist, place
-from slewlab.labs import grader
+from slewlab.labs import abutment, grader
+from slewlab.labs.layout import resolve
 from slewlab.labs.layout import EXIT
 from slewlab.verify import cell as check
 
@@ -53,41 +54,14 @@ def run_cli(*args: str) -> subprocess.CompletedProcess:
 
 
 # ------------------------------------------------------------------ the reference cells pass
+# (the reference cells themselves, through the command line: tests/test_grader_cases.py)
 
 
-@pytest.mark.parametrize("lab,name", [(LAB1, "slewlab_inv_1"), (LAB2, "slewlab_nand2_1"),
-                                      (LAB2, "slewlab_nor2_1")])
-def test_reference_cells_pass(lab, name, tmp_path):
-    g = grader.grade(lab, built_gds(name), workdir=tmp_path / "w")
-    assert g.passed, g.text()
-    assert [c.name for c in g.checks] == ["drc", "lvs", "delay"]
-    d = by_name(g)["delay"].data
-    for pin, x in d["inputs"].items():
-        # same bench, same run, same cell: the same numbers
-        assert x["dut"]["delay_ps"] == pytest.approx(x["ref"]["delay_ps"], rel=1e-9), pin
-        assert x["dut"]["g"] == pytest.approx(x["ref"]["g"], rel=1e-9)
-    assert d["tau_ps"] > 0
-
-
-def test_cli_pass_writes_json_and_leaves_input_alone(tmp_path):
-    src = copy_gds("slewlab_inv_1", tmp_path)
-    before = hashlib.sha256(src.read_bytes()).hexdigest()
-    listing = sorted(p.name for p in tmp_path.iterdir())
-    out = tmp_path / "out" / "v.json"
-    out.parent.mkdir()
-    r = run_cli("grade", LAB1, str(src), "--json", str(out))
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert "[PASS] drc" in r.stdout and "[PASS] lvs" in r.stdout and "[PASS] delay" in r.stdout
-    assert "total: 3 of 3 checks passed -> PASS" in r.stdout
-    data = json.loads(out.read_text())
-    assert data["passed"] is True and data["total"] == "3/3"
-    assert data["checks"][2]["data"]["inputs"]["A"]["dut"]["delay_ps"] > 0
-    assert hashlib.sha256(src.read_bytes()).hexdigest() == before
-    assert sorted(p.name for p in tmp_path.iterdir() if p.name != "out") == listing
-
-
-def test_magic_mag_input_passes(tmp_path):
-    """A .mag (saved by Magic from the reference) is converted in the work folder."""
+def test_magic_mag_input(tmp_path):
+    """A .mag (saved by Magic from the reference) is converted in the work folder. Magic
+    writes nsdm/psdm as diffusion + 0.125, not the reference's full-width rectangles: where
+    two such implants meet at an abutment closer than nsdm/psdm spacing, the kit's deck
+    flags it (between taps it is clean). Everything else passes."""
     from slewlab.verify import magic
     folder = tmp_path / "mag"
     folder.mkdir()
@@ -98,7 +72,12 @@ def test_magic_mag_input_passes(tmp_path):
     (folder / "save.log").unlink()
     before = mag.read_bytes()
     g = grader.grade(LAB1, mag, workdir=tmp_path / "w")
-    assert g.passed, g.text()
+    c = by_name(g)
+    assert all(c[k].passed for k in ("template", "drc", "lvs", "delay")), g.text()
+    kl = c["klayout"].data
+    assert "taps" not in kl["failed"], g.text()
+    assert all(r.split(".")[0] in ("nsdm", "psdm") for k in kl["failed"]
+               for r in kl["arrangements"][k]["errors"]), g.text()
     assert mag.read_bytes() == before
     assert sorted(p.name for p in folder.iterdir()) == ["slewlab_inv_1.mag"]
 
@@ -106,37 +85,23 @@ def test_magic_mag_input_passes(tmp_path):
 # ------------------------------------------------------------------ damaged copies fail
 
 
-def test_spacing_violation_fails_drc_only(tmp_path):
-    # a met1 square 0.10 um below the VPWR rail (met1.2 is 0.14)
+def test_spacing_violation_fails_every_arrangement(tmp_path):
+    """A met1 square 0.10 um below the VPWR rail (met1.2 is 0.14): the cell's own error, so
+    Magic and KLayout find it in every arrangement, between taps included, located in the
+    cell's frame near the square."""
     y = (T.HEIGHT - T.RAIL_MET1_HALF - 100 - 300) / 1000
     src = copy_gds("slewlab_inv_1", tmp_path,
                    lambda c: c.add(gdstk.rectangle((0.5, y), (0.8, y + 0.3), layer=68, datatype=20)))
-    g = grader.grade(LAB1, src, workdir=tmp_path / "w")
-    c = by_name(g)
-    assert not g.passed
-    assert not c["drc"].passed and c["lvs"].passed and c["delay"].passed
-    rules = c["drc"].data["errors"]
-    assert any("met1.2" in r for r in rules), rules
-    # located in the cell frame, near the square
-    box = next(b for r, bs in rules.items() if "met1.2" in r for b in bs)
-    assert 0.3 < box[0] < 1.0 and y - 0.2 < box[1] < T.HEIGHT / 1000
-    assert "met1.2" in g.text()
-
-
-def test_swapped_inputs_fail_lvs(tmp_path):
-    def swap(cell):
-        for lab in cell.labels:
-            if lab.text in ("A", "B"):
-                lab.text = "B" if lab.text == "A" else "A"
-    src = copy_gds("slewlab_nand2_1", tmp_path, swap)
-    g = grader.grade(LAB2, src, workdir=tmp_path / "w")
-    c = by_name(g)
-    assert c["drc"].passed
-    assert not c["lvs"].passed
-    assert "pin" in c["lvs"].summary or "match" in c["lvs"].summary, c["lvs"].summary
-    assert not g.passed
-
-
+    lay = resolve(src, None, tmp_path / "w")
+    assert grader.check_template(lay).passed
+    res = abutment.check(lay.gds, lay.top, tmp_path / "w" / "drc")
+    for tool, rule in (("drc", "met1.2"), ("klayout", "m1.2")):
+        ok, summary, details, data = res[tool]
+        assert not ok and data["failed"] == list(data["arrangements"]), summary
+        assert "fails between taps" in summary
+        errs = data["arrangements"]["taps"]["errors"]
+        box = next(b for r, bs in errs.items() if rule in r for b in bs)
+        assert 0.3 < box[0] < 1.0 and y - 0.2 < box[1] < T.HEIGHT / 1000, (tool, box)
 
 
 def test_cut_net_fails_lvs_and_delay(tmp_path):
@@ -149,18 +114,6 @@ def test_cut_net_fails_lvs_and_delay(tmp_path):
     x = c["delay"].data.get("inputs", {}).get("A")
     # the output cannot fall: no delay measured, or far too slow
     assert x is None or x["too_slow"], c["delay"].details
-
-
-def test_undersized_inverter_is_too_slow(tmp_path):
-    text = check.schematic("slewlab_inv_1").read_text().replace("w=0.54", "w=0.42").replace("w=1.08", "w=0.42")
-    src = variant("slewlab_inv_1", text, tmp_path)
-    g = grader.grade(LAB1, src, workdir=tmp_path / "w")
-    c = by_name(g)
-    assert c["drc"].passed
-    assert not c["lvs"].passed and "property" in c["lvs"].summary
-    d = c["delay"]
-    assert not d.passed and d.data["inputs"]["A"]["too_slow"], d.details
-    assert "TOO SLOW" in "\n".join(d.details)
 
 
 def test_undersized_nand2_is_too_slow_and_g_off(tmp_path):
@@ -270,9 +223,10 @@ def test_label_without_metal_is_no_pin(tmp_path):
 
 def test_no_placement_boundary(tmp_path):
     def drop(cell):
-        cell.remove(*[p for p in cell.polygons if (p.layer, p.datatype) == tech.PR_BOUNDARY])
+        cell.remove(*[p for p in cell.polygons if (p.layer, p.datatype) in tech.BOUNDARY_LAYERS])
     src = copy_gds("slewlab_inv_1", tmp_path, drop)
-    _one_line_error(run_cli("grade", LAB1, str(src)), EXIT["no-boundary"])
+    err = _one_line_error(run_cli("grade", LAB1, str(src)), EXIT["no-boundary"])
+    assert "prBoundary 235/4, areaid.sc 81/4, outline 236/0" in err
 
 
 def test_layout_magic_cannot_extract(tmp_path):

@@ -13,7 +13,7 @@ import pytest
 
 from slewlab import tech
 from slewlab import template as T
-from slewlab.labs import grader, template_check
+from slewlab.labs import abutment, grader, layout, template_check
 from slewlab.labs.layout import EXIT, InputError
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "grader"))
@@ -27,10 +27,9 @@ def run_cli(*args: str) -> subprocess.CompletedProcess:
                           timeout=900)
 
 
-@pytest.mark.parametrize("name", list(CASES))
-def test_case(name, tmp_path):
-    case, make = CASES[name]
-    src = make(tmp_path / "in")
+def _cli(case, src, tmp_path):
+    """A full grade through the command line."""
+    listing = sorted(p.name for p in src.parent.iterdir())
     before = src.read_bytes()
     out = tmp_path / "verdict.json"
     r = run_cli("grade", case.lab, str(src), "--json", str(out), *case.args)
@@ -40,19 +39,54 @@ def test_case(name, tmp_path):
     for words in case.says:
         assert words in text, (words, text)
     if case.expect:
-        got = {c["name"]: c["passed"] for c in json.loads(out.read_text())["checks"]}
-        assert [c for c in got] == ["template", "drc", "klayout", "lvs", "delay"]
+        verdict = json.loads(out.read_text())
+        got = {c["name"]: c["passed"] for c in verdict["checks"]}
+        assert list(got) == ["template", "drc", "klayout", "lvs", "delay"]
         for check, passed in case.expect.items():
             assert got[check] is passed, (check, text)
+        if case.verdict_check:
+            assert case.verdict_check(verdict), text
     else:   # a bad input: one line, no verdict
         assert r.stderr.count("\n") == 1 and not out.exists(), text
-    assert src.read_bytes() == before
+    # the trainee's file and folder untouched
+    assert src.read_bytes() == before and sorted(p.name for p in src.parent.iterdir()) == listing
     kept = re.search(r"^work folder kept: (.+)$", r.stdout, re.M)
     assert bool(kept) == ("--keep" in case.args), r.stdout
     if kept:   # --keep: the folder is there, with the checks' files
         folder = Path(kept.group(1))
         assert (folder / "input.gds").is_file() and (folder / "drc").is_dir()
         shutil.rmtree(folder)
+
+
+def _step(case, src, tmp_path):
+    """The step that decides the case, without the rest of the grade."""
+    lay = layout.resolve(src, None, tmp_path / "w")
+    tmpl = grader.check_template(lay)
+    assert tmpl.passed is case.expect["template"], tmpl.details
+    text = "\n".join([*lay.notes, tmpl.summary, *tmpl.details])
+    if case.level == "lvs":
+        lab = grader.config.load(case.lab)
+        tgt = lab.target_for(lay.top)
+        layout.check_pins(lay, tgt.pins)
+        c = grader.check_lvs(lay, tgt, tmp_path / "w")
+        assert c.passed is case.expect["lvs"], c.summary
+        text += "\n" + c.summary + "\n" + "\n".join(c.details)
+    if case.level == "abutment":
+        res = abutment.check(lay.gds, lay.top, tmp_path / "w" / "drc")
+        for tool in ("drc", "klayout"):
+            ok, summary, details, _ = res[tool]
+            assert ok is case.expect[tool], (tool, summary, details)
+            text += "\n" + summary
+            assert all(w in summary for w in case.says), (tool, case.says, summary)
+    for words in case.says:
+        assert words in text, (words, text)
+
+
+@pytest.mark.parametrize("name", list(CASES))
+def test_case(name, tmp_path):
+    case, make = CASES[name]
+    src = make(tmp_path / "in")
+    (_cli if case.level == "cli" else _step)(case, src, tmp_path)
 
 
 # ---------------------------------------------------------------- template check, no tools
@@ -107,13 +141,13 @@ def test_g_rule_is_one_sided():
 
 def test_work_folder_removed_unless_keep(tmp_path, monkeypatch):
     """The grader removes the folder it made, on a verdict and on bad input alike."""
-    monkeypatch.setattr(grader.paths, "BUILD", tmp_path)
     bad = make_cases.space_in_cell_name(tmp_path / "in")
+    monkeypatch.setattr(grader.paths, "BUILD", tmp_path / "b")
     with pytest.raises(InputError) as e:
         grader.grade(make_cases.LAB1, bad)
     assert e.value.code == EXIT["bad-name"]
-    assert list((tmp_path / "grade").iterdir()) == []
+    assert list((tmp_path / "b" / "grade").iterdir()) == []
     with pytest.raises(InputError):
         grader.grade(make_cases.LAB1, bad, keep=True)
-    kept = list((tmp_path / "grade").iterdir())
+    kept = list((tmp_path / "b" / "grade").iterdir())
     assert len(kept) == 1 and (kept[0] / "submitted.gds").is_file()

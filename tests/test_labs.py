@@ -102,9 +102,11 @@ def test_ring_needs_odd_stages():
         d.ring("r", g, "A", 4)
 
 
-def _quick(name, **kw):
+def _quick(name, fanouts=None, **kw):
     lab = config.load(name)
     lab.report.update(kw)
+    if fanouts is not None:   # one list for grade and lab-report: [bench] fanouts
+        lab.bench["fanouts"] = fanouts
     for t in lab.targets.values():
         built_gds(t.reference)
     return lab

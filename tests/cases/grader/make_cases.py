@@ -8,6 +8,7 @@ Each Case names the lab, the file to grade, the exit code and what the verdict m
 """
 from __future__ import annotations
 
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,6 +31,9 @@ class Case:
     expect: dict[str, bool] = field(default_factory=dict)    # check -> passed
     says: list[str] = field(default_factory=list)            # text the verdict must contain
     args: list[str] = field(default_factory=list)            # extra CLI arguments
+    level: str = "cli"    # how CI checks it: cli (a full grade) or, cheaper, the step that
+                          # decides it: template, abutment (Magic + KLayout) or resolve
+    verdict_check: object = None   # f(verdict JSON) -> bool, a measured fact of the case
     path: Path | None = None
 
 
@@ -105,22 +109,22 @@ def offgrid_width(out: Path) -> Path:
 # ---------------------------------------------------------------- clean alone, not abutted
 
 
-def _free_poly_spot(c: gdstk.Cell, x0: float, x1: float, ys: list[float], h: float) -> float:
-    """The first y (of ys) where a poly bar x0..x1, y..y+h keeps clear of the cell's own
-    shapes by more than the rules that apply: poly.2 (0.21) to poly, poly.4 (0.075) to
-    diff and tap, licon.11 (0.055) to licon."""
+def _free_spots(c: gdstk.Cell, x0: float, x1: float, ys: list[float], h: float) -> list[float]:
+    """The ys where a poly bar x0..x1, y..y+h keeps clear of the cell's own shapes by more
+    than the rules that apply: poly.2 (0.21) to poly, poly.4 (0.075) to diff and tap,
+    licon.11 (0.055) to licon."""
     margins = {tech.POLY: 0.25, tech.DIFF: 0.1, tech.TAP: 0.1, tech.LICON: 0.1}
-    for y in ys:
-        hit = False
-        for ld, m in margins.items():
-            near = [p for p in c.polygons if (p.layer, p.datatype) == ld]
-            probe = gdstk.rectangle((x0 - m, y - m), (x1 + m, y + h + m))
-            if near and gdstk.boolean(probe, near, "and"):
-                hit = True
-                break
-        if not hit:
-            return y
-    raise ValueError(f"{c.name}: no free spot for a poly bar at x {x0:.3f}..{x1:.3f}")
+    shapes = {ld: [p for p in c.polygons if (p.layer, p.datatype) == ld] for ld in margins}
+    return [y for y in ys if not any(
+        shapes[ld] and gdstk.boolean(gdstk.rectangle((x0 - m, y - m), (x1 + m, y + h + m)), shapes[ld], "and")
+        for ld, m in margins.items())]
+
+
+def _free_poly_spot(c: gdstk.Cell, x0: float, x1: float, ys: list[float], h: float) -> float:
+    free = _free_spots(c, x0, x1, ys, h)
+    if not free:
+        raise ValueError(f"{c.name}: no free spot for a poly bar at x {x0:.3f}..{x1:.3f}")
+    return free[0]
 
 
 BAR = 0.2   # um, length of the added poly bar
@@ -144,6 +148,21 @@ def edge_poly_right(out: Path) -> Path:
     return _write(lib, out / "edge_poly_right.gds")
 
 
+def edge_poly_sides(out: Path) -> Path:
+    """Poly bars 30 nm inside both side edges at one height: a copy puts the right bar of one
+    cell 60 nm from the left bar of the next; the mirror image does it on both joints."""
+    lib = _ref("slewlab_inv_1")
+    c = _cell(lib, "slewlab_inv_1")
+    x0, y0, x1, y1 = boundary(c)
+    w = tech.POLY_W * NM
+    ys = [y0 + 0.5 + 0.01 * k for k in range(int((y1 - y0 - 1.0) / 0.01))]
+    left = set(_free_spots(c, x0 + 0.03, x0 + 0.03 + w, ys, BAR))
+    y = next(y for y in _free_spots(c, x1 - 0.03 - w, x1 - 0.03, ys, BAR) if y in left)
+    _poly_bar(c, x0 + 0.03, x0 + 0.03 + w, y, y + BAR)
+    _poly_bar(c, x1 - 0.03 - w, x1 - 0.03, y, y + BAR)
+    return _write(lib, out / "edge_poly_sides.gds")
+
+
 def edge_poly_top(out: Path) -> Path:
     """A poly bar 30 nm under the top edge: clean in its own row, 60 nm from its twin in the
     flipped row above."""
@@ -151,7 +170,8 @@ def edge_poly_top(out: Path) -> Path:
     c = _cell(lib, "slewlab_inv_1")
     x0, y0, x1, y1 = boundary(c)
     by0, by1 = y1 - 0.03 - tech.POLY_W * NM, y1 - 0.03
-    xs = [x0 + 0.05 + 0.01 * k for k in range(int((x1 - x0 - 0.1 - BAR) / 0.01))]
+    # 0.15 from the side edges: the bar and its mirror twin stay > poly.2 apart
+    xs = [x0 + 0.15 + 0.01 * k for k in range(int((x1 - x0 - 0.3 - BAR) / 0.01))]
     for x in xs:
         try:
             _free_poly_spot(c, x, x + BAR, [by0], by1 - by0)
@@ -223,15 +243,24 @@ def generated(name: str, schematic: str, out: Path) -> Path:
     return gds
 
 
-def narrow_nfet(out: Path) -> Path:
-    """The inverter with its nfet narrowed from the reference's width to the minimum 0.42."""
+def narrow_devices(out: Path) -> Path:
+    """The inverter with both devices at the minimum width 0.42 (weaker, and LVS sizes)."""
     text = (paths.CELLS / "slewlab_inv_1" / "slewlab_inv_1.spice").read_text()
-    lines = [ln.replace(f"w={T.WN_UNIT * NM:g}", f"w={NARROW:g}") if "nfet" in ln else ln
-             for ln in text.splitlines()]
-    return generated("slewlab_inv_1", "\n".join(lines) + "\n", out / "narrow_nfet")
+    text = re.sub(r"\bw=[0-9.]+", f"w={NARROW:g}", text)
+    return generated("slewlab_inv_1", text, out / "narrow_devices")
 
 
 NARROW = 0.42
+WIDE_P = 1.56   # NAND2 pfets: the weak hvt pull-up widened, nearer the g-optimal p/n ratio
+
+
+def wide_pfets_nand2(out: Path) -> Path:
+    """A NAND2 with wider pfets: lower g (less input per unit of drive), faster, input load
+    within the limit; LVS fails on the sizes, the delay check passes."""
+    text = (paths.CELLS / "slewlab_nand2_1" / "slewlab_nand2_1.spice").read_text().replace(
+        "slewlab_nand2_1", "my_nand2")
+    lines = [re.sub(r"\bw=[0-9.]+", f"w={WIDE_P:g}", ln) if "pfet" in ln else ln for ln in text.splitlines()]
+    return generated("my_nand2", "\n".join(lines) + "\n", out / "wide_pfets")
 
 
 def space_in_mag_name(out: Path) -> Path:
@@ -246,6 +275,19 @@ def space_in_mag_name(out: Path) -> Path:
     return dst
 
 
+def lower_g(verdict: dict) -> bool:
+    """Some input's g more than the tolerance below the reference's (a two-sided rule fails it)."""
+    d = next(c for c in verdict["checks"] if c["name"] == "delay")["data"]["inputs"]
+    return any(x["dut"]["g"] < 0.9 * x["ref"]["g"] and not x["g_off"] for x in d.values())
+
+
+def same_as_reference(verdict: dict) -> bool:
+    """The reference graded against itself: same bench, same run, the same numbers."""
+    d = next(c for c in verdict["checks"] if c["name"] == "delay")["data"]["inputs"]
+    return all(x["dut"]["delay_ps"] == x["ref"]["delay_ps"] and x["dut"]["g"] == x["ref"]["g"]
+               for x in d.values())
+
+
 def reference(name: str):
     def make(out: Path) -> Path:
         return _write(_ref(name), out / f"{name}.gds")
@@ -257,43 +299,54 @@ H, H2 = f"{T.HEIGHT * NM:g}", f"{T.HEIGHT * NM / 2:g}"
 SITE = f"{T.SITE_W * NM:g}"
 PASS5 = dict(template=True, drc=True, klayout=True, lvs=True, delay=True)
 
+ABUT_FAIL = dict(template=True, drc=False, klayout=False)
+TEMPLATE_FAIL = dict(template=False, drc=False, klayout=False)
+
 CASES: list[tuple[Case, object]] = [
     (Case("ref_inv_1", LAB1, "reference inverter (kept work folder, issue 8.9)", 0, PASS5,
-          ["work folder kept:"], ["--keep"]), reference("slewlab_inv_1")),
-    (Case("ref_nand2_1", LAB2, "reference NAND2", 0, PASS5), reference("slewlab_nand2_1")),
-    (Case("ref_nor2_1", LAB2, "reference NOR2", 0, PASS5), reference("slewlab_nor2_1")),
+          ["work folder kept:"], ["--keep"], verdict_check=same_as_reference), reference("slewlab_inv_1")),
+    (Case("ref_nand2_1", LAB2, "reference NAND2", 0, PASS5, verdict_check=same_as_reference),
+     reference("slewlab_nand2_1")),
+    (Case("ref_nor2_1", LAB2, "reference NOR2", 0, PASS5, verdict_check=same_as_reference),
+     reference("slewlab_nor2_1")),
     (Case("shrunk_boundary", LAB1, "boundary cut to half height, geometry left (issue 8.1)", 1,
-          dict(template=False, drc=False, klayout=False),
+          dict(TEMPLATE_FAIL, lvs=True, delay=True),
           [f"boundary height {H2} um; the template wants {H} um", "outside the placement boundary"]),
      shrunk_boundary),
-    (Case("half_height", LAB1, "cell drawn half as tall (the kit's 2.72 um) (issue 8.2)", 1,
-          dict(template=False, drc=False, klayout=False),
-          [f"boundary height {H2} um; the template wants {H} um", "VPWR rail"]), half_height),
-    (Case("offgrid_width", LAB1, "widened by half a site (issue 8.2)", 1,
-          dict(template=False, drc=False, klayout=False, lvs=True),
-          [f"not a multiple of the {SITE} um site"]), offgrid_width),
+    (Case("half_height", LAB1, "cell drawn half as tall (the kit's 2.72 um) (issue 8.2)", 1, TEMPLATE_FAIL,
+          [f"boundary height {H2} um; the template wants {H} um", "VPWR rail"], level="template"), half_height),
+    (Case("offgrid_width", LAB1, "widened by half a site (issue 8.2)", 1, TEMPLATE_FAIL,
+          [f"not a multiple of the {SITE} um site"], level="template"), offgrid_width),
     (Case("edge_poly_right", LAB1, "clean between taps, poly.2 next to its mirror (issue 8.3)", 1,
-          dict(template=True, drc=False, klayout=False, lvs=True, delay=True),
+          dict(ABUT_FAIL, lvs=True, delay=True),
           ["clean between taps but fails when abutted: next to its mirror image ("]), edge_poly_right),
-    (Case("edge_poly_top", LAB1, "clean in its row, poly.2 against the flipped row above (issue 8.3)", 1,
-          dict(template=True, drc=False, klayout=False, lvs=True, delay=True),
-          ["clean between taps but fails when abutted: with a flipped row above"]), edge_poly_top),
+    (Case("edge_poly_sides", LAB1, "poly.2 next to a copy and next to its mirror (issue 8.3)", 1, ABUT_FAIL,
+          ["clean between taps but fails when abutted: next to a copy of itself; next to its mirror image ("],
+          level="abutment"), edge_poly_sides),
+    (Case("edge_poly_top", LAB1, "poly.2 against the flipped row above (issue 8.3)", 1, ABUT_FAIL,
+          ["clean between taps but fails when abutted: with a flipped row above and a row above that ("],
+          level="abutment"), edge_poly_top),
     (Case("hierarchical", LAB1, "top cell instantiates the drawn cell (issue 8.4)", 0, PASS5,
           ["note: hierarchy flattened"]), hierarchical),
     (Case("kit_outline", LAB1, "boundary only on the kit's 236/0 (issue 8.4)", 0, PASS5,
-          ["placement boundary read from outline 236/0"]), kit_outline),
+          ["placement boundary read from outline 236/0"], level="resolve"), kit_outline),
     (Case("areaid_only", LAB1, "boundary only on areaid.sc 81/4 (issue 8.4)", 0, PASS5,
-          ["placement boundary read from areaid.sc 81/4"]), areaid_only),
+          ["placement boundary read from areaid.sc 81/4"], level="resolve"), areaid_only),
     (Case("swapped_inputs", LAB2, "NAND2 with A and B swapped (issue 8.5)", 1,
           dict(template=True, drc=True, klayout=True, lvs=False),
-          ["A and B are swapped"]), swapped_inputs),
-    (Case("narrow_nfet", LAB1, "nfet 0.42 wide instead of the reference's (issue 8.5)", 1,
-          dict(template=True, drc=True, klayout=True, lvs=False),
-          [f"W schematic {T.WN_UNIT * NM:g} um, layout {NARROW:g} um"]), narrow_nfet),
+          ["A and B are swapped"], level="lvs"), swapped_inputs),
+    (Case("narrow_devices", LAB1, f"both devices {NARROW:g} wide instead of the reference's (issue 8.5)", 1,
+          dict(template=True, drc=True, klayout=True, lvs=False, delay=False),
+          [f"W schematic {T.WN_UNIT * NM:g} um, layout {NARROW:g} um",
+           f"W schematic {T.WP_UNIT * NM:g} um, layout {NARROW:g} um", "2 device(s) of another size",
+           "TOO SLOW"]), narrow_devices),
+    (Case("wide_pfets_nand2", LAB2, f"NAND2 pfets {WIDE_P:g}: lower g, faster (issue 8.6)", 1,
+          dict(template=True, drc=True, klayout=True, lvs=False, delay=True),
+          ["one-sided: a lower g passes"], verdict_check=lower_g), wide_pfets_nand2),
     (Case("space_in_mag_name", LAB1, "Magic file 'my inv.mag' (issue 8.7)", 11, {},
-          ["has a space"]), space_in_mag_name),
+          ["bad-name:", "has a space"]), space_in_mag_name),
     (Case("space_in_cell_name", LAB1, "GDS top cell named 'my inv' (issue 8.7)", 11, {},
-          ["has a space"]), space_in_cell_name),
+          ["bad-name:", "has a space"]), space_in_cell_name),
 ]
 
 
@@ -309,4 +362,4 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: make_cases.py OUT_DIR")
     for c in make_all(Path(sys.argv[1])):
-        print(f"{c.name:20s} {c.lab:14s} exit {c.exit:2d}  {c.path}  ({c.what})")
+        print(f"{c.name:20s} {c.lab:14s} exit {c.exit:2d}  {c.level:8s} {c.path}  ({c.what})")
