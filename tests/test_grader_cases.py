@@ -151,3 +151,47 @@ def test_work_folder_removed_unless_keep(tmp_path, monkeypatch):
         grader.grade(make_cases.LAB1, bad, keep=True)
     kept = list((tmp_path / "b" / "grade").iterdir())
     assert len(kept) == 1 and (kept[0] / "submitted.gds").is_file()
+
+
+# ---------------------------------------------------------------- LVS verdict words, no netgen
+
+
+def _fake_netgen(monkeypatch, text: str, last: dict):
+    """netgen replaced by a writer of the given report and JSON (the parsing is under test)."""
+    from slewlab.verify import lvs as lvs_mod
+
+    def run(cmd, cwd, timeout=600, ok_codes=(0,)):
+        report = Path(cmd[6])   # netgen -batch lvs A B setup REPORT -json
+        report.write_text(text)
+        report.with_suffix(".json").write_text(json.dumps([last]))
+        return ""
+    monkeypatch.setattr(lvs_mod, "run", run)
+    monkeypatch.setattr(lvs_mod, "pdk_path", lambda *a: Path("/dev/null"))
+    return lvs_mod
+
+
+def _empty_netlists(tmp_path):
+    for n in ("a", "b"):
+        (tmp_path / f"{n}.spice").write_text(".subckt c A Y\n.ends\n")
+    return tmp_path / "a.spice", tmp_path / "b.spice"
+
+
+def test_empty_property_list_is_no_error(tmp_path, monkeypatch):
+    lvs_mod = _fake_netgen(monkeypatch, "Circuits match uniquely.\n",
+                           {"badnets": [], "badelements": [], "properties": []})
+    a, b = _empty_netlists(tmp_path)
+    r = lvs_mod.lvs(a, "c", b, "c", tmp_path / "w")
+    assert r.passed and r.reasons == []
+
+
+def test_property_lines_name_each_device(tmp_path, monkeypatch):
+    props = [[["sky130_fd_pr__nfet_01v8:1", [["w", "0.42"], ["l", "0.15"]]],
+              ["sky130_fd_pr__nfet_01v8:MN", [["w", "0.54"], ["l", "0.18"]]]]]
+    lvs_mod = _fake_netgen(monkeypatch, "Circuits match uniquely.\nProperty errors were found.\n",
+                           {"badnets": [], "badelements": [], "properties": props})
+    from slewlab.labs import lvs_verdict
+    a, b = _empty_netlists(tmp_path)
+    ok, summary, details, data = lvs_verdict.verdict(a, "c", b, "c", ["A", "Y"], tmp_path / "w")
+    assert not ok and "1 device(s) of another size" in summary and "JSON lists" not in summary
+    assert details == ["device MN (nfet_01v8; layout device 1): L schematic 0.18 um, layout 0.15 um, "
+                       "W schematic 0.54 um, layout 0.42 um"]

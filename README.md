@@ -75,16 +75,25 @@ holds `report.md` (size, diffusion breaks, free met1 tracks per pin), regenerate
 
 ```
 slewlab labs                                   # list the labs
-slewlab grade LAB LAYOUT [--cell NAME] [--target nand2|nor2] [--json OUT]
+slewlab grade LAB LAYOUT [--cell NAME] [--target nand2|nor2] [--json OUT] [--keep]
 slewlab lab-report [LAB...] [--png DIR]        # re-measure the reference cells, rewrite labs/*/report.md
 ```
 
-`grade` takes a GDS or a Magic `.mag` (only read; work happens in `build/grade/`): Magic
-`drc(full)` between two tap cells, netgen LVS against the lab's reference schematic, and
-ngspice on the R+C extraction at tt, the trainee's cell and the reference in the same deck.
-Exit 0 all pass, 1 a check failed, 2 usage; bad input: 3 missing file, 4 not a layout,
-5 top cell, 6 missing pins, 7 no placement boundary, 8 Magic cannot extract, 9 set-up.
-Plots (`--png`) need matplotlib (in `requirements.txt`) and are never committed.
+`grade` takes a GDS or a Magic `.mag` (only read; work happens in `build/grade/`, removed
+after the grade unless `--keep`). The cell is flattened (a note says so) and its boundary read
+from prBoundary 235/4, areaid.sc 81/4 or the kit's outline 236/0. Checks: the row template
+first (origin, height, site grid, rails, nothing outside the boundary but wells and rails; one
+line per fault), then Magic `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) on
+four arrangements in one run each (between taps, next to a copy, next to its mirror image,
+under a flipped row; the failing arrangement is named), netgen LVS against the lab's
+reference schematic (device sizes schematic vs layout, swapped pins named), and ngspice on
+the R+C extraction at tt, the trainee's cell and the reference in the same deck (g limit
+one-sided). tau, p and g are fitted over one fanout list (`[bench] fanouts`) in `grade` and
+`lab-report` alike. Exit 0 all pass, 1 a check failed, 2 usage; bad input: 3 missing file,
+4 not a layout, 5 top cell, 6 missing pins, 7 no placement boundary, 8 Magic cannot extract,
+9 set-up, 11 a file or cell name with a space. Plots (`--png`: points, the fitted lines from
+h = 0, tau and p marked) need matplotlib (in `requirements.txt`) and are never committed.
+Grader cases are made at test time from the built cells by `tests/cases/grader/make_cases.py`.
 
 ## Time on this kind of machine
 

@@ -59,8 +59,8 @@ layer (236/0); a note says which.
 
 If you draw in Magic: Magic writes nsdm and psdm as your diffusion grown by 0.125 um, not
 as full-width rectangles. Where two cells meet (next to your mirror image, two left edges
-touch), two such implants closer than 0.38 um (nsdm/psdm spacing) and not touching are an
-error of the kit's deck. Keep diffusion at least 0.315 um from the left and right edges (the
+touch), two such implants closer than 0.38 um and not touching are an
+error of the kit's deck (nsdm.1, psdm.1). Keep diffusion at least 0.315 um from the left and right edges (the
 kit's cells keep 0.34), or the implants' gap at the joint is too narrow.
 
 drc and klayout run only when the template check passes: a cell of the wrong height or width
