@@ -1,13 +1,11 @@
-"""`slewlab grade`: the reference cells pass; damaged copies fail for the right reason;
+"""`slewlab grade`: damaged copies fail for the right reason (the reference cells and the
+issue-8 cases: test_grader_cases.py);
 bad input gets a one-line error and its own exit code; the trainee's file is only read."""
-import hashlib
-import json
 import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
-import pytest
 
 from slewlab import template as T
 from slewlab import tech

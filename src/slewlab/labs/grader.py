@@ -31,7 +31,6 @@ import gdstk
 from .. import paths
 from .. import template as T
 from ..verify import cell as libcell
-from ..verify import lvs as lvs_mod
 from ..verify import magic
 from ..verify.model import SimError
 from ..verify.tools import ToolError
@@ -132,10 +131,6 @@ def check_lvs(lay: Layout, tgt: config.Target, wd: Path) -> Check:
     ok, summary, details, data = lvs_verdict.verdict(
         spice, lay.top, libcell.schematic(tgt.reference), tgt.reference, [*tgt.inputs, tgt.output], wd / "lvs")
     return Check("lvs", ok, summary, details, data)
-
-
-def _ps(x: float) -> str:
-    return "n/a" if math.isnan(x) else f"{x * 1e12:.1f} ps"
 
 
 def bench_deck(lab: config.Lab, tgt: config.Target, dut: tuple[Path, str] | None, wd: Path,
