@@ -133,23 +133,34 @@ def check_lvs(lay: Layout, tgt: config.Target, wd: Path) -> Check:
     return Check("lvs", ok, summary, details, data)
 
 
-def bench_deck(lab: config.Lab, tgt: config.Target, dut: tuple[Path, str] | None, wd: Path,
+def reference_netlists(lab: config.Lab, tgt: config.Target, wd: Path) -> dict[str, tuple[str, list[str], str]]:
+    """R+C netlists (text, ports, deck name) of the lab's inverter and the target's reference,
+    extracted once per grade, in parallel."""
+    names = {"inv": lab.bench["inverter"], "ref": tgt.reference}
+    prefix = {"inv": "lib_", "ref": "ref_"}
+
+    def one(key):
+        n = names[key]
+        return key, B.netlist_text(magic.extract(_ref_gds(n), n, wd / "ref" / key, "rc"), n, prefix[key])
+    keys = ["inv"] if names["ref"] == names["inv"] else ["inv", "ref"]
+    with ThreadPoolExecutor(len(keys)) as ex:
+        return dict(ex.map(one, keys))
+
+
+def bench_deck(lab: config.Lab, tgt: config.Target, refs: dict, dut: tuple[Path, str] | None,
                corner: str, pins: list[str]) -> tuple[B.Deck, dict]:
     """The grading deck of some inputs: the reference inverter's chains (tau), the
     reference's and the trainee's chains (g, p) and fixed-load benches, one ngspice run."""
     bn = lab.bench
-    inv_name = bn["inverter"]
     deck = B.Deck(corner, slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]),
                   tmax_ps=float(bn["tmax_ps"]))
-    inv_txt, inv_hdr, inv_sub = B.netlist_text(
-        magic.extract(_ref_gds(inv_name), inv_name, wd / "ref", "rc"), inv_name, "lib_")
+    inv_txt, inv_hdr, inv_sub = refs["inv"]
     deck.add_cell(inv_txt)
     inv = B.Gate(inv_sub, inv_hdr, ["A"], "Y")
-    if tgt.reference == inv_name:
+    if "ref" not in refs:
         ref = B.Gate(inv_sub, inv_hdr, tgt.inputs, tgt.output, tgt.noncontrolling)
     else:
-        t, h, s = B.netlist_text(magic.extract(_ref_gds(tgt.reference), tgt.reference, wd / "ref", "rc"),
-                                 tgt.reference, "ref_")
+        t, h, s = refs["ref"]
         deck.add_cell(t)
         ref = B.Gate(s, h, tgt.inputs, tgt.output, tgt.noncontrolling)
     gates = {"ref": ref}
@@ -181,15 +192,17 @@ def g_too_high(g: float, g_ref: float, tol: float) -> bool:
 
 
 def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> Check:
-    spice = extract(lay, tgt.pins, wd / "ext", "rc")
+    with ThreadPoolExecutor(1) as ex:   # the trainee's extraction beside the references'
+        f_dut = ex.submit(extract, lay, tgt.pins, wd / "ext", "rc")
+        refs = reference_netlists(lab, tgt, wd)
+        spice = f_dut.result()
     gr, bn = lab.grade, lab.bench
     corner = gr["corner"]
     tol, tol_in = float(gr["delay_tolerance"]), float(gr["input_load_tolerance"])
     g_tol = gr.get("g_tolerance")
     # one deck per input (each holds the trainee's and the reference's benches and the
     # inverter chains for tau), run in parallel
-    decks = [bench_deck(lab, tgt, (spice, lay.top), wd / "sim" / pin, corner, [pin])[0]
-             for pin in tgt.inputs]
+    decks = [bench_deck(lab, tgt, refs, (spice, lay.top), corner, [pin])[0] for pin in tgt.inputs]
     fanouts = config.fanouts(lab)
     vals: dict[str, float] = {}
     with ThreadPoolExecutor(len(decks)) as ex:
