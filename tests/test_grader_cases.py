@@ -195,3 +195,15 @@ def test_property_lines_name_each_device(tmp_path, monkeypatch):
     assert not ok and "1 device(s) of another size" in summary and "JSON lists" not in summary
     assert details == ["device MN (nfet_01v8; layout device 1): L schematic 0.18 um, layout 0.15 um, "
                        "W schematic 0.54 um, layout 0.42 um"]
+
+
+def test_one_fanout_list(monkeypatch):
+    """tau and p have one definition: grade and lab-report read the same [bench] fanouts."""
+    from slewlab.labs import config
+    for name in config.names():
+        lab = config.load(name)
+        assert config.fanouts(lab) == lab.bench["fanouts"]
+        lab.report["fanouts"] = [1, 2, 3, 4, 5, 6]
+        with pytest.raises(config.LabError, match="one fanout list"):
+            config.fanouts(lab)
+    assert config.fit_text([1, 2, 3, 4], 31.2e-12) == "tau = 31.2 ps, fit over h = 1..4"

@@ -100,6 +100,8 @@ def names() -> list[str]:
 def fanouts(lab: Lab) -> list[int]:
     """The fanouts of every fit (tau, p_inv, g, p): one list for `grade` and `lab-report`,
     so both define tau and p the same way."""
+    if "grade_fanouts" in lab.bench or "fanouts" in lab.report:
+        raise LabError(f"labs/{lab.name}/lab.toml: one fanout list for grade and report: [bench] fanouts only")
     hs = lab.bench.get("fanouts")
     if not isinstance(hs, list) or len(hs) < 2 or not all(isinstance(h, int) and h >= 1 for h in hs):
         raise LabError(f"labs/{lab.name}/lab.toml: [bench] fanouts must be a list of two or more fanouts >= 1")
