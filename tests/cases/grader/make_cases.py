@@ -2,7 +2,8 @@
 they follow the cells when the layouts are redesigned). Every edit is derived from the
 cell itself: its boundary, its own shapes' edges and the template's numbers.
 
-    python tests/cases/grader/make_cases.py OUT_DIR     # write every case, print the table
+    python tests/cases/grader/make_cases.py OUT_DIR          # write every case, list them
+    python tests/cases/grader/make_cases.py --grade OUT_DIR  # and grade each: expected vs measured
 
 Each Case names the lab, the file to grade, the exit code and what the verdict must say.
 """
@@ -358,8 +359,40 @@ def make_all(out: Path) -> list[Case]:
     return cases
 
 
+CHECKS = ("template", "drc", "klayout", "lvs", "delay")
+
+
+def _verdict_text(checks: dict) -> str:
+    return " ".join(f"{k}:{'P' if checks[k] else 'F'}" for k in CHECKS if k in checks) or "-"
+
+
+def grade_table(out: Path) -> str:
+    """Every case through `slewlab grade` (one at a time): expected and measured exit code
+    and verdict, and the seconds of each grade, as a markdown table."""
+    import json
+    import subprocess
+    import time
+    rows = ["| case | lab | fault | expected exit / verdict | measured exit / verdict | s |",
+            "|---|---|---|---|---|---|"]
+    for c in make_all(out):
+        js = out / f"{c.name}.json"
+        t0 = time.perf_counter()
+        r = subprocess.run([sys.executable, "-m", "slewlab.cli", "grade", c.lab, str(c.path), "--json", str(js)],
+                           capture_output=True, text=True)
+        dt = time.perf_counter() - t0
+        got = {x["name"]: x["passed"] for x in json.loads(js.read_text())["checks"]} if js.exists() else {}
+        seen = _verdict_text(got) if got else r.stderr.strip().split(":")[1].strip() if r.returncode > 2 else "-"
+        want = _verdict_text(c.expect) if c.expect else "bad input"
+        rows.append(f"| {c.name} | {c.lab} | {c.what} | {c.exit} / {want} | {r.returncode} / {seen} | {dt:.1f} |")
+        print(rows[-1], flush=True)
+    return "\n".join(rows)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--grade":
+        print(grade_table(Path(sys.argv[2])))
+        sys.exit(0)
     if len(sys.argv) != 2:
-        sys.exit("usage: make_cases.py OUT_DIR")
+        sys.exit("usage: make_cases.py [--grade] OUT_DIR")
     for c in make_all(Path(sys.argv[1])):
         print(f"{c.name:20s} {c.lab:14s} exit {c.exit:2d}  {c.level:8s} {c.path}  ({c.what})")
