@@ -66,7 +66,8 @@ def run_magic(p: Placed, wd: Path) -> dict[str, list[Box]]:
     return magic.drc(p.gds, p.top, wd / "magic")
 
 
-def run_klayout(p: Placed, wd: Path, threads: int = 2) -> dict[str, list[Box]]:
+def run_klayout(p: Placed, wd: Path, threads: int = 1) -> dict[str, list[Box]]:
+    # the deck's run on a few cells is its fixed start-up (~6 s CPU): more threads only add CPU
     counts = klayout_drc.drc(p.flat, p.top, wd / "klayout", threads=threads)
     boxes = lyrdb_boxes(wd / "klayout" / f"klayout_drc_{p.top}" / f"{p.top}.lyrdb")
     if {r: len(b) for r, b in boxes.items()} != counts:

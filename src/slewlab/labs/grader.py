@@ -39,6 +39,8 @@ from . import config
 from . import abutment, lvs_verdict, template_check
 from .layout import InputError, Layout, check_pins, extract, resolve
 
+SIM_JOBS = 4   # ngspice processes at once in a grade (the machine's rule: at most 4 heavy jobs)
+
 
 @dataclass
 class Check:
@@ -147,38 +149,44 @@ def reference_netlists(lab: config.Lab, tgt: config.Target, wd: Path) -> dict[st
         return dict(ex.map(one, keys))
 
 
-def bench_deck(lab: config.Lab, tgt: config.Target, refs: dict, dut: tuple[Path, str] | None,
-               corner: str, pins: list[str]) -> tuple[B.Deck, dict]:
-    """The grading deck of some inputs: the reference inverter's chains (tau), the
-    reference's and the trainee's chains (g, p) and fixed-load benches, one ngspice run."""
+def bench_decks(lab: config.Lab, tgt: config.Target, refs: dict, dut: tuple[Path, str],
+                corner: str) -> list[B.Deck]:
+    """The grading benches, one small deck each (an ngspice run takes the smallest time step
+    of everything in it: small decks cost less in all, and run in parallel): the reference
+    inverter's chains (tau), the reference's and the trainee's chains (g, p) per input, and
+    the fixed-load bench per input. A bench of the trainee's cell and the same bench of the
+    reference are the same circuit but for the cell, so identical cells give identical numbers."""
     bn = lab.bench
-    deck = B.Deck(corner, slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]),
-                  tmax_ps=float(bn["tmax_ps"]))
-    inv_txt, inv_hdr, inv_sub = refs["inv"]
-    deck.add_cell(inv_txt)
-    inv = B.Gate(inv_sub, inv_hdr, ["A"], "Y")
-    if "ref" not in refs:
-        ref = B.Gate(inv_sub, inv_hdr, tgt.inputs, tgt.output, tgt.noncontrolling)
-    else:
-        t, h, s = refs["ref"]
-        deck.add_cell(t)
-        ref = B.Gate(s, h, tgt.inputs, tgt.output, tgt.noncontrolling)
-    gates = {"ref": ref}
-    if dut is not None:
-        t, h, s = B.netlist_text(dut[0], dut[1], "dut_")
-        deck.add_cell(t)
-        gates["dut"] = B.Gate(s, h, tgt.inputs, tgt.output, tgt.noncontrolling)
-    fanouts = config.fanouts(lab)
+    texts = {"inv": refs["inv"][0], "ref": refs.get("ref", refs["inv"])[0]}
+    inv = B.Gate(refs["inv"][2], refs["inv"][1], ["A"], "Y")
+    _, h_ref, s_ref = refs.get("ref", refs["inv"])
+    gates = {"ref": B.Gate(s_ref, h_ref, tgt.inputs, tgt.output, tgt.noncontrolling)}
+    texts["dut"], h_dut, s_dut = B.netlist_text(dut[0], dut[1], "dut_")
+    gates["dut"] = B.Gate(s_dut, h_dut, tgt.inputs, tgt.output, tgt.noncontrolling)
     stages, measured = int(bn["stages"]), int(bn["measured_stage"])
-    for h in fanouts:
-        deck.chain(f"inv_h{h}", inv, "A", h, stages, measured)
+
+    def deck(*cells: str) -> B.Deck:
+        d = B.Deck(corner, slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]),
+                   tmax_ps=float(bn["tmax_ps"]))
+        for t in dict.fromkeys(texts[c] for c in cells):   # the reference may be the inverter
+            d.add_cell(t)
+        return d
+    decks = []
+    for h in config.fanouts(lab):
+        decks.append(deck("inv"))
+        decks[-1].chain(f"inv_h{h}", inv, "A", h, stages, measured)
+        for key, g in gates.items():
+            if key == "ref" and "ref" not in refs:
+                continue          # the reference is the inverter: its chains are the ones above
+            for pin in tgt.inputs:
+                decks.append(deck(key))
+                decks[-1].chain(f"{key}_{pin}_h{h}".lower(), g, pin, h, stages, measured, optional=key == "dut")
     for key, g in gates.items():
-        for pin in pins:
-            if not (key == "ref" and g is ref and ref.subckt == inv_sub):
-                for h in fanouts:
-                    deck.chain(f"{key}_{pin}_h{h}".lower(), g, pin, h, stages, measured, optional=key == "dut")
-            deck.fixed(f"fx_{key}_{pin}".lower(), inv, g, pin, int(bn["load_fanout"]), optional=key == "dut")
-    return deck, {"fanouts": fanouts, "gates": gates}
+        for pin in tgt.inputs:
+            decks.append(deck("inv", key))
+            decks[-1].fixed(f"fx_{key}_{pin}".lower(), inv, g, pin, int(bn["load_fanout"]), optional=key == "dut")
+    # largest first, so the pool ends together
+    return sorted(decks, key=lambda d: -len(d.lines))
 
 
 def _chain_key(key: str, pin: str, ref_is_inv: bool) -> str:
@@ -200,12 +208,10 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> C
     corner = gr["corner"]
     tol, tol_in = float(gr["delay_tolerance"]), float(gr["input_load_tolerance"])
     g_tol = gr.get("g_tolerance")
-    # one deck per input (each holds the trainee's and the reference's benches and the
-    # inverter chains for tau), run in parallel
-    decks = [bench_deck(lab, tgt, refs, (spice, lay.top), corner, [pin])[0] for pin in tgt.inputs]
+    decks = bench_decks(lab, tgt, refs, (spice, lay.top), corner)
     fanouts = config.fanouts(lab)
     vals: dict[str, float] = {}
-    with ThreadPoolExecutor(len(decks)) as ex:
+    with ThreadPoolExecutor(SIM_JOBS) as ex:
         futs = [ex.submit(d.run, wd / "sim") for d in decks]
         for f in futs:
             try:
@@ -285,11 +291,11 @@ def _workdir(lab_name: str, workdir: Path | None) -> tuple[Path, bool]:
 def run_checks(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> list[Check]:
     """Template first; then DRC (Magic + KLayout), LVS and delay in parallel."""
     tmpl = check_template(lay)
-    # the devices-only extraction first: it is quick and names a missing pin or an
-    # unextractable cell (its own exit code) before the long checks start
-    extract(lay, tgt.pins, wd / "ext", "lvs")
     with ThreadPoolExecutor(3) as ex:
-        f_drc = ex.submit(check_drc_both, lay, wd, tmpl.passed)
+        f_drc = ex.submit(check_drc_both, lay, wd, tmpl.passed)   # the longest: KLayout
+        # the devices-only extraction next: it is quick and names a missing pin or an
+        # unextractable cell (its own exit code) before LVS and the benches start
+        extract(lay, tgt.pins, wd / "ext", "lvs")
         f_lvs = ex.submit(check_lvs, lay, tgt, wd)
         f_sim = ex.submit(check_delay, lab, tgt, lay, wd)
         return [tmpl, *f_drc.result(), f_lvs.result(), f_sim.result()]

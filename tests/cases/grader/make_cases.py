@@ -283,10 +283,9 @@ def lower_g(verdict: dict) -> bool:
 
 
 def same_as_reference(verdict: dict) -> bool:
-    """The reference graded against itself: same bench, same run, the same numbers."""
+    """The reference graded against itself: the same benches, the same numbers."""
     d = next(c for c in verdict["checks"] if c["name"] == "delay")["data"]["inputs"]
-    return all(x["dut"]["delay_ps"] == x["ref"]["delay_ps"] and x["dut"]["g"] == x["ref"]["g"]
-               for x in d.values())
+    return all(abs(x["dut"][k] / x["ref"][k] - 1) < 1e-9 for x in d.values() for k in ("delay_ps", "driver_ps", "g", "p"))
 
 
 def reference(name: str):
