@@ -9,11 +9,9 @@ import gdstk
 
 from slewlab import template as T
 from slewlab import tech
-from slewlab.generator import build, columns, draw, netlist, place
 from slewlab.labs import abutment, grader
 from slewlab.labs.layout import resolve
 from slewlab.labs.layout import EXIT
-from slewlab.verify import cell as check
 
 from conftest import built_gds, cut_inv_output
 
@@ -28,18 +26,6 @@ def copy_gds(name: str, dst: Path, fn=None) -> Path:
         fn(next(c for c in lib.cells if c.name == name))
     lib.write_gds(str(out))
     return out
-
-
-def variant(name: str, schematic: str, out: Path) -> Path:
-    """Generate a cell from a modified schematic (the library's generator, in tmp)."""
-    src = out / f"{name}.spice"
-    src.write_text(schematic)
-    sub = netlist.parse(src, name)
-    pl = place.solve(columns.columns(sub))
-    rt = build._route(name, pl, sub.ports)
-    gds = out / f"{name}.gds"
-    draw.write(draw.logic_cell(name, pl, rt), gds)
-    return gds
 
 
 def by_name(g: grader.Grade) -> dict[str, grader.Check]:
@@ -112,25 +98,6 @@ def test_cut_net_fails_lvs_and_delay(tmp_path):
     x = c["delay"].data.get("inputs", {}).get("A")
     # the output cannot fall: no delay measured, or far too slow
     assert x is None or x["too_slow"], c["delay"].details
-
-
-def test_undersized_nand2_is_too_slow_and_g_off(tmp_path):
-    lines = []
-    for ln in check.schematic("slewlab_nand2_1").read_text().replace("slewlab_nand2_1", "small_nand2").splitlines():
-        if "nfet" in ln:
-            ln = ln.replace("w=1.08", "w=0.54")
-        if "pfet" in ln:
-            ln = ln.replace("w=1.08", "w=0.42")
-        lines.append(ln)
-    src = variant("small_nand2", "\n".join(lines) + "\n", tmp_path)
-    g = grader.grade(LAB2, src, workdir=tmp_path / "w")     # target from the name: nand2
-    assert g.target == "nand2"
-    d = by_name(g)["delay"]
-    assert not d.passed
-    for pin in ("A", "B"):
-        x = d.data["inputs"][pin]
-        assert x["too_slow"] and x["g_off"], d.details
-        assert not x["input_too_heavy"]
 
 
 def test_oversized_inverter_loads_its_driver(tmp_path):

@@ -252,16 +252,62 @@ def narrow_devices(out: Path) -> Path:
 
 
 NARROW = 0.42
-WIDE_P = 1.56   # NAND2 pfets: the weak hvt pull-up widened, nearer the g-optimal p/n ratio
+def narrow_nand2(out: Path) -> Path:
+    """A NAND2 generated with its series nfets halved and its pfets at the minimum 0.42:
+    weak, and its g well above the reference's."""
+    text = (paths.CELLS / "slewlab_nand2_1" / "slewlab_nand2_1.spice").read_text().replace(
+        "slewlab_nand2_1", "small_nand2")
+    lines = [re.sub(r"\bw=[0-9.]+", f"w={T.WN_UNIT * NM:g}" if "nfet" in ln else f"w={NARROW:g}", ln)
+             if "fet" in ln else ln for ln in text.splitlines()]
+    return generated("small_nand2", "\n".join(lines) + "\n", out / "narrow_nand2")
+
+
+WIDEN = 0.48   # um added to each pfet: 1.08 -> 1.56, nearer the g-optimal p/n ratio of the weak hvt pMOS
+
+
+def _nwell_diffs(c: gdstk.Cell) -> list[gdstk.Polygon]:
+    nwell = [p for p in c.polygons if (p.layer, p.datatype) == tech.NWELL]
+    return [p for p in c.polygons if (p.layer, p.datatype) == tech.DIFF and gdstk.boolean(p, nwell, "and")]
+
+
+def _key(p: gdstk.Polygon) -> tuple:
+    """A shape's identity (gdstk hands out new wrapper objects on every access)."""
+    return (p.layer, p.datatype, tuple(round(v, 4) for xy in p.bounding_box() for v in xy))
+
+
+def _widen_down(c: gdstk.Cell, diffs: list[gdstk.Polygon], dy: float) -> None:
+    """Grow rectangular diffusions downward by dy (the fingers of a chain touch: they grow
+    together), after checking that the new strips keep clear of contacts, taps and other
+    diffusion, and that every poly crossing a strip is a gate that still ends past it by
+    poly.8."""
+    mine = {_key(d) for d in diffs}
+    others = [p for p in c.polygons if (p.layer, p.datatype) in (tech.LICON, tech.TAP)
+              or ((p.layer, p.datatype) == tech.DIFF and _key(p) not in mine)]
+    polys = [p for p in c.polygons if (p.layer, p.datatype) == tech.POLY]
+    for d in diffs:
+        (x0, y0), (x1, _) = d.bounding_box()
+        around = gdstk.rectangle((x0 - 0.3, y0 - dy - 0.3), (x1 + 0.3, y0))
+        if gdstk.boolean(around, others, "and"):
+            raise ValueError(f"no room to widen the diffusion at ({x0:.3f}, {y0:.3f}) downward by {dy:g}")
+        strip = gdstk.rectangle((x0, y0 - dy), (x1, y0))
+        for p in polys:
+            if gdstk.boolean(p, strip, "and") and p.bounding_box()[0][1] > y0 - dy - tech.POLY_EXT * NM + 1e-6:
+                raise ValueError("a poly crossing the widened diffusion would not end past it")
+    for d in diffs:
+        (x0, y0), (x1, y1) = d.bounding_box()
+        c.remove(*[p for p in c.polygons if _key(p) == _key(d)])
+        c.add(gdstk.rectangle((x0, y0 - dy), (x1, y1), layer=tech.DIFF[0], datatype=tech.DIFF[1]))
 
 
 def wide_pfets_nand2(out: Path) -> Path:
-    """A NAND2 with wider pfets: lower g (less input per unit of drive), faster, input load
-    within the limit; LVS fails on the sizes, the delay check passes."""
-    text = (paths.CELLS / "slewlab_nand2_1" / "slewlab_nand2_1.spice").read_text().replace(
-        "slewlab_nand2_1", "my_nand2")
-    lines = [re.sub(r"\bw=[0-9.]+", f"w={WIDE_P:g}", ln) if "pfet" in ln else ln for ln in text.splitlines()]
-    return generated("my_nand2", "\n".join(lines) + "\n", out / "wide_pfets")
+    """The NAND2 with every pfet diffusion grown downward: wider pfets (a lower g: less input
+    per unit of drive with the weak hvt pMOS), faster, its input still within the load
+    limit. LVS fails on the sizes; the delay check passes."""
+    lib = _ref("slewlab_nand2_1")
+    c = _cell(lib, "slewlab_nand2_1")
+    c.name = "my_nand2"
+    _widen_down(c, _nwell_diffs(c), WIDEN)
+    return _write(lib, out / "wide_pfets_nand2.gds")
 
 
 def space_in_mag_name(out: Path) -> Path:
@@ -280,6 +326,12 @@ def lower_g(verdict: dict) -> bool:
     """Some input's g more than the tolerance below the reference's (a two-sided rule fails it)."""
     d = next(c for c in verdict["checks"] if c["name"] == "delay")["data"]["inputs"]
     return any(x["dut"]["g"] < 0.9 * x["ref"]["g"] and not x["g_off"] for x in d.values())
+
+
+def higher_g(verdict: dict) -> bool:
+    """Every input's g more than the tolerance above the reference's, and flagged."""
+    d = next(c for c in verdict["checks"] if c["name"] == "delay")["data"]["inputs"]
+    return all(x["g_off"] and x["dut"]["g"] > 1.1 * x["ref"]["g"] for x in d.values())
 
 
 def same_as_reference(verdict: dict) -> bool:
@@ -340,9 +392,12 @@ CASES: list[tuple[Case, object]] = [
           [f"W schematic {T.WN_UNIT * NM:g} um, layout {NARROW:g} um",
            f"W schematic {T.WP_UNIT * NM:g} um, layout {NARROW:g} um", "2 device(s) of another size",
            "TOO SLOW"]), narrow_devices),
-    (Case("wide_pfets_nand2", LAB2, f"NAND2 pfets {WIDE_P:g}: lower g, faster (issue 8.6)", 1,
+    (Case("wide_pfets_nand2", LAB2, f"NAND2 pfets widened by {WIDEN:g} um: lower g, faster (issue 8.6)", 1,
           dict(template=True, drc=True, klayout=True, lvs=False, delay=True),
           ["one-sided: a lower g passes"], verdict_check=lower_g), wide_pfets_nand2),
+    (Case("narrow_nand2", LAB2, "NAND2 generated with n 0.54, p 0.42: too slow, g too high (issue 8.6)", 1,
+          dict(template=True, drc=True, klayout=True, lvs=False, delay=False),
+          ["TOO SLOW", "G TOO HIGH", "g too high"], verdict_check=higher_g), narrow_nand2),
     (Case("space_in_mag_name", LAB1, "Magic file 'my inv.mag' (issue 8.7)", 11, {},
           ["bad-name:", "has a space"]), space_in_mag_name),
     (Case("space_in_cell_name", LAB1, "GDS top cell named 'my inv' (issue 8.7)", 11, {},
