@@ -291,11 +291,11 @@ def _workdir(lab_name: str, workdir: Path | None) -> tuple[Path, bool]:
 def run_checks(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> list[Check]:
     """Template first; then DRC (Magic + KLayout), LVS and delay in parallel."""
     tmpl = check_template(lay)
+    # the devices-only extraction first: it is quick (~1 s) and names a missing pin or an
+    # unextractable cell (its own exit code) before the long checks start
+    extract(lay, tgt.pins, wd / "ext", "lvs")
     with ThreadPoolExecutor(3) as ex:
         f_drc = ex.submit(check_drc_both, lay, wd, tmpl.passed)   # the longest: KLayout
-        # the devices-only extraction next: it is quick and names a missing pin or an
-        # unextractable cell (its own exit code) before LVS and the benches start
-        extract(lay, tgt.pins, wd / "ext", "lvs")
         f_lvs = ex.submit(check_lvs, lay, tgt, wd)
         f_sim = ex.submit(check_delay, lab, tgt, lay, wd)
         return [tmpl, *f_drc.result(), f_lvs.result(), f_sim.result()]
