@@ -114,7 +114,9 @@ def _free_spots(c: gdstk.Cell, x0: float, x1: float, ys: list[float], h: float) 
     """The ys where a poly bar x0..x1, y..y+h keeps clear of the cell's own shapes by more
     than the rules that apply: poly.2 (0.21) to poly, poly.4 (0.075) to diff and tap,
     licon.11 (0.055) to licon."""
-    margins = {tech.POLY: 0.25, tech.DIFF: 0.1, tech.TAP: 0.1, tech.LICON: 0.1}
+    slack = 0.04   # um beyond each rule
+    margins = {tech.POLY: tech.POLY_S * NM + slack, tech.DIFF: tech.POLY_DIFF_S * NM + slack,
+               tech.TAP: tech.POLY_DIFF_S * NM + slack, tech.LICON: tech.LICON_GATE_S * NM + slack}
     shapes = {ld: [p for p in c.polygons if (p.layer, p.datatype) == ld] for ld in margins}
     return [y for y in ys if not any(
         shapes[ld] and gdstk.boolean(gdstk.rectangle((x0 - m, y - m), (x1 + m, y + h + m)), shapes[ld], "and")
@@ -171,8 +173,8 @@ def edge_poly_top(out: Path) -> Path:
     c = _cell(lib, "slewlab_inv_1")
     x0, y0, x1, y1 = boundary(c)
     by0, by1 = y1 - 0.03 - tech.POLY_W * NM, y1 - 0.03
-    # 0.15 from the side edges: the bar and its mirror twin stay > poly.2 apart
-    xs = [x0 + 0.15 + 0.01 * k for k in range(int((x1 - x0 - 0.3 - BAR) / 0.01))]
+    side = tech.POLY_S * NM   # from the side edges: the bar and its mirror twin stay 2 x that apart
+    xs = [x0 + side + 0.01 * k for k in range(int((x1 - x0 - 2 * side - BAR) / 0.01))]
     for x in xs:
         try:
             _free_poly_spot(c, x, x + BAR, [by0], by1 - by0)
@@ -309,7 +311,8 @@ def _widen_down(c: gdstk.Cell, diffs: list[gdstk.Polygon], dy: float) -> None:
     polys = [p for p in c.polygons if (p.layer, p.datatype) == tech.POLY]
     for d in diffs:
         (x0, y0), (x1, _) = d.bounding_box()
-        around = gdstk.rectangle((x0 - 0.3, y0 - dy - 0.3), (x1 + 0.3, y0))
+        m = tech.DIFF_S * NM + 0.04   # difftap.3 and then some
+        around = gdstk.rectangle((x0 - m, y0 - dy - m), (x1 + m, y0))
         if gdstk.boolean(around, others, "and"):
             raise ValueError(f"no room to widen the diffusion at ({x0:.3f}, {y0:.3f}) downward by {dy:g}")
         strip = gdstk.rectangle((x0, y0 - dy), (x1, y0))
