@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import shutil
 import tempfile
 import time
@@ -165,7 +166,15 @@ def bench_decks(lab: config.Lab, tgt: config.Target, refs: dict, dut: tuple[Path
     gates["dut"] = B.Gate(s_dut, h_dut, tgt.inputs, tgt.output, tgt.noncontrolling)
     stages, measured = int(bn["stages"]), int(bn["measured_stage"])
 
+    # a trainee's cell with devices beyond the library's two FETs needs the whole model
+    # section (~9 s to load): then all its benches share one deck
+    shared = None if B.only_library_fets(texts["dut"]) else B.Deck(
+        corner, slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]), tmax_ps=float(bn["tmax_ps"]),
+        cells=list(dict.fromkeys([texts["inv"], texts["dut"]])))
+
     def deck(*cells: str) -> B.Deck:
+        if shared is not None and "dut" in cells:
+            return shared
         d = B.Deck(corner, slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]),
                    tmax_ps=float(bn["tmax_ps"]))
         for t in dict.fromkeys(texts[c] for c in cells):   # the reference may be the inverter
@@ -186,7 +195,7 @@ def bench_decks(lab: config.Lab, tgt: config.Target, refs: dict, dut: tuple[Path
             decks.append(deck("inv", key))
             decks[-1].fixed(f"fx_{key}_{pin}".lower(), inv, g, pin, int(bn["load_fanout"]), optional=key == "dut")
     # largest first, so the pool ends together
-    return sorted(decks, key=lambda d: -len(d.lines))
+    return sorted({id(d): d for d in decks}.values(), key=lambda d: -len(d.lines))
 
 
 def _chain_key(key: str, pin: str, ref_is_inv: bool) -> str:
@@ -217,7 +226,7 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> C
             try:
                 vals.update(f.result())
             except SimError as e:   # the work folder's path means nothing to a trainee
-                why = str(e).replace(str(wd.resolve()), "").replace(str(wd), "")
+                why = re.sub(r"\s+on \S*deck\.sp", "", str(e).replace(str(wd.resolve()), ""))
                 return Check("delay", False, f"ngspice could not simulate the extracted {lay.top}: {why}")
     ref_is_inv = tgt.reference == bn["inverter"]
     tau = B.chain_fit(vals, "inv", fanouts).slope

@@ -35,6 +35,18 @@ def property_lines(report: Path) -> list[str]:
     return out
 
 
+def device_counts(report: Path) -> str | None:
+    """'layout: 1 pfet_01v8_hvt, 1 special_nfet_01v8; schematic: ...' when the counts differ."""
+    data = json.loads(report.with_suffix(".json").read_text())
+    pair = (data[-1] if isinstance(data, list) and data else {}).get("devices")
+    if not (isinstance(pair, list) and len(pair) == 2 and pair[0] != pair[1]):
+        return None
+
+    def side(lst):
+        return ", ".join(f"{n} {m.replace('sky130_fd_pr__', '')}" for m, n in lst if n and not m.startswith("("))
+    return f"devices differ: layout {side(pair[0])}; schematic {side(pair[1])}"
+
+
 def _swap_text(text: str, a: str, b: str) -> str:
     """Exchange two net names (whole words) in a SPICE netlist."""
     return re.sub(rf"(?<![\w#\[\]]){re.escape(a)}(?![\w#\[\]])|(?<![\w#\[\]]){re.escape(b)}(?![\w#\[\]])",
@@ -76,6 +88,9 @@ def verdict(spice: Path, top: str, ref: Path, ref_cell: str, signal_pins: list[s
             data["swapped"] = list(pair)
             reasons.insert(0, f"{pair[0]} and {pair[1]} are swapped (the layout matches the "
                               f"schematic with {pair[0]} and {pair[1]} exchanged)")
+    counts = device_counts(r.report)
+    if counts:
+        reasons = [x for x in reasons if not x.startswith("device counts differ")] + [counts]
     if details:
         reasons = [x for x in reasons if "propert" not in x]
         reasons.append(f"{len(details)} device(s) of another size")
