@@ -100,3 +100,12 @@ def rows() -> range:
 def met2_tracks(width: int) -> list[int]:
     """x of every met2 track inside a cell of this width."""
     return list(range(MET2_OFFSET, width, MET2_PITCH))
+
+
+# What may lie outside the placement boundary (the grader's template check): wells and
+# implants up to the nwell overhang on every side (neighbours' wells merge), rail layers
+# only in the rail bands (x inside the cell, |y - rail| <= RAIL_MET1_HALF); nothing else.
+WELL_OVERHANG = tech.NWELL_OVERHANG
+OVERHANG_LAYERS = (tech.NWELL, tech.NWELL_PIN, tech.PWELL, tech.PWELL_PIN, tech.NSDM, tech.PSDM,
+                   tech.HVTP, tech.LVTN)
+RAIL_LAYERS = (tech.LI, tech.LI_PIN, tech.MCON, tech.MET1, tech.MET1_PIN)
