@@ -44,7 +44,7 @@ def test_lvs_against_hand_schematic(name):
 def test_extracted_logic_matches_verilog(name):
     built_gds(name)
     res = check.logic(name)
-    assert set(res) == {"tt", "ss"}
+    assert set(res) == set(check.CORNERS) and len(res) >= 3
     for corner, r in res.items():
         assert r.passed, (corner, r.failures[:3])
         assert len(r.vectors) >= 2 and 0 < r.max_delay_ps < 1000, (corner, r.max_delay_ps)

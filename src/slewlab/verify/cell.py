@@ -4,14 +4,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import paths
+from .. import corners as _corners, paths
 from ..generator import arrange
 from . import klayout_drc, lvs as lvs_mod, magic, model, sim
 
 # Stated bench conditions for the logic check (docs/verification.md).
 LOAD_FF = 10.0        # every output
 SLEW_PS = 50.0        # input 10-90 %
-CORNERS = ("tt", "ss")
+CORNERS = tuple(_corners.keys())   # every corner of the library (slewlab/corners.py)
 TIE_LOAD_UA = 10.0    # DC load on a tie output
 TIE_MARGIN = 0.1      # tie-high >= (1 - m) VDD, tie-low <= m VDD
 
@@ -74,7 +74,7 @@ def io(name: str) -> tuple[list[str], list[str]]:
 
 
 def logic(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> dict[str, sim.LogicResult]:
-    """ngspice on the R+C extraction against the Verilog truth table, tt and ss."""
+    """ngspice on the R+C extraction against the Verilog truth table, at every corner."""
     wd = build / "sim" / name
     spice = magic.extract(layout or gds(name, build), name, wd, "rc")
     ins, outs = io(name)

@@ -24,6 +24,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import corners as _corners
 from .model import SimError, _one_line
 
 __all__ = [
@@ -31,11 +32,10 @@ __all__ = [
     "tie_level", "subckt_ports", "gray_sequence", "arc_sequence", "model_lib",
 ]
 
-# corner name -> (section of the combined model lib, temperature in C, VDD in V)
-CORNERS: dict[str, tuple[str, float, float]] = {
-    "tt": ("tt", 25, 1.80),
-    "ss": ("ss", 100, 1.60),
-}
+# corner key -> (section of the combined model lib, temperature in C, VDD in V), from the
+# one corner table (slewlab/corners.py)
+CORNERS: dict[str, tuple[str, float, float]] = {c.key: (c.section, c.temp, c.vdd)
+                                                for c in _corners.CORNERS}
 
 POWER_HIGH = ("VPWR", "VPB")
 POWER_LOW = ("VGND", "VNB")
@@ -488,13 +488,14 @@ def check_corners(
     cell: str,
     ports: list[str],
     table: dict[tuple[int, ...], tuple[int, ...]],
-    corners: tuple[str, ...] | list[str] = ("tt", "ss"),
+    corners: tuple[str, ...] | list[str] | None = None,
     load_ff: float = 10.0,
     slew_ps: float = 50.0,
     workdir: Path = Path("."),
     **kw,
 ) -> dict[str, LogicResult]:
     """``check_logic`` at each corner, one ngspice process per corner, in parallel."""
+    corners = list(corners or CORNERS)
     with ThreadPoolExecutor(max_workers=max(1, len(corners))) as ex:
         futs = {c: ex.submit(check_logic, netlist, cell, ports, table, c, load_ff, slew_ps,
                              workdir, **kw) for c in corners}

@@ -24,13 +24,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import paths
+from .. import corners as _corners, paths
 from ..verify import cell as vcell, magic, model
 from ..verify.model import SimError, _one_line
 from ..verify.sim import CORNERS as SIM_CORNERS, _SPICEINIT, _sanitize, model_lib
+from . import sequential
 
-# Liberty corner name -> sim corner (model section, temperature, VDD)
-CORNERS: dict[str, str] = {"tt_025C_1v80": "tt", "ss_100C_1v60": "ss"}
+# Liberty corner name -> sim corner key (model section, temperature, VDD: SIM_CORNERS)
+CORNERS: dict[str, str] = {c.name: c.key for c in _corners.CORNERS}
 
 N_GRID = 7
 SLEW_MIN_NS, SLEW_MAX_NS = 0.01, 1.5        # 20-80 % input transition axis
@@ -438,6 +439,11 @@ def logic_cells() -> list[str]:
     return [n for n in paths.cell_names() if paths.kind(n) == "logic"]
 
 
+def combinational_cells() -> list[str]:
+    """Logic cells this characteriser handles (sequential ones: views/sequential.py)."""
+    return sequential.split(logic_cells())[0]
+
+
 def extract_all(names: list[str], workdir: Path, jobs: int, build: Path = paths.BUILD) -> dict[str, CellInfo]:
     def one(n):
         info = cell_info(n)
@@ -451,7 +457,7 @@ def characterize(names: list[str] | None = None, corners: list[str] | None = Non
                  jobs: int = os.cpu_count() or 2, workdir: Path | None = None,
                  build: Path = paths.BUILD, log=print) -> dict[str, dict[str, CellChar]]:
     """{corner: {cell: CellChar}} for the logic cells; one ngspice process per (cell, corner)."""
-    names = names or logic_cells()
+    names = names or combinational_cells()
     corners = corners or list(CORNERS)
     workdir = Path(workdir or build / "liberty")
     infos = extract_all(names, workdir, jobs, build)
@@ -469,4 +475,4 @@ def characterize(names: list[str] | None = None, corners: list[str] | None = Non
 
 
 def ngspice_processes(names: list[str] | None = None, corners: list[str] | None = None) -> int:
-    return len(names or logic_cells()) * len(corners or CORNERS)
+    return len(names or combinational_cells()) * len(corners or CORNERS)

@@ -13,6 +13,9 @@ Columns: area (placement boundary), Cin (mean of rise/fall input charge / VDD), 
 (mean of rise and fall, 50-50), output transition (mean, 20-80), energy per output
 transition (VPWR energy, load included, mean of rise and fall), leakage (mean over the
 input states).
+At every corner the kit publishes a Liberty file for, a second table checks the bench
+itself: what it measures on the kit cell against the kit's own Liberty (kitlib.py) at the
+same slew and load.
 """
 
 from __future__ import annotations
@@ -29,13 +32,13 @@ import gdstk
 
 from .. import paths
 from ..verify import magic
-from ..verify.tools import pdk_path
+from ..verify.tools import ToolError, pdk_path
 from . import characterize as ch
-from . import liberty
+from . import kitlib, liberty
 from .liberty import cell_area
 
 SLEW_NS = 0.05
-KIT = "sky130_fd_sc_hd"
+KIT = kitlib.KIT
 KIT_DRIVES = {"inv": (1, 2, 4, 8), "buf": (1, 2, 4, 8), "nand2": (1, 2), "nor2": (1, 2)}
 DOC = paths.ROOT / "docs" / "compare_kit.md"
 COLUMNS = (("area", "area um^2"), ("cin", "Cin fF"), ("delay", "delay ps"),
@@ -140,12 +143,51 @@ def ratios(data) -> dict[str, dict[str, float]]:
     return out
 
 
+def kit_reference(data) -> dict[str, dict[str, tuple[float, float]]]:
+    """{corner: {kit cell: (delay ps, transition ps)}} from the kit's own Liberty at that
+    corner, at our bench's input slew and the FO4 load our bench measured on the kit cell;
+    {} for a corner the kit publishes no Liberty for."""
+    out = {}
+    for c, rows in data.items():
+        try:
+            kitlib.lib_file(c)
+        except ToolError:
+            out[c] = {}
+            continue
+        out[c] = {}
+        for ours, (_, k) in rows.items():
+            kit = kit_match(ours)
+            pin = ch.cell_info(ours).arcs[0].pin
+            out[c][kit] = tuple(1e3 * kitlib.arc_value(c, kit, pin, kind, SLEW_NS, k.load / 1e3)
+                                for kind in ("cell", "transition"))
+    return out
+
+
+def _kit_table(c: str, rows, ref: dict[str, tuple[float, float]]) -> list[str]:
+    if not ref:
+        return [f"The kit has no Liberty file at {c}: no reference table.", ""]
+    L = [f"The bench on the kit cell against the kit's own `{KIT}__{c}.lib` (same slew, the FO4",
+         "load measured on the kit cell; table lookup):", "",
+         "| kit cell | load fF | delay ps bench/lib | transition ps bench/lib |", "|---|---|---|---|"]
+    logs = [[], []]
+    for ours, (_, k) in rows.items():
+        kit = kit_match(ours)
+        d, t = ref[kit]
+        logs[0].append(math.log(k.delay / d))
+        logs[1].append(math.log(k.trans / t))
+        L.append(f"| {kit} | {_f(k.load)} | {_f(k.delay)} / {_f(d)} | {_f(k.trans)} / {_f(t)} |")
+    g = [math.exp(sum(x) / len(x)) for x in logs]
+    L += [f"| ratio bench/lib | | {g[0]:.2f} | {g[1]:.2f} |", ""]
+    return L
+
+
 def _f(x: float) -> str:
     return f"{x:.3g}" if abs(x) < 100 else f"{x:.0f}"
 
 
-def report(data) -> str:
+def report(data, ref: dict | None = None) -> str:
     rat = ratios(data)
+    ref = ref or {}
     L = ["# slewlab row cells against sky130_fd_sc_hd",
          "",
          "Regenerate with `slewlab compare` (writes this file). Both cells of a row are",
@@ -169,13 +211,15 @@ def report(data) -> str:
             L.append("| " + " | ".join(cells) + " |")
         L.append("| ratio ours/kit | | " + " | ".join(f"{rat[c][key]:.2f}" for key, _ in COLUMNS) + " |")
         L.append("")
+        if c in ref:
+            L += _kit_table(c, rows, ref[c])
     return "\n".join(L)
 
 
 def main(jobs: int, out: Path = DOC, build: Path = paths.BUILD) -> dict:
     t0 = time.perf_counter()
     data = run(jobs, build, log=None)
-    text = report(data)
+    text = report(data, kit_reference(data))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(text)

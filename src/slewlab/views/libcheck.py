@@ -47,13 +47,22 @@ def measure_offgrid(corner: str, names: list[str] | None = None, jobs: int = 2,
                     workdir: Path | None = None, build: Path = paths.BUILD,
                     arc: int = 0) -> dict[str, OffGrid]:
     """Off-grid simulation of arc number ``arc`` (index into the cell's inputs) per cell."""
-    names = names or [n for n in ch.logic_cells() if ch.cell_info(n).arcs]
+    return measure_offgrid_corners({corner: arc}, names, jobs, workdir, build)[corner]
+
+
+def measure_offgrid_corners(arcs: dict[str, int], names: list[str] | None = None, jobs: int = 2,
+                            workdir: Path | None = None, build: Path = paths.BUILD
+                            ) -> dict[str, dict[str, OffGrid]]:
+    """{corner: {cell: OffGrid}}: arc ``arcs[corner]`` of every cell at every corner given,
+    the cells extracted once and all (cell, corner) simulations run in one pool."""
+    names = names or [n for n in ch.combinational_cells() if ch.cell_info(n).arcs]
     wd = Path(workdir or build / "libcheck")
     infos = ch.extract_all(names, wd, jobs, build)
 
-    def one(n):
+    def one(task):
+        n, corner = task
         info = infos[n]
-        a = info.arcs[arc]
+        a = info.arcs[arcs[corner]]
         s, c = offgrid_point(n)
         res, _ = ch.simulate(info, corner, [ch.Point(a.pin, s, c, "off")],
                              wd / "sim" / f"{n}__{corner}", leakage=False)
@@ -62,8 +71,10 @@ def measure_offgrid(corner: str, names: list[str] | None = None, jobs: int = 2,
                        {"cell_rise": r.delay["rise"], "cell_fall": r.delay["fall"],
                         "rise_transition": r.trans["rise"], "fall_transition": r.trans["fall"]})
 
+    tasks = [(n, c) for c in arcs for n in names]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        return dict(zip(names, ex.map(one, names)))
+        got = dict(zip(tasks, ex.map(one, tasks)))
+    return {c: {n: got[(n, c)] for n in names} for c in arcs}
 
 
 def offgrid_errors(lib: lb.Group, measured: dict[str, OffGrid]) -> dict[str, dict[str, float]]:

@@ -23,7 +23,7 @@ import gdstk
 
 from .. import paths, tech
 from ..verify import cell as vcell
-from . import characterize as ch
+from . import characterize as ch, limits, sequential
 
 VIEWS = paths.ROOT / "views"
 LIB = "slewlab"
@@ -105,7 +105,8 @@ def footprint(name: str) -> str:
     return re.sub(r"_\d+$", "", name)
 
 
-def cell_text(name: str, area: float, c: ch.CellChar | None) -> list[str]:
+def cell_text(name: str, area: float, c: ch.CellChar | None,
+              max_cap: float | None = None) -> list[str]:
     ind = "        "
     L = [f"    cell (\"{name}\") {{", f"{ind}area : {fmt(area)};",
          f"{ind}cell_footprint : \"{footprint(name)}\";"]
@@ -141,7 +142,9 @@ def cell_text(name: str, area: float, c: ch.CellChar | None) -> list[str]:
               f"{ind}    related_ground_pin : \"VGND\";",
               f"{ind}    related_power_pin : \"VPWR\";"]
         if c.arcs:
-            L.append(f"{ind}    max_capacitance : {fmt(c.arcs[0].loads[-1])};")
+            if max_cap is None:
+                raise ValueError(f"{name}: output {o} has timing arcs but no max_capacitance")
+            L.append(f"{ind}    max_capacitance : {fmt(max_cap)};")
         i2 = ind + "    "
         i3 = i2 + "    "
         for a in c.arcs:
@@ -161,7 +164,11 @@ def cell_text(name: str, area: float, c: ch.CellChar | None) -> list[str]:
     return L
 
 
-def library_text(corner: str, chars: dict[str, ch.CellChar], areas: dict[str, float]) -> str:
+def library_text(corner: str, chars: dict[str, ch.CellChar], areas: dict[str, float],
+                 max_cap: dict[str, float] | None = None,
+                 extra: dict[str, list[str]] | None = None) -> str:
+    """The library file; ``extra`` holds finished cell groups (the sequential cells)."""
+    max_cap, extra = max_cap or {}, extra or {}
     section, temp, vdd = ch.SIM_CORNERS[ch.CORNERS[corner]]
     n = ", ".join(str(k) for k in range(1, ch.N_GRID + 1))
     L = [f"library (\"{LIB}__{corner}\") {{",
@@ -218,7 +225,8 @@ def library_text(corner: str, chars: dict[str, ch.CellChar], areas: dict[str, fl
          "    }"]
     for name in sorted(areas):
         L.append("")
-        L += cell_text(name, areas[name], chars.get(name))
+        L += extra[name] if name in extra else cell_text(name, areas[name], chars.get(name),
+                                                         max_cap.get(name))
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -234,18 +242,41 @@ class Run:
 def generate(jobs: int = os.cpu_count() or 2, outdir: Path = VIEWS, build: Path = paths.BUILD,
              workdir: Path | None = None, log=print) -> Run:
     t0 = time.perf_counter()
+    corners = list(ch.CORNERS)
     names = paths.cell_names()
-    logic = [n for n in names if paths.kind(n) == "logic"]
-    chars = ch.characterize(logic, list(ch.CORNERS), jobs, workdir, build, log=log)
+    logic, seq = sequential.split([n for n in names if paths.kind(n) == "logic"])
+    chars = ch.characterize(logic, corners, jobs, workdir, build, log=log)
+    max_cap = limits.max_capacitance(chars, ch.SLEW_MAX_NS)
+    extra = _sequential_cells(seq, corners, jobs, workdir, build, log)
+    names = [n for n in names if n not in seq or n in extra[corners[0]]]
     areas = {n: cell_area(n, build) for n in names}
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     files = []
-    for corner, cc in chars.items():
+    for corner in corners:
         p = lib_path(corner, outdir)
-        p.write_text(library_text(corner, cc, areas))
+        p.write_text(library_text(corner, chars[corner], areas, max_cap, extra[corner]))
         files.append(p)
-    return Run(files, time.perf_counter() - t0, ch.ngspice_processes(logic, list(ch.CORNERS)), chars)
+    return Run(files, time.perf_counter() - t0, ch.ngspice_processes(logic, corners), chars)
+
+
+def _sequential_cells(seq: list[str], corners: list[str], jobs: int, workdir, build: Path,
+                      log) -> dict[str, dict[str, list[str]]]:
+    """Cell groups of the sequential cells per corner, from the sequential characteriser."""
+    empty = {c: {} for c in corners}
+    if not seq:
+        return empty
+    hook = sequential.hook()
+    if hook is None:
+        (log or print)(sequential.skip_message(seq))
+        return empty
+    wd = Path(workdir or build / "liberty") / "seq"
+    got = hook(seq, corners, jobs, wd, build, log)
+    for c in corners:
+        if sorted(got.get(c, {})) != sorted(seq):
+            raise ValueError(f"sequential characteriser returned {sorted(got.get(c, {}))} at {c}, "
+                             f"expected {seq}")
+    return got
 
 
 # --------------------------------------------------------------------------- reader

@@ -1,5 +1,6 @@
-"""`slewlab liberty` and `slewlab compare` (hooked into cli.py by add_parsers)."""
+"""`slewlab liberty`, `slewlab compare` and `slewlab views` (hooked into cli.py by add_parsers)."""
 import os
+import time
 from pathlib import Path
 
 
@@ -19,6 +20,32 @@ def cmd_compare(args) -> int:
     return 0
 
 
+VIEW_STEPS = ("verilog", "spice", "gds", "lef", "liberty")
+
+
+def cmd_views(args) -> int:
+    """Every library view in one command, each step timed."""
+    from . import lef, liberty, library
+    steps = args.only.split(",") if args.only else list(VIEW_STEPS)
+    unknown = [s for s in steps if s not in VIEW_STEPS]
+    if unknown:
+        raise ValueError(f"unknown view {unknown[0]} (known: {', '.join(VIEW_STEPS)})")
+    for step in steps:
+        t0 = time.perf_counter()
+        if step == "verilog":
+            out = library.write_text_views()[0]
+        elif step == "spice":
+            out = library.write_text_views()[1]
+        elif step == "gds":
+            out = library.library_gds()
+        elif step == "lef":
+            out = lef.write_lef(lef.LEF_PATH)["path"]
+        else:
+            out = ", ".join(str(f) for f in liberty.generate(args.jobs).files)
+        print(f"views: {step} -> {out} ({time.perf_counter() - t0:.1f} s)", flush=True)
+    return 0
+
+
 def add_parsers(sub) -> None:
     p = sub.add_parser("liberty", help="characterize the logic cells, write views/slewlab__<corner>.lib")
     p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
@@ -28,3 +55,7 @@ def add_parsers(sub) -> None:
     c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
     c.add_argument("--out", help="output file (default: docs/compare_kit.md)")
     c.set_defaults(func=cmd_compare)
+    v = sub.add_parser("views", help="every library view: views/slewlab.{v,spice,lef,lib} and build/slewlab.gds")
+    v.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    v.add_argument("--only", help=f"comma-separated subset of {','.join(VIEW_STEPS)}")
+    v.set_defaults(func=cmd_views)

@@ -1,0 +1,124 @@
+* slewlab: the hand schematics of every cell as one library netlist (for LVS).
+* Generated from cells/*/*.spice by `slewlab views`; do not edit.
+* Devices: sky130_fd_pr (include the kit's models or its netgen setup).
+
+* slewlab_buf_1: buffer, 1x inverter driving a 1x inverter (stage effort <= 4)
+.subckt slewlab_buf_1 A VGND VNB VPB VPWR X
+XMN1 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP1 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+.ends
+
+* slewlab_buf_2: buffer, 1x inverter driving a 2x inverter (stage effort <= 4)
+.subckt slewlab_buf_2 A VGND VNB VPB VPWR X
+XMN1 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP1 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+.ends
+
+* slewlab_buf_4: buffer, 1x inverter driving a 4x inverter (stage effort <= 4)
+.subckt slewlab_buf_4 A VGND VNB VPB VPWR X
+XMN1 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP1 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=2.16 l=0.15
+XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=4.32 l=0.15
+.ends
+
+* slewlab_buf_8: buffer, 2x inverter driving a 8x inverter (stage effort <= 4)
+.subckt slewlab_buf_8 A VGND VNB VPB VPWR X
+XMN1 An A VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMP1 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=4.32 l=0.15
+XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=8.64 l=0.15
+.ends
+
+* slewlab_fill_1: filler, 1 site(s), rails and nwell only
+.subckt slewlab_fill_1 VGND VNB VPB VPWR
+.ends
+
+* slewlab_fill_2: filler, 2 site(s), rails and nwell only
+.subckt slewlab_fill_2 VGND VNB VPB VPWR
+.ends
+
+* slewlab_fill_4: filler, 4 site(s), rails and nwell only
+.subckt slewlab_fill_4 VGND VNB VPB VPWR
+.ends
+
+* slewlab_fill_8: filler, 8 site(s), rails and nwell only
+.subckt slewlab_fill_8 VGND VNB VPB VPWR
+.ends
+
+* slewlab_inv_1: inverter, 1x drive (1x = n 0.54 / p 1.08 um)
+.subckt slewlab_inv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+.ends
+
+* slewlab_inv_2: inverter, 2x drive (1x = n 0.54 / p 1.08 um)
+.subckt slewlab_inv_2 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+.ends
+
+* slewlab_inv_4: inverter, 4x drive (1x = n 0.54 / p 1.08 um)
+.subckt slewlab_inv_4 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=2.16 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=4.32 l=0.15
+.ends
+
+* slewlab_inv_8: inverter, 8x drive (1x = n 0.54 / p 1.08 um)
+.subckt slewlab_inv_8 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=4.32 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=8.64 l=0.15
+.ends
+
+* slewlab_nand2_1: 2-input NAND, 1x: series n 2x the inverter's, parallel p equal to it
+.subckt slewlab_nand2_1 A B VGND VNB VPB VPWR Y
+XMNA Y A n1 VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMNB n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+.ends
+
+* slewlab_nand2_2: 2-input NAND, 2x: series n 2x the inverter's, parallel p equal to it
+.subckt slewlab_nand2_2 A B VGND VNB VPB VPWR Y
+XMNA Y A n1 VNB sky130_fd_pr__nfet_01v8 w=2.16 l=0.15
+XMNB n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=2.16 l=0.15
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+.ends
+
+* slewlab_nor2_1: 2-input NOR, 1x: parallel n equal to the inverter's, series p 2x it
+.subckt slewlab_nor2_1 A B VGND VNB VPB VPWR Y
+XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPA Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+XMPB p1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+.ends
+
+* slewlab_nor2_2: 2-input NOR, 2x: parallel n equal to the inverter's, series p 2x it
+.subckt slewlab_nor2_2 A B VGND VNB VPB VPWR Y
+XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMPA Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=4.32 l=0.15
+XMPB p1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=4.32 l=0.15
+.ends
+
+* slewlab_tap: well and substrate tap, no devices. VPB joins VPWR and VNB joins VGND
+* through the tap diffusion only.
+.subckt slewlab_tap VGND VNB VPB VPWR
+.ends
+
+* slewlab_tiehi: constant 1. The n device holds the p gate low; the p device holds HI high.
+.subckt slewlab_tiehi HI VGND VNB VPB VPWR
+XMN lo HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP HI lo VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+.ends
+
+* slewlab_tielo: constant 0. The p device holds the n gate high; the n device holds LO low.
+.subckt slewlab_tielo LO VGND VNB VPB VPWR
+XMN LO hi VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMP hi LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+.ends

@@ -1,0 +1,118 @@
+// slewlab: functional Verilog models of every cell (no specify blocks, no power pins).
+// Generated from cells/*/*.v by `slewlab views`; do not edit.
+
+// slewlab_buf_1: X = A
+module slewlab_buf_1 (X, A);
+  output X;
+  input A;
+  assign X = A;
+endmodule
+
+// slewlab_buf_2: X = A
+module slewlab_buf_2 (X, A);
+  output X;
+  input A;
+  assign X = A;
+endmodule
+
+// slewlab_buf_4: X = A
+module slewlab_buf_4 (X, A);
+  output X;
+  input A;
+  assign X = A;
+endmodule
+
+// slewlab_buf_8: X = A
+module slewlab_buf_8 (X, A);
+  output X;
+  input A;
+  assign X = A;
+endmodule
+
+// slewlab_fill_1: filler, no logic
+module slewlab_fill_1 ();
+endmodule
+
+// slewlab_fill_2: filler, no logic
+module slewlab_fill_2 ();
+endmodule
+
+// slewlab_fill_4: filler, no logic
+module slewlab_fill_4 ();
+endmodule
+
+// slewlab_fill_8: filler, no logic
+module slewlab_fill_8 ();
+endmodule
+
+// slewlab_inv_1: Y = !A
+module slewlab_inv_1 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+endmodule
+
+// slewlab_inv_2: Y = !A
+module slewlab_inv_2 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+endmodule
+
+// slewlab_inv_4: Y = !A
+module slewlab_inv_4 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+endmodule
+
+// slewlab_inv_8: Y = !A
+module slewlab_inv_8 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+endmodule
+
+// slewlab_nand2_1: Y = !(A & B); A is the input next to the output (inner), B next to VGND
+module slewlab_nand2_1 (Y, A, B);
+  output Y;
+  input A, B;
+  assign Y = ~(A & B);
+endmodule
+
+// slewlab_nand2_2: Y = !(A & B); A is the input next to the output (inner), B next to VGND
+module slewlab_nand2_2 (Y, A, B);
+  output Y;
+  input A, B;
+  assign Y = ~(A & B);
+endmodule
+
+// slewlab_nor2_1: Y = !(A | B); A is the input next to the output (inner), B next to VPWR
+module slewlab_nor2_1 (Y, A, B);
+  output Y;
+  input A, B;
+  assign Y = ~(A | B);
+endmodule
+
+// slewlab_nor2_2: Y = !(A | B); A is the input next to the output (inner), B next to VPWR
+module slewlab_nor2_2 (Y, A, B);
+  output Y;
+  input A, B;
+  assign Y = ~(A | B);
+endmodule
+
+// slewlab_tap: well tap, no logic
+module slewlab_tap ();
+endmodule
+
+// slewlab_tiehi: HI = 1
+module slewlab_tiehi (HI);
+  output HI;
+  assign HI = 1'b1;
+endmodule
+
+// slewlab_tielo: LO = 0
+module slewlab_tielo (LO);
+  output LO;
+  assign LO = 1'b0;
+endmodule
