@@ -54,7 +54,7 @@ def _join(kind: str, names: list[str], ext: str, defined_in, header: list[str]) 
         text = src.read_text()
         defs = defined_in(text)
         if n not in defs:
-            raise ViewError(f"{src.relative_to(paths.ROOT)} does not define {kind} {n}")
+            raise ViewError(f"cells/{n}/{n}.{ext} does not define {kind} {n}")
         for d in defs:
             if d in owner:
                 raise ViewError(f"{kind} {d} defined twice: cells/{owner[d]}/{owner[d]}.{ext} "
@@ -123,8 +123,9 @@ def library_gds(names: list[str] | None = None, build: Path = paths.BUILD,
     return out
 
 
-def write_text_views(outdir: Path = VIEWS, names: list[str] | None = None) -> list[Path]:
-    outdir = Path(outdir)
+def write_text_views(outdir: Path | None = None, names: list[str] | None = None) -> list[Path]:
+    """views/slewlab.v and views/slewlab.spice; both texts are made before either is written."""
+    outdir = Path(outdir or VIEWS)
     outdir.mkdir(parents=True, exist_ok=True)
     files = [(outdir / VERILOG.name, verilog_text(names)), (outdir / SPICE.name, spice_text(names))]
     for p, text in files:

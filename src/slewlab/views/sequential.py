@@ -17,8 +17,6 @@ from __future__ import annotations
 
 import importlib
 import re
-from pathlib import Path
-
 from .. import paths
 from ..verify import model
 
@@ -42,8 +40,8 @@ def _feeds_back(text: str) -> bool:
 def _instances(text: str) -> list[str]:
     """Cells of the library instantiated in the model (hierarchical models)."""
     known = set(paths.cell_names())
-    return sorted({m for m in re.findall(r"^\s*(\w+)\s+(?:#\s*\([^;]*?\)\s*)?\w+\s*\(", text, re.M)
-                   if m in known})
+    found = re.findall(r"(?:^|;)\s*(\w+)\s+(?:#\s*\([^;]*?\)\s*)?\w+\s*\(", text, re.M)
+    return sorted({m for m in found if m in known})
 
 
 def is_sequential(name: str, _seen: frozenset = frozenset()) -> bool:
