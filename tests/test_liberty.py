@@ -16,12 +16,14 @@ from slewlab import paths
 from slewlab.views import characterize as ch
 from slewlab.views import liberty as lb
 from slewlab.views import libcheck as lc
+from slewlab.views import limits, sequential
 
 from conftest import built_gds
 
 CORNERS = list(ch.CORNERS)
-# one arc per cell and corner: the first input at tt, the last at ss (B of nand2/nor2)
-RESIM_ARC = {"tt_025C_1v80": 0, "ss_100C_1v60": -1}
+# one arc per cell and corner: the first input at the first corner, the last (B of
+# nand2/nor2) at the next, and so on alternating
+RESIM_ARC = {c: (0 if k % 2 == 0 else -1) for k, c in enumerate(CORNERS)}
 RESIM_TOL = 0.10
 STA_SLEW, STA_LOAD = 0.08, 0.01          # ns at the chain input, pF at its output
 STA_TOL = 1e-4                           # relative: OpenSTA and our lookup do the same NLDM sums
@@ -64,12 +66,8 @@ def regenerated(tmp_path_factory) -> Path:
 @pytest.fixture(scope="session")
 def offgrid(tmp_path_factory) -> dict:
     def make(folder):
-        out = {}
-        for corner, idx in RESIM_ARC.items():
-            names = [n for n in ch.logic_cells() if ch.cell_info(n).arcs]
-            out[corner] = lc.measure_offgrid(corner, names, os.cpu_count() or 2,
-                                             folder / corner, arc=idx)
-        return out
+        names = [n for n in ch.combinational_cells() if ch.cell_info(n).arcs]
+        return lc.measure_offgrid_corners(RESIM_ARC, names, os.cpu_count() or 2, folder)
     return _once(tmp_path_factory, "offgrid", make)
 
 
@@ -110,11 +108,14 @@ def test_liberty_content(corner):
     assert float(lib.attrs["nom_voltage"]) == vdd and float(lib.attrs["nom_temperature"]) == temp
     assert lib.attrs["default_operating_conditions"] == corner
     cells = {c.name: c for c in lib.find("cell")}
-    assert sorted(cells) == paths.cell_names()
+    skipped = sequential.split(ch.logic_cells())[1] if sequential.hook() is None else []
+    assert sorted(cells) == [n for n in paths.cell_names() if n not in skipped]
     for name, c in cells.items():
         assert float(c.attrs["area"]) > 0
         assert sorted(p.name for p in c.find("pg_pin")) == ["VGND", "VNB", "VPB", "VPWR"]
         kind = paths.kind(name)
+        if kind == "logic" and sequential.is_sequential(name):
+            continue   # the sequential characteriser's tests check these
         if kind in ("tap", "fill"):
             assert not c.find("pin"), f"{name}: area-only cell with signal pins"
             continue
@@ -138,6 +139,75 @@ def test_liberty_content(corner):
     assert t8.index_2[-1] == pytest.approx(8 * t1.index_2[-1], rel=1e-3)
 
 
+# --------------------------------------------------------------------------- limits
+
+
+def _all_liberty_files() -> list[Path]:
+    files = sorted(lb.VIEWS.glob("*.lib"))
+    assert [f.name for f in files] == sorted(lb.lib_path(c).name for c in CORNERS), files
+    return files
+
+
+def test_every_liberty_file_keeps_transition_within_limit_at_max_capacitance():
+    """At each output's max_capacitance and any input slew up to the input's
+    max_transition, every transition table stays within max_transition, in every file;
+    the limit is the same in every file (the tightest corner's)."""
+    caps = {}
+    for f in _all_liberty_files():
+        lib = lb.parse(f.read_text())
+        assert limits.violations(lib) == [], f.name
+        for c in lib.find("cell"):
+            for p in c.find("pin"):
+                if "max_capacitance" in p.attrs:
+                    caps.setdefault((c.name, p.name), set()).add(float(p.attrs["max_capacitance"]))
+    assert caps and all(len(v) == 1 for v in caps.values()), caps
+
+
+def test_limit_check_fails_on_damaged_files():
+    text = lb.lib_path(CORNERS[0]).read_text()
+    lib = lb.parse(text)
+    o = lib.one("cell", "slewlab_inv_1").one("pin", "Y")
+    cmax = float(o.attrs["max_capacitance"])
+    # past the load axis: no extrapolation allowed
+    o.attrs["max_capacitance"] = lb.fmt(2 * lb.arc_table(lib, "slewlab_inv_1", "Y", "A", "cell_rise").index_2[-1])
+    assert any("past the table" in v for v in limits.violations(lib))
+    del o.attrs["max_capacitance"]
+    assert limits.violations(lib) == ["slewlab_inv_1/Y: no max_capacitance"]
+    # a tighter max_transition than the tables reach at the load: flagged
+    o.attrs["max_capacitance"] = lb.fmt(cmax)
+    o.attrs["max_transition"] = "0.01"
+    assert any("> max_transition 0.01" in v for v in limits.violations(lib))
+
+
+def test_max_capacitance_is_the_tightest_corner_and_binds():
+    """The written limit equals the one computed from the tables of all files, and 5 %
+    more load exceeds max_transition in at least one file."""
+    libs = [lb.parse(f.read_text()) for f in _all_liberty_files()]
+    tmax = float(libs[0].attrs["default_max_transition"])
+    for cell in libs[0].find("cell"):
+        for p in cell.find("pin"):
+            if "max_capacitance" not in p.attrs:
+                continue
+            want = min(limits.table_limit(t.index_2, t.values, tmax)
+                       for lib in libs for tg in lib.one("cell", cell.name).one("pin", p.name).find("timing")
+                       for t in (lb.table(tg.one(k)) for k in limits.TRANSITIONS))
+            got = float(p.attrs["max_capacitance"])
+            assert got == limits.floor_sig(want), (cell.name, got, want)
+            if want < lb.table(p.find("timing")[0].one("rise_transition")).index_2[-1]:
+                worst = max(lb.lookup(lb.table(tg.one(k)), tmax, 1.05 * got)
+                            for lib in libs for tg in lib.one("cell", cell.name).one("pin", p.name).find("timing")
+                            for k in limits.TRANSITIONS)
+                assert worst > tmax, (cell.name, worst)
+
+
+def test_row_limit_and_rounding():
+    assert limits.row_limit([1, 2, 3], [0.5, 1.0, 2.0], 1.5) == pytest.approx(2.5)
+    assert limits.row_limit([1, 2, 3], [0.5, 1.0, 1.2], 1.5) == 3
+    with pytest.raises(ValueError, match="smallest load"):
+        limits.row_limit([1, 2], [1.6, 2.0], 1.5)
+    assert limits.floor_sig(0.123456) == 0.1234 and limits.floor_sig(0.99999) == 0.9999
+
+
 # --------------------------------------------------------------------------- off the grid
 
 
@@ -145,7 +215,7 @@ def test_liberty_content(corner):
 def test_offgrid_resimulation_matches_tables(offgrid, corner):
     lib = lb.parse(lb.lib_path(corner).read_text())
     errs = lc.offgrid_errors(lib, offgrid[corner])
-    assert sorted(errs) == sorted(n for n in ch.logic_cells() if ch.cell_info(n).arcs)
+    assert sorted(errs) == sorted(n for n in ch.combinational_cells() if ch.cell_info(n).arcs)
     lines = [f"{n} {offgrid[corner][n].pin}: " + " ".join(f"{k} {100 * e:+.2f}%" for k, e in e_.items())
              for n, e_ in errs.items()]
     print("\n".join(lines))
@@ -190,7 +260,7 @@ def test_opensta_times_chain_through_every_cell(tmp_path, corner):
     lib = lb.parse(path.read_text())
     log, arrival, stages = lc.sta_chain(path, tmp_path, STA_SLEW, STA_LOAD, lib)
     assert not _sta_problems(log), _sta_problems(log)
-    combinational = sorted(n for n in ch.logic_cells() if ch.cell_info(n).arcs)
+    combinational = sorted(n for n in ch.combinational_cells() if ch.cell_info(n).arcs)
     assert sorted(s.cell for s in stages) == combinational
     for s in stages:  # every stage appears on the reported paths
         assert f"{s.inst}/{s.out} ({s.cell})" in log

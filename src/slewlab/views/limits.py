@@ -50,7 +50,10 @@ def max_capacitance(chars: dict, max_tran: float) -> dict[str, float]:
         for name, c in cc.items():
             for a in c.arcs:
                 for kind in TRANSITIONS:
-                    lim = table_limit(a.loads, getattr(a, kind), max_tran)
+                    # from the numbers as the file holds them (4 digits), as a reader sees them
+                    written = [[float(lb.fmt(v)) for v in row] for row in getattr(a, kind)]
+                    loads = [float(lb.fmt(x)) for x in a.loads]
+                    lim = table_limit(loads, written, max_tran)
                     out[name] = min(out.get(name, lim), lim)
     return {n: floor_sig(v) for n, v in out.items()}
 
