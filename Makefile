@@ -32,10 +32,20 @@ lef: cells
 test: cells
 	$(BIN)/python -m pytest -q -n $(JOBS)
 
+# the suite alone, on the cells already built (.ci/run times setup, cells and suite apart)
+.PHONY: suite
+suite:
+	$(BIN)/python -m pytest -q -n $(JOBS)
+
 clean:
 	rm -rf build
 
 # re-measure the labs' reference cells, rewrite labs/*/report.md
+# every library view: views/slewlab.{v,spice,lef}, views/slewlab__<corner>.lib, build/slewlab.gds
+.PHONY: views
+views: cells
+	$(BIN)/slewlab views -j $(JOBS)
+
 .PHONY: lab-report
 lab-report: cells
 	$(BIN)/slewlab lab-report

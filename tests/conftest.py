@@ -9,6 +9,8 @@ from slewlab import paths
 from slewlab import template as T
 from slewlab import tech
 
+pytest_plugins = ["stage_times"]   # time per test file at the end of a run (CI stage times)
+
 
 def built_gds(name: str) -> Path:
     p = paths.BUILD / "cells" / name / f"{name}.gds"

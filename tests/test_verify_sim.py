@@ -94,6 +94,8 @@ def runs(tmp_path_factory):
         "inv_ss": (check_logic, files["inv"], "inv", INV_PORTS, INV_T, "ss", 10, 50, wd),
         "nand_tt": (check_logic, files["nand2"], "nand2", NAND_PORTS, NAND_T, "tt", 10, 50, wd),
         "nand_ss": (check_logic, files["nand2"], "nand2", NAND_PORTS, NAND_T, "ss", 10, 50, wd),
+        "inv_ff": (check_logic, files["inv"], "inv", INV_PORTS, INV_T, "ff", 10, 50, wd),
+        "nand_ff": (check_logic, files["nand2"], "nand2", NAND_PORTS, NAND_T, "ff", 10, 50, wd),
         "inv_as_buf": (check_logic, files["inv"], "inv", INV_PORTS, BUF_T, "tt", 10, 50, wd),
         "nand_cut": (check_logic, files["nand2_cut"], "nand2", NAND_PORTS, NAND_T, "tt", 10, 50, wd),
         "inv_rc": (check_logic, files["inv_rc"], "inv_rc", INV_PORTS, INV_T, "tt", 10, 50, wd),
@@ -139,7 +141,7 @@ def test_arc_sequence_takes_every_toggle_once():
         assert all(bin(a ^ b).count("1") == 1 for a, b in steps)
 
 
-@pytest.mark.parametrize("key", ["inv_tt", "inv_ss", "nand_tt", "nand_ss", "inv_rc"])
+@pytest.mark.parametrize("key", ["inv_tt", "inv_ss", "inv_ff", "nand_tt", "nand_ss", "nand_ff", "inv_rc"])
 def test_correct_cells_pass(runs, key):
     r = _ok(runs[key])
     assert r.passed, r.failures
@@ -160,6 +162,42 @@ def test_inverter_delays_plausible(runs):
     avg_tt = sum(tt.delays_ps.values()) / len(tt.delays_ps)
     assert 40 < avg_tt < 150
     assert ss.max_delay_ps > tt.max_delay_ps
+
+
+def test_corners_order_and_supply(runs):
+    """ff (-40 C, 1.95 V) is faster than tt, tt faster than ss; each bench runs at the
+    supply of its corner (the output high level is that VDD)."""
+    for cell in ("inv", "nand"):
+        d = {c: _ok(runs[f"{cell}_{c}"]).max_delay_ps for c in ("ff", "tt", "ss")}
+        assert d["ff"] < d["tt"] < d["ss"], (cell, d)
+        for c in ("ff", "tt", "ss"):
+            highs = [m for v in runs[f"{cell}_{c}"].vectors for e, m in zip(v.expected, v.measured) if e]
+            assert max(highs) == pytest.approx(CORNERS[c][2], abs=0.01), (cell, c)
+
+
+def test_corners_come_from_the_one_table():
+    from slewlab import corners
+    from slewlab.verify import cell
+    from slewlab.views import characterize as ch
+    assert CORNERS == {c.key: (c.section, c.temp, c.vdd) for c in corners.CORNERS}
+    assert list(cell.CORNERS) == corners.keys()
+    assert ch.CORNERS == {c.name: c.key for c in corners.CORNERS}
+    assert corners.names()[:3] == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+    assert corners.Corner("x", "ss", -40, 1.28).name == "ss_n40C_1v28"
+    assert corners.Corner("x", "ff", 100, 1.65).name == "ff_100C_1v65"
+    with pytest.raises(SimError, match="unknown corner 'zz'"):
+        check_logic(Path("x.spice"), "inv", INV_PORTS, INV_T, "zz", 10, 50, Path("."))
+    with pytest.raises(ValueError, match="duplicate name"):
+        corners._check((corners.Corner("a", "tt", 25, 1.8), corners.Corner("b", "tt", 25, 1.8)))
+
+
+def test_no_corner_is_written_outside_the_table():
+    """A corner is one line of slewlab/corners.py: no module names one itself."""
+    from slewlab import corners, paths
+    src = paths.ROOT / "src" / "slewlab"
+    hits = [f"{p.relative_to(src)}: {n}" for p in src.rglob("*.py") if p.name != "corners.py"
+            for n in corners.names() if n in p.read_text()]
+    assert hits == []
 
 
 def test_inverter_against_buffer_fails(runs):

@@ -42,8 +42,10 @@ POWER_LOW = ("VGND", "VNB")
 POWER = POWER_HIGH + POWER_LOW
 
 NGSPICE_TIMEOUT = 300.0
-# Written as .spiceinit beside each deck (the kit's recommended ngspice settings).
-_SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# Written as .spiceinit beside each deck: the kit's recommended ngspice settings, plus one
+# OpenMP thread (ngspice's default threads spin against each other when several processes
+# run in parallel, as every bench here does: a 13 s deck took 230 s, 8 at a time).
+_SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 # --------------------------------------------------------------------------- results

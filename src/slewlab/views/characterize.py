@@ -40,9 +40,7 @@ CAP_POINT = (3, 3)                          # grid point whose input charge give
 T_START_NS = 0.05                           # first input edge starts here
 SETTLE = 0.02                               # output within 2 % of the rail at the end of a half period
 NGSPICE_TIMEOUT = 1800.0
-# The kit's settings plus one OpenMP thread: ngspice's default threads spin against each
-# other when several processes run in parallel (a 13 s deck took 230 s, 8 at a time).
-SPICEINIT = _SPICEINIT + "set num_threads=1\n"
+SPICEINIT = _SPICEINIT   # the kit's settings and one OpenMP thread (verify/sim.py)
 GROUND_FLOATING = True                      # tests switch it off to see the check fire
 TMAX_SCALE = 1.0                            # largest time step, relative to the edge (tests vary it)
 

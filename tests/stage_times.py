@@ -1,0 +1,71 @@
+"""Time of each group of tests (one group = one test file), printed at the end of a pytest
+run and written as JSON to $SLEWLAB_STAGE_TIMES (if set) for .ci/run's closing table.
+
+With xdist the files run side by side: a group's `span` is first start to last end in
+wall-clock time, `busy` the sum of its tests' set-up + call + tear-down time (session
+fixtures are paid by the first test that uses them).
+
+    python tests/stage_times.py TIMES.json setup=12 generation=380 tests=1500
+prints the CI stage table (stage seconds given on the command line, groups from the JSON).
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+from collections import defaultdict
+
+_groups: dict = defaultdict(lambda: {"tests": 0, "start": None, "stop": None, "busy": 0.0})
+
+
+def pytest_runtest_logreport(report):
+    g = _groups[report.nodeid.split("::")[0]]
+    if report.when == "call":
+        g["tests"] += 1
+    g["busy"] += report.duration
+    start, stop = getattr(report, "start", None), getattr(report, "stop", None)
+    if start is not None:
+        g["start"] = start if g["start"] is None else min(g["start"], start)
+        g["stop"] = stop if g["stop"] is None else max(g["stop"], stop)
+
+
+def _rows() -> list[dict]:
+    return [{"group": k, "tests": g["tests"], "busy": round(g["busy"], 1),
+             "span": round((g["stop"] or 0) - (g["start"] or 0), 1)} for k, g in sorted(_groups.items())]
+
+
+def table(rows: list[dict]) -> list[str]:
+    L = [f"{'test group':<34} {'tests':>5} {'span s':>8} {'busy s':>8}"]
+    L += [f"{r['group']:<34} {r['tests']:>5} {r['span']:>8.1f} {r['busy']:>8.1f}" for r in rows]
+    return L
+
+
+def pytest_terminal_summary(terminalreporter, config):
+    if hasattr(config, "workerinput") or not _groups:
+        return
+    rows = _rows()
+    terminalreporter.write_sep("-", "time per test group")
+    for ln in table(rows):
+        terminalreporter.write_line(ln)
+    out = os.environ.get("SLEWLAB_STAGE_TIMES")
+    if out:
+        with open(out, "w") as f:
+            json.dump(rows, f, indent=1)
+
+
+def main(argv: list[str]) -> int:
+    rows = json.load(open(argv[0])) if os.path.exists(argv[0]) else []
+    print("== CI stage times ==")
+    total = 0.0
+    for kv in argv[1:]:
+        k, v = kv.split("=")
+        total += float(v)
+        print(f"{k:<34} {float(v):>8.1f} s  ({float(v) / 60:.1f} min)")
+    print(f"{'total':<34} {total:>8.1f} s  ({total / 60:.1f} min)")
+    if rows:
+        print("\n".join(table(rows)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
