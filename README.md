@@ -28,7 +28,11 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
 | command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png` |
 | LEF view (SITE `slewlab_tall` + one MACRO a cell, Magic `lef write -pinonly`), committed | `views/slewlab.lef`, `src/slewlab/views/lef.py`, `slewlab lef [--out FILE]` / `make lef` |
-| Liberty views (NLDM 7x7, ngspice on the R+C extraction, tt_025C_1v80 and ss_100C_1v60), committed | `views/slewlab__<corner>.lib`, `src/slewlab/views/{characterize,liberty,libcheck}.py`, `slewlab liberty [-j N]` |
+| corners: one table (process section, temperature, VDD; Liberty names derived): tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 | `src/slewlab/corners.py` (a fourth corner is one line) |
+| Liberty views (NLDM 7x7, ngspice on the R+C extraction, every corner; max_capacitance = the load at which the output transition reaches max_transition at the slowest corner), committed | `views/slewlab__<corner>.lib`, `src/slewlab/views/{characterize,liberty,limits,libcheck}.py`, `slewlab liberty [-j N]` |
+| sequential cells: found from their Verilog model; characterised by `slewlab.views.characterize_seq` when present, else skipped with a message (left out of the Liberty files) | `src/slewlab/views/sequential.py` |
+| library views: Verilog models (Yosys, Icarus), the hand schematics as one SPICE library, the library GDS (build/, never committed) | `views/slewlab.v`, `views/slewlab.spice`, `build/slewlab.gds`, `src/slewlab/views/{library,viewcheck}.py` |
+| every view in one command | `slewlab views [-j N] [--only verilog,spice,gds,lef,liberty]` / `make views` |
 | comparison with sky130_fd_sc_hd (same benches, kit cell extracted at run time into `build/`) | `docs/compare_kit.md`, `src/slewlab/views/compare.py`, `slewlab compare [-j N]` |
 
 ## The cells
@@ -47,7 +51,8 @@ holds `report.md` (size, diffusion breaks, free met1 tracks per pin), regenerate
 - netgen LVS of the Magic extraction against the hand schematic: "match uniquely", no
   property errors, clean JSON.
 - ngspice on the Magic R+C extraction against the Verilog model on every input vector and
-  every single-input toggle, at tt/25 C/1.80 V and ss/100 C/1.60 V; 10 fF on each output,
+  every single-input toggle, at every corner of `corners.py` (tt/25 C/1.80 V, ss/100 C/1.60 V,
+  ff/-40 C/1.95 V); 10 fF on each output,
   50 ps (10-90 %) input ramps; 1 > 0.9 VDD, 0 < 0.1 VDD.
 - Tie cells: DC output under a 10 uA load within 10 % of the rail. Tap: the extraction joins
   VPWR to VPB and VGND to VNB. Fill: no device.
@@ -61,10 +66,22 @@ holds `report.md` (size, diffusion breaks, free met1 tracks per pin), regenerate
   a pin on another net's bar, a rail pin past the rail, an unknown site, a truncated macro.
 - Liberty (`tests/test_liberty.py`): the committed `views/slewlab__<corner>.lib` equal a fresh
   `slewlab liberty`; per cell one arc re-simulated off the grid (slew and load between grid
-  points) within 10 % of the bilinear table value, at both corners; OpenSTA reads each file
+  points) within 10 % of the bilinear table value, at every corner; OpenSTA reads each file
   with no warning and times a chain through every combinational cell, equal to the arrival
   summed from the tables. Damaged: a halved delay table (off-grid check and OpenSTA), an
   undefined table template (OpenSTA warning), a floating extracted node (ngspice op).
+  Limits: every Liberty file in views/ is read; at each output's max_capacitance every
+  transition table stays within max_transition for every input slew, the limit is the same
+  in every file and binds (5 % more load breaks it). Damaged: a limit past the load axis, a
+  missing limit, a max_transition the tables exceed.
+- Views (`tests/test_views.py`): the committed `views/slewlab.v` and `views/slewlab.spice`
+  equal a fresh `slewlab views`; Icarus compiles the library (no warning) and gives each
+  cell the truth table of its own model; Yosys reads it (`eval -table` per cell) and proves
+  a small RTL block synthesised onto our Liberty cells equal to the RTL with the library
+  models (miter + SAT); ngspice loads the SPICE library with every cell instanced and each
+  output at its logic level; the library GDS holds every cell unchanged. Damaged: a wrong
+  model (Yosys, the proof), a bad identifier (Icarus), an unknown device (ngspice), a module
+  defined twice, a GDS sub-cell clash; a bad source leaves the views untouched (exit 2).
 - Determinism (same source, same layout), pin access >= 2 free met1 tracks per pin, bad
   schematics give one-line errors.
 
