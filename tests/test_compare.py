@@ -24,6 +24,20 @@ def test_committed_report_covers_every_pair():
     text = compare.DOC.read_text()
     for corner in compare.ch.CORNERS:
         assert f"## {corner}" in text
+    n = len(compare.ch.CORNERS)
     for ours, kit in compare.pairs():
-        assert text.count(f"| {ours} | {kit} |") == 2
-    assert text.count("| ratio ours/kit |") == 2
+        assert text.count(f"| {ours} | {kit} |") == n
+    assert text.count("| ratio ours/kit |") == n
+    # the bench on the kit cell against the kit's own Liberty, at every corner it has one
+    with_lib = [c for c in compare.ch.CORNERS if compare.kitlib.lib_file(c).exists()]
+    assert text.count("| ratio bench/lib |") == len(with_lib) == n
+
+
+def test_kit_liberty_lookup_matches_its_grid():
+    """At a grid point the kit reference is the mean of the kit's own rise and fall numbers
+    (sky130_fd_sc_hd__ff_n40C_1v95.lib, inv_1, first slew and load: 9.89 and 15.19 ps)."""
+    corner = next(c for c in compare.ch.CORNERS if c.startswith("ff_n40C_1v95"))
+    v = compare.kitlib.arc_value(corner, "sky130_fd_sc_hd__inv_1", "A", "cell", 0.01, 0.0005)
+    assert v == pytest.approx((0.0098887 + 0.0151856) / 2, rel=1e-6)
+    with pytest.raises(ValueError, match="no cell"):
+        compare.kitlib.cell_group(corner, "sky130_fd_sc_hd__nosuch_1")

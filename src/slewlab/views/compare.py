@@ -198,6 +198,11 @@ def report(data, ref: dict | None = None) -> str:
          "VPWR energy per output transition, load included (mean of rise and fall). Leakage:",
          "mean over the input states. Area: placement boundary. Ratio row: geometric mean of",
          "ours/kit over the cells.",
+         "",
+         "Below each table, the bench run on the kit cell is set against the kit's own Liberty",
+         "file at that corner. The kit's tables come from its own characterisation set-up, not",
+         "from a Magic extraction of its GDS with today's models; the bench/lib ratio shows how far",
+         "the two set-ups differ at each corner. The ours/kit ratios compare like with like.",
          ""]
     for c, rows in data.items():
         L.append(f"## {c}")
