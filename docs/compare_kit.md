@@ -9,9 +9,9 @@ mean over the input states. Area: placement boundary. Ratio row: geometric mean 
 ours/kit over the cells.
 
 Below each table, the bench run on the kit cell is set against the kit's own Liberty
-file at that corner. The kit's tables come from its own characterisation set-up, not
-from a Magic extraction of its GDS with today's models; the bench/lib ratio shows how far
-the two set-ups differ at each corner. The ours/kit ratios compare like with like.
+file at that corner: the bench/lib ratio shows how far our bench (Magic R+C extraction
+of the kit's GDS, today's models) is from the kit's published numbers. The ours/kit
+ratios compare like with like (the same bench on both cells).
 
 ## tt_025C_1v80
 
