@@ -40,12 +40,12 @@ suite:
 clean:
 	rm -rf build
 
-# re-measure the labs' reference cells, rewrite labs/*/report.md
 # every library view: views/slewlab.{v,spice,lef}, views/slewlab__<corner>.lib, build/slewlab.gds
 .PHONY: views
 views: cells
 	$(BIN)/slewlab views -j $(JOBS)
 
+# re-measure the labs' reference cells, rewrite labs/*/report.md
 .PHONY: lab-report
 lab-report: cells
 	$(BIN)/slewlab lab-report
