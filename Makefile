@@ -32,8 +32,18 @@ lef: cells
 test: cells
 	$(BIN)/python -m pytest -q -n $(JOBS)
 
+# the suite alone, on the cells already built (.ci/run times setup, cells and suite apart)
+.PHONY: suite
+suite:
+	$(BIN)/python -m pytest -q -n $(JOBS)
+
 clean:
 	rm -rf build
+
+# every library view: views/slewlab.{v,spice,lef}, views/slewlab__<corner>.lib, build/slewlab.gds
+.PHONY: views
+views: cells
+	$(BIN)/slewlab views -j $(JOBS)
 
 # re-measure the labs' reference cells, rewrite labs/*/report.md
 .PHONY: lab-report

@@ -24,6 +24,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import corners as _corners
 from .model import SimError, _one_line
 
 __all__ = [
@@ -31,19 +32,20 @@ __all__ = [
     "tie_level", "subckt_ports", "gray_sequence", "arc_sequence", "model_lib",
 ]
 
-# corner name -> (section of the combined model lib, temperature in C, VDD in V)
-CORNERS: dict[str, tuple[str, float, float]] = {
-    "tt": ("tt", 25, 1.80),
-    "ss": ("ss", 100, 1.60),
-}
+# corner key -> (section of the combined model lib, temperature in C, VDD in V), from the
+# one corner table (slewlab/corners.py)
+CORNERS: dict[str, tuple[str, float, float]] = {c.key: (c.section, c.temp, c.vdd)
+                                                for c in _corners.CORNERS}
 
 POWER_HIGH = ("VPWR", "VPB")
 POWER_LOW = ("VGND", "VNB")
 POWER = POWER_HIGH + POWER_LOW
 
 NGSPICE_TIMEOUT = 300.0
-# Written as .spiceinit beside each deck (the kit's recommended ngspice settings).
-_SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# Written as .spiceinit beside each deck: the kit's recommended ngspice settings, plus one
+# OpenMP thread (ngspice's default threads spin against each other when several processes
+# run in parallel, as every bench here does: a 13 s deck took 230 s, 8 at a time).
+_SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 # --------------------------------------------------------------------------- results
@@ -488,13 +490,14 @@ def check_corners(
     cell: str,
     ports: list[str],
     table: dict[tuple[int, ...], tuple[int, ...]],
-    corners: tuple[str, ...] | list[str] = ("tt", "ss"),
+    corners: tuple[str, ...] | list[str] | None = None,
     load_ff: float = 10.0,
     slew_ps: float = 50.0,
     workdir: Path = Path("."),
     **kw,
 ) -> dict[str, LogicResult]:
     """``check_logic`` at each corner, one ngspice process per corner, in parallel."""
+    corners = list(corners or CORNERS)
     with ThreadPoolExecutor(max_workers=max(1, len(corners))) as ex:
         futs = {c: ex.submit(check_logic, netlist, cell, ports, table, c, load_ff, slew_ps,
                              workdir, **kw) for c in corners}
