@@ -39,6 +39,12 @@ class Gate:
     inputs: list[str]
     output: str
     noncontrolling: int = 1   # level of the inputs that are not measured
+    # per measured input, levels of the other inputs where one level for all does not
+    # sensitise it (MAJ3: the other two must differ); overrides `noncontrolling`
+    held: dict[str, dict[str, int]] = field(default_factory=dict)
+
+    def level(self, pin: str, other: str) -> int:
+        return self.held.get(pin, {}).get(other, self.noncontrolling)
 
 
 def netlist_text(spice: Path, cell: str, prefix: str) -> tuple[str, list[str], str]:
@@ -101,22 +107,27 @@ class Deck:
             elif p == pin:
                 nodes.append(inp)
             elif p in gate.inputs:
-                nodes.append("vdd" if gate.noncontrolling else "0")
+                nodes.append("vdd" if gate.level(pin, p) else "0")
             else:   # a port the lab does not know: its own node, held by 1 GOhm
                 n = f"xp{self._n}_{p}".lower()
                 self.lines.append(f"R{n} {n} 0 1G")
                 nodes.append(n)
         self.lines.append(f"X{self._n} {' '.join(nodes)} {gate.subckt}")
 
-    def _delay(self, name: str, i: str, o: str, optional: bool, rises_first: bool = True) -> None:
+    def _delay(self, name: str, i: str, o: str, optional: bool, rises_first: bool = True,
+               inverting: bool = True) -> None:
         """Inverting stage: i rises -> o falls (name_f), i falls -> o rises (name_r).
-        `rises_first`: i rises on vin's rising edge (an even number of stages before it)."""
+        `rises_first`: i rises on vin's rising edge (an even number of stages before it).
+        A non-inverting path (inverting=False): o's edge follows i's (name_r: both rise)."""
         vh = self.vdd / 2
         td1, td2 = self.t1_ns / 2, self.t1_ns + self.width_ns / 2
         tf, tr = (td1, td2) if rises_first else (td2, td1)
-        self.meas.append(f".meas tran {name}_f TRIG v({i}) VAL={vh:g} TD={tf:g}n RISE=1 "
+        if not inverting:
+            tf, tr = tr, tf
+        i_f, i_r = ("RISE", "FALL") if inverting else ("FALL", "RISE")
+        self.meas.append(f".meas tran {name}_f TRIG v({i}) VAL={vh:g} TD={tf:g}n {i_f}=1 "
                          f"TARG v({o}) VAL={vh:g} TD={tf:g}n FALL=1")
-        self.meas.append(f".meas tran {name}_r TRIG v({i}) VAL={vh:g} TD={tr:g}n FALL=1 "
+        self.meas.append(f".meas tran {name}_r TRIG v({i}) VAL={vh:g} TD={tr:g}n {i_r}=1 "
                          f"TARG v({o}) VAL={vh:g} TD={tr:g}n RISE=1")
         for e in "fr":
             self.wanted.add(f"{name}_{e}")
@@ -136,7 +147,8 @@ class Deck:
             prev = out
         self._delay(key, f"{key}_{measured - 1}", f"{key}_{measured}", optional)
 
-    def fixed(self, key: str, driver: Gate, gate: Gate, pin: str, fo: int, optional: bool = False) -> None:
+    def fixed(self, key: str, driver: Gate, gate: Gate, pin: str, fo: int, optional: bool = False,
+              inverting: bool = True) -> None:
         self.inst(driver, driver.inputs[0], "vin", f"{key}_a0")
         self.inst(driver, driver.inputs[0], f"{key}_a0", f"{key}_a1")
         self.inst(driver, driver.inputs[0], f"{key}_a1", f"{key}_a2")
@@ -144,7 +156,8 @@ class Deck:
         for j in range(fo):
             self.inst(driver, driver.inputs[0], f"{key}_y", f"{key}_l{j}")
         self._delay(f"{key}_drv", f"{key}_a1", f"{key}_a2", optional, rises_first=True)
-        self._delay(f"{key}_dut", f"{key}_a2", f"{key}_y", optional, rises_first=False)
+        self._delay(f"{key}_dut", f"{key}_a2", f"{key}_y", optional, rises_first=False,
+                    inverting=inverting)
 
     def ring(self, key: str, gate: Gate, pin: str, n: int, periods: int = 4, optional: bool = False) -> None:
         if n < 3 or n % 2 == 0:

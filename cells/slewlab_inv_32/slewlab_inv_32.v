@@ -1,0 +1,6 @@
+// slewlab_inv_32: Y = !A
+module slewlab_inv_32 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+endmodule
