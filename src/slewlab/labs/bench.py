@@ -83,6 +83,7 @@ class Deck:
     ic: dict[str, float] = field(default_factory=dict)
     periods: dict[str, int] = field(default_factory=dict)
     charges: set[str] = field(default_factory=set)
+    levels: set[str] = field(default_factory=set)   # node voltages (FIND ... AT=), not delays
     _n: int = 0
 
     @property
@@ -93,12 +94,16 @@ class Deck:
         self.cells.append(text)
 
     # ------------------------------------------------------------------ elements
-    def inst(self, gate: Gate, pin: str, inp: str, out: str) -> None:
+    def inst(self, gate: Gate, pin: str, inp: str, out: str, extra: dict[str, str] | None = None) -> None:
+        """One instance: `pin` on inp, the output on out, other inputs held; `extra`
+        connects further ports by name (e.g. a buffered cell's own output)."""
         self._n += 1
         nodes = []
         for p in gate.header:
             u = p.upper()
-            if u in POWER_HIGH:
+            if extra and p in extra:
+                nodes.append(extra[p])
+            elif u in POWER_HIGH:
                 nodes.append("vdd")
             elif u in POWER_LOW:
                 nodes.append("0")
@@ -219,7 +224,7 @@ class Deck:
         vals = sim._run(deck, self.wanted, self.optional)
         limit = self.width_ns * 1e-9 / 3
         for k, v in vals.items():
-            if k in self.charges:
+            if k in self.charges or k in self.levels:
                 continue
             if k.endswith("_per"):
                 vals[k] = v / self.periods[k[:-4]]
