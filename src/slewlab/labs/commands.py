@@ -53,9 +53,13 @@ def cmd_lab_report(args) -> int:
     from . import report
     names = args.labs or config.names()
     for n in names:
-        config.load(n)   # LabError (unknown lab) before any simulation
+        lab = config.load(n)   # LabError (unknown lab) before any simulation
+        if args.load is not None and (lab.report.get("kind") != "voter" or not args.load > 0):
+            print(f"slewlab lab-report: --load takes a positive load in fF and a voter lab, not "
+                  f"{n} with {args.load:g}", file=sys.stderr)
+            return USAGE
     for n in names:
-        text = report.write(n, png=Path(args.png) if args.png else None)
+        text = report.write(n, png=Path(args.png) if args.png else None, load_ff=args.load)
         print(text)
     return 0
 
@@ -76,4 +80,6 @@ def add_parsers(sub) -> None:
     r = sub.add_parser("lab-report", help="measure the reference cells of the labs, write labs/<lab>/report.md")
     r.add_argument("labs", nargs="*", help="lab names (default: all)")
     r.add_argument("--png", metavar="DIR", help="also draw delay-vs-fanout plots (needs matplotlib)")
+    r.add_argument("--load", type=float, metavar="FF", help="lab 4: another load in fF (report written "
+                   "to build/lab-report/lab4_voter/, the committed report is left alone)")
     r.set_defaults(func=cmd_lab_report)

@@ -237,6 +237,19 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, spice: Path, w
 # ---------------------------------------------------------------------- grade
 
 
+def sim_checks(lab: config.Lab):
+    """check_delay, or the lab's own simulation checks: [grade] checks = "x" names the
+    module labs/grade_x.py, whose check() returns a list of Checks (labs 3 and 4)."""
+    name = lab.grade.get("checks")
+    if not name:
+        return check_delay
+    import importlib
+    try:
+        return importlib.import_module(f"{__package__}.grade_{name}").check
+    except ModuleNotFoundError:
+        raise config.LabError(f"labs/{lab.name}/lab.toml: [grade] checks = {name!r}: no labs/grade_{name}.py") from None
+
+
 def grade(lab_name: str, layout: Path, cell: str | None = None, target: str | None = None,
           workdir: Path | None = None) -> Grade:
     """Grade one layout. Raises config.LabError (bad lab/target) or InputError (bad input)."""
@@ -256,8 +269,9 @@ def grade(lab_name: str, layout: Path, cell: str | None = None, target: str | No
         with ThreadPoolExecutor(3) as ex:
             f_drc = ex.submit(check_drc, lay, wd)
             f_lvs = ex.submit(check_lvs, lvs_spice, lay, tgt, wd)
-            f_sim = ex.submit(check_delay, lab, tgt, lay, rc_spice, wd)
-            checks = [f_drc.result(), f_lvs.result(), f_sim.result()]
+            f_sim = ex.submit(sim_checks(lab), lab, tgt, lay, rc_spice, wd)
+            sims = f_sim.result()
+            checks = [f_drc.result(), f_lvs.result(), *(sims if isinstance(sims, list) else [sims])]
     except ToolError as e:
         raise InputError("setup", str(e)) from None
     except SimError as e:   # the reference bench itself failed

@@ -400,7 +400,8 @@ def plot(lab: str, r: dict, out: Path) -> list[Path]:
     return files
 
 
-def write(lab_name: str, png: Path | None = None, out: Path | None = None) -> str:
+def write(lab_name: str, png: Path | None = None, out: Path | None = None,
+          load_ff: float | None = None) -> str:
     """Measure, write the report (default labs/<lab>/report.md), optionally the plots."""
     lab = config.load(lab_name)
     wd = paths.BUILD / "lab-report" / lab_name
@@ -413,12 +414,19 @@ def write(lab_name: str, png: Path | None = None, out: Path | None = None) -> st
     elif kind == "gates":
         r = lab2(lab, wd)
         text = lab2_md(r) + "\n" + lab2_explain(r)
+    elif kind in ("mirror", "voter"):   # labs 3 and 4: labs/mirror.py, labs/voter.py
+        from . import report34
+        r, text = report34.measure(lab, wd, load_ff)
+        if load_ff is not None and out is None:   # a trainee's load: not the committed report
+            out = wd / f"report_{load_ff:g}fF.md"
     else:
-        raise config.LabError(f"labs/{lab_name}/lab.toml: [report] kind must be inverter or gates")
+        raise config.LabError(f"labs/{lab_name}/lab.toml: [report] kind must be inverter, gates, mirror or voter")
     Path(out or lab.folder / "report.md").write_text(text)
     import json
     (wd / "figures.json").write_text(json.dumps(r, indent=1))
-    if png is not None:
+    if png is not None and kind in ("mirror", "voter"):
+        text += "\n(no plots for this lab: the figures are in the report's tables)"
+    elif png is not None:
         for f in plot(lab_name, r, png):
             text += f"\nwrote {f}"
     return text

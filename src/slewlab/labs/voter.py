@@ -284,7 +284,7 @@ def measure(lab: config.Lab, wd: Path, level: str = "extracted", load_ff: float 
 
 
 def _plan_dict(p: sizing.Plan, s: Setup) -> dict:
-    return {"F": p.F, "n_star": p.n_star, "n": p.n, "f": p.f, "P": p.P, "d_estimate": p.d_estimate,
+    return {"G": p.F * p.c_in / p.c_load, "F": p.F, "n_star": p.n_star, "n": p.n, "f": p.f, "P": p.P, "d_estimate": p.d_estimate,
             "c_in": p.c_in, "caps": p.caps, "units": p.units,
             "cells": [[s.inverters[d] for d in ds] for ds in p.cells]}
 

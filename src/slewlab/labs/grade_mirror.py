@@ -1,0 +1,120 @@
+"""Lab 3's simulation check for `slewlab grade` ([grade] checks = "mirror").
+
+Per input (the other two held at the first of their two sensitising choices, as in the
+report), one ngspice deck at the lab's corner holds: the unit inverter's chains (tau), the
+reference's and the trainee's mirror-stage chains (g: the stage's output found by
+structure in each extraction), and both whole cells (mirror stage + output inverter) on
+the fixed-load bench (delay into `load_fanout` unit inverters, and the driver's delay
+into the input). Pass: per input, delay and driver delay within the tolerances of the
+reference's, and g within g_tolerance of the reference's g.
+"""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..verify import cell as libcell
+from ..verify import magic
+from ..verify.model import SimError
+from . import bench as B
+from . import config, mirror
+from .grader import Check, _ref_gds
+
+
+def _parts(lab, tgt, dut: tuple[Path, str], wd: Path) -> dict:
+    """Inverter, reference and trainee: whole cell and exposed stage of each."""
+    inv_name = lab.bench["inverter"]
+    inv_t, inv_h, inv_s = B.netlist_text(magic.extract(_ref_gds(inv_name), inv_name, wd / "ref", "rc"),
+                                         inv_name, "lib_")
+    out = {"texts": [inv_t], "inv": B.Gate(inv_s, inv_h, ["A"], "Y")}
+    ref_spice = magic.extract(_ref_gds(tgt.reference), tgt.reference, wd / "ref", "rc")
+    for key, (spice, cell) in (("ref", (ref_spice, tgt.reference)), ("dut", dut)):
+        t, h, s = B.netlist_text(spice, cell, f"{key}_")
+        out["texts"].append(t)
+        out[f"{key}_cell"] = B.Gate(s, h, tgt.inputs, tgt.output)
+        try:
+            st, sh, ss, node = mirror.stage(spice, cell, tgt.output, tgt.inputs, wd / "stage", f"{key}s_")
+        except SimError as e:
+            if key == "ref":
+                raise
+            out["dut_stage_error"] = str(e)
+            continue
+        out["texts"].append(st)
+        out[f"{key}_stage"] = (ss, sh, node)
+    return out
+
+
+def pin_deck(lab, tgt, pt: dict, pin: str, corner: str) -> B.Deck:
+    bn = lab.bench
+    held = {pin: mirror.sides(pin, tgt.inputs)[0]}
+    d = B.Deck(corner, slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]), tmax_ps=float(bn["tmax_ps"]))
+    d.cells += pt["texts"]
+    fan = [int(x) for x in bn["grade_fanouts"]]
+    st, ms = int(bn["stages"]), int(bn["measured_stage"])
+    for h in fan:
+        d.chain(f"inv_{pin}_h{h}".lower(), pt["inv"], "A", h, st, ms)
+    for key in ("ref", "dut"):
+        opt = key == "dut"
+        if f"{key}_stage" in pt:
+            s, hdr, node = pt[f"{key}_stage"]
+            g = B.Gate(s, hdr, tgt.inputs, node, held=held)
+            for h in fan:
+                d.chain(f"{key}_{pin}_h{h}".lower(), g, pin, h, st, ms, optional=opt)
+        c = pt[f"{key}_cell"]
+        cg = B.Gate(c.subckt, c.header, tgt.inputs, tgt.output, held=held)
+        d.fixed(f"fx_{key}_{pin}".lower(), pt["inv"], cg, pin, int(bn["load_fanout"]), optional=opt, inverting=False)
+    return d
+
+
+def _g(vals, key: str, pin: str, fan: list[int], tau: float) -> float:
+    try:
+        return B.chain_fit(vals, f"{key}_{pin}".lower(), fan).slope / tau
+    except SimError:
+        return math.nan
+
+
+def check(lab: config.Lab, tgt: config.Target, lay, spice: Path, wd: Path) -> list[Check]:
+    gr, bn = lab.grade, lab.bench
+    corner = gr["corner"]
+    tol, tol_in, g_tol = (float(gr[k]) for k in ("delay_tolerance", "input_load_tolerance", "g_tolerance"))
+    pt = _parts(lab, tgt, (spice, lay.top), wd / "sim")
+    decks = [pin_deck(lab, tgt, pt, pin, corner) for pin in tgt.inputs]
+    vals: dict[str, float] = {}
+    with ThreadPoolExecutor(len(decks)) as ex:
+        for f in [ex.submit(d.run, wd / "sim") for d in decks]:
+            try:
+                vals.update(f.result())
+            except SimError as e:
+                return [Check("delay", False, f"ngspice could not run the bench on {lay.top}: {e}")]
+    fan = [int(x) for x in bn["grade_fanouts"]]
+    details, data, bad = [], {"corner": corner, "inputs": {}}, []
+    if "dut_stage_error" in pt:
+        details.append(f"mirror stage not found: {pt['dut_stage_error']}")
+        bad.append("no mirror stage")
+    for pin in tgt.inputs:
+        tau = B.chain_fit(vals, f"inv_{pin}".lower(), fan).slope
+        x = {}
+        for key in ("ref", "dut"):
+            _, _, a = B.edge_delays(vals, f"fx_{key}_{pin}_dut".lower())
+            _, _, drv = B.edge_delays(vals, f"fx_{key}_{pin}_drv".lower())
+            x[key] = {"delay_ps": a * 1e12, "driver_ps": drv * 1e12, "g": _g(vals, key, pin, fan, tau)}
+        r, t = x["ref"], x["dut"]
+        slow = not t["delay_ps"] <= r["delay_ps"] * (1 + tol)
+        heavy = not t["driver_ps"] <= r["driver_ps"] * (1 + tol_in)
+        g_off = not abs(t["g"] / r["g"] - 1) <= g_tol
+        for flag, what in ((slow, "too slow"), (heavy, "input too heavy"), (g_off, "g off")):
+            if flag:
+                bad.append(f"{what} ({pin})")
+        held = mirror.side_name(mirror.sides(pin, tgt.inputs)[0])
+        details.append(f"input {pin} ({held}): delay into {bn['load_fanout']} x {bn['inverter']} "
+                       f"{t['delay_ps']:.1f} ps, reference {r['delay_ps']:.1f} ps (limit +{tol * 100:.0f} %)"
+                       + (" -> TOO SLOW" if slow else ""))
+        details.append(f"input {pin}: driver delay {t['driver_ps']:.1f} ps, reference {r['driver_ps']:.1f} ps "
+                       f"(limit +{tol_in * 100:.0f} %)" + (" -> INPUT TOO HEAVY" if heavy else ""))
+        details.append(f"input {pin}: mirror stage g = {t['g']:.3f}, reference {r['g']:.3f} "
+                       f"(limit +-{g_tol * 100:.0f} %)" + (" -> G OFF" if g_off else ""))
+        data["inputs"][pin] = {**x, "too_slow": slow, "input_too_heavy": heavy, "g_off": g_off}
+    summary = (f"ngspice {corner}, R+C extraction: cell delay, input load and mirror-stage g per input "
+               "against the reference" + (": " + "; ".join(bad) if bad else ""))
+    return [Check("delay", not bad, summary, details, data)]
