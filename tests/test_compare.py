@@ -16,7 +16,7 @@ def test_kit_match_is_same_function_nearest_drive():
 def test_kit_cells_exist_in_kit_gds():
     names = {c.name for c in gdstk.read_gds(str(compare.kit_gds())).cells}
     pairs = compare.pairs()
-    assert len(pairs) == 12
+    assert len(pairs) == 16   # + inv_16, inv_32, maj3_1, maj3_2
     assert all(kit in names for _, kit in pairs)
 
 

@@ -36,7 +36,9 @@ from .liberty import cell_area
 
 SLEW_NS = 0.05
 KIT = "sky130_fd_sc_hd"
-KIT_DRIVES = {"inv": (1, 2, 4, 8), "buf": (1, 2, 4, 8), "nand2": (1, 2), "nor2": (1, 2)}
+KIT_DRIVES = {"inv": (1, 2, 4, 8, 16), "buf": (1, 2, 4, 8), "nand2": (1, 2), "nor2": (1, 2),
+              "maj3": (1, 2, 4)}
+PER_INPUT = ("maj3",)   # functions whose every input gets its own row (inputs differ by stack position)
 DOC = paths.ROOT / "docs" / "compare_kit.md"
 COLUMNS = (("area", "area um^2"), ("cin", "Cin fF"), ("delay", "delay ps"),
            ("trans", "transition ps"), ("energy", "energy fJ"), ("leak", "leakage nW"))
@@ -58,7 +60,7 @@ def kit_match(name: str) -> str:
 
 def pairs() -> list[tuple[str, str]]:
     return [(n, kit_match(n)) for n in paths.cell_names()
-            if re.fullmatch(r"slewlab_(inv|buf|nand2|nor2)_\d+", n)]
+            if re.fullmatch(r"slewlab_(" + "|".join(KIT_DRIVES) + r")_\d+", n)]
 
 
 KIT_BOUNDARY = (236, 0)   # the kit's cells draw their boundary on 236/0
@@ -79,14 +81,15 @@ class Measure:
     leak: float     # nW
 
 
-def measure(info: ch.CellInfo, corner: str, area: float, workdir: Path) -> Measure:
+def measure(info: ch.CellInfo, corner: str, area: float, workdir: Path, pin: str | None = None) -> Measure:
+    """The bench on input `pin` (default the first; the others held as its arc holds them)."""
     _, _, vdd = ch.SIM_CORNERS[ch.CORNERS[corner]]
-    pin = info.arcs[0].pin
+    pin = pin or info.arcs[0].pin
     guess = 4 * 0.003 * ch.drive(info.name)  # pF, sizes the first window only
     pts = [ch.Point(pin, SLEW_NS, guess, "cin0"),
            ch.Point(pin, SLEW_NS, guess, "cin", fo4_of=0),
            ch.Point(pin, SLEW_NS, guess, "fo4", fo4_of=1)]
-    res, leaks = ch.simulate(info, corner, pts, workdir / f"{info.name}__{corner}")
+    res, leaks = ch.simulate(info, corner, pts, workdir / f"{info.name}__{corner}__{pin}")
     cin = (res["cin"].cap["rise"] + res["cin"].cap["fall"]) / 2
     r = res["fo4"]
     cl = r.load_pf
@@ -98,7 +101,8 @@ def measure(info: ch.CellInfo, corner: str, area: float, workdir: Path) -> Measu
 
 
 def run(jobs: int = os.cpu_count() or 2, build: Path = paths.BUILD, log=print):
-    """{corner: {our cell: (ours, kit)}} of Measures."""
+    """({corner: {our cell: (ours, kit)}}, {corner: {our cell: {input: (ours, kit)}}}) of
+    Measures; the second only for PER_INPUT functions (each input, others as its arc holds)."""
     wd = build / "compare"
     prs = pairs()
     kgds = kit_gds()
@@ -118,15 +122,27 @@ def run(jobs: int = os.cpu_count() or 2, build: Path = paths.BUILD, log=print):
     for (ours, kit), (a, b) in zip(prs, infos):
         areas[ours] = cell_area(ours, build)
         areas[kit] = kit_area(kit, klib)
-    tasks = [(info, c) for a, b in infos for info in (a, b) for c in ch.CORNERS]
+    tasks = [(info, c, pin) for a, b in infos for info in (a, b) for c in ch.CORNERS for pin in _pins(a)]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = [ex.submit(measure, info, c, areas[info.name], wd / "sim") for info, c in tasks]
+        futs = [ex.submit(measure, info, c, areas[info.name], wd / "sim", pin) for info, c, pin in tasks]
         got = {}
-        for (info, c), f in zip(tasks, futs):
-            got[(info.name, c)] = f.result()
+        for (info, c, pin), f in zip(tasks, futs):
+            got[(info.name, c, pin)] = f.result()
             if log:
-                log(f"measured {info.name} {c}")
-    return {c: {ours: (got[(ours, c)], got[(kit, c)]) for ours, kit in prs} for c in ch.CORNERS}
+                log(f"measured {info.name} {c} {pin}")
+    first = {ours: a.arcs[0].pin for (ours, _), (a, _) in zip(prs, infos)}
+    data = {c: {ours: (got[(ours, c, first[ours])], got[(kit, c, first[ours])]) for ours, kit in prs}
+            for c in ch.CORNERS}
+    per_input = {c: {ours: {pin: (got[(ours, c, pin)], got[(kit, c, pin)]) for pin in _pins(a)}
+                     for (ours, kit), (a, _) in zip(prs, infos) if len(_pins(a)) > 1} for c in ch.CORNERS}
+    return data, per_input
+
+
+def _pins(info: ch.CellInfo) -> list[str]:
+    """Inputs measured: every input of a PER_INPUT function, else the first."""
+    fn = re.fullmatch(r"slewlab_(\w+?)_\d+", info.name)
+    every = fn is not None and fn.group(1) in PER_INPUT
+    return [a.pin for a in info.arcs] if every else [info.arcs[0].pin]
 
 
 def ratios(data) -> dict[str, dict[str, float]]:
@@ -172,10 +188,30 @@ def report(data) -> str:
     return "\n".join(L)
 
 
+def report_inputs(per_input) -> str:
+    """Per-input rows (MAJ3: the inputs sit in different stack positions, ours and the kit's)."""
+    L = []
+    for c, cells in per_input.items():
+        if not cells:
+            continue
+        L += [f"## {c}, every input", "",
+              "The same bench on each input, the other inputs held so that it decides "
+              "(the first sensitising vector of the truth table).", ""]
+        hdr = ["cell", "kit cell", "input"] + [f"{t} ours/kit" for _, t in COLUMNS]
+        L.append("| " + " | ".join(hdr) + " |")
+        L.append("|" + "---|" * len(hdr))
+        for ours, pins in cells.items():
+            for pin, (o, k) in pins.items():
+                L.append("| " + " | ".join([ours, kit_match(ours), pin] + [
+                    f"{_f(getattr(o, key))} / {_f(getattr(k, key))}" for key, _ in COLUMNS]) + " |")
+        L.append("")
+    return "\n".join(L)
+
+
 def main(jobs: int, out: Path = DOC, build: Path = paths.BUILD) -> dict:
     t0 = time.perf_counter()
-    data = run(jobs, build, log=None)
-    text = report(data)
+    data, per_input = run(jobs, build, log=None)
+    text = report(data) + report_inputs(per_input)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(text)
