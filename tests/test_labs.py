@@ -17,14 +17,14 @@ REF_FILE = paths.ROOT.parent / "shared" / "references" / "001_e8f7b8d19292ca1f.t
 
 
 def test_labs_listed():
-    assert config.names() == ["lab1_inverter", "lab2_nand_nor"]
+    assert config.names() == ["lab1_inverter", "lab2_nand_nor", "lab3_maj3", "lab4_voter"]
     r = subprocess.run([sys.executable, "-m", "slewlab.cli", "labs"], capture_output=True, text=True)
     assert r.returncode == 0
     assert "lab1_inverter" in r.stdout and "lab2_nand_nor" in r.stdout
     assert "slewlab_nand2_1" in r.stdout and "slewlab_nor2_1" in r.stdout
 
 
-@pytest.mark.parametrize("name", ["lab1_inverter", "lab2_nand_nor"])
+@pytest.mark.parametrize("name", ["lab1_inverter", "lab2_nand_nor", "lab3_maj3", "lab4_voter"])
 def test_lab_folder(name):
     lab = config.load(name)
     for f in ("handout.md", "lab.toml", "report.md"):
