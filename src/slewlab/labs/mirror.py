@@ -147,12 +147,12 @@ def decks(lab: config.Lab, corner: str, inv: tuple[str, B.Gate], stg: tuple[str,
         d.chain(f"inv_h{h}", inv[1], "A", h, stages, measured)
     out["inv"] = d
     for name, g in stg[1].items():
-        d = _deck(lab, corner)
-        d.add_cell(stg[0])
         pin = name.split(":")[0]
-        for h in fanouts:
+        for h in fanouts:   # one small deck per fanout: parallel, and each well inside the timeout
+            d = _deck(lab, corner)
+            d.add_cell(stg[0])
             d.chain(f"{key_of(name)}_h{h}", g, pin, h, stages, measured)
-        out[name] = d
+            out[f"{name}/h{h}"] = d
     q = _deck(lab, corner)
     q.add_cell(inv[0])
     q.add_cell(stg[0])
@@ -190,7 +190,9 @@ def measure(lab: config.Lab, wd: Path, level: str = "extracted") -> dict:
             all_decks[f"{c}/{k}"] = d
     with ThreadPoolExecutor(JOBS) as ex:
         futs = {k: ex.submit(d.run, wd / "sim") for k, d in all_decks.items()}
-        vals = {k: f.result() for k, f in futs.items()}
+        vals: dict[str, dict[str, float]] = {}
+        for k, f in futs.items():   # the per-fanout decks of a case merge into one
+            vals.setdefault(k.rsplit("/h", 1)[0] if "/h" in k else k, {}).update(f.result())
     out = {"cell": tgt.reference, "level": level, "fanouts": fanouts, "stage_port": node,
            "predict": predict(tgt.reference), "corners": {}}
     for c in rp["corners"]:
