@@ -115,20 +115,22 @@ def test_reference_passes_its_grader(lab, name, tmp_path):
 
 
 @pytest.mark.parametrize("a,b", [("A", "C"), ("A", "B")])
-def test_maj3_swapped_stack_positions_fail_lvs(tmp_path, a, b):
-    gds = copy_gds(MAJ3, tmp_path, swap_labels(a, b))
-    g = grader.grade(LAB3, gds, workdir=tmp_path / "wd")
-    c = by_name(g)
-    assert c["drc"].passed                     # labels only: the geometry is the reference's
-    assert not c["lvs"].passed, c["lvs"].summary
-    assert not g.passed
+def test_maj3_swapped_stack_positions_fail_lvs(damaged, a, b):
+    build, edit = damaged
+    layout = edit(MAJ3, swap_labels(a, b))
+    r = check.lvs(MAJ3, build, layout)
+    assert not r.passed and r.reasons
 
 
-def test_voter_with_tied_inputs_fails(tmp_path):
-    g = grader.grade(LAB4, copy_gds(VOTER, tmp_path, tie("A", "B")), workdir=tmp_path / "wd")
-    c = by_name(g)
-    assert not c["lvs"].passed, c["lvs"].summary
-    assert not c["fault"].passed, c["fault"].summary   # A held wrong drags B with it
+def test_voter_with_tied_inputs_fails(damaged, tmp_path):
+    build, edit = damaged
+    layout = edit(VOTER, tie("A", "B"))
+    assert not check.lvs(VOTER, build, layout).passed
+    lab = config.load(LAB4)
+    s = voter.setup(lab)
+    text, gate = voter.voter_gate(s, magic.extract(layout, VOTER, tmp_path / "ext", "rc"), VOTER, "dut_")
+    fault = grade_voter.check_faults(lab, s, text, gate, tmp_path / "fault")
+    assert not fault.passed, fault.summary      # A held wrong drags B with it
 
 
 def test_voter_chain_with_a_stage_removed_fails(tmp_path):

@@ -128,6 +128,11 @@ def lab4_md(r: dict) -> str:
          f"{p['d_estimate']:.1f} tau.", "",
          "Input capacitance per stage, working back from the load (Cin = Cout g / f):", ""]
     L += _plan_rows(p, r["c_unit_design_ff"])
+    if r.get("assembly"):
+        L += ["", f"The reference cell `{r['reference']}` is this chain in one cell (schematic in cells/). "
+              "As library cells abutted in a row (the same devices, parallel fingers joined):", "",
+              "| cell | input | output |", "|---|---|---|"]
+        L += [f"| {c} | {a} | {y} |" for c, a, y in r["assembly"]]
     for m, q in r["plans"].items():
         if int(m) != p["n"]:
             L += ["", f"N = {m} (sized the same way, f = {q['f']:.2f}; "
@@ -153,6 +158,9 @@ def lab4_md(r: dict) -> str:
         L += ["", f"The chosen N = {p['n']} is {(x['chosen_over_best'] - 1) * 100:.1f} % above the best of "
               f"N-1, N, N+1 ({'within' if ok else 'NOT within'} 5 %)."]
         L += ["", _faults_md(x["faults"])]
+    if r.get("areas"):
+        L += ["", "## Areas (placement boundary)", "", "| cell | um^2 |", "|---|---|"]
+        L += [f"| {n} | {a:.2f} |" for n, a in r["areas"].items()]
     L += ["", lab4_explain(r)]
     return "\n".join(L) + "\n"
 

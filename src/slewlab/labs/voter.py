@@ -121,6 +121,23 @@ def schematic(p: sizing.Plan, mirror_spice: Path, mirror_cell: str, load_ff: flo
     return "\n".join(L) + "\n"
 
 
+def assembly(p: sizing.Plan, s: Setup) -> list[tuple[str, str, str]]:
+    """The voter as library cells abutted in a row, (cell, input net, output net) each:
+    the MAJ3 of the stage-2 drive (its mirror stage is stage 1, its output inverter stage 2),
+    then each later stage's inverters in parallel. Equal to `schematic` once netgen joins
+    parallel devices (same total widths per stage)."""
+    units = stage_units(p)
+    maj = f"slewlab_maj3_{units[0]}"
+    from ..verify import cell as libcell
+    if not libcell.schematic(maj).is_file():
+        raise config.LabError(f"no library MAJ3 of drive {units[0]} for stage 2 ({maj})")
+    nets = [f"v{k}" for k in range(2, p.n)] + ["X"]
+    rows = [(maj, "A B C", nets[0])]
+    for k, u in enumerate(units[1:]):
+        rows += [(s.inverters[d], nets[k], nets[k + 1]) for d in sizing.realise(u, sorted(s.inverters))]
+    return rows
+
+
 # ---------------------------------------------------------------------- netlists
 
 
@@ -276,10 +293,25 @@ def measure(lab: config.Lab, wd: Path, level: str = "extracted", load_ff: float 
     vals = run_decks(decks, wd)
     out = {"level": level, "load_ff": load, "c_unit_design_ff": s.c_unit_ff, "reference": s.reference,
            "plan": _plan_dict(plan, s), "plans": {m: _plan_dict(p, s) for m, p in plans.items()},
-           "corners": {}}
+           "assembly": assembly(plan, s) if load == s.load_ff else [],
+           "areas": areas(s) if level == "extracted" else {}, "corners": {}}
     for c in rp["corners"]:
         out["corners"][c] = _corner_figures(vals, c, s, plan, plans, fanouts, load)
         out["corners"][c]["faults"] = fault_verdicts(vals[f"{c}/fault"], faults[c], sim.CORNERS[c][2])
+    return out
+
+
+RHBD_VOTER = ("sky130RHBDlib VOTER3X1 (issue 11)", 12.21 * 7.40)   # um^2, a voter without a chain
+
+
+def areas(s: Setup) -> dict[str, float]:
+    """Placement-boundary areas (um^2): ours from the built GDS, the kit's maj3_1 from the kit."""
+    import gdstk
+    from ..views import compare, liberty
+    out = {n: liberty.cell_area(n) for n in (s.mirror_cell, s.reference)}
+    kit = compare.kit_match(s.mirror_cell)
+    out[kit] = compare.kit_area(kit, gdstk.read_gds(str(compare.kit_gds())))
+    out[RHBD_VOTER[0]] = RHBD_VOTER[1]
     return out
 
 
