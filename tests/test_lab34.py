@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from slewlab import paths
-from slewlab.labs import config, inner, mirror, sizing, voter
+from slewlab.labs import config, inner, mirror, report34, sizing, voter
 from slewlab.verify import cell as libcell
 from slewlab.verify import lvs as lvs_mod
 from slewlab.verify import sim
@@ -158,6 +158,8 @@ def test_lab3_schematic_figures(tmp_path):
     assert v["B"]["p"] > v["A"]["p"]                    # B at the rail: inner nodes too
     assert v["C"]["cin_ratio"] == pytest.approx(1.0, rel=0.1)
     assert v["A"]["cin_ratio"] == pytest.approx(2.0, rel=0.1)
+    md = report34.lab3_md(r)
+    assert "| C |" in md and "stack position" in md and report34.REF in md
 
 
 def _voter_text(tmp_path: Path, edit) -> Path:
@@ -218,3 +220,6 @@ def test_lab4_schematic_chains(tmp_path):
     assert all(f["passed"] for f in x["faults"])
     for m, c in x["chains"].items():   # the estimate with measured parameters is close
         assert c["d_tau"] == pytest.approx(c["estimate_measured"], rel=0.25), m
+    md = report34.lab4_md(r)
+    assert "N* = log4 F = 4.18" in md and "within 5 %" in md and "slewlab_inv_32" in md
+    assert "18 of 18 samples correct" in md

@@ -81,19 +81,20 @@ def key_of(name: str) -> str:
 # ---------------------------------------------------------------------- prediction
 
 
-def predict(cell: str, output_stage_in: str | None = None) -> dict:
+def predict(cell: str) -> dict:
     """Textbook g per input and p of the mirror stage from the hand schematic: widths in
     unit-nMOS units (T.WN_UNIT), the unit inverter's input = 3 units, drive = the
     conductance of the weakest pull-down path over the unit nMOS (series widths add as
     resistances; the p network has the same shape at twice the width: the same drive in
     the notation's 2:1 world). p = drain width on the stage's output / (3 x drive)."""
     sub = gen_netlist.parse(libcell.schematic(cell), cell)
-    xb = output_stage_in or inner.driver_net(libcell.schematic(cell).read_text(), cell,
-                                             next(p for p in sub.signal_ports if p not in _inputs(sub)))
-    stage_devs = [d for d in sub.devices if d.g in _inputs(sub)]
+    inputs = _inputs(sub)
+    out = next(p for p in sub.signal_ports if p not in inputs)
+    xb = inner.driver_net(libcell.schematic(cell).read_text(), cell, out)
+    stage_devs = [d for d in sub.devices if d.g in inputs]
     unit = T.WN_UNIT
     drive = _weakest_path(stage_devs, xb, "VGND") / unit
-    cin = {p: sum(d.w for d in stage_devs if d.g == p) / unit for p in _inputs(sub)}
+    cin = {p: sum(d.w for d in stage_devs if d.g == p) / unit for p in inputs}
     drains = sum(d.w for d in stage_devs if xb in (d.d, d.s)) / unit
     return {"drive": drive, "cin_units": cin, "g": {p: c / (3 * drive) for p, c in cin.items()},
             "p": drains / (3 * drive), "output_drain_units": drains, "stage_output": xb}
@@ -188,7 +189,9 @@ def measure(lab: config.Lab, wd: Path, level: str = "extracted") -> dict:
     for c in rp["corners"]:
         for k, d in decks(lab, c, (inv_t, inv), (st_t, gates), (c_t, cellg), fanouts).items():
             all_decks[f"{c}/{k}"] = d
+    from .report import device_currents   # lab 2's unit-device bench
     with ThreadPoolExecutor(JOBS) as ex:
+        devs = {c: ex.submit(device_currents, c, wd / "devices") for c in rp["corners"]}
         futs = {k: ex.submit(d.run, wd / "sim") for k, d in all_decks.items()}
         vals: dict[str, dict[str, float]] = {}
         for k, f in futs.items():   # the per-fanout decks of a case merge into one
@@ -197,6 +200,22 @@ def measure(lab: config.Lab, wd: Path, level: str = "extracted") -> dict:
            "predict": predict(tgt.reference), "corners": {}}
     for c in rp["corners"]:
         out["corners"][c] = _figures(vals, c, gates, tgt.inputs, fanouts)
+        dv = devs[c].result()
+        out["corners"][c].update(n_stack=dv["n_stack2"] / dv["n_on"], p_stack=dv["p_stack2"] / dv["p_on"])
+        out["corners"][c]["first_order"] = first_order(out["corners"][c])
+    return out
+
+
+def first_order(x: dict) -> dict[str, dict[str, float]]:
+    """g per input from measured parts, as lab 2 does: every path of the mirror stage is
+    two unit devices in series, so its drive is the two-in-series current ratio of the
+    unit device (n for the falling output, p for the rising); g_edge = Cin ratio / drive;
+    the edges weighted by the inverter's rise/fall slope ratio w."""
+    w = x["inv_rise_fall"]
+    out = {}
+    for pin, v in x["inputs"].items():
+        gf, gr = v["cin_ratio"] / x["n_stack"], v["cin_ratio"] / x["p_stack"]
+        out[pin] = {"g_fall": gf, "g_rise": gr, "g": (gf + w * gr) / (1 + w)}
     return out
 
 
@@ -210,7 +229,8 @@ def _figures(vals: dict, c: str, gates: dict[str, B.Gate], inputs: list[str], fa
     def cin(key):
         return (abs(qv[f"{key}_qr"]) + abs(qv[f"{key}_qf"])) / 2 / vdd
     c_inv = cin("q_inv")
-    x = {"tau": tau, "p_inv": lines["avg"].intercept / tau, "cin_inv": c_inv, "cases": {}, "inputs": {}}
+    x = {"tau": tau, "p_inv": lines["avg"].intercept / tau, "cin_inv": c_inv, "cases": {}, "inputs": {},
+         "inv_rise_fall": lines["rise"].slope / lines["fall"].slope}
     for name in gates:
         pin = name.split(":")[0]
         k = key_of(name)

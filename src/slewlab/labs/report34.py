@@ -90,11 +90,36 @@ def lab3_explain(r: dict) -> str:
                  + (f"p_B = {b['p']:.2f} > p_A = {a['p']:.2f}." if b["p"] > a["p"] else
                     f"measured p_B = {b['p']:.2f}, p_A = {a['p']:.2f}."))
         L.append("- A late-arriving signal belongs on C (lowest g, output side), then A.")
-    L += ["", f"Why g is below the prediction for every input: the same three reasons as lab 2 "
-          f"(labs/lab2_nand_nor/report.md): two nfets in series carry more than half the current of one "
-          "(velocity saturation), the hvt pMOS is weaker than 1/2 of the nMOS in the inverter and the "
-          "gate alike (it weights the edges, see g_rise and g_fall), and input capacitance is not only "
-          f"gate width. The notes' \"Logical Effort in Real Life\" ({REF}) says as much.", ""]
+    fo = x.get("first_order", {})
+    if fo:
+        L += ["", f"From the notation to the measurement ({c}), with the same measured parts as lab 2: "
+              f"two unit nfets in series carry {x['n_stack']:.2f} x the current of one, two hvt pfets "
+              f"{x['p_stack']:.2f} x (the notation: 0.50 both); every path of the mirror stage is such a pair, "
+              "so g_fall = Cin ratio / n ratio, g_rise = Cin ratio / p ratio, weighted by the inverter's "
+              f"rise/fall slope ratio w = {x['inv_rise_fall']:.2f}. The Cin ratio is measured (charge on a "
+              "full swing): it includes the routed input wire, which does not shrink with the gate, so the "
+              "small input C lands above its predicted 1.00 and A, B above 2.00.", "",
+              "| input | Cin ratio (predicted) | first-order g_fall | g_fall | first-order g_rise | g_rise | "
+              "first-order g | measured g | predicted g | measured / first-order |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for pin, f in fo.items():
+            m = v[pin]
+            L.append(f"| {pin} | {m['cin_ratio']:.2f} ({pr['cin_units'][pin] / 3:.2f}) | {f['g_fall']:.2f} | "
+                     f"{m['g_fall']:.2f} | {f['g_rise']:.2f} | {m['g_rise']:.2f} | {f['g']:.2f} | {m['g']:.2f} | "
+                     f"{pr['g'][pin]:.2f} | {m['g'] / f['g']:.2f} |")
+        left = [v[p]["g"] / fo[p]["g"] for p in fo]
+        above = [p for p in fo if v[p]["g"] > pr["g"][p]]
+        L += ["", f"The measured g is {min(left):.2f}..{max(left):.2f} x the first-order value for every input, "
+              "as in lab 2 (what d = tau (g h + p) leaves out: the input ramp of a chain stage slows with h, "
+              "and the charge-based Cin is taken at fanout 1). "
+              + (f"Input{'s' if len(above) > 1 else ''} {', '.join(above)} measure{'' if len(above) > 1 else 's'} "
+                 "above the notation's g: the fixed wire capacitance weighs most on the smallest gate."
+                 if above else "Every input measures below the notation's g."),
+              "The measured p / p_inv is below the notation's 4 for every input. The notation counts "
+              "each drain on the output at its full width; this bench does not separate the causes. "
+              "Candidates to check on your own layout: two devices sharing one drain diffusion on the "
+              "output (half the junction area), and the inner nodes, which the notation leaves out but "
+              "which make B's p the largest.", ""]
     return "\n".join(L)
 
 
