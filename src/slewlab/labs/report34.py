@@ -97,8 +97,10 @@ def lab3_explain(r: dict) -> str:
               f"{x['p_stack']:.2f} x (the notation: 0.50 both); every path of the mirror stage is such a pair, "
               "so g_fall = Cin ratio / n ratio, g_rise = Cin ratio / p ratio, weighted by the inverter's "
               f"rise/fall slope ratio w = {x['inv_rise_fall']:.2f}. The Cin ratio is measured (charge on a "
-              "full swing): it includes the routed input wire, which does not shrink with the gate, so the "
-              "small input C lands above its predicted 1.00 and A, B above 2.00.", "",
+              "full swing): it includes the routed input wire, which does not shrink with the gate"
+              + (" (measured above the prediction: " + ", ".join(
+                  p for p in fo if v[p]["cin_ratio"] > pr["cin_units"][p] / 3) + ")." if any(
+                  v[p]["cin_ratio"] > pr["cin_units"][p] / 3 for p in fo) else "."), "",
               "| input | Cin ratio (predicted) | first-order g_fall | g_fall | first-order g_rise | g_rise | "
               "first-order g | measured g | predicted g | measured / first-order |",
               "|---|---|---|---|---|---|---|---|---|---|"]

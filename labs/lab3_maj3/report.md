@@ -61,5 +61,14 @@ Per side condition (the other inputs' levels):
 - When B decides, its device is at the rail and the inner node (ns or nc) between it and the output-side device is charged or discharged with the output: p_B = 2.57 > p_A = 2.24.
 - A late-arriving signal belongs on C (lowest g, output side), then A.
 
-Why g is below the prediction for every input: the same three reasons as lab 2 (labs/lab2_nand_nor/report.md): two nfets in series carry more than half the current of one (velocity saturation), the hvt pMOS is weaker than 1/2 of the nMOS in the inverter and the gate alike (it weights the edges, see g_rise and g_fall), and input capacitance is not only gate width. The notes' "Logical Effort in Real Life" (../shared/references/001_e8f7b8d19292ca1f.txt) says as much.
+From the notation to the measurement (tt), with the same measured parts as lab 2: two unit nfets in series carry 0.61 x the current of one, two hvt pfets 0.47 x (the notation: 0.50 both); every path of the mirror stage is such a pair, so g_fall = Cin ratio / n ratio, g_rise = Cin ratio / p ratio, weighted by the inverter's rise/fall slope ratio w = 1.36. The Cin ratio is measured (charge on a full swing): it includes the routed input wire, which does not shrink with the gate (measured above the prediction: A, B, C).
+
+| input | Cin ratio (predicted) | first-order g_fall | g_fall | first-order g_rise | g_rise | first-order g | measured g | predicted g | measured / first-order |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 2.22 (2.00) | 3.63 | 3.53 | 4.72 | 4.03 | 4.25 | 3.82 | 4.00 | 0.90 |
+| B | 2.17 (2.00) | 3.55 | 3.21 | 4.62 | 3.82 | 4.17 | 3.56 | 4.00 | 0.86 |
+| C | 1.15 (1.00) | 1.88 | 1.93 | 2.44 | 2.12 | 2.20 | 2.04 | 2.00 | 0.93 |
+
+The measured g is 0.86..0.93 x the first-order value for every input, as in lab 2 (what d = tau (g h + p) leaves out: the input ramp of a chain stage slows with h, and the charge-based Cin is taken at fanout 1). Input C measures above the notation's g: the fixed wire capacitance weighs most on the smallest gate.
+The measured p / p_inv is below the notation's 4 for every input. The notation counts each drain on the output at its full width; this bench does not separate the causes. Candidates to check on your own layout: two devices sharing one drain diffusion on the output (half the junction area), and the inner nodes, which the notation leaves out but which make B's p the largest.
 
