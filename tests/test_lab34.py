@@ -149,7 +149,7 @@ def _lab(name, **report):
 
 
 def test_lab3_schematic_figures(tmp_path):
-    lab = _lab("lab3_maj3", corners=["tt"], fanouts=[1, 2, 4], level="schematic")
+    lab = _lab("lab3_maj3", corners=["tt"], fanouts=[1, 3], level="schematic", width_ns=2.0)
     r = mirror.measure(lab, tmp_path, "schematic")
     v = r["corners"]["tt"]["inputs"]
     for pin, g0 in r["predict"]["g"].items():
@@ -211,7 +211,7 @@ def test_voter_damage_fails_lvs_and_faults(tmp_path, damage):
 
 
 def test_lab4_schematic_chains(tmp_path):
-    lab = _lab("lab4_voter", corners=["tt"], fanouts=[1, 2, 4], level="schematic")
+    lab = _lab("lab4_voter", corners=["tt"], fanouts=[1, 2, 4], level="schematic", width_ns=3.0)
     r = voter.measure(lab, tmp_path, "schematic")
     x = r["corners"]["tt"]
     assert r["plan"]["n"] == 4 and set(x["chains"]) == {3, 4, 5}

@@ -217,7 +217,8 @@ class Deck:
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         d = Path(tempfile.mkdtemp(prefix=f"bench_{self.corner}_", dir=workdir))
-        (d / ".spiceinit").write_text(sim._SPICEINIT)
+        # one OpenMP thread: parallel decks otherwise spin against each other (characterize.py)
+        (d / ".spiceinit").write_text(sim._SPICEINIT + "set num_threads=1\n")
         (d / "cells.spice").write_text("".join(self.cells))
         deck = d / "deck.sp"
         deck.write_text(self.text())

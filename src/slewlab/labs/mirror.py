@@ -147,13 +147,13 @@ def decks(lab: config.Lab, corner: str, inv: tuple[str, B.Gate], stg: tuple[str,
     for h in fanouts:
         d.chain(f"inv_h{h}", inv[1], "A", h, stages, measured)
     out["inv"] = d
-    for name, g in stg[1].items():
+    for name, g in stg[1].items():   # one deck per input: both side choices, every fanout
         pin = name.split(":")[0]
-        for h in fanouts:   # one small deck per fanout: parallel, and each well inside the timeout
-            d = _deck(lab, corner)
-            d.add_cell(stg[0])
-            d.chain(f"{key_of(name)}_h{h}", g, pin, h, stages, measured)
-            out[f"{name}/h{h}"] = d
+        if pin not in out:
+            out[pin] = _deck(lab, corner)
+            out[pin].add_cell(stg[0])
+        for h in fanouts:
+            out[pin].chain(f"{key_of(name)}_h{h}", g, pin, h, stages, measured)
     q = _deck(lab, corner)
     q.add_cell(inv[0])
     q.add_cell(stg[0])
@@ -193,9 +193,7 @@ def measure(lab: config.Lab, wd: Path, level: str = "extracted") -> dict:
     with ThreadPoolExecutor(JOBS) as ex:
         devs = {c: ex.submit(device_currents, c, wd / "devices") for c in rp["corners"]}
         futs = {k: ex.submit(d.run, wd / "sim") for k, d in all_decks.items()}
-        vals: dict[str, dict[str, float]] = {}
-        for k, f in futs.items():   # the per-fanout decks of a case merge into one
-            vals.setdefault(k.rsplit("/h", 1)[0] if "/h" in k else k, {}).update(f.result())
+        vals = {k: f.result() for k, f in futs.items()}
     out = {"cell": tgt.reference, "level": level, "fanouts": fanouts, "stage_port": node,
            "predict": predict(tgt.reference), "corners": {}}
     for c in rp["corners"]:
@@ -234,7 +232,7 @@ def _figures(vals: dict, c: str, gates: dict[str, B.Gate], inputs: list[str], fa
     for name in gates:
         pin = name.split(":")[0]
         k = key_of(name)
-        fl = {e: B.chain_fit(vals[f"{c}/{name}"], k, fanouts, e) for e in ("avg", "rise", "fall")}
+        fl = {e: B.chain_fit(vals[f"{c}/{pin}"], k, fanouts, e) for e in ("avg", "rise", "fall")}
         r, f, a = B.edge_delays(qv, f"fx_{k}_dut")
         x["cases"][name] = {
             "pin": pin, "g": fl["avg"].slope / tau, "p_raw": fl["avg"].intercept / tau,

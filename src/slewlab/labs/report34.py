@@ -40,7 +40,7 @@ def lab3_md(r: dict) -> str:
          "measured; h = " + ", ".join(map(str, r["fanouts"])) + ". Fit d = s h + i; g = s / tau; "
          "the stage also drives its own cell's output inverter (a fixed side load C_side, taken as "
          "the unit inverter's input): p = i / tau - g C_side / Cin.", "",
-         "## Prediction (the reference's notation, from the schematic)", "",
+         f"## Prediction ({REF}, \"Calculating Logical Effort for a Gate\", from the schematic)", "",
          f"Unit nMOS = 1, pMOS 2x its width, unit inverter input = 3. Every path through the mirror "
          f"stage has two devices in series: drive {pr['drive']:.2f} of the unit inverter. "
          f"Output drains on `{pr['stage_output']}`: {pr['output_drain_units']:g} units.", "",
