@@ -306,8 +306,23 @@ def run_checks(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> li
     with ThreadPoolExecutor(3) as ex:
         f_drc = ex.submit(check_drc_both, lay, wd, tmpl.passed)   # the longest: KLayout
         f_lvs = ex.submit(check_lvs, lay, tgt, wd)
-        f_sim = ex.submit(check_delay, lab, tgt, lay, wd)
-        return [tmpl, *f_drc.result(), f_lvs.result(), f_sim.result()]
+        f_sim = ex.submit(sim_checks(lab), lab, tgt, lay, wd)
+        return [tmpl, *f_drc.result(), f_lvs.result(), *f_sim.result()]
+
+
+def sim_checks(lab: config.Lab):
+    """check_delay, or the lab's own simulation checks: [grade] checks = "x" names the
+    module labs/grade_x.py, whose check() (on the trainee's R+C extraction) returns a
+    list of Checks (labs 3 and 4)."""
+    name = lab.grade.get("checks")
+    if not name:
+        return lambda lab, tgt, lay, wd: [check_delay(lab, tgt, lay, wd)]
+    import importlib
+    try:
+        mod = importlib.import_module(f"{__package__}.grade_{name}")
+    except ModuleNotFoundError:
+        raise config.LabError(f"labs/{lab.name}/lab.toml: [grade] checks = {name!r}: no labs/grade_{name}.py") from None
+    return lambda lab, tgt, lay, wd: mod.check(lab, tgt, lay, extract(lay, tgt.pins, wd / "ext", "rc"), wd)
 
 
 def grade(lab_name: str, layout: Path, cell: str | None = None, target: str | None = None,
