@@ -8,11 +8,13 @@ from pathlib import Path
 from .. import paths
 from .. import template as T
 from . import draw, fingers, layout, netlist, place, route
+from .layout import ACCESS_SLACK
 from .netlist import NetlistError
 
 ORDER_TRIES = 2         # orders tried per folding and break count
+PLACEMENTS = 3          # placements, narrowest first, that routing tries
+OFFSETS = 2             # x offsets (met2 alignment) tried per placement
 EXTRA_BREAKS = 2        # then placements with up to this many more diffusion breaks
-ACCESS_SLACK = 80       # a column this close to a met2 track can reach it with li1
 
 
 @dataclass
@@ -64,36 +66,49 @@ def _placements(sub: netlist.Subckt):
     return [pl for *_, pl in sorted(found, key=lambda f: f[:3])]
 
 
-def _x0_candidates(pl: place.Placement, ports: list[str]) -> list[int]:
-    """First-gate positions in the site slack, best pin alignment with met2 first."""
+def _x0_candidates(pl: place.Placement, ports: list[str], n: int = 3) -> list[int]:
+    """First-gate positions in the site slack, best pin alignment with met2 first: every
+    pin wants a few of its columns (contacts, and gate-contact positions) within reach
+    of a met2 track; the pin worst served counts most."""
     lo, hi = layout.x_range(pl)
-    pins = set(ports)
+    pins = [p for p in ports if p not in netlist.POWER]
     scored = []
     for x0 in range(lo, hi + 1, 5):
         st = layout.realize(pl, x0, ports)
-        xs = [t.x for t in st.diff_terms if t.net in pins]
-        xs += [g.x + j for g in st.gate_terms if g.net in pins for j in (-T.HALF_PITCH, 0, T.HALF_PITCH)]
         tracks = T.met2_tracks(st.width)
-        score = sum(min(abs(x - t) for t in tracks) <= ACCESS_SLACK for x in xs)
-        scored.append((-score, x0))
-    best = sorted(scored)
-    out = [best[0][1]]
-    out += [x0 for s, x0 in best if s != best[0][0]][:1]
+        near = {}
+        for net, xs in _pin_columns(st, pins).items():
+            near[net] = sum(min(abs(x - t) for t in tracks) <= ACCESS_SLACK for x in xs)
+        worst = min((min(v, 3) for v in near.values()), default=0)
+        scored.append((-worst, -sum(near.values()), abs(x0 - (lo + hi) // 2), x0))
+    return [x0 for *_, x0 in sorted(scored)[:n]]
+
+
+def _pin_columns(st: layout.Static, pins: list[str]) -> dict[str, list[int]]:
+    out: dict[str, list[int]] = {p: [] for p in pins}
+    for t in st.diff_terms:
+        if t.net in out:
+            out[t.net].append(t.x)
+    for g in st.gate_terms:
+        if g.net in out:
+            out[g.net] += [g.x - T.HALF_PITCH, g.x, g.x + T.HALF_PITCH]
     return out
 
 
 def _route(sub: netlist.Subckt):
-    """The first placement, finger anchor and x offset that routes (li1 alone before
-    li1 + met1): narrowest placement first, short gates (anchor 'gate') first."""
+    """The first placement, finger anchor and x offset that routes on li1 alone, else the
+    first that routes with met1 too: narrowest placement first, short gates (anchor
+    'gate') first."""
     last = None
-    for pl in _placements(sub):
-        for anchor in layout.ANCHORS:
-            for x0 in _x0_candidates(pl, sub.ports):
-                st = layout.realize(pl, x0, sub.ports, anchor)
-                try:
-                    return pl, st, route.solve(st, sub.ports)
-                except NetlistError as e:
-                    last = e
+    tries = [(pl, anchor, x0) for pl in _placements(sub)[:PLACEMENTS] for anchor in layout.ANCHORS
+             for x0 in _x0_candidates(pl, sub.ports)[:OFFSETS]]
+    for layers in route.PHASES:
+        for pl, anchor, x0 in tries:
+            st = layout.realize(pl, x0, sub.ports, anchor)
+            try:
+                return pl, st, route.solve(st, sub.ports, phases=(layers,))
+            except NetlistError as e:
+                last = e
     raise NetlistError(f"{sub.name}: no placement routes: {last}")
 
 

@@ -31,6 +31,7 @@ WINDOW = 4              # columns a net may stray beyond its terminals
 COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
 VIA_PAD = (145, 115)    # the block router's met1 landing on an mcon (kit L1M1_PR)
 LAYERS = ("li", "m1")
+PHASES = (("li",), LAYERS)     # li1 alone before li1 + met1
 # another net's met1 or mcon this close (x, and within a row) crowds a pin's via landing
 ACCESS_REACH = VIA_PAD[0] + tech.MET1_S + (tech.CONT + 2 * tech.MET1_MCON_ENC) // 2
 
@@ -482,7 +483,7 @@ class _Hinted:
         return self.hinted.get(var.Index(), 0)
 
 
-def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = (("li",), LAYERS),
+def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PHASES,
           det_time: float = DET_TIME) -> Routed:
     """Route with the layers of the first phase that succeeds (li1 alone first)."""
     grid = build_grid(st, contact_columns(st))

@@ -1,7 +1,7 @@
 # slewlab_buf_2
 
-- size: 5 sites = 2.30 x 5.44 um (12.512 um^2)
-- diffusion breaks: 1
-- placement: optimal; routing (li): optimal
-- met1 inside the cell: 0.0% of the interior
-- pin access (via points on met1 x met2 track crossings): A 2, X 4
+- size: 4 sites = 1.84 x 5.44 um (10.0096 um^2)
+- diffusion breaks: 0
+- placement: optimal; routing (li+m1): gap 16.4%
+- met1 inside the cell: 12.0% of the interior
+- pin access (via points on met1 x met2 track crossings): A 4, X 4

@@ -1,5 +1,7 @@
 # slewlab_maj3_1
 
-- size: 9 sites = 4.14 x 5.44 um (22.5216 um^2)
+- size: 7 sites = 3.22 x 5.44 um (17.5168 um^2)
 - diffusion breaks: 0
-- pin access (free met1 tracks per pin, minimum 2): A 3, B 3, C 3, X 3
+- placement: optimal; routing (li+m1): gap 82.7%
+- met1 inside the cell: 36.0% of the interior
+- pin access (via points on met1 x met2 track crossings): A 2, B 2, C 4, X 2

@@ -1,5 +1,7 @@
 # slewlab_maj3_2
 
-- size: 9 sites = 4.14 x 5.44 um (22.5216 um^2)
-- diffusion breaks: 1
-- pin access (free met1 tracks per pin, minimum 2): A 2, B 7, C 2, X 5
+- size: 8 sites = 3.68 x 5.44 um (20.0192 um^2)
+- diffusion breaks: 0
+- placement: optimal; routing (li+m1): gap 69.5%
+- met1 inside the cell: 16.9% of the interior
+- pin access (via points on met1 x met2 track crossings): A 4, B 3, C 6, X 4
