@@ -7,8 +7,20 @@ CELLS = ROOT / "cells"
 BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 
 
-def cell_names() -> list[str]:
+# Cells with sources (schematic, model, seq.toml, place.toml) whose layouts wait for the
+# second-version generator: left out of the library build and views until it is merged.
+LAYOUT_PENDING = ("slewlab_dlat_1", "slewlab_dicelat_1", "slewlab_dff_1", "slewlab_dicedff_1",
+                  "slewlab_tmrdff_1")
+
+
+def source_cells() -> list[str]:
+    """Every cell folder with a schematic."""
     return sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.spice").exists())
+
+
+def cell_names() -> list[str]:
+    """The cells the library builds (generated, verified, in the views)."""
+    return [n for n in source_cells() if n not in LAYOUT_PENDING]
 
 
 def kind(name: str) -> str:

@@ -1,0 +1,8 @@
+// slewlab_dff_1: positive-edge D flip-flop
+module slewlab_dff_1 (Q, CLK, D);
+  output Q;
+  input CLK, D;
+  reg Q;
+  always @(posedge CLK)
+    Q <= D;
+endmodule

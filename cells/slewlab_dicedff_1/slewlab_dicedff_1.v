@@ -1,0 +1,8 @@
+// slewlab_dicedff_1: positive-edge D flip-flop of two DICE latches
+module slewlab_dicedff_1 (Q, CLK, D);
+  output Q;
+  input CLK, D;
+  reg Q;
+  always @(posedge CLK)
+    Q <= D;
+endmodule

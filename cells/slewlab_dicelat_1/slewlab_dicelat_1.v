@@ -1,0 +1,8 @@
+// slewlab_dicelat_1: DICE D latch, transparent while GATE = 1 (same function as slewlab_dlat_1)
+module slewlab_dicelat_1 (Q, D, GATE);
+  output Q;
+  input D, GATE;
+  reg Q;
+  always @(D or GATE)
+    if (GATE) Q = D;
+endmodule

@@ -1,0 +1,8 @@
+// slewlab_dlat_1: D latch, transparent while GATE = 1
+module slewlab_dlat_1 (Q, D, GATE);
+  output Q;
+  input D, GATE;
+  reg Q;
+  always @(D or GATE)
+    if (GATE) Q = D;
+endmodule
