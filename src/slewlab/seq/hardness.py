@@ -40,3 +40,15 @@ def critical_charges(cell: str, corner: str, hits: str = "single", search: Searc
     cases = states.hold_cases(spec, sets, search.charges, search.bisect, strike)
     wd = Path(workdir or paths.BUILD / "upset" / cell / hits)
     return upset.run(dut, corner, cases, wd, strike, jobs, log)
+
+
+def voted_sweep(cell: str, corner: str, charge_fc: float, nodes: list[str] | None = None,
+                phases=states.SWEEP_PHASES, values=(0, 1), strike: Strike = Strike(),
+                workdir: Path | None = None, jobs: int = os.cpu_count() or 2,
+                dut: upset.Dut | None = None, log=None) -> dict[str, upset.Outcome]:
+    """One strike of `charge_fc` on each storage node (default: all) at each clock phase."""
+    spec = S.load(cell)
+    dut = dut or schematic_dut(spec)
+    cases = states.sweep_cases(spec, nodes or list(spec.storage), charge_fc, strike, values, phases)
+    wd = Path(workdir or paths.BUILD / "upset" / cell / "sweep")
+    return upset.run(dut, corner, cases, wd, strike, jobs, log)

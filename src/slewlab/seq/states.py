@@ -44,11 +44,11 @@ def t_end(strike: Strike) -> float:
 def hold_cases(spec: SeqSpec, hits: list[tuple[str, ...]], charges_fc: list[float], bisect: int,
                strike: Strike, phases=(0, 1), values=(0, 1)) -> list[Case]:
     """One case per struck node set, held value and clock phase."""
-    cases = []
-    for hit in hits:
-        for v in values:
-            for ph in phases:
-                d, c = stimulus(spec, v, ph)
+    cases = []   # stimulus outermost: cases of one stimulus share the strike-free run
+    for v in values:
+        for ph in phases:
+            d, c = stimulus(spec, v, ph)
+            for hit in hits:
                 cases.append(Case(key("h", *hit, "v", v, "c", ph), list(hit), d, c, T_HIT_NS,
                                   t_end(strike), list(charges_fc), bisect,
                                   info={"nodes": list(hit), "value": v, "clock": ph}))
@@ -61,3 +61,37 @@ def singles(spec: SeqSpec) -> list[tuple[str, ...]]:
 
 def pairs(spec: SeqSpec) -> list[tuple[str, ...]]:
     return list(combinations(spec.storage, 2))
+
+
+# voted flip-flop sweep: clock period, first capturing edge, and the strike times as
+# fractions of the period after the second edge (just before it, at it, just after it,
+# high, at the falling edge, low)
+PERIOD_NS = 2.0
+T_FIRST_NS = 0.5
+SWEEP_PHASES = (-0.05, 0.0, 0.05, 0.25, 0.5, 0.55, 0.75)
+
+
+def clock_train(spec: SeqSpec, t_stop: float) -> list[tuple[float, int]]:
+    a = spec.active
+    out, t = [(0.0, 1 - a)], T_FIRST_NS
+    while t < t_stop:
+        out += [(t, a), (t + PERIOD_NS / 2, 1 - a)]
+        t += PERIOD_NS
+    return out
+
+
+def sweep_cases(spec: SeqSpec, nodes: list[str], charge_fc: float, strike: Strike,
+                values=(0, 1), phases=SWEEP_PHASES) -> list[Case]:
+    """Constant D = v under a running clock; one strike of `charge_fc` on one node at each
+    phase; the output alone is judged, at the end and for glitches (span)."""
+    cases = []
+    for v in values:
+        for ph in phases:
+            t_hit = round(T_FIRST_NS + PERIOD_NS * (1 + ph), 4)
+            end = round(t_hit + strike.settle_ns + T_AFTER_NS, 3)
+            clock = clock_train(spec, end)
+            for n in nodes:
+                cases.append(Case(key("s", n, "v", v, "p", f"{ph:+.2f}"), [n], [(0.0, v)], clock,
+                                  t_hit, end, [charge_fc], 0, span=True, output_only=True,
+                                  info={"nodes": [n], "value": v, "phase": ph}))
+    return cases

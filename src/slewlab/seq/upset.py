@@ -49,6 +49,12 @@ class Case:
     bisect: int = 0                     # bisection steps after the first upset
     span: bool = False                  # also fail on an output glitch
     info: dict = field(default_factory=dict)
+    output_only: bool = False           # judge the output alone (a voted cell)
+
+    @property
+    def stimulus(self) -> tuple:
+        return (tuple(self.data), tuple(self.clock), self.t_hit_ns, self.t_end_ns, self.span,
+                self.output_only)
 
 
 @dataclass
@@ -148,7 +154,7 @@ def _trial(c: Case, idx: dict[str, int], observed: list[str], vh: float, strike:
 
 
 def _nominal(c: Case, idx: dict[str, int], observed: list[str], vh: float) -> list[str]:
-    """Strike-free run: reference end state and the sign of each strike."""
+    """Strike-free run: reference end state and the sign of a strike on every node."""
     L = [f"alter ghit{k} gain = 0" for k in idx.values()]
     L.append(f"tran {TSTEP_PS:g}p {c.t_end_ns + T_PAST_NS:g}n 0 {TMAX_PS:g}p")
     for j, o in enumerate(observed):
@@ -159,8 +165,7 @@ def _nominal(c: Case, idx: dict[str, int], observed: list[str], vh: float) -> li
         L.append(f"meas tran rq find v(nq) at={c.t_hit_ns:g}n")
         L.append(f"let rqb = rq gt {vh:g}")
         L.append('set s_qref = "$&rqb"')
-    for n in c.hit:
-        k = idx[n]
+    for n, k in idx.items():
         L.append(f"meas tran sv{k} find v(xdut.{n.lower()}) at={c.t_hit_ns:g}n")
         L.append(f"let sg{k} = 2 * (sv{k} gt {vh:g}) - 1")
         L.append(f'set s_sgn{k} = "$&sg{k}"')
@@ -173,11 +178,12 @@ _KEEP = ["if flip gt 0", "let hi = q", "let qhi = qint", "let xhi = vx", "let nh
          "let lo = q", "let qlo = qint", "let xlo = vx", "let nlo = vn", "end"]
 
 
-def case_lines(c: Case, dut: Dut, corner: str, strike: Strike) -> list[str]:
+def case_lines(c: Case, dut: Dut, corner: str, strike: Strike, same_stimulus: bool = False) -> list[str]:
+    """Control lines of one case; `same_stimulus`: the previous case's strike-free run holds."""
     vdd = sim.CORNERS[corner][2]
     vh = vdd / 2
     idx = {n: k for k, n in enumerate(dut.storage)}
-    observed = [dut.node(n) for n in dut.storage] + ["nq"]
+    observed = ([] if c.output_only else [dut.node(n) for n in dut.storage]) + ["nq"]
     for n in c.hit:
         if n not in idx:
             raise SimError(f"{dut.cell}: {n} is not a storage node")
@@ -185,10 +191,12 @@ def case_lines(c: Case, dut: Dut, corner: str, strike: Strike) -> list[str]:
          f"alter @vd[pwl] = [ {pwl(c.data, vdd, c.t_end_ns)} ]",
          f"alter @vclk[pwl] = [ {pwl(c.clock, vdd, c.t_end_ns)} ]",
          f"alter @vshape[exp] = [ {strike.shape_exp(c.t_hit_ns)} ]"]
-    L += _nominal(c, idx, observed, vh)
+    if not same_stimulus:
+        L += _nominal(c, idx, observed, vh)
     L.append("compose ladder values " + " ".join(f"{q * 1e-15:.6g}" for q in c.charges_fc))
     L += ["let m = 0", "let hi = -1", "let lo = 0", "let qhi = 0", "let qlo = 0", "let xhi = 0", "let xlo = 0", "let nhi = 0", "let nlo = 0",
-          f"while (m lt {len(c.charges_fc)}) & (hi lt 0)", "let q = ladder[m]"]
+          f"while (m lt {len(c.charges_fc)}) & (hi lt 0)",
+          "let q = ladder[m]" if len(c.charges_fc) > 1 else "let q = ladder"]   # one value: a scalar
     T = _trial(c, idx, observed, vh, strike)
     L += T
     L += [*_KEEP, "let m = m + 1", "end"]
@@ -206,8 +214,10 @@ def case_lines(c: Case, dut: Dut, corner: str, strike: Strike) -> list[str]:
 
 def deck_text(dut: Dut, corner: str, cases: list[Case], strike: Strike) -> str:
     L = _head(dut, corner, strike) + [".control", "set noaskquit"]
+    prev = None
     for c in cases:
-        L += case_lines(c, dut, corner, strike)
+        L += case_lines(c, dut, corner, strike, c.stimulus == prev)
+        prev = c.stimulus
     L += ["quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -267,7 +277,9 @@ def run(dut: Dut, corner: str, cases: list[Case], workdir: Path, strike: Strike 
     if len({c.key for c in cases}) != len(cases):
         raise SimError("upset: case keys must be unique")
     n = max(1, min(jobs, len(cases)))
-    chunks = [cases[k::n] for k in range(n)]
+    size = -(-len(cases) // n)     # contiguous chunks: cases of one stimulus stay together
+    chunks = [cases[k:k + size] for k in range(0, len(cases), size)]
+    n = len(chunks)
     out: dict[str, Outcome] = {}
     with ThreadPoolExecutor(n) as ex:
         futs = [ex.submit(run_deck, Path(workdir) / f"{corner}_{k}", dut, corner, ch, strike)
