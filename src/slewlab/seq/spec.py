@@ -33,6 +33,19 @@ class SeqSpec:
     storage: dict[str, str]   # node -> "D" / "!D"
     subcells: list[str] = field(default_factory=list)
     folder: Path = paths.CELLS
+    master: list[str] = field(default_factory=list)   # flip-flop: the master latch's nodes
+
+    def held(self, clock: int, d: int, q: int) -> dict[str, int]:
+        """Level of every storage node in the static state (clock level, D, Q): a latch
+        (or a flip-flop's master) that is open follows D, a closed one holds Q."""
+        out = {}
+        for n, pol in self.storage.items():
+            if self.kind == "latch":
+                v = d if clock == self.active else q
+            else:
+                v = (d if clock != self.active else q) if n in self.master else q
+            out[n] = v if pol == "D" else 1 - v
+        return out
 
     @property
     def schematic(self) -> Path:
@@ -73,8 +86,12 @@ def load(name: str, folder: Path = paths.CELLS) -> SeqSpec:
     active = _need(d, "active", where, int)
     if active not in (0, 1):
         raise SpecError(f"{where}: active must be 0 or 1")
+    master = list(d.get("master", []))
+    if kind == "ff" and (not master or set(master) - set(storage)):
+        raise SpecError(f"{where}: a flip-flop names its master latch's storage nodes (master = [...])")
     return SeqSpec(name, kind, _need(d, "clock", where), active, _need(d, "data", where),
-                   _need(d, "output", where), dict(storage), list(d.get("subcells", [])), Path(folder))
+                   _need(d, "output", where), dict(storage), list(d.get("subcells", [])), Path(folder),
+                   master)
 
 
 def ports(text: str, cell: str) -> list[str]:
