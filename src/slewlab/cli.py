@@ -47,6 +47,9 @@ def verify_one(name: str) -> dict[str, str]:
         str(sum(sum(c.magic.values()) for c in counts))
     row["klayout"] = str(sum(sum(c.klayout.values()) for c in counts))
     kind = paths.kind(name)
+    if kind == "seq":   # latches and flip-flops: LVS, clock-edge capture on the extraction
+        from .seq import verify as seq_verify
+        return row | seq_verify.verdicts(name)
     if kind == "logic":
         row["lvs"] = "match" if check.lvs(name).passed else "FAIL"
         if name.startswith(f"slewlab_tie"):

@@ -24,7 +24,10 @@ def cell_names() -> list[str]:
 
 
 def kind(name: str) -> str:
-    """'tap', 'fill' or 'logic' (tie cells are logic with no inputs)."""
+    """'tap', 'fill', 'seq' (a latch or flip-flop: cells/<name>/<name>.seq.toml) or 'logic'
+    (tie cells are logic with no inputs)."""
+    if (CELLS / name / f"{name}.seq.toml").exists():
+        return "seq"
     if name.startswith("slewlab_tap"):
         return "tap"
     if name.startswith("slewlab_fill"):

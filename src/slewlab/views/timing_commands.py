@@ -28,3 +28,24 @@ def add_parsers(sub) -> None:
     c.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
     c.add_argument("--out", help="output file (default: docs/compare_kit.md)")
     c.set_defaults(func=cmd_compare)
+    add_seq_parser(sub)
+
+
+def cmd_liberty_seq(args) -> int:
+    from . import liberty_seq
+    run = liberty_seq.generate(args.jobs, Path(args.outdir) if args.outdir else liberty_seq.lb.VIEWS,
+                               names=args.cells or None, corners=args.corners or None)
+    for f in run.files:
+        print(f"wrote {f}")
+    print(f"characterized in {run.seconds:.1f} s on {args.jobs} jobs")
+    return 0
+
+
+def add_seq_parser(sub) -> None:
+    p = sub.add_parser("liberty-seq", help="characterize the latches and flip-flops, "
+                       "write views/slewlab_seq__<corner>.lib (schematic while layouts are pending)")
+    p.add_argument("cells", nargs="*", help="cell names (default: every cell with a seq.toml)")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("--corner", dest="corners", action="append", help="Liberty corner (repeatable)")
+    p.add_argument("--outdir", help="output folder (default: views/)")
+    p.set_defaults(func=cmd_liberty_seq)

@@ -1,0 +1,197 @@
+"""Liberty groups of the sequential cells (latch / ff), from characterize_seq.SeqChar.
+
+The library head is liberty.py's (same units, thresholds, operating conditions); the
+templates below are added for constraint and input-pin power tables. While the cells'
+layouts are pending (paths.LAYOUT_PENDING) they are written from the schematic into their
+own file, views/slewlab_seq__<corner>.lib; once built, liberty.py takes `cell_text` into
+the library file (the hook `seq_cell_text` there) with the area of the layout.
+"""
+from __future__ import annotations
+
+import os
+import time
+from pathlib import Path
+
+from .. import paths
+from . import characterize as ch
+from . import characterize_seq as cs
+from . import liberty as lb
+from .liberty import fmt
+
+SEQ_LIB = "slewlab_seq"
+SETUP_HOLD_T, MPW_T, PIN_POWER_T = "vio_3_3_1", "constraint_3_0_1", "power_inputs_1"
+
+
+def lib_path(corner: str, outdir: Path = lb.VIEWS) -> Path:
+    return Path(outdir) / f"{SEQ_LIB}__{corner}.lib"
+
+
+def templates() -> list[str]:
+    n3 = ", ".join(str(k) for k in range(1, len(cs.CONS_IDX) + 1))
+    n7 = ", ".join(str(k) for k in range(1, ch.N_GRID + 1))
+    return [f"    lu_table_template (\"{SETUP_HOLD_T}\") {{",
+            "        variable_1 : \"related_pin_transition\";",
+            "        variable_2 : \"constrained_pin_transition\";",
+            f"        index_1 (\"{n3}\");", f"        index_2 (\"{n3}\");", "    }",
+            f"    lu_table_template (\"{MPW_T}\") {{",
+            "        variable_1 : \"related_pin_transition\";",
+            f"        index_1 (\"{n3}\");", "    }",
+            f"    power_lut_template (\"{PIN_POWER_T}\") {{",
+            "        variable_1 : \"input_transition_time\";",
+            f"        index_1 (\"{n7}\");", "    }"]
+
+
+def _vec(kind: str, template: str, index: list[float], values: list[float], ind: str) -> list[str]:
+    return [f"{ind}{kind} (\"{template}\") {{",
+            f"{ind}    index_1(\"{', '.join(fmt(s) for s in index)}\");",
+            f"{ind}    values(\"{', '.join(fmt(v) for v in values)}\");", f"{ind}}}"]
+
+
+def _table2(kind: str, axis: list[float], vals: list[list[float]], ind: str) -> list[str]:
+    rows = [f"\"{', '.join(fmt(v) for v in row)}\"" for row in vals]
+    return [f"{ind}{kind} (\"{SETUP_HOLD_T}\") {{",
+            f"{ind}    index_1(\"{', '.join(fmt(s) for s in axis)}\");",
+            f"{ind}    index_2(\"{', '.join(fmt(s) for s in axis)}\");",
+            f"{ind}    values(" + (", \\\n" + ind + "           ").join(rows) + ");", f"{ind}}}"]
+
+
+def _state_when(c: cs.SeqChar, st: tuple[int, int, int]) -> str:
+    clk, d, q = st
+    lits = [(c.clock, clk), (c.data, d), (c.output, q)]
+    return "&".join(p if v else f"!{p}" for p, v in lits)
+
+
+def _clock_pin(c: cs.SeqChar, ind: str) -> list[str]:
+    i2, i3 = ind + "    ", ind + "        "
+    rc, fc = c.caps[c.clock]
+    L = [f"{ind}pin (\"{c.clock}\") {{", f"{i2}direction : \"input\";", f"{i2}clock : \"true\";",
+         f"{i2}capacitance : {fmt((rc + fc) / 2)};", f"{i2}rise_capacitance : {fmt(rc)};",
+         f"{i2}fall_capacitance : {fmt(fc)};", f"{i2}max_transition : {fmt(c.slews[-1])};",
+         f"{i2}related_ground_pin : \"VGND\";", f"{i2}related_power_pin : \"VPWR\";",
+         f"{i2}internal_power () {{"]
+    for d in ("rise", "fall"):
+        L += _vec(f"{d}_power", PIN_POWER_T, c.slews, c.clock_power[d], i3)
+    L += [f"{i2}}}", f"{i2}timing () {{", f"{i3}related_pin : \"{c.clock}\";",
+          f"{i3}timing_type : \"min_pulse_width\";"]
+    # rise_constraint: the pulse at the clock's high level, fall_constraint: at its low level
+    for lv, kind in ((1, "rise_constraint"), (0, "fall_constraint")):
+        if lv in c.mpw:
+            L += _vec(kind, MPW_T, c.cons_slews, [x.value for x in c.mpw[lv]], i3)
+    L += [f"{i2}}}", f"{ind}}}"]
+    return L
+
+
+def _data_pin(c: cs.SeqChar, ind: str) -> list[str]:
+    i2, i3 = ind + "    ", ind + "        "
+    rc, fc = c.caps[c.data]
+    # a flip-flop is constrained at its capturing edge, a latch at its closing edge
+    edge = ("rising" if c.active else "falling") if c.kind == "ff" else ("falling" if c.active else "rising")
+    L = [f"{ind}pin (\"{c.data}\") {{", f"{i2}direction : \"input\";",
+         f"{i2}capacitance : {fmt((rc + fc) / 2)};", f"{i2}rise_capacitance : {fmt(rc)};",
+         f"{i2}fall_capacitance : {fmt(fc)};", f"{i2}max_transition : {fmt(c.slews[-1])};",
+         f"{i2}related_ground_pin : \"VGND\";", f"{i2}related_power_pin : \"VPWR\";",
+         f"{i2}internal_power () {{"]
+    for d in ("rise", "fall"):
+        L += _vec(f"{d}_power", PIN_POWER_T, c.slews, c.data_power[d], i3)
+    L.append(f"{i2}}}")
+    for kind, tab in (("setup", c.setup), ("hold", c.hold)):
+        L += [f"{i2}timing () {{", f"{i3}related_pin : \"{c.clock}\";",
+              f"{i3}timing_type : \"{kind}_{edge}\";"]
+        for d in ("rise", "fall"):
+            L += _table2(f"{d}_constraint", c.cons_slews, [[x.value for x in row] for row in tab[d]], i3)
+        L.append(f"{i2}}}")
+    L.append(f"{ind}}}")
+    return L
+
+
+def _arc(c: cs.SeqChar, related: str, tables: dict, sense: str, ttype: str, ind: str) -> list[str]:
+    i2 = ind + "    "
+    L = [f"{ind}timing () {{", f"{i2}related_pin : \"{related}\";", f"{i2}timing_sense : \"{sense}\";",
+         f"{i2}timing_type : \"{ttype}\";"]
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        L += lb._table(kind, "del_1_7_7", c.slews, c.loads, tables[kind], i2)
+    L.append(f"{ind}}}")
+    return L
+
+
+def _power(c: cs.SeqChar, related: str, tables: dict, ind: str) -> list[str]:
+    L = [f"{ind}internal_power () {{", f"{ind}    related_pin : \"{related}\";"]
+    for kind in ("rise_power", "fall_power"):
+        L += lb._table(kind, "power_outputs_1", c.slews, c.loads, tables[kind], ind + "    ")
+    return L + [f"{ind}}}"]
+
+
+def _output_pin(c: cs.SeqChar, ind: str) -> list[str]:
+    i2 = ind + "    "
+    edge = "rising_edge" if c.active else "falling_edge"
+    L = [f"{ind}pin (\"{c.output}\") {{", f"{i2}direction : \"output\";", f"{i2}function : \"IQ\";",
+         f"{i2}max_capacitance : {fmt(c.loads[-1])};", f"{i2}power_down_function : \"(!VPWR + VGND)\";",
+         f"{i2}related_ground_pin : \"VGND\";", f"{i2}related_power_pin : \"VPWR\";"]
+    L += _arc(c, c.clock, c.clk_arc, "non_unate", edge, i2)
+    L += _power(c, c.clock, c.clk_arc, i2)
+    if c.kind == "latch":
+        L += _arc(c, c.data, c.data_arc, "positive_unate", "combinational", i2)
+        L += _power(c, c.data, c.data_arc, i2)
+    return L + [f"{ind}}}"]
+
+
+def cell_text(c: cs.SeqChar, area: float | None) -> list[str]:
+    ind = "        "
+    L = [f"    cell (\"{c.name}\") {{"]
+    L.append(f"{ind}area : {fmt(area)};" if area is not None else
+             f"{ind}/* area: the layout is pending (schematic-level characterisation) */")
+    L.append(f"{ind}cell_footprint : \"{lb.footprint(c.name)}\";")
+    leak = {s: (0.0 if abs(v) < lb.LEAK_FLOOR_NW else v) for s, v in c.leakage_nw.items()}
+    L.append(f"{ind}cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};")
+    for s in sorted(leak, reverse=True):
+        L += [f"{ind}leakage_power () {{", f"{ind}    value : {fmt(leak[s])};",
+              f"{ind}    when : \"{_state_when(c, s)}\";", f"{ind}}}"]
+    clk = c.clock if c.active else f"!{c.clock}"
+    if c.kind == "ff":
+        L += [f"{ind}ff (\"IQ\",\"IQ_N\") {{", f"{ind}    clocked_on : \"{clk}\";",
+              f"{ind}    next_state : \"{c.data}\";", f"{ind}}}"]
+    else:
+        L += [f"{ind}latch (\"IQ\",\"IQ_N\") {{", f"{ind}    enable : \"{clk}\";",
+              f"{ind}    data_in : \"{c.data}\";", f"{ind}}}"]
+    L += lb._pg_pins(ind)
+    L += _clock_pin(c, ind) + _data_pin(c, ind) + _output_pin(c, ind)
+    L.append("    }")
+    return L
+
+
+def library_text(corner: str, chars: dict[str, cs.SeqChar], areas: dict[str, float | None]) -> str:
+    """liberty.py's library head (no cells) + the sequential templates and cells."""
+    head = lb.library_text(corner, {}, {}).rstrip()
+    if not head.endswith("}"):
+        raise ValueError("liberty head: unexpected end")
+    head = head[:-1].rstrip().replace(f"library (\"{lb.LIB}__{corner}\")", f"library (\"{SEQ_LIB}__{corner}\")", 1)
+    L = [head] + templates()
+    for name in sorted(chars):
+        L.append("")
+        L += cell_text(chars[name], areas.get(name))
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def area_of(name: str) -> float | None:
+    """The layout's area once it is built, else None (pending)."""
+    try:
+        return lb.cell_area(name)
+    except FileNotFoundError:
+        return None
+
+
+def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: Path | None = None,
+             names: list[str] | None = None, corners: list[str] | None = None, log=print) -> lb.Run:
+    t0 = time.perf_counter()
+    from ..seq import spec as S
+    names = names or S.seq_cells()
+    chars = cs.characterize(names, corners, jobs, workdir, log=log)
+    areas = {n: area_of(n) for n in names}
+    files = []
+    for corner, cc in chars.items():
+        p = lib_path(corner, outdir)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(library_text(corner, cc, areas))
+        files.append(p)
+    return lb.Run(files, time.perf_counter() - t0, 0, chars)
