@@ -237,6 +237,15 @@ def check_delay(lab: config.Lab, tgt: config.Target, lay: Layout, spice: Path, w
 # ---------------------------------------------------------------------- grade
 
 
+def sim_checks(lab: config.Lab):
+    """The lab's checks on the R+C extraction: delay (labs 1, 2) or, for [grade] kind =
+    "sequential", those of labs/seq_checks.py. Called as f(lab, tgt, lay, spice, wd) -> list."""
+    if lab.grade.get("kind") == "sequential":
+        from . import seq_checks
+        return seq_checks.run
+    return lambda *a: [check_delay(*a)]
+
+
 def grade(lab_name: str, layout: Path, cell: str | None = None, target: str | None = None,
           workdir: Path | None = None) -> Grade:
     """Grade one layout. Raises config.LabError (bad lab/target) or InputError (bad input)."""
@@ -256,8 +265,8 @@ def grade(lab_name: str, layout: Path, cell: str | None = None, target: str | No
         with ThreadPoolExecutor(3) as ex:
             f_drc = ex.submit(check_drc, lay, wd)
             f_lvs = ex.submit(check_lvs, lvs_spice, lay, tgt, wd)
-            f_sim = ex.submit(check_delay, lab, tgt, lay, rc_spice, wd)
-            checks = [f_drc.result(), f_lvs.result(), f_sim.result()]
+            f_sim = ex.submit(sim_checks(lab), lab, tgt, lay, rc_spice, wd)
+            checks = [f_drc.result(), f_lvs.result(), *f_sim.result()]
     except ToolError as e:
         raise InputError("setup", str(e)) from None
     except SimError as e:   # the reference bench itself failed

@@ -1,0 +1,227 @@
+"""`slewlab lab-report` for labs 5 and 6 ([report] kind = "upset"): the upset figures of the
+sequential cells and their timing, written to labs/<lab>/report.md.
+
+The benches run on the cells' schematics while their layouts are pending
+(paths.LAYOUT_PENDING), on the R+C extraction once built (seq/extracted.py); the report
+says which. Timing comes from the committed sequential Liberty views.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+from pathlib import Path
+
+from .. import paths
+from ..generator import netlist as gnet
+from ..seq import capture, extracted, hardness as H, spec as S
+from ..seq.strike import Strike
+from ..verify.tools import pdk_path
+from ..views import characterize as ch, liberty as lb, liberty_seq as LS
+from . import config
+
+JOBS = int(os.environ.get("SLEWLAB_JOBS", "3"))
+# grid point of the timing summary: 50 ps clock and data slews, 5 fF on Q
+SUMMARY_SLEW_NS, SUMMARY_LOAD_PF = 0.05, 0.005
+
+
+def dut_of(cell: str) -> tuple:
+    """(Dut, 'schematic' | 'R+C extraction')."""
+    if cell in paths.LAYOUT_PENDING:
+        return H.schematic_dut(S.load(cell)), "schematic"
+    return extracted.extracted_dut(cell), "R+C extraction"
+
+
+def device_count(cell: str) -> int:
+    """Transistors, sub-cell instances expanded (sub-cells are flat)."""
+    spec = S.load(cell)
+    n = 0
+    for line in spec.schematic.read_text().splitlines():
+        w = line.split()
+        if not w or not w[0].upper().startswith("X"):
+            continue
+        model = [t for t in w if "=" not in t][-1]
+        n += 1 if model.startswith("sky130_fd_pr__") else \
+            len(gnet.parse(S.subcell_source(model, spec), model).devices)
+    return n
+
+
+def strike_of(lab: config.Lab) -> Strike:
+    return Strike(*lab.bench["strike_ps"])
+
+
+def search_of(lab: config.Lab) -> H.Search:
+    b = lab.bench
+    return H.Search(float(b["q_min_fc"]), float(b["q_max_fc"]), float(b["ratio"]), int(b["bisect"]))
+
+
+def _fc(o) -> str:
+    return f"> {o.survived_fc:.0f} (none)" if o.upset_fc is None else f"{o.critical_fc:.1f}"
+
+
+def _state(o) -> str:
+    i = o.info
+    gate = "open" if i["clock"] == 1 else "closed"
+    return f"{'+'.join(i['nodes'])} | {i['value']} | {gate}"
+
+
+def charge_check(res: dict) -> float:
+    """Largest relative gap between the integrated and the asked charge (deciding trials)."""
+    worst = 0.0
+    for o in res.values():
+        asked = o.upset_fc if o.upset_fc is not None else o.survived_fc
+        if asked:
+            worst = max(worst, abs(o.integrated_fc / asked - 1))
+    return worst
+
+
+def timing_row(cell: str, corner: str, views: Path = lb.VIEWS) -> dict | None:
+    """Setup, hold (D rising / falling), clock-to-Q (rise / fall) at the summary point."""
+    p = LS.lib_path(corner, views)
+    if not p.exists():
+        return None
+    lib = lb.parse(p.read_text())
+    cells = {c.name: c for c in lib.find("cell")}
+    if cell not in cells:
+        return None
+    c = cells[cell]
+    out = {}
+    spec = S.load(cell)
+    for t in c.one("pin", spec.data).find("timing"):
+        kind = t.attrs["timing_type"].split("_")[0]
+        for d in ("rise", "fall"):
+            out[f"{kind}_{d}"] = lb.lookup(lb.table(t.one(f"{d}_constraint")), SUMMARY_SLEW_NS, SUMMARY_SLEW_NS)
+    for t in c.one("pin", spec.output).find("timing"):
+        if t.attrs["related_pin"] == spec.clock:
+            for d in ("rise", "fall"):
+                out[f"c2q_{d}"] = lb.lookup(lb.table(t.one(f"cell_{d}")), SUMMARY_SLEW_NS, SUMMARY_LOAD_PF)
+    mpw = c.one("pin", spec.clock).one("timing")
+    for kind, key in (("rise_constraint", "mpw_high"), ("fall_constraint", "mpw_low")):
+        if mpw.find(kind):
+            out[key] = lookup1(mpw.one(kind), SUMMARY_SLEW_NS)
+    return out
+
+
+def lookup1(g: lb.Group, x: float) -> float:
+    """Linear interpolation in a one-index table (clamped to its ends)."""
+    xs = [float(v) for v in g.complex["index_1"][0][0].split(",")]
+    ys = [float(v) for v in g.complex["values"][0][0].split(",")]
+    if x <= xs[0]:
+        return ys[0]
+    for k in range(len(xs) - 1):
+        if x <= xs[k + 1]:
+            return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
+    return ys[-1]
+
+
+def timing_md(cells: list[str], corners: list[str]) -> list[str]:
+    L = ["## Timing (Liberty views `views/slewlab_seq__<corner>.lib`)", "",
+         f"At {SUMMARY_SLEW_NS * 1000:.0f} ps clock and data slews and {SUMMARY_LOAD_PF * 1000:.0f} fF "
+         "on Q, in ps (setup/hold: D rising / falling; a latch against its closing edge).", "",
+         "| cell | corner | setup | hold | clock-to-Q rise / fall | min pulse high / low |",
+         "|---|---|---|---|---|---|"]
+    for cell in cells:
+        for lc in corners:
+            r = timing_row(cell, lc)
+            if r is None:
+                L.append(f"| {cell} | {lc} | not characterised | | | |")
+                continue
+            ps = lambda k: f"{r[k] * 1000:.0f}" if k in r else "-"   # noqa: E731
+            L.append(f"| {cell} | {lc} | {ps('setup_rise')} / {ps('setup_fall')} | {ps('hold_rise')} / "
+                     f"{ps('hold_fall')} | {ps('c2q_rise')} / {ps('c2q_fall')} | {ps('mpw_high')} / {ps('mpw_low')} |")
+    return L + [""]
+
+
+# ------------------------------------------------------------------ lab 5
+
+
+def lab5(lab: config.Lab, wd: Path) -> dict:
+    b, st, se = lab.bench, strike_of(lab), search_of(lab)
+    r = {"strike_ps": [st.tau_rise_ps, st.tau_fall_ps], "search": vars(se) | {"charges": se.charges},
+         "devices": {n: device_count(n) for n in S.seq_cells()}, "corners": {}}
+    for corner in lab.report["corners"]:
+        row = {}
+        for key, cell, hits in (("base", b["baseline"], "single"), ("dice", b["hardened"], "single"),
+                                ("pairs", b["hardened"], "pair")):
+            dut, r["netlist"] = dut_of(cell)
+            row[key] = H.critical_charges(cell, corner, hits, se, st, wd / corner / key, JOBS, dut)
+        r["corners"][corner] = row
+    return r
+
+
+def _outcome_rows(rs: dict[str, dict], key: str) -> list[str]:
+    corners = list(rs)
+    keys = list(rs[corners[0]][key])
+    L = ["| nodes | value | gate | " + " | ".join(f"{c} (fC)" for c in corners) + " |",
+         "|---|---|---|" + "---|" * len(corners)]
+    for k in keys:
+        o0 = rs[corners[0]][key][k]
+        L.append(f"| {_state(o0)} | " + " | ".join(_fc(rs[c][key][k]) for c in corners) + " |")
+    return L
+
+
+def min_critical(res: dict) -> float | None:
+    qs = [o.critical_fc for o in res.values() if o.critical_fc is not None]
+    return min(qs) if qs else None
+
+
+def flipping_pairs(res: dict) -> dict[tuple[str, ...], float]:
+    """Pair -> smallest critical charge over values and gate states (pairs that flip)."""
+    out = {}
+    for o in res.values():
+        if o.critical_fc is not None:
+            k = tuple(o.info["nodes"])
+            out[k] = min(out.get(k, o.critical_fc), o.critical_fc)
+    return dict(sorted(out.items(), key=lambda kv: kv[1]))
+
+
+def place_pairs(cell: str) -> list[tuple[str, ...]]:
+    import tomllib
+    p = paths.CELLS / cell / f"{cell}.place.toml"
+    return [tuple(x) for x in tomllib.loads(p.read_text()).get("apart", [])] if p.exists() else []
+
+
+def lab5_md(lab: config.Lab, r: dict) -> str:
+    b, rs = lab.bench, r["corners"]
+    tr, tf = r["strike_ps"]
+    corners = list(rs)
+    L = [f"# Lab 5 report: upset hardness of {b['baseline']} and {b['hardened']}", "",
+         f"Regenerated by `slewlab lab-report lab5_dice_latch`. Netlists: the cells' {r['netlist']}s "
+         "(their layouts wait for the second-version generator). ngspice, sky130 models.", "",
+         "## Strike", "",
+         f"A double-exponential current I(t) = I0 (exp(-t/{tf:g} ps) - exp(-t/{tr:g} ps)) out of a node "
+         f"at 1 (into a node at 0): rise {tr:g} ps, fall (collection) {tf:g} ps; Q = I0 ({tf:g} - {tr:g}) ps. "
+         "Each deck integrates the current it injected; largest gap to the asked charge over the "
+         f"deciding trials: {100 * max(charge_check(x) for c in rs.values() for x in c.values()):.2f} %.",
+         "", f"Search per case: charges {r['search']['charges'][0]:g} x {r['search']['ratio']:g}^k up to "
+         f"{r['search']['q_max_fc']:g} fC until the cell is upset, then {r['search']['bisect']} bisection "
+         "steps; the critical charge is the middle of the last bracket. Upset: a storage node or Q on "
+         "the other side of VDD/2 at the end (the strike died away) than without the strike. The latch "
+         "holds D = v with the gate closed (D then turns to !v) or open (D = v).", "",
+         "## Transistors", "", "| cell | transistors |", "|---|---|"]
+    L += [f"| {n} | {k} |" for n, k in r["devices"].items()] + [""]
+    L += [f"## {b['baseline']}: critical charge per storage node", ""] + _outcome_rows(rs, "base") + [""]
+    L += [f"## {b['hardened']}: single-node strikes", ""] + _outcome_rows(rs, "dice") + [""]
+    for c in corners:
+        base, dice = min_critical(rs[c]["base"]), min_critical(rs[c]["dice"])
+        top = max(o.survived_fc for o in rs[c]["dice"].values())
+        ratio = (f"{top / base:.0f}x the baseline's smallest critical charge ({base:.1f} fC) without an upset"
+                 if dice is None else f"upset at {dice:.1f} fC = {dice / base:.1f}x the baseline's {base:.1f} fC")
+        L.append(f"- {c}: every single-node strike up to {top:.0f} fC: {ratio} "
+                 f"(required: {b['hardness_factor']}x).")
+    L += ["", f"## {b['hardened']}: node pairs struck together", ""] + _outcome_rows(rs, "pairs") + [""]
+    worst = {}
+    for c in corners:
+        for k, q in flipping_pairs(rs[c]["pairs"]).items():
+            worst[k] = min(worst.get(k, q), q)
+    L.append("Pairs that upset the latch (smallest critical charge over values, gate states and "
+             "corners): " + ", ".join(f"{'+'.join(k)} {q:.1f} fC" for k, q in sorted(worst.items(), key=lambda x: x[1])) + ".")
+    have = set(map(frozenset, place_pairs(b["hardened"])))
+    want = set(map(frozenset, worst))
+    L.append(f"`cells/{b['hardened']}/{b['hardened']}.place.toml` lists "
+             + ("exactly these pairs (apart = ...)." if have == want else
+                f"other pairs: missing {sorted(map(sorted, want - have))}, extra {sorted(map(sorted, have - want))}."))
+    L += ["", "Distances between the diffusions of these pairs in the layout: the layout is pending "
+          "(second-version generator).", ""]
+    L += timing_md([b["baseline"], b["hardened"]], list(ch.CORNERS))
+    return "\n".join(L)
