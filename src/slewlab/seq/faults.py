@@ -36,14 +36,21 @@ def cut_node(text: str, cell: str, node: str, new: str | None = None) -> str:
 
 
 def swap_pins(text: str, cell: str, a: str, b: str) -> str:
-    """`text` with pins a and b of subckt `cell` exchanged in its port list."""
-    def fix(m):
-        ports = m.group(2).split()
-        if a not in ports or b not in ports:
-            raise ValueError(f"{cell}: pins {a} and {b} not both ports")
-        ports = [b if p == a else a if p == b else p for p in ports]
-        return m.group(1) + " ".join(ports)
-    new, n = re.subn(r"^(\s*\.subckt\s+" + re.escape(cell) + r"\s+)(.*)$", fix, text, flags=re.M | re.I)
-    if n != 1:
+    """`text` with nets a and b of subckt `cell` exchanged inside it (the port list kept):
+    the pin labelled a now sits on the net that was b, as swapped labels in a layout."""
+    out, inside, seen = [], False, False
+    for ln in text.splitlines():
+        w = ln.split()
+        if w and w[0].lower() == ".subckt":
+            inside = w[1] == cell
+            seen = seen or inside
+            if inside and not {a, b} <= set(w[2:]):
+                raise ValueError(f"{cell}: pins {a} and {b} not both ports")
+        elif w and w[0].lower() == ".ends":
+            inside = False
+        elif inside and w and w[0].upper().startswith("X"):
+            ln = " ".join(b if t == a else a if t == b else t for t in w)
+        out.append(ln)
+    if not seen:
         raise ValueError(f"no .subckt {cell}")
-    return new
+    return "\n".join(out) + "\n"
