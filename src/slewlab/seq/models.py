@@ -42,14 +42,14 @@ def testbench(spec: SeqSpec, steps=STEPS) -> str:
     return "\n".join(L) + "\n"
 
 
-def icarus(spec: SeqSpec, steps=STEPS) -> list[str]:
-    """Q per step from Icarus ('0', '1' or 'x')."""
+def icarus(spec: SeqSpec, steps=STEPS, verilog: Path | None = None) -> list[str]:
+    """Q per step from Icarus ('0', '1' or 'x'); `verilog`: another model file of the cell."""
     with tempfile.TemporaryDirectory(prefix="seqmodel_") as d:
         tb = Path(d) / "tb.v"
         tb.write_text(testbench(spec, steps))
         exe = Path(d) / "tb.vvp"
         try:
-            r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(vcell.verilog(spec.name))],
+            r = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(verilog or vcell.verilog(spec.name))],
                                capture_output=True, text=True, timeout=60)
             if r.returncode:
                 raise SimError(_one_line(f"iverilog: {spec.name}: {r.stderr}"))
@@ -62,15 +62,15 @@ def icarus(spec: SeqSpec, steps=STEPS) -> list[str]:
     return [got[str(k)] for k in range(len(steps))]
 
 
-def mismatches(spec: SeqSpec, steps=STEPS) -> list[str]:
-    want, got = expected(spec, steps), icarus(spec, steps)
+def mismatches(spec: SeqSpec, steps=STEPS, verilog: Path | None = None) -> list[str]:
+    want, got = expected(spec, steps), icarus(spec, steps, verilog)
     return [f"step {k}: Q {g}, expected {w}" for k, (w, g) in enumerate(zip(want, got))
             if w is not None and g != str(w)]
 
 
-def yosys_cells(name: str) -> dict[str, int]:
+def yosys_cells(name: str, verilog: Path | None = None) -> dict[str, int]:
     """Cell types Yosys makes of the model after `proc` ({'$dlatch': 1} for a latch)."""
-    script = f"read_verilog {vcell.verilog(name)}; hierarchy -top {name}; proc; opt_clean; stat"
+    script = f"read_verilog {verilog or vcell.verilog(name)}; hierarchy -top {name}; proc; opt_clean; stat"
     try:
         r = subprocess.run(["yosys", "-q", "-p", script.replace("stat", "tee -o /dev/stdout stat")],
                            capture_output=True, text=True, timeout=120)

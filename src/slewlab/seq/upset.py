@@ -191,6 +191,7 @@ def case_lines(c: Case, dut: Dut, corner: str, strike: Strike, same_stimulus: bo
          f"alter @vd[pwl] = [ {pwl(c.data, vdd, c.t_end_ns)} ]",
          f"alter @vclk[pwl] = [ {pwl(c.clock, vdd, c.t_end_ns)} ]",
          f"alter @vshape[exp] = [ {strike.shape_exp(c.t_hit_ns)} ]"]
+    L += [f"alter ghit{k} gain = 0" for k in idx.values()]   # the last case's strike off
     if not same_stimulus:
         L += _nominal(c, idx, observed, vh)
     L.append("compose ladder values " + " ".join(f"{q * 1e-15:.6g}" for q in c.charges_fc))
