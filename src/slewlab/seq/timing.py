@@ -30,6 +30,17 @@ class Edge:
     slew_ns: float
 
 
+@dataclass
+class Pulse:
+    """A pulse to `level` and back: 50 % of its first edge at t50, of its second at
+    t50 + width (both affine in x). Narrower than its ramp it is drawn as a triangle
+    through the same 50 % points (it no longer reaches the full level)."""
+    t50: tuple[float, float]
+    width: tuple[float, float]
+    level: int
+    slew_ns: float
+
+
 def ramp(slew_ns: float) -> float:
     return slew_ns / 0.6
 
@@ -52,15 +63,37 @@ class Pwl:
         self.lets += [f"let {v} = ({a + shift:.6g} + {b:g} * x) * 1e-9", f'set s_{v} = "$&{v}"']
         return f"$s_{v}"
 
-    def text(self, start: int, edges: list[Edge], stop_ns: float, vdd: float) -> str:
+    def pulse(self, p: Pulse, base: float, vdd: float) -> list[tuple[str, str]]:
+        """Four PWL points of a pulse (trapezoid, or triangle when narrow)."""
+        self.k += 1
+        v, r = f"{self.tag}{self.k}", ramp(p.slew_ns)
+        (a, b), (wa, wb) = p.t50, p.width
+        top = p.level * vdd
+        self.lets += [f"let {v}w = {wa:.6g} + {wb:g} * x", f"let {v}h = ({v}w + {r:.6g}) / 2",
+                      f"if {v}h gt {r:.6g}", f"let {v}h = {r:.6g}", "end",
+                      f"let {v}s = {a:.6g} + {b:g} * x - {r / 2:.6g}"]
+        pts = [("t1", f"{v}s"), ("t2", f"{v}s + {v}h"), ("t3", f"{v}s + {r:.6g} + {v}w - {v}h"),
+               ("t4", f"{v}s + {r:.6g} + {v}w")]
+        for name, expr in pts:   # t3 a hair after t2: PWL times must increase
+            extra = " + 1e-5" if name == "t3" else ""
+            self.lets += [f"let {v}{name} = ({expr}{extra}) * 1e-9", f'set s_{v}{name} = "$&{v}{name}"']
+        self.lets += [f"let {v}lv = {base:.6g} + ({top - base:.6g}) * {v}h / {r:.6g}",
+                      f'set s_{v}lv = "$&{v}lv"']
+        return [(f"$s_{v}t1", f"{base:.6g}"), (f"$s_{v}t2", f"$s_{v}lv"), (f"$s_{v}t3", f"$s_{v}lv"),
+                (f"$s_{v}t4", f"{base:.6g}")]
+
+    def text(self, start: int, edges: list, stop_ns: float, vdd: float) -> str:
         pts, lv = [("0", start * vdd)], start * vdd
         for e in edges:
+            if isinstance(e, Pulse):
+                pts += self.pulse(e, lv, vdd)
+                continue
             r = ramp(e.slew_ns)
             pts.append((self.time(*e.t50, -r / 2), lv))
             lv = e.level * vdd
             pts.append((self.time(*e.t50, r / 2), lv))
         pts.append((f"{stop_ns + 1:.6g}n", lv))
-        return " ".join(f"{t} {v:.6g}" for t, v in pts)
+        return " ".join(f"{t} {v if isinstance(v, str) else f'{v:.6g}'}" for t, v in pts)
 
 
 @dataclass
@@ -164,7 +197,7 @@ class Search:
     x_lo: float                      # expected to fail
     x_hi: float                      # expected to work
     x_ref: float                     # reference delay measured here
-    steps: int = 12
+    steps: int = 10
     no_glitch: bool = False          # also: the output never crosses VDD/2 from t_watch on
     t_watch: float = 0.0
     info: dict = field(default_factory=dict)

@@ -30,7 +30,7 @@ from pathlib import Path
 
 from .. import paths
 from ..seq import hardness, spec as S, timing as T
-from ..seq.timing import Edge, EdgeMeas, Run, Search, ramp
+from ..seq.timing import Edge, EdgeMeas, Pulse, Run, Search, ramp
 from ..verify.model import SimError
 from ..verify.sim import CORNERS as SIM_CORNERS
 from . import characterize as ch
@@ -38,7 +38,8 @@ from . import characterize as ch
 CONS_IDX = (0, 3, 6)          # constraint axes: these points of the slew axis
 DATA_SLEW_NS = 0.05           # D slew in clock-to-Q and pulse-width runs
 CONS_LOAD_PF = 0.005          # output load in constraint and pulse-width runs
-X_SPAN_NS = 1.0               # setup/hold search: +-(this + both ramps)
+X_SPAN_NS = 0.4               # setup/hold search: +-(this + 0.6 x both ramps)
+MPW_MIN_NS = 0.01             # pulse-width search from here
 SPLIT = 4                     # constraint searches per ngspice process group
 
 
@@ -119,7 +120,7 @@ def _edge_dir(level: int) -> str:
 
 
 def x_range(cs: float, ds: float) -> tuple[float, float]:
-    w = X_SPAN_NS + ramp(cs) + ramp(ds)
+    w = X_SPAN_NS + 0.6 * (ramp(cs) + ramp(ds))
     return -w, w
 
 
@@ -169,9 +170,9 @@ def hold_search(spec: S.SeqSpec, key: str, d_dir: str, cs: float, ds: float) -> 
 
 def pulse_search(spec: S.SeqSpec, key: str, level: int, cs: float) -> Search:
     """Minimum width (50 %-50 %) of a clock pulse at `level` (1: active) that still moves
-    the output from 0 to 1. x from the ramp (narrower pulses are not drawn) up."""
+    the output from 0 to 1 (timing.Pulse: narrow pulses become triangles)."""
     rc, st = ramp(cs), settle(spec.name, CONS_LOAD_PF)
-    lo, hi = rc, rc + 3.0
+    lo, hi = MPW_MIN_NS, rc + 2.0
     on, off = _lv(spec, 1), _lv(spec, 0)
     if spec.kind == "ff":
         c0, clock, t_free = _ff_prefix(spec, 0, cs)
@@ -179,17 +180,19 @@ def pulse_search(spec: S.SeqSpec, key: str, level: int, cs: float) -> Search:
         c0, t_free = on, 0.2 + rc
         clock = [Edge((0.1 + rc / 2, 0), off, cs)]
     t0 = t_free + 0.3 + rc / 2
-    if level == 1:          # D = 1 while off; off -> on at P, back off at P + x
+    if level == 1:          # D = 1 while off; a pulse on from P, x wide
         P = t0 + 0.2
         data = (0, [Edge((t_free + 0.1, 0), 1, DATA_SLEW_NS)])
-        clock = clock + [Edge((P, 0), on, cs), Edge((P, 1.0), off, cs)]
-    else:                   # flip-flop: on, D = 1 (master closed), off at P - x, on again at P
+        clock = clock + [Pulse((P, 0.0), (0.0, 1.0), on, cs)]
+        trig = (P, 0.0)
+    else:                   # flip-flop: on, D = 1 (master closed), a pulse off from P - x to P
         t_d = t0 + rc / 2 + 0.3
-        P = t_d + 0.3 + rc / 2 + hi
+        P = t_d + 0.3 + rc + hi
         data = (0, [Edge((t_d, 0), 1, DATA_SLEW_NS)])
-        clock = clock + [Edge((t0, 0), on, cs), Edge((P, -1.0), off, cs), Edge((P, 0), on, cs)]
+        clock = clock + [Edge((t0, 0), on, cs), Pulse((P, -1.0), (0.0, 1.0), off, cs)]
+        trig = (P, 0.0)
     stop = P + hi + rc + st + 0.5
-    return Search(key, Run(data, (c0, clock), CONS_LOAD_PF, stop), ("clk", _edge_dir(on), (P, 0.0)),
+    return Search(key, Run(data, (c0, clock), CONS_LOAD_PF, stop), ("clk", _edge_dir(on), trig),
                   1, "rise", lo, hi, hi, info={"kind": "mpw", "level": level})
 
 
