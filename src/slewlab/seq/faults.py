@@ -5,8 +5,8 @@
   the p and the n diffusion leaves it;
 * swap_pins: two pins exchanged (D and GATE of a latch).
 
-Netlist versions (of the schematic) exist now; the layout versions follow the layouts of
-the second-version generator.
+Netlist versions act on a schematic; layout versions (cut_node_gds, swap_labels_gds) on a
+GDS: they find the net by its label, so they follow the layout as the generator changes it.
 """
 from __future__ import annotations
 
@@ -54,3 +54,59 @@ def swap_pins(text: str, cell: str, a: str, b: str) -> str:
     if not seen:
         raise ValueError(f"no .subckt {cell}")
     return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------ layout versions
+
+
+def _read(src, cell: str):
+    import gdstk
+    lib = gdstk.read_gds(str(src))
+    cells = {c.name: c for c in lib.cells}
+    if cell not in cells:
+        raise ValueError(f"{src}: no cell {cell}")
+    return lib, cells[cell]
+
+
+def swap_labels_gds(src, cell: str, a: str, b: str, out) -> int:
+    """Copy of the layout with the texts of labels a and b exchanged (the pin named a
+    now sits on b's net); returns the number of labels changed."""
+    lib, c = _read(src, cell)
+    n = 0
+    for lab in c.labels:
+        if lab.text in (a, b):
+            lab.text = b if lab.text == a else a
+            n += 1
+    if not n or not {a, b} <= {lb.text for lb in c.labels}:
+        raise ValueError(f"{cell}: labels {a} and {b} not both present")
+    lib.write_gds(str(out))
+    return n
+
+
+def _overlaps(p, q) -> bool:
+    import gdstk
+    return bool(gdstk.boolean(p, q, "and"))
+
+
+def cut_node_gds(src, cell: str, node: str, out) -> int:
+    """Copy of the layout with the n-diffusion contacts of net `node` removed: the licons
+    under the li1 shape that carries the `node` label and that land on n+ diffusion (the
+    node's nfet drains are cut off it, as cut_node does to the netlist). Returns the
+    number of contacts removed."""
+    from .. import tech
+    lib, c = _read(src, cell)
+    pts = [lab.origin for lab in c.labels if lab.text == node]
+    if not pts:
+        raise ValueError(f"{cell}: no label {node}")
+    li = [p for p in c.polygons if (p.layer, p.datatype) == tech.LI and any(p.contain(q) for q in pts)]
+    if not li:
+        raise ValueError(f"{cell}: label {node} is not on li1")
+    ndiff = [d for d in c.polygons if (d.layer, d.datatype) == tech.DIFF
+             and any(_overlaps(d, s) for s in c.polygons if (s.layer, s.datatype) == tech.NSDM)]
+    victims = [k for k in c.polygons if (k.layer, k.datatype) == tech.LICON
+               and any(_overlaps(k, s) for s in li) and any(_overlaps(k, d) for d in ndiff)]
+    if not victims:
+        raise ValueError(f"{cell}: net {node} has no contact to n+ diffusion under its label's li1")
+    c.remove(*victims)
+    lib.write_gds(str(out))
+    return len(victims)

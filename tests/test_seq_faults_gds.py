@@ -1,0 +1,48 @@
+"""The layout versions of the planted faults (seq/faults.py) on a small drawn case: the
+right contacts go, the labels swap; bad requests are one-line errors."""
+import gdstk
+import pytest
+
+from slewlab import tech
+from slewlab.seq import faults
+
+
+def toy(path):
+    """Two nets on li1: X0 over an n+ and a p+ diffusion contact, Y over an n+ contact."""
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    c = lib.new_cell("toy")
+    rect = lambda x0, y0, x1, y1, lay: c.add(gdstk.rectangle((x0, y0), (x1, y1), *lay))   # noqa: E731
+    rect(0, 0, 1, 1, tech.DIFF); rect(-0.1, -0.1, 1.1, 1.1, tech.NSDM)      # n+ diffusion
+    rect(0, 3, 1, 4, tech.DIFF); rect(-0.1, 2.9, 1.1, 4.1, tech.PSDM)      # p+ diffusion
+    rect(3, 0, 4, 1, tech.DIFF); rect(2.9, -0.1, 4.1, 1.1, tech.NSDM)      # another n+
+    rect(0.3, 0.3, 0.47, 0.47, tech.LICON); rect(0.3, 3.3, 0.47, 3.47, tech.LICON)
+    rect(3.3, 0.3, 3.47, 0.47, tech.LICON)
+    rect(0.2, 0.2, 0.6, 3.6, tech.LI)                                      # X0 strap
+    rect(3.2, 0.2, 3.6, 0.6, tech.LI)                                      # Y
+    c.add(gdstk.Label("X0", (0.4, 2.0), layer=tech.LI_LABEL[0], texttype=tech.LI_LABEL[1]))
+    c.add(gdstk.Label("Y", (3.4, 0.4), layer=tech.LI_LABEL[0], texttype=tech.LI_LABEL[1]))
+    lib.write_gds(str(path))
+    return path
+
+
+def _licons(path):
+    c = next(c for c in gdstk.read_gds(str(path)).cells if c.name == "toy")
+    return sorted(tuple(round(v, 2) for v in p.bounding_box()[0]) for p in c.polygons
+                  if (p.layer, p.datatype) == tech.LICON)
+
+
+def test_cut_removes_only_the_nodes_n_contacts(tmp_path):
+    src = toy(tmp_path / "toy.gds")
+    assert faults.cut_node_gds(src, "toy", "X0", tmp_path / "cut.gds") == 1
+    assert _licons(tmp_path / "cut.gds") == [(0.3, 3.3), (3.3, 0.3)]
+    with pytest.raises(ValueError, match="no label X9"):
+        faults.cut_node_gds(src, "toy", "X9", tmp_path / "bad.gds")
+
+
+def test_swap_labels(tmp_path):
+    src = toy(tmp_path / "toy.gds")
+    assert faults.swap_labels_gds(src, "toy", "X0", "Y", tmp_path / "sw.gds") == 2
+    c = next(c for c in gdstk.read_gds(str(tmp_path / "sw.gds")).cells if c.name == "toy")
+    assert {lb.text: tuple(lb.origin) for lb in c.labels} == {"Y": (0.4, 2.0), "X0": (3.4, 0.4)}
+    with pytest.raises(ValueError, match="not both present"):
+        faults.swap_labels_gds(src, "toy", "X0", "GATE", tmp_path / "bad.gds")
