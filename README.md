@@ -68,6 +68,23 @@ holds `report.md` (size, diffusion breaks, free met1 tracks per pin), regenerate
 - Determinism (same source, same layout), pin access >= 2 free met1 tracks per pin, bad
   schematics give one-line errors.
 
+## Sequential cells (labs 5 and 6)
+
+`slewlab_dlat_1` (latch, 14 transistors), `slewlab_dicelat_1` (DICE latch, 30), `slewlab_dff_1`
+(flip-flop, 26), `slewlab_dicedff_1` (DICE master-slave flip-flop, 56) and `slewlab_tmrdff_1`
+(three DICE flip-flops voted by `slewlab_maj3_1`, hierarchical schematic). Each folder adds
+`<cell>.seq.toml` (clock, latch or flip-flop, storage nodes) and, for the DICE cells,
+`<cell>.place.toml` (`apart = [[net, net], ...]`: storage nets whose drain diffusions the
+generator must place apart). Their layouts wait for the second-version generator
+(`paths.LAYOUT_PENDING`); until then every bench runs on the schematic.
+
+| what | where |
+|---|---|
+| strike injection (double exponential, charge integrated), critical charge by ladder + bisection inside ngspice, voted flip-flop sweep, clock-edge capture | `src/slewlab/seq/` |
+| sequential Liberty (setup/hold, clock-to-Q, D-to-Q, min pulse width, pin energy, leakage) | `src/slewlab/views/{characterize_seq,liberty_seq,libcheck_seq}.py`, `slewlab liberty-seq [-j N]` -> `views/slewlab_seq__<corner>.lib` |
+| planted faults (cut storage node, swapped D/GATE), netlist and layout versions | `src/slewlab/seq/faults.py` |
+| grader checks of labs 5, 6 (array DRC, upset, capture + clock-to-Q) | `src/slewlab/labs/seq_checks.py`, reports `src/slewlab/labs/seq_report.py` |
+
 ## Labs and the grader
 
 `labs/<lab>/` holds the handout (`handout.md`), the grader configuration and bench
