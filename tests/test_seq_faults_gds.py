@@ -1,5 +1,7 @@
 """The layout versions of the planted faults (seq/faults.py) on a small drawn case: the
 right contacts go, the labels swap; bad requests are one-line errors."""
+import math
+
 import gdstk
 import pytest
 
@@ -46,3 +48,13 @@ def test_swap_labels(tmp_path):
     assert {lb.text: tuple(lb.origin) for lb in c.labels} == {"Y": (0.4, 2.0), "X0": (3.4, 0.4)}
     with pytest.raises(ValueError, match="not both present"):
         faults.swap_labels_gds(src, "toy", "X0", "GATE", tmp_path / "bad.gds")
+
+
+def test_pair_distances(tmp_path):
+    from slewlab.seq import pairs_layout
+    src = toy(tmp_path / "toy.gds")
+    d, best = pairs_layout.distances(src, "toy", [("X0", "Y")])
+    # X0's contacts at x 0.30..0.47 (y 0.3 and 3.3), Y's at x 3.30..3.47, y 0.3: 2.83 um apart
+    assert d == {("X0", "Y"): 2.83} and best == pytest.approx(math.hypot(2.83, 2.83), abs=1e-3)
+    with pytest.raises(ValueError, match="no li1 shape"):
+        pairs_layout.distances(src, "toy", [("X0", "GATE")])

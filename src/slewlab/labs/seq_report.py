@@ -181,6 +181,20 @@ def place_pairs(cell: str) -> list[tuple[str, ...]]:
     return [tuple(x) for x in tomllib.loads(p.read_text()).get("apart", [])] if p.exists() else []
 
 
+def distances_md(cell: str) -> list[str]:
+    """Drain-contact distances of the apart pairs in the built layout (seq/pairs_layout.py)."""
+    from ..seq import pairs_layout
+    from ..verify import cell as vcell
+    if cell in paths.LAYOUT_PENDING:
+        return ["Distances between the drains of these pairs in the layout: the layout is pending "
+                "(second-version generator)."]
+    d, best = pairs_layout.distances(vcell.gds(cell), cell)
+    L = ["Distances between the pairs' drain contacts in the layout (edge to edge, um); the best "
+         f"the cell's width allows (its two drain contacts farthest apart): {best:.2f} um.", "",
+         "| pair | distance um | / best |", "|---|---|---|"]
+    return L + [f"| {a}+{b} | {v:.2f} | {v / best:.2f} |" for (a, b), v in d.items()]
+
+
 def lab5_md(lab: config.Lab, r: dict) -> str:
     b, rs = lab.bench, r["corners"]
     tr, tf = r["strike_ps"]
@@ -221,8 +235,7 @@ def lab5_md(lab: config.Lab, r: dict) -> str:
     L.append(f"`cells/{b['hardened']}/{b['hardened']}.place.toml` lists "
              + ("exactly these pairs (apart = ...)." if have == want else
                 f"other pairs: missing {sorted(map(sorted, want - have))}, extra {sorted(map(sorted, have - want))}."))
-    L += ["", "Distances between the diffusions of these pairs in the layout: the layout is pending "
-          "(second-version generator).", ""]
+    L += [""] + distances_md(b["hardened"]) + [""]
     L += timing_md([b["baseline"], b["hardened"]], list(ch.CORNERS))
     return "\n".join(L)
 

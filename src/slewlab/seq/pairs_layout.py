@@ -1,0 +1,61 @@
+"""Distances in a layout between the drains of the storage-node pairs that must be apart
+(cells/<cell>/<cell>.place.toml), found through the nets' labels:
+
+a net's drain contacts are the licons under the li1 shape carrying its label that land on
+diffusion; a pair's distance is the smallest edge-to-edge distance between a contact of one
+net and a contact of the other; the best the cell's width allows is the distance between the
+two contacts on diffusion farthest apart in the whole cell.
+"""
+from __future__ import annotations
+
+import math
+import tomllib
+from pathlib import Path
+
+from .. import paths, tech
+from .faults import _overlaps, _read
+
+
+def apart_pairs(cell: str) -> list[tuple[str, str]]:
+    p = paths.CELLS / cell / f"{cell}.place.toml"
+    return [tuple(x) for x in tomllib.loads(p.read_text()).get("apart", [])] if p.exists() else []
+
+
+def _boxes(polys, layer):
+    return [p for p in polys if (p.layer, p.datatype) == layer]
+
+
+def diff_contacts(c) -> list:
+    diffs = _boxes(c.polygons, tech.DIFF)
+    return [k for k in _boxes(c.polygons, tech.LICON) if any(_overlaps(k, d) for d in diffs)]
+
+
+def net_contacts(c, net: str) -> list:
+    pts = [lab.origin for lab in c.labels if lab.text == net]
+    li = [p for p in _boxes(c.polygons, tech.LI) if any(p.contain(q) for q in pts)]
+    if not li:
+        raise ValueError(f"{c.name}: no li1 shape under a label {net}")
+    return [k for k in diff_contacts(c) if any(_overlaps(k, s) for s in li)]
+
+
+def gap(a, b) -> float:
+    (ax0, ay0), (ax1, ay1) = a.bounding_box()
+    (bx0, by0), (bx1, by1) = b.bounding_box()
+    dx = max(0.0, bx0 - ax1, ax0 - bx1)
+    dy = max(0.0, by0 - ay1, ay0 - by1)
+    return math.hypot(dx, dy)
+
+
+def distances(gds: Path, cell: str, pairs: list[tuple[str, str]] | None = None) -> tuple[dict, float]:
+    """({(a, b): um}, best um)."""
+    _, c = _read(gds, cell)
+    pairs = pairs if pairs is not None else apart_pairs(cell)
+    out = {}
+    for a, b in pairs:
+        ka, kb = net_contacts(c, a), net_contacts(c, b)
+        if not ka or not kb:
+            raise ValueError(f"{cell}: {a if not ka else b} has no drain contact under its label's li1")
+        out[(a, b)] = round(min(gap(x, y) for x in ka for y in kb), 3)
+    allk = diff_contacts(c)
+    best = round(max(gap(x, y) for x in allk for y in allk), 3) if len(allk) > 1 else 0.0
+    return out, best
