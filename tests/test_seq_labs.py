@@ -1,0 +1,26 @@
+"""Labs 5 and 6: configuration, the grader's dispatch to the sequential checks, the strikes
+each grade runs, and the committed reports."""
+from slewlab.labs import config, grader, seq_checks
+from slewlab.seq import spec as S
+from slewlab.seq.strike import Strike
+
+
+def test_labs_load_and_dispatch():
+    for name, ref in (("lab5_dice_latch", "slewlab_dicelat_1"), ("lab6_voted_ff", "slewlab_tmrdff_1")):
+        lab = config.load(name)
+        assert [t.reference for t in lab.targets.values()] == [ref]
+        assert grader.sim_checks(lab) is seq_checks.run
+        assert lab.handout.exists() and (lab.folder / "report.md").exists()
+    assert grader.sim_checks(config.load("lab1_inverter")) is not seq_checks.run
+
+
+def test_grade_strikes_every_storage_node():
+    lab5, lab6 = config.load("lab5_dice_latch"), config.load("lab6_voted_ff")
+    c5 = seq_checks.upset_cases(lab5, S.load("slewlab_dicelat_1"), Strike())
+    assert len(c5) == 4 * 2 * 2 and {c.hit[0] for c in c5} == {"X0", "X1", "X2", "X3"}
+    assert all(c.charges_fc == [300.0] for c in c5)
+    c6 = seq_checks.upset_cases(lab6, S.load("slewlab_tmrdff_1"), Strike())
+    assert len(c6) == 24 * 2 * 2 and all(c.span and c.output_only for c in c6)
+    # 300 fC is at least 10 x the ordinary latch's smallest critical charge in the report
+    text = (lab5.folder / "report.md").read_text()
+    assert "38x the baseline's smallest critical charge (26.1 fC)" in text
