@@ -1,5 +1,6 @@
 """Labs 5 and 6: configuration, the grader's dispatch to the sequential checks, the strikes
 each grade runs, and the committed reports."""
+import re
 from slewlab.labs import config, grader, seq_checks
 from slewlab.seq import spec as S
 from slewlab.seq.strike import Strike
@@ -23,4 +24,5 @@ def test_grade_strikes_every_storage_node():
     assert len(c6) == 24 * 2 * 2 and all(c.span and c.output_only for c in c6)
     # 300 fC is at least 10 x the ordinary latch's smallest critical charge in the report
     text = (lab5.folder / "report.md").read_text()
-    assert "38x the baseline's smallest critical charge (26.1 fC)" in text
+    base = [float(x) for x in re.findall(r"baseline's smallest critical charge \(([0-9.]+) fC\)", text)]
+    assert base and all(float(lab5.grade["upset_fc"]) >= 10 * q for q in base)
