@@ -1,6 +1,7 @@
 """Labs 5 and 6: configuration, the grader's dispatch to the sequential checks, the strikes
 each grade runs, and the committed reports."""
 import re
+
 from slewlab.labs import config, grader, seq_checks
 from slewlab.seq import spec as S
 from slewlab.seq.strike import Strike
