@@ -91,7 +91,7 @@ def sweep_cases(spec: SeqSpec, nodes: list[str], charge_fc: float, strike: Strik
             end = round(t_hit + strike.settle_ns + T_AFTER_NS, 3)
             clock = clock_train(spec, end)
             for n in nodes:
-                cases.append(Case(key("s", n, "v", v, "p", f"{ph:+.2f}"), [n], [(0.0, v)], clock,
+                cases.append(Case(key("s", n, "v", v, "p", f"{'m' if ph < 0 else 'p'}{abs(ph):.2f}"), [n], [(0.0, v)], clock,
                                   t_hit, end, [charge_fc], 0, span=True, output_only=True,
                                   info={"nodes": [n], "value": v, "phase": ph}))
     return cases
