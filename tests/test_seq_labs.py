@@ -27,3 +27,11 @@ def test_grade_strikes_every_storage_node():
     text = (lab5.folder / "report.md").read_text()
     base = [float(x) for x in re.findall(r"baseline's smallest critical charge \(([0-9.]+) fC\)", text)]
     assert base and all(float(lab5.grade["upset_fc"]) >= 10 * q for q in base)
+
+
+def test_report_sweep_cases_are_distinct():
+    from slewlab.seq import states
+    spec = S.load("slewlab_tmrdff_1")
+    cases = states.sweep_cases(spec, list(spec.storage), 300.0, Strike())
+    assert len(cases) == 24 * 2 * len(states.SWEEP_PHASES) == len({c.key for c in cases})
+    assert {c.info["phase"] for c in cases} == set(states.SWEEP_PHASES)
