@@ -7,10 +7,9 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..verify import sim
-from ..verify.model import SimError
 from . import models
 from .spec import SeqSpec
-from .upset import Dut, RAMP_NS, pwl
+from .upset import Dut, pwl
 
 STEP_NS = 2.0
 T_CLK_NS = 0.6

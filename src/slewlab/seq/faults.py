@@ -10,8 +10,6 @@ GDS: they find the net by its label, so they follow the layout as the generator 
 """
 from __future__ import annotations
 
-import re
-
 NFET = "nfet"
 
 

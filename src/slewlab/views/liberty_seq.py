@@ -12,7 +12,6 @@ import os
 import time
 from pathlib import Path
 
-from .. import paths
 from . import characterize as ch
 from . import characterize_seq as cs
 from . import liberty as lb
