@@ -120,16 +120,14 @@ def test_opensta_check_sees_a_broken_file(tmp_path):
     assert LC.problems(log)
 
 
-def test_library_hook_writes_sequential_groups():
-    """liberty.library_text takes a sequential cell's characterisation into the library
-    file (the path taken once the layouts are built), with the templates it needs."""
-    _, L = lib(CORNERS[0])
+def test_library_text_of_a_built_cell():
+    """A built cell's group carries the layout's area; every template it names is defined."""
     c = synthetic_char("slewlab_dff_1")
-    text = lb.library_text(CORNERS[0], {c.name: c}, {c.name: 12.5})
-    got = lb.parse(text)
+    got = lb.parse(LS.library_text(CORNERS[0], {c.name: c}, {c.name: 12.5}))
     cell = got.one("cell", c.name)
     assert float(cell.attrs["area"]) == 12.5 and cell.find("ff")
     assert {g.name for g in got.find("lu_table_template")} >= {"vio_3_3_1", "constraint_3_0_1", "del_1_7_7"}
+    assert got.name == f"slewlab_seq__{CORNERS[0]}"
 
 
 def synthetic_char(name: str) -> cs.SeqChar:

@@ -441,11 +441,3 @@ def characterize(names: list[str] | None = None, corner_list: list[str] | None =
                 log(f"[{i}/{len(tasks)}] {n} {c}: {out[c][n].seconds:.1f} s")
     return out
 
-
-def characterize_built(names: list[str], corner_list: list[str], jobs: int, workdir: Path | None,
-                       build: Path = paths.BUILD, log=print) -> dict[str, dict[str, SeqChar]]:
-    """characterize() on the cells' R+C extractions (the library's Liberty files)."""
-    from ..seq import extracted
-    wd = Path(workdir or build / "liberty_seq")
-    duts = {n: extracted.extracted_dut(n, build, workdir=wd / "extract" / n) for n in names}
-    return characterize(names, corner_list, jobs, wd, duts, log)

@@ -216,14 +216,9 @@ def library_text(corner: str, chars: dict[str, ch.CellChar], areas: dict[str, fl
          f"        index_1 (\"{n}\");",
          f"        index_2 (\"{n}\");",
          "    }"]
-    seq = {n: c for n, c in chars.items() if getattr(c, "kind", None) in ("latch", "ff")}
-    if seq:   # sequential cells (views/liberty_seq.py): their templates and groups
-        from . import liberty_seq
-        L += liberty_seq.templates()
     for name in sorted(areas):
         L.append("")
-        L += (liberty_seq.cell_text(seq[name], areas[name]) if name in seq
-              else cell_text(name, areas[name], chars.get(name)))
+        L += cell_text(name, areas[name], chars.get(name))
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -239,15 +234,10 @@ class Run:
 def generate(jobs: int = os.cpu_count() or 2, outdir: Path = VIEWS, build: Path = paths.BUILD,
              workdir: Path | None = None, log=print) -> Run:
     t0 = time.perf_counter()
-    names = paths.cell_names()
+    # latches and flip-flops have their own files (views/liberty_seq.py, `slewlab liberty-seq`)
+    names = [n for n in paths.cell_names() if paths.kind(n) != "seq"]
     logic = [n for n in names if paths.kind(n) == "logic"]
     chars = ch.characterize(logic, list(ch.CORNERS), jobs, workdir, build, log=log)
-    seq = [n for n in names if paths.kind(n) == "seq"]
-    if seq:   # latches and flip-flops on their extraction (views/characterize_seq.py)
-        from . import characterize_seq
-        for c, cc in characterize_seq.characterize_built(seq, list(ch.CORNERS), jobs, workdir,
-                                                         build, log).items():
-            chars[c].update(cc)
     areas = {n: cell_area(n, build) for n in names}
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)

@@ -1,10 +1,10 @@
 """Liberty groups of the sequential cells (latch / ff), from characterize_seq.SeqChar.
 
 The library head is liberty.py's (same units, thresholds, operating conditions); the
-templates below are added for constraint and input-pin power tables. While the cells'
-layouts are pending (paths.LAYOUT_PENDING) they are written from the schematic into their
-own file, views/slewlab_seq__<corner>.lib; once built, liberty.py takes `cell_text` into
-the library file (the hook `seq_cell_text` there) with the area of the layout.
+templates below are added for constraint and input-pin power tables. The sequential cells
+have their own file, views/slewlab_seq__<corner>.lib (their characterisation takes hours of
+ngspice, the combinational library's minutes): from the schematic while a cell's layout is
+pending (paths.LAYOUT_PENDING), from its R+C extraction, with the layout's area, once built.
 """
 from __future__ import annotations
 
@@ -12,6 +12,7 @@ import os
 import time
 from pathlib import Path
 
+from .. import paths
 from . import characterize as ch
 from . import characterize_seq as cs
 from . import liberty as lb
@@ -183,9 +184,11 @@ def area_of(name: str) -> float | None:
 def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: Path | None = None,
              names: list[str] | None = None, corners: list[str] | None = None, log=print) -> lb.Run:
     t0 = time.perf_counter()
-    from ..seq import spec as S
+    from ..seq import extracted, spec as S
     names = names or S.seq_cells()
-    chars = cs.characterize(names, corners, jobs, workdir, log=log)
+    built = [n for n in names if n not in paths.LAYOUT_PENDING]
+    duts = {n: extracted.extracted_dut(n) for n in built}
+    chars = cs.characterize(names, corners, jobs, workdir, duts, log=log)
     areas = {n: area_of(n) for n in names}
     files = []
     for corner, cc in chars.items():
