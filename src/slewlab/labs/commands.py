@@ -55,7 +55,7 @@ def cmd_lab_report(args) -> int:
     for n in names:
         config.load(n)   # LabError (unknown lab) before any simulation
     for n in names:
-        text = report.write(n, png=Path(args.png) if args.png else None)
+        text = report.write(n, png=Path(args.png) if args.png else None, measure=not args.reuse)
         print(text)
     return 0
 
@@ -76,4 +76,6 @@ def add_parsers(sub) -> None:
     r = sub.add_parser("lab-report", help="measure the reference cells of the labs, write labs/<lab>/report.md")
     r.add_argument("labs", nargs="*", help="lab names (default: all)")
     r.add_argument("--png", metavar="DIR", help="also draw delay-vs-fanout plots (needs matplotlib)")
+    r.add_argument("--reuse", action="store_true", help="labs 5, 6: rewrite the report from the last "
+                   "measurement (build/lab-report/<lab>/figures.json), e.g. after `slewlab liberty-seq`")
     r.set_defaults(func=cmd_lab_report)

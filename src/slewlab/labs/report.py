@@ -400,12 +400,12 @@ def plot(lab: str, r: dict, out: Path) -> list[Path]:
     return files
 
 
-def write(lab_name: str, png: Path | None = None, out: Path | None = None) -> str:
+def write(lab_name: str, png: Path | None = None, out: Path | None = None, measure: bool = True) -> str:
     """Measure, write the report (default labs/<lab>/report.md), optionally the plots."""
     lab = config.load(lab_name)
     if lab.report.get("kind") == "upset":   # labs 5, 6 (labs/seq_report.py)
         from . import seq_report
-        return seq_report.write(lab, out)
+        return seq_report.write(lab, out, measure)
     wd = paths.BUILD / "lab-report" / lab_name
     for t in lab.targets.values():
         libcell.gds(t.reference)   # FileNotFoundError: run slewlab build first

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import paths
 from ..generator import netlist as gnet
-from ..seq import capture, extracted, hardness as H, spec as S
+from ..seq import capture, extracted, hardness as H, spec as S, upset
 from ..seq.strike import Strike
 from ..verify.tools import pdk_path
 from ..views import characterize as ch, liberty as lb, liberty_seq as LS
@@ -59,10 +59,12 @@ def _fc(o) -> str:
     return f"> {o.survived_fc:.0f} (none)" if o.upset_fc is None else f"{o.critical_fc:.1f}"
 
 
-def _state(o) -> str:
+def _state(o, ff: bool = False) -> str:
+    """Struck nodes, held value, and the clock: a latch's gate open/closed, a flip-flop's
+    clock high (master holding, slave open) or low (master open, slave holding)."""
     i = o.info
-    gate = "open" if i["clock"] == 1 else "closed"
-    return f"{'+'.join(i['nodes'])} | {i['value']} | {gate}"
+    clock = ("high" if i["clock"] else "low") if ff else ("open" if i["clock"] else "closed")
+    return f"{'+'.join(i['nodes'])} | {i['value']} | {clock}"
 
 
 def charge_check(res: dict) -> float:
@@ -149,14 +151,14 @@ def lab5(lab: config.Lab, wd: Path) -> dict:
     return r
 
 
-def _outcome_rows(rs: dict[str, dict], key: str) -> list[str]:
+def _outcome_rows(rs: dict[str, dict], key: str, ff: bool = False) -> list[str]:
     corners = list(rs)
     keys = list(rs[corners[0]][key])
-    L = ["| nodes | value | gate | " + " | ".join(f"{c} (fC)" for c in corners) + " |",
+    L = [f"| nodes | value | {'clock' if ff else 'gate'} | " + " | ".join(f"{c} (fC)" for c in corners) + " |",
          "|---|---|---|" + "---|" * len(corners)]
     for k in keys:
         o0 = rs[corners[0]][key][k]
-        L.append(f"| {_state(o0)} | " + " | ".join(_fc(rs[c][key][k]) for c in corners) + " |")
+        L.append(f"| {_state(o0, ff)} | " + " | ".join(_fc(rs[c][key][k]) for c in corners) + " |")
     return L
 
 
@@ -310,8 +312,8 @@ def lab6_md(lab: config.Lab, r: dict) -> str:
     L += [f"## Single-node strikes on the flip-flops (clock held high or low after a capture)", "",
           f"Charges {r['search']['charges'][0]:g} x {r['search']['ratio']:g}^k up to "
           f"{r['search']['q_max_fc']:g} fC, then bisection.", "",
-          f"### {b['plain']}", ""] + _outcome_rows(rs, "plain") + ["", f"### {b['dice']}", ""]
-    L += _outcome_rows(rs, "dice") + [""]
+          f"### {b['plain']}", ""] + _outcome_rows(rs, "plain", True) + ["", f"### {b['dice']}", ""]
+    L += _outcome_rows(rs, "dice", True) + [""]
     phases = sorted({o.info["phase"] for o in next(iter(rs.values()))["sweep"].values()})
     L += [f"## {b['voted']}: upset sweep", "",
           f"One strike of {r['sweep_fc']:g} fC on each of the {n_nodes} storage nodes (master and slave "
@@ -346,15 +348,32 @@ def _jsonable(r):
     return r
 
 
-def write(lab: config.Lab, out: Path | None = None) -> str:
+def _outcomes(d):
+    """figures.json back into Outcomes (dicts with the Outcome fields)."""
+    if isinstance(d, dict) and {"key", "upset_fc", "survived_fc"} <= d.keys():
+        return upset.Outcome(d["key"], d["upset_fc"], d["survived_fc"], d["integrated_fc"], d["info"],
+                             tuple(d["node_v"]))
+    if isinstance(d, dict):
+        return {k: _outcomes(v) for k, v in d.items()}
+    return d
+
+
+def markdown(lab: config.Lab, r: dict) -> str:
+    return lab5_md(lab, r) if lab.name.startswith("lab5") else lab6_md(lab, r)
+
+
+def write(lab: config.Lab, out: Path | None = None, measure: bool = True) -> str:
+    """Measure (or, measure=False, re-read build/lab-report/<lab>/figures.json) and write
+    the report."""
     wd = paths.BUILD / "lab-report" / lab.name
     wd.mkdir(parents=True, exist_ok=True)
-    if lab.name.startswith("lab5"):
-        r = lab5(lab, wd)
-        text = lab5_md(lab, r)
-    else:
-        r = lab6(lab, wd)
-        text = lab6_md(lab, r)
+    fig = wd / "figures.json"
+    if measure:
+        r = lab5(lab, wd) if lab.name.startswith("lab5") else lab6(lab, wd)
+        fig.write_text(json.dumps(_jsonable(r), indent=1))
+    elif not fig.exists():
+        raise FileNotFoundError(f"{fig} missing: run `slewlab lab-report {lab.name}` first")
+    r = _outcomes(json.loads(fig.read_text()))
+    text = markdown(lab, r)
     Path(out or lab.folder / "report.md").write_text(text + "\n")
-    (wd / "figures.json").write_text(json.dumps(_jsonable(r), indent=1))
     return text
