@@ -95,8 +95,8 @@ At 50 ps clock and data slews and 5 fF on Q, in ps (setup/hold: D rising / falli
 
 | cell | corner | setup | hold | clock-to-Q rise / fall | min pulse high / low |
 |---|---|---|---|---|---|
-| slewlab_dlat_1 | tt_025C_1v80 | not characterised | | | |
-| slewlab_dlat_1 | ss_100C_1v60 | not characterised | | | |
-| slewlab_dicelat_1 | tt_025C_1v80 | not characterised | | | |
-| slewlab_dicelat_1 | ss_100C_1v60 | not characterised | | | |
+| slewlab_dlat_1 | tt_025C_1v80 | 116 / 131 | -99 / -115 | 125 / 185 | 102 / - |
+| slewlab_dlat_1 | ss_100C_1v60 | 172 / 195 | -149 / -170 | 189 / 277 | 153 / - |
+| slewlab_dicelat_1 | tt_025C_1v80 | 108 / 150 | -96 / -142 | 108 / 131 | 86 / - |
+| slewlab_dicelat_1 | ss_100C_1v60 | 160 / 205 | -146 / -194 | 162 / 196 | 125 / - |
 

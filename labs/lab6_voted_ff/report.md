@@ -106,10 +106,10 @@ At 50 ps clock and data slews and 5 fF on Q, in ps (setup/hold: D rising / falli
 
 | cell | corner | setup | hold | clock-to-Q rise / fall | min pulse high / low |
 |---|---|---|---|---|---|
-| slewlab_dff_1 | tt_025C_1v80 | not characterised | | | |
-| slewlab_dff_1 | ss_100C_1v60 | not characterised | | | |
-| slewlab_dicedff_1 | tt_025C_1v80 | not characterised | | | |
-| slewlab_dicedff_1 | ss_100C_1v60 | not characterised | | | |
-| slewlab_tmrdff_1 | tt_025C_1v80 | not characterised | | | |
-| slewlab_tmrdff_1 | ss_100C_1v60 | not characterised | | | |
+| slewlab_dff_1 | tt_025C_1v80 | 51 / 100 | -39 / -30 | 216 / 200 | 98 / 131 |
+| slewlab_dff_1 | ss_100C_1v60 | 81 / 146 | -63 / -38 | 327 / 300 | 156 / 179 |
+| slewlab_dicedff_1 | tt_025C_1v80 | 55 / 104 | -52 / -100 | 281 / 289 | 158 / 197 |
+| slewlab_dicedff_1 | ss_100C_1v60 | 94 / 147 | -86 / -138 | 417 / 430 | 234 / 280 |
+| slewlab_tmrdff_1 | tt_025C_1v80 | 55 / 104 | -52 / -100 | 373 / 375 | 157 / 197 |
+| slewlab_tmrdff_1 | ss_100C_1v60 | 94 / 147 | -87 / -139 | 557 / 562 | 233 / 280 |
 
