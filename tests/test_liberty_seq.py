@@ -9,6 +9,8 @@ from slewlab.seq import spec as S
 from slewlab.views import characterize as ch, characterize_seq as cs, liberty as lb
 from slewlab.views import liberty_seq as LS, libcheck_seq as LC
 
+from test_liberty import _once
+
 CORNERS = list(ch.CORNERS)
 SEQ = S.seq_cells()
 RESIM_TOL = 0.10
@@ -53,10 +55,11 @@ def test_content(corner):
                 assert all(row[j + 1] > row[j] for row in tab.values for j in range(6)), (name, k)
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture(scope="session")
 def measured(tmp_path_factory):
-    wd = tmp_path_factory.mktemp("seq_offgrid")
-    return {c: LC.offgrid(c, SEQ, wd / c, jobs=2) for c in CORNERS}
+    """Off-grid runs once per session, shared by the xdist workers (test_liberty's lock)."""
+    return _once(tmp_path_factory, "seq_offgrid",
+                 lambda d: {c: LC.offgrid(c, SEQ, d / c, jobs=2) for c in CORNERS})
 
 
 @pytest.mark.parametrize("corner", CORNERS)
