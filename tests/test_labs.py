@@ -17,7 +17,7 @@ REF_FILE = paths.ROOT.parent / "shared" / "references" / "001_e8f7b8d19292ca1f.t
 
 
 def test_labs_listed():
-    assert config.names() == ["lab1_inverter", "lab2_nand_nor"]
+    assert config.names() == ["lab1_inverter", "lab2_nand_nor", "lab5_dice_latch", "lab6_voted_ff"]
     r = subprocess.run([sys.executable, "-m", "slewlab.cli", "labs"], capture_output=True, text=True)
     assert r.returncode == 0
     assert "lab1_inverter" in r.stdout and "lab2_nand_nor" in r.stdout
