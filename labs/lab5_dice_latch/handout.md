@@ -43,7 +43,7 @@ the other nodes round). Q is buffered from X1.
 
 ## Tasks
 
-1. Run `slewlab lab-report lab5_dice_latch` (about 20 minutes on 3 cores) and read
+1. Run `slewlab lab-report lab5_dice_latch` (6 minutes with one ngspice process, SLEWLAB_JOBS=1; default 3) and read
    `labs/lab5_dice_latch/report.md`: the ordinary latch's critical charge per node, stored
    value and gate state, at tt and ss; the DICE's single-node strikes up to 1000 fC; the
    pair strikes. Explain from the schematic why the ordinary latch's M holding 1 is more
