@@ -108,8 +108,7 @@ def test_liberty_content(corner):
     assert float(lib.attrs["nom_voltage"]) == vdd and float(lib.attrs["nom_temperature"]) == temp
     assert lib.attrs["default_operating_conditions"] == corner
     cells = {c.name: c for c in lib.find("cell")}
-    skipped = sequential.split(ch.logic_cells())[1] if sequential.hook() is None else []
-    assert sorted(cells) == [n for n in paths.cell_names() if n not in skipped]
+    assert sorted(cells) == [n for n in paths.cell_names() if paths.kind(n) != "seq"]
     for name, c in cells.items():
         assert float(c.attrs["area"]) > 0
         assert sorted(p.name for p in c.find("pg_pin")) == ["VGND", "VNB", "VPB", "VPWR"]

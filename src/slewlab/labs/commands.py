@@ -59,7 +59,8 @@ def cmd_lab_report(args) -> int:
                   f"{n} with {args.load:g}", file=sys.stderr)
             return USAGE
     for n in names:
-        text = report.write(n, png=Path(args.png) if args.png else None, load_ff=args.load)
+        text = report.write(n, png=Path(args.png) if args.png else None, load_ff=args.load,
+                            measure=not args.reuse)
         print(text)
     return 0
 
@@ -85,4 +86,6 @@ def add_parsers(sub) -> None:
     r.add_argument("--png", metavar="DIR", help="also draw delay-vs-fanout plots (needs matplotlib)")
     r.add_argument("--load", type=float, metavar="FF", help="lab 4: another load in fF (report written "
                    "to build/lab-report/lab4_voter/, the committed report is left alone)")
+    r.add_argument("--reuse", action="store_true", help="labs 5, 6: rewrite the report from the last "
+                   "measurement (build/lab-report/<lab>/figures.json), e.g. after `slewlab liberty-seq`")
     r.set_defaults(func=cmd_lab_report)

@@ -313,7 +313,10 @@ def run_checks(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> li
 def sim_checks(lab: config.Lab):
     """check_delay, or the lab's own simulation checks: [grade] checks = "x" names the
     module labs/grade_x.py, whose check() (on the trainee's R+C extraction) returns a
-    list of Checks (labs 3 and 4)."""
+    list of Checks (labs 3 and 4); sequential labs use labs/seq_checks.py."""
+    if lab.grade.get("kind") == "sequential":      # labs 5, 6
+        from . import seq_checks
+        return lambda lab, tgt, lay, wd: seq_checks.run(lab, tgt, lay, extract(lay, tgt.pins, wd / "ext", "rc"), wd)
     name = lab.grade.get("checks")
     if not name:
         return lambda lab, tgt, lay, wd: [check_delay(lab, tgt, lay, wd)]

@@ -242,65 +242,21 @@ class Run:
 def generate(jobs: int = os.cpu_count() or 2, outdir: Path = VIEWS, build: Path = paths.BUILD,
              workdir: Path | None = None, log=print) -> Run:
     t0 = time.perf_counter()
+    # latches and flip-flops have their own files (views/liberty_seq.py, `slewlab liberty-seq`)
     corners = list(ch.CORNERS)
-    names = paths.cell_names()
-    logic, seq = sequential.split([n for n in names if paths.kind(n) == "logic"])
+    names = [n for n in paths.cell_names() if paths.kind(n) != "seq"]
+    logic = [n for n in names if paths.kind(n) == "logic"]
     chars = ch.characterize(logic, corners, jobs, workdir, build, log=log)
     max_cap = limits.max_capacitance(chars, ch.SLEW_MAX_NS)
-    extra = _sequential_cells(seq, corners, jobs, workdir, build, log)
-    names = [n for n in names if n not in seq or n in extra[corners[0]]]
     areas = {n: cell_area(n, build) for n in names}
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     files = []
     for corner in corners:
         p = lib_path(corner, outdir)
-        p.write_text(library_text(corner, chars[corner], areas, max_cap, extra[corner]))
+        p.write_text(library_text(corner, chars[corner], areas, max_cap))
         files.append(p)
     return Run(files, time.perf_counter() - t0, ch.ngspice_processes(logic, corners), chars)
-
-
-def _sequential_cells(seq: list[str], corners: list[str], jobs: int, workdir, build: Path,
-                      log) -> dict[str, dict[str, list[str]]]:
-    """Cell groups of the sequential cells per corner, from the sequential characteriser."""
-    empty = {c: {} for c in corners}
-    if not seq:
-        return empty
-    hook = sequential.hook()
-    if hook is None:
-        (log or print)(sequential.skip_message(seq))
-        return empty
-    wd = Path(workdir or build / "liberty") / "seq"
-    got = hook(seq, corners, jobs, wd, build, log)
-    for c in corners:
-        if sorted(got.get(c, {})) != sorted(seq):
-            raise ValueError(f"sequential characteriser returned {sorted(got.get(c, {}))} at {c}, "
-                             f"expected {seq}")
-    return got
-
-
-# --------------------------------------------------------------------------- reader
-
-
-@dataclass
-class Group:
-    kind: str
-    name: str
-    attrs: dict = field(default_factory=dict)      # simple attribute -> value string
-    complex: dict = field(default_factory=dict)    # complex attribute -> list of arg strings
-    groups: list = field(default_factory=list)
-
-    def find(self, kind: str, name: str | None = None) -> list["Group"]:
-        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
-
-    def one(self, kind: str, name: str | None = None) -> "Group":
-        gs = self.find(kind, name)
-        if len(gs) != 1:
-            raise ValueError(f"{self.kind} {self.name}: {len(gs)} groups {kind} {name or ''}")
-        return gs[0]
-
-
-_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
 
 
 def parse(text: str) -> Group:
