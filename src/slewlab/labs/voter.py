@@ -78,13 +78,6 @@ def textbook_plan(s: Setup, load_ff: float | None = None, n: int | None = None,
 # ---------------------------------------------------------------------- the reference cell
 
 
-def _fingers(units: int) -> list[tuple[float, float]]:
-    """(n, p) widths of the fingers of an inverter of `units` x the unit: pairs at 2x
-    (n 1.08 / p 2.16, the widest even multiple a row finger holds) and one 1x if odd."""
-    two = (2 * N_UNIT_W, 2 * P_UNIT_W)
-    return [two] * (units // 2) + [(N_UNIT_W, P_UNIT_W)] * (units % 2)
-
-
 def stage_units(p: sizing.Plan) -> list[int]:
     """Whole unit sizes of the inverter stages (stage 2 onwards), at least 1."""
     return [max(1, math.floor(u + 0.5)) for u in p.units[1:]]
@@ -96,7 +89,8 @@ def cell_name(p: sizing.Plan) -> str:
 
 def schematic(p: sizing.Plan, mirror_spice: Path, mirror_cell: str, load_ff: float) -> str:
     """The reference voter cell: the mirror stage of `mirror_cell` (its devices copied,
-    its output inverter dropped) and the plan's inverters, one device per finger."""
+    its output inverter dropped) and the plan's inverters, one device pair per stage (the
+    generator folds each into the fingers the row holds)."""
     name = cell_name(p)
     pr = mirror.predict(mirror_cell)
     inputs = list(pr["cin_units"])
@@ -108,15 +102,14 @@ def schematic(p: sizing.Plan, mirror_spice: Path, mirror_cell: str, load_ff: flo
          f"* sized by logical effort (src/slewlab/labs/sizing.py, `slewlab lab-report lab4_voter`):",
          f"* F = {p.F:.1f}, N* = {p.n_star:.2f}, N = {p.n}, f = {p.f:.2f}; stage sizes (x unit inverter) "
          + ", ".join(str(u) for u in units) + ".",
-         f"* Stage 1 is the mirror stage of {mirror_cell} (output v1); fingers: n <= 1.08, p <= 2.16 um.",
+         f"* Stage 1 is the mirror stage of {mirror_cell} (output v1).",
          f".subckt {name} A B C VGND VNB VPB VPWR X"]
     for t in devs:   # the mirror stage's output net becomes v1
         L.append(" ".join("v1" if k in (1, 3) and x == pr["stage_output"] else x for k, x in enumerate(t)))
     for k, u in enumerate(units):
         a, y = nets[k], nets[k + 1]
-        for j, (wn, wp) in enumerate(_fingers(u)):
-            L.append(f"XMN{k + 2}_{j} {y} {a} VGND VNB sky130_fd_pr__nfet_01v8 w={wn:.2f} l=0.15")
-            L.append(f"XMP{k + 2}_{j} {y} {a} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={wp:.2f} l=0.15")
+        L.append(f"XMN{k + 2} {y} {a} VGND VNB sky130_fd_pr__nfet_01v8 w={u * N_UNIT_W:.2f} l=0.15")
+        L.append(f"XMP{k + 2} {y} {a} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={u * P_UNIT_W:.2f} l=0.15")
     L.append(".ends")
     return "\n".join(L) + "\n"
 
