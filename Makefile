@@ -29,8 +29,9 @@ build: setup
 lef: cells
 	$(BIN)/slewlab lef
 
-test: cells
-	$(BIN)/python -m pytest -q -n $(JOBS)
+# setup, generation and the suite, each timed (tests/run_stages.sh prints the table)
+test:
+	./tests/run_stages.sh
 
 # the suite alone, on the cells already built (.ci/run times setup, cells and suite apart)
 .PHONY: suite
