@@ -72,14 +72,16 @@ def pins(cell: gdstk.Cell, shapes: list[tuple[str, Rect]], access: dict) -> None
                 label(cell, tech.LI_LABEL, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
 
 
-def npc(width: int) -> gdstk.Polygon:
-    """One npc band over the gate line, full width: every poly licon is in it (npc.5)."""
-    return rect(tech.NPC, 0, T.NPC_Y0, width, T.NPC_Y1)
+def npc(width: int, shapes: list[tuple[str, Rect]] = ()) -> gdstk.Polygon:
+    """One npc band over the gate line, full width, down to the lowest poly licon when a
+    cell contacts gates below the line too: every poly licon is in it (npc.5)."""
+    y0 = min([T.NPC_Y0] + [r.y0 - tech.NPC_LICON_ENC for _, r in shapes if r.layer == "pcon"])
+    return rect(tech.NPC, 0, y0, width, T.NPC_Y1)
 
 
 def logic_cell(name: str, st: Static, shapes: list[tuple[str, Rect]], access: dict) -> gdstk.Cell:
     cell = gdstk.Cell(name)
-    cell.add(*frame(st.width), *implants(st.width), npc(st.width))
+    cell.add(*frame(st.width), *implants(st.width), npc(st.width, shapes))
     cell.add(*(shape(r) for _, r in shapes))
     pins(cell, shapes, access)
     power_labels(cell, st.width)

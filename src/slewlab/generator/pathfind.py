@@ -19,7 +19,8 @@ MIN_ACCESS = 2
 
 COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
 ROUNDS = 100
-CONTACT_TRIES = 8
+CONTACT_TRIES = 4
+STALL = 20          # rounds without fewer shared nodes before giving up
 _DEBUG = __import__("os").environ.get("SLEWLAB_PF_DEBUG")
 Key = tuple[str, int, int]          # (layer, column, row)
 
@@ -310,6 +311,7 @@ class PathFinder:
         order = sorted(self.nets.values(), key=lambda n: (len(n.cols), n.name))
         pres = 0.5
         bad: set = set()
+        best, since = None, 0
         for _ in range(ROUNDS):
             chosen: dict[int, int] = {}
             for net in order:
@@ -328,6 +330,12 @@ class PathFinder:
             if not now:
                 return self.routes, None
             bad |= set(now)
+            if best is None or len(now) < best:
+                best, since = len(now), 0
+            else:
+                since += 1
+                if since > STALL:           # no progress: give up this contact choice
+                    return None, bad
             for k in now:
                 self.hist[k] = self.hist.get(k, 0.0) + 1.0
             pres *= 1.6

@@ -1,118 +1,109 @@
-# The slewlab_tall row template
+# The slewlab_tall row template (second version)
 
 Every slewlab cell sits on one fixed template. The numbers below come from
 `src/slewlab/template.py` (cell geometry) and `src/slewlab/tech.py` (SKY130 layers and
-rules). Those two files are where the numbers are defined. If this page and the code
-disagree, the code is right. Dimensions are in µm. The code works in nm.
+rules); if this page and the code disagree, the code is right. Dimensions are in µm.
 Coordinates are cell-local: (0, 0) is the lower-left corner of the placement boundary,
-VGND runs along y = 0 and VPWR along y = 5.44.
-
-The drawing is made on request, not committed: `slewlab template-png template.png`.
-It shows a tap cell and a 2-site fill cell, rendered by KLayout with the kit's colours.
+VGND runs along y = 0 and VPWR along y = 5.44. `slewlab template-png OUT.png` draws a tap
+and a filler.
 
 ## Height, site and tracks
 
 | item | value | why |
 |---|---|---|
-| height | 5.44 = 16 × 0.34 (16 met1 tracks) | 16 tracks is the only height from 15 to 18 tracks that is also a multiple of the met3 pitch 0.68 (5.44 = 8 × 0.68). Rows of any parity therefore stay on the met3 grid. |
-| SITE | `slewlab_tall`, 0.46 × 5.44, our own name (not a kit site) | 0.46 = met2 pitch, so cell edges and pins line up with vertical met2. One site = 2 placement slots of 0.23, and one gate pitch. |
-| tech LEF | kit `sky130_fd_sc_hd__nom.tlef`, unchanged | met1 horizontal pitch 0.34, offset 0.17; met2 vertical 0.46; met3 horizontal 0.68 |
+| height | 5.44 = 16 × 0.34 (16 met1 tracks) | the only height from 15 to 18 tracks that is also a multiple of the met3 pitch (5.44 = 8 × 0.68) |
+| SITE | `slewlab_tall`, 0.46 × 5.44 | 0.46 = met2 pitch: cell edges sit on the met2 grid |
+| tech LEF | kit `sky130_fd_sc_hd__nom.tlef`, unchanged | met1 horizontal pitch 0.34 offset 0.17; met2 vertical pitch 0.46 offset 0.23 |
 
-Tracks and routing rows are the same thing: row r is at y = 0.17 + 0.34·r.
-Rows 0 (y = 0.17) and 15 (y = 5.27) lie under the rails. **Signal routing uses rows 1..14**
-(y = 0.51 … 4.93), on li1 and met1.
+Routing rows are the met1 tracks: row r is at y = 0.17 + 0.34·r; rows 1..14 (y 0.51 … 4.93)
+carry signals, rows 0 and 15 lie under the rails. met2 tracks are at x = 0.23 + 0.46·k in
+the cell as in the block (cells sit on whole sites).
 
-## Cross-section (one cell, y upward)
+## The gate line and the fingers
 
 ```
- y=5.63 ┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄ nwell top (0.19 overhang)
- y=5.44 ═════ VPWR met1 0.48 (5.20..5.68), li1 0.17, mcon every site ═════
-        row 15 (under rail)
- y=5.055 ─── top of every p diffusion (PD1)
-          p fingers grow DOWN, max 2.185 wide        psdm, hvtp, nwell (VPB)
- y=2.87  ─── lowest p diffusion bottom (PD0_MIN)
- y=2.735 ┐  npc band; row 7 (y=2.55) = p-side gate contacts
- y=2.29  ┼──── nwell edge = hvtp edge (psdm from 2.745, nsdm to 1.705) ──────────────────
-         │  row 5 (y=1.87) = n-side gate contacts
- y=1.685 ┘
- y=1.58  ─── highest n diffusion top (ND1_MAX)
-          n fingers grow UP, max 1.195 wide         nsdm, substrate (VNB)
- y=0.385 ─── bottom of every n diffusion (ND0)
-        row 0 (under rail)
- y=0     ═════ VGND met1 0.48 (-0.24..0.24), li1 0.17, mcon every site ═════
+ y=5.44  ═══ VPWR: met1 0.48 (5.20..5.68), li1 0.17, an mcon every site ═══
+         p fingers stand on PD0 = 2.29 and grow up (widest 2.915, top <= 5.205)
+ y=2.29  ─── PD0                                     psdm, hvtp (from 2.07), nwell (from 2.07)
+ y=2.165 ─── psdm / nsdm boundary (licon.9: 0.11 above the gate-line licons)
+ y=1.97  ─── GATE_Y: the gate line, where gates are contacted (npc 1.785..2.155)
+ y=1.695 ─── ND1                                     nsdm, substrate
+         n fingers hang from ND1 and grow down (widest 1.46, bottom >= 0.235)
+ y=0     ═══ VGND: met1 0.48, li1 0.17, an mcon every site ═══
 ```
 
-## Rails
-
-- met1 0.48 wide, centred on the lower (VGND) and upper (VPWR) cell edge. Half of each rail
-  lies outside the cell, so the rails of abutting rows overlap.
-- li1 0.17 wide under each met1 rail, with one mcon (0.17 square) at the centre of every
-  site (x = 0.23 + 0.46·k).
-
-## Wells, implants, threshold
-
-- **nwell** from y = 2.29 to the top edge, extended 0.19 beyond the cell on the left, right
-  and top (as the kit draws it). It covers the full cell width, so the nwells of abutting
-  cells merge.
-- **VPB = the nwell, VNB = the p substrate.** No logic cell connects them to the rails.
-  They reach VPWR/VGND only through the tap cell's tap diffusion. A block's LVS reference
-  therefore needs global VPB/VNB connections.
-- **Implants**, full width: nsdm below y = 1.705 (n diffusion top 1.58 + 0.125), psdm above
-  y = 2.745 (row-7 poly licon top + licon.9 0.11). The gap keeps poly licons out of both
-  implants and, where the tap cell swaps them, keeps like implants of neighbours 0.49 apart
-  at the diagonal corner (nsdm.2/psdm.2 0.38). In the tap cell they are swapped (psdm below for the p+ tap to VGND, nsdm above for the n+ tap to VPWR).
-- **hvtp** over the whole p half (y ≥ 2.29). Every pfet is `sky130_fd_pr__pfet_01v8_hvt`.
-  Every nfet is `sky130_fd_pr__nfet_01v8`.
-- **npc** band, full width, from y = 1.685 to 2.735: it covers the licons of rows 5 and 7
-  with the 0.10 npc.5 enclosure.
-
-## Diffusion zones
-
-| | from | extends | max finger width | limit |
-|---|---|---|---|---|
-| n (nfets) | ND0 = 0.385 | up | 1.195 (top ≤ 1.58) | licon.14 to the row-5 poly contact |
-| p (pfets) | PD1 = 5.055 | down | 2.185 (bottom ≥ 2.87) | Magic's 0.235 (licon.9 + psdm.5a) to the row-7 poly licon |
-
-ND0 is set so that row-1 contacts keep the 0.04 licon enclosure. PD1 = 5.44 − ND0 mirrors it.
-**Unit (1×) devices: n 0.54, p 1.08** (a 2:1 p/n ratio).
+- The gate line is placed so that an n finger of 1.46 and a p finger of 2.915 (2:1, the
+  unit ratio) both fit with a licon between them: licon.14 (0.19) below, licon.9 + psdm.5a
+  (0.235) above. A gate's poly is only as long as its two fingers plus the 0.595 channel:
+  1x inverter poly 2.475 (the first template ran every gate rail to rail, 4.93).
+- Cells whose routing needs more room may stand their n fingers on the rail side instead
+  (`layout.ANCHORS`, tried second): then rows 3..5 above the n fingers also take gate
+  contacts, at the price of longer n gates.
+- Unit (1x) devices: n 0.54, p 1.08. 8x inverters fold into 3 fingers of 1.44 / 2.88
+  (4 sites), 16x into 6 (7 sites), both at or below the kit's area.
 
 ## Horizontal grid
 
-- **Slot** = 0.23. Slot j is centred at x = 0.115 + 0.23·j, so a site holds 2 slots.
-- Gates and diffusion contacts alternate on slots, so the **gate pitch is 0.46** (2 slots).
-- **Diffusion break**: across a break, the contacts on either side are 3 slots (0.69) apart.
-- **Edge slots stay empty.** The first contact is on slot 1, and the router does not use
-  the first or last slot. This keeps diffusion at least DIFF_S/2 = 0.135 from the cell edge,
-  so any two abutting cells keep difftap.3 (0.27) between them.
+- Contacts and gates alternate every **0.21** (contacted gate pitch 0.42 = licon 0.17 + two
+  licon-to-gate spacings of 0.05 inside `areaid.sc` (licon.11a) + gate 0.15). This is not the
+  met2 pitch: pins are placed on met2 by li1 (below).
+- A diffusion break puts contacts 0.52 apart (0.125 + difftap.3 0.27 + 0.125); the first
+  contact sits 0.26 from the cell edge, so any two cells keep difftap.3 across the joint.
+- Every layer keeps half its spacing rule from the left and right edges (li1 0.085, poly
+  0.105, met1 0.07, diffusion 0.135): cells abut in any order and orientation.
+- Diffusion licons step 0.34 away from the channel, starting at 1.45 (n) and 2.63 (p), so
+  that a contact strip's li1 ends exactly on a row's li1 box and the two channel rows
+  (5 and 6) stay free for gate contacts and horizontal li1.
 
-## Gate contacts
+## Pins (li1, on the met1 x met2 grid)
 
-- Gate contacts of n-side gates are on **row 5** (y = 1.87). Those of p-side gates are on
-  **row 7** (y = 2.55). A gate that spans both sides may use either row.
-- **Neighbouring gates (2 slots apart) must use different rows.** Two poly pads side by side
-  would be closer than poly.2 (0.21).
+- A signal pin is **all of its net's li1**: the generator draws every li1 piece of the net
+  again on the pin purpose (67/16) and labels it, and the LEF PORT lists all of them (no own
+  metal in OBS).
+- **The rule that puts pins on the grid:** the router must give every pin li1 over at least
+  2 (and tries for 4) met1-track × met2-track crossings, each able to take the block
+  router's via: the mcon square (0.17) at the crossing lies inside the pin's li1, and no
+  other net's in-cell met1 or mcon comes within reach of the via's met1 landing (0.29 × 0.23).
+  A pin's vertical li1 within 0.08 of a met2 track is widened to cover it (everything else
+  in reach is a contacted pitch away, where li.3 still holds). OpenROAD's pin access finds
+  for every pin at least 2 via access points on crossings, in all four orientations
+  (`slewlab pin-access`, `tests/test_routability.py`).
+- Power pins: VPWR/VGND on the met1 rails, VPB on the nwell, VNB on the pwell label.
 
-## Pins
+## Inside the cell
 
-Each signal pin is a vertical met1 bar on one slot spanning 3 consecutive tracks
-(rows r..r+2). It is labelled with the net name. Power pins are on the rails:
-VPWR/VGND on met1, VPB on nwell and VNB on pwell labels.
+- li1 first: contact strips, gate contacts and li1 on the routing grid (a column at every
+  contact and gate position, and one in the middle of every diffusion break; a row at every
+  met1 track). met1 only where li1 cannot do it, 0.23 wide, with its vias off rows 1 and 14
+  (the via pad would be within 0.14 of a rail). Each cell's report gives its met1 fraction.
+- Gates are contacted on the gate line (or, rail-anchored, on rows 3..5), in their own
+  column or jogged one half-pitch to a contact column; gates of one net in neighbouring
+  columns are joined by a poly strap.
 
-## Latch-up and taps
+## Wells, implants, threshold
 
-- Every diffusion must lie within 15 µm of a tap (Magic full DRC, LU.2 / LU.3).
-- The tap cell is 2 sites (0.92) wide. Its p+ tap (y 0.385..1.58) goes to VGND and its
-  n+ tap (y 2.87..5.055) to VPWR.
-- **Place a tap cell at least every 28.16 µm in a row** (2 × 15 − 2 × 0.92; this is the
-  distance between taps).
-- Lone cells fail nwell.4 / LU.2 / LU.3. Check cells placed between tap cells.
-- Fill cells contain only the rails, nwell and labels. They keep rails and wells
-  continuous across a gap.
+- **nwell** from y = 2.07 to the top edge + 0.19, and 0.19 past the left and right edges.
+  VPB is the nwell and VNB the substrate; logic cells do not tie them: the tap does.
+- **nsdm** below 2.165 (to −0.19) and **psdm** above it (to 5.63), full width.
+- **hvtp** from 2.07 to 5.44, full width, in every cell — logic, tap and filler — so that
+  it continues through any arrangement (the first template's taps and fillers had none).
+- **npc** over the gate line, full width (1.785..2.155); a rail-anchored cell widens it down
+  to its lowest gate-contact row.
+
+## Tap and fill
+
+- The tap cell is one site. Its p+ tap (y 0.315..1.66) goes to VGND, its n+ tap
+  (2.67..5.125) to VPWR. Its swapped implants sit inside: along the top and bottom edges it
+  keeps the logic cells' implant (nsdm at the bottom, psdm at the top), and each swapped
+  implant stays nsdm.2/psdm.2 (0.38) from a neighbour's like implant, so taps, fillers and
+  logic cells may meet at any corner.
+- **Place a tap at least every 29.08 µm** (2 × 15 − 2 × 0.46: every diffusion within the
+  15 µm of LU.2/LU.3).
+- Fill cells carry rails, nwell, implants and hvtp only.
 
 ## Abutment and orientation
 
-- Cells abut at their placement boundary (prBoundary, layer 235/4). Wells, implants, hvtp,
-  npc and rails are full width, so they merge across the joint.
-- Rows alternate and are flipped about the x axis (MX), so neighbouring rows share a
-  VPWR or VGND rail.
-- A cell may also be mirrored in x (about the y axis). The LEF states `SYMMETRY X Y`.
+Cells abut at their placement boundary (235/4). Rows alternate flipped (MX) and share a rail;
+cells may be mirrored (MY). The LEF states `SYMMETRY X Y`. The test arrays place every cell
+between taps, next to its mirror image in three rows, and all cells in staggered rows whose
+taps and fillers move one site from row to row.
