@@ -14,6 +14,7 @@ from .netlist import NetlistError
 ORDER_TRIES = 2         # orders tried per folding and break count
 PLACEMENTS = 3          # placements, narrowest first, that routing tries
 OFFSETS = 2             # x offsets (met2 alignment) tried per placement
+TRIES = (4, 12)         # of those, tried on li1 alone, then with met1
 EXTRA_BREAKS = 2        # then placements with up to this many more diffusion breaks
 
 
@@ -102,8 +103,8 @@ def _route(sub: netlist.Subckt):
     last = None
     tries = [(pl, anchor, x0) for pl in _placements(sub)[:PLACEMENTS] for anchor in layout.ANCHORS
              for x0 in _x0_candidates(pl, sub.ports)[:OFFSETS]]
-    for layers in route.PHASES:
-        for pl, anchor, x0 in tries:
+    for layers, n in zip(route.PHASES, TRIES):
+        for pl, anchor, x0 in tries[:n]:
             st = layout.realize(pl, x0, sub.ports, anchor)
             try:
                 return pl, st, route.solve(st, sub.ports, phases=(layers,))

@@ -26,7 +26,8 @@ MIN_ACCESS = 2          # via access points a pin must have
 _DEBUG = __import__("os").environ.get("SLEWLAB_PF_DEBUG")
 WANT_ACCESS = 4         # more are rewarded up to this many
 ACCESS_BONUS = 300      # cost of each access point below WANT_ACCESS
-DET_TIME = 20.0         # deterministic-time budget of one solve
+DET_TIME = 20.0         # deterministic-time budget of one solve from the negotiated start
+FIRST_TIME = 3.0        # the solver alone, before any negotiation
 WINDOW = 4              # columns a net may stray beyond its terminals
 COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
 VIA_PAD = (145, 115)    # the block router's met1 landing on an mcon (kit L1M1_PR)
@@ -506,11 +507,19 @@ def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PH
             if n.pin:
                 model.access(n)
         model.objective()
-        routes = PathFinder(grid, cs, nets, layers, st.width).run()
-        if _DEBUG:
-            print("pathfinder", layers, "ok" if routes else "none")
-        model.hint(routes)
-        solver, status = _solve(model, det_time)
+        # the solver alone first, briefly: it proves most infeasible cases in a moment
+        # and routes the simple cells; the negotiated routing is its start otherwise
+        solver, status = _solve(model, FIRST_TIME)
+        if status == cp_model.INFEASIBLE:
+            continue
+        if status == cp_model.FEASIBLE:          # found, not proven: the full budget
+            solver, status = _solve(model, det_time)
+        elif status != cp_model.OPTIMAL:
+            routes = PathFinder(grid, cs, nets, layers, st.width).run()
+            if _DEBUG:
+                print("pathfinder", layers, "ok" if routes else "none")
+            model.hint(routes)
+            solver, status = _solve(model, det_time)
         bound = solver.BestObjectiveBound()
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             values, cost = solver, solver.ObjectiveValue()
