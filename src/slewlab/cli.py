@@ -1,5 +1,6 @@
 """slewlab command line: build the library (generate, verify, summarise)."""
 import argparse
+import multiprocessing
 import os
 import sys
 import time
@@ -27,7 +28,9 @@ def _cells(names: list[str]) -> list[str]:
 def generate_all(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
     """Generate every cell in parallel, printing one line per cell as it finishes."""
     out = {}
-    with ProcessPoolExecutor(jobs) as ex:
+    # spawned, not forked: a child forked from a parent that loaded OR-Tools can wait
+    # forever on a lock the parent held (seen: workers asleep on a futex)
+    with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as ex:
         futs = {ex.submit(gen.generate, n): n for n in names}
         for i, f in enumerate(as_completed(futs), 1):
             res = f.result()

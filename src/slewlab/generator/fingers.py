@@ -9,6 +9,7 @@ from .. import tech
 from .netlist import Device, NetlistError, Subckt
 
 GRID = 5  # nm manufacturing grid
+MIN_FINGER = tech.CONT + 2 * tech.LICON_DIFF_ENC1   # a finger that still takes a licon (licon.5c)
 
 
 @dataclass(frozen=True)
@@ -59,6 +60,13 @@ def finger_count(w: int, w_max: int, even: bool) -> int:
     return nf
 
 
+def _pair_count(dn: Device, dp: Device, even: bool) -> int:
+    """One finger count for an n and a p device on the same poly lines."""
+    nf = max(finger_count(dn.w, T.WN_MAX, even), finger_count(dp.w, T.WP_MAX, even))
+    return next(k for k in range(nf, 128) if _divides(dn.w, k) and _divides(dp.w, k)
+                and (not even or k % 2 == 0 or k == 1))
+
+
 def _fingers(dev: Device, nf: int) -> list[Finger]:
     w = dev.w // nf
     # alternate orientation so that neighbouring fingers share a diffusion node
@@ -89,9 +97,9 @@ def columns(sub: Subckt, prefer_even: bool = True) -> list[Column]:
             continue
         ps.remove(dp)
         even = prefer_even and (_fold_even(dn, T.WN_UNIT) or _fold_even(dp, T.WP_UNIT))
-        nf = max(finger_count(dn.w, T.WN_MAX, even), finger_count(dp.w, T.WP_MAX, even))
-        nf = next(k for k in range(nf, 128) if _divides(dn.w, k) and _divides(dp.w, k)
-                  and (not even or k % 2 == 0 or k == 1))
+        nf = _pair_count(dn, dp, even)
+        if min(dn.w, dp.w) // nf < MIN_FINGER:      # folding for shared drains went too far
+            nf = _pair_count(dn, dp, False)
         cols += [Column(fn, fp) for fn, fp in zip(_fingers(dn, nf), _fingers(dp, nf))]
     for dp in ps:
         lone_p += _fingers(dp, finger_count(dp.w, T.WP_MAX,
