@@ -169,7 +169,7 @@ def _diff_terms(pl: Placement, x0: int, ports: set[str], anchor: str) -> list[Di
         if (net == "VGND" and side == "p") or (net == "VPWR" and side == "n"):
             raise NetlistError(f"{net} on a {side} diffusion is not supported by the template")
         ys = licon_ys(side, w, anchor)
-        terms.append(DiffTerm(net, x, side, ys, _strip(net, x, side, ys, net in ports)))
+        terms.append(DiffTerm(net, x, side, ys, _strip(net, x, side, ys, net in ports and net not in POWER)))
     return terms
 
 

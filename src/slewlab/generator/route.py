@@ -429,10 +429,6 @@ def _draw(model: _Model, solver) -> list[tuple[str, Rect]]:
             if solver.Value(v):
                 c = tech.CONT // 2
                 out.append((n.name, Rect("mcon", g.xs[i] - c, T.row_y(r) - c, g.xs[i] + c, T.row_y(r) + c)))
-                # li1 under a via, landscape like the kit's via: li.6 even where nothing
-                # else of the net's li1 meets it (its row neighbours hold no other net)
-                pad = c + tech.LI_LICON_ENC1
-                out.append((n.name, Rect("li", g.xs[i] - pad, T.row_y(r) - h, g.xs[i] + pad, T.row_y(r) + h)))
     out += _fill_pairs(model, solver)
     for k, c in enumerate(model.cs):
         if solver.Value(model.cv[k]):
