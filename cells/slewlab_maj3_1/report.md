@@ -2,6 +2,6 @@
 
 - size: 7 sites = 3.22 x 5.44 um (17.5168 um^2)
 - diffusion breaks: 0
-- placement: optimal; routing (li+m1): gap 72.2%
-- met1 inside the cell: 27.1% of the interior
-- pin access (via points on met1 x met2 track crossings): A 4, B 4, C 4, X 5
+- placement: optimal; routing (li+m1): gap 63.1%
+- met1 inside the cell: 17.6% of the interior
+- pin access (via points on met1 x met2 track crossings): A 4, B 4, C 4, X 4
