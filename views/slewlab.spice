@@ -10,6 +10,14 @@ XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
 XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
 .ends
 
+* slewlab_buf_16: buffer, 4x inverter driving a 16x inverter (stage effort <= 4)
+.subckt slewlab_buf_16 A VGND VNB VPB VPWR X
+XMN1 An A VGND VNB sky130_fd_pr__nfet_01v8 w=2.16 l=0.15
+XMP1 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=4.32 l=0.15
+XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=8.64 l=0.15
+XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=17.28 l=0.15
+.ends
+
 * slewlab_buf_2: buffer, 1x inverter driving a 2x inverter (stage effort <= 4)
 .subckt slewlab_buf_2 A VGND VNB VPB VPWR X
 XMN1 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
@@ -56,10 +64,24 @@ XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
 .ends
 
+* slewlab_inv_16: inverter, 16x drive (1x = n 0.54 / p 1.08 um): the tall template's
+* reason, wide fingers (6 fingers of n 1.44 / p 2.88)
+.subckt slewlab_inv_16 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=8.64 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=17.28 l=0.15
+.ends
+
 * slewlab_inv_2: inverter, 2x drive (1x = n 0.54 / p 1.08 um)
 .subckt slewlab_inv_2 A VGND VNB VPB VPWR Y
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+.ends
+
+* slewlab_inv_32: inverter, 32x drive (1x = n 0.54 / p 1.08 um), the last stage of lab 4's
+* voter chain; the generator folds it into wide fingers
+.subckt slewlab_inv_32 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=17.28 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=34.56 l=0.15
 .ends
 
 * slewlab_inv_4: inverter, 4x drive (1x = n 0.54 / p 1.08 um)
@@ -72,6 +94,54 @@ XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=4.32 l=0.15
 .subckt slewlab_inv_8 A VGND VNB VPB VPWR Y
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=4.32 l=0.15
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=8.64 l=0.15
+.ends
+
+* slewlab_maj3_1: 3-input majority X = A.B + C.(A + B), a mirror stage and an output inverter.
+* Mirror stage (inverting, output xb): the n and p networks have the same shape,
+*   series branch  xb - A - (ns|ps) - B - rail     (A next to xb, B next to the rail)
+*   carry branch   xb - C - (nc|pc) - (A || B) - rail (C next to xb, A and B at the rail)
+* C is the only input with one device per network; placing it next to xb leaves two
+* drains on xb per network (A's and C's) instead of three. Every mirror device is the
+* unit size (n 0.54, p 1.08): two in series give half the unit inverter's drive, so the
+* stage's input A carries 2x the unit inverter's input capacitance (logical effort 4).
+* Output inverter: 1x (n 0.54 / p 1.08), stage effort about 2 from the mirror stage.
+.subckt slewlab_maj3_1 A B C VGND VNB VPB VPWR X
+XMNA1 xb A ns VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNB1 ns B VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNC xb C nc VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNA2 nc A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNB2 nc B VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPA1 xb A ps VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPB1 ps B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPC xb C pc VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPA2 pc A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPB2 pc B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMNX X xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPX X xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+.ends
+
+* slewlab_maj3_2: 3-input majority X = A.B + C.(A + B), a mirror stage and an output inverter.
+* Mirror stage (inverting, output xb): the n and p networks have the same shape,
+*   series branch  xb - A - (ns|ps) - B - rail     (A next to xb, B next to the rail)
+*   carry branch   xb - C - (nc|pc) - (A || B) - rail (C next to xb, A and B at the rail)
+* C is the only input with one device per network; placing it next to xb leaves two
+* drains on xb per network (A's and C's) instead of three. Every mirror device is the
+* unit size (n 0.54, p 1.08): two in series give half the unit inverter's drive, so the
+* stage's input A carries 2x the unit inverter's input capacitance (logical effort 4).
+* Output inverter: 2x (n 1.08 / p 2.16): the same input capacitance, twice the drive.
+.subckt slewlab_maj3_2 A B C VGND VNB VPB VPWR X
+XMNA1 xb A ns VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNB1 ns B VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNC xb C nc VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNA2 nc A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNB2 nc B VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPA1 xb A ps VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPB1 ps B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPC xb C pc VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPA2 pc A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPB2 pc B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMNX X xb VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMPX X xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
 .ends
 
 * slewlab_nand2_1: 2-input NAND, 1x: series n 2x the inverter's, parallel p equal to it

@@ -8,6 +8,13 @@ module slewlab_buf_1 (X, A);
   assign X = A;
 endmodule
 
+// slewlab_buf_16: X = A
+module slewlab_buf_16 (X, A);
+  output X;
+  input A;
+  assign X = A;
+endmodule
+
 // slewlab_buf_2: X = A
 module slewlab_buf_2 (X, A);
   output X;
@@ -52,8 +59,22 @@ module slewlab_inv_1 (Y, A);
   assign Y = ~A;
 endmodule
 
+// slewlab_inv_16: Y = !A
+module slewlab_inv_16 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+endmodule
+
 // slewlab_inv_2: Y = !A
 module slewlab_inv_2 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+endmodule
+
+// slewlab_inv_32: Y = !A
+module slewlab_inv_32 (Y, A);
   output Y;
   input A;
   assign Y = ~A;
@@ -71,6 +92,24 @@ module slewlab_inv_8 (Y, A);
   output Y;
   input A;
   assign Y = ~A;
+endmodule
+
+// slewlab_maj3_1: X = MAJ(A, B, C), mirror stage + output inverter. Stack positions: C next to the
+// mirror output, A next to it in the series branch and at the rail in the carry branch,
+// B at the rail in both
+module slewlab_maj3_1 (X, A, B, C);
+  output X;
+  input A, B, C;
+  assign X = (A & B) | (C & (A | B));
+endmodule
+
+// slewlab_maj3_2: X = MAJ(A, B, C), mirror stage + output inverter. Stack positions: C next to the
+// mirror output, A next to it in the series branch and at the rail in the carry branch,
+// B at the rail in both
+module slewlab_maj3_2 (X, A, B, C);
+  output X;
+  input A, B, C;
+  assign X = (A & B) | (C & (A | B));
 endmodule
 
 // slewlab_nand2_1: Y = !(A & B); A is the input next to the output (inner), B next to VGND

@@ -62,14 +62,19 @@ def power_labels(cell: gdstk.Cell, width: int) -> None:
     label(cell, tech.PWELL_LABEL, "VNB", x, 0)
 
 
+PIN_PURPOSE = {"li": (tech.LI_PIN, tech.LI_LABEL), "m1": (tech.MET1_PIN, tech.MET1_LABEL)}
+
+
 def pins(cell: gdstk.Cell, shapes: list[tuple[str, Rect]], access: dict) -> None:
-    """A pin is all of its net's li1: every rectangle drawn again on the pin purpose and
-    labelled, so that Magic's LEF port is the whole shape, not one piece of it."""
+    """A pin is all of its net's li1 (and met1, where the cell used some): every rectangle
+    drawn again on the pin purpose and labelled, so that the LEF port is the whole shape,
+    and none of the pin's own metal is an obstruction to the router."""
     for net in sorted(access):
         for n, r in shapes:
-            if n == net and r.layer == "li":
-                cell.add(shape(r, tech.LI_PIN))
-                label(cell, tech.LI_LABEL, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
+            if n == net and r.layer in PIN_PURPOSE:
+                pin, text = PIN_PURPOSE[r.layer]
+                cell.add(shape(r, pin))
+                label(cell, text, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
 
 
 def npc(width: int, shapes: list[tuple[str, Rect]] = ()) -> gdstk.Polygon:

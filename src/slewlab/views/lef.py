@@ -128,20 +128,24 @@ def _normalise_macro(text: str) -> str:
     return "\n".join(ln.rstrip() for ln in text.strip().splitlines()) + "\n"
 
 
-def _signal_pin_rects(cell: gdstk.Cell) -> dict[str, list[tuple[float, ...]]]:
-    """Signal pin -> every li1 pin-purpose rectangle labelled with it (the generator draws
-    and labels each piece of a pin's li1, so the port is the whole connected shape)."""
-    out: dict[str, list[tuple[float, ...]]] = {}
-    for p in cell.polygons:
-        if (p.layer, p.datatype) != tech.LI_PIN:
-            continue
-        (x0, y0), (x1, y1) = p.bounding_box()
-        for lb in cell.labels:
-            if (lb.layer, lb.texttype) == tech.LI_LABEL and lb.text not in POWER \
-                    and p.contain(lb.origin):
-                out.setdefault(lb.text, []).append((x0, y0, x1, y1))
-                break
-    return {k: sorted(set(v)) for k, v in out.items()}
+# LEF layer -> (pin purpose, label purpose) the generator draws a pin's metal on
+PIN_PURPOSES = {"li1": (tech.LI_PIN, tech.LI_LABEL), "met1": (tech.MET1_PIN, tech.MET1_LABEL)}
+
+
+def _signal_pin_rects(cell: gdstk.Cell) -> dict[str, dict[str, list[tuple[float, ...]]]]:
+    """Signal pin -> LEF layer -> every pin-purpose rectangle labelled with it (the
+    generator draws and labels each piece of a pin's metal, so the port is all of it)."""
+    out: dict[str, dict[str, list[tuple[float, ...]]]] = {}
+    for layer, (pin, text) in PIN_PURPOSES.items():
+        for p in cell.polygons:
+            if (p.layer, p.datatype) != pin:
+                continue
+            (x0, y0), (x1, y1) = p.bounding_box()
+            for lb in cell.labels:
+                if (lb.layer, lb.texttype) == text and lb.text not in POWER and p.contain(lb.origin):
+                    out.setdefault(lb.text, {}).setdefault(layer, []).append((x0, y0, x1, y1))
+                    break
+    return {k: {l: sorted(set(r)) for l, r in v.items()} for k, v in out.items()}
 
 
 def _touches(a: tuple[float, ...], b: tuple[float, ...]) -> bool:
@@ -150,14 +154,14 @@ def _touches(a: tuple[float, ...], b: tuple[float, ...]) -> bool:
 
 def _whole_ports(macro: str, pins: dict[str, list[tuple[float, ...]]]) -> str:
     """Magic writes as PORT only the pin shape under each label and the rest of the pin's
-    li1 as OBS, which forbids the router its own pin: give each signal PIN one PORT with
-    all of its li1 and drop OBS li1 rectangles that touch a pin (the same metal)."""
+    metal as OBS, which forbids the router its own pin: give each signal PIN one PORT with
+    all of its li1 and met1 and drop OBS rectangles that touch a pin (the same metal)."""
     rect = "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;"
-    for pin, rects in pins.items():
-        port = "    PORT\n      LAYER li1 ;\n" + "\n".join(rect.format(*r) for r in rects) + "\n    END\n"
+    for pin, layers in pins.items():
+        port = "    PORT\n" + "".join(f"      LAYER {l} ;\n" + "\n".join(rect.format(*r) for r in rs) + "\n"
+                                   for l, rs in sorted(layers.items())) + "    END\n"
         macro = re.sub(rf"(^  PIN {re.escape(pin)}\n(?:(?!^    PORT).)*?)(^    PORT\n.*?)(^  END {re.escape(pin)}\n)",
                        lambda m: m.group(1) + port + m.group(3), macro, flags=re.M | re.S)
-    all_pins = [r for rs in pins.values() for r in rs]
     out, layer, in_obs = [], None, False
     for line in macro.splitlines():
         w = line.split()
@@ -165,9 +169,9 @@ def _whole_ports(macro: str, pins: dict[str, list[tuple[float, ...]]]) -> str:
             in_obs = True
         elif in_obs and w[:1] == ["LAYER"]:
             layer = w[1]
-        elif in_obs and w[:1] == ["RECT"] and layer == "li1":
+        elif in_obs and w[:1] == ["RECT"] and layer in PIN_PURPOSES:
             r = tuple(float(v) for v in w[1:5])
-            if any(_touches(r, p) for p in all_pins):
+            if any(_touches(r, p) for ls in pins.values() for p in ls.get(layer, [])):
                 continue
         out.append(line)
     return "\n".join(out) + "\n"
