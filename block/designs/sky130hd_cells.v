@@ -12,3 +12,9 @@ module slewlab_nand2_2 (input A, B, output Y); (* keep *) sky130_fd_sc_hd__nand2
 module slewlab_nor2_2 (input A, B, output Y); (* keep *) sky130_fd_sc_hd__nor2_2 u (.A(A), .B(B), .Y(Y)); endmodule
 module slewlab_tiehi (output HI); (* keep *) sky130_fd_sc_hd__conb_1 u (.HI(HI), .LO()); endmodule
 module slewlab_tielo (output LO); (* keep *) sky130_fd_sc_hd__conb_1 u (.HI(), .LO(LO)); endmodule
+module slewlab_buf_16 (input A, output X); (* keep *) sky130_fd_sc_hd__buf_16 u (.A(A), .X(X)); endmodule
+module slewlab_inv_16 (input A, output Y); (* keep *) sky130_fd_sc_hd__inv_16 u (.A(A), .Y(Y)); endmodule
+// the kit's largest inverter is 16x: our 32x maps to it (the nearest drive)
+module slewlab_inv_32 (input A, output Y); (* keep *) sky130_fd_sc_hd__inv_16 u (.A(A), .Y(Y)); endmodule
+module slewlab_maj3_1 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__maj3_1 u (.A(A), .B(B), .C(C), .X(X)); endmodule
+module slewlab_maj3_2 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__maj3_2 u (.A(A), .B(B), .C(C), .X(X)); endmodule

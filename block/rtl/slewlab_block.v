@@ -7,9 +7,8 @@
 // instantiated and kept); nand2_2 / nor2_2 and the tie cells are instantiated
 // for the same reason.
 //
+// The vote is the lab 3 mirror MAJ3 (maj3_2 on bit 0, maj3_1 on the others, kept).
 // Growing the block with the lab cells (a few lines each):
-//   - voter: replace the `assign` in slewlab_block_vote by an instance of
-//     slewlab_maj3_* (one per bit, (* keep *));
 //   - TMR register: add clk, three voted flip-flops per bit in front of the
 //     voter (instances with (* keep *): Yosys merges identical registers), and
 //     give the bench a clock (tb/tb_block.v drives `clk` when the block has it).
@@ -17,8 +16,8 @@ module slewlab_block #(parameter WIDTH = 16) (
   input  [WIDTH-1:0] a, b, c,
   output [WIDTH-1:0] y,
   output             err,
-  output             buf_out,   // y[0] through buf_1 -> buf_2 -> buf_4 -> buf_8
-  output             inv_out,   // y[1] through inv_1 -> inv_2 -> inv_4 -> inv_8
+  output             buf_out,   // y[0] through buf_1 -> buf_2 -> buf_4 -> buf_8 -> buf_16
+  output             inv_out,   // y[1] through inv_1 -> inv_2 -> inv_4 -> inv_8 -> inv_16 -> inv_32
   output             nand_out,  // !(y[2] & err) on nand2_2
   output             nor_out,   // !(y[3] | err) on nor2_2
   output             one,       // tiehi
@@ -29,28 +28,35 @@ module slewlab_block #(parameter WIDTH = 16) (
   genvar i;
   generate
     for (i = 0; i < WIDTH; i = i + 1) begin : g_bit
-      slewlab_block_vote vote (.a(a[i]), .b(b[i]), .c(c[i]), .y(y[i]), .disagree(disagree[i]));
+      if (i == 0) begin : g_maj2
+        (* keep *) slewlab_maj3_2 keep_maj (.A(a[i]), .B(b[i]), .C(c[i]), .X(y[i]));
+      end else begin : g_maj1
+        (* keep *) slewlab_maj3_1 keep_maj (.A(a[i]), .B(b[i]), .C(c[i]), .X(y[i]));
+      end
+      slewlab_block_disagree dis (.a(a[i]), .b(b[i]), .c(c[i]), .disagree(disagree[i]));
     end
   endgenerate
   assign err = |disagree;
 
-  wire b1, b2, b4, i1, i2, i4;
+  wire b1, b2, b4, b8, i1, i2, i4, i8, i16;
   (* keep *) slewlab_buf_1 keep_buf_1 (.A(y[0]), .X(b1));
   (* keep *) slewlab_buf_2 keep_buf_2 (.A(b1), .X(b2));
   (* keep *) slewlab_buf_4 keep_buf_4 (.A(b2), .X(b4));
-  (* keep *) slewlab_buf_8 keep_buf_8 (.A(b4), .X(buf_out));
+  (* keep *) slewlab_buf_8 keep_buf_8 (.A(b4), .X(b8));
+  (* keep *) slewlab_buf_16 keep_buf_16 (.A(b8), .X(buf_out));
   (* keep *) slewlab_inv_1 keep_inv_1 (.A(y[1]), .Y(i1));
   (* keep *) slewlab_inv_2 keep_inv_2 (.A(i1), .Y(i2));
   (* keep *) slewlab_inv_4 keep_inv_4 (.A(i2), .Y(i4));
-  (* keep *) slewlab_inv_8 keep_inv_8 (.A(i4), .Y(inv_out));
+  (* keep *) slewlab_inv_8 keep_inv_8 (.A(i4), .Y(i8));
+  (* keep *) slewlab_inv_16 keep_inv_16 (.A(i8), .Y(i16));
+  (* keep *) slewlab_inv_32 keep_inv_32 (.A(i16), .Y(inv_out));
   (* keep *) slewlab_nand2_2 keep_nand2_2 (.A(y[2]), .B(err), .Y(nand_out));
   (* keep *) slewlab_nor2_2 keep_nor2_2 (.A(y[3]), .B(err), .Y(nor_out));
   (* keep *) slewlab_tiehi keep_tiehi (.HI(one));
   (* keep *) slewlab_tielo keep_tielo (.LO(zero));
 endmodule
 
-// One bit of the voter: majority and disagreement of three copies.
-module slewlab_block_vote (input a, b, c, output y, output disagree);
-  assign y = (a & b) | (b & c) | (a & c);
+// One bit of the disagreement flag: any copy differs.
+module slewlab_block_disagree (input a, b, c, output disagree);
   assign disagree = (a ^ b) | (b ^ c);
 endmodule

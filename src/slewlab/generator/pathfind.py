@@ -247,7 +247,7 @@ class PathFinder:
                 s.discard(name)
 
     def overused(self, chosen: dict[int, int]) -> list:
-        bad = [k for k, s in self.owner.items() if s and self._shared(next(iter(s)), k) > 0
+        bad = [k for k, s in self.owner.items() if s and self._shared(min(s), k) > 0
                or len(s) > 1]
         bad += [("gc", k, 0) for k in chosen.values()
                 if any(c in self.clash.get(k, ()) for c in chosen.values())]

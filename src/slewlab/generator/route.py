@@ -244,7 +244,7 @@ class _Model:
             else:
                 for k in data:
                     demand.setdefault(("li", self.cs[k].li[0]), []).append(sign * self.cv[k])
-        for key in set(inflow) | set(demand):
+        for key in sorted(set(inflow) | set(demand)):
             m.Add(sum(inflow.get(key, [])) == sum(demand.get(key, [])))
 
     # -- pins ---------------------------------------------------------------------------

@@ -4,4 +4,4 @@
 - diffusion breaks: 0
 - placement: optimal; routing (li+m1): optimal
 - met1 inside the cell: 7.9% of the interior
-- pin access (via points on met1 x met2 track crossings): A 4, B 4, Y 5
+- pin access (via points on met1 x met2 track crossings): A 4, B 4, Y 4
