@@ -20,46 +20,18 @@ cell is required (its failure is an error of the bench, not of the trainee).
 from __future__ import annotations
 
 import math
-import re
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import tech
-from ..verify import sim
+from ..verify import models, sim
 from ..verify.model import SimError
 
 POWER_HIGH = ("VPWR", "VPB")
 POWER_LOW = ("VGND", "VNB")
 
-# The combined model lib's section loads every device of the kit (most of a small bench's
-# run time, about 9 s of CPU). A deck whose cells use only the library's two FETs includes
-# just the section's parameters and its continuous FET models (the same files, the same
-# numbers: tests/test_bench_models.py compares both); any other device gets the whole section.
-FET_FILES = ("continuous/parameters_", "continuous/models_global.spice", "continuous/models_fet.spice")
-_DEVICE = re.compile(r"^x\S*\s.*?\s(sky130_fd_pr__\w+)", re.I | re.M)
-
-
-def fet_section(lib: Path, section: str) -> str | None:
-    """The FET-only part of `.lib section` of the combined lib (absolute includes), or None
-    when the section does not have the expected shape."""
-    text = lib.read_text()
-    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.M | re.I | re.S)
-    if not m:
-        return None
-    out = []
-    for ln in m.group(1).splitlines():
-        w = ln.split()
-        if w[:1] and w[0].lower() == ".param":
-            out.append(ln)
-        elif w[:1] and w[0].lower() == ".include" and len(w) == 2 and w[1].startswith(FET_FILES):
-            out.append(f".include {lib.parent / w[1]}")
-    kept = {ln.split()[1].rsplit("/", 1)[-1] for ln in out if ln.startswith(".include")}
-    return "\n".join(out) + "\n" if {"models_global.spice", "models_fet.spice"} <= kept else None
-
-
-def only_library_fets(cells: str) -> bool:
-    return set(_DEVICE.findall(cells)) <= {tech.NFET, tech.PFET}
+# the model lines of a deck (FET part or whole section) and ngspice's settings: verify/models.py
+fet_section, only_library_fets = models.fet_section, models.only_library_fets
 
 
 @dataclass
@@ -224,15 +196,8 @@ class Deck:
         self.charges |= {f"{key}_qr", f"{key}_qf"}
 
     # ------------------------------------------------------------------ run
-    def models(self) -> tuple[str, str | None]:
-        """The deck's model line and, for the FET-only part, the file it includes."""
-        lib_section = sim.CORNERS[self.corner][0]
-        lib = sim.model_lib()
-        if only_library_fets("".join(self.cells)):
-            part = fet_section(lib, lib_section)
-            if part is not None:
-                return ".include models.spice", part
-        return f".lib {lib} {lib_section}", None
+    def model_lines(self) -> list[str]:
+        return models.card(sim.CORNERS[self.corner][0], "".join(self.cells))
 
     def text(self) -> str:
         _, temp, vdd = sim.CORNERS[self.corner]
@@ -240,7 +205,7 @@ class Deck:
         t1, t2 = self.t1_ns, self.t1_ns + self.width_ns
         tstop = self.tstop_ns or (t2 + self.width_ns)
         L = [f"* slewlab lab bench corner={self.corner}",
-             self.models()[0],
+             *self.model_lines(),
              ".include cells.spice",
              f".temp {temp}",
              f"Vdd vdd 0 {vdd}",
@@ -258,13 +223,8 @@ class Deck:
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         d = Path(tempfile.mkdtemp(prefix=f"bench_{self.corner}_", dir=workdir))
-        # ngspice is built with OpenMP: its default threads cost twice the CPU of one on
-        # these small decks, and the benches run in parallel processes anyway
-        (d / ".spiceinit").write_text(sim._SPICEINIT + "set num_threads=1\n")
+        models.write_spiceinit(d)
         (d / "cells.spice").write_text("".join(self.cells))
-        part = self.models()[1]
-        if part is not None:
-            (d / "models.spice").write_text(part)
         deck = d / "deck.sp"
         deck.write_text(self.text())
         vals = sim._run(deck, self.wanted, self.optional)

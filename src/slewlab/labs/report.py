@@ -16,7 +16,7 @@ from pathlib import Path
 
 from .. import paths
 from ..verify import cell as libcell
-from ..verify import magic, sim
+from ..verify import magic, models, sim
 from ..verify.model import SimError
 from . import bench as B
 from . import config
@@ -57,7 +57,7 @@ def device_currents(corner: str, wd: Path) -> dict[str, float]:
     lib_section, temp, vdd = sim.CORNERS[corner]
     n, p = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
     dims = "w=1 l=0.15"
-    L = [f"* slewlab unit device currents corner={corner}", f".lib {sim.model_lib()} {lib_section}",
+    L = [f"* slewlab unit device currents corner={corner}", *models.card(lib_section, f"{n} {p}"),
          f".temp {temp}", f"Vdd vdd 0 {vdd}", f"Vlo vlo 0 0.05", f"Vhi vhi 0 {vdd - 0.05:g}",
          "Vsw sw 0 0",
          # nfets: source and bulk at 0, gate at VDD
@@ -76,7 +76,7 @@ def device_currents(corner: str, wd: Path) -> dict[str, float]:
     import tempfile
     wd.mkdir(parents=True, exist_ok=True)
     d = Path(tempfile.mkdtemp(prefix=f"devices_{corner}_", dir=wd))
-    (d / ".spiceinit").write_text(sim._SPICEINIT)
+    models.write_spiceinit(d)
     deck = d / "deck.sp"
     deck.write_text("\n".join(L) + "\n")
     vals = sim._run(deck, set(names), set())

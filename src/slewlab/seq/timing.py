@@ -17,7 +17,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..verify import sim
+from ..verify import models, sim
 
 DEGRADE = 0.10
 TSTEP_PS = 1.0
@@ -265,7 +265,7 @@ def head(dut, corner: str) -> list[str]:
     for p in dut.ports:
         u = p.upper()
         nodes.append("vdd" if u in ("VPWR", "VPB") else "0" if u in ("VGND", "VNB") else ports.get(p, "0"))
-    return [f"* slewlab sequential timing {dut.cell} {corner}", f".lib {sim.model_lib()} {section}",
+    return [f"* slewlab sequential timing {dut.cell} {corner}", *models.card(section, dut.text),
             ".include dut.spice", f".temp {temp}", ".option noinit", f"Vdd vdd 0 {vdd}",
             "Vd nd 0 PWL(0 0 1n 0)", "Vclk nclk 0 PWL(0 0 1n 0)",
             f"Xdut {' '.join(nodes)} {dut.cell}", "Cload nq 0 1f"]

@@ -25,7 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..verify import sim
+from ..verify import models, sim
 from ..verify.model import SimError, _one_line
 from .strike import Strike
 
@@ -34,7 +34,6 @@ TSTEP_PS, TMAX_PS = 1.0, 5.0   # transient step hint and largest step
 T_PAST_NS = 0.02               # the transient runs a little past t_end
 CHARGE_TOL = 0.02              # integrated charge within 2 % of the asked one
 NGSPICE_TIMEOUT = 3600.0
-SPICEINIT = sim._SPICEINIT + "set num_threads=1\n"
 
 
 @dataclass
@@ -111,7 +110,7 @@ def _head(dut: Dut, corner: str, strike: Strike) -> list[str]:
     section, temp, vdd = sim.CORNERS[corner]
     nodes = [dut.node(n) for n in dut.storage]
     L = [f"* slewlab upset bench {dut.cell} {corner}",
-         f".lib {sim.model_lib()} {section}",
+         *models.card(section, dut.text),
          ".include dut.spice",
          f".temp {temp}",
          ".option noinit",
@@ -228,7 +227,7 @@ _VAL = re.compile(r"^\s*(?:const\.)?([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$",
 
 def run_deck(workdir: Path, dut: Dut, corner: str, cases: list[Case], strike: Strike) -> list[Outcome]:
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    models.write_spiceinit(workdir)
     (workdir / "dut.spice").write_text(dut.text)
     deck = workdir / "deck.sp"
     deck.write_text(deck_text(dut, corner, cases, strike))

@@ -25,6 +25,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import corners as _corners
+from . import models
 from .model import SimError, _one_line
 
 __all__ = [
@@ -42,10 +43,8 @@ POWER_LOW = ("VGND", "VNB")
 POWER = POWER_HIGH + POWER_LOW
 
 NGSPICE_TIMEOUT = 300.0
-# Written as .spiceinit beside each deck: the kit's recommended ngspice settings, plus one
-# OpenMP thread (ngspice's default threads spin against each other when several processes
-# run in parallel, as every bench here does: a 13 s deck took 230 s, 8 at a time).
-_SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# Written as .spiceinit beside each deck: the one setting of every deck (verify/models.py)
+_SPICEINIT = models.SPICEINIT
 
 
 # --------------------------------------------------------------------------- results
@@ -83,13 +82,7 @@ class LogicResult:
 
 
 def model_lib() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimError("PDK_ROOT is not set")
-    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise SimError(f"model library not found: {lib}")
-    return lib
+    return models.model_lib()
 
 
 def _corner(corner: str) -> tuple[str, float, float]:
@@ -245,10 +238,10 @@ def _instance(cell: str, header: list[str], ports: list[str], node_of: dict[str,
 
 
 def _deck_head(title: str, corner: str, cell: str, header: list[str], ports: list[str],
-               node_of: dict[str, str]) -> list[str]:
+               node_of: dict[str, str], netlist_text: str) -> list[str]:
     """Models, temperature, supply and the instance: the start of every deck."""
     lib_section, temp, vdd = _corner(corner)
-    return [f"* slewlab {title} corner={corner}", f".lib {model_lib()} {lib_section}",
+    return [f"* slewlab {title} corner={corner}", *models.card(lib_section, netlist_text),
             ".include dut.spice", f".temp {temp}", f"Vdd vdd 0 {vdd}",
             _instance(cell, header, ports, node_of)]
 
@@ -257,7 +250,7 @@ def _write_deck(workdir: Path, prefix: str, netlist_text: str, body: str) -> Pat
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     d = Path(tempfile.mkdtemp(prefix=prefix, dir=workdir))
-    (d / ".spiceinit").write_text(_SPICEINIT)
+    models.write_spiceinit(d)
     (d / "dut.spice").write_text(netlist_text)
     deck = d / "deck.sp"
     deck.write_text(body)
@@ -356,7 +349,7 @@ def check_logic(
     toggling input.
     """
     lib_section, temp, vdd = _corner(corner)
-    lib = model_lib()
+    model_lib()   # a missing kit: one clear error before any netlist work
     text, header = _sanitize(netlist, cell)
 
     signal = [p for p in ports if p.upper() not in POWER]
@@ -408,7 +401,7 @@ def check_logic(
     if bad:
         raise SimError(f"ports neither power, input nor output: {bad}")
 
-    L = _deck_head(f"check_logic {cell}", corner, cell, header, ports, node_of)
+    L = _deck_head(f"check_logic {cell}", corner, cell, header, ports, node_of, text)
     for i, p in enumerate(inputs):
         pts = [(0.0, seq[0][i])]
         for k in range(1, nsteps):
@@ -526,7 +519,7 @@ def tie_level(
     compare with e.g. 0.9*VDD / 0.1*VDD (VDD = CORNERS[corner][2]).
     """
     lib_section, temp, vdd = _corner(corner)
-    lib = model_lib()
+    model_lib()   # a missing kit: one clear error before any netlist work
     text, header = _sanitize(netlist, cell)
     if load_ua < 0:
         raise SimError("load_ua must be >= 0 (direction is chosen by high=)")
@@ -545,7 +538,7 @@ def tie_level(
             if p != output:
                 others.append(p)
     out = node_of[output]
-    L = _deck_head(f"tie_level {cell}.{output}", corner, cell, header, ports, node_of)
+    L = _deck_head(f"tie_level {cell}.{output}", corner, cell, header, ports, node_of, text)
     for p in others:
         L.append(f"R_{p} {node_of[p]} 0 1G")
     # Current flows into the source's + node and out of its - node.

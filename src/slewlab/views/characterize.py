@@ -25,9 +25,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import corners as _corners, paths
-from ..verify import cell as vcell, magic, model
+from ..verify import cell as vcell, magic, model, models
 from ..verify.model import SimError, _one_line
-from ..verify.sim import CORNERS as SIM_CORNERS, _SPICEINIT, _sanitize, model_lib
+from ..verify.sim import CORNERS as SIM_CORNERS, _sanitize
 from . import sequential
 
 # Liberty corner name -> sim corner key (model section, temperature, VDD: SIM_CORNERS)
@@ -40,7 +40,6 @@ CAP_POINT = (3, 3)                          # grid point whose input charge give
 T_START_NS = 0.05                           # first input edge starts here
 SETTLE = 0.02                               # output within 2 % of the rail at the end of a half period
 NGSPICE_TIMEOUT = 1800.0
-SPICEINIT = _SPICEINIT   # the kit's settings and one OpenMP thread (verify/sim.py)
 GROUND_FLOATING = True                      # tests switch it off to see the check fire
 TMAX_SCALE = 1.0                            # largest time step, relative to the edge (tests vary it)
 
@@ -160,8 +159,9 @@ def _pwl_const(v: float, ends: float) -> str:
 
 
 def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Point],
-               leakage: bool) -> tuple[str, dict]:
-    """Control-only deck text and the expected result names per point/state."""
+               leakage: bool, netlist_text: str) -> tuple[str, dict]:
+    """Control-only deck text and the expected result names per point/state
+    (`netlist_text`: the cell's netlist, which decides the model lines)."""
     section, temp, vdd = SIM_CORNERS[CORNERS[corner]]
     node = {}
     for p in header:
@@ -172,7 +172,7 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
             raise SimError(f"{info.name}: pin {p} not a port of the extracted subckt ({header})")
     out = node[info.outputs[0]]
     L = [f"* slewlab characterize {info.name} {corner}",
-         f".lib {model_lib()} {section}",
+         *models.card(section, netlist_text),
          ".include dut.spice",
          f".temp {temp}",
          ".option noinit",
@@ -304,7 +304,7 @@ def ground_floating(text: str, cell: str) -> str:
 
 def run_deck(workdir: Path, text: str, netlist_text: str, wanted: set[str]) -> dict[str, float]:
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    models.write_spiceinit(workdir)
     (workdir / "dut.spice").write_text(netlist_text)
     (workdir / "deck.sp").write_text(text)
     try:
@@ -342,7 +342,7 @@ def simulate(info: CellInfo, corner: str, points: list[Point], workdir: Path,
     text, header = _sanitize(info.netlist, info.name)
     if GROUND_FLOATING:
         text = ground_floating(text, info.name)
-    deck, expect = build_deck(info, corner, header, points, leakage)
+    deck, expect = build_deck(info, corner, header, points, leakage, text)
     wanted = {n for names in expect.values() for n in names}
     vals = run_deck(workdir, deck, text, wanted)
     arcs = {a.pin: a for a in info.arcs}

@@ -17,7 +17,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from ..verify.sim import _SPICEINIT, model_lib
+from ..verify import models
 from ..verify.tools import ToolError
 
 TIMEOUT = 300
@@ -118,7 +118,7 @@ def spice_op(spice: Path, workdir: Path, vdd: float = 1.8) -> tuple[list[str], d
     wd.mkdir(parents=True, exist_ok=True)
     subs = sorted(_subckts(Path(spice).read_text()).items())
     power = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-    L = ["* slewlab library netlist load check", f".lib {model_lib()} tt",
+    L = ["* slewlab library netlist load check", *models.card("tt", Path(spice).read_text()),
          f".include {Path(spice).resolve()}", f"Vdd vdd 0 {vdd}"]
     node = {}
     for k, (n, ports) in enumerate(subs):
@@ -128,7 +128,7 @@ def spice_op(spice: Path, workdir: Path, vdd: float = 1.8) -> tuple[list[str], d
         L += [f"R{k}_{p} {node[(n, p)]} 0 1e9" for p in ports if p not in power]
     L += [".op", ".end"]
     (wd / "lib_check.sp").write_text("\n".join(L) + "\n")
-    (wd / ".spiceinit").write_text(_SPICEINIT)
+    models.write_spiceinit(wd)
     r = _run(["ngspice", "-b", "lib_check.sp"], wd)
     log = r.stdout + r.stderr
     (wd / "ngspice.log").write_text(log)

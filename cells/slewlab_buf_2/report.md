@@ -2,6 +2,6 @@
 
 - size: 4 sites = 1.84 x 5.44 um (10.0096 um^2)
 - diffusion breaks: 0
-- placement: optimal; routing (li+m1): gap 16.4%
-- met1 inside the cell: 12.0% of the interior
-- pin access (via points on met1 x met2 track crossings): A 4, X 4
+- placement: optimal; routing (li): optimal
+- met1 inside the cell: 0.0% of the interior
+- pin access (via points on met1 x met2 track crossings): A 4, X 11

@@ -2,6 +2,6 @@
 
 - size: 7 sites = 3.22 x 5.44 um (17.5168 um^2)
 - diffusion breaks: 0
-- placement: optimal; routing (li+m1): gap 82.7%
-- met1 inside the cell: 36.0% of the interior
-- pin access (via points on met1 x met2 track crossings): A 2, B 2, C 4, X 2
+- placement: optimal; routing (li+m1): gap 66.7%
+- met1 inside the cell: 18.5% of the interior
+- pin access (via points on met1 x met2 track crossings): A 2, B 4, C 4, X 4
