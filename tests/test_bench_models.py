@@ -3,9 +3,9 @@ the library's two FETs: the same numbers as the whole section, in a fraction of 
 import pytest
 
 from slewlab import tech
-from slewlab.labs import bench as B
+from slewlab.labs import bench as B, report
 from slewlab.verify import cell as libcell
-from slewlab.verify import magic, sim
+from slewlab.verify import magic, models, sim
 
 from conftest import built_gds
 
@@ -24,13 +24,22 @@ def _deck(tmp_path):
 
 def test_fet_part_gives_the_same_numbers(tmp_path, monkeypatch):
     d = _deck(tmp_path)
-    line, part = d.models()
-    assert line == ".include models.spice" and "models_fet.spice" in part and "models_bjt" not in part
+    assert "* FET part" in d.text() and "models_bjt" not in d.text() and ".lib " not in d.text()
     fast = d.run(tmp_path / "fast")
-    monkeypatch.setattr(B, "only_library_fets", lambda cells: False)
-    assert d.models()[1] is None
+    monkeypatch.setattr(models, "WHOLE_SECTION", True)
+    assert d.model_lines()[0].startswith(".lib ")
     full = d.run(tmp_path / "full")
     assert fast.keys() == full.keys() and len(fast) == 4
+    for k in fast:
+        assert fast[k] == pytest.approx(full[k], rel=1e-9), k
+
+
+def test_lab_device_currents_same_numbers(tmp_path, monkeypatch):
+    """labs/report.py's unit device currents (FETs instanced in the deck itself)."""
+    fast = report.device_currents("tt", tmp_path / "fast")
+    monkeypatch.setattr(models, "WHOLE_SECTION", True)
+    full = report.device_currents("tt", tmp_path / "full")
+    assert fast.keys() == full.keys() and len(fast) == 6
     for k in fast:
         assert fast[k] == pytest.approx(full[k], rel=1e-9), k
 

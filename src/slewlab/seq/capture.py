@@ -6,7 +6,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..verify import models, sim
+from ..verify import models as kit_models, sim
 from . import models
 from .spec import SeqSpec
 from .upset import Dut, pwl
@@ -29,7 +29,7 @@ def deck(dut: Dut, spec: SeqSpec, corner: str, steps=models.STEPS) -> tuple[str,
     for p in dut.ports:
         u = p.upper()
         nodes.append("vdd" if u in ("VPWR", "VPB") else "0" if u in ("VGND", "VNB") else ports.get(p, "0"))
-    L = [f"* slewlab capture {dut.cell} {corner}", *models.card(section, dut.text),
+    L = [f"* slewlab capture {dut.cell} {corner}", *kit_models.card(section, dut.text),
          ".include dut.spice", f".temp {temp}", f"Vdd vdd 0 {vdd}",
          f"Vd nd 0 PWL({pwl(data, vdd, stop)})", f"Vclk nclk 0 PWL({pwl(clk, vdd, stop)})",
          f"Xdut {' '.join(nodes)} {dut.cell}", f"Cq nq 0 {dut.load_ff:g}f",
@@ -47,7 +47,7 @@ def check(dut: Dut, spec: SeqSpec, corner: str, workdir: Path, steps=models.STEP
     text, names = deck(dut, spec, corner, steps)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    models.write_spiceinit(workdir)
+    kit_models.write_spiceinit(workdir)
     (workdir / "dut.spice").write_text(dut.text)
     d = workdir / "capture.sp"
     d.write_text(text)

@@ -76,7 +76,7 @@ def card(section: str, netlist_text: str) -> list[str]:
     if not WHOLE_SECTION and only_library_fets(netlist_text):
         part = fet_section(lib, section)
         if part is not None:
-            return [f"* FET part of .lib {lib} {section} (slewlab.verify.models)", *part.splitlines()]
+            return [f"* FET part of section {section} of {lib.name} (slewlab.verify.models)", *part.splitlines()]
     return [f".lib {lib} {section}"]
 
 

@@ -1,0 +1,116 @@
+"""Every deck writer loads only the FET part of the kit's model section when its netlists use
+only the library's two FETs (verify/models.py): the same numbers as the whole section, for
+each writer, and every corner's section at least once; any other device gets the whole
+section. The fast run and the reference run differ only in models.WHOLE_SECTION."""
+import pytest
+
+from slewlab import corners as C, tech
+from slewlab.seq import capture, hardness, spec as S, states, upset
+from slewlab.seq.strike import Strike
+from slewlab.verify import cell as libcell
+from slewlab.verify import magic, models, sim
+from slewlab.views import characterize as ch, characterize_seq as cs
+
+from conftest import built_gds
+
+REL = 1e-9          # ngspice prints 6+ digits: the same computation prints the same text
+INV = "slewlab_inv_1"
+LATCH = "slewlab_dlat_1"
+CORNERS = [c.key for c in C.CORNERS]
+LIB_CORNER = {v: k for k, v in ch.CORNERS.items()}
+
+
+def both(fn, monkeypatch):
+    """(fast, whole-section) results of fn(tag, whole)."""
+    fast = fn("fast", False)
+    monkeypatch.setattr(models, "WHOLE_SECTION", True)
+    whole = fn("whole", True)
+    monkeypatch.setattr(models, "WHOLE_SECTION", False)
+    return fast, whole
+
+
+@pytest.fixture(scope="module")
+def inv_rc(tmp_path_factory):
+    built_gds(INV)
+    return magic.extract(libcell.gds(INV), INV, tmp_path_factory.mktemp("ext"), "rc")
+
+
+def _same(a: dict, b: dict):
+    assert a.keys() == b.keys() and a
+    for k in a:
+        assert a[k] == pytest.approx(b[k], rel=REL, abs=0), k
+
+
+def test_card_chooses_the_fet_part_only_for_the_two_fets():
+    fets = f"X0 Y A VGND VNB {tech.NFET} w=1 l=0.15\nX1 Y A VPWR VPB {tech.PFET} w=1\n"
+    other = "X0 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=1 l=0.15\n"
+    lib = models.model_lib()
+    for c in C.CORNERS:
+        part = models.card(c.section, fets)
+        assert part[0].startswith("* FET part") and any("models_fet.spice" in ln for ln in part)
+        assert not any("models_bjt" in ln or ln.startswith(".lib") for ln in part)
+        assert any(f"parameters_fet_{c.section}.spice" in ln for ln in part)
+        assert models.card(c.section, other) == [f".lib {lib} {c.section}"]
+    assert models.card("no_such_corner", fets) == [f".lib {lib} no_such_corner"]
+    assert not models.only_library_fets("* comment naming sky130_fd_pr__res_generic_po\n")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_characterize_point_and_leakage(inv_rc, tmp_path, corner, monkeypatch):
+    """The Liberty characteriser (views/characterize.py) at every corner."""
+    info = ch.cell_info(INV)
+    info.netlist = inv_rc
+    pts = [ch.Point("A", 0.05, 0.005, "p")]
+
+    def go(tag, whole):
+        res, leak = ch.simulate(info, LIB_CORNER[corner], pts, tmp_path / tag)
+        r = res["p"]
+        return {**{f"d{k}": v for k, v in r.delay.items()}, **{f"t{k}": v for k, v in r.trans.items()},
+                **{f"e{k}": v for k, v in r.energy.items()}, **{f"c{k}": v for k, v in r.cap.items()},
+                **{f"l{k}": v for k, v in enumerate(leak)}}
+    fast, whole = both(go, monkeypatch)
+    _same(fast, whole)
+    deck = (tmp_path / "fast" / "deck.sp").read_text()
+    assert "* FET part" in deck and ".lib " not in deck
+    assert ".lib " in (tmp_path / "whole" / "deck.sp").read_text()
+
+
+def test_logic_check_and_tie_level(inv_rc, tmp_path, monkeypatch):
+    """verify/sim.py: the logic check (every vector and arc) and a tie level."""
+    ports = sim.subckt_ports(inv_rc, INV)
+    table = {(0,): (1,), (1,): (0,)}
+
+    def go(tag, whole):
+        r = sim.check_logic(inv_rc, INV, ports, table, "ss", 10, 50, tmp_path / tag,
+                            inputs=["A"], outputs=["Y"])
+        assert r.passed and ("* FET part" in r.deck.read_text()) != whole
+        tie = sim.tie_level(inv_rc, INV, ports, "Y", "ss", 10, tmp_path / tag, high=True)
+        return {**r.delays_ps, **{f"v{v.step}": v.measured[0] for v in r.vectors}, "tie": tie}
+    _same(*both(go, monkeypatch))
+
+
+def test_sequential_timing_upset_and_capture(tmp_path, monkeypatch):
+    """seq/timing.py (a clock arc and a setup search, as characterize_seq runs them),
+    seq/upset.py (a critical-charge search) and seq/capture.py, on the latch's schematic."""
+    spec = S.load(LATCH)
+    dut = hardness.schematic_dut(spec)
+    corner = "ff"
+    sl, ld = ch.slew_axis(LATCH), ch.load_axis(LATCH)
+    p = cs.Plan(arcs=[cs.clock_arc(spec, "c_0_0", sl[2], ld[2])],
+                searches=[cs.setup_search(spec, "sr_0_0", "rise", sl[0], sl[0])])
+    cases = states.hold_cases(spec, [("M",)], [20, 40, 80], 3, Strike(), values=(1,), phases=(0,))
+
+    def go(tag, whole):
+        vals = {}
+        for d in cs.decks(dut, LIB_CORNER[corner], p, spec)[:2]:
+            assert ("* FET part" in d[1]) != whole
+            vals |= ch.run_deck(tmp_path / tag / d[0], d[1], dut.text, d[2])
+        o = upset.run(dut, corner, cases, tmp_path / tag / "upset", Strike(), 1)
+        o = next(iter(o.values()))
+        assert o.upset_fc is not None
+        vals |= {"up": o.upset_fc, "surv": o.survived_fc, "qint": o.integrated_fc}
+        cap = capture.deck(dut, spec, corner)[0]
+        assert ("* FET part" in cap) != whole
+        assert capture.check(dut, spec, corner, tmp_path / tag / "capture") == []
+        return vals
+    _same(*both(go, monkeypatch))
