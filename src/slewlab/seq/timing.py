@@ -21,6 +21,9 @@ from ..verify import models, sim
 
 DEGRADE = 0.10
 TSTEP_PS = 1.0
+# a search's reference run is also its trial at x_hi when x_ref == x_hi (the same run: the
+# same numbers, one transient fewer); tests switch it off to compare
+REUSE_REF = True
 
 
 @dataclass
@@ -214,34 +217,46 @@ def search_lines(s: Search, vdd: float) -> tuple[list[str], list[str]]:
     slews = [e.slew_ns for _, es in (s.run.data, s.run.clock) for e in es]
     tran = _tran(s.run.stop_ns, slews, s.run.load_pf, fine=False)
     stop = f"{s.run.stop_ns - 0.05:.6g}n"
-    if s.trigger is not None:
-        node = "nd" if s.trigger[0] == "d" else "nclk"
-        a, b = s.trigger[2]
-        L = _x(s.x_ref) + _waves(s.run, vdd) + [tran]
-        L += [f"let tt = ({a:.6g} + {b:g} * x - 0.5) * 1e-9", 'set s_tt = "$&tt"',
-              f"meas tran dref trig v({node}) val={vh:g} td=$s_tt {s.trigger[1]}=1 "
-              f"targ v(nq) val={vh:g} td=$s_tt {s.q_dir}=1",
-              'set s_dref = "$&dref"', "destroy all", "let dref = $s_dref"]
-    else:
-        L = ["let dref = 0"]
+    a, b = s.trigger[2] if s.trigger is not None else (0.0, 0.0)
+
+    def judge(tdl: str) -> list[str]:
+        """After a run: `wk` (1: the cell worked), `tdl`: the deadline's time."""
+        T = [f"meas tran vend find v(nq) at={stop}"]
+        ok = f"((vend gt {vh:g}) eq {s.q_final})"
+        if s.trigger is not None:
+            T.append(f"meas tran vdl find v(nq) at={tdl}")
+            ok += f" & ((vdl gt {vh:g}) eq {s.q_final})"
+        if s.no_glitch:
+            T += [f"meas tran vmx max v(nq) from={s.t_watch:.6g}n to={stop}",
+                  f"meas tran vmn min v(nq) from={s.t_watch:.6g}n to={stop}"]
+            ok += f" & ((vmx gt {vh:g}) eq {s.q_final}) & ((vmn gt {vh:g}) eq {s.q_final})"
+        return T + [f"let wk = {ok}", 'set s_wk = "$&wk"']
 
     def trial() -> list[str]:
         T = _waves(s.run, vdd)
         if s.trigger is not None:   # deadline: computed before the run (const plot)
             T += [f"let tdl = ({a:.6g} + {b:g} * x) * 1e-9 + {1 + DEGRADE:g} * dref",
                   'set s_tdl = "$&tdl"']
-        T += [tran, f"meas tran vend find v(nq) at={stop}"]
-        ok = f"((vend gt {vh:g}) eq {s.q_final})"
-        if s.trigger is not None:
-            T.append("meas tran vdl find v(nq) at=$s_tdl")
-            ok += f" & ((vdl gt {vh:g}) eq {s.q_final})"
-        if s.no_glitch:
-            T += [f"meas tran vmx max v(nq) from={s.t_watch:.6g}n to={stop}",
-                  f"meas tran vmn min v(nq) from={s.t_watch:.6g}n to={stop}"]
-            ok += f" & ((vmx gt {vh:g}) eq {s.q_final}) & ((vmn gt {vh:g}) eq {s.q_final})"
-        return T + [f"let wk = {ok}", 'set s_wk = "$&wk"', "destroy all", "let works = $s_wk"]
+        return T + [tran] + judge("$s_tdl") + ["destroy all", "let works = $s_wk"]
 
-    L += _x(s.x_hi) + trial() + ["let okhi = works"]
+    reuse = REUSE_REF and s.trigger is not None and s.x_ref == s.x_hi
+    if s.trigger is not None:
+        node = "nd" if s.trigger[0] == "d" else "nclk"
+        L = _x(s.x_ref) + _waves(s.run, vdd) + [tran]
+        L += [f"let tt = ({a:.6g} + {b:g} * x - 0.5) * 1e-9", 'set s_tt = "$&tt"',
+              f"meas tran dref trig v({node}) val={vh:g} td=$s_tt {s.trigger[1]}=1 "
+              f"targ v(nq) val={vh:g} td=$s_tt {s.q_dir}=1",
+              'set s_dref = "$&dref"']
+        if reuse:   # the run at x_hi is this run: judge it here (the deadline as a trial has it)
+            L += [f"let tdl = ({a:.6g} + {b:g} * x) * 1e-9 + {1 + DEGRADE:g} * $s_dref",
+                  'set s_tdl = "$&tdl"'] + judge("$s_tdl")
+        L += ["destroy all", "let dref = $s_dref"]
+        if reuse:
+            L += ["let works = $s_wk"]
+    else:
+        L = ["let dref = 0"]
+
+    L += (["let okhi = works"] if reuse else _x(s.x_hi) + trial() + ["let okhi = works"])
     L += _x(s.x_lo) + trial() + ["let oklo = works"]
     L += [f"let lo = {s.x_lo:.6g}", f"let hi = {s.x_hi:.6g}", "let n = 0",
           f"while (n lt {s.steps}) & (okhi eq 1) & (oklo eq 0)", "let x = (lo + hi) / 2"]
