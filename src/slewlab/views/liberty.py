@@ -23,7 +23,7 @@ import gdstk
 
 from .. import paths, tech
 from ..verify import cell as vcell
-from . import characterize as ch, limits, sequential
+from . import characterize as ch, limits
 
 VIEWS = paths.ROOT / "views"
 LIB = "slewlab"
@@ -257,6 +257,30 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = VIEWS, build: Path 
         p.write_text(library_text(corner, chars[corner], areas, max_cap))
         files.append(p)
     return Run(files, time.perf_counter() - t0, ch.ngspice_processes(logic, corners), chars)
+
+
+# --------------------------------------------------------------------------- reader
+
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attrs: dict = field(default_factory=dict)      # simple attribute -> value string
+    complex: dict = field(default_factory=dict)    # complex attribute -> list of arg strings
+    groups: list = field(default_factory=list)
+
+    def find(self, kind: str, name: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+
+    def one(self, kind: str, name: str | None = None) -> "Group":
+        gs = self.find(kind, name)
+        if len(gs) != 1:
+            raise ValueError(f"{self.kind} {self.name}: {len(gs)} groups {kind} {name or ''}")
+        return gs[0]
+
+
+_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
 
 
 def parse(text: str) -> Group:
