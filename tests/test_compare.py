@@ -16,7 +16,7 @@ def test_kit_match_is_same_function_nearest_drive():
 def test_kit_cells_exist_in_kit_gds():
     names = {c.name for c in gdstk.read_gds(str(compare.kit_gds())).cells}
     pairs = compare.pairs()
-    assert len(pairs) == 16   # + inv_16, inv_32, maj3_1, maj3_2
+    assert len(pairs) == 17   # inv 1-32, buf 1-16, nand2 1-2, nor2 1-2, maj3 1-2
     assert all(kit in names for _, kit in pairs)
 
 
@@ -25,8 +25,14 @@ def test_committed_report_covers_every_pair():
     for corner in compare.ch.CORNERS:
         assert f"## {corner}" in text
     n = len(compare.ch.CORNERS)
+    rows = [ln.split("|")[1:4] for ln in text.splitlines() if ln.startswith("| slewlab_")]
     for ours, kit in compare.pairs():
-        assert text.count(f"| {ours} | {kit} |") == n
+        # one row a corner, and one more a corner per input for PER_INPUT functions
+        mine = [r for r in rows if [c.strip() for c in r[:2]] == [ours, kit]]
+        per_input = [r for r in mine if "/" not in r[2]]
+        assert len(mine) - len(per_input) == n, ours
+        fn = ours.removeprefix("slewlab_").rsplit("_", 1)[0]
+        assert (len(per_input) > 0) == (fn in compare.PER_INPUT), ours
     assert text.count("| ratio ours/kit |") == n
     # the bench on the kit cell against the kit's own Liberty, at every corner it has one
     with_lib = [c for c in compare.ch.CORNERS if compare.kitlib.lib_file(c).exists()]

@@ -41,29 +41,43 @@ def run_cli(*args: str) -> subprocess.CompletedProcess:
 # (the reference cells themselves, through the command line: tests/test_grader_cases.py)
 
 
-def test_magic_mag_input(tmp_path):
-    """A .mag (saved by Magic from the reference) is converted in the work folder. Magic
-    writes nsdm/psdm as diffusion + 0.125, not the reference's full-width rectangles: where
-    two such implants meet at an abutment closer than nsdm/psdm spacing, the kit's deck
-    flags it (between taps it is clean). Everything else passes."""
+def _saved_mag(folder: Path, hints: bool) -> Path:
+    """slewlab_inv_1 saved by Magic from the reference GDS, with or without mask hints."""
     from slewlab.verify import magic
-    folder = tmp_path / "mag"
     folder.mkdir()
     gds = built_gds("slewlab_inv_1").resolve()
-    magic._run_magic(f"gds read {{{gds}}}\nload slewlab_inv_1\nsave slewlab_inv_1\n", folder, "save", 120)
-    mag = folder / "slewlab_inv_1.mag"
+    pre = "gds maskhints yes\n" if hints else ""
+    magic._run_magic(f"{pre}gds read {{{gds}}}\nload slewlab_inv_1\nsave slewlab_inv_1\n", folder, "save", 120)
     (folder / "save.tcl").unlink()
     (folder / "save.log").unlink()
+    return folder / "slewlab_inv_1.mag"
+
+
+def test_magic_mag_input(tmp_path):
+    """A .mag saved by Magic from the reference with mask hints (the implant bands kept as
+    MASKHINTS_* properties) is converted in the work folder and passes every check."""
+    mag = _saved_mag(tmp_path / "mag", hints=True)
     before = mag.read_bytes()
+    g = grader.grade(LAB1, mag, workdir=tmp_path / "w")
+    assert g.passed, g.text()
+    assert "hint" not in g.text()
+    assert mag.read_bytes() == before
+    assert sorted(p.name for p in mag.parent.iterdir()) == ["slewlab_inv_1.mag"]
+
+
+def test_magic_mag_without_implant_hints_fails_with_a_hint(tmp_path):
+    """Without mask hints Magic writes hvtp/nsdm/psdm around the devices only: the kit's deck
+    flags the implants (hvtp.2 against the tap's band, already between taps), and the verdict
+    says why."""
+    mag = _saved_mag(tmp_path / "mag", hints=False)
     g = grader.grade(LAB1, mag, workdir=tmp_path / "w")
     c = by_name(g)
     assert all(c[k].passed for k in ("template", "drc", "lvs", "delay")), g.text()
     kl = c["klayout"].data
-    assert "taps" not in kl["failed"], g.text()
-    assert all(r.split(".")[0] in ("nsdm", "psdm") for k in kl["failed"]
-               for r in kl["arrangements"][k]["errors"]), g.text()
-    assert mag.read_bytes() == before
-    assert sorted(p.name for p in folder.iterdir()) == ["slewlab_inv_1.mag"]
+    assert not c["klayout"].passed and "taps" in kl["failed"], g.text()
+    rules = {r.split(".")[0] for k in kl["failed"] for r in kl["arrangements"][k]["errors"]}
+    assert rules <= {"hvtp", "nsdm", "psdm"} and "hvtp" in rules, g.text()
+    assert any(d.startswith("hint: the .mag has no MASKHINTS_HVTP/NSDM/PSDM") for d in c["klayout"].details), g.text()
 
 
 # ------------------------------------------------------------------ damaged copies fail

@@ -200,10 +200,16 @@ def test_property_lines_name_each_device(tmp_path, monkeypatch):
 def test_one_fanout_list(monkeypatch):
     """tau and p have one definition: grade and lab-report read the same [bench] fanouts."""
     from slewlab.labs import config
+    fitted = 0
     for name in config.names():
         lab = config.load(name)
+        if "fanouts" not in lab.bench:     # labs 5-6 fit no delay line: no fanouts anywhere
+            assert "fanouts" not in lab.report and "grade_fanouts" not in lab.bench, name
+            continue
+        fitted += 1
         assert config.fanouts(lab) == lab.bench["fanouts"]
         lab.report["fanouts"] = [1, 2, 3, 4, 5, 6]
         with pytest.raises(config.LabError, match="one fanout list"):
             config.fanouts(lab)
+    assert fitted == 4
     assert config.fit_text([1, 2, 3, 4], 31.2e-12) == "tau = 31.2 ps, fit over h = 1..4"

@@ -130,13 +130,18 @@ def test_voter_plan_as_the_handout_says():
 
 def test_high_drive_inverters_fit_the_row():
     from slewlab import template as T
-    from slewlab.generator import netlist
+    from slewlab.generator import fingers, netlist
     for k in (16, 32):
         sub = netlist.parse(libcell.schematic(f"slewlab_inv_{k}"), f"slewlab_inv_{k}")
         n = [d.w for d in sub.devices if d.kind == "n"]
         p = [d.w for d in sub.devices if d.kind == "p"]
         assert sum(n) == k * T.WN_UNIT and sum(p) == k * T.WP_UNIT
-        assert max(n) <= T.WN_MAX and max(p) <= T.WP_MAX
+        # the generator folds each device into fingers the row holds
+        cols = fingers.columns(sub)
+        fn = [c.n.w for c in cols if c.n]
+        fp = [c.p.w for c in cols if c.p]
+        assert sum(fn) == sum(n) and sum(fp) == sum(p)
+        assert max(fn) <= T.WN_MAX and max(fp) <= T.WP_MAX
 
 
 # ---------------------------------------------------------------------- benches on schematics

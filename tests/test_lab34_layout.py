@@ -102,7 +102,7 @@ def test_reference_passes_its_grader(lab, name, tmp_path):
     g = grader.grade(lab, copy_gds(name, tmp_path), workdir=tmp_path / "wd")
     assert g.passed, g.text()
     checks = by_name(g)
-    assert set(checks) == ({"drc", "lvs", "delay"} if lab == LAB3 else {"drc", "lvs", "fault", "delay"})
+    assert set(checks) == {"template", "drc", "klayout", "lvs", "delay"} | ({"fault"} if lab == LAB4 else set())
     if lab == LAB3:
         for pin, x in checks["delay"].data["inputs"].items():
             assert x["dut"]["g"] == pytest.approx(x["ref"]["g"], rel=0.01), pin

@@ -16,6 +16,7 @@ from slewlab import paths
 from slewlab.views import characterize as ch
 from slewlab.views import liberty as lb
 from slewlab.views import libcheck as lc
+from slewlab.views import liberty_seq as LS
 from slewlab.views import limits, sequential
 
 from conftest import built_gds
@@ -141,25 +142,35 @@ def test_liberty_content(corner):
 # --------------------------------------------------------------------------- limits
 
 
+FAMILIES = {"combinational": lb.lib_path, "sequential": LS.lib_path}
+
+
 def _all_liberty_files() -> list[Path]:
+    """Every Liberty file in views/: one a corner for each family, nothing else."""
     files = sorted(lb.VIEWS.glob("*.lib"))
-    assert [f.name for f in files] == sorted(lb.lib_path(c).name for c in CORNERS), files
+    assert [f.name for f in files] == sorted(path(c).name for path in FAMILIES.values() for c in CORNERS), files
     return files
+
+
+def _family(name: str) -> list[Path]:
+    return [FAMILIES[name](c) for c in CORNERS]
 
 
 def test_every_liberty_file_keeps_transition_within_limit_at_max_capacitance():
     """At each output's max_capacitance and any input slew up to the input's
     max_transition, every transition table stays within max_transition, in every file;
     the limit is the same in every file (the tightest corner's)."""
-    caps = {}
-    for f in _all_liberty_files():
-        lib = lb.parse(f.read_text())
-        assert limits.violations(lib) == [], f.name
-        for c in lib.find("cell"):
-            for p in c.find("pin"):
-                if "max_capacitance" in p.attrs:
-                    caps.setdefault((c.name, p.name), set()).add(float(p.attrs["max_capacitance"]))
-    assert caps and all(len(v) == 1 for v in caps.values()), caps
+    _all_liberty_files()
+    for family in FAMILIES:
+        caps = {}
+        for f in _family(family):
+            lib = lb.parse(f.read_text())
+            assert limits.violations(lib) == [], f.name
+            for c in lib.find("cell"):
+                for p in c.find("pin"):
+                    if "max_capacitance" in p.attrs:
+                        caps.setdefault((c.name, p.name), set()).add(float(p.attrs["max_capacitance"]))
+        assert caps and all(len(v) == 1 for v in caps.values()), (family, caps)
 
 
 def test_limit_check_fails_on_damaged_files():
@@ -178,10 +189,11 @@ def test_limit_check_fails_on_damaged_files():
     assert any("> max_transition 0.01" in v for v in limits.violations(lib))
 
 
-def test_max_capacitance_is_the_tightest_corner_and_binds():
+@pytest.mark.parametrize("family", FAMILIES)
+def test_max_capacitance_is_the_tightest_corner_and_binds(family):
     """The written limit equals the one computed from the tables of all files, and 5 %
     more load exceeds max_transition in at least one file."""
-    libs = [lb.parse(f.read_text()) for f in _all_liberty_files()]
+    libs = [lb.parse(f.read_text()) for f in _family(family)]
     tmax = float(libs[0].attrs["default_max_transition"])
     for cell in libs[0].find("cell"):
         for p in cell.find("pin"):

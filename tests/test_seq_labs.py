@@ -11,9 +11,9 @@ def test_labs_load_and_dispatch():
     for name, ref in (("lab5_dice_latch", "slewlab_dicelat_1"), ("lab6_voted_ff", "slewlab_tmrdff_1")):
         lab = config.load(name)
         assert [t.reference for t in lab.targets.values()] == [ref]
-        assert grader.sim_checks(lab) is seq_checks.run
+        assert grader.sim_checks(lab) is grader.seq_sim
         assert lab.handout.exists() and (lab.folder / "report.md").exists()
-    assert grader.sim_checks(config.load("lab1_inverter")) is not seq_checks.run
+    assert grader.sim_checks(config.load("lab1_inverter")) is not grader.seq_sim
 
 
 def test_grade_strikes_every_storage_node():

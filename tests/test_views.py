@@ -197,22 +197,6 @@ def _fake_cells(tmp_path) -> Path:
 
 def test_sequential_models_are_found(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "CELLS", _fake_cells(tmp_path))
-    comb, seq = sequential.split(paths.cell_names())
+    comb, seq = sequential.split(paths.source_cells())
     assert comb == ["slewlab_inv_1"]
     assert seq == ["slewlab_alat_1", "slewlab_dlat_1", "slewlab_tmr_1"]
-
-
-def test_sequential_cells_skipped_with_a_message_without_characteriser(monkeypatch):
-    monkeypatch.setattr(sequential, "hook", lambda: None)
-    said = []
-    got = lb._sequential_cells(["slewlab_dlat_1"], ["tt_025C_1v80"], 1, None, paths.BUILD, said.append)
-    assert got == {"tt_025C_1v80": {}}
-    assert len(said) == 1 and "slewlab_dlat_1" in said[0] and "no sequential characteriser" in said[0]
-    # with a characteriser, its cell groups are used; an incomplete answer is an error
-    monkeypatch.setattr(sequential, "hook", lambda: lambda names, corners, *a: {
-        c: {n: [f'    cell ("{n}") {{', "    }"] for n in names} for c in corners})
-    got = lb._sequential_cells(["slewlab_dlat_1"], ["tt_025C_1v80"], 1, None, paths.BUILD, said.append)
-    assert got["tt_025C_1v80"]["slewlab_dlat_1"][0].startswith('    cell ("slewlab_dlat_1")')
-    monkeypatch.setattr(sequential, "hook", lambda: lambda names, corners, *a: {c: {} for c in corners})
-    with pytest.raises(ValueError, match="sequential characteriser returned"):
-        lb._sequential_cells(["slewlab_dlat_1"], ["tt_025C_1v80"], 1, None, paths.BUILD, said.append)

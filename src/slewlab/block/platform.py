@@ -9,11 +9,11 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .. import paths, tech, template
+from .. import corners, paths, tech, template
 
 PLATFORM_DIR = paths.ROOT / "block" / "platform"
 VIEWS = paths.ROOT / "views"
-TT_LIB = VIEWS / "slewlab__tt_025C_1v80.lib"
+TT_LIB = VIEWS / f"slewlab__{corners.by_key('tt').name}.lib"   # the flow's timing corner
 
 
 def um(nm: float) -> str:

@@ -21,7 +21,7 @@ _NUM = r"(-?[\d.]+(?:e[-+]?\d+)?)"
 
 @dataclass
 class Corner:
-    name: str           # tt_025C_1v80
+    name: str           # the Liberty corner name (corners.py)
     setup_ns: float     # worst setup slack
     hold_ns: float      # worst hold slack
     tns_ns: float

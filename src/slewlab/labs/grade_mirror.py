@@ -50,7 +50,7 @@ def pin_deck(lab, tgt, pt: dict, pin: str, corner: str) -> B.Deck:
     held = {pin: mirror.sides(pin, tgt.inputs)[0]}
     d = B.Deck(corner, slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]), tmax_ps=float(bn["tmax_ps"]))
     d.cells += pt["texts"]
-    fan = [int(x) for x in bn["grade_fanouts"]]
+    fan = config.fanouts(lab)
     st, ms = int(bn["stages"]), int(bn["measured_stage"])
     for h in fan:
         d.chain(f"inv_{pin}_h{h}".lower(), pt["inv"], "A", h, st, ms)
@@ -87,7 +87,7 @@ def check(lab: config.Lab, tgt: config.Target, lay, spice: Path, wd: Path) -> li
                 vals.update(f.result())
             except SimError as e:
                 return [Check("delay", False, f"ngspice could not run the bench on {lay.top}: {e}")]
-    fan = [int(x) for x in bn["grade_fanouts"]]
+    fan = config.fanouts(lab)
     details, data, bad = [], {"corner": corner, "inputs": {}}, []
     if "dut_stage_error" in pt:
         details.append(f"mirror stage not found: {pt['dut_stage_error']}")

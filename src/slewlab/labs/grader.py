@@ -126,7 +126,33 @@ def check_drc_both(lay: Layout, wd: Path, template_ok: bool) -> list[Check]:
     except ValueError as e:
         why = f"cannot place the cell: {e}"
         return [Check("drc", False, why), Check("klayout", False, why)]
-    return [Check(name, *res[name]) for name in ("drc", "klayout")]
+    checks = [Check(name, *res[name]) for name in ("drc", "klayout")]
+    hint = magic_implant_hint(lay, res["klayout"][3])
+    if hint:
+        checks[1].details.append(hint)
+    return checks
+
+
+IMPLANTS = ("hvtp", "nsdm", "psdm")
+
+
+def magic_implant_hint(lay: Layout, data: dict) -> str | None:
+    """Magic has no implant layers: it writes hvtp/nsdm/psdm grown around the devices, not the
+    template's full-width bands, unless the .mag carries them as MASKHINTS_* properties.
+    Say so when that is what the KLayout errors are."""
+    if lay.source.suffix != ".mag":
+        return None
+    rules = {r.split(".")[0] for a in data["arrangements"].values() for r in a["errors"]}
+    if not rules & set(IMPLANTS):
+        return None
+    text = lay.source.read_text(errors="replace")
+    missing = [m for m in IMPLANTS if f"MASKHINTS_{m.upper()}" not in text]
+    if not missing:
+        return None
+    return ("hint: the .mag has no MASKHINTS_" + "/".join(m.upper() for m in missing) +
+            " property, so Magic wrote those implants only around the devices; the template wants "
+            "them as full-width bands (docs/template.md). Start from the reference with "
+            "`gds maskhints yes` before `gds read`, or add the properties.")
 
 
 def check_lvs(lay: Layout, tgt: config.Target, wd: Path) -> Check:
@@ -310,13 +336,18 @@ def run_checks(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> li
         return [tmpl, *f_drc.result(), f_lvs.result(), *f_sim.result()]
 
 
+def seq_sim(lab: config.Lab, tgt: config.Target, lay: Layout, wd: Path) -> list[Check]:
+    """The sequential labs' checks (labs/seq_checks.py) on the trainee's R+C extraction."""
+    from . import seq_checks
+    return seq_checks.run(lab, tgt, lay, extract(lay, tgt.pins, wd / "ext", "rc"), wd)
+
+
 def sim_checks(lab: config.Lab):
     """check_delay, or the lab's own simulation checks: [grade] checks = "x" names the
     module labs/grade_x.py, whose check() (on the trainee's R+C extraction) returns a
     list of Checks (labs 3 and 4); sequential labs use labs/seq_checks.py."""
     if lab.grade.get("kind") == "sequential":      # labs 5, 6
-        from . import seq_checks
-        return lambda lab, tgt, lay, wd: seq_checks.run(lab, tgt, lay, extract(lay, tgt.pins, wd / "ext", "rc"), wd)
+        return seq_sim
     name = lab.grade.get("checks")
     if not name:
         return lambda lab, tgt, lay, wd: [check_delay(lab, tgt, lay, wd)]

@@ -175,7 +175,7 @@ def decks(lab: config.Lab, corner: str, inv: tuple[str, B.Gate], stg: tuple[str,
 def measure(lab: config.Lab, wd: Path, level: str = "extracted") -> dict:
     """Every figure of lab 3 at every corner of the report."""
     rp = lab.report
-    fanouts = [int(h) for h in rp["fanouts"]]
+    fanouts = config.fanouts(lab)
     tgt = next(iter(lab.targets.values()))
     inv_name = lab.bench["inverter"]
     inv_t, inv_h, inv_s = B.netlist_text(cell_netlist(inv_name, level, wd), inv_name, "lib_")

@@ -12,12 +12,11 @@ import os
 import re
 from pathlib import Path
 
-from .. import paths
+from .. import corners, paths
 from ..generator import netlist as gnet
 from ..seq import capture, extracted, hardness as H, spec as S, upset
 from ..seq.strike import Strike
-from ..verify.tools import pdk_path
-from ..views import characterize as ch, liberty as lb, liberty_seq as LS
+from ..views import characterize as ch, kitlib, liberty as lb, liberty_seq as LS
 from . import config
 
 JOBS = int(os.environ.get("SLEWLAB_JOBS", "3"))
@@ -269,7 +268,7 @@ def lab6(lab: config.Lab, wd: Path) -> dict:
 
 def kit_area(cell: str) -> float:
     """Area of a kit cell from the kit's tt Liberty file (read at run time)."""
-    text = pdk_path("libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    text = kitlib.lib_file(corners.by_key("tt").name).read_text()
     m = re.search(r'cell \("' + re.escape(cell) + r'"\)\s*\{.*?\barea\s*:\s*([0-9.]+)', text, re.S)
     if not m:
         raise ValueError(f"{cell}: no area in the kit's Liberty file")

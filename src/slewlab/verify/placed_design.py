@@ -82,19 +82,31 @@ def _sites(m: Macro, lib: Library) -> int:
 
 
 class _Deck:
-    """Logic cells in shuffled rounds, so every cell appears about equally often."""
+    """Logic cells in shuffled rounds, so every cell appears about equally often. Cells in
+    `prefer` (set per row: those not yet placed in both of the row's orientations) come first
+    within a round, so that every cell is seen in all four orientations even when it is wide
+    and appears only a few times."""
 
     def __init__(self, cells: list[Macro], rng: random.Random):
         self.cells, self.rng, self.queue = cells, rng, []
+        self.prefer: set[str] = set()
 
-    def peek(self) -> Macro:
+    def _index(self) -> int:
         if not self.queue:
             self.queue = list(self.cells)
             self.rng.shuffle(self.queue)
-        return self.queue[-1]
+        for i in range(len(self.queue) - 1, -1, -1):
+            if self.queue[i].name in self.prefer:
+                return i
+        return len(self.queue) - 1
+
+    def peek(self) -> Macro:
+        i = self._index()          # may start a new round: index first
+        return self.queue[i]
 
     def take(self) -> Macro:
-        return self.queue.pop() if self.queue else (self.peek(), self.queue.pop())[1]
+        i = self._index()
+        return self.queue.pop(i)
 
 
 def _split(total: int, parts: int, rng: random.Random) -> list[int]:
@@ -144,6 +156,8 @@ def _place_row(d: Design, r: int, deck: _Deck, util: float, rng: random.Random,
         d.insts.append(Inst(f"r{r}_{len(d.insts)}", m, round(x0 + pos * lib.site_w, 3), y, o))
         pos += _sites(m, lib)
 
+    deck.prefer = {m.name for m in lib.logic
+                   if seen.get((m.name, orient), 0) < 2}   # one copy each way: row and mirror
     while pos < d.sites:
         put(lib.tap, orient)
         end = min(pos - tap_w + lib.tap_pitch_sites, d.sites - tap_w)

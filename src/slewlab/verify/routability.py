@@ -67,9 +67,13 @@ def our_library(lef: Path = OUR_LEF) -> tuple[Library, list[Path]]:
 
 
 def kit_name(ours: str) -> str:
-    """The kit cell of the same function as our cell `ours` (slewlab_inv_2 -> ..._inv_2)."""
+    """The kit cell of the same function as our cell `ours`, at the nearest drive the kit has
+    (slewlab_inv_2 -> ..._inv_2, slewlab_inv_32 -> ..._inv_16)."""
     func = ours.removeprefix(T.LIB + "_")
-    return KIT + KIT_SPECIAL.get(func, func)
+    if func in KIT_SPECIAL:
+        return KIT + KIT_SPECIAL[func]
+    from ..views.compare import kit_match   # the comparison's own rule (lazy: a heavier module)
+    return kit_match(ours)
 
 
 def kit_library(lef: Path = OUR_LEF) -> tuple[Library, list[Path]]:

@@ -260,7 +260,7 @@ def report_inputs(per_input) -> str:
 def main(jobs: int, out: Path = DOC, build: Path = paths.BUILD) -> dict:
     t0 = time.perf_counter()
     data, per_input = run(jobs, build, log=None)
-    text = report(data, kit_reference(data)) + report_inputs(per_input)
+    text = report(data, kit_reference(data)) + "\n" + report_inputs(per_input)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(text)

@@ -9,6 +9,7 @@ pending (paths.LAYOUT_PENDING), from its R+C extraction, with the layout's area,
 from __future__ import annotations
 
 import os
+import re
 import time
 from pathlib import Path
 
@@ -16,6 +17,7 @@ from .. import paths
 from . import characterize as ch
 from . import characterize_seq as cs
 from . import liberty as lb
+from . import limits
 from .liberty import fmt
 
 SEQ_LIB = "slewlab_seq"
@@ -196,4 +198,43 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: 
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(library_text(corner, cc, areas))
         files.append(p)
+    if all(lib_path(c, outdir).exists() for c in ch.CORNERS):
+        apply_limits(outdir)
+    else:
+        log("max_capacitance not yet set from every corner: run the missing corners")
     return lb.Run(files, time.perf_counter() - t0, 0, chars)
+
+
+def limits_of(libs: list[lb.Group]) -> dict[str, float]:
+    """{cell: max_capacitance} from the transition tables of every corner's file (the
+    tightest corner's, as views/limits.py does for the combinational cells)."""
+    out: dict[str, float] = {}
+    for lib in libs:
+        tmax = float(lib.attrs["default_max_transition"])
+        for cell in lib.find("cell"):
+            for pin in cell.find("pin"):
+                if pin.attrs.get("direction") != "output":
+                    continue
+                for t in pin.find("timing"):
+                    for kind in limits.TRANSITIONS:
+                        tab = lb.table(t.one(kind))
+                        lim = limits.table_limit(tab.index_2, tab.values, tmax)
+                        out[cell.name] = min(out.get(cell.name, lim), lim)
+    return {n: limits.floor_sig(v) for n, v in out.items()}
+
+
+def apply_limits(outdir: Path = lb.VIEWS) -> dict[str, float]:
+    """Rewrite each output's max_capacitance in every corner's file with the limit that
+    holds at all corners."""
+    files = [lib_path(c, outdir) for c in ch.CORNERS]
+    caps = limits_of([lb.parse(f.read_text()) for f in files])
+    for f in files:
+        cell, lines = None, f.read_text().splitlines(keepends=True)
+        for i, ln in enumerate(lines):
+            m = re.match(r'\s*cell \("(\w+)"\)', ln)
+            if m:
+                cell = m.group(1)
+            elif "max_capacitance :" in ln and cell in caps:
+                lines[i] = re.sub(r"max_capacitance : [^;]+;", f"max_capacitance : {fmt(caps[cell])};", ln)
+        f.write_text("".join(lines))
+    return caps

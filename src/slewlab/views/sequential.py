@@ -1,27 +1,19 @@
-"""Which cells are sequential, and the hook to the sequential characteriser.
+"""Which cells are sequential.
 
 The combinational characteriser (characterize.py) sweeps input slew x output load on
 timing arcs derived from a truth table; a latch or flip-flop has no truth table. Such a
 cell is found from its Verilog model (a procedural block, a reg, an edge, a UDP, an output
-that feeds back into its own assign, or an instance of a sequential cell) and handed to
-the sequential characteriser, ``slewlab.views.characterize_seq``, when that module exists.
-Where it does not, the cell is skipped with one line saying why, and it is absent from the
-Liberty files (never written with a wrong combinational model).
-
-The hook: ``characterize_seq.liberty_cells(names, corners, jobs, workdir, build, log)``
-returns ``{corner: {cell: [Liberty lines of the cell group]}}`` for the Liberty corner
-names given.
+that feeds back into its own assign, or an instance of a sequential cell) and left to the
+sequential characteriser (characterize_seq.py, liberty_seq.py: `slewlab liberty-seq`), so it
+is never written with a wrong combinational model.
 """
 
 from __future__ import annotations
 
-import importlib
 import re
 from .. import paths
 from ..verify import model
 
-SEQ_MODULE = "slewlab.views.characterize_seq"
-SEQ_HOOK = "liberty_cells"
 _SEQ_WORDS = re.compile(r"\b(always|always_ff|always_latch|initial|reg|posedge|negedge|primitive)\b")
 
 
@@ -38,8 +30,9 @@ def _feeds_back(text: str) -> bool:
 
 
 def _instances(text: str) -> list[str]:
-    """Cells of the library instantiated in the model (hierarchical models)."""
-    known = set(paths.cell_names())
+    """Cells of the library instantiated in the model (hierarchical models; a cell whose
+    layout is pending is still a cell of the source)."""
+    known = set(paths.source_cells())
     found = re.findall(r"(?:^|;)\s*(\w+)\s+(?:#\s*\([^;]*?\)\s*)?\w+\s*\(", text, re.M)
     return sorted({m for m in found if m in known})
 
@@ -49,22 +42,6 @@ def is_sequential(name: str, _seen: frozenset = frozenset()) -> bool:
     if _SEQ_WORDS.search(text) or _feeds_back(text):
         return True
     return any(is_sequential(s, _seen | {name}) for s in _instances(text) if s not in _seen | {name})
-
-
-def hook():
-    """The sequential characteriser's entry point, or None when the module is absent."""
-    try:
-        mod = importlib.import_module(SEQ_MODULE)
-    except ModuleNotFoundError as e:
-        if e.name != SEQ_MODULE:
-            raise           # the module exists but one of its imports is missing: a real error
-        return None
-    return getattr(mod, SEQ_HOOK, None)
-
-
-def skip_message(names: list[str]) -> str:
-    return (f"skipping {len(names)} sequential cell(s) {' '.join(names)}: no sequential "
-            f"characteriser ({SEQ_MODULE}.{SEQ_HOOK}); they are left out of the Liberty files")
 
 
 def split(names: list[str]) -> tuple[list[str], list[str]]:

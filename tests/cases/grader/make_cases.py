@@ -239,9 +239,9 @@ def _enclosed(q: gdstk.Polygon, region: list, ex: float, ey: float) -> bool:
     return not gdstk.boolean(grown, region, "not")
 
 
-def _shrink_toward_rail(c: gdstk.Cell, w: float, p_side: bool) -> None:
-    """Every diffusion of one side cut to width w, keeping its edge on the rail side (n:
-    bottom, p: top); contacts no longer enclosed (licon.5a 0.04 all round, licon.5c 0.06 on
+def _shrink_toward_gate(c: gdstk.Cell, w: float, p_side: bool) -> None:
+    """Every diffusion of one side cut to width w, keeping its edge on the gate line's side
+    (the template hangs n fingers below it and stands p fingers above it); contacts no longer enclosed (licon.5a 0.04 all round, licon.5c 0.06 on
     one axis) go. Each contact column must keep a contact, else the cell would change its
     connections, not only its sizes."""
     pdiff = {_key(d) for d in _nwell_diffs(c)}
@@ -249,7 +249,7 @@ def _shrink_toward_rail(c: gdstk.Cell, w: float, p_side: bool) -> None:
     new = []
     for d in old:
         (x0, y0), (x1, y1) = d.bounding_box()
-        lo, hi = (y1 - w, y1) if p_side else (y0, y0 + w)
+        lo, hi = (y0, y0 + w) if p_side else (y1 - w, y1)
         new.append(gdstk.rectangle((x0, lo), (x1, hi), layer=tech.DIFF[0], datatype=tech.DIFF[1]))
     e, e1 = tech.LICON_DIFF_ENC * NM, tech.LICON_DIFF_ENC1 * NM
     lic = [q for q in c.polygons if (q.layer, q.datatype) == tech.LICON and gdstk.boolean(q, old, "and")]
@@ -269,7 +269,7 @@ def narrow_devices(out: Path) -> Path:
     lib = _ref("slewlab_inv_1")
     c = _cell(lib, "slewlab_inv_1")
     for p_side in (False, True):
-        _shrink_toward_rail(c, NARROW, p_side)
+        _shrink_toward_gate(c, NARROW, p_side)
     return _write(lib, out / "narrow_devices.gds")
 
 
@@ -282,8 +282,8 @@ def narrow_nand2(out: Path) -> Path:
     lib = _ref("slewlab_nand2_1")
     c = _cell(lib, "slewlab_nand2_1")
     c.name = "small_nand2"
-    _shrink_toward_rail(c, T.WN_UNIT * NM, False)
-    _shrink_toward_rail(c, NARROW, True)
+    _shrink_toward_gate(c, T.WN_UNIT * NM, False)
+    _shrink_toward_gate(c, NARROW, True)
     return _write(lib, out / "narrow_nand2.gds")
 
 
@@ -300,8 +300,8 @@ def _key(p: gdstk.Polygon) -> tuple:
     return (p.layer, p.datatype, tuple(round(v, 4) for xy in p.bounding_box() for v in xy))
 
 
-def _widen_down(c: gdstk.Cell, diffs: list[gdstk.Polygon], dy: float) -> None:
-    """Grow rectangular diffusions downward by dy (the fingers of a chain touch: they grow
+def _widen_up(c: gdstk.Cell, diffs: list[gdstk.Polygon], dy: float) -> None:
+    """Grow rectangular pfet diffusions upward (away from the gate line) by dy (the fingers of a chain touch: they grow
     together), after checking that the new strips keep clear of contacts, taps and other
     diffusion, and that every poly crossing a strip is a gate that still ends past it by
     poly.8."""
@@ -310,29 +310,29 @@ def _widen_down(c: gdstk.Cell, diffs: list[gdstk.Polygon], dy: float) -> None:
               or ((p.layer, p.datatype) == tech.DIFF and _key(p) not in mine)]
     polys = [p for p in c.polygons if (p.layer, p.datatype) == tech.POLY]
     for d in diffs:
-        (x0, y0), (x1, _) = d.bounding_box()
+        (x0, _), (x1, y1) = d.bounding_box()
         m = tech.DIFF_S * NM + 0.04   # difftap.3 and then some
-        around = gdstk.rectangle((x0 - m, y0 - dy - m), (x1 + m, y0))
+        around = gdstk.rectangle((x0 - m, y1), (x1 + m, y1 + dy + m))
         if gdstk.boolean(around, others, "and"):
-            raise ValueError(f"no room to widen the diffusion at ({x0:.3f}, {y0:.3f}) downward by {dy:g}")
-        strip = gdstk.rectangle((x0, y0 - dy), (x1, y0))
+            raise ValueError(f"no room to widen the diffusion at ({x0:.3f}, {y1:.3f}) upward by {dy:g}")
+        strip = gdstk.rectangle((x0, y1), (x1, y1 + dy))
         for p in polys:
-            if gdstk.boolean(p, strip, "and") and p.bounding_box()[0][1] > y0 - dy - tech.POLY_EXT * NM + 1e-6:
+            if gdstk.boolean(p, strip, "and") and p.bounding_box()[1][1] < y1 + dy + tech.POLY_EXT * NM - 1e-6:
                 raise ValueError("a poly crossing the widened diffusion would not end past it")
     for d in diffs:
         (x0, y0), (x1, y1) = d.bounding_box()
         c.remove(*[p for p in c.polygons if _key(p) == _key(d)])
-        c.add(gdstk.rectangle((x0, y0 - dy), (x1, y1), layer=tech.DIFF[0], datatype=tech.DIFF[1]))
+        c.add(gdstk.rectangle((x0, y0), (x1, y1 + dy), layer=tech.DIFF[0], datatype=tech.DIFF[1]))
 
 
 def wide_pfets_nand2(out: Path) -> Path:
-    """The NAND2 with every pfet diffusion grown downward: wider pfets (a lower g: less input
+    """The NAND2 with every pfet diffusion grown upward: wider pfets (a lower g: less input
     per unit of drive with the weak hvt pMOS), faster, its input still within the load
     limit. LVS fails on the sizes; the delay check passes."""
     lib = _ref("slewlab_nand2_1")
     c = _cell(lib, "slewlab_nand2_1")
     c.name = "my_nand2"
-    _widen_down(c, _nwell_diffs(c), WIDEN)
+    _widen_up(c, _nwell_diffs(c), WIDEN)
     return _write(lib, out / "wide_pfets_nand2.gds")
 
 

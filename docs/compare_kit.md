@@ -153,6 +153,7 @@ load measured on the kit cell; table lookup):
 | sky130_fd_sc_hd__nor2_1 | 11 | 132 / 95.4 | 143 / 97.3 |
 | sky130_fd_sc_hd__nor2_2 | 19.9 | 131 / 104 | 141 / 106 |
 | ratio bench/lib | | 1.23 | 1.30 |
+
 ## tt_025C_1v80, every input
 
 The same bench on each input, the other inputs held so that it decides (the first sensitising vector of the truth table).

@@ -57,11 +57,13 @@ layer (236/0); a note says which.
 | lvs | Magic extraction (devices) against `slewlab_inv_1.spice`, netgen with the kit's setup | "match uniquely", pins where they belong, no property (size) errors. A device of another size is printed with its schematic and layout W/L; two swapped pins are named ("A and Y are swapped") |
 | delay | Magic R+C extraction, ngspice at tt (25 C, 1.80 V), your cell and `slewlab_inv_1` in the same deck: a reference inverter drives the cell, which drives 4 reference inverters | delay (mean of rise and fall, 50 %-50 %) at most 10 % above the reference's ("too slow" otherwise); the driver's delay into your input at most 10 % above its delay into the reference's ("input too heavy": an oversized input only moves the delay elsewhere) |
 
-If you draw in Magic: Magic writes nsdm and psdm as your diffusion grown by 0.125 um, not
-as full-width rectangles. Where two cells meet (next to your mirror image, two left edges
-touch), two such implants closer than 0.38 um and not touching are an
-error of the kit's deck (nsdm.1, psdm.1). Keep diffusion at least 0.315 um from the left and right edges (the
-kit's cells keep 0.34), or the implants' gap at the joint is too narrow.
+If you draw in Magic: Magic has no implant layers. It writes nsdm, psdm and hvtp grown around
+your devices (diffusion + 0.125 um, pfet + 0.18 um), not the template's full-width bands,
+unless the cell carries them as `MASKHINTS_NSDM`, `MASKHINTS_PSDM` and `MASKHINTS_HVTP`
+properties. Without them, your hvtp stops short of the edge and sits closer than 0.38 um to the
+tap's band (hvtp.2), and two cells meeting at their left edges leave implant slivers (nsdm.1,
+psdm.1). Start from the reference the way Magic keeps the bands: `gds maskhints yes`, then
+`gds read` of the reference GDS; the grader adds a hint line when this is what its errors are.
 
 drc and klayout run only when the template check passes: a cell of the wrong height or width
 placed between taps gives errors that say nothing about what is wrong.
