@@ -89,6 +89,11 @@ the cell as in the block (cells sit on whole sites).
   it continues through any arrangement (the first template's taps and fillers had none).
 - **npc** over the gate line, full width (1.785..2.155); a rail-anchored cell widens it down
   to its lowest gate-contact row.
+- Drawn in Magic: Magic has no implant or hvtp layers and writes them grown around the
+  devices, not as these bands, unless the cell carries `MASKHINTS_NSDM`, `MASKHINTS_PSDM`
+  and `MASKHINTS_HVTP` properties (`gds maskhints yes` before reading a GDS keeps them).
+  Without them, hvtp stops short of the edge and is closer than 0.38 to the tap's band
+  (hvtp.2); the grader says so (labs/lab1_inverter/handout.md).
 
 ## Tap and fill
 
