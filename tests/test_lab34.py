@@ -147,9 +147,12 @@ def test_high_drive_inverters_fit_the_row():
 # ---------------------------------------------------------------------- benches on schematics
 
 
-def _lab(name, **report):
+def _lab(name, fanouts=None, **report):
+    """The lab with a lighter report (fewer corners or fanouts: the one list is [bench])."""
     lab = config.load(name)
     lab.report.update(report)
+    if fanouts:
+        lab.bench["fanouts"] = fanouts
     return lab
 
 

@@ -7,9 +7,9 @@ from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from . import draw, fingers, layout, netlist, place, route
+from . import connected, draw, fingers, layout, netlist, place, route
 from .layout import ACCESS_SLACK
-from .netlist import NetlistError
+from .netlist import POWER, NetlistError
 
 ORDER_TRIES = 2         # orders tried per folding and break count
 PLACEMENTS = 3          # placements, narrowest first, that routing tries
@@ -107,10 +107,21 @@ def _route(sub: netlist.Subckt):
         for pl, anchor, x0 in tries[:n]:
             st = layout.realize(pl, x0, sub.ports, anchor)
             try:
-                return pl, st, route.solve(st, sub.ports, phases=(layers,))
+                rt = route.solve(st, sub.ports, phases=(layers,))
+                _joined(st.shapes + rt.shapes)
+                return pl, st, rt
             except NetlistError as e:
                 last = e
     raise NetlistError(f"{sub.name}: no placement routes: {last}")
+
+
+def _joined(shapes) -> None:
+    """Refuse a routing with a wire piece joined to no device contact of its net."""
+    bad = connected.floating(shapes, POWER)
+    if bad:
+        net, r = bad[0]
+        raise NetlistError(f"{len(bad)} floating wire piece(s), e.g. {net} {r.layer} at "
+                           f"({r.x0 / 1000:.3f}, {r.y0 / 1000:.3f})")
 
 
 def met1_fraction(st: layout.Static, shapes) -> float:

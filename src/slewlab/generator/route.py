@@ -220,12 +220,16 @@ class _Model:
 
     # -- connectivity -----------------------------------------------------------------
     def connect(self, n: _Net) -> None:
-        """Flow from the first terminal to every other one over the net's edges."""
+        """A flow from the first terminal in which every used li1 and met1 node of the net
+        consumes one unit: every piece of the net, the other terminals and every pin
+        landing alike, is joined to the first terminal (no floating li1 that a block router
+        could land on)."""
         m = self.m
         terms = n.terminals
-        if len(terms) < 2:
+        if not terms:
             return
-        cap = len(terms) - 1
+        used = {("li", k): u for k, u in n.li.items()} | {("m1", k): u for k, u in n.m1.items()}
+        cap = len(used)
         inflow: dict[tuple, list] = {}
         arcs = [((layer, a), (layer, b), e) for (layer, a, b), e in n.edges.items()]
         arcs += [(("li", node), ("m1", node), v) for node, v in n.via.items()]
@@ -236,16 +240,22 @@ class _Model:
             n.flows[ka, kb] = (f1, f2)
             inflow.setdefault(kb, []).extend([f1, -f2])
             inflow.setdefault(ka, []).extend([f2, -f1])
-        demand: dict[tuple, list] = {}
-        for t, (kind, data) in enumerate(terms):
-            sign = -cap if t == 0 else 1
-            if kind == "strip":
-                demand.setdefault(("li", (data[0], data[1][0])), []).append(sign)
-            else:
-                for k in data:
-                    demand.setdefault(("li", self.cs[k].li[0]), []).append(sign * self.cv[k])
-        for key in sorted(set(inflow) | set(demand)):
-            m.Add(sum(inflow.get(key, [])) == sum(demand.get(key, [])))
+        total = m.NewIntVar(0, cap, "")
+        m.Add(total == sum(used.values()))
+        supply: dict[tuple, list] = {}
+        kind, data = terms[0]
+        if kind == "strip":
+            supply[("li", (data[0], data[1][0]))] = [total]
+        else:
+            parts = []
+            for k in data:
+                s_k = m.NewIntVar(0, cap, "")
+                m.Add(s_k <= cap * self.cv[k])
+                supply.setdefault(("li", self.cs[k].li[0]), []).append(s_k)
+                parts.append(s_k)
+            m.Add(sum(parts) == total)
+        for key in sorted(set(inflow) | set(used) | set(supply)):
+            m.Add(sum(inflow.get(key, [])) == used.get(key, 0) - sum(supply.get(key, [])))
 
     # -- pins ---------------------------------------------------------------------------
     def access(self, n: _Net) -> None:
@@ -261,6 +271,11 @@ class _Model:
                     continue
                 x = m.NewBoolVar("")
                 m.AddBoolOr([x.Not()] + cov)
+                # the pin's own met1 on the crossing's row: a via1 cannot land on a
+                # via-pad-wide wire there (OpenROAD finds no access up), so not counted
+                for (i, rr), u in n.m1.items():
+                    if rr == r and abs(g.xs[i] - t) < ACCESS_REACH:
+                        m.AddImplication(x, u.Not())
                 for o in self.nets.values():
                     if o is n:
                         continue
@@ -303,8 +318,8 @@ class _Model:
         self.hinted[var.Index()] = int(value)
 
     def _hint_flows(self, n: _Net, rt) -> None:
-        """Flows along a breadth-first tree of the hinted route: one unit from the first
-        terminal to each other one."""
+        """Flows along a breadth-first tree of the hinted route: each hinted node's unit
+        from the first terminal."""
         adj: dict = {}
         for (ka, kb), _ in n.flows.items():
             if self.hinted.get(self._arc_var(n, ka, kb).Index()):
@@ -319,8 +334,10 @@ class _Model:
                 if q not in parent:
                     parent[q] = k
                     queue.append(q)
+        on = [("li", k) for k, u in n.li.items() if self.hinted.get(u.Index())]
+        on += [("m1", k) for k, u in n.m1.items() if self.hinted.get(u.Index())]
         units: dict = {}
-        for t in nodes[1:]:
+        for t in on:
             k = t
             while parent.get(k) is not None:
                 units[parent[k], k] = units.get((parent[k], k), 0) + 1
@@ -528,7 +545,12 @@ def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PH
         gap = 0.0 if optimal or cost <= 0 else max(0.0, (cost - bound) / cost)
         access = {n.name: [k for k, x in n.acc if values.Value(x)] for n in nets.values() if n.pin}
         if isinstance(values, _Hinted):
+            # the negotiated routing as it is: the model's access rule was not applied to it
             access = _access_of(model, values)
+            short = sorted(p for p, a in access.items() if len(a) < MIN_ACCESS)
+            if short:
+                status = cp_model.UNKNOWN
+                continue
         return Routed(_draw(model, values) + G.straps(gs), access, int(cost), optimal, gap, layers)
     raise NetlistError(f"routing: no solution on {st.sites} sites with "
                        f"{'+'.join(phases[-1])} ({solver.status_name(status)})")
@@ -547,7 +569,9 @@ def _access_of(model: "_Model", values) -> dict[str, list[tuple[int, int]]]:
                       if rr == r and abs(g.xs[i] - t) <= li_slack()) or \
                 any(values.Value(e) for (l, a, b), e in n.edges.items()
                     if l == "li" and a[1] == b[1] == r and g.xs[a[0]] <= t <= g.xs[b[0]])
-            crowd = any(values.Value(u) for o in model.nets.values() if o is not n
+            own = any(values.Value(u) for (i, rr), u in n.m1.items()
+                      if rr == r and abs(g.xs[i] - t) < ACCESS_REACH)
+            crowd = own or any(values.Value(u) for o in model.nets.values() if o is not n
                         for (i, rr), u in list(o.m1.items()) + list(o.via.items())
                         if abs(rr - r) <= 1 and abs(g.xs[i] - t) < ACCESS_REACH)
             if cov and not crowd:

@@ -3,5 +3,5 @@
 - size: 3 sites = 1.38 x 5.44 um (7.5072 um^2)
 - diffusion breaks: 0
 - placement: optimal; routing (li+m1): optimal
-- met1 inside the cell: 17.0% of the interior
-- pin access (via points on met1 x met2 track crossings): A 4, X 4
+- met1 inside the cell: 23.8% of the interior
+- pin access (via points on met1 x met2 track crossings): A 2, X 4

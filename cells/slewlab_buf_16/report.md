@@ -4,4 +4,4 @@
 - diffusion breaks: 1
 - placement: optimal; routing (li): optimal
 - met1 inside the cell: 0.0% of the interior
-- pin access (via points on met1 x met2 track crossings): A 4, X 29
+- pin access (via points on met1 x met2 track crossings): A 2, X 29
