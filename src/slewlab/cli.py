@@ -28,6 +28,10 @@ def _cells(names: list[str]) -> list[str]:
 def generate_all(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
     """Generate every cell in parallel, printing one line per cell as it finishes."""
     out = {}
+    later = [n for n in names if gen.assemble.is_assembled(n)]   # after their sub-cells
+    if later and len(later) < len(names):
+        out = generate_all([n for n in names if n not in later], jobs)
+        return out | generate_all(later, jobs)
     # spawned, not forked: a child forked from a parent that loaded OR-Tools can wait
     # forever on a lock the parent held (seen: workers asleep on a futex)
     with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as ex:

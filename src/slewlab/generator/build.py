@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from . import draw, fingers, layout, netlist, place, route
+from . import assemble, draw, fingers, layout, netlist, place, route
 from .layout import ACCESS_SLACK
 from .netlist import NetlistError
 
@@ -30,6 +30,7 @@ class CellBuild:
     route_gap: float = 0.0
     met1_fraction: float = 0.0
     layers: str = "li"
+    assembly: str = ""      # an assembled cell: its sub-cells and wires (assemble.py)
 
     @property
     def width_um(self) -> float:
@@ -113,6 +114,21 @@ def _route(sub: netlist.Subckt):
     raise NetlistError(f"{sub.name}: no placement routes: {last}")
 
 
+def _assembled(name: str, gds: Path, src: Path) -> tuple:
+    """A cell of library cells in a row (assemble.py); sub-cells not yet built are built first."""
+    for s in assemble.sub_cells(name):
+        if not (paths.BUILD / "cells" / s / f"{s}.gds").exists():
+            generate(s)
+    a = assemble.assemble(name, paths.BUILD, src)
+    wires = ", ".join(f"{w.net} on met1 row {w.row}" for w in a.wires)
+    parts = [p.cell for p in assemble.load(name, src).parts]
+    # each abutment is a diffusion break too
+    breaks = len(parts) - 1 + sum(json.loads((paths.BUILD / "cells" / p / "build.json").read_text())
+                                  .get("breaks", 0) for p in parts)
+    return a.cell, CellBuild(name, gds, a.sites, a.access, breaks, layers="cells+m1",
+                             assembly=f"{' + '.join(parts)} abutted; wires {wires}")
+
+
 def met1_fraction(st: layout.Static, shapes) -> float:
     """Area of in-cell met1 over the cell's interior (between the rails)."""
     interior = st.width * (T.HEIGHT - 2 * T.RAIL_MET1_HALF)
@@ -133,6 +149,8 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         cell, res = draw.tap_cell(name), CellBuild(name, gds, T.TAP_SITES)
     elif kind == "fill":
         cell, res = draw.fill_cell(name, fill_sites(name)), CellBuild(name, gds, fill_sites(name))
+    elif assemble.is_assembled(name):
+        cell, res = _assembled(name, gds, src)
     else:
         pl, st, rt = _route(sub)
         cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access)
@@ -155,10 +173,13 @@ def report_md(res: CellBuild) -> str:
              f"- size: {res.sites} sites = {res.width_um:.2f} x {T.HEIGHT / 1000:.2f} um "
              f"({res.area_um2} um^2)",
              f"- diffusion breaks: {res.breaks}"]
-    if res.pins:
+    if res.assembly:
+        lines += [f"- assembled: {res.assembly}"]
+    elif res.pins:
         lines += [f"- placement: {'optimal' if res.place_gap == 0 else f'gap {res.place_gap:.1%}'}; "
                   f"routing ({res.layers}): {'optimal' if res.route_gap == 0 else f'gap {res.route_gap:.1%}'}",
-                  f"- met1 inside the cell: {res.met1_fraction:.1%} of the interior",
-                  "- pin access (via points on met1 x met2 track crossings): "
+                  f"- met1 inside the cell: {res.met1_fraction:.1%} of the interior"]
+    if res.pins:
+        lines += ["- pin access (via points on met1 x met2 track crossings): "
                   + ", ".join(f"{p} {s}" for p, s in sorted(res.pins.items()))]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,308 @@
+"""A cell assembled from built library cells abutted in a row (cells/<cell>/assembly.toml):
+the sub-cells' GDS placed left to right from x = 0 and flattened into one cell, each
+inter-cell net joined by a horizontal met1 wire on a met1 track that is free of the
+sub-cells' own met1 over the net's span, with an mcon onto each pin's li1 at a
+met1-track x met2-track crossing. Pure functions returning geometry (nm; gdstk to draw)."""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from .. import paths
+from .. import template as T
+from .. import tech
+from . import draw
+from .geometry import Rect
+from .netlist import POWER, NetlistError, parse
+from .route import ACCESS_REACH, G_M1_HALF
+
+NM = 1e-3
+MCON_HALF = tech.CONT // 2
+# a wire's end past its outermost mcon: m1.5 (0.06) on the two ends of a horizontal wire
+WIRE_END = MCON_HALF + tech.MET1_MCON_ENC1
+# replaced by one full-width copy (draw.frame), so the template's layers run continuous
+FRAME_LAYERS = (tech.PR_BOUNDARY, tech.AREAID_SC, tech.NWELL, tech.HVTP)
+PIN_LAYERS = {tech.LI_PIN: tech.LI_LABEL, tech.MET1_PIN: tech.MET1_LABEL}
+# pin purposes and text layers of the sub-cells: dropped, the assembly draws its own pins
+SUB_PIN_LAYERS = (tech.LI_PIN, tech.MET1_PIN, tech.NWELL_PIN, tech.PWELL_PIN)
+
+
+def description(name: str) -> Path:
+    return paths.CELLS / name / "assembly.toml"
+
+
+def is_assembled(name: str) -> bool:
+    return description(name).exists()
+
+
+@dataclass
+class Part:
+    cell: str
+    pins: dict[str, str]          # sub-cell pin -> assembled net
+
+
+@dataclass
+class Assembly:
+    name: str
+    parts: list[Part]
+    ports: list[str]              # signal ports of the assembled cell's schematic
+
+    def nets(self) -> list[str]:
+        """Every net joining sub-cells, in order of first use (ports too)."""
+        out: list[str] = []
+        for p in self.parts:
+            out += [n for n in p.pins.values() if n not in out]
+        return out
+
+
+def load(name: str, src: Path | None = None) -> Assembly:
+    """Read and check the description against the sub-cells' and the cell's schematics."""
+    path = description(name)
+    try:
+        data = tomllib.loads(path.read_text())
+        parts = [Part(str(c["name"]), {str(k): str(v) for k, v in c["pins"].items()})
+                 for c in data["cell"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as e:
+        raise NetlistError(f"{path}: unreadable assembly description ({e})") from None
+    if not parts:
+        raise NetlistError(f"{path}: no [[cell]]")
+    ports = parse(src or paths.CELLS / name / f"{name}.spice", name).signal_ports
+    for p in parts:
+        sub = paths.CELLS / p.cell / f"{p.cell}.spice"
+        if not sub.exists():
+            raise NetlistError(f"{path}: no sub-cell source {sub}")
+        want = set(parse(sub, p.cell).signal_ports)
+        if set(p.pins) != want:
+            raise NetlistError(f"{path}: {p.cell} pins {sorted(p.pins)} != its ports {sorted(want)}")
+    used = {n for p in parts for n in p.pins.values()}
+    if not set(ports) <= used:
+        raise NetlistError(f"{path}: ports {sorted(set(ports) - used)} join no sub-cell")
+    return Assembly(name, parts, ports)
+
+
+# ---------------------------------------------------------------------- reading sub-cells
+
+
+def _nm_box(poly) -> Rect:
+    (x0, y0), (x1, y1) = poly.bounding_box()
+    return Rect("", round(x0 / NM), round(y0 / NM), round(x1 / NM), round(y1 / NM))
+
+
+def read_cell(gds: Path, name: str) -> gdstk.Cell:
+    if not gds.exists():
+        raise FileNotFoundError(f"{gds} is missing: build {name} first")
+    lib = gdstk.read_gds(str(gds))
+    for c in lib.cells:
+        if c.name == name:
+            return c.flatten()
+    raise NetlistError(f"{gds}: no cell {name}")
+
+
+def width(cell: gdstk.Cell) -> int:
+    """Placement boundary width, which must lie on the site grid from x = 0."""
+    b = [_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.PR_BOUNDARY]
+    if len(b) != 1 or b[0].x0 != 0 or b[0].y0 != 0 or b[0].x1 % T.SITE_W:
+        raise NetlistError(f"{cell.name}: placement boundary not one box from (0, 0) on the "
+                           f"{T.SITE_W} nm site grid")
+    return b[0].x1
+
+
+def pin_rects(cell: gdstk.Cell, pin: str, dx: int = 0) -> dict[tuple, list[Rect]]:
+    """The pin's shapes on each pin purpose (each has its label inside, as draw.pins makes it)."""
+    out: dict[tuple, list[Rect]] = {}
+    for ld, text in PIN_LAYERS.items():
+        labels = [lb.origin for lb in cell.labels if lb.text == pin and (lb.layer, lb.texttype) == text]
+        for p in cell.polygons:
+            if (p.layer, p.datatype) == ld and any(p.contain(o) for o in labels):
+                r = _nm_box(p)
+                out.setdefault(ld, []).append(Rect(r.layer, r.x0 + dx, r.y0, r.x1 + dx, r.y1))
+    return out
+
+
+def _covers(rects: list[Rect], x0: int, y0: int, x1: int, y1: int) -> bool:
+    if not rects:
+        return False
+    hole = gdstk.boolean(draw.rect(tech.LI, x0, y0, x1, y1),
+                         [draw.rect(tech.LI, r.x0, r.y0, r.x1, r.y1) for r in rects], "not")
+    return sum(p.area() for p in hole) < 1e-9
+
+
+def crossings(li: list[Rect], x_lo: int, x_hi: int) -> list[tuple[int, int]]:
+    """(x, row) where an mcon lands wholly on the pin's li1: met2 track x met1 track."""
+    out = []
+    for x in range(T.MET2_OFFSET, x_hi, T.MET2_PITCH):
+        if x < x_lo:
+            continue
+        for r in T.rows():
+            y = T.row_y(r)
+            if _covers(li, x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF):
+                out.append((x, r))
+    return out
+
+
+# ---------------------------------------------------------------------- placing and wiring
+
+
+@dataclass
+class Placed:
+    part: Part
+    cell: gdstk.Cell
+    x0: int
+    width: int
+    pins: dict[str, dict[tuple, list[Rect]]] = field(default_factory=dict)   # sub pin -> shapes
+    met1: list[Rect] = field(default_factory=list)
+
+
+def place(asm: Assembly, build: Path = paths.BUILD) -> list[Placed]:
+    """Sub-cells abutted left to right from x = 0 (each boundary on the site grid)."""
+    out, x = [], 0
+    for part in asm.parts:
+        cell = read_cell(build / "cells" / part.cell / f"{part.cell}.gds", part.cell)
+        w = width(cell)
+        pl = Placed(part, cell, x, w, {p: pin_rects(cell, p, x) for p in part.pins})
+        pl.met1 = [Rect("m1", b.x0 + x, b.y0, b.x1 + x, b.y1) for b in
+                   (_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.MET1)]
+        for p, shapes in pl.pins.items():
+            if not shapes.get(tech.LI_PIN):
+                raise NetlistError(f"{part.cell}: pin {p} has no labelled li1 pin shape")
+        out.append(pl)
+        x += w
+    return out
+
+
+@dataclass
+class Wire:
+    net: str
+    row: int
+    x0: int
+    x1: int
+    vias: list[int]            # mcon x on the row
+
+    def rect(self) -> Rect:
+        y = T.row_y(self.row)
+        return Rect("m1", self.x0, y - G_M1_HALF, self.x1, y + G_M1_HALF)
+
+
+def _free(w: Rect, blocks: list[Rect]) -> bool:
+    s = tech.MET1_S
+    return not any(b.x0 < w.x1 + s and w.x0 < b.x1 + s and b.y0 < w.y1 + s and w.y0 < b.y1 + s
+                   for b in blocks)
+
+
+def _windows(points: list[list[int]]) -> list[tuple[int, int, list[int]]]:
+    """Every (lo, hi, one x per pin) holding one crossing of each pin, shortest first."""
+    out = []
+    for lo in sorted({x for xs in points for x in xs}):
+        pick = [min((x for x in xs if x >= lo), default=None) for xs in points]
+        if None not in pick and min(pick) == lo:
+            out.append((max(pick) - lo, lo, max(pick), pick))
+    return [(lo, hi, pick) for _, lo, hi, pick in sorted(out)]
+
+
+def choose_track(net: str, pin_points: list[list[tuple[int, int]]], blocks: list[Rect]) -> Wire:
+    """The first met1 track (and shortest span on it) where one wire reaches a crossing of
+    every pin of the net and keeps met1 spacing to every block; else a clear error."""
+    for r in T.rows():
+        on_row = [[x for x, rr in pts if rr == r] for pts in pin_points]
+        for lo, hi, pick in _windows(on_row):
+            w = Wire(net, r, lo - WIRE_END, hi + WIRE_END, sorted(set(pick)))
+            if _free(w.rect(), blocks):
+                return w
+    raise NetlistError(f"net {net}: no met1 track free of the sub-cells' met1 "
+                       "(and of other wires) reaches a crossing on every pin")
+
+
+def wires(asm: Assembly, placed: list[Placed]) -> list[Wire]:
+    """One wire per net that joins two or more sub-cell pins; each placed wire blocks the next."""
+    blocks = [r for pl in placed for r in pl.met1]
+    out = []
+    for net in asm.nets():
+        ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net]
+        if len(ends) < 2:
+            continue
+        pts = [crossings(pl.pins[p][tech.LI_PIN], pl.x0, pl.x0 + pl.width) for pl, p in ends]
+        w = choose_track(net, pts, blocks)
+        blocks.append(w.rect())
+        out.append(w)
+    return out
+
+
+def access(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> dict[str, int]:
+    """Per port: its li1 crossings that no other net's met1 crowds (route.ACCESS_REACH, a row)."""
+    out = {}
+    for port in asm.ports:
+        own = [w.rect() for w in ws if w.net == port]
+        li, foreign = [], [w.rect() for w in ws if w.net != port]
+        for pl in placed:
+            mine = [p for p, n in pl.part.pins.items() if n == port]
+            li += [(pl, r) for p in mine for r in pl.pins[p].get(tech.LI_PIN, [])]
+            own += [r for p in mine for r in pl.pins[p].get(tech.MET1_PIN, [])]
+            foreign += [m for m in pl.met1 if m not in own]
+        n = 0
+        for pl in placed:
+            for x, r in crossings([q for pp, q in li if pp is pl], pl.x0, pl.x0 + pl.width):
+                y = T.row_y(r)
+                n += not any(m.x0 - ACCESS_REACH < x < m.x1 + ACCESS_REACH and
+                             m.y0 - T.TRACK_PITCH < y < m.y1 + T.TRACK_PITCH for m in foreign)
+        out[port] = n
+    return out
+
+
+# ---------------------------------------------------------------------- drawing
+
+
+def _copy(pl: Placed) -> list[gdstk.Polygon]:
+    drop = set(FRAME_LAYERS) | set(SUB_PIN_LAYERS)
+    return [p.copy().translate(pl.x0 * NM, 0) for p in pl.cell.polygons
+            if (p.layer, p.datatype) not in drop]
+
+
+def _pins(cell: gdstk.Cell, asm: Assembly, placed: list[Placed], ws: list[Wire]) -> None:
+    """Each port: its sub-cells' pin shapes (and its wire) on the pin purposes, labelled."""
+    for port in asm.ports:
+        shapes = [(ld, r) for pl in placed for p, n in pl.part.pins.items() if n == port
+                  for ld, rs in pl.pins[p].items() for r in rs]
+        shapes += [(tech.MET1_PIN, w.rect()) for w in ws if w.net == port]
+        for ld, r in shapes:
+            cell.add(draw.rect(ld, r.x0, r.y0, r.x1, r.y1))
+            draw.label(cell, PIN_LAYERS[ld], port, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
+
+
+def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell:
+    total = sum(pl.width for pl in placed)
+    cell = gdstk.Cell(asm.name)
+    cell.add(*(p for p in draw.frame(total) if (p.layer, p.datatype) in FRAME_LAYERS))
+    for pl in placed:
+        cell.add(*_copy(pl))
+    for w in ws:
+        r = w.rect()
+        cell.add(draw.rect(tech.MET1, r.x0, r.y0, r.x1, r.y1))
+        for x in w.vias:
+            cell.add(draw.square(tech.MCON, x, T.row_y(w.row), MCON_HALF))
+    _pins(cell, asm, placed, ws)
+    draw.power_labels(cell, total)
+    return cell
+
+
+@dataclass
+class Assembled:
+    cell: gdstk.Cell
+    sites: int
+    wires: list[Wire]
+    access: dict[str, int]
+
+
+def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> Assembled:
+    asm = load(name, src)
+    placed = place(asm, build)
+    ws = wires(asm, placed)
+    total = sum(pl.width for pl in placed)
+    return Assembled(draw_cell(asm, placed, ws), total // T.SITE_W, ws, access(asm, placed, ws))
+
+
+def sub_cells(name: str) -> list[str]:
+    """The sub-cells an assembled cell needs built first (each once)."""
+    return list(dict.fromkeys(p.cell for p in load(name).parts))
