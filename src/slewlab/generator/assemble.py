@@ -5,6 +5,7 @@ sub-cells' own met1 over the net's span, with an mcon onto each pin's li1 at a
 met1-track x met2-track crossing. Pure functions returning geometry (nm; gdstk to draw)."""
 from __future__ import annotations
 
+import itertools
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,8 +22,8 @@ from .route import ACCESS_REACH, G_M1_HALF
 
 NM = 1e-3
 MCON_HALF = tech.CONT // 2
-# a wire's end past its outermost mcon: m1.5 (0.06) on the two ends of a horizontal wire
-WIRE_END = MCON_HALF + tech.MET1_MCON_ENC1
+# met1 around an mcon: m1.5 (0.06) on the two ends along the wire, m1.4 (0.03) across it
+PAD = (MCON_HALF + tech.MET1_MCON_ENC1, G_M1_HALF)
 # replaced by one full-width copy (draw.frame), so the template's layers run continuous
 FRAME_LAYERS = (tech.PR_BOUNDARY, tech.AREAID_SC, tech.NWELL, tech.HVTP)
 PIN_LAYERS = {tech.LI_PIN: tech.LI_LABEL, tech.MET1_PIN: tech.MET1_LABEL}
@@ -130,12 +131,28 @@ def _covers(rects: list[Rect], x0: int, y0: int, x1: int, y1: int) -> bool:
     return sum(p.area() for p in hole) < 1e-9
 
 
-def crossings(li: list[Rect], x_lo: int, x_hi: int) -> list[tuple[int, int]]:
+def _touch(a: Rect, b: Rect) -> bool:
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def contacted(cell: gdstk.Cell, li: list[Rect]) -> list[Rect]:
+    """The pin's li1 pieces joined to a licon or mcon: a labelled piece with no contact
+    is floating (nothing reaches the pin through it), so a wire must not land there."""
+    cuts = [_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) in (tech.LICON, tech.MCON)]
+    seen = [any(c.x0 < r.x1 and r.x0 < c.x1 and c.y0 < r.y1 and r.y0 < c.y1 for c in cuts) for r in li]
+    grown = True
+    while grown:              # spread "contacted" through touching pieces
+        grown = False
+        for i, r in enumerate(li):
+            if not seen[i] and any(seen[j] and _touch(r, q) for j, q in enumerate(li)):
+                seen[i] = grown = True
+    return [r for r, ok in zip(li, seen) if ok]
+
+
+def crossings(li: list[Rect], width: int) -> list[tuple[int, int]]:
     """(x, row) where an mcon lands wholly on the pin's li1: met2 track x met1 track."""
     out = []
-    for x in range(T.MET2_OFFSET, x_hi, T.MET2_PITCH):
-        if x < x_lo:
-            continue
+    for x in T.met2_tracks(width):
         for r in T.rows():
             y = T.row_y(r)
             if _covers(li, x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF):
@@ -147,43 +164,88 @@ def crossings(li: list[Rect], x_lo: int, x_hi: int) -> list[tuple[int, int]]:
 
 
 @dataclass
-class Placed:
+class Sub:
+    """One sub-cell as read, in its own coordinates."""
     part: Part
     cell: gdstk.Cell
-    x0: int
     width: int
-    pins: dict[str, dict[tuple, list[Rect]]] = field(default_factory=dict)   # sub pin -> shapes
-    met1: list[Rect] = field(default_factory=list)
+    met1: list[Rect]
+    pins: dict[str, dict[tuple, list[Rect]]]        # sub pin -> pin purpose -> shapes
+    crossings: dict[str, list[tuple[int, int]]]     # sub pin -> (x, row) on its li1
 
 
-def place(asm: Assembly, build: Path = paths.BUILD) -> list[Placed]:
+def read_sub(part: Part, build: Path = paths.BUILD) -> Sub:
+    cell = read_cell(build / "cells" / part.cell / f"{part.cell}.gds", part.cell)
+    w = width(cell)
+    pins = {p: pin_rects(cell, p) for p in part.pins}
+    for p, shapes in pins.items():
+        if not shapes.get(tech.LI_PIN):
+            raise NetlistError(f"{part.cell}: pin {p} has no labelled li1 pin shape")
+    met1 = [_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.MET1]
+    return Sub(part, cell, w, met1, pins, 
+               {p: crossings(contacted(cell, pins[p][tech.LI_PIN]), w) for p in pins})
+
+
+@dataclass
+class Placed:
+    sub: Sub
+    x0: int
+    mirrored: bool              # about its vertical axis (MY): met2 tracks stay on the grid
+
+    @property
+    def part(self) -> Part:
+        return self.sub.part
+
+    @property
+    def width(self) -> int:
+        return self.sub.width
+
+    def x(self, x: int) -> int:
+        return self.x0 + (self.sub.width - x if self.mirrored else x)
+
+    def rect(self, r: Rect) -> Rect:
+        xa, xb = self.x(r.x0), self.x(r.x1)
+        return Rect(r.layer, min(xa, xb), r.y0, max(xa, xb), r.y1)
+
+    @property
+    def met1(self) -> list[Rect]:
+        return [self.rect(r) for r in self.sub.met1]
+
+    def pin(self, p: str, ld: tuple = tech.LI_PIN) -> list[Rect]:
+        return [self.rect(r) for r in self.sub.pins[p].get(ld, [])]
+
+    def crossings(self, p: str) -> list[tuple[int, int]]:
+        return sorted((self.x(x), r) for x, r in self.sub.crossings[p])
+
+
+def place(subs: list[Sub], mirrored: tuple[bool, ...]) -> list[Placed]:
     """Sub-cells abutted left to right from x = 0 (each boundary on the site grid)."""
     out, x = [], 0
-    for part in asm.parts:
-        cell = read_cell(build / "cells" / part.cell / f"{part.cell}.gds", part.cell)
-        w = width(cell)
-        pl = Placed(part, cell, x, w, {p: pin_rects(cell, p, x) for p in part.pins})
-        pl.met1 = [Rect("m1", b.x0 + x, b.y0, b.x1 + x, b.y1) for b in
-                   (_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.MET1)]
-        for p, shapes in pl.pins.items():
-            if not shapes.get(tech.LI_PIN):
-                raise NetlistError(f"{part.cell}: pin {p} has no labelled li1 pin shape")
-        out.append(pl)
-        x += w
+    for sub, m in zip(subs, mirrored):
+        out.append(Placed(sub, x, m))
+        x += sub.width
     return out
 
 
 @dataclass
 class Wire:
+    """A minimum-width met1 trunk on a track with a via landing (the kit's L1M1 pad: m1.4
+    and m1.5 around the mcon) at each pin: thin enough that the next track may hold
+    another net's trunk, as long as the landings on the two tracks keep apart in x."""
     net: str
     row: int
-    x0: int
-    x1: int
     vias: list[int]            # mcon x on the row
 
-    def rect(self) -> Rect:
+    def trunk(self) -> Rect:
+        y, h = T.row_y(self.row), tech.MET1_W // 2
+        return Rect("m1", self.vias[0], y - h, self.vias[-1], y + h)
+
+    def pads(self) -> list[Rect]:
         y = T.row_y(self.row)
-        return Rect("m1", self.x0, y - G_M1_HALF, self.x1, y + G_M1_HALF)
+        return [Rect("m1", x - PAD[0], y - PAD[1], x + PAD[0], y + PAD[1]) for x in self.vias]
+
+    def rects(self) -> list[Rect]:
+        return [self.trunk()] + self.pads()
 
 
 def _free(w: Rect, blocks: list[Rect]) -> bool:
@@ -208,8 +270,8 @@ def choose_track(net: str, pin_points: list[list[tuple[int, int]]], blocks: list
     for r in T.rows():
         on_row = [[x for x, rr in pts if rr == r] for pts in pin_points]
         for lo, hi, pick in _windows(on_row):
-            w = Wire(net, r, lo - WIRE_END, hi + WIRE_END, sorted(set(pick)))
-            if _free(w.rect(), blocks):
+            w = Wire(net, r, sorted(set(pick)))
+            if all(_free(q, blocks) for q in w.rects()):
                 return w
     raise NetlistError(f"net {net}: no met1 track free of the sub-cells' met1 "
                        "(and of other wires) reaches a crossing on every pin")
@@ -223,31 +285,30 @@ def wires(asm: Assembly, placed: list[Placed]) -> list[Wire]:
         ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net]
         if len(ends) < 2:
             continue
-        pts = [crossings(pl.pins[p][tech.LI_PIN], pl.x0, pl.x0 + pl.width) for pl, p in ends]
+        pts = [pl.crossings(p) for pl, p in ends]
         w = choose_track(net, pts, blocks)
-        blocks.append(w.rect())
+        blocks += w.rects()
         out.append(w)
     return out
+
+
+def _crowds(m: Rect, x: int, r: int) -> bool:
+    """route.py's rule: other met1 on the crossing's row or the next, within ACCESS_REACH."""
+    near_row = any(m.y0 <= T.row_y(rr) <= m.y1 for rr in (r - 1, r, r + 1))
+    return near_row and m.x0 - ACCESS_REACH < x < m.x1 + ACCESS_REACH
 
 
 def access(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> dict[str, int]:
     """Per port: its li1 crossings that no other net's met1 crowds (route.ACCESS_REACH, a row)."""
     out = {}
     for port in asm.ports:
-        own = [w.rect() for w in ws if w.net == port]
-        li, foreign = [], [w.rect() for w in ws if w.net != port]
-        for pl in placed:
-            mine = [p for p, n in pl.part.pins.items() if n == port]
-            li += [(pl, r) for p in mine for r in pl.pins[p].get(tech.LI_PIN, [])]
-            own += [r for p in mine for r in pl.pins[p].get(tech.MET1_PIN, [])]
-            foreign += [m for m in pl.met1 if m not in own]
-        n = 0
-        for pl in placed:
-            for x, r in crossings([q for pp, q in li if pp is pl], pl.x0, pl.x0 + pl.width):
-                y = T.row_y(r)
-                n += not any(m.x0 - ACCESS_REACH < x < m.x1 + ACCESS_REACH and
-                             m.y0 - T.TRACK_PITCH < y < m.y1 + T.TRACK_PITCH for m in foreign)
-        out[port] = n
+        ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == port]
+        own = [q for w in ws if w.net == port for q in w.rects()] + \
+            [r for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)]
+        foreign = [q for w in ws if w.net != port for q in w.rects()] + \
+            [m for pl in placed for m in pl.met1 if m not in own]
+        out[port] = sum(not any(_crowds(m, x, r) for m in foreign)
+                        for pl, p in ends for x, r in pl.crossings(p))
     return out
 
 
@@ -256,16 +317,23 @@ def access(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> dict[str, int
 
 def _copy(pl: Placed) -> list[gdstk.Polygon]:
     drop = set(FRAME_LAYERS) | set(SUB_PIN_LAYERS)
-    return [p.copy().translate(pl.x0 * NM, 0) for p in pl.cell.polygons
-            if (p.layer, p.datatype) not in drop]
+    out = []
+    for p in pl.sub.cell.polygons:
+        if (p.layer, p.datatype) in drop:
+            continue
+        q = p.copy()
+        if pl.mirrored:
+            q.mirror((0, 0), (0, 1)).translate(pl.width * NM, 0)
+        out.append(q.translate(pl.x0 * NM, 0))
+    return out
 
 
 def _pins(cell: gdstk.Cell, asm: Assembly, placed: list[Placed], ws: list[Wire]) -> None:
     """Each port: its sub-cells' pin shapes (and its wire) on the pin purposes, labelled."""
     for port in asm.ports:
         shapes = [(ld, r) for pl in placed for p, n in pl.part.pins.items() if n == port
-                  for ld, rs in pl.pins[p].items() for r in rs]
-        shapes += [(tech.MET1_PIN, w.rect()) for w in ws if w.net == port]
+                  for ld in PIN_LAYERS for r in pl.pin(p, ld)]
+        shapes += [(tech.MET1_PIN, q) for w in ws if w.net == port for q in w.rects()]
         for ld, r in shapes:
             cell.add(draw.rect(ld, r.x0, r.y0, r.x1, r.y1))
             draw.label(cell, PIN_LAYERS[ld], port, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
@@ -278,8 +346,7 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
     for pl in placed:
         cell.add(*_copy(pl))
     for w in ws:
-        r = w.rect()
-        cell.add(draw.rect(tech.MET1, r.x0, r.y0, r.x1, r.y1))
+        cell.add(*(draw.rect(tech.MET1, r.x0, r.y0, r.x1, r.y1) for r in w.rects()))
         for x in w.vias:
             cell.add(draw.square(tech.MCON, x, T.row_y(w.row), MCON_HALF))
     _pins(cell, asm, placed, ws)
@@ -293,14 +360,31 @@ class Assembled:
     sites: int
     wires: list[Wire]
     access: dict[str, int]
+    mirrored: tuple[bool, ...]
+
+
+def orientations(n: int):
+    """Every choice of mirrored sub-cells, fewest mirrored first (then leftmost last)."""
+    return sorted(itertools.product((False, True), repeat=n), key=lambda m: (sum(m), m))
 
 
 def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> Assembled:
+    """The row in the description's order, with the first orientation of its sub-cells
+    whose nets all find a free track."""
     asm = load(name, src)
-    placed = place(asm, build)
-    ws = wires(asm, placed)
-    total = sum(pl.width for pl in placed)
-    return Assembled(draw_cell(asm, placed, ws), total // T.SITE_W, ws, access(asm, placed, ws))
+    subs = [read_sub(p, build) for p in asm.parts]
+    first = None
+    for m in orientations(len(subs)):
+        placed = place(subs, m)
+        try:
+            ws = wires(asm, placed)
+        except NetlistError as e:
+            first = first or e
+            continue
+        total = sum(pl.width for pl in placed)
+        return Assembled(draw_cell(asm, placed, ws), total // T.SITE_W, ws,
+                         access(asm, placed, ws), m)
+    raise NetlistError(f"{name}: in no orientation of its sub-cells: {first}")
 
 
 def sub_cells(name: str) -> list[str]:

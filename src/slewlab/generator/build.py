@@ -121,10 +121,10 @@ def _assembled(name: str, gds: Path, src: Path) -> tuple:
             generate(s)
     a = assemble.assemble(name, paths.BUILD, src)
     wires = ", ".join(f"{w.net} on met1 row {w.row}" for w in a.wires)
-    parts = [p.cell for p in assemble.load(name, src).parts]
+    parts = [p.cell + " (mirrored)" * m for p, m in zip(assemble.load(name, src).parts, a.mirrored)]
     # each abutment is a diffusion break too
-    breaks = len(parts) - 1 + sum(json.loads((paths.BUILD / "cells" / p / "build.json").read_text())
-                                  .get("breaks", 0) for p in parts)
+    breaks = len(parts) - 1 + sum(json.loads((paths.BUILD / "cells" / s / "build.json").read_text())
+                                  .get("breaks", 0) for s in assemble.sub_cells(name))
     return a.cell, CellBuild(name, gds, a.sites, a.access, breaks, layers="cells+m1",
                              assembly=f"{' + '.join(parts)} abutted; wires {wires}")
 
