@@ -18,12 +18,13 @@ from .. import tech
 from . import draw
 from .geometry import Rect
 from .netlist import POWER, NetlistError, parse
-from .route import ACCESS_REACH, G_M1_HALF
+from .route import G_M1_HALF, VIA_PAD
 
 NM = 1e-3
 MCON_HALF = tech.CONT // 2
 # met1 around an mcon: m1.5 (0.06) on the two ends along the wire, m1.4 (0.03) across it
 PAD = (MCON_HALF + tech.MET1_MCON_ENC1, G_M1_HALF)
+assert PAD == VIA_PAD    # the block router's landing (kit L1M1_PR) too
 # replaced by one full-width copy (draw.frame), so the template's layers run continuous
 FRAME_LAYERS = (tech.PR_BOUNDARY, tech.AREAID_SC, tech.NWELL, tech.HVTP)
 PIN_LAYERS = {tech.LI_PIN: tech.LI_LABEL, tech.MET1_PIN: tech.MET1_LABEL}
@@ -242,7 +243,7 @@ class Wire:
 
     def pads(self) -> list[Rect]:
         y = T.row_y(self.row)
-        return [Rect("m1", x - PAD[0], y - PAD[1], x + PAD[0], y + PAD[1]) for x in self.vias]
+        return [_landing(x, self.row) for x in self.vias]
 
     def rects(self) -> list[Rect]:
         return [self.trunk()] + self.pads()
@@ -292,14 +293,14 @@ def wires(asm: Assembly, placed: list[Placed]) -> list[Wire]:
     return out
 
 
-def _crowds(m: Rect, x: int, r: int) -> bool:
-    """route.py's rule: other met1 on the crossing's row or the next, within ACCESS_REACH."""
-    near_row = any(m.y0 <= T.row_y(rr) <= m.y1 for rr in (r - 1, r, r + 1))
-    return near_row and m.x0 - ACCESS_REACH < x < m.x1 + ACCESS_REACH
+def _landing(x: int, r: int) -> Rect:
+    y = T.row_y(r)
+    return Rect("m1", x - PAD[0], y - PAD[1], x + PAD[0], y + PAD[1])
 
 
 def access(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> dict[str, int]:
-    """Per port: its li1 crossings that no other net's met1 crowds (route.ACCESS_REACH, a row)."""
+    """Per port: its contacted li1 crossings where a router's via landing keeps met1
+    spacing to every other net's met1."""
     out = {}
     for port in asm.ports:
         ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == port]
@@ -307,7 +308,7 @@ def access(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> dict[str, int
             [r for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)]
         foreign = [q for w in ws if w.net != port for q in w.rects()] + \
             [m for pl in placed for m in pl.met1 if m not in own]
-        out[port] = sum(not any(_crowds(m, x, r) for m in foreign)
+        out[port] = sum(_free(_landing(x, r), foreign)
                         for pl, p in ends for x, r in pl.crossings(p))
     return out
 
