@@ -12,6 +12,7 @@ from slewlab.labs import config, grader, grade_voter, inner, voter
 from slewlab.verify import cell as check
 from slewlab.verify import lvs as lvs_mod
 from slewlab.verify import magic
+from slewlab.verify.tools import ToolError
 
 from conftest import built_gds
 
@@ -122,13 +123,33 @@ def test_maj3_swapped_stack_positions_fail_lvs(damaged, a, b):
     assert not r.passed and r.reasons
 
 
+def rejoin_shorted_port(spice: Path, cell: str, port: str, to: str) -> Path:
+    """Magic names a shorted node once: give the extraction its lost port back, joined to
+    the port it was shorted to by a 1 mOhm resistor (the tie itself, for the benches)."""
+    lines = spice.read_text().splitlines()
+    top = next(k for k, ln in enumerate(lines) if ln.split()[:2] == [".subckt", cell])
+    end = next(k for k in range(top, len(lines)) if lines[k].split()[:1] == [".ends"])
+    lines[top] = f".subckt {cell} {port} " + lines[top].split(None, 2)[2]
+    lines.insert(end, f"Rtie_{port} {port} {to} 1m")
+    text = "\n".join(lines) + "\n"
+    out = spice.with_name(f"rejoined_{spice.name}")
+    out.write_text(text)
+    return out
+
+
 def test_voter_with_tied_inputs_fails(damaged, tmp_path):
     build, edit = damaged
     layout = edit(VOTER, tie("A", "B"))
-    assert not check.lvs(VOTER, build, layout).passed
+    # Magic: 'Ports "B" and "A" are electrically shorted': the node keeps one name, the
+    # extraction lacks the other port and the LVS check refuses it
+    with pytest.raises(ToolError, match=r"lacks ports: [AB]$") as e:
+        check.lvs(VOTER, build, layout)
+    lost = str(e.value)[-1]
+    kept = "B" if lost == "A" else "A"
     lab = config.load(LAB4)
     s = voter.setup(lab)
-    text, gate = voter.voter_gate(s, magic.extract(layout, VOTER, tmp_path / "ext", "rc"), VOTER, "dut_")
+    rc = magic.extract(layout, VOTER, tmp_path / "ext", "rc", ports={kept, "C", "X"})
+    text, gate = voter.voter_gate(s, rejoin_shorted_port(rc, VOTER, lost, kept), VOTER, "dut_")
     fault = grade_voter.check_faults(lab, s, text, gate, tmp_path / "fault")
     assert not fault.passed, fault.summary      # A held wrong drags B with it
 

@@ -388,6 +388,14 @@ def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> A
     raise NetlistError(f"{name}: in no orientation of its sub-cells: {first}")
 
 
+def met1_fraction(cell: gdstk.Cell, width: int) -> float:
+    """Area of met1 between the rails (merged) over the cell's interior, as build.py reports it."""
+    inner = draw.rect(tech.MET1, 0, T.RAIL_MET1_HALF, width, T.HEIGHT - T.RAIL_MET1_HALF)
+    m1 = [p for p in cell.polygons if (p.layer, p.datatype) == tech.MET1]
+    area = sum(p.area() for p in gdstk.boolean(m1, inner, "and")) / NM ** 2
+    return area / (width * (T.HEIGHT - 2 * T.RAIL_MET1_HALF))
+
+
 def sub_cells(name: str) -> list[str]:
     """The sub-cells an assembled cell needs built first (each once)."""
     return list(dict.fromkeys(p.cell for p in load(name).parts))

@@ -126,6 +126,7 @@ def _assembled(name: str, gds: Path, src: Path) -> tuple:
     breaks = len(parts) - 1 + sum(json.loads((paths.BUILD / "cells" / s / "build.json").read_text())
                                   .get("breaks", 0) for s in assemble.sub_cells(name))
     return a.cell, CellBuild(name, gds, a.sites, a.access, breaks, layers="cells+m1",
+                             met1_fraction=assemble.met1_fraction(a.cell, a.sites * T.SITE_W),
                              assembly=f"{' + '.join(parts)} abutted; wires {wires}")
 
 
@@ -174,7 +175,8 @@ def report_md(res: CellBuild) -> str:
              f"({res.area_um2} um^2)",
              f"- diffusion breaks: {res.breaks}"]
     if res.assembly:
-        lines += [f"- assembled: {res.assembly}"]
+        lines += [f"- assembled: {res.assembly}",
+                  f"- met1 inside the cell: {res.met1_fraction:.1%} of the interior"]
     elif res.pins:
         lines += [f"- placement: {'optimal' if res.place_gap == 0 else f'gap {res.place_gap:.1%}'}; "
                   f"routing ({res.layers}): {'optimal' if res.route_gap == 0 else f'gap {res.route_gap:.1%}'}",

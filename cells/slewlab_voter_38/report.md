@@ -1,7 +1,6 @@
 # slewlab_voter_38
 
-- size: 35 sites = 16.10 x 5.44 um (87.584 um^2)
+- size: 34 sites = 15.64 x 5.44 um (85.0816 um^2)
 - diffusion breaks: 5
-- placement: gap 11171.4%; routing (li+m1): gap 86.2%
-- met1 inside the cell: 26.9% of the interior
-- pin access (via points on met1 x met2 track crossings): A 2, B 2, C 2, X 2
+- assembled: slewlab_maj3_2 + slewlab_inv_8 + slewlab_inv_1 + slewlab_inv_4 + slewlab_inv_2 + slewlab_inv_32 (mirrored) abutted; wires v2 on met1 row 6, v3 on met1 row 5, X on met1 row 6
+- pin access (via points on met1 x met2 track crossings): A 0, B 3, C 0, X 66
