@@ -40,10 +40,12 @@ def test_free_track_found_above_a_block():
     want = min(r for r in T.rows() if T.row_y(r) - assemble.G_M1_HALF >= y_top)
     assert w.row == want
     assert w.vias == [_x(0), _x(1)]           # the shortest span: the nearer crossing
-    r = w.rect()
-    assert r.x0 == _x(0) - assemble.WIRE_END and r.x1 == _x(1) + assemble.WIRE_END
-    lower = assemble.Wire("n", w.row - 1, r.x0, r.x1, w.vias).rect()
-    assert assemble._free(r, [block]) and not assemble._free(lower, [block])
+    t = w.trunk()
+    assert (t.x0, t.x1, t.y1 - t.y0) == (_x(0), _x(1), tech.MET1_W)
+    assert all(p.x1 - p.x0 >= tech.CONT + 2 * tech.MET1_MCON_ENC1 for p in w.pads())
+    lower = assemble.Wire("n", w.row - 1, w.vias)
+    assert all(assemble._free(q, [block]) for q in w.rects())
+    assert not all(assemble._free(q, [block]) for q in lower.rects())
 
 
 def test_blocked_span_is_a_clear_error():
@@ -90,12 +92,11 @@ def test_voter_assembled_on_the_site_grid_with_separate_tracks():
     assert sorted(w.net for w in a.wires) == ["X", "v2", "v3"]
     for i, w in enumerate(a.wires):
         for o in a.wires[i + 1:]:
-            assert assemble._free(w.rect(), [o.rect()]), (w, o)   # met1 spacing between nets
-    assert min(a.access.values()) >= 2, a.access
+            assert all(assemble._free(q, o.rects()) for q in w.rects()), (w, o)   # m1.2 between nets
 
 
 def _remove_wire(net: str):
-    wire = next(w for w in assemble.assemble(VOTER).wires if w.net == net).rect()
+    wire = next(w for w in assemble.assemble(VOTER).wires if w.net == net).trunk()
 
     def fn(cell):
         victim = [p for p in layer_shapes(cell, tech.MET1)

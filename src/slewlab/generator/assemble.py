@@ -179,12 +179,14 @@ def read_sub(part: Part, build: Path = paths.BUILD) -> Sub:
     cell = read_cell(build / "cells" / part.cell / f"{part.cell}.gds", part.cell)
     w = width(cell)
     pins = {p: pin_rects(cell, p) for p in part.pins}
+    for shapes in pins.values():       # floating pieces are neither landed on nor labelled
+        shapes[tech.LI_PIN] = contacted(cell, shapes.get(tech.LI_PIN, []))
     for p, shapes in pins.items():
         if not shapes.get(tech.LI_PIN):
-            raise NetlistError(f"{part.cell}: pin {p} has no labelled li1 pin shape")
+            raise NetlistError(f"{part.cell}: pin {p} has no labelled li1 pin shape joined to a contact")
     met1 = [_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.MET1]
     return Sub(part, cell, w, met1, pins, 
-               {p: crossings(contacted(cell, pins[p][tech.LI_PIN]), w) for p in pins})
+               {p: crossings(pins[p][tech.LI_PIN], w) for p in pins})
 
 
 @dataclass
