@@ -123,17 +123,14 @@ def test_maj3_swapped_stack_positions_fail_lvs(damaged, a, b):
     assert not r.passed and r.reasons
 
 
-def rejoin_shorted_port(spice: Path, cell: str, port: str, to: str) -> Path:
+def restore_shorted_port(spice: Path, cell: str, port: str) -> Path:
     """Magic names a shorted node once: give the extraction its lost port back, joined to
-    the port it was shorted to by a 1 mOhm resistor (the tie itself, for the benches)."""
+    nothing inside (the tied node keeps the driver of the port Magic kept)."""
     lines = spice.read_text().splitlines()
     top = next(k for k, ln in enumerate(lines) if ln.split()[:2] == [".subckt", cell])
-    end = next(k for k in range(top, len(lines)) if lines[k].split()[:1] == [".ends"])
     lines[top] = f".subckt {cell} {port} " + lines[top].split(None, 2)[2]
-    lines.insert(end, f"Rtie_{port} {port} {to} 1m")
-    text = "\n".join(lines) + "\n"
-    out = spice.with_name(f"rejoined_{spice.name}")
-    out.write_text(text)
+    out = spice.with_name(f"restored_{spice.name}")
+    out.write_text("\n".join(lines) + "\n")
     return out
 
 
@@ -148,10 +145,13 @@ def test_voter_with_tied_inputs_fails(damaged, tmp_path):
     kept = "B" if lost == "A" else "A"
     lab = config.load(LAB4)
     s = voter.setup(lab)
-    rc = magic.extract(layout, VOTER, tmp_path / "ext", "rc", ports={kept, "C", "X"})
-    text, gate = voter.voter_gate(s, rejoin_shorted_port(rc, VOTER, lost, kept), VOTER, "dut_")
+    # settled logic levels need no parasitics, and Magic's extresist segfaults on this short
+    # (exit -11): the devices-only extraction
+    net = magic.extract(layout, VOTER, tmp_path / "ext", "lvs", ports={kept, "C", "X"})
+    text, gate = voter.voter_gate(s, restore_shorted_port(net, VOTER, lost), VOTER, "dut_")
     fault = grade_voter.check_faults(lab, s, text, gate, tmp_path / "fault")
-    assert not fault.passed, fault.summary      # A held wrong drags B with it
+    assert not fault.passed, fault.summary      # the kept input held wrong drags the lost one with it
+    assert all(r["input"] == kept for rows in fault.data.values() for r in rows if not r["passed"])
 
 
 def test_voter_chain_with_a_stage_removed_fails(tmp_path):
