@@ -114,3 +114,12 @@ def test_voter_lvs_matches_and_fails_without_a_wire(damaged):
     layout = edit(VOTER, _remove_wire("v3"))
     r = check.lvs(VOTER, build, layout)
     assert not r.passed and r.reasons
+
+
+def test_floating_pin_piece_is_not_landed_on():
+    """A labelled li1 piece that touches no contact (nor a piece that does) is dropped."""
+    cell = gdstk.Cell("t")
+    cell.add(gdstk.rectangle((0.5, 0.5), (0.67, 0.67), layer=tech.LICON[0], datatype=tech.LICON[1]))
+    joined = [Rect("", 415, 415, 755, 755), Rect("", 755, 500, 1200, 670)]   # licon, then touching
+    island = Rect("", 1400, 500, 1800, 670)                                   # li.3 away: floating
+    assert assemble.contacted(cell, joined + [island]) == joined
