@@ -12,6 +12,7 @@ from slewlab.labs import config, grader, grade_voter, inner, voter
 from slewlab.verify import cell as check
 from slewlab.verify import lvs as lvs_mod
 from slewlab.verify import magic
+from slewlab.verify.tools import ToolError
 
 from conftest import built_gds
 
@@ -122,15 +123,35 @@ def test_maj3_swapped_stack_positions_fail_lvs(damaged, a, b):
     assert not r.passed and r.reasons
 
 
+def restore_shorted_port(spice: Path, cell: str, port: str) -> Path:
+    """Magic names a shorted node once: give the extraction its lost port back, joined to
+    nothing inside (the tied node keeps the driver of the port Magic kept)."""
+    lines = spice.read_text().splitlines()
+    top = next(k for k, ln in enumerate(lines) if ln.split()[:2] == [".subckt", cell])
+    lines[top] = f".subckt {cell} {port} " + lines[top].split(None, 2)[2]
+    out = spice.with_name(f"restored_{spice.name}")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def test_voter_with_tied_inputs_fails(damaged, tmp_path):
     build, edit = damaged
     layout = edit(VOTER, tie("A", "B"))
-    assert not check.lvs(VOTER, build, layout).passed
+    # Magic: 'Ports "B" and "A" are electrically shorted': the node keeps one name, the
+    # extraction lacks the other port and the LVS check refuses it
+    with pytest.raises(ToolError, match=r"lacks ports: [AB]$") as e:
+        check.lvs(VOTER, build, layout)
+    lost = str(e.value)[-1]
+    kept = "B" if lost == "A" else "A"
     lab = config.load(LAB4)
     s = voter.setup(lab)
-    text, gate = voter.voter_gate(s, magic.extract(layout, VOTER, tmp_path / "ext", "rc"), VOTER, "dut_")
+    # settled logic levels need no parasitics, and Magic's extresist segfaults on this short
+    # (exit -11): the devices-only extraction
+    net = magic.extract(layout, VOTER, tmp_path / "ext", "lvs", ports={kept, "C", "X"})
+    text, gate = voter.voter_gate(s, restore_shorted_port(net, VOTER, lost), VOTER, "dut_")
     fault = grade_voter.check_faults(lab, s, text, gate, tmp_path / "fault")
-    assert not fault.passed, fault.summary      # A held wrong drags B with it
+    assert not fault.passed, fault.summary      # the kept input held wrong drags the lost one with it
+    assert all(r["input"] == kept for rows in fault.data.values() for r in rows if not r["passed"])
 
 
 def test_voter_chain_with_a_stage_removed_fails(tmp_path):
