@@ -12,6 +12,7 @@ LICON = (66, 44)
 LI = (67, 20)
 LI_LABEL = (67, 5)
 LI_PIN = (67, 16)
+LI_NET_TEXT = (67, 20)     # text on li1 drawing: Magic names the net, makes no port
 MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)

@@ -119,6 +119,14 @@ def met1_fraction(st: layout.Static, shapes) -> float:
     return sum(r.area for _, r in shapes if r.layer == "m1") / interior
 
 
+def _named(name: str, kind: str) -> tuple[str, ...]:
+    """Internal nets to label: a sequential cell's storage nodes (its seq.toml)."""
+    if kind != "seq":
+        return ()
+    from ..seq import spec
+    return tuple(n for n in spec.load(name).storage if "." not in n)
+
+
 def generate(name: str, out_dir: Path | None = None, src: Path | None = None) -> CellBuild:
     """Build one cell's GDS in out_dir (default build/cells/NAME) from its hand schematic
     (default cells/NAME/NAME.spice; another file for a variant of a cell)."""
@@ -135,7 +143,7 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         cell, res = draw.fill_cell(name, fill_sites(name)), CellBuild(name, gds, fill_sites(name))
     else:
         pl, st, rt = _route(sub)
-        cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access)
+        cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access, _named(name, kind))
         res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
                         pl.breaks, place_gap=pl.gap, route_gap=rt.gap,
                         met1_fraction=met1_fraction(st, rt.shapes), layers="+".join(rt.layers))

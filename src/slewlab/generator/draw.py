@@ -84,11 +84,21 @@ def npc(width: int, shapes: list[tuple[str, Rect]] = ()) -> gdstk.Polygon:
     return rect(tech.NPC, 0, y0, width, T.NPC_Y1)
 
 
-def logic_cell(name: str, st: Static, shapes: list[tuple[str, Rect]], access: dict) -> gdstk.Cell:
+def net_labels(cell: gdstk.Cell, st: Static, nets) -> None:
+    """Internal nets the benches name (a latch's storage nodes): a label on every contact
+    strip of the net, on li1 drawing so that Magic names the net but makes no port of it."""
+    for t in st.diff_terms:
+        if t.net in nets:
+            label(cell, tech.LI_NET_TEXT, t.net, t.x, (t.strip.y0 + t.strip.y1) // 2)
+
+
+def logic_cell(name: str, st: Static, shapes: list[tuple[str, Rect]], access: dict,
+               named: tuple[str, ...] = ()) -> gdstk.Cell:
     cell = gdstk.Cell(name)
     cell.add(*frame(st.width), *implants(st.width), npc(st.width, shapes))
     cell.add(*(shape(r) for _, r in shapes))
     pins(cell, shapes, access)
+    net_labels(cell, st, named)
     power_labels(cell, st.width)
     return cell
 

@@ -1,0 +1,71 @@
+"""Generated layouts of the sequential cells (those no longer in paths.LAYOUT_PENDING):
+LVS against the hand schematic, clock-edge capture on the R+C extraction at every corner,
+storage nodes named in the layout but no ports. DRC between taps and in arrays is in
+test_cells.py (every built cell). Damaged copies: a storage node's n contacts cut (LVS and
+capture fail), the storage labels removed (the benches refuse the extraction)."""
+import pytest
+
+from slewlab import paths, tech
+from slewlab.seq import extracted, faults, spec as S, verify as seq_verify
+from slewlab.verify import cell as check, magic
+from slewlab.verify.model import SimError
+
+from conftest import built_gds
+
+SEQ_BUILT = [n for n in paths.cell_names() if paths.kind(n) == "seq"]
+
+
+def test_some_sequential_cell_is_built():
+    assert "slewlab_dlat_1" in SEQ_BUILT
+
+
+@pytest.mark.parametrize("name", SEQ_BUILT)
+def test_seq_lvs_against_hand_schematic(name):
+    built_gds(name)
+    r = check.lvs(name)
+    assert r.passed, r.reasons
+
+
+@pytest.mark.parametrize("name", SEQ_BUILT)
+def test_seq_capture_on_extraction_every_corner(name):
+    built_gds(name)
+    bad = seq_verify.capture_failures(name)
+    assert sorted(bad) == sorted(check.CORNERS) and len(bad) >= 3
+    assert all(v == [] for v in bad.values()), bad
+
+
+@pytest.mark.parametrize("name", SEQ_BUILT)
+def test_storage_nodes_are_named_nets_not_ports(name):
+    spec = S.load(name)
+    ports, _ = check.extracted_ports(name)
+    assert not set(spec.storage) & set(ports), ports
+    net = magic.extract(built_gds(name), name, paths.BUILD / "seq_extract" / f"{name}_names", "lvs",
+                        ports=set())
+    text = net.read_text()
+    assert all(extracted.has_node(text, name, n) for n in spec.storage)
+
+
+def test_cut_storage_node_fails_lvs_and_capture(damaged):
+    name = "slewlab_dlat_1"
+    spec = S.load(name)
+    node = next(n for n, pol in spec.storage.items() if pol == "!D")
+    build, edit = damaged
+    src = built_gds(name)
+    gds = edit(name, lambda c: None)
+    assert faults.cut_node_gds(src, name, node, gds) >= 1
+    r = check.lvs(name, build)
+    assert not r.passed
+    bad = seq_verify.capture_failures(name, build)
+    assert any(bad.values()), bad
+
+
+def test_unlabelled_storage_nodes_are_refused(damaged):
+    name = "slewlab_dlat_1"
+    build, edit = damaged
+
+    def strip(c):
+        for lb in [lb for lb in c.labels if (lb.layer, lb.texttype) == tech.LI_NET_TEXT]:
+            c.remove(lb)
+    edit(name, strip)
+    with pytest.raises(SimError, match="label the storage nets"):
+        extracted.extracted_dut(name, build)
