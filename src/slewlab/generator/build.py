@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from . import draw, fingers, layout, netlist, place, route
+from . import apart, draw, fingers, layout, netlist, place, route
 from .layout import ACCESS_SLACK
 from .netlist import NetlistError
 
@@ -48,6 +48,7 @@ def _placements(sub: netlist.Subckt):
     """Candidate placements, narrowest first: both foldings (even finger counts share
     drains; the plain count may be narrower), then the next-best orders."""
     found = []
+    keep = apart.sensitive(sub.name)
     for even in (True, False):
         cols = fingers.columns(sub, prefer_even=even)
         least = None
@@ -56,7 +57,7 @@ def _placements(sub: netlist.Subckt):
             for _ in range(ORDER_TRIES):
                 try:
                     pl = place.solve(cols, exclude=seen,
-                                     min_breaks=0 if least is None else least + extra)
+                                     min_breaks=0 if least is None else least + extra, apart=keep)
                 except NetlistError:
                     break
                 least = pl.breaks if least is None else least

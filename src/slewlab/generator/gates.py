@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from .. import template as T
 from .. import tech
-from .geometry import Rect, box, conflict, span
+from .geometry import Rect, box, conflict, span, touch
 from .grid import LI_REACH, Grid, Node
 from .layout import GateTerm, Static
 
@@ -123,9 +123,17 @@ def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int) ->
         if r.x0 < T.EDGE["poly"] or r.x1 > width - T.EDGE["poly"]:
             return False
         for net, f in fixed:
-            if conflict(r, f, net == c.net):
+            if conflict(r, f, net == c.net) and not _bridged(c, r, f, net):
                 return False
     return True
+
+
+def _bridged(c: Contact, r: Rect, f: Rect, net: str) -> bool:
+    """A lone finger's pad just short of its own gate line is one piece of poly with it
+    through the stem the contact draws (not a notch): both touch the stem."""
+    stems = [s for s in c.poly if s is not r and s.layer == "poly" and s.x1 - s.x0 == tech.POLY_W]
+    return net == c.net and r.layer == f.layer == "poly" and \
+        any(touch(s, r) and touch(s, f) for s in stems)
 
 
 def clashes(cs: list[Contact], grid: Grid) -> list[tuple[int, int]]:

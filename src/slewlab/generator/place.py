@@ -11,6 +11,8 @@ from .fingers import Column, Finger
 from .netlist import NetlistError, POWER
 
 BREAK_WEIGHT = 1000     # one break costs more than any wire-length saving
+APART_WEIGHT = 15       # per half-pitch between the closest diffusions that must be apart:
+                        # worth more than wire length, never a break (BREAK_WEIGHT / 60 columns)
 DET_TIME = 5.0          # CP-SAT deterministic time budget (reproducible, not wall-clock)
 SHARED_PITCH = 2 * T.HALF_PITCH                                   # gate to gate, shared contact
 BREAK_PITCH = 2 * T.HALF_PITCH + 2 * T.EDGE_CONTACT - 0          # gate to gate across a break
@@ -35,6 +37,7 @@ class Placement:
     optimal: bool
     gap: float              # (objective - bound) / objective; 0 when proven optimal
     order: tuple[int, ...]  # column indices, for excluding this solution on a retry
+    apart: int = 0          # half-pitches between the closest diffusions kept apart
 
 
 def ends(f: Finger | None, flip: bool) -> tuple[str | None, str | None]:
@@ -139,7 +142,8 @@ class _Model:
                 m.Add(lo <= expr).OnlyEnforceIf(lit) if lit is not None else m.Add(lo <= expr)
                 m.Add(hi >= expr).OnlyEnforceIf(lit) if lit is not None else m.Add(hi >= expr)
             spans.append(hi - lo)
-        m.Minimize(BREAK_WEIGHT * self.breaks + sum(spans))
+        least = getattr(self, "least", 0)
+        m.Minimize(BREAK_WEIGHT * self.breaks + sum(spans) - APART_WEIGHT * least)
 
     def _terms(self, net: str) -> list:
         """(position expression, literal it holds under or None) for each terminal."""
@@ -156,6 +160,50 @@ class _Model:
                 if f.b == net:
                     out += [(p + 1, flip.Not()), (p - 1, flip)]
         return out
+
+    def _row_terms(self, net: str, row: str) -> list:
+        """(position expression, literal) of net's diffusion terminals in row 'n' or 'p'."""
+        out = []
+        for i, c in enumerate(self.cols):
+            f, flip = (c.n, self.fn[i]) if row == "n" else (c.p, self.fp[i])
+            if f is None:
+                continue
+            p = 2 * self.pos[i]
+            if f.a == net:
+                out += [(p - 1, flip.Not()), (p + 1, flip)]
+            if f.b == net:
+                out += [(p + 1, flip.Not()), (p - 1, flip)]
+        return out
+
+    def _interval(self, net: str, row: str):
+        """Bounds that enclose every diffusion terminal of net in row (half-pitches)."""
+        k = len(self.cols)
+        lo = self.m.NewIntVar(-1, 2 * k, f"alo_{net}_{row}")
+        hi = self.m.NewIntVar(-1, 2 * k, f"ahi_{net}_{row}")
+        for expr, lit in self._row_terms(net, row):
+            self.m.Add(lo <= expr).OnlyEnforceIf(lit)
+            self.m.Add(hi >= expr).OnlyEnforceIf(lit)
+        return lo, hi
+
+    def apart(self, pairs) -> None:
+        """Diffusions one particle must not reach together, ((net, row), (net, row)) with
+        row 'n' or 'p': their stretches of the row never overlap (hard), and the closest
+        such pair is as far apart as the objective can afford (self.least)."""
+        k = len(self.cols)
+        spans: dict = {}
+        seps = []
+        for a, b in pairs:
+            if not self._row_terms(*a) or not self._row_terms(*b):
+                continue
+            (la, ha), (lb, hb) = (spans.setdefault(x, self._interval(*x)) for x in (a, b))
+            left = self.m.NewBoolVar("")
+            sep = self.m.NewIntVar(1, 2 * k, "")
+            self.m.Add(ha + sep <= lb).OnlyEnforceIf(left)
+            self.m.Add(hb + sep <= la).OnlyEnforceIf(left.Not())
+            seps.append(sep)
+        if seps:
+            self.least = self.m.NewIntVar(1, 2 * k, "least")
+            self.m.AddMinEquality(self.least, seps)
 
     def exclude(self, order: tuple[int, ...]) -> None:
         """Forbid one earlier solution's column order (a routing retry)."""
@@ -198,18 +246,20 @@ def _extract(model: _Model, solver: cp_model.CpSolver, status) -> Placement:
     obj, bound = solver.ObjectiveValue(), solver.BestObjectiveBound()
     optimal = status == cp_model.OPTIMAL
     gap = 0.0 if optimal or obj == 0 else (obj - bound) / obj
-    return Placement(placed, nbreaks, x, optimal, gap, order)
+    least = solver.Value(model.least) if hasattr(model, "least") else 0
+    return Placement(placed, nbreaks, x, optimal, gap, order, least)
 
 
 def solve(cols: list[Column], exclude: list[tuple[int, ...]] = (), min_breaks: int = 0,
-          power: tuple[str, ...] = POWER, det_time: float = DET_TIME) -> Placement:
+          power: tuple[str, ...] = POWER, det_time: float = DET_TIME, apart=()) -> Placement:
     """The best placement that is none of `exclude` and has at least min_breaks breaks
-    (a retry when a denser one does not route)."""
+    (a retry when a denser one does not route); `apart`: see _Model.apart."""
     model = _Model(cols)
     model.orient()
     model.symmetry()
     model.adjacency()
     model.gaps()
+    model.apart(apart)
     model.objective(power)
     for order in exclude:
         model.exclude(order)

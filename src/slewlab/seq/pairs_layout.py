@@ -59,3 +59,27 @@ def distances(gds: Path, cell: str, pairs: list[tuple[str, str]] | None = None) 
     allk = diff_contacts(c)
     best = round(max(gap(x, y) for x in allk for y in allk), 3) if len(allk) > 1 else 0.0
     return out, best
+
+
+def _row_contacts(c, net: str, row: str) -> list:
+    """net's drain contacts on n+ (row 'n') or p+ (row 'p') diffusion."""
+    implant = _boxes(c.polygons, tech.NSDM if row == "n" else tech.PSDM)
+    return [k for k in net_contacts(c, net) if any(_overlaps(k, s) for s in implant)]
+
+
+def sensitive_distances(gds: Path, cell: str) -> tuple[dict, float]:
+    """({(a, b): um}, best um) over the diffusions of each pair that one strike can upset
+    together (generator/apart.py: same-level nodes n with n and p with p, opposite-level
+    nodes n with p): the distance the placement keeps apart."""
+    from ..generator import apart
+    _, c = _read(gds, cell)
+    out: dict = {}
+    for (a, ra), (b, rb) in apart.sensitive(cell):
+        ka, kb = _row_contacts(c, a, ra), _row_contacts(c, b, rb)
+        if not ka or not kb:
+            raise ValueError(f"{cell}: {a if not ka else b} has no {ra if not ka else rb} drain contact")
+        d = round(min(gap(x, y) for x in ka for y in kb), 3)
+        out[(a, b)] = min(out.get((a, b), d), d)
+    allk = diff_contacts(c)
+    best = round(max(gap(x, y) for x in allk for y in allk), 3) if len(allk) > 1 else 0.0
+    return out, best
