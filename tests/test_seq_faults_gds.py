@@ -58,3 +58,16 @@ def test_pair_distances(tmp_path):
     assert d == {("X0", "Y"): 2.83} and best == pytest.approx(math.hypot(2.83, 2.83), abs=1e-3)
     with pytest.raises(ValueError, match="no li1 shape"):
         pairs_layout.distances(src, "toy", [("X0", "GATE")])
+
+
+def test_sensitive_distances_take_the_rows_asked(tmp_path):
+    from slewlab.seq import pairs_layout
+    src = toy(tmp_path / "toy.gds")
+    # X0's n contact (x 0.30..0.47, y 0.3) to Y's (x 3.30..3.47, y 0.3): 2.83 um in x only
+    d, _ = pairs_layout.sensitive_distances(src, "toy", [(("X0", "n"), ("Y", "n"))])
+    assert d == {("X0", "Y"): 2.83}
+    # X0's p contact (y 3.3) to Y's n contact: farther, diagonal
+    d, _ = pairs_layout.sensitive_distances(src, "toy", [(("X0", "p"), ("Y", "n"))])
+    assert d == {("X0", "Y"): pytest.approx(math.hypot(2.83, 2.83), abs=1e-3)}
+    with pytest.raises(ValueError, match="no p drain contact"):
+        pairs_layout.sensitive_distances(src, "toy", [(("X0", "n"), ("Y", "p"))])

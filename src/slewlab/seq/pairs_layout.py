@@ -67,14 +67,14 @@ def _row_contacts(c, net: str, row: str) -> list:
     return [k for k in net_contacts(c, net) if any(_overlaps(k, s) for s in implant)]
 
 
-def sensitive_distances(gds: Path, cell: str) -> tuple[dict, float]:
+def sensitive_distances(gds: Path, cell: str, rows=None) -> tuple[dict, float]:
     """({(a, b): um}, best um) over the diffusions of each pair that one strike can upset
     together (generator/apart.py: same-level nodes n with n and p with p, opposite-level
     nodes n with p): the distance the placement keeps apart."""
     from ..generator import apart
     _, c = _read(gds, cell)
     out: dict = {}
-    for (a, ra), (b, rb) in apart.sensitive(cell):
+    for (a, ra), (b, rb) in (apart.sensitive(cell) if rows is None else rows):
         ka, kb = _row_contacts(c, a, ra), _row_contacts(c, b, rb)
         if not ka or not kb:
             raise ValueError(f"{cell}: {a if not ka else b} has no {ra if not ka else rb} drain contact")
