@@ -91,8 +91,10 @@ def _contact(g: GateTerm, gi: int, grid: Grid, col: int, y: int) -> Contact:
 
 
 def contacts(st: Static, grid: Grid, gs: list[list[GateTerm]],
-             fixed: list[tuple[str, Rect]]) -> list[Contact]:
-    """Every contact choice that the fixed geometry allows."""
+             fixed: list[tuple[str, Rect]], bridge: bool = False) -> list[Contact]:
+    """Every contact choice that the fixed geometry allows; with `bridge`, also a lone
+    finger's pad just short of its own line (joined by the stem: the wide cells' router
+    uses it; the library's small cells keep the layouts they had without it)."""
     out = []
     ys = [T.GATE_Y] + [T.row_y(k) for k in PAD_ROWS]
     for gi, grp in enumerate(gs):
@@ -103,7 +105,7 @@ def contacts(st: Static, grid: Grid, gs: list[list[GateTerm]],
                     continue
                 for y in ys:
                     c = _contact(g, gi, grid, c0 + j, y)
-                    if _clear(c, fixed, grid, st.width):
+                    if _clear(c, fixed, grid, st.width, bridge):
                         out.append(c)
     return out
 
@@ -113,7 +115,7 @@ def _li_close(grid: Grid, a: Node, b: Node) -> bool:
     return a[1] == b[1] and a != b and abs(grid.xs[a[0]] - grid.xs[b[0]]) < LI_REACH
 
 
-def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int) -> bool:
+def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int, bridge: bool = False) -> bool:
     """Not against the fixed geometry, the cell edge, or another net's fixed li1."""
     for node in c.li:
         for f, owner in grid.fixed.items():
@@ -123,7 +125,7 @@ def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int) ->
         if r.x0 < T.EDGE["poly"] or r.x1 > width - T.EDGE["poly"]:
             return False
         for net, f in fixed:
-            if conflict(r, f, net == c.net) and not _bridged(c, r, f, net):
+            if conflict(r, f, net == c.net) and not (bridge and _bridged(c, r, f, net)):
                 return False
     return True
 
