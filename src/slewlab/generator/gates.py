@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from .. import template as T
 from .. import tech
-from .geometry import Rect, box, conflict, span, touch
+from .geometry import Rect, box, conflict, span
 from .grid import LI_REACH, Grid, Node
 from .layout import GateTerm, Static
 
@@ -91,10 +91,8 @@ def _contact(g: GateTerm, gi: int, grid: Grid, col: int, y: int) -> Contact:
 
 
 def contacts(st: Static, grid: Grid, gs: list[list[GateTerm]],
-             fixed: list[tuple[str, Rect]], bridge: bool = False) -> list[Contact]:
-    """Every contact choice that the fixed geometry allows; with `bridge`, also a lone
-    finger's pad just short of its own line (joined by the stem: the wide cells' router
-    uses it; the library's small cells keep the layouts they had without it)."""
+             fixed: list[tuple[str, Rect]]) -> list[Contact]:
+    """Every contact choice that the fixed geometry allows."""
     out = []
     ys = [T.GATE_Y] + [T.row_y(k) for k in PAD_ROWS]
     for gi, grp in enumerate(gs):
@@ -105,7 +103,7 @@ def contacts(st: Static, grid: Grid, gs: list[list[GateTerm]],
                     continue
                 for y in ys:
                     c = _contact(g, gi, grid, c0 + j, y)
-                    if _clear(c, fixed, grid, st.width, bridge):
+                    if _clear(c, fixed, grid, st.width):
                         out.append(c)
     return out
 
@@ -115,7 +113,7 @@ def _li_close(grid: Grid, a: Node, b: Node) -> bool:
     return a[1] == b[1] and a != b and abs(grid.xs[a[0]] - grid.xs[b[0]]) < LI_REACH
 
 
-def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int, bridge: bool = False) -> bool:
+def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int) -> bool:
     """Not against the fixed geometry, the cell edge, or another net's fixed li1."""
     for node in c.li:
         for f, owner in grid.fixed.items():
@@ -125,17 +123,9 @@ def _clear(c: Contact, fixed: list[tuple[str, Rect]], grid: Grid, width: int, br
         if r.x0 < T.EDGE["poly"] or r.x1 > width - T.EDGE["poly"]:
             return False
         for net, f in fixed:
-            if conflict(r, f, net == c.net) and not (bridge and _bridged(c, r, f, net)):
+            if conflict(r, f, net == c.net):
                 return False
     return True
-
-
-def _bridged(c: Contact, r: Rect, f: Rect, net: str) -> bool:
-    """A lone finger's pad just short of its own gate line is one piece of poly with it
-    through the stem the contact draws (not a notch): both touch the stem."""
-    stems = [s for s in c.poly if s is not r and s.layer == "poly" and s.x1 - s.x0 == tech.POLY_W]
-    return net == c.net and r.layer == f.layer == "poly" and \
-        any(touch(s, r) and touch(s, f) for s in stems)
 
 
 def clashes(cs: list[Contact], grid: Grid) -> list[tuple[int, int]]:
