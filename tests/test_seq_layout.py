@@ -37,10 +37,12 @@ def test_seq_capture_on_extraction_every_corner(name):
 @pytest.mark.parametrize("name", SEQ_BUILT)
 def test_storage_nodes_are_named_nets_not_ports(name):
     spec = S.load(name)
-    ports, _ = check.extracted_ports(name)
-    assert not set(spec.storage) & set(ports), ports
+    # a folder of its own: the LVS test extracts into build/lvs/<name> at the same time
     net = magic.extract(built_gds(name), name, paths.BUILD / "seq_extract" / f"{name}_names", "lvs",
                         ports=set())
+    ports = magic.subckt_ports(net, name)
+    assert {spec.clock, spec.data, spec.output} <= set(ports)
+    assert not set(spec.storage) & set(ports), ports
     text = net.read_text()
     assert all(extracted.has_node(text, name, n) for n in spec.storage)
 
