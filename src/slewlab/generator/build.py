@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from . import assemble, connected, draw, fingers, layout, netlist, place, route
+from . import apart, assemble, connected, draw, fingers, layout, netlist, place, route
 from .layout import ACCESS_SLACK
 from .netlist import POWER, NetlistError
 
@@ -49,6 +49,7 @@ def _placements(sub: netlist.Subckt):
     """Candidate placements, narrowest first: both foldings (even finger counts share
     drains; the plain count may be narrower), then the next-best orders."""
     found = []
+    keep = apart.sensitive(sub.name)
     for even in (True, False):
         cols = fingers.columns(sub, prefer_even=even)
         least = None
@@ -57,7 +58,7 @@ def _placements(sub: netlist.Subckt):
             for _ in range(ORDER_TRIES):
                 try:
                     pl = place.solve(cols, exclude=seen,
-                                     min_breaks=0 if least is None else least + extra)
+                                     min_breaks=0 if least is None else least + extra, apart=keep)
                 except NetlistError:
                     break
                 least = pl.breaks if least is None else least
@@ -147,6 +148,14 @@ def met1_fraction(st: layout.Static, shapes) -> float:
     return sum(r.area for _, r in shapes if r.layer == "m1") / interior
 
 
+def _named(name: str, kind: str) -> tuple[str, ...]:
+    """Internal nets to label: a sequential cell's storage nodes (its seq.toml)."""
+    if kind != "seq":
+        return ()
+    from ..seq import spec
+    return tuple(n for n in spec.load(name).storage if "." not in n)
+
+
 def generate(name: str, out_dir: Path | None = None, src: Path | None = None) -> CellBuild:
     """Build one cell's GDS in out_dir (default build/cells/NAME) from its hand schematic
     (default cells/NAME/NAME.spice; another file for a variant of a cell)."""
@@ -165,7 +174,7 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         cell, res = _assembled(name, gds, src)
     else:
         pl, st, rt = _route(sub)
-        cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access)
+        cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access, _named(name, kind))
         res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
                         pl.breaks, place_gap=pl.gap, route_gap=rt.gap,
                         met1_fraction=met1_fraction(st, rt.shapes), layers="+".join(rt.layers))
