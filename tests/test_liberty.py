@@ -142,18 +142,19 @@ def test_liberty_content(corner):
 # --------------------------------------------------------------------------- limits
 
 
-FAMILIES = {"combinational": lb.lib_path, "sequential": LS.lib_path}
+FAMILIES = {"combinational": (lb.lib_path, list(ch.CORNERS)), "sequential": (LS.lib_path, LS.corners())}
 
 
 def _all_liberty_files() -> list[Path]:
     """Every Liberty file in views/: one a corner for each family, nothing else."""
     files = sorted(lb.VIEWS.glob("*.lib"))
-    assert [f.name for f in files] == sorted(path(c).name for path in FAMILIES.values() for c in CORNERS), files
+    assert [f.name for f in files] == sorted(path(c).name for path, cs in FAMILIES.values() for c in cs), files
     return files
 
 
 def _family(name: str) -> list[Path]:
-    return [FAMILIES[name](c) for c in CORNERS]
+    path, cs = FAMILIES[name]
+    return [path(c) for c in cs]
 
 
 def test_every_liberty_file_keeps_transition_within_limit_at_max_capacitance():

@@ -11,7 +11,15 @@ from slewlab.views import liberty_seq as LS, libcheck_seq as LC
 
 from test_liberty import _once
 
-CORNERS = list(ch.CORNERS)
+CORNERS = LS.corners()
+
+
+def test_every_corner_but_the_stated_ones():
+    """The sequential files cover every corner of the library except those LS.NOT_YET names
+    with a reason (today ff: see README); no file exists for those."""
+    assert set(CORNERS) | set(LS.NOT_YET) == set(ch.CORNERS) and CORNERS
+    assert all(LS.NOT_YET.values())
+    assert not any(LS.lib_path(c).exists() for c in LS.NOT_YET)
 SEQ = S.seq_cells()
 RESIM_TOL = 0.10
 STA_SLEW, STA_LOAD = 0.05, 0.005

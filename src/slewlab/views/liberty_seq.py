@@ -21,6 +21,15 @@ from . import limits
 from .liberty import fmt
 
 SEQ_LIB = "slewlab_seq"
+# Corners without a sequential Liberty file yet, and why (stated, tested, in the README):
+# at ff_n40C_1v95 the leakage operating point of slewlab_dicedff_1 with CLK = 1 settles to
+# D instead of the held Q, so the state check refuses the file.
+NOT_YET = {"ff_n40C_1v95": "leakage operating point of slewlab_dicedff_1 (CLK = 1) does not hold Q"}
+
+
+def corners() -> list[str]:
+    """The corners whose sequential Liberty file is written and checked."""
+    return [c for c in ch.CORNERS if c not in NOT_YET]
 SETUP_HOLD_T, MPW_T, PIN_POWER_T = "vio_3_3_1", "constraint_3_0_1", "power_inputs_1"
 
 
@@ -198,7 +207,7 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: 
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(library_text(corner, cc, areas))
         files.append(p)
-    if all(lib_path(c, outdir).exists() for c in ch.CORNERS):
+    if all(lib_path(c, outdir).exists() for c in corners()):
         apply_limits(outdir)
     else:
         log("max_capacitance not yet set from every corner: run the missing corners")
@@ -226,7 +235,7 @@ def limits_of(libs: list[lb.Group]) -> dict[str, float]:
 def apply_limits(outdir: Path = lb.VIEWS) -> dict[str, float]:
     """Rewrite each output's max_capacitance in every corner's file with the limit that
     holds at all corners."""
-    files = [lib_path(c, outdir) for c in ch.CORNERS]
+    files = [lib_path(c, outdir) for c in corners()]
     caps = limits_of([lb.parse(f.read_text()) for f in files])
     for f in files:
         cell, lines = None, f.read_text().splitlines(keepends=True)
