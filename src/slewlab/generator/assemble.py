@@ -173,6 +173,7 @@ class Sub:
     met1: list[Rect]
     pins: dict[str, dict[tuple, list[Rect]]]        # sub pin -> pin purpose -> shapes
     crossings: dict[str, list[tuple[int, int]]]     # sub pin -> (x, row) on its li1
+    joins: dict[str, list[tuple[int, int]]] = field(default_factory=dict)  # on its own met1
 
 
 def read_sub(part: Part, build: Path = paths.BUILD) -> Sub:
@@ -185,8 +186,18 @@ def read_sub(part: Part, build: Path = paths.BUILD) -> Sub:
         if not shapes.get(tech.LI_PIN):
             raise NetlistError(f"{part.cell}: pin {p} has no labelled li1 pin shape joined to a contact")
     met1 = [_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.MET1]
-    return Sub(part, cell, w, met1, pins, 
-               {p: crossings(pins[p][tech.LI_PIN], w) for p in pins})
+    return Sub(part, cell, w, met1, pins,
+               {p: crossings(pins[p][tech.LI_PIN], w) for p in pins},
+               {p: met1_joins(pins[p].get(tech.MET1_PIN, []), w) for p in pins})
+
+
+def met1_joins(m1: list[Rect], width: int) -> list[tuple[int, int]]:
+    """(x, row) where a wire's end lies wholly on the pin's own met1: the wire joins the pin
+    there in metal, with no mcon and no landing pad."""
+    xs = sorted(set(T.met2_tracks(width)) | {(q.x0 + q.x1) // 2 for q in m1})  # off the grid: inside
+    h = tech.MET1_W // 2        # the trunk's end on the metal (no landing pad)
+    return [(x, r) for x in xs for r in T.rows()
+            if _covers(m1, x - h, T.row_y(r) - h, x + h, T.row_y(r) + h)]
 
 
 @dataclass
@@ -220,6 +231,9 @@ class Placed:
     def crossings(self, p: str) -> list[tuple[int, int]]:
         return sorted((self.x(x), r) for x, r in self.sub.crossings[p])
 
+    def joins(self, p: str) -> list[tuple[int, int]]:
+        return sorted((self.x(x), r) for x, r in self.sub.joins.get(p, []))
+
 
 def place(subs: list[Sub], mirrored: tuple[bool, ...]) -> list[Placed]:
     """Sub-cells abutted left to right from x = 0 (each boundary on the site grid)."""
@@ -237,7 +251,8 @@ class Wire:
     another net's trunk, as long as the landings on the two tracks keep apart in x."""
     net: str
     row: int
-    vias: list[int]            # mcon x on the row
+    vias: list[int]            # landing x on the row (an mcon, unless in joins)
+    joins: frozenset = frozenset()   # landings on a pin's own met1: no mcon
 
     def trunk(self) -> Rect:
         y, h = T.row_y(self.row), tech.MET1_W // 2
@@ -245,7 +260,7 @@ class Wire:
 
     def pads(self) -> list[Rect]:
         y = T.row_y(self.row)
-        return [_landing(x, self.row) for x in self.vias]
+        return [_landing(x, self.row) for x in self.vias if x not in self.joins]
 
     def rects(self) -> list[Rect]:
         return [self.trunk()] + self.pads()
@@ -267,30 +282,73 @@ def _windows(points: list[list[int]]) -> list[tuple[int, int, list[int]]]:
     return [(lo, hi, pick) for _, lo, hi, pick in sorted(out)]
 
 
-def choose_track(net: str, pin_points: list[list[tuple[int, int]]], blocks: list[Rect]) -> Wire:
+def _overlaps(a: Rect, b: Rect) -> bool:
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+def _notched(rects: list[Rect], own: list[Rect]) -> bool:
+    """The wire with the net's own met1: a gap or notch below met1 spacing anywhere in the
+    union (Magic checks spacing within one polygon too)? A closing by half the spacing
+    fills exactly such gaps."""
+    def poly(r: Rect):
+        return gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1))
+    near = [o for o in own if any(not _free(q, [o]) for q in rects)]
+    union = gdstk.boolean([poly(r) for r in rects + near], [], "or")
+    h = tech.MET1_S / 2 - 0.1
+    closed = gdstk.offset(gdstk.offset(union, h, join="miter"), -h, join="miter")
+    return bool(gdstk.boolean(closed, union, "not"))
+
+
+def _clear(w: "Wire", blocks: list[Rect], own: list[Rect], cuts: list[Rect]) -> bool:
+    """met1 spacing to every block and to the net's own metal it does not join (Magic
+    checks spacing within a net too), and mcon spacing to every mcon already there."""
+    rects = w.rects()
+    if not all(_free(q, blocks) for q in rects):
+        return False
+    if _notched(rects, own):
+        return False
+    s, h = tech.MCON_S, MCON_HALF
+    y = T.row_y(w.row)
+    return not any(c.x0 < x + h + s and x - h - s < c.x1 and c.y0 < y + h + s and y - h - s < c.y1
+                   for x in w.vias if x not in w.joins for c in cuts)
+
+
+def choose_track(net: str, pin_points: list[list[tuple[int, int]]], blocks: list[Rect],
+                 metal: frozenset = frozenset(), own: list[Rect] = (), cuts: list[Rect] = ()) -> Wire:
     """The first met1 track (and shortest span on it) where one wire reaches a crossing of
-    every pin of the net and keeps met1 spacing to every block; else a clear error."""
+    every pin of the net and keeps met1 spacing to every block (and to the net's own metal
+    it does not join) and mcon spacing; else a clear error."""
     for r in T.rows():
         on_row = [[x for x, rr in pts if rr == r] for pts in pin_points]
         for lo, hi, pick in _windows(on_row):
-            w = Wire(net, r, sorted(set(pick)))
-            if all(_free(q, blocks) for q in w.rects()):
+            w = Wire(net, r, sorted(set(pick)), frozenset(x for x in pick if (x, r) in metal))
+            if _clear(w, blocks, list(own), list(cuts)):
                 return w
     raise NetlistError(f"net {net}: no met1 track free of the sub-cells' met1 "
                        "(and of other wires) reaches a crossing on every pin")
 
 
-def wires(asm: Assembly, placed: list[Placed]) -> list[Wire]:
-    """One wire per net that joins two or more sub-cell pins; each placed wire blocks the next."""
+def wires(asm: Assembly, placed: list[Placed], order: tuple[str, ...] | None = None) -> list[Wire]:
+    """One wire per net that joins two or more sub-cell pins, nets in `order` (default the
+    description's); each placed wire blocks the next."""
     blocks = [r for pl in placed for r in pl.met1]
+    cuts = [pl.rect(_nm_box(p)) for pl in placed for p in pl.sub.cell.polygons
+            if (p.layer, p.datatype) == tech.MCON]
     out = []
-    for net in asm.nets():
+    for net in order or asm.nets():
         ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net]
         if len(ends) < 2:
             continue
-        pts = [pl.crossings(p) for pl, p in ends]
-        w = choose_track(net, pts, blocks)
+        pts = [sorted(set(pl.crossings(p)) | set(pl.joins(p))) for pl, p in ends]
+        metal = {pt for pl, p in ends for pt in set(pl.joins(p)) - set(pl.crossings(p))}
+        # the pins' own met1 is the net's: a wire may join it (it is no obstacle)
+        own = {(r.x0, r.y0, r.x1, r.y1) for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)}
+        others = [b for b in blocks if (b.x0, b.y0, b.x1, b.y1) not in own]
+        mine = [b for b in blocks if (b.x0, b.y0, b.x1, b.y1) in own]
+        w = choose_track(net, pts, others, frozenset(metal), mine, cuts)
         blocks += w.rects()
+        cuts += [Rect("mcon", x - MCON_HALF, T.row_y(w.row) - MCON_HALF, x + MCON_HALF,
+                      T.row_y(w.row) + MCON_HALF) for x in w.vias if x not in w.joins]
         out.append(w)
     return out
 
@@ -351,7 +409,8 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
     for w in ws:
         cell.add(*(draw.rect(tech.MET1, r.x0, r.y0, r.x1, r.y1) for r in w.rects()))
         for x in w.vias:
-            cell.add(draw.square(tech.MCON, x, T.row_y(w.row), MCON_HALF))
+            if x not in w.joins:
+                cell.add(draw.square(tech.MCON, x, T.row_y(w.row), MCON_HALF))
     _pins(cell, asm, placed, ws)
     draw.power_labels(cell, total)
     return cell
@@ -372,15 +431,15 @@ def orientations(n: int):
 
 
 def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> Assembled:
-    """The row in the description's order, with the first orientation of its sub-cells
-    whose nets all find a free track."""
+    """The row in the description's order, with the first orientation of its sub-cells (and
+    order of its nets: a wire placed first takes its track) whose nets all find a free track."""
     asm = load(name, src)
     subs = [read_sub(p, build) for p in asm.parts]
     first = None
-    for m in orientations(len(subs)):
+    for m, order in ((m, o) for m in orientations(len(subs)) for o in itertools.permutations(asm.nets())):
         placed = place(subs, m)
         try:
-            ws = wires(asm, placed)
+            ws = wires(asm, placed, order)
         except NetlistError as e:
             first = first or e
             continue
