@@ -42,6 +42,26 @@ XMN2 X An VGND VNB sky130_fd_pr__nfet_01v8 w=4.32 l=0.15
 XMP2 X An VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=8.64 l=0.15
 .ends
 
+* slewlab_dlat_1: level-sensitive D latch, transparent while GATE = 1 (the baseline of lab 5).
+* Storage: M (= !D) and S (= D), a clocked-inverter loop; Q buffered from M so that the load
+* does not touch the loop. All devices 1x (n 0.54 / p 1.08).
+.subckt slewlab_dlat_1 D GATE VGND VNB VPB VPWR Q
+XMNG gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPG gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMNId i_n D VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNIc M GATE i_n VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPId i_p D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPIc M gn i_p VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMNF S M VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPF S M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMNBd b_n S VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNBc M gn b_n VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPBd b_p S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPBc M GATE b_p VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMNO Q M VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPO Q M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+.ends
+
 * slewlab_fill_1: filler, 1 site(s), rails and nwell only
 .subckt slewlab_fill_1 VGND VNB VPB VPWR
 .ends
@@ -191,4 +211,27 @@ XMP HI lo VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
 .subckt slewlab_tielo LO VGND VNB VPB VPWR
 XMN LO hi VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
 XMP hi LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+.ends
+
+* slewlab_voter_38: TMR voter X = MAJ(A, B, C) driving 500 fF through 3 inverters,
+* sized by logical effort (src/slewlab/labs/sizing.py, `slewlab lab-report lab4_voter`):
+* F = 326.8, N* = 4.18, N = 4, f = 4.25; stage sizes (x unit inverter) 2, 9, 38.
+* Stage 1 is the mirror stage of slewlab_maj3_1 (output v1).
+.subckt slewlab_voter_38 A B C VGND VNB VPB VPWR X
+XMNA1 v1 A ns VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNB1 ns B VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNC v1 C nc VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNA2 nc A VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMNB2 nc B VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
+XMPA1 v1 A ps VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPB1 ps B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPC v1 C pc VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPA2 pc A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMPB2 pc B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
+XMN2 v2 v1 VGND VNB sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XMP2 v2 v1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.16 l=0.15
+XMN3 v3 v2 VGND VNB sky130_fd_pr__nfet_01v8 w=4.86 l=0.15
+XMP3 v3 v2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=9.72 l=0.15
+XMN4 X v3 VGND VNB sky130_fd_pr__nfet_01v8 w=20.52 l=0.15
+XMP4 X v3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=41.04 l=0.15
 .ends

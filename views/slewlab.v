@@ -36,6 +36,15 @@ module slewlab_buf_8 (X, A);
   assign X = A;
 endmodule
 
+// slewlab_dlat_1: D latch, transparent while GATE = 1
+module slewlab_dlat_1 (Q, D, GATE);
+  output Q;
+  input D, GATE;
+  reg Q;
+  always @(D or GATE)
+    if (GATE) Q = D;
+endmodule
+
 // slewlab_fill_1: filler, no logic
 module slewlab_fill_1 ();
 endmodule
@@ -154,4 +163,11 @@ endmodule
 module slewlab_tielo (LO);
   output LO;
   assign LO = 1'b0;
+endmodule
+
+// slewlab_voter_38: TMR voter X = MAJ(A, B, C), mirror stage and a 3-inverter chain sized for 500 fF
+module slewlab_voter_38 (X, A, B, C);
+  output X;
+  input A, B, C;
+  assign X = (A & B) | (C & (A | B));
 endmodule

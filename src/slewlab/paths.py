@@ -12,6 +12,13 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 LAYOUT_PENDING = ("slewlab_dicelat_1", "slewlab_dff_1", "slewlab_dicedff_1", "slewlab_tmrdff_1")
 
 
+# Built, verified cells with a LEF view but no Liberty yet, and why (README says so too).
+LIBERTY_PENDING = {
+    "slewlab_voter_38": "its R+C extraction (763 R, 54 devices) takes 940 s a corner to "
+                        "characterise on one core: more than the CI budget allows",
+}
+
+
 def source_cells() -> list[str]:
     """Every cell folder with a schematic."""
     return sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.spice").exists())

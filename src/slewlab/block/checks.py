@@ -10,10 +10,16 @@ from .. import paths, template
 from ..verify.tools import ToolError
 
 
+def block_cells() -> list[str]:
+    """The cells the block must use: those with Liberty at every corner of the library (a
+    latch's sequential Liberty lacks ff, and paths.LIBERTY_PENDING has none yet)."""
+    return [n for n in paths.cell_names() if paths.kind(n) != "seq" and n not in paths.LIBERTY_PENDING]
+
+
 def cells_used(netlist: Path) -> dict[str, int]:
-    """Instances per library cell in the routed netlist (with power pins, so taps and fill)."""
+    """Instances per block cell in the routed netlist (with power pins, so taps and fill)."""
     text = netlist.read_text()
-    return {n: len(re.findall(rf"^\s*{n}\s", text, re.M)) for n in paths.cell_names()}
+    return {n: len(re.findall(rf"^\s*{n}\s", text, re.M)) for n in block_cells()}
 
 
 def unused(counts: dict[str, int]) -> list[str]:

@@ -434,7 +434,8 @@ def characterize_cell(info: CellInfo, corner: str, workdir: Path) -> CellChar:
 
 
 def logic_cells() -> list[str]:
-    return [n for n in paths.cell_names() if paths.kind(n) == "logic"]
+    """Logic cells to characterise (paths.LIBERTY_PENDING: built, not yet characterised)."""
+    return [n for n in paths.cell_names() if paths.kind(n) == "logic" and n not in paths.LIBERTY_PENDING]
 
 
 def combinational_cells() -> list[str]:
