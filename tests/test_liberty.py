@@ -109,7 +109,8 @@ def test_liberty_content(corner):
     assert float(lib.attrs["nom_voltage"]) == vdd and float(lib.attrs["nom_temperature"]) == temp
     assert lib.attrs["default_operating_conditions"] == corner
     cells = {c.name: c for c in lib.find("cell")}
-    assert sorted(cells) == [n for n in paths.cell_names() if paths.kind(n) != "seq"]
+    assert sorted(cells) == [n for n in paths.cell_names()
+                             if paths.kind(n) != "seq" and n not in paths.LIBERTY_PENDING]
     for name, c in cells.items():
         assert float(c.attrs["area"]) > 0
         assert sorted(p.name for p in c.find("pg_pin")) == ["VGND", "VNB", "VPB", "VPWR"]

@@ -45,26 +45,38 @@ def _parts(lab, tgt, dut: tuple[Path, str], wd: Path) -> dict:
     return out
 
 
-def pin_deck(lab, tgt, pt: dict, pin: str, corner: str) -> B.Deck:
+def _deck(lab, pt: dict) -> B.Deck:
+    bn = lab.bench
+    d = B.Deck(lab.grade["corner"], slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]),
+               tmax_ps=float(bn["tmax_ps"]))
+    d.cells += pt["texts"]
+    return d
+
+
+def pin_decks(lab, tgt, pt: dict, pin: str) -> list[B.Deck]:
+    """One deck per fanout (the inverter's, the reference's and the trainee's chains at that
+    h) and one for the fixed-load benches: small decks that run side by side (one deck of
+    them all took over 300 s on the R+C extraction of the MAJ3)."""
     bn = lab.bench
     held = {pin: mirror.sides(pin, tgt.inputs)[0]}
-    d = B.Deck(corner, slew_ps=float(bn["slew_ps"]), width_ns=float(bn["width_ns"]), tmax_ps=float(bn["tmax_ps"]))
-    d.cells += pt["texts"]
-    fan = config.fanouts(lab)
     st, ms = int(bn["stages"]), int(bn["measured_stage"])
-    for h in fan:
+    out = []
+    for h in config.fanouts(lab):
+        d = _deck(lab, pt)
         d.chain(f"inv_{pin}_h{h}".lower(), pt["inv"], "A", h, st, ms)
+        for key in ("ref", "dut"):
+            if f"{key}_stage" in pt:
+                s, hdr, node = pt[f"{key}_stage"]
+                g = B.Gate(s, hdr, tgt.inputs, node, held=held)
+                d.chain(f"{key}_{pin}_h{h}".lower(), g, pin, h, st, ms, optional=key == "dut")
+        out.append(d)
+    d = _deck(lab, pt)
     for key in ("ref", "dut"):
-        opt = key == "dut"
-        if f"{key}_stage" in pt:
-            s, hdr, node = pt[f"{key}_stage"]
-            g = B.Gate(s, hdr, tgt.inputs, node, held=held)
-            for h in fan:
-                d.chain(f"{key}_{pin}_h{h}".lower(), g, pin, h, st, ms, optional=opt)
         c = pt[f"{key}_cell"]
         cg = B.Gate(c.subckt, c.header, tgt.inputs, tgt.output, held=held)
-        d.fixed(f"fx_{key}_{pin}".lower(), pt["inv"], cg, pin, int(bn["load_fanout"]), optional=opt, inverting=False)
-    return d
+        d.fixed(f"fx_{key}_{pin}".lower(), pt["inv"], cg, pin, int(bn["load_fanout"]),
+                optional=key == "dut", inverting=False)
+    return out + [d]
 
 
 def _g(vals, key: str, pin: str, fan: list[int], tau: float) -> float:
@@ -79,7 +91,7 @@ def check(lab: config.Lab, tgt: config.Target, lay, spice: Path, wd: Path) -> li
     corner = gr["corner"]
     tol, tol_in, g_tol = (float(gr[k]) for k in ("delay_tolerance", "input_load_tolerance", "g_tolerance"))
     pt = _parts(lab, tgt, (spice, lay.top), wd / "sim")
-    decks = [pin_deck(lab, tgt, pt, pin, corner) for pin in tgt.inputs]
+    decks = [d for pin in tgt.inputs for d in pin_decks(lab, tgt, pt, pin)]
     vals: dict[str, float] = {}
     with ThreadPoolExecutor(len(decks)) as ex:
         for f in [ex.submit(d.run, wd / "sim") for d in decks]:

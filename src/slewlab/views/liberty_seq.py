@@ -13,7 +13,7 @@ import re
 import time
 from pathlib import Path
 
-from .. import paths
+from .. import corners as _corners, paths
 from . import characterize as ch
 from . import characterize_seq as cs
 from . import liberty as lb
@@ -22,9 +22,10 @@ from .liberty import fmt
 
 SEQ_LIB = "slewlab_seq"
 # Corners without a sequential Liberty file yet, and why (stated, tested, in the README):
-# at ff_n40C_1v95 the leakage operating point of slewlab_dicedff_1 with CLK = 1 settles to
+# at ff (-40 C, 1.95 V) the leakage operating point of slewlab_dicedff_1 with CLK = 1 settles to
 # D instead of the held Q, so the state check refuses the file.
-NOT_YET = {"ff_n40C_1v95": "leakage operating point of slewlab_dicedff_1 (CLK = 1) does not hold Q"}
+NOT_YET = {_corners.by_key("ff").name:
+           "leakage operating point of slewlab_dicedff_1 (CLK = 1) does not hold Q"}
 
 
 def corners() -> list[str]:
