@@ -90,10 +90,11 @@ def test_device_counter_sees_devices():
     assert devices == 2
 
 
-def test_tie_check_catches_wrong_level():
-    """A tie-low judged as a tie-high fails."""
-    built_gds("slewlab_tielo")
-    assert not check.tie_ok(check.tie("slewlab_tielo"), high=True)
+def test_tie_check_catches_wrong_level(tmp_path):
+    """A tie-low judged as a tie-high fails (in its own folder: the cell tests extract the
+    same cell into build/sim at the same time)."""
+    gds = built_gds("slewlab_tielo")
+    assert not check.tie_ok(check.tie("slewlab_tielo", build=tmp_path, layout=gds), high=True)
 
 
 def test_staggered_array_catches_tap_without_hvtp(damaged):

@@ -117,11 +117,13 @@ Grader cases are made at test time from the built cells by `tests/cases/grader/m
 
 ## Time on this kind of machine
 
-`make test` from a fresh clone on 2 cores: about 29 minutes (cell generation 6.6 min, the
-suite 20.5 min). Generating the library takes 749 s on 1 core and 188 s on 8 (the largest
-cells, buf_4/buf_8/nand2_2/nor2_2, route in 110-180 s each with one solver worker, the only
-setting whose result is reproducible). The full tool set named by the issues was available;
-nothing was substituted.
+`make test` from a fresh clone on 2 cores (`taskset -c 0,1 make test`): CI_TOTAL (setup
+CI_SETUP, cell generation CI_GEN, the suite CI_SUITE); the stage table is printed at the end of
+every run. Generating the library on 6 processes takes 285 s (16.3 CPU-minutes): dlat_1 282 s,
+maj3_2 241 s, maj3_1 234 s, inv_32 76 s, nand2_2 63 s, nor2_2 43 s, buf_1 38 s, every other
+cell under 3 s. The routing solver runs one worker with a deterministic-time budget (8 per
+solve), the only setting whose result is reproducible; a cell that stops at its budget reports
+its gap. The full tool set named by the issues was available; nothing was substituted.
 
 ## The block: every cell placed and routed (`slewlab block`, `make block`)
 
