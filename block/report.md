@@ -11,18 +11,18 @@ Timing: OpenSTA on the routed netlist with the OpenRCX SPEF, at every corner of
 | cell area (um^2, no fill) | 1992 | 1294 |
 | core area (um^2) | 3228 | 1689 |
 | utilisation | 61.7% | 76.6% |
-| wire length (um) | 1976 | 1597 |
-| detailed-route violations after the 1st iteration | 61 | 9 |
-| detailed-route iterations | 5 | 3 |
+| wire length (um) | 1965 | 1597 |
+| detailed-route violations after the 1st iteration | 46 | 9 |
+| detailed-route iterations | 4 | 3 |
 | detailed-route violations at the end | 0 | 0 |
-| worst setup slack ff_n40C_1v95 (ns) | +0.922 | +0.740 |
-| worst hold slack ff_n40C_1v95 (ns) | +1.492 | +1.514 |
-| worst setup slack ss_100C_1v60 (ns) | +0.164 | -1.314 |
-| worst hold slack ss_100C_1v60 (ns) | +1.790 | +2.067 |
-| worst setup slack tt_025C_1v80 (ns) | +0.677 | +0.087 |
-| worst hold slack tt_025C_1v80 (ns) | +1.593 | +1.673 |
-| power tt_025C_1v80 (uW, OpenSTA default activity) | 157.1 | 166.2 |
-| ORFS run (s) | 71 | 91 |
+| worst setup slack ff_n40C_1v95 (ns) | +0.916 | +0.740 |
+| worst hold slack ff_n40C_1v95 (ns) | +1.472 | +1.514 |
+| worst setup slack ss_100C_1v60 (ns) | +0.155 | -1.314 |
+| worst hold slack ss_100C_1v60 (ns) | +1.751 | +2.067 |
+| worst setup slack tt_025C_1v80 (ns) | +0.671 | +0.087 |
+| worst hold slack tt_025C_1v80 (ns) | +1.566 | +1.673 |
+| power tt_025C_1v80 (uW, OpenSTA default activity) | 155.6 | 166.2 |
+| ORFS run (s) | 67 | 91 |
 
 ## Sign-off of the slewlab block (merged GDS from the generated cell layouts)
 
@@ -30,7 +30,7 @@ Timing: OpenSTA on the routed netlist with the OpenRCX SPEF, at every corner of
 - KLayout kit deck (feol, beol, offgrid): 0 
 - netgen LVS against the routed netlist with power pins: match
 - gate-level simulation (Icarus, cells' Verilog models) against the RTL: 4000 vectors, 0 mismatches
-- cells used: buf_1 66, buf_16 1, buf_2 1, buf_4 1, buf_8 1, fill_1 44, fill_2 43, fill_4 25, fill_8 33, inv_1 32, inv_16 1, inv_2 2, inv_32 1, inv_4 1, inv_8 1, maj3_1 15, maj3_2 1, nand2_1 21, nand2_2 1, nor2_1 74, nor2_2 1, tap 30, tiehi 1, tielo 1
+- cells used: buf_1 66, buf_16 1, buf_2 1, buf_4 1, buf_8 1, fill_1 46, fill_2 38, fill_4 29, fill_8 32, inv_1 32, inv_16 1, inv_2 2, inv_32 1, inv_4 1, inv_8 1, maj3_1 15, maj3_2 1, nand2_1 21, nand2_2 1, nor2_1 74, nor2_2 1, tap 30, tiehi 1, tielo 1
 - widest tap pitch in a row 28.98 um
 - whole flow: 1.6 min on 4 cores
 

@@ -17,7 +17,7 @@ ratios compare like with like (the same bench on both cells).
 
 | cell | kit cell | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|
-| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.39 / 2.14 | 137 / 140 | 97.7 / 103 | 25.2 / 22.1 | 0.00928 / 0.00923 |
+| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.39 / 2.14 | 137 / 140 | 97.2 / 103 | 25.2 / 22.1 | 0.00928 / 0.00923 |
 | slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.65 / 14.2 | 136 / 129 | 43.6 / 57.7 | 150 / 205 | 0.0368 / 0.103 |
 | slewlab_buf_2 | sky130_fd_sc_hd__buf_2 | 10 / 5 | 2.65 / 1.87 | 128 / 132 | 62.1 / 50.8 | 32.2 / 26.3 | 0.0139 / 0.0139 |
 | slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.4 / 2.48 | 138 / 137 | 42.4 / 45.2 | 40 / 42.5 | 0.0138 / 0.0235 |
@@ -28,13 +28,13 @@ ratios compare like with like (the same bench on both cells).
 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 70.5 / 40.6 | 116 / 101 | 92.6 / 110 | 539 / 310 | 0.054 / 0.0751 |
 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 8.86 / 10.3 | 87.2 / 99.1 | 81.8 / 101 | 67.4 / 79.1 | 0.00911 / 0.0187 |
 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.5 / 20.5 | 91.4 / 99.1 | 84.4 / 101 | 135 / 158 | 0.0138 / 0.0375 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.92 / 3.31 | 311 / 328 | 226 / 153 | 52.9 / 35.1 | 0.0163 / 0.0227 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.65 / 3.31 | 292 / 328 | 213 / 153 | 50.1 / 35.1 | 0.0163 / 0.0227 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.67 / 3.7 | 273 / 297 | 143 / 106 | 62.9 / 44 | 0.0209 / 0.0258 |
 | slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.48 / 2.72 | 119 / 118 | 127 / 125 | 27.9 / 22.4 | 0.0069 / 0.00678 |
 | slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.61 / 5.19 | 120 / 117 | 128 / 126 | 54.5 / 42 | 0.0136 / 0.0136 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.82 / 2.7 | 137 / 163 | 148 / 175 | 30.8 / 23.6 | 0.00639 / 0.00671 |
-| slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.79 / 4.9 | 144 / 161 | 158 / 170 | 61.2 / 43.5 | 0.0128 / 0.0134 |
-| ratio ours/kit | | 1.56 | 1.12 | 0.98 | 0.96 | 1.09 | 0.69 |
+| slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.91 / 4.9 | 146 / 161 | 161 / 170 | 62.3 / 43.5 | 0.0128 / 0.0134 |
+| ratio ours/kit | | 1.56 | 1.12 | 0.97 | 0.96 | 1.09 | 0.69 |
 
 The bench on the kit cell against the kit's own `sky130_fd_sc_hd__tt_025C_1v80.lib` (same slew, the FO4
 load measured on the kit cell; table lookup):
@@ -75,12 +75,12 @@ load measured on the kit cell; table lookup):
 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 69 / 39.7 | 141 / 132 | 120 / 145 | 421 / 243 | 0.112 / 0.0953 |
 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 8.66 / 10.1 | 112 / 131 | 109 / 136 | 52.8 / 61.9 | 0.0124 / 0.0238 |
 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.1 / 20.1 | 115 / 131 | 111 / 137 | 106 / 124 | 0.0324 / 0.0476 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.83 / 3.21 | 448 / 525 | 311 / 217 | 40.2 / 26.8 | 0.0191 / 0.0234 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.56 / 3.21 | 422 / 525 | 293 / 217 | 38.5 / 26.8 | 0.0191 / 0.0234 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.57 / 3.61 | 401 / 463 | 197 / 150 | 49.4 / 34 | 0.0221 / 0.0275 |
 | slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.4 / 2.66 | 162 / 165 | 176 / 181 | 22 / 17.6 | 0.0101 / 0.00922 |
 | slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.46 / 5.09 | 161 / 162 | 176 / 178 | 42.7 / 33 | 0.0182 / 0.0173 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.75 / 2.65 | 188 / 228 | 207 / 247 | 24.2 / 18 | 0.0103 / 0.00963 |
-| slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.65 / 4.8 | 195 / 221 | 218 / 236 | 47.8 / 33.2 | 0.0164 / 0.0172 |
+| slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.77 / 4.8 | 198 / 221 | 222 / 236 | 48.6 / 33.2 | 0.0164 / 0.0172 |
 | ratio ours/kit | | 1.56 | 1.12 | 0.94 | 0.94 | 1.10 | 0.81 |
 
 The bench on the kit cell against the kit's own `sky130_fd_sc_hd__ss_100C_1v60.lib` (same slew, the FO4
@@ -111,7 +111,7 @@ load measured on the kit cell; table lookup):
 
 | cell | kit cell | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|
-| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.43 / 2.18 | 111 / 111 | 81.9 / 84.1 | 29.3 / 25.9 | 0.0168 / 0.016 |
+| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.42 / 2.18 | 111 / 111 | 81.5 / 84.1 | 29.3 / 25.9 | 0.0168 / 0.016 |
 | slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.8 / 14.5 | 116 / 106 | 38.4 / 49.8 | 177 / 240 | 0.0492 / 0.188 |
 | slewlab_buf_2 | sky130_fd_sc_hd__buf_2 | 10 / 5 | 2.69 / 1.91 | 103 / 101 | 52.4 / 42.3 | 37.6 / 30.8 | 0.0253 / 0.0245 |
 | slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.44 / 2.52 | 112 / 111 | 36.2 / 38.5 | 46.9 / 49.6 | 0.0223 / 0.0427 |
@@ -122,13 +122,13 @@ load measured on the kit cell; table lookup):
 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 71.7 / 41.2 | 105 / 87.2 | 82.6 / 96.2 | 637 / 366 | 0.0691 / 0.136 |
 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 9.01 / 10.5 | 76.4 / 84.4 | 71.5 / 87 | 79.6 / 93.3 | 0.0138 / 0.0341 |
 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.7 / 20.8 | 81.4 / 84.4 | 74.8 / 87.1 | 159 / 187 | 0.0176 / 0.0682 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.99 / 3.38 | 245 / 239 | 189 / 127 | 62.2 / 41.5 | 0.0264 / 0.0346 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.72 / 3.38 | 230 / 239 | 179 / 127 | 58.9 / 41.5 | 0.0264 / 0.0346 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.73 / 3.76 | 211 / 215 | 119 / 85.6 | 73.9 / 52 | 0.0348 / 0.041 |
 | slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.54 / 2.76 | 100 / 95.8 | 107 / 101 | 32.9 / 26.3 | 0.0109 / 0.0109 |
 | slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.73 / 5.27 | 101 / 96.6 | 109 / 103 | 64.3 / 49.4 | 0.0215 / 0.0219 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.87 / 2.74 | 113 / 132 | 122 / 143 | 36.2 / 27.7 | 0.00918 / 0.0109 |
-| slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.88 / 4.98 | 120 / 131 | 133 / 141 | 72.1 / 51.3 | 0.0184 / 0.0217 |
-| ratio ours/kit | | 1.56 | 1.12 | 1.01 | 0.97 | 1.09 | 0.61 |
+| slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 8 / 4.98 | 121 / 131 | 135 / 141 | 73.4 / 51.3 | 0.0184 / 0.0217 |
+| ratio ours/kit | | 1.56 | 1.12 | 1.00 | 0.97 | 1.09 | 0.61 |
 
 The bench on the kit cell against the kit's own `sky130_fd_sc_hd__ff_n40C_1v95.lib` (same slew, the FO4
 load measured on the kit cell; table lookup):
@@ -160,9 +160,9 @@ The same bench on each input, the other inputs held so that it decides (the firs
 
 | cell | kit cell | input | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|---|
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.92 / 3.31 | 311 / 328 | 226 / 153 | 52.9 / 35.1 | 0.0163 / 0.0227 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.69 / 3.19 | 309 / 320 | 218 / 150 | 52.6 / 33.6 | 0.0163 / 0.0227 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.66 / 3.99 | 246 / 364 | 158 / 172 | 38.4 / 39.3 | 0.0163 / 0.0227 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.65 / 3.31 | 292 / 328 | 213 / 153 | 50.1 / 35.1 | 0.0163 / 0.0227 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.56 / 3.19 | 300 / 320 | 210 / 150 | 50.7 / 33.6 | 0.0163 / 0.0227 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.01 / 3.99 | 218 / 364 | 131 / 172 | 32.9 / 39.3 | 0.0163 / 0.0227 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.67 / 3.7 | 273 / 297 | 143 / 106 | 62.9 / 44 | 0.0209 / 0.0258 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.74 / 3.74 | 271 / 287 | 128 / 108 | 57.8 / 43.1 | 0.0209 / 0.0258 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.08 / 4.43 | 212 / 313 | 87.8 / 116 | 39.1 / 47.9 | 0.0209 / 0.0258 |
@@ -173,9 +173,9 @@ The same bench on each input, the other inputs held so that it decides (the firs
 
 | cell | kit cell | input | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|---|
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.83 / 3.21 | 448 / 525 | 311 / 217 | 40.2 / 26.8 | 0.0191 / 0.0234 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.6 / 3.09 | 446 / 515 | 300 / 214 | 40.2 / 25.7 | 0.0191 / 0.0234 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.62 / 3.89 | 358 / 584 | 219 / 243 | 30.2 / 30.1 | 0.0191 / 0.0234 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.56 / 3.21 | 422 / 525 | 293 / 217 | 38.5 / 26.8 | 0.0191 / 0.0234 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.47 / 3.09 | 432 / 515 | 289 / 214 | 39 / 25.7 | 0.0191 / 0.0234 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 2.96 / 3.89 | 319 / 584 | 183 / 243 | 26 / 30.1 | 0.0191 / 0.0234 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.57 / 3.61 | 401 / 463 | 197 / 150 | 49.4 / 34 | 0.0221 / 0.0275 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.65 / 3.64 | 397 / 446 | 176 / 154 | 45.4 / 33.4 | 0.0221 / 0.0275 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.03 / 4.34 | 314 / 483 | 123 / 165 | 30.8 / 37.3 | 0.0221 / 0.0275 |
@@ -186,9 +186,9 @@ The same bench on each input, the other inputs held so that it decides (the firs
 
 | cell | kit cell | input | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|---|
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.99 / 3.38 | 245 / 239 | 189 / 127 | 62.2 / 41.5 | 0.0264 / 0.0346 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.75 / 3.27 | 243 / 233 | 183 / 124 | 61.8 / 39.7 | 0.0264 / 0.0346 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.7 / 4.07 | 190 / 265 | 132 / 144 | 44.9 / 46.2 | 0.0264 / 0.0346 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.72 / 3.38 | 230 / 239 | 179 / 127 | 58.9 / 41.5 | 0.0264 / 0.0346 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.62 / 3.27 | 236 / 233 | 176 / 124 | 59.5 / 39.7 | 0.0264 / 0.0346 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.04 / 4.07 | 169 / 265 | 109 / 144 | 38.6 / 46.2 | 0.0264 / 0.0346 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.73 / 3.76 | 211 / 215 | 119 / 85.6 | 73.9 / 52 | 0.0348 / 0.041 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.8 / 3.81 | 209 / 208 | 107 / 87.1 | 67.9 / 50.9 | 0.0348 / 0.041 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.11 / 4.5 | 161 / 226 | 72.2 / 95.1 | 45.8 / 56.4 | 0.0348 / 0.041 |
