@@ -117,8 +117,8 @@ Grader cases are made at test time from the built cells by `tests/cases/grader/m
 
 ## Time on this kind of machine
 
-`make test` from a fresh clone on 2 cores (`taskset -c 0,1 make test`): CI_TOTAL (setup
-CI_SETUP, cell generation CI_GEN, the suite CI_SUITE); the stage table is printed at the end of
+`make test` from a fresh clone on 2 cores (`taskset -c 0,1 make test`): 39.6 minutes (setup
+0.7, cell generation 8.2, the suite 30.7: 416 tests); the stage table is printed at the end of
 every run. Generating the library on 6 processes takes 285 s (16.3 CPU-minutes): dlat_1 282 s,
 maj3_2 241 s, maj3_1 234 s, inv_32 76 s, nand2_2 63 s, nor2_2 43 s, buf_1 38 s, every other
 cell under 3 s. The routing solver runs one worker with a deterministic-time budget (8 per
