@@ -55,7 +55,7 @@ def pin_shapes(cell: gdstk.Cell) -> list[tuple[str, Rect]]:
         layer = LAYERS.get((p.layer, p.datatype))
         if layer in ("mcon", "dcon"):
             c = _rect(p, layer)
-            for net in {n for n, r in out if connected._overlap(r, c)}:
+            for net in {n for n, r in out if connected.overlap(r, c)}:
                 out.append((net, c))
     return out
 

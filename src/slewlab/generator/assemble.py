@@ -16,6 +16,7 @@ from .. import paths
 from .. import template as T
 from .. import tech
 from . import draw
+from .connected import overlap, touch
 from .geometry import Rect
 from .netlist import POWER, NetlistError, parse
 from .route import G_M1_HALF, VIA_PAD
@@ -132,20 +133,16 @@ def _covers(rects: list[Rect], x0: int, y0: int, x1: int, y1: int) -> bool:
     return sum(p.area() for p in hole) < 1e-9
 
 
-def _touch(a: Rect, b: Rect) -> bool:
-    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
-
-
 def contacted(cell: gdstk.Cell, li: list[Rect]) -> list[Rect]:
     """The pin's li1 pieces joined to a licon or mcon: a labelled piece with no contact
     is floating (nothing reaches the pin through it), so a wire must not land there."""
     cuts = [_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) in (tech.LICON, tech.MCON)]
-    seen = [any(c.x0 < r.x1 and r.x0 < c.x1 and c.y0 < r.y1 and r.y0 < c.y1 for c in cuts) for r in li]
+    seen = [any(overlap(c, r) for c in cuts) for r in li]
     grown = True
     while grown:              # spread "contacted" through touching pieces
         grown = False
         for i, r in enumerate(li):
-            if not seen[i] and any(seen[j] and _touch(r, q) for j, q in enumerate(li)):
+            if not seen[i] and any(seen[j] and touch(r, q) for j, q in enumerate(li)):
                 seen[i] = grown = True
     return [r for r, ok in zip(li, seen) if ok]
 
@@ -280,10 +277,6 @@ def _windows(points: list[list[int]]) -> list[tuple[int, int, list[int]]]:
         if None not in pick and min(pick) == lo:
             out.append((max(pick) - lo, lo, max(pick), pick))
     return [(lo, hi, pick) for _, lo, hi, pick in sorted(out)]
-
-
-def _overlaps(a: Rect, b: Rect) -> bool:
-    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
 
 
 def _notched(rects: list[Rect], own: list[Rect]) -> bool:

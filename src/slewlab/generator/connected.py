@@ -12,13 +12,13 @@ WIRES = ("li", "m1")
 ANCHORS = ("dcon", "pcon")      # licon on diffusion or poly: the net reaches a device
 
 
-def _touch(a: Rect, b: Rect) -> bool:
+def touch(a: Rect, b: Rect) -> bool:
     """Overlap or abutment (shared edge), as the layer's own connectivity."""
     return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1 and \
         (min(a.x1, b.x1) > max(a.x0, b.x0) or min(a.y1, b.y1) > max(a.y0, b.y0))
 
 
-def _overlap(a: Rect, b: Rect) -> bool:
+def overlap(a: Rect, b: Rect) -> bool:
     return min(a.x1, b.x1) > max(a.x0, b.x0) and min(a.y1, b.y1) > max(a.y0, b.y0)
 
 
@@ -42,10 +42,10 @@ def _components(rects: list[Rect], joins) -> list[set[int]]:
 
 def _joins(a: Rect, b: Rect) -> bool:
     if a.layer == b.layer and a.layer in WIRES:
-        return _touch(a, b)
+        return touch(a, b)
     pair = {a.layer, b.layer}
     if pair in ({"mcon", "li"}, {"mcon", "m1"}, {"dcon", "li"}, {"pcon", "li"}):
-        return _overlap(a, b)
+        return overlap(a, b)
     return False
 
 
