@@ -29,6 +29,12 @@ def cell_names() -> list[str]:
     return [n for n in source_cells() if n not in LAYOUT_PENDING]
 
 
+def liberty_cells() -> list[str]:
+    """The cells of the combinational Liberty files (and of the block): every built cell
+    but the sequential ones (their own files) and those in LIBERTY_PENDING."""
+    return [n for n in cell_names() if kind(n) != "seq" and n not in LIBERTY_PENDING]
+
+
 def kind(name: str) -> str:
     """'tap', 'fill', 'seq' (a latch or flip-flop: cells/<name>/<name>.seq.toml) or 'logic'
     (tie cells are logic with no inputs)."""

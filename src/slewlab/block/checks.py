@@ -13,7 +13,7 @@ from ..verify.tools import ToolError
 def block_cells() -> list[str]:
     """The cells the block must use: those with Liberty at every corner of the library (a
     latch's sequential Liberty lacks ff, and paths.LIBERTY_PENDING has none yet)."""
-    return [n for n in paths.cell_names() if paths.kind(n) != "seq" and n not in paths.LIBERTY_PENDING]
+    return paths.liberty_cells()
 
 
 def cells_used(netlist: Path) -> dict[str, int]:

@@ -435,7 +435,7 @@ def characterize_cell(info: CellInfo, corner: str, workdir: Path) -> CellChar:
 
 def logic_cells() -> list[str]:
     """Logic cells to characterise (paths.LIBERTY_PENDING: built, not yet characterised)."""
-    return [n for n in paths.cell_names() if paths.kind(n) == "logic" and n not in paths.LIBERTY_PENDING]
+    return [n for n in paths.liberty_cells() if paths.kind(n) == "logic"]
 
 
 def combinational_cells() -> list[str]:

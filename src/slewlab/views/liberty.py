@@ -244,7 +244,7 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = VIEWS, build: Path 
     t0 = time.perf_counter()
     # latches and flip-flops have their own files (views/liberty_seq.py, `slewlab liberty-seq`)
     corners = list(ch.CORNERS)
-    names = [n for n in paths.cell_names() if paths.kind(n) != "seq" and n not in paths.LIBERTY_PENDING]
+    names = paths.liberty_cells()
     logic = [n for n in names if paths.kind(n) == "logic"]
     chars = ch.characterize(logic, corners, jobs, workdir, build, log=log)
     max_cap = limits.max_capacitance(chars, ch.SLEW_MAX_NS)
