@@ -1,6 +1,8 @@
 """Every check of one library cell, as the library's users place it. Each function
 runs one step and returns measured values; callers (tests, `slewlab build`) decide."""
+import os
 import re
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +23,12 @@ def gds(name: str, build: Path = paths.BUILD) -> Path:
     if not p.exists():
         raise FileNotFoundError(f"{p} is missing: run `slewlab build` first")
     return p
+
+
+def scratch(build: Path, kind: str, name: str) -> Path:
+    """A work folder of this process and thread: two tests (or build threads) that check
+    the same cell at once must not empty each other's folder (the CI race of voter_38)."""
+    return build / kind / name / f"p{os.getpid()}-t{threading.get_ident()}"
 
 
 def schematic(name: str) -> Path:
@@ -60,7 +68,7 @@ def drc(name: str, build: Path = paths.BUILD) -> list[DrcCount]:
 
 def lvs(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> lvs_mod.LvsResult:
     """Extracted layout (devices only) against the hand schematic."""
-    wd = build / "lvs" / name
+    wd = scratch(build, "lvs", name)
     spice = magic.extract(layout or gds(name, build), name, wd, "lvs")
     return lvs_mod.lvs(spice, name, schematic(name), name, wd)
 
@@ -75,7 +83,7 @@ def io(name: str) -> tuple[list[str], list[str]]:
 
 def logic(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> dict[str, sim.LogicResult]:
     """ngspice on the R+C extraction against the Verilog truth table, at every corner."""
-    wd = build / "sim" / name
+    wd = scratch(build, "sim", name)
     spice = magic.extract(layout or gds(name, build), name, wd, "rc")
     ins, outs = io(name)
     table = model.truth_table(verilog(name), name, ins, outs)
@@ -86,7 +94,7 @@ def logic(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> d
 
 def tie(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> dict[str, tuple[float, float]]:
     """Tie output (volts, VDD) at each corner under TIE_LOAD_UA."""
-    wd = build / "sim" / name
+    wd = scratch(build, "sim", name)
     spice = magic.extract(layout or gds(name, build), name, wd, "rc")
     _, outs = io(name)
     ports = magic.subckt_ports(spice, name)
@@ -103,7 +111,7 @@ def tie_ok(levels: dict[str, tuple[float, float]], high: bool) -> bool:
 def extracted_ports(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> tuple[list[str], int]:
     """Ports and device count of the devices-only extraction. Magic names a net once,
     so a tap that joins VPWR to VPB and VGND to VNB shows only two ports."""
-    wd = build / "lvs" / name
+    wd = scratch(build, "lvs", name)
     spice = magic.extract(layout or gds(name, build), name, wd, "lvs", ports=set())
     ports = magic.subckt_ports(spice, name)
     devices = sum(1 for line in spice.read_text().splitlines() if line[:1] and line[0].upper() in "XM")
