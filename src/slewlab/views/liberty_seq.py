@@ -31,6 +31,9 @@ NOT_YET = {_corners.by_key("ff").name:
 def corners() -> list[str]:
     """The corners whose sequential Liberty file is written and checked."""
     return [c for c in ch.CORNERS if c not in NOT_YET]
+
+
+_written_corners = corners     # generate() takes a `corners` argument
 SETUP_HOLD_T, MPW_T, PIN_POWER_T = "vio_3_3_1", "constraint_3_0_1", "power_inputs_1"
 
 
@@ -208,7 +211,7 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: 
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(library_text(corner, cc, areas))
         files.append(p)
-    if all(lib_path(c, outdir).exists() for c in corners()):
+    if all(lib_path(c, outdir).exists() for c in _written_corners()):
         apply_limits(outdir)
     else:
         log("max_capacitance not yet set from every corner: run the missing corners")
