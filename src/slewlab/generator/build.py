@@ -50,8 +50,12 @@ def _placements(sub: netlist.Subckt):
     drains; the plain count may be narrower), then the next-best orders."""
     found = []
     keep = apart.sensitive(sub.name)
+    folded = []
     for even in (True, False):
         cols = fingers.columns(sub, prefer_even=even)
+        if cols in folded:      # no device folds differently: the same columns, the same
+            continue            # placements (the solver is deterministic); routing them twice
+        folded.append(cols)     # would only repeat a failure
         least = None
         for extra in range(EXTRA_BREAKS + 1):
             seen: list[tuple[int, ...]] = []

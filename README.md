@@ -61,12 +61,15 @@ ordinary latch of lab 5) is generated like the logic cells.
 
 Sources whose layouts the generator does not yet make within the build's budget wait in
 `paths.LAYOUT_PENDING`: `slewlab_dicelat_1`, `slewlab_dff_1`, `slewlab_dicedff_1` and
-`slewlab_tmrdff_1` (the DICE latch does not route on 27 sites: its 8 clocked writer fingers
-take a column each); their labs measure them on the schematics for now.
+`slewlab_tmrdff_1`; their labs measure them on the schematics for now. The DICE latch (now the
+16-transistor design, four access nfets) places on 11 sites without a break, but with its
+`apart` pairs as a placement constraint none of its six distinct placements (11, 12, 13 sites)
+routes on li1 + met1 within the routing budget (each try infeasible or stopped at the budget;
+the schematic's device order makes no difference).
 
 ## Sequential cells (labs 5 and 6)
 
-`slewlab_dlat_1` (latch, 14 transistors), `slewlab_dicelat_1` (DICE latch, 30), `slewlab_dff_1`
+`slewlab_dlat_1` (latch, 14 transistors), `slewlab_dicelat_1` (DICE latch, 16), `slewlab_dff_1`
 (flip-flop, 26), `slewlab_dicedff_1` (DICE master-slave flip-flop, 56) and `slewlab_tmrdff_1`
 (three DICE flip-flops voted by `slewlab_maj3_1`, hierarchical schematic). Each folder adds
 `<cell>.seq.toml` (clock, latch or flip-flop, storage nodes) and, for the DICE cells,
@@ -77,8 +80,9 @@ pair apart; `seq/pairs_layout.py` measures them). Only `slewlab_dlat_1` is gener
 the others wait (`paths.LAYOUT_PENDING`) and their benches run on the schematic.
 Sequential Liberty exists at tt and ss; **ff is not written yet**: at ff_n40C_1v95 the leakage
 operating point of `slewlab_dicedff_1` with CLK = 1 settles to D instead of the held Q, and the
-state check refuses the file (`liberty_seq.NOT_YET`, tested). The tt/ss files were characterised
-while `slewlab_dlat_1` was still pending (its schematic, not yet its extraction).
+state check refuses the file (`liberty_seq.NOT_YET`, tested). In the tt/ss files
+`slewlab_dlat_1` is characterised on its R+C extraction (4 min a corner on one loaded core),
+the cells still pending on their schematics.
 
 | what | where |
 |---|---|
