@@ -20,10 +20,10 @@ def test_grade_strikes_every_storage_node():
     lab5, lab6 = config.load("lab5_dice_latch"), config.load("lab6_voted_ff")
     c5 = seq_checks.upset_cases(lab5, S.load("slewlab_dicelat_1"), Strike())
     assert len(c5) == 4 * 2 * 2 and {c.hit[0] for c in c5} == {"X0", "X1", "X2", "X3"}
-    assert all(c.charges_fc == [300.0] for c in c5)
+    assert all(c.charges_fc == [400.0] for c in c5)
     c6 = seq_checks.upset_cases(lab6, S.load("slewlab_tmrdff_1"), Strike())
     assert len(c6) == 24 * 2 * 2 and all(c.span and c.output_only for c in c6)
-    # 300 fC is at least 10 x the ordinary latch's smallest critical charge in the report
+    # 400 fC is at least 10 x the ordinary latch's smallest critical charge in the report
     text = (lab5.folder / "report.md").read_text()
     base = [float(x) for x in re.findall(r"baseline's smallest critical charge \(([0-9.]+) fC\)", text)]
     assert base and all(float(lab5.grade["upset_fc"]) >= 10 * q for q in base)

@@ -28,7 +28,7 @@ is amplified by the loop and the latch flips. The smallest charge that does so i
 node's **critical charge**. While the gate is open the input drives M and the latch
 recovers from any strike (it follows D again).
 
-**DICE** (`slewlab_dicelat_1`, 30 transistors): four storage nodes X0..X3 hold D, !D, D, !D.
+**DICE** (`slewlab_dicelat_1`, 16 transistors): four storage nodes X0..X3 hold D, !D, D, !D.
 Node Xi is pulled up by a pfet gated from X(i-1) and down by an nfet gated from X(i+1)
 (indices mod 4). Check on paper with X0 = 1, X1 = 0, X2 = 1, X3 = 0: pull X0 down and X1's
 pfet turns on (X1 fights its own nfet, which X2 keeps on) and X3's nfet turns off (X3 floats
@@ -37,13 +37,16 @@ ends. No single node can change two others, so no single-node strike flips the c
 nodes can: strike X0 and X2 together (both 1) and X1 and X3 both lose their pull-downs and
 gain their pull-ups. Which pairs, and from which charge on, is what you measure.
 
-Writing a DICE takes all four nodes: each node has its own clocked-inverter writer (n 2x, so
-that it overpowers the 1x core pfet; a node is written low first and the loop then pulls
-the other nodes round). Q is buffered from X1.
+Writing a DICE takes all four nodes, through four access nfets gated by GATE (Calin,
+Nicolaidis and Velazco's latch): while GATE = 1, D is passed into X0 and X2 and db = !D (an
+inverter of D) into X1 and X3. An nfet passes a 0 strongly and a 1 only up to VDD - Vt: the
+two nodes written to 0 overpower their 1x core pfets and turn on the pfets of the two nodes
+written to 1, which the loop then pulls to the rail. Q is an inverter of X1 (Q = D). Eight
+core transistors, four access nfets, two inverters: 16 in all.
 
 ## Tasks
 
-1. Run `slewlab lab-report lab5_dice_latch` (6 minutes with one ngspice process, SLEWLAB_JOBS=1; default 3) and read
+1. Run `slewlab lab-report lab5_dice_latch` (under 3 minutes with one ngspice process, SLEWLAB_JOBS=1; default 3) and read
    `labs/lab5_dice_latch/report.md`: the ordinary latch's critical charge per node, stored
    value and gate state, at tt and ss; the DICE's single-node strikes up to 1000 fC; the
    pair strikes. Explain from the schematic why the ordinary latch's M holding 1 is more
@@ -69,11 +72,11 @@ the other nodes round). Q is buffered from X1.
 | drc | Magic `drc(full)`, your cell between two `slewlab_tap` cells | zero errors (rule and box listed) |
 | lvs | extraction against `slewlab_dicelat_1.spice`, netgen | "match uniquely", pins where they belong, no property errors |
 | drc-array | Magic `drc(full)`, a 3-row abutment array (rows flipped, the cell mirrored next to itself) | zero errors |
-| upset | R+C extraction, ngspice at tt: a 300 fC strike (20/200 ps) on each labelled storage net alone, stored value 0 and 1, gate closed and open (16 strikes) | no strike changes any storage net or Q once it has died away |
+| upset | R+C extraction, ngspice at tt: a 400 fC strike (20/200 ps) on each labelled storage net alone, stored value 0 and 1, gate closed and open (16 strikes) | no strike changes any storage net or Q once it has died away |
 | clk2q | R+C extraction at tt: the capture bench (D and GATE through every transparent/hold step, Q within 10 % of the rails at each step's end), then gate-to-Q of your cell and of the reference in the same bench (50 ps gate slew, 10 fF on Q) | every step right; gate-to-Q at most 10 % above the reference's |
 
-300 fC is more than ten times the ordinary latch's smallest critical charge (26 fC at tt on
-the schematic). Exit codes as in lab 1: 0 pass, 1 a check failed, 2 usage, 3..9 bad input
+400 fC is more than ten times the ordinary latch's smallest critical charge (30.7 fC at tt on
+its R+C extraction, `report.md`). Exit codes as in lab 1: 0 pass, 1 a check failed, 2 usage, 3..9 bad input
 or set-up, one line each; a cell whose storage nets are not labelled fails `upset` with a
 message naming the missing net.
 
@@ -91,4 +94,7 @@ glitch while the current flows. `slewlab liberty-seq` writes the latches' timing
 
 Planted faults (tests/test_seq_sim.py, made by script from the reference, `seq/faults.py`):
 a DICE with X0 cut between its p and n drains (LVS: net counts differ; upset: strikes flip
-it) and the DICE latch with D and GATE swapped (LVS: pin mismatch; capture fails).
+it) and the DICE latch with D and GATE swapped (LVS: pin mismatch; capture fails). While the
+DICE layout is pending (`paths.LAYOUT_PENDING`: its `apart` pairs do not route yet) they are
+made from the schematic; the layout versions (`cut_node_gds`, `swap_labels_gds`) act on the
+ordinary latch's layout (tests/test_seq_layout.py).
