@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import paths
 from ..seq import hardness, spec as S
 from . import characterize as ch
 from . import characterize_seq as cs
@@ -55,9 +56,21 @@ def measure_one(name: str, corner: str, workdir: Path, dut=None) -> OffGrid:
     return OffGrid(name, s, c, out)
 
 
+def characterised_dut(name: str, workdir: Path):
+    """The netlist the cell's Liberty entries come from (liberty_seq.generate): its R+C
+    extraction once its layout is built, its schematic (None) while pending. Extracted into
+    workdir, apart from the other benches' extractions."""
+    if name in paths.LAYOUT_PENDING:
+        return None
+    from ..seq import extracted
+    return extracted.extracted_dut(name, workdir=Path(workdir) / "extract" / name)
+
+
 def offgrid(corner: str, names: list[str], workdir: Path, jobs: int = 2) -> dict[str, OffGrid]:
+    """Each cell's clock arc re-simulated off the grid on the netlist its tables come from."""
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        return dict(zip(names, ex.map(lambda n: measure_one(n, corner, workdir), names)))
+        return dict(zip(names, ex.map(
+            lambda n: measure_one(n, corner, workdir, characterised_dut(n, Path(workdir) / corner)), names)))
 
 
 def clock_arc_table(lib: lb.Group, cell: str, kind: str) -> lb.Table:
