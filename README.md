@@ -65,7 +65,8 @@ Sources whose layouts the generator does not yet make within the build's budget 
 16-transistor design, four access nfets) places on 11 sites without a break, but with its
 `apart` pairs as a placement constraint none of its six distinct placements (11, 12, 13 sites)
 routes on li1 + met1 within the routing budget (each try infeasible or stopped at the budget;
-the schematic's device order makes no difference).
+the schematic's device order makes no difference, and without the constraint its first three
+placements, 11, 11 and 12 sites, do not route either).
 
 ## Sequential cells (labs 5 and 6)
 
