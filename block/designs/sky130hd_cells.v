@@ -18,3 +18,5 @@ module slewlab_inv_16 (input A, output Y); (* keep *) sky130_fd_sc_hd__inv_16 u 
 module slewlab_inv_32 (input A, output Y); (* keep *) sky130_fd_sc_hd__inv_16 u (.A(A), .Y(Y)); endmodule
 module slewlab_maj3_1 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__maj3_1 u (.A(A), .B(B), .C(C), .X(X)); endmodule
 module slewlab_maj3_2 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__maj3_2 u (.A(A), .B(B), .C(C), .X(X)); endmodule
+// lab 4's voter (MAJ3 + a 38x chain): the kit's strongest majority gate
+module slewlab_voter_38 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__maj3_4 u (.A(A), .B(B), .C(C), .X(X)); endmodule

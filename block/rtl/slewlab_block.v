@@ -7,7 +7,8 @@
 // instantiated and kept); nand2_2 / nor2_2 and the tie cells are instantiated
 // for the same reason.
 //
-// The vote is the lab 3 mirror MAJ3 (maj3_2 on bit 0, maj3_1 on the others, kept).
+// The vote is the lab 3 mirror MAJ3 (maj3_2 on bit 0, maj3_1 on the others, kept); bit 0 is
+// voted a second time by lab 4's voter with its buffer chain (slewlab_voter_38) on vote_out.
 // Growing the block with the lab cells (a few lines each):
 //   - TMR register: add clk, three voted flip-flops per bit in front of the
 //     voter (instances with (* keep *): Yosys merges identical registers), and
@@ -20,6 +21,7 @@ module slewlab_block #(parameter WIDTH = 16) (
   output             inv_out,   // y[1] through inv_1 -> inv_2 -> inv_4 -> inv_8 -> inv_16 -> inv_32
   output             nand_out,  // !(y[2] & err) on nand2_2
   output             nor_out,   // !(y[3] | err) on nor2_2
+  output             vote_out,  // bit 0 voted again by lab 4's voter (MAJ3 + N = 4 chain, 38x)
   output             one,       // tiehi
   output             zero       // tielo
 );
@@ -52,6 +54,7 @@ module slewlab_block #(parameter WIDTH = 16) (
   (* keep *) slewlab_inv_32 keep_inv_32 (.A(i16), .Y(inv_out));
   (* keep *) slewlab_nand2_2 keep_nand2_2 (.A(y[2]), .B(err), .Y(nand_out));
   (* keep *) slewlab_nor2_2 keep_nor2_2 (.A(y[3]), .B(err), .Y(nor_out));
+  (* keep *) slewlab_voter_38 keep_voter (.A(a[0]), .B(b[0]), .C(c[0]), .X(vote_out));
   (* keep *) slewlab_tiehi keep_tiehi (.HI(one));
   (* keep *) slewlab_tielo keep_tielo (.LO(zero));
 endmodule

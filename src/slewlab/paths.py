@@ -13,10 +13,7 @@ LAYOUT_PENDING = ("slewlab_dicelat_1", "slewlab_dff_1", "slewlab_dicedff_1", "sl
 
 
 # Built, verified cells with a LEF view but no Liberty yet, and why (README says so too).
-LIBERTY_PENDING = {
-    "slewlab_voter_38": "its R+C extraction (763 R, 54 devices) takes 940 s a corner to "
-                        "characterise on one core: more than the CI budget allows",
-}
+LIBERTY_PENDING: dict[str, str] = {}
 
 
 def source_cells() -> list[str]:

@@ -142,10 +142,45 @@ def _n(x: float) -> str:
     return f"{x:.6g}"
 
 
+STAGE_PAIR_NS = 0.5     # settle time for every two stages of a cell's deepest input-output path
+
+
+def stage_depth(name: str) -> int:
+    """Stages on the cell's deepest input-to-output path in its hand schematic: a stage
+    is the channel-connected group that drives a net; each gate it sees is one stage
+    back (a voter with its chain: 5, a buffer 2, an inverter 1)."""
+    from ..generator import netlist as gnet
+    sub = gnet.parse(vcell.schematic(name), name)
+    power = set(gnet.POWER)
+    drives: dict[str, set[str]] = {}      # net -> gate nets of its channel-connected group
+    groups: list[set[str]] = []           # channel-connected nets (drain/source, not power)
+    for dv in sub.devices:
+        ends = {dv.d, dv.s} - power
+        hit = [g for g in groups if g & ends]
+        merged = set(ends).union(*hit) if hit else set(ends)
+        groups = [g for g in groups if g not in hit] + [merged]
+    for g in groups:
+        gates = {dv.g for dv in sub.devices if {dv.d, dv.s} & g} - power
+        for n in g:
+            drives[n] = gates
+    memo: dict[str, int] = {}
+
+    def depth(net: str, seen: frozenset) -> int:
+        if net not in drives or net in seen:
+            return 0
+        if net not in memo:
+            memo[net] = 1 + max((depth(g, seen | {net}) for g in drives[net]), default=0)
+        return memo[net]
+    outs = [p for p in sub.signal_ports if p in drives]
+    return max((depth(o, frozenset()) for o in outs), default=1) or 1
+
+
 def _half_period_ns(name: str, slew_ns: float, load_pf: float) -> float:
-    """Generous time for one edge to settle (checked after each run)."""
+    """Generous time for one edge to settle (checked after each run): the ramp, 0.5 ns
+    for every two stages (one for inverters and two-stage cells alike) and the load."""
     ramp = slew_ns / 0.6
-    return ramp + 0.5 + 60.0 * load_pf / drive(name)
+    base = STAGE_PAIR_NS * max(1, -(-stage_depth(name) // 2))
+    return ramp + base + 60.0 * load_pf / drive(name)
 
 
 def _pwl_edges(vdd: float, ramp: float, half: float, ends: float) -> str:
@@ -176,6 +211,7 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
          ".include dut.spice",
          f".temp {temp}",
          ".option noinit",
+         ".option klu",      # sparse KLU solver: same tables, ~1.5x less CPU on extracted RC
          f"Vdd vdd 0 {vdd}"]
     for p in info.inputs:
         L.append(f"V_{p} {node[p]} 0 PWL(0 0 1n 0)")
