@@ -12,7 +12,7 @@ from ..verify.tools import ToolError
 
 def block_cells() -> list[str]:
     """The cells the block must use: those with Liberty at every corner of the library (a
-    latch's sequential Liberty lacks ff, and paths.LIBERTY_PENDING has none yet)."""
+    latch's sequential Liberty lacks ff; paths.LIBERTY_PENDING names cells without Liberty)."""
     return paths.liberty_cells()
 
 
