@@ -9,7 +9,7 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 
 # Cells with sources (schematic, model, seq.toml, place.toml) whose layouts the generator
 # does not yet make within the build's budget: left out of the library build and views.
-LAYOUT_PENDING = ("slewlab_dicelat_1", "slewlab_dff_1", "slewlab_dicedff_1", "slewlab_tmrdff_1")
+LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 
 
 # Built, verified cells with a LEF view but no Liberty yet, and why (README says so too).

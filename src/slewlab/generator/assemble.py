@@ -2,7 +2,10 @@
 the sub-cells' GDS placed left to right from x = 0 and flattened into one cell, each
 inter-cell net joined by a horizontal met1 wire on a met1 track that is free of the
 sub-cells' own met1 over the net's span, with an mcon onto each pin's li1 at a
-met1-track x met2-track crossing. Pure functions returning geometry (nm; gdstk to draw)."""
+met1-track x met2-track crossing. Nets and sub-cell orientations are assigned together by
+CP-SAT (assign). Sub-cells' labelled internal nets can be renamed (a part's `nodes`), so
+that the storage nodes of two latches keep distinct names. Pure functions returning
+geometry (nm; gdstk to draw)."""
 from __future__ import annotations
 
 import itertools
@@ -11,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
+from ortools.sat.python import cp_model
 
 from .. import paths
 from .. import template as T
@@ -45,6 +49,7 @@ def is_assembled(name: str) -> bool:
 class Part:
     cell: str
     pins: dict[str, str]          # sub-cell pin -> assembled net
+    nodes: dict[str, str] = field(default_factory=dict)   # sub-cell's labelled net -> name here
 
 
 @dataclass
@@ -66,7 +71,8 @@ def load(name: str, src: Path | None = None) -> Assembly:
     path = description(name)
     try:
         data = tomllib.loads(path.read_text())
-        parts = [Part(str(c["name"]), {str(k): str(v) for k, v in c["pins"].items()})
+        parts = [Part(str(c["name"]), {str(k): str(v) for k, v in c["pins"].items()},
+                      {str(k): str(v) for k, v in c.get("nodes", {}).items()})
                  for c in data["cell"]]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as e:
         raise NetlistError(f"{path}: unreadable assembly description ({e})") from None
@@ -81,6 +87,9 @@ def load(name: str, src: Path | None = None) -> Assembly:
         if set(p.pins) != want:
             raise NetlistError(f"{path}: {p.cell} pins {sorted(p.pins)} != its ports {sorted(want)}")
     used = {n for p in parts for n in p.pins.values()}
+    named = [v for p in parts for v in p.nodes.values()]
+    if len(set(named)) != len(named) or set(named) & used:
+        raise NetlistError(f"{path}: node names {sorted(named)} repeat or name a pin's net")
     if not set(ports) <= used:
         raise NetlistError(f"{path}: ports {sorted(set(ports) - used)} join no sub-cell")
     return Assembly(name, parts, ports)
@@ -171,6 +180,10 @@ class Sub:
     pins: dict[str, dict[tuple, list[Rect]]]        # sub pin -> pin purpose -> shapes
     crossings: dict[str, list[tuple[int, int]]]     # sub pin -> (x, row) on its li1
     joins: dict[str, list[tuple[int, int]]] = field(default_factory=dict)  # on its own met1
+    cuts: list[Rect] = field(default_factory=list)                         # its mcons
+    via1s: list[Rect] = field(default_factory=list)
+    met2: list[Rect] = field(default_factory=list)
+    labels: list[tuple[str, int, int]] = field(default_factory=list)       # nodes to rename
 
 
 def read_sub(part: Part, build: Path = paths.BUILD) -> Sub:
@@ -183,9 +196,18 @@ def read_sub(part: Part, build: Path = paths.BUILD) -> Sub:
         if not shapes.get(tech.LI_PIN):
             raise NetlistError(f"{part.cell}: pin {p} has no labelled li1 pin shape joined to a contact")
     met1 = [_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.MET1]
+    cuts = [_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.MCON]
+    labels = [(lb.text, round(lb.origin[0] / NM), round(lb.origin[1] / NM)) for lb in cell.labels
+              if (lb.layer, lb.texttype) == tech.LI_NET_TEXT and lb.text in part.nodes]
+    missing = sorted(set(part.nodes) - {t for t, *_ in labels})
+    if missing:
+        raise NetlistError(f"{part.cell}: no label of net {missing[0]} in its layout "
+                           "(the assembly renames it)")
     return Sub(part, cell, w, met1, pins,
                {p: crossings(pins[p][tech.LI_PIN], w) for p in pins},
-               {p: met1_joins(pins[p].get(tech.MET1_PIN, []), w) for p in pins})
+               {p: met1_joins(pins[p].get(tech.MET1_PIN, []), w) for p in pins}, cuts=cuts, labels=labels,
+               via1s=[_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.VIA1],
+               met2=[_nm_box(p) for p in cell.polygons if (p.layer, p.datatype) == tech.MET2])
 
 
 def met1_joins(m1: list[Rect], width: int) -> list[tuple[int, int]]:
@@ -245,28 +267,80 @@ def place(subs: list[Sub], mirrored: tuple[bool, ...]) -> list[Placed]:
 class Wire:
     """A minimum-width met1 trunk on a track with a via landing (the kit's L1M1 pad: m1.4
     and m1.5 around the mcon) at each pin: thin enough that the next track may hold
-    another net's trunk, as long as the landings on the two tracks keep apart in x."""
+    another net's trunk, as long as the landings on the two tracks keep apart in x.
+    A pin whose crossings all lie on other rows is reached by a drop: via1 on the trunk,
+    met2 down (or up) the met2 track, via1 and mcon onto the pin's crossing (the kit's
+    M1M2 pads: m1 0.32 x 0.26 along the trunk, 0.26 x 0.32 across it at the pin, where
+    the pin's crossing often sits in a narrow gap between its cell's met1 straps)."""
     net: str
     row: int
-    vias: list[int]            # landing x on the row (an mcon, unless in joins)
+    vias: list[int]            # landing x on the row (an mcon, unless in joins or drops)
     joins: frozenset = frozenset()   # landings on a pin's own met1: no mcon
+    drops: tuple = ()          # (x, pin row): met2 from the trunk at x to the pin's crossing
+
+    @property
+    def drop_rows(self) -> dict[int, int]:
+        return dict(self.drops)
 
     def trunk(self) -> Rect:
         y, h = T.row_y(self.row), tech.MET1_W // 2
         return Rect("m1", self.vias[0], y - h, self.vias[-1], y + h)
 
+    def direct(self) -> list[int]:
+        d = self.drop_rows
+        return [x for x in self.vias if x not in self.joins and x not in d]
+
     def pads(self) -> list[Rect]:
-        y = T.row_y(self.row)
-        return [_landing(x, self.row) for x in self.vias if x not in self.joins]
+        return [_landing(x, self.row) for x in self.direct()]
+
+    def met1_items(self) -> list[tuple[int, Rect, bool]]:
+        """(row, met1 rect, taller than the trunk) of every met1 shape."""
+        out = [(self.row, self.trunk(), False)] + [(self.row, p, True) for p in self.pads()]
+        for x, r in self.drops:
+            out += [(self.row, _via_pad(x, self.row), True), (r, _via_pad(x, r, True), True)]
+        return out
 
     def rects(self) -> list[Rect]:
-        return [self.trunk()] + self.pads()
+        return [q for _, q, _ in self.met1_items()]
+
+    def mcons(self) -> list[tuple[int, int]]:
+        return [(x, self.row) for x in self.direct()] + list(self.drops)
+
+    def via1s(self) -> list[tuple[int, int]]:
+        return [pt for x, r in self.drops for pt in ((x, self.row), (x, r))]
+
+    def met2(self) -> list[Rect]:
+        out = []
+        for x, r in self.drops:
+            ya, yb = sorted((T.row_y(self.row), T.row_y(r)))
+            out.append(Rect("m2", x - M2_PAD[0], ya - M2_PAD[1], x + M2_PAD[0], yb + M2_PAD[1]))
+        return out
 
 
-def _free(w: Rect, blocks: list[Rect]) -> bool:
-    s = tech.MET1_S
+# the kit's M1M2_PR: via1 0.15 square, met1 0.32 x 0.26, met2 0.26 x 0.32 around it
+VIA1_HALF = tech.VIA1_W // 2
+M1_VIA_PAD = (VIA1_HALF + tech.MET1_VIA1_ENC1, VIA1_HALF + tech.MET1_VIA1_ENC)
+M2_PAD = (VIA1_HALF + tech.MET2_VIA1_ENC, VIA1_HALF + tech.MET2_VIA1_ENC1)
+# across the trunk (at the pin): it holds the mcon's landing turned (m1.5 along y)
+assert M1_VIA_PAD[1] >= MCON_HALF + tech.MET1_MCON_ENC and M1_VIA_PAD[0] >= MCON_HALF + tech.MET1_MCON_ENC1
+assert 4 * M1_VIA_PAD[0] * M1_VIA_PAD[1] >= tech.MET1_AREA
+assert 4 * M2_PAD[0] * M2_PAD[1] >= tech.MET2_AREA
+assert T.MET2_PITCH - 2 * M2_PAD[0] >= tech.MET2_S          # drops on neighbouring tracks
+
+
+def _via_pad(x: int, r: int, across: bool = False) -> Rect:
+    y = T.row_y(r)
+    hx, hy = M1_VIA_PAD[::-1] if across else M1_VIA_PAD
+    return Rect("m1", x - hx, y - hy, x + hx, y + hy)
+
+
+def _free(w: Rect, blocks: list[Rect], s: int = tech.MET1_S) -> bool:
     return not any(b.x0 < w.x1 + s and w.x0 < b.x1 + s and b.y0 < w.y1 + s and w.y0 < b.y1 + s
                    for b in blocks)
+
+
+def _square(x: int, y: int, h: int) -> Rect:
+    return Rect("", x - h, y - h, x + h, y + h)
 
 
 def _windows(points: list[list[int]]) -> list[tuple[int, int, list[int]]]:
@@ -292,25 +366,45 @@ def _notched(rects: list[Rect], own: list[Rect]) -> bool:
     return bool(gdstk.boolean(closed, union, "not"))
 
 
-def _clear(w: "Wire", blocks: list[Rect], own: list[Rect], cuts: list[Rect]) -> bool:
+@dataclass
+class Obstacles:
+    """What a wire must keep clear of: other nets' met1, the net's own met1 (no notch),
+    every mcon, via1 and met2 already there."""
+    met1: list[Rect]
+    own: list[Rect] = field(default_factory=list)
+    mcons: list[Rect] = field(default_factory=list)
+    via1s: list[Rect] = field(default_factory=list)
+    met2: list[Rect] = field(default_factory=list)
+
+    def add(self, w: Wire) -> None:
+        self.met1 += w.rects()
+        self.mcons += [_square(x, T.row_y(r), MCON_HALF) for x, r in w.mcons()]
+        self.via1s += [_square(x, T.row_y(r), VIA1_HALF) for x, r in w.via1s()]
+        self.met2 += w.met2()
+
+
+def _clear(w: Wire, blocks, own: list[Rect] = (), cuts: list[Rect] = ()) -> bool:
     """met1 spacing to every block and to the net's own metal it does not join (Magic
-    checks spacing within a net too), and mcon spacing to every mcon already there."""
+    checks spacing within a net too), mcon, via1 and met2 spacing to those already there.
+    `blocks` is an Obstacles or a list of met1 rects (with own and cuts)."""
+    ob = blocks if isinstance(blocks, Obstacles) else Obstacles(list(blocks), list(own), list(cuts))
     rects = w.rects()
-    if not all(_free(q, blocks) for q in rects):
+    if not all(_free(q, ob.met1) for q in rects):
         return False
-    if _notched(rects, own):
+    if _notched(rects, ob.own):
         return False
-    s, h = tech.MCON_S, MCON_HALF
-    y = T.row_y(w.row)
-    return not any(c.x0 < x + h + s and x - h - s < c.x1 and c.y0 < y + h + s and y - h - s < c.y1
-                   for x in w.vias if x not in w.joins for c in cuts)
+    if not all(_free(_square(x, T.row_y(r), MCON_HALF), ob.mcons, tech.MCON_S) for x, r in w.mcons()):
+        return False
+    if not all(_free(_square(x, T.row_y(r), VIA1_HALF), ob.via1s, tech.VIA1_S) for x, r in w.via1s()):
+        return False
+    return all(_free(q, ob.met2, tech.MET2_S) for q in w.met2())
 
 
 def choose_track(net: str, pin_points: list[list[tuple[int, int]]], blocks: list[Rect],
                  metal: frozenset = frozenset(), own: list[Rect] = (), cuts: list[Rect] = ()) -> Wire:
     """The first met1 track (and shortest span on it) where one wire reaches a crossing of
-    every pin of the net and keeps met1 spacing to every block (and to the net's own metal
-    it does not join) and mcon spacing; else a clear error."""
+    every pin of the net on that track and keeps met1 spacing to every block (and to the
+    net's own metal it does not join) and mcon spacing; else a clear error."""
     for r in T.rows():
         on_row = [[x for x, rr in pts if rr == r] for pts in pin_points]
         for lo, hi, pick in _windows(on_row):
@@ -321,29 +415,265 @@ def choose_track(net: str, pin_points: list[list[tuple[int, int]]], blocks: list
                        "(and of other wires) reaches a crossing on every pin")
 
 
-def wires(asm: Assembly, placed: list[Placed], order: tuple[str, ...] | None = None) -> list[Wire]:
-    """One wire per net that joins two or more sub-cell pins, nets in `order` (default the
-    description's); each placed wire blocks the next."""
-    blocks = [r for pl in placed for r in pl.met1]
-    cuts = [pl.rect(_nm_box(p)) for pl in placed for p in pl.sub.cell.polygons
-            if (p.layer, p.datatype) == tech.MCON]
-    out = []
-    for net in order or asm.nets():
-        ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net]
-        if len(ends) < 2:
-            continue
-        pts = [sorted(set(pl.crossings(p)) | set(pl.joins(p))) for pl, p in ends]
-        metal = {pt for pl, p in ends for pt in set(pl.joins(p)) - set(pl.crossings(p))}
-        # the pins' own met1 is the net's: a wire may join it (it is no obstacle)
-        own = {(r.x0, r.y0, r.x1, r.y1) for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)}
-        others = [b for b in blocks if (b.x0, b.y0, b.x1, b.y1) not in own]
-        mine = [b for b in blocks if (b.x0, b.y0, b.x1, b.y1) in own]
-        w = choose_track(net, pts, others, frozenset(metal), mine, cuts)
-        blocks += w.rects()
-        cuts += [Rect("mcon", x - MCON_HALF, T.row_y(w.row) - MCON_HALF, x + MCON_HALF,
-                      T.row_y(w.row) + MCON_HALF) for x in w.vias if x not in w.joins]
-        out.append(w)
+# ---------------------------------------------------------------------- the assignment
+#
+# Every net that joins two or more sub-cell pins gets one wire (a trunk row and one
+# landing per pin, on the trunk or by a met2 drop); every sub-cell gets an orientation.
+# Candidates are enumerated per net, for each orientation of the sub-cells within the
+# net's reach, and filtered against the sub-cells' own shapes (_clear); CP-SAT then picks
+# one candidate per net and one orientation per sub-cell so that no two wires of
+# different nets break met1, mcon, via1 or met2 spacing, with the least cost (trunk
+# length, met2 length, a via pair per drop; then the fewest mirrored sub-cells).
+# Conflicts are posted as cliques: met1 shapes on one row whose x extents (grown by half
+# the spacing) share a point; met2 drops on one track whose y extents do; on adjacent
+# rows only the pads can meet (the asserts below), pad against pad at nearby x. The
+# chosen wires are checked again shape by shape (_recheck).
+
+REACH = 600          # nm around a wire within which a sub-cell's shapes can conflict with it
+PAD_HALF_H = max(PAD[1], M1_VIA_PAD[0])                        # the tallest pad
+ROW_GAP_TRUNKS = T.TRACK_PITCH - tech.MET1_W                   # trunks one row apart
+ROW_GAP_FAR = 2 * T.TRACK_PITCH - 2 * PAD_HALF_H               # any shapes two rows apart
+assert ROW_GAP_TRUNKS >= tech.MET1_S and ROW_GAP_FAR >= max(tech.MET1_S, tech.MCON_S, tech.VIA1_S)
+assert PAD[1] >= tech.MET1_W // 2      # on a row, the pads' y band holds the trunk's
+DROP_COST = 1000                       # nm of trunk a drop (two vias, met2) is worth
+SOLVE_DET_TIME = 60.0                  # deterministic budget of one solve (never wall clock)
+
+
+@dataclass
+class Candidate:
+    net: str
+    wire: Wire
+    cond: tuple[tuple[int, bool], ...]      # (sub-cell index, mirrored) it was found under
+
+    @property
+    def key(self) -> tuple:
+        w = self.wire
+        return (self.net, w.row, tuple(w.vias), w.joins, w.drops)
+
+    @property
+    def cost(self) -> int:
+        w = self.wire
+        return (w.vias[-1] - w.vias[0] + sum(abs(T.row_y(w.row) - T.row_y(r)) + DROP_COST
+                                              for _, r in w.drops) + w.row)
+
+
+def net_ends(asm: Assembly) -> dict[str, list[tuple[int, str]]]:
+    """Net -> (sub-cell index, pin) of every net with two or more sub-cell pins."""
+    out: dict[str, list[tuple[int, str]]] = {}
+    for i, p in enumerate(asm.parts):
+        for pin, n in p.pins.items():
+            out.setdefault(n, []).append((i, pin))
+    return {n: e for n, e in out.items() if len(e) >= 2}
+
+
+def _row_windows(pts: list[list[int]]) -> list[tuple[int, int, list[int]]]:
+    """Landing choices on one row: shortest first, each pin's crossing nearest to the right
+    of every start and nearest to the left of every end."""
+    out = {}
+    for lo, hi, pick in _windows(pts):
+        out[tuple(pick)] = (hi - lo, lo, hi, pick)
+    for lo, hi, pick in _windows([[-x for x in xs] for xs in pts]):
+        pick = [-x for x in pick]
+        out[tuple(pick)] = (max(pick) - min(pick), min(pick), max(pick), pick)
+    return [(lo, hi, pick) for _, lo, hi, pick in sorted(out.values())]
+
+
+def _extent(rects: list[Rect]) -> tuple[int, int]:
+    return min(r.x0 for r in rects), max(r.x1 for r in rects)
+
+
+def _options(pts: list[tuple[int, int]], metal: set, r: int) -> dict[int, object]:
+    """One pin's landings for a trunk on row r: x -> 'on' (a crossing or its own met1 on
+    the row) or the row of the crossing nearest to r at x (a drop)."""
+    out: dict[int, object] = {}
+    for x, rr in pts:
+        if rr == r:
+            out[x] = "on"
+    for x, rr in sorted(pts, key=lambda p: (abs(p[1] - r), p[1])):
+        if x not in out and (x, rr) not in metal:
+            out[x] = rr
     return out
+
+
+def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]]) -> list[Candidate]:
+    """Every wire of the net clear of the sub-cells' shapes, for each orientation of the
+    sub-cells it can reach (those of its pins and their neighbours)."""
+    idx = sorted({i for i, _ in ends})
+    reach = list(range(max(0, idx[0] - 1), min(len(subs), idx[-1] + 2)))
+    x0s = list(itertools.accumulate([0] + [s.width for s in subs]))
+    seen: dict[tuple, Candidate] = {}
+    for flags in itertools.product((False, True), repeat=len(reach)):
+        m = [False] * len(subs)
+        for i, f in zip(reach, flags):
+            m[i] = f
+        placed = place(subs, tuple(m))
+        pe = [(placed[i], p) for i, p in ends]
+        pts = [sorted(set(pl.crossings(p)) | set(pl.joins(p))) for pl, p in pe]
+        metal = {pt for pl, p in pe for pt in set(pl.joins(p)) - set(pl.crossings(p))}
+        near = [placed[i] for i in reach]
+        ob = obstacles(near, pe)
+        for r in T.rows():
+            opts = [_options(p, metal, r) for p in pts]
+            for lo, hi, pick in _row_windows([sorted(o) for o in opts]):
+                kinds = [o[x] for o, x in zip(opts, pick)]
+                if len(set(pick)) < len(pick) and any(k != "on" for k in kinds):
+                    continue       # a drop and another landing at one x: not drawn
+                drops = tuple(sorted((x, k) for x, k in zip(pick, kinds) if k != "on"))
+                w = Wire(net, r, sorted(set(pick)),
+                         frozenset(x for x, k in zip(pick, kinds) if k == "on" and (x, r) in metal), drops)
+                a, b = _extent(w.rects())
+                rel = sorted({i for i, _ in ends} |
+                             {i for i in reach if x0s[i] < b + REACH and a - REACH < x0s[i + 1]})
+                cond = tuple((i, m[i]) for i in rel)
+                k = (r, tuple(w.vias), w.joins, drops, cond)
+                if k in seen:
+                    continue
+                if _clear(w, ob):
+                    seen[k] = Candidate(net, w, cond)
+    return list(seen.values())
+
+
+def obstacles(placed: list[Placed], ends: list[tuple[Placed, str]]) -> Obstacles:
+    """The sub-cells' shapes a wire of the net with these ends must keep clear of; the
+    pins' own met1 is the net's (no obstacle, but no notch with it either)."""
+    own_r = {(r.x0, r.y0, r.x1, r.y1) for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)}
+    m1 = [r for pl in placed for r in pl.met1]
+    return Obstacles([b for b in m1 if (b.x0, b.y0, b.x1, b.y1) not in own_r],
+                     [b for b in m1 if (b.x0, b.y0, b.x1, b.y1) in own_r],
+                     [pl.rect(c) for pl in placed for c in pl.sub.cuts],
+                     [pl.rect(c) for pl in placed for c in pl.sub.via1s],
+                     [pl.rect(c) for pl in placed for c in pl.sub.met2])
+
+
+def _pads_clash(a: tuple, b: tuple) -> bool:
+    """Two met1 shapes (row, rect, x, with an mcon) on adjacent rows too close."""
+    (_, ra, xa, ca, _), (_, rb, xb, cb, _) = a, b
+    if not _free(ra, [rb]):
+        return True
+    ya, yb = (ra.y0 + ra.y1) // 2, (rb.y0 + rb.y1) // 2
+    return bool(ca and cb and not _free(_square(xa, ya, MCON_HALF), [_square(xb, yb, MCON_HALF)], tech.MCON_S))
+
+
+class _Model:
+    """CP-SAT over the candidates of some nets."""
+
+    def __init__(self, n_subs: int, cands: dict[str, list[Candidate]]):
+        m = self.m = cp_model.CpModel()
+        self.mir = [m.NewBoolVar(f"mirror{i}") for i in range(n_subs)]
+        self.x: list[tuple[Candidate, object]] = []
+        geo: dict[tuple, object] = {}          # one var per distinct wire of a net
+        users: dict[tuple, list] = {}
+        self.geo_wire: dict[tuple, Wire] = {}
+        cost = []
+        for net in sorted(cands):
+            xs = []
+            for c in cands[net]:
+                v = m.NewBoolVar("")
+                xs.append(v)
+                for i, f in c.cond:
+                    m.AddImplication(v, self.mir[i] if f else self.mir[i].Not())
+                g = geo.get(c.key)
+                if g is None:
+                    g = geo[c.key] = m.NewBoolVar("")
+                    self.geo_wire[c.key] = c.wire
+                    cost.append(c.cost * g)
+                m.AddImplication(v, g)
+                users.setdefault(c.key, []).append(v)
+                self.x.append((c, v))
+            m.AddExactlyOne(xs)
+        for k, g in geo.items():                 # a wire is drawn only if chosen
+            m.AddBoolOr(users[k]).OnlyEnforceIf(g)
+        self._cliques(geo)
+        m.Minimize(sum(cost) + sum(self.mir))
+
+    def _clique(self, items: list) -> None:
+        """items: (lo, hi, key, var) on one line; every point's cover is a clique."""
+        for start in sorted({a for a, *_ in items}):
+            grp = {k: g for a, b, k, g in items if a <= start < b}
+            if len({k[0] for k in grp}) > 1:
+                self.m.AddAtMostOne(list(grp.values()))
+
+    def _cliques(self, geo: dict[tuple, object]) -> None:
+        h, h2 = tech.MET1_S // 2, tech.MET2_S // 2
+        rows: dict[int, list] = {}
+        tracks: dict[int, list] = {}
+        pads: dict[int, list] = {}
+        for k, g in geo.items():
+            w = self.geo_wire[k]
+            cut = set(w.mcons())
+            for r, q, tall in w.met1_items():
+                rows.setdefault(r, []).append((q.x0 - h, q.x1 + h, k, g))
+                x = (q.x0 + q.x1) // 2
+                pads.setdefault(r, []).append(((k, g), (r, q, x, tall and (x, r) in cut, tall)))
+            for q in w.met2():
+                tracks.setdefault((q.x0 + q.x1) // 2, []).append((q.y0 - h2, q.y1 + h2, k, g))
+        for items in rows.values():              # met1 on one row
+            self._clique(items)
+        for items in tracks.values():            # met2 on one track
+            self._clique(items)
+        s = max(tech.MET1_S, tech.MCON_S, tech.VIA1_S)
+        for r, items in pads.items():            # adjacent rows: a pad against anything
+            for (ka, ga), pa in items:
+                for (kb, gb), pb in pads.get(r + 1, []):
+                    if ka[0] == kb[0] or not (pa[4] or pb[4]):
+                        continue                 # one net, or two trunks (ROW_GAP_TRUNKS)
+                    qa, qb = pa[1], pb[1]
+                    if qa.x0 < qb.x1 + s and qb.x0 < qa.x1 + s and _pads_clash(pa, pb):
+                        self.m.AddBoolOr([ga.Not(), gb.Not()])
+
+    def solve(self):
+        s = cp_model.CpSolver()
+        s.parameters.num_workers = 1           # deterministic: same source, same layout
+        s.parameters.random_seed = 1
+        s.parameters.max_deterministic_time = SOLVE_DET_TIME
+        st = s.Solve(self.m)
+        if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return None
+        mir = tuple(bool(s.Value(v)) for v in self.mir)
+        chosen = [c for c, v in self.x if s.Value(v)]
+        gap = 0.0 if st == cp_model.OPTIMAL else \
+            abs(s.ObjectiveValue() - s.BestObjectiveBound()) / max(1.0, abs(s.ObjectiveValue()))
+        return mir, chosen, gap
+
+
+def assign(name: str, asm: Assembly, subs: list[Sub]) -> tuple[tuple[bool, ...], list[Wire], float]:
+    """One orientation per sub-cell and one wire per net (module comment above); a net
+    that cannot be placed is named in a one-line error."""
+    ends = net_ends(asm)
+    cands = {n: candidates(subs, n, e) for n, e in ends.items()}
+    for n in ends:
+        if not cands[n]:
+            raise NetlistError(f"{name}: net {n}: no met1 track free of the sub-cells' shapes "
+                               "reaches every pin (in any orientation)")
+    got = _Model(len(subs), cands).solve()
+    if got is None:
+        # most constrained first: the first net whose wire cannot join the others' is named
+        order = sorted(ends, key=lambda n: (len(cands[n]), n))
+        for k in range(2, len(order) + 1):
+            if _Model(len(subs), {n: cands[n] for n in order[:k]}).solve() is None:
+                raise NetlistError(f"{name}: net {order[k - 1]}: no met1 track free of the sub-cells' "
+                                   f"shapes and of the wires of {', '.join(order[:k - 1])} reaches "
+                                   "every pin (in any orientation)")
+        raise NetlistError(f"{name}: no assignment of nets to met1 tracks")
+    mir, chosen, gap = got
+    ws = [c.wire for c in sorted(chosen, key=lambda c: list(ends).index(c.net))]
+    _recheck(name, place(subs, mir), ws)
+    return mir, ws, gap
+
+
+def _recheck(name: str, placed: list[Placed], ws: list[Wire]) -> None:
+    """The chosen wires checked one by one as drawn (every sub-cell's shapes, the wires
+    before): the model's cliques must not have let a spacing error through."""
+    done: list[Wire] = []
+    for w in ws:
+        ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == w.net]
+        ob = obstacles(placed, ends)
+        for o in done:
+            ob.add(o)
+        if not _clear(w, ob):
+            raise NetlistError(f"{name}: net {w.net}: the chosen wire on row {w.row} breaks "
+                               "a spacing rule (assembler defect)")
+        done.append(w)
 
 
 def _landing(x: int, r: int) -> Rect:
@@ -353,15 +683,19 @@ def _landing(x: int, r: int) -> Rect:
 
 def access(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> dict[str, int]:
     """Per port: its contacted li1 crossings where a router's via landing keeps met1
-    spacing to every other net's met1."""
+    spacing to every other net's met1 and its via1 up finds met2 free of other nets."""
     out = {}
+    m2_all = [q for pl in placed for q in (pl.rect(c) for c in pl.sub.met2)]
     for port in asm.ports:
         ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == port]
         own = [q for w in ws if w.net == port for q in w.rects()] + \
             [r for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)]
         foreign = [q for w in ws if w.net != port for q in w.rects()] + \
             [m for pl in placed for m in pl.met1 if m not in own]
-        out[port] = sum(_free(_landing(x, r), foreign)
+        m2 = [q for w in ws if w.net != port for q in w.met2()] + m2_all
+        out[port] = sum(_free(_landing(x, r), foreign) and
+                        _free(Rect("", x - M2_PAD[0], T.row_y(r) - M2_PAD[1], x + M2_PAD[0],
+                                   T.row_y(r) + M2_PAD[1]), m2, tech.MET2_S)
                         for pl, p in ends for x, r in pl.crossings(p))
     return out
 
@@ -401,10 +735,13 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
         cell.add(*_copy(pl))
     for w in ws:
         cell.add(*(draw.rect(tech.MET1, r.x0, r.y0, r.x1, r.y1) for r in w.rects()))
-        for x in w.vias:
-            if x not in w.joins:
-                cell.add(draw.square(tech.MCON, x, T.row_y(w.row), MCON_HALF))
+        cell.add(*(draw.rect(tech.MET2, r.x0, r.y0, r.x1, r.y1) for r in w.met2()))
+        cell.add(*(draw.square(tech.MCON, x, T.row_y(r), MCON_HALF) for x, r in w.mcons()))
+        cell.add(*(draw.square(tech.VIA1, x, T.row_y(r), VIA1_HALF) for x, r in w.via1s()))
     _pins(cell, asm, placed, ws)
+    for pl in placed:            # the sub-cells' named nets under the assembled cell's names
+        for text, x, y in pl.sub.labels:
+            draw.label(cell, tech.LI_NET_TEXT, pl.part.nodes[text], pl.x(x), y)
     draw.power_labels(cell, total)
     return cell
 
@@ -416,30 +753,21 @@ class Assembled:
     wires: list[Wire]
     access: dict[str, int]
     mirrored: tuple[bool, ...]
-
-
-def orientations(n: int):
-    """Every choice of mirrored sub-cells, fewest mirrored first (then leftmost last)."""
-    return sorted(itertools.product((False, True), repeat=n), key=lambda m: (sum(m), m))
+    gap: float = 0.0
+    nodes: list[str] = field(default_factory=list)     # internal nets labelled
 
 
 def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> Assembled:
-    """The row in the description's order, with the first orientation of its sub-cells (and
-    order of its nets: a wire placed first takes its track) whose nets all find a free track."""
+    """The row in the description's order; each sub-cell's orientation and each net's wire
+    chosen together (assign)."""
     asm = load(name, src)
     subs = [read_sub(p, build) for p in asm.parts]
-    first = None
-    for m, order in ((m, o) for m in orientations(len(subs)) for o in itertools.permutations(asm.nets())):
-        placed = place(subs, m)
-        try:
-            ws = wires(asm, placed, order)
-        except NetlistError as e:
-            first = first or e
-            continue
-        total = sum(pl.width for pl in placed)
-        return Assembled(draw_cell(asm, placed, ws), total // T.SITE_W, ws,
-                         access(asm, placed, ws), m)
-    raise NetlistError(f"{name}: in no orientation of its sub-cells: {first}")
+    mir, ws, gap = assign(name, asm, subs)
+    placed = place(subs, mir)
+    total = sum(pl.width for pl in placed)
+    cell = draw_cell(asm, placed, ws)
+    return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws), mir, gap,
+                     sorted({v for p in asm.parts for v in p.nodes.values()}))
 
 
 def met1_fraction(cell: gdstk.Cell, width: int) -> float:

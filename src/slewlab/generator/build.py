@@ -132,12 +132,19 @@ def _assembled(name: str, gds: Path, src: Path) -> tuple:
         if not (paths.BUILD / "cells" / s / f"{s}.gds").exists():
             generate(s)
     a = assemble.assemble(name, paths.BUILD, src)
-    wires = ", ".join(f"{w.net} on met1 row {w.row}" for w in a.wires)
+    if paths.kind(name) == "seq":      # the storage nodes the seq benches strike are labelled
+        from ..seq import spec
+        missing = sorted(set(spec.load(name).storage) - set(a.nodes))
+        if missing:
+            raise NetlistError(f"{name}: storage node {missing[0]} is named by no part's `nodes` "
+                               "in its assembly.toml")
+    wires = ", ".join(f"{w.net} on met1 row {w.row}" + (f" ({len(w.drops)} met2 drop{'s' * (len(w.drops) > 1)})"
+                                                          if w.drops else "") for w in a.wires)
     parts = [p.cell + " (mirrored)" * m for p, m in zip(assemble.load(name, src).parts, a.mirrored)]
     # each abutment is a diffusion break too
     breaks = len(parts) - 1 + sum(json.loads((paths.BUILD / "cells" / s / "build.json").read_text())
                                   .get("breaks", 0) for s in assemble.sub_cells(name))
-    return a.cell, CellBuild(name, gds, a.sites, a.access, breaks, layers="cells+m1",
+    return a.cell, CellBuild(name, gds, a.sites, a.access, breaks, layers="cells+m1", route_gap=a.gap,
                              met1_fraction=assemble.met1_fraction(a.cell, a.sites * T.SITE_W),
                              assembly=f"{' + '.join(parts)} abutted; wires {wires}")
 
@@ -195,7 +202,8 @@ def report_md(res: CellBuild) -> str:
              f"({res.area_um2} um^2)",
              f"- diffusion breaks: {res.breaks}"]
     if res.assembly:
-        lines += [f"- assembled: {res.assembly}",
+        lines += [f"- assembled: {res.assembly}; track assignment "
+                  f"{'optimal' if res.route_gap == 0 else f'gap {res.route_gap:.1%}'}",
                   f"- met1 inside the cell: {res.met1_fraction:.1%} of the interior"]
     elif res.pins:
         lines += [f"- placement: {'optimal' if res.place_gap == 0 else f'gap {res.place_gap:.1%}'}; "
