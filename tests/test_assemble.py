@@ -123,3 +123,100 @@ def test_floating_pin_piece_is_not_landed_on():
     joined = [Rect("", 415, 415, 755, 755), Rect("", 755, 500, 1200, 670)]   # licon, then touching
     island = Rect("", 1400, 500, 1800, 670)                                   # li.3 away: floating
     assert assemble.contacted(cell, joined + [island]) == joined
+
+
+# ---------------------------------------------------------------- the assignment (CP-SAT)
+
+CHAIN = 12      # inverters: 11 nets between them (the permutation search tried 11! orders)
+
+
+def _inverters(tmp_path, monkeypatch, pairs: list[tuple[str, str]], ports: str):
+    """slewlab_inv_1 copies (input, output) described as an assembly in tmp_path."""
+    src = tmp_path / "chain.spice"
+    src.write_text(f".subckt chain {ports}\n" + "".join(
+        f"XN{i} {y} {a} VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15\n"
+        f"XP{i} {y} {a} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15\n"
+        for i, (a, y) in enumerate(pairs)) + ".ends\n")
+    desc = tmp_path / "assembly.toml"
+    desc.write_text("".join(f'[[cell]]\nname = "slewlab_inv_1"\npins = {{ A = "{a}", Y = "{y}" }}\n\n'
+                            for a, y in pairs))
+    monkeypatch.setattr(assemble, "description", lambda name: desc)
+    return src
+
+
+def _chain(tmp_path, monkeypatch, n: int = CHAIN):
+    """A chain of n slewlab_inv_1 (A -> n1 -> ... -> Y)."""
+    nets = ["A"] + [f"n{i}" for i in range(1, n)] + ["Y"]
+    return _inverters(tmp_path, monkeypatch, list(zip(nets, nets[1:])), "A VGND VNB VPB VPWR Y")
+
+
+def test_many_nets_assemble_clean_and_deterministic(tmp_path, monkeypatch):
+    """12 sub-cells and 11 nets: one CP-SAT assignment, the same twice, DRC clean between
+    taps and in an array (Magic full and KLayout), LVS against the flat schematic."""
+    built_gds("slewlab_inv_1")
+    src = _chain(tmp_path, monkeypatch)
+    a = assemble.assemble("chain", paths.BUILD, src)
+    b = assemble.assemble("chain", paths.BUILD, src)
+    assert [(w.net, w.row, w.vias, w.drops) for w in a.wires] == \
+        [(w.net, w.row, w.vias, w.drops) for w in b.wires] and a.mirrored == b.mirrored
+    assert sorted(w.net for w in a.wires) == sorted(f"n{i}" for i in range(1, CHAIN))
+    assert a.gap == 0.0 and min(a.access.values()) >= 2, a.access
+    build = tmp_path / "build"
+    for n in ("slewlab_tap",):
+        (build / "cells" / n).mkdir(parents=True)
+        (build / "cells" / n / f"{n}.gds").write_bytes(built_gds(n).read_bytes())
+    (build / "cells" / "chain").mkdir(parents=True)
+    gds = build / "cells" / "chain" / "chain.gds"
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(a.cell)
+    lib.write_gds(str(gds))
+    for c in check.drc("chain", build):
+        assert c.magic == {} and c.klayout == {}, (c.layout, c.magic, c.klayout)
+    from slewlab.verify import lvs as lvs_mod, magic
+    net = magic.extract(gds, "chain", tmp_path / "lvs", "lvs")
+    assert lvs_mod.lvs(net, "chain", src, "chain", tmp_path / "lvs").passed
+
+
+def test_unplaceable_net_is_named_in_one_line(tmp_path, monkeypatch):
+    """With one met1 row left, two nets whose spans must overlap (n1 from the first
+    inverter to the third, n2 from the second to the fourth) cannot both be wired: the
+    error names the net that could not join the others (the most constrained first)."""
+    built_gds("slewlab_inv_1")
+    src = _inverters(tmp_path, monkeypatch, [("A", "n1"), ("n1", "n2"), ("n1", "Y2"), ("n2", "Y")],
+                     "A VGND VNB VPB VPWR Y Y2")
+    assert assemble.assemble("chain", paths.BUILD, src).wires      # on all rows it fits
+    monkeypatch.setattr(assemble.T, "rows", lambda: range(5, 6))
+    with pytest.raises(NetlistError, match=r"^chain: net n[12]: no met1 track free of the sub-cells' "
+                                           r"shapes and of the wires of n[12] reaches every pin") as e:
+        assemble.assemble("chain", paths.BUILD, src)
+    assert "\n" not in str(e.value)
+    monkeypatch.setattr(assemble.T, "rows", lambda: range(1, 2))     # no pin reachable there
+    with pytest.raises(NetlistError, match=r"^chain: net n1: no met1 track free of the sub-cells' "
+                                           r"shapes reaches every pin \(in any orientation\)$"):
+        assemble.assemble("chain", paths.BUILD, src)
+
+
+def test_drop_geometry_keeps_the_rules():
+    """A met2 drop: via1 enclosed by met1 and met2 (via.4a/5a, m2.4/5), met1 and met2 pads
+    of minimum area, an mcon landing inside the pin-end pad (m1.4/m1.5)."""
+    w = assemble.Wire("n", 10, [_x(1), _x(3)], drops=((_x(3), 5),))
+    assert [pt for pt in w.mcons()] == [(_x(1), 10), (_x(3), 5)]
+    assert w.via1s() == [(_x(3), 10), (_x(3), 5)]
+    (m2,) = w.met2()
+    v = assemble.VIA1_HALF
+    assert m2.x1 - m2.x0 >= tech.VIA1_W + 2 * tech.MET2_VIA1_ENC
+    assert m2.y1 - T.row_y(10) >= v + tech.MET2_VIA1_ENC1 and T.row_y(5) - m2.y0 >= v + tech.MET2_VIA1_ENC1
+    for r, q, tall in w.met1_items():
+        if tall:
+            assert (q.x1 - q.x0) * (q.y1 - q.y0) >= tech.MET1_AREA
+    pin_pad = assemble._via_pad(_x(3), 5, True)
+    c = assemble.MCON_HALF
+    assert pin_pad.x1 - _x(3) >= c + tech.MET1_MCON_ENC and pin_pad.y1 - T.row_y(5) >= c + tech.MET1_MCON_ENC1
+
+
+def test_assembled_flip_flop_renames_latch_nodes():
+    """slewlab_dff_1: the two dlat_1 copies' storage labels M, S become M1, M2 (master)
+    and S1, S2 (slave); nothing keeps the sub-cell's name."""
+    cell = assemble.read_cell(built_gds("slewlab_dff_1"), "slewlab_dff_1")
+    names = sorted(lb.text for lb in cell.labels if (lb.layer, lb.texttype) == tech.LI_NET_TEXT)
+    assert sorted(set(names)) == ["M1", "M2", "S1", "S2"]

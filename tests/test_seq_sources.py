@@ -12,7 +12,7 @@ from slewlab.seq import extracted, models, spec as S
 
 SEQ = S.seq_cells()
 FLAT_DEVICES = {"slewlab_dlat_1": 14, "slewlab_dicelat_1": 16, "slewlab_dff_1": 30,
-                "slewlab_dicedff_1": 56}
+                "slewlab_dicedff_1": 34}
 
 
 def test_the_five_cells_are_there_and_pending():
@@ -38,7 +38,7 @@ def test_storage_nodes_are_nets_of_the_schematic(name):
 def test_device_counts():
     counts = {n: seq_report.device_count(n) for n in SEQ}
     maj3 = S.subcell_source("slewlab_maj3_1", S.load("slewlab_tmrdff_1"))
-    assert counts == FLAT_DEVICES | {"slewlab_tmrdff_1": 3 * 56 + len(gnet.parse(maj3, "slewlab_maj3_1").devices)}
+    assert counts == FLAT_DEVICES | {"slewlab_tmrdff_1": 3 * FLAT_DEVICES["slewlab_dicedff_1"] + len(gnet.parse(maj3, "slewlab_maj3_1").devices)}
     for n in FLAT_DEVICES:   # library sizing, devices, one per line (the generator's parser)
         for d in gnet.parse(paths.CELLS / n / f"{n}.spice", n).devices:
             assert d.l == 150 and d.w in ((540, 1080) if d.kind == "n" else (1080,)), (n, d)

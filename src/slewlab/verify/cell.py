@@ -35,6 +35,39 @@ def schematic(name: str) -> Path:
     return paths.CELLS / name / f"{name}.spice"
 
 
+def _library_instances(text: str) -> list[str]:
+    """Library cells a schematic instantiates without defining them (hierarchical)."""
+    known = set(paths.source_cells())
+    defined = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+    out = []
+    for ln in text.splitlines():
+        w = [t for t in ln.split() if "=" not in t]
+        if w and w[0][0] in "xX" and w[-1] in known and w[-1].lower() not in defined and w[-1] not in out:
+            out.append(w[-1])
+    return out
+
+
+def reference(name: str, workdir: Path) -> Path:
+    """The hand schematic for LVS; a hierarchical one (slewlab_tmrdff_1: three flip-flops
+    and a voter) with the schematics of the library cells it instantiates appended."""
+    src = schematic(name)
+    text, todo, seen = src.read_text(), _library_instances(src.read_text()), set()
+    if not todo:
+        return src
+    while todo:
+        sub = todo.pop(0)
+        if sub in seen:
+            continue
+        seen.add(sub)
+        body = schematic(sub).read_text()
+        text += "\n" + body
+        todo += _library_instances(body)
+    out = Path(workdir) / f"{name}_reference.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
 def verilog(name: str) -> Path:
     return paths.CELLS / name / f"{name}.v"
 
@@ -70,7 +103,7 @@ def lvs(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> lvs
     """Extracted layout (devices only) against the hand schematic."""
     wd = scratch(build, "lvs", name)
     spice = magic.extract(layout or gds(name, build), name, wd, "lvs")
-    return lvs_mod.lvs(spice, name, schematic(name), name, wd)
+    return lvs_mod.lvs(spice, name, reference(name, wd), name, wd)
 
 
 def io(name: str) -> tuple[list[str], list[str]]:
