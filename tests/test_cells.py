@@ -82,7 +82,7 @@ def test_fill_has_no_device(name):
     assert sorted(ports) == ["VGND", "VNB", "VPB", "VPWR"]
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", [c for c in CELLS if paths.kind(c) in ("logic", "seq")])
 def test_pin_access_and_report(name):
     built = json.loads((paths.BUILD / "cells" / name / "build.json").read_text())
     assert built["pins"], "a logic cell has pins"

@@ -34,10 +34,15 @@ def _subckts(text: str) -> dict[str, list[str]]:
 
 
 def has_node(text: str, cell: str, path: str) -> bool:
-    """Is `path` (node, or inst.inst.node) a net of subckt `cell` in the netlist text?"""
+    """Is `path` (node, or inst.inst.node) a net of subckt `cell` in the netlist text? A
+    flat extraction of a hierarchical cell (an assembled layout labelled with the
+    schematic's instance paths, slewlab_tmrdff_1) has the dotted path as one net name,
+    which ngspice names as the hierarchical node (xdut.xfa.mx0) all the same."""
     subs = _subckts(text)
     parts = path.lower().split(".")
     cur = cell.lower()
+    if len(parts) > 1 and path.lower() in {t.lower() for ln in subs.get(cur, []) for t in ln.split()}:
+        return True
     for inst in parts[:-1]:
         lines = subs.get(cur, [])
         hit = [ln.split() for ln in lines if ln.split() and ln.split()[0].lower() == inst]

@@ -10,15 +10,19 @@ grade your own layout.
 
 ## Theory
 
-**The plain flip-flop** (`slewlab_dff_1`, 26 transistors): two clocked-inverter latches of
-lab 5's kind, the master open while CLK = 0, the slave while CLK = 1. Each holding latch
-has lab 5's critical charge; while the master is open it is driven by D and recovers.
+**The plain flip-flop** (`slewlab_dff_1`, 30 transistors): lab 5's latch `slewlab_dlat_1`
+twice, the master open while CLK = 0 (its gate from `slewlab_inv_1`'s ckb), the slave while
+CLK = 1, assembled from those library cells. Each holding latch has lab 5's critical charge;
+while the master is open it is driven by D and recovers.
 
-**The DICE flip-flop** (`slewlab_dicedff_1`, 56 transistors): master MX0..MX3 and slave
-SX0..SX3 are lab 5's DICE cells. Each slave node is written from its *own* master node
-(SXi from MX(i+1) through a clocked inverter), so that a strike on one master node while
-the slave is open reaches one slave node only, which the slave's DICE shrugs off. A
-single strike on any storage node leaves it holding its state.
+**The DICE flip-flop** (`slewlab_dicedff_1`, 34 transistors): lab 5's DICE latch
+`slewlab_dicelat_1` twice (master MX0..MX3 on ckb, slave SX0..SX3 on CLK) and the clock
+inverter, assembled from the library cells. The slave is written from the master's buffered
+output: a strike on the master node that drives it (MX1) while the slave is open glitches
+that output, and the open slave follows the glitch and then the restored value, so the state
+survives but Q may move while the current flows; a strike on any node of a closed latch is
+shrugged off by its DICE. A single strike on any storage node leaves the flip-flop holding
+its state.
 
 **Why vote three of them** (`slewlab_tmrdff_1`, three `slewlab_dicedff_1` and
 `slewlab_maj3_1`): a DICE survives single-node strikes but not node pairs (lab 5), and a
@@ -33,7 +37,7 @@ storage loop. The chosen arrangement keeps each copy a library cell and the vote
 every storage loop; what it does not cover is a strike on the voter itself (a glitch of
 one gate delay on Q) and a clock or D glitch, which all three copies capture alike.
 
-Cost: 3 x 56 + 12 = 180 transistors against 26, and the voter's delay on top of the DICE
+Cost: 3 x 34 + 12 = 114 transistors against 30, and the voter's delay on top of the DICE
 flip-flop's clock-to-Q.
 
 ## Tasks
@@ -74,5 +78,7 @@ phase of the period), `hardness.py` (`voted_sweep`), `capture.py`; the timing in
 edge (the kit's criterion: the clock-to-Q delay grows by 10 %), clock-to-Q tables, minimum
 pulse width high and low, clock and D pin energy, leakage per (CLK, D, Q) state.
 
-While `cells/slewlab_maj3_1` is not in this branch, the benches use the stand-in mirror
-MAJ3 `cells/slewlab_tmrdff_1/maj3_standin.spice` (removed once lab 3's cell is merged).
+The voted flip-flop's layout is assembled (`cells/slewlab_tmrdff_1/assembly.toml`): three
+assembled `slewlab_dicedff_1` and `slewlab_maj3_1` in one row; its storage nets are labelled
+with the schematic's instance paths (`XFA.MX0`), so the benches name the same nodes on the
+hierarchical schematic and on the flat extraction.
