@@ -25,13 +25,35 @@ def _cells(names: list[str]) -> list[str]:
     return names or known
 
 
+def build_levels(names: list[str]) -> list[list[str]]:
+    """The cells in build order: an assembled cell one level after every sub-cell of it
+    that this run builds; the parts (paths.PARTS) an assembly needs join the run."""
+    asm = gen.assemble
+    todo = list(names)
+    for n in todo:
+        if asm.is_assembled(n):
+            todo += [s for s in asm.sub_cells(n) if s in paths.PARTS and s not in todo]
+    level: dict[str, int] = {}
+
+    def lv(n: str) -> int:
+        if n not in level:
+            subs = [s for s in asm.sub_cells(n) if s in todo] if asm.is_assembled(n) else []
+            level[n] = 1 + max(map(lv, subs), default=-1)
+        return level[n]
+    for n in todo:
+        lv(n)
+    return [[n for n in todo if level[n] == k] for k in range(max(level.values(), default=0) + 1)]
+
+
 def generate_all(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
     """Generate every cell in parallel, printing one line per cell as it finishes."""
     out = {}
-    later = [n for n in names if gen.assemble.is_assembled(n)]   # after their sub-cells
-    if later and len(later) < len(names):
-        out = generate_all([n for n in names if n not in later], jobs)
-        return out | generate_all(later, jobs)
+    levels = build_levels(names)
+    if len(levels) > 1:
+        for level in levels:
+            out |= generate_all(level, jobs)
+        return out
+    names = levels[0]
     # spawned, not forked: a child forked from a parent that loaded OR-Tools can wait
     # forever on a lock the parent held (seen: workers asleep on a futex)
     with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as ex:

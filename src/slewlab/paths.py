@@ -12,6 +12,12 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 
 
+# Parts: cells with a schematic that exist only inside assembled cells (assembly.toml), built
+# by the build of the cells that use them and verified as part of them; not library cells (no
+# views, not placed on their own). slewlab_dicenode_1: one DICE storage node of slewlab_dicelat_1.
+PARTS = ("slewlab_dicenode_1",)
+
+
 # Built, verified cells with a LEF view but no Liberty yet, and why (README says so too).
 LIBERTY_PENDING = {
     "slewlab_voter_38": "its R+C extraction (763 R, 54 devices) takes 940 s a corner to "
@@ -26,7 +32,7 @@ def source_cells() -> list[str]:
 
 def cell_names() -> list[str]:
     """The cells the library builds (generated, verified, in the views)."""
-    return [n for n in source_cells() if n not in LAYOUT_PENDING]
+    return [n for n in source_cells() if n not in LAYOUT_PENDING and n not in PARTS]
 
 
 def liberty_cells() -> list[str]:

@@ -8,6 +8,7 @@ that the storage nodes of two latches keep distinct names. Pure functions return
 geometry (nm; gdstk to draw)."""
 from __future__ import annotations
 
+import bisect
 import itertools
 import tomllib
 from dataclasses import dataclass, field
@@ -555,7 +556,9 @@ def _pads_clash(a: tuple, b: tuple) -> bool:
 
 
 class _Model:
-    """CP-SAT over the candidates of some nets."""
+    """CP-SAT over the candidates of some nets. Conflicts are posted between shapes, not
+    wires: each distinct shape of a net (a met1 interval on a row, a pad, a met2 interval
+    on a track) is one variable that every wire holding it implies."""
 
     def __init__(self, n_subs: int, cands: dict[str, list[Candidate]]):
         m = self.m = cp_model.CpModel()
@@ -583,43 +586,77 @@ class _Model:
             m.AddExactlyOne(xs)
         for k, g in geo.items():                 # a wire is drawn only if chosen
             m.AddBoolOr(users[k]).OnlyEnforceIf(g)
-        self._cliques(geo)
+        self._conflicts(geo)
         m.Minimize(sum(cost) + sum(self.mir))
 
-    def _clique(self, items: list) -> None:
-        """items: (lo, hi, key, var) on one line; every point's cover is a clique."""
-        for start in sorted({a for a, *_ in items}):
-            grp = {k: g for a, b, k, g in items if a <= start < b}
-            if len({k[0] for k in grp}) > 1:
-                self.m.AddAtMostOne(list(grp.values()))
+    def _shape(self, key: tuple, g) -> object:
+        u = self.shapes.get(key)
+        if u is None:
+            u = self.shapes[key] = self.m.NewBoolVar("")
+        self.m.AddImplication(g, u)
+        return u
 
-    def _cliques(self, geo: dict[tuple, object]) -> None:
+    def _sweep(self, items: list[tuple[int, int, str, object]]) -> None:
+        """items: (lo, hi, net, var) on one line; at every start, the nets covering that
+        point: at most one of them."""
+        items = sorted(items, key=lambda t: t[0])
+        active: list = []
+        for i, (a, b, net, u) in enumerate(items):
+            if i + 1 < len(items) and items[i + 1][0] == a:
+                active.append((a, b, net, u))
+                continue
+            active = [t for t in active if t[1] > a] + [(a, b, net, u)]
+            nets: dict[str, list] = {}
+            for _, _, n, v in active:
+                nets.setdefault(n, []).append(v)
+            if len(nets) < 2:
+                continue
+            cover = []
+            for n, vs in nets.items():
+                if len(vs) == 1:
+                    cover.append(vs[0])
+                else:
+                    c = self.m.NewBoolVar("")
+                    for v in vs:
+                        self.m.AddImplication(v, c)
+                    cover.append(c)
+            self.m.AddAtMostOne(cover)
+
+    def _conflicts(self, geo: dict[tuple, object]) -> None:
         h, h2 = tech.MET1_S // 2, tech.MET2_S // 2
-        rows: dict[int, list] = {}
-        tracks: dict[int, list] = {}
-        pads: dict[int, list] = {}
+        self.shapes: dict[tuple, object] = {}
+        rows: dict[int, dict] = {}
+        tracks: dict[int, dict] = {}
+        pads: dict[int, dict] = {}
         for k, g in geo.items():
-            w = self.geo_wire[k]
+            w, net = self.geo_wire[k], k[0]
             cut = set(w.mcons())
             for r, q, tall in w.met1_items():
-                rows.setdefault(r, []).append((q.x0 - h, q.x1 + h, k, g))
+                iv = (q.x0 - h, q.x1 + h)
+                rows.setdefault(r, {})[(net,) + iv] = self._shape(("row", net, r) + iv, g)
                 x = (q.x0 + q.x1) // 2
-                pads.setdefault(r, []).append(((k, g), (r, q, x, tall and (x, r) in cut, tall)))
+                pk = (net, q.x0, q.y0, q.x1, q.y1, tall and (x, r) in cut, tall)
+                pads.setdefault(r, {})[pk] = self._shape(("pad", r) + pk, g)
             for q in w.met2():
-                tracks.setdefault((q.x0 + q.x1) // 2, []).append((q.y0 - h2, q.y1 + h2, k, g))
-        for items in rows.values():              # met1 on one row
-            self._clique(items)
-        for items in tracks.values():            # met2 on one track
-            self._clique(items)
+                iv = (q.y0 - h2, q.y1 + h2)
+                x = (q.x0 + q.x1) // 2
+                tracks.setdefault(x, {})[(net,) + iv] = self._shape(("m2", x, net) + iv, g)
+        for line in list(rows.values()) + list(tracks.values()):   # met1 on a row, met2 on a track
+            self._sweep([(a, b, n, u) for (n, a, b), u in line.items()])
         s = max(tech.MET1_S, tech.MCON_S, tech.VIA1_S)
         for r, items in pads.items():            # adjacent rows: a pad against anything
-            for (ka, ga), pa in items:
-                for (kb, gb), pb in pads.get(r + 1, []):
-                    if ka[0] == kb[0] or not (pa[4] or pb[4]):
-                        continue                 # one net, or two trunks (ROW_GAP_TRUNKS)
-                    qa, qb = pa[1], pb[1]
-                    if qa.x0 < qb.x1 + s and qb.x0 < qa.x1 + s and _pads_clash(pa, pb):
-                        self.m.AddBoolOr([ga.Not(), gb.Not()])
+            above = sorted(pads.get(r + 1, {}).items(), key=lambda t: t[0][1])
+            x0s = [k[1] for k, _ in above]
+            for ka, ua in items.items():
+                qa = Rect("", *ka[1:5])
+                hi = bisect.bisect_left(x0s, qa.x1 + s)
+                for kb, ub in above[:hi]:
+                    if ka[0] == kb[0] or not (ka[6] or kb[6]) or kb[3] + s <= qa.x0:
+                        continue                 # one net, two trunks (ROW_GAP_TRUNKS), apart
+                    qb = Rect("", *kb[1:5])
+                    if _pads_clash((r, qa, (qa.x0 + qa.x1) // 2, ka[5], ka[6]),
+                                   (r + 1, qb, (qb.x0 + qb.x1) // 2, kb[5], kb[6])):
+                        self.m.AddBoolOr([ua.Not(), ub.Not()])
 
     def solve(self):
         s = cp_model.CpSolver()
@@ -727,6 +764,11 @@ def _pins(cell: gdstk.Cell, asm: Assembly, placed: list[Placed], ws: list[Wire])
             draw.label(cell, PIN_LAYERS[ld], port, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
 
 
+def internal_nets(asm: Assembly) -> list[str]:
+    """Nets of the assembly that are no port (labelled in the layout, not pins)."""
+    return [n for n in asm.nets() if n not in asm.ports]
+
+
 def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell:
     total = sum(pl.width for pl in placed)
     cell = gdstk.Cell(asm.name)
@@ -742,6 +784,10 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
     for pl in placed:            # the sub-cells' named nets under the assembled cell's names
         for text, x, y in pl.sub.labels:
             draw.label(cell, tech.LI_NET_TEXT, pl.part.nodes[text], pl.x(x), y)
+    for net in internal_nets(asm):   # the assembly's own nets: named, on every pin's li1
+        for pl, p in ((pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net):
+            r = max(pl.pin(p), key=lambda q: ((q.x1 - q.x0) * (q.y1 - q.y0), q.x0, q.y0))
+            draw.label(cell, tech.LI_NET_TEXT, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
     draw.power_labels(cell, total)
     return cell
 
@@ -767,7 +813,7 @@ def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> A
     total = sum(pl.width for pl in placed)
     cell = draw_cell(asm, placed, ws)
     return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws), mir, gap,
-                     sorted({v for p in asm.parts for v in p.nodes.values()}))
+                     sorted({v for p in asm.parts for v in p.nodes.values()} | set(internal_nets(asm))))
 
 
 def met1_fraction(cell: gdstk.Cell, width: int) -> float:
