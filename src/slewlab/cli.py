@@ -48,12 +48,13 @@ def build_levels(names: list[str]) -> list[list[str]]:
 def generate_all(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
     """Generate every cell in parallel, printing one line per cell as it finishes."""
     out = {}
-    levels = build_levels(names)
-    if len(levels) > 1:
-        for level in levels:
-            out |= generate_all(level, jobs)
-        return out
-    names = levels[0]
+    for level in build_levels(names):
+        out |= _generate_level(level, jobs)
+    return out
+
+
+def _generate_level(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
+    out = {}
     # spawned, not forked: a child forked from a parent that loaded OR-Tools can wait
     # forever on a lock the parent held (seen: workers asleep on a futex)
     with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as ex:

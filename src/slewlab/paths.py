@@ -10,6 +10,11 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 # Cells with sources (schematic, model, seq.toml, place.toml) whose layouts the generator
 # does not yet make within the build's budget: left out of the library build and views.
 LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
+# slewlab_dicedff_1 and slewlab_tmrdff_1 are assembled (assembly.toml; DRC and LVS clean) but
+# wait on the circuit, not the layout: the 16-transistor slewlab_dicelat_1 (nfet-only access)
+# is not written from a library driver (alone behind a 1x inverter it fails capture at every
+# corner, behind 2x at tt and ff, 4x at ff), and the slave latch's D is the master's 1x Q
+# inverter, so the flip-flop's own schematic fails the clock-edge capture at every corner.
 
 
 # Parts: cells with a schematic that exist only inside assembled cells (assembly.toml), built

@@ -483,17 +483,35 @@ def _extent(rects: list[Rect]) -> tuple[int, int]:
     return min(r.x0 for r in rects), max(r.x1 for r in rects)
 
 
-def _options(pts: list[tuple[int, int]], metal: set, r: int) -> dict[int, object]:
+def _options(pts: list[tuple[int, int]], metal: set, r: int, drop_ok) -> dict[int, object]:
     """One pin's landings for a trunk on row r: x -> 'on' (a crossing or its own met1 on
-    the row) or the row of the crossing nearest to r at x (a drop)."""
+    the row) or the row of the crossing nearest to r at x whose drop clears the sub-cells'
+    shapes (drop_ok)."""
     out: dict[int, object] = {}
     for x, rr in pts:
         if rr == r:
             out[x] = "on"
     for x, rr in sorted(pts, key=lambda p: (abs(p[1] - r), p[1])):
-        if x not in out and (x, rr) not in metal:
+        if x not in out and (x, rr) not in metal and drop_ok(x, r, rr):
             out[x] = rr
     return out
+
+
+def _drop_checker(ob: "Obstacles"):
+    """drop_ok(x, trunk row, pin row): the drop's own shapes clear of the sub-cells'."""
+    memo: dict[tuple, bool] = {}
+
+    def ok(x: int, r: int, rr: int) -> bool:
+        k = (x, r, rr)
+        if k not in memo:
+            w = Wire("", r, [x], drops=((x, rr),))
+            memo[k] = (all(_free(q, ob.met1) for q in w.rects()) and
+                       all(_free(q, ob.met2, tech.MET2_S) for q in w.met2()) and
+                       _free(_square(x, T.row_y(rr), MCON_HALF), ob.mcons, tech.MCON_S) and
+                       all(_free(_square(x, T.row_y(y), VIA1_HALF), ob.via1s, tech.VIA1_S)
+                           for _, y in w.via1s()))
+        return memo[k]
+    return ok
 
 
 def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]]) -> list[Candidate]:
@@ -513,8 +531,9 @@ def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]]) -> list[C
         metal = {pt for pl, p in pe for pt in set(pl.joins(p)) - set(pl.crossings(p))}
         near = [placed[i] for i in reach]
         ob = obstacles(near, pe)
+        drop_ok = _drop_checker(ob)
         for r in T.rows():
-            opts = [_options(p, metal, r) for p in pts]
+            opts = [_options(p, metal, r, drop_ok) for p in pts]
             for lo, hi, pick in _row_windows([sorted(o) for o in opts]):
                 kinds = [o[x] for o, x in zip(opts, pick)]
                 if len(set(pick)) < len(pick) and any(k != "on" for k in kinds):
