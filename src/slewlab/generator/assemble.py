@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import bisect
 import itertools
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -67,6 +68,19 @@ class Assembly:
         return out
 
 
+def signal_ports(src: Path, name: str) -> list[str]:
+    """The signal ports of subckt `name` (its .subckt line; the body may instantiate
+    library cells, as slewlab_tmrdff_1's does)."""
+    try:
+        text = src.read_text()
+    except OSError as e:
+        raise NetlistError(f"{src}: unreadable ({e.strerror})") from None
+    m = re.search(r"^\s*\.subckt\s+" + re.escape(name) + r"\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise NetlistError(f"{src}: no .subckt {name}")
+    return [p for p in m.group(1).split() if "=" not in p and p not in POWER]
+
+
 def load(name: str, src: Path | None = None) -> Assembly:
     """Read and check the description against the sub-cells' and the cell's schematics."""
     path = description(name)
@@ -79,12 +93,12 @@ def load(name: str, src: Path | None = None) -> Assembly:
         raise NetlistError(f"{path}: unreadable assembly description ({e})") from None
     if not parts:
         raise NetlistError(f"{path}: no [[cell]]")
-    ports = parse(src or paths.CELLS / name / f"{name}.spice", name).signal_ports
+    ports = signal_ports(src or paths.CELLS / name / f"{name}.spice", name)
     for p in parts:
         sub = paths.CELLS / p.cell / f"{p.cell}.spice"
         if not sub.exists():
             raise NetlistError(f"{path}: no sub-cell source {sub}")
-        want = set(parse(sub, p.cell).signal_ports)
+        want = set(signal_ports(sub, p.cell))
         if set(p.pins) != want:
             raise NetlistError(f"{path}: {p.cell} pins {sorted(p.pins)} != its ports {sorted(want)}")
     used = {n for p in parts for n in p.pins.values()}

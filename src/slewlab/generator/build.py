@@ -171,8 +171,9 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
     out_dir = out_dir or paths.BUILD / "cells" / name
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{name}.gds"
-    sub = netlist.parse(src, name)
     kind = paths.kind(name)
+    # an assembled cell's schematic may be hierarchical (library cells as instances)
+    sub = None if assemble.is_assembled(name) else netlist.parse(src, name)
     if kind == "tap":
         cell, res = draw.tap_cell(name), CellBuild(name, gds, T.TAP_SITES)
     elif kind == "fill":
