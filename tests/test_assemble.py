@@ -206,9 +206,9 @@ def test_drop_geometry_keeps_the_rules():
     v = assemble.VIA1_HALF
     assert m2.x1 - m2.x0 >= tech.VIA1_W + 2 * tech.MET2_VIA1_ENC
     assert m2.y1 - T.row_y(10) >= v + tech.MET2_VIA1_ENC1 and T.row_y(5) - m2.y0 >= v + tech.MET2_VIA1_ENC1
-    for r, q, tall in w.met1_items():
-        if tall:
-            assert (q.x1 - q.x0) * (q.y1 - q.y0) >= tech.MET1_AREA
+    for q in (assemble._via_pad(_x(3), 10), assemble._via_pad(_x(3), 5, True)):   # alone: m1.6
+        assert (q.x1 - q.x0) * (q.y1 - q.y0) >= tech.MET1_AREA
+        assert q in w.rects()
     pin_pad = assemble._via_pad(_x(3), 5, True)
     c = assemble.MCON_HALF
     assert pin_pad.x1 - _x(3) >= c + tech.MET1_MCON_ENC and pin_pad.y1 - T.row_y(5) >= c + tech.MET1_MCON_ENC1
