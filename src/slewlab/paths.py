@@ -9,7 +9,19 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 
 # Cells with sources (schematic, model, seq.toml, place.toml) whose layouts the generator
 # does not yet make within the build's budget: left out of the library build and views.
-LAYOUT_PENDING = ("slewlab_dicelat_1", "slewlab_dff_1", "slewlab_dicedff_1", "slewlab_tmrdff_1")
+LAYOUT_PENDING = ("slewlab_dicelat_1", "slewlab_dicedff_1", "slewlab_tmrdff_1")
+# The DICE latch is the 30-transistor design (clocked-inverter writers): the flat generator does
+# not route it, and its assembly from per-node parts is not done yet. A 16-transistor DICE with
+# nfet-only access was dropped: it is not written from a library driver (behind a 1x inverter
+# it fails capture at every corner, behind 4x still at ff), nor is the slave of a flip-flop
+# built from it. slewlab_dicedff_1 and slewlab_tmrdff_1 wait for the latch.
+
+
+# Parts: cells with a schematic that exist only inside assembled cells (assembly.toml), built
+# by the build of the cells that use them and verified as part of them; not library cells (no
+# views, not placed on their own). slewlab_dicenode_1: one storage node of the 16-transistor DICE
+# (keeper p, keeper n, access n), used by the generator benchmark tests/cases/bench/dicelat16.
+PARTS = ("slewlab_dicenode_1",)
 
 
 # Built, verified cells with a LEF view but no Liberty yet, and why (README says so too).
@@ -23,7 +35,7 @@ def source_cells() -> list[str]:
 
 def cell_names() -> list[str]:
     """The cells the library builds (generated, verified, in the views)."""
-    return [n for n in source_cells() if n not in LAYOUT_PENDING]
+    return [n for n in source_cells() if n not in LAYOUT_PENDING and n not in PARTS]
 
 
 def liberty_cells() -> list[str]:

@@ -28,7 +28,7 @@ is amplified by the loop and the latch flips. The smallest charge that does so i
 node's **critical charge**. While the gate is open the input drives M and the latch
 recovers from any strike (it follows D again).
 
-**DICE** (`slewlab_dicelat_1`, 16 transistors): four storage nodes X0..X3 hold D, !D, D, !D.
+**DICE** (`slewlab_dicelat_1`, 30 transistors): four storage nodes X0..X3 hold D, !D, D, !D.
 Node Xi is pulled up by a pfet gated from X(i-1) and down by an nfet gated from X(i+1)
 (indices mod 4). Check on paper with X0 = 1, X1 = 0, X2 = 1, X3 = 0: pull X0 down and X1's
 pfet turns on (X1 fights its own nfet, which X2 keeps on) and X3's nfet turns off (X3 floats
@@ -37,12 +37,12 @@ ends. No single node can change two others, so no single-node strike flips the c
 nodes can: strike X0 and X2 together (both 1) and X1 and X3 both lose their pull-downs and
 gain their pull-ups. Which pairs, and from which charge on, is what you measure.
 
-Writing a DICE takes all four nodes, through four access nfets gated by GATE (Calin,
-Nicolaidis and Velazco's latch): while GATE = 1, D is passed into X0 and X2 and db = !D (an
-inverter of D) into X1 and X3. An nfet passes a 0 strongly and a 1 only up to VDD - Vt: the
-two nodes written to 0 overpower their 1x core pfets and turn on the pfets of the two nodes
-written to 1, which the loop then pulls to the rail. Q is an inverter of X1 (Q = D). Eight
-core transistors, four access nfets, two inverters: 16 in all.
+Writing a DICE takes all four nodes: each node has its own clocked-inverter writer (n 2x, so
+that it overpowers the 1x core pfet; a node is written low first and the loop then pulls
+the other nodes round). Q is buffered from X1. (Four access nfets, the smallest DICE latch,
+are not enough: an nfet passes a 1 only up to VDD - Vt, and a 0 through a library driver and
+an access nfet in series does not overpower the core pfet, so such a latch is not written
+from a 1x inverter.)
 
 ## Tasks
 
@@ -95,6 +95,6 @@ glitch while the current flows. `slewlab liberty-seq` writes the latches' timing
 Planted faults (tests/test_seq_sim.py, made by script from the reference, `seq/faults.py`):
 a DICE with X0 cut between its p and n drains (LVS: net counts differ; upset: strikes flip
 it) and the DICE latch with D and GATE swapped (LVS: pin mismatch; capture fails). While the
-DICE layout is pending (`paths.LAYOUT_PENDING`: its `apart` pairs do not route yet) they are
+DICE layout is pending (`paths.LAYOUT_PENDING`: the generator does not route it yet) they are
 made from the schematic; the layout versions (`cut_node_gds`, `swap_labels_gds`) act on the
 ordinary latch's layout (tests/test_seq_layout.py).
