@@ -288,16 +288,49 @@ def head(dut, corner: str) -> list[str]:
             f"Xdut {' '.join(nodes)} {dut.cell}", "Cload nq 0 1f"]
 
 
-def leak_deck(dut, corner: str, held: dict[str, int], clock: int, d: int, tag: str
-              ) -> tuple[str, list[str]]:
-    """DC operating point of one static state (storage nodes nodeset to `held`): the power
-    drawn from every source (nW), and the output voltage. A transient would still be
-    settling floating stack nodes; the kit's leakage is the DC value."""
-    vdd = sim.CORNERS[corner][2]
-    L = head(dut, corner)
+SETTLE_NS = 20.0        # the relaxation before a leakage operating point (see settle_deck)
+
+
+def _static_sources(L: list[str], vdd: float, clock: int, d: int) -> list[str]:
     L[L.index("Vd nd 0 PWL(0 0 1n 0)")] = f"Vd nd 0 {d * vdd:g}"
     L[L.index("Vclk nclk 0 PWL(0 0 1n 0)")] = f"Vclk nclk 0 {clock * vdd:g}"
-    L.append(".nodeset " + " ".join(f"v({dut.node(n)})={v * vdd:g}" for n, v in held.items()))
+    return L
+
+
+def settle_deck(dut, corner: str, held: dict[str, int], clock: int, d: int) -> str:
+    """First half of a leakage point: the bias solution with the storage nodes forced to
+    `held` (.ic without uic), then SETTLE_NS of transient in which the cell relaxes into
+    the stable state nearest to it; every node voltage at the end is written to
+    settled.txt. A bare .nodeset on the storage nodes is not enough: in a DICE flip-flop
+    at ff the operating point could land on a mid-rail (unstable) solution of its loops."""
+    vdd = sim.CORNERS[corner][2]
+    L = _static_sources(head(dut, corner), vdd, clock, d)
+    L.append(".ic " + " ".join(f"v({dut.node(n)})={v * vdd:g}" for n, v in held.items()))
+    end = SETTLE_NS * 1e-9
+    L += [".control", "set noaskquit", "set wr_vecnames", "set wr_singlescale",
+          f"tran 10p {end:g} {end * 0.999:g}", "wrdata settled.txt all", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def settled_voltages(path) -> dict[str, float]:
+    """Node -> voltage at the last time point of settle_deck's wrdata (currents left out)."""
+    rows = [ln.split() for ln in open(path).read().splitlines() if ln.strip()]
+    names, last = rows[0], rows[-1]
+    return {n: float(v) for n, v in zip(names, last)
+            if n != "time" and "#branch" not in n and not n.startswith("i(")}
+
+
+def leak_deck(dut, corner: str, nodes: dict[str, float], clock: int, d: int, tag: str
+              ) -> tuple[str, list[str]]:
+    """Second half: the DC operating point with every node nodeset to its settled voltage
+    (`nodes`, from settle_deck): the power drawn from every source (nW) and the output
+    voltage. A transient would still be settling floating stack nodes; the kit's leakage
+    is the DC value."""
+    vdd = sim.CORNERS[corner][2]
+    L = _static_sources(head(dut, corner), vdd, clock, d)
+    ns = [f"v({n})={v:.6g}" for n, v in sorted(nodes.items()) if n not in ("0", "gnd")]
+    for k in range(0, len(ns), 8):
+        L.append(".nodeset " + " ".join(ns[k:k + 8]))
     L += [".control", "set noaskquit", "op",
           f"let {tag}_p = -({vdd:g} * i(vdd) + {d * vdd:g} * i(vd) + {clock * vdd:g} * i(vclk)) * 1e9",
           f"let {tag}_vq = v(nq)", f"print {tag}_p", f"print {tag}_vq", "quit", ".endc", ".end"]

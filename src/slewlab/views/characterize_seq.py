@@ -291,9 +291,38 @@ def decks(dut, corner: str, p: Plan, spec: S.SeqSpec, arc_decks: int = 2, search
     if p.energies:
         deck("energy", [T.energy_lines(key, run, win, vdd) for key, run, win in p.energies])
     for k, (c, d, q) in enumerate(leak_states(spec)):
-        text, names = T.leak_deck(dut, sim_corner, spec.held(c, d, q), c, d, f"lk{k}")
-        out.append((f"leak{k}", text, set(names)))
+        out.append((f"leak{k}", LeakPoint(dut, sim_corner, spec.held(c, d, q), c, d, f"lk{k}"),
+                    {f"lk{k}_p", f"lk{k}_vq"}))
     return out
+
+
+@dataclass
+class LeakPoint:
+    """One static state's leakage, in two ngspice runs (timing.settle_deck, then
+    timing.leak_deck from every settled node voltage)."""
+    dut: object
+    corner: str
+    held: dict[str, int]
+    clock: int
+    d: int
+    tag: str
+
+    def run(self, workdir: Path) -> dict[str, float]:
+        ch.run_deck(workdir / "settle", T.settle_deck(self.dut, self.corner, self.held, self.clock, self.d),
+                    self.dut.text, set())
+        fixed = {"vdd", "nd", "nclk"}        # driven by sources
+        nodes = {n: v for n, v in T.settled_voltages(workdir / "settle" / "settled.txt").items()
+                 if n not in fixed}
+        text, names = T.leak_deck(self.dut, self.corner, nodes, self.clock, self.d, self.tag)
+        return ch.run_deck(workdir / "op", text, self.dut.text, set(names))
+
+
+def run_one(workdir: Path, deck: tuple, netlist_text: str) -> dict[str, float]:
+    """One process's deck (text), or a leakage point's two."""
+    tag, body, names = deck
+    if isinstance(body, LeakPoint):
+        return body.run(workdir / tag)
+    return ch.run_deck(workdir / tag, body, netlist_text, names)
 
 
 # ------------------------------------------------------------------ results
@@ -413,7 +442,7 @@ def characterize_cell(spec: S.SeqSpec, corner: str, workdir: Path, dut=None,
     p = plan(spec)
     ds = decks(dut, corner, p, spec)
     wd = Path(workdir) / f"{spec.name}__{corner}"
-    run = lambda d: ch.run_deck(wd / d[0], d[1], dut.text, d[2])   # noqa: E731
+    run = lambda d: run_one(wd, d, dut.text)   # noqa: E731
     if pool is None:
         with ThreadPoolExecutor(len(ds)) as ex:
             results = list(ex.map(run, ds))

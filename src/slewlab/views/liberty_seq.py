@@ -21,11 +21,9 @@ from . import limits
 from .liberty import fmt
 
 SEQ_LIB = "slewlab_seq"
-# Corners without a sequential Liberty file yet, and why (stated, tested, in the README):
-# at ff (-40 C, 1.95 V) the leakage operating point of slewlab_dicedff_1 with CLK = 1 settles to
-# D instead of the held Q, so the state check refuses the file.
-NOT_YET = {_corners.by_key("ff").name:
-           "leakage operating point of slewlab_dicedff_1 (CLK = 1) does not hold Q"}
+# Corners without a sequential Liberty file yet, and why (stated, tested, in the README): none
+# since the leakage operating points settle before the DC solve (timing.settle_deck).
+NOT_YET: dict[str, str] = {}
 
 
 def corners() -> list[str]:
