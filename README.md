@@ -86,11 +86,12 @@ generator must place apart: `generator/apart.py` keeps the diffusions one strike
 together, by the nodes' stored levels, in disjoint stretches of the row and pushes the closest
 pair apart; `seq/pairs_layout.py` measures them). `slewlab_dlat_1` is generated flat,
 `slewlab_dff_1` assembled from it (inv_1 + two dlat_1). The pending cells' benches run on the schematic.
-Sequential Liberty exists at tt and ss; **ff is not written yet**: at ff_n40C_1v95 the leakage
-operating point of `slewlab_dicedff_1` with CLK = 1 settles to D instead of the held Q, and the
-state check refuses the file (`liberty_seq.NOT_YET`, tested). In the tt/ss files
-`slewlab_dlat_1` is characterised on its R+C extraction (4 min a corner on one loaded core),
-the cells still pending on their schematics.
+Sequential Liberty exists at every corner (tt, ss, ff): the built cells (`slewlab_dlat_1`,
+`slewlab_dff_1`) characterised on their R+C extraction, the pending ones on their schematics.
+Leakage per (CLK, D, Q) state is a DC operating point taken from the settled state (the bias
+with the storage nodes forced, 20 ns of relaxation, then the DC solve with every node
+nodeset): a nodeset on the storage nodes alone let the DICE flip-flop at ff land on a
+mid-rail solution of its loops.
 
 | what | where |
 |---|---|
