@@ -219,4 +219,6 @@ def test_assembled_flip_flop_renames_latch_nodes():
     and S1, S2 (slave); nothing keeps the sub-cell's name."""
     cell = assemble.read_cell(built_gds("slewlab_dff_1"), "slewlab_dff_1")
     names = sorted(lb.text for lb in cell.labels if (lb.layer, lb.texttype) == tech.LI_NET_TEXT)
-    assert sorted(set(names)) == ["M1", "M2", "S1", "S2"]
+    # the latches' storage nodes renamed, and the assembly's own nets; each named once (a
+    # second label on a cut-off piece would join it back by name in LVS)
+    assert names == ["M1", "M2", "S1", "S2", "ckb", "mq"]

@@ -817,10 +817,13 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
     for pl in placed:            # the sub-cells' named nets under the assembled cell's names
         for text, x, y in pl.sub.labels:
             draw.label(cell, tech.LI_NET_TEXT, pl.part.nodes[text], pl.x(x), y)
-    for net in internal_nets(asm):   # the assembly's own nets: named, on every pin's li1
-        for pl, p in ((pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net):
-            r = max(pl.pin(p), key=lambda q: ((q.x1 - q.x0) * (q.y1 - q.y0), q.x0, q.y0))
-            draw.label(cell, tech.LI_NET_TEXT, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
+    # the assembly's own nets: named ONCE, on the first pin's li1. Magic gives every piece
+    # that carries a label the label's name, and netgen joins nets of one name: a label on
+    # each piece would join a net that a missing wire had cut (LVS passed without v3's trunk).
+    for net in internal_nets(asm):
+        pl, p = next((pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net)
+        r = max(pl.pin(p), key=lambda q: ((q.x1 - q.x0) * (q.y1 - q.y0), q.x0, q.y0))
+        draw.label(cell, tech.LI_NET_TEXT, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
     draw.power_labels(cell, total)
     return cell
 

@@ -85,11 +85,15 @@ def npc(width: int, shapes: list[tuple[str, Rect]] = ()) -> gdstk.Polygon:
 
 
 def net_labels(cell: gdstk.Cell, st: Static, nets) -> None:
-    """Internal nets the benches name (a latch's storage nodes): a label on every contact
-    strip of the net, on li1 drawing so that Magic names the net but makes no port of it."""
+    """Internal nets the benches name (a latch's storage nodes): one label per net, on its
+    first contact strip, on li1 drawing so that Magic names the net but makes no port of
+    it. One only: Magic names every labelled piece and netgen joins nets of one name, so a
+    label on each strip would join a node that a missing wire had cut."""
+    done = set()
     for t in st.diff_terms:
-        if t.net in nets:
+        if t.net in nets and t.net not in done:
             label(cell, tech.LI_NET_TEXT, t.net, t.x, (t.strip.y0 + t.strip.y1) // 2)
+            done.add(t.net)
 
 
 def logic_cell(name: str, st: Static, shapes: list[tuple[str, Rect]], access: dict,
