@@ -12,9 +12,9 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 
 | cell | transistors |
 |---|---|
-| slewlab_dff_1 | 26 |
+| slewlab_dff_1 | 30 |
 | slewlab_dicedff_1 | 56 |
-| slewlab_dicelat_1 | 16 |
+| slewlab_dicelat_1 | 30 |
 | slewlab_dlat_1 | 14 |
 | slewlab_tmrdff_1 | 180 |
 
@@ -23,7 +23,7 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 | nodes | value | gate | tt (fC) | ss (fC) |
 |---|---|---|---|---|
 | M | 0 | closed | 30.7 | 23.6 |
-| S | 0 | closed | 67.5 | 45.9 |
+| S | 0 | closed | 67.5 | 46.0 |
 | M | 0 | open | > 1000 (none) | > 1000 (none) |
 | S | 0 | open | > 1000 (none) | > 1000 (none) |
 | M | 1 | closed | 43.5 | 30.7 |
@@ -59,12 +59,12 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 
 | nodes | value | gate | tt (fC) | ss (fC) |
 |---|---|---|---|---|
-| X0+X1 | 0 | closed | 21.2 | 13.2 |
-| X0+X2 | 0 | closed | 61.8 | 40.2 |
+| X0+X1 | 0 | closed | 21.7 | 13.7 |
+| X0+X2 | 0 | closed | 62.7 | 41.1 |
 | X0+X3 | 0 | closed | > 1000 (none) | > 1000 (none) |
 | X1+X2 | 0 | closed | > 1000 (none) | > 1000 (none) |
-| X1+X3 | 0 | closed | 38.4 | 28.1 |
-| X2+X3 | 0 | closed | 20.0 | 12.3 |
+| X1+X3 | 0 | closed | 39.4 | 29.1 |
+| X2+X3 | 0 | closed | 20.5 | 12.8 |
 | X0+X1 | 0 | open | > 1000 (none) | > 1000 (none) |
 | X0+X2 | 0 | open | > 1000 (none) | > 1000 (none) |
 | X0+X3 | 0 | open | > 1000 (none) | > 1000 (none) |
@@ -72,10 +72,10 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 | X1+X3 | 0 | open | > 1000 (none) | > 1000 (none) |
 | X2+X3 | 0 | open | > 1000 (none) | > 1000 (none) |
 | X0+X1 | 1 | closed | > 1000 (none) | > 1000 (none) |
-| X0+X2 | 1 | closed | 37.3 | 27.3 |
-| X0+X3 | 1 | closed | 20.0 | 12.3 |
-| X1+X2 | 1 | closed | 20.5 | 12.8 |
-| X1+X3 | 1 | closed | 62.7 | 41.2 |
+| X0+X2 | 1 | closed | 38.4 | 28.4 |
+| X0+X3 | 1 | closed | 20.5 | 12.8 |
+| X1+X2 | 1 | closed | 21.1 | 13.3 |
+| X1+X3 | 1 | closed | 63.9 | 42.1 |
 | X2+X3 | 1 | closed | > 1000 (none) | > 1000 (none) |
 | X0+X1 | 1 | open | > 1000 (none) | > 1000 (none) |
 | X0+X2 | 1 | open | > 1000 (none) | > 1000 (none) |
@@ -84,7 +84,7 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 | X1+X3 | 1 | open | > 1000 (none) | > 1000 (none) |
 | X2+X3 | 1 | open | > 1000 (none) | > 1000 (none) |
 
-Pairs that upset the latch (smallest critical charge over values, gate states and corners): X2+X3 12.3 fC, X0+X3 12.3 fC, X1+X2 12.8 fC, X0+X1 13.2 fC, X0+X2 27.3 fC, X1+X3 28.1 fC.
+Pairs that upset the latch (smallest critical charge over values, gate states and corners): X2+X3 12.8 fC, X0+X3 12.8 fC, X1+X2 13.3 fC, X0+X1 13.7 fC, X0+X2 28.4 fC, X1+X3 29.1 fC.
 `cells/slewlab_dicelat_1/slewlab_dicelat_1.place.toml` lists exactly these pairs (apart = ...).
 
 Distances between the drains of these pairs in the layout: the layout is pending (second-version generator).
@@ -97,8 +97,8 @@ At 50 ps clock and data slews and 5 fF on Q, in ps (setup/hold: D rising / falli
 |---|---|---|---|---|---|
 | slewlab_dlat_1 | tt_025C_1v80 | 192 / 239 | -170 / -226 | 210 / 319 | 171 / - |
 | slewlab_dlat_1 | ss_100C_1v60 | 291 / 355 | -257 / -331 | 313 / 469 | 255 / - |
-| slewlab_dlat_1 | ff_n40C_1v95 | not characterised | | | |
-| slewlab_dicelat_1 | tt_025C_1v80 | 143 / 97 | -126 / -87 | 165 / 118 | 141 / - |
-| slewlab_dicelat_1 | ss_100C_1v60 | 216 / 121 | -186 / -110 | 262 / 170 | 210 / - |
-| slewlab_dicelat_1 | ff_n40C_1v95 | not characterised | | | |
+| slewlab_dlat_1 | ff_n40C_1v95 | 141 / 182 | -123 / -175 | 158 / 241 | 127 / - |
+| slewlab_dicelat_1 | tt_025C_1v80 | 108 / 150 | -96 / -142 | 108 / 131 | 86 / - |
+| slewlab_dicelat_1 | ss_100C_1v60 | 160 / 205 | -146 / -194 | 162 / 196 | 125 / - |
+| slewlab_dicelat_1 | ff_n40C_1v95 | 80 / 122 | -67 / -116 | 83 / 96 | 60 / - |
 
