@@ -11,7 +11,7 @@ from slewlab.labs import seq_report
 from slewlab.seq import extracted, models, spec as S
 
 SEQ = S.seq_cells()
-FLAT_DEVICES = {"slewlab_dlat_1": 14, "slewlab_dicelat_1": 30, "slewlab_dff_1": 30,
+FLAT_DEVICES = {"slewlab_dlat_1": 14, "slewlab_dicelat_1": 32, "slewlab_dff_1": 30,
                 "slewlab_dicedff_1": 56}
 
 

@@ -532,7 +532,12 @@ def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]]) -> list[C
     """Every wire of the net clear of the sub-cells' shapes, for each orientation of the
     sub-cells it can reach (those of its pins and their neighbours)."""
     idx = sorted({i for i, _ in ends})
-    reach = list(range(max(0, idx[0] - 1), min(len(subs), idx[-1] + 2)))
+    # the sub-cells whose orientation can change a wire of the net: its pins' cells, and
+    # those within reach whose shapes a wire must clear are not the same mirrored
+    # (an li1-only part's shapes between the rails are nothing a wire can meet)
+    pinned = set(idx)
+    reach = [i for i in range(max(0, idx[0] - 1), min(len(subs), idx[-1] + 2))
+             if i in pinned or not _mirror_blind(subs[i])]
     x0s = list(itertools.accumulate([0] + [s.width for s in subs]))
     seen: dict[tuple, Candidate] = {}
     for flags in itertools.product((False, True), repeat=len(reach)):
@@ -565,6 +570,17 @@ def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]]) -> list[C
                 if _clear(w, ob):
                     seen[k] = Candidate(net, w, cond)
     return list(seen.values())
+
+
+def _mirror_blind(sub: Sub) -> bool:
+    """A sub-cell whose met1, mcon, via1 and met2 that reach the routing rows are the same
+    in both orientations (none but the rails' own): no wire's clearance depends on how it
+    is turned."""
+    lo = T.row_y(T.FIRST_ROW) - T.TRACK_PITCH
+    hi = T.row_y(T.LAST_ROW) + T.TRACK_PITCH
+    shapes = {(r.x0, r.y0, r.x1, r.y1) for r in sub.met1 + sub.cuts + sub.via1s + sub.met2
+              if r.y1 > lo and r.y0 < hi}
+    return shapes == {(sub.width - x1, y0, sub.width - x0, y1) for x0, y0, x1, y1 in shapes}
 
 
 def obstacles(placed: list[Placed], ends: list[tuple[Placed, str]]) -> Obstacles:
