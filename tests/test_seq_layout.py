@@ -47,14 +47,35 @@ def test_storage_nodes_are_named_nets_not_ports(name):
     assert all(extracted.has_node(text, name, n) for n in spec.storage)
 
 
-def test_cut_storage_node_fails_lvs_and_capture(damaged):
-    name = "slewlab_dlat_1"
+# the planted layout faults on the ordinary latch and on the DICE latch (assembled: its
+# storage labels are the assembly's own)
+FAULTED = [n for n in ("slewlab_dlat_1", "slewlab_dicelat_1") if n in SEQ_BUILT]
+
+
+def test_dice_latch_is_built():
+    assert "slewlab_dicelat_1" in SEQ_BUILT
+
+
+@pytest.mark.parametrize("name", FAULTED)
+def test_cut_storage_node_fails_lvs_and_capture(damaged, name):
     spec = S.load(name)
     node = next(n for n, pol in spec.storage.items() if pol == "!D")
     build, edit = damaged
     src = built_gds(name)
     gds = edit(name, lambda c: None)
     assert faults.cut_node_gds(src, name, node, gds) >= 1
+    r = check.lvs(name, build)
+    assert not r.passed
+    bad = seq_verify.capture_failures(name, build)
+    assert any(bad.values()), bad
+
+
+@pytest.mark.parametrize("name", FAULTED)
+def test_swapped_d_and_gate_labels_fail_lvs_and_capture(damaged, name):
+    build, edit = damaged
+    src = built_gds(name)
+    gds = edit(name, lambda c: None)
+    assert faults.swap_labels_gds(src, name, "D", "GATE", gds) >= 2
     r = check.lvs(name, build)
     assert not r.passed
     bad = seq_verify.capture_failures(name, build)
