@@ -65,18 +65,22 @@ takes about 320 s a corner on one core with the KLU solver; profile in
 (`block.checks.block_cells`: the voter on `vote_out`; not yet the latches). `slewlab_dlat_1`
 (the ordinary latch of lab 5) is generated like the logic cells.
 
-Sources whose cells are not yet built wait in `paths.LAYOUT_PENDING`: `slewlab_dicelat_1`,
-`slewlab_dicedff_1` and `slewlab_tmrdff_1`; their labs measure them on the schematics. The
-DICE latch is the 30-transistor design (a clocked-inverter writer on each node, n 2x): a
-16-transistor DICE written through four access nfets was tried and dropped, because it cannot
-be written from a library driver (behind a 1x inverter it fails the clock-edge capture at every
-corner, behind 4x still at ff) and so neither can the slave of a flip-flop built from it. The
-flat generator does not route the 30-transistor latch; its assembly from per-node parts is
-in progress.
+Sources whose cells are not yet built wait in `paths.LAYOUT_PENDING`: `slewlab_dicedff_1` and
+`slewlab_tmrdff_1`; their labs measure them on the schematics. The DICE latch
+`slewlab_dicelat_1` is the 32-transistor design (a clocked-inverter writer on each node, n 2x,
+and two clock inverters): a 16-transistor DICE written through four access nfets was tried and
+dropped, because it cannot be written from a library driver (behind a 1x inverter it fails the
+clock-edge capture at every corner, behind 4x still at ff) and so neither can the slave of a
+flip-flop built from it. The flat generator does not route it; it is assembled
+(`cells/slewlab_dicelat_1/assembly.toml`) from two li1-only parts per storage node
+(`slewlab_dicewn_1`: the writer's n stack and the keeper nfet; `slewlab_dicewp_1`: the p stack
+and the keeper pfet) and four inv_1 (data, output, one clock inverter beside each pair of p
+halves: a single gn along the whole row found no track), 48 sites, built and verified like
+the other cells (its views and Liberty are not regenerated yet).
 
 ## Sequential cells (labs 5 and 6)
 
-`slewlab_dlat_1` (latch, 14 transistors), `slewlab_dicelat_1` (DICE latch, 30), `slewlab_dff_1`
+`slewlab_dlat_1` (latch, 14 transistors), `slewlab_dicelat_1` (DICE latch, 32, assembled), `slewlab_dff_1`
 (flip-flop, 30: inv_1 and two dlat_1, assembled), `slewlab_dicedff_1` (DICE master-slave
 flip-flop, 56) and `slewlab_tmrdff_1`
 (three DICE flip-flops voted by `slewlab_maj3_1`, hierarchical schematic). Each folder adds
