@@ -28,7 +28,7 @@ is amplified by the loop and the latch flips. The smallest charge that does so i
 node's **critical charge**. While the gate is open the input drives M and the latch
 recovers from any strike (it follows D again).
 
-**DICE** (`slewlab_dicelat_1`, 30 transistors): four storage nodes X0..X3 hold D, !D, D, !D.
+**DICE** (`slewlab_dicelat_1`, 32 transistors): four storage nodes X0..X3 hold D, !D, D, !D.
 Node Xi is pulled up by a pfet gated from X(i-1) and down by an nfet gated from X(i+1)
 (indices mod 4). Check on paper with X0 = 1, X1 = 0, X2 = 1, X3 = 0: pull X0 down and X1's
 pfet turns on (X1 fights its own nfet, which X2 keeps on) and X3's nfet turns off (X3 floats
