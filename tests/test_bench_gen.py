@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from slewlab import paths
-from slewlab.generator import assemble
+from slewlab.generator import assemble, build as gen
 from slewlab.verify import cell as check, lvs as lvs_mod, magic
 
 from conftest import built_gds
@@ -22,8 +22,10 @@ BENCH = Path(__file__).parent / "cases" / "bench"
 
 def test_dicelat16_assembled_clean(tmp_path, monkeypatch):
     name, src = "dicelat16", BENCH / "dicelat16.spice"
-    for p in ("slewlab_dicenode_1", "slewlab_inv_1"):
-        built_gds(p)
+    part = paths.BUILD / "cells" / "slewlab_dicenode_1" / "slewlab_dicenode_1.gds"
+    if not part.exists():        # a part of the benchmark only: no library cell uses it
+        gen.generate("slewlab_dicenode_1")
+    built_gds("slewlab_inv_1")
     monkeypatch.setattr(assemble, "description", lambda n: BENCH / f"{n}.assembly.toml")
     t0 = time.perf_counter()
     a = assemble.assemble(name, paths.BUILD, src)

@@ -12,8 +12,7 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 # The DICE latch (32 transistors: clocked-inverter writers, two clock inverters) is assembled
 # from per-node parts (cells/slewlab_dicelat_1/assembly.toml); the flat generator does not
-# route it. A 16-transistor DICE with
-# nfet-only access was dropped: it is not written from a library driver (behind a 1x inverter
+# route it. A 16-transistor DICE with nfet-only access was dropped: it is not written from a library driver (behind a 1x inverter
 # it fails capture at every corner, behind 4x still at ff), nor is the slave of a flip-flop
 # built from it. slewlab_dicedff_1 and slewlab_tmrdff_1 wait for the latch.
 
@@ -23,11 +22,10 @@ LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 # views, not placed on their own). slewlab_dicenode_1: one storage node of the 16-transistor DICE
 # (keeper p, keeper n, access n), used by the generator benchmark tests/cases/bench/dicelat16.
 # slewlab_dicewn_1 and slewlab_dicewp_1: the n and the p half of one node of slewlab_dicelat_1
-# (its writer's side and keeper, one diffusion each; li1 only). slewlab_dicewr_1 (a node's
-# clocked-inverter writer) and slewlab_dicekp_1 (its two keepers): the first split, unused (the
-# writer routes with met1 over most rows and the long nets find no track across it).
-PARTS = ("slewlab_dicenode_1", "slewlab_dicewn_1", "slewlab_dicewp_1", "slewlab_dicewr_1",
-         "slewlab_dicekp_1")
+# (its writer's side and keeper, one diffusion each; li1 only). A first split into a node's
+# clocked-inverter writer and its two keepers was dropped: the writer routed with met1 over
+# most rows and the long nets found no track across it.
+PARTS = ("slewlab_dicenode_1", "slewlab_dicewn_1", "slewlab_dicewp_1")
 
 
 # Built, verified cells with a LEF view but no Liberty yet, and why (README says so too).
