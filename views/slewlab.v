@@ -45,6 +45,15 @@ module slewlab_dff_1 (Q, CLK, D);
     Q <= D;
 endmodule
 
+// slewlab_dicelat_1: DICE D latch, transparent while GATE = 1 (same function as slewlab_dlat_1)
+module slewlab_dicelat_1 (Q, D, GATE);
+  output Q;
+  input D, GATE;
+  reg Q;
+  always @(D or GATE)
+    if (GATE) Q = D;
+endmodule
+
 // slewlab_dlat_1: D latch, transparent while GATE = 1
 module slewlab_dlat_1 (Q, D, GATE);
   output Q;
