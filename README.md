@@ -76,7 +76,7 @@ flip-flop built from it. The flat generator does not route it; it is assembled
 (`slewlab_dicewn_1`: the writer's n stack and the keeper nfet; `slewlab_dicewp_1`: the p stack
 and the keeper pfet) and four inv_1 (data, output, one clock inverter beside each pair of p
 halves: a single gn along the whole row found no track), 48 sites, built and verified like
-the other cells (its views and Liberty are not regenerated yet).
+the other cells, in the LEF and the sequential Liberty (on its R+C extraction).
 
 ## Sequential cells (labs 5 and 6)
 
@@ -91,7 +91,7 @@ together, by the nodes' stored levels, in disjoint stretches of the row and push
 pair apart; `seq/pairs_layout.py` measures them). `slewlab_dlat_1` is generated flat,
 `slewlab_dff_1` assembled from it (inv_1 + two dlat_1). The pending cells' benches run on the schematic.
 Sequential Liberty exists at every corner (tt, ss, ff): the built cells (`slewlab_dlat_1`,
-`slewlab_dff_1`) characterised on their R+C extraction, the pending ones on their schematics.
+`slewlab_dicelat_1`, `slewlab_dff_1`) characterised on their R+C extraction, the pending ones on their schematics.
 Leakage per (CLK, D, Q) state is a DC operating point taken from the settled state (the bias
 with the storage nodes forced, 20 ns of relaxation, then the DC solve with every node
 nodeset): a nodeset on the storage nodes alone let the DICE flip-flop at ff land on a
