@@ -39,8 +39,9 @@ KIT_TAP = KIT + "tapvpwrvgnd_1"
 KIT_FILLS = [KIT + f"fill_{n}" for n in (1, 2, 4, 8)]
 KIT_TAP_PITCH_UM = 14.0      # $FLOW_HOME/platforms/sky130hd/tapcell.tcl -distance
 # function -> kit cell where the names differ; the kit has no voter: its majority gate of
-# the highest drive stands in for it
-KIT_SPECIAL = {"tiehi": "conb_1", "tielo": "conb_1", "dlat_1": "dlxtp_1", "voter_38": "maj3_4"}
+# the highest drive stands in for it; its latch and flip-flop for ours (and for the DICE latch)
+KIT_SPECIAL = {"tiehi": "conb_1", "tielo": "conb_1", "dlat_1": "dlxtp_1", "dicelat_1": "dlxtp_1",
+               "dff_1": "dfxtp_1", "voter_38": "maj3_4"}
 
 
 def _site_size(lef: Path, site: str) -> tuple[float, float]:
