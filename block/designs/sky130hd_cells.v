@@ -20,3 +20,6 @@ module slewlab_maj3_1 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__maj
 module slewlab_maj3_2 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__maj3_2 u (.A(A), .B(B), .C(C), .X(X)); endmodule
 // lab 4's voter (MAJ3 + a 38x chain): the kit's strongest majority gate
 module slewlab_voter_38 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__maj3_4 u (.A(A), .B(B), .C(C), .X(X)); endmodule
+// the sequential cells: flip-flop and transparent-high latch of the same drive
+module slewlab_dff_1 (input CLK, D, output Q); (* keep *) sky130_fd_sc_hd__dfxtp_1 u (.CLK(CLK), .D(D), .Q(Q)); endmodule
+module slewlab_dlat_1 (input D, GATE, output Q); (* keep *) sky130_fd_sc_hd__dlxtp_1 u (.D(D), .GATE(GATE), .Q(Q)); endmodule

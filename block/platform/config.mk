@@ -10,12 +10,14 @@ export PROCESS = 130
 
 export TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF = $(SLEWLAB_ROOT)/views/slewlab.lef
+# the tt corner: the combinational Liberty and the sequential one (latches, flip-flops)
 export LIB_FILES = $(SLEWLAB_LIB) $(ADDITIONAL_LIBS)
 # the cells' layouts as generated (build/cells/<cell>/<cell>.gds), never committed
 export GDS_FILES = $(SLEWLAB_GDS) $(ADDITIONAL_GDS)
 
-# every cell of the library may be used
-export DONT_USE_CELLS ?=
+# every built cell of the library may be used; the sequential Liberty also has cells whose
+# layout is pending (paths.LAYOUT_PENDING), never used
+export DONT_USE_CELLS ?= $(SLEWLAB_DONT_USE)
 export FILL_CELLS = slewlab_fill_1 slewlab_fill_2 slewlab_fill_4 slewlab_fill_8
 export TIEHI_CELL_AND_PORT = slewlab_tiehi HI
 export TIELO_CELL_AND_PORT = slewlab_tielo LO
@@ -35,6 +37,8 @@ export PLACE_DENSITY ?= 0.60
 
 export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3
+# the clock tree is built from the library's own buffers
+export CTS_BUF_LIST ?= slewlab_buf_1 slewlab_buf_2 slewlab_buf_4 slewlab_buf_8
 export MAX_ROUTING_LAYER ?= met5
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 # same metal stack as the kit's sky130hd platform: its RC tables and RCX rules apply

@@ -1,22 +1,26 @@
-// slewlab_block: a triple-redundant word and its voter, on the slewlab library.
+// slewlab_block: a triple-redundant register and its voter, on the slewlab library.
 //
-// a, b, c are three copies of one WIDTH-bit word (as three flip-flops of a TMR
-// register would hold it). y is the bitwise majority, err flags any copy that
-// disagrees with the vote. The drive ladder passes y[0] through every buffer and
-// inverter strength (synthesis would pick only the cells it needs, so these are
-// instantiated and kept); nand2_2 / nor2_2 and the tie cells are instantiated
-// for the same reason.
+// a, b, c are three copies of one WIDTH-bit word, each copy registered on the rising
+// edge of clk in its own slewlab_dff_1 flip-flops (a TMR register: the instances are
+// kept, because Yosys merges identical registers even with keep on a reg). y is the
+// bitwise majority of the registered copies, err flags any registered copy that
+// disagrees with the vote. err_q is err through a slewlab_dlat_1 transparent while
+// err_en = 1: it follows the flag, and err_en = 0 freezes the last flag for a reader.
+// The drive ladder passes y[0] through every buffer and inverter strength (synthesis
+// would pick only the cells it needs, so these are instantiated and kept); nand2_2 /
+// nor2_2 and the tie cells are instantiated for the same reason.
 //
 // The vote is the lab 3 mirror MAJ3 (maj3_2 on bit 0, maj3_1 on the others, kept); bit 0 is
 // voted a second time by lab 4's voter with its buffer chain (slewlab_voter_38) on vote_out.
-// Growing the block with the lab cells (a few lines each):
-//   - TMR register: add clk, three voted flip-flops per bit in front of the
-//     voter (instances with (* keep *): Yosys merges identical registers), and
-//     give the bench a clock (tb/tb_block.v drives `clk` when the block has it).
+// The gate-level bench (src/slewlab/block/gatesim.py) clocks clk because the block has it;
+// constraint.sdc puts the clock on the clk port.
 module slewlab_block #(parameter WIDTH = 16) (
-  input  [WIDTH-1:0] a, b, c,
+  input              clk,
+  input  [WIDTH-1:0] a, b, c,   // the three copies, registered on the rising edge of clk
+  input              err_en,    // err_q follows err while 1, holds while 0 (dlat_1 GATE)
   output [WIDTH-1:0] y,
   output             err,
+  output             err_q,     // err through the latch
   output             buf_out,   // y[0] through buf_1 -> buf_2 -> buf_4 -> buf_8 -> buf_16
   output             inv_out,   // y[1] through inv_1 -> inv_2 -> inv_4 -> inv_8 -> inv_16 -> inv_32
   output             nand_out,  // !(y[2] & err) on nand2_2
@@ -25,20 +29,25 @@ module slewlab_block #(parameter WIDTH = 16) (
   output             one,       // tiehi
   output             zero       // tielo
 );
-  wire [WIDTH-1:0] disagree;
+  wire [WIDTH-1:0] disagree, qa, qb, qc;
 
   genvar i;
   generate
     for (i = 0; i < WIDTH; i = i + 1) begin : g_bit
+      // the TMR register: one flip-flop per copy and bit
+      (* keep *) slewlab_dff_1 keep_dff_a (.CLK(clk), .D(a[i]), .Q(qa[i]));
+      (* keep *) slewlab_dff_1 keep_dff_b (.CLK(clk), .D(b[i]), .Q(qb[i]));
+      (* keep *) slewlab_dff_1 keep_dff_c (.CLK(clk), .D(c[i]), .Q(qc[i]));
       if (i == 0) begin : g_maj2
-        (* keep *) slewlab_maj3_2 keep_maj (.A(a[i]), .B(b[i]), .C(c[i]), .X(y[i]));
+        (* keep *) slewlab_maj3_2 keep_maj (.A(qa[i]), .B(qb[i]), .C(qc[i]), .X(y[i]));
       end else begin : g_maj1
-        (* keep *) slewlab_maj3_1 keep_maj (.A(a[i]), .B(b[i]), .C(c[i]), .X(y[i]));
+        (* keep *) slewlab_maj3_1 keep_maj (.A(qa[i]), .B(qb[i]), .C(qc[i]), .X(y[i]));
       end
-      slewlab_block_disagree dis (.a(a[i]), .b(b[i]), .c(c[i]), .disagree(disagree[i]));
+      slewlab_block_disagree dis (.a(qa[i]), .b(qb[i]), .c(qc[i]), .disagree(disagree[i]));
     end
   endgenerate
   assign err = |disagree;
+  (* keep *) slewlab_dlat_1 keep_dlat (.D(err), .GATE(err_en), .Q(err_q));
 
   wire b1, b2, b4, b8, i1, i2, i4, i8, i16;
   (* keep *) slewlab_buf_1 keep_buf_1 (.A(y[0]), .X(b1));
@@ -54,7 +63,7 @@ module slewlab_block #(parameter WIDTH = 16) (
   (* keep *) slewlab_inv_32 keep_inv_32 (.A(i16), .Y(inv_out));
   (* keep *) slewlab_nand2_2 keep_nand2_2 (.A(y[2]), .B(err), .Y(nand_out));
   (* keep *) slewlab_nor2_2 keep_nor2_2 (.A(y[3]), .B(err), .Y(nor_out));
-  (* keep *) slewlab_voter_38 keep_voter (.A(a[0]), .B(b[0]), .C(c[0]), .X(vote_out));
+  (* keep *) slewlab_voter_38 keep_voter (.A(qa[0]), .B(qb[0]), .C(qc[0]), .X(vote_out));
   (* keep *) slewlab_tiehi keep_tiehi (.HI(one));
   (* keep *) slewlab_tielo keep_tielo (.LO(zero));
 endmodule

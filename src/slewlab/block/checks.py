@@ -6,14 +6,37 @@ import json
 import re
 from pathlib import Path
 
-from .. import paths, template
+from .. import corners, paths, template
 from ..verify.tools import ToolError
 
+VIEWS = paths.ROOT / "views"
 
-def block_cells() -> list[str]:
-    """The cells the block must use: those with Liberty at every corner of the library (a
-    latch's sequential Liberty lacks ff; paths.LIBERTY_PENDING names cells without Liberty)."""
-    return paths.liberty_cells()
+
+def seq_liberty(corner: str, views: Path = VIEWS) -> Path:
+    """The sequential Liberty file of a corner (Liberty name, corners.py)."""
+    return views / f"slewlab_seq__{corner}.lib"
+
+
+def liberty_cell_names(lib: Path) -> set[str]:
+    return set(re.findall(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', lib.read_text(), re.M))
+
+
+def seq_cells(views: Path = VIEWS) -> list[str]:
+    """The built sequential cells (paths.LAYOUT_PENDING excluded) that are in the
+    sequential Liberty of every corner of corners.py; a corner without its file has none."""
+    built = [n for n in paths.cell_names() if paths.kind(n) == "seq"]
+    have = set(built)
+    for c in corners.names():
+        lib = seq_liberty(c, views)
+        have &= liberty_cell_names(lib) if lib.is_file() else set()
+    return [n for n in built if n in have]
+
+
+def block_cells(views: Path = VIEWS) -> list[str]:
+    """The cells the block must use: those with Liberty at every corner of the library
+    (paths.LIBERTY_PENDING names cells without Liberty), the sequential ones included
+    when their own Liberty (views/slewlab_seq__<corner>.lib) has them at every corner."""
+    return paths.liberty_cells() + seq_cells(views)
 
 
 def cells_used(netlist: Path) -> dict[str, int]:

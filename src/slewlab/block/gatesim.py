@@ -1,5 +1,14 @@
 """Gate-level simulation (Icarus): the routed netlist with the cells' Verilog models
-against the RTL, on the same vectors, every output compared with !== (an X fails)."""
+against the RTL, on the same vectors, every output compared with !== and an X on either
+side counted as a mismatch (two X's would otherwise compare equal).
+
+A block with a `clk` port is clocked: each vector drives the other inputs with clk low,
+raises clk half a period later and compares the outputs half a period after the edge.
+Registers and latches start at X in both netlists; they are initialised through the data
+path: WARMUP clock cycles with every input at 1 (equal copies, latch enables open) load
+every flip-flop and latch before the first compared vector. Nothing
+is forced or reset from the bench, so a register the data path cannot load stays X and
+fails."""
 from __future__ import annotations
 
 import re
@@ -11,8 +20,11 @@ from ..verify.tools import ToolError, clean_dir, run
 from .netlist import top_ports
 
 RTL = paths.ROOT / "block" / "rtl" / "slewlab_block.v"
-SETTLE_NS = 5          # per vector; far above any path of the block (clock period 3 ns)
+SETTLE_NS = 5          # per vector (per half clock period when clocked); far above any
+                       # path of the block (clock period 3 ns)
 VECTORS = 4000
+WARMUP = 2             # clock cycles before the first compared vector (clocked blocks)
+CLOCK = "clk"
 SEED = 1
 
 
@@ -44,12 +56,15 @@ def rtl_copy(src: Path, dst: Path) -> dict[str, str]:
 
 
 def bench(top: str, plist: list[tuple[str, str, int]], vectors: int = VECTORS,
-          seed: int = SEED) -> str:
-    ins = [(n, w) for d, n, w in plist if d == "input"]
+          seed: int = SEED, warmup: int = WARMUP) -> str:
+    clocked = any(d == "input" and n == CLOCK for d, n, _ in plist)
+    ins = [(n, w) for d, n, w in plist if d == "input" and not (clocked and n == CLOCK)]
     outs = [(n, w) for d, n, w in plist if d == "output"]
     decl = [f"  reg [{w - 1}:0] {n};" for n, w in ins]
     decl += [f"  wire [{w - 1}:0] {n}_g, {n}_r;" for n, w in outs]
-    conn_in = [f".{n}({n})" for n, _ in ins]
+    if clocked:
+        decl.append(f"  reg {CLOCK} = 1'b0;")
+    conn_in = [f".{n}({n})" for n, _ in ins] + ([f".{CLOCK}({CLOCK})"] if clocked else [])
     gate = ", ".join(conn_in + [f".{n}({n}_g)" for n, _ in outs])
     ref = ", ".join(conn_in + [f".{n}({n}_r)" for n, _ in outs])
     drive = [f"      {n} = $random(seed);" for n, _ in ins]
@@ -65,6 +80,21 @@ def bench(top: str, plist: list[tuple[str, str, int]], vectors: int = VECTORS,
                "        1: b = b ^ (1 << ($unsigned($random(seed)) % $bits(b)));\n"
                "        default: c = c ^ (1 << ($unsigned($random(seed)) % $bits(c)));\n"
                "      endcase end\n")
+    if clocked:
+        # inputs change with clk low; the rising edge half a period later; compare half a
+        # period after the edge (clk high), then clk falls with the next vector's inputs
+        step = [f"      {CLOCK} = 1'b0;", *drive, tmr + f"      #{SETTLE_NS};",
+                f"      {CLOCK} = 1'b1;", f"      #{SETTLE_NS};"]
+        init = ["    // initialise through the data path: every input at 1 (equal copies, latch",
+                "    // enables open) clocked in, nothing compared",
+                f"    for (i = 0; i < {warmup}; i = i + 1) begin",
+                f"      {CLOCK} = 1'b0;",
+                *(f"      {n} = {{{w}{{1'b1}}}};" for n, w in ins),
+                f"      #{SETTLE_NS}; {CLOCK} = 1'b1; #{SETTLE_NS};",
+                "    end"]
+    else:
+        step = [*drive, tmr + f"      #{SETTLE_NS};"]
+        init = []
     return "\n".join([
         "`timescale 1ns/1ps",
         "module tb;",
@@ -73,10 +103,10 @@ def bench(top: str, plist: list[tuple[str, str, int]], vectors: int = VECTORS,
         f"  {top} u_gate ({gate});",
         f"  {top}_rtl u_rtl ({ref});",
         "  initial begin",
+        *init,
         f"    for (i = 0; i < {vectors}; i = i + 1) begin",
-        *drive,
-        tmr + f"      #{SETTLE_NS};",
-        f"      if ({got} !== {want}) begin",
+        *step,
+        f"      if ({got} !== {want} || ^{got} === 1'bx || ^{want} === 1'bx) begin",
         "        errors = errors + 1;",
         f'        if (errors == 1) $display("SLEWLAB_FIRST vector %0d gate %b rtl %b", i, {got}, {want});',
         "      end",
@@ -93,10 +123,10 @@ def cell_models() -> list[Path]:
 
 
 def simulate(netlist: Path, work: Path, top: str = "slewlab_block", rtl: Path = RTL,
-             vectors: int = VECTORS) -> SimResult:
+             vectors: int = VECTORS, warmup: int = WARMUP) -> SimResult:
     wd = clean_dir(work / "gatesim")
     rtl_copy(rtl, wd / "rtl.v")
-    (wd / "tb.v").write_text(bench(top, ports(netlist, top), vectors))
+    (wd / "tb.v").write_text(bench(top, ports(netlist, top), vectors, warmup=warmup))
     run(["iverilog", "-g2012", "-o", "tb.vvp", "-s", "tb", "tb.v", "rtl.v", str(netlist),
          *map(str, cell_models())], cwd=wd, timeout=300)
     out = run(["vvp", "-n", "tb.vvp"], cwd=wd, timeout=600)

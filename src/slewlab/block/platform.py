@@ -14,6 +14,13 @@ from .. import corners, paths, tech, template
 PLATFORM_DIR = paths.ROOT / "block" / "platform"
 VIEWS = paths.ROOT / "views"
 TT_LIB = VIEWS / f"slewlab__{corners.by_key('tt').name}.lib"   # the flow's timing corner
+TT_SEQ_LIB = VIEWS / f"slewlab_seq__{corners.by_key('tt').name}.lib"   # its latches and flip-flops
+
+
+def flow_libs() -> list[Path]:
+    """The Liberty the flow reads (synthesis, placement, CTS, repair): the tt corner's
+    combinational file and its sequential one when the library has sequential cells."""
+    return [TT_LIB] + ([TT_SEQ_LIB] if TT_SEQ_LIB.is_file() else [])
 
 
 def um(nm: float) -> str:
@@ -24,7 +31,10 @@ def flow_env(build: Path) -> dict[str, str]:
     """SLEWLAB_* variables that block/platform/config.mk and its Tcl read."""
     return {
         "SLEWLAB_ROOT": str(paths.ROOT),
-        "SLEWLAB_LIB": str(TT_LIB),
+        "SLEWLAB_LIB": " ".join(map(str, flow_libs())),
+        # cells in the Liberty without a layout (the sequential file characterises them
+        # on the schematic): never picked by synthesis, CTS or repair
+        "SLEWLAB_DONT_USE": " ".join(paths.LAYOUT_PENDING),
         "SLEWLAB_GDS": " ".join(str(paths.BUILD / "cells" / n / f"{n}.gds")
                                 for n in paths.cell_names()),
         "SLEWLAB_LYT": str(write_lyt(build / "slewlab.lyt")),

@@ -2,7 +2,11 @@
 with the OpenRCX parasitics (SPEF) of the routed wires.
 
 Corners are the Liberty files found at run time (views/slewlab__<corner>.lib), so
-a corner added to views/ is timed without a code change.
+a corner added to views/ is timed without a code change. Each corner also reads the
+sequential Liberty of the same corner (views/slewlab_seq__<corner>.lib, the latches and
+flip-flops); a corner without it while another corner has one is an error, and a cell of
+the netlist that no Liberty read defines fails the corner (OpenSTA would make it a black
+box and time nothing through it).
 """
 from __future__ import annotations
 
@@ -11,6 +15,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Sequence
 
 from ..verify.tools import ToolError, clean_dir, run
 from . import platform
@@ -29,11 +34,18 @@ class Corner:
     unannotated: int    # nets the SPEF did not cover
 
 
-def slewlab_libs(views: Path = platform.VIEWS) -> dict[str, Path]:
-    libs = {p.stem.split("__", 1)[1]: p for p in sorted(views.glob("slewlab__*.lib"))}
-    if not libs:
+def slewlab_libs(views: Path = platform.VIEWS) -> dict[str, tuple[Path, ...]]:
+    """Per corner: the combinational Liberty and the sequential one of the same corner."""
+    comb = {p.stem.split("__", 1)[1]: p for p in sorted(views.glob("slewlab__*.lib"))}
+    if not comb:
         raise ToolError(f"no Liberty views/slewlab__*.lib in {views}")
-    return libs
+    seq = {c: views / f"slewlab_seq__{c}.lib" for c in comb}
+    have = [c for c, p in seq.items() if p.is_file()]
+    missing = [c for c, p in seq.items() if not p.is_file()]
+    if have and missing:
+        raise ToolError(f"no sequential Liberty {seq[missing[0]].name} for corner "
+                        f"{missing[0]} (the other corners have theirs)")
+    return {c: (p, seq[c]) if c in have else (p,) for c, p in comb.items()}
 
 
 def kit_libs(corners: list[str]) -> dict[str, Path]:
@@ -46,9 +58,14 @@ def kit_libs(corners: list[str]) -> dict[str, Path]:
             if (d / f"sky130_fd_sc_hd__{c}.lib").is_file()}
 
 
-def _script(lib: Path, netlist: Path, spef: Path, sdc: Path, top: str) -> str:
+def _lib_list(lib: Path | Sequence[Path]) -> list[Path]:
+    return [lib] if isinstance(lib, Path) else list(lib)
+
+
+def _script(lib: Path | Sequence[Path], netlist: Path, spef: Path, sdc: Path,
+            top: str) -> str:
     return "\n".join([
-        f"read_liberty {{{lib}}}",
+        *(f"read_liberty {{{p}}}" for p in _lib_list(lib)),
         f"read_verilog {{{netlist}}}",
         f"link_design {top}",
         f"read_spef {{{spef}}}",
@@ -87,7 +104,7 @@ def _unannotated(out: str) -> int:
     return sum(map(int, found))
 
 
-def corner(name: str, lib: Path, netlist: Path, spef: Path, sdc: Path, work: Path,
+def corner(name: str, lib: Path | Sequence[Path], netlist: Path, spef: Path, sdc: Path, work: Path,
            top: str) -> Corner:
     wd = clean_dir(work / f"sta_{name}")
     (wd / "sta.tcl").write_text(_script(lib, netlist, spef, sdc, top))
@@ -96,11 +113,14 @@ def corner(name: str, lib: Path, netlist: Path, spef: Path, sdc: Path, work: Pat
     bad = [ln for ln in out.splitlines() if ln.startswith(("Error", "Warning: ", "[ERROR"))]
     if any(ln.startswith(("Error", "[ERROR")) for ln in bad):
         raise ToolError(f"OpenSTA {name}: {bad[0]}")
+    unknown = re.findall(r"module (\S+) not found", out)
+    if unknown:
+        raise ToolError(f"OpenSTA {name}: no Liberty read defines {', '.join(sorted(set(unknown)))}")
     return Corner(name, _value(out, "SLEWLAB_SETUP"), _value(out, "SLEWLAB_HOLD"),
                   _value(out, "SLEWLAB_TNS"), _power(out), _unannotated(out))
 
 
-def all_corners(libs: dict[str, Path], netlist: Path, spef: Path, sdc: Path, work: Path,
+def all_corners(libs: dict[str, Path | Sequence[Path]], netlist: Path, spef: Path, sdc: Path, work: Path,
                 top: str, jobs: int = 2) -> dict[str, Corner]:
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         futs = {c: ex.submit(corner, c, p, netlist, spef, sdc, work, top) for c, p in libs.items()}
