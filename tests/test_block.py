@@ -146,6 +146,16 @@ def test_gate_sim_catches_two_swapped_nets(block, tmp_path):
     assert sim.vectors == gatesim.VECTORS and sim.mismatches > 0
 
 
+def test_gate_sim_counts_an_x_on_both_sides(block, tmp_path):
+    """Without the warm-up cycles the latch (and, before its first edge, every flip-flop)
+    holds X in both netlists: equal X's must count as mismatches, not as a match."""
+    _, folder = block
+    sim = gatesim.simulate(_results(folder) / "6_final.v", tmp_path, warmup=0)
+    assert sim.vectors == gatesim.VECTORS and sim.mismatches > 0
+    gate, rtl = sim.first.split(" gate ")[1].split(" rtl ")
+    assert "x" in gate and "x" in rtl, sim.first
+
+
 def test_sta_catches_a_short_clock_and_missing_parasitics(block, tmp_path):
     _, folder = block
     r = _results(folder)
