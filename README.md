@@ -62,7 +62,8 @@ too (below). The voter is built, verified (DRC, LVS, extracted simulation at eve
 and in the LEF and the Liberty at every corner (its R+C extraction, 763 R and 54 devices,
 takes about 320 s a corner on one core with the KLU solver; profile in
 `docs/voter_liberty_profile.md`). The block uses every cell that has Liberty at every corner
-(`block.checks.block_cells`: the voter on `vote_out`; not yet the latches). `slewlab_dlat_1`
+(`block.checks.block_cells`: the voter on `vote_out`; the built latch and flip-flop once
+`views/slewlab_seq__<corner>.lib` has them at every corner). `slewlab_dlat_1`
 (the ordinary latch of lab 5) is generated like the logic cells.
 
 Sources whose cells are not yet built wait in `paths.LAYOUT_PENDING`: `slewlab_dicelat_1`,
@@ -140,18 +141,20 @@ its gap. The full tool set named by the issues was available; nothing was substi
 
 ## The block: every cell placed and routed (`slewlab block`, `make block`)
 
-`block/rtl/slewlab_block.v` is a triple-redundant 16-bit word and its voter (majority and
-disagreement flag) plus a drive ladder through every buffer and inverter strength, nand2_2,
-nor2_2 and the tie cells (instances `keep_*`, kept through synthesis and repair). Lab cells
-join in a few lines (see the RTL's header: MAJ3 instances for the voter, voted flip-flops for
-a TMR register; the bench clocks `clk` once the block has it).
+`block/rtl/slewlab_block.v` is a triple-redundant 16-bit register (each copy in its own
+`slewlab_dff_1` flip-flops on `clk`, 48 kept instances: Yosys merges identical registers) and
+its voter (majority and disagreement flag; the flag also through a `slewlab_dlat_1` latch,
+transparent while `err_en` = 1, on `err_q`) plus a drive ladder through every buffer and
+inverter strength, nand2_2, nor2_2 and the tie cells (instances `keep_*`, kept through
+synthesis and repair).
 
 - Platform: OpenROAD-flow-scripts at `$FLOW_HOME` with `PLATFORM_DIR=block/platform`
   (config.mk, PDN, tracks, taps). ORFS rather than a plain openroad script because the
   issue compares with the kit's sky130hd platform "through the same flow": both columns of
   the report then come from the same scripts, stage by stage. The platform reads the kit's
   tech LEF (`sky130_fd_sc_hd__nom.tlef`) from `$PDK_ROOT`, `views/slewlab.lef` (SITE
-  `slewlab_tall`), the tt Liberty, and every template number (rail width, row height,
+  `slewlab_tall`), the tt Liberty (combinational and sequential; the layout-pending cells of
+  the sequential file are DONT_USE), CTS on the library's buffers, and every template number (rail width, row height,
   met1/met2 tracks, tap pitch) from `template.py` through `SLEWLAB_*` variables set by
   `src/slewlab/block/platform.py`, which also writes the KLayout layer map for the GDS merge
   from `tech.py`. Taps: our own `tapcell.tcl` puts one in every row at the template's tap
@@ -162,8 +165,11 @@ a TMR register; the bench clocks `clk` once the block has it).
   the drawing datatype): Magic drc(full) flattened, the kit's KLayout deck (feol, beol,
   offgrid), netgen LVS of the Magic extraction against `write_verilog -include_pwr_gnd` read
   on top of the cells' hand schematics (tap and fill ignored by name). OpenSTA at every
-  `views/slewlab__*.lib` with the OpenRCX SPEF, setup and hold (IO paths on a virtual clock
-  today). Icarus: routed netlist with `cells/*/*.v` against the RTL, 4000 vectors.
+  `views/slewlab__*.lib` with the matching `slewlab_seq__*.lib` and the OpenRCX SPEF, setup
+  and hold on the `clk` port. Icarus: routed netlist with `cells/*/*.v` against the RTL, 4000
+  clock cycles compared after each rising edge; the registers and the latch are initialised
+  through the data path (two uncompared cycles with every input at 1), and an X on either
+  side counts as a mismatch.
 - The same RTL on sky130hd (`block/designs/sky130hd.mk`, kept cells mapped to the kit cells
   of the same function and drive): `block/report.md` (`slewlab block --write-report`).
 - Tests (`tests/test_block.py`) assert 0 route violations, 0 Magic and 0 KLayout errors, LVS
