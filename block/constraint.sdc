@@ -1,7 +1,6 @@
 # slewlab_block timing: the same constraints on the slewlab platform and on sky130hd.
-# Today the block is combinational: a virtual clock times the input-to-output paths
-# (setup and hold through the input and output delays). Once the block has registers
-# the clock is on its `clk` port.
+# The clock is on the `clk` port (a virtual clock if the block has none: then the
+# input-to-output paths are timed through the input and output delays).
 set period 3.0
 set io_pct 0.2
 if {[llength [get_ports -quiet clk]]} {
@@ -9,5 +8,22 @@ if {[llength [get_ports -quiet clk]]} {
 } else {
   create_clock -name clk -period $period
 }
+# err_en opens the error latch (slewlab_dlat_1 GATE): a strobe high in the second half of
+# the clock period, declared as a clock so that the latch is timed: its D (the flag, from
+# the flip-flops) against the closing edge at the clock's rising edge, setup and hold (the
+# next flag must not race through), and its Q to err_q, an output of the strobe's domain.
+# As a plain input the latch would be an unclocked register and its paths unconstrained.
+set strobe [get_ports -quiet err_en]
+if {[llength $strobe]} {
+  create_clock -name err_en -period $period -waveform [list [expr {$period / 2}] $period] $strobe
+}
 set_input_delay [expr {$period * $io_pct}] -clock clk [all_inputs -no_clocks]
-set_output_delay [expr {$period * $io_pct}] -clock clk [all_outputs]
+set outs {}
+foreach p [all_outputs] {
+  if {[llength $strobe] && [get_full_name $p] eq "err_q"} {
+    set_output_delay [expr {$period * $io_pct}] -clock err_en $p
+  } else {
+    lappend outs $p
+  }
+}
+set_output_delay [expr {$period * $io_pct}] -clock clk $outs

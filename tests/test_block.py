@@ -61,6 +61,7 @@ def test_sta_setup_and_hold_at_every_corner(block):
     assert set(corners) == set(sta.slewlab_libs())
     for c in corners.values():
         assert c.unannotated == 0, c
+        assert c.untimed == 0, c
         assert c.setup_ns >= 0, c
         assert c.hold_ns >= 0, c
 
@@ -171,6 +172,21 @@ def test_sta_catches_a_short_clock_and_missing_parasitics(block, tmp_path):
     cut = sta.corner(lib[0], lib[1], r / "6_final.v", spef, r / "6_final.sdc",
                      tmp_path / "cut", TOP)
     assert cut.unannotated >= 3
+
+
+def test_sta_catches_an_unclocked_latch(block, tmp_path):
+    """Without the err_en clock the latch's enable is a plain input: the latch is an
+    unclocked register and err_q an unconstrained endpoint."""
+    _, folder = block
+    r = _results(folder)
+    sdc = tmp_path / "no_strobe.sdc"
+    text = (paths.ROOT / "block" / "constraint.sdc").read_text()
+    damaged = text.replace("set strobe [get_ports -quiet err_en]", "set strobe {}")
+    assert damaged != text
+    sdc.write_text(damaged)
+    lib = next(iter(sta.slewlab_libs().items()))
+    res = sta.corner(lib[0], lib[1], r / "6_final.v", r / "6_final.spef", sdc, tmp_path, TOP)
+    assert res.untimed > 0
 
 
 def test_cell_and_tap_checks_catch_damage(block, tmp_path):

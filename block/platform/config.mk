@@ -37,8 +37,11 @@ export PLACE_DENSITY ?= 0.60
 
 export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3
-# the clock tree is built from the library's own buffers
+# the clock tree is built from the library's own buffers; no dummy loads (CTS's balancing
+# buffers with an unconnected output: a driver without a net, that no SPEF annotates)
 export CTS_BUF_LIST ?= slewlab_buf_1 slewlab_buf_2 slewlab_buf_4 slewlab_buf_8
+export CTS_ARGS ?= -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+  -buf_list {$(CTS_BUF_LIST)}
 export MAX_ROUTING_LAYER ?= met5
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 # same metal stack as the kit's sky130hd platform: its RC tables and RCX rules apply

@@ -132,9 +132,10 @@ def failures(r: BlockResult) -> list[str]:
     if not r.lvs.passed:
         out.append("LVS: " + "; ".join(r.lvs.reasons))
     for c in r.ours.corners.values():
-        if c.setup_ns < 0 or c.hold_ns < 0 or c.unannotated:
+        if c.setup_ns < 0 or c.hold_ns < 0 or c.unannotated or c.untimed:
             out.append(f"STA {c.name}: setup {c.setup_ns:.3f} hold {c.hold_ns:.3f} ns, "
-                       f"{c.unannotated} nets without parasitics")
+                       f"{c.unannotated} nets without parasitics, {c.untimed} untimed "
+                       "register pins or endpoints")
     if not r.sim.passed:
         out.append(f"gate-level sim: {r.sim.mismatches}/{r.sim.vectors} vectors differ "
                    f"{r.sim.first}")

@@ -32,6 +32,7 @@ class Corner:
     tns_ns: float
     power_w: float      # total power (default activity), reported at every corner
     unannotated: int    # nets the SPEF did not cover
+    untimed: int        # unclocked register/latch pins and unconstrained endpoints
 
 
 def slewlab_libs(views: Path = platform.VIEWS) -> dict[str, tuple[Path, ...]]:
@@ -72,6 +73,8 @@ def _script(lib: Path | Sequence[Path], netlist: Path, spef: Path, sdc: Path,
         f"read_sdc {{{sdc}}}",
         # a SPEF that misses nets would time them with no wire load
         "report_parasitic_annotation",
+        # a latch or flip-flop without a clock, an endpoint no constraint reaches: untimed
+        "check_setup -verbose -no_clock -unconstrained_endpoints",
         'puts "SLEWLAB_SETUP [sta::format_time [sta::worst_slack_cmd max] 6]"',
         'puts "SLEWLAB_HOLD [sta::format_time [sta::worst_slack_cmd min] 6]"',
         'puts "SLEWLAB_TNS [sta::format_time [sta::total_negative_slack_cmd max] 6]"',
@@ -104,6 +107,13 @@ def _unannotated(out: str) -> int:
     return sum(map(int, found))
 
 
+def _untimed(out: str) -> int:
+    """Unclocked register/latch pins and unconstrained endpoints (check_setup)."""
+    return sum(int(n) for n in re.findall(
+        r"There (?:is|are) (\d+) (?:unclocked register/latch pins?|unconstrained endpoints?)",
+        out))
+
+
 def corner(name: str, lib: Path | Sequence[Path], netlist: Path, spef: Path, sdc: Path, work: Path,
            top: str) -> Corner:
     wd = clean_dir(work / f"sta_{name}")
@@ -117,7 +127,8 @@ def corner(name: str, lib: Path | Sequence[Path], netlist: Path, spef: Path, sdc
     if unknown:
         raise ToolError(f"OpenSTA {name}: no Liberty read defines {', '.join(sorted(set(unknown)))}")
     return Corner(name, _value(out, "SLEWLAB_SETUP"), _value(out, "SLEWLAB_HOLD"),
-                  _value(out, "SLEWLAB_TNS"), _power(out), _unannotated(out))
+                  _value(out, "SLEWLAB_TNS"), _power(out), _unannotated(out),
+                  _untimed(out))
 
 
 def all_corners(libs: dict[str, Path | Sequence[Path]], netlist: Path, spef: Path, sdc: Path, work: Path,
