@@ -3,7 +3,9 @@ against the RTL, on the same vectors, every output compared with !== and an X on
 side counted as a mismatch (two X's would otherwise compare equal).
 
 A block with a `clk` port is clocked: each vector drives the other inputs with clk low,
-raises clk half a period later and compares the outputs half a period after the edge.
+raises clk half a period later and compares the outputs half a period after the edge. A
+strobe input (STROBES: err_en, the error latch's enable, a clock high in the second half
+of the period in constraint.sdc) is driven likewise and dropped just before the edge.
 Registers and latches start at X in both netlists; they are initialised through the data
 path: WARMUP clock cycles with every input at 1 (equal copies, latch enables open) load
 every flip-flop and latch before the first compared vector. Nothing
@@ -25,6 +27,10 @@ SETTLE_NS = 5          # per vector (per half clock period when clocked); far ab
 VECTORS = 4000
 WARMUP = 2             # clock cycles before the first compared vector (clocked blocks)
 CLOCK = "clk"
+# strobes (constraint.sdc: clocks high in the second half of the period): driven with the
+# other inputs while clk is low and dropped STROBE_LEAD_NS before the rising edge
+STROBES = ("err_en",)
+STROBE_LEAD_NS = 0.5
 SEED = 1
 
 
@@ -83,14 +89,18 @@ def bench(top: str, plist: list[tuple[str, str, int]], vectors: int = VECTORS,
     if clocked:
         # inputs change with clk low; the rising edge half a period later; compare half a
         # period after the edge (clk high), then clk falls with the next vector's inputs
-        step = [f"      {CLOCK} = 1'b0;", *drive, tmr + f"      #{SETTLE_NS};",
+        strobes = [n for n, _ in ins if n in STROBES]
+        close = ([f"      #{SETTLE_NS - STROBE_LEAD_NS};",
+                  *(f"      {n} = 1'b0;" for n in strobes), f"      #{STROBE_LEAD_NS};"]
+                 if strobes else [f"      #{SETTLE_NS};"])
+        step = [f"      {CLOCK} = 1'b0;", *drive, tmr.rstrip("\n"), *close,
                 f"      {CLOCK} = 1'b1;", f"      #{SETTLE_NS};"]
         init = ["    // initialise through the data path: every input at 1 (equal copies, latch",
                 "    // enables open) clocked in, nothing compared",
                 f"    for (i = 0; i < {warmup}; i = i + 1) begin",
                 f"      {CLOCK} = 1'b0;",
                 *(f"      {n} = {{{w}{{1'b1}}}};" for n, w in ins),
-                f"      #{SETTLE_NS}; {CLOCK} = 1'b1; #{SETTLE_NS};",
+                *close, f"      {CLOCK} = 1'b1; #{SETTLE_NS};",
                 "    end"]
     else:
         step = [*drive, tmr + f"      #{SETTLE_NS};"]
