@@ -166,7 +166,9 @@ synthesis and repair).
   offgrid), netgen LVS of the Magic extraction against `write_verilog -include_pwr_gnd` read
   on top of the cells' hand schematics (tap and fill ignored by name). OpenSTA at every
   `views/slewlab__*.lib` with the matching `slewlab_seq__*.lib` and the OpenRCX SPEF, setup
-  and hold on the `clk` port. Icarus: routed netlist with `cells/*/*.v` against the RTL, 4000
+  and hold on the `clk` port and the latch's strobe `err_en` (a clock high in the second
+  half of the period; `check_setup`: no unclocked register pin, no unconstrained endpoint;
+  setup repaired at tt with a 0.25 ns margin so that ss meets it). Icarus: routed netlist with `cells/*/*.v` against the RTL, 4000
   clock cycles compared after each rising edge; the registers and the latch are initialised
   through the data path (two uncompared cycles with every input at 1), and an X on either
   side counts as a mismatch.
@@ -175,8 +177,10 @@ synthesis and repair).
 - Tests (`tests/test_block.py`) assert 0 route violations, 0 Magic and 0 KLayout errors, LVS
   match, setup and hold >= 0 at every corner, 0 simulation mismatches, every cell used, taps
   within the pitch; damaged: a met1 spacing error in a cell (Magic and KLayout), two nets
-  swapped in the routed netlist (LVS, simulation), a 0.5 ns clock and a SPEF missing nets
-  (STA), a missing cell and a missing tap.
+  swapped in the routed netlist (LVS, simulation), registers left at X by a bench without
+  warm-up (simulation: an X on both sides is a mismatch), a 0.5 ns clock, a SPEF missing nets
+  and the latch's strobe clock removed (STA: unclocked latch, unconstrained endpoint), a
+  missing cell and a missing tap.
 - Time (machine shared with other jobs, load average 20-60 on 8 cores during the runs):
   `slewlab block` pinned to 2 cores (`taskset -c 4,5`, `-j 2`) 2.7 min, both platforms;
   `pytest -n 3 tests/test_block.py` on the same 2 cores 3.1-4.0 min (flow once, then the
