@@ -4,8 +4,8 @@ side counted as a mismatch (two X's would otherwise compare equal).
 
 A block with a `clk` port is clocked: each vector drives the other inputs with clk low,
 raises clk half a period later and compares the outputs half a period after the edge. A
-strobe input (STROBES: err_en, the error latch's enable, a clock high in the second half
-of the period in constraint.sdc) is driven likewise and dropped just before the edge.
+strobe input (STROBES: err_en, the error latch's enable, a clock high in the last third of
+the period in constraint.sdc) is driven likewise and dropped just before the edge.
 Registers and latches start at X in both netlists; they are initialised through the data
 path: WARMUP clock cycles with every input at 1 (equal copies, latch enables open) load
 every flip-flop and latch before the first compared vector. Nothing
@@ -27,8 +27,9 @@ SETTLE_NS = 5          # per vector (per half clock period when clocked); far ab
 VECTORS = 4000
 WARMUP = 2             # clock cycles before the first compared vector (clocked blocks)
 CLOCK = "clk"
-# strobes (constraint.sdc: clocks high in the second half of the period): driven with the
-# other inputs while clk is low and dropped STROBE_LEAD_NS before the rising edge
+# strobes (constraint.sdc: clocks high in the last third of the period, falling with clk's
+# rising edge): driven with the other inputs while clk is low (a latch then opens while
+# its D is already stable) and dropped STROBE_LEAD_NS before the rising edge
 STROBES = ("err_en",)
 STROBE_LEAD_NS = 0.5
 SEED = 1

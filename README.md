@@ -166,8 +166,8 @@ synthesis and repair).
   offgrid), netgen LVS of the Magic extraction against `write_verilog -include_pwr_gnd` read
   on top of the cells' hand schematics (tap and fill ignored by name). OpenSTA at every
   `views/slewlab__*.lib` with the matching `slewlab_seq__*.lib` and the OpenRCX SPEF, setup
-  and hold on the `clk` port and the latch's strobe `err_en` (a clock high in the second
-  half of the period; `check_setup`: no unclocked register pin, no unconstrained endpoint;
+  and hold on the `clk` port and the latch's strobe `err_en` (a clock high in the last
+  third of the period; `check_setup`: no unclocked register pin, no unconstrained endpoint;
   setup repaired at tt with a 0.25 ns margin so that ss meets it). Icarus: routed netlist with `cells/*/*.v` against the RTL, 4000
   clock cycles compared after each rising edge; the registers and the latch are initialised
   through the data path (two uncompared cycles with every input at 1), and an X on either
