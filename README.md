@@ -168,7 +168,8 @@ synthesis and repair).
   `views/slewlab__*.lib` with the matching `slewlab_seq__*.lib` and the OpenRCX SPEF, setup
   and hold on the `clk` port and the latch's strobe `err_en` (a clock high in the last
   third of the period; `check_setup`: no unclocked register pin, no unconstrained endpoint;
-  setup repaired at tt with a 0.25 ns margin so that ss meets it). Icarus: routed netlist with `cells/*/*.v` against the RTL, 4000
+  setup repaired at tt with a 0.25 ns margin so that ss meets it). Icarus: routed netlist
+  with `cells/*/*.v` against the RTL, 4000
   clock cycles compared after each rising edge; the registers and the latch are initialised
   through the data path (two uncompared cycles with every input at 1), and an X on either
   side counts as a mismatch.
