@@ -14,9 +14,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from slewlab import paths, tech
+from slewlab import corners, paths, tech
 from slewlab import template as T
 from slewlab.block import checks, flow, gatesim, orfs, signoff, sta
+from slewlab.verify.tools import ToolError
 
 from conftest import built_gds, once_per_session
 
@@ -73,6 +74,24 @@ def test_gate_level_sim_matches_rtl(block):
 
 def test_every_library_cell_is_in_the_block(block):
     assert checks.unused(block[0].cells) == []
+
+
+def test_block_cells_include_the_built_sequential_cells(tmp_path):
+    """dlat_1 and dff_1 are block cells when every corner's sequential Liberty has them;
+    a corner without its file (or a cell missing from it) takes them out, and a cell whose
+    layout is pending is never one."""
+    cells = checks.block_cells()
+    assert {"slewlab_dff_1", "slewlab_dlat_1"} <= set(cells)
+    assert not set(paths.LAYOUT_PENDING) & set(cells)
+    views = paths.ROOT / "views"
+    libs = sorted(views.glob("slewlab_seq__*.lib"))
+    assert len(libs) == len(corners.CORNERS)
+    for lib in libs[1:]:
+        (tmp_path / lib.name).write_text(lib.read_text())
+    assert checks.seq_cells(tmp_path) == []
+    (tmp_path / libs[0].name).write_text(
+        libs[0].read_text().replace('cell ("slewlab_dlat_1")', 'cell ("slewlab_dlat_x")'))
+    assert checks.seq_cells(tmp_path) == ["slewlab_dff_1"]
 
 
 def test_taps_within_template_pitch(block):
@@ -187,6 +206,18 @@ def test_sta_catches_an_unclocked_latch(block, tmp_path):
     lib = next(iter(sta.slewlab_libs().items()))
     res = sta.corner(lib[0], lib[1], r / "6_final.v", r / "6_final.spef", sdc, tmp_path, TOP)
     assert res.untimed > 0
+
+
+def test_sta_fails_without_the_sequential_liberty(block, tmp_path):
+    """A corner timed on the combinational Liberty alone has no flip-flop or latch: the
+    netlist's sequential cells are not defined, and the corner fails (no black boxes)."""
+    _, folder = block
+    r = _results(folder)
+    name, libs = next(iter(sta.slewlab_libs().items()))
+    assert len(libs) == 2 and "slewlab_seq__" in libs[1].name
+    with pytest.raises(ToolError, match="slewlab_dff_1"):
+        sta.corner(name, libs[:1], r / "6_final.v", r / "6_final.spef", r / "6_final.sdc",
+                   tmp_path, TOP)
 
 
 def test_cell_and_tap_checks_catch_damage(block, tmp_path):
