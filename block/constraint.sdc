@@ -10,12 +10,12 @@ if {[llength [get_ports -quiet clk]]} {
 }
 # err_en opens the error latch (slewlab_dlat_1 GATE): a strobe high in the last third of
 # the clock period, declared as a clock so that the latch is timed: its D (the flag, from
-# the flip-flops) against the strobe (setup; time borrowed at the slow corner), and the
+# a flip-flop) against the strobe (setup), and the
 # closing edge at the clock's rising edge (hold: the next flag must not race through), its
 # Q to err_q, an output of the strobe's domain. As a plain input the latch would be an
-# unclocked register and its paths unconstrained. The strobe opens after the flag settles
-# at tt with the flow's setup margin (common.mk), so that repair does not see a latch
-# borrowing time at the flow's corner as a path to fix.
+# unclocked register and its paths unconstrained. The strobe opens late enough that the
+# latch does not borrow time at the flow's corner (repair, common.mk, took a borrowing
+# latch's zero slack below its margin for a path to fix and lengthened it).
 set strobe [get_ports -quiet err_en]
 if {[llength $strobe]} {
   create_clock -name err_en -period $period -waveform [list [expr {$period * 2 / 3.0}] $period] $strobe

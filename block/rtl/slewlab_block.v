@@ -3,9 +3,12 @@
 // a, b, c are three copies of one WIDTH-bit word, each copy registered on the rising
 // edge of clk in its own slewlab_dff_1 flip-flops (a TMR register: the instances are
 // kept, because Yosys merges identical registers even with keep on a reg). y is the
-// bitwise majority of the registered copies, err flags any registered copy that
-// disagrees with the vote. err_q is err through a slewlab_dlat_1 transparent while
-// err_en = 1: it follows the flag, and err_en = 0 freezes the last flag for a reader.
+// bitwise majority of the registered copies. err flags a registered copy that disagreed
+// with the vote, one cycle later: the 48-input disagreement is registered in its own
+// slewlab_dff_1 (the flip-flop's clock-to-Q and the clock tree leave too little of the
+// period for the whole disagreement tree before an output). err_q is err through a
+// slewlab_dlat_1 transparent while err_en = 1: it follows the flag, and err_en = 0
+// freezes the last flag for a reader.
 // The drive ladder passes y[0] through every buffer and inverter strength (synthesis
 // would pick only the cells it needs, so these are instantiated and kept); nand2_2 /
 // nor2_2 and the tie cells are instantiated for the same reason.
@@ -19,7 +22,7 @@ module slewlab_block #(parameter WIDTH = 16) (
   input  [WIDTH-1:0] a, b, c,   // the three copies, registered on the rising edge of clk
   input              err_en,    // err_q follows err while 1, holds while 0 (dlat_1 GATE)
   output [WIDTH-1:0] y,
-  output             err,
+  output             err,       // the disagreement of the copies held one cycle earlier
   output             err_q,     // err through the latch
   output             buf_out,   // y[0] through buf_1 -> buf_2 -> buf_4 -> buf_8 -> buf_16
   output             inv_out,   // y[1] through inv_1 -> inv_2 -> inv_4 -> inv_8 -> inv_16 -> inv_32
@@ -30,6 +33,7 @@ module slewlab_block #(parameter WIDTH = 16) (
   output             zero       // tielo
 );
   wire [WIDTH-1:0] disagree, qa, qb, qc;
+  wire             any_disagree;
 
   genvar i;
   generate
@@ -46,7 +50,8 @@ module slewlab_block #(parameter WIDTH = 16) (
       slewlab_block_disagree dis (.a(qa[i]), .b(qb[i]), .c(qc[i]), .disagree(disagree[i]));
     end
   endgenerate
-  assign err = |disagree;
+  assign any_disagree = |disagree;
+  (* keep *) slewlab_dff_1 keep_dff_err (.CLK(clk), .D(any_disagree), .Q(err));
   (* keep *) slewlab_dlat_1 keep_dlat (.D(err), .GATE(err_en), .Q(err_q));
 
   wire b1, b2, b4, b8, i1, i2, i4, i8, i16;

@@ -25,7 +25,8 @@ RTL = paths.ROOT / "block" / "rtl" / "slewlab_block.v"
 SETTLE_NS = 5          # per vector (per half clock period when clocked); far above any
                        # path of the block (clock period 3 ns)
 VECTORS = 4000
-WARMUP = 2             # clock cycles before the first compared vector (clocked blocks)
+WARMUP = 3             # clock cycles before the first compared vector (clocked blocks): the
+                       # deepest state is 3 stages from the inputs (copies, err, the latch)
 CLOCK = "clk"
 # strobes (constraint.sdc: clocks high in the last third of the period, falling with clk's
 # rising edge): driven with the other inputs while clk is low (a latch then opens while
