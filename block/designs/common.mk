@@ -14,4 +14,4 @@ export PRE_PDN_TCL = $(SLEWLAB_ROOT)/block/designs/touch.tcl
 export POST_PDN_TCL = $(SLEWLAB_ROOT)/block/designs/dont_touch.tcl
 # The flow times and repairs at the tt corner only; sign-off is at every corner and the
 # ss corner is the slow one: repair setup at tt to this margin (ns) so that ss meets it too.
-export SETUP_SLACK_MARGIN = 0.6
+export SETUP_SLACK_MARGIN = 0.25

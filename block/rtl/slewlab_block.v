@@ -24,7 +24,7 @@ module slewlab_block #(parameter WIDTH = 16) (
   output [WIDTH-1:0] y,
   output             err,       // the disagreement of the copies held one cycle earlier
   output             err_q,     // err through the latch
-  output             buf_out,   // y[0] through buf_1 -> buf_2 -> buf_4 -> buf_8 -> buf_16
+  output             buf_out,   // y[0], registered, through buf_1 -> buf_2 -> buf_4 -> buf_8 -> buf_16
   output             inv_out,   // y[1] through inv_1 -> inv_2 -> inv_4 -> inv_8 -> inv_16 -> inv_32
   output             nand_out,  // !(y[2] & err) on nand2_2
   output             nor_out,   // !(y[3] | err) on nor2_2
@@ -51,11 +51,16 @@ module slewlab_block #(parameter WIDTH = 16) (
     end
   endgenerate
   assign any_disagree = |disagree;
-  (* keep *) slewlab_dff_1 keep_dff_err (.CLK(clk), .D(any_disagree), .Q(err));
-  (* keep *) slewlab_dlat_1 keep_dlat (.D(err), .GATE(err_en), .Q(err_q));
+  // kept, but not named keep_*: the keep_* instances are dont_touch (designs/dont_touch.tcl)
+  // and CTS must connect these clock pins to its tree
+  (* keep *) slewlab_dff_1 seq_dff_err (.CLK(clk), .D(any_disagree), .Q(err));
+  (* keep *) slewlab_dlat_1 seq_dlat_err (.D(err), .GATE(err_en), .Q(err_q));
 
-  wire b1, b2, b4, b8, i1, i2, i4, i8, i16;
-  (* keep *) slewlab_buf_1 keep_buf_1 (.A(y[0]), .X(b1));
+  wire y0_r, b1, b2, b4, b8, i1, i2, i4, i8, i16;
+  // the buffer ladder starts from its own flip-flop (y[0] one cycle later): from the vote,
+  // flip-flop, voter and five kept buffers left the ss corner 0.07 ns short of the period
+  (* keep *) slewlab_dff_1 seq_dff_ladder (.CLK(clk), .D(y[0]), .Q(y0_r));
+  (* keep *) slewlab_buf_1 keep_buf_1 (.A(y0_r), .X(b1));
   (* keep *) slewlab_buf_2 keep_buf_2 (.A(b1), .X(b2));
   (* keep *) slewlab_buf_4 keep_buf_4 (.A(b2), .X(b4));
   (* keep *) slewlab_buf_8 keep_buf_8 (.A(b4), .X(b8));

@@ -144,7 +144,7 @@ its gap. The full tool set named by the issues was available; nothing was substi
 `block/rtl/slewlab_block.v` is a triple-redundant 16-bit register (each copy in its own
 `slewlab_dff_1` flip-flops on `clk`, 48 kept instances: Yosys merges identical registers) and
 its voter (majority, and the disagreement flag registered one cycle later in a 49th
-flip-flop and also through a `slewlab_dlat_1` latch, transparent while `err_en` = 1, on
+flip-flop; the buffer ladder from a 50th on y[0] and also through a `slewlab_dlat_1` latch, transparent while `err_en` = 1, on
 `err_q`) plus a drive ladder through every buffer and
 inverter strength, nand2_2, nor2_2 and the tie cells (instances `keep_*`, kept through
 synthesis and repair).
@@ -169,7 +169,7 @@ synthesis and repair).
   `views/slewlab__*.lib` with the matching `slewlab_seq__*.lib` and the OpenRCX SPEF, setup
   and hold on the `clk` port and the latch's strobe `err_en` (a clock high in the last
   third of the period; `check_setup`: no unclocked register pin, no unconstrained endpoint;
-  setup repaired at tt with a 0.6 ns margin so that ss meets it). Icarus: routed netlist
+  setup repaired at tt with a 0.25 ns margin). Icarus: routed netlist
   with `cells/*/*.v` against the RTL, 4000 clock cycles compared after each rising edge;
   the registers and the latch are initialised through the data path (three uncompared
   cycles with every input at 1: copies, registered flag, latch), and an X on either side
