@@ -144,10 +144,10 @@ its gap. The full tool set named by the issues was available; nothing was substi
 `block/rtl/slewlab_block.v` is a triple-redundant 16-bit register (each copy in its own
 `slewlab_dff_1` flip-flops on `clk`, 48 kept instances: Yosys merges identical registers) and
 its voter (majority, and the disagreement flag registered one cycle later in a 49th
-flip-flop; the buffer ladder from a 50th on y[0] and also through a `slewlab_dlat_1` latch, transparent while `err_en` = 1, on
-`err_q`) plus a drive ladder through every buffer and
-inverter strength, nand2_2, nor2_2 and the tie cells (instances `keep_*`, kept through
-synthesis and repair).
+flip-flop and also through a `slewlab_dlat_1` latch, transparent while `err_en` = 1, on
+`err_q`) plus a drive ladder through every buffer and inverter strength (the buffer ladder
+from a 50th flip-flop on y[0]), nand2_2, nor2_2 and the tie cells (instances `keep_*`, kept
+through synthesis and repair).
 
 - Platform: OpenROAD-flow-scripts at `$FLOW_HOME` with `PLATFORM_DIR=block/platform`
   (config.mk, PDN, tracks, taps). ORFS rather than a plain openroad script because the
