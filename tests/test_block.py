@@ -14,9 +14,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from slewlab import paths, tech
+from slewlab import corners, paths, tech
 from slewlab import template as T
 from slewlab.block import checks, flow, gatesim, orfs, signoff, sta
+from slewlab.verify.tools import ToolError
 
 from conftest import built_gds, once_per_session
 
@@ -61,6 +62,7 @@ def test_sta_setup_and_hold_at_every_corner(block):
     assert set(corners) == set(sta.slewlab_libs())
     for c in corners.values():
         assert c.unannotated == 0, c
+        assert c.untimed == 0, c
         assert c.setup_ns >= 0, c
         assert c.hold_ns >= 0, c
 
@@ -72,6 +74,24 @@ def test_gate_level_sim_matches_rtl(block):
 
 def test_every_library_cell_is_in_the_block(block):
     assert checks.unused(block[0].cells) == []
+
+
+def test_block_cells_include_the_built_sequential_cells(tmp_path):
+    """dlat_1 and dff_1 are block cells when every corner's sequential Liberty has them;
+    a corner without its file (or a cell missing from it) takes them out, and a cell whose
+    layout is pending is never one."""
+    cells = checks.block_cells()
+    assert {"slewlab_dff_1", "slewlab_dlat_1"} <= set(cells)
+    assert not set(paths.LAYOUT_PENDING) & set(cells)
+    views = paths.ROOT / "views"
+    libs = sorted(views.glob("slewlab_seq__*.lib"))
+    assert len(libs) == len(corners.CORNERS)
+    for lib in libs[1:]:
+        (tmp_path / lib.name).write_text(lib.read_text())
+    assert checks.seq_cells(tmp_path) == []
+    (tmp_path / libs[0].name).write_text(
+        libs[0].read_text().replace('cell ("slewlab_dlat_1")', 'cell ("slewlab_dlat_x")'))
+    assert checks.seq_cells(tmp_path) == ["slewlab_dff_1"]
 
 
 def test_taps_within_template_pitch(block):
@@ -146,6 +166,16 @@ def test_gate_sim_catches_two_swapped_nets(block, tmp_path):
     assert sim.vectors == gatesim.VECTORS and sim.mismatches > 0
 
 
+def test_gate_sim_counts_an_x_on_both_sides(block, tmp_path):
+    """Without the warm-up cycles the latch (and, before its first edge, every flip-flop)
+    holds X in both netlists: equal X's must count as mismatches, not as a match."""
+    _, folder = block
+    sim = gatesim.simulate(_results(folder) / "6_final.v", tmp_path, warmup=0)
+    assert sim.vectors == gatesim.VECTORS and sim.mismatches > 0
+    gate, rtl = sim.first.split(" gate ")[1].split(" rtl ")
+    assert "x" in gate and "x" in rtl, sim.first
+
+
 def test_sta_catches_a_short_clock_and_missing_parasitics(block, tmp_path):
     _, folder = block
     r = _results(folder)
@@ -161,6 +191,33 @@ def test_sta_catches_a_short_clock_and_missing_parasitics(block, tmp_path):
     cut = sta.corner(lib[0], lib[1], r / "6_final.v", spef, r / "6_final.sdc",
                      tmp_path / "cut", TOP)
     assert cut.unannotated >= 3
+
+
+def test_sta_catches_an_unclocked_latch(block, tmp_path):
+    """Without the err_en clock the latch's enable is a plain input: the latch is an
+    unclocked register and err_q an unconstrained endpoint."""
+    _, folder = block
+    r = _results(folder)
+    sdc = tmp_path / "no_strobe.sdc"
+    text = (paths.ROOT / "block" / "constraint.sdc").read_text()
+    damaged = text.replace("set strobe [get_ports -quiet err_en]", "set strobe {}")
+    assert damaged != text
+    sdc.write_text(damaged)
+    lib = next(iter(sta.slewlab_libs().items()))
+    res = sta.corner(lib[0], lib[1], r / "6_final.v", r / "6_final.spef", sdc, tmp_path, TOP)
+    assert res.untimed > 0
+
+
+def test_sta_fails_without_the_sequential_liberty(block, tmp_path):
+    """A corner timed on the combinational Liberty alone has no flip-flop or latch: the
+    netlist's sequential cells are not defined, and the corner fails (no black boxes)."""
+    _, folder = block
+    r = _results(folder)
+    name, libs = next(iter(sta.slewlab_libs().items()))
+    assert len(libs) == 2 and "slewlab_seq__" in libs[1].name
+    with pytest.raises(ToolError, match="slewlab_dff_1"):
+        sta.corner(name, libs[:1], r / "6_final.v", r / "6_final.spef", r / "6_final.sdc",
+                   tmp_path, TOP)
 
 
 def test_cell_and_tap_checks_catch_damage(block, tmp_path):
