@@ -68,6 +68,7 @@ def test_bad_seq_toml_is_one_line(tmp_path):
     for body, msg in (('kind = "fifo"', "kind must be"),
                       ('kind = "latch"\nclock = "G"\nactive = 1\ndata = "D"\noutput = "Q"\n[storage]\nM = "D?"', "storage"),
                       ('kind = "ff"\nclock = "C"\nactive = 1\ndata = "D"\noutput = "Q"\n[storage]\nM = "D"', "master"),
+                      ('kind = "latch"\nclock = "G"\nactive = 1\ndata = "D"\noutput = "Q"\nsettle_ns = 0\n[storage]\nM = "D"', "settle_ns"),
                       ("kind = [", "slewlab_x_1.seq.toml")):
         (d / "slewlab_x_1.seq.toml").write_text(body)
         with pytest.raises(S.SpecError, match=msg) as e:

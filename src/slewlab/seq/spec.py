@@ -34,6 +34,7 @@ class SeqSpec:
     subcells: list[str] = field(default_factory=list)
     folder: Path = paths.CELLS
     master: list[str] = field(default_factory=list)   # flip-flop: the master latch's nodes
+    settle_ns: float = 0.6    # window after an input edge for the output to settle (no load)
 
     def held(self, clock: int, d: int, q: int) -> dict[str, int]:
         """Level of every storage node in the static state (clock level, D, Q): a latch
@@ -89,9 +90,12 @@ def load(name: str, folder: Path = paths.CELLS) -> SeqSpec:
     master = list(d.get("master", []))
     if kind == "ff" and (not master or set(master) - set(storage)):
         raise SpecError(f"{where}: a flip-flop names its master latch's storage nodes (master = [...])")
+    settle = d.get("settle_ns", SeqSpec.settle_ns)
+    if not isinstance(settle, (int, float)) or isinstance(settle, bool) or not 0 < settle <= 10:
+        raise SpecError(f"{where}: settle_ns must be a number of ns in (0, 10]")
     return SeqSpec(name, kind, _need(d, "clock", where), active, _need(d, "data", where),
                    _need(d, "output", where), dict(storage), list(d.get("subcells", [])), Path(folder),
-                   master)
+                   master, float(settle))
 
 
 def ports(text: str, cell: str) -> list[str]:

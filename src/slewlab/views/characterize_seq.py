@@ -43,8 +43,9 @@ MPW_MIN_NS = 0.01             # pulse-width search from here
 SPLIT = 4                     # constraint searches per ngspice process group
 
 
-def settle(name: str, load_pf: float) -> float:
-    return 0.6 + 60.0 * load_pf / ch.drive(name)
+def settle(spec: S.SeqSpec, load_pf: float) -> float:
+    """Window after an input edge: the cell's own settling time (seq.toml settle_ns) and the load."""
+    return spec.settle_ns + 60.0 * load_pf / ch.drive(spec.name)
 
 
 def corners() -> list[str]:
@@ -68,7 +69,7 @@ class Plan:
 
 def clock_arc(spec: S.SeqSpec, key: str, slew: float, load: float) -> tuple[str, Run, list[EdgeMeas]]:
     """Output rises then falls, each on the clock's edge to 'on' (opening / capturing)."""
-    r, rd, st = ramp(slew), ramp(DATA_SLEW_NS), settle(spec.name, load)
+    r, rd, st = ramp(slew), ramp(DATA_SLEW_NS), settle(spec, load)
     on, off = _lv(spec, 1), _lv(spec, 0)
     t = r / 2 + 0.1
     if spec.kind == "ff":   # capture 0 first
@@ -96,7 +97,7 @@ def clock_arc(spec: S.SeqSpec, key: str, slew: float, load: float) -> tuple[str,
 
 def data_arc(spec: S.SeqSpec, key: str, slew: float, load: float) -> tuple[str, Run, list[EdgeMeas]]:
     """Latch open: D rises then falls, the output follows."""
-    r, st = ramp(slew), settle(spec.name, load)
+    r, st = ramp(slew), settle(spec, load)
     t, data, meas = r / 2 + 0.3, [], []
     for lv in (1, 0):
         data.append(Edge((t, 0), lv, slew))
@@ -109,7 +110,7 @@ def data_arc(spec: S.SeqSpec, key: str, slew: float, load: float) -> tuple[str, 
 def _ff_prefix(spec: S.SeqSpec, q0: int, cs: float) -> tuple[int, list[Edge], float]:
     """Flip-flop: one capture of q0 (D = q0 from the start). Start level, clock edges and the
     time after which D may move."""
-    rc, st = ramp(cs), settle(spec.name, CONS_LOAD_PF)
+    rc, st = ramp(cs), settle(spec, CONS_LOAD_PF)
     t1 = rc / 2 + 0.1
     t2 = t1 + rc + 0.4 + st
     return _lv(spec, 0), [Edge((t1, 0), _lv(spec, 1), cs), Edge((t2, 0), _lv(spec, 0), cs)], t2 + rc / 2 + 0.2
@@ -126,7 +127,7 @@ def x_range(cs: float, ds: float) -> tuple[float, float]:
 
 def setup_search(spec: S.SeqSpec, key: str, d_dir: str, cs: float, ds: float) -> Search:
     """x: from D's 50 % to the clock's 50 % (capturing / closing edge)."""
-    rc, rd, st = ramp(cs), ramp(ds), settle(spec.name, CONS_LOAD_PF)
+    rc, rd, st = ramp(cs), ramp(ds), settle(spec, CONS_LOAD_PF)
     new = 1 if d_dir == "rise" else 0
     lo, hi = x_range(cs, ds)
     if spec.kind == "ff":
@@ -146,7 +147,7 @@ def setup_search(spec: S.SeqSpec, key: str, d_dir: str, cs: float, ds: float) ->
 
 def hold_search(spec: S.SeqSpec, key: str, d_dir: str, cs: float, ds: float) -> Search:
     """x: from the clock's 50 % to D's 50 % (D leaves the captured value)."""
-    rc, rd, st = ramp(cs), ramp(ds), settle(spec.name, CONS_LOAD_PF)
+    rc, rd, st = ramp(cs), ramp(ds), settle(spec, CONS_LOAD_PF)
     new = 1 if d_dir == "rise" else 0
     old = 1 - new
     lo, hi = x_range(cs, ds)
@@ -171,7 +172,7 @@ def hold_search(spec: S.SeqSpec, key: str, d_dir: str, cs: float, ds: float) -> 
 def pulse_search(spec: S.SeqSpec, key: str, level: int, cs: float) -> Search:
     """Minimum width (50 %-50 %) of a clock pulse at `level` (1: active) that still moves
     the output from 0 to 1 (timing.Pulse: narrow pulses become triangles)."""
-    rc, st = ramp(cs), settle(spec.name, CONS_LOAD_PF)
+    rc, st = ramp(cs), settle(spec, CONS_LOAD_PF)
     lo, hi = MPW_MIN_NS, rc + 2.0
     on, off = _lv(spec, 1), _lv(spec, 0)
     if spec.kind == "ff":
@@ -200,7 +201,7 @@ def _toggle_runs(spec: S.SeqSpec, key: str, slew: float) -> list[tuple[str, Run,
     """Pin energy without an output change: the clock toggles with D = Q = 0; D toggles with
     the clock off (flip-flop: master open; latch: closed). Windows around the second pair
     of clock edges and around both D edges."""
-    r, st = ramp(slew), settle(spec.name, CONS_LOAD_PF)
+    r, st = ramp(slew), settle(spec, CONS_LOAD_PF)
     on, off = _lv(spec, 1), _lv(spec, 0)
     t = r / 2 + 0.1
     c0 = off if spec.kind == "ff" else on
