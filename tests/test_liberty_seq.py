@@ -154,3 +154,19 @@ def synthetic_char(name: str) -> cs.SeqChar:
                       {"rise": [0.01] * 7, "fall": [0.01] * 7}, {"rise": [0.0] * 7, "fall": [0.0] * 7},
                       {spec.clock: (0.002, 0.002), spec.data: (0.002, 0.002)},
                       {st: 0.05 for st in cs.leak_states(spec)})
+
+
+def test_one_cell_characterised_again_keeps_the_others():
+    """`slewlab liberty-seq CELL` rewrites that cell's group only: the committed file's
+    other cells stay as they were, and the new group replaces the old one."""
+    text = LS.lib_path("tt_025C_1v80").read_text()
+    assert LS.merged(text, text) == text
+    old = LS.cell_groups(text)
+    new_dl = old["slewlab_dlat_1"].replace("cell (\"slewlab_dlat_1\")", "cell (\"slewlab_dlat_1\")", 1) \
+        .replace("area :", "area : 99.5; /* was */ area_was :", 1)
+    head = text[:text.index("    cell (")]
+    one = head + new_dl + "\n}\n"
+    out = LS.cell_groups(LS.merged(text, one))
+    assert sorted(out) == sorted(old)
+    assert out["slewlab_dlat_1"] == new_dl != old["slewlab_dlat_1"]
+    assert all(out[n] == old[n] for n in old if n != "slewlab_dlat_1")

@@ -38,7 +38,8 @@ from . import characterize as ch
 CONS_IDX = (0, 3, 6)          # constraint axes: these points of the slew axis
 DATA_SLEW_NS = 0.05           # D slew in clock-to-Q and pulse-width runs
 CONS_LOAD_PF = 0.005          # output load in constraint and pulse-width runs
-X_SPAN_NS = 0.4               # setup/hold search: +-(this + 0.6 x both ramps)
+X_SPAN_NS = 0.4               # setup/hold search: +-(this + 0.6 x both ramps), scaled by the
+                              # cell's settle window against the plain cells' (a slower write)
 MPW_MIN_NS = 0.01             # pulse-width search from here
 SPLIT = 4                     # constraint searches per ngspice process group
 
@@ -120,8 +121,9 @@ def _edge_dir(level: int) -> str:
     return "rise" if level else "fall"
 
 
-def x_range(cs: float, ds: float) -> tuple[float, float]:
-    w = X_SPAN_NS + 0.6 * (ramp(cs) + ramp(ds))
+def x_range(spec: S.SeqSpec, cs: float, ds: float) -> tuple[float, float]:
+    # the reference run moves D this far before the closing edge: D to Q must finish in it
+    w = X_SPAN_NS * (spec.settle_ns / S.SeqSpec.settle_ns) + 0.6 * (ramp(cs) + ramp(ds))
     return -w, w
 
 
@@ -129,7 +131,7 @@ def setup_search(spec: S.SeqSpec, key: str, d_dir: str, cs: float, ds: float) ->
     """x: from D's 50 % to the clock's 50 % (capturing / closing edge)."""
     rc, rd, st = ramp(cs), ramp(ds), settle(spec, CONS_LOAD_PF)
     new = 1 if d_dir == "rise" else 0
-    lo, hi = x_range(cs, ds)
+    lo, hi = x_range(spec, cs, ds)
     if spec.kind == "ff":
         c0, clock, t_free = _ff_prefix(spec, 1 - new, cs)
         E = t_free + hi + rd / 2 + 0.1
@@ -150,7 +152,7 @@ def hold_search(spec: S.SeqSpec, key: str, d_dir: str, cs: float, ds: float) -> 
     rc, rd, st = ramp(cs), ramp(ds), settle(spec, CONS_LOAD_PF)
     new = 1 if d_dir == "rise" else 0
     old = 1 - new
-    lo, hi = x_range(cs, ds)
+    lo, hi = x_range(spec, cs, ds)
     if spec.kind == "ff":   # Q = new first, the edge captures old, then D returns to new
         c0, clock, t_free = _ff_prefix(spec, new, cs)
         t_d = t_free + rd / 2

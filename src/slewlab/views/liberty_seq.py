@@ -186,6 +186,30 @@ def library_text(corner: str, chars: dict[str, cs.SeqChar], areas: dict[str, flo
     return "\n".join(L) + "\n"
 
 
+def cell_groups(text: str) -> dict[str, str]:
+    """{cell: its whole `cell ("...") { ... }` group} of a Liberty text, by brace matching."""
+    out = {}
+    for m in re.finditer(r'^ *cell \("(\w+)"\) \{', text, re.M):
+        depth, i = 0, m.end() - 1
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+            if depth == 0:
+                break
+        out[m.group(1)] = text[m.start():i]
+    return out
+
+
+def merged(old: str, new: str) -> str:
+    """`new` (some cells characterised again) with the cells of `old` that it lacks, so
+    that characterising one cell keeps the others of the committed file."""
+    groups = {**cell_groups(old), **cell_groups(new)}
+    first = re.search(r'^ *cell \("', new, re.M)
+    head = new[:first.start()].rstrip() if first else new.rstrip()[:-1].rstrip()
+    body = "\n\n".join(groups[n] for n in sorted(groups))
+    return f"{head}\n\n{body}\n}}\n"
+
+
 def area_of(name: str) -> float | None:
     """The layout's area once it is built, else None (pending)."""
     try:
@@ -207,7 +231,9 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: 
     for corner, cc in chars.items():
         p = lib_path(corner, outdir)
         p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(library_text(corner, cc, areas))
+        text = library_text(corner, cc, areas)
+        subset = set(names) != set(S.seq_cells())
+        p.write_text(merged(p.read_text(), text) if subset and p.exists() else text)
         files.append(p)
     if all(lib_path(c, outdir).exists() for c in _written_corners()):
         apply_limits(outdir)
