@@ -56,8 +56,35 @@ def test_pair_distances(tmp_path):
     d, best = pairs_layout.distances(src, "toy", [("X0", "Y")])
     # X0's contacts at x 0.30..0.47 (y 0.3 and 3.3), Y's at x 3.30..3.47, y 0.3: 2.83 um apart
     assert d == {("X0", "Y"): 2.83} and best == pytest.approx(math.hypot(2.83, 2.83), abs=1e-3)
-    with pytest.raises(ValueError, match="no li1 shape"):
+    with pytest.raises(ValueError, match="no label GATE"):
         pairs_layout.distances(src, "toy", [("X0", "GATE")])
+
+
+def joined_toy(path):
+    """toy() with a third n+ contact (x 6.3) on an li1 island of its own, joined to Y's li1
+    through mcon, met1 and back: one label for the net, as an assembled cell draws it; and
+    a met2 bar across the met1 with no via (another net's wire: not joined)."""
+    toy(path)
+    lib = gdstk.read_gds(str(path))
+    c = next(c for c in lib.cells if c.name == "toy")
+    rect = lambda x0, y0, x1, y1, lay: c.add(gdstk.rectangle((x0, y0), (x1, y1), *lay))   # noqa: E731
+    rect(6, 0, 7, 1, tech.DIFF); rect(5.9, -0.1, 7.1, 1.1, tech.NSDM)
+    rect(6.3, 0.3, 6.47, 0.47, tech.LICON); rect(6.2, 0.2, 6.6, 1.6, tech.LI)
+    rect(3.2, 0.6, 3.6, 1.6, tech.LI)
+    rect(3.3, 1.3, 3.47, 1.47, tech.MCON); rect(6.3, 1.3, 6.47, 1.47, tech.MCON)
+    rect(3.2, 1.2, 6.6, 1.6, tech.MET1)
+    rect(4.5, -1, 4.8, 3, tech.MET2)
+    lib.write_gds(str(path))
+    return path
+
+
+def test_a_net_is_traced_through_met1_from_its_one_label(tmp_path):
+    from slewlab.seq import pairs_layout
+    src = joined_toy(tmp_path / "j.gds")
+    c = next(c for c in gdstk.read_gds(str(src)).cells if c.name == "toy")
+    assert len(pairs_layout.net_contacts(c, "Y")) == 2 and len(pairs_layout.net_contacts(c, "X0")) == 2
+    assert faults.cut_node_gds(src, "toy", "Y", tmp_path / "cut.gds") == 2
+    assert _licons(tmp_path / "cut.gds") == [(0.3, 0.3), (0.3, 3.3)]
 
 
 def test_sensitive_distances_take_the_rows_asked(tmp_path):

@@ -86,48 +86,60 @@ def _overlaps(p, q) -> bool:
     return bool(gdstk.boolean(p, q, "and"))
 
 
-def _li_joined(seed: list, every: list) -> list:
-    """The li1 shapes touching the seed shapes, directly or through one another (a drawn
-    node is many rectangles; its label sits in one of them)."""
-    def box(p):
-        (x0, y0), (x1, y1) = p.bounding_box()
-        return x0, y0, x1, y1
+def _box(p):
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return x0, y0, x1, y1
 
-    def touch(a, b):
-        return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
-    boxes = [box(p) for p in every]
-    seen = {i for i, p in enumerate(every) if any(p is q for q in seed)}
+
+def _touch(a, b) -> bool:
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
+
+
+# what conducts between the wiring layers: li1 -mcon- met1 -via1- met2
+_STACK = {"li": ("mcon",), "mcon": ("li", "m1"), "m1": ("mcon", "via1"),
+          "via1": ("m1", "m2"), "m2": ("via1",)}
+
+
+def net_li(c, net: str) -> list:
+    """Every li1 shape of net `net`: from the shapes under its labels, through li1, mcon,
+    met1, via1 and met2 (an assembled cell labels a net once, on one sub-cell's piece; its
+    drains in the other sub-cells join through the wires)."""
+    from .. import tech
+    layers = {"li": tech.LI, "mcon": tech.MCON, "m1": tech.MET1, "via1": tech.VIA1, "m2": tech.MET2}
+    shapes = [(k, p, _box(p)) for k, lay in layers.items() for p in c.polygons
+              if (p.layer, p.datatype) == lay]
+    pts = [(lab.origin, lab.layer) for lab in c.labels if lab.text == net]
+    if not pts:
+        raise ValueError(f"{c.name}: no label {net}")
+    seen = {i for i, (k, p, _) in enumerate(shapes) if k in ("li", "m1")
+            and any(layers[k][0] == lay and p.contain(q) for q, lay in pts)}
+    if not seen:
+        raise ValueError(f"{c.name}: label {net} is on no li1 or met1 shape")
     todo = list(seen)
     while todo:
         i = todo.pop()
-        for j, b in enumerate(boxes):
-            if j not in seen and touch(boxes[i], b):
+        ki, _, bi = shapes[i]
+        for j, (kj, _, bj) in enumerate(shapes):
+            if j not in seen and (kj == ki and ki in ("li", "m1", "m2") or kj in _STACK[ki]) \
+                    and _touch(bi, bj):
                 seen.add(j)
                 todo.append(j)
-    return [every[i] for i in sorted(seen)]
+    return [shapes[i][1] for i in sorted(seen) if shapes[i][0] == "li"]
 
 
 def cut_node_gds(src, cell: str, node: str, out) -> int:
     """Copy of the layout with the n-diffusion contacts of net `node` removed: the licons
-    under the li1 shape that carries the `node` label (and the li1 joined to it) and that
-    land on n+ diffusion (the node's nfet drains are cut off it, as cut_node does to the
+    under the net's li1 (net_li) that land on n+ diffusion (the node's nfet drains are cut off it, as cut_node does to the
     netlist). Returns the number of contacts removed."""
     from .. import tech
     lib, c = _read(src, cell)
-    pts = [lab.origin for lab in c.labels if lab.text == node]
-    if not pts:
-        raise ValueError(f"{cell}: no label {node}")
-    every = [p for p in c.polygons if (p.layer, p.datatype) == tech.LI]
-    li = [p for p in every if any(p.contain(q) for q in pts)]
-    if not li:
-        raise ValueError(f"{cell}: label {node} is not on li1")
-    li = _li_joined(li, every)
+    li = net_li(c, node)
     ndiff = [d for d in c.polygons if (d.layer, d.datatype) == tech.DIFF
              and any(_overlaps(d, s) for s in c.polygons if (s.layer, s.datatype) == tech.NSDM)]
     victims = [k for k in c.polygons if (k.layer, k.datatype) == tech.LICON
                and any(_overlaps(k, s) for s in li) and any(_overlaps(k, d) for d in ndiff)]
     if not victims:
-        raise ValueError(f"{cell}: net {node} has no contact to n+ diffusion under its label's li1")
+        raise ValueError(f"{cell}: net {node} has no contact to n+ diffusion")
     c.remove(*victims)
     lib.write_gds(str(out))
     return len(victims)

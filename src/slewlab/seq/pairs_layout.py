@@ -1,8 +1,8 @@
 """Distances in a layout between the drains of the storage-node pairs that must be apart
 (cells/<cell>/<cell>.place.toml), found through the nets' labels:
 
-a net's drain contacts are the licons under the li1 shape carrying its label that land on
-diffusion; a pair's distance is the smallest edge-to-edge distance between a contact of one
+a net's drain contacts are the licons on diffusion under its li1 (traced from its label
+through li1, met1 and met2); a pair's distance is the smallest edge-to-edge distance between a contact of one
 net and a contact of the other; the best the cell's width allows is the distance between the
 two contacts on diffusion farthest apart in the whole cell.
 """
@@ -13,7 +13,7 @@ import tomllib
 from pathlib import Path
 
 from .. import paths, tech
-from .faults import _overlaps, _read
+from .faults import _overlaps, _read, net_li
 
 
 def apart_pairs(cell: str) -> list[tuple[str, str]]:
@@ -31,10 +31,8 @@ def diff_contacts(c) -> list:
 
 
 def net_contacts(c, net: str) -> list:
-    pts = [lab.origin for lab in c.labels if lab.text == net]
-    li = [p for p in _boxes(c.polygons, tech.LI) if any(p.contain(q) for q in pts)]
-    if not li:
-        raise ValueError(f"{c.name}: no li1 shape under a label {net}")
+    """The net's licons on diffusion: under any li1 of the net (traced from its label)."""
+    li = net_li(c, net)
     return [k for k in diff_contacts(c) if any(_overlaps(k, s) for s in li)]
 
 
@@ -54,7 +52,7 @@ def distances(gds: Path, cell: str, pairs: list[tuple[str, str]] | None = None) 
     for a, b in pairs:
         ka, kb = net_contacts(c, a), net_contacts(c, b)
         if not ka or not kb:
-            raise ValueError(f"{cell}: {a if not ka else b} has no drain contact under its label's li1")
+            raise ValueError(f"{cell}: {a if not ka else b} has no drain contact")
         out[(a, b)] = round(min(gap(x, y) for x in ka for y in kb), 3)
     allk = diff_contacts(c)
     best = round(max(gap(x, y) for x in allk for y in allk), 3) if len(allk) > 1 else 0.0
