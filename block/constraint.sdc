@@ -12,7 +12,7 @@ if {[llength [get_ports -quiet clk]]} {
 # the clock period, declared as a clock so that the latch is timed: its D (the flag, from
 # a flip-flop) against the strobe (setup), and the
 # closing edge at the clock's rising edge (hold: the next flag must not race through), its
-# Q to err_q, an output of the strobe's domain. As a plain input the latch would be an
+# Q to err_q and err_qh (the DICE latch's), outputs of the strobe's domain. As a plain input the latch would be an
 # unclocked register and its paths unconstrained. The strobe opens late enough that the
 # latch does not borrow time at the flow's corner (repair, common.mk, took a borrowing
 # latch's zero slack below its margin for a path to fix and lengthened it).
@@ -23,7 +23,7 @@ if {[llength $strobe]} {
 set_input_delay [expr {$period * $io_pct}] -clock clk [all_inputs -no_clocks]
 set outs {}
 foreach p [all_outputs] {
-  if {[llength $strobe] && [get_full_name $p] eq "err_q"} {
+  if {[llength $strobe] && [get_full_name $p] in {err_q err_qh}} {
     set_output_delay [expr {$period * $io_pct}] -clock err_en $p
   } else {
     lappend outs $p

@@ -23,3 +23,5 @@ module slewlab_voter_38 (input A, B, C, output X); (* keep *) sky130_fd_sc_hd__m
 // the sequential cells: flip-flop and transparent-high latch of the same drive
 module slewlab_dff_1 (input CLK, D, output Q); (* keep *) sky130_fd_sc_hd__dfxtp_1 u (.CLK(CLK), .D(D), .Q(Q)); endmodule
 module slewlab_dlat_1 (input D, GATE, output Q); (* keep *) sky130_fd_sc_hd__dlxtp_1 u (.D(D), .GATE(GATE), .Q(Q)); endmodule
+// the kit has no DICE latch: its plain latch stands in
+module slewlab_dicelat_1 (input D, GATE, output Q); (* keep *) sky130_fd_sc_hd__dlxtp_1 u (.D(D), .GATE(GATE), .Q(Q)); endmodule

@@ -8,7 +8,8 @@
 // slewlab_dff_1 (the flip-flop's clock-to-Q and the clock tree leave too little of the
 // period for the whole disagreement tree before an output). err_q is err through a
 // slewlab_dlat_1 transparent while err_en = 1: it follows the flag, and err_en = 0
-// freezes the last flag for a reader.
+// freezes the last flag for a reader; err_qh is the same through lab 5's DICE latch
+// (slewlab_dicelat_1), the copy a strike on one storage node cannot change.
 // The drive ladder passes y[0] through every buffer and inverter strength (synthesis
 // would pick only the cells it needs, so these are instantiated and kept); nand2_2 /
 // nor2_2 and the tie cells are instantiated for the same reason.
@@ -24,6 +25,7 @@ module slewlab_block #(parameter WIDTH = 16) (
   output [WIDTH-1:0] y,
   output             err,       // the disagreement of the copies held one cycle earlier
   output             err_q,     // err through the latch
+  output             err_qh,    // err through the DICE latch (hardened copy of err_q)
   output             buf_out,   // y[0], registered, through buf_1 -> buf_2 -> buf_4 -> buf_8 -> buf_16
   output             inv_out,   // y[1] through inv_1 -> inv_2 -> inv_4 -> inv_8 -> inv_16 -> inv_32
   output             nand_out,  // !(y[2] & err) on nand2_2
@@ -55,6 +57,7 @@ module slewlab_block #(parameter WIDTH = 16) (
   // and CTS must connect these clock pins to its tree
   (* keep *) slewlab_dff_1 seq_dff_err (.CLK(clk), .D(any_disagree), .Q(err));
   (* keep *) slewlab_dlat_1 seq_dlat_err (.D(err), .GATE(err_en), .Q(err_q));
+  (* keep *) slewlab_dicelat_1 seq_dicelat_err (.D(err), .GATE(err_en), .Q(err_qh));
 
   wire y0_r, b1, b2, b4, b8, i1, i2, i4, i8, i16;
   // the buffer ladder starts from its own flip-flop (y[0] one cycle later): from the vote,

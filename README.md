@@ -149,7 +149,7 @@ its gap. The full tool set named by the issues was available; nothing was substi
 `slewlab_dff_1` flip-flops on `clk`, 48 kept instances: Yosys merges identical registers) and
 its voter (majority, and the disagreement flag registered one cycle later in a 49th
 flip-flop and also through a `slewlab_dlat_1` latch, transparent while `err_en` = 1, on
-`err_q`) plus a drive ladder through every buffer and inverter strength (the buffer ladder
+`err_q`, and through lab 5's DICE latch `slewlab_dicelat_1` on `err_qh`) plus a drive ladder through every buffer and inverter strength (the buffer ladder
 from a 50th flip-flop on y[0]), nand2_2, nor2_2 and the tie cells (instances `keep_*`, kept
 through synthesis and repair).
 
