@@ -77,11 +77,11 @@ def test_every_library_cell_is_in_the_block(block):
 
 
 def test_block_cells_include_the_built_sequential_cells(tmp_path):
-    """dlat_1 and dff_1 are block cells when every corner's sequential Liberty has them;
+    """dlat_1, dicelat_1 and dff_1 are block cells when every corner's sequential Liberty has them;
     a corner without its file (or a cell missing from it) takes them out, and a cell whose
     layout is pending is never one."""
     cells = checks.block_cells()
-    assert {"slewlab_dff_1", "slewlab_dlat_1"} <= set(cells)
+    assert {"slewlab_dff_1", "slewlab_dicelat_1", "slewlab_dlat_1"} <= set(cells)
     assert not set(paths.LAYOUT_PENDING) & set(cells)
     views = paths.ROOT / "views"
     libs = sorted(views.glob("slewlab_seq__*.lib"))
@@ -91,7 +91,7 @@ def test_block_cells_include_the_built_sequential_cells(tmp_path):
     assert checks.seq_cells(tmp_path) == []
     (tmp_path / libs[0].name).write_text(
         libs[0].read_text().replace('cell ("slewlab_dlat_1")', 'cell ("slewlab_dlat_x")'))
-    assert checks.seq_cells(tmp_path) == ["slewlab_dff_1"]
+    assert checks.seq_cells(tmp_path) == ["slewlab_dff_1", "slewlab_dicelat_1"]
 
 
 def test_taps_within_template_pitch(block):

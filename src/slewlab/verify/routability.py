@@ -107,8 +107,11 @@ def signal_pins(macros: list[Macro]) -> list[tuple[str, str]]:
 
 # ---- the measurement --------------------------------------------------------------------
 
-# Block size: two of our tap pitches wide (plus a tap), 8 of our rows (16 kit rows) tall.
-BLOCK_ROWS_TALL = 8
+# Block size: two of our tap pitches wide (plus a tap), 14 of our rows (28 kit rows) tall:
+# every logic cell twice in each row orientation (four orientations) is about 870 of our
+# sites, and 8 rows at 60 % left eight cells short of an orientation once the DICE latch
+# (48 sites) came in; 12 rows still missed two at seed 1.
+BLOCK_ROWS_TALL = 14
 DEFAULT_UTIL = 0.6
 DEFAULT_ITERS = 6     # detailed-route iterations 0..5 (the kit's block is clean after 4)
 MIN_VIA_AP = 2        # via access points on track crossings each signal pin needs
