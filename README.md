@@ -91,6 +91,10 @@ generator must place apart: `generator/apart.py` keeps the diffusions one strike
 together, by the nodes' stored levels, in disjoint stretches of the row and pushes the closest
 pair apart; `seq/pairs_layout.py` measures them). `slewlab_dlat_1` is generated flat,
 `slewlab_dff_1` assembled from it (inv_1 + two dlat_1). The pending cells' benches run on the schematic.
+Why they wait: a DICE flip-flop assembled from the latch's per-node parts is 87 sites (40 um),
+wider than the tap pitch (29.08 um), so Magic's latch-up rules flag its middle and a block's
+tap rows leave no gap it fits in; the voted flip-flop holds three. They need either denser
+parts or a wide cell with taps of its own that the block flow places around.
 Sequential Liberty exists at every corner (tt, ss, ff): the built cells (`slewlab_dlat_1`,
 `slewlab_dicelat_1`, `slewlab_dff_1`) characterised on their R+C extraction, the pending ones on their schematics.
 Leakage per (CLK, D, Q) state is a DC operating point taken from the settled state (the bias
