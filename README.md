@@ -139,11 +139,13 @@ Grader cases are made at test time from the built cells by `tests/cases/grader/m
 
 ## Time on this kind of machine
 
-`make test` from a fresh clone on 2 cores (`taskset -c 0,1 make test`): 39.6 minutes (setup
-0.7, cell generation 8.2, the suite 30.7: 416 tests); the stage table is printed at the end of
-every run. Generating the library on 6 processes takes 285 s (16.3 CPU-minutes): dlat_1 282 s,
-maj3_2 241 s, maj3_1 234 s, inv_32 76 s, nand2_2 63 s, nor2_2 43 s, buf_1 38 s, every other
-cell under 3 s. The routing solver runs one worker with a deterministic-time budget (8 per
+`make test` from a fresh clone on 2 cores (`taskset -c 0,1 make test`): 29.9 minutes (setup
+0.6, cell generation 5.7, the suite 23.6: 446 tests; the longest groups test_liberty 13.7 min
+with the regeneration of every combinational table, test_cells 9.3, test_routability 6.9,
+test_block 3.5); on 6 cores 13.7 minutes. The stage table is printed at the end of
+every run. Generating the library takes 341 s on 2 cores (204 s on 6): on 2 cores dlat_1
+155 s, maj3_1 133 s, maj3_2 132 s, inv_32 52 s, nand2_2 38 s, buf_1 30 s, the DICE latch's
+parts 22-24 s and its assembly 25 s, nor2_2 22 s, every other cell under 4 s. The routing solver runs one worker with a deterministic-time budget (8 per
 solve), the only setting whose result is reproducible; a cell that stops at its budget reports
 its gap. The full tool set named by the issues was available; nothing was substituted.
 
