@@ -71,3 +71,36 @@ def test_sensitive_distances_take_the_rows_asked(tmp_path):
     assert d == {("X0", "Y"): pytest.approx(math.hypot(2.83, 2.83), abs=1e-3)}
     with pytest.raises(ValueError, match="no p drain contact"):
         pairs_layout.sensitive_distances(src, "toy", [(("X0", "n"), ("Y", "p"))])
+
+
+def wired_toy(path):
+    """An assembled cell's case: X0 labelled on a piece of li1 with no diffusion contact,
+    joined to its n+ drain elsewhere through mcon, met1, via1, met2 and back down; Y's drain
+    beside it, its met2 crossing X0's met1 with no via between them (not joined)."""
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    c = lib.new_cell("toy")
+    rect = lambda x0, y0, x1, y1, lay: c.add(gdstk.rectangle((x0, y0), (x1, y1), *lay))   # noqa: E731
+    rect(4, 0, 5, 1, tech.DIFF); rect(3.9, -0.1, 5.1, 1.1, tech.NSDM)      # X0's n+ drain
+    rect(7, 0, 8, 1, tech.DIFF); rect(6.9, -0.1, 8.1, 1.1, tech.NSDM)      # Y's n+ drain
+    rect(4.3, 0.3, 4.47, 0.47, tech.LICON); rect(7.3, 0.3, 7.47, 0.47, tech.LICON)
+    rect(0.2, 3.0, 0.6, 3.4, tech.LI)                                      # X0's label piece
+    rect(4.2, 0.2, 4.6, 0.6, tech.LI); rect(7.2, 0.2, 7.6, 0.6, tech.LI)   # drains' li1
+    rect(0.3, 3.1, 0.47, 3.27, tech.MCON); rect(0.2, 3.0, 8.0, 3.4, tech.MET1)   # up, along
+    rect(2.3, 3.1, 2.45, 3.25, tech.VIA1); rect(2.2, 0.2, 2.6, 3.4, tech.MET2)   # down on met2
+    rect(2.3, 0.3, 2.45, 0.45, tech.VIA1); rect(2.2, 0.2, 4.6, 0.6, tech.MET1)   # across
+    rect(4.3, 0.3, 4.47, 0.47, tech.MCON)                                  # onto the drain's li1
+    rect(7.2, 0.0, 7.6, 4.0, tech.MET2)                                    # Y's met2: no via
+    c.add(gdstk.Label("X0", (0.4, 3.2), layer=tech.LI_LABEL[0], texttype=tech.LI_LABEL[1]))
+    c.add(gdstk.Label("Y", (7.4, 0.4), layer=tech.LI_LABEL[0], texttype=tech.LI_LABEL[1]))
+    lib.write_gds(str(path))
+    return path
+
+
+def test_cut_and_distances_follow_the_net_through_its_wires(tmp_path):
+    from slewlab.seq import pairs_layout
+    src = wired_toy(tmp_path / "toy.gds")
+    # the label's own li1 lands on no diffusion: the drain two metals away is the net's
+    assert faults.cut_node_gds(src, "toy", "X0", tmp_path / "cut.gds") == 1
+    assert _licons(tmp_path / "cut.gds") == [(7.3, 0.3)]
+    d, _ = pairs_layout.distances(src, "toy", [("X0", "Y")])
+    assert d == {("X0", "Y"): 2.83}          # x 4.47 .. 7.30: X0's far drain, not its label

@@ -86,48 +86,27 @@ def _overlaps(p, q) -> bool:
     return bool(gdstk.boolean(p, q, "and"))
 
 
-def _li_joined(seed: list, every: list) -> list:
-    """The li1 shapes touching the seed shapes, directly or through one another (a drawn
-    node is many rectangles; its label sits in one of them)."""
-    def box(p):
-        (x0, y0), (x1, y1) = p.bounding_box()
-        return x0, y0, x1, y1
-
-    def touch(a, b):
-        return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
-    boxes = [box(p) for p in every]
-    seen = {i for i, p in enumerate(every) if any(p is q for q in seed)}
-    todo = list(seen)
-    while todo:
-        i = todo.pop()
-        for j, b in enumerate(boxes):
-            if j not in seen and touch(boxes[i], b):
-                seen.add(j)
-                todo.append(j)
-    return [every[i] for i in sorted(seen)]
-
-
 def cut_node_gds(src, cell: str, node: str, out) -> int:
     """Copy of the layout with the n-diffusion contacts of net `node` removed: the licons
-    under the li1 shape that carries the `node` label (and the li1 joined to it) and that
-    land on n+ diffusion (the node's nfet drains are cut off it, as cut_node does to the
-    netlist). Returns the number of contacts removed."""
+    under the net's li1 (the shape that carries the `node` label and every li1 joined to
+    it, drawn_net.net_li) that land on n+ diffusion (the node's nfet drains are cut off it,
+    as cut_node does to the netlist). Returns the number of contacts removed."""
     from .. import tech
+    from .drawn_net import net_li
     lib, c = _read(src, cell)
-    pts = [lab.origin for lab in c.labels if lab.text == node]
-    if not pts:
+    if not any(lab.text == node for lab in c.labels):
         raise ValueError(f"{cell}: no label {node}")
-    every = [p for p in c.polygons if (p.layer, p.datatype) == tech.LI]
-    li = [p for p in every if any(p.contain(q) for q in pts)]
+    # the whole net, not only the labelled piece: an assembled cell labels a storage net
+    # once, on one sub-cell's pin (a keeper's gate), its drains joined through met1 and met2
+    li = net_li(c, node)
     if not li:
         raise ValueError(f"{cell}: label {node} is not on li1")
-    li = _li_joined(li, every)
     ndiff = [d for d in c.polygons if (d.layer, d.datatype) == tech.DIFF
              and any(_overlaps(d, s) for s in c.polygons if (s.layer, s.datatype) == tech.NSDM)]
     victims = [k for k in c.polygons if (k.layer, k.datatype) == tech.LICON
                and any(_overlaps(k, s) for s in li) and any(_overlaps(k, d) for d in ndiff)]
     if not victims:
-        raise ValueError(f"{cell}: net {node} has no contact to n+ diffusion under its label's li1")
+        raise ValueError(f"{cell}: net {node} has no contact to n+ diffusion")
     c.remove(*victims)
     lib.write_gds(str(out))
     return len(victims)

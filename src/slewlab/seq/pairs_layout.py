@@ -1,10 +1,11 @@
 """Distances in a layout between the drains of the storage-node pairs that must be apart
 (cells/<cell>/<cell>.place.toml), found through the nets' labels:
 
-a net's drain contacts are the licons under the li1 shape carrying its label that land on
-diffusion; a pair's distance is the smallest edge-to-edge distance between a contact of one
-net and a contact of the other; the best the cell's width allows is the distance between the
-two contacts on diffusion farthest apart in the whole cell.
+a net's drain contacts are the licons that land on diffusion under the li1 shape carrying
+its label or any li1 joined to it (through li1, mcon, met1, via1, met2: drawn_net.py); a
+pair's distance is the smallest edge-to-edge distance between a contact of one net and a
+contact of the other; the best the cell's width allows is the distance between the two
+contacts on diffusion farthest apart in the whole cell.
 """
 from __future__ import annotations
 
@@ -13,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 from .. import paths, tech
+from .drawn_net import net_li
 from .faults import _overlaps, _read
 
 
@@ -31,8 +33,9 @@ def diff_contacts(c) -> list:
 
 
 def net_contacts(c, net: str) -> list:
-    pts = [lab.origin for lab in c.labels if lab.text == net]
-    li = [p for p in _boxes(c.polygons, tech.LI) if any(p.contain(q) for q in pts)]
+    """The net's drain contacts: under its li1 anywhere in the cell (drawn_net.net_li), as
+    an assembled cell joins a node's drains in several sub-cells through its wires."""
+    li = net_li(c, net)
     if not li:
         raise ValueError(f"{c.name}: no li1 shape under a label {net}")
     return [k for k in diff_contacts(c) if any(_overlaps(k, s) for s in li)]
