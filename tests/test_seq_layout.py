@@ -2,7 +2,8 @@
 LVS against the hand schematic, clock-edge capture on the R+C extraction at every corner,
 storage nodes named in the layout but no ports. DRC between taps and in arrays is in
 test_cells.py (every built cell). Damaged copies: a storage node's n contacts cut (LVS and
-capture fail), the storage labels removed (the benches refuse the extraction)."""
+capture fail), D and the clock labels swapped (both fail), the storage labels removed (the
+benches refuse the extraction)."""
 import pytest
 
 from slewlab import paths, tech
@@ -47,13 +48,13 @@ def test_storage_nodes_are_named_nets_not_ports(name):
     assert all(extracted.has_node(text, name, n) for n in spec.storage)
 
 
-# the planted layout faults on the ordinary latch and on the DICE latch (assembled: its
-# storage labels are the assembly's own)
-FAULTED = [n for n in ("slewlab_dlat_1", "slewlab_dicelat_1") if n in SEQ_BUILT]
+# the planted layout faults on the ordinary latch, the DICE latch and the DICE flip-flop
+# (assembled: their storage labels are the assembly's own, on one pin of each net)
+FAULTED = [n for n in ("slewlab_dlat_1", "slewlab_dicelat_1", "slewlab_dicedff_1") if n in SEQ_BUILT]
 
 
-def test_dice_latch_is_built():
-    assert "slewlab_dicelat_1" in SEQ_BUILT
+def test_dice_latch_and_flip_flop_are_built():
+    assert {"slewlab_dicelat_1", "slewlab_dicedff_1"} <= set(SEQ_BUILT)
 
 
 @pytest.mark.parametrize("name", FAULTED)
@@ -71,11 +72,12 @@ def test_cut_storage_node_fails_lvs_and_capture(damaged, name):
 
 
 @pytest.mark.parametrize("name", FAULTED)
-def test_swapped_d_and_gate_labels_fail_lvs_and_capture(damaged, name):
+def test_swapped_d_and_clock_labels_fail_lvs_and_capture(damaged, name):
+    spec = S.load(name)
     build, edit = damaged
     src = built_gds(name)
     gds = edit(name, lambda c: None)
-    assert faults.swap_labels_gds(src, name, "D", "GATE", gds) >= 2
+    assert faults.swap_labels_gds(src, name, spec.data, spec.clock, gds) >= 2
     r = check.lvs(name, build)
     assert not r.passed
     bad = seq_verify.capture_failures(name, build)

@@ -12,7 +12,7 @@ from slewlab.seq import extracted, models, spec as S
 
 SEQ = S.seq_cells()
 FLAT_DEVICES = {"slewlab_dlat_1": 14, "slewlab_dicelat_1": 32, "slewlab_dff_1": 30,
-                "slewlab_dicedff_1": 56}
+                "slewlab_dicedff_1": 58}
 
 
 def test_the_five_cells_are_there_and_pending():

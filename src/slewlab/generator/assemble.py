@@ -39,6 +39,17 @@ PIN_LAYERS = {tech.LI_PIN: tech.LI_LABEL, tech.MET1_PIN: tech.MET1_LABEL}
 SUB_PIN_LAYERS = (tech.LI_PIN, tech.MET1_PIN, tech.NWELL_PIN, tech.PWELL_PIN)
 
 
+# A drop's met1 pad at the pin end (around its via1 and the mcon below it): "across" the
+# trunk (0.26 x 0.32, the default: it fits the narrow gap between a sub-cell's vertical met1
+# straps where a pin's crossing often sits) or "along" it (0.32 x 0.26, as at the trunk end).
+# An across pad is taller than a trunk and keeps the rows on either side free of other nets'
+# met1 over it; an along pad leaves them usable. An assembly of li1-only parts, whose pins
+# sit on the middle rows, sets pin_pads = "along" in its assembly.toml (slewlab_dicedff_1:
+# with across pads no order of its 21 parts found tracks). Either pad is checked against
+# every sub-cell shape and every other wire like the rest of the wire.
+PIN_PADS = ("across", "along")
+
+
 def description(name: str) -> Path:
     return paths.CELLS / name / "assembly.toml"
 
@@ -59,6 +70,7 @@ class Assembly:
     name: str
     parts: list[Part]
     ports: list[str]              # signal ports of the assembled cell's schematic
+    pin_pads: str = "across"      # the M1M2 pad at a drop's pin end (PIN_PADS)
 
     def nets(self) -> list[str]:
         """Every net joining sub-cells, in order of first use (ports too)."""
@@ -107,7 +119,10 @@ def load(name: str, src: Path | None = None) -> Assembly:
         raise NetlistError(f"{path}: node names {sorted(named)} repeat or name a pin's net")
     if not set(ports) <= used:
         raise NetlistError(f"{path}: ports {sorted(set(ports) - used)} join no sub-cell")
-    return Assembly(name, parts, ports)
+    pads = data.get("pin_pads", "across")
+    if pads not in PIN_PADS:
+        raise NetlistError(f"{path}: pin_pads must be one of {', '.join(PIN_PADS)}")
+    return Assembly(name, parts, ports, pads)
 
 
 # ---------------------------------------------------------------------- reading sub-cells
@@ -292,6 +307,7 @@ class Wire:
     vias: list[int]            # landing x on the row (an mcon, unless in joins or drops)
     joins: frozenset = frozenset()   # landings on a pin's own met1: no mcon
     drops: tuple = ()          # (x, pin row): met2 from the trunk at x to the pin's crossing
+    along: bool = False        # the pin-end pads along the trunk (PIN_PADS)
 
     @property
     def drop_rows(self) -> dict[int, int]:
@@ -312,7 +328,7 @@ class Wire:
         """(row, met1 rect, taller than the trunk) of every met1 shape."""
         out = [(self.row, self.trunk(), False)] + [(self.row, p, True) for p in self.pads()]
         for x, r in self.drops:
-            out += [(self.row, _via_pad(x, self.row), True), (r, _via_pad(x, r, True), True)]
+            out += [(self.row, _via_pad(x, self.row), True), (r, _via_pad(x, r, not self.along), True)]
         return out
 
     def rects(self) -> list[Rect]:
@@ -511,14 +527,14 @@ def _options(pts: list[tuple[int, int]], metal: set, r: int, drop_ok) -> dict[in
     return out
 
 
-def _drop_checker(ob: "Obstacles"):
+def _drop_checker(ob: "Obstacles", along: bool = False):
     """drop_ok(x, trunk row, pin row): the drop's own shapes clear of the sub-cells'."""
     memo: dict[tuple, bool] = {}
 
     def ok(x: int, r: int, rr: int) -> bool:
         k = (x, r, rr)
         if k not in memo:
-            w = Wire("", r, [x], drops=((x, rr),))
+            w = Wire("", r, [x], drops=((x, rr),), along=along)
             memo[k] = (all(_free(q, ob.met1) for q in w.rects()) and
                        all(_free(q, ob.met2, tech.MET2_S) for q in w.met2()) and
                        _free(_square(x, T.row_y(rr), MCON_HALF), ob.mcons, tech.MCON_S) and
@@ -528,7 +544,8 @@ def _drop_checker(ob: "Obstacles"):
     return ok
 
 
-def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]]) -> list[Candidate]:
+def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]],
+               along: bool = False) -> list[Candidate]:
     """Every wire of the net clear of the sub-cells' shapes, for each orientation of the
     sub-cells it can reach (those of its pins and their neighbours)."""
     idx = sorted({i for i, _ in ends})
@@ -550,7 +567,7 @@ def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]]) -> list[C
         metal = {pt for pl, p in pe for pt in set(pl.joins(p)) - set(pl.crossings(p))}
         near = [placed[i] for i in reach]
         ob = obstacles(near, pe)
-        drop_ok = _drop_checker(ob)
+        drop_ok = _drop_checker(ob, along)
         for r in T.rows():
             opts = [_options(p, metal, r, drop_ok) for p in pts]
             for lo, hi, pick in _row_windows([sorted(o) for o in opts]):
@@ -559,7 +576,8 @@ def candidates(subs: list[Sub], net: str, ends: list[tuple[int, str]]) -> list[C
                     continue       # a drop and another landing at one x: not drawn
                 drops = tuple(sorted((x, k) for x, k in zip(pick, kinds) if k != "on"))
                 w = Wire(net, r, sorted(set(pick)),
-                         frozenset(x for x, k in zip(pick, kinds) if k == "on" and (x, r) in metal), drops)
+                         frozenset(x for x, k in zip(pick, kinds) if k == "on" and (x, r) in metal), drops,
+                         along)
                 a, b = _extent(w.rects())
                 rel = sorted({i for i, _ in ends} |
                              {i for i in reach if x0s[i] < b + REACH and a - REACH < x0s[i + 1]})
@@ -726,7 +744,8 @@ def assign(name: str, asm: Assembly, subs: list[Sub]) -> tuple[tuple[bool, ...],
     """One orientation per sub-cell and one wire per net (module comment above); a net
     that cannot be placed is named in a one-line error."""
     ends = net_ends(asm)
-    cands = {n: candidates(subs, n, e) for n, e in ends.items()}
+    along = asm.pin_pads == "along"
+    cands = {n: candidates(subs, n, e, along) for n, e in ends.items()}
     for n in ends:
         if not cands[n]:
             raise NetlistError(f"{name}: net {n}: no met1 track free of the sub-cells' shapes "

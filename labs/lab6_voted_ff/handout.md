@@ -15,7 +15,7 @@ twice, the master open while CLK = 0 (its gate from `slewlab_inv_1`'s ckb), the 
 CLK = 1, assembled from those library cells. Each holding latch has lab 5's critical charge;
 while the master is open it is driven by D and recovers.
 
-**The DICE flip-flop** (`slewlab_dicedff_1`, 56 transistors): master MX0..MX3 and slave
+**The DICE flip-flop** (`slewlab_dicedff_1`, 58 transistors): master MX0..MX3 and slave
 SX0..SX3 are lab 5's DICE cells. Each slave node is written from its *own* master node
 (SXi from MX(i+1) through a clocked inverter), so that a strike on one master node while
 the slave is open reaches one slave node only, which the slave's DICE shrugs off. A
@@ -34,7 +34,7 @@ storage loop. The chosen arrangement keeps each copy a library cell and the vote
 every storage loop; what it does not cover is a strike on the voter itself (a glitch of
 one gate delay on Q) and a clock or D glitch, which all three copies capture alike.
 
-Cost: 3 x 56 + 12 = 180 transistors against 30, and the voter's delay on top of the DICE
+Cost: 3 x 58 + 12 = 186 transistors against 30, and the voter's delay on top of the DICE
 flip-flop's clock-to-Q.
 
 ## Tasks
