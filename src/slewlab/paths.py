@@ -14,7 +14,13 @@ LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 # from per-node parts (cells/slewlab_dicelat_1/assembly.toml); the flat generator does not
 # route it. A 16-transistor DICE with nfet-only access was dropped: it is not written from a library driver (behind a 1x inverter
 # it fails capture at every corner, behind 4x still at ff), nor is the slave of a flip-flop
-# built from it. slewlab_dicedff_1 and slewlab_tmrdff_1 wait for the latch.
+# built from it. slewlab_dicedff_1 is assembled from the latch's parts (its assembly.toml:
+# 87 sites, LVS match, capture right on the R+C extraction at every corner) but waits: at
+# 40.02 um it is wider than two taps may be apart (template.MAX_TAP_PITCH, 29.08 um), and
+# Magic's latch-up rules (LU.2, LU.3) flag its middle diffusions between taps and in arrays.
+# A tap inside it clears them (measured: 88 sites, Magic and KLayout 0) but joins VPB to VPWR
+# and VNB to VGND, which the cell's ports and the library's LVS keep apart. slewlab_tmrdff_1
+# (three of it and a voter) waits for it.
 
 
 # Parts: cells with a schematic that exist only inside assembled cells (assembly.toml), built
@@ -22,7 +28,8 @@ LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 # views, not placed on their own). slewlab_dicenode_1: one storage node of the 16-transistor DICE
 # (keeper p, keeper n, access n), used by the generator benchmark tests/cases/bench/dicelat16.
 # slewlab_dicewn_1 and slewlab_dicewp_1: the n and the p half of one node of slewlab_dicelat_1
-# (its writer's side and keeper, one diffusion each; li1 only). A first split into a node's
+# (its writer's side and keeper, one diffusion each; li1 only), and of slewlab_dicedff_1's
+# sixteen nodes. A first split into a node's
 # clocked-inverter writer and its two keepers was dropped: the writer routed with met1 over
 # most rows and the long nets found no track across it.
 PARTS = ("slewlab_dicenode_1", "slewlab_dicewn_1", "slewlab_dicewp_1")

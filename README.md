@@ -67,7 +67,11 @@ takes about 320 s a corner on one core with the KLU solver; profile in
 (the ordinary latch of lab 5) is generated like the logic cells.
 
 Sources whose cells are not yet built wait in `paths.LAYOUT_PENDING`: `slewlab_dicedff_1` and
-`slewlab_tmrdff_1`; their labs measure them on the schematics. The DICE latch
+`slewlab_tmrdff_1`; their labs measure them on the schematics. `slewlab_dicedff_1` assembles
+(`cells/slewlab_dicedff_1/assembly.toml`: the DICE latch's parts for its 16 nodes and five
+inv_1, 87 sites, wires with their pin-end pads along the trunks, `pin_pads = "along"`) and
+matches its schematic, but at 40.02 um it is wider than two taps may be apart (29.08 um):
+the latch-up rules flag its middle diffusions (`paths.py` says what a tap inside it costs). The DICE latch
 `slewlab_dicelat_1` is the 32-transistor design (a clocked-inverter writer on each node, n 2x,
 and two clock inverters): a 16-transistor DICE written through four access nfets was tried and
 dropped, because it cannot be written from a library driver (behind a 1x inverter it fails the
@@ -83,7 +87,7 @@ the other cells, in the LEF and the sequential Liberty (on its R+C extraction).
 
 `slewlab_dlat_1` (latch, 14 transistors), `slewlab_dicelat_1` (DICE latch, 32, assembled), `slewlab_dff_1`
 (flip-flop, 30: inv_1 and two dlat_1, assembled), `slewlab_dicedff_1` (DICE master-slave
-flip-flop, 56) and `slewlab_tmrdff_1`
+flip-flop, 58) and `slewlab_tmrdff_1`
 (three DICE flip-flops voted by `slewlab_maj3_1`, hierarchical schematic). Each folder adds
 `<cell>.seq.toml` (clock, latch or flip-flop, storage nodes) and, for the DICE cells,
 `<cell>.place.toml` (`apart = [[net, net], ...]`: storage nets whose drain diffusions the
