@@ -214,6 +214,31 @@ def test_drop_geometry_keeps_the_rules():
     assert pin_pad.x1 - _x(3) >= c + tech.MET1_MCON_ENC and pin_pad.y1 - T.row_y(5) >= c + tech.MET1_MCON_ENC1
 
 
+def test_pin_pad_along_the_trunk_keeps_the_rules():
+    """pin_pads = "along": the pin-end pad turned along the trunk still encloses its via1
+    (via.5a) and its mcon (m1.4/m1.5) and has met1's minimum area (m1.6); it is no taller
+    than the trunk-end pad, so a trunk one row away keeps m1.2."""
+    w = assemble.Wire("n", 10, [_x(1), _x(3)], drops=((_x(3), 5),), along=True)
+    pin_pad = assemble._via_pad(_x(3), 5)
+    assert pin_pad in w.rects() and assemble._via_pad(_x(3), 5, True) not in w.rects()
+    c, v = assemble.MCON_HALF, assemble.VIA1_HALF
+    x, y = _x(3), T.row_y(5)
+    assert (pin_pad.x1 - pin_pad.x0) * (pin_pad.y1 - pin_pad.y0) >= tech.MET1_AREA
+    assert pin_pad.x1 - x >= c + tech.MET1_MCON_ENC1 and pin_pad.y1 - y >= c + tech.MET1_MCON_ENC
+    assert pin_pad.x1 - x >= v + tech.MET1_VIA1_ENC1 and pin_pad.y1 - y >= v + tech.MET1_VIA1_ENC
+    trunk_above = assemble.Wire("m", 6, [_x(0), _x(5)]).trunk()
+    assert assemble._free(pin_pad, [trunk_above])
+    assert not assemble._free(assemble._via_pad(_x(3), 5, True), [trunk_above])   # across: too tall
+
+
+def test_pin_pads_option_is_checked(tmp_path, monkeypatch):
+    desc = tmp_path / "assembly.toml"
+    desc.write_text('pin_pads = "sideways"\n[[cell]]\nname = "slewlab_inv_8"\npins = { A = "A", Y = "X" }\n')
+    monkeypatch.setattr(assemble, "description", lambda name: desc)
+    with pytest.raises(NetlistError, match="pin_pads must be one of across, along"):
+        assemble.load(VOTER)
+
+
 def test_assembled_flip_flop_renames_latch_nodes():
     """slewlab_dff_1: the two dlat_1 copies' storage labels M, S become M1, M2 (master)
     and S1, S2 (slave); nothing keeps the sub-cell's name."""

@@ -45,8 +45,8 @@ SUB_PIN_LAYERS = (tech.LI_PIN, tech.MET1_PIN, tech.NWELL_PIN, tech.PWELL_PIN)
 # An across pad is taller than a trunk and keeps the rows on either side free of other nets'
 # met1 over it; an along pad leaves them usable. An assembly of li1-only parts, whose pins
 # sit on the middle rows, sets pin_pads = "along" in its assembly.toml (slewlab_dicedff_1:
-# with across pads no order of its 21 parts found tracks). Either pad is checked against
-# every sub-cell shape and every other wire like the rest of the wire.
+# with across pads CP-SAT proved every order tried infeasible). Either pad is checked
+# against every sub-cell shape and every other wire like the rest of the wire.
 PIN_PADS = ("across", "along")
 
 
@@ -105,6 +105,9 @@ def load(name: str, src: Path | None = None) -> Assembly:
         raise NetlistError(f"{path}: unreadable assembly description ({e})") from None
     if not parts:
         raise NetlistError(f"{path}: no [[cell]]")
+    pads = data.get("pin_pads", "across")
+    if pads not in PIN_PADS:
+        raise NetlistError(f"{path}: pin_pads must be one of {', '.join(PIN_PADS)}")
     ports = signal_ports(src or paths.CELLS / name / f"{name}.spice", name)
     for p in parts:
         sub = paths.CELLS / p.cell / f"{p.cell}.spice"
@@ -119,9 +122,6 @@ def load(name: str, src: Path | None = None) -> Assembly:
         raise NetlistError(f"{path}: node names {sorted(named)} repeat or name a pin's net")
     if not set(ports) <= used:
         raise NetlistError(f"{path}: ports {sorted(set(ports) - used)} join no sub-cell")
-    pads = data.get("pin_pads", "across")
-    if pads not in PIN_PADS:
-        raise NetlistError(f"{path}: pin_pads must be one of {', '.join(PIN_PADS)}")
     return Assembly(name, parts, ports, pads)
 
 
