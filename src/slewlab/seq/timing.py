@@ -52,6 +52,9 @@ def _fixed(t: tuple[float, float]) -> bool:
     return t[1] == 0
 
 
+PULSE_HAIR_NS = 1e-3     # the flat top of a triangle pulse (t2 to t3)
+
+
 class Pwl:
     """A PWL text whose x-dependent times are control-language variables."""
 
@@ -77,8 +80,10 @@ class Pwl:
                       f"let {v}s = {a:.6g} + {b:g} * x - {r / 2:.6g}"]
         pts = [("t1", f"{v}s"), ("t2", f"{v}s + {v}h"), ("t3", f"{v}s + {r:.6g} + {v}w - {v}h"),
                ("t4", f"{v}s + {r:.6g} + {v}w")]
-        for name, expr in pts:   # t3 a hair after t2: PWL times must increase
-            extra = " + 1e-5" if name == "t3" else ""
+        for name, expr in pts:   # t3 a hair after t2: PWL times must increase; 1 ps, as a
+            # 0.01 fs step stopped ngspice ("timestep too small" on the clock source, DICE
+            # flip-flop at ss, a triangle pulse at the largest slew)
+            extra = f" + {PULSE_HAIR_NS:g}" if name == "t3" else ""
             self.lets += [f"let {v}{name} = ({expr}{extra}) * 1e-9", f'set s_{v}{name} = "$&{v}{name}"']
         self.lets += [f"let {v}lv = {base:.6g} + ({top - base:.6g}) * {v}h / {r:.6g}",
                       f'set s_{v}lv = "$&{v}lv"']
