@@ -13,10 +13,10 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 | cell | transistors |
 |---|---|
 | slewlab_dff_1 | 30 |
-| slewlab_dicedff_1 | 56 |
+| slewlab_dicedff_1 | 58 |
 | slewlab_dicelat_1 | 32 |
 | slewlab_dlat_1 | 14 |
-| slewlab_tmrdff_1 | 180 |
+| slewlab_tmrdff_1 | 186 |
 
 ## slewlab_dlat_1: critical charge per storage node
 
