@@ -143,11 +143,13 @@ Grader cases are made at test time from the built cells by `tests/cases/grader/m
 
 ## Time on this kind of machine
 
-`make test` from a fresh clone on 2 cores (`taskset -c 0,1 make test`): 29.9 minutes (setup
-0.6, cell generation 5.7, the suite 23.6: 446 tests; the longest groups test_liberty 13.7 min
-with the regeneration of every combinational table, test_cells 9.3, test_routability 6.9,
-test_block 3.5); on 6 cores 13.7 minutes. The stage table is printed at the end of
-every run. Generating the library takes 341 s on 2 cores (204 s on 6): on 2 cores dlat_1
+`make test` from a fresh clone on 2 cores (`taskset -c 6,7 make test`), final commit: 42.3
+minutes (setup 0.8, cell generation 7.3, the suite 34.2: 449 tests; the longest groups
+test_liberty 21.5 min with the regeneration of every combinational table, test_cells 11.5,
+test_routability 8.0, test_block 4.5). The same suite a few commits earlier took 29.9 minutes
+on cores 0,1 (test_liberty 13.7); both runs shared the machine (a VM) with jobs on its other
+cores, and the same work varied by that much between them. On 6 cores 13.7-18.6 minutes. The stage table is printed at the end of every
+run. Generating the library takes 341-441 s on 2 cores (204-234 s on 6): on 2 cores dlat_1
 155 s, maj3_1 133 s, maj3_2 132 s, inv_32 52 s, nand2_2 38 s, buf_1 30 s, the DICE latch's
 parts 22-24 s and its assembly 25 s, nor2_2 22 s, every other cell under 4 s. The routing solver runs one worker with a deterministic-time budget (8 per
 solve), the only setting whose result is reproducible; a cell that stops at its budget reports
