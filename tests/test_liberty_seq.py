@@ -162,8 +162,7 @@ def test_one_cell_characterised_again_keeps_the_others():
     text = LS.lib_path("tt_025C_1v80").read_text()
     assert LS.merged(text, text) == text
     old = LS.cell_groups(text)
-    new_dl = old["slewlab_dlat_1"].replace("cell (\"slewlab_dlat_1\")", "cell (\"slewlab_dlat_1\")", 1) \
-        .replace("area :", "area : 99.5; /* was */ area_was :", 1)
+    new_dl = old["slewlab_dlat_1"].replace("area :", "area : 99.5; /* was */ area_was :", 1)
     head = text[:text.index("    cell (")]
     one = head + new_dl + "\n}\n"
     out = LS.cell_groups(LS.merged(text, one))

@@ -129,8 +129,8 @@ def net_li(c, net: str) -> list:
 
 def cut_node_gds(src, cell: str, node: str, out) -> int:
     """Copy of the layout with the n-diffusion contacts of net `node` removed: the licons
-    under the net's li1 (net_li) that land on n+ diffusion (the node's nfet drains are cut off it, as cut_node does to the
-    netlist). Returns the number of contacts removed."""
+    under the net's li1 (net_li) that land on n+ diffusion (the node's nfet drains are cut
+    off it, as cut_node does to the netlist). Returns the number of contacts removed."""
     from .. import tech
     lib, c = _read(src, cell)
     li = net_li(c, node)

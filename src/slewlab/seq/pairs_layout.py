@@ -2,8 +2,8 @@
 (cells/<cell>/<cell>.place.toml), found through the nets' labels:
 
 a net's drain contacts are the licons on diffusion under its li1 (traced from its label
-through li1, met1 and met2); a pair's distance is the smallest edge-to-edge distance between a contact of one
-net and a contact of the other; the best the cell's width allows is the distance between the
+through li1, met1 and met2); a pair's distance is the smallest edge-to-edge distance
+between a contact of one net and a contact of the other; the best the cell's width allows is the distance between the
 two contacts on diffusion farthest apart in the whole cell.
 """
 from __future__ import annotations

@@ -228,11 +228,11 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: 
     chars = cs.characterize(names, corners, jobs, workdir, duts, log=log)
     areas = {n: area_of(n) for n in names}
     files = []
+    subset = set(names) != set(S.seq_cells())   # the others' groups come from the file
     for corner, cc in chars.items():
         p = lib_path(corner, outdir)
         p.parent.mkdir(parents=True, exist_ok=True)
         text = library_text(corner, cc, areas)
-        subset = set(names) != set(S.seq_cells())
         p.write_text(merged(p.read_text(), text) if subset and p.exists() else text)
         files.append(p)
     if all(lib_path(c, outdir).exists() for c in _written_corners()):
