@@ -142,6 +142,18 @@ def cmd_template_png(args) -> int:
     return 0
 
 
+def cmd_render(args) -> int:
+    from .views import render
+    kit = None if args.kit == "none" else (args.kit or "")
+    try:
+        out = render.main(args.cell, Path(args.out), kit)
+    except render.RenderError as e:
+        print(f"slewlab render: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {out}")
+    return 0
+
+
 def cmd_lef(args) -> int:
     from .views import lef
     res = lef.write_lef(Path(args.out) if args.out else lef.LEF_PATH)
@@ -160,6 +172,12 @@ def main(argv: list[str] | None = None) -> int:
     t = sub.add_parser("template-png", help="draw the row template as a PNG")
     t.add_argument("out")
     t.set_defaults(func=cmd_template_png)
+    r = sub.add_parser("render", help="draw a built cell beside the kit's cell of the same function (PNG)")
+    r.add_argument("cell")
+    r.add_argument("out")
+    r.add_argument("--kit", help="kit cell to draw beside it (default: same function and nearest "
+                                 "drive; 'none' for ours alone)")
+    r.set_defaults(func=cmd_render)
     from .labs import commands as lab_commands   # labs, grade, lab-report
     lab_commands.add_parsers(sub)
     lf = sub.add_parser("lef", help="write the LEF view (SITE + MACROs) from the built GDS")

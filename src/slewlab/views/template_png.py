@@ -89,22 +89,22 @@ def _rulers() -> list[dict]:
     return r
 
 
-def main(out: Path) -> Path:
+def lyp() -> str:
+    """The kit's KLayout layer colours, where they lie ('' when absent: KLayout's defaults)."""
+    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    return str(p) if p.exists() else ""
+
+
+def render(gds: Path, out: Path, box: list[float], rulers: list[dict], width: int = 900) -> Path:
+    """Draw the top cell of gds (all levels) inside box (um) to out.png with KLayout in batch."""
     out = Path(out).resolve()
     klayout = shutil.which("klayout")
     if klayout is None:
         raise SystemExit("klayout not found on PATH")
-    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    w = (T.TAP_SITES + FILL_SITES) * T.SITE_W * NM
-    h = T.HEIGHT * NM
-    box = [-0.9, -1.0, w + 0.9, h + 0.5]
-    with tempfile.TemporaryDirectory(prefix="slewlab_tpl_") as tmp:
+    with tempfile.TemporaryDirectory(prefix="slewlab_png_") as tmp:
         tmp = Path(tmp)
-        gds = tmp / "template.gds"
-        _gds(gds)
-        params = {"gds": str(gds), "png": str(out), "lyp": str(lyp) if lyp.exists() else "",
-                  "rulers": _rulers(), "box": box,
-                  "w": 900, "h": int(900 * (box[3] - box[1]) / (box[2] - box[0]))}
+        params = {"gds": str(gds), "png": str(out), "lyp": lyp(), "rulers": rulers, "box": box,
+                  "w": width, "h": int(width * (box[3] - box[1]) / (box[2] - box[0]))}
         (tmp / "params.json").write_text(json.dumps(params))
         script = tmp / "render.py"
         script.write_text(f"PARAMS = {str(tmp / 'params.json')!r}\n" + _KLAYOUT_SCRIPT)
@@ -113,6 +113,15 @@ def main(out: Path) -> Path:
         if res.returncode != 0 or not out.exists():
             raise SystemExit(f"klayout failed ({res.returncode}):\n{res.stdout}\n{res.stderr}")
     return out
+
+
+def main(out: Path) -> Path:
+    w = (T.TAP_SITES + FILL_SITES) * T.SITE_W * NM
+    h = T.HEIGHT * NM
+    with tempfile.TemporaryDirectory(prefix="slewlab_tpl_") as tmp:
+        gds = Path(tmp) / "template.gds"
+        _gds(gds)
+        return render(gds, out, [-0.9, -1.0, w + 0.9, h + 0.5], _rulers())
 
 
 if __name__ == "__main__":

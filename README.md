@@ -27,7 +27,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`) | `src/slewlab/generator/` |
 | placement as users do it: between taps, abutment arrays, staggered rows (taps and fillers offset row to row), the grader's arrangements | `src/slewlab/generator/arrange.py` |
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
-| command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png` |
+| command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png`, `slewlab render CELL OUT.png [--kit KITCELL\|none]` (a built cell beside the kit's cell of the same function, PNG, never committed) |
 | LEF view (SITE `slewlab_tall` + one MACRO a cell, Magic `lef write -pinonly`; each signal PIN's port is all of its li1 and met1), committed | `views/slewlab.lef`, `src/slewlab/views/lef.py`, `slewlab lef [--out FILE]` / `make lef` |
 | corners: one table (process section, temperature, VDD; Liberty names derived): tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 | `src/slewlab/corners.py` (a fourth corner is one line) |
 | Liberty views (NLDM 7x7, ngspice on the R+C extraction, every corner; max_capacitance = the load at which the output transition reaches max_transition at the slowest corner), committed | `views/slewlab__<corner>.lib`, `src/slewlab/views/{characterize,liberty,limits,libcheck}.py`, `slewlab liberty [-j N]` |
