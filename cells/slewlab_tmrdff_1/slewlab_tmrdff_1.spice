@@ -1,9 +1,11 @@
 * slewlab_tmrdff_1: voted flip-flop (lab 6): three slewlab_dicedff_1 on one D and one CLK, their
 * outputs voted by the lab 3 majority gate slewlab_maj3_1. Hierarchical: the sub-cells'
 * schematics are in their own folders (cells/slewlab_dicedff_1, cells/slewlab_maj3_1).
-.subckt slewlab_tmrdff_1 CLK D VGND VNB VPB VPWR Q
-XFA CLK D VGND VNB VPB VPWR qa slewlab_dicedff_1
-XFB CLK D VGND VNB VPB VPWR qb slewlab_dicedff_1
-XFC CLK D VGND VNB VPB VPWR qc slewlab_dicedff_1
-XV qa qb qc VGND VNB VPB VPWR Q slewlab_maj3_1
+* Self-tapped (slewlab/paths.py SELF_TAPPED) through its copies' taps: the voter's bodies are
+* VGND and VPWR, and the cell has no VPB/VNB port.
+.subckt slewlab_tmrdff_1 CLK D VGND VPWR Q
+XFA CLK D VGND VPWR qa slewlab_dicedff_1
+XFB CLK D VGND VPWR qb slewlab_dicedff_1
+XFC CLK D VGND VPWR qc slewlab_dicedff_1
+XV qa qb qc VGND VGND VPWR VPWR Q slewlab_maj3_1
 .ends

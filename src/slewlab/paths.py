@@ -9,18 +9,23 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 
 # Cells with sources (schematic, model, seq.toml, place.toml) whose layouts the generator
 # does not yet make within the build's budget: left out of the library build and views.
-LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
+LAYOUT_PENDING: tuple[str, ...] = ()
 # The DICE latch (32 transistors: clocked-inverter writers, two clock inverters) is assembled
 # from per-node parts (cells/slewlab_dicelat_1/assembly.toml); the flat generator does not
-# route it. A 16-transistor DICE with nfet-only access was dropped: it is not written from a library driver (behind a 1x inverter
-# it fails capture at every corner, behind 4x still at ff), nor is the slave of a flip-flop
-# built from it. slewlab_dicedff_1 is assembled from the latch's parts (its assembly.toml:
-# 87 sites, LVS match, capture right on the R+C extraction at every corner) but waits: at
-# 40.02 um it is wider than two taps may be apart (template.MAX_TAP_PITCH, 29.08 um), and
-# Magic's latch-up rules (LU.2, LU.3) flag its middle diffusions between taps and in arrays.
-# A tap inside it clears them (measured: 88 sites, Magic and KLayout 0) but joins VPB to VPWR
-# and VNB to VGND, which the cell's ports and the library's LVS keep apart. slewlab_tmrdff_1
-# (three of it and a voter) waits for it.
+# route it. A 16-transistor DICE with nfet-only access was dropped: it is not written from a
+# library driver (behind a 1x inverter it fails capture at every corner, behind 4x still at
+# ff), nor is the slave of a flip-flop built from it.
+
+# Self-tapped cells: wider than two taps may be apart (template.MAX_TAP_PITCH), so they hold
+# slewlab_tap sub-cells of their own, placed by the assembler (generator/assemble.py
+# tap_plan) so that every stretch of the cell is within template.TAP_REACH of one of its own
+# taps: clean alone in an array of copies, with no tap outside; its end taps serve its
+# neighbours for what is left of the reach. Their bodies are tied inside (the taps join the
+# nwell to VPWR and the substrate to VGND), so their ports are the signal pins, VPWR and
+# VGND only: no VPB/VNB in the hand schematic, the LEF or the Liberty. slewlab_dicedff_1
+# (the DICE latch's per-node parts, 87 sites) plus two taps; slewlab_tmrdff_1 (three of it
+# and slewlab_maj3_1) through its copies' taps.
+SELF_TAPPED = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 
 
 # Parts: cells with a schematic that exist only inside assembled cells (assembly.toml), built
@@ -53,6 +58,16 @@ def liberty_cells() -> list[str]:
     """The cells of the combinational Liberty files (and of the block): every built cell
     but the sequential ones (their own files) and those in LIBERTY_PENDING."""
     return [n for n in cell_names() if kind(n) != "seq" and n not in LIBERTY_PENDING]
+
+
+def self_tapped(name: str) -> bool:
+    """A cell with taps of its own and its bodies tied inside (SELF_TAPPED)."""
+    return name in SELF_TAPPED
+
+
+def power_ports(name: str) -> tuple[str, ...]:
+    """The power ports of a cell's schematic, LEF and Liberty."""
+    return ("VGND", "VPWR") if self_tapped(name) else ("VGND", "VNB", "VPB", "VPWR")
 
 
 def kind(name: str) -> str:

@@ -77,6 +77,9 @@ WP_UNIT = 1080
 # Latch-up: every diffusion within LU distance of a tap; the tap cell holds both taps.
 TAP_SITES = 1
 MAX_TAP_PITCH = 2 * tech.LATCHUP_TAP_DIST - 2 * SITE_W * TAP_SITES  # gap between two taps
+# how far a tap cell serves on either side of it (edge to edge): a cell with taps of its own
+# (paths.SELF_TAPPED) keeps every stretch without a tap within this of one
+TAP_REACH = MAX_TAP_PITCH // 2
 
 # Margins from the left/right cell edge: half of each layer's spacing, so any two cells
 # abut clean.

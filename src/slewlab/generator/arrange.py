@@ -8,6 +8,7 @@ import gdstk
 from .. import paths
 from .. import tech
 from .. import template as T
+from . import selftap
 
 NM = 1e-3
 TAP = f"{T.LIB}_tap"
@@ -47,22 +48,33 @@ def _place(top: gdstk.Cell, cell: gdstk.Cell, x: int, row: int, mirror_y: bool) 
     return x + w
 
 
-def _row(top, cells_in_row: list[tuple[gdstk.Cell, bool]], row: int, tap: gdstk.Cell,
+def _own_taps(cell: gdstk.Cell, mirror_y: bool) -> list[tuple[int, int]]:
+    """A self-tapped cell's tap cells (x in the cell as placed), else none."""
+    w = width(cell)
+    return sorted((w - b, w - a) if mirror_y else (a, b) for a, b in selftap.spans(cell))
+
+
+def _row(top, cells_in_row: list[tuple[gdstk.Cell, bool]], row: int, tap: gdstk.Cell | None,
          lead: list[gdstk.Cell] = ()) -> None:
-    """lead: cells placed before the row's first tap (to offset taps between rows)."""
+    """lead: cells placed before the row's first tap (to offset taps between rows). A tap
+    goes in wherever the next cell would leave a stretch beyond MAX_TAP_PITCH of the last
+    one; a self-tapped cell's own taps count. tap None: no tap at all (an array of
+    self-tapped cells alone)."""
     x = 0
     for c in lead:
         x = _place(top, c, x, row, False)
     since_tap = 0
-    x = _place(top, tap, x, row, False)
+    if tap is not None:
+        x = _place(top, tap, x, row, False)
     for cell, my in cells_in_row:
-        w = width(cell)
-        if since_tap + w > T.MAX_TAP_PITCH:
+        w, own = width(cell), _own_taps(cell, my)
+        if tap is not None and since_tap + (own[0][0] if own else w) > T.MAX_TAP_PITCH:
             x = _place(top, tap, x, row, False)
             since_tap = 0
         x = _place(top, cell, x, row, my)
-        since_tap += w
-    _place(top, tap, x, row, False)
+        since_tap = w - own[-1][1] if own else since_tap + w
+    if tap is not None:
+        _place(top, tap, x, row, False)
 
 
 def _write(top: gdstk.Cell, cells: list[gdstk.Cell], out: Path) -> Path:
@@ -82,11 +94,13 @@ def between_taps(name: str, build: Path = paths.BUILD) -> tuple[Path, str]:
 
 
 def abutment_array(name: str, build: Path = paths.BUILD, rows: int = 3) -> tuple[Path, str]:
-    """rows x (tap | cell | cell mirrored | cell | tap), odd rows flipped."""
+    """rows x (tap | cell | cell mirrored | cell | tap), odd rows flipped; a self-tapped
+    cell (paths.SELF_TAPPED) with no tap outside it: rows x (cell | cell mirrored | cell)."""
     cell, tap = _load(name, build), _load(TAP, build)
     top = gdstk.Cell(f"{name}_array")
     for r in range(rows):
-        _row(top, [(cell, False), (cell, True), (cell, False)], r, tap)
+        _row(top, [(cell, False), (cell, True), (cell, False)], r,
+             None if paths.self_tapped(name) else tap)
     return _write(top, [cell, tap], build / "arrays" / f"{top.name}.gds"), top.name
 
 

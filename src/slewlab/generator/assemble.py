@@ -21,7 +21,7 @@ from ortools.sat.python import cp_model
 from .. import paths
 from .. import template as T
 from .. import tech
-from . import draw
+from . import draw, selftap
 from .connected import overlap, touch
 from .geometry import Rect
 from .netlist import POWER, NetlistError, parse
@@ -837,7 +837,8 @@ def internal_nets(asm: Assembly) -> list[str]:
     return [n for n in asm.nets() if n not in asm.ports]
 
 
-def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell:
+def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire], wells: bool = True) -> gdstk.Cell:
+    """wells: VPB/VNB labelled as ports (not in a self-tapped cell: its taps tie them)."""
     total = sum(pl.width for pl in placed)
     cell = gdstk.Cell(asm.name)
     cell.add(*(p for p in draw.frame(total) if (p.layer, p.datatype) in FRAME_LAYERS))
@@ -859,7 +860,7 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
         pl, p = next((pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net)
         r = max(pl.pin(p), key=lambda q: ((q.x1 - q.x0) * (q.y1 - q.y0), q.x0, q.y0))
         draw.label(cell, tech.LI_NET_TEXT, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
-    draw.power_labels(cell, total)
+    draw.power_labels(cell, total, wells)
     return cell
 
 
@@ -872,19 +873,35 @@ class Assembled:
     mirrored: tuple[bool, ...]
     gap: float = 0.0
     nodes: list[str] = field(default_factory=list)     # internal nets labelled
+    parts: list[str] = field(default_factory=list)     # sub-cells left to right (taps too)
+    taps: list[tuple[int, int]] = field(default_factory=list)   # tap cells inside (x, nm)
+
+
+def with_taps(asm: Assembly, subs: list[Sub], build: Path = paths.BUILD) -> tuple[Assembly, list[Sub]]:
+    """A self-tapped cell's row with its tap sub-cells inserted (selftap.plan)."""
+    at = selftap.plan(asm.name, [s.width for s in subs], [selftap.spans(s.cell) for s in subs])
+    parts, out = list(asm.parts), list(subs)
+    for i in sorted(at, reverse=True):
+        tap = Part(selftap.TAP, {})
+        parts.insert(i, tap)
+        out.insert(i, read_sub(tap, build))
+    return Assembly(asm.name, parts, asm.ports, asm.pin_pads), out
 
 
 def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> Assembled:
-    """The row in the description's order; each sub-cell's orientation and each net's wire
-    chosen together (assign)."""
+    """The row in the description's order (a self-tapped cell's taps inserted); each
+    sub-cell's orientation and each net's wire chosen together (assign)."""
     asm = load(name, src)
     subs = [read_sub(p, build) for p in asm.parts]
+    if paths.self_tapped(name):
+        asm, subs = with_taps(asm, subs, build)
     mir, ws, gap = assign(name, asm, subs)
     placed = place(subs, mir)
     total = sum(pl.width for pl in placed)
-    cell = draw_cell(asm, placed, ws)
+    cell = draw_cell(asm, placed, ws, wells=not paths.self_tapped(name))
     return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws), mir, gap,
-                     sorted({v for p in asm.parts for v in p.nodes.values()} | set(internal_nets(asm))))
+                     sorted({v for p in asm.parts for v in p.nodes.values()} | set(internal_nets(asm))),
+                     [p.cell for p in asm.parts], selftap.spans(cell))
 
 
 def met1_fraction(cell: gdstk.Cell, width: int) -> float:
@@ -896,5 +913,5 @@ def met1_fraction(cell: gdstk.Cell, width: int) -> float:
 
 
 def sub_cells(name: str) -> list[str]:
-    """The sub-cells an assembled cell needs built first (each once)."""
-    return list(dict.fromkeys(p.cell for p in load(name).parts))
+    """The sub-cells an assembled cell needs built first (each once; a self-tapped cell's taps)."""
+    return list(dict.fromkeys([p.cell for p in load(name).parts] + [selftap.TAP] * paths.self_tapped(name)))

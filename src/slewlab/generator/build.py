@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from . import apart, assemble, connected, draw, fingers, layout, netlist, place, route
+from . import apart, assemble, connected, draw, fingers, layout, netlist, place, route, selftap
 from .layout import ACCESS_SLACK
 from .netlist import POWER, NetlistError
 
@@ -31,6 +31,7 @@ class CellBuild:
     met1_fraction: float = 0.0
     layers: str = "li"
     assembly: str = ""      # an assembled cell: its sub-cells and wires (assemble.py)
+    taps: list = field(default_factory=list)   # a self-tapped cell's tap cells (x0, x1 nm)
 
     @property
     def width_um(self) -> float:
@@ -144,13 +145,13 @@ def _assembled(name: str, gds: Path, src: Path) -> tuple:
                                "in its assembly.toml")
     wires = ", ".join(f"{w.net} on met1 row {w.row}" + (f" ({len(w.drops)} met2 drop{'s' * (len(w.drops) > 1)})"
                                                           if w.drops else "") for w in a.wires)
-    parts = [p.cell + " (mirrored)" * m for p, m in zip(assemble.load(name, src).parts, a.mirrored)]
+    parts = [p + " (mirrored)" * m for p, m in zip(a.parts, a.mirrored)]
     # each abutment is a diffusion break too
     breaks = len(parts) - 1 + sum(json.loads((paths.BUILD / "cells" / s / "build.json").read_text())
-                                  .get("breaks", 0) for s in assemble.sub_cells(name))
+                                  .get("breaks", 0) for s in a.parts)
     return a.cell, CellBuild(name, gds, a.sites, a.access, breaks, layers="cells+m1", route_gap=a.gap,
                              met1_fraction=assemble.met1_fraction(a.cell, a.sites * T.SITE_W),
-                             assembly=f"{' + '.join(parts)} abutted; wires {wires}")
+                             assembly=f"{' + '.join(parts)} abutted; wires {wires}", taps=a.taps)
 
 
 def met1_fraction(st: layout.Static, shapes) -> float:
@@ -196,7 +197,7 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         {"name": name, "sites": res.sites, "pins": res.pins, "breaks": res.breaks,
          "place_gap": round(res.place_gap, 4), "route_gap": round(res.route_gap, 4),
          "met1_fraction": round(res.met1_fraction, 4), "layers": res.layers,
-         "seconds": round(res.seconds, 2)}, indent=1))
+         "seconds": round(res.seconds, 2), "taps": res.taps}, indent=1))
     return res
 
 
@@ -214,6 +215,13 @@ def report_md(res: CellBuild) -> str:
         lines += [f"- placement: {'optimal' if res.place_gap == 0 else f'gap {res.place_gap:.1%}'}; "
                   f"routing ({res.layers}): {'optimal' if res.route_gap == 0 else f'gap {res.route_gap:.1%}'}",
                   f"- met1 inside the cell: {res.met1_fraction:.1%} of the interior"]
+    if res.taps:
+        left, right = selftap.margins(res.sites * T.SITE_W, res.taps)
+        lines += [f"- self-tapped: {len(res.taps)} tap cells at x "
+                  + ", ".join(f"{a / 1000:.2f}" for a, _ in res.taps)
+                  + f" um; edge to the nearest tap {left / 1000:.2f} um (left), {right / 1000:.2f} um "
+                  f"(right): a neighbour is served {(T.TAP_REACH - max(left, right)) / 1000:.2f} um "
+                  "beyond the edge"]
     if res.pins:
         lines += ["- pin access (via points on met1 x met2 track crossings): "
                   + ", ".join(f"{p} {s}" for p, s in sorted(res.pins.items()))]
