@@ -27,6 +27,10 @@ FIRST_ROW, LAST_ROW = 1, N_TRACKS - 2   # rows 0 and 15 lie under the rails
 # from the die origin; cells sit on whole sites, so in cell coordinates too.
 MET2_PITCH = SITE_W
 MET2_OFFSET = SITE_W // 2
+# met3 tracks (horizontal, the kit's tech LEF): y = MET3_OFFSET + k * MET3_PITCH; a cell's
+# met3 (an assembly's bridges, generator/bridge.py) lies on them.
+MET3_PITCH = 2 * TRACK_PITCH
+MET3_OFFSET = MET3_PITCH // 2
 
 # Power rails, centred on the cell's lower and upper edges.
 RAIL_MET1_HALF = 240         # met1 rail 0.48 wide

@@ -21,7 +21,7 @@ from ortools.sat.python import cp_model
 from .. import paths
 from .. import template as T
 from .. import tech
-from . import draw, selftap
+from . import bridge, draw, selftap
 from .connected import overlap, touch
 from .geometry import Rect
 from .netlist import POWER, NetlistError, parse
@@ -71,6 +71,7 @@ class Assembly:
     parts: list[Part]
     ports: list[str]              # signal ports of the assembled cell's schematic
     pin_pads: str = "across"      # the M1M2 pad at a drop's pin end (PIN_PADS)
+    over: tuple[str, ...] = ()    # nets on met3 bridges over the row (bridge.py)
 
     def nets(self) -> list[str]:
         """Every net joining sub-cells, in order of first use (ports too)."""
@@ -109,6 +110,9 @@ def load(name: str, src: Path | None = None) -> Assembly:
     if pads not in PIN_PADS:
         raise NetlistError(f"{path}: pin_pads must be one of {', '.join(PIN_PADS)}")
     ports = signal_ports(src or paths.CELLS / name / f"{name}.spice", name)
+    over = data.get("over", [])
+    if not isinstance(over, list) or not all(isinstance(n, str) for n in over):
+        raise NetlistError(f"{path}: over must be a list of net names")
     for p in parts:
         sub = paths.CELLS / p.cell / f"{p.cell}.spice"
         if not sub.exists():
@@ -122,7 +126,9 @@ def load(name: str, src: Path | None = None) -> Assembly:
         raise NetlistError(f"{path}: node names {sorted(named)} repeat or name a pin's net")
     if not set(ports) <= used:
         raise NetlistError(f"{path}: ports {sorted(set(ports) - used)} join no sub-cell")
-    return Assembly(name, parts, ports, pads)
+    if set(over) - used:
+        raise NetlistError(f"{path}: over names {sorted(set(over) - used)[0]}, a net of no sub-cell pin")
+    return Assembly(name, parts, ports, pads, tuple(over))
 
 
 # ---------------------------------------------------------------------- reading sub-cells
@@ -743,7 +749,7 @@ class _Model:
 def assign(name: str, asm: Assembly, subs: list[Sub]) -> tuple[tuple[bool, ...], list[Wire], float]:
     """One orientation per sub-cell and one wire per net (module comment above); a net
     that cannot be placed is named in a one-line error."""
-    ends = net_ends(asm)
+    ends = {n: e for n, e in net_ends(asm).items() if n not in asm.over}   # bridges: after
     along = asm.pin_pads == "along"
     cands = {n: candidates(subs, n, e, along) for n, e in ends.items()}
     for n in ends:
@@ -837,7 +843,8 @@ def internal_nets(asm: Assembly) -> list[str]:
     return [n for n in asm.nets() if n not in asm.ports]
 
 
-def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire], wells: bool = True) -> gdstk.Cell:
+def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire], wells: bool = True,
+              bridges: list = ()) -> gdstk.Cell:
     """wells: VPB/VNB labelled as ports (not in a self-tapped cell: its taps tie them)."""
     total = sum(pl.width for pl in placed)
     cell = gdstk.Cell(asm.name)
@@ -849,6 +856,17 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire], wells: bool =
         cell.add(*(draw.rect(tech.MET2, r.x0, r.y0, r.x1, r.y1) for r in w.met2()))
         cell.add(*(draw.square(tech.MCON, x, T.row_y(r), MCON_HALF) for x, r in w.mcons()))
         cell.add(*(draw.square(tech.VIA1, x, T.row_y(r), VIA1_HALF) for x, r in w.via1s()))
+    along = asm.pin_pads == "along"
+    for b in bridges:
+        m3 = b.met3()
+        cell.add(draw.rect(tech.MET3, m3.x0, m3.y0, m3.x1, m3.y1))
+        for e in b.ends:
+            for r, ld in ((bridge.pin_pad(e, along), tech.MET1), (bridge.met2(e, b.y), tech.MET2)):
+                cell.add(draw.rect(ld, r.x0, r.y0, r.x1, r.y1))
+            if e.cut:
+                cell.add(draw.square(tech.MCON, e.x, T.row_y(e.row), MCON_HALF))
+            cell.add(draw.square(tech.VIA1, e.x, T.row_y(e.row), VIA1_HALF),
+                     draw.square(tech.VIA2, e.x, b.y, bridge.VIA2_HALF))
     _pins(cell, asm, placed, ws)
     for pl in placed:            # the sub-cells' named nets under the assembled cell's names
         for text, x, y in pl.sub.labels:
@@ -875,6 +893,7 @@ class Assembled:
     nodes: list[str] = field(default_factory=list)     # internal nets labelled
     parts: list[str] = field(default_factory=list)     # sub-cells left to right (taps too)
     taps: list[tuple[int, int]] = field(default_factory=list)   # tap cells inside (x, nm)
+    bridges: list = field(default_factory=list)        # met3 bridges (bridge.Bridge)
 
 
 def with_taps(asm: Assembly, subs: list[Sub], build: Path = paths.BUILD) -> tuple[Assembly, list[Sub]]:
@@ -885,7 +904,7 @@ def with_taps(asm: Assembly, subs: list[Sub], build: Path = paths.BUILD) -> tupl
         tap = Part(selftap.TAP, {})
         parts.insert(i, tap)
         out.insert(i, read_sub(tap, build))
-    return Assembly(asm.name, parts, asm.ports, asm.pin_pads), out
+    return Assembly(asm.name, parts, asm.ports, asm.pin_pads, asm.over), out
 
 
 def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> Assembled:
@@ -898,10 +917,11 @@ def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> A
     mir, ws, gap = assign(name, asm, subs)
     placed = place(subs, mir)
     total = sum(pl.width for pl in placed)
-    cell = draw_cell(asm, placed, ws, wells=not paths.self_tapped(name))
+    bridges = bridge.place(name, list(asm.over), placed, ws, asm.pin_pads == "along")
+    cell = draw_cell(asm, placed, ws, not paths.self_tapped(name), bridges)
     return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws), mir, gap,
                      sorted({v for p in asm.parts for v in p.nodes.values()} | set(internal_nets(asm))),
-                     [p.cell for p in asm.parts], selftap.spans(cell))
+                     [p.cell for p in asm.parts], selftap.spans(cell), bridges)
 
 
 def met1_fraction(cell: gdstk.Cell, width: int) -> float:

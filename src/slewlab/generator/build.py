@@ -146,6 +146,8 @@ def _assembled(name: str, gds: Path, src: Path) -> tuple:
     wires = ", ".join(f"{w.net} on met1 row {w.row}" + (f" ({len(w.drops)} met2 drop{'s' * (len(w.drops) > 1)})"
                                                           if w.drops else "") for w in a.wires)
     parts = [p + " (mirrored)" * m for p, m in zip(a.parts, a.mirrored)]
+    wires += "".join(f", {b.net} on a met3 bridge at y {b.y / 1000:.2f} ({len(b.ends)} stacks)"
+                     for b in a.bridges)
     # each abutment is a diffusion break too
     breaks = len(parts) - 1 + sum(json.loads((paths.BUILD / "cells" / s / "build.json").read_text())
                                   .get("breaks", 0) for s in a.parts)
