@@ -87,14 +87,18 @@ def _table(kind: str, template: str, slews, loads, values, ind: str) -> list[str
     return L
 
 
-def _pg_pins(ind: str) -> list[str]:
+def _pg_pins(ind: str, power: tuple[str, ...] = tuple(p for p, _, _ in PG_PINS)) -> list[str]:
+    """The cell's power pins (power: its power ports; a self-tapped cell has no VPB/VNB,
+    and its rails then name no bias pin)."""
     L = []
     for name, kind, bias in PG_PINS:
+        if name not in power:
+            continue
         L.append(f"{ind}pg_pin (\"{name}\") {{")
         L.append(f"{ind}    pg_type : \"{kind}\";")
-        if bias:
+        if bias in power:
             L.append(f"{ind}    related_bias_pin : \"{bias}\";")
-        else:
+        elif not bias:
             L.append(f"{ind}    physical_connection : \"device_layer\";")
         L.append(f"{ind}    voltage_name : \"{name}\";")
         L.append(f"{ind}}}")

@@ -166,7 +166,7 @@ def cell_text(c: cs.SeqChar, area: float | None) -> list[str]:
     else:
         L += [f"{ind}latch (\"IQ\",\"IQ_N\") {{", f"{ind}    enable : \"{clk}\";",
               f"{ind}    data_in : \"{c.data}\";", f"{ind}}}"]
-    L += lb._pg_pins(ind)
+    L += lb._pg_pins(ind, paths.power_ports(c.name))
     L += _clock_pin(c, ind) + _data_pin(c, ind) + _output_pin(c, ind)
     L.append("    }")
     return L
