@@ -72,6 +72,16 @@ def test_pin_directions_and_uses(regenerated):
     assert all(layer == "li1" for layer, _ in pins["slewlab_nand2_1"]["A"])
 
 
+@pytest.mark.parametrize("name", list(paths.SELF_TAPPED))
+def test_self_tapped_macros_have_no_bias_pins(regenerated, name):
+    """Their taps tie the wells inside: the signal pins, VPWR and VGND only; the voted
+    flip-flop's met3 bridges are obstructions."""
+    pins = lef.parse_lef_pins(regenerated)
+    assert set(pins[name]) == {"CLK", "D", "Q", "VPWR", "VGND"}
+    m = re.search(rf"^MACRO {name}\n(.*?)^END {name}", regenerated, re.M | re.S)
+    assert ("met3" in m.group(1).split("  OBS")[1]) == (name == "slewlab_tmrdff_1")
+
+
 def test_every_macro_has_obs(regenerated):
     for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1$", regenerated, re.M | re.S):
         assert re.search(r"^  OBS\n.*RECT", body, re.M | re.S), name

@@ -28,7 +28,7 @@ def test_storage_nodes_are_nets_of_the_schematic(name):
     spec = S.load(name)
     text, _ = S.schematic_text(spec)
     assert S.ports(text, name) == ([spec.clock, spec.data] if spec.clock < spec.data else
-                                   [spec.data, spec.clock]) + ["VGND", "VNB", "VPB", "VPWR", spec.output]
+                                   [spec.data, spec.clock]) + list(paths.power_ports(name)) + [spec.output]
     assert all(extracted.has_node(text, name, n) for n in spec.storage)
     assert not extracted.has_node(text, name, "X9")
     if spec.kind == "ff":
