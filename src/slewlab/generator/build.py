@@ -150,7 +150,7 @@ def _assembled(name: str, gds: Path, src: Path) -> tuple:
                      for b in a.bridges)
     # each abutment is a diffusion break too
     breaks = len(parts) - 1 + sum(json.loads((paths.BUILD / "cells" / s / "build.json").read_text())
-                                  .get("breaks", 0) for s in a.parts)
+                                  .get("breaks", 0) for s in dict.fromkeys(a.parts))
     return a.cell, CellBuild(name, gds, a.sites, a.access, breaks, layers="cells+m1", route_gap=a.gap,
                              met1_fraction=assemble.met1_fraction(a.cell, a.sites * T.SITE_W),
                              assembly=f"{' + '.join(parts)} abutted; wires {wires}", taps=a.taps)

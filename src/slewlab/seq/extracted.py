@@ -68,8 +68,8 @@ def dut_from_netlist(netlist: Path, spec: S.SeqSpec, ground_floating: bool = Tru
 
 
 def extracted_dut(name: str, build: Path = paths.BUILD, layout: Path | None = None,
-                  workdir: Path | None = None) -> Dut:
-    """The cell's Magic R+C extraction as a Dut."""
-    wd = Path(workdir or build / "seq_extract" / name)
-    net = magic.extract(layout or vcell.gds(name, build), name, wd, "rc")
+                  workdir: Path | None = None, mode: str = "rc") -> Dut:
+    """The cell's Magic extraction as a Dut: R+C (mode 'rc'), or devices and C ('c')."""
+    wd = Path(workdir or build / "seq_extract" / name) / mode
+    net = magic.extract(layout or vcell.gds(name, build), name, wd, mode)
     return dut_from_netlist(net, S.load(name))

@@ -152,13 +152,15 @@ def subckt_ports(spice: Path, cell: str) -> list[str]:
 
 def extract(gds: Path, top: str, workdir: Path, mode: str,
             ports: set[str] | None = None, timeout: float = 600) -> Path:
-    """Extract `top` to SPICE: mode 'lvs' (devices only) or 'rc' (R+C parasitics).
+    """Extract `top` to SPICE: mode 'lvs' (devices only), 'c' (devices and parasitic C:
+    the strike sweeps of a large cell, where R+C takes ten times as long) or 'rc' (R+C
+    parasitics).
 
     The subckt must carry every pin label of the top cell as a port (or the
     given `ports`); missing ports raise ToolError.
     """
-    if mode not in ("lvs", "rc"):
-        raise ToolError(f"extract mode must be 'lvs' or 'rc', not {mode!r}")
+    if mode not in ("lvs", "c", "rc"):
+        raise ToolError(f"extract mode must be 'lvs', 'c' or 'rc', not {mode!r}")
     wd = clean_dir(Path(workdir) / f"magic_ext_{mode}_{top}")
     out_spice = wd / f"{top}.{mode}.spice"
     body = _read_top(gds, top)
@@ -167,6 +169,12 @@ def extract(gds: Path, top: str, workdir: Path, mode: str,
         body += ("extract no all\n"
                  "extract all\n"
                  "ext2spice lvs\n")
+    elif mode == "c":
+        # TOOLCHAIN.md C recipe: `ext2spice lvs` for the wrapper, cthresh 0 for every cap
+        body += ("extract do all\n"
+                 "extract all\n"
+                 "ext2spice lvs\n"
+                 "ext2spice cthresh 0\n")
     else:
         # TOOLCHAIN.md R+C recipe. `ext2spice lvs` first keeps the subckt
         # wrapper/port list; cthresh 0 then re-enables all coupling caps.
