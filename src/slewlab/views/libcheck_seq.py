@@ -57,13 +57,14 @@ def measure_one(name: str, corner: str, workdir: Path, dut=None) -> OffGrid:
 
 
 def characterised_dut(name: str, workdir: Path):
-    """The netlist the cell's Liberty entries come from (liberty_seq.generate): its R+C
-    extraction once its layout is built, its schematic (None) while pending. Extracted into
-    workdir, apart from the other benches' extractions."""
+    """The netlist the cell's Liberty entries come from (liberty_seq.generate): its
+    extraction once its layout is built (R+C, or C-only: liberty_seq.NETLIST), its schematic
+    (None) while pending. Extracted into workdir, apart from the other benches' extractions."""
     if name in paths.LAYOUT_PENDING:
         return None
     from ..seq import extracted
-    return extracted.extracted_dut(name, workdir=Path(workdir) / "extract" / name)
+    from .liberty_seq import netlist_mode
+    return extracted.extracted_dut(name, workdir=Path(workdir) / "extract" / name, mode=netlist_mode(name))
 
 
 def offgrid(corner: str, names: list[str], workdir: Path, jobs: int = 2) -> dict[str, OffGrid]:

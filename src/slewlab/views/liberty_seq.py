@@ -4,7 +4,8 @@ The library head is liberty.py's (same units, thresholds, operating conditions);
 templates below are added for constraint and input-pin power tables. The sequential cells
 have their own file, views/slewlab_seq__<corner>.lib (their characterisation takes hours of
 ngspice, the combinational library's minutes): from the schematic while a cell's layout is
-pending (paths.LAYOUT_PENDING), from its R+C extraction, with the layout's area, once built.
+pending (paths.LAYOUT_PENDING), from its extraction (NETLIST: R+C unless stated), with the
+layout's area, once built.
 """
 from __future__ import annotations
 
@@ -24,6 +25,18 @@ SEQ_LIB = "slewlab_seq"
 # Corners without a sequential Liberty file yet, and why (stated, tested, in the README): none
 # since the leakage operating points settle before the DC solve (timing.settle_deck).
 NOT_YET: dict[str, str] = {}
+
+# Built cells characterised on Magic's C-only extraction (devices and parasitic C, no R), and
+# why: on R+C one transient of the voted flip-flop took 14x as long as on C-only (27 s
+# against 1.9 s a strike sweep step, 3007 resistors), and the schematic-level run of the
+# two DICE flip-flops already took 191.6 CPU-minutes for three corners; R+C would have
+# taken days of CPU. The clock-edge capture of both runs on R+C all the same (test_seq_layout).
+NETLIST: dict[str, str] = {"slewlab_dicedff_1": "c", "slewlab_tmrdff_1": "c"}
+
+
+def netlist_mode(name: str) -> str:
+    """The extraction a built cell's Liberty comes from: 'rc' or 'c' (NETLIST)."""
+    return NETLIST.get(name, "rc")
 
 
 def corners() -> list[str]:
@@ -224,7 +237,7 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: 
     from ..seq import extracted, spec as S
     names = names or S.seq_cells()
     built = [n for n in names if n not in paths.LAYOUT_PENDING]
-    duts = {n: extracted.extracted_dut(n) for n in built}
+    duts = {n: extracted.extracted_dut(n, mode=netlist_mode(n)) for n in built}
     chars = cs.characterize(names, corners, jobs, workdir, duts, log=log)
     areas = {n: area_of(n) for n in names}
     files = []
