@@ -94,3 +94,18 @@ def test_unlabelled_storage_nodes_are_refused(damaged):
     edit(name, strip)
     with pytest.raises(SimError, match="label the storage nets"):
         extracted.extracted_dut(name, build)
+
+
+def test_voted_flip_flop_faults_fail_lvs(damaged):
+    """slewlab_tmrdff_1: a storage node of one copy cut, and D swapped with CLK, fail LVS
+    (the capture of a faulted copy is the voter's to mask; the DICE flip-flop's faults
+    above show capture failing, and the voted one's capture on R+C at every corner runs
+    above: kept out here for the suite's time)."""
+    name = "slewlab_tmrdff_1"
+    build, edit = damaged
+    src = built_gds(name)
+    gds = edit(name, lambda c: None)
+    assert faults.cut_node_gds(src, name, "XFB.SX1", gds) >= 1
+    assert not check.lvs(name, build).passed
+    assert faults.swap_labels_gds(src, name, "D", "CLK", gds) >= 2
+    assert not check.lvs(name, build).passed

@@ -66,12 +66,38 @@ takes about 320 s a corner on one core with the KLU solver; profile in
 `views/slewlab_seq__<corner>.lib` has them at every corner). `slewlab_dlat_1`
 (the ordinary latch of lab 5) is generated like the logic cells.
 
-Sources whose cells are not yet built wait in `paths.LAYOUT_PENDING`: `slewlab_dicedff_1` and
-`slewlab_tmrdff_1`; their labs measure them on the schematics. `slewlab_dicedff_1` assembles
-(`cells/slewlab_dicedff_1/assembly.toml`: the DICE latch's parts for its 16 nodes and five
-inv_1, 87 sites, wires with their pin-end pads along the trunks, `pin_pads = "along"`) and
-matches its schematic, but at 40.02 um it is wider than two taps may be apart (29.08 um):
-the latch-up rules flag its middle diffusions (`paths.py` says what a tap inside it costs). The DICE latch
+`slewlab_dicedff_1` and `slewlab_tmrdff_1` are *self-tapped* (`paths.SELF_TAPPED`): wider
+than two taps may be apart (`template.MAX_TAP_PITCH`, 29.08 um), they hold `slewlab_tap`
+sub-cells of their own, so that every stretch of the cell lies within `template.TAP_REACH`
+(= MAX_TAP_PITCH / 2, 14.54 um) of one of its own taps: Magic drc(full) and the kit's KLayout
+deck are clean with the cell between taps and in an array of copies (rows flipped, mirrored)
+with no tap outside it, and its end taps serve its neighbours for what is left of the
+reach. The assembler places the taps (`generator/selftap.py`) on sub-cell boundaries: the
+fewest, then the smallest end margin, checked in both orientations of sub-cells that bring
+taps of their own. The taps join the nwell to VPWR and the substrate to VGND inside the
+cell, so its ports are the signal pins, VPWR and VGND only: the hand schematics, the LEF and
+the Liberty have no VPB/VNB for them (`paths.power_ports`), and LVS matches the extraction,
+where VPB is VPWR and VNB VGND. `build/cells/<cell>/build.json` lists the tap cells (x, nm)
+and the cell's report their edge margins.
+
+- `slewlab_dicedff_1` (`cells/slewlab_dicedff_1/assembly.toml`: the DICE latch's parts for its
+  16 nodes and five inv_1, wires with their pin-end pads along the trunks, `pin_pads =
+  "along"`) with two taps: 89 sites (40.94 um), taps at 5.98 and 34.04 um, 5.98 / 6.44 um
+  from the edges (a neighbour keeps 8.10 um of reach), 27.60 um apart. Two taps rather than
+  ends + middle: one site less, and the balanced margins leave the neighbours most of the
+  reach; a tap at each end would have served them fully at one more site.
+- `slewlab_tmrdff_1` (`cells/slewlab_tmrdff_1/assembly.toml`): three built `slewlab_dicedff_1`
+  and `slewlab_maj3_1` in a row, 274 sites (126.04 um); the copies' six taps cover the voter
+  too (no tap added). Three nets cross the middle copy whatever the order (D and CLK on to
+  the copy beyond it, one copy's output to the voter), and over a copy only met1 row 14 stays
+  free end to end (with its own wires kept to rows 1-11 the flip-flop found no routing), so
+  D, CLK and qa run on *met3 bridges* (`over = [...]`, `generator/bridge.py`): a stack per
+  pin (mcon or a via1 onto the copy's own port wire, met2 up its met2 track, via2) to one
+  met3 track each, placed after the met1 assignment; qb and qc are met1 trunks. A net with
+  no clear stack at some pin is named in a one-line error. The bridges are OBS in the LEF
+  (met3, three tracks over part of the cell).
+
+The DICE latch
 `slewlab_dicelat_1` is the 32-transistor design (a clocked-inverter writer on each node, n 2x,
 and two clock inverters): a 16-transistor DICE written through four access nfets was tried and
 dropped, because it cannot be written from a library driver (behind a 1x inverter it fails the
@@ -94,13 +120,14 @@ flip-flop, 58) and `slewlab_tmrdff_1`
 generator must place apart: `generator/apart.py` keeps the diffusions one strike could upset
 together, by the nodes' stored levels, in disjoint stretches of the row and pushes the closest
 pair apart; `seq/pairs_layout.py` measures them). `slewlab_dlat_1` is generated flat,
-`slewlab_dff_1` assembled from it (inv_1 + two dlat_1). The pending cells' benches run on the schematic.
-Why they wait: a DICE flip-flop assembled from the latch's per-node parts is 87 sites (40 um),
-wider than the tap pitch (29.08 um), so Magic's latch-up rules flag its middle and a block's
-tap rows leave no gap it fits in; the voted flip-flop holds three. They need either denser
-parts or a wide cell with taps of its own that the block flow places around.
-Sequential Liberty exists at every corner (tt, ss, ff): the built cells (`slewlab_dlat_1`,
-`slewlab_dicelat_1`, `slewlab_dff_1`) characterised on their R+C extraction, the pending ones on their schematics.
+`slewlab_dff_1` assembled from it (inv_1 + two dlat_1); the DICE flip-flop and the voted one are
+assembled and self-tapped (above).
+Sequential Liberty exists at every corner (tt, ss, ff): `slewlab_dlat_1`, `slewlab_dicelat_1`
+and `slewlab_dff_1` characterised on their R+C extraction, `slewlab_dicedff_1` and
+`slewlab_tmrdff_1` on their C-only extraction (`views/liberty_seq.NETLIST`: on R+C one
+transient of the voted flip-flop, 3007 resistors, took 14x as long as on C-only, and their
+schematic-level run had already taken 191.6 CPU-minutes; their capture is checked on R+C).
+SEQ_LIBERTY_TIMES
 Leakage per (CLK, D, Q) state is a DC operating point taken from the settled state (the bias
 with the storage nodes forced, 20 ns of relaxation, then the DC solve with every node
 nodeset): a nodeset on the storage nodes alone let the DICE flip-flop at ff land on a

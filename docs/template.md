@@ -105,6 +105,11 @@ the cell as in the block (cells sit on whole sites).
 - **Place a tap at least every 29.08 µm** (2 × 15 − 2 × 0.46: every diffusion within the
   15 µm of LU.2/LU.3).
 - Fill cells carry rails, nwell, implants and hvtp only.
+- A cell wider than that is *self-tapped* (`paths.SELF_TAPPED`): it holds tap cells of its
+  own, each stretch of it within `TAP_REACH` = 14.54 µm (half the pitch) of one of them, so it
+  needs no tap outside; what is left of the reach at its ends serves its neighbours
+  (`cells/<cell>/report.md` states it). Its taps tie the wells to the rails: its ports are
+  VPWR and VGND, no VPB/VNB.
 
 ## Abutment and orientation
 
