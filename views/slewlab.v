@@ -45,6 +45,15 @@ module slewlab_dff_1 (Q, CLK, D);
     Q <= D;
 endmodule
 
+// slewlab_dicedff_1: positive-edge D flip-flop of two DICE latches
+module slewlab_dicedff_1 (Q, CLK, D);
+  output Q;
+  input CLK, D;
+  reg Q;
+  always @(posedge CLK)
+    Q <= D;
+endmodule
+
 // slewlab_dicelat_1: DICE D latch, transparent while GATE = 1 (same function as slewlab_dlat_1)
 module slewlab_dicelat_1 (Q, D, GATE);
   output Q;
@@ -181,6 +190,16 @@ endmodule
 module slewlab_tielo (LO);
   output LO;
   assign LO = 1'b0;
+endmodule
+
+// slewlab_tmrdff_1: voted positive-edge D flip-flop (three DICE flip-flops and a majority gate);
+// functionally one flip-flop
+module slewlab_tmrdff_1 (Q, CLK, D);
+  output Q;
+  input CLK, D;
+  reg Q;
+  always @(posedge CLK)
+    Q <= D;
 endmodule
 
 // slewlab_voter_38: TMR voter X = MAJ(A, B, C), mirror stage and a 3-inverter chain sized for 500 fF
