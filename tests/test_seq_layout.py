@@ -67,8 +67,8 @@ def test_cut_storage_node_fails_lvs_and_capture(damaged, name):
     assert faults.cut_node_gds(src, name, node, gds) >= 1
     r = check.lvs(name, build)
     assert not r.passed
-    bad = seq_verify.capture_failures(name, build)
-    assert any(bad.values()), bad
+    bad = seq_verify.capture_failures(name, build, corners=("tt",))   # one corner shows it
+    assert bad["tt"], bad
 
 
 @pytest.mark.parametrize("name", FAULTED)
@@ -80,8 +80,8 @@ def test_swapped_d_and_clock_labels_fail_lvs_and_capture(damaged, name):
     assert faults.swap_labels_gds(src, name, spec.data, spec.clock, gds) >= 2
     r = check.lvs(name, build)
     assert not r.passed
-    bad = seq_verify.capture_failures(name, build)
-    assert any(bad.values()), bad
+    bad = seq_verify.capture_failures(name, build, corners=("tt",))   # one corner shows it
+    assert bad["tt"], bad
 
 
 def test_unlabelled_storage_nodes_are_refused(damaged):

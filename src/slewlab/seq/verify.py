@@ -7,10 +7,12 @@ from ..verify import cell as vcell
 from . import capture, extracted, spec as S
 
 
-def capture_failures(name: str, build=paths.BUILD) -> dict[str, list[str]]:
+def capture_failures(name: str, build=paths.BUILD, corners=vcell.CORNERS) -> dict[str, list[str]]:
+    """Wrong capture steps per corner (every corner unless told: a planted fault's test
+    needs one corner to see it fail)."""
     spec = S.load(name)
     dut = extracted.extracted_dut(name, build)
-    return {c: capture.check(dut, spec, c, build / "seq_capture" / name / c) for c in vcell.CORNERS}
+    return {c: capture.check(dut, spec, c, build / "seq_capture" / name / c) for c in corners}
 
 
 def verdicts(name: str) -> dict[str, str]:

@@ -59,11 +59,12 @@ def measure_one(name: str, corner: str, workdir: Path, dut=None) -> OffGrid:
 def characterised_dut(name: str, workdir: Path):
     """The netlist the cell's Liberty entries come from (liberty_seq.generate): its
     extraction once its layout is built (R+C, or C-only: liberty_seq.NETLIST), its schematic
-    (None) while pending. Extracted into workdir, apart from the other benches' extractions."""
-    if name in paths.LAYOUT_PENDING:
+    (None) while pending or where NETLIST says so. Extracted into workdir, apart from the
+    other benches' extractions."""
+    from .liberty_seq import netlist_mode
+    if name in paths.LAYOUT_PENDING or netlist_mode(name) == "schematic":
         return None
     from ..seq import extracted
-    from .liberty_seq import netlist_mode
     return extracted.extracted_dut(name, workdir=Path(workdir) / "extract" / name, mode=netlist_mode(name))
 
 

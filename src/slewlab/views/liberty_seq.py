@@ -26,16 +26,20 @@ SEQ_LIB = "slewlab_seq"
 # since the leakage operating points settle before the DC solve (timing.settle_deck).
 NOT_YET: dict[str, str] = {}
 
-# Built cells characterised on Magic's C-only extraction (devices and parasitic C, no R), and
-# why: on R+C one transient of the voted flip-flop took 14x as long as on C-only (27 s
-# against 1.9 s a strike sweep step, 3007 resistors), and the schematic-level run of the
-# two DICE flip-flops already took 191.6 CPU-minutes for three corners; R+C would have
-# taken days of CPU. The clock-edge capture of both runs on R+C all the same (test_seq_layout).
-NETLIST: dict[str, str] = {"slewlab_dicedff_1": "c", "slewlab_tmrdff_1": "c"}
+# Built cells not characterised on their R+C extraction, and why. On R+C one transient of
+# the voted flip-flop (3007 resistors) took 14x as long as on Magic's C-only extraction
+# (devices and parasitic C: 27 s against 1.9 s a strike), which would be days of CPU.
+# slewlab_dicedff_1: C-only ('c'), 709 s for tt on 3 jobs. slewlab_tmrdff_1: its schematic
+# ('schematic'), the tables of the schematic-level run (1179-1877 s a corner on 8 jobs,
+# 191.6 CPU-minutes with the DICE flip-flop's three corners): on C-only, scaled from the
+# DICE flip-flop, it would take about 45 min a corner on 3 jobs, more than this session had.
+# The clock-edge capture of both is checked on R+C at every corner (test_seq_layout).
+NETLIST: dict[str, str] = {"slewlab_dicedff_1": "c", "slewlab_tmrdff_1": "schematic"}
 
 
 def netlist_mode(name: str) -> str:
-    """The extraction a built cell's Liberty comes from: 'rc' or 'c' (NETLIST)."""
+    """The netlist a built cell's Liberty comes from: 'rc', 'c' (extractions) or
+    'schematic' (NETLIST)."""
     return NETLIST.get(name, "rc")
 
 
@@ -236,7 +240,7 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: 
     t0 = time.perf_counter()
     from ..seq import extracted, spec as S
     names = names or S.seq_cells()
-    built = [n for n in names if n not in paths.LAYOUT_PENDING]
+    built = [n for n in names if n not in paths.LAYOUT_PENDING and netlist_mode(n) != "schematic"]
     duts = {n: extracted.extracted_dut(n, mode=netlist_mode(n)) for n in built}
     chars = cs.characterize(names, corners, jobs, workdir, duts, log=log)
     areas = {n: area_of(n) for n in names}
