@@ -61,6 +61,9 @@ def our_library(lef: Path = OUR_LEF) -> tuple[Library, list[Path]]:
     macros = read_macros(lef)
     site_w, row_h = _site_size(lef, T.SITE)
     by_kind = {k: [m for m in macros.values() if m.kind == k] for k in ("logic", "tap", "fill")}
+    # the self-tapped cells (wider than a stretch between the bench block's taps) are left
+    # out of the bench block and of its pin access; the block flow places them (block/)
+    by_kind["logic"] = [m for m in by_kind["logic"] if m.name not in paths.SELF_TAPPED]
     if not by_kind["logic"] or len(by_kind["tap"]) > 1:
         raise ValueError(f"{lef}: needs logic cells and at most one tap cell")
     tap = by_kind["tap"][0] if by_kind["tap"] else None

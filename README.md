@@ -123,11 +123,14 @@ pair apart; `seq/pairs_layout.py` measures them). `slewlab_dlat_1` is generated 
 `slewlab_dff_1` assembled from it (inv_1 + two dlat_1); the DICE flip-flop and the voted one are
 assembled and self-tapped (above).
 Sequential Liberty exists at every corner (tt, ss, ff): `slewlab_dlat_1`, `slewlab_dicelat_1`
-and `slewlab_dff_1` characterised on their R+C extraction, `slewlab_dicedff_1` and
-`slewlab_tmrdff_1` on their C-only extraction (`views/liberty_seq.NETLIST`: on R+C one
-transient of the voted flip-flop, 3007 resistors, took 14x as long as on C-only, and their
-schematic-level run had already taken 191.6 CPU-minutes; their capture is checked on R+C).
-SEQ_LIBERTY_TIMES
+and `slewlab_dff_1` characterised on their R+C extraction; the two DICE flip-flops not on R+C
+(`views/liberty_seq.NETLIST`), because one transient of the voted flip-flop's R+C netlist
+(3007 resistors) took 14x as long as on Magic's C-only extraction (27 s against 1.9 s a
+strike): `slewlab_dicedff_1` on its C-only extraction (tt 709 s, SEQ_SS_FF on 3 jobs of a
+shared machine), `slewlab_tmrdff_1` still on its schematic's tables (the schematic-level run
+took 1179-1877 s a corner on 8 jobs; C-only, scaled from the DICE flip-flop, about 45 min a
+corner on 3 jobs, more than the session had), its group restated with the layout's area and
+its two power pins. The clock-edge capture of both is checked on R+C at every corner.
 Leakage per (CLK, D, Q) state is a DC operating point taken from the settled state (the bias
 with the storage nodes forced, 20 ns of relaxation, then the DC solve with every node
 nodeset): a nodeset on the storage nodes alone let the DICE flip-flop at ff land on a
