@@ -185,6 +185,17 @@ parts 22-24 s and its assembly 25 s, nor2_2 22 s, every other cell under 4 s. Th
 solve), the only setting whose result is reproducible; a cell that stops at its budget reports
 its gap. The full tool set named by the issues was available; nothing was substituted.
 
+What the self-tapped DICE flip-flop and voted flip-flop add (measured on cores 0,1 of the
+shared machine, load average 17-29 on 8 cores, so an upper bound): generation 72 s of one
+core (`slewlab_dicedff_1` 70.5 s, its assembly's CP-SAT stopping at its deterministic budget
+of 60 with an 18.3 % gap; `slewlab_tmrdff_1` 1.7 s), on the build's last two levels; the
+suite about 330 s of worker time, 2.8 min on 2 workers: the voted flip-flop's capture on R+C
+at three corners 186 s, the DICE flip-flop's 28 s, its two planted faults 27 s (their
+capture at tt only: one corner shows them fail, which also cut the other latches' fault
+tests to 28 s for six), DRC between taps and in the array 2 x 27 s, `test_self_tapped.py`
+12 s. The whole `make test` was not re-run here (the machine was shared by six sessions):
+42.3 + about 4 minutes stays under 50.
+
 ## The block: every cell placed and routed (`slewlab block`, `make block`)
 
 `block/rtl/slewlab_block.v` is a triple-redundant 16-bit register (each copy in its own
