@@ -792,18 +792,25 @@ def _landing(x: int, r: int) -> Rect:
     return Rect("m1", x - PAD[0], y - PAD[1], x + PAD[0], y + PAD[1])
 
 
-def access(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> dict[str, int]:
+def _bridge_shapes(bridges: list, along: bool) -> list[tuple[str, Rect, Rect]]:
+    """(net, met1 pad, met2 strip) of every bridge stack."""
+    return [(b.net, bridge.pin_pad(e, along), bridge.met2(e, b.y)) for b in bridges for e in b.ends]
+
+
+def access(asm: Assembly, placed: list[Placed], ws: list[Wire], bridges: list = ()) -> dict[str, int]:
     """Per port: its contacted li1 crossings where a router's via landing keeps met1
     spacing to every other net's met1 and its via1 up finds met2 free of other nets."""
     out = {}
     m2_all = [q for pl in placed for q in (pl.rect(c) for c in pl.sub.met2)]
+    stacks = _bridge_shapes(bridges, asm.pin_pads == "along")
     for port in asm.ports:
         ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == port]
         own = [q for w in ws if w.net == port for q in w.rects()] + \
-            [r for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)]
+            [r for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)] + [q for n, q, _ in stacks if n == port]
         foreign = [q for w in ws if w.net != port for q in w.rects()] + \
-            [m for pl in placed for m in pl.met1 if m not in own]
-        m2 = [q for w in ws if w.net != port for q in w.met2()] + m2_all
+            [m for pl in placed for m in pl.met1 if m not in own] + [q for n, q, _ in stacks if n != port]
+        m2 = [q for w in ws if w.net != port for q in w.met2()] + m2_all + \
+            [q for n, _, q in stacks if n != port]
         out[port] = sum(_free(_landing(x, r), foreign) and
                         _free(Rect("", x - M2_PAD[0], T.row_y(r) - M2_PAD[1], x + M2_PAD[0],
                                    T.row_y(r) + M2_PAD[1]), m2, tech.MET2_S)
@@ -827,12 +834,15 @@ def _copy(pl: Placed) -> list[gdstk.Polygon]:
     return out
 
 
-def _pins(cell: gdstk.Cell, asm: Assembly, placed: list[Placed], ws: list[Wire]) -> None:
-    """Each port: its sub-cells' pin shapes (and its wire) on the pin purposes, labelled."""
+def _pins(cell: gdstk.Cell, asm: Assembly, placed: list[Placed], ws: list[Wire], bridges: list = ()) -> None:
+    """Each port: its sub-cells' pin shapes (and its wire, and its bridge stacks' met1 pads)
+    on the pin purposes, labelled."""
     for port in asm.ports:
         shapes = [(ld, r) for pl in placed for p, n in pl.part.pins.items() if n == port
                   for ld in PIN_LAYERS for r in pl.pin(p, ld)]
         shapes += [(tech.MET1_PIN, q) for w in ws if w.net == port for q in w.rects()]
+        shapes += [(tech.MET1_PIN, q) for n, q, _ in _bridge_shapes(bridges, asm.pin_pads == "along")
+                   if n == port]
         for ld, r in shapes:
             cell.add(draw.rect(ld, r.x0, r.y0, r.x1, r.y1))
             draw.label(cell, PIN_LAYERS[ld], port, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
@@ -867,7 +877,7 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire], wells: bool =
                 cell.add(draw.square(tech.MCON, e.x, T.row_y(e.row), MCON_HALF))
             cell.add(draw.square(tech.VIA1, e.x, T.row_y(e.row), VIA1_HALF),
                      draw.square(tech.VIA2, e.x, b.y, bridge.VIA2_HALF))
-    _pins(cell, asm, placed, ws)
+    _pins(cell, asm, placed, ws, bridges)
     for pl in placed:            # the sub-cells' named nets under the assembled cell's names
         for text, x, y in pl.sub.labels:
             draw.label(cell, tech.LI_NET_TEXT, pl.part.nodes[text], pl.x(x), y)
@@ -919,7 +929,7 @@ def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> A
     total = sum(pl.width for pl in placed)
     bridges = bridge.place(name, list(asm.over), placed, ws, asm.pin_pads == "along")
     cell = draw_cell(asm, placed, ws, not paths.self_tapped(name), bridges)
-    return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws), mir, gap,
+    return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws, bridges), mir, gap,
                      sorted({v for p in asm.parts for v in p.nodes.values()} | set(internal_nets(asm))),
                      [p.cell for p in asm.parts], selftap.spans(cell), bridges)
 
