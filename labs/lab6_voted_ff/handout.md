@@ -50,9 +50,12 @@ flip-flop's clock-to-Q.
    sky130RHBDlib's TMRDFFQX1 (76.59 x 7.40 um, 3.57x its DFFX1). What does the tall row
    template cost or save here?
 4. Draw `slewlab_tmrdff_1` (you may place three `slewlab_dicedff_1` and one `slewlab_maj3_1`
-   and route between them), pins CLK, D, Q, VPWR, VGND, VPB, VNB, and **label the storage nets
+   and route between them), pins CLK, D, Q, VPWR, VGND, and **label the storage nets
    as the reference names them**: `XFA.MX0` ... `XFC.SX3` are the nets MX0..SX3 inside the
-   sub-cells XFA, XFB, XFC (see `cells/slewlab_tmrdff_1/slewlab_tmrdff_1.seq.toml`).
+   sub-cells XFA, XFB, XFC (see `cells/slewlab_tmrdff_1/slewlab_tmrdff_1.seq.toml`). At
+   over 29.08 um it is wider than two taps may be apart: make it *self-tapped* like the
+   reference (taps inside, every stretch within 14.54 um of one: the copies of
+   `slewlab_dicedff_1` bring two each), which ties the wells to the rails, hence no VPB/VNB.
 5. Grade it: `slewlab grade lab6_voted_ff my_tmrdff.gds [--json out.json]`.
 
 ## What the grader checks
@@ -75,8 +78,9 @@ phase of the period), `hardness.py` (`voted_sweep`), `capture.py`; the timing in
 edge (the kit's criterion: the clock-to-Q delay grows by 10 %), clock-to-Q tables, minimum
 pulse width high and low, clock and D pin energy, leakage per (CLK, D, Q) state.
 
-The voted flip-flop's layout will be assembled (`cells/slewlab_tmrdff_1/assembly.toml`): three
-`slewlab_dicedff_1` and `slewlab_maj3_1` in one row; its storage nets labelled with the
-schematic's instance paths (`XFA.MX0`), so the benches name the same nodes on the
-hierarchical schematic and on the flat extraction. Until the DICE cells are built
-(`paths.LAYOUT_PENDING`) the benches run on the schematics.
+The voted flip-flop's layout is assembled (`cells/slewlab_tmrdff_1/assembly.toml`): three
+`slewlab_dicedff_1` and `slewlab_maj3_1` in one row, D, CLK and the first copy's output on
+met3 bridges over the row (three nets cross the middle copy whatever the order); its
+storage nets labelled with the schematic's instance paths (`XFA.MX0`), so the benches name
+the same nodes on the hierarchical schematic and on the flat extraction. The report's
+strikes run on the cells' C-only extraction, its captures on the R+C extraction.
