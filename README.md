@@ -126,7 +126,7 @@ Sequential Liberty exists at every corner (tt, ss, ff): `slewlab_dlat_1`, `slewl
 and `slewlab_dff_1` characterised on their R+C extraction; the two DICE flip-flops not on R+C
 (`views/liberty_seq.NETLIST`), because one transient of the voted flip-flop's R+C netlist
 (3007 resistors) took 14x as long as on Magic's C-only extraction (27 s against 1.9 s a
-strike): `slewlab_dicedff_1` on its C-only extraction (tt 709 s, SEQ_SS_FF on 3 jobs of a
+strike): `slewlab_dicedff_1` on its C-only extraction (tt 709 s, ss 564 s, ff 1028 s on 3 jobs of a
 shared machine), `slewlab_tmrdff_1` still on its schematic's tables (the schematic-level run
 took 1179-1877 s a corner on 8 jobs; C-only, scaled from the DICE flip-flop, about 45 min a
 corner on 3 jobs, more than the session had), its group restated with the layout's area and
