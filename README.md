@@ -24,7 +24,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | template (height, site, rails, wells, tracks) | `src/slewlab/template.py`, `docs/template.md` |
 | SKY130 layers and rules used | `src/slewlab/tech.py` |
 | cell sources: hand schematic + Verilog model, one folder a cell | `cells/<cell>/<cell>.spice`, `.v`, `report.md` |
-| generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`) | `src/slewlab/generator/` |
+| generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`); assembled cells (`assemble.py`), their taps when self-tapped (`selftap.py`) and met3 bridges (`bridge.py`) | `src/slewlab/generator/` |
 | placement as users do it: between taps, abutment arrays, staggered rows (taps and fillers offset row to row), the grader's arrangements | `src/slewlab/generator/arrange.py` |
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
 | command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png` |
