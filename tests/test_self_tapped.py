@@ -115,3 +115,22 @@ def test_self_tapped_schematics_have_no_bias_ports():
     for n in SELF:
         text, _ = S.schematic_text(S.load(n))
         assert S.ports(text, n)[-3:-1] == ["VGND", "VPWR"] and "VPB" not in S.ports(text, n)
+
+
+def test_bridge_without_a_track_names_the_net(monkeypatch):
+    monkeypatch.setattr(bridge, "met3_tracks", lambda: [])
+    with pytest.raises(NetlistError, match="net D: no met3 track"):
+        assemble.assemble("slewlab_tmrdff_1")
+
+
+def test_bridge_stack_refused_on_a_foreign_shape():
+    """A stack whose met1 pad would touch another net's met1 is not clear."""
+    from slewlab.generator.assemble import Obstacles
+    from slewlab.generator.geometry import Rect
+    e = bridge.End(T.met2_tracks(T.SITE_W * 4)[1], 5, True)
+    pad = bridge.pin_pad(e, True)
+    y = bridge.met3_tracks()[0]
+    assert bridge.clear(e, y, Obstacles([]), True)
+    assert not bridge.clear(e, y, Obstacles([Rect("m1", pad.x1 + 50, pad.y0, pad.x1 + 400, pad.y1)]), True)
+    m2 = bridge.met2(e, y)
+    assert not bridge.clear(e, y, Obstacles([], met2=[Rect("m2", m2.x1 + 50, m2.y0, m2.x1 + 300, m2.y1)]), True)
