@@ -27,6 +27,10 @@ FIRST_ROW, LAST_ROW = 1, N_TRACKS - 2   # rows 0 and 15 lie under the rails
 # from the die origin; cells sit on whole sites, so in cell coordinates too.
 MET2_PITCH = SITE_W
 MET2_OFFSET = SITE_W // 2
+# met3 tracks (horizontal, the kit's tech LEF): y = MET3_OFFSET + k * MET3_PITCH; a cell's
+# met3 (an assembly's bridges, generator/bridge.py) lies on them.
+MET3_PITCH = 2 * TRACK_PITCH
+MET3_OFFSET = MET3_PITCH // 2
 
 # Power rails, centred on the cell's lower and upper edges.
 RAIL_MET1_HALF = 240         # met1 rail 0.48 wide
@@ -77,6 +81,9 @@ WP_UNIT = 1080
 # Latch-up: every diffusion within LU distance of a tap; the tap cell holds both taps.
 TAP_SITES = 1
 MAX_TAP_PITCH = 2 * tech.LATCHUP_TAP_DIST - 2 * SITE_W * TAP_SITES  # gap between two taps
+# how far a tap cell serves on either side of it (edge to edge): a cell with taps of its own
+# (paths.SELF_TAPPED) keeps every stretch without a tap within this of one
+TAP_REACH = MAX_TAP_PITCH // 2
 
 # Margins from the left/right cell edge: half of each layer's spacing, so any two cells
 # abut clean.

@@ -21,7 +21,7 @@ from ortools.sat.python import cp_model
 from .. import paths
 from .. import template as T
 from .. import tech
-from . import draw
+from . import bridge, draw, selftap
 from .connected import overlap, touch
 from .geometry import Rect
 from .netlist import POWER, NetlistError, parse
@@ -71,6 +71,7 @@ class Assembly:
     parts: list[Part]
     ports: list[str]              # signal ports of the assembled cell's schematic
     pin_pads: str = "across"      # the M1M2 pad at a drop's pin end (PIN_PADS)
+    over: tuple[str, ...] = ()    # nets on met3 bridges over the row (bridge.py)
 
     def nets(self) -> list[str]:
         """Every net joining sub-cells, in order of first use (ports too)."""
@@ -109,6 +110,9 @@ def load(name: str, src: Path | None = None) -> Assembly:
     if pads not in PIN_PADS:
         raise NetlistError(f"{path}: pin_pads must be one of {', '.join(PIN_PADS)}")
     ports = signal_ports(src or paths.CELLS / name / f"{name}.spice", name)
+    over = data.get("over", [])
+    if not isinstance(over, list) or not all(isinstance(n, str) for n in over):
+        raise NetlistError(f"{path}: over must be a list of net names")
     for p in parts:
         sub = paths.CELLS / p.cell / f"{p.cell}.spice"
         if not sub.exists():
@@ -122,7 +126,9 @@ def load(name: str, src: Path | None = None) -> Assembly:
         raise NetlistError(f"{path}: node names {sorted(named)} repeat or name a pin's net")
     if not set(ports) <= used:
         raise NetlistError(f"{path}: ports {sorted(set(ports) - used)} join no sub-cell")
-    return Assembly(name, parts, ports, pads)
+    if set(over) - used:
+        raise NetlistError(f"{path}: over names {sorted(set(over) - used)[0]}, a net of no sub-cell pin")
+    return Assembly(name, parts, ports, pads, tuple(over))
 
 
 # ---------------------------------------------------------------------- reading sub-cells
@@ -743,7 +749,7 @@ class _Model:
 def assign(name: str, asm: Assembly, subs: list[Sub]) -> tuple[tuple[bool, ...], list[Wire], float]:
     """One orientation per sub-cell and one wire per net (module comment above); a net
     that cannot be placed is named in a one-line error."""
-    ends = net_ends(asm)
+    ends = {n: e for n, e in net_ends(asm).items() if n not in asm.over}   # bridges: after
     along = asm.pin_pads == "along"
     cands = {n: candidates(subs, n, e, along) for n, e in ends.items()}
     for n in ends:
@@ -786,18 +792,25 @@ def _landing(x: int, r: int) -> Rect:
     return Rect("m1", x - PAD[0], y - PAD[1], x + PAD[0], y + PAD[1])
 
 
-def access(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> dict[str, int]:
+def _bridge_shapes(bridges: list, along: bool) -> list[tuple[str, Rect, Rect]]:
+    """(net, met1 pad, met2 strip) of every bridge stack."""
+    return [(b.net, bridge.pin_pad(e, along), bridge.met2(e, b.y)) for b in bridges for e in b.ends]
+
+
+def access(asm: Assembly, placed: list[Placed], ws: list[Wire], bridges: list = ()) -> dict[str, int]:
     """Per port: its contacted li1 crossings where a router's via landing keeps met1
     spacing to every other net's met1 and its via1 up finds met2 free of other nets."""
     out = {}
     m2_all = [q for pl in placed for q in (pl.rect(c) for c in pl.sub.met2)]
+    stacks = _bridge_shapes(bridges, asm.pin_pads == "along")
     for port in asm.ports:
         ends = [(pl, p) for pl in placed for p, n in pl.part.pins.items() if n == port]
         own = [q for w in ws if w.net == port for q in w.rects()] + \
-            [r for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)]
+            [r for pl, p in ends for r in pl.pin(p, tech.MET1_PIN)] + [q for n, q, _ in stacks if n == port]
         foreign = [q for w in ws if w.net != port for q in w.rects()] + \
-            [m for pl in placed for m in pl.met1 if m not in own]
-        m2 = [q for w in ws if w.net != port for q in w.met2()] + m2_all
+            [m for pl in placed for m in pl.met1 if m not in own] + [q for n, q, _ in stacks if n != port]
+        m2 = [q for w in ws if w.net != port for q in w.met2()] + m2_all + \
+            [q for n, _, q in stacks if n != port]
         out[port] = sum(_free(_landing(x, r), foreign) and
                         _free(Rect("", x - M2_PAD[0], T.row_y(r) - M2_PAD[1], x + M2_PAD[0],
                                    T.row_y(r) + M2_PAD[1]), m2, tech.MET2_S)
@@ -821,12 +834,15 @@ def _copy(pl: Placed) -> list[gdstk.Polygon]:
     return out
 
 
-def _pins(cell: gdstk.Cell, asm: Assembly, placed: list[Placed], ws: list[Wire]) -> None:
-    """Each port: its sub-cells' pin shapes (and its wire) on the pin purposes, labelled."""
+def _pins(cell: gdstk.Cell, asm: Assembly, placed: list[Placed], ws: list[Wire], bridges: list = ()) -> None:
+    """Each port: its sub-cells' pin shapes (and its wire, and its bridge stacks' met1 pads)
+    on the pin purposes, labelled."""
     for port in asm.ports:
         shapes = [(ld, r) for pl in placed for p, n in pl.part.pins.items() if n == port
                   for ld in PIN_LAYERS for r in pl.pin(p, ld)]
         shapes += [(tech.MET1_PIN, q) for w in ws if w.net == port for q in w.rects()]
+        shapes += [(tech.MET1_PIN, q) for n, q, _ in _bridge_shapes(bridges, asm.pin_pads == "along")
+                   if n == port]
         for ld, r in shapes:
             cell.add(draw.rect(ld, r.x0, r.y0, r.x1, r.y1))
             draw.label(cell, PIN_LAYERS[ld], port, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
@@ -837,7 +853,9 @@ def internal_nets(asm: Assembly) -> list[str]:
     return [n for n in asm.nets() if n not in asm.ports]
 
 
-def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell:
+def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire], wells: bool = True,
+              bridges: list = ()) -> gdstk.Cell:
+    """wells: VPB/VNB labelled as ports (not in a self-tapped cell: its taps tie them)."""
     total = sum(pl.width for pl in placed)
     cell = gdstk.Cell(asm.name)
     cell.add(*(p for p in draw.frame(total) if (p.layer, p.datatype) in FRAME_LAYERS))
@@ -848,7 +866,18 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
         cell.add(*(draw.rect(tech.MET2, r.x0, r.y0, r.x1, r.y1) for r in w.met2()))
         cell.add(*(draw.square(tech.MCON, x, T.row_y(r), MCON_HALF) for x, r in w.mcons()))
         cell.add(*(draw.square(tech.VIA1, x, T.row_y(r), VIA1_HALF) for x, r in w.via1s()))
-    _pins(cell, asm, placed, ws)
+    along = asm.pin_pads == "along"
+    for b in bridges:
+        m3 = b.met3()
+        cell.add(draw.rect(tech.MET3, m3.x0, m3.y0, m3.x1, m3.y1))
+        for e in b.ends:
+            for r, ld in ((bridge.pin_pad(e, along), tech.MET1), (bridge.met2(e, b.y), tech.MET2)):
+                cell.add(draw.rect(ld, r.x0, r.y0, r.x1, r.y1))
+            if e.cut:
+                cell.add(draw.square(tech.MCON, e.x, T.row_y(e.row), MCON_HALF))
+            cell.add(draw.square(tech.VIA1, e.x, T.row_y(e.row), VIA1_HALF),
+                     draw.square(tech.VIA2, e.x, b.y, bridge.VIA2_HALF))
+    _pins(cell, asm, placed, ws, bridges)
     for pl in placed:            # the sub-cells' named nets under the assembled cell's names
         for text, x, y in pl.sub.labels:
             draw.label(cell, tech.LI_NET_TEXT, pl.part.nodes[text], pl.x(x), y)
@@ -859,7 +888,7 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
         pl, p = next((pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net)
         r = max(pl.pin(p), key=lambda q: ((q.x1 - q.x0) * (q.y1 - q.y0), q.x0, q.y0))
         draw.label(cell, tech.LI_NET_TEXT, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
-    draw.power_labels(cell, total)
+    draw.power_labels(cell, total, wells)
     return cell
 
 
@@ -872,19 +901,37 @@ class Assembled:
     mirrored: tuple[bool, ...]
     gap: float = 0.0
     nodes: list[str] = field(default_factory=list)     # internal nets labelled
+    parts: list[str] = field(default_factory=list)     # sub-cells left to right (taps too)
+    taps: list[tuple[int, int]] = field(default_factory=list)   # tap cells inside (x, nm)
+    bridges: list = field(default_factory=list)        # met3 bridges (bridge.Bridge)
+
+
+def with_taps(asm: Assembly, subs: list[Sub], build: Path = paths.BUILD) -> tuple[Assembly, list[Sub]]:
+    """A self-tapped cell's row with its tap sub-cells inserted (selftap.plan)."""
+    at = selftap.plan(asm.name, [s.width for s in subs], [selftap.spans(s.cell) for s in subs])
+    parts, out = list(asm.parts), list(subs)
+    for i in sorted(at, reverse=True):
+        tap = Part(selftap.TAP, {})
+        parts.insert(i, tap)
+        out.insert(i, read_sub(tap, build))
+    return Assembly(asm.name, parts, asm.ports, asm.pin_pads, asm.over), out
 
 
 def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> Assembled:
-    """The row in the description's order; each sub-cell's orientation and each net's wire
-    chosen together (assign)."""
+    """The row in the description's order (a self-tapped cell's taps inserted); each
+    sub-cell's orientation and each net's wire chosen together (assign)."""
     asm = load(name, src)
     subs = [read_sub(p, build) for p in asm.parts]
+    if paths.self_tapped(name):
+        asm, subs = with_taps(asm, subs, build)
     mir, ws, gap = assign(name, asm, subs)
     placed = place(subs, mir)
     total = sum(pl.width for pl in placed)
-    cell = draw_cell(asm, placed, ws)
-    return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws), mir, gap,
-                     sorted({v for p in asm.parts for v in p.nodes.values()} | set(internal_nets(asm))))
+    bridges = bridge.place(name, list(asm.over), placed, ws, asm.pin_pads == "along")
+    cell = draw_cell(asm, placed, ws, not paths.self_tapped(name), bridges)
+    return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws, bridges), mir, gap,
+                     sorted({v for p in asm.parts for v in p.nodes.values()} | set(internal_nets(asm))),
+                     [p.cell for p in asm.parts], selftap.spans(cell), bridges)
 
 
 def met1_fraction(cell: gdstk.Cell, width: int) -> float:
@@ -896,5 +943,5 @@ def met1_fraction(cell: gdstk.Cell, width: int) -> float:
 
 
 def sub_cells(name: str) -> list[str]:
-    """The sub-cells an assembled cell needs built first (each once)."""
-    return list(dict.fromkeys(p.cell for p in load(name).parts))
+    """The sub-cells an assembled cell needs built first (each once; a self-tapped cell's taps)."""
+    return list(dict.fromkeys([p.cell for p in load(name).parts] + [selftap.TAP] * paths.self_tapped(name)))

@@ -4,7 +4,8 @@ The library head is liberty.py's (same units, thresholds, operating conditions);
 templates below are added for constraint and input-pin power tables. The sequential cells
 have their own file, views/slewlab_seq__<corner>.lib (their characterisation takes hours of
 ngspice, the combinational library's minutes): from the schematic while a cell's layout is
-pending (paths.LAYOUT_PENDING), from its R+C extraction, with the layout's area, once built.
+pending (paths.LAYOUT_PENDING), from its extraction (NETLIST: R+C unless stated), with the
+layout's area, once built.
 """
 from __future__ import annotations
 
@@ -24,6 +25,22 @@ SEQ_LIB = "slewlab_seq"
 # Corners without a sequential Liberty file yet, and why (stated, tested, in the README): none
 # since the leakage operating points settle before the DC solve (timing.settle_deck).
 NOT_YET: dict[str, str] = {}
+
+# Built cells not characterised on their R+C extraction, and why. On R+C one transient of
+# the voted flip-flop (3007 resistors) took 14x as long as on Magic's C-only extraction
+# (devices and parasitic C: 27 s against 1.9 s a strike), which would be days of CPU.
+# slewlab_dicedff_1: C-only ('c'), 709 s for tt on 3 jobs. slewlab_tmrdff_1: its schematic
+# ('schematic'), the tables of the schematic-level run (1179-1877 s a corner on 8 jobs,
+# 191.6 CPU-minutes with the DICE flip-flop's three corners): on C-only, scaled from the
+# DICE flip-flop, it would take about 45 min a corner on 3 jobs, more than this session had.
+# The clock-edge capture of both is checked on R+C at every corner (test_seq_layout).
+NETLIST: dict[str, str] = {"slewlab_dicedff_1": "c", "slewlab_tmrdff_1": "schematic"}
+
+
+def netlist_mode(name: str) -> str:
+    """The netlist a built cell's Liberty comes from: 'rc', 'c' (extractions) or
+    'schematic' (NETLIST)."""
+    return NETLIST.get(name, "rc")
 
 
 def corners() -> list[str]:
@@ -166,7 +183,7 @@ def cell_text(c: cs.SeqChar, area: float | None) -> list[str]:
     else:
         L += [f"{ind}latch (\"IQ\",\"IQ_N\") {{", f"{ind}    enable : \"{clk}\";",
               f"{ind}    data_in : \"{c.data}\";", f"{ind}}}"]
-    L += lb._pg_pins(ind)
+    L += lb._pg_pins(ind, paths.power_ports(c.name))
     L += _clock_pin(c, ind) + _data_pin(c, ind) + _output_pin(c, ind)
     L.append("    }")
     return L
@@ -223,8 +240,8 @@ def generate(jobs: int = os.cpu_count() or 2, outdir: Path = lb.VIEWS, workdir: 
     t0 = time.perf_counter()
     from ..seq import extracted, spec as S
     names = names or S.seq_cells()
-    built = [n for n in names if n not in paths.LAYOUT_PENDING]
-    duts = {n: extracted.extracted_dut(n) for n in built}
+    built = [n for n in names if n not in paths.LAYOUT_PENDING and netlist_mode(n) != "schematic"]
+    duts = {n: extracted.extracted_dut(n, mode=netlist_mode(n)) for n in built}
     chars = cs.characterize(names, corners, jobs, workdir, duts, log=log)
     areas = {n: area_of(n) for n in names}
     files = []
