@@ -10,6 +10,11 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 # Cells with sources (schematic, model, seq.toml, place.toml) whose layouts the generator
 # does not yet make within the build's budget: left out of the library build and views.
 LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
+# Cells wider than the tap pitch that hold slewlab_tap sub-cells of their own (every diffusion
+# inside within the latch-up distance of one of them; their end taps serve the neighbours):
+# ports are the signals and VPWR, VGND only. The block flow places them FIXED before the
+# row's taps and counts their own taps as the row's (block/platform/tapcell.tcl).
+SELF_TAPPED = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 # The DICE latch (32 transistors: clocked-inverter writers, two clock inverters) is assembled
 # from per-node parts (cells/slewlab_dicelat_1/assembly.toml); the flat generator does not
 # route it. A 16-transistor DICE with nfet-only access was dropped: it is not written from a library driver (behind a 1x inverter

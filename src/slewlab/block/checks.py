@@ -1,5 +1,6 @@
 """Checks of the placed block that need no sign-off tool: every library cell used,
-taps within the template's pitch, ORFS's own figures (from its metrics JSON)."""
+taps within the template's pitch (a self-tapped cell's own taps counted), the
+self-tapped cells fixed and clear of taps, ORFS's own figures (from its metrics JSON)."""
 from __future__ import annotations
 
 import json
@@ -8,6 +9,7 @@ from pathlib import Path
 
 from .. import corners, paths, template
 from ..verify.tools import ToolError
+from . import selftap
 
 VIEWS = paths.ROOT / "views"
 
@@ -49,19 +51,48 @@ def unused(counts: dict[str, int]) -> list[str]:
     return sorted(n for n, k in counts.items() if k == 0)
 
 
-def tap_pitches(def_file: Path, tap: str = "slewlab_tap",
-                tap_w: float = template.TAP_SITES * template.SITE_W / 1000) -> list[float]:
-    """Pitch (um) of the taps in each row: centre to centre between neighbours, and
-    twice the distance from each row end to the nearest tap's centre."""
+_COMPONENT = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s[^;]*?\+\s+(PLACED|FIXED|FIRM|COVER)\s+"
+                        r"\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", re.M)
+
+
+def _def(def_file: Path) -> tuple[str, int]:
     text = def_file.read_text()
     m = re.search(r"^UNITS DISTANCE MICRONS (\d+)", text, re.M)
     if not m:
         raise ToolError(f"{def_file}: no UNITS DISTANCE")
-    dbu = int(m.group(1))
+    return text, int(m.group(1))
+
+
+def components(text: str) -> list[tuple[str, str, str, int, int, str]]:
+    """(instance, master, status, x, y, orientation) of every placed DEF component."""
+    return [(i, m, st, int(x), int(y), o) for i, m, st, x, y, o in _COMPONENT.findall(text)]
+
+
+def own_taps(x: int, orient: str, cell: selftap.SelfTapped, dbu: int, tap_w: int) -> list[int]:
+    """Centres (dbu) of a placed self-tapped cell's own taps; FN and S mirror x."""
+    k = dbu / 1000
+    offs = [round(t * k) for t in cell.taps]
+    w = round(cell.width * k)
+    if orient in ("FN", "S", "FE", "W"):
+        return [x + w - o - tap_w // 2 for o in offs]
+    return [x + o + tap_w // 2 for o in offs]
+
+
+def tap_pitches(def_file: Path, tap: str = "slewlab_tap",
+                tap_w: float = template.TAP_SITES * template.SITE_W / 1000,
+                self_tapped: dict[str, selftap.SelfTapped] | None = None) -> list[float]:
+    """Pitch (um) of the taps in each row: centre to centre between neighbours, and
+    twice the distance from each row end to the nearest tap's centre. A self-tapped cell
+    (paths.SELF_TAPPED) counts as taps at its own taps' positions."""
+    text, dbu = _def(def_file)
+    cells = selftap.built() if self_tapped is None else self_tapped
+    w = round(tap_w * dbu)
     taps: dict[int, list[int]] = {}
-    for x, y in re.findall(rf"-\s+\S+\s+{tap}\s+(?:\+\s+SOURCE\s+\S+\s+)?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)",
-                           text):
-        taps.setdefault(int(y), []).append(int(x))
+    for _, master, _, x, y, orient in components(text):
+        if master == tap:
+            taps.setdefault(y, []).append(x + w // 2)
+        elif master in cells:
+            taps.setdefault(y, []).extend(own_taps(x, orient, cells[master], dbu, w))
     rows = re.findall(r"^ROW\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)",
                       text, re.M)
     if not rows:
@@ -72,10 +103,35 @@ def tap_pitches(def_file: Path, tap: str = "slewlab_tap",
         if not xs:
             raise ToolError(f"{def_file}: row at y={int(y) / dbu} um has no tap")
         x1 = int(x0) + int(n) * int(step)
-        half = tap_w * dbu / 2
-        out.append(2 * (xs[0] + half - int(x0)) / dbu)
-        out.append(2 * (x1 - xs[-1] - half) / dbu)
+        out.append(2 * (xs[0] - int(x0)) / dbu)
+        out.append(2 * (x1 - xs[-1]) / dbu)
         out += [(b - a) / dbu for a, b in zip(xs, xs[1:])]
+    return out
+
+
+def self_tapped_faults(def_file: Path, tap: str = "slewlab_tap",
+                       tap_w: float = template.TAP_SITES * template.SITE_W / 1000,
+                       self_tapped: dict[str, selftap.SelfTapped] | None = None) -> list[str]:
+    """What is wrong with the self-tapped cells' placement: one not FIXED, or a tap (or
+    another self-tapped cell) overlapping one in its row."""
+    text, dbu = _def(def_file)
+    cells = selftap.built() if self_tapped is None else self_tapped
+    w = round(tap_w * dbu)
+    spans = [(y, x, x + (w if m == tap else round(cells[m].width * dbu / 1000)), i, m, st)
+             for i, m, st, x, y, _ in components(text) if m == tap or m in cells]
+    out = [f"{i} ({m}) is {st}, not FIXED" for _, _, _, i, m, st in spans
+           if m in cells and st != "FIXED"]
+    rows: dict[int, list] = {}
+    for s in spans:
+        rows.setdefault(s[0], []).append(s)
+    for row in rows.values():
+        row.sort()
+        for k, (_, a0, a1, ia, ma, _) in enumerate(row):
+            for _, b0, b1, ib, mb, _ in row[k + 1:]:
+                if b0 >= a1:
+                    break
+                if tap != ma or tap != mb:
+                    out.append(f"{ia} ({ma}) overlaps {ib} ({mb})")
     return out
 
 
@@ -107,3 +163,13 @@ def metrics(logs: Path) -> dict[str, float]:
     out["drt_first_iter"] = float(iters[0][1])
     out["drt_iterations"] = float(len(iters))
     return out
+
+
+def drt_per_iteration(logs: Path) -> list[int]:
+    """Detailed-route violations after each iteration (ORFS's route metrics)."""
+    p = logs / "5_2_route.json"
+    if not p.is_file():
+        raise ToolError(f"ORFS metrics {p} missing")
+    data = json.loads(p.read_text())
+    return [int(v) for _, v in sorted((int(k.rsplit(":", 1)[1]), v) for k, v in data.items()
+                                      if k.startswith("detailedroute__route__drc_errors__iter:"))]

@@ -23,6 +23,7 @@ class PlatformRun:
     metrics: dict[str, float]
     corners: dict[str, sta.Corner]
     flow_s: float
+    drt_iters: list[int] = field(default_factory=list)   # violations after each iteration
 
 
 @dataclass
@@ -31,6 +32,7 @@ class BlockResult:
     kit: PlatformRun | None
     cells: dict[str, int]
     tap_pitch_um: float
+    self_tapped: list[str]         # self_tapped_faults: not FIXED, or overlapping a tap
     drc: DrcCount
     lvs: LvsResult
     sim: gatesim.SimResult
@@ -95,7 +97,8 @@ def _kit(build: Path, cores: int, progress) -> PlatformRun:
     run, secs = _platform("sky130hd", build, cores, progress)
     libs = sta.kit_libs(list(sta.slewlab_libs()))
     corners = _timing(run, libs, build / "kit_sta", 1)
-    return PlatformRun("sky130hd", checks.metrics(run.logs), corners, secs)
+    return PlatformRun("sky130hd", checks.metrics(run.logs), corners, secs,
+                       checks.drt_per_iteration(run.logs))
 
 
 def run_block(build: Path, cores: int, kit: bool = True,
@@ -109,10 +112,13 @@ def run_block(build: Path, cores: int, kit: bool = True,
         run, secs = _platform("slewlab", build, cores, progress)
         pwr, so = _signoff(run, build, build / "signoff", cores, progress)
         kit_run = f_kit.result() if f_kit else None
+    final_def = run.results / "6_final.def"
     res = BlockResult(
-        ours=PlatformRun("slewlab", checks.metrics(run.logs), so["sta"], secs),
+        ours=PlatformRun("slewlab", checks.metrics(run.logs), so["sta"], secs,
+                         checks.drt_per_iteration(run.logs)),
         kit=kit_run, cells=checks.cells_used(pwr),
-        tap_pitch_um=max(checks.tap_pitches(run.results / "6_final.def")),
+        tap_pitch_um=max(checks.tap_pitches(final_def)),
+        self_tapped=checks.self_tapped_faults(final_def),
         drc=so["drc"], lvs=so["lvs"], sim=so["sim"],
         seconds=time.perf_counter() - t0, cores=cores)
     res.failures = failures(res)
@@ -144,6 +150,7 @@ def failures(r: BlockResult) -> list[str]:
         out.append(f"cells not in the block: {', '.join(unused)}")
     if r.tap_pitch_um > template.MAX_TAP_PITCH / 1000:
         out.append(f"tap pitch {r.tap_pitch_um:.2f} um > {template.MAX_TAP_PITCH / 1000} um")
+    out += [f"self-tapped: {f}" for f in r.self_tapped]
     return out
 
 
@@ -154,7 +161,8 @@ def summary(r: BlockResult) -> str:
         f"  utilisation {m['utilisation']:.1%}, cell area {m['cell_area_um2']:.0f} um^2, "
         f"core {m['core_area_um2']:.0f} um^2, wire length {m['wirelength_um']:.0f} um",
         f"  detailed-route violations {m['drt_violations']:.0f} "
-        f"({m['drt_first_iter']:.0f} after the 1st of {m['drt_iterations']:.0f} iterations)",
+        f"({', '.join(map(str, r.ours.drt_iters))} after each of {m['drt_iterations']:.0f} "
+        "iterations)",
         f"  merged GDS: Magic drc(full) {sum(r.drc.magic.values())} "
         f"{rule_counts(r.drc.magic)}, KLayout deck {sum(r.drc.klayout.values())} "
         f"{rule_counts(r.drc.klayout)}",
@@ -165,7 +173,9 @@ def summary(r: BlockResult) -> str:
                      f"power {c.power_w * 1e6:.1f} uW")
     lines.append(f"  gate-level sim: {r.sim.vectors} vectors, {r.sim.mismatches} mismatches")
     lines.append(f"  cells used: {sum(1 for k in r.cells.values() if k)}/{len(r.cells)}; "
-                 f"widest tap pitch {r.tap_pitch_um:.2f} um")
+                 f"widest tap pitch {r.tap_pitch_um:.2f} um; self-tapped "
+                 f"{', '.join(n.removeprefix('slewlab_') for n in paths.SELF_TAPPED if r.cells.get(n))}"
+                 f" fixed, {len(r.self_tapped)} faults")
     lines.append("PASS" if not r.failures else "FAIL: " + " | ".join(r.failures))
     return "\n".join(lines)
 

@@ -10,6 +10,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import corners, paths, tech, template
+from . import selftap
 
 PLATFORM_DIR = paths.ROOT / "block" / "platform"
 VIEWS = paths.ROOT / "views"
@@ -33,8 +34,11 @@ def flow_env(build: Path) -> dict[str, str]:
         "SLEWLAB_ROOT": str(paths.ROOT),
         "SLEWLAB_LIB": " ".join(map(str, flow_libs())),
         # cells in the Liberty without a layout (the sequential file characterises them
-        # on the schematic): never picked by synthesis, CTS or repair
-        "SLEWLAB_DONT_USE": " ".join(paths.LAYOUT_PENDING),
+        # on the schematic): never picked by synthesis, CTS or repair; nor the self-tapped
+        # ones: only the RTL's instances, which tapcell.tcl places, get taps around them
+        "SLEWLAB_DONT_USE": " ".join(dict.fromkeys(paths.LAYOUT_PENDING + paths.SELF_TAPPED)),
+        # the built self-tapped cells' own taps (tapcell.tcl), measured on their layouts
+        "SLEWLAB_SELF_TAPPED": selftap.flow_value(selftap.built()),
         "SLEWLAB_GDS": " ".join(str(paths.BUILD / "cells" / n / f"{n}.gds")
                                 for n in paths.cell_names()),
         "SLEWLAB_LYT": str(write_lyt(build / "slewlab.lyt")),

@@ -21,6 +21,10 @@ def _corner(p: PlatformRun | None, corner: str, what: str) -> str:
     return f"{getattr(c, what):+.3f}"
 
 
+def _iters(p: PlatformRun | None) -> str:
+    return ", ".join(map(str, p.drt_iters)) if p and p.drt_iters else "-"
+
+
 def comparison(r: BlockResult) -> list[str]:
     o, k = r.ours, r.kit
     km = k.metrics if k else {}
@@ -39,6 +43,7 @@ def comparison(r: BlockResult) -> list[str]:
                   m(o.metrics, "drt_first_iter", ".0f"), m(km, "drt_first_iter", ".0f")),
              _row("detailed-route iterations", m(o.metrics, "drt_iterations", ".0f"),
                   m(km, "drt_iterations", ".0f")),
+             _row("detailed-route violations per iteration", _iters(o), _iters(k)),
              _row("detailed-route violations at the end", m(o.metrics, "drt_violations", ".0f"),
                   m(km, "drt_violations", ".0f"))]
     for corner in o.corners:
@@ -79,7 +84,11 @@ def render(r: BlockResult) -> str:
         f"- gate-level simulation (Icarus, cells' Verilog models) against the RTL: "
         f"{r.sim.vectors} vectors, {r.sim.mismatches} mismatches",
         f"- cells used: {cells}",
-        f"- widest tap pitch in a row {r.tap_pitch_um:.2f} um",
+        f"- widest tap pitch in a row {r.tap_pitch_um:.2f} um (a self-tapped cell's own taps "
+        "counted as the row's)",
+        f"- self-tapped cells ({', '.join(paths.SELF_TAPPED)}) placed FIXED by "
+        f"`block/platform/tapcell.tcl`: "
+        + ("; ".join(r.self_tapped) if r.self_tapped else "none overlaps a tap"),
         f"- whole flow: {r.seconds / 60:.1f} min on {r.cores} cores",
         "",
         "Verdict: " + ("PASS" if not r.failures else "FAIL: " + "; ".join(r.failures)),
