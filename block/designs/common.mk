@@ -4,7 +4,10 @@ export DESIGN_NICKNAME = slewlab_block
 export VERILOG_FILES = $(SLEWLAB_ROOT)/block/rtl/slewlab_block.v
 export SDC_FILE = $(SLEWLAB_ROOT)/block/constraint.sdc
 export CORE_UTILIZATION = 40
-export CORE_ASPECT_RATIO = 1
+# rows twice as long as the core is high: the voted flip-flop (slewlab_tmrdff_1, a
+# self-tapped cell of about 125 um) needs a row longer than a square core of this
+# utilisation has; the kit's block takes the same shape
+export CORE_ASPECT_RATIO = 0.5
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 # the kept cells of the RTL (instances keep_*) stay as written through repair

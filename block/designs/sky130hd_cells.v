@@ -25,3 +25,13 @@ module slewlab_dff_1 (input CLK, D, output Q); (* keep *) sky130_fd_sc_hd__dfxtp
 module slewlab_dlat_1 (input D, GATE, output Q); (* keep *) sky130_fd_sc_hd__dlxtp_1 u (.D(D), .GATE(GATE), .Q(Q)); endmodule
 // the kit has no DICE latch: its plain latch stands in
 module slewlab_dicelat_1 (input D, GATE, output Q); (* keep *) sky130_fd_sc_hd__dlxtp_1 u (.D(D), .GATE(GATE), .Q(Q)); endmodule
+// the kit has no DICE or voted flip-flop: its dfxtp_1 stands in for the DICE one, three
+// dfxtp_1 and a maj3_1 (kept: Yosys merges identical registers) for the voted one
+module slewlab_dicedff_1 (input CLK, D, output Q); (* keep *) sky130_fd_sc_hd__dfxtp_1 u (.CLK(CLK), .D(D), .Q(Q)); endmodule
+module slewlab_tmrdff_1 (input CLK, D, output Q);
+  wire qa, qb, qc;
+  (* keep *) sky130_fd_sc_hd__dfxtp_1 ua (.CLK(CLK), .D(D), .Q(qa));
+  (* keep *) sky130_fd_sc_hd__dfxtp_1 ub (.CLK(CLK), .D(D), .Q(qb));
+  (* keep *) sky130_fd_sc_hd__dfxtp_1 uc (.CLK(CLK), .D(D), .Q(qc));
+  (* keep *) sky130_fd_sc_hd__maj3_1 uv (.A(qa), .B(qb), .C(qc), .X(Q));
+endmodule

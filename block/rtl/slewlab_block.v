@@ -10,6 +10,10 @@
 // slewlab_dlat_1 transparent while err_en = 1: it follows the flag, and err_en = 0
 // freezes the last flag for a reader; err_qh is the same through lab 5's DICE latch
 // (slewlab_dicelat_1), the copy a strike on one storage node cannot change.
+// y_dice and y_tmr are the vote's two top bits one cycle later, in the library's
+// hardened flip-flops: slewlab_dicedff_1 (two DICE latches) and slewlab_tmrdff_1 (three
+// of it and a majority gate). Both are wider than the tap pitch and hold their own taps;
+// the flow places them FIXED before the row's taps (block/platform/tapcell.tcl).
 // The drive ladder passes y[0] through every buffer and inverter strength (synthesis
 // would pick only the cells it needs, so these are instantiated and kept); nand2_2 /
 // nor2_2 and the tie cells are instantiated for the same reason.
@@ -26,6 +30,8 @@ module slewlab_block #(parameter WIDTH = 16) (
   output             err,       // the disagreement of the copies held one cycle earlier
   output             err_q,     // err through the latch
   output             err_qh,    // err through the DICE latch (hardened copy of err_q)
+  output             y_dice,    // y[WIDTH-2], registered in the DICE flip-flop
+  output             y_tmr,     // y[WIDTH-1], registered in the voted flip-flop
   output             buf_out,   // y[0], registered, through buf_1 -> buf_2 -> buf_4 -> buf_8 -> buf_16
   output             inv_out,   // y[1] through inv_1 -> inv_2 -> inv_4 -> inv_8 -> inv_16 -> inv_32
   output             nand_out,  // !(y[2] & err) on nand2_2
@@ -58,6 +64,9 @@ module slewlab_block #(parameter WIDTH = 16) (
   (* keep *) slewlab_dff_1 seq_dff_err (.CLK(clk), .D(any_disagree), .Q(err));
   (* keep *) slewlab_dlat_1 seq_dlat_err (.D(err), .GATE(err_en), .Q(err_q));
   (* keep *) slewlab_dicelat_1 seq_dicelat_err (.D(err), .GATE(err_en), .Q(err_qh));
+  // the self-tapped flip-flops (kept, not keep_*: CTS connects their clock pins)
+  (* keep *) slewlab_dicedff_1 seq_dicedff_y (.CLK(clk), .D(y[WIDTH-2]), .Q(y_dice));
+  (* keep *) slewlab_tmrdff_1 seq_tmrdff_y (.CLK(clk), .D(y[WIDTH-1]), .Q(y_tmr));
 
   wire y0_r, b1, b2, b4, b8, i1, i2, i4, i8, i16;
   // the buffer ladder starts from its own flip-flop (y[0] one cycle later): from the vote,
