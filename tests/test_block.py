@@ -16,7 +16,7 @@ import pytest
 
 from slewlab import corners, paths, tech
 from slewlab import template as T
-from slewlab.block import checks, flow, gatesim, orfs, signoff, sta
+from slewlab.block import checks, flow, gatesim, orfs, selftap, signoff, sta
 from slewlab.verify.tools import ToolError
 
 from conftest import built_gds, once_per_session
@@ -91,11 +91,51 @@ def test_block_cells_include_the_built_sequential_cells(tmp_path):
     assert checks.seq_cells(tmp_path) == []
     (tmp_path / libs[0].name).write_text(
         libs[0].read_text().replace('cell ("slewlab_dlat_1")', 'cell ("slewlab_dlat_x")'))
-    assert checks.seq_cells(tmp_path) == ["slewlab_dff_1", "slewlab_dicelat_1"]
+    assert checks.seq_cells(tmp_path) == [n for n in checks.seq_cells() if n != "slewlab_dlat_1"]
 
 
 def test_taps_within_template_pitch(block):
     assert 0 < block[0].tap_pitch_um <= T.MAX_TAP_PITCH / 1000
+
+
+def _self_tapped_in_def(folder: Path) -> list[tuple]:
+    text = (_results(folder) / "6_final.def").read_text()
+    return [c for c in checks.components(text) if c[1] in paths.SELF_TAPPED]
+
+
+def test_self_tapped_cells_are_placed_fixed_clear_of_taps(block):
+    """Every self-tapped cell of the library is in the block, FIXED, and no tap
+    overlaps it; each row's pitch then holds with its own taps counted."""
+    res, folder = block
+    assert set(selftap.built()) == set(paths.SELF_TAPPED)
+    placed = _self_tapped_in_def(folder)
+    assert sorted(c[1] for c in placed) == sorted(paths.SELF_TAPPED)
+    assert {c[2] for c in placed} == {"FIXED"}
+    assert res.self_tapped == []
+    assert 0 < res.tap_pitch_um <= T.MAX_TAP_PITCH / 1000
+
+
+def test_self_tapped_cells_own_taps_are_measured(tmp_path):
+    """Each self-tapped cell's own taps from its layout: on the site grid, inside the cell,
+    every point of the cell within half a pitch of one; a cell whose tap diffusion is
+    gone is refused."""
+    for name, cell in selftap.built().items():
+        tap_w = T.TAP_SITES * T.SITE_W
+        centres = [t + tap_w // 2 for t in cell.taps]
+        assert cell.taps and all(t % T.SITE_W == 0 and 0 <= t <= cell.width - tap_w
+                                 for t in cell.taps), (name, cell)
+        gaps = [centres[0], cell.width - centres[-1]] + [b - a for a, b in zip(centres, centres[1:])]
+        assert max(gaps[:2]) <= T.MAX_TAP_PITCH / 2 and max(gaps) <= T.MAX_TAP_PITCH, (name, gaps)
+    name = paths.SELF_TAPPED[0]
+    for n in (name, selftap.TAP):
+        (tmp_path / "cells" / n).mkdir(parents=True)
+    (tmp_path / "cells" / selftap.TAP / f"{selftap.TAP}.gds").write_bytes(built_gds(selftap.TAP).read_bytes())
+    lib = gdstk.read_gds(str(built_gds(name)))
+    cell = next(c for c in lib.cells if c.name == name)
+    cell.filter([tech.TAP])
+    lib.write_gds(str(tmp_path / "cells" / name / f"{name}.gds"))
+    with pytest.raises(ToolError, match="holds no slewlab_tap"):
+        selftap.measure(name, tmp_path)
 
 
 def test_kit_runs_the_same_rtl_at_every_corner(block):
@@ -234,14 +274,62 @@ def test_cell_and_tap_checks_catch_damage(block, tmp_path):
     assert max(checks.tap_pitches(bad_def)) > T.MAX_TAP_PITCH / 1000
 
 
+def _neighbour_tap(text: str, inst: tuple) -> str:
+    """The DEF line of the regular tap nearest a self-tapped instance in its row."""
+    _, master, _, x, y, _ = inst
+    taps = [c for c in checks.components(text) if c[1] == "slewlab_tap" and c[4] == y]
+    near = min(taps, key=lambda c: abs(c[3] - x))
+    m = re.search(rf"(?m)^\s*- {re.escape(near[0])} slewlab_tap .*\n", text)
+    assert m, near
+    return m.group(0)
+
+
+def test_tap_checks_catch_a_self_tapped_cell_without_its_neighbour_tap(block, tmp_path):
+    """Without the regular tap beside a self-tapped cell the pitch from the cell's own end
+    tap to the next one is too long; without the cell's own taps counted (the cell taken
+    out) the row's taps are too far apart across its span."""
+    _, folder = block
+    text = (_results(folder) / "6_final.def").read_text()
+    assert max(checks.tap_pitches(_results(folder) / "6_final.def")) <= T.MAX_TAP_PITCH / 1000
+    for inst in _self_tapped_in_def(folder):
+        bad = tmp_path / f"{inst[0]}_no_tap.def"
+        bad.write_text(text.replace(_neighbour_tap(text, inst), "", 1))
+        assert max(checks.tap_pitches(bad)) > T.MAX_TAP_PITCH / 1000, inst
+        gone = tmp_path / f"{inst[0]}_gone.def"
+        line = re.search(rf"(?m)^\s*- {re.escape(inst[0])} {inst[1]} .*\n", text).group(0)
+        gone.write_text(text.replace(line, "", 1))
+        assert max(checks.tap_pitches(gone)) > T.MAX_TAP_PITCH / 1000, inst
+
+
+def test_self_tapped_check_catches_an_overlapping_tap_and_a_loose_cell(block, tmp_path):
+    """A regular tap moved onto a self-tapped cell, or the cell left PLACED (the placer
+    may move it), is a fault."""
+    _, folder = block
+    text = (_results(folder) / "6_final.def").read_text()
+    assert checks.self_tapped_faults(_results(folder) / "6_final.def") == []
+    for inst in _self_tapped_in_def(folder):
+        name, master, _, x, y, _ = inst
+        line = _neighbour_tap(text, inst)
+        moved = re.sub(r"\(\s*-?\d+\s+(-?\d+)\s*\)", rf"( {x + T.SITE_W} \1 )", line, count=1)
+        bad = tmp_path / f"{name}_overlap.def"
+        bad.write_text(text.replace(line, moved, 1))
+        faults = checks.self_tapped_faults(bad)
+        assert len(faults) == 1 and name in faults[0] and "overlaps" in faults[0], faults
+        loose = tmp_path / f"{name}_placed.def"
+        cline = re.search(rf"(?m)^\s*- {re.escape(name)} {master} .*\n", text).group(0)
+        loose.write_text(text.replace(cline, cline.replace("FIXED", "PLACED"), 1))
+        assert checks.self_tapped_faults(loose) == [f"{name} ({master}) is PLACED, not FIXED"]
+
+
 def test_failures_lists_every_bad_figure(block):
     res = block[0]
     ours = dataclasses.replace(res.ours, metrics={**res.ours.metrics, "drt_violations": 3})
     bad = dataclasses.replace(res, ours=ours, cells={**res.cells, "slewlab_inv_8": 0},
-                              tap_pitch_um=99.0)
+                              tap_pitch_um=99.0, self_tapped=["X (slewlab_dicedff_1) overlaps T"])
     text = " | ".join(flow.failures(bad))
     assert "3 detailed-route violations" in text
     assert "slewlab_inv_8" in text and "tap pitch 99.00" in text
+    assert "self-tapped: X (slewlab_dicedff_1) overlaps T" in text
 
 
 def test_block_command_without_cells_is_one_line_error(tmp_path):
