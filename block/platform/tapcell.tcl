@@ -69,7 +69,7 @@ proc place_self_tapped {block self_taps tap_w} {
     set x [snap_down [expr {([$bb xMin] + [$bb xMax] - $w) / 2}] [$bb xMin] $site_w]
     $inst setOrient [$row getOrient]
     $inst setLocation $x [$bb yMin]
-    $inst setPlacementStatus FIXED
+    $inst setPlacementStatus FIRM
     # the row's orientation (R0 or MX) keeps x: a sub-tap's offset holds as measured
     set centres [lmap off [dict get $self_taps [$m getName]] {
       expr {$x + [ord::microns_to_dbu $off] + $tap_w / 2}
