@@ -161,7 +161,10 @@ its gap. The full tool set named by the issues was available; nothing was substi
 `slewlab_dff_1` flip-flops on `clk`, 48 kept instances: Yosys merges identical registers) and
 its voter (majority, and the disagreement flag registered one cycle later in a 49th
 flip-flop and also through a `slewlab_dlat_1` latch, transparent while `err_en` = 1, on
-`err_q`, and through lab 5's DICE latch `slewlab_dicelat_1` on `err_qh`) plus a drive ladder through every buffer and inverter strength (the buffer ladder
+`err_q`, and through lab 5's DICE latch `slewlab_dicelat_1` on `err_qh`), the vote's two top
+bits one cycle later in the hardened flip-flops (`slewlab_dicedff_1` on `y_dice`,
+`slewlab_tmrdff_1` on `y_tmr`, kept `seq_*` instances on `clk`) plus a drive ladder through
+every buffer and inverter strength (the buffer ladder
 from a 50th flip-flop on y[0]), nand2_2, nor2_2 and the tie cells (instances `keep_*`, kept
 through synthesis and repair).
 
@@ -175,13 +178,23 @@ through synthesis and repair).
   met1/met2 tracks, tap pitch) from `template.py` through `SLEWLAB_*` variables set by
   `src/slewlab/block/platform.py`, which also writes the KLayout layer map for the GDS merge
   from `tech.py`. Taps: our own `tapcell.tcl` puts one in every row at the template's tap
-  pitch (OpenROAD's `tapcell` staggers rows and leaves odd rows at twice the pitch). Power:
+  pitch (OpenROAD's `tapcell` staggers rows and leaves odd rows at twice the pitch).
+  Self-tapped cells (`paths.SELF_TAPPED`: wider than the pitch, their own slewlab_tap
+  sub-cells inside, ports without VPB/VNB) find no gap between taps: `tapcell.tcl` places
+  them first, FIXED, one per row from the middle row outwards, centred, and lays the row's
+  taps in the stretches around them; each of the cell's own taps (measured on its GDS by
+  `block/selftap.py`, passed as `SLEWLAB_SELF_TAPPED`) counts as a tap of the row, so the
+  pitch restarts after it. They are DONT_USE for synthesis and repair (only the RTL's
+  instances get taps around them). The core is twice as wide as high (`CORE_ASPECT_RATIO`
+  0.5 in `designs/common.mk`): the voted flip-flop's ~126 um row did not fit a square core. Power:
   met1 follow-pins on the rails, met4 straps and pins. Wire RC and RCX rules: the kit
   platform's (same metal stack), read where they lie.
 - Sign-off of `6_final.gds` (merged by ORFS from `build/cells/*/*.gds`, pin shapes copied to
   the drawing datatype): Magic drc(full) flattened, the kit's KLayout deck (feol, beol,
   offgrid), netgen LVS of the Magic extraction against `write_verilog -include_pwr_gnd` read
-  on top of the cells' hand schematics (tap and fill ignored by name). OpenSTA at every
+  on top of the cells' hand schematics (tap and fill ignored by name; a self-tapped cell's
+  schematic and LEF have no VPB/VNB, so the PDN's global connections give its instances
+  VPWR and VGND only, and its extraction joins the wells to the rails through its own taps). OpenSTA at every
   `views/slewlab__*.lib` with the matching `slewlab_seq__*.lib` and the OpenRCX SPEF, setup
   and hold on the `clk` port and the latch's strobe `err_en` (a clock high in the last
   third of the period; `check_setup`: no unclocked register pin, no unconstrained endpoint;
@@ -191,14 +204,18 @@ through synthesis and repair).
   cycles with every input at 1: copies, registered flag, latch), and an X on either side
   counts as a mismatch.
 - The same RTL on sky130hd (`block/designs/sky130hd.mk`, kept cells mapped to the kit cells
-  of the same function and drive): `block/report.md` (`slewlab block --write-report`).
+  of the same function and drive; the kit has no DICE or voted flip-flop: `dfxtp_1` stands in
+  for `slewlab_dicedff_1`, three `dfxtp_1` and a `maj3_1` for `slewlab_tmrdff_1`):
+  `block/report.md` (`slewlab block --write-report`).
 - Tests (`tests/test_block.py`) assert 0 route violations, 0 Magic and 0 KLayout errors, LVS
   match, setup and hold >= 0 at every corner, 0 simulation mismatches, every cell used, taps
   within the pitch; damaged: a met1 spacing error in a cell (Magic and KLayout), two nets
   swapped in the routed netlist (LVS, simulation), registers left at X by a bench without
   warm-up (simulation: an X on both sides is a mismatch), a 0.5 ns clock, a SPEF missing nets
   and the latch's strobe clock removed (STA: unclocked latch, unconstrained endpoint), a
-  missing cell and a missing tap.
+  missing cell and a missing tap; beside a self-tapped cell: the regular tap next to it
+  removed, the cell itself removed (its own taps no longer counted), a tap moved onto it,
+  the cell left PLACED instead of FIXED; a self-tapped layout without tap diffusion.
 - Time (machine shared with other jobs, load average 20-60 on 8 cores during the runs):
   `slewlab block` pinned to 2 cores (`taskset -c 4,5`, `-j 2`) 2.7 min, both platforms;
   `pytest -n 3 tests/test_block.py` on the same 2 cores 3.1-4.0 min (flow once, then the
