@@ -117,8 +117,8 @@ def test_self_tapped_cells_are_placed_fixed_clear_of_taps(block):
 
 def test_self_tapped_cells_own_taps_are_measured(tmp_path):
     """Each self-tapped cell's own taps from its layout: on the site grid, inside the cell,
-    every point of the cell within half a pitch of one; a cell whose tap diffusion is
-    gone is refused."""
+    every point of the cell within half a pitch of one; a cell whose tap diffusion is off
+    the site grid or gone is refused."""
     for name, cell in selftap.built().items():
         tap_w = T.TAP_SITES * T.SITE_W
         centres = [t + tap_w // 2 for t in cell.taps]
@@ -130,10 +130,14 @@ def test_self_tapped_cells_own_taps_are_measured(tmp_path):
     for n in (name, selftap.TAP):
         (tmp_path / "cells" / n).mkdir(parents=True)
     (tmp_path / "cells" / selftap.TAP / f"{selftap.TAP}.gds").write_bytes(built_gds(selftap.TAP).read_bytes())
-    lib = gdstk.read_gds(str(built_gds(name)))
-    cell = next(c for c in lib.cells if c.name == name)
-    cell.filter([tech.TAP])
-    lib.write_gds(str(tmp_path / "cells" / name / f"{name}.gds"))
+    def damaged(edit) -> None:
+        lib = gdstk.read_gds(str(built_gds(name)))
+        edit(next(c for c in lib.cells if c.name == name))
+        lib.write_gds(str(tmp_path / "cells" / name / f"{name}.gds"))
+    damaged(lambda c: [p.translate(0.1, 0) for p in c.polygons if (p.layer, p.datatype) == tech.TAP])
+    with pytest.raises(ToolError, match="not one slewlab_tap on the site grid"):
+        selftap.measure(name, tmp_path)
+    damaged(lambda c: c.filter([tech.TAP]))
     with pytest.raises(ToolError, match="holds no slewlab_tap"):
         selftap.measure(name, tmp_path)
 
