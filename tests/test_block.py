@@ -142,6 +142,20 @@ def test_self_tapped_cells_own_taps_are_measured(tmp_path):
         selftap.measure(name, tmp_path)
 
 
+def test_self_tapped_cells_have_no_body_pins(tmp_path):
+    """The self-tapped cells' schematic, model and LEF name VPWR and VGND but no VPB/VNB;
+    a LEF whose macro has a VPB pin, or a cell with body ports, is reported."""
+    for name in selftap.built():
+        assert selftap.body_pins(name) == []
+    name = paths.SELF_TAPPED[0]
+    lef = (selftap.VIEWS / "slewlab.lef").read_text()
+    i = lef.index(f"MACRO {name}\n")
+    i = lef.index("  PIN VPWR", i)
+    (tmp_path / "slewlab.lef").write_text(lef[:i] + "  PIN VPB\n  END VPB\n" + lef[i:])
+    assert selftap.body_pins(name, views=tmp_path) == [f"{name} has VPB in slewlab.lef"]
+    assert len(selftap.body_pins("slewlab_dff_1")) == 4     # VPB, VNB in schematic and LEF
+
+
 def test_kit_runs_the_same_rtl_at_every_corner(block):
     kit = block[0].kit
     assert kit is not None and kit.metrics["drt_violations"] == 0

@@ -12,7 +12,7 @@ from typing import Callable
 from .. import paths, template
 from ..verify.cell import DrcCount
 from ..verify.lvs import LvsResult
-from . import checks, gatesim, orfs, platform, signoff, sta
+from . import checks, gatesim, orfs, platform, selftap, signoff, sta
 
 TOP = orfs.DESIGN
 
@@ -32,7 +32,7 @@ class BlockResult:
     kit: PlatformRun | None
     cells: dict[str, int]
     tap_pitch_um: float
-    self_tapped: list[str]         # self_tapped_faults: not FIXED, or overlapping a tap
+    self_tapped: list[str]         # not FIXED, overlapping a tap, or with a VPB/VNB pin
     drc: DrcCount
     lvs: LvsResult
     sim: gatesim.SimResult
@@ -118,7 +118,8 @@ def run_block(build: Path, cores: int, kit: bool = True,
                          checks.drt_per_iteration(run.logs)),
         kit=kit_run, cells=checks.cells_used(pwr),
         tap_pitch_um=max(checks.tap_pitches(final_def)),
-        self_tapped=checks.self_tapped_faults(final_def),
+        self_tapped=checks.self_tapped_faults(final_def)
+        + [f for n in selftap.built() for f in selftap.body_pins(n)],
         drc=so["drc"], lvs=so["lvs"], sim=so["sim"],
         seconds=time.perf_counter() - t0, cores=cores)
     res.failures = failures(res)

@@ -88,7 +88,8 @@ def render(r: BlockResult) -> str:
         "counted as the row's)",
         f"- self-tapped cells ({', '.join(paths.SELF_TAPPED)}) placed FIXED by "
         f"`block/platform/tapcell.tcl`: "
-        + ("; ".join(r.self_tapped) if r.self_tapped else "none overlaps a tap"),
+        + ("; ".join(r.self_tapped) if r.self_tapped
+           else "none overlaps a tap; no VPB/VNB in their schematics, models and LEF"),
         f"- whole flow: {r.seconds / 60:.1f} min on {r.cores} cores",
         "",
         "Verdict: " + ("PASS" if not r.failures else "FAIL: " + "; ".join(r.failures)),

@@ -6,6 +6,7 @@ each cluster of the cell's tap-layer shapes (merged along x) must be as wide as 
 cell's own, and gives the left edge of one tap sub-cell on the site grid."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +17,8 @@ from .. import template as T
 from ..verify.tools import ToolError
 
 TAP = "slewlab_tap"
+BODIES = ("VPB", "VNB")
+VIEWS = paths.ROOT / "views"
 
 
 @dataclass(frozen=True)
@@ -84,3 +87,24 @@ def flow_value(cells: dict[str, SelfTapped]) -> str:
     """SLEWLAB_SELF_TAPPED for tapcell.tcl: a Tcl dict, master -> {own taps' left x, um}."""
     return " ".join(f"{c.name} {{{' '.join(f'{x / 1000:.3f}' for x in c.taps)}}}"
                     for c in cells.values())
+
+
+def _lef_pins(lef: str, name: str) -> list[str]:
+    m = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", lef, re.M | re.S)
+    if not m:
+        raise ToolError(f"no MACRO {name} in the LEF")
+    return re.findall(r"^\s*PIN (\S+)", m.group(1), re.M)
+
+
+def body_pins(name: str, cells: Path = paths.CELLS, views: Path = VIEWS) -> list[str]:
+    """Where self-tapped cell `name` still has a VPB/VNB pin (its contract: signals,
+    VPWR and VGND only): its schematic, its Verilog model, the LEF."""
+    spice = (cells / name / f"{name}.spice").read_text()
+    m = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)$", spice, re.M | re.I)
+    if not m:
+        raise ToolError(f"{name}.spice: no .subckt {name}")
+    model = re.sub(r"//.*", "", (cells / name / f"{name}.v").read_text())
+    where = {f"{name}.spice": m.group(1).split(),
+             f"{name}.v": re.findall(r"\w+", model),
+             "slewlab.lef": _lef_pins((views / "slewlab.lef").read_text(), name)}
+    return [f"{name} has {b} in {f}" for f, pins in where.items() for b in BODIES if b in pins]

@@ -215,7 +215,9 @@ through synthesis and repair).
   and the latch's strobe clock removed (STA: unclocked latch, unconstrained endpoint), a
   missing cell and a missing tap; beside a self-tapped cell: the regular tap next to it
   removed, the cell itself removed (its own taps no longer counted), a tap moved onto it,
-  the cell left PLACED instead of FIXED; a self-tapped layout without tap diffusion.
+  the cell left PLACED instead of FIXED; a self-tapped layout without tap diffusion or with
+  it off the site grid; a VPB pin in a self-tapped cell's LEF macro (the contract: signals,
+  VPWR and VGND only, in its schematic, model and LEF).
 - Time (machine shared with other jobs, load average 20-60 on 8 cores during the runs):
   `slewlab block` pinned to 2 cores (`taskset -c 4,5`, `-j 2`) 2.7 min, both platforms;
   `pytest -n 3 tests/test_block.py` on the same 2 cores 3.1-4.0 min (flow once, then the
