@@ -7,23 +7,29 @@ Timing: OpenSTA on the routed netlist with the OpenRCX SPEF, at every corner of
 `views/slewlab__*.lib` and `views/slewlab_seq__*.lib` (the kit at the same corner names);
 the latches are timed against their strobe `err_en`, declared as a clock.
 
+**On stand-ins** for slewlab_dicedff_1, slewlab_tmrdff_1 (branch blockwide): self-tapped layouts
+of the right width and own taps (slewlab_dicedff_1 with two slewlab_tap parts;
+slewlab_tmrdff_1 one slewlab_dff_1 in fill, 274 sites), timed on the schematic-level
+Liberty of the real cells. Regenerate once the real cells are merged.
+
 | | slewlab | sky130_fd_sc_hd |
 |---|---|---|
-| cell area (um^2, no fill) | 5603 | 2496 |
-| core area (um^2) | 11268 | 4264 |
-| utilisation | 49.7% | 58.5% |
-| wire length (um) | 3987 | 2718 |
-| detailed-route violations after the 1st iteration | 38 | 28 |
-| detailed-route iterations | 5 | 2 |
+| cell area (um^2, no fill) | 6536 | 2609 |
+| core area (um^2) | 12822 | 4403 |
+| utilisation | 51.0% | 59.2% |
+| wire length (um) | 4510 | 2760 |
+| detailed-route violations after the 1st iteration | 98 | 8 |
+| detailed-route iterations | 4 | 2 |
+| detailed-route violations per iteration | 98, 32, 25, 0 | 8, 0 |
 | detailed-route violations at the end | 0 | 0 |
-| worst setup slack ff_n40C_1v95 (ns) | +1.282 | +1.498 |
-| worst hold slack ff_n40C_1v95 (ns) | +0.398 | +0.305 |
-| worst setup slack ss_100C_1v60 (ns) | +0.365 | -0.308 |
-| worst hold slack ss_100C_1v60 (ns) | +0.310 | +0.844 |
-| worst setup slack tt_025C_1v80 (ns) | +0.986 | +0.984 |
-| worst hold slack tt_025C_1v80 (ns) | +0.375 | +0.469 |
-| power tt_025C_1v80 (uW, OpenSTA default activity) | 2198.2 | 1380.4 |
-| ORFS run (s) | 208 | 193 |
+| worst setup slack ff_n40C_1v95 (ns) | +1.250 | +1.496 |
+| worst hold slack ff_n40C_1v95 (ns) | +0.373 | +0.326 |
+| worst setup slack ss_100C_1v60 (ns) | +0.303 | -0.314 |
+| worst hold slack ss_100C_1v60 (ns) | +0.267 | +0.846 |
+| worst setup slack tt_025C_1v80 (ns) | +0.944 | +0.979 |
+| worst hold slack tt_025C_1v80 (ns) | +0.346 | +0.500 |
+| power tt_025C_1v80 (uW, OpenSTA default activity) | 2354.1 | 1445.6 |
+| ORFS run (s) | 218 | 126 |
 
 ## Sign-off of the slewlab block (merged GDS from the generated cell layouts)
 
@@ -31,8 +37,9 @@ the latches are timed against their strobe `err_en`, declared as a clock.
 - KLayout kit deck (feol, beol, offgrid): 0 
 - netgen LVS against the routed netlist with power pins: match
 - gate-level simulation (Icarus, cells' Verilog models) against the RTL: 4000 vectors, 0 mismatches
-- cells used: buf_1 68, buf_16 1, buf_2 1, buf_4 1, buf_8 9, dff_1 50, dicelat_1 1, dlat_1 1, fill_1 104, fill_2 100, fill_4 84, fill_8 203, inv_1 32, inv_16 1, inv_2 2, inv_32 1, inv_4 1, inv_8 1, maj3_1 15, maj3_2 1, nand2_1 21, nand2_2 1, nor2_1 74, nor2_2 1, tap 76, tiehi 1, tielo 1, voter_38 1
-- widest tap pitch in a row 28.98 um
-- whole flow: 3.8 min on 2 cores
+- cells used: buf_1 70, buf_16 1, buf_2 1, buf_4 1, buf_8 9, dff_1 50, dicedff_1 1, dicelat_1 1, dlat_1 1, fill_1 106, fill_2 107, fill_4 66, fill_8 241, inv_1 32, inv_16 1, inv_2 2, inv_32 1, inv_4 1, inv_8 1, maj3_1 15, maj3_2 1, nand2_1 21, nand2_2 1, nor2_1 74, nor2_2 1, tap 80, tiehi 1, tielo 1, tmrdff_1 1, voter_38 1
+- widest tap pitch in a row 28.98 um (a self-tapped cell's own taps counted as the row's)
+- self-tapped cells (slewlab_dicedff_1, slewlab_tmrdff_1) placed FIXED by `block/platform/tapcell.tcl`: none overlaps a tap; no VPB/VNB in their schematics, models and LEF
+- whole flow: 3.9 min on 2 cores
 
 Verdict: PASS
