@@ -16,7 +16,7 @@ import pytest
 
 from slewlab import corners, paths, tech
 from slewlab import template as T
-from slewlab.block import checks, flow, gatesim, orfs, selftap, signoff, sta
+from slewlab.block import checks, flow, gatesim, orfs, platform, selftap, signoff, sta
 from slewlab.verify.tools import ToolError
 
 from conftest import built_gds, once_per_session
@@ -154,6 +154,21 @@ def test_self_tapped_cells_have_no_body_pins(tmp_path):
     (tmp_path / "slewlab.lef").write_text(lef[:i] + "  PIN VPB\n  END VPB\n" + lef[i:])
     assert selftap.body_pins(name, views=tmp_path) == [f"{name} has VPB in slewlab.lef"]
     assert len(selftap.body_pins("slewlab_dff_1")) == 4     # VPB, VNB in schematic and LEF
+
+
+def test_rtl_uses_each_self_tapped_cell_once_it_is_a_block_cell(block, tmp_path):
+    """Synthesis and the bench define SLEWLAB_USE_<cell> for each built self-tapped cell with
+    Liberty at every corner, and the routed block then holds it; a corner whose Liberty
+    lacks one drops its macro (the RTL's slewlab_dff_1 holds that bit)."""
+    res, _ = block
+    assert platform.rtl_defines() == ["SLEWLAB_USE_DICEDFF_1", "SLEWLAB_USE_TMRDFF_1"]
+    assert all(res.cells[n] == 1 for n in paths.SELF_TAPPED)
+    libs = sorted(selftap.VIEWS.glob("slewlab_seq__*.lib"))
+    for lib in libs:
+        (tmp_path / lib.name).write_text(lib.read_text())
+    (tmp_path / libs[0].name).write_text(
+        libs[0].read_text().replace('cell ("slewlab_tmrdff_1")', 'cell ("slewlab_tmrdff_x")'))
+    assert platform.rtl_defines(tmp_path) == ["SLEWLAB_USE_DICEDFF_1"]
 
 
 def test_kit_runs_the_same_rtl_at_every_corner(block):

@@ -64,9 +64,19 @@ module slewlab_block #(parameter WIDTH = 16) (
   (* keep *) slewlab_dff_1 seq_dff_err (.CLK(clk), .D(any_disagree), .Q(err));
   (* keep *) slewlab_dlat_1 seq_dlat_err (.D(err), .GATE(err_en), .Q(err_q));
   (* keep *) slewlab_dicelat_1 seq_dicelat_err (.D(err), .GATE(err_en), .Q(err_qh));
-  // the self-tapped flip-flops (kept, not keep_*: CTS connects their clock pins)
+  // the self-tapped flip-flops (kept, not keep_*: CTS connects their clock pins); the
+  // flow defines SLEWLAB_USE_<cell> for each one the library has built (a block cell,
+  // block/checks.py), and slewlab_dff_1 holds the bit of one that is not built yet
+`ifdef SLEWLAB_USE_DICEDFF_1
   (* keep *) slewlab_dicedff_1 seq_dicedff_y (.CLK(clk), .D(y[WIDTH-2]), .Q(y_dice));
+`else
+  (* keep *) slewlab_dff_1 seq_dicedff_y (.CLK(clk), .D(y[WIDTH-2]), .Q(y_dice));
+`endif
+`ifdef SLEWLAB_USE_TMRDFF_1
   (* keep *) slewlab_tmrdff_1 seq_tmrdff_y (.CLK(clk), .D(y[WIDTH-1]), .Q(y_tmr));
+`else
+  (* keep *) slewlab_dff_1 seq_tmrdff_y (.CLK(clk), .D(y[WIDTH-1]), .Q(y_tmr));
+`endif
 
   wire y0_r, b1, b2, b4, b8, i1, i2, i4, i8, i16;
   // the buffer ladder starts from its own flip-flop (y[0] one cycle later): from the vote,

@@ -20,6 +20,7 @@ from pathlib import Path
 from .. import paths
 from ..verify.tools import ToolError, clean_dir, run
 from .netlist import top_ports
+from .platform import rtl_defines    # the macros synthesis reads the RTL with
 
 RTL = paths.ROOT / "block" / "rtl" / "slewlab_block.v"
 SETTLE_NS = 5          # per vector (per half clock period when clocked); far above any
@@ -139,7 +140,8 @@ def simulate(netlist: Path, work: Path, top: str = "slewlab_block", rtl: Path = 
     wd = clean_dir(work / "gatesim")
     rtl_copy(rtl, wd / "rtl.v")
     (wd / "tb.v").write_text(bench(top, ports(netlist, top), vectors, warmup=warmup))
-    run(["iverilog", "-g2012", "-o", "tb.vvp", "-s", "tb", "tb.v", "rtl.v", str(netlist),
+    run(["iverilog", "-g2012", *(f"-D{d}" for d in rtl_defines()), "-o", "tb.vvp", "-s", "tb",
+         "tb.v", "rtl.v", str(netlist),
          *map(str, cell_models())], cwd=wd, timeout=300)
     out = run(["vvp", "-n", "tb.vvp"], cwd=wd, timeout=600)
     (wd / "sim.log").write_text(out)

@@ -10,7 +10,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import corners, paths, tech, template
-from . import selftap
+from . import checks, selftap
 
 PLATFORM_DIR = paths.ROOT / "block" / "platform"
 VIEWS = paths.ROOT / "views"
@@ -22,6 +22,15 @@ def flow_libs() -> list[Path]:
     """The Liberty the flow reads (synthesis, placement, CTS, repair): the tt corner's
     combinational file and its sequential one when the library has sequential cells."""
     return [TT_LIB] + ([TT_SEQ_LIB] if TT_SEQ_LIB.is_file() else [])
+
+
+def rtl_defines(views: Path = VIEWS) -> list[str]:
+    """Verilog macros of the block's RTL: SLEWLAB_USE_<CELL> for each self-tapped cell that
+    is a block cell (built, Liberty at every corner); the RTL holds the bit of any other in
+    slewlab_dff_1."""
+    cells = set(checks.block_cells(views))
+    return [f"SLEWLAB_USE_{n.removeprefix(template.LIB + '_').upper()}"
+            for n in paths.SELF_TAPPED if n in cells]
 
 
 def um(nm: float) -> str:
@@ -39,6 +48,8 @@ def flow_env(build: Path) -> dict[str, str]:
         "SLEWLAB_DONT_USE": " ".join(dict.fromkeys(paths.LAYOUT_PENDING + paths.SELF_TAPPED)),
         # the built self-tapped cells' own taps (tapcell.tcl), measured on their layouts
         "SLEWLAB_SELF_TAPPED": selftap.flow_value(selftap.built()),
+        # ORFS's synthesis reads the RTL with these (the gate-level bench too)
+        "VERILOG_DEFINES": " ".join(f"-D{d}" for d in rtl_defines()),
         "SLEWLAB_GDS": " ".join(str(paths.BUILD / "cells" / n / f"{n}.gds")
                                 for n in paths.cell_names()),
         "SLEWLAB_LYT": str(write_lyt(build / "slewlab.lyt")),
