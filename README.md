@@ -163,7 +163,9 @@ its voter (majority, and the disagreement flag registered one cycle later in a 4
 flip-flop and also through a `slewlab_dlat_1` latch, transparent while `err_en` = 1, on
 `err_q`, and through lab 5's DICE latch `slewlab_dicelat_1` on `err_qh`), the vote's two top
 bits one cycle later in the hardened flip-flops (`slewlab_dicedff_1` on `y_dice`,
-`slewlab_tmrdff_1` on `y_tmr`, kept `seq_*` instances on `clk`) plus a drive ladder through
+`slewlab_tmrdff_1` on `y_tmr`, kept `seq_*` instances on `clk`; each once it is a block
+cell: the flow defines `SLEWLAB_USE_DICEDFF_1` / `SLEWLAB_USE_TMRDFF_1` for synthesis and the
+bench, `block.platform.rtl_defines`, and `slewlab_dff_1` holds the bit until then) plus a drive ladder through
 every buffer and inverter strength (the buffer ladder
 from a 50th flip-flop on y[0]), nand2_2, nor2_2 and the tie cells (instances `keep_*`, kept
 through synthesis and repair).
