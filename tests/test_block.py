@@ -171,6 +171,42 @@ def test_rtl_uses_each_self_tapped_cell_once_it_is_a_block_cell(block, tmp_path)
     assert platform.rtl_defines(tmp_path) == ["SLEWLAB_USE_DICEDFF_1"]
 
 
+def _tapcell(folder: Path, cells: dict, work: Path) -> Path:
+    """block/platform/tapcell.tcl alone on the flow's floorplan (before taps), told that the
+    self-tapped cells hold their own taps at other places; the placed rows as DEF."""
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / "taps.def"
+    script = work / "tapcell.tcl"
+    script.write_text(f"read_db {(_results(folder) / '2_2_floorplan_macro.odb').resolve()}\n"
+                      f"source {paths.ROOT / 'block' / 'platform' / 'tapcell.tcl'}\n"
+                      f"write_def {out}\n")
+    env = {**os.environ, **platform.flow_env(work), "TAP_CELL_NAME": selftap.TAP,
+           "SLEWLAB_SELF_TAPPED": selftap.flow_value(cells)}
+    r = subprocess.run(["openroad", "-exit", "-no_init", str(script)], env=env, cwd=work,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0 and out.is_file(), r.stdout + r.stderr
+    return out
+
+
+def test_tapcell_lays_taps_around_own_taps_anywhere_in_the_cell(block, tmp_path):
+    """Own taps at the cells' very ends (and, for the voted cell, every 27.6 um): the row's
+    taps around the fixed cells still keep the pitch, none overlaps a cell."""
+    _, folder = block
+    tap_w = T.TAP_SITES * T.SITE_W
+    cells = {}
+    for name, c in selftap.built().items():
+        step = 60 * T.SITE_W
+        taps = tuple(range(0, c.width - tap_w, step)) + (c.width - tap_w,)
+        cells[name] = dataclasses.replace(c, taps=taps)
+    d = _tapcell(folder, cells, tmp_path / "ends")
+    assert max(checks.tap_pitches(d, self_tapped=cells)) <= T.MAX_TAP_PITCH / 1000
+    assert checks.self_tapped_faults(d, self_tapped=cells) == []
+    # and the measured cells' own taps, on the same floorplan, give the flow's rows
+    d = _tapcell(folder, selftap.built(), tmp_path / "measured")
+    assert max(checks.tap_pitches(d)) <= T.MAX_TAP_PITCH / 1000
+    assert checks.self_tapped_faults(d) == []
+
+
 def test_kit_runs_the_same_rtl_at_every_corner(block):
     kit = block[0].kit
     assert kit is not None and kit.metrics["drt_violations"] == 0
