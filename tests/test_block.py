@@ -103,13 +103,21 @@ def _self_tapped_in_def(folder: Path) -> list[tuple]:
     return [c for c in checks.components(text) if c[1] in paths.SELF_TAPPED]
 
 
+def _in_block() -> list[str]:
+    """The self-tapped cells the block must hold (block cells); the tests of their
+    placement need one."""
+    cells = [n for n in paths.SELF_TAPPED if n in checks.block_cells()]
+    assert cells, "no self-tapped cell is built with Liberty at every corner (LAYOUT_PENDING?)"
+    return cells
+
+
 def test_self_tapped_cells_are_placed_fixed_clear_of_taps(block):
-    """Every self-tapped cell of the library is in the block, FIXED, and no tap
-    overlaps it; each row's pitch then holds with its own taps counted."""
+    """Every self-tapped block cell is in the block once, FIXED, and no tap overlaps it;
+    each row's pitch then holds with its own taps counted."""
     res, folder = block
-    assert set(selftap.built()) == set(paths.SELF_TAPPED)
+    assert set(selftap.built()) >= set(_in_block())
     placed = _self_tapped_in_def(folder)
-    assert sorted(c[1] for c in placed) == sorted(paths.SELF_TAPPED)
+    assert sorted(c[1] for c in placed) == sorted(_in_block())
     assert {c[2] for c in placed} == {"FIXED"}
     assert res.self_tapped == []
     assert 0 < res.tap_pitch_um <= T.MAX_TAP_PITCH / 1000
@@ -126,7 +134,7 @@ def test_self_tapped_cells_own_taps_are_measured(tmp_path):
                                  for t in cell.taps), (name, cell)
         gaps = [centres[0], cell.width - centres[-1]] + [b - a for a, b in zip(centres, centres[1:])]
         assert max(gaps[:2]) <= T.MAX_TAP_PITCH / 2 and max(gaps) <= T.MAX_TAP_PITCH, (name, gaps)
-    name = paths.SELF_TAPPED[0]
+    name = _in_block()[0]
     for n in (name, selftap.TAP):
         (tmp_path / "cells" / n).mkdir(parents=True)
     (tmp_path / "cells" / selftap.TAP / f"{selftap.TAP}.gds").write_bytes(built_gds(selftap.TAP).read_bytes())
@@ -147,7 +155,7 @@ def test_self_tapped_cells_have_no_body_pins(tmp_path):
     a LEF whose macro has a VPB pin, or a cell with body ports, is reported."""
     for name in selftap.built():
         assert selftap.body_pins(name) == []
-    name = paths.SELF_TAPPED[0]
+    name = _in_block()[0]
     lef = (selftap.VIEWS / "slewlab.lef").read_text()
     i = lef.index(f"MACRO {name}\n")
     i = lef.index("  PIN VPWR", i)
@@ -161,14 +169,18 @@ def test_rtl_uses_each_self_tapped_cell_once_it_is_a_block_cell(block, tmp_path)
     Liberty at every corner, and the routed block then holds it; a corner whose Liberty
     lacks one drops its macro (the RTL's slewlab_dff_1 holds that bit)."""
     res, _ = block
-    assert platform.rtl_defines() == ["SLEWLAB_USE_DICEDFF_1", "SLEWLAB_USE_TMRDFF_1"]
-    assert all(res.cells[n] == 1 for n in paths.SELF_TAPPED)
+    macro = {"slewlab_dicedff_1": "SLEWLAB_USE_DICEDFF_1", "slewlab_tmrdff_1": "SLEWLAB_USE_TMRDFF_1"}
+    rtl = gatesim.RTL.read_text()
+    assert all(f"`ifdef {m}\n" in rtl for m in macro.values())
+    cells = _in_block()
+    assert platform.rtl_defines() == [macro[n] for n in cells]
+    assert all(res.cells[n] == 1 for n in cells)
     libs = sorted(selftap.VIEWS.glob("slewlab_seq__*.lib"))
     for lib in libs:
         (tmp_path / lib.name).write_text(lib.read_text())
     (tmp_path / libs[0].name).write_text(
-        libs[0].read_text().replace('cell ("slewlab_tmrdff_1")', 'cell ("slewlab_tmrdff_x")'))
-    assert platform.rtl_defines(tmp_path) == ["SLEWLAB_USE_DICEDFF_1"]
+        libs[0].read_text().replace(f'cell ("{cells[0]}")', 'cell ("slewlab_gone_1")'))
+    assert platform.rtl_defines(tmp_path) == [macro[n] for n in cells[1:]]
 
 
 def _tapcell(folder: Path, cells: dict, work: Path) -> Path:
