@@ -174,9 +174,9 @@ def summary(r: BlockResult) -> str:
                      f"power {c.power_w * 1e6:.1f} uW")
     lines.append(f"  gate-level sim: {r.sim.vectors} vectors, {r.sim.mismatches} mismatches")
     lines.append(f"  cells used: {sum(1 for k in r.cells.values() if k)}/{len(r.cells)}; "
-                 f"widest tap pitch {r.tap_pitch_um:.2f} um; self-tapped "
-                 f"{', '.join(n.removeprefix('slewlab_') for n in paths.SELF_TAPPED if r.cells.get(n))}"
-                 f" fixed, {len(r.self_tapped)} faults")
+                 f"widest tap pitch {r.tap_pitch_um:.2f} um; self-tapped fixed: "
+                 f"{', '.join(n.removeprefix('slewlab_') for n in paths.SELF_TAPPED if r.cells.get(n)) or 'none built'}"
+                 f", {len(r.self_tapped)} faults")
     lines.append("PASS" if not r.failures else "FAIL: " + " | ".join(r.failures))
     return "\n".join(lines)
 
