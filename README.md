@@ -223,5 +223,7 @@ through synthesis and repair).
 - Time (machine shared with other jobs, load average 20-60 on 8 cores during the runs):
   `slewlab block` pinned to 2 cores (`taskset -c 4,5`, `-j 2`) 2.7 min, both platforms;
   `pytest -n 3 tests/test_block.py` on the same 2 cores 3.1-4.0 min (flow once, then the
-  damage re-runs); `-j 8` unpinned 3.8 min (no gain: the ORFS stages run one after the
+  damage re-runs); with the self-tapped flip-flops (on the blockwide branch's stand-ins,
+  load 16-37) `slewlab block` 2.9-4.1 min (ORFS ours 160-226 s, the kit's 90-132 s, side by
+  side), `pytest -n 2 tests/test_block.py` 3.6-4.3 min (25-28 tests); `-j 8` unpinned 3.8 min (no gain: the ORFS stages run one after the
   other and the load took the spare cores). Today's figures are in `block/report.md`.

@@ -29,7 +29,7 @@ Liberty of the real cells. Regenerate once the real cells are merged.
 | worst setup slack tt_025C_1v80 (ns) | +0.944 | +0.979 |
 | worst hold slack tt_025C_1v80 (ns) | +0.346 | +0.500 |
 | power tt_025C_1v80 (uW, OpenSTA default activity) | 2354.1 | 1445.6 |
-| ORFS run (s) | 218 | 126 |
+| ORFS run (s) | 159 | 90 |
 
 ## Sign-off of the slewlab block (merged GDS from the generated cell layouts)
 
@@ -40,6 +40,6 @@ Liberty of the real cells. Regenerate once the real cells are merged.
 - cells used: buf_1 70, buf_16 1, buf_2 1, buf_4 1, buf_8 9, dff_1 50, dicedff_1 1, dicelat_1 1, dlat_1 1, fill_1 106, fill_2 107, fill_4 66, fill_8 241, inv_1 32, inv_16 1, inv_2 2, inv_32 1, inv_4 1, inv_8 1, maj3_1 15, maj3_2 1, nand2_1 21, nand2_2 1, nor2_1 74, nor2_2 1, tap 80, tiehi 1, tielo 1, tmrdff_1 1, voter_38 1
 - widest tap pitch in a row 28.98 um (a self-tapped cell's own taps counted as the row's)
 - self-tapped cells (slewlab_dicedff_1, slewlab_tmrdff_1) placed FIXED by `block/platform/tapcell.tcl`: none overlaps a tap; no VPB/VNB in their schematics, models and LEF
-- whole flow: 3.9 min on 2 cores
+- whole flow: 2.9 min on 2 cores
 
 Verdict: PASS
