@@ -60,18 +60,6 @@ def comparison(r: BlockResult) -> list[str]:
     return lines
 
 
-def _stand_in() -> list[str]:
-    """STAND-IN (blockwide): say that the self-tapped cells are the branch's stand-ins."""
-    cells = [n for n in paths.SELF_TAPPED
-             if "STAND-IN" in (paths.CELLS / n / f"{n}.spice").read_text()]
-    if not cells:
-        return []
-    return ["", f"**On stand-ins** for {', '.join(cells)} (branch blockwide): self-tapped layouts",
-            "of the right width and own taps (slewlab_dicedff_1 with two slewlab_tap parts;",
-            "slewlab_tmrdff_1 one slewlab_dff_1 in fill, 274 sites), timed on the schematic-level",
-            "Liberty of the real cells. Regenerate once the real cells are merged."]
-
-
 def render(r: BlockResult) -> str:
     d = r.drc
     cells = ", ".join(f"{n.removeprefix('slewlab_')} {c}" for n, c in sorted(r.cells.items()))
@@ -84,7 +72,6 @@ def render(r: BlockResult) -> str:
         "Timing: OpenSTA on the routed netlist with the OpenRCX SPEF, at every corner of",
         "`views/slewlab__*.lib` and `views/slewlab_seq__*.lib` (the kit at the same corner names);",
         "the latches are timed against their strobe `err_en`, declared as a clock.",
-        *_stand_in(),
         "",
         *comparison(r),
         "",
