@@ -9,8 +9,7 @@ BUILD = Path(os.environ.get("SLEWLAB_BUILD", ROOT / "build"))
 
 # Cells with sources (schematic, model, seq.toml, place.toml) whose layouts the generator
 # does not yet make within the build's budget: left out of the library build and views.
-# STAND-IN (blockwide): both built as self-tapped stand-ins (was: dicedff_1, tmrdff_1)
-LAYOUT_PENDING: tuple[str, ...] = ()
+LAYOUT_PENDING = ("slewlab_dicedff_1", "slewlab_tmrdff_1")
 # Cells wider than the tap pitch that hold slewlab_tap sub-cells of their own (every diffusion
 # inside within the latch-up distance of one of them; their end taps serve the neighbours):
 # ports are the signals and VPWR, VGND only. The block flow places them FIXED before the

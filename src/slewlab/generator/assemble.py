@@ -859,8 +859,7 @@ def draw_cell(asm: Assembly, placed: list[Placed], ws: list[Wire]) -> gdstk.Cell
         pl, p = next((pl, p) for pl in placed for p, n in pl.part.pins.items() if n == net)
         r = max(pl.pin(p), key=lambda q: ((q.x1 - q.x0) * (q.y1 - q.y0), q.x0, q.y0))
         draw.label(cell, tech.LI_NET_TEXT, net, (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2)
-    # STAND-IN (blockwide): a self-tapped cell's taps join its bodies to the rails
-    draw.power_labels(cell, total, bodies=asm.name not in paths.SELF_TAPPED)
+    draw.power_labels(cell, total)
     return cell
 
 

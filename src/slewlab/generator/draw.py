@@ -49,16 +49,13 @@ def implants(width: int) -> list[gdstk.Polygon]:
     return [rect(tech.NSDM, 0, -ov, width, T.NSDM_Y1), rect(tech.PSDM, 0, T.PSDM_Y0, width, T.HEIGHT + ov)]
 
 
-def power_labels(cell: gdstk.Cell, width: int, bodies: bool = True) -> None:
-    """VPWR/VGND on the met1 rails, VPB on the nwell and VNB on the substrate (bodies:
-    a self-tapped cell has no VPB/VNB, its taps join them to the rails)."""
+def power_labels(cell: gdstk.Cell, width: int) -> None:
+    """VPWR/VGND on the met1 rails, VPB on the nwell and VNB on the substrate."""
     x = T.SITE_W // 2
     half = tech.CONT // 2
     for name, yc in (("VGND", 0), ("VPWR", T.HEIGHT)):
         cell.add(square(tech.MET1_PIN, x, yc, half))
         label(cell, tech.MET1_LABEL, name, x, yc)
-    if not bodies:
-        return
     cell.add(square((64, 16), x, T.HEIGHT, half))
     label(cell, tech.NWELL_LABEL, "VPB", x, T.HEIGHT)
     cell.add(square((122, 16), x, 0, half))
