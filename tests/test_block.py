@@ -16,7 +16,7 @@ import pytest
 
 from slewlab import corners, paths, tech
 from slewlab import template as T
-from slewlab.block import checks, flow, gatesim, orfs, signoff, sta
+from slewlab.block import checks, flow, gatesim, orfs, platform, selftap, signoff, sta
 from slewlab.verify.tools import ToolError
 
 from conftest import built_gds, once_per_session
@@ -91,11 +91,132 @@ def test_block_cells_include_the_built_sequential_cells(tmp_path):
     assert checks.seq_cells(tmp_path) == []
     (tmp_path / libs[0].name).write_text(
         libs[0].read_text().replace('cell ("slewlab_dlat_1")', 'cell ("slewlab_dlat_x")'))
-    assert checks.seq_cells(tmp_path) == ["slewlab_dff_1", "slewlab_dicelat_1"]
+    assert checks.seq_cells(tmp_path) == [n for n in checks.seq_cells() if n != "slewlab_dlat_1"]
 
 
 def test_taps_within_template_pitch(block):
     assert 0 < block[0].tap_pitch_um <= T.MAX_TAP_PITCH / 1000
+
+
+def _self_tapped_in_def(folder: Path) -> list[tuple]:
+    text = (_results(folder) / "6_final.def").read_text()
+    return [c for c in checks.components(text) if c[1] in paths.SELF_TAPPED]
+
+
+def _in_block() -> list[str]:
+    """The self-tapped cells the block must hold (block cells); the tests of their
+    placement need one."""
+    cells = [n for n in paths.SELF_TAPPED if n in checks.block_cells()]
+    assert cells, "no self-tapped cell is built with Liberty at every corner (LAYOUT_PENDING?)"
+    return cells
+
+
+def test_self_tapped_cells_are_placed_fixed_clear_of_taps(block):
+    """Every self-tapped block cell is in the block once, FIXED, and no tap overlaps it;
+    each row's pitch then holds with its own taps counted."""
+    res, folder = block
+    assert set(selftap.built()) >= set(_in_block())
+    placed = _self_tapped_in_def(folder)
+    assert sorted(c[1] for c in placed) == sorted(_in_block())
+    assert {c[2] for c in placed} == {"FIXED"}
+    assert res.self_tapped == []
+    assert 0 < res.tap_pitch_um <= T.MAX_TAP_PITCH / 1000
+
+
+def test_self_tapped_cells_own_taps_are_measured(tmp_path):
+    """Each self-tapped cell's own taps from its layout: on the site grid, inside the cell,
+    every point of the cell within half a pitch of one; a cell whose tap diffusion is off
+    the site grid or gone is refused."""
+    for name, cell in selftap.built().items():
+        tap_w = T.TAP_SITES * T.SITE_W
+        centres = [t + tap_w // 2 for t in cell.taps]
+        assert cell.taps and all(t % T.SITE_W == 0 and 0 <= t <= cell.width - tap_w
+                                 for t in cell.taps), (name, cell)
+        gaps = [centres[0], cell.width - centres[-1]] + [b - a for a, b in zip(centres, centres[1:])]
+        assert max(gaps[:2]) <= T.MAX_TAP_PITCH / 2 and max(gaps) <= T.MAX_TAP_PITCH, (name, gaps)
+    name = _in_block()[0]
+    for n in (name, selftap.TAP):
+        (tmp_path / "cells" / n).mkdir(parents=True)
+    (tmp_path / "cells" / selftap.TAP / f"{selftap.TAP}.gds").write_bytes(built_gds(selftap.TAP).read_bytes())
+    def damaged(edit) -> None:
+        lib = gdstk.read_gds(str(built_gds(name)))
+        edit(next(c for c in lib.cells if c.name == name))
+        lib.write_gds(str(tmp_path / "cells" / name / f"{name}.gds"))
+    damaged(lambda c: [p.translate(0.1, 0) for p in c.polygons if (p.layer, p.datatype) == tech.TAP])
+    with pytest.raises(ToolError, match="not one slewlab_tap on the site grid"):
+        selftap.measure(name, tmp_path)
+    damaged(lambda c: c.filter([tech.TAP]))
+    with pytest.raises(ToolError, match="holds no slewlab_tap"):
+        selftap.measure(name, tmp_path)
+
+
+def test_self_tapped_cells_have_no_body_pins(tmp_path):
+    """The self-tapped cells' schematic, model and LEF name VPWR and VGND but no VPB/VNB;
+    a LEF whose macro has a VPB pin, or a cell with body ports, is reported."""
+    for name in selftap.built():
+        assert selftap.body_pins(name) == []
+    name = _in_block()[0]
+    lef = (selftap.VIEWS / "slewlab.lef").read_text()
+    i = lef.index(f"MACRO {name}\n")
+    i = lef.index("  PIN VPWR", i)
+    (tmp_path / "slewlab.lef").write_text(lef[:i] + "  PIN VPB\n  END VPB\n" + lef[i:])
+    assert selftap.body_pins(name, views=tmp_path) == [f"{name} has VPB in slewlab.lef"]
+    assert len(selftap.body_pins("slewlab_dff_1")) == 4     # VPB, VNB in schematic and LEF
+
+
+def test_rtl_uses_each_self_tapped_cell_once_it_is_a_block_cell(block, tmp_path):
+    """Synthesis and the bench define SLEWLAB_USE_<cell> for each built self-tapped cell with
+    Liberty at every corner, and the routed block then holds it; a corner whose Liberty
+    lacks one drops its macro (the RTL's slewlab_dff_1 holds that bit)."""
+    res, _ = block
+    macro = {"slewlab_dicedff_1": "SLEWLAB_USE_DICEDFF_1", "slewlab_tmrdff_1": "SLEWLAB_USE_TMRDFF_1"}
+    rtl = gatesim.RTL.read_text()
+    assert all(f"`ifdef {m}\n" in rtl for m in macro.values())
+    cells = _in_block()
+    assert platform.rtl_defines() == [macro[n] for n in cells]
+    assert all(res.cells[n] == 1 for n in cells)
+    libs = sorted(selftap.VIEWS.glob("slewlab_seq__*.lib"))
+    for lib in libs:
+        (tmp_path / lib.name).write_text(lib.read_text())
+    (tmp_path / libs[0].name).write_text(
+        libs[0].read_text().replace(f'cell ("{cells[0]}")', 'cell ("slewlab_gone_1")'))
+    assert platform.rtl_defines(tmp_path) == [macro[n] for n in cells[1:]]
+
+
+def _tapcell(folder: Path, cells: dict, work: Path) -> Path:
+    """block/platform/tapcell.tcl alone on the flow's floorplan (before taps), told that the
+    self-tapped cells hold their own taps at other places; the placed rows as DEF."""
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / "taps.def"
+    script = work / "tapcell.tcl"
+    script.write_text(f"read_db {(_results(folder) / '2_2_floorplan_macro.odb').resolve()}\n"
+                      f"source {paths.ROOT / 'block' / 'platform' / 'tapcell.tcl'}\n"
+                      f"write_def {out}\n")
+    env = {**os.environ, **platform.flow_env(work), "TAP_CELL_NAME": selftap.TAP,
+           "SLEWLAB_SELF_TAPPED": selftap.flow_value(cells)}
+    r = subprocess.run(["openroad", "-exit", "-no_init", str(script)], env=env, cwd=work,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0 and out.is_file(), r.stdout + r.stderr
+    return out
+
+
+def test_tapcell_lays_taps_around_own_taps_anywhere_in_the_cell(block, tmp_path):
+    """Own taps at the cells' very ends (and, for the voted cell, every 27.6 um): the row's
+    taps around the fixed cells still keep the pitch, none overlaps a cell."""
+    _, folder = block
+    tap_w = T.TAP_SITES * T.SITE_W
+    cells = {}
+    for name, c in selftap.built().items():
+        step = 60 * T.SITE_W
+        taps = tuple(range(0, c.width - tap_w, step)) + (c.width - tap_w,)
+        cells[name] = dataclasses.replace(c, taps=taps)
+    d = _tapcell(folder, cells, tmp_path / "ends")
+    assert max(checks.tap_pitches(d, self_tapped=cells)) <= T.MAX_TAP_PITCH / 1000
+    assert checks.self_tapped_faults(d, self_tapped=cells) == []
+    # and the measured cells' own taps, on the same floorplan, give the flow's rows
+    d = _tapcell(folder, selftap.built(), tmp_path / "measured")
+    assert max(checks.tap_pitches(d)) <= T.MAX_TAP_PITCH / 1000
+    assert checks.self_tapped_faults(d) == []
 
 
 def test_kit_runs_the_same_rtl_at_every_corner(block):
@@ -234,14 +355,62 @@ def test_cell_and_tap_checks_catch_damage(block, tmp_path):
     assert max(checks.tap_pitches(bad_def)) > T.MAX_TAP_PITCH / 1000
 
 
+def _neighbour_tap(text: str, inst: tuple) -> str:
+    """The DEF line of the regular tap nearest a self-tapped instance in its row."""
+    _, master, _, x, y, _ = inst
+    taps = [c for c in checks.components(text) if c[1] == "slewlab_tap" and c[4] == y]
+    near = min(taps, key=lambda c: abs(c[3] - x))
+    m = re.search(rf"(?m)^\s*- {re.escape(near[0])} slewlab_tap .*\n", text)
+    assert m, near
+    return m.group(0)
+
+
+def test_tap_checks_catch_a_self_tapped_cell_without_its_neighbour_tap(block, tmp_path):
+    """Without the regular tap beside a self-tapped cell the pitch from the cell's own end
+    tap to the next one is too long; without the cell's own taps counted (the cell taken
+    out) the row's taps are too far apart across its span."""
+    _, folder = block
+    text = (_results(folder) / "6_final.def").read_text()
+    assert max(checks.tap_pitches(_results(folder) / "6_final.def")) <= T.MAX_TAP_PITCH / 1000
+    for inst in _self_tapped_in_def(folder):
+        bad = tmp_path / f"{inst[0]}_no_tap.def"
+        bad.write_text(text.replace(_neighbour_tap(text, inst), "", 1))
+        assert max(checks.tap_pitches(bad)) > T.MAX_TAP_PITCH / 1000, inst
+        gone = tmp_path / f"{inst[0]}_gone.def"
+        line = re.search(rf"(?m)^\s*- {re.escape(inst[0])} {inst[1]} .*\n", text).group(0)
+        gone.write_text(text.replace(line, "", 1))
+        assert max(checks.tap_pitches(gone)) > T.MAX_TAP_PITCH / 1000, inst
+
+
+def test_self_tapped_check_catches_an_overlapping_tap_and_a_loose_cell(block, tmp_path):
+    """A regular tap moved onto a self-tapped cell, or the cell left PLACED (the placer
+    may move it), is a fault."""
+    _, folder = block
+    text = (_results(folder) / "6_final.def").read_text()
+    assert checks.self_tapped_faults(_results(folder) / "6_final.def") == []
+    for inst in _self_tapped_in_def(folder):
+        name, master, _, x, y, _ = inst
+        line = _neighbour_tap(text, inst)
+        moved = re.sub(r"\(\s*-?\d+\s+(-?\d+)\s*\)", rf"( {x + T.SITE_W} \1 )", line, count=1)
+        bad = tmp_path / f"{name}_overlap.def"
+        bad.write_text(text.replace(line, moved, 1))
+        faults = checks.self_tapped_faults(bad)
+        assert len(faults) == 1 and name in faults[0] and "overlaps" in faults[0], faults
+        loose = tmp_path / f"{name}_placed.def"
+        cline = re.search(rf"(?m)^\s*- {re.escape(name)} {master} .*\n", text).group(0)
+        loose.write_text(text.replace(cline, cline.replace("FIXED", "PLACED"), 1))
+        assert checks.self_tapped_faults(loose) == [f"{name} ({master}) is PLACED, not FIXED"]
+
+
 def test_failures_lists_every_bad_figure(block):
     res = block[0]
     ours = dataclasses.replace(res.ours, metrics={**res.ours.metrics, "drt_violations": 3})
     bad = dataclasses.replace(res, ours=ours, cells={**res.cells, "slewlab_inv_8": 0},
-                              tap_pitch_um=99.0)
+                              tap_pitch_um=99.0, self_tapped=["X (slewlab_dicedff_1) overlaps T"])
     text = " | ".join(flow.failures(bad))
     assert "3 detailed-route violations" in text
     assert "slewlab_inv_8" in text and "tap pitch 99.00" in text
+    assert "self-tapped: X (slewlab_dicedff_1) overlaps T" in text
 
 
 def test_block_command_without_cells_is_one_line_error(tmp_path):

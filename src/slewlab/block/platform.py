@@ -10,6 +10,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import corners, paths, tech, template
+from . import checks, selftap
 
 PLATFORM_DIR = paths.ROOT / "block" / "platform"
 VIEWS = paths.ROOT / "views"
@@ -23,6 +24,15 @@ def flow_libs() -> list[Path]:
     return [TT_LIB] + ([TT_SEQ_LIB] if TT_SEQ_LIB.is_file() else [])
 
 
+def rtl_defines(views: Path = VIEWS) -> list[str]:
+    """Verilog macros of the block's RTL: SLEWLAB_USE_<CELL> for each self-tapped cell that
+    is a block cell (built, Liberty at every corner); the RTL holds the bit of any other in
+    slewlab_dff_1."""
+    cells = set(checks.block_cells(views))
+    return [f"SLEWLAB_USE_{n.removeprefix(template.LIB + '_').upper()}"
+            for n in paths.SELF_TAPPED if n in cells]
+
+
 def um(nm: float) -> str:
     return f"{nm / 1000:.3f}"
 
@@ -33,8 +43,13 @@ def flow_env(build: Path) -> dict[str, str]:
         "SLEWLAB_ROOT": str(paths.ROOT),
         "SLEWLAB_LIB": " ".join(map(str, flow_libs())),
         # cells in the Liberty without a layout (the sequential file characterises them
-        # on the schematic): never picked by synthesis, CTS or repair
-        "SLEWLAB_DONT_USE": " ".join(paths.LAYOUT_PENDING),
+        # on the schematic): never picked by synthesis, CTS or repair; nor the self-tapped
+        # ones: only the RTL's instances, which tapcell.tcl places, get taps around them
+        "SLEWLAB_DONT_USE": " ".join(dict.fromkeys(paths.LAYOUT_PENDING + paths.SELF_TAPPED)),
+        # the built self-tapped cells' own taps (tapcell.tcl), measured on their layouts
+        "SLEWLAB_SELF_TAPPED": selftap.flow_value(selftap.built()),
+        # ORFS's synthesis reads the RTL with these (the gate-level bench too)
+        "VERILOG_DEFINES": " ".join(f"-D{d}" for d in rtl_defines()),
         "SLEWLAB_GDS": " ".join(str(paths.BUILD / "cells" / n / f"{n}.gds")
                                 for n in paths.cell_names()),
         "SLEWLAB_LYT": str(write_lyt(build / "slewlab.lyt")),
