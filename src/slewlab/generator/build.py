@@ -15,6 +15,7 @@ ORDER_TRIES = 2         # orders tried per folding and break count
 PLACEMENTS = 3          # placements, narrowest first, that routing tries
 OFFSETS = 2             # x offsets (met2 alignment) tried per placement
 TRIES = (4, 12)         # of those, tried on li1 alone, then with met1
+STARTS = 4              # with met1: tries whose negotiated starts are compared first
 EXTRA_BREAKS = 2        # then placements with up to this many more diffusion breaks
 
 
@@ -104,21 +105,50 @@ def _pin_columns(st: layout.Static, pins: list[str]) -> dict[str, list[int]]:
 
 def _route(sub: netlist.Subckt):
     """The first placement, finger anchor and x offset that routes on li1 alone, else the
-    first that routes with met1 too: narrowest placement first, short gates (anchor
-    'gate') first."""
+    best that routes with met1 too (_met1_route): narrowest placement first, short gates
+    (anchor 'gate') first."""
     last = None
     tries = [(pl, anchor, x0) for pl in _placements(sub)[:PLACEMENTS] for anchor in layout.ANCHORS
              for x0 in _x0_candidates(pl, sub.ports)[:OFFSETS]]
     for layers, n in zip(route.PHASES, TRIES):
-        for pl, anchor, x0 in tries[:n]:
+        if "m1" in layers:
+            found = _met1_route(sub, tries[:STARTS])
+            if found:
+                return found
+        for k, (pl, anchor, x0) in enumerate(tries[:n]):
             st = layout.realize(pl, x0, sub.ports, anchor)
             try:
-                rt = route.solve(st, sub.ports, phases=(layers,))
+                # a placement whose negotiated start was sought: the solver alone
+                rt = route.solve(st, sub.ports, phases=(layers,), negotiated=k >= STARTS)
                 _joined(st.shapes + rt.shapes)
                 return pl, st, rt
             except NetlistError as e:
                 last = e
     raise NetlistError(f"{sub.name}: no placement routes: {last}")
+
+
+def _met1_route(sub: netlist.Subckt, tries):
+    """With met1: the negotiated starts (route.start) of the first tries compared, the
+    fewest sites first, then the least cost (met1 is dear: the least met1); the solver
+    then improves only the best. None when no try has a start."""
+    best = None
+    for pl, anchor, x0 in tries:
+        st = layout.realize(pl, x0, sub.ports, anchor)
+        try:
+            s = route.start(st, sub.ports)
+        except NetlistError:
+            continue
+        if s is not None and (best is None or (st.sites, s.cost) < (best[1].sites, best[2].cost)):
+            best = (pl, st, s)
+    if best is None:
+        return None
+    pl, st, s = best
+    rt = route.finish(s)
+    try:
+        _joined(st.shapes + rt.shapes)
+    except NetlistError:
+        return None
+    return pl, st, rt
 
 
 def _joined(shapes) -> None:

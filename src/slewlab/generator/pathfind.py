@@ -17,7 +17,10 @@ from .layout import ACCESS_SLACK
 
 MIN_ACCESS = 2
 
-COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
+# wire cost per 10 nm (h) or per row (v, 340 nm), and per mcon; shared with route.py's
+# objective. met1 costs 10x li1 and an mcon 2 um of li1, so that met1 inside a cell is
+# used only where li1 cannot do it (the block router needs the met1 tracks)
+COST = {"li_h": 1, "li_v": 34, "m1_h": 10, "m1_v": 340, "via": 200}
 ROUNDS = 100
 CONTACT_TRIES = 4
 STALL = 20          # rounds without fewer shared nodes before giving up
@@ -118,7 +121,7 @@ class PathFinder:
             yield ("li", i, r), COST["via"]
 
     def _path(self, net: str, tree: set[Key], targets: dict[Key, list], window: range,
-              pres: float, chosen: dict[int, int]):
+              pres: float, chosen: dict[int, int], li_end: bool = False):
         """Cheapest path from the tree to a target node; a gate target adds the cost of
         the contact choice. Returns (path, (terminal, contact or None))."""
         dist = {k: 0.0 for k in tree}
@@ -134,7 +137,7 @@ class PathFinder:
                 while path[-1] in prev:
                     path.append(prev[path[-1]])
                 return path[::-1], (k[1], k[2])
-            if k in targets and k not in tree:
+            if k in targets and k not in tree and not (li_end and prev[k][0] != "li"):
                 for t, c in targets[k]:
                     done = ("done", t, c)
                     nd = d + (0 if c is None else self._contact_cost(c, chosen, pres))
@@ -207,6 +210,10 @@ class PathFinder:
                if abs(self.g.xs[k[1]] - t) <= ACCESS_SLACK}
         pts |= {(t, a[2]) for a, b in rt.edges if a[0] == b[0] == "li" and a[2] == b[2]
                 for t in tracks if min(self.g.xs[a[1]], self.g.xs[b[1]]) <= t <= max(self.g.xs[a[1]], self.g.xs[b[1]])}
+        from .route import ACCESS_REACH
+        # the pin's own met1 on the crossing's row leaves no via1 landing either (route.py)
+        own = [(self.g.xs[k[1]], k[2]) for k in rt.nodes if k[0] == "m1"]
+        pts = {(t, r) for t, r in pts if not any(rr == r and abs(x - t) < ACCESS_REACH for x, rr in own)}
         return sum(1 for t, r in pts if not self._crowded(net, t, r))
 
     def _crowded(self, net: str, t: int, r: int) -> bool:
@@ -218,11 +225,13 @@ class PathFinder:
         return False
 
     def _reach_tracks(self, net, rt: NetRoute, pres: float) -> None:
-        """Grow a pin's tree to crossings until it has MIN_ACCESS of them."""
+        """Grow a pin's tree to crossings until it has MIN_ACCESS of them. A crossing is
+        entered on li1: one reached straight from an mcon would be a lone li1 square
+        under it, which the routing model forbids (li.6)."""
         targets = {k: [(0, None)] for k in self.access_nodes}
         while self._access_count(rt, net.name) < MIN_ACCESS:
             path, _ = self._path(net.name, rt.nodes, {k: v for k, v in targets.items() if k not in rt.nodes},
-                                 net.cols, pres, {})
+                                 net.cols, pres, {}, li_end=True)
             if path is None:
                 return
             rt.nodes |= set(path)
@@ -269,6 +278,8 @@ class PathFinder:
             groups.setdefault(c.group, []).append(k)
         for ks in groups.values():
             m.AddExactlyOne(v[k] for k in ks)
+        for kept in self.routed:            # a choice already routed: another one
+            m.AddBoolOr([v[k].Not() for k in sorted(kept)])
         m.Minimize(sum((c.cost + 100 * self.blame.get(k, 0)) * v[k] for k, c in enumerate(self.cs)))
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
@@ -281,30 +292,55 @@ class PathFinder:
                         for n, node in pad_crowds(self.g, self.cs[k], self.nets)}
         return True
 
-    def run(self) -> dict[str, NetRoute] | None:
+    def run(self, sets: int = 1) -> dict[str, NetRoute] | None:
         """Contacts, then negotiation; contacts whose li1 stayed contested are blamed and
-        the contacts chosen again, a few times."""
+        the contacts chosen again, a few times. With sets > 1, the cheapest of the first
+        `sets` contact choices that route (each routed choice is excluded from the next):
+        the cheapest contacts often block the li1 channel another net needs, so their
+        routing jumps to met1 where a slightly dearer contact leaves li1 through."""
         saved = {n.name: list(n.terminals) for n in self.nets.values()}
         self.blame: dict[int, int] = {}
+        self.routed: list[set[int]] = []
+        best, fails = None, 0
         try:
-            for _ in range(CONTACT_TRIES):
+            while fails < CONTACT_TRIES and len(self.routed) < sets:
                 if not self.fix_contacts():
-                    return None
+                    break
                 for net in self.nets.values():
                     net.terminals = [(kind, data if kind == "strip" else [k for k in data if k in self.kept])
                                      for kind, data in saved[net.name]]
                 self.routes, self.owner, self.hist = {}, {}, {}
                 routes, bad = self._negotiate()
                 if routes is not None:
-                    return routes
+                    self.routed.append(set(self.kept))
+                    cost = self.cost(routes)
+                    if best is None or cost < best[0]:
+                        best = (cost, routes)
+                    continue
+                fails += 1
                 for k in self.kept:
                     if any(("li", *n) in bad or any(q in bad for q in self.space.near[("li", *n)])
                            for n in self.cs[k].li):
                         self.blame[k] = self.blame.get(k, 0) + 1
-            return None
+            return None if best is None else best[1]
         finally:
             for n in self.nets.values():
                 n.terminals = saved[n.name]
+
+    def cost(self, routes: dict[str, NetRoute]) -> int:
+        """A routing's wire, via and contact cost (the CP-SAT objective's terms)."""
+        total = 0
+        for rt in routes.values():
+            total += sum(self.cs[k].cost for k in rt.contacts)
+            total += COST["via"] * sum(1 for k in rt.nodes if k[0] == "via")
+            for a, b in rt.edges:
+                if a[0] != b[0]:
+                    continue                # a via, counted above
+                if a[2] == b[2]:
+                    total += COST[a[0] + "_h"] * abs(self.g.xs[a[1]] - self.g.xs[b[1]]) // 10
+                else:
+                    total += COST[a[0] + "_v"]
+        return total
 
     def _negotiate(self):
         """(routes, None) when no node is shared in the end, else (None, contested nodes)."""

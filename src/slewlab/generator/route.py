@@ -16,7 +16,7 @@ from ortools.sat.python import cp_model
 from .. import template as T
 from .. import tech
 from . import gates as G
-from .pathfind import PathFinder
+from .pathfind import COST, PathFinder
 from .geometry import Rect
 from .grid import LI_REACH, ROWS, Grid, Node, build as build_grid, strip_rows
 from .layout import Static, li_x, rails
@@ -28,8 +28,8 @@ WANT_ACCESS = 4         # more are rewarded up to this many
 ACCESS_BONUS = 300      # cost of each access point below WANT_ACCESS
 DET_TIME = 8.0          # deterministic-time budget of one solve from the negotiated start (CI budget)
 FIRST_TIME = 3.0        # the solver alone, before any negotiation
+CONTACT_SETS = 6        # with met1: contact choices the negotiation routes, the cheapest kept
 WINDOW = 4              # columns a net may stray beyond its terminals
-COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
 VIA_PAD = (145, 115)    # the block router's met1 landing on an mcon (kit L1M1_PR)
 LAYERS = ("li", "m1")
 PHASES = (("li",), LAYERS)     # li1 alone before li1 + met1
@@ -482,6 +482,34 @@ def _solve(model: _Model, det_time: float):
     return solver, solver.Solve(model.m)
 
 
+def _negotiated_start(model: _Model, width: int):
+    """With met1 allowed, the solver alone stops far above the optimum (a first solution
+    with met1 wandering over the cell, 76-94 % gap). Start it instead from the cheapest
+    negotiated routing of a few contact choices (pathfind.py, li1 much cheaper than met1),
+    completed to a full assignment (the solver with every hinted variable fixed: access
+    points, bonuses); the start is kept unless the solver finds better. None when the
+    negotiation finds nothing: the solver alone then, as on li1."""
+    routes = PathFinder(model.g, model.cs, model.nets, model.layers, width).run(sets=CONTACT_SETS)
+    if _DEBUG:
+        print("pathfinder start", "ok" if routes else "none")
+    if routes is None:
+        return None
+    model.hint(routes)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.fix_variables_to_their_hinted_value = True
+    solver.parameters.max_deterministic_time = FIRST_TIME
+    status = solver.Solve(model.m)
+    model.m.clear_hints()
+    model.hinted = {}
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return None
+    for i, v in enumerate(solver.ResponseProto().solution):    # the whole start as the hint
+        model.m.add_hint(model.m.get_int_var_from_proto_index(i), v)
+    return solver
+
+
 def contact_columns(st: Static) -> list[int]:
     """Contact positions beside every gate, and a free routing column in the middle of
     every diffusion break (on the 5 nm grid)."""
@@ -501,25 +529,73 @@ class _Hinted:
         return self.hinted.get(var.Index(), 0)
 
 
-def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PHASES,
-          det_time: float = DET_TIME) -> Routed:
-    """Route with the layers of the first phase that succeeds (li1 alone first)."""
+def _setup(st: Static):
+    """The grid, the strapped gate groups and every allowed gate contact of a placement."""
     grid = build_grid(st, contact_columns(st))
     gs = G.groups(st)
     fixed = st.shapes + G.straps(gs) + rails(st.width)
-    cs = G.contacts(st, grid, gs, fixed)
+    return grid, gs, G.contacts(st, grid, gs, fixed)
+
+
+def _build(st: Static, grid: Grid, gs, cs, ports: list[str], layers: tuple[str, ...]) -> _Model:
+    model = _Model(st, grid, cs, _nets(st, grid, gs, ports), layers)
+    model.variables()
+    model.spacing()
+    model.contacts(gs)
+    model.no_islands()
+    for n in model.nets.values():
+        model.connect(n)
+        if n.pin:
+            model.access(n)
+    model.objective()
+    return model
+
+
+@dataclass
+class Start:
+    """A model with met1 and its completed negotiated start (_negotiated_start)."""
+    model: _Model
+    gs: list
+    values: object              # the completing solver: its values are the start's
+    cost: float
+
+
+def start(st: Static, ports: list[str]) -> Start | None:
+    """The li1 + met1 model of a placement and its negotiated start, or None."""
+    grid, gs, cs = _setup(st)
+    model = _build(st, grid, gs, cs, ports, LAYERS)
+    values = _negotiated_start(model, st.width)
+    return None if values is None else Start(model, gs, values, values.ObjectiveValue())
+
+
+def finish(s: Start, det_time: float = DET_TIME) -> Routed:
+    """The solver from the start; the start itself unless the solver finds better."""
+    solver, status = _solve(s.model, det_time)
+    bound = solver.BestObjectiveBound()
+    if status == cp_model.OPTIMAL or (status == cp_model.FEASIBLE and solver.ObjectiveValue() <= s.cost):
+        return _routed(s.model, s.gs, solver, solver.ObjectiveValue(), bound, status == cp_model.OPTIMAL)
+    return _routed(s.model, s.gs, s.values, s.cost, bound, False)
+
+
+def _routed(model: _Model, gs, values, cost: float, bound: float, optimal: bool) -> Routed:
+    gap = 0.0 if optimal or cost <= 0 else max(0.0, (cost - bound) / cost)
+    access = {n.name: [k for k, x in n.acc if values.Value(x)] for n in model.nets.values() if n.pin}
+    return Routed(_draw(model, values) + G.straps(gs), access, int(cost), optimal, gap, model.layers)
+
+
+def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PHASES,
+          det_time: float = DET_TIME, negotiated: bool = True) -> Routed:
+    """Route with the layers of the first phase that succeeds (li1 alone first). With
+    met1, from the negotiated start when there is one (negotiated=False: the solver
+    alone, for a placement whose start was already sought)."""
+    grid, gs, cs = _setup(st)
     for layers in phases:
-        nets = _nets(st, grid, gs, ports)
-        model = _Model(st, grid, cs, nets, layers)
-        model.variables()
-        model.spacing()
-        model.contacts(gs)
-        model.no_islands()
-        for n in nets.values():
-            model.connect(n)
-            if n.pin:
-                model.access(n)
-        model.objective()
+        model = _build(st, grid, gs, cs, ports, layers)
+        nets = model.nets
+        if "m1" in layers and negotiated:
+            values = _negotiated_start(model, st.width)
+            if values is not None:
+                return finish(Start(model, gs, values, values.ObjectiveValue()), det_time)
         # the solver alone first, briefly: it proves most infeasible cases in a moment
         # and routes the simple cells; the negotiated routing is its start otherwise
         solver, status = _solve(model, FIRST_TIME)
@@ -541,17 +617,15 @@ def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PH
             cost = sum(c * values.Value(v) for c, v in model.cost)
         else:
             continue
-        optimal = status == cp_model.OPTIMAL
-        gap = 0.0 if optimal or cost <= 0 else max(0.0, (cost - bound) / cost)
-        access = {n.name: [k for k, x in n.acc if values.Value(x)] for n in nets.values() if n.pin}
+        routed = _routed(model, gs, values, cost, bound, status == cp_model.OPTIMAL)
         if isinstance(values, _Hinted):
             # the negotiated routing as it is: the model's access rule was not applied to it
-            access = _access_of(model, values)
-            short = sorted(p for p, a in access.items() if len(a) < MIN_ACCESS)
+            routed.access = _access_of(model, values)
+            short = sorted(p for p, a in routed.access.items() if len(a) < MIN_ACCESS)
             if short:
                 status = cp_model.UNKNOWN
                 continue
-        return Routed(_draw(model, values) + G.straps(gs), access, int(cost), optimal, gap, layers)
+        return routed
     raise NetlistError(f"routing: no solution on {st.sites} sites with "
                        f"{'+'.join(phases[-1])} ({solver.status_name(status)})")
 
