@@ -15,7 +15,7 @@ ORDER_TRIES = 2         # orders tried per folding and break count
 PLACEMENTS = 3          # placements, narrowest first, that routing tries
 OFFSETS = 2             # x offsets (met2 alignment) tried per placement
 TRIES = (4, 12)         # of those, tried on li1 alone, then with met1
-STARTS = 4              # with met1: tries whose negotiated starts are compared first
+STARTS = 8              # with met1: tries whose negotiated starts are compared first
 EXTRA_BREAKS = 2        # then placements with up to this many more diffusion breaks
 
 
@@ -134,6 +134,8 @@ def _met1_route(sub: netlist.Subckt, tries):
     best = None
     for pl, anchor, x0 in tries:
         st = layout.realize(pl, x0, sub.ports, anchor)
+        if best is not None and st.sites > best[1].sites:
+            break                           # tries come narrowest first: never wider
         try:
             s = route.start(st, sub.ports)
         except NetlistError:

@@ -66,6 +66,8 @@ class PathFinder:
         self.space = _Space(g)
         self.hist: dict[Key, float] = {}
         self.owner: dict[Key, set[str]] = {}
+        self.near_count: dict[Key, int] = {}            # owners summed over a node's near nodes
+        self.near_own: dict[tuple[str, Key], int] = {}  # of them, the net's own
         self.routes: dict[str, NetRoute] = {}
         self.access_nodes = self._access_nodes()
         self.crowded: set = set()
@@ -89,10 +91,13 @@ class PathFinder:
         return k[0] not in self.layers
 
     def _shared(self, net: str, k: Key) -> int:
-        """Other nets on k or too close to it (any net, the own too, for an mcon)."""
-        mine = set() if k[0] == "via" else {net}
-        n = len(self.owner.get(k, set()) - {net})
-        n += sum(len(self.owner.get(q, set()) - mine) for q in self.space.near[k])
+        """Other nets on k or too close to it (any net, the own too, for an mcon). The
+        neighbours' owners are counted as they are claimed (_claim): this is asked at
+        every step of every path."""
+        here = self.owner.get(k, ())
+        n = len(here) - (net in here) + self.near_count.get(k, 0)
+        if k[0] != "via":
+            n -= self.near_own.get((net, k), 0)
         return n
 
     def _node_cost(self, net: str, k: Key, pres: float) -> float:
@@ -250,10 +255,15 @@ class PathFinder:
     def _claim(self, name: str, rt: NetRoute, sign: int) -> None:
         for k in rt.nodes:
             s = self.owner.setdefault(k, set())
+            if (name in s) == (sign > 0):
+                continue
             if sign > 0:
                 s.add(name)
             else:
                 s.discard(name)
+            for q in self.space.near[k]:        # near is symmetric: k is near q
+                self.near_count[q] = self.near_count.get(q, 0) + sign
+                self.near_own[name, q] = self.near_own.get((name, q), 0) + sign
 
     def overused(self, chosen: dict[int, int]) -> list:
         bad = [k for k, s in self.owner.items() if s and self._shared(min(s), k) > 0
@@ -310,6 +320,7 @@ class PathFinder:
                     net.terminals = [(kind, data if kind == "strip" else [k for k in data if k in self.kept])
                                      for kind, data in saved[net.name]]
                 self.routes, self.owner, self.hist = {}, {}, {}
+                self.near_count, self.near_own = {}, {}
                 routes, bad = self._negotiate()
                 if routes is not None:
                     self.routed.append(set(self.kept))

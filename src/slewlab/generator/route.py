@@ -29,6 +29,9 @@ ACCESS_BONUS = 300      # cost of each access point below WANT_ACCESS
 DET_TIME = 8.0          # deterministic-time budget of one solve from the negotiated start (CI budget)
 FIRST_TIME = 3.0        # the solver alone, before any negotiation
 CONTACT_SETS = 6        # with met1: contact choices the negotiation routes, the cheapest kept
+LNS_STEP = 1.0          # deterministic time of one neighbourhood's solve (_improve)
+LNS_COLS = 6            # columns of a window neighbourhood
+BOUND_TIME = 1.0        # the whole model after _improve, for the gap's bound
 WINDOW = 4              # columns a net may stray beyond its terminals
 VIA_PAD = (145, 115)    # the block router's met1 landing on an mcon (kit L1M1_PR)
 LAYERS = ("li", "m1")
@@ -474,11 +477,12 @@ def _fill_pairs(model: "_Model", values) -> list[tuple[str, Rect]]:
     return out
 
 
-def _solve(model: _Model, det_time: float):
+def _solve(model: _Model, det_time: float, presolve: bool = True):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1         # the only reproducible setting
     solver.parameters.random_seed = 1
     solver.parameters.max_deterministic_time = det_time
+    solver.parameters.cp_model_presolve = presolve
     return solver, solver.Solve(model.m)
 
 
@@ -505,8 +509,7 @@ def _negotiated_start(model: _Model, width: int):
     model.hinted = {}
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return None
-    for i, v in enumerate(solver.ResponseProto().solution):    # the whole start as the hint
-        model.m.add_hint(model.m.get_int_var_from_proto_index(i), v)
+    _hint_all(model, list(solver.ResponseProto().solution))    # the whole start as the hint
     return solver
 
 
@@ -569,12 +572,86 @@ def start(st: Static, ports: list[str]) -> Start | None:
 
 
 def finish(s: Start, det_time: float = DET_TIME) -> Routed:
-    """The solver from the start; the start itself unless the solver finds better."""
-    solver, status = _solve(s.model, det_time)
+    """Rip-up and reroute from the start (_improve), then the whole model from its result
+    briefly for a bound, without presolve (which alone would take the whole budget on
+    the larger cells; the bound comes from the root relaxation)."""
+    sol, cost = _improve(s.model, list(s.values.ResponseProto().solution), s.cost, det_time)
+    _hint_all(s.model, sol)
+    solver, status = _solve(s.model, BOUND_TIME, presolve=False)
     bound = solver.BestObjectiveBound()
-    if status == cp_model.OPTIMAL or (status == cp_model.FEASIBLE and solver.ObjectiveValue() <= s.cost):
+    if status == cp_model.OPTIMAL or (status == cp_model.FEASIBLE and solver.ObjectiveValue() <= cost):
         return _routed(s.model, s.gs, solver, solver.ObjectiveValue(), bound, status == cp_model.OPTIMAL)
-    return _routed(s.model, s.gs, s.values, s.cost, bound, False)
+    return _routed(s.model, s.gs, _Solution(sol), cost, bound, False)
+
+
+class _Solution:
+    """A full assignment (a solver response's values) read like a solver."""
+
+    def __init__(self, values: list[int]):
+        self.values = values
+
+    def Value(self, var) -> int:            # noqa: N802 (the solver's spelling)
+        return self.values[var.Index()]
+
+
+def _hint_all(model: _Model, sol: list[int]) -> None:
+    model.m.clear_hints()
+    for i, v in enumerate(sol):
+        model.m.add_hint(model.m.get_int_var_from_proto_index(i), v)
+
+
+def _neighbourhoods(model: _Model) -> list[list[int]]:
+    """Variables freed together by _improve: each net's wires and gate contacts, then
+    every net's within a window of LNS_COLS columns (half a window apart)."""
+    out = []
+    for name in sorted(model.nets):
+        n = model.nets[name]
+        out.append([u.Index() for d in (n.li, n.m1, n.via, n.edges) for u in d.values()]
+                   + [model.cv[k].Index() for k in n.contacts])
+    cols = len(model.g.xs)
+    for lo in range(0, max(1, cols - LNS_COLS + 1), max(1, LNS_COLS // 2)):
+        hi = lo + LNS_COLS
+        free = [model.cv[k].Index() for k, c in enumerate(model.cs) if lo <= c.col < hi]
+        for n in model.nets.values():
+            free += [u.Index() for d in (n.li, n.m1, n.via) for (i, _), u in d.items() if lo <= i < hi]
+            free += [u.Index() for (_, a, b), u in n.edges.items() if lo <= a[0] < hi or lo <= b[0] < hi]
+        out.append(free)
+    return out
+
+
+def _improve(model: _Model, sol: list[int], cost: float, budget: float) -> tuple[list[int], float]:
+    """Large-neighbourhood search from a full solution: free one neighbourhood's wires
+    and contacts (flows, access points and bonuses always free), fix every other wire and
+    contact to the incumbent, solve that small model from the incumbent, keep a better
+    result; rounds over all neighbourhoods until one improves nothing or the summed
+    deterministic time reaches the budget. The solver alone on the whole model barely
+    moves from a start (a met1 detour of one net needs another net moved with it)."""
+    hoods = _neighbourhoods(model)
+    wires = sorted({i for h in hoods for i in h})
+    used, better = 0.0, True
+    while better and used < budget:
+        better = False
+        for free in hoods:
+            if used >= budget:
+                break
+            sub = model.m.clone()
+            proto, free = sub.proto, set(free)
+            for i in wires:
+                if i not in free:
+                    dom = proto.variables[i].domain
+                    dom[0] = dom[1] = sol[i]
+            sub.clear_hints()
+            for i, v in enumerate(sol):
+                sub.add_hint(sub.get_int_var_from_proto_index(i), v)
+            solver = cp_model.CpSolver()
+            solver.parameters.num_workers = 1
+            solver.parameters.random_seed = 1
+            solver.parameters.max_deterministic_time = LNS_STEP
+            status = solver.Solve(sub)
+            used += solver.deterministic_time
+            if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) and solver.ObjectiveValue() < cost:
+                sol, cost, better = list(solver.ResponseProto().solution), solver.ObjectiveValue(), True
+    return sol, cost
 
 
 def _routed(model: _Model, gs, values, cost: float, bound: float, optimal: bool) -> Routed:
