@@ -7,8 +7,10 @@ chosen among those gates.py allows. Spacing is local on the grid: neighbouring l
 of a row hold one net, and one net's neighbours are joined (no notch); met1 and mcon keep
 their own neighbourhoods. A pin must own li1 over MIN_ACCESS met1-track x met2-track
 crossings that no other net's met1 or mcon crowds. The objective sums wire length, vias
-and contact jogs; one solver worker and a deterministic-time budget make the result
-reproducible, and the gap to the proven bound is reported."""
+and contact jogs (met1 ten times li1); one solver worker and a deterministic-time budget
+make the result reproducible, and the gap to the proven bound is reported. With met1 the
+solve starts from a completed negotiated routing and improves it by rip-up and reroute
+(start, finish)."""
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -26,7 +28,7 @@ MIN_ACCESS = 2          # via access points a pin must have
 _DEBUG = __import__("os").environ.get("SLEWLAB_PF_DEBUG")
 WANT_ACCESS = 4         # more are rewarded up to this many
 ACCESS_BONUS = 300      # cost of each access point below WANT_ACCESS
-DET_TIME = 8.0          # deterministic-time budget of one solve from the negotiated start (CI budget)
+DET_TIME = 8.0          # deterministic-time budget of one solve (with met1: of the whole _improve) (CI budget)
 FIRST_TIME = 3.0        # the solver alone, before any negotiation
 CONTACT_SETS = 6        # with met1: contact choices the negotiation routes, the cheapest kept
 LNS_STEP = 1.0          # deterministic time of one neighbourhood's solve (_improve)
@@ -488,11 +490,12 @@ def _solve(model: _Model, det_time: float, presolve: bool = True):
 
 def _negotiated_start(model: _Model, width: int):
     """With met1 allowed, the solver alone stops far above the optimum (a first solution
-    with met1 wandering over the cell, 76-94 % gap). Start it instead from the cheapest
-    negotiated routing of a few contact choices (pathfind.py, li1 much cheaper than met1),
-    completed to a full assignment (the solver with every hinted variable fixed: access
-    points, bonuses); the start is kept unless the solver finds better. None when the
-    negotiation finds nothing: the solver alone then, as on li1."""
+    with met1 wandering over the cell, 76-94 % gap), and a partial hint it does not
+    complete. Start instead from the cheapest negotiated routing of a few contact choices
+    (pathfind.py, li1 much cheaper than met1), completed to a full assignment by the
+    solver with every hinted variable fixed (access points, bonuses, what the negotiation
+    leaves open), which becomes the whole hint. None when the negotiation finds nothing
+    or its routing breaks a rule of the model: the solver alone then, as on li1."""
     routes = PathFinder(model.g, model.cs, model.nets, model.layers, width).run(sets=CONTACT_SETS)
     if _DEBUG:
         print("pathfinder start", "ok" if routes else "none")

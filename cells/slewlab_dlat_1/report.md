@@ -2,6 +2,6 @@
 
 - size: 11 sites = 5.06 x 5.44 um (27.5264 um^2)
 - diffusion breaks: 3
-- placement: optimal; routing (li+m1): gap 93.2%
-- met1 inside the cell: 30.0% of the interior
-- pin access (via points on met1 x met2 track crossings): D 2, GATE 2, Q 2
+- placement: optimal; routing (li+m1): gap 89.4%
+- met1 inside the cell: 4.8% of the interior
+- pin access (via points on met1 x met2 track crossings): D 4, GATE 4, Q 4
