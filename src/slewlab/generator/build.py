@@ -131,11 +131,15 @@ def _met1_route(sub: netlist.Subckt, tries):
     """With met1: the negotiated starts (route.start) of the first tries compared, the
     fewest sites first, then the least cost (met1 is dear: the least met1); the solver
     then improves only the best. None when no try has a start."""
-    best = None
+    best, seen = None, set()
     for pl, anchor, x0 in tries:
         st = layout.realize(pl, x0, sub.ports, anchor)
         if best is not None and st.sites > best[1].sites:
             break                           # tries come narrowest first: never wider
+        same = repr((st.width, st.shapes, st.diff_terms, st.gate_terms))
+        if same in seen:                    # e.g. both anchors of full-height fingers
+            continue
+        seen.add(same)
         try:
             s = route.start(st, sub.ports)
         except NetlistError:

@@ -68,6 +68,7 @@ class PathFinder:
         self.owner: dict[Key, set[str]] = {}
         self.near_count: dict[Key, int] = {}            # owners summed over a node's near nodes
         self.near_own: dict[tuple[str, Key], int] = {}  # of them, the net's own
+        self.fixed_memo: dict[tuple[str, Key], bool] = {}
         self.routes: dict[str, NetRoute] = {}
         self.access_nodes = self._access_nodes()
         self.crowded: set = set()
@@ -83,12 +84,16 @@ class PathFinder:
         if k[0] == "li" and (net, k[1], k[2]) in self.crowded:
             return True
         if k[0] == "li":
-            o = self.g.fixed.get((k[1], k[2]))
-            if o is not None and o != net:
-                return True
-            return any(self.g.fixed.get((j, r)) not in (None, net)
-                       for _, j, r in self.space.near[k])
+            return self._fixed_near(net, k)
         return k[0] not in self.layers
+
+    def _fixed_near(self, net: str, k: Key) -> bool:
+        """Another net's strip on the li1 node k or within li.3 of it (fixed: kept)."""
+        if (net, k) not in self.fixed_memo:
+            o = self.g.fixed.get((k[1], k[2]))
+            self.fixed_memo[net, k] = (o is not None and o != net) or any(
+                self.g.fixed.get((j, r)) not in (None, net) for _, j, r in self.space.near[k])
+        return self.fixed_memo[net, k]
 
     def _shared(self, net: str, k: Key) -> int:
         """Other nets on k or too close to it (any net, the own too, for an mcon). The
