@@ -7,8 +7,10 @@ chosen among those gates.py allows. Spacing is local on the grid: neighbouring l
 of a row hold one net, and one net's neighbours are joined (no notch); met1 and mcon keep
 their own neighbourhoods. A pin must own li1 over MIN_ACCESS met1-track x met2-track
 crossings that no other net's met1 or mcon crowds. The objective sums wire length, vias
-and contact jogs; one solver worker and a deterministic-time budget make the result
-reproducible, and the gap to the proven bound is reported."""
+and contact jogs (met1 ten times li1); one solver worker and a deterministic-time budget
+make the result reproducible, and the gap to the proven bound is reported. With met1 the
+solve starts from a completed negotiated routing and improves it by rip-up and reroute
+(start, finish)."""
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -16,7 +18,7 @@ from ortools.sat.python import cp_model
 from .. import template as T
 from .. import tech
 from . import gates as G
-from .pathfind import PathFinder
+from .pathfind import COST, PathFinder
 from .geometry import Rect
 from .grid import LI_REACH, ROWS, Grid, Node, build as build_grid, strip_rows
 from .layout import Static, li_x, rails
@@ -26,10 +28,13 @@ MIN_ACCESS = 2          # via access points a pin must have
 _DEBUG = __import__("os").environ.get("SLEWLAB_PF_DEBUG")
 WANT_ACCESS = 4         # more are rewarded up to this many
 ACCESS_BONUS = 300      # cost of each access point below WANT_ACCESS
-DET_TIME = 8.0          # deterministic-time budget of one solve from the negotiated start (CI budget)
+DET_TIME = 8.0          # deterministic-time budget of one solve (with met1: of the whole _improve) (CI budget)
 FIRST_TIME = 3.0        # the solver alone, before any negotiation
+CONTACT_SETS = 6        # with met1: contact choices the negotiation routes, the cheapest kept
+LNS_STEP = 1.0          # deterministic time of one neighbourhood's solve (_improve)
+LNS_COLS = 6            # columns of a window neighbourhood
+BOUND_TIME = 1.0        # the whole model after _improve, for the gap's bound
 WINDOW = 4              # columns a net may stray beyond its terminals
-COST = {"li_h": 1, "li_v": 34, "m1_h": 4, "m1_v": 136, "via": 80}
 VIA_PAD = (145, 115)    # the block router's met1 landing on an mcon (kit L1M1_PR)
 LAYERS = ("li", "m1")
 PHASES = (("li",), LAYERS)     # li1 alone before li1 + met1
@@ -474,12 +479,41 @@ def _fill_pairs(model: "_Model", values) -> list[tuple[str, Rect]]:
     return out
 
 
-def _solve(model: _Model, det_time: float):
+def _solve(model: _Model, det_time: float, presolve: bool = True):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1         # the only reproducible setting
     solver.parameters.random_seed = 1
     solver.parameters.max_deterministic_time = det_time
+    solver.parameters.cp_model_presolve = presolve
     return solver, solver.Solve(model.m)
+
+
+def _negotiated_start(model: _Model, width: int):
+    """With met1 allowed, the solver alone stops far above the optimum (a first solution
+    with met1 wandering over the cell, 76-94 % gap), and a partial hint it does not
+    complete. Start instead from the cheapest negotiated routing of a few contact choices
+    (pathfind.py, li1 much cheaper than met1), completed to a full assignment by the
+    solver with every hinted variable fixed (access points, bonuses, what the negotiation
+    leaves open), which becomes the whole hint. None when the negotiation finds nothing
+    or its routing breaks a rule of the model: the solver alone then, as on li1."""
+    routes = PathFinder(model.g, model.cs, model.nets, model.layers, width).run(sets=CONTACT_SETS)
+    if _DEBUG:
+        print("pathfinder start", "ok" if routes else "none")
+    if routes is None:
+        return None
+    model.hint(routes)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.fix_variables_to_their_hinted_value = True
+    solver.parameters.max_deterministic_time = FIRST_TIME
+    status = solver.Solve(model.m)
+    model.m.clear_hints()
+    model.hinted = {}
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return None
+    _hint_all(model, list(solver.ResponseProto().solution))    # the whole start as the hint
+    return solver
 
 
 def contact_columns(st: Static) -> list[int]:
@@ -501,25 +535,147 @@ class _Hinted:
         return self.hinted.get(var.Index(), 0)
 
 
-def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PHASES,
-          det_time: float = DET_TIME) -> Routed:
-    """Route with the layers of the first phase that succeeds (li1 alone first)."""
+def _setup(st: Static):
+    """The grid, the strapped gate groups and every allowed gate contact of a placement."""
     grid = build_grid(st, contact_columns(st))
     gs = G.groups(st)
     fixed = st.shapes + G.straps(gs) + rails(st.width)
-    cs = G.contacts(st, grid, gs, fixed)
+    return grid, gs, G.contacts(st, grid, gs, fixed)
+
+
+def _build(st: Static, grid: Grid, gs, cs, ports: list[str], layers: tuple[str, ...]) -> _Model:
+    model = _Model(st, grid, cs, _nets(st, grid, gs, ports), layers)
+    model.variables()
+    model.spacing()
+    model.contacts(gs)
+    model.no_islands()
+    for n in model.nets.values():
+        model.connect(n)
+        if n.pin:
+            model.access(n)
+    model.objective()
+    return model
+
+
+@dataclass
+class Start:
+    """A model with met1 and its completed negotiated start (_negotiated_start)."""
+    model: _Model
+    gs: list
+    values: object              # the completing solver: its values are the start's
+    cost: float
+
+
+def start(st: Static, ports: list[str]) -> Start | None:
+    """The li1 + met1 model of a placement and its negotiated start, or None."""
+    grid, gs, cs = _setup(st)
+    model = _build(st, grid, gs, cs, ports, LAYERS)
+    values = _negotiated_start(model, st.width)
+    return None if values is None else Start(model, gs, values, values.ObjectiveValue())
+
+
+def finish(s: Start, det_time: float = DET_TIME) -> Routed:
+    """Rip-up and reroute from the start (_improve), then the whole model from its result
+    briefly for a bound, without presolve (which alone would take the whole budget on
+    the larger cells; the bound comes from the root relaxation)."""
+    sol, cost = _improve(s.model, list(s.values.ResponseProto().solution), s.cost, det_time)
+    _hint_all(s.model, sol)
+    solver, status = _solve(s.model, BOUND_TIME, presolve=False)
+    bound = solver.BestObjectiveBound()
+    if status == cp_model.OPTIMAL or (status == cp_model.FEASIBLE and solver.ObjectiveValue() <= cost):
+        return _routed(s.model, s.gs, solver, solver.ObjectiveValue(), bound, status == cp_model.OPTIMAL)
+    return _routed(s.model, s.gs, _Solution(sol), cost, bound, False)
+
+
+class _Solution:
+    """A full assignment (a solver response's values) read like a solver."""
+
+    def __init__(self, values: list[int]):
+        self.values = values
+
+    def Value(self, var) -> int:            # noqa: N802 (the solver's spelling)
+        return self.values[var.Index()]
+
+
+def _hint_all(model: _Model, sol: list[int]) -> None:
+    model.m.clear_hints()
+    for i, v in enumerate(sol):
+        model.m.add_hint(model.m.get_int_var_from_proto_index(i), v)
+
+
+def _neighbourhoods(model: _Model) -> list[list[int]]:
+    """Variables freed together by _improve: each net's wires and gate contacts, then
+    every net's within a window of LNS_COLS columns (half a window apart)."""
+    out = []
+    for name in sorted(model.nets):
+        n = model.nets[name]
+        out.append([u.Index() for d in (n.li, n.m1, n.via, n.edges) for u in d.values()]
+                   + [model.cv[k].Index() for k in n.contacts])
+    cols = len(model.g.xs)
+    for lo in range(0, max(1, cols - LNS_COLS + 1), max(1, LNS_COLS // 2)):
+        hi = lo + LNS_COLS
+        free = [model.cv[k].Index() for k, c in enumerate(model.cs) if lo <= c.col < hi]
+        for n in model.nets.values():
+            free += [u.Index() for d in (n.li, n.m1, n.via) for (i, _), u in d.items() if lo <= i < hi]
+            free += [u.Index() for (_, a, b), u in n.edges.items() if lo <= a[0] < hi or lo <= b[0] < hi]
+        out.append(free)
+    return out
+
+
+def _improve(model: _Model, sol: list[int], cost: float, budget: float) -> tuple[list[int], float]:
+    """Large-neighbourhood search from a full solution: free one neighbourhood's wires
+    and contacts (flows, access points and bonuses always free), fix every other wire and
+    contact to the incumbent, solve that small model from the incumbent, keep a better
+    result; rounds over all neighbourhoods until one improves nothing or the summed
+    deterministic time reaches the budget. The solver alone on the whole model barely
+    moves from a start (a met1 detour of one net needs another net moved with it)."""
+    hoods = _neighbourhoods(model)
+    wires = sorted({i for h in hoods for i in h})
+    used, better = 0.0, True
+    while better and used < budget:
+        better = False
+        for free in hoods:
+            if used >= budget:
+                break
+            sub = model.m.clone()
+            proto, free = sub.proto, set(free)
+            for i in wires:
+                if i not in free:
+                    dom = proto.variables[i].domain
+                    dom[0] = dom[1] = sol[i]
+            sub.clear_hints()
+            for i, v in enumerate(sol):
+                sub.add_hint(sub.get_int_var_from_proto_index(i), v)
+            solver = cp_model.CpSolver()
+            solver.parameters.num_workers = 1
+            solver.parameters.random_seed = 1
+            solver.parameters.max_deterministic_time = LNS_STEP
+            status = solver.Solve(sub)
+            used += solver.deterministic_time
+            if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) and solver.ObjectiveValue() < cost:
+                sol, cost, better = list(solver.ResponseProto().solution), solver.ObjectiveValue(), True
+    return sol, cost
+
+
+def _routed(model: _Model, gs, values, cost: float, bound: float, optimal: bool) -> Routed:
+    gap = 0.0 if optimal or cost <= 0 else max(0.0, (cost - bound) / cost)
+    access = {n.name: [k for k, x in n.acc if values.Value(x)] for n in model.nets.values() if n.pin}
+    return Routed(_draw(model, values) + G.straps(gs), access, int(cost), optimal, gap, model.layers)
+
+
+def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PHASES,
+          det_time: float = DET_TIME, negotiated: bool = True) -> Routed:
+    """Route with the layers of the first phase that succeeds (li1 alone first). With
+    met1, from the negotiated start when there is one (negotiated=False: the solver
+    alone, for a placement whose start was already sought)."""
+    grid, gs, cs = _setup(st)
     for layers in phases:
-        nets = _nets(st, grid, gs, ports)
-        model = _Model(st, grid, cs, nets, layers)
-        model.variables()
-        model.spacing()
-        model.contacts(gs)
-        model.no_islands()
-        for n in nets.values():
-            model.connect(n)
-            if n.pin:
-                model.access(n)
-        model.objective()
+        model = _build(st, grid, gs, cs, ports, layers)
+        nets = model.nets
+        if "m1" in layers and negotiated:
+            values = _negotiated_start(model, st.width)
+            if values is not None:
+                return finish(Start(model, gs, values, values.ObjectiveValue()), det_time)
         # the solver alone first, briefly: it proves most infeasible cases in a moment
         # and routes the simple cells; the negotiated routing is its start otherwise
         solver, status = _solve(model, FIRST_TIME)
@@ -541,17 +697,15 @@ def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PH
             cost = sum(c * values.Value(v) for c, v in model.cost)
         else:
             continue
-        optimal = status == cp_model.OPTIMAL
-        gap = 0.0 if optimal or cost <= 0 else max(0.0, (cost - bound) / cost)
-        access = {n.name: [k for k, x in n.acc if values.Value(x)] for n in nets.values() if n.pin}
+        routed = _routed(model, gs, values, cost, bound, status == cp_model.OPTIMAL)
         if isinstance(values, _Hinted):
             # the negotiated routing as it is: the model's access rule was not applied to it
-            access = _access_of(model, values)
-            short = sorted(p for p, a in access.items() if len(a) < MIN_ACCESS)
+            routed.access = _access_of(model, values)
+            short = sorted(p for p, a in routed.access.items() if len(a) < MIN_ACCESS)
             if short:
                 status = cp_model.UNKNOWN
                 continue
-        return Routed(_draw(model, values) + G.straps(gs), access, int(cost), optimal, gap, layers)
+        return routed
     raise NetlistError(f"routing: no solution on {st.sites} sites with "
                        f"{'+'.join(phases[-1])} ({solver.status_name(status)})")
 
