@@ -502,7 +502,7 @@ class _Hinted:
 
 
 def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PHASES,
-          det_time: float = DET_TIME) -> Routed:
+          det_time: float = DET_TIME, first_time: float = FIRST_TIME) -> Routed:
     """Route with the layers of the first phase that succeeds (li1 alone first)."""
     grid = build_grid(st, contact_columns(st))
     gs = G.groups(st)
@@ -522,10 +522,10 @@ def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PH
         model.objective()
         # the solver alone first, briefly: it proves most infeasible cases in a moment
         # and routes the simple cells; the negotiated routing is its start otherwise
-        solver, status = _solve(model, FIRST_TIME)
+        solver, status = _solve(model, first_time)
         if status == cp_model.INFEASIBLE:
             continue
-        if status == cp_model.FEASIBLE:          # found, not proven: the full budget
+        if status == cp_model.FEASIBLE and det_time > first_time:   # not proven: the full budget
             solver, status = _solve(model, det_time)
         elif status != cp_model.OPTIMAL:
             routes = PathFinder(grid, cs, nets, layers, st.width).run()
