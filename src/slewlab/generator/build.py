@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from . import apart, assemble, connected, draw, fingers, layout, netlist, place, route
+from . import apart, assemble, cluster, connected, draw, fingers, layout, netlist, place, route
 from .layout import ACCESS_SLACK
 from .netlist import POWER, NetlistError
 
@@ -31,6 +31,7 @@ class CellBuild:
     met1_fraction: float = 0.0
     layers: str = "li"
     assembly: str = ""      # an assembled cell: its sub-cells and wires (assemble.py)
+    parts: dict = field(default_factory=dict)   # a clustered cell: cluster.summary
 
     @property
     def width_um(self) -> float:
@@ -153,6 +154,20 @@ def _assembled(name: str, gds: Path, src: Path) -> tuple:
                              assembly=f"{' + '.join(parts)} abutted; wires {wires}")
 
 
+def _clustered(sub: netlist.Subckt, gds: Path, out_dir: Path) -> tuple:
+    """A cell of CLUSTER_MIN devices or more: parts of a few gate columns, generated and
+    joined by cluster.py (under out_dir/parts)."""
+    c = cluster.generate(sub, out_dir / "parts")
+    gaps = [p["place_gap"] for p in c.info["parts"]], [p["route_gap"] for p in c.info["parts"]]
+    layers = sorted({p["layers"] for p in c.info["parts"]})
+    res = CellBuild(sub.name, gds, c.sites, c.access, c.breaks, place_gap=max(gaps[0]),
+                    route_gap=max(gaps[1] + [c.assembly_gap]),
+                    met1_fraction=assemble.met1_fraction(c.cell, c.sites * T.SITE_W),
+                    layers=f"parts {'/'.join(layers)} + m1 wires", assembly=cluster.describe(c),
+                    parts=c.info)
+    return c.cell, res
+
+
 def met1_fraction(st: layout.Static, shapes) -> float:
     """Area of in-cell met1 over the cell's interior (between the rails)."""
     interior = st.width * (T.HEIGHT - 2 * T.RAIL_MET1_HALF)
@@ -184,19 +199,21 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         cell, res = draw.fill_cell(name, fill_sites(name)), CellBuild(name, gds, fill_sites(name))
     elif assemble.is_assembled(name):
         cell, res = _assembled(name, gds, src)
+    elif cluster.too_big(sub):
+        cell, res = _clustered(sub, gds, out_dir)
     else:
         pl, st, rt = _route(sub)
         cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access, _named(name, kind))
         res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
                         pl.breaks, place_gap=pl.gap, route_gap=rt.gap,
                         met1_fraction=met1_fraction(st, rt.shapes), layers="+".join(rt.layers))
-    draw.write(cell, gds)
+    (cluster.write if res.parts else draw.write)(cell, gds)
     res.seconds = time.perf_counter() - t0
     (out_dir / "build.json").write_text(json.dumps(
         {"name": name, "sites": res.sites, "pins": res.pins, "breaks": res.breaks,
          "place_gap": round(res.place_gap, 4), "route_gap": round(res.route_gap, 4),
          "met1_fraction": round(res.met1_fraction, 4), "layers": res.layers,
-         "seconds": round(res.seconds, 2)}, indent=1))
+         "seconds": round(res.seconds, 2)} | ({"clustered": res.parts} if res.parts else {}), indent=1))
     return res
 
 
@@ -206,7 +223,10 @@ def report_md(res: CellBuild) -> str:
              f"- size: {res.sites} sites = {res.width_um:.2f} x {T.HEIGHT / 1000:.2f} um "
              f"({res.area_um2} um^2)",
              f"- diffusion breaks: {res.breaks}"]
-    if res.assembly:
+    if res.parts:
+        lines += [f"- clustered (generator/cluster.py): {res.assembly}",
+                  f"- met1 inside the cell: {res.met1_fraction:.1%} of the interior"]
+    elif res.assembly:
         lines += [f"- assembled: {res.assembly}; track assignment "
                   f"{'optimal' if res.route_gap == 0 else f'gap {res.route_gap:.1%}'}",
                   f"- met1 inside the cell: {res.met1_fraction:.1%} of the interior"]

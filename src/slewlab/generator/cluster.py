@@ -24,9 +24,12 @@ parts needs, a part that does not route, or the net the assembler could not plac
 """
 from __future__ import annotations
 
-import json
+import datetime
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import gdstk
 
 from .. import template as T
 from . import assemble, draw, fingers, layout, place, route
@@ -38,6 +41,8 @@ ORDER_TIME = 2.0            # deterministic budget of the whole cell's column or
 PART_PLACE_TIME = 1.0       # of one part's placement
 PART_ROUTE_TIME = 2.0       # of one part's routing solve (li1 alone, then li1 + met1)
 PART_OFFSETS = 2            # x offsets (met2 alignment) tried per anchor
+PART_EXTRA_BREAKS = 1       # placements with up to this many more breaks than the fewest
+PART_M1_TRIES = 2           # placements x anchors x offsets tried with met1 after li1 alone
 CUT_COST = 3                # a cut through shared diffusion (one more wire) ...
 PART_COST = 1               # ... against one more part (its edge margins)
 ROW_TRACKS = len(T.rows())  # met1 tracks a boundary between parts can carry
@@ -64,6 +69,7 @@ class PartCell:
     route_gap: float = 0.0
     layers: str = ""
     breaks: int = 0
+    seconds: float = 0.0
 
 
 @dataclass
@@ -163,37 +169,105 @@ def part_spice(p: PartCell) -> str:
 # ---------------------------------------------------------------------- one part
 
 
-def route_part(sub: Subckt):
-    """A part's placement and routing (build._route with one placement and small budgets):
-    li1 alone on every anchor and offset first, then li1 + met1."""
+def _part_placements(sub: Subckt) -> list[place.Placement]:
+    """The narrowest placement, the next-best order, then one and two more breaks (each
+    break adds a routing column between the diffusions)."""
+    cols = fingers.columns(sub)
+    out: list[place.Placement] = []
+    first = place.solve(cols, det_time=PART_PLACE_TIME)
+    out.append(first)
+    for extra in range(0, PART_EXTRA_BREAKS + 1):
+        try:
+            out.append(place.solve(cols, exclude=[p.order for p in out], min_breaks=first.breaks + extra,
+                                   det_time=PART_PLACE_TIME))
+        except NetlistError:
+            continue
+    return out
+
+
+def route_part(sub: Subckt, layers: tuple[str, ...]):
+    """A part's placement and routing on these layers (build._route with small budgets):
+    every placement, anchor and offset with li1 alone (an infeasible one is proven in a
+    moment), or the first few with met1."""
     from .build import _joined, _x0_candidates
-    pl = place.solve(fingers.columns(sub), det_time=PART_PLACE_TIME)
+    tries = [(pl, a, x0) for pl in _part_placements(sub) for a in layout.ANCHORS
+             for x0 in _x0_candidates(pl, sub.ports)[:PART_OFFSETS]]
     last = None
-    tries = [(a, x0) for a in layout.ANCHORS for x0 in _x0_candidates(pl, sub.ports)[:PART_OFFSETS]]
-    for layers in route.PHASES:
-        for anchor, x0 in tries:
-            st = layout.realize(pl, x0, sub.ports, anchor)
-            try:
-                rt = route.solve(st, sub.ports, phases=(layers,), det_time=PART_ROUTE_TIME,
-                                 first_time=PART_ROUTE_TIME)
-                _joined(st.shapes + rt.shapes)
-                return pl, st, rt
-            except NetlistError as e:
-                last = e
-    raise NetlistError(f"part {sub.name} ({len(sub.devices)} devices) does not route: {last}")
+    for pl, anchor, x0 in tries if layers == ("li",) else tries[:PART_M1_TRIES]:
+        st = layout.realize(pl, x0, sub.ports, anchor)
+        try:
+            rt = route.solve(st, sub.ports, phases=(layers,), det_time=PART_ROUTE_TIME,
+                             first_time=PART_ROUTE_TIME)
+            _joined(st.shapes + rt.shapes)
+            return pl, st, rt
+        except NetlistError as e:
+            last = e
+    raise NetlistError(f"part {sub.name} ({len(sub.devices)} devices) does not route on "
+                       f"{'+'.join(layers)}: {last}")
 
 
-def build_part(p: PartCell, root: Path) -> None:
+def build_part(p: PartCell, root: Path, layers: tuple[str, ...]) -> None:
     """Generate the part's GDS under root/cells/<part>/ (assemble.read_sub reads it there)."""
+    t0 = time.process_time()
     out = root / "cells" / p.name
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{p.name}.spice").write_text(part_spice(p))
     sub = Subckt(p.name, p.ports + list(POWER), p.devices)
-    pl, st, rt = route_part(sub)
+    try:
+        pl, st, rt = route_part(sub, layers)
+    finally:
+        p.seconds = time.process_time() - t0
     cell = draw.logic_cell(p.name, st, st.shapes + rt.shapes, rt.access)
     draw.write(cell, out / f"{p.name}.gds")
     p.sites, p.place_gap, p.route_gap, p.layers = st.sites, pl.gap, rt.gap, "+".join(rt.layers)
     p.breaks = pl.breaks
+
+
+class Parts:
+    """Parts by signature, each generated once: li1 alone first; a run that does not route
+    on li1 alone is split into its n and its p devices (two single-row parts, whose
+    crossings the assembler's met1 makes), and only a single-row part that still does not
+    route on li1 gets met1."""
+
+    def __init__(self, name: str, root: Path):
+        self.name, self.root = name, root
+        self.cells: dict[str, PartCell] = {}
+        self.tried: dict[tuple, PartCell | NetlistError] = {}
+        self.spent = 0.0            # CPU seconds of parts that did not route
+
+    def make(self, devs: list[Device], outside: set[str]) -> list[tuple[str, dict[str, str]]]:
+        """[(part cell, part port -> net)] for this run, left to right."""
+        got = self._try(devs, outside, ("li",))
+        if got:
+            return got
+        ns, ps = [d for d in devs if d.kind == "n"], [d for d in devs if d.kind == "p"]
+        if ns and ps:
+            return (self.make(ns, outside | {x for d in ps for x in _nets(d)}) +
+                    self.make(ps, outside | {x for d in ns for x in _nets(d)}))
+        got = self._try(devs, outside, route.LAYERS)
+        if got:
+            return got
+        raise self.tried[self._key(devs, outside, route.LAYERS)]
+
+    def _key(self, devs, outside, layers) -> tuple:
+        return canonical(devs, outside - set(POWER))[0], layers
+
+    def _try(self, devs, outside, layers):
+        sig, pports, ren = canonical(devs, outside - set(POWER))
+        key = (sig, layers)
+        if key not in self.tried:
+            pc = PartCell(f"{self.name}_part{len(self.tried)}", [ren[n] for n in pports],
+                          _renamed(devs, ren))
+            try:
+                build_part(pc, self.root, layers)
+                self.tried[key] = self.cells[pc.name] = pc
+            except NetlistError as e:
+                self.tried[key] = e
+                self.spent += pc.seconds
+        pc = self.tried[key]
+        if isinstance(pc, NetlistError):
+            return None
+        return [(pc.name, {ren[n]: n for n in pports})]
 
 
 # ---------------------------------------------------------------------- the cell
@@ -216,8 +290,8 @@ def _least_sites(seg_cols: list[int]) -> int:
     return sum(layout.sites_for((c - 1) * place.SHARED_PITCH) for c in seg_cols)
 
 
-def plan(sub: Subckt) -> tuple[place.Placement, list[str], list[dict[str, str]], dict[str, PartCell]]:
-    """Order, cut and name the parts; fails early on a width or a track count that cannot fit."""
+def plan(sub: Subckt) -> tuple[place.Placement, list[list[Device]]]:
+    """Order and cut; fails early on a width that cannot fit between two taps."""
     pl = place.solve(fingers.columns(sub), det_time=ORDER_TIME)
     runs = segments(pl)
     least = _least_sites([len(r) for r in runs])
@@ -225,30 +299,31 @@ def plan(sub: Subckt) -> tuple[place.Placement, list[str], list[dict[str, str]],
         raise NetlistError(f"{sub.name}: {len(runs)} parts need at least {least} sites, wider than "
                            f"the {MAX_SITES} sites that fit between two taps "
                            f"({T.MAX_TAP_PITCH / 1000:.2f} um, latch-up)")
-    ports = set(sub.signal_ports)
-    segs = [_devices(pl, r, sub) for r in runs]
-    cells: dict[tuple, PartCell] = {}
-    parts, uses = [], []
-    for i, devs in enumerate(segs):
-        others = {n for j, s in enumerate(segs) if j != i for d in s for n in _nets(d)}
-        sig, pports, ren = canonical(devs, (others | ports) - set(POWER))
-        if sig not in cells:
-            cells[sig] = PartCell(f"{sub.name}_part{len(cells)}", [ren[n] for n in pports],
-                                  _renamed(devs, ren))
-        parts.append(cells[sig].name)
-        uses.append({ren[n]: n for n in pports})
+    return pl, [_devices(pl, r, sub) for r in runs]
+
+
+def _check_tracks(name: str, uses: list[dict[str, str]], ports: set[str]) -> None:
     for b, k in enumerate(_crossing(uses, ports)):
         if k > ROW_TRACKS:
-            raise NetlistError(f"{sub.name}: {k} nets cross between parts {b} and {b + 1}, more than "
+            raise NetlistError(f"{name}: {k} nets cross between parts {b} and {b + 1}, more than "
                                f"the {ROW_TRACKS} met1 tracks of a row")
-    return pl, parts, uses, {c.name: c for c in cells.values()}
 
 
 def generate(sub: Subckt, root: Path) -> Clustered:
     """The clustered cell (module comment); parts built under root."""
-    pl, parts, uses, cells = plan(sub)
-    for c in cells.values():
-        build_part(c, root)
+    c0 = time.process_time()
+    pl, segs = plan(sub)
+    t_plan = time.process_time() - c0
+    ports = set(sub.signal_ports)
+    made = Parts(sub.name, root)
+    row: list[tuple[str, dict[str, str]]] = []
+    for i, devs in enumerate(segs):
+        others = {n for j, s in enumerate(segs) if j != i for d in s for n in _nets(d)}
+        row += made.make(devs, others | ports)
+    parts, uses = [p for p, _ in row], [u for _, u in row]
+    cells = made.cells
+    _check_tracks(sub.name, uses, ports)
+    c1 = time.process_time()
     asm = assemble.Assembly(sub.name, [assemble.Part(p, u) for p, u in zip(parts, uses)],
                             sub.signal_ports)
     subs = [assemble.read_sub(p, root) for p in asm.parts]
@@ -258,6 +333,7 @@ def generate(sub: Subckt, root: Path) -> Clustered:
         asm.pin_pads = "along"          # the other pin-end pad (assemble.PIN_PADS)
         mir, ws, gap = assemble.assign(sub.name, asm, subs)
     placed = assemble.place(subs, mir)
+    t_asm = time.process_time() - c1
     total = sum(p.width for p in placed)
     if total // T.SITE_W > MAX_SITES:
         raise NetlistError(f"{sub.name}: {total // T.SITE_W} sites, wider than the {MAX_SITES} sites "
@@ -266,7 +342,9 @@ def generate(sub: Subckt, root: Path) -> Clustered:
     breaks = len(parts) - 1 + sum(cells[p].breaks for p in parts)
     out = Clustered(cell, total // T.SITE_W, parts, uses, cells, assemble.access(asm, placed, ws), ws,
                     pl.gap, gap, breaks, mir)
-    out.info = summary(out)
+    out.info = summary(out) | {"pin_pads": asm.pin_pads, "cpu_seconds": {
+        "order": round(t_plan, 1), "parts": round(sum(c.seconds for c in cells.values()), 1),
+        "parts_failed": round(made.spent, 1), "assembly": round(t_asm, 1)}}
     return out
 
 
@@ -274,13 +352,35 @@ def summary(c: Clustered) -> dict:
     """What build.json and the report keep: each part, its size and gaps, and the wires."""
     return {"parts": [{"cell": p, "sites": c.cells[p].sites, "devices": len(c.cells[p].devices),
                        "place_gap": round(c.cells[p].place_gap, 4),
-                       "route_gap": round(c.cells[p].route_gap, 4), "layers": c.cells[p].layers}
+                       "route_gap": round(c.cells[p].route_gap, 4), "layers": c.cells[p].layers,
+                       "seconds": round(c.cells[p].seconds, 1)}
                       for p in c.cells],
-            "row": c.parts, "pin_pads": "", "order_gap": round(c.order_gap, 4),
+            "row": c.parts, "order_gap": round(c.order_gap, 4),
             "assembly_gap": round(c.assembly_gap, 4),
             "wires": [f"{w.net} row {w.row}" + (f" ({len(w.drops)} drops)" if w.drops else "")
                       for w in c.wires]}
 
 
-def write_info(c: Clustered, path: Path) -> None:
-    path.write_text(json.dumps(c.info, indent=1))
+def _gap(g: float) -> str:
+    """A gap of 100 % or more: the solver's bound was no use (its relaxation below zero)."""
+    return "optimal" if g == 0 else f"gap {g:.1%}" if g < 1 else "no useful bound"
+
+
+def describe(c: Clustered) -> str:
+    """One line for the cell's report: the parts in the row, each part's placement and
+    routing, the track assignment."""
+    each = "; ".join(f"{p['cell']} ({p['devices']} devices, {p['sites']} sites, {p['layers']}): "
+                     f"placement {_gap(p['place_gap'])}, routing {_gap(p['route_gap'])}"
+                     for p in c.info["parts"])
+    return (f"{len(c.parts)} parts in a row ({len(c.cells)} distinct), {len(c.wires)} met1 wires; "
+            f"column order {_gap(c.order_gap)}; {each}; track assignment {_gap(c.assembly_gap)}")
+
+
+# GDS header time: fixed, so that two builds of one source are the same bytes
+STAMP = datetime.datetime(2000, 1, 1)
+
+
+def write(cell, path: Path) -> None:
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(str(path), timestamp=STAMP)
