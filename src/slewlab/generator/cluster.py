@@ -285,21 +285,26 @@ def _crossing(uses: list[dict[str, str]], ports: set[str]) -> list[int]:
     return out
 
 
-def _least_sites(seg_cols: list[int]) -> int:
-    """Fewest sites a part of c columns can take (all diffusion shared)."""
-    return sum(layout.sites_for((c - 1) * place.SHARED_PITCH) for c in seg_cols)
+def least_sites(columns: int, k: int = PART_COLUMNS) -> int:
+    """Fewest sites that `columns` gate columns take as parts of at most k columns (each
+    part's diffusion all shared; splitting or breaks only widen it)."""
+    best = [0] + [None] * columns
+    for j in range(1, columns + 1):
+        best[j] = min(best[i] + layout.sites_for((j - i - 1) * place.SHARED_PITCH)
+                      for i in range(max(0, j - k), j))
+    return best[columns]
 
 
 def plan(sub: Subckt) -> tuple[place.Placement, list[list[Device]]]:
-    """Order and cut; fails early on a width that cannot fit between two taps."""
-    pl = place.solve(fingers.columns(sub), det_time=ORDER_TIME)
-    runs = segments(pl)
-    least = _least_sites([len(r) for r in runs])
+    """Order and cut; fails first on a width that cannot fit between two taps."""
+    cols = fingers.columns(sub)
+    least = least_sites(len(cols))
     if least > MAX_SITES:
-        raise NetlistError(f"{sub.name}: {len(runs)} parts need at least {least} sites, wider than "
-                           f"the {MAX_SITES} sites that fit between two taps "
-                           f"({T.MAX_TAP_PITCH / 1000:.2f} um, latch-up)")
-    return pl, [_devices(pl, r, sub) for r in runs]
+        raise NetlistError(f"{sub.name}: {len(cols)} gate columns need at least {least} sites as parts "
+                           f"of {PART_COLUMNS} columns, wider than the {MAX_SITES} sites that fit "
+                           f"between two taps ({T.MAX_TAP_PITCH / 1000:.2f} um, latch-up)")
+    pl = place.solve(cols, det_time=ORDER_TIME)
+    return pl, [_devices(pl, r, sub) for r in segments(pl)]
 
 
 def _check_tracks(name: str, uses: list[dict[str, str]], ports: set[str]) -> None:

@@ -1,0 +1,107 @@
+"""Generator benchmarks of issue 7 built by the generator itself (build.generate), which takes
+the clustered path (generator/cluster.py) for cells of cluster.CLUSTER_MIN devices and more:
+the 28-transistor mirror full adder, the 16-transistor DICE latch with its clocked input and
+the 40-transistor DICE master-slave flip-flop (tests/cases/bench/*.spice). Each: Magic
+drc(full) and the kit's KLayout deck between taps and in an abutment array, netgen LVS of
+the extraction against the benchmark netlist, every pin >= 2 via access points; the
+generator's own CPU seconds are printed. The latch is built twice: the same GDS bytes.
+A cell that cannot fit fails with one line naming the constraint."""
+import shutil
+import time
+from pathlib import Path
+
+import pytest
+
+from slewlab.generator import build as gen, cluster, netlist
+from slewlab.generator.netlist import NetlistError
+from slewlab.verify import cell as check, lvs as lvs_mod, magic
+
+from conftest import built_gds
+
+BENCH = Path(__file__).parent / "cases" / "bench"
+DEVICES = {"fa28": 28, "dicelat16": 16, "dff40": 40}
+
+
+def _build(name: str, build: Path):
+    src = BENCH / f"{name}.spice"
+    c0 = time.process_time()
+    res = gen.generate(name, build / "cells" / name, src)
+    cpu = time.process_time() - c0
+    print(f"{name}: {len(netlist.parse(src).devices)} devices, {res.sites} sites, "
+          f"{cpu:.1f} s CPU ({res.seconds:.1f} s wall), place gap {res.place_gap}, "
+          f"route gap {res.route_gap}, access {res.pins}")
+    return res
+
+
+@pytest.mark.parametrize("name", sorted(DEVICES))
+def test_bench_clustered_clean(name, tmp_path):
+    src = BENCH / f"{name}.spice"
+    assert len(netlist.parse(src).devices) == DEVICES[name]
+    build = tmp_path / "build"
+    res = _build(name, build)
+    assert res.parts and len(res.parts["row"]) >= 2          # the clustered path was taken
+    assert res.sites <= cluster.MAX_SITES                     # fits between two taps
+    assert min(res.pins.values()) >= 2, res.pins
+    (build / "cells" / "slewlab_tap").mkdir(parents=True)
+    shutil.copy(built_gds("slewlab_tap"), build / "cells" / "slewlab_tap" / "slewlab_tap.gds")
+    for c in check.drc(name, build):
+        assert c.magic == {}, f"Magic drc(full) on {c.layout}: {c.magic}"
+        assert c.klayout == {}, f"KLayout deck on {c.layout}: {c.klayout}"
+    net = magic.extract(res.gds, name, tmp_path / "lvs", "lvs")
+    r = lvs_mod.lvs(net, name, src, name, tmp_path / "lvs")
+    assert r.passed, r.reasons
+    if name == "dicelat16":                 # the cheapest: built again, byte for byte
+        again = _build(name, tmp_path / "again")
+        assert again.gds.read_bytes() == res.gds.read_bytes()
+
+
+def _inverters(tmp_path: Path, n: int) -> Path:
+    src = tmp_path / "wide.spice"
+    ins, outs = [f"A{i}" for i in range(n)], [f"Y{i}" for i in range(n)]
+    lines = [f".subckt wide {' '.join(ins + outs)} VGND VNB VPB VPWR"]
+    for i in range(n):
+        lines += [f"XN{i} Y{i} A{i} VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15",
+                  f"XP{i} Y{i} A{i} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15"]
+    src.write_text("\n".join(lines + [".ends", ""]))
+    return src
+
+
+def test_too_wide_fails_naming_the_tap_pitch(tmp_path):
+    """48 inverters: 48 gate columns take at least 64 sites as parts, one more than two taps
+    allow; 47 pass this check (and are not built here)."""
+    assert cluster.least_sites(47) <= cluster.MAX_SITES < cluster.least_sites(48)
+    src = _inverters(tmp_path, 48)
+    t0 = time.process_time()
+    with pytest.raises(NetlistError) as e:
+        gen.generate("wide", tmp_path / "out", src)
+    msg = str(e.value)
+    assert "\n" not in msg and time.process_time() - t0 < 5
+    assert msg.startswith("wide: 48 gate columns need at least 64 sites") and "between two taps" in msg
+    assert "latch-up" in msg
+
+
+def test_track_count_check_names_the_boundary():
+    """15 nets from part 0 to part 2 cross both boundaries: more than the 14 met1 tracks."""
+    many = [{f"P{i}": f"n{i}" for i in range(15)}, {"P0": "x"}, {f"P{i}": f"n{i}" for i in range(15)}]
+    with pytest.raises(NetlistError, match=r"^c: 15 nets cross between parts 0 and 1, more than the "
+                                           r"14 met1 tracks of a row$"):
+        cluster._check_tracks("c", many, set())
+    cluster._check_tracks("c", [u | {} for u in many[:1]] + [{"P0": "x"}] +
+                          [{f"P{i}": f"n{i}" for i in range(14)}], set())
+
+
+def test_segments_keep_devices_whole_and_runs_short():
+    """The cut of a placed order: runs of at most PART_COLUMNS columns, none splitting the
+    fingers of one device; cuts at diffusion breaks where they can be."""
+    sub = netlist.parse(BENCH / "fa28.spice")
+    from slewlab.generator import fingers, place
+    pl = place.solve(fingers.columns(sub), det_time=cluster.ORDER_TIME)
+    runs = cluster.segments(pl)
+    assert [i for r in runs for i in r] == list(range(len(pl.cols)))
+    assert max(len(r) for r in runs) <= cluster.PART_COLUMNS
+    owner = {}
+    for k, r in enumerate(runs):
+        for i in r:
+            for f in (pl.cols[i].col.n, pl.cols[i].col.p):
+                if f:
+                    assert owner.setdefault(f.device, k) == k
