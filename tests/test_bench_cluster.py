@@ -90,18 +90,25 @@ def test_track_count_check_names_the_boundary():
                           [{f"P{i}": f"n{i}" for i in range(14)}], set())
 
 
-def test_segments_keep_devices_whole_and_runs_short():
-    """The cut of a placed order: runs of at most PART_COLUMNS columns, none splitting the
-    fingers of one device; cuts at diffusion breaks where they can be."""
-    sub = netlist.parse(BENCH / "fa28.spice")
-    from slewlab.generator import fingers, place
-    pl = place.solve(fingers.columns(sub), det_time=cluster.ORDER_TIME)
-    runs = cluster.segments(pl)
-    assert [i for r in runs for i in r] == list(range(len(pl.cols)))
-    assert max(len(r) for r in runs) <= cluster.PART_COLUMNS
-    owner = {}
-    for k, r in enumerate(runs):
-        for i in r:
-            for f in (pl.cols[i].col.n, pl.cols[i].col.p):
-                if f:
-                    assert owner.setdefault(f.device, k) == k
+def test_partition_keeps_devices_whole_and_parts_small():
+    """Every column in one part, at most PART_COLUMNS a part, the fingers of a device (an
+    8x inverter folds into 3) together; the full adder's partition is proven optimal."""
+    from slewlab import paths
+    from slewlab.generator import fingers
+    for src in (BENCH / "fa28.spice", paths.CELLS / "slewlab_nand2_2" / "slewlab_nand2_2.spice"):
+        cols = fingers.columns(netlist.parse(src))
+        runs, gap = cluster.partition(cols)
+        assert sorted(i for r in runs for i in r) == list(range(len(cols)))
+        assert all(1 <= len(r) <= cluster.PART_COLUMNS for r in runs)
+        owner = {}
+        for k, r in enumerate(runs):
+            for i in r:
+                for f in (cols[i].n, cols[i].p):
+                    if f:
+                        assert owner.setdefault(f.device, k) == k
+        if src.name == "fa28.spice":
+            assert gap == 0.0 and len(runs) == 5
+    cols = fingers.columns(netlist.parse(paths.CELLS / "slewlab_inv_8" / "slewlab_inv_8.spice"))
+    with pytest.raises(NetlistError, match=r"^device XMN folds into 4 gate columns, more than the 3 "
+                                           r"a part holds$"):
+        cluster.partition(cols)

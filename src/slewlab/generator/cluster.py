@@ -5,16 +5,16 @@ mirror full adder: solver UNKNOWN after 648-1088 s), while a cell of a few gate 
 routes on li1 in seconds. So the cell is cut into parts and joined the way assembled cells
 are (assemble.py), but without a hand-written assembly.toml:
 
-1. place: the gate columns of the whole cell ordered by place.py (diffusion sharing and
-   wire length over the whole cell);
-2. cut: that order split into runs of at most PART_COLUMNS columns, at diffusion breaks
-   where it can (a cut through shared diffusion costs a wire), never through the fingers
-   of one device (segments);
-3. parts: each run becomes a sub-circuit whose ports are the nets it shares with the rest;
-   runs equal up to net names are one part, generated once (place + route on li1 first,
-   as build.py does, with smaller deterministic budgets);
-4. assemble: the parts abutted in the placement's order, each joining net on a met1 track
-   (and met2 drops), the orientations chosen with the tracks by assemble.assign.
+1. partition: the gate columns (fingers.py) into parts of at most PART_COLUMNS columns in
+   a row, the fewest nets leaving their part and the shortest spans (CP-SAT, partition);
+2. parts: each part becomes a sub-circuit whose ports are the nets it shares with the rest;
+   parts equal up to net names are one cell, generated once (place.py and route.py on li1
+   alone, with small deterministic budgets); a part that li1 alone cannot route (an n and
+   a p row whose nets cross) is split into its n and its p devices, two single-row parts
+   whose crossing the assembly's met1 makes; only a single-row part that still does not
+   route gets met1;
+3. assemble: the parts abutted in that order, each joining net on a met1 track (and met2
+   drops), the orientations chosen with the tracks by assemble.assign.
 
 Every solver runs with one worker and a deterministic-time budget: same source, same
 layout. The gap of each step is kept (placement of the order, of each part, its routing,
@@ -32,19 +32,20 @@ from pathlib import Path
 import gdstk
 
 from .. import template as T
+from ortools.sat.python import cp_model
+
 from . import assemble, draw, fingers, layout, place, route
 from .netlist import POWER, Device, NetlistError, Subckt
 
 CLUSTER_MIN = 16            # devices; smaller cells keep the flat path (build._route)
 PART_COLUMNS = 3            # gate columns per part at most
-ORDER_TIME = 2.0            # deterministic budget of the whole cell's column order
+ORDER_TIME = 2.0            # deterministic budget of the partition into parts
+WIRE_COST = 4               # a net that leaves its part, against one more part it spans
 PART_PLACE_TIME = 1.0       # of one part's placement
 PART_ROUTE_TIME = 2.0       # of one part's routing solve (li1 alone, then li1 + met1)
 PART_OFFSETS = 2            # x offsets (met2 alignment) tried per anchor
 PART_EXTRA_BREAKS = 1       # placements with up to this many more breaks than the fewest
 PART_M1_TRIES = 2           # placements x anchors x offsets tried with met1 after li1 alone
-CUT_COST = 3                # a cut through shared diffusion (one more wire) ...
-PART_COST = 1               # ... against one more part (its edge margins)
 ROW_TRACKS = len(T.rows())  # met1 tracks a boundary between parts can carry
 MAX_SITES = (T.MAX_TAP_PITCH // T.SITE_W)   # widest cell that fits between two taps
 
@@ -88,44 +89,87 @@ class Clustered:
     info: dict = field(default_factory=dict)
 
 
-# ---------------------------------------------------------------------- cutting the order
+# ---------------------------------------------------------------------- the partition
 
 
-def segments(pl: place.Placement, k: int = PART_COLUMNS) -> list[list[int]]:
-    """Runs of column positions, each at most k long, cut with the least cost (CUT_COST
-    per cut through shared diffusion, PART_COST per part), never between fingers of one
-    device. Dynamic programming over the positions: deterministic, optimal."""
-    n = len(pl.cols)
-    devs = [{f.device for f in (c.col.n, c.col.p) if f} for c in pl.cols]
+def _column_nets(c: fingers.Column) -> set[str]:
+    return c.nets() - set(POWER)
 
-    def cuttable(i: int) -> bool:          # a cut between position i - 1 and i
-        left = set().union(*devs[:i])
-        return not left & set().union(*devs[i:])
 
-    def cut_cost(i: int) -> int:
-        return 0 if i in (0, n) or not pl.cols[i].share_left else CUT_COST
-    best = [0] + [None] * n
-    prev = [0] * (n + 1)
-    for j in range(1, n + 1):
-        if j < n and not cuttable(j):
+def partition(cols: list[fingers.Column], k: int = PART_COLUMNS,
+              det_time: float = ORDER_TIME) -> tuple[list[list[int]], float]:
+    """Gate columns into ceil(n / k) parts in a row, at most k columns each, the fingers of
+    one device together, with the least cost: WIRE_COST for each net that leaves its part
+    (an assembly wire, a track at each boundary it crosses) plus the parts it spans
+    (trunk length). Diffusion sharing and the order inside a part are the part's own
+    placement (place.py); every boundary between parts is a diffusion break anyway.
+    CP-SAT, one worker, deterministic budget. Returns (column indices per part, gap)."""
+    n = len(cols)
+    by_device: dict[str, list[int]] = {}
+    for c, col in enumerate(cols):
+        for f in (col.n, col.p):
+            if f:
+                by_device.setdefault(f.device, []).append(c)
+    for dev, cs in sorted(by_device.items()):
+        if len(cs) > k:
+            raise NetlistError(f"device {dev} folds into {len(cs)} gate columns, more than the {k} "
+                               "a part holds")
+    for parts in range(-(-n // k), n + 1):     # more parts only if the devices' columns need them
+        got = _partition(cols, by_device, k, parts, det_time)
+        if got is not None:
+            return got
+    raise NetlistError(f"no partition of {n} gate columns into parts of {k}")
+
+
+def _partition(cols, by_device, k: int, parts: int, det_time: float):
+    n = len(cols)
+    m = cp_model.CpModel()
+    x = [[m.NewBoolVar("") for _ in range(parts)] for _ in range(n)]
+    at = []
+    for c in range(n):
+        m.AddExactlyOne(x[c])
+        v = m.NewIntVar(0, parts - 1, "")
+        m.Add(v == sum(p * x[c][p] for p in range(parts)))
+        at.append(v)
+    for p in range(parts):
+        m.Add(sum(x[c][p] for c in range(n)) <= k)
+        m.Add(sum(x[c][p] for c in range(n)) >= 1)
+    for cs in by_device.values():
+        for a, b in zip(cs, cs[1:]):
+            m.Add(at[a] == at[b])
+    same: dict[tuple, list[int]] = {}         # interchangeable columns: one order of them
+    for c, col in enumerate(cols):
+        same.setdefault(place._signature(col), []).append(c)
+    for cs in same.values():
+        for a, b in zip(cs, cs[1:]):
+            m.Add(at[a] <= at[b])
+    cost = []
+    for net in sorted(set().union(*(_column_nets(c) for c in cols))):
+        on = [at[c] for c, col in enumerate(cols) if net in _column_nets(col)]
+        if len(on) < 2:
             continue
-        for i in range(max(0, j - k), j):
-            if best[i] is None or (i and not cuttable(i)):
-                continue
-            c = best[i] + PART_COST + cut_cost(j)
-            if best[j] is None or c < best[j]:
-                best[j], prev[j] = c, i
-    if best[n] is None:
-        raise NetlistError(f"a device folds into more than {k} gate columns: no part holds it")
-    out, j = [], n
-    while j:
-        out.append(list(range(prev[j], j)))
-        j = prev[j]
-    return out[::-1]
+        lo, hi = m.NewIntVar(0, parts - 1, ""), m.NewIntVar(0, parts - 1, "")
+        m.AddMinEquality(lo, on)
+        m.AddMaxEquality(hi, on)
+        wire = m.NewBoolVar("")
+        m.Add(hi - lo <= (parts - 1) * wire)
+        cost += [WIRE_COST * wire, hi - lo]
+    m.Minimize(sum(cost))
+    s = cp_model.CpSolver()
+    s.parameters.num_workers = 1            # deterministic: same source, same layout
+    s.parameters.random_seed = 1
+    s.parameters.max_deterministic_time = det_time
+    st = s.Solve(m)
+    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return None
+    obj, bound = s.ObjectiveValue(), s.BestObjectiveBound()
+    gap = 0.0 if st == cp_model.OPTIMAL or obj <= 0 else (obj - bound) / obj
+    out = [[c for c in range(n) if s.Value(x[c][p])] for p in range(parts)]
+    return out, gap
 
 
-def _devices(pl: place.Placement, run: list[int], sub: Subckt) -> list[Device]:
-    names = {f.device for i in run for f in (pl.cols[i].col.n, pl.cols[i].col.p) if f}
+def _devices(cols: list[fingers.Column], run: list[int], sub: Subckt) -> list[Device]:
+    names = {f.device for i in run for f in (cols[i].n, cols[i].p) if f}
     return [d for d in sub.devices if d.name in names]
 
 
@@ -170,17 +214,16 @@ def part_spice(p: PartCell) -> str:
 
 
 def _part_placements(sub: Subckt) -> list[place.Placement]:
-    """The narrowest placement, the next-best order, then one and two more breaks (each
-    break adds a routing column between the diffusions)."""
+    """The narrowest placement, the next-best order, then placements with up to
+    PART_EXTRA_BREAKS more breaks (a break adds a routing column between diffusions)."""
     cols = fingers.columns(sub)
-    out: list[place.Placement] = []
     first = place.solve(cols, det_time=PART_PLACE_TIME)
-    out.append(first)
-    for extra in range(0, PART_EXTRA_BREAKS + 1):
+    out = [first]
+    for extra in range(PART_EXTRA_BREAKS + 1):
         try:
-            out.append(place.solve(cols, exclude=[p.order for p in out], min_breaks=first.breaks + extra,
-                                   det_time=PART_PLACE_TIME))
-        except NetlistError:
+            out.append(place.solve(cols, exclude=[p.order for p in out if p.breaks == first.breaks + extra],
+                                   min_breaks=first.breaks + extra, det_time=PART_PLACE_TIME))
+        except NetlistError:        # no other order, or no more breaks to make
             continue
     return out
 
@@ -295,16 +338,17 @@ def least_sites(columns: int, k: int = PART_COLUMNS) -> int:
     return best[columns]
 
 
-def plan(sub: Subckt) -> tuple[place.Placement, list[list[Device]]]:
-    """Order and cut; fails first on a width that cannot fit between two taps."""
+def plan(sub: Subckt) -> tuple[float, list[list[Device]]]:
+    """Partition (its gap, the devices of each part in the row); fails first on a width
+    that cannot fit between two taps."""
     cols = fingers.columns(sub)
-    least = least_sites(len(cols))
+    least = least_sites(len(cols), PART_COLUMNS)
     if least > MAX_SITES:
         raise NetlistError(f"{sub.name}: {len(cols)} gate columns need at least {least} sites as parts "
                            f"of {PART_COLUMNS} columns, wider than the {MAX_SITES} sites that fit "
                            f"between two taps ({T.MAX_TAP_PITCH / 1000:.2f} um, latch-up)")
-    pl = place.solve(cols, det_time=ORDER_TIME)
-    return pl, [_devices(pl, r, sub) for r in segments(pl)]
+    runs, gap = partition(cols, PART_COLUMNS)
+    return gap, [_devices(cols, r, sub) for r in runs]
 
 
 def _check_tracks(name: str, uses: list[dict[str, str]], ports: set[str]) -> None:
@@ -317,7 +361,7 @@ def _check_tracks(name: str, uses: list[dict[str, str]], ports: set[str]) -> Non
 def generate(sub: Subckt, root: Path) -> Clustered:
     """The clustered cell (module comment); parts built under root."""
     c0 = time.process_time()
-    pl, segs = plan(sub)
+    order_gap, segs = plan(sub)
     t_plan = time.process_time() - c0
     ports = set(sub.signal_ports)
     made = Parts(sub.name, root)
@@ -346,7 +390,7 @@ def generate(sub: Subckt, root: Path) -> Clustered:
     cell = assemble.draw_cell(asm, placed, ws)
     breaks = len(parts) - 1 + sum(cells[p].breaks for p in parts)
     out = Clustered(cell, total // T.SITE_W, parts, uses, cells, assemble.access(asm, placed, ws), ws,
-                    pl.gap, gap, breaks, mir)
+                    order_gap, gap, breaks, mir)
     out.info = summary(out) | {"pin_pads": asm.pin_pads, "cpu_seconds": {
         "order": round(t_plan, 1), "parts": round(sum(c.seconds for c in cells.values()), 1),
         "parts_failed": round(made.spent, 1), "assembly": round(t_asm, 1)}}
