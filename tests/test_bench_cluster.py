@@ -67,16 +67,18 @@ def _inverters(tmp_path: Path, n: int) -> Path:
 
 
 def test_too_wide_fails_naming_the_tap_pitch(tmp_path):
-    """48 inverters: 48 gate columns take at least 64 sites as parts, one more than two taps
-    allow; 47 pass this check (and are not built here)."""
-    assert cluster.least_sites(47) <= cluster.MAX_SITES < cluster.least_sites(48)
+    """48 inverters: 48 gate columns take at least 72 sites as parts of 2 columns (3 sites
+    each), more than the 63 that two taps allow; 42 columns pass this check."""
+    assert cluster.PART_COLUMNS == 2 and cluster.MAX_SITES == 63
+    assert cluster.least_sites(42, 2) == 63 and cluster.least_sites(43, 2) == 66
+    assert cluster.least_sites(48, 2) == 72
     src = _inverters(tmp_path, 48)
     t0 = time.process_time()
     with pytest.raises(NetlistError) as e:
         gen.generate("wide", tmp_path / "out", src)
     msg = str(e.value)
     assert "\n" not in msg and time.process_time() - t0 < 5
-    assert msg.startswith("wide: 48 gate columns need at least 64 sites") and "between two taps" in msg
+    assert msg.startswith("wide: 48 gate columns need at least 72 sites as parts of 2 columns") and "between two taps" in msg
     assert "latch-up" in msg
 
 
@@ -91,15 +93,15 @@ def test_track_count_check_names_the_boundary():
 
 
 def test_partition_keeps_devices_whole_and_parts_small():
-    """Every column in one part, at most PART_COLUMNS a part, the fingers of a device (an
-    8x inverter folds into 3) together; the full adder's partition is proven optimal."""
+    """Every column in one part, at most 3 a part, the fingers of a device (nand2_2's two
+    fingers each) together; the full adder's partition is proven optimal."""
     from slewlab import paths
     from slewlab.generator import fingers
     for src in (BENCH / "fa28.spice", paths.CELLS / "slewlab_nand2_2" / "slewlab_nand2_2.spice"):
         cols = fingers.columns(netlist.parse(src))
-        runs, gap = cluster.partition(cols)
+        runs, gap = cluster.partition(cols, 3)
         assert sorted(i for r in runs for i in r) == list(range(len(cols)))
-        assert all(1 <= len(r) <= cluster.PART_COLUMNS for r in runs)
+        assert all(1 <= len(r) <= 3 for r in runs)
         owner = {}
         for k, r in enumerate(runs):
             for i in r:
@@ -111,4 +113,4 @@ def test_partition_keeps_devices_whole_and_parts_small():
     cols = fingers.columns(netlist.parse(paths.CELLS / "slewlab_inv_8" / "slewlab_inv_8.spice"))
     with pytest.raises(NetlistError, match=r"^device XMN folds into 4 gate columns, more than the 3 "
                                            r"a part holds$"):
-        cluster.partition(cols)
+        cluster.partition(cols, 3)

@@ -5,7 +5,7 @@ mirror full adder: solver UNKNOWN after 648-1088 s), while a cell of a few gate 
 routes on li1 in seconds. So the cell is cut into parts and joined the way assembled cells
 are (assemble.py), but without a hand-written assembly.toml:
 
-1. partition: the gate columns (fingers.py) into parts of at most PART_COLUMNS columns in
+1. partition: the gate columns (fingers.py) into parts of at most PART_COLUMNS (2) columns in
    a row, the fewest nets leaving their part and the shortest spans (CP-SAT, partition);
 2. parts: each part becomes a sub-circuit whose ports are the nets it shares with the rest;
    parts equal up to net names are one cell, generated once (place.py and route.py on li1
@@ -38,7 +38,7 @@ from . import assemble, draw, fingers, layout, place, route
 from .netlist import POWER, Device, NetlistError, Subckt
 
 CLUSTER_MIN = 16            # devices; smaller cells keep the flat path (build._route)
-PART_COLUMNS = 3            # gate columns per part at most
+PART_COLUMNS = 2            # gate columns per part at most
 ORDER_TIME = 2.0            # deterministic budget of the partition into parts
 WIRE_COST = 4               # a net that leaves its part, against one more part it spans
 PART_PLACE_TIME = 1.0       # of one part's placement
