@@ -39,11 +39,14 @@ from .netlist import POWER, Device, NetlistError, Subckt
 
 CLUSTER_MIN = 16            # devices; smaller cells keep the flat path (build._route)
 PART_COLUMNS = 2            # gate columns per part at most
-ORDER_TIME = 2.0            # deterministic budget of the partition into parts
-WIRE_COST = 4               # a net that leaves its part, against one more part it spans
+ORDER_TIME = 10.0           # deterministic budget of the partition into parts
+WIRE_COST = 4               # a net that leaves its part, against one more part it spans,
+CROSS_COST = 8              # and against one more net at the most crossed boundary (tracks)
 PART_PLACE_TIME = 1.0       # of one part's placement
 PART_ROUTE_TIME = 2.0       # of one part's routing solve (li1 alone, then li1 + met1)
 PART_OFFSETS = 2            # x offsets (met2 alignment) tried per anchor
+PART_WANT_ACCESS = 8        # crossings rewarded per part pin (route.py wants 4): more rows
+                            # for the assembly's trunks to land on without a met2 drop
 PART_EXTRA_BREAKS = 1       # placements with up to this many more breaks than the fewest
 PART_M1_TRIES = 2           # placements x anchors x offsets tried with met1 after li1 alone
 ROW_TRACKS = len(T.rows())  # met1 tracks a boundary between parts can carry
@@ -143,7 +146,7 @@ def _partition(cols, by_device, k: int, parts: int, det_time: float):
     for cs in same.values():
         for a, b in zip(cs, cs[1:]):
             m.Add(at[a] <= at[b])
-    cost = []
+    cost, crossing = [], {}
     for net in sorted(set().union(*(_column_nets(c) for c in cols))):
         on = [at[c] for c, col in enumerate(cols) if net in _column_nets(col)]
         if len(on) < 2:
@@ -154,7 +157,20 @@ def _partition(cols, by_device, k: int, parts: int, det_time: float):
         wire = m.NewBoolVar("")
         m.Add(hi - lo <= (parts - 1) * wire)
         cost += [WIRE_COST * wire, hi - lo]
-    m.Minimize(sum(cost))
+        for b in range(parts - 1):          # the net crosses the boundary after part b
+            z = m.NewBoolVar("")
+            left, right = m.NewBoolVar(""), m.NewBoolVar("")
+            m.Add(lo <= b).OnlyEnforceIf(left)
+            m.Add(lo > b).OnlyEnforceIf(left.Not())
+            m.Add(hi > b).OnlyEnforceIf(right)
+            m.Add(hi <= b).OnlyEnforceIf(right.Not())
+            m.AddBoolAnd([left, right]).OnlyEnforceIf(z)
+            m.AddBoolOr([left.Not(), right.Not(), z])
+            crossing.setdefault(b, []).append(z)
+    widest = m.NewIntVar(0, len(crossing and max(crossing.values(), key=len)), "")
+    for zs in crossing.values():
+        m.Add(sum(zs) <= widest)
+    m.Minimize(sum(cost) + CROSS_COST * widest)
     s = cp_model.CpSolver()
     s.parameters.num_workers = 1            # deterministic: same source, same layout
     s.parameters.random_seed = 1
@@ -240,7 +256,7 @@ def route_part(sub: Subckt, layers: tuple[str, ...]):
         st = layout.realize(pl, x0, sub.ports, anchor)
         try:
             rt = route.solve(st, sub.ports, phases=(layers,), det_time=PART_ROUTE_TIME,
-                             first_time=PART_ROUTE_TIME)
+                             first_time=PART_ROUTE_TIME, want_access=PART_WANT_ACCESS)
             _joined(st.shapes + rt.shapes)
             return pl, st, rt
         except NetlistError as e:

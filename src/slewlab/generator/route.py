@@ -258,7 +258,7 @@ class _Model:
             m.Add(sum(inflow.get(key, [])) == used.get(key, 0) - sum(supply.get(key, [])))
 
     # -- pins ---------------------------------------------------------------------------
-    def access(self, n: _Net) -> None:
+    def access(self, n: _Net, want: int = WANT_ACCESS) -> None:
         """Crossings of the pin's li1 with a free landing for the block router's via."""
         g, m = self.g, self.m
         h = tech.LI_W // 2
@@ -286,9 +286,9 @@ class _Model:
         if len(n.acc) < MIN_ACCESS:
             raise NetlistError(f"pin {n.name}: its li1 can reach only {len(n.acc)} met1 x met2 crossings")
         m.Add(sum(x for _, x in n.acc) >= MIN_ACCESS)
-        b = m.NewIntVar(0, WANT_ACCESS, "")
-        m.AddMinEquality(b, [sum(x for _, x in n.acc), WANT_ACCESS])
-        self.bonus.append(b)
+        b = m.NewIntVar(0, want, "")
+        m.AddMinEquality(b, [sum(x for _, x in n.acc), want])
+        self.bonus.append((want, b))
 
     def hint(self, routes) -> None:
         """Start the solver from the negotiated routing (pathfind.py), when there is one."""
@@ -365,7 +365,7 @@ class _Model:
 
     def objective(self) -> None:
         self.m.Minimize(sum(c * v for c, v in self.cost)
-                        + ACCESS_BONUS * sum(WANT_ACCESS - b for b in self.bonus))
+                        + ACCESS_BONUS * sum(want - b for want, b in self.bonus))
 
 
 def pad_crowds(g: Grid, c: G.Contact, nets: dict) -> list:
@@ -502,7 +502,8 @@ class _Hinted:
 
 
 def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PHASES,
-          det_time: float = DET_TIME, first_time: float = FIRST_TIME) -> Routed:
+          det_time: float = DET_TIME, first_time: float = FIRST_TIME,
+          want_access: int = WANT_ACCESS) -> Routed:
     """Route with the layers of the first phase that succeeds (li1 alone first)."""
     grid = build_grid(st, contact_columns(st))
     gs = G.groups(st)
@@ -518,7 +519,7 @@ def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PH
         for n in nets.values():
             model.connect(n)
             if n.pin:
-                model.access(n)
+                model.access(n, want_access)
         model.objective()
         # the solver alone first, briefly: it proves most infeasible cases in a moment
         # and routes the simple cells; the negotiated routing is its start otherwise
