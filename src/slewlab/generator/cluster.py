@@ -374,6 +374,83 @@ def _check_tracks(name: str, uses: list[dict[str, str]], ports: set[str]) -> Non
                                f"the {ROW_TRACKS} met1 tracks of a row")
 
 
+SPLIT = "__b"       # suffix of the second wire of a split net
+
+
+def split_nets(uses: list[dict[str, str]], ports: set[str]) -> tuple[list[dict[str, str]], dict]:
+    """Each internal net on three or more parts as two wires that meet on its pin in the
+    middle part (that pin gets a second name, pin + SPLIT, for the second wire): the two
+    halves may take different tracks, a dogleg through the part's li1. Returns the new
+    uses and {(position, alias pin): pin}."""
+    where: dict[str, list[int]] = {}
+    for i, u in enumerate(uses):
+        for net in u.values():
+            if net not in ports and i not in where.setdefault(net, []):
+                where[net].append(i)
+    out = [dict(u) for u in uses]
+    alias = {}
+    for net, pos in sorted(where.items()):
+        if len(pos) < 3:
+            continue
+        mid = pos[len(pos) // 2]
+        pin = next(p for p, n in uses[mid].items() if n == net)
+        out[mid][pin + SPLIT] = net + SPLIT
+        alias[mid, pin + SPLIT] = pin
+        for i in pos:
+            if i > mid:
+                for p, n in uses[i].items():
+                    if n == net:
+                        out[i][p] = net + SPLIT
+    return out, alias
+
+
+def _subs(asm: assemble.Assembly, root: Path, alias: dict) -> list[assemble.Sub]:
+    subs = [assemble.read_sub(assemble.Part(p.cell, {k: v for k, v in p.pins.items()
+                                                     if (i, k) not in alias}), root)
+            for i, p in enumerate(asm.parts)]
+    for (i, a), pin in alias.items():       # the second name of a pin: the same shapes
+        sb = subs[i]
+        sb.part = asm.parts[i]
+        sb.pins[a], sb.crossings[a], sb.joins[a] = sb.pins[pin], sb.crossings[pin], sb.joins.get(pin, [])
+    for i, sb in enumerate(subs):
+        sb.part = asm.parts[i]
+    return subs
+
+
+def _assign(name: str, asm: assemble.Assembly, subs: list[assemble.Sub]):
+    """assemble.assign without its diagnosis (a failure here is retried another way)."""
+    ends = assemble.net_ends(asm)
+    along = asm.pin_pads == "along"
+    cands = {n: assemble.candidates(subs, n, e, along) for n, e in ends.items()}
+    if not all(cands.values()):
+        return None
+    got = assemble._Model(len(subs), cands).solve()
+    if got is None:
+        return None
+    mir, chosen, gap = got
+    ws = [c.wire for c in sorted(chosen, key=lambda c: list(ends).index(c.net))]
+    assemble._recheck(name, assemble.place(subs, mir), ws)
+    return mir, ws, gap
+
+
+def wire(name: str, parts: list[str], uses: list[dict[str, str]], ports: list[str], root: Path):
+    """The assembly's wires: each net one trunk, with the pin-end pads across, then along
+    the trunk (assemble.PIN_PADS); then with the nets of three or more parts split in two.
+    The last way's failure names the net that found no track (assemble.assign)."""
+    ways = []
+    for split in (False, True):
+        us, alias = split_nets(uses, set(ports)) if split else (uses, {})
+        for pads in assemble.PIN_PADS:
+            asm = assemble.Assembly(name, [assemble.Part(p, u) for p, u in zip(parts, us)], ports, pads)
+            subs = _subs(asm, root, alias)
+            got = _assign(name, asm, subs)
+            if got is not None:
+                return asm, subs, got
+            ways.append((asm, subs))
+    asm, subs = ways[-1]
+    return asm, subs, assemble.assign(name, asm, subs)
+
+
 def generate(sub: Subckt, root: Path) -> Clustered:
     """The clustered cell (module comment); parts built under root."""
     c0 = time.process_time()
@@ -389,14 +466,8 @@ def generate(sub: Subckt, root: Path) -> Clustered:
     cells = made.cells
     _check_tracks(sub.name, uses, ports)
     c1 = time.process_time()
-    asm = assemble.Assembly(sub.name, [assemble.Part(p, u) for p, u in zip(parts, uses)],
-                            sub.signal_ports)
-    subs = [assemble.read_sub(p, root) for p in asm.parts]
-    try:
-        mir, ws, gap = assemble.assign(sub.name, asm, subs)
-    except NetlistError:
-        asm.pin_pads = "along"          # the other pin-end pad (assemble.PIN_PADS)
-        mir, ws, gap = assemble.assign(sub.name, asm, subs)
+    asm, subs, (mir, ws, gap) = wire(sub.name, parts, uses, sub.signal_ports, root)
+    parts = [p.cell for p in asm.parts]
     placed = assemble.place(subs, mir)
     t_asm = time.process_time() - c1
     total = sum(p.width for p in placed)
