@@ -375,6 +375,10 @@ def _check_tracks(name: str, uses: list[dict[str, str]], ports: set[str]) -> Non
 
 
 SPLIT = "__b"       # suffix of the second wire of a split net
+# (split nets, pin-end pads) in the order tried: one trunk per net with the pads across it
+# (the assembler's default), then split nets with pads along (the 40-transistor flip-flop
+# fitted only so: 80 s CPU against 141 s in the order of the first version)
+WAYS = ((False, "across"), (True, "along"), (True, "across"), (False, "along"))
 
 
 def split_nets(uses: list[dict[str, str]], ports: set[str]) -> tuple[list[dict[str, str]], dict]:
@@ -434,19 +438,17 @@ def _assign(name: str, asm: assemble.Assembly, subs: list[assemble.Sub]):
 
 
 def wire(name: str, parts: list[str], uses: list[dict[str, str]], ports: list[str], root: Path):
-    """The assembly's wires: each net one trunk, with the pin-end pads across, then along
-    the trunk (assemble.PIN_PADS); then with the nets of three or more parts split in two.
-    The last way's failure names the net that found no track (assemble.assign)."""
+    """The assembly's wires, the first of WAYS that fits. The last way's failure names the
+    net that found no track (assemble.assign)."""
     ways = []
-    for split in (False, True):
+    for split, pads in WAYS:
         us, alias = split_nets(uses, set(ports)) if split else (uses, {})
-        for pads in assemble.PIN_PADS:
-            asm = assemble.Assembly(name, [assemble.Part(p, u) for p, u in zip(parts, us)], ports, pads)
-            subs = _subs(asm, root, alias)
-            got = _assign(name, asm, subs)
-            if got is not None:
-                return asm, subs, got
-            ways.append((asm, subs))
+        asm = assemble.Assembly(name, [assemble.Part(p, u) for p, u in zip(parts, us)], ports, pads)
+        subs = _subs(asm, root, alias)
+        got = _assign(name, asm, subs)
+        if got is not None:
+            return asm, subs, got
+        ways.append((asm, subs))
     asm, subs = ways[-1]
     return asm, subs, assemble.assign(name, asm, subs)
 

@@ -24,7 +24,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | template (height, site, rails, wells, tracks) | `src/slewlab/template.py`, `docs/template.md` |
 | SKY130 layers and rules used | `src/slewlab/tech.py` |
 | cell sources: hand schematic + Verilog model, one folder a cell | `cells/<cell>/<cell>.spice`, `.v`, `report.md` |
-| generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`) | `src/slewlab/generator/` |
+| generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`); cells of 16 devices and more that have no assembly.toml: clustered (`cluster.py`, below) | `src/slewlab/generator/` |
 | placement as users do it: between taps, abutment arrays, staggered rows (taps and fillers offset row to row), the grader's arrangements | `src/slewlab/generator/arrange.py` |
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
 | command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png` |
@@ -112,6 +112,44 @@ mid-rail solution of its loops.
 | sequential Liberty (setup/hold, clock-to-Q, D-to-Q, min pulse width, pin energy, leakage) | `src/slewlab/views/{characterize_seq,liberty_seq,libcheck_seq}.py`, `slewlab liberty-seq [-j N]` -> `views/slewlab_seq__<corner>.lib` |
 | planted faults (cut storage node, swapped D/GATE), netlist and layout versions | `src/slewlab/seq/faults.py` |
 | grader checks of labs 5, 6 (array DRC, upset, capture + clock-to-Q) | `src/slewlab/labs/seq_checks.py`, reports `src/slewlab/labs/seq_report.py` |
+
+## Cells of 16 transistors and more: clustered generation (issue 7)
+
+One CP-SAT routing model of a whole 28-40 transistor cell does not finish (the mirror full
+adder flat: solver UNKNOWN after 648-1088 s), while a cell of two gate columns routes on li1
+in seconds. `build.generate` therefore sends every cell of `cluster.CLUSTER_MIN` (16)
+devices or more that is not assembled from an assembly.toml to `generator/cluster.py`; every
+smaller cell takes the flat path unchanged (no library cell's layout changes: the library's
+cells of 16 devices and more, voter_38, dff_1, dicelat_1, dicedff_1, are assembled or pending):
+
+1. partition (CP-SAT, one worker, 10 deterministic seconds): the gate columns into parts of
+   at most 2 columns in a row, fingers of one device together; least cost of nets leaving
+   their part (a wire each), parts spanned, and the most nets crossing one boundary (tracks);
+2. parts: each part a sub-circuit with the nets it shares as ports; parts equal up to net
+   names are generated once (place.py, route.py on li1 alone, small budgets, 8 crossings
+   wanted per pin so that wires land without drops). A part that li1 alone cannot route (an
+   n and a p row whose nets cross, as a transmission gate's two halves do) is split into its
+   n and its p devices, two one-row parts; only a one-row part that still fails gets met1;
+3. wires (assemble.py's CP-SAT track assignment, orientations chosen with it): one met1
+   trunk per net, pin pads across then along the trunk; if none fits, the nets of three or
+   more parts are split in two wires that meet on the middle part's pin (a dogleg through
+   its li1).
+
+A cell that cannot fit fails with one line naming the constraint: more gate columns than
+fit between two taps as parts (`wide: 48 gate columns need at least 72 sites as parts of 2
+columns, wider than the 63 sites that fit between two taps (29.08 um, latch-up)`), more
+nets across one boundary than the 14 met1 tracks, a device folded into more columns than a
+part holds, a part that routes on no layer, or the net the track assignment could not place.
+Each cell's report (and build.json) lists every part with its placement and routing gap, the
+partition's gap and the track assignment's gap.
+
+The benchmarks (`tests/cases/bench/`, `tests/test_bench_cluster.py`; Magic drc(full) and
+KLayout 0 between taps and in an abutment array, LVS match, every pin >= 2 access points;
+the latch built twice gives the same GDS bytes). CPU seconds of the generating process on
+one core (CP-SAT runs one worker in the process), measured while the machine carried a load
+average of 20-38 on its 8 cores (wall time was 1.5-4x the CPU time):
+
+BENCH_TABLE
 
 ## Labs and the grader
 
