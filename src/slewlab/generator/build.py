@@ -154,10 +154,10 @@ def _assembled(name: str, gds: Path, src: Path) -> tuple:
                              assembly=f"{' + '.join(parts)} abutted; wires {wires}")
 
 
-def _clustered(sub: netlist.Subckt, gds: Path, out_dir: Path) -> tuple:
+def _clustered(sub: netlist.Subckt, gds: Path, out_dir: Path, named: tuple[str, ...]) -> tuple:
     """A cell of CLUSTER_MIN devices or more: parts of a few gate columns, generated and
     joined by cluster.py (under out_dir/parts)."""
-    c = cluster.generate(sub, out_dir / "parts")
+    c = cluster.generate(sub, out_dir / "parts", named)
     gaps = [p["place_gap"] for p in c.info["parts"]], [p["route_gap"] for p in c.info["parts"]]
     layers = sorted({p["layers"] for p in c.info["parts"]})
     res = CellBuild(sub.name, gds, c.sites, c.access, c.breaks, place_gap=max(gaps[0]),
@@ -200,7 +200,7 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
     elif assemble.is_assembled(name):
         cell, res = _assembled(name, gds, src)
     elif cluster.too_big(sub):
-        cell, res = _clustered(sub, gds, out_dir)
+        cell, res = _clustered(sub, gds, out_dir, _named(name, kind))
     else:
         pl, st, rt = _route(sub)
         cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access, _named(name, kind))

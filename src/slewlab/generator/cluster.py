@@ -437,12 +437,14 @@ def _assign(name: str, asm: assemble.Assembly, subs: list[assemble.Sub]):
     return mir, ws, gap
 
 
-def wire(name: str, parts: list[str], uses: list[dict[str, str]], ports: list[str], root: Path):
+def wire(name: str, parts: list[str], uses: list[dict[str, str]], ports: list[str], root: Path,
+         keep: set[str] = frozenset()):
     """The assembly's wires, the first of WAYS that fits. The last way's failure names the
-    net that found no track (assemble.assign)."""
+    net that found no track (assemble.assign). Ports and `keep` nets are never split (a
+    second name on a net the benches look up by its name)."""
     ways = []
     for split, pads in WAYS:
-        us, alias = split_nets(uses, set(ports)) if split else (uses, {})
+        us, alias = split_nets(uses, set(ports) | keep) if split else (uses, {})
         asm = assemble.Assembly(name, [assemble.Part(p, u) for p, u in zip(parts, us)], ports, pads)
         subs = _subs(asm, root, alias)
         got = _assign(name, asm, subs)
@@ -453,8 +455,10 @@ def wire(name: str, parts: list[str], uses: list[dict[str, str]], ports: list[st
     return asm, subs, assemble.assign(name, asm, subs)
 
 
-def generate(sub: Subckt, root: Path) -> Clustered:
-    """The clustered cell (module comment); parts built under root."""
+def generate(sub: Subckt, root: Path, named: tuple[str, ...] = ()) -> Clustered:
+    """The clustered cell (module comment); parts built under root. `named`: internal nets
+    to label (a sequential cell's storage nodes): made part ports, so that the assembly
+    labels them under their own names."""
     c0 = time.process_time()
     order_gap, segs = plan(sub)
     t_plan = time.process_time() - c0
@@ -463,12 +467,12 @@ def generate(sub: Subckt, root: Path) -> Clustered:
     row: list[tuple[str, dict[str, str]]] = []
     for i, devs in enumerate(segs):
         others = {n for j, s in enumerate(segs) if j != i for d in s for n in _nets(d)}
-        row += made.make(devs, others | ports)
+        row += made.make(devs, others | ports | set(named))
     parts, uses = [p for p, _ in row], [u for _, u in row]
     cells = made.cells
     _check_tracks(sub.name, uses, ports)
     c1 = time.process_time()
-    asm, subs, (mir, ws, gap) = wire(sub.name, parts, uses, sub.signal_ports, root)
+    asm, subs, (mir, ws, gap) = wire(sub.name, parts, uses, sub.signal_ports, root, set(named))
     parts = [p.cell for p in asm.parts]
     placed = assemble.place(subs, mir)
     t_asm = time.process_time() - c1
