@@ -13,11 +13,13 @@ are (assemble.py), but without a hand-written assembly.toml:
    a p row whose nets cross) is split into its n and its p devices, two single-row parts
    whose crossing the assembly's met1 makes; only a single-row part that still does not
    route gets met1;
-3. assemble: the parts abutted in that order, each joining net on a met1 track (and met2
-   drops), the orientations chosen with the tracks by assemble.assign.
+3. wires: the parts abutted in that order, each joining net on a met1 track (and met2
+   drops), the orientations chosen with the tracks by assemble.py's CP-SAT model; when one
+   trunk per net does not fit, the nets of three or more parts are split in two wires
+   that meet on the middle part's pin (WAYS).
 
 Every solver runs with one worker and a deterministic-time budget: same source, same
-layout. The gap of each step is kept (placement of the order, of each part, its routing,
+layout. The gap of each step is kept (the partition, each part's placement and routing,
 the track assignment). A cell that cannot fit fails with a one-line message that names
 the constraint: its width against the tap pitch, the met1 tracks a boundary between two
 parts needs, a part that does not route, or the net the assembler could not place.
@@ -30,10 +32,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
-
-from .. import template as T
 from ortools.sat.python import cp_model
 
+from .. import template as T
 from . import assemble, draw, fingers, layout, place, route
 from .netlist import POWER, Device, NetlistError, Subckt
 
@@ -55,12 +56,6 @@ MAX_SITES = (T.MAX_TAP_PITCH // T.SITE_W)   # widest cell that fits between two 
 
 def too_big(sub: Subckt) -> bool:
     return len(sub.devices) >= CLUSTER_MIN
-
-
-@dataclass
-class Segment:
-    devices: list[Device]
-    columns: int
 
 
 @dataclass
@@ -473,7 +468,7 @@ def generate(sub: Subckt, root: Path, named: tuple[str, ...] = ()) -> Clustered:
     _check_tracks(sub.name, uses, ports)
     c1 = time.process_time()
     asm, subs, (mir, ws, gap) = wire(sub.name, parts, uses, sub.signal_ports, root, set(named))
-    parts = [p.cell for p in asm.parts]
+    parts, uses = [p.cell for p in asm.parts], [p.pins for p in asm.parts]
     placed = assemble.place(subs, mir)
     t_asm = time.process_time() - c1
     total = sum(p.width for p in placed)

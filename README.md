@@ -149,7 +149,22 @@ the latch built twice gives the same GDS bytes). CPU seconds of the generating p
 one core (CP-SAT runs one worker in the process), measured while the machine carried a load
 average of 20-38 on its 8 cores (wall time was 1.5-4x the CPU time):
 
-BENCH_TABLE
+| benchmark | transistors | parts in the row (distinct) | size | CPU s: partition / parts / wires / total | wall s | gaps |
+|---|---|---|---|---|---|---|
+| `fa28` mirror full adder | 28 | 7 (5), 11 wires | 21 sites, 9.66 um | 14.9 / 12.7 / 7.4 / 35.0 | 73 | partition 22.0 %; parts: placement optimal, routing <= 3.7 %; tracks optimal |
+| `dicelat16` DICE latch, clocked (nfet) input | 16 | 7 (4), 7 wires | 23 sites, 10.58 um | 0.7 / 26.3 / 16.6 / 43.6 | 45 | partition optimal; parts: placement optimal, routing <= 83.6 %; tracks optimal |
+| `dff40` DICE master-slave flip-flop, transmission-gate access | 40 | 13 (11), 23 wires (11 nets split) | 49 sites, 22.54 um | 14.6 / 88.7 / 79.5 / 182.8 | 249 | partition 70.9 %; parts: placement optimal, routing <= 79.1 %; tracks 27.0 % |
+
+"parts" includes the attempts that did not route (a paired part proven infeasible on li1
+before its split: 4.8 s in the latch, 7.1 s in the flip-flop); "wires" includes the ways
+that did not fit (the flip-flop's one trunk per net, 1 of 4 ways, before the split nets
+with pads along). The flat generator's result on the same sources: the full adder 16 sites
+but no routing within 648-1088 s, the latch no routing on 11-13 sites. The clustered
+cells are wider (each part boundary is a diffusion break and two edge margins) but every
+one fits between two taps (63 sites); a transmission gate's n and p halves cannot share a
+column on li1 (their nets cross), which is why the flip-flop's access devices sit in one-row
+parts. The budgets are deterministic (ORDER_TIME 10, PART_PLACE_TIME 1, PART_ROUTE_TIME 2,
+the assembler's 60 per solve); no result depends on the wall clock.
 
 ## Labs and the grader
 
