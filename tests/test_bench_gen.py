@@ -1,6 +1,7 @@
 """Generator benchmarks of issue 7 (tests/cases/bench/*.spice, the project's own netlists).
-dicelat16 (16 transistors): the flat generator finds no routing for it (measured: placement
-105 s, then no routing on 11, 12 or 13 sites within the budget), so it is assembled from
+dicelat16 (16 transistors): the flat path finds no routing for it (measured: placement
+105 s, then no routing on 11, 12 or 13 sites within the budget); build.generate clusters it
+(generator/cluster.py, tests/test_bench_cluster.py). Here it is assembled by hand from
 generated cells (tests/cases/bench/dicelat16.assembly.toml: four slewlab_dicenode_1 and two
 slewlab_inv_1) by generator/assemble.py; then Magic drc(full) and the kit's KLayout deck
 between taps and in an abutment array, and netgen LVS of the extraction against the

@@ -725,11 +725,11 @@ class _Model:
                                    (r + 1, qb, (qb.x0 + qb.x1) // 2, kb[5], kb[6])):
                         self.m.AddBoolOr([ua.Not(), ub.Not()])
 
-    def solve(self):
+    def solve(self, det_time: float = SOLVE_DET_TIME):
         s = cp_model.CpSolver()
         s.parameters.num_workers = 1           # deterministic: same source, same layout
         s.parameters.random_seed = 1
-        s.parameters.max_deterministic_time = SOLVE_DET_TIME
+        s.parameters.max_deterministic_time = det_time
         st = s.Solve(self.m)
         if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             return None

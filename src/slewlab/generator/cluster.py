@@ -44,12 +44,15 @@ ORDER_TIME = 10.0           # deterministic budget of the partition into parts
 WIRE_COST = 4               # a net that leaves its part, against one more part it spans,
 CROSS_COST = 8              # and against one more net at the most crossed boundary (tracks)
 PART_PLACE_TIME = 1.0       # of one part's placement
-PART_ROUTE_TIME = 2.0       # of one part's routing solve (li1 alone, then li1 + met1)
+PART_ROUTE_TIME = 2.0       # of one part's routing solve (li1 alone, then li1 + met1; at 1.0
+                            # the flip-flop's parts came out so that no track assignment fit)
 PART_OFFSETS = 2            # x offsets (met2 alignment) tried per anchor
 PART_WANT_ACCESS = 8        # crossings rewarded per part pin (route.py wants 4): more rows
                             # for the assembly's trunks to land on without a met2 drop
 PART_EXTRA_BREAKS = 1       # placements with up to this many more breaks than the fewest
 PART_M1_TRIES = 2           # placements x anchors x offsets tried with met1 after li1 alone
+WIRE_TIME = 20.0            # one track assignment (assemble.py gives 60: the flip-flop's gap
+                            # 27.6 % at 20 against 27.0 % at 60, 52 s CPU against 80)
 ROW_TRACKS = len(T.rows())  # met1 tracks a boundary between parts can carry
 MAX_SITES = (T.MAX_TAP_PITCH // T.SITE_W)   # widest cell that fits between two taps
 
@@ -423,7 +426,7 @@ def _assign(name: str, asm: assemble.Assembly, subs: list[assemble.Sub]):
     cands = {n: assemble.candidates(subs, n, e, along) for n, e in ends.items()}
     if not all(cands.values()):
         return None
-    got = assemble._Model(len(subs), cands).solve()
+    got = assemble._Model(len(subs), cands).solve(WIRE_TIME)
     if got is None:
         return None
     mir, chosen, gap = got
