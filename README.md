@@ -131,9 +131,9 @@ cells of 16 devices and more, voter_38, dff_1, dicelat_1, dicedff_1, are assembl
    n and a p row whose nets cross, as a transmission gate's two halves do) is split into its
    n and its p devices, two one-row parts; only a one-row part that still fails gets met1;
 3. wires (assemble.py's CP-SAT track assignment, orientations chosen with it): one met1
-   trunk per net, pin pads across then along the trunk; if none fits, the nets of three or
-   more parts are split in two wires that meet on the middle part's pin (a dogleg through
-   its li1).
+   trunk per net with the pin pads across it; if that does not fit, the nets of three or
+   more parts split in two wires that meet on the middle part's pin (a dogleg through its
+   li1), pads along, then across; last one trunk per net with pads along (`cluster.WAYS`).
 
 A cell that cannot fit fails with one line naming the constraint: more gate columns than
 fit between two taps as parts (`wide: 48 gate columns need at least 72 sites as parts of 2
@@ -145,26 +145,29 @@ partition's gap and the track assignment's gap.
 
 The benchmarks (`tests/cases/bench/`, `tests/test_bench_cluster.py`; Magic drc(full) and
 KLayout 0 between taps and in an abutment array, LVS match, every pin >= 2 access points;
-the latch built twice gives the same GDS bytes). CPU seconds of the generating process on
-one core (CP-SAT runs one worker in the process), measured while the machine carried a load
-average of 20-38 on its 8 cores (wall time was 1.5-4x the CPU time):
+the latch built twice gives the same GDS bytes). CPU seconds of the generating process
+(CP-SAT runs one worker in it, so this is the time on one core), from the test file run on
+2 cores (`taskset -c 6,7 pytest -n 2 tests/test_bench_cluster.py`: 397 s for its 6 tests)
+while the machine carried a load average of 17-21 on its 8 cores; the same latch build
+took 48.1 and 54.8 s CPU in that run, so read the figures as +-15 %:
 
 | benchmark | transistors | parts in the row (distinct) | size | CPU s: partition / parts / wires / total | wall s | gaps |
 |---|---|---|---|---|---|---|
-| `fa28` mirror full adder | 28 | 7 (5), 11 wires | 21 sites, 9.66 um | 14.9 / 12.7 / 7.4 / 35.0 | 73 | partition 22.0 %; parts: placement optimal, routing <= 3.7 %; tracks optimal |
-| `dicelat16` DICE latch, clocked (nfet) input | 16 | 7 (4), 7 wires | 23 sites, 10.58 um | 0.7 / 26.3 / 16.6 / 43.6 | 45 | partition optimal; parts: placement optimal, routing <= 83.6 %; tracks optimal |
-| `dff40` DICE master-slave flip-flop, transmission-gate access | 40 | 13 (11), 23 wires (11 nets split) | 49 sites, 22.54 um | 14.6 / 88.7 / 79.5 / 182.8 | 249 | partition 70.9 %; parts: placement optimal, routing <= 79.1 %; tracks 27.0 % |
+| `fa28` mirror full adder | 28 | 7 (5), 11 wires | 21 sites, 9.66 um | 14.3 / 11.7 / 8.4 / 34.4 | 86 | partition 22.0 %; parts: placement optimal, routing <= 3.7 %; tracks optimal |
+| `dicelat16` DICE latch, clocked (nfet) input | 16 | 7 (4), 7 wires | 23 sites, 10.58 um | 0.9 / 31.9 / 22.0 / 54.8 | 71 | partition optimal; parts: placement optimal, routing <= 83.6 %; tracks 30.5 % |
+| `dff40` DICE master-slave flip-flop, transmission-gate access | 40 | 13 (11), 23 wires (11 nets split in two) | 49 sites, 22.54 um | 12.6 / 88.2 / 43.2 / 144.0 | 235 | partition 70.9 %; parts: placement optimal, routing <= 79.1 %; tracks 27.6 % |
 
 "parts" includes the attempts that did not route (a paired part proven infeasible on li1
-before its split: 4.8 s in the latch, 7.1 s in the flip-flop); "wires" includes the ways
-that did not fit (the flip-flop's one trunk per net, 1 of 4 ways, before the split nets
-with pads along). The flat generator's result on the same sources: the full adder 16 sites
-but no routing within 648-1088 s, the latch no routing on 11-13 sites. The clustered
-cells are wider (each part boundary is a diffusion break and two edge margins) but every
-one fits between two taps (63 sites); a transmission gate's n and p halves cannot share a
-column on li1 (their nets cross), which is why the flip-flop's access devices sit in one-row
-parts. The budgets are deterministic (ORDER_TIME 10, PART_PLACE_TIME 1, PART_ROUTE_TIME 2,
-the assembler's 60 per solve); no result depends on the wall clock.
+before its split: 5.2 s in the latch, 7.3 s in the flip-flop); "wires" includes the way
+that did not fit (the flip-flop's one trunk per net, before its split nets with pads
+along). Every part routed on li1 alone. The flat path on the same sources: the full adder
+16 sites but no routing within 648-1088 s, the latch no routing on 11-13 sites. The
+clustered cells are wider (each part boundary is a diffusion break and two edge margins)
+but each fits between two taps (63 sites); a transmission gate's n and p halves cannot
+share a column pair on li1 (their nets cross), which is why the flip-flop's access devices
+sit in one-row parts. Budgets are deterministic (partition 10, part placement 1, part
+routing 2, track assignment 20); no result depends on the wall clock. Fragile: with part
+routing at 1 the flip-flop's parts came out so that no track assignment fit (net CLK named).
 
 ## Labs and the grader
 
