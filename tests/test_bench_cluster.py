@@ -114,3 +114,14 @@ def test_partition_keeps_devices_whole_and_parts_small():
     with pytest.raises(NetlistError, match=r"^device XMN folds into 4 gate columns, more than the 3 "
                                            r"a part holds$"):
         cluster.partition(cols, 3)
+
+
+def test_split_nets_meet_on_the_middle_part():
+    """A net on parts 0, 2 and 4 becomes n (parts 0, 2) and n__b (parts 2, 4), both on part
+    2's pin (its second name P1__b); a net on two parts and a port stay whole."""
+    uses = [{"P0": "n", "P1": "A"}, {"P0": "m"}, {"P1": "n", "P0": "m"}, {"P0": "A"},
+            {"P2": "n", "P0": "A"}]
+    out, alias = cluster.split_nets(uses, {"A"})
+    assert alias == {(2, "P1__b"): "P1"}
+    assert out == [{"P0": "n", "P1": "A"}, {"P0": "m"}, {"P1": "n", "P0": "m", "P1__b": "n__b"},
+                   {"P0": "A"}, {"P2": "n__b", "P0": "A"}]
