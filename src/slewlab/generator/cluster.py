@@ -513,7 +513,7 @@ def describe(c: Clustered) -> str:
                      f"placement {_gap(p['place_gap'])}, routing {_gap(p['route_gap'])}"
                      for p in c.info["parts"])
     return (f"{len(c.parts)} parts in a row ({len(c.cells)} distinct), {len(c.wires)} met1 wires; "
-            f"column order {_gap(c.order_gap)}; {each}; track assignment {_gap(c.assembly_gap)}")
+            f"partition {_gap(c.order_gap)}; {each}; track assignment {_gap(c.assembly_gap)}")
 
 
 # GDS header time: fixed, so that two builds of one source are the same bytes
