@@ -125,3 +125,16 @@ def test_split_nets_meet_on_the_middle_part():
     assert alias == {(2, "P1__b"): "P1"}
     assert out == [{"P0": "n", "P1": "A"}, {"P0": "m"}, {"P1": "n", "P0": "m", "P1__b": "n__b"},
                    {"P0": "A"}, {"P2": "n__b", "P0": "A"}]
+
+
+def test_npc_check_refuses_a_low_gate_contact_beside_diffusion_licons():
+    """A poly licon on row 3 widens the npc band over an n diffusion licon at 1.45 um
+    (licon.4a); on the gate line it does not."""
+    from slewlab import template as T
+    from slewlab.generator.geometry import box
+    dcon = ("x", box("dcon", 900, T.N_LICON_TOP, 85))
+    low = ("g", box("pcon", 300, T.row_y(3), 85))
+    line = ("g", box("pcon", 300, T.GATE_Y, 85))
+    assert cluster.npc_clear([line, dcon])
+    assert not cluster.npc_clear([low, dcon])
+    assert cluster.npc_clear([low])

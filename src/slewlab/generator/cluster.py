@@ -34,6 +34,7 @@ from pathlib import Path
 import gdstk
 from ortools.sat.python import cp_model
 
+from .. import tech
 from .. import template as T
 from . import assemble, draw, fingers, layout, place, route
 from .netlist import POWER, Device, NetlistError, Subckt
@@ -216,7 +217,6 @@ def _renamed(devs: list[Device], ren: dict[str, str]) -> list[Device]:
 
 
 def part_spice(p: PartCell) -> str:
-    from .. import tech
     lines = [f".subckt {p.name} {' '.join(p.ports)} VGND VNB VPB VPWR"]
     for d in p.devices:
         model = tech.NFET if d.kind == "n" else tech.PFET
@@ -256,11 +256,22 @@ def route_part(sub: Subckt, layers: tuple[str, ...]):
             rt = route.solve(st, sub.ports, phases=(layers,), det_time=PART_ROUTE_TIME,
                              first_time=PART_ROUTE_TIME, want_access=PART_WANT_ACCESS)
             _joined(st.shapes + rt.shapes)
+            if not npc_clear(st.shapes + rt.shapes):
+                raise NetlistError("the npc band down to a gate contact below the gate line "
+                                   "covers a diffusion licon (licon.4a)")
             return pl, st, rt
         except NetlistError as e:
             last = e
     raise NetlistError(f"part {sub.name} ({len(sub.devices)} devices) does not route on "
                        f"{'+'.join(layers)}: {last}")
+
+
+def npc_clear(shapes) -> bool:
+    """draw.npc widens the full-width npc band down to the lowest poly licon; no diffusion
+    licon may lie under it (licon.4a, a KLayout rule Magic does not check: seen in a part
+    with a lone p finger contacted on row 3 beside n fingers hanging from the gate line)."""
+    y0 = min([T.NPC_Y0] + [r.y0 - tech.NPC_LICON_ENC for _, r in shapes if r.layer == "pcon"])
+    return not any(r.y1 > y0 and r.y0 < T.NPC_Y1 for _, r in shapes if r.layer == "dcon")
 
 
 def build_part(p: PartCell, root: Path, layers: tuple[str, ...]) -> None:
