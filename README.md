@@ -169,6 +169,16 @@ sit in one-row parts. Budgets are deterministic (partition 10, part placement 1,
 routing 2, track assignment 20); no result depends on the wall clock. Fragile: with part
 routing at 1 the flip-flop's parts came out so that no track assignment fit (net CLK named).
 
+The library's own sequential sources through the same path (measured once, not in the
+suite; their library layouts stay assembled from assembly.toml): `slewlab_dicelat_1` (32
+transistors, clocked-inverter writers) clusters into 53 sites (its hand assembly: 48), Magic
+and KLayout 0 between taps and in an array, LVS match, 128 s CPU (partition 11.4, parts
+92.3, wires 24.2); its first build showed 4 KLayout licon.4a errors (a part's npc band
+widened down to a gate contact on row 3 over n diffusion licons; Magic does not check it),
+now refused per part (`cluster.npc_clear`). `slewlab_dicedff_1` (58 transistors) stops at
+once: `53 gate columns need at least 81 sites as parts of 2 columns, wider than the 63
+sites that fit between two taps (29.08 um, latch-up)`.
+
 ## Labs and the grader
 
 `labs/<lab>/` holds the handout (`handout.md`), the grader configuration and bench
