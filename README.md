@@ -147,18 +147,19 @@ The benchmarks (`tests/cases/bench/`, `tests/test_bench_cluster.py`; Magic drc(f
 KLayout 0 between taps and in an abutment array, LVS match, every pin >= 2 access points;
 the latch built twice gives the same GDS bytes). CPU seconds of the generating process
 (CP-SAT runs one worker in it, so this is the time on one core), from the test file run on
-2 cores (`taskset -c 6,7 pytest -n 2 tests/test_bench_cluster.py`: 397 s for its 6 tests)
+2 cores (`taskset -c 6,7 pytest -n 2 tests/test_bench_cluster.py`: 359 s for its 8 tests)
 while the machine carried a load average of 17-21 on its 8 cores; the same latch build
-took 48.1 and 54.8 s CPU in that run, so read the figures as +-15 %:
+took 53.6 and 55.4 s CPU in that run (48.1 and 54.8 in an earlier one), so read the
+figures as +-15 %:
 
 | benchmark | transistors | parts in the row (distinct) | size | CPU s: partition / parts / wires / total | wall s | gaps |
 |---|---|---|---|---|---|---|
-| `fa28` mirror full adder | 28 | 7 (5), 11 wires | 21 sites, 9.66 um | 14.3 / 11.7 / 8.4 / 34.4 | 86 | partition 22.0 %; parts: placement optimal, routing <= 3.7 %; tracks optimal |
-| `dicelat16` DICE latch, clocked (nfet) input | 16 | 7 (4), 7 wires | 23 sites, 10.58 um | 0.9 / 31.9 / 22.0 / 54.8 | 71 | partition optimal; parts: placement optimal, routing <= 83.6 %; tracks 30.5 % |
-| `dff40` DICE master-slave flip-flop, transmission-gate access | 40 | 13 (11), 23 wires (11 nets split in two) | 49 sites, 22.54 um | 12.6 / 88.2 / 43.2 / 144.0 | 235 | partition 70.9 %; parts: placement optimal, routing <= 79.1 %; tracks 27.6 % |
+| `fa28` mirror full adder | 28 | 7 (5), 11 wires | 21 sites, 9.66 um | 14.3 / 11.2 / 5.7 / 31.2 | 68 | partition 22.0 %; parts: placement optimal, routing <= 3.7 %; tracks optimal |
+| `dicelat16` DICE latch, clocked (nfet) input | 16 | 7 (4), 7 wires | 23 sites, 10.58 um | 0.8 / 29.4 / 23.4 / 53.6 | 64 | partition optimal; parts: placement optimal, routing <= 83.6 %; tracks 30.5 % |
+| `dff40` DICE master-slave flip-flop, transmission-gate access | 40 | 13 (11), 23 wires (11 nets split in two) | 49 sites, 22.54 um | 10.9 / 78.1 / 46.2 / 135.2 | 197 | partition 70.9 %; parts: placement optimal, routing <= 79.1 %; tracks 27.6 % |
 
 "parts" includes the attempts that did not route (a paired part proven infeasible on li1
-before its split: 5.2 s in the latch, 7.3 s in the flip-flop); "wires" includes the way
+before its split: 6.1 s in the latch, 6.3 s in the flip-flop); "wires" includes the way
 that did not fit (the flip-flop's one trunk per net, before its split nets with pads
 along). Every part routed on li1 alone. The flat path on the same sources: the full adder
 16 sites but no routing within 648-1088 s, the latch no routing on 11-13 sites. The
