@@ -263,7 +263,7 @@ class _Model:
             m.Add(sum(inflow.get(key, [])) == used.get(key, 0) - sum(supply.get(key, [])))
 
     # -- pins ---------------------------------------------------------------------------
-    def access(self, n: _Net) -> None:
+    def access(self, n: _Net, want: int = WANT_ACCESS) -> None:
         """Crossings of the pin's li1 with a free landing for the block router's via."""
         g, m = self.g, self.m
         h = tech.LI_W // 2
@@ -291,9 +291,9 @@ class _Model:
         if len(n.acc) < MIN_ACCESS:
             raise NetlistError(f"pin {n.name}: its li1 can reach only {len(n.acc)} met1 x met2 crossings")
         m.Add(sum(x for _, x in n.acc) >= MIN_ACCESS)
-        b = m.NewIntVar(0, WANT_ACCESS, "")
-        m.AddMinEquality(b, [sum(x for _, x in n.acc), WANT_ACCESS])
-        self.bonus.append(b)
+        b = m.NewIntVar(0, want, "")
+        m.AddMinEquality(b, [sum(x for _, x in n.acc), want])
+        self.bonus.append((want, b))
 
     def hint(self, routes) -> None:
         """Start the solver from the negotiated routing (pathfind.py), when there is one."""
@@ -370,7 +370,7 @@ class _Model:
 
     def objective(self) -> None:
         self.m.Minimize(sum(c * v for c, v in self.cost)
-                        + ACCESS_BONUS * sum(WANT_ACCESS - b for b in self.bonus))
+                        + ACCESS_BONUS * sum(want - b for want, b in self.bonus))
 
 
 def pad_crowds(g: Grid, c: G.Contact, nets: dict) -> list:
@@ -543,7 +543,8 @@ def _setup(st: Static):
     return grid, gs, G.contacts(st, grid, gs, fixed)
 
 
-def _build(st: Static, grid: Grid, gs, cs, ports: list[str], layers: tuple[str, ...]) -> _Model:
+def _build(st: Static, grid: Grid, gs, cs, ports: list[str], layers: tuple[str, ...],
+           want_access: int = WANT_ACCESS) -> _Model:
     model = _Model(st, grid, cs, _nets(st, grid, gs, ports), layers)
     model.variables()
     model.spacing()
@@ -552,7 +553,7 @@ def _build(st: Static, grid: Grid, gs, cs, ports: list[str], layers: tuple[str, 
     for n in model.nets.values():
         model.connect(n)
         if n.pin:
-            model.access(n)
+            model.access(n, want_access)
     model.objective()
     return model
 
@@ -664,13 +665,14 @@ def _routed(model: _Model, gs, values, cost: float, bound: float, optimal: bool)
 
 
 def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PHASES,
-          det_time: float = DET_TIME, negotiated: bool = True) -> Routed:
+          det_time: float = DET_TIME, negotiated: bool = True, first_time: float = FIRST_TIME,
+          want_access: int = WANT_ACCESS) -> Routed:
     """Route with the layers of the first phase that succeeds (li1 alone first). With
     met1, from the negotiated start when there is one (negotiated=False: the solver
     alone, for a placement whose start was already sought)."""
     grid, gs, cs = _setup(st)
     for layers in phases:
-        model = _build(st, grid, gs, cs, ports, layers)
+        model = _build(st, grid, gs, cs, ports, layers, want_access)
         nets = model.nets
         if "m1" in layers and negotiated:
             values = _negotiated_start(model, st.width)
@@ -678,10 +680,10 @@ def solve(st: Static, ports: list[str], phases: tuple[tuple[str, ...], ...] = PH
                 return finish(Start(model, gs, values, values.ObjectiveValue()), det_time)
         # the solver alone first, briefly: it proves most infeasible cases in a moment
         # and routes the simple cells; the negotiated routing is its start otherwise
-        solver, status = _solve(model, FIRST_TIME)
+        solver, status = _solve(model, first_time)
         if status == cp_model.INFEASIBLE:
             continue
-        if status == cp_model.FEASIBLE:          # found, not proven: the full budget
+        if status == cp_model.FEASIBLE and det_time > first_time:   # not proven: the full budget
             solver, status = _solve(model, det_time)
         elif status != cp_model.OPTIMAL:
             routes = PathFinder(grid, cs, nets, layers, st.width).run()

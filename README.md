@@ -24,7 +24,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | template (height, site, rails, wells, tracks) | `src/slewlab/template.py`, `docs/template.md` |
 | SKY130 layers and rules used | `src/slewlab/tech.py` |
 | cell sources: hand schematic + Verilog model, one folder a cell | `cells/<cell>/<cell>.spice`, `.v`, `report.md` |
-| generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`); assembled cells (`assemble.py`), their taps when self-tapped (`selftap.py`) and met3 bridges (`bridge.py`) | `src/slewlab/generator/` |
+| generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`); assembled cells (`assemble.py`), their taps when self-tapped (`selftap.py`) and met3 bridges (`bridge.py`); cells of 16 devices and more that have no assembly.toml: clustered (`cluster.py`, below) | `src/slewlab/generator/` |
 | placement as users do it: between taps, abutment arrays, staggered rows (taps and fillers offset row to row), the grader's arrangements | `src/slewlab/generator/arrange.py` |
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
 | command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png`, `slewlab render CELL OUT.png [--kit KITCELL\|none]` (a built cell beside the kit's cell of the same function, PNG, never committed) |
@@ -142,6 +142,73 @@ mid-rail solution of its loops.
 | sequential Liberty (setup/hold, clock-to-Q, D-to-Q, min pulse width, pin energy, leakage) | `src/slewlab/views/{characterize_seq,liberty_seq,libcheck_seq}.py`, `slewlab liberty-seq [-j N]` -> `views/slewlab_seq__<corner>.lib` |
 | planted faults (cut storage node, swapped D/GATE), netlist and layout versions | `src/slewlab/seq/faults.py` |
 | grader checks of labs 5, 6 (array DRC, upset, capture + clock-to-Q) | `src/slewlab/labs/seq_checks.py`, reports `src/slewlab/labs/seq_report.py` |
+
+## Cells of 16 transistors and more: clustered generation (issue 7)
+
+One CP-SAT routing model of a whole 28-40 transistor cell does not finish (the mirror full
+adder flat: solver UNKNOWN after 648-1088 s), while a cell of two gate columns routes on li1
+in seconds. `build.generate` therefore sends every cell of `cluster.CLUSTER_MIN` (16)
+devices or more that is not assembled from an assembly.toml to `generator/cluster.py`; every
+smaller cell takes the flat path unchanged (no library cell's layout changes: the library's
+cells of 16 devices and more, voter_38, dff_1, dicelat_1, dicedff_1, are assembled or pending):
+
+1. partition (CP-SAT, one worker, 10 deterministic seconds): the gate columns into parts of
+   at most 2 columns in a row, fingers of one device together; least cost of nets leaving
+   their part (a wire each), parts spanned, and the most nets crossing one boundary (tracks);
+2. parts: each part a sub-circuit with the nets it shares as ports; parts equal up to net
+   names are generated once (place.py, route.py on li1 alone, small budgets, 8 crossings
+   wanted per pin so that wires land without drops). A part that li1 alone cannot route (an
+   n and a p row whose nets cross, as a transmission gate's two halves do) is split into its
+   n and its p devices, two one-row parts; only a one-row part that still fails gets met1;
+3. wires (assemble.py's CP-SAT track assignment, orientations chosen with it): one met1
+   trunk per net with the pin pads across it; if that does not fit, the nets of three or
+   more parts split in two wires that meet on the middle part's pin (a dogleg through its
+   li1), pads along, then across; last one trunk per net with pads along (`cluster.WAYS`).
+
+A cell that cannot fit fails with one line naming the constraint: more gate columns than
+fit between two taps as parts (`wide: 48 gate columns need at least 72 sites as parts of 2
+columns, wider than the 63 sites that fit between two taps (29.08 um, latch-up)`), more
+nets across one boundary than the 14 met1 tracks, a device folded into more columns than a
+part holds, a part that routes on no layer, or the net the track assignment could not place.
+Each cell's report (and build.json) lists every part with its placement and routing gap, the
+partition's gap and the track assignment's gap.
+
+The benchmarks (`tests/cases/bench/`, `tests/test_bench_cluster.py`; Magic drc(full) and
+KLayout 0 between taps and in an abutment array, LVS match, every pin >= 2 access points;
+the latch built twice gives the same GDS bytes). CPU seconds of the generating process
+(CP-SAT runs one worker in it, so this is the time on one core), from the test file run on
+2 cores (`taskset -c 6,7 pytest -n 2 tests/test_bench_cluster.py`: 359 s for its 8 tests)
+while the machine carried a load average of 17-21 on its 8 cores; the same latch build
+took 53.6 and 55.4 s CPU in that run (48.1 and 54.8 in an earlier one), so read the
+figures as +-15 %:
+
+| benchmark | transistors | parts in the row (distinct) | size | CPU s: partition / parts / wires / total | wall s | gaps |
+|---|---|---|---|---|---|---|
+| `fa28` mirror full adder | 28 | 7 (5), 11 wires | 21 sites, 9.66 um | 14.3 / 11.2 / 5.7 / 31.2 | 68 | partition 22.0 %; parts: placement optimal, routing <= 3.7 %; tracks optimal |
+| `dicelat16` DICE latch, clocked (nfet) input | 16 | 7 (4), 7 wires | 23 sites, 10.58 um | 0.8 / 29.4 / 23.4 / 53.6 | 64 | partition optimal; parts: placement optimal, routing <= 83.6 %; tracks 30.5 % |
+| `dff40` DICE master-slave flip-flop, transmission-gate access | 40 | 13 (11), 23 wires (11 nets split in two) | 49 sites, 22.54 um | 10.9 / 78.1 / 46.2 / 135.2 | 197 | partition 70.9 %; parts: placement optimal, routing <= 79.1 %; tracks 27.6 % |
+
+"parts" includes the attempts that did not route (a paired part proven infeasible on li1
+before its split: 6.1 s in the latch, 6.3 s in the flip-flop); "wires" includes the way
+that did not fit (the flip-flop's one trunk per net, before its split nets with pads
+along). Every part routed on li1 alone. The flat path on the same sources: the full adder
+16 sites but no routing within 648-1088 s, the latch no routing on 11-13 sites. The
+clustered cells are wider (each part boundary is a diffusion break and two edge margins)
+but each fits between two taps (63 sites); a transmission gate's n and p halves cannot
+share a column pair on li1 (their nets cross), which is why the flip-flop's access devices
+sit in one-row parts. Budgets are deterministic (partition 10, part placement 1, part
+routing 2, track assignment 20); no result depends on the wall clock. Fragile: with part
+routing at 1 the flip-flop's parts came out so that no track assignment fit (net CLK named).
+
+The library's own sequential sources through the same path (measured once, not in the
+suite; their library layouts stay assembled from assembly.toml): `slewlab_dicelat_1` (32
+transistors, clocked-inverter writers) clusters into 53 sites (its hand assembly: 48), Magic
+and KLayout 0 between taps and in an array, LVS match, 128 s CPU (partition 11.4, parts
+92.3, wires 24.2); its first build showed 4 KLayout licon.4a errors (a part's npc band
+widened down to a gate contact on row 3 over n diffusion licons; Magic does not check it),
+now refused per part (`cluster.npc_clear`). `slewlab_dicedff_1` (58 transistors) stops at
+once: `53 gate columns need at least 81 sites as parts of 2 columns, wider than the 63
+sites that fit between two taps (29.08 um, latch-up)`.
 
 ## Labs and the grader
 
