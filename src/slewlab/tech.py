@@ -48,6 +48,7 @@ POLY_EXT = 130          # poly.8: gate poly past diffusion
 DIFF_EXT = 250          # poly.7: diffusion past gate
 POLY_DIFF_S = 75        # poly.4
 CONT = 170              # licon.1 / mcon.1 square
+LICON_S = 170           # licon.2
 LICON_DIFF_ENC = 40     # licon.5a
 LICON_DIFF_ENC1 = 60    # licon.5c, one direction
 LICON_GATE_S = 55       # licon.11

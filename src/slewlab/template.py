@@ -70,6 +70,11 @@ HVTP_Y = NWELL_Y             # hvtp over the whole p half: every pfet is _hvt
 NPC_Y0 = GATE_Y - tech.CONT // 2 - tech.NPC_LICON_ENC       # 1785
 NPC_Y1 = GATE_Y + tech.CONT // 2 + tech.NPC_LICON_ENC       # 2155
 
+# A power contact at the cell's outermost contact position takes a second licon column
+# this far out when the end slack holds its diffusion (a source's resistance degenerates
+# the gate drive: a 1x inverter's tau and FO4 delay depend on it).
+SOURCE_STEP = tech.CONT + tech.LICON_S      # 340
+
 # Unit (1x) device widths: the textbook 2:1 p/n ratio.
 WN_UNIT = 540
 WP_UNIT = 1080

@@ -25,6 +25,7 @@ class DiffTerm:
     side: str                 # 'n' or 'p'
     ys: tuple[int, ...]       # licon centres
     strip: Rect               # li over the licons (to the rail for power)
+    outer: int | None = None  # a power contact's second licon column in the end slack
 
     @property
     def lo(self) -> int:
@@ -146,18 +147,35 @@ def li_x(x: int, pin: bool) -> tuple[int, int]:
     return x0, x1
 
 
-def _strip(net: str, x: int, side: str, ys: tuple[int, ...], pin: bool) -> Rect:
+def _strip(net: str, x: int, side: str, ys: tuple[int, ...], pin: bool, outer: int | None = None) -> Rect:
     y0, y1 = min(ys) - LI_PAST, max(ys) + LI_PAST
     if net == "VGND":
         y0 = 0
     elif net == "VPWR":
         y1 = T.HEIGHT
     x0, x1 = li_x(x, pin)
+    if outer is not None:   # one strip over both licon columns
+        x0, x1 = min(x0, outer - tech.LI_W // 2), max(x1, outer + tech.LI_W // 2)
     return Rect("li", x0, y0, x1, y1)
 
 
-def _diff_terms(pl: Placement, x0: int, ports: set[str], anchor: str) -> list[DiffTerm]:
+def _outer_column(net: str, x: int, xs: list[int], width: int) -> int | None:
+    """Second licon column of a power contact that is the cell's outermost contact, when
+    the end slack holds its diffusion (edge margin kept); the router has no grid column
+    there, so nothing else can come near it."""
+    if net not in POWER:
+        return None
+    room = T.SOURCE_STEP + END_CAP + T.EDGE["diff"]
+    if x == max(xs) and x + room <= width:
+        return x + T.SOURCE_STEP
+    if x == min(xs) and x - room >= 0:
+        return x - T.SOURCE_STEP
+    return None
+
+
+def _diff_terms(pl: Placement, x0: int, ports: set[str], anchor: str, width: int) -> list[DiffTerm]:
     points = _contact_points(pl, x0)
+    xs = [x for x, _ in points]
     gate_nets = {f.gate for c in pl.cols for f in (c.col.n, c.col.p) if f}
     count: dict[str, int] = {}
     for net, _ in points.values():
@@ -169,8 +187,21 @@ def _diff_terms(pl: Placement, x0: int, ports: set[str], anchor: str) -> list[Di
         if (net == "VGND" and side == "p") or (net == "VPWR" and side == "n"):
             raise NetlistError(f"{net} on a {side} diffusion is not supported by the template")
         ys = licon_ys(side, w, anchor)
-        terms.append(DiffTerm(net, x, side, ys, _strip(net, x, side, ys, net in ports and net not in POWER)))
+        outer = _outer_column(net, x, xs, width)
+        terms.append(DiffTerm(net, x, side, ys, _strip(net, x, side, ys, net in ports and net not in POWER, outer),
+                              outer))
     return terms
+
+
+def _widen_diffusion(shapes: list[tuple[str, Rect]], terms: list[DiffTerm]) -> list[tuple[str, Rect]]:
+    """Diffusion out to the second licon column of each outer power contact."""
+    out = []
+    for net, r in shapes:
+        for t in terms:
+            if t.outer is not None and r.layer == t.side + "diff" and r.x0 <= t.x <= r.x1:
+                r = Rect(r.layer, min(r.x0, t.outer - END_CAP), r.y0, max(r.x1, t.outer + END_CAP), r.y1)
+        out.append((net, r))
+    return out
 
 
 def _gate_lines(pl: Placement, x0: int, anchor: str) -> tuple[list[tuple[str, Rect]], list[GateTerm]]:
@@ -197,11 +228,12 @@ def realize(pl: Placement, x0: int, ports: list[str], anchor: str = "gate") -> S
     """Fixed geometry with the first gate at x0 (nm from the cell's left edge)."""
     sites = sites_for(pl.span)
     st = Static(sites * T.SITE_W, sites, [x0 + c.x for c in pl.cols], anchor=anchor)
-    st.shapes += _diffusion(pl, x0, anchor)
-    st.diff_terms = _diff_terms(pl, x0, set(ports), anchor)
+    st.diff_terms = _diff_terms(pl, x0, set(ports), anchor, st.width)
+    st.shapes += _widen_diffusion(_diffusion(pl, x0, anchor), st.diff_terms)
     for t in st.diff_terms:
         st.shapes.append((t.net, t.strip))
-        st.shapes += [(t.net, box("dcon", t.x, y, tech.CONT // 2)) for y in t.ys]
+        st.shapes += [(t.net, box("dcon", cx, y, tech.CONT // 2)) for y in t.ys
+                      for cx in (t.x, t.outer) if cx is not None]
     lines, st.gate_terms = _gate_lines(pl, x0, anchor)
     st.shapes += lines
     return st

@@ -80,6 +80,13 @@ class CellInfo:
     table: dict[tuple[int, ...], tuple[int, ...]]
     arcs: list[Arc]          # one per input (single output cells)
     netlist: Path | None = None
+    # the cell whose hand schematic gives the settle window: a kit cell has none here and
+    # borrows ours of the same function (views/compare.py)
+    schematic_of: str | None = None
+
+    @property
+    def schematic_name(self) -> str:
+        return self.schematic_of or self.name
 
 
 def cell_info(name: str) -> CellInfo:
@@ -175,12 +182,12 @@ def stage_depth(name: str) -> int:
     return max((depth(o, frozenset()) for o in outs), default=1) or 1
 
 
-def _half_period_ns(name: str, slew_ns: float, load_pf: float) -> float:
+def _half_period_ns(info: CellInfo, slew_ns: float, load_pf: float) -> float:
     """Generous time for one edge to settle (checked after each run): the ramp, 0.5 ns
     for every two stages (one for inverters and two-stage cells alike) and the load."""
     ramp = slew_ns / 0.6
-    base = STAGE_PAIR_NS * max(1, -(-stage_depth(name) // 2))
-    return ramp + base + 60.0 * load_pf / drive(name)
+    base = STAGE_PAIR_NS * max(1, -(-stage_depth(info.schematic_name) // 2))
+    return ramp + base + 60.0 * load_pf / drive(info.name)
 
 
 def _pwl_edges(vdd: float, ramp: float, half: float, ends: float) -> str:
@@ -226,7 +233,7 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
             raise SimError(f"point {k}: fo4_of must name an earlier point")
         a = arcs[pt.pin]
         ramp = pt.slew_ns / 0.6
-        half = _half_period_ns(info.name, pt.slew_ns, pt.load_pf)
+        half = _half_period_ns(info, pt.slew_ns, pt.load_pf)
         stop = T_START_NS + 2 * half
         for p in info.inputs:
             pwl = _pwl_edges(vdd, ramp, half, stop) if p == pt.pin else _pwl_const(a.others[p] * vdd, stop)
@@ -394,7 +401,7 @@ def simulate(info: CellInfo, corner: str, points: list[Point], workdir: Path,
             if abs(v["ve"] - target) > SETTLE * vdd:
                 raise SimError(f"{info.name} {corner} {pt.key}: output at {v['ve']:.3f} V at the end "
                                f"of the {in_dir} half period (not settled; see {workdir})")
-            half = _half_period_ns(info.name, pt.slew_ns, pt.load_pf) * 1e-9
+            half = _half_period_ns(info, pt.slew_ns, pt.load_pf) * 1e-9
             r.delay[o_dir] = (v["to"] - v["ti"]) * 1e9
             r.trans[o_dir] = abs(v["t8"] - v["t2"]) * 1e9
             # energy from VPWR over the window, minus in-state leakage, in pJ

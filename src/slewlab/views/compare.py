@@ -116,7 +116,7 @@ def run(jobs: int = os.cpu_count() or 2, build: Path = paths.BUILD, log=print):
         a = ch.cell_info(ours)
         a.netlist = magic.extract(ch.vcell.gds(ours, build), ours, wd / "extract", "rc")
         b = ch.CellInfo(kit, a.inputs, a.outputs, a.table, a.arcs,
-                        magic.extract(kgds, kit, wd / "extract", "rc"))
+                        magic.extract(kgds, kit, wd / "extract", "rc"), schematic_of=ours)
         return a, b
 
     with ThreadPoolExecutor(max(1, jobs)) as ex:
