@@ -34,7 +34,7 @@ def _gate(cell: str, wd: Path, prefix: str, inputs: list[str], noncontrolling: i
     return text, B.Gate(sub, header, inputs, "Y", noncontrolling)
 
 
-def _chains(lab: config.Lab, corner: str, text: str, gate: B.Gate, pin: str, key: str,
+def chains(lab: config.Lab, corner: str, text: str, gate: B.Gate, pin: str, key: str,
             fanouts: list[int]) -> B.Deck:
     bn = lab.bench
     d = B.Deck(corner, slew_ps=float(bn["slew_ps"]), width_ns=float(lab.report.get("width_ns", 2.0)),
@@ -93,7 +93,7 @@ def lab1(lab: config.Lab, wd: Path) -> dict:
     text, inv = _gate(inv_name, wd, "lib_", ["A"])
     decks = {}
     for c in rp["corners"]:
-        decks[f"chain_{c}"] = _chains(lab, c, text, inv, "A", "inv", fanouts)
+        decks[f"chain_{c}"] = chains(lab, c, text, inv, "A", "inv", fanouts)
         r = B.Deck(c, slew_ps=float(lab.bench["slew_ps"]), width_ns=float(rp["ring_width_ns"]),
                    tmax_ps=float(lab.bench["tmax_ps"]))
         r.add_cell(text)
@@ -186,7 +186,7 @@ def lab2(lab: config.Lab, wd: Path) -> dict:
     for c in rp["corners"]:
         for name, (_, text, g, pins) in gates.items():
             for pin in pins:
-                decks[f"{c}/{name}/{pin}"] = _chains(lab, c, text, g, pin, f"{name}_{pin}".lower(), fanouts)
+                decks[f"{c}/{name}/{pin}"] = chains(lab, c, text, g, pin, f"{name}_{pin}".lower(), fanouts)
         q = B.Deck(c, slew_ps=float(lab.bench["slew_ps"]), width_ns=float(rp.get("width_ns", 2.0)),
                    tmax_ps=float(lab.bench["tmax_ps"]))
         for name, (_, text, g, pins) in gates.items():

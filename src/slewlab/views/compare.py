@@ -34,6 +34,7 @@ from .. import paths
 from ..verify import magic
 from ..verify.tools import ToolError, pdk_path
 from . import characterize as ch
+from . import compare_lab1 as lab1
 from . import kitlib, liberty
 from .liberty import cell_area
 
@@ -104,8 +105,9 @@ def measure(info: ch.CellInfo, corner: str, area: float, workdir: Path, pin: str
 
 
 def run(jobs: int = os.cpu_count() or 2, build: Path = paths.BUILD, log=print):
-    """({corner: {our cell: (ours, kit)}}, {corner: {our cell: {input: (ours, kit)}}}) of
-    Measures; the second only for PER_INPUT functions (each input, others as its arc holds)."""
+    """({corner: {our cell: (ours, kit)}}, {corner: {our cell: {input: (ours, kit)}}},
+    {corner: {our inverter: (kit cell, lab-1 Fit ours, kit)}}): Measures, the second only
+    for PER_INPUT functions (each input, others as its arc holds); the third lab 1's bench."""
     wd = build / "compare"
     prs = pairs()
     kgds = kit_gds()
@@ -138,7 +140,25 @@ def run(jobs: int = os.cpu_count() or 2, build: Path = paths.BUILD, log=print):
             for c in ch.CORNERS}
     per_input = {c: {ours: {pin: (got[(ours, c, pin)], got[(kit, c, pin)]) for pin in _pins(a)}
                      for (ours, kit), (a, _) in zip(prs, infos) if len(_pins(a)) > 1} for c in ch.CORNERS}
-    return data, per_input
+    return data, per_input, run_lab1(infos, data, jobs, wd)
+
+
+def run_lab1(infos, data, jobs: int, wd: Path) -> dict:
+    """Lab 1's chain fit on every inverter pair, at every corner (compare_lab1.py)."""
+    invs = [(a, b) for a, b in infos if lab1.is_inverter(a.name)]
+    tasks = {(info.name, c): info for a, b in invs for info in (a, b) for c in ch.CORNERS}  # kit cells once
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        futs = {(n, c): ex.submit(lab1.tau_p, info.netlist, n, c, wd / "lab1") for (n, c), info in tasks.items()}
+        fits = {k: f.result() for k, f in futs.items()}
+    width = {info.name: lab1.gate_width(info.netlist, "A") for a, b in invs for info in (a, b)}
+    out = {}
+    for c in ch.CORNERS:
+        out[c] = {}
+        for a, b in invs:
+            o, k = data[c][a.name]
+            out[c][a.name] = (b.name, *(lab1.Fit(*fits[(info.name, c)], m.cin / width[info.name])
+                                        for info, m in ((a, o), (b, k))))
+    return out
 
 
 def _pins(info: ch.CellInfo) -> list[str]:
@@ -259,8 +279,9 @@ def report_inputs(per_input) -> str:
 
 def main(jobs: int, out: Path = DOC, build: Path = paths.BUILD) -> dict:
     t0 = time.perf_counter()
-    data, per_input = run(jobs, build, log=None)
-    text = report(data, kit_reference(data)) + "\n" + report_inputs(per_input)
+    data, per_input, fits = run(jobs, build, log=None)
+    text = (report(data, kit_reference(data)) + "\n" + "\n".join(lab1.table(fits)) + "\n"
+            + report_inputs(per_input))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(text)
