@@ -76,18 +76,24 @@ def _placements(sub: netlist.Subckt):
 def _x0_candidates(pl: place.Placement, ports: list[str], n: int = 3) -> list[int]:
     """First-gate positions in the site slack, best pin alignment with met2 first: every
     pin wants a few of its columns (contacts, and gate-contact positions) within reach
-    of a met2 track; the pin worst served counts most."""
+    of a met2 track; the pin worst served counts most. Among equals, the most outer power
+    contacts with their second licon column (layout._outer_column: drive), then the least
+    widening of pin li1 toward its tracks (li1 is capacitance: a 1x inverter's input pad
+    widened toward its output costs 0.7 % of tau), then the middle of the slack."""
     lo, hi = layout.x_range(pl)
     pins = [p for p in ports if p not in netlist.POWER]
     scored = []
     for x0 in range(lo, hi + 1, 5):
         st = layout.realize(pl, x0, ports)
         tracks = T.met2_tracks(st.width)
-        near = {}
+        near, widen = {}, 0
         for net, xs in _pin_columns(st, pins).items():
-            near[net] = sum(min(abs(x - t) for t in tracks) <= ACCESS_SLACK for x in xs)
+            off = [min(abs(x - t) for t in tracks) for x in xs]
+            near[net] = sum(d <= ACCESS_SLACK for d in off)
+            widen += sum(d for d in off if d <= ACCESS_SLACK)
         worst = min((min(v, 3) for v in near.values()), default=0)
-        scored.append((-worst, -sum(near.values()), abs(x0 - (lo + hi) // 2), x0))
+        outer = sum(t.outer is not None for t in st.diff_terms)
+        scored.append((-worst, -sum(near.values()), -outer, widen, abs(x0 - (lo + hi) // 2), x0))
     return [x0 for *_, x0 in sorted(scored)[:n]]
 
 
