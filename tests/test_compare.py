@@ -37,6 +37,12 @@ def test_committed_report_covers_every_pair():
     # the bench on the kit cell against the kit's own Liberty, at every corner it has one
     with_lib = [c for c in compare.ch.CORNERS if compare.kitlib.lib_file(c).exists()]
     assert text.count("| ratio bench/lib |") == len(with_lib) == n
+    # lab 1's bench (tau, p_inv, Cin/um) on every inverter pair at every corner
+    assert "## Lab 1's bench on the inverters" in text
+    for ours, kit in compare.pairs():
+        if compare.lab1.is_inverter(ours):
+            for corner in compare.ch.CORNERS:
+                assert f"| {corner} | {ours} | {kit} |" in text, (corner, ours)
 
 
 def test_kit_liberty_lookup_matches_its_grid():

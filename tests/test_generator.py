@@ -71,3 +71,42 @@ def test_cli_unknown_cell_exits_with_one_line():
     assert r.returncode == 2
     assert r.stderr.strip().count("\n") == 0 and "no cell source" in r.stderr
     assert "Traceback" not in r.stderr
+
+
+def _inv1_placement():
+    sub = netlist.parse(paths.CELLS / "slewlab_inv_1" / "slewlab_inv_1.spice")
+    return place.solve(fingers.columns(sub))
+
+
+def _licons(st: layout.Static, net: str) -> list:
+    return [r for n, r in st.shapes if n == net and r.layer == "dcon"]
+
+
+def test_outer_power_contact_takes_a_second_licon_column():
+    """inv_1 (3 sites, one gate): with its first gate at the left of the slack, VGND and
+    VPWR are the outermost contacts and each gets a second licon column (n 1 + 1, p 2 + 2
+    licons), inside the diffusion and the edge margin; at the right of the slack the
+    power contacts sit at the cell's edge and get none (1 n, 2 p licons)."""
+    pl = _inv1_placement()
+    lo, hi = layout.x_range(pl)
+    roomy = layout.realize(pl, lo, ["A", "Y", "VGND", "VPWR"])
+    assert {t.net: t.outer is not None for t in roomy.diff_terms if t.net in ("VGND", "VPWR")} == \
+        {"VGND": True, "VPWR": True}
+    assert len(_licons(roomy, "VGND")) == 2 and len(_licons(roomy, "VPWR")) == 4
+    diff = [r for n, r in roomy.shapes if r.layer.endswith("diff")]
+    for lic in _licons(roomy, "VGND") + _licons(roomy, "VPWR"):
+        assert any(d.contains(lic.x0 - 40, lic.y0 - 40, lic.x1 + 40, lic.y1 + 40) for d in diff)
+    assert all(T.EDGE["diff"] <= d.x0 and d.x1 <= roomy.width - T.EDGE["diff"] for d in diff)
+    tight = layout.realize(pl, hi, ["A", "Y", "VGND", "VPWR"])   # damaged: no slack outside
+    assert all(t.outer is None for t in tight.diff_terms)
+    assert len(_licons(tight, "VGND")) == 1 and len(_licons(tight, "VPWR")) == 2
+
+
+def test_signal_contacts_get_no_outer_column():
+    """Only power contacts: a second drain column would add output capacitance."""
+    pl = _inv1_placement()
+    lo, _ = layout.x_range(pl)
+    st = layout.realize(pl, lo, ["A", "Y", "VGND", "VPWR"])
+    assert [t.outer for t in st.diff_terms if t.net == "Y"] == [None, None]
+    assert layout._outer_column("Y", 1110, [270, 1110], 1840) is None
+    assert layout._outer_column("VGND", 1110, [270, 1110], 1840) == 1110 + T.SOURCE_STEP

@@ -67,12 +67,15 @@ def table(rows: dict[str, dict[str, tuple[str, Fit, Fit]]]) -> list[str]:
     L = ["## Lab 1's bench on the inverters", "",
          "Fanout chains of each inverter driving h copies of itself (lab 1's bench, "
          "`labs/lab1_inverter/lab.toml`), fitted d = tau (h + p_inv); ours and the kit's each "
-         "on its own R+C extraction. Cin/um: the table's Cin over the total gate width on A.", "",
-         "| corner | cell | kit cell | tau ps ours/kit | p_inv ours/kit | Cin/um fF ours/kit |",
-         "|---|---|---|---|---|---|"]
+         "on its own R+C extraction. p_inv tau: the parasitic delay in ps (p_inv alone is "
+         "relative to each cell's own tau). Cin/um: the table's Cin over the total gate width on A.", "",
+         "| corner | cell | kit cell | tau ps ours/kit | p_inv ours/kit | p_inv tau ps ours/kit | "
+         "Cin/um fF ours/kit |",
+         "|---|---|---|---|---|---|---|"]
     for c, cells in rows.items():
         for ours, (kit, o, k) in cells.items():
             L.append(f"| {c} | {ours} | {kit} | {o.tau:.2f} / {k.tau:.2f} | {o.p_inv:.3f} / {k.p_inv:.3f} | "
+                     f"{o.tau * o.p_inv:.1f} / {k.tau * k.p_inv:.1f} | "
                      f"{o.cin_per_um:.3f} / {k.cin_per_um:.3f} |")
     L.append("")
     return L
