@@ -34,7 +34,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | sequential cells: found from their Verilog model; characterised by `slewlab.views.characterize_seq` when present, else skipped with a message (left out of the Liberty files) | `src/slewlab/views/sequential.py` |
 | library views: Verilog models (Yosys, Icarus), the hand schematics as one SPICE library, the library GDS (build/, never committed) | `views/slewlab.v`, `views/slewlab.spice`, `build/slewlab.gds`, `src/slewlab/views/{library,viewcheck}.py` |
 | every view in one command | `slewlab views [-j N] [--only verilog,spice,gds,lef,liberty]` / `make views` |
-| comparison with sky130_fd_sc_hd (same benches, kit cell extracted at run time into `build/`) | `docs/compare_kit.md`, `src/slewlab/views/compare.py`, `slewlab compare [-j N]` |
+| comparison with sky130_fd_sc_hd (same benches, kit cell extracted at run time into `build/`; lab 1's tau, p_inv and Cin per um of gate width on every inverter pair) | `docs/compare_kit.md`, `src/slewlab/views/{compare,compare_lab1}.py`, `slewlab compare [-j N]` |
 | routability by OpenROAD: pin access per pin (all orientations), dense block routed, ours and the kit's | `docs/routability.md`, `src/slewlab/verify/{routability,pin_access,placed_design,route_run}.py`, `slewlab pin-access [--lib kit] [--lef F]`, `slewlab routability [--lib ours\|kit\|both] [--report] [--png OUT]` |
 
 ## The cells

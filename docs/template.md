@@ -49,6 +49,17 @@ the cell as in the block (cells sit on whole sites).
   met2 pitch: pins are placed on met2 by li1 (below).
 - A diffusion break puts contacts 0.52 apart (0.125 + difftap.3 0.27 + 0.125); the first
   contact sits 0.26 from the cell edge, so any two cells keep difftap.3 across the joint.
+- **Outer power contacts:** a VGND or VPWR contact that is the cell's outermost contact
+  takes a second licon column 0.34 further out (`SOURCE_STEP`: licon 0.17 + licon.2 0.17)
+  when the site slack holds its diffusion (0.125 past the licon, 0.135 from the edge), one
+  li1 strip over both columns. Source resistance degenerates the gate drive: on inv_1 it
+  halves VPWR's and VGND's extracted resistance (551 -> 272 and 326 -> 175 ohm) and takes
+  lab 1's tau from 26.8 to 25.6 ps and the FO4 delay from 98.9 to 95.1 ps (tt). The router
+  has no grid column there, so nothing else comes near it. Signal contacts never get one
+  (drain capacitance).
+- The first gate's position in the site slack: best pin alignment with met2 first, then
+  the most outer power columns, then the least widening of pin li1 toward its tracks
+  (li1 is capacitance), then the middle of the slack.
 - Every layer keeps half its spacing rule from the left and right edges (li1 0.085, poly
   0.105, met1 0.07, diffusion 0.135): cells abut in any order and orientation.
 - Diffusion licons step 0.34 away from the channel, starting at 1.45 (n) and 2.63 (p), so
