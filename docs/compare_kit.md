@@ -18,23 +18,23 @@ ratios compare like with like (the same bench on both cells).
 | cell | kit cell | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|
 | slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.39 / 2.14 | 137 / 140 | 97.2 / 103 | 25.2 / 22.1 | 0.00928 / 0.00923 |
-| slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.65 / 14.2 | 136 / 129 | 43.6 / 57.7 | 150 / 205 | 0.0368 / 0.103 |
+| slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.65 / 14.2 | 136 / 129 | 43.7 / 57.7 | 150 / 205 | 0.0368 / 0.103 |
 | slewlab_buf_2 | sky130_fd_sc_hd__buf_2 | 10 / 5 | 2.65 / 1.87 | 128 / 132 | 62.1 / 50.8 | 32.2 / 26.3 | 0.0139 / 0.0139 |
-| slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.4 / 2.48 | 138 / 137 | 42.4 / 45.2 | 40 / 42.5 | 0.0138 / 0.0235 |
+| slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.4 / 2.48 | 138 / 137 | 42.4 / 45.2 | 40 / 42.5 | 0.0137 / 0.0235 |
 | slewlab_buf_8 | sky130_fd_sc_hd__buf_8 | 15 / 15 | 4.42 / 7.18 | 135 / 128 | 42.4 / 53.8 | 78.9 / 103 | 0.0183 / 0.0517 |
-| slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 7.51 / 3.75 | 2.53 / 2.61 | 98.9 / 96.2 | 99.4 / 96.3 | 19.7 / 20.6 | 0.00464 / 0.0047 |
-| slewlab_inv_16 | sky130_fd_sc_hd__inv_16 | 17.5 / 20 | 34.7 / 40.6 | 96.1 / 101 | 84.7 / 110 | 265 / 310 | 0.0277 / 0.0751 |
-| slewlab_inv_2 | sky130_fd_sc_hd__inv_2 | 7.51 / 3.75 | 4.76 / 5 | 93.3 / 91.7 | 92.2 / 90.2 | 36.1 / 38.3 | 0.00927 / 0.00939 |
-| slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 70.5 / 40.6 | 116 / 101 | 92.6 / 110 | 539 / 310 | 0.054 / 0.0751 |
-| slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 8.86 / 10.3 | 87.2 / 99.1 | 81.8 / 101 | 67.4 / 79.1 | 0.00911 / 0.0187 |
-| slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.5 / 20.5 | 91.4 / 99.1 | 84.4 / 101 | 135 / 158 | 0.0138 / 0.0375 |
+| slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 7.51 / 3.75 | 2.52 / 2.61 | 94.6 / 96.2 | 93.9 / 96.3 | 19.6 / 20.6 | 0.00464 / 0.0047 |
+| slewlab_inv_16 | sky130_fd_sc_hd__inv_16 | 17.5 / 20 | 34.7 / 40.6 | 96.1 / 101 | 84.7 / 110 | 265 / 310 | 0.0277 / 0.0752 |
+| slewlab_inv_2 | sky130_fd_sc_hd__inv_2 | 7.51 / 3.75 | 4.76 / 5 | 93.3 / 91.7 | 92.2 / 90.2 | 36.1 / 38.3 | 0.00928 / 0.00939 |
+| slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 69.1 / 40.6 | 116 / 101 | 91 / 110 | 526 / 310 | 0.0553 / 0.0752 |
+| slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 8.86 / 10.3 | 87.2 / 99.1 | 81.8 / 101 | 67.4 / 79.1 | 0.0091 / 0.0188 |
+| slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.5 / 20.5 | 91.4 / 99.1 | 84.4 / 101 | 135 / 158 | 0.0138 / 0.0376 |
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.65 / 3.31 | 292 / 328 | 213 / 153 | 50.1 / 35.1 | 0.0163 / 0.0227 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.67 / 3.7 | 273 / 297 | 143 / 106 | 62.9 / 44 | 0.0209 / 0.0258 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.67 / 3.7 | 273 / 297 | 143 / 106 | 62.9 / 44 | 0.0209 / 0.0257 |
 | slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.48 / 2.72 | 119 / 118 | 127 / 125 | 27.9 / 22.4 | 0.0069 / 0.00678 |
-| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.61 / 5.19 | 120 / 117 | 128 / 126 | 54.5 / 42 | 0.0136 / 0.0136 |
+| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.61 / 5.19 | 120 / 117 | 128 / 126 | 54.5 / 42 | 0.0135 / 0.0136 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.82 / 2.7 | 137 / 163 | 148 / 175 | 30.8 / 23.6 | 0.00639 / 0.00671 |
 | slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.91 / 4.9 | 146 / 161 | 161 / 170 | 62.3 / 43.5 | 0.0128 / 0.0134 |
-| ratio ours/kit | | 1.56 | 1.12 | 0.97 | 0.96 | 1.09 | 0.69 |
+| ratio ours/kit | | 1.56 | 1.12 | 0.97 | 0.95 | 1.09 | 0.69 |
 
 The bench on the kit cell against the kit's own `sky130_fd_sc_hd__tt_025C_1v80.lib` (same slew, the FO4
 load measured on the kit cell; table lookup):
@@ -65,23 +65,23 @@ load measured on the kit cell; table lookup):
 | cell | kit cell | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|
 | slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.34 / 2.1 | 189 / 197 | 134 / 145 | 20 / 17.5 | 0.013 / 0.0119 |
-| slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.46 / 13.9 | 181 / 175 | 57.4 / 76.8 | 119 / 162 | 0.069 / 0.131 |
+| slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.45 / 13.9 | 181 / 175 | 57.5 / 76.8 | 119 / 162 | 0.069 / 0.131 |
 | slewlab_buf_2 | sky130_fd_sc_hd__buf_2 | 10 / 5 | 2.61 / 1.83 | 178 / 191 | 85.2 / 70.7 | 25.5 / 20.7 | 0.016 / 0.0169 |
-| slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.35 / 2.43 | 191 / 192 | 57.9 / 62.1 | 31.6 / 33.6 | 0.0189 / 0.0316 |
+| slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.35 / 2.43 | 191 / 192 | 57.9 / 62.1 | 31.6 / 33.6 | 0.0189 / 0.0315 |
 | slewlab_buf_8 | sky130_fd_sc_hd__buf_8 | 15 / 15 | 4.33 / 7.03 | 182 / 176 | 56.8 / 72.8 | 62.4 / 81.2 | 0.0417 / 0.0673 |
-| slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 7.51 / 3.75 | 2.48 / 2.56 | 132 / 128 | 137 / 133 | 15.5 / 16.2 | 0.00651 / 0.00773 |
+| slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 7.51 / 3.75 | 2.47 / 2.56 | 127 / 128 | 131 / 133 | 15.4 / 16.2 | 0.00651 / 0.00773 |
 | slewlab_inv_16 | sky130_fd_sc_hd__inv_16 | 17.5 / 20 | 33.9 / 39.7 | 120 / 132 | 111 / 145 | 207 / 243 | 0.0566 / 0.0953 |
 | slewlab_inv_2 | sky130_fd_sc_hd__inv_2 | 7.51 / 3.75 | 4.67 / 4.9 | 123 / 121 | 126 / 124 | 28.3 / 30 | 0.00951 / 0.0119 |
-| slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 69 / 39.7 | 141 / 132 | 120 / 145 | 421 / 243 | 0.112 / 0.0953 |
+| slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 67.5 / 39.7 | 141 / 132 | 117 / 145 | 412 / 243 | 0.113 / 0.0953 |
 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 8.66 / 10.1 | 112 / 131 | 109 / 136 | 52.8 / 61.9 | 0.0124 / 0.0238 |
 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.1 / 20.1 | 115 / 131 | 111 / 137 | 106 / 124 | 0.0324 / 0.0476 |
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.56 / 3.21 | 422 / 525 | 293 / 217 | 38.5 / 26.8 | 0.0191 / 0.0234 |
 | slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.57 / 3.61 | 401 / 463 | 197 / 150 | 49.4 / 34 | 0.0221 / 0.0275 |
-| slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.4 / 2.66 | 162 / 165 | 176 / 181 | 22 / 17.6 | 0.0101 / 0.00922 |
-| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.46 / 5.09 | 161 / 162 | 176 / 178 | 42.7 / 33 | 0.0182 / 0.0173 |
+| slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.4 / 2.66 | 162 / 165 | 176 / 181 | 22 / 17.6 | 0.0101 / 0.00921 |
+| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.46 / 5.09 | 161 / 162 | 176 / 178 | 42.7 / 33 | 0.0181 / 0.0173 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.75 / 2.65 | 188 / 228 | 207 / 247 | 24.2 / 18 | 0.0103 / 0.00963 |
 | slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.77 / 4.8 | 198 / 221 | 222 / 236 | 48.6 / 33.2 | 0.0164 / 0.0172 |
-| ratio ours/kit | | 1.56 | 1.12 | 0.94 | 0.94 | 1.10 | 0.81 |
+| ratio ours/kit | | 1.56 | 1.12 | 0.94 | 0.94 | 1.09 | 0.81 |
 
 The bench on the kit cell against the kit's own `sky130_fd_sc_hd__ss_100C_1v60.lib` (same slew, the FO4
 load measured on the kit cell; table lookup):
@@ -112,23 +112,23 @@ load measured on the kit cell; table lookup):
 | cell | kit cell | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|
 | slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.42 / 2.18 | 111 / 111 | 81.5 / 84.1 | 29.3 / 25.9 | 0.0168 / 0.016 |
-| slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.8 / 14.5 | 116 / 106 | 38.4 / 49.8 | 177 / 240 | 0.0492 / 0.188 |
+| slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.8 / 14.5 | 116 / 106 | 38.5 / 49.8 | 177 / 240 | 0.0492 / 0.188 |
 | slewlab_buf_2 | sky130_fd_sc_hd__buf_2 | 10 / 5 | 2.69 / 1.91 | 103 / 101 | 52.4 / 42.3 | 37.6 / 30.8 | 0.0253 / 0.0245 |
-| slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.44 / 2.52 | 112 / 111 | 36.2 / 38.5 | 46.9 / 49.6 | 0.0223 / 0.0427 |
-| slewlab_buf_8 | sky130_fd_sc_hd__buf_8 | 15 / 15 | 4.5 / 7.3 | 113 / 104 | 37 / 45.8 | 92.4 / 120 | 0.0245 / 0.0938 |
-| slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 7.51 / 3.75 | 2.56 / 2.65 | 82.6 / 81.6 | 83.6 / 82.6 | 23.2 / 24.3 | 0.00842 / 0.00853 |
+| slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.44 / 2.52 | 112 / 111 | 36.2 / 38.5 | 46.9 / 49.6 | 0.0222 / 0.0427 |
+| slewlab_buf_8 | sky130_fd_sc_hd__buf_8 | 15 / 15 | 4.5 / 7.3 | 113 / 104 | 36.9 / 45.8 | 92.4 / 120 | 0.0245 / 0.0938 |
+| slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 7.51 / 3.75 | 2.56 / 2.65 | 78.9 / 81.6 | 79 / 82.6 | 23.1 / 24.3 | 0.00842 / 0.00853 |
 | slewlab_inv_16 | sky130_fd_sc_hd__inv_16 | 17.5 / 20 | 35.3 / 41.2 | 86.3 / 87.2 | 75 / 96.2 | 313 / 366 | 0.0354 / 0.136 |
 | slewlab_inv_2 | sky130_fd_sc_hd__inv_2 | 7.51 / 3.75 | 4.83 / 5.08 | 78.5 / 78.2 | 78.3 / 78 | 42.6 / 45.1 | 0.0168 / 0.0171 |
-| slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 71.7 / 41.2 | 105 / 87.2 | 82.6 / 96.2 | 637 / 366 | 0.0691 / 0.136 |
+| slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 70.3 / 41.2 | 106 / 87.2 | 81.3 / 96.2 | 623 / 366 | 0.0706 / 0.136 |
 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 9.01 / 10.5 | 76.4 / 84.4 | 71.5 / 87 | 79.6 / 93.3 | 0.0138 / 0.0341 |
 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.7 / 20.8 | 81.4 / 84.4 | 74.8 / 87.1 | 159 / 187 | 0.0176 / 0.0682 |
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.72 / 3.38 | 230 / 239 | 179 / 127 | 58.9 / 41.5 | 0.0264 / 0.0346 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.73 / 3.76 | 211 / 215 | 119 / 85.6 | 73.9 / 52 | 0.0348 / 0.041 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.73 / 3.76 | 211 / 215 | 119 / 85.6 | 73.9 / 52 | 0.0349 / 0.041 |
 | slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.54 / 2.76 | 100 / 95.8 | 107 / 101 | 32.9 / 26.3 | 0.0109 / 0.0109 |
-| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.73 / 5.27 | 101 / 96.6 | 109 / 103 | 64.3 / 49.4 | 0.0215 / 0.0219 |
+| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.73 / 5.27 | 101 / 96.6 | 109 / 103 | 64.3 / 49.4 | 0.0214 / 0.0219 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.87 / 2.74 | 113 / 132 | 122 / 143 | 36.2 / 27.7 | 0.00918 / 0.0109 |
 | slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 8 / 4.98 | 121 / 131 | 135 / 141 | 73.4 / 51.3 | 0.0184 / 0.0217 |
-| ratio ours/kit | | 1.56 | 1.12 | 1.00 | 0.97 | 1.09 | 0.61 |
+| ratio ours/kit | | 1.56 | 1.11 | 1.00 | 0.97 | 1.09 | 0.61 |
 
 The bench on the kit cell against the kit's own `sky130_fd_sc_hd__ff_n40C_1v95.lib` (same slew, the FO4
 load measured on the kit cell; table lookup):
@@ -154,6 +154,31 @@ load measured on the kit cell; table lookup):
 | sky130_fd_sc_hd__nor2_2 | 19.9 | 131 / 104 | 141 / 106 |
 | ratio bench/lib | | 1.23 | 1.30 |
 
+## Lab 1's bench on the inverters
+
+Fanout chains of each inverter driving h copies of itself (lab 1's bench, `labs/lab1_inverter/lab.toml`), fitted d = tau (h + p_inv); ours and the kit's each on its own R+C extraction. p_inv tau: the parasitic delay in ps (p_inv alone is relative to each cell's own tau). Cin/um: the table's Cin over the total gate width on A.
+
+| corner | cell | kit cell | tau ps ours/kit | p_inv ours/kit | p_inv tau ps ours/kit | Cin/um fF ours/kit |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 25.41 / 25.11 | 0.741 / 0.812 | 18.8 / 20.4 | 1.555 / 1.581 |
+| tt_025C_1v80 | slewlab_inv_16 | sky130_fd_sc_hd__inv_16 | 22.20 / 30.03 | 1.050 / 0.558 | 23.3 / 16.7 | 1.337 / 1.536 |
+| tt_025C_1v80 | slewlab_inv_2 | sky130_fd_sc_hd__inv_2 | 25.75 / 24.38 | 0.611 / 0.662 | 15.7 / 16.1 | 1.469 / 1.516 |
+| tt_025C_1v80 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 21.45 / 30.03 | 1.870 / 0.558 | 40.1 / 16.7 | 1.332 / 1.536 |
+| tt_025C_1v80 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 22.53 / 27.40 | 0.692 / 0.634 | 15.6 / 17.4 | 1.367 / 1.561 |
+| tt_025C_1v80 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 22.54 / 27.48 | 0.861 / 0.636 | 19.4 / 17.5 | 1.347 / 1.555 |
+| ss_100C_1v60 | slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 37.18 / 36.59 | 0.790 / 0.867 | 29.4 / 31.7 | 1.526 / 1.550 |
+| ss_100C_1v60 | slewlab_inv_16 | sky130_fd_sc_hd__inv_16 | 31.01 / 42.18 | 0.974 / 0.607 | 30.2 / 25.6 | 1.308 / 1.505 |
+| ss_100C_1v60 | slewlab_inv_2 | sky130_fd_sc_hd__inv_2 | 37.09 / 35.47 | 0.639 / 0.690 | 23.7 / 24.5 | 1.440 / 1.485 |
+| ss_100C_1v60 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 30.40 / 42.18 | 1.567 / 0.607 | 47.6 / 25.6 | 1.303 / 1.505 |
+| ss_100C_1v60 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 31.73 / 39.11 | 0.711 / 0.677 | 22.6 / 26.5 | 1.337 / 1.529 |
+| ss_100C_1v60 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 31.21 / 39.17 | 0.867 / 0.691 | 27.0 / 27.1 | 1.317 / 1.523 |
+| ff_n40C_1v95 | slewlab_inv_1 | sky130_fd_sc_hd__inv_1 | 19.88 / 19.90 | 0.689 / 0.757 | 13.7 / 15.1 | 1.577 / 1.606 |
+| ff_n40C_1v95 | slewlab_inv_16 | sky130_fd_sc_hd__inv_16 | 18.62 / 23.98 | 1.069 / 0.532 | 19.9 / 12.8 | 1.360 / 1.561 |
+| ff_n40C_1v95 | slewlab_inv_2 | sky130_fd_sc_hd__inv_2 | 20.31 / 19.40 | 0.571 / 0.620 | 11.6 / 12.0 | 1.491 / 1.541 |
+| ff_n40C_1v95 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 17.73 / 23.98 | 2.052 / 0.532 | 36.4 / 12.8 | 1.355 / 1.561 |
+| ff_n40C_1v95 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 18.56 / 21.87 | 0.660 / 0.592 | 12.3 / 12.9 | 1.390 / 1.585 |
+| ff_n40C_1v95 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 18.90 / 21.94 | 0.852 / 0.588 | 16.1 / 12.9 | 1.369 / 1.579 |
+
 ## tt_025C_1v80, every input
 
 The same bench on each input, the other inputs held so that it decides (the first sensitising vector of the truth table).
@@ -163,9 +188,9 @@ The same bench on each input, the other inputs held so that it decides (the firs
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.65 / 3.31 | 292 / 328 | 213 / 153 | 50.1 / 35.1 | 0.0163 / 0.0227 |
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.56 / 3.19 | 300 / 320 | 210 / 150 | 50.7 / 33.6 | 0.0163 / 0.0227 |
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.01 / 3.99 | 218 / 364 | 131 / 172 | 32.9 / 39.3 | 0.0163 / 0.0227 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.67 / 3.7 | 273 / 297 | 143 / 106 | 62.9 / 44 | 0.0209 / 0.0258 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.74 / 3.74 | 271 / 287 | 128 / 108 | 57.8 / 43.1 | 0.0209 / 0.0258 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.08 / 4.43 | 212 / 313 | 87.8 / 116 | 39.1 / 47.9 | 0.0209 / 0.0258 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.67 / 3.7 | 273 / 297 | 143 / 106 | 62.9 / 44 | 0.0209 / 0.0257 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.74 / 3.74 | 271 / 287 | 128 / 108 | 57.8 / 43.1 | 0.0209 / 0.0257 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.08 / 4.43 | 212 / 313 | 87.8 / 116 | 39.1 / 47.9 | 0.0209 / 0.0257 |
 
 ## ss_100C_1v60, every input
 
@@ -189,6 +214,6 @@ The same bench on each input, the other inputs held so that it decides (the firs
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.72 / 3.38 | 230 / 239 | 179 / 127 | 58.9 / 41.5 | 0.0264 / 0.0346 |
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.62 / 3.27 | 236 / 233 | 176 / 124 | 59.5 / 39.7 | 0.0264 / 0.0346 |
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.04 / 4.07 | 169 / 265 | 109 / 144 | 38.6 / 46.2 | 0.0264 / 0.0346 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.73 / 3.76 | 211 / 215 | 119 / 85.6 | 73.9 / 52 | 0.0348 / 0.041 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.8 / 3.81 | 209 / 208 | 107 / 87.1 | 67.9 / 50.9 | 0.0348 / 0.041 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.11 / 4.5 | 161 / 226 | 72.2 / 95.1 | 45.8 / 56.4 | 0.0348 / 0.041 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.73 / 3.76 | 211 / 215 | 119 / 85.6 | 73.9 / 52 | 0.0349 / 0.041 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.8 / 3.81 | 209 / 208 | 107 / 87.1 | 67.9 / 50.9 | 0.0349 / 0.041 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.11 / 4.5 | 161 / 226 | 72.2 / 95.1 | 45.8 / 56.4 | 0.0349 / 0.041 |
