@@ -7,6 +7,7 @@ import gdstk
 import pytest
 
 from slewlab import paths
+from slewlab import tech
 from slewlab import template as T
 from slewlab.generator import build, fingers, layout, netlist, place
 
@@ -84,19 +85,24 @@ def _licons(st: layout.Static, net: str) -> list:
 
 def test_outer_power_contact_takes_a_second_licon_column():
     """inv_1 (3 sites, one gate): with its first gate at the left of the slack, VGND and
-    VPWR are the outermost contacts and each gets a second licon column (n 1 + 1, p 2 + 2
-    licons), inside the diffusion and the edge margin; at the right of the slack the
-    power contacts sit at the cell's edge and get none (1 n, 2 p licons)."""
+    VPWR are the outermost contacts and each gets a second licon column over the side's
+    whole height (n 1 + 4, p 2 + 8 licons), inside the diffusion and the edge margin and
+    under the strip; at the right of the slack the power contacts sit at the cell's edge
+    and get none (1 n, 2 p licons)."""
     pl = _inv1_placement()
     lo, hi = layout.x_range(pl)
     roomy = layout.realize(pl, lo, ["A", "Y", "VGND", "VPWR"])
     assert {t.net: t.outer is not None for t in roomy.diff_terms if t.net in ("VGND", "VPWR")} == \
         {"VGND": True, "VPWR": True}
-    assert len(_licons(roomy, "VGND")) == 2 and len(_licons(roomy, "VPWR")) == 4
+    assert len(_licons(roomy, "VGND")) == 5 and len(_licons(roomy, "VPWR")) == 10
     diff = [r for n, r in roomy.shapes if r.layer.endswith("diff")]
-    for lic in _licons(roomy, "VGND") + _licons(roomy, "VPWR"):
-        assert any(d.contains(lic.x0 - 40, lic.y0 - 40, lic.x1 + 40, lic.y1 + 40) for d in diff)
+    strips = {t.net: t.strip for t in roomy.diff_terms}
+    for net in ("VGND", "VPWR"):
+        for lic in _licons(roomy, net):
+            assert any(d.contains(lic.x0 - 40, lic.y0 - 40, lic.x1 + 40, lic.y1 + 40) for d in diff)
+            assert strips[net].contains(lic.x0, lic.y0, lic.x1, lic.y1)
     assert all(T.EDGE["diff"] <= d.x0 and d.x1 <= roomy.width - T.EDGE["diff"] for d in diff)
+    assert all(T.ND0_MIN <= d.y0 and d.y1 <= T.PD1_MAX for d in diff)
     tight = layout.realize(pl, hi, ["A", "Y", "VGND", "VPWR"])   # damaged: no slack outside
     assert all(t.outer is None for t in tight.diff_terms)
     assert len(_licons(tight, "VGND")) == 1 and len(_licons(tight, "VPWR")) == 2
@@ -110,3 +116,38 @@ def test_signal_contacts_get_no_outer_column():
     assert [t.outer for t in st.diff_terms if t.net == "Y"] == [None, None]
     assert layout._outer_column("Y", 1110, [270, 1110], 1840) is None
     assert layout._outer_column("VGND", 1110, [270, 1110], 1840) == 1110 + T.SOURCE_STEP
+
+
+def _routed_inv1():
+    sub = netlist.parse(paths.CELLS / "slewlab_inv_1" / "slewlab_inv_1.spice")
+    pl, st, rt = build._route(sub)
+    return st, rt
+
+
+def test_output_strip_fills_its_finger_when_routed_through_the_channel():
+    """inv_1's Y goes straight from its n drain to its p drain: the p strip takes 3 licons
+    (2 on the template's steps) from the finger's channel end; n (0.54 um) stays at 1."""
+    from slewlab.generator import fill_contacts
+    st, rt = _routed_inv1()
+    before = {(t.net, t.side): len(t.ys) for t in st.diff_terms}
+    after = {(t.net, t.side): t for t in fill_contacts.fill(st, rt.shapes).diff_terms}
+    assert before[("Y", "p")] == 2 and len(after[("Y", "p")].ys) == 3
+    assert len(after[("Y", "n")].ys) == before[("Y", "n")] == 1
+    t = after[("Y", "p")]
+    assert min(t.ys) - tech.CONT // 2 - tech.LICON_DIFF_ENC1 == T.PD0   # licon.5c at the finger's end
+
+
+def test_no_fill_without_the_net_in_the_channel_or_near_another_net():
+    """Damaged inputs: the routing without Y's li1 in the channel row, and another net's li1
+    placed within li.3 of where the filled strip would reach: the strip is left as it was."""
+    from slewlab.generator import fill_contacts
+    from slewlab.generator.geometry import Rect
+    st, rt = _routed_inv1()
+    y6 = T.row_y(T.CH_ROW_P)
+    cut = [(n, r) for n, r in rt.shapes if not (n == "Y" and r.layer == "li" and r.y0 <= y6 <= r.y1)]
+    p = next(t for t in fill_contacts.fill(st, cut).diff_terms if (t.net, t.side) == ("Y", "p"))
+    assert len(p.ys) == 2
+    y_strip = next(t.strip for t in st.diff_terms if (t.net, t.side) == ("Y", "p"))
+    intruder = ("A", Rect("li", y_strip.x0, y_strip.y0 - 2 * tech.LI_W, y_strip.x1, y_strip.y0 - tech.LI_S - 40))
+    p = next(t for t in fill_contacts.fill(st, rt.shapes + [intruder]).diff_terms if (t.net, t.side) == ("Y", "p"))
+    assert len(p.ys) == 2

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import paths
 from .. import template as T
-from . import apart, assemble, connected, draw, fingers, layout, netlist, place, route
+from . import apart, assemble, connected, draw, fill_contacts, fingers, layout, netlist, place, route
 from .layout import ACCESS_SLACK
 from .netlist import POWER, NetlistError
 
@@ -192,6 +192,8 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         cell, res = _assembled(name, gds, src)
     else:
         pl, st, rt = _route(sub)
+        st = fill_contacts.fill(st, rt.shapes)
+        _joined(st.shapes + rt.shapes)
         cell = draw.logic_cell(name, st, st.shapes + rt.shapes, rt.access, _named(name, kind))
         res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
                         pl.breaks, place_gap=pl.gap, route_gap=rt.gap,

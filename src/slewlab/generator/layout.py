@@ -26,6 +26,8 @@ class DiffTerm:
     ys: tuple[int, ...]       # licon centres
     strip: Rect               # li over the licons (to the rail for power)
     outer: int | None = None  # a power contact's second licon column in the end slack
+    outer_ys: tuple[int, ...] = ()   # its licon centres (the side's whole height)
+    w: int = 0                # the finger's width
 
     @property
     def lo(self) -> int:
@@ -189,17 +191,29 @@ def _diff_terms(pl: Placement, x0: int, ports: set[str], anchor: str, width: int
         ys = licon_ys(side, w, anchor)
         outer = _outer_column(net, x, xs, width)
         terms.append(DiffTerm(net, x, side, ys, _strip(net, x, side, ys, net in ports and net not in POWER, outer),
-                              outer))
+                              outer, _outer_ys(side, ys) if outer is not None else (), w))
     return terms
 
 
+def _outer_ys(side: str, ys: tuple[int, ...]) -> tuple[int, ...]:
+    """Licons of an outer column: the template's licon steps over the side's whole height
+    (the diffusion there is a source only, its area costs no switching charge), on the
+    strip's side of the finger's own licons so that the strip already covers them."""
+    full = licon_ys(side, T.WN_MAX if side == "n" else T.WP_MAX, "gate")
+    return tuple(y for y in full if (y <= max(ys) if side == "n" else y >= min(ys)))
+
+
 def _widen_diffusion(shapes: list[tuple[str, Rect]], terms: list[DiffTerm]) -> list[tuple[str, Rect]]:
-    """Diffusion out to the second licon column of each outer power contact."""
+    """Diffusion out to the second licon column of each outer power contact, and up (p) or
+    down (n) over that column's licons."""
     out = []
     for net, r in shapes:
         for t in terms:
             if t.outer is not None and r.layer == t.side + "diff" and r.x0 <= t.x <= r.x1:
                 r = Rect(r.layer, min(r.x0, t.outer - END_CAP), r.y0, max(r.x1, t.outer + END_CAP), r.y1)
+                lo = min(r.y0, min(t.outer_ys) - CONTACT_ENC_Y)
+                hi = max(r.y1, max(t.outer_ys) + CONTACT_ENC_Y)
+                out.append((net, Rect(r.layer, t.outer - END_CAP, lo, t.outer + END_CAP, hi)))
         out.append((net, r))
     return out
 
@@ -232,8 +246,8 @@ def realize(pl: Placement, x0: int, ports: list[str], anchor: str = "gate") -> S
     st.shapes += _widen_diffusion(_diffusion(pl, x0, anchor), st.diff_terms)
     for t in st.diff_terms:
         st.shapes.append((t.net, t.strip))
-        st.shapes += [(t.net, box("dcon", cx, y, tech.CONT // 2)) for y in t.ys
-                      for cx in (t.x, t.outer) if cx is not None]
+        st.shapes += [(t.net, box("dcon", t.x, y, tech.CONT // 2)) for y in t.ys]
+        st.shapes += [(t.net, box("dcon", t.outer, y, tech.CONT // 2)) for y in t.outer_ys]
     lines, st.gate_terms = _gate_lines(pl, x0, anchor)
     st.shapes += lines
     return st
