@@ -51,12 +51,19 @@ the cell as in the block (cells sit on whole sites).
   contact sits 0.26 from the cell edge, so any two cells keep difftap.3 across the joint.
 - **Outer power contacts:** a VGND or VPWR contact that is the cell's outermost contact
   takes a second licon column 0.34 further out (`SOURCE_STEP`: licon 0.17 + licon.2 0.17)
-  when the site slack holds its diffusion (0.125 past the licon, 0.135 from the edge), one
-  li1 strip over both columns. Source resistance degenerates the gate drive: on inv_1 it
-  halves VPWR's and VGND's extracted resistance (551 -> 272 and 326 -> 175 ohm) and takes
-  lab 1's tau from 26.8 to 25.6 ps and the FO4 delay from 98.9 to 95.1 ps (tt). The router
-  has no grid column there, so nothing else comes near it. Signal contacts never get one
-  (drain capacitance).
+  when the site slack holds its diffusion (0.125 past the licon, 0.135 from the edge).
+  That column's diffusion runs over the side's whole height (n from 0.235, p to 5.205)
+  with licons on the template's steps under the same li1 strip: it is a source only, its
+  area switches no charge. Source resistance degenerates the gate drive: on inv_1 the
+  extracted VGND and VPWR resistances fall from 326 and 551 to 147 and 212 ohm, and lab 1's
+  tau from 26.8 to 25.1 ps
+  with the fill below (tt). The router has no grid column there, so nothing else comes
+  near it. Signal contacts never get one (drain capacitance).
+- **Filled signal strips** (`generator/fill_contacts.py`): once routed, a signal strip
+  whose net the router put on the channel row beside it (an output going straight from
+  its n drain to its p drain) may reach that row, and its licons then start at the
+  finger's channel end (licon.5c) and fill the finger: a 1.08 p finger takes 3 licons
+  instead of 2. Its li1 is checked against every other net's (li.3) before it changes.
 - The first gate's position in the site slack: best pin alignment with met2 first, then
   the most outer power columns, then the least widening of pin li1 toward its tracks
   (li1 is capacitance), then the middle of the slack.
