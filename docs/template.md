@@ -55,9 +55,8 @@ the cell as in the block (cells sit on whole sites).
   That column's diffusion runs over the side's whole height (n from 0.235, p to 5.205)
   with licons on the template's steps under the same li1 strip: it is a source only, its
   area switches no charge. Source resistance degenerates the gate drive: on inv_1 the
-  extracted VGND and VPWR resistances fall from 326 and 551 to 147 and 212 ohm, and lab 1's
-  tau from 26.8 to 25.1 ps
-  with the fill below (tt). The router has no grid column there, so nothing else comes
+  extracted VGND and VPWR resistances fall from 326 and 551 to 147 and 212 ohm, and lab
+  1's tau from 26.8 to 25.1 ps with the fill below (tt). The router has no grid column there, so nothing else comes
   near it. Signal contacts never get one (drain capacitance).
 - **Filled signal strips** (`generator/fill_contacts.py`): once routed, a signal strip
   whose net the router put on the channel row beside it (an output going straight from
