@@ -85,16 +85,17 @@ def _licons(st: layout.Static, net: str) -> list:
 
 def test_outer_power_contact_takes_a_second_licon_column():
     """inv_1 (3 sites, one gate): with its first gate at the left of the slack, VGND and
-    VPWR are the outermost contacts and each gets a second licon column over the side's
-    whole height (n 1 + 4, p 2 + 8 licons), inside the diffusion and the edge margin and
-    under the strip; at the right of the slack the power contacts sit at the cell's edge
-    and get none (1 n, 2 p licons)."""
+    VPWR are the outermost contacts and each gets a second licon column with OUTER_STEPS
+    more licons than the finger (n 1 + 3, p 2 + 4), inside the diffusion and the edge
+    margin and under the strip; at the right of the slack the power contacts sit at the
+    cell's edge and get none (1 n, 2 p licons)."""
     pl = _inv1_placement()
     lo, hi = layout.x_range(pl)
     roomy = layout.realize(pl, lo, ["A", "Y", "VGND", "VPWR"])
     assert {t.net: t.outer is not None for t in roomy.diff_terms if t.net in ("VGND", "VPWR")} == \
         {"VGND": True, "VPWR": True}
-    assert len(_licons(roomy, "VGND")) == 5 and len(_licons(roomy, "VPWR")) == 10
+    assert T.OUTER_STEPS == 2
+    assert len(_licons(roomy, "VGND")) == 4 and len(_licons(roomy, "VPWR")) == 6
     diff = [r for n, r in roomy.shapes if r.layer.endswith("diff")]
     strips = {t.net: t.strip for t in roomy.diff_terms}
     for net in ("VGND", "VPWR"):

@@ -74,6 +74,10 @@ NPC_Y1 = GATE_Y + tech.CONT // 2 + tech.NPC_LICON_ENC       # 2155
 # this far out when the end slack holds its diffusion (a source's resistance degenerates
 # the gate drive: a 1x inverter's tau and FO4 delay depend on it).
 SOURCE_STEP = tech.CONT + tech.LICON_S      # 340
+# Its diffusion runs this many licon steps past the finger's own (away from the channel):
+# on inv_1 two take tau from 25.41 to 25.09 ps, the side's whole height to 25.05, and the
+# cell edge keeps bands free of diffusion.
+OUTER_STEPS = 2
 
 # Unit (1x) device widths: the textbook 2:1 p/n ratio.
 WN_UNIT = 540

@@ -196,11 +196,14 @@ def _diff_terms(pl: Placement, x0: int, ports: set[str], anchor: str, width: int
 
 
 def _outer_ys(side: str, ys: tuple[int, ...]) -> tuple[int, ...]:
-    """Licons of an outer column: the template's licon steps over the side's whole height
-    (the diffusion there is a source only, its area costs no switching charge), on the
-    strip's side of the finger's own licons so that the strip already covers them."""
+    """Licons of an outer column: the finger's own licon steps and T.OUTER_STEPS more away
+    from the channel, within the side's height (the diffusion there is a source only, its
+    area costs no switching charge), on the strip's side of the finger's own licons so
+    that the strip already covers them."""
     full = licon_ys(side, T.WN_MAX if side == "n" else T.WP_MAX, "gate")
-    return tuple(y for y in full if (y <= max(ys) if side == "n" else y >= min(ys)))
+    mine = [y for y in full if (y <= max(ys) if side == "n" else y >= min(ys))]
+    mine.sort(key=lambda y: abs(y - T.GATE_Y))
+    return tuple(sorted(mine[:len(ys) + T.OUTER_STEPS]))
 
 
 def _widen_diffusion(shapes: list[tuple[str, Rect]], terms: list[DiffTerm]) -> list[tuple[str, Rect]]:

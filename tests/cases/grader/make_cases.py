@@ -239,14 +239,17 @@ def _enclosed(q: gdstk.Polygon, region: list, ex: float, ey: float) -> bool:
     return not gdstk.boolean(grown, region, "not")
 
 
-def _cols(qs) -> set[float]:
-    return {round(q.bounding_box()[0][0], 3) for q in qs}
+def _groups(qs, li: list) -> set[int]:
+    """The li1 shapes (by index) the contacts lie under: contacts of one li1 strip (an
+    outer power column beside its source column) are one connection."""
+    return {next((i for i, s in enumerate(li) if _enclosed(q, [s], 0, 0)), -1) for q in qs}
 
 
-def _window(d: gdstk.Polygon, lic: list, w: float, e: float, e1: float) -> tuple[float, float, list]:
-    """The y window [lo, lo + w] inside diffusion d that keeps a contact in each of its
-    contact columns (licon.5a 0.04 all round, licon.5c 0.06 on one axis), nearest the gate
-    line; the contacts it keeps."""
+def _window(d: gdstk.Polygon, lic: list, w: float, e: float, e1: float,
+            li: list) -> tuple[float, float, list]:
+    """The y window [lo, lo + w] inside diffusion d that keeps a contact under each of the
+    li1 strips its contacts connect to (licon.5a 0.04 all round, licon.5c 0.06 on one
+    axis), nearest the gate line; the contacts it keeps."""
     (x0, y0), (x1, y1) = d.bounding_box()
     mine = [q for q in lic if gdstk.boolean(q, [d], "and")]
     cand = {y0, y1 - w}
@@ -257,9 +260,9 @@ def _window(d: gdstk.Polygon, lic: list, w: float, e: float, e1: float) -> tuple
     for lo in sorted((c for c in cand if y0 - 1e-9 <= c <= y1 - w + 1e-9), key=lambda c: abs(c + w / 2 - gate_side)):
         win = [gdstk.rectangle((x0, lo), (x1, lo + w))]
         keep = [q for q in mine if _enclosed(q, win, e1, e) or _enclosed(q, win, e, e1)]
-        if _cols(keep) == _cols(mine):
+        if _groups(keep, li) == _groups(mine, li):
             return lo, lo + w, keep
-    raise ValueError(f"cutting the diffusion at ({x0:.3f}, {y0:.3f}) to {w:g} would leave a contact column without contact")
+    raise ValueError(f"cutting the diffusion at ({x0:.3f}, {y0:.3f}) to {w:g} would leave an li1 strip without contact")
 
 
 def _shrink(c: gdstk.Cell, w: float, p_side: bool) -> None:
@@ -270,10 +273,11 @@ def _shrink(c: gdstk.Cell, w: float, p_side: bool) -> None:
     old = [p for p in c.polygons if (p.layer, p.datatype) == tech.DIFF and (_key(p) in pdiff) == p_side]
     e, e1 = tech.LICON_DIFF_ENC * NM, tech.LICON_DIFF_ENC1 * NM
     lic = [q for q in c.polygons if (q.layer, q.datatype) == tech.LICON and gdstk.boolean(q, old, "and")]
+    li = [q for q in c.polygons if (q.layer, q.datatype) == tech.LI]
     new, keep = [], []
     for d in old:
         (x0, _), (x1, _) = d.bounding_box()
-        lo, hi, k = _window(d, lic, w, e, e1)
+        lo, hi, k = _window(d, lic, w, e, e1, li)
         new.append(gdstk.rectangle((x0, lo), (x1, hi), layer=tech.DIFF[0], datatype=tech.DIFF[1]))
         keep += k
     gone = {_key(q) for q in lic} - {_key(q) for q in keep} | {_key(d) for d in old}

@@ -52,9 +52,10 @@ the cell as in the block (cells sit on whole sites).
 - **Outer power contacts:** a VGND or VPWR contact that is the cell's outermost contact
   takes a second licon column 0.34 further out (`SOURCE_STEP`: licon 0.17 + licon.2 0.17)
   when the site slack holds its diffusion (0.125 past the licon, 0.135 from the edge).
-  That column's diffusion runs over the side's whole height (n from 0.235, p to 5.205)
-  with licons on the template's steps under the same li1 strip: it is a source only, its
-  area switches no charge. Source resistance degenerates the gate drive: on inv_1 the
+  That column's diffusion runs `OUTER_STEPS` (2) licon steps past the finger, away from
+  the channel, with licons on the template's steps under the same li1 strip: it is a
+  source only, its area switches no charge (on inv_1 the side's whole height would take
+  tau 0.04 ps further; two steps keep bands of the cell edge free of diffusion). Source resistance degenerates the gate drive: on inv_1 the
   extracted VGND and VPWR resistances fall from 326 and 551 to 147 and 212 ohm, and lab
   1's tau from 26.8 to 25.1 ps with the fill below (tt). The router has no grid column there, so nothing else comes
   near it. Signal contacts never get one (drain capacitance).
