@@ -113,16 +113,19 @@ def run(jobs: int = os.cpu_count() or 2, build: Path = paths.BUILD, log=print):
     kgds = kit_gds()
     klib = gdstk.read_gds(str(kgds))
 
-    def prep(pair):
-        ours, kit = pair
+    def ours_info(ours):
         a = ch.cell_info(ours)
         a.netlist = magic.extract(ch.vcell.gds(ours, build), ours, wd / "extract", "rc")
-        b = ch.CellInfo(kit, a.inputs, a.outputs, a.table, a.arcs,
-                        magic.extract(kgds, kit, wd / "extract", "rc"), schematic_of=ours)
-        return a, b
+        return a
 
+    # each cell extracted once: a kit cell may stand beside two of ours (inv_16 and inv_32),
+    # and two Magic runs in one work folder at once clobber each other
+    kits = sorted({kit for _, kit in prs})
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        infos = list(ex.map(prep, prs))
+        mine = list(ex.map(ours_info, [o for o, _ in prs]))
+        kit_net = dict(zip(kits, ex.map(lambda k: magic.extract(kgds, k, wd / "extract", "rc"), kits)))
+    infos = [(a, ch.CellInfo(kit, a.inputs, a.outputs, a.table, a.arcs, kit_net[kit], schematic_of=ours))
+             for (ours, kit), a in zip(prs, mine)]
     areas = {}
     for (ours, kit), (a, b) in zip(prs, infos):
         areas[ours] = cell_area(ours, build)
