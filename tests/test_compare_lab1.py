@@ -47,11 +47,12 @@ def inv1_pair(tmp_path_factory):
 
 def test_inv1_competes_with_the_kits(inv1_pair):
     """Issue 7's goals for inv_1 at tt (same bench, one run): FO4 delay and energy no
-    worse than the kit's, p_inv no worse, Cin per um of gate width within 5 %. tau is
-    measured 25.41 ps against the kit's 25.11 (+1.2 %): held within 2 % here."""
+    worse than the kit's, lab 1's tau and p_inv no worse, Cin per um of gate width within
+    5 %. Measured: FO4 93.6 / 96.2 ps, energy 19.6 / 20.6 fJ, tau 25.09 / 25.11 ps, p_inv
+    0.740 / 0.812, Cin/um 1.555 / 1.581 fF (tau at ss is 0.5 % over: docs/compare_kit.md)."""
     (mo, tau_o, p_o, w_o), (mk, tau_k, p_k, w_k) = inv1_pair
     assert mo.delay <= mk.delay
     assert mo.energy <= mk.energy
     assert p_o <= p_k
     assert abs((mo.cin / w_o) / (mk.cin / w_k) - 1) <= 0.05
-    assert 20 < tau_k < 30 and tau_o <= 1.02 * tau_k
+    assert 20 < tau_k < 30 and tau_o <= tau_k
