@@ -49,6 +49,24 @@ the cell as in the block (cells sit on whole sites).
   met2 pitch: pins are placed on met2 by li1 (below).
 - A diffusion break puts contacts 0.52 apart (0.125 + difftap.3 0.27 + 0.125); the first
   contact sits 0.26 from the cell edge, so any two cells keep difftap.3 across the joint.
+- **Outer power contacts:** a VGND or VPWR contact that is the cell's outermost contact
+  takes a second licon column 0.34 further out (`SOURCE_STEP`: licon 0.17 + licon.2 0.17)
+  when the site slack holds its diffusion (0.125 past the licon, 0.135 from the edge).
+  That column's diffusion runs `OUTER_STEPS` (2) licon steps past the finger, away from
+  the channel, with licons on the template's steps under the same li1 strip: it is a
+  source only, its area switches no charge (on inv_1 the side's whole height would take
+  tau 0.04 ps further; two steps keep bands of the cell edge free of diffusion). Source resistance degenerates the gate drive: on inv_1 the
+  extracted VGND and VPWR resistances fall from 326 and 551 to 147 and 212 ohm, and lab
+  1's tau from 26.8 to 25.1 ps with the fill below (tt). The router has no grid column there, so nothing else comes
+  near it. Signal contacts never get one (drain capacitance).
+- **Filled signal strips** (`generator/fill_contacts.py`): once routed, a signal strip
+  whose net the router put on the channel row beside it (an output going straight from
+  its n drain to its p drain) may reach that row, and its licons then start at the
+  finger's channel end (licon.5c) and fill the finger: a 1.08 p finger takes 3 licons
+  instead of 2. Its li1 is checked against every other net's (li.3) before it changes.
+- The first gate's position in the site slack: best pin alignment with met2 first, then
+  the most outer power columns, then the least widening of pin li1 toward its tracks
+  (li1 is capacitance), then the middle of the slack.
 - Every layer keeps half its spacing rule from the left and right edges (li1 0.085, poly
   0.105, met1 0.07, diffusion 0.135): cells abut in any order and orientation.
 - Diffusion licons step 0.34 away from the channel, starting at 1.45 (n) and 2.63 (p), so
