@@ -69,19 +69,37 @@ def cut_inv_output(cell) -> None:
     cell.remove(*victim)
 
 
-def once_per_session(tmp_path_factory, name: str, make):
-    """make(folder) once per pytest session, shared by the xdist workers through a lock
-    in the session's common temp folder; returns its (pickled) result."""
-    import fcntl
+def session_dir(tmp_path_factory, name: str) -> Path:
+    """A folder of this pytest session shared by its xdist workers (their common temp folder)."""
     import os
-    import pickle
     run = os.environ.get("PYTEST_XDIST_TESTRUNUID")
     base = tmp_path_factory.getbasetemp()
     d = (base.parent / f"slewlab_{name}_{run}") if run else (base / f"slewlab_{name}")
     d.mkdir(exist_ok=True)
+    return d
+
+
+def once_per_session(tmp_path_factory, name: str, make):
+    """make(folder) once per pytest session, shared by the xdist workers through a lock
+    in the session's common temp folder; returns its (pickled) result."""
+    import fcntl
+    import pickle
+    d = session_dir(tmp_path_factory, name)
     with open(d / f"{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         out = d / f"{name}.pickle"
         if not out.exists():
             out.write_bytes(pickle.dumps(make(d / name)))
         return pickle.loads(out.read_bytes())
+
+
+@pytest.fixture(scope="session", autouse=True)
+def shared_extractions(tmp_path_factory):
+    """Each layout is extracted by Magic once per session (per mode): the DRC/LVS, logic,
+    Liberty and lab tests of a cell and the xdist workers share it (verify/magic.py)."""
+    import os
+    from slewlab.verify import magic
+    d = session_dir(tmp_path_factory, "extract")
+    os.environ[magic.CACHE_ENV] = str(d)
+    yield d
+    os.environ.pop(magic.CACHE_ENV, None)

@@ -93,3 +93,30 @@ def test_extract_rc_keeps_ports(work):
     net = magic.extract(work["good"], CELL, work["tmp"] / "xrc", "rc")
     assert set(magic.subckt_ports(net, CELL)) == {"A", "Y", "VPWR", "VGND", "VPB", "VNB"}
     assert re.search(r"^R\d+ ", net.read_text(), re.M)  # parasitic resistors present
+
+
+def test_extraction_cache_keys_on_the_layout(work, tmp_path, monkeypatch):
+    """The session's shared extraction (magic.CACHE_ENV): the same layout and mode run
+    Magic once and give the same netlist; another layout or mode runs Magic again; the
+    port check still runs on a netlist taken from the cache."""
+    runs = []
+    real = magic._run_magic
+
+    def counted(body, workdir, name, timeout):
+        runs.append(name)
+        return real(body, workdir, name, timeout)
+    monkeypatch.setattr(magic, "_run_magic", counted)
+    monkeypatch.setenv(magic.CACHE_ENV, str(tmp_path / "cache"))
+    a = magic.extract(work["good"], CELL, tmp_path / "a", "lvs")
+    b = magic.extract(work["good"], CELL, tmp_path / "b", "lvs")
+    assert runs == ["extract_lvs"] and a != b and a.read_text() == b.read_text()
+    magic.extract(work["bad"], CELL, tmp_path / "c", "lvs")      # one met1 block more
+    magic.extract(work["good"], CELL, tmp_path / "d", "rc")
+    assert runs == ["extract_lvs", "extract_lvs", "extract_rc"]
+    with pytest.raises(ToolError, match="lacks ports: NOPE"):
+        magic.extract(work["good"], CELL, tmp_path / "e", "lvs", ports={"A", "NOPE"})
+    with pytest.raises(ToolError, match="not in"):          # a failed run is not kept
+        magic.extract(work["good"], "no_such_cell", tmp_path / "f", "lvs")
+    with pytest.raises(ToolError, match="not in"):
+        magic.extract(work["good"], "no_such_cell", tmp_path / "g", "lvs")
+    assert runs[-2:] == ["extract_lvs", "extract_lvs"] and len(runs) == 5

@@ -2,9 +2,10 @@
 import argparse
 import multiprocessing
 import os
+import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, as_completed, wait
 from pathlib import Path
 
 from . import paths
@@ -25,47 +26,55 @@ def _cells(names: list[str]) -> list[str]:
     return names or known
 
 
-def build_levels(names: list[str]) -> list[list[str]]:
-    """The cells in build order: an assembled cell one level after every sub-cell of it
-    that this run builds; the parts (paths.PARTS) an assembly needs join the run."""
+def build_deps(names: list[str]) -> dict[str, set[str]]:
+    """Each cell of the run -> the cells of the run it is assembled from (built first);
+    the parts (paths.PARTS) an assembly needs join the run."""
     asm = gen.assemble
     todo = list(names)
     for n in todo:
         if asm.is_assembled(n):
             todo += [s for s in asm.sub_cells(n) if s in paths.PARTS and s not in todo]
-    level: dict[str, int] = {}
+    return {n: {s for s in asm.sub_cells(n) if s in todo} if asm.is_assembled(n) else set()
+            for n in todo}
 
-    def lv(n: str) -> int:
-        if n not in level:
-            subs = [s for s in asm.sub_cells(n) if s in todo] if asm.is_assembled(n) else []
-            level[n] = 1 + max(map(lv, subs), default=-1)
-        return level[n]
-    for n in todo:
-        lv(n)
-    return [[n for n in todo if level[n] == k] for k in range(max(level.values(), default=0) + 1)]
+
+def build_cost(name: str) -> tuple:
+    """Expected generation time, for the order of the run (bigger first), from the cell's
+    committed report: a routing that needed met1 ("li+m1") failed the li-only phase first,
+    one that stopped at its budget left a gap (the bigger, the longer it searched); then the
+    width. Only the order follows from it, never the layout."""
+    rep = paths.CELLS / name / "report.md"
+    text = rep.read_text() if rep.exists() else ""
+    m = re.search(r"routing \(([^)]*)\): (?:gap ([0-9.]+)%|optimal)", text)
+    sites = re.search(r"size: (\d+) sites", text)
+    return (m.group(1).count("+") + 1 if m else 0, float(m.group(2) or 0) if m else 0.0,
+            int(sites.group(1)) if sites else 0)
 
 
 def generate_all(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
-    """Generate every cell in parallel, printing one line per cell as it finishes."""
-    out = {}
-    for level in build_levels(names):
-        out |= _generate_level(level, jobs)
-    return out
-
-
-def _generate_level(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
-    out = {}
+    """Generate every cell in parallel, printing one line per cell as it finishes. A cell
+    starts as soon as the cells it is assembled from are built; of the cells ready, the
+    costliest first (build_cost), so that no long cell starts last."""
+    deps = build_deps(names)
+    out: dict[str, gen.CellBuild] = {}
+    running: dict = {}
     # spawned, not forked: a child forked from a parent that loaded OR-Tools can wait
     # forever on a lock the parent held (seen: workers asleep on a futex)
     with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as ex:
-        futs = {ex.submit(gen.generate, n): n for n in names}
-        for i, f in enumerate(as_completed(futs), 1):
-            res = f.result()
-            out[res.name] = res
-            pins = " ".join(f"{p}:{s}" for p, s in sorted(res.pins.items())) or "-"
-            print(f"[{i}/{len(names)}] generated {res.name}: {res.sites} sites, "
-                  f"pin tracks {pins} ({res.seconds:.1f} s)", flush=True)
-            (paths.CELLS / res.name / "report.md").write_text(gen.report_md(res))
+        while len(out) < len(deps):
+            ready = sorted((n for n in deps if n not in out and n not in running.values()
+                            and deps[n] <= out.keys()), key=lambda n: (tuple(-x for x in build_cost(n)), n))
+            for n in ready[:max(0, jobs - len(running))]:
+                running[ex.submit(gen.generate, n)] = n
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for f in sorted(done, key=lambda f: running[f]):
+                del running[f]
+                res = f.result()
+                out[res.name] = res
+                pins = " ".join(f"{p}:{s}" for p, s in sorted(res.pins.items())) or "-"
+                print(f"[{len(out)}/{len(deps)}] generated {res.name}: {res.sites} sites, "
+                      f"pin tracks {pins} ({res.seconds:.1f} s)", flush=True)
+                (paths.CELLS / res.name / "report.md").write_text(gen.report_md(res))
     return out
 
 

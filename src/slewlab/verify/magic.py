@@ -7,7 +7,12 @@ that prints sentinels, and the Python side refuses output without them.
 
 from __future__ import annotations
 
+import fcntl
+import hashlib
+import os
 import re
+import shutil
+from contextlib import contextmanager
 from pathlib import Path
 
 import gdstk
@@ -150,6 +155,40 @@ def subckt_ports(spice: Path, cell: str) -> list[str]:
     raise ToolError(f"no .subckt {cell} in {spice}")
 
 
+# A folder shared by the processes of one run (the test session sets it): there each
+# (layout bytes, top cell, mode) is extracted once, by the first caller, and the others
+# copy its netlist; the port checks below still run on every call. Unset: Magic every time.
+CACHE_ENV = "SLEWLAB_EXTRACT_CACHE"
+
+
+def _cache_key(gds: Path, top: str, commands: str) -> str:
+    """Everything Magic's netlist depends on: the layout's bytes, the top cell, the
+    extraction commands, the tech's rcfile and the Magic binary."""
+    h = hashlib.sha256(Path(gds).read_bytes())
+    rcfile = pdk_path("libs.tech", "magic", "sky130A.magicrc")
+    tool = Path(shutil.which("magic") or "magic")
+    for part in (top, commands, str(rcfile), str(rcfile.stat().st_mtime_ns),
+                 str(tool.resolve()), str(tool.stat().st_mtime_ns) if tool.exists() else ""):
+        h.update(b"\0" + part.encode())
+    return h.hexdigest()[:40]
+
+
+@contextmanager
+def _cached(gds: Path, top: str, commands: str):
+    """The cache file of this extraction (None without a cache), held under a lock so
+    that a second caller waits for the first one's netlist instead of extracting again."""
+    folder = os.environ.get(CACHE_ENV)
+    if not folder:
+        yield None
+        return
+    d = Path(folder)
+    d.mkdir(parents=True, exist_ok=True)
+    key = _cache_key(gds, top, commands)
+    with open(d / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield d / f"{key}.spice"
+
+
 def extract(gds: Path, top: str, workdir: Path, mode: str,
             ports: set[str] | None = None, timeout: float = 600) -> Path:
     """Extract `top` to SPICE: mode 'lvs' (devices only) or 'rc' (R+C parasitics).
@@ -164,25 +203,32 @@ def extract(gds: Path, top: str, workdir: Path, mode: str,
     body = _read_top(gds, top)
     if mode == "lvs":
         # No parasitics: netgen would count every R and C as a device.
-        body += ("extract no all\n"
-                 "extract all\n"
-                 "ext2spice lvs\n")
+        commands = ("extract no all\n"
+                    "extract all\n"
+                    "ext2spice lvs\n")
     else:
         # TOOLCHAIN.md R+C recipe. `ext2spice lvs` first keeps the subckt
         # wrapper/port list; cthresh 0 then re-enables all coupling caps.
-        body += ("extract do resistance\n"
-                 "extract all\n"
-                 "ext2sim labels on\n"
-                 "ext2sim\n"
-                 "extresist tolerance 10\n"
-                 "extresist all\n"
-                 "ext2spice lvs\n"
-                 "ext2spice extresist on\n"
-                 "ext2spice cthresh 0\n")
-    body += f"ext2spice -o {_tcl(out_spice)}\n"
-    _run_magic(body, wd, f"extract_{mode}", timeout)
-    if not out_spice.is_file():
-        raise ToolError(f"Magic extract: {out_spice.name} not written")
+        commands = ("extract do resistance\n"
+                    "extract all\n"
+                    "ext2sim labels on\n"
+                    "ext2sim\n"
+                    "extresist tolerance 10\n"
+                    "extresist all\n"
+                    "ext2spice lvs\n"
+                    "ext2spice extresist on\n"
+                    "ext2spice cthresh 0\n")
+    body += commands + f"ext2spice -o {_tcl(out_spice)}\n"
+    with _cached(gds, top, commands) as cache:
+        if cache is not None and cache.is_file():
+            shutil.copyfile(cache, out_spice)
+        else:
+            _run_magic(body, wd, f"extract_{mode}", timeout)
+            if not out_spice.is_file():
+                raise ToolError(f"Magic extract: {out_spice.name} not written")
+            if cache is not None:   # only a finished run is kept; written whole, then renamed
+                shutil.copyfile(out_spice, cache.with_suffix(".tmp"))
+                os.replace(cache.with_suffix(".tmp"), cache)
     want = set(ports) if ports is not None else gds_pin_labels(gds, top)
     have = set(subckt_ports(out_spice, top))
     missing = sorted(want - have)
