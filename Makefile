@@ -36,7 +36,7 @@ test:
 # the suite alone, on the cells already built (.ci/run times setup, cells and suite apart)
 .PHONY: suite
 suite:
-	$(BIN)/python -m pytest -q -n $(JOBS)
+	$(BIN)/python -m pytest -q -n $(JOBS) --maxschedchunk 1
 
 clean:
 	rm -rf build

@@ -11,6 +11,32 @@ from slewlab import tech
 
 pytest_plugins = ["stage_times"]   # time per test file at the end of a run (CI stage times)
 
+# CPU seconds per test id from a 2-core CI run (tests/stage_times.py --costs): only the
+# order of the run follows from it (a test it does not name counts as DEFAULT_COST).
+COSTS = Path(__file__).parent / "test_costs.json"
+DEFAULT_COST = 0.5      # below the file's floor (a new test runs late until the file is refreshed)
+SHARED_SCOPES = ("class", "module", "package")
+
+
+def _order_group(item) -> str:
+    """Tests that share a class- or module-scoped fixture stay together (in pytest's own
+    order), so a worker sets that fixture up once; any other test is a group of its own."""
+    defs = [d for ds in item._fixtureinfo.name2fixturedefs.values() for d in ds]
+    return item.module.__name__ if any(d.scope in SHARED_SCOPES for d in defs) else item.nodeid
+
+
+def pytest_collection_modifyitems(config, items):
+    """Costliest first, so that the last tests to run (on each xdist worker) are short
+    and no core waits for one long test at the end (`make suite`: --maxschedchunk 1 hands
+    the tests out one by one in this order)."""
+    import json
+    costs = json.loads(COSTS.read_text()) if COSTS.exists() else {}
+    total: dict[str, float] = {}
+    for it in items:
+        g = _order_group(it)
+        total[g] = total.get(g, 0.0) + costs.get(it.nodeid, DEFAULT_COST)
+    items.sort(key=lambda it: -total[_order_group(it)])   # stable: pytest's order inside a group
+
 
 def built_gds(name: str) -> Path:
     p = paths.BUILD / "cells" / name / f"{name}.gds"

@@ -8,7 +8,10 @@ worker and of the tools they ran (ngspice, Magic, ...): busy time spent waiting 
 shared session fixture or for a core of a busy machine is not CPU time.
 
     python tests/stage_times.py TIMES.json setup=12 generation=380 tests=1500
-prints the CI stage table (stage seconds given on the command line, groups from the JSON).
+prints the CI stage table (stage seconds given on the command line, groups from the JSON);
+
+    python tests/stage_times.py --costs build/stage_times_tests.json
+rewrites tests/test_costs.json (the order of the suite, conftest.py) from a run's CPU times.
 """
 from __future__ import annotations
 
@@ -98,7 +101,22 @@ def pytest_terminal_summary(terminalreporter, config):
             json.dump({k: {n: round(v, 2) for n, v in t.items()} for k, t in longest}, f, indent=1)
 
 
+COST_FLOOR = 1.0   # CPU seconds: cheaper tests are left out of test_costs.json (default cost)
+
+
+def write_costs(tests_json: str) -> int:
+    from pathlib import Path
+    tests = json.load(open(tests_json))
+    keep = {k: round(t["cpu"], 1) for k, t in sorted(tests.items()) if t["cpu"] >= COST_FLOOR}
+    out = Path(__file__).parent / "test_costs.json"
+    out.write_text(json.dumps(keep, indent=0) + "\n")
+    print(f"{out}: {len(keep)} tests of {len(tests)} with >= {COST_FLOOR} CPU s")
+    return 0
+
+
 def main(argv: list[str]) -> int:
+    if argv[:1] == ["--costs"]:
+        return write_costs(argv[1])
     rows = json.load(open(argv[0])) if os.path.exists(argv[0]) else []
     print("== CI stage times ==")
     total = 0.0

@@ -4,9 +4,8 @@ The expensive steps (regenerating both Liberty files, the off-grid re-simulation
 once per pytest session, shared by the xdist workers through a lock in the session's
 common temp folder.
 """
-import fcntl
+import math
 import os
-import pickle
 import re
 from pathlib import Path
 
@@ -19,7 +18,7 @@ from slewlab.views import libcheck as lc
 from slewlab.views import liberty_seq as LS
 from slewlab.views import limits, sequential
 
-from conftest import built_gds
+from conftest import built_gds, once_per_session
 
 CORNERS = list(ch.CORNERS)
 # one arc per cell and corner: the first input at the first corner, the last (B of
@@ -31,24 +30,9 @@ STA_TOL = 1e-4                           # relative: OpenSTA and our lookup do t
 
 
 
-def _shared_dir(tmp_path_factory) -> Path:
-    run = os.environ.get("PYTEST_XDIST_TESTRUNUID")
-    base = tmp_path_factory.getbasetemp()
-    d = (base.parent / f"slewlab_liberty_{run}") if run else (base / "slewlab_liberty")
-    d.mkdir(exist_ok=True)
-    return d
-
-
-def _once(tmp_path_factory, name: str, make):
-    """make(folder) once per session (across xdist workers); its pickled result."""
-    d = _shared_dir(tmp_path_factory)
-    with open(d / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        out = d / f"{name}.pickle"
-        if not out.exists():
-            res = make(d / name)
-            out.write_bytes(pickle.dumps(res))
-        return pickle.loads(out.read_bytes())
+# the cores this process may use (`taskset`), not the machine's: os.cpu_count() gave 8
+# ngspice processes on a 2-core CI run
+JOBS = len(os.sched_getaffinity(0))
 
 
 @pytest.fixture(scope="session")
@@ -57,9 +41,9 @@ def regenerated(tmp_path_factory) -> Path:
         built_gds(n)
 
     def make(folder):
-        run = lb.generate(os.cpu_count() or 2, folder / "views", workdir=folder / "work", log=None)
+        run = lb.generate(JOBS, folder / "views", workdir=folder / "work", log=None)
         return str(folder / "views"), run.seconds, run.processes
-    views, seconds, procs = _once(tmp_path_factory, "regenerated", make)
+    views, seconds, procs = once_per_session(tmp_path_factory, "regenerated", make)
     print(f"regenerated both Liberty files in {seconds:.0f} s, {procs} ngspice processes")
     return Path(views)
 
@@ -68,8 +52,8 @@ def regenerated(tmp_path_factory) -> Path:
 def offgrid(tmp_path_factory) -> dict:
     def make(folder):
         names = [n for n in ch.combinational_cells() if ch.cell_info(n).arcs]
-        return lc.measure_offgrid_corners(RESIM_ARC, names, os.cpu_count() or 2, folder)
-    return _once(tmp_path_factory, "offgrid", make)
+        return lc.measure_offgrid_corners(RESIM_ARC, names, JOBS, folder)
+    return once_per_session(tmp_path_factory, "offgrid", make)
 
 
 def halve_table(text: str, cell: str, pin: str, kind: str) -> str:
@@ -138,6 +122,28 @@ def test_liberty_content(corner):
     t1 = lb.arc_table(lib, "slewlab_inv_1", "Y", "A", "cell_rise")
     t8 = lb.arc_table(lib, "slewlab_inv_8", "Y", "A", "cell_rise")
     assert t8.index_2[-1] == pytest.approx(8 * t1.index_2[-1], rel=1e-3)
+
+
+def _numbers(c: ch.CellChar) -> list:
+    return [c.leakage_nw] + [(a.pin, a.rise_cap, a.fall_cap, [getattr(a, k) for k in lc.KINDS],
+                              a.rise_power, a.fall_power) for a in c.arcs]
+
+
+def test_runs_per_arc_give_the_one_deck_numbers(tmp_path):
+    """characterize() runs each arc of a cell in its own ngspice process (the leakage
+    states after the last arc): every number is the one a single deck of the whole grid
+    gives, to the last bit; a change in the last place is seen."""
+    name, corner = "slewlab_nand2_1", CORNERS[0]
+    built_gds(name)
+    info = ch.cell_info(name)
+    info.netlist = ch.magic.extract(ch.vcell.gds(name), name, tmp_path, "rc")
+    assert [r.label for r in ch.cell_runs(info, corner)] == ["A", "B"]
+    one, leaks = ch.simulate(info, corner, ch.grid_points(info), tmp_path / "one")
+    whole = ch.tables(info, corner, one, leaks)
+    runs = ch.characterize_cell(info, corner, tmp_path / "runs")
+    assert _numbers(runs) == _numbers(whole)
+    whole.arcs[-1].cell_fall[6][6] = math.nextafter(whole.arcs[-1].cell_fall[6][6], 1.0)
+    assert _numbers(runs) != _numbers(whole)
 
 
 # --------------------------------------------------------------------------- limits

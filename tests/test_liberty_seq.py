@@ -9,7 +9,7 @@ from slewlab.seq import spec as S
 from slewlab.views import characterize as ch, characterize_seq as cs, liberty as lb
 from slewlab.views import liberty_seq as LS, libcheck_seq as LC
 
-from test_liberty import _once
+from conftest import once_per_session
 
 CORNERS = LS.corners()
 
@@ -65,9 +65,9 @@ def test_content(corner):
 
 @pytest.fixture(scope="session")
 def measured(tmp_path_factory):
-    """Off-grid runs once per session, shared by the xdist workers (test_liberty's lock)."""
-    return _once(tmp_path_factory, "seq_offgrid",
-                 lambda d: {c: LC.offgrid(c, SEQ, d / c, jobs=2) for c in CORNERS})
+    """Off-grid runs once per session, shared by the xdist workers (conftest's lock)."""
+    return once_per_session(tmp_path_factory, "seq_offgrid",
+                            lambda d: {c: LC.offgrid(c, SEQ, d / c, jobs=2) for c in CORNERS})
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -20,7 +20,7 @@ import os
 import re
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -183,6 +183,14 @@ def _half_period_ns(name: str, slew_ns: float, load_pf: float) -> float:
     return ramp + base + 60.0 * load_pf / drive(name)
 
 
+def _tmax_ns(name: str, pt: Point) -> float:
+    """Largest time step of a point's transient: a fraction of the input ramp and of the
+    output edge the load gives."""
+    ramp = pt.slew_ns / 0.6
+    return TMAX_SCALE * min(max(ramp / 20, 0.001), 0.02,
+                            max(0.001, (0.01 + 10 * pt.load_pf / drive(name)) / 10))
+
+
 def _pwl_edges(vdd: float, ramp: float, half: float, ends: float) -> str:
     t0 = T_START_NS
     pts = [(0, 0), (t0, 0), (t0 + ramp, vdd), (t0 + half, vdd), (t0 + half + ramp, 0), (ends, 0)]
@@ -235,8 +243,7 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
             L.append(f"alter cload {_n(pt.load_pf * 1e-12)}")
         else:
             L.append(f"alter cload $cfo4_{pt.fo4_of}")
-        tmax = TMAX_SCALE * min(max(ramp / 20, 0.001), 0.02,
-                                max(0.001, (0.01 + 10 * pt.load_pf / drive(info.name)) / 10))
+        tmax = _tmax_ns(info.name, pt)
         L.append(f"tran {_n(tmax * 1e-10)} {_n(stop * 1e-9)} 0 {_n(tmax * 1e-9)}")
         inp = node[pt.pin]
         names = []
@@ -441,16 +448,47 @@ class CellChar:
     seconds: float = 0.0
 
 
-def grid_points(info: CellInfo) -> list[Point]:
+def arc_points(info: CellInfo, a: Arc) -> list[Point]:
     sl, ld = slew_axis(info.name), load_axis(info.name)
-    return [Point(a.pin, s, c, f"{a.pin}_{i}_{j}")
-            for a in info.arcs for i, s in enumerate(sl) for j, c in enumerate(ld)]
+    return [Point(a.pin, s, c, f"{a.pin}_{i}_{j}") for i, s in enumerate(sl) for j, c in enumerate(ld)]
 
 
-def characterize_cell(info: CellInfo, corner: str, workdir: Path) -> CellChar:
-    t0 = time.perf_counter()
-    pts = grid_points(info)
-    res, leaks = simulate(info, corner, pts, workdir / f"{info.name}__{corner}")
+def grid_points(info: CellInfo) -> list[Point]:
+    return [pt for a in info.arcs for pt in arc_points(info, a)]
+
+
+@dataclass
+class Run:
+    """One ngspice process of a (cell, corner): the grid of one arc; the last arc's run
+    also holds the leakage states (after the same transients as when one deck held the
+    whole grid), a cell without arcs (tie) only them."""
+    name: str
+    corner: str
+    label: str
+    points: list[Point]
+    leakage: bool
+
+
+def cell_runs(info: CellInfo, corner: str) -> list[Run]:
+    if not info.arcs:
+        return [Run(info.name, corner, "leakage", [], True)]
+    return [Run(info.name, corner, a.pin, arc_points(info, a), k == len(info.arcs) - 1)
+            for k, a in enumerate(info.arcs)]
+
+
+def run_cost(info: CellInfo, run: Run) -> float:
+    """Relative CPU time of a run, to start the longest first: time steps (window over
+    largest step) times the extracted circuit's elements (the leakage op: a few steps)."""
+    text = info.netlist.read_text() if info.netlist else ""
+    elements = sum(1 for ln in text.splitlines() if ln[:1].upper() in "RCXM")
+    steps = sum(2 * _half_period_ns(info.name, pt.slew_ns, pt.load_pf) / _tmax_ns(info.name, pt)
+                for pt in run.points)
+    return (steps + 10 * run.leakage) * max(1, elements)
+
+
+def tables(info: CellInfo, corner: str, res: dict[str, PointResult], leaks: list[float],
+           seconds: float = 0.0) -> CellChar:
+    """The cell's tables from the results of all its runs."""
     sl, ld = slew_axis(info.name), load_axis(info.name)
     arcs = []
     for a in info.arcs:
@@ -465,8 +503,27 @@ def characterize_cell(info: CellInfo, corner: str, workdir: Path) -> CellChar:
                               cp.cap["rise"], cp.cap["fall"]))
     states = sorted(info.table)
     leak = {s: v * 1e9 for s, v in zip(states, leaks)}
-    return CellChar(info.name, corner, info.inputs, info.outputs, info.table, arcs, leak,
-                    time.perf_counter() - t0)
+    return CellChar(info.name, corner, info.inputs, info.outputs, info.table, arcs, leak, seconds)
+
+
+def simulate_run(info: CellInfo, run: Run, workdir: Path) -> tuple[dict[str, PointResult], list[float], float]:
+    t0 = time.perf_counter()
+    res, leaks = simulate(info, run.corner, run.points,
+                          workdir / f"{info.name}__{run.corner}__{run.label}", leakage=run.leakage)
+    return res, leaks, time.perf_counter() - t0
+
+
+def characterize_cell(info: CellInfo, corner: str, workdir: Path) -> CellChar:
+    """One (cell, corner), its runs one after the other."""
+    res: dict[str, PointResult] = {}
+    leaks: list[float] = []
+    seconds = 0.0
+    for run in cell_runs(info, corner):
+        r, lk, t = simulate_run(info, run, workdir)
+        res |= r
+        leaks += lk
+        seconds += t
+    return tables(info, corner, res, leaks, seconds)
 
 
 def logic_cells() -> list[str]:
@@ -491,23 +548,35 @@ def extract_all(names: list[str], workdir: Path, jobs: int, build: Path = paths.
 def characterize(names: list[str] | None = None, corners: list[str] | None = None,
                  jobs: int = os.cpu_count() or 2, workdir: Path | None = None,
                  build: Path = paths.BUILD, log=print) -> dict[str, dict[str, CellChar]]:
-    """{corner: {cell: CellChar}} for the logic cells; one ngspice process per (cell, corner)."""
+    """{corner: {cell: CellChar}} for the logic cells; one ngspice process per (cell,
+    corner, arc), the costliest started first so that the last ones to finish are short."""
     names = names or combinational_cells()
     corners = corners or list(CORNERS)
     workdir = Path(workdir or build / "liberty")
     infos = extract_all(names, workdir, jobs, build)
-    # longest first: more arcs and bigger loads take longer
-    tasks = sorted(((n, c) for n in names for c in corners),
-                   key=lambda t: (-len(infos[t[0]].arcs), -drive(t[0]), t))
+    runs = [r for n in names for c in corners for r in cell_runs(infos[n], c)]
+    runs.sort(key=lambda r: (-run_cost(infos[r.name], r), r.name, r.corner, r.label))
+    got: dict[tuple[str, str], list] = {}
     out: dict[str, dict[str, CellChar]] = {c: {} for c in corners}
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = {ex.submit(characterize_cell, infos[n], c, workdir / "sim"): (n, c) for n, c in tasks}
-        for i, (f, (n, c)) in enumerate(zip(futs, futs.values()), 1):
-            out[c][n] = f.result()
+        futs = {ex.submit(simulate_run, infos[r.name], r, workdir / "sim"): r for r in runs}
+        for f in as_completed(futs):
+            r = futs[f]
+            got.setdefault((r.name, r.corner), []).append((r, f.result()))
+            done = got[(r.name, r.corner)]
+            if len(done) < len(cell_runs(infos[r.name], r.corner)):
+                continue
+            res, leaks, seconds = {}, [], 0.0
+            for _, (rs, lk, t) in sorted(done, key=lambda d: d[0].leakage):   # leakage last
+                res |= rs
+                leaks += lk
+                seconds += t
+            out[r.corner][r.name] = tables(infos[r.name], r.corner, res, leaks, seconds)
             if log:
-                log(f"[{i}/{len(tasks)}] {n} {c}: {out[c][n].seconds:.1f} s")
+                log(f"[{sum(map(len, out.values()))}/{len(names) * len(corners)}] {r.name} {r.corner}: "
+                    f"{seconds:.1f} s in {len(done)} ngspice runs")
     return {c: {n: out[c][n] for n in sorted(out[c])} for c in corners}
 
 
 def ngspice_processes(names: list[str] | None = None, corners: list[str] | None = None) -> int:
-    return len(names or combinational_cells()) * len(corners or CORNERS)
+    return sum(max(1, len(cell_info(n).arcs)) for n in names or combinational_cells()) * len(corners or CORNERS)
