@@ -19,16 +19,20 @@ SHARED_SCOPES = ("class", "module", "package")
 
 
 def _order_group(item) -> str:
-    """Tests that share a class- or module-scoped fixture stay together (in pytest's own
-    order), so a worker sets that fixture up once; any other test is a group of its own."""
-    defs = [d for ds in item._fixtureinfo.name2fixturedefs.values() for d in ds]
-    return item.module.__name__ if any(d.scope in SHARED_SCOPES for d in defs) else item.nodeid
+    """Tests of a module that use the same class- or module-scoped fixtures form one group,
+    kept together in pytest's order: a worker sets each such fixture up at most once (it
+    tears it down when its next test is from another module); any other test is a group
+    of its own."""
+    shared = sorted({d.argname for ds in item._fixtureinfo.name2fixturedefs.values() for d in ds
+                     if d.scope in SHARED_SCOPES})
+    return f"{item.module.__name__}:{'+'.join(shared)}" if shared else item.nodeid
 
 
 def pytest_collection_modifyitems(config, items):
-    """Costliest first, so that the last tests to run (on each xdist worker) are short
+    """Costliest group first, so that the last tests to run on each xdist worker are short
     and no core waits for one long test at the end (`make suite`: --maxschedchunk 1 hands
-    the tests out one by one in this order)."""
+    the tests out one by one in this order). A session fixture's cost goes with the test
+    that first asks for it: the tests that reuse it cost nothing and run late."""
     import json
     costs = json.loads(COSTS.read_text()) if COSTS.exists() else {}
     total: dict[str, float] = {}
