@@ -226,6 +226,10 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
     L.append(f"Xdut {' '.join(node[h] for h in header)} {info.name}")
     L.append(f"Cload {out} 0 1f")
     L += [".control", "set noaskquit"]
+    # keep only the vectors the measures read (the same solution; not every node of the
+    # R+C network at every time point: the voter's runs take a fifth less CPU)
+    L.append("save " + " ".join([f"v({node[p]})" for p in info.inputs + info.outputs]
+                                + ["vdd#branch"] + [f"v_{p.lower()}#branch" for p in info.inputs]))
     expect: dict = {}
     arcs = {a.pin: a for a in info.arcs}
     refs = {pt.fo4_of for pt in points if pt.fo4_of is not None}
