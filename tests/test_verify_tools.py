@@ -74,6 +74,19 @@ def test_klayout_deck_clean_and_fault(work):
     assert bad.get("m1.2", 0) > 0
 
 
+def test_klayout_deck_on_several_layouts_in_one_process(work):
+    """drc_many: each layout's result is the one of its own run (a faulty layout between
+    two clean ones: no count spills over); a layout that cannot be checked is an error."""
+    t = work["tmp"]
+    res = klayout_drc.drc_many([(work["good"], CELL, t / "b1"), (work["bad"], CELL, t / "b2"),
+                                (work["good"], CELL, t / "b3")], t / "batch")
+    assert res[0] == res[2] == {} and res[1] == klayout_drc.drc(work["bad"], CELL, t / "single")
+    assert res[1].get("m1.2", 0) > 0
+    with pytest.raises(ToolError, match="no_such_cell"):
+        klayout_drc.drc_many([(work["good"], CELL, t / "c1"), (work["good"], "no_such_cell", t / "c2")],
+                             t / "batch2")
+
+
 def test_extract_and_lvs(work):
     net = magic.extract(work["good"], CELL, work["tmp"] / "x", "lvs")
     text = net.read_text()

@@ -83,20 +83,23 @@ class DrcCount:
         return sum(self.magic.values()) + sum(self.klayout.values())
 
 
+def _magic_counts(gds_path: Path, top: str, workdir: Path) -> dict[str, int]:
+    return {rule: len(boxes) for rule, boxes in magic.drc(gds_path, top, workdir).items()}
+
+
 def drc_layout(gds_path: Path, top: str, workdir: Path) -> DrcCount:
     """Magic drc(full) and the kit's KLayout deck on one layout."""
-    mg = {rule: len(boxes) for rule, boxes in magic.drc(gds_path, top, workdir).items()}
     kl = klayout_drc.drc(gds_path, top, workdir, threads=1)
-    return DrcCount(top, mg, kl)
+    return DrcCount(top, _magic_counts(gds_path, top, workdir), kl)
 
 
 def drc(name: str, build: Path = paths.BUILD) -> list[DrcCount]:
-    """The cell between taps and in an abutment array."""
-    out = []
-    for place in (arrange.between_taps, arrange.abutment_array):
-        g, top = place(name, build)
-        out.append(drc_layout(g, top, build / "drc" / top))
-    return out
+    """The cell between taps and in an abutment array (the KLayout deck on both in one
+    KLayout process)."""
+    lays = [place(name, build) for place in (arrange.between_taps, arrange.abutment_array)]
+    kl = klayout_drc.drc_many([(g, top, build / "drc" / top) for g, top in lays],
+                              scratch(build, "klayout_batch", name))
+    return [DrcCount(top, _magic_counts(g, top, build / "drc" / top), k) for (g, top), k in zip(lays, kl)]
 
 
 def lvs(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> lvs_mod.LvsResult:
