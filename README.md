@@ -155,6 +155,28 @@ parts 22-24 s and its assembly 25 s, nor2_2 22 s, every other cell under 4 s. Th
 solve), the only setting whose result is reproducible; a cell that stops at its budget reports
 its gap. The full tool set named by the issues was available; nothing was substituted.
 
+How the 2 cores are kept busy (branch `ciperf`): the suite runs costliest first
+(`tests/conftest.py` orders by `tests/test_costs.json`, CPU seconds per test of a 2-core run;
+tests that share a module fixture stay together; `--maxschedchunk 1` hands the tests out one
+by one in that order), so the Liberty regeneration and the block and routing flows start at
+once and the last tests of each worker are short; refresh the order with
+`python tests/stage_times.py --costs build/stage_times_tests.json` after a run (a test it does
+not list runs late). The Liberty regeneration runs one ngspice process per cell, corner and arc,
+costliest first, on the cores of the affinity mask (it started `os.cpu_count()` processes),
+and its decks keep only the vectors their measures read (voter_38 arc C at tt 86.0 -> 68.8
+CPU s; every table bit-identical: the committed Liberty is regenerated unchanged). Magic
+extracts each layout once per test session (`magic.CACHE_ENV`; the RC extractions of all 20
+combinational cells are 7.6 CPU s, so this saves little today). The KLayout deck checks a
+cell's two placements in one process (`klayout_drc.drc_many`: the per-cell DRC tests 288 ->
+225 CPU s). Generation starts each cell as soon as its sub-cells are built, costliest first.
+The stage table has a CPU column (the worker's and its tools' CPU seconds: on a shared machine
+the wall time of a group says little) and lists the 15 costliest tests. Measured on cores 6,7
+with the other cores busy (load average 20-30): before, generation 400 s and the suite 2001 s
+(2842 CPU s, 142 % of the two cores); after (without the KLayout change), generation 566 s and
+the suite 2290 s (2886 CPU s, 118 %): the same work got less of the machine (each cell's
+generation took 1.4x as long), so the wall times of the two runs do not compare; the CPU
+seconds of one group varied by 10-30 % between runs with the same code.
+
 ## The block: every cell placed and routed (`slewlab block`, `make block`)
 
 `block/rtl/slewlab_block.v` is a triple-redundant 16-bit register (each copy in its own
