@@ -163,8 +163,9 @@ once and the last tests of each worker are short; refresh the order with
 `python tests/stage_times.py --costs build/stage_times_tests.json` after a run (a test it does
 not list runs late). The Liberty regeneration runs one ngspice process per cell, corner and arc,
 costliest first, on the cores of the affinity mask (it started `os.cpu_count()` processes),
-and its decks keep only the vectors their measures read (voter_38 arc C at tt 86.0 -> 68.8
-CPU s; every table bit-identical: the committed Liberty is regenerated unchanged). Magic
+and its decks keep only the vectors their measures read: voter_38 at tt 198.7 -> 170.2 CPU s
+(the old and the new code side by side, one core each), its raw values equal but two energies
+(10th digit); the Liberty written is unchanged (the regeneration test passes at every corner). Magic
 extracts each layout once per test session (`magic.CACHE_ENV`; the RC extractions of all 20
 combinational cells are 7.6 CPU s, so this saves little today). The KLayout deck checks a
 cell's two placements in one process (`klayout_drc.drc_many`: the per-cell DRC tests 288 ->
