@@ -85,7 +85,8 @@ def drc_many(layouts: list[tuple[Path, str, Path]], workdir: Path, threads: int 
     done = {ln.split("\t")[1] for ln in out.splitlines() if ln.startswith("SLEWLAB_KL_DONE\t")}
     results = []
     for top, report in reports:
-        fail = [ln.split("\t", 2)[-1] for ln in out.splitlines() if ln.startswith(f"SLEWLAB_KL_FAIL\t{top}\t")]
+        fail = [ln.split("\t", 2)[-1] for ln in out.splitlines()
+                if ln.startswith(f"SLEWLAB_KL_FAIL\t{top}\t")]
         if fail or top not in done or not report.is_file():
             raise ToolError(f"KLayout DRC of {top} failed: {fail[0] if fail else 'no report'}")
         results.append(parse_lyrdb(report, top))

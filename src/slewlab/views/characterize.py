@@ -462,7 +462,7 @@ def grid_points(info: CellInfo) -> list[Point]:
 
 
 @dataclass
-class Run:
+class DeckRun:
     """One ngspice process of a (cell, corner): the grid of one arc; the last arc's run
     also holds the leakage states (after the same transients as when one deck held the
     whole grid), a cell without arcs (tie) only them."""
@@ -473,14 +473,14 @@ class Run:
     leakage: bool
 
 
-def cell_runs(info: CellInfo, corner: str) -> list[Run]:
+def cell_runs(info: CellInfo, corner: str) -> list[DeckRun]:
     if not info.arcs:
-        return [Run(info.name, corner, "leakage", [], True)]
-    return [Run(info.name, corner, a.pin, arc_points(info, a), k == len(info.arcs) - 1)
+        return [DeckRun(info.name, corner, "leakage", [], True)]
+    return [DeckRun(info.name, corner, a.pin, arc_points(info, a), k == len(info.arcs) - 1)
             for k, a in enumerate(info.arcs)]
 
 
-def run_cost(info: CellInfo, run: Run) -> float:
+def run_cost(info: CellInfo, run: DeckRun) -> float:
     """Relative CPU time of a run, to start the longest first: time steps (window over
     largest step) times the extracted circuit's elements (the leakage op: a few steps)."""
     text = info.netlist.read_text() if info.netlist else ""
@@ -510,7 +510,8 @@ def tables(info: CellInfo, corner: str, res: dict[str, PointResult], leaks: list
     return CellChar(info.name, corner, info.inputs, info.outputs, info.table, arcs, leak, seconds)
 
 
-def simulate_run(info: CellInfo, run: Run, workdir: Path) -> tuple[dict[str, PointResult], list[float], float]:
+def simulate_run(info: CellInfo, run: DeckRun,
+                 workdir: Path) -> tuple[dict[str, PointResult], list[float], float]:
     t0 = time.perf_counter()
     res, leaks = simulate(info, run.corner, run.points,
                           workdir / f"{info.name}__{run.corner}__{run.label}", leakage=run.leakage)
@@ -583,4 +584,5 @@ def characterize(names: list[str] | None = None, corners: list[str] | None = Non
 
 
 def ngspice_processes(names: list[str] | None = None, corners: list[str] | None = None) -> int:
-    return sum(max(1, len(cell_info(n).arcs)) for n in names or combinational_cells()) * len(corners or CORNERS)
+    runs = sum(max(1, len(cell_info(n).arcs)) for n in names or combinational_cells())
+    return runs * len(corners or CORNERS)
