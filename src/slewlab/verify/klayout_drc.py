@@ -63,6 +63,8 @@ def drc_many(layouts: list[tuple[Path, str, Path]], workdir: Path, threads: int 
     """The deck on several (gds, top, workdir) layouts in one KLayout process; for each,
     what drc() returns (its report in workdir/klayout_drc_TOP, as drc() writes it)."""
     deck = pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc")
+    if len({top for _, top, _ in layouts}) < len(layouts):
+        raise ToolError("drc_many: two layouts with the same top cell (their results would mix)")
     jobs, reports = [], []
     for gds, top, wdir in layouts:
         gds = Path(gds).resolve()
