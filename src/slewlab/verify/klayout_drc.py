@@ -17,15 +17,15 @@ from .tools import ToolError, clean_dir, pdk_path, run
 # and deck load (about half of a small cell's 4 CPU s). A job that raises is reported
 # and the next one runs.
 BATCH_RB = """text = File.read($deck)
-File.readlines($jobs).each do |line|
+File.readlines($jobs).each_with_index do |line, k|
   $input, $top_cell, $report = line.chomp.split("\\t")
   eng = DRC::DRCEngine::new
   eng._start("DRC: " + $deck)
   begin
     eng.instance_eval(text, $deck)
-    STDOUT.puts "SLEWLAB_KL_DONE\\t#{$top_cell}"
+    STDOUT.puts "SLEWLAB_KL_DONE\\t#{k}"
   rescue => ex
-    STDOUT.puts "SLEWLAB_KL_FAIL\\t#{$top_cell}\\t#{ex.to_s.gsub(/\\s+/, ' ')}"
+    STDOUT.puts "SLEWLAB_KL_FAIL\\t#{k}\\t#{ex.to_s.gsub(/\\s+/, ' ')}"
   ensure
     eng._finish
   end
@@ -63,8 +63,6 @@ def drc_many(layouts: list[tuple[Path, str, Path]], workdir: Path, threads: int 
     """The deck on several (gds, top, workdir) layouts in one KLayout process; for each,
     what drc() returns (its report in workdir/klayout_drc_TOP, as drc() writes it)."""
     deck = pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc")
-    if len({top for _, top, _ in layouts}) < len(layouts):
-        raise ToolError("drc_many: two layouts with the same top cell (their results would mix)")
     jobs, reports = [], []
     for gds, top, wdir in layouts:
         gds = Path(gds).resolve()
@@ -86,10 +84,9 @@ def drc_many(layouts: list[tuple[Path, str, Path]], workdir: Path, threads: int 
     (wd / "klayout.log").write_text(out)
     done = {ln.split("\t")[1] for ln in out.splitlines() if ln.startswith("SLEWLAB_KL_DONE\t")}
     results = []
-    for top, report in reports:
-        fail = [ln.split("\t", 2)[-1] for ln in out.splitlines()
-                if ln.startswith(f"SLEWLAB_KL_FAIL\t{top}\t")]
-        if fail or top not in done or not report.is_file():
+    for k, (top, report) in enumerate(reports):
+        fail = [ln.split("\t", 2)[-1] for ln in out.splitlines() if ln.startswith(f"SLEWLAB_KL_FAIL\t{k}\t")]
+        if fail or str(k) not in done or not report.is_file():
             raise ToolError(f"KLayout DRC of {top} failed: {fail[0] if fail else 'no report'}")
         results.append(parse_lyrdb(report, top))
     return results
