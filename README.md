@@ -252,6 +252,7 @@ parts 22-24 s and its assembly 25 s, nor2_2 22 s, every other cell under 4 s. Th
 solve), the only setting whose result is reproducible; a cell that stops at its budget reports
 its gap. The full tool set named by the issues was available; nothing was substituted.
 
+<<<<<<< HEAD
 What the self-tapped DICE flip-flop and voted flip-flop add (measured on cores 0,1 of the
 shared machine, load average 17-29 on 8 cores, so an upper bound): generation 72 s of one
 core (`slewlab_dicedff_1` 70.5 s, its assembly's CP-SAT stopping at its deterministic budget
@@ -262,6 +263,30 @@ capture at tt only: one corner shows them fail, which also cut the other latches
 tests to 28 s for six), DRC between taps and in the array 2 x 27 s, `test_self_tapped.py`
 12 s. The whole `make test` was not re-run here (the machine was shared by six sessions):
 42.3 + about 4 minutes stays under 50.
+=======
+How the 2 cores are kept busy (branch `ciperf`): the suite runs costliest first
+(`tests/conftest.py` orders by `tests/test_costs.json`, CPU seconds per test of a 2-core run;
+tests that share a module fixture stay together; `--maxschedchunk 1` hands the tests out one
+by one in that order), so the Liberty regeneration and the block and routing flows start at
+once and the last tests of each worker are short; refresh the order with
+`python tests/stage_times.py --costs build/stage_times_tests.json` after a run (a test it does
+not list runs late). The Liberty regeneration runs one ngspice process per cell, corner and arc,
+costliest first, on the cores of the affinity mask (it started `os.cpu_count()` processes),
+and its decks keep only the vectors their measures read: voter_38 at tt 198.7 -> 170.2 CPU s
+(the old and the new code side by side, one core each), its raw values equal but two energies
+(10th digit); the Liberty written is unchanged (the regeneration test passes at every corner). Magic
+extracts each layout once per test session (`magic.CACHE_ENV`; the RC extractions of all 20
+combinational cells are 7.6 CPU s, so this saves little today). The KLayout deck checks a
+cell's two placements in one process (`klayout_drc.drc_many`: the per-cell DRC tests 288 ->
+225 CPU s). Generation starts each cell as soon as its sub-cells are built, costliest first.
+The stage table has a CPU column (the worker's and its tools' CPU seconds: on a shared machine
+the wall time of a group says little) and lists the 15 costliest tests. Measured on cores 6,7
+with the other cores busy (load average 20-30): before, generation 400 s and the suite 2001 s
+(2842 CPU s, 142 % of the two cores); after (without the KLayout change), generation 566 s and
+the suite 2290 s (2886 CPU s, 118 %): the same work got less of the machine (each cell's
+generation took 1.4x as long), so the wall times of the two runs do not compare; the CPU
+seconds of one group varied by 10-30 % between runs with the same code.
+>>>>>>> ciperf
 
 ## The block: every cell placed and routed (`slewlab block`, `make block`)
 
