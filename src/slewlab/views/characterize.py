@@ -492,7 +492,7 @@ def run_cost(info: CellInfo, run: DeckRun) -> float:
     largest step) times the extracted circuit's elements (the leakage op: a few steps)."""
     text = info.netlist.read_text() if info.netlist else ""
     elements = sum(1 for ln in text.splitlines() if ln[:1].upper() in "RCXM")
-    steps = sum(2 * _half_period_ns(info.name, pt.slew_ns, pt.load_pf) / _tmax_ns(info.name, pt)
+    steps = sum(2 * _half_period_ns(info, pt.slew_ns, pt.load_pf) / _tmax_ns(info.name, pt)
                 for pt in run.points)
     return (steps + 10 * run.leakage) * max(1, elements)
 
