@@ -273,13 +273,9 @@ with the other cores busy (load average 20-30): before, generation 400 s and the
 (2842 CPU s, 142 % of the two cores); after (without the KLayout change), generation 566 s and
 the suite 2290 s (2886 CPU s, 118 %): the same work got less of the machine (each cell's
 generation took 1.4x as long), so the wall times of the two runs do not compare; the CPU
-<<<<<<< HEAD
-seconds of one group varied by 10-30 % between runs with the same code.
-=======
 seconds of one group varied by 10-30 % between runs with the same code. The final commit's
 suite (load average about 10): 1303 s = 21.7 min, 2414 CPU s (185 %: both workers busy to the
 end), test_liberty 1132 CPU s (was 1367), test_cells 262 (was 356).
->>>>>>> ciperf
 
 ## The block: every cell placed and routed (`slewlab block`, `make block`)
 
