@@ -27,6 +27,10 @@ MACRO_RE = re.compile(r"^MACRO acc_buf\n.*?^END acc_buf\n", re.M | re.S)
 def test_our_library_routes_clean_with_pins_on_the_grid(tmp_path):
     m = ra.measure("ours", tmp_path, log=lambda s: None)
     problems = ra.verdict(m)
+    # the self-tapped cells stay out of the bench block but not out of pin access
+    probed = {name for name, _ in m.worst()}
+    assert set(paths.SELF_TAPPED) - set(paths.ROUTER_PENDING) <= probed
+    assert not set(paths.SELF_TAPPED) & {i.macro.name for i in m.design.insts}
     assert m.design.utilisation() >= ra.DEFAULT_UTIL
     assert m.route.iterations > 0
     assert not problems, "\n".join(problems)
@@ -185,3 +189,14 @@ def test_cli_bad_lef_one_line_error(tmp_path):
                         str(tmp_path / "missing.lef")], capture_output=True, text=True)
     assert p.returncode == 2
     assert p.stderr.strip().count("\n") == 0 and "Traceback" not in p.stderr
+
+
+def test_router_pending_cells_are_built_stated_and_left_out():
+    """A cell OpenROAD cannot take yet is named with its reason and left out of the block
+    and of the pin-access probe, not silently dropped."""
+    from slewlab.block import checks
+    for name, why in paths.ROUTER_PENDING.items():
+        assert name in paths.cell_names() and len(why) > 40, name
+    assert not set(paths.ROUTER_PENDING) & set(checks.block_cells())
+    lib, _ = ra.library("ours")
+    assert not set(paths.ROUTER_PENDING) & {m.name for m in lib.probed}

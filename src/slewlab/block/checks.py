@@ -37,8 +37,9 @@ def seq_cells(views: Path = VIEWS) -> list[str]:
 def block_cells(views: Path = VIEWS) -> list[str]:
     """The cells the block must use: those with Liberty at every corner of the library
     (paths.LIBERTY_PENDING names cells without Liberty), the sequential ones included
-    when their own Liberty (views/slewlab_seq__<corner>.lib) has them at every corner."""
-    return paths.liberty_cells() + seq_cells(views)
+    when their own Liberty (views/slewlab_seq__<corner>.lib) has them at every corner;
+    not those that OpenROAD cannot take yet (paths.ROUTER_PENDING, with the reason)."""
+    return [n for n in paths.liberty_cells() + seq_cells(views) if n not in paths.ROUTER_PENDING]
 
 
 def cells_used(netlist: Path) -> dict[str, int]:

@@ -37,6 +37,14 @@ class Library:
     tap: Macro | None          # None: the library can be probed, not placed
     fills: list[Macro]         # any order
     tap_pitch_sites: int       # tap start to tap start
+    # cells with taps of their own, wider than a stretch between the bench block's taps:
+    # probed for pin access, not placed in the bench block (the block flow places them)
+    wide: list[Macro] = field(default_factory=list)
+
+    @property
+    def probed(self) -> list[Macro]:
+        """Every macro whose pins pin access probes."""
+        return self.logic + self.wide
 
 
 @dataclass

@@ -62,13 +62,15 @@ def our_library(lef: Path = OUR_LEF) -> tuple[Library, list[Path]]:
     site_w, row_h = _site_size(lef, T.SITE)
     by_kind = {k: [m for m in macros.values() if m.kind == k] for k in ("logic", "tap", "fill")}
     # the self-tapped cells (wider than a stretch between the bench block's taps) are left
-    # out of the bench block and of its pin access; the block flow places them (block/)
+    # out of the bench block (the block flow places them, block/), not out of pin access
+    # (but for paths.ROUTER_PENDING, which OpenROAD's pin access cannot take yet)
+    wide = [m for m in by_kind["logic"] if m.name in paths.SELF_TAPPED and m.name not in paths.ROUTER_PENDING]
     by_kind["logic"] = [m for m in by_kind["logic"] if m.name not in paths.SELF_TAPPED]
     if not by_kind["logic"] or len(by_kind["tap"]) > 1:
         raise ValueError(f"{lef}: needs logic cells and at most one tap cell")
     tap = by_kind["tap"][0] if by_kind["tap"] else None
     lib = Library("ours", T.SITE, site_w, row_h, by_kind["logic"], tap,
-                  by_kind["fill"], tap_pitch_sites(T.MAX_TAP_PITCH / 1000, site_w))
+                  by_kind["fill"], tap_pitch_sites(T.MAX_TAP_PITCH / 1000, site_w), wide)
     return lib, [pdk_path(*TECH_LEF), Path(lef)]
 
 
@@ -164,11 +166,11 @@ def measure(which: str, workdir: Path, util: float = DEFAULT_UTIL, seed: int = 1
     with ThreadPoolExecutor(2) as ex:
         fr = ex.submit(route_run.route, lefs, placed_design.to_def(design), iters,
                        workdir / "route", max(1, jobs))
-        access = pin_access.probe_all(lefs, lib.logic, lib.site, lib.site_w, lib.row_h,
+        access = pin_access.probe_all(lefs, lib.probed, lib.site, lib.site_w, lib.row_h,
                                       workdir / "pin_access", max(1, jobs - 1))
         log(f"[{which}] pin access done ({time.perf_counter() - t0:.0f} s), routing ...")
         route = fr.result()
-    names = {m.name for m in lib.logic}
+    names = {m.name for m in lib.probed}
     obs = obs_on_pins({n: m for n, m in read_macros(lefs[-1]).items() if n in names})
     m = Measurement(which, design, access, obs, route, time.perf_counter() - t0, util)
     log(f"[{which}] detailed route: violations per iteration {route.per_iter}, "

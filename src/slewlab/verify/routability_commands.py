@@ -12,9 +12,9 @@ def cmd_pin_access(args) -> int:
     from . import pin_access as pa
     from . import routability as ra
     lib, lefs = ra.library(args.lib, Path(args.lef) if args.lef else ra.OUR_LEF)
-    print(f"pin access of {len(lib.logic)} {args.lib} cells in 4 orientations "
+    print(f"pin access of {len(lib.probed)} {args.lib} cells in 4 orientations "
           "(cells: via-on-grid/via/all access points)", flush=True)
-    res = pa.probe_all(lefs, lib.logic, lib.site, lib.site_w, lib.row_h,
+    res = pa.probe_all(lefs, lib.probed, lib.site, lib.site_w, lib.row_h,
                        _workdir(args, "pin_access"), args.jobs)
     print(pa.table(res))
     low = [k for k, r in pa.worst(res).items() if r.via_on_grid < args.min]

@@ -17,7 +17,7 @@ ratios compare like with like (the same bench on both cells).
 
 | cell | kit cell | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|
-| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.39 / 2.14 | 137 / 140 | 97.2 / 103 | 25.2 / 22.1 | 0.00928 / 0.00923 |
+| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.65 / 2.14 | 142 / 140 | 106 / 103 | 26.9 / 22.1 | 0.00928 / 0.00923 |
 | slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.65 / 14.2 | 136 / 129 | 43.6 / 57.7 | 150 / 205 | 0.0368 / 0.103 |
 | slewlab_buf_2 | sky130_fd_sc_hd__buf_2 | 10 / 5 | 2.65 / 1.87 | 127 / 132 | 61.7 / 50.8 | 32.3 / 26.3 | 0.0139 / 0.0139 |
 | slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.4 / 2.48 | 137 / 137 | 42.2 / 45.2 | 40.1 / 42.5 | 0.0137 / 0.0235 |
@@ -28,10 +28,10 @@ ratios compare like with like (the same bench on both cells).
 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 69.1 / 40.6 | 116 / 101 | 91 / 110 | 526 / 310 | 0.0553 / 0.0752 |
 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 8.86 / 10.3 | 87.2 / 99.1 | 81.6 / 101 | 67.5 / 79.1 | 0.00911 / 0.0188 |
 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.5 / 20.5 | 91.4 / 99.1 | 84.4 / 101 | 135 / 158 | 0.0138 / 0.0376 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.65 / 3.31 | 292 / 328 | 212 / 153 | 50.1 / 35.1 | 0.0163 / 0.0227 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.67 / 3.7 | 273 / 297 | 143 / 106 | 62.9 / 44 | 0.0209 / 0.0257 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.81 / 3.31 | 296 / 328 | 217 / 153 | 51.1 / 35.1 | 0.0163 / 0.0227 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 5.75 / 3.7 | 255 / 297 | 125 / 106 | 56.2 / 44 | 0.0209 / 0.0257 |
 | slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.48 / 2.72 | 119 / 118 | 126 / 125 | 28 / 22.4 | 0.0069 / 0.00678 |
-| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.61 / 5.19 | 120 / 117 | 128 / 126 | 54.5 / 42 | 0.0135 / 0.0136 |
+| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.9 / 5.19 | 120 / 117 | 128 / 126 | 54.7 / 42 | 0.0138 / 0.0136 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.82 / 2.7 | 137 / 163 | 148 / 175 | 30.8 / 23.6 | 0.00639 / 0.00671 |
 | slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.91 / 4.9 | 146 / 161 | 161 / 170 | 62.3 / 43.5 | 0.0128 / 0.0134 |
 | ratio ours/kit | | 1.56 | 1.12 | 0.97 | 0.95 | 1.09 | 0.69 |
@@ -64,7 +64,7 @@ load measured on the kit cell; table lookup):
 
 | cell | kit cell | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|
-| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.34 / 2.1 | 189 / 197 | 134 / 145 | 20 / 17.5 | 0.013 / 0.0119 |
+| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.6 / 2.1 | 196 / 197 | 146 / 145 | 21.3 / 17.5 | 0.013 / 0.0119 |
 | slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.45 / 13.9 | 181 / 175 | 57.4 / 76.8 | 119 / 162 | 0.069 / 0.131 |
 | slewlab_buf_2 | sky130_fd_sc_hd__buf_2 | 10 / 5 | 2.61 / 1.83 | 177 / 191 | 84.7 / 70.7 | 25.6 / 20.7 | 0.016 / 0.0169 |
 | slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.35 / 2.43 | 191 / 192 | 57.7 / 62.1 | 31.6 / 33.6 | 0.0189 / 0.0315 |
@@ -75,10 +75,10 @@ load measured on the kit cell; table lookup):
 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 67.5 / 39.7 | 141 / 132 | 117 / 145 | 412 / 243 | 0.113 / 0.0953 |
 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 8.66 / 10.1 | 112 / 131 | 109 / 136 | 52.8 / 61.9 | 0.0124 / 0.0238 |
 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.1 / 20.1 | 115 / 131 | 111 / 137 | 106 / 124 | 0.0324 / 0.0476 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.56 / 3.21 | 422 / 525 | 292 / 217 | 38.6 / 26.8 | 0.0191 / 0.0234 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.57 / 3.61 | 401 / 463 | 197 / 150 | 49.4 / 34 | 0.0221 / 0.0275 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.72 / 3.21 | 428 / 525 | 299 / 217 | 39.2 / 26.8 | 0.0191 / 0.0234 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 5.66 / 3.61 | 375 / 463 | 174 / 150 | 44.1 / 34 | 0.0221 / 0.0275 |
 | slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.4 / 2.66 | 162 / 165 | 175 / 181 | 22 / 17.6 | 0.0101 / 0.00921 |
-| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.46 / 5.09 | 161 / 162 | 176 / 178 | 42.7 / 33 | 0.0181 / 0.0173 |
+| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.75 / 5.09 | 161 / 162 | 176 / 178 | 42.8 / 33 | 0.0183 / 0.0173 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.75 / 2.65 | 188 / 228 | 207 / 247 | 24.2 / 18 | 0.0103 / 0.00963 |
 | slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 7.77 / 4.8 | 198 / 221 | 221 / 236 | 48.7 / 33.2 | 0.0164 / 0.0172 |
 | ratio ours/kit | | 1.56 | 1.12 | 0.94 | 0.93 | 1.09 | 0.81 |
@@ -111,7 +111,7 @@ load measured on the kit cell; table lookup):
 
 | cell | kit cell | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|
-| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.42 / 2.18 | 111 / 111 | 81.5 / 84.1 | 29.3 / 25.9 | 0.0168 / 0.016 |
+| slewlab_buf_1 | sky130_fd_sc_hd__buf_1 | 7.51 / 3.75 | 2.69 / 2.18 | 115 / 111 | 88.3 / 84.1 | 31.3 / 25.9 | 0.0168 / 0.016 |
 | slewlab_buf_16 | sky130_fd_sc_hd__buf_16 | 25 / 27.5 | 8.8 / 14.5 | 116 / 106 | 38.4 / 49.8 | 177 / 240 | 0.0492 / 0.188 |
 | slewlab_buf_2 | sky130_fd_sc_hd__buf_2 | 10 / 5 | 2.69 / 1.91 | 103 / 101 | 51.9 / 42.3 | 37.6 / 30.8 | 0.0253 / 0.0245 |
 | slewlab_buf_4 | sky130_fd_sc_hd__buf_4 | 12.5 / 7.51 | 2.44 / 2.52 | 112 / 111 | 36.1 / 38.5 | 46.9 / 49.6 | 0.0222 / 0.0427 |
@@ -122,13 +122,13 @@ load measured on the kit cell; table lookup):
 | slewlab_inv_32 | sky130_fd_sc_hd__inv_16 | 32.5 / 20 | 70.3 / 41.2 | 106 / 87.2 | 81.3 / 96.2 | 623 / 366 | 0.0706 / 0.136 |
 | slewlab_inv_4 | sky130_fd_sc_hd__inv_4 | 7.51 / 6.26 | 9.01 / 10.5 | 76.3 / 84.4 | 71.2 / 87 | 79.7 / 93.3 | 0.0138 / 0.0341 |
 | slewlab_inv_8 | sky130_fd_sc_hd__inv_8 | 10 / 11.3 | 17.7 / 20.8 | 81.4 / 84.4 | 74.8 / 87.1 | 159 / 187 | 0.0176 / 0.0682 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.72 / 3.38 | 230 / 239 | 178 / 127 | 58.9 / 41.5 | 0.0264 / 0.0346 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 6.73 / 3.76 | 211 / 215 | 119 / 85.6 | 73.9 / 52 | 0.0349 / 0.041 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | 17.5 / 10 | 5.88 / 3.38 | 234 / 239 | 182 / 127 | 60.2 / 41.5 | 0.0264 / 0.0346 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | 20 / 11.3 | 5.82 / 3.76 | 197 / 215 | 105 / 85.6 | 66 / 52 | 0.0349 / 0.041 |
 | slewlab_nand2_1 | sky130_fd_sc_hd__nand2_1 | 7.51 / 3.75 | 3.54 / 2.76 | 100 / 95.8 | 106 / 101 | 32.9 / 26.3 | 0.0109 / 0.0109 |
-| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 6.73 / 5.27 | 101 / 96.6 | 109 / 103 | 64.3 / 49.4 | 0.0214 / 0.0219 |
+| slewlab_nand2_2 | sky130_fd_sc_hd__nand2_2 | 12.5 / 6.26 | 7.02 / 5.27 | 101 / 96.6 | 108 / 103 | 64.5 / 49.4 | 0.0217 / 0.0219 |
 | slewlab_nor2_1 | sky130_fd_sc_hd__nor2_1 | 7.51 / 3.75 | 3.87 / 2.74 | 113 / 132 | 122 / 143 | 36.2 / 27.7 | 0.00918 / 0.0109 |
 | slewlab_nor2_2 | sky130_fd_sc_hd__nor2_2 | 12.5 / 6.26 | 8 / 4.98 | 121 / 131 | 134 / 141 | 73.4 / 51.3 | 0.0184 / 0.0217 |
-| ratio ours/kit | | 1.56 | 1.11 | 1.00 | 0.96 | 1.09 | 0.61 |
+| ratio ours/kit | | 1.56 | 1.12 | 1.00 | 0.96 | 1.09 | 0.61 |
 
 The bench on the kit cell against the kit's own `sky130_fd_sc_hd__ff_n40C_1v95.lib` (same slew, the FO4
 load measured on the kit cell; table lookup):
@@ -185,12 +185,12 @@ The same bench on each input, the other inputs held so that it decides (the firs
 
 | cell | kit cell | input | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|---|
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.65 / 3.31 | 292 / 328 | 212 / 153 | 50.1 / 35.1 | 0.0163 / 0.0227 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.56 / 3.19 | 300 / 320 | 209 / 150 | 50.7 / 33.6 | 0.0163 / 0.0227 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.01 / 3.99 | 218 / 364 | 131 / 172 | 33 / 39.3 | 0.0163 / 0.0227 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.67 / 3.7 | 273 / 297 | 143 / 106 | 62.9 / 44 | 0.0209 / 0.0257 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.74 / 3.74 | 271 / 287 | 128 / 108 | 57.8 / 43.1 | 0.0209 / 0.0257 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.08 / 4.43 | 212 / 313 | 87.8 / 116 | 39.1 / 47.9 | 0.0209 / 0.0257 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.81 / 3.31 | 296 / 328 | 217 / 153 | 51.1 / 35.1 | 0.0163 / 0.0227 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.53 / 3.19 | 299 / 320 | 208 / 150 | 50.5 / 33.6 | 0.0163 / 0.0227 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3 / 3.99 | 218 / 364 | 131 / 172 | 32.9 / 39.3 | 0.0163 / 0.0227 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 5.75 / 3.7 | 255 / 297 | 125 / 106 | 56.2 / 44 | 0.0209 / 0.0257 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.53 / 3.74 | 262 / 287 | 122 / 108 | 55.8 / 43.1 | 0.0209 / 0.0257 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3 / 4.43 | 205 / 313 | 84.8 / 116 | 37.9 / 47.9 | 0.0209 / 0.0257 |
 
 ## ss_100C_1v60, every input
 
@@ -198,12 +198,12 @@ The same bench on each input, the other inputs held so that it decides (the firs
 
 | cell | kit cell | input | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|---|
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.56 / 3.21 | 422 / 525 | 292 / 217 | 38.6 / 26.8 | 0.0191 / 0.0234 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.47 / 3.09 | 432 / 515 | 289 / 214 | 39 / 25.7 | 0.0191 / 0.0234 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 2.96 / 3.89 | 318 / 584 | 182 / 243 | 26 / 30.1 | 0.0191 / 0.0234 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.57 / 3.61 | 401 / 463 | 197 / 150 | 49.4 / 34 | 0.0221 / 0.0275 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.65 / 3.64 | 397 / 446 | 176 / 154 | 45.4 / 33.4 | 0.0221 / 0.0275 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.03 / 4.34 | 314 / 483 | 123 / 165 | 30.8 / 37.3 | 0.0221 / 0.0275 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.72 / 3.21 | 428 / 525 | 299 / 217 | 39.2 / 26.8 | 0.0191 / 0.0234 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.44 / 3.09 | 432 / 515 | 287 / 214 | 38.9 / 25.7 | 0.0191 / 0.0234 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 2.95 / 3.89 | 319 / 584 | 182 / 243 | 26 / 30.1 | 0.0191 / 0.0234 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 5.66 / 3.61 | 375 / 463 | 174 / 150 | 44.1 / 34 | 0.0221 / 0.0275 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.44 / 3.64 | 384 / 446 | 169 / 154 | 43.8 / 33.4 | 0.0221 / 0.0275 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 2.96 / 4.34 | 304 / 483 | 119 / 165 | 29.9 / 37.3 | 0.0221 / 0.0275 |
 
 ## ff_n40C_1v95, every input
 
@@ -211,9 +211,9 @@ The same bench on each input, the other inputs held so that it decides (the firs
 
 | cell | kit cell | input | area um^2 ours/kit | Cin fF ours/kit | delay ps ours/kit | transition ps ours/kit | energy fJ ours/kit | leakage nW ours/kit |
 |---|---|---|---|---|---|---|---|---|
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.72 / 3.38 | 230 / 239 | 178 / 127 | 58.9 / 41.5 | 0.0264 / 0.0346 |
-| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.62 / 3.27 | 236 / 233 | 175 / 124 | 59.5 / 39.7 | 0.0264 / 0.0346 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | A | 17.5 / 10 | 5.88 / 3.38 | 234 / 239 | 182 / 127 | 60.2 / 41.5 | 0.0264 / 0.0346 |
+| slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | B | 17.5 / 10 | 5.59 / 3.27 | 236 / 233 | 174 / 124 | 59.3 / 39.7 | 0.0264 / 0.0346 |
 | slewlab_maj3_1 | sky130_fd_sc_hd__maj3_1 | C | 17.5 / 10 | 3.04 / 4.07 | 169 / 265 | 109 / 144 | 38.6 / 46.2 | 0.0264 / 0.0346 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 6.73 / 3.76 | 211 / 215 | 119 / 85.6 | 73.9 / 52 | 0.0349 / 0.041 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.8 / 3.81 | 209 / 208 | 107 / 87.1 | 67.9 / 50.9 | 0.0349 / 0.041 |
-| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.11 / 4.5 | 161 / 226 | 72.2 / 95.1 | 45.8 / 56.4 | 0.0349 / 0.041 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | A | 20 / 11.3 | 5.82 / 3.76 | 197 / 215 | 105 / 85.6 | 66 / 52 | 0.0349 / 0.041 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | B | 20 / 11.3 | 5.59 / 3.81 | 203 / 208 | 102 / 87.1 | 65.5 / 50.9 | 0.0349 / 0.041 |
+| slewlab_maj3_2 | sky130_fd_sc_hd__maj3_2 | C | 20 / 11.3 | 3.04 / 4.5 | 156 / 226 | 69.6 / 95.1 | 44.5 / 56.4 | 0.0349 / 0.041 |

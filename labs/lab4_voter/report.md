@@ -50,16 +50,16 @@ N = 5 (sized the same way, f = 3.18; inverting: delay compared only):
 
 ## tt
 
-Measured: tau = 26.8 ps, p_inv = 0.75, C_unit = 2.53 fF, path Cin = 5.87 fF, mirror stage g_A = 4.01, p_A = 2.96; F from these = 342.
+Measured: tau = 25.1 ps, p_inv = 0.74, C_unit = 2.52 fF, path Cin = 5.76 fF, mirror stage g_A = 4.05, p_A = 2.74; F from these = 351.
 
 | N | rise (ps) | fall (ps) | delay (ps) | D / tau | estimate, notation (tau) | estimate, measured g p (tau) | / best |
 |---|---|---|---|---|---|---|---|
-| 3 | 635.9 | 525.4 | 580.7 | 21.66 | 26.66 | 25.43 | 1.074 |
-| 4 (chosen) | 534.7 | 552.8 | 543.8 | 20.29 | 24.01 | 22.40 | 1.006 |
-| 5 | 579.8 | 501.2 | 540.5 | 20.16 | 23.92 | 22.01 | 1.000 |
-| slewlab_voter_38 (one cell) | 516.8 | 516.0 | 516.4 | 19.26 | | | 0.955 |
+| 3 | 606.9 | 513.0 | 559.9 | 22.32 | 26.66 | 25.38 | 1.080 |
+| 4 (chosen) | 517.2 | 523.0 | 520.1 | 20.73 | 24.01 | 22.28 | 1.003 |
+| 5 | 551.9 | 485.2 | 518.6 | 20.67 | 23.92 | 21.85 | 1.000 |
+| slewlab_voter_38 (one cell) | 526.1 | 525.5 | 525.8 | 20.96 | | | 1.014 |
 
-The chosen N = 4 is 0.6 % above the best of N-1, N, N+1 (within 5 %).
+The chosen N = 4 is 0.3 % above the best of N-1, N, N+1 (within 5 %).
 
 Single faults (each input held at 0 and at 1, the other two switching 0 -> 1 -> 0; output sampled settled): 18 of 18 samples correct, 9 of 9 with the held input wrong.
 
@@ -86,16 +86,16 @@ Single faults (each input held at 0 and at 1, the other two switching 0 -> 1 -> 
 
 ## ss
 
-Measured: tau = 38.8 ps, p_inv = 0.80, C_unit = 2.48 fF, path Cin = 5.77 fF, mirror stage g_A = 4.16, p_A = 3.24; F from these = 360.
+Measured: tau = 36.8 ps, p_inv = 0.79, C_unit = 2.47 fF, path Cin = 5.66 fF, mirror stage g_A = 4.17, p_A = 3.00; F from these = 368.
 
 | N | rise (ps) | fall (ps) | delay (ps) | D / tau | estimate, notation (tau) | estimate, measured g p (tau) | / best |
 |---|---|---|---|---|---|---|---|
-| 3 | 915.0 | 780.3 | 847.7 | 21.84 | 26.66 | 26.17 | 1.081 |
-| 4 (chosen) | 775.7 | 803.3 | 789.5 | 20.34 | 24.01 | 23.05 | 1.007 |
-| 5 | 829.9 | 738.7 | 784.3 | 20.20 | 23.92 | 22.65 | 1.000 |
-| slewlab_voter_38 (one cell) | 746.0 | 749.7 | 747.9 | 19.27 | | | 0.954 |
+| 3 | 877.2 | 762.1 | 819.6 | 22.29 | 26.66 | 26.09 | 1.087 |
+| 4 (chosen) | 750.4 | 763.7 | 757.1 | 20.59 | 24.01 | 22.90 | 1.004 |
+| 5 | 792.8 | 715.5 | 754.1 | 20.51 | 23.92 | 22.47 | 1.000 |
+| slewlab_voter_38 (one cell) | 757.7 | 762.4 | 760.0 | 20.67 | | | 1.008 |
 
-The chosen N = 4 is 0.7 % above the best of N-1, N, N+1 (within 5 %).
+The chosen N = 4 is 0.4 % above the best of N-1, N, N+1 (within 5 %).
 
 Single faults (each input held at 0 and at 1, the other two switching 0 -> 1 -> 0; output sampled settled): 18 of 18 samples correct, 9 of 9 with the held input wrong.
 
@@ -131,8 +131,8 @@ Single faults (each input held at 0 and at 1, the other two switching 0 -> 1 -> 
 
 ## Measured against the estimate
 
-At tt, N = 4: measured 20.29 tau, estimate 24.01 tau in the notation (g_A = 4, p = 4, p_inv = 1), 22.40 tau with the measured g_A, p_A, p_inv and Cin.
-- From the notation to the measured parameters (+1.61 tau): p_inv is 0.75, not 1, the mirror stage's g_A is 4.01, not 4 (lab 3), its p_A 2.96, not 4.
-- From the measured-parameter estimate to the measurement (+2.12 tau): what D = N f + P leaves out: the stages are whole library inverters (the sizes are rounded), an input edge slower than the chain's own edges, rise and fall of unequal strength averaged, and the load is a lone capacitor (no wire).
+At tt, N = 4: measured 20.73 tau, estimate 24.01 tau in the notation (g_A = 4, p = 4, p_inv = 1), 22.28 tau with the measured g_A, p_A, p_inv and Cin.
+- From the notation to the measured parameters (+1.73 tau): p_inv is 0.74, not 1, the mirror stage's g_A is 4.05, not 4 (lab 3), its p_A 2.74, not 4.
+- From the measured-parameter estimate to the measurement (+1.54 tau): what D = N f + P leaves out: the stages are whole library inverters (the sizes are rounded), an input edge slower than the chain's own edges, rise and fall of unequal strength averaged, and the load is a lone capacitor (no wire).
 - The optimum is flat: the delay changes little between N-1, N and N+1 (table above), so the rounding of N* costs little.
 
