@@ -46,7 +46,8 @@ ROUTER_PENDING: dict[str, str] = {
     "slewlab_tmrdff_1": "OpenROAD's pin-access pattern search (FlexPA genPatterns: one DRC "
                         "worker per pair of access points of neighbouring pins) did not finish "
                         "one instance of this 126 um macro, whose CLK and D pins are the li1 of "
-                        "three flip-flops (84 and 75 rectangles), in 20 minutes (the 41 um "
+                        "three flip-flops (192 and 171 rectangles), within the probe's 10 "
+                        "minutes nor in 17 minutes of the block's global route (the 41 um "
                         "slewlab_dicedff_1: 27-37 s)",
 }
 

@@ -86,10 +86,13 @@ def render(r: BlockResult) -> str:
         f"- cells used: {cells}",
         f"- widest tap pitch in a row {r.tap_pitch_um:.2f} um (a self-tapped cell's own taps "
         "counted as the row's)",
-        f"- self-tapped cells ({', '.join(paths.SELF_TAPPED)}) placed FIXED by "
+        f"- self-tapped cells ({', '.join(n for n in paths.SELF_TAPPED if n in r.cells) or 'none'}) placed FIXED by "
         f"`block/platform/tapcell.tcl`: "
         + ("; ".join(r.self_tapped) if r.self_tapped
            else "none overlaps a tap; no VPB/VNB in their schematics, models and LEF"),
+        *([f"- left out of the block (paths.ROUTER_PENDING): "
+            + "; ".join(f"{n}: {why}" for n, why in paths.ROUTER_PENDING.items())]
+          if paths.ROUTER_PENDING else []),
         f"- whole flow: {r.seconds / 60:.1f} min on {r.cores} cores",
         "",
         "Verdict: " + ("PASS" if not r.failures else "FAIL: " + "; ".join(r.failures)),

@@ -96,6 +96,14 @@ and the cell's report their edge margins.
   met3 track each, placed after the met1 assignment; qb and qc are met1 trunks. A net with
   no clear stack at some pin is named in a one-line error. The bridges are OBS in the LEF
   (met3, three tracks over part of the cell).
+  It is in the LEF, the sequential Liberty and lab 6, but not yet in the OpenROAD steps
+  (`paths.ROUTER_PENDING`, with the reason): OpenROAD's pin-access pattern search (FlexPA
+  genPatterns, one DRC worker per pair of access points of neighbouring pins) did not finish
+  one instance of it within the probe's 10 minutes nor in 17 minutes of the block's global
+  route, its CLK and D pins being the li1 of three flip-flops (192 and 171 rectangles; 84 and
+  75 once overlapping rectangles are joined, which did not help either); the 41 um `slewlab_dicedff_1` takes 27-37 s a probe and is in the
+  pin-access probe and the block. Smaller pins for this cell (a port on its met3 bridge, the
+  copies' li1 as wiring) are the way on; not done.
 
 The DICE latch
 `slewlab_dicelat_1` is the 32-transistor design (a clocked-inverter writer on each node, n 2x,
@@ -150,7 +158,7 @@ adder flat: solver UNKNOWN after 648-1088 s), while a cell of two gate columns r
 in seconds. `build.generate` therefore sends every cell of `cluster.CLUSTER_MIN` (16)
 devices or more that is not assembled from an assembly.toml to `generator/cluster.py`; every
 smaller cell takes the flat path unchanged (no library cell's layout changes: the library's
-cells of 16 devices and more, voter_38, dff_1, dicelat_1, dicedff_1, are assembled or pending):
+cells of 16 devices and more, voter_38, dff_1, dicelat_1, dicedff_1, tmrdff_1, are assembled):
 
 1. partition (CP-SAT, one worker, 10 deterministic seconds): the gate columns into parts of
    at most 2 columns in a row, fingers of one device together; least cost of nets leaving
@@ -297,8 +305,7 @@ through synthesis and repair).
   issue compares with the kit's sky130hd platform "through the same flow": both columns of
   the report then come from the same scripts, stage by stage. The platform reads the kit's
   tech LEF (`sky130_fd_sc_hd__nom.tlef`) from `$PDK_ROOT`, `views/slewlab.lef` (SITE
-  `slewlab_tall`), the tt Liberty (combinational and sequential; the layout-pending cells of
-  the sequential file are DONT_USE), CTS on the library's buffers, and every template number (rail width, row height,
+  `slewlab_tall`), the tt Liberty (combinational and sequential), CTS on the library's buffers, and every template number (rail width, row height,
   met1/met2 tracks, tap pitch) from `template.py` through `SLEWLAB_*` variables set by
   `src/slewlab/block/platform.py`, which also writes the KLayout layer map for the GDS merge
   from `tech.py`. Taps: our own `tapcell.tcl` puts one in every row at the template's tap
@@ -345,7 +352,8 @@ through synthesis and repair).
 - Time (machine shared with other jobs, load average 20-60 on 8 cores during the runs):
   `slewlab block` pinned to 2 cores (`taskset -c 4,5`, `-j 2`) 2.7 min, both platforms;
   `pytest -n 3 tests/test_block.py` on the same 2 cores 3.1-4.0 min (flow once, then the
-  damage re-runs); with the self-tapped flip-flops (on the blockwide branch's stand-ins,
-  load 16-37) `slewlab block` 2.9-4.1 min (ORFS ours 160-226 s, the kit's 90-132 s, side by
-  side), `pytest -n 2 tests/test_block.py` 3.6-4.3 min (25-28 tests); `-j 8` unpinned 3.8 min (no gain: the ORFS stages run one after the
-  other and the load took the spare cores). Today's figures are in `block/report.md`.
+  damage re-runs); with slewlab_dicedff_1 placed FIXED among the row taps (slewlab_tmrdff_1
+  is ROUTER_PENDING) `slewlab block -j 3` 2.2 min on a machine with other jobs (ORFS ours 120 s,
+  the kit's 64 s; 29/29 cells used, detailed-route violations 54, 9, 6, 1, 1, 0); `-j 8`
+  unpinned is not faster (the ORFS stages run one after the
+  other). Today's figures are in `block/report.md`.

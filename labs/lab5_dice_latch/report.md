@@ -22,12 +22,12 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 
 | nodes | value | gate | tt (fC) | ss (fC) |
 |---|---|---|---|---|
-| M | 0 | closed | 30.7 | 23.6 |
-| S | 0 | closed | 67.5 | 46.0 |
+| M | 0 | closed | 29.3 | 22.5 |
+| S | 0 | closed | 65.4 | 44.4 |
 | M | 0 | open | > 1000 (none) | > 1000 (none) |
 | S | 0 | open | > 1000 (none) | > 1000 (none) |
-| M | 1 | closed | 43.5 | 30.7 |
-| S | 1 | closed | 45.0 | 34.5 |
+| M | 1 | closed | 43.2 | 30.0 |
+| S | 1 | closed | 43.9 | 33.7 |
 | M | 1 | open | > 1000 (none) | > 1000 (none) |
 | S | 1 | open | > 1000 (none) | > 1000 (none) |
 
@@ -52,19 +52,19 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 | X2 | 1 | open | > 1000 (none) | > 1000 (none) |
 | X3 | 1 | open | > 1000 (none) | > 1000 (none) |
 
-- tt: every single-node strike up to 1000 fC: 33x the baseline's smallest critical charge (30.7 fC) without an upset (required: 10x).
-- ss: every single-node strike up to 1000 fC: 42x the baseline's smallest critical charge (23.6 fC) without an upset (required: 10x).
+- tt: every single-node strike up to 1000 fC: 34x the baseline's smallest critical charge (29.3 fC) without an upset (required: 10x).
+- ss: every single-node strike up to 1000 fC: 44x the baseline's smallest critical charge (22.5 fC) without an upset (required: 10x).
 
 ## slewlab_dicelat_1: node pairs struck together
 
 | nodes | value | gate | tt (fC) | ss (fC) |
 |---|---|---|---|---|
-| X0+X1 | 0 | closed | 33.6 | 24.5 |
-| X0+X2 | 0 | closed | 85.3 | 63.6 |
+| X0+X1 | 0 | closed | 33.7 | 24.6 |
+| X0+X2 | 0 | closed | 85.5 | 63.9 |
 | X0+X3 | 0 | closed | > 1000 (none) | > 1000 (none) |
 | X1+X2 | 0 | closed | > 1000 (none) | > 1000 (none) |
-| X1+X3 | 0 | closed | 65.9 | 54.7 |
-| X2+X3 | 0 | closed | 31.3 | 22.3 |
+| X1+X3 | 0 | closed | 66.1 | 54.9 |
+| X2+X3 | 0 | closed | 31.5 | 22.5 |
 | X0+X1 | 0 | open | > 1000 (none) | > 1000 (none) |
 | X0+X2 | 0 | open | > 1000 (none) | > 1000 (none) |
 | X0+X3 | 0 | open | > 1000 (none) | > 1000 (none) |
@@ -72,10 +72,10 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 | X1+X3 | 0 | open | > 1000 (none) | > 1000 (none) |
 | X2+X3 | 0 | open | > 1000 (none) | > 1000 (none) |
 | X0+X1 | 1 | closed | > 1000 (none) | > 1000 (none) |
-| X0+X2 | 1 | closed | 63.6 | 52.2 |
-| X0+X3 | 1 | closed | 36.7 | 27.1 |
-| X1+X2 | 1 | closed | 30.7 | 22.3 |
-| X1+X3 | 1 | closed | 88.7 | 67.2 |
+| X0+X2 | 1 | closed | 64.1 | 52.3 |
+| X0+X3 | 1 | closed | 36.8 | 27.2 |
+| X1+X2 | 1 | closed | 30.9 | 22.5 |
+| X1+X3 | 1 | closed | 88.7 | 67.5 |
 | X2+X3 | 1 | closed | > 1000 (none) | > 1000 (none) |
 | X0+X1 | 1 | open | > 1000 (none) | > 1000 (none) |
 | X0+X2 | 1 | open | > 1000 (none) | > 1000 (none) |
@@ -84,17 +84,17 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 | X1+X3 | 1 | open | > 1000 (none) | > 1000 (none) |
 | X2+X3 | 1 | open | > 1000 (none) | > 1000 (none) |
 
-Pairs that upset the latch (smallest critical charge over values, gate states and corners): X1+X2 22.3 fC, X2+X3 22.3 fC, X0+X1 24.5 fC, X0+X3 27.1 fC, X0+X2 52.2 fC, X1+X3 54.7 fC.
+Pairs that upset the latch (smallest critical charge over values, gate states and corners): X1+X2 22.5 fC, X2+X3 22.5 fC, X0+X1 24.6 fC, X0+X3 27.2 fC, X0+X2 52.3 fC, X1+X3 54.9 fC.
 `cells/slewlab_dicelat_1/slewlab_dicelat_1.place.toml` lists exactly these pairs (apart = ...).
 
 Distances between the pairs' drain contacts in the layout (edge to edge, um): any drain of one node to any drain of the other, and the diffusions one strike can upset together (same-level nodes n with n and p with p, opposite-level nodes n with p: what the generator's placement keeps apart, generator/apart.py). The best the cell's width allows (its two drain contacts farthest apart): 21.40 um.
 
 | pair | any drains um | sensitive drains um | sensitive / best |
 |---|---|---|---|
-| X0+X1 | 9.55 | 9.55 | 0.45 |
-| X1+X2 | 4.37 | 6.36 | 0.30 |
-| X2+X3 | 10.39 | 10.39 | 0.49 |
-| X0+X3 | 15.47 | 16.89 | 0.79 |
+| X0+X1 | 9.53 | 9.53 | 0.45 |
+| X1+X2 | 4.37 | 6.34 | 0.30 |
+| X2+X3 | 10.41 | 10.41 | 0.49 |
+| X0+X3 | 15.47 | 16.87 | 0.79 |
 | X0+X2 | 3.05 | 3.05 | 0.14 |
 | X1+X3 | 3.05 | 3.05 | 0.14 |
 
@@ -104,10 +104,10 @@ At 50 ps clock and data slews and 5 fF on Q, in ps (setup/hold: D rising / falli
 
 | cell | corner | setup | hold | clock-to-Q rise / fall | min pulse high / low |
 |---|---|---|---|---|---|
-| slewlab_dlat_1 | tt_025C_1v80 | 192 / 239 | -170 / -226 | 210 / 319 | 171 / - |
-| slewlab_dlat_1 | ss_100C_1v60 | 291 / 355 | -257 / -331 | 313 / 469 | 255 / - |
-| slewlab_dlat_1 | ff_n40C_1v95 | 141 / 182 | -123 / -175 | 158 / 241 | 127 / - |
-| slewlab_dicelat_1 | tt_025C_1v80 | 235 / 419 | -223 / -385 | 227 / 343 | 202 / - |
-| slewlab_dicelat_1 | ss_100C_1v60 | 396 / 613 | -361 / -552 | 368 / 531 | 320 / - |
-| slewlab_dicelat_1 | ff_n40C_1v95 | 158 / 327 | -148 / -307 | 158 / 250 | 140 / - |
+| slewlab_dlat_1 | tt_025C_1v80 | 177 / 209 | -157 / -194 | 200 / 291 | 165 / - |
+| slewlab_dlat_1 | ss_100C_1v60 | 270 / 311 | -238 / -285 | 300 / 430 | 246 / - |
+| slewlab_dlat_1 | ff_n40C_1v95 | 131 / 158 | -114 / -150 | 150 / 218 | 121 / - |
+| slewlab_dicelat_1 | tt_025C_1v80 | 233 / 406 | -222 / -371 | 223 / 341 | 199 / - |
+| slewlab_dicelat_1 | ss_100C_1v60 | 392 / 598 | -360 / -537 | 363 / 529 | 318 / - |
+| slewlab_dicelat_1 | ff_n40C_1v95 | 158 / 317 | -146 / -297 | 155 / 248 | 138 / - |
 
