@@ -20,18 +20,18 @@ Charges 10 x 2^k up to 1000 fC, then bisection.
 |---|---|---|---|---|
 | M1 | 0 | low | > 1000 (none) | > 1000 (none) |
 | M2 | 0 | low | > 1000 (none) | > 1000 (none) |
-| S1 | 0 | low | 30.4 | 23.8 |
-| S2 | 0 | low | 70.2 | 47.7 |
-| M1 | 0 | high | 30.9 | 23.0 |
-| M2 | 0 | high | 70.8 | 47.0 |
+| S1 | 0 | low | 29.8 | 22.3 |
+| S2 | 0 | low | 68.6 | 45.2 |
+| M1 | 0 | high | 30.1 | 22.6 |
+| M2 | 0 | high | 68.6 | 45.2 |
 | S1 | 0 | high | > 1000 (none) | > 1000 (none) |
 | S2 | 0 | high | > 1000 (none) | > 1000 (none) |
 | M1 | 1 | low | > 1000 (none) | > 1000 (none) |
 | M2 | 1 | low | > 1000 (none) | > 1000 (none) |
-| S1 | 1 | low | 46.4 | 31.0 |
-| S2 | 1 | low | 47.0 | 36.5 |
-| M1 | 1 | high | 46.4 | 31.0 |
-| M2 | 1 | high | 47.3 | 35.9 |
+| S1 | 1 | low | 45.5 | 30.1 |
+| S2 | 1 | low | 45.5 | 33.8 |
+| M1 | 1 | high | 45.8 | 30.4 |
+| M2 | 1 | high | 46.1 | 34.6 |
 | S1 | 1 | high | > 1000 (none) | > 1000 (none) |
 | S2 | 1 | high | > 1000 (none) | > 1000 (none) |
 
@@ -106,12 +106,12 @@ At 50 ps clock and data slews and 5 fF on Q, in ps (setup/hold: D rising / falli
 
 | cell | corner | setup | hold | clock-to-Q rise / fall | min pulse high / low |
 |---|---|---|---|---|---|
-| slewlab_dff_1 | tt_025C_1v80 | 233 / 296 | -92 / -143 | 208 / 321 | 170 / 352 |
-| slewlab_dff_1 | ss_100C_1v60 | 358 / 407 | -143 / -199 | 312 / 478 | 258 / 516 |
-| slewlab_dff_1 | ff_n40C_1v95 | 170 / 233 | -65 / -120 | 156 / 243 | 126 / 274 |
-| slewlab_dicedff_1 | tt_025C_1v80 | 197 / 291 | -159 / -254 | 381 / 406 | 203 / 266 |
+| slewlab_dff_1 | tt_025C_1v80 | 212 / 285 | -90 / -128 | 199 / 293 | 164 / 310 |
+| slewlab_dff_1 | ss_100C_1v60 | 328 / 400 | -141 / -178 | 300 / 435 | 248 / 461 |
+| slewlab_dff_1 | ff_n40C_1v95 | 156 / 224 | -65 / -107 | 149 / 219 | 121 / 243 |
+| slewlab_dicedff_1 | tt_025C_1v80 | 198 / 291 | -159 / -254 | 380 / 405 | 203 / 266 |
 | slewlab_dicedff_1 | ss_100C_1v60 | 329 / 437 | -265 / -375 | 583 / 627 | 322 / 397 |
-| slewlab_dicedff_1 | ff_n40C_1v95 | 133 / 227 | -102 / -197 | 286 / 301 | 145 / 206 |
+| slewlab_dicedff_1 | ff_n40C_1v95 | 133 / 228 | -103 / -197 | 285 / 301 | 144 / 206 |
 | slewlab_tmrdff_1 | tt_025C_1v80 | 86 / 139 | -78 / -132 | 284 / 298 | 103 / 132 |
 | slewlab_tmrdff_1 | ss_100C_1v60 | 138 / 199 | -126 / -187 | 426 / 446 | 156 / 179 |
 | slewlab_tmrdff_1 | ff_n40C_1v95 | 58 / 113 | -53 / -106 | 220 / 225 | 73 / 110 |
