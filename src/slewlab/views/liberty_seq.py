@@ -26,15 +26,15 @@ SEQ_LIB = "slewlab_seq"
 # since the leakage operating points settle before the DC solve (timing.settle_deck).
 NOT_YET: dict[str, str] = {}
 
-# Built cells not characterised on their R+C extraction, and why. On R+C one transient of
-# the voted flip-flop (3007 resistors) took 14x as long as on Magic's C-only extraction
-# (devices and parasitic C: 27 s against 1.9 s a strike), which would be days of CPU.
-# slewlab_dicedff_1: C-only ('c'), 709 s for tt on 3 jobs. slewlab_tmrdff_1: its schematic
-# ('schematic'), the tables of the schematic-level run (1179-1877 s a corner on 8 jobs,
-# 191.6 CPU-minutes with the DICE flip-flop's three corners): on C-only, scaled from the
-# DICE flip-flop, it would take about 45 min a corner on 3 jobs, more than this session had.
-# The clock-edge capture of both is checked on R+C at every corner (test_seq_layout).
-NETLIST: dict[str, str] = {"slewlab_dicedff_1": "c", "slewlab_tmrdff_1": "schematic"}
+# Built cells characterised on Magic's C-only extraction (devices and parasitic C, no R),
+# not on R+C, and why: on R+C one transient of the voted flip-flop (3007 resistors) took 14x
+# as long as on C-only (27 s against 1.9 s a strike), which would be days of CPU; the
+# schematic-level run of the two already took 191.6 CPU-minutes for three corners.
+# slewlab_dicedff_1: 709 s (tt), 564 s (ss), 1028 s (ff) on 3 jobs; slewlab_tmrdff_1:
+# 3441 s (tt, 2 jobs), 2426 s (ss, 3 jobs), 2968 s (ff, 3 jobs), on a machine shared with other
+# jobs (load average about 20 on 8 cores). The clock-edge capture of both is checked on R+C
+# at every corner (test_seq_layout).
+NETLIST: dict[str, str] = {"slewlab_dicedff_1": "c", "slewlab_tmrdff_1": "c"}
 
 
 def netlist_mode(name: str) -> str:

@@ -126,11 +126,9 @@ Sequential Liberty exists at every corner (tt, ss, ff): `slewlab_dlat_1`, `slewl
 and `slewlab_dff_1` characterised on their R+C extraction; the two DICE flip-flops not on R+C
 (`views/liberty_seq.NETLIST`), because one transient of the voted flip-flop's R+C netlist
 (3007 resistors) took 14x as long as on Magic's C-only extraction (27 s against 1.9 s a
-strike): `slewlab_dicedff_1` on its C-only extraction (tt 709 s, ss 564 s, ff 1028 s on 3 jobs of a
-shared machine), `slewlab_tmrdff_1` still on its schematic's tables (the schematic-level run
-took 1179-1877 s a corner on 8 jobs; C-only, scaled from the DICE flip-flop, about 45 min a
-corner on 3 jobs, more than the session had), its group restated with the layout's area and
-its two power pins. The clock-edge capture of both is checked on R+C at every corner.
+strike): both on their C-only extraction, `slewlab_dicedff_1` in 709 s (tt), 564 s (ss),
+1028 s (ff) on 3 jobs, `slewlab_tmrdff_1` in 3441 s (tt, 2 jobs), 2426 s (ss, 3 jobs), 2968 s
+(ff, 3 jobs), on a machine shared with other jobs (load average about 20 on 8 cores). The clock-edge capture of both is checked on R+C at every corner.
 Leakage per (CLK, D, Q) state is a DC operating point taken from the settled state (the bias
 with the storage nodes forced, 20 ns of relaxation, then the DC solve with every node
 nodeset): a nodeset on the storage nodes alone let the DICE flip-flop at ff land on a
