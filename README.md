@@ -137,6 +137,13 @@ and `slewlab_dff_1` characterised on their R+C extraction; the two DICE flip-flo
 strike): both on their C-only extraction, `slewlab_dicedff_1` in 709 s (tt), 564 s (ss),
 1028 s (ff) on 3 jobs, `slewlab_tmrdff_1` in 3441 s (tt, 2 jobs), 2426 s (ss, 3 jobs), 2968 s
 (ff, 3 jobs), on a machine shared with other jobs (load average about 20 on 8 cores). The clock-edge capture of both is checked on R+C at every corner.
+After the generator changes of this release (outer power contacts, li1-first routing),
+`slewlab_dlat_1`, `slewlab_dff_1`, `slewlab_dicelat_1` and `slewlab_dicedff_1` were
+re-characterised on the final layouts (874.7 s on 8 jobs, the four cells at three corners);
+`slewlab_tmrdff_1`'s tables are from its C-only extraction one step earlier (its copies'
+inv_1 and p halves before the outer power columns, maj3_1 before the met1 change), and its
+off-grid clock arc on the final layout's C-only extraction is within 1.07 % of them at every
+corner (the suite's 10 % check).
 Leakage per (CLK, D, Q) state is a DC operating point taken from the settled state (the bias
 with the storage nodes forced, 20 ns of relaxation, then the DC solve with every node
 nodeset): a nodeset on the storage nodes alone let the DICE flip-flop at ff land on a
