@@ -253,15 +253,18 @@ Grader cases are made at test time from the built cells by `tests/cases/grader/m
 
 ## Time on this kind of machine
 
-`make test` from a fresh clone on 2 cores (`taskset -c 6,7 make test`), final commit: 42.3
-minutes (setup 0.8, cell generation 7.3, the suite 34.2: 449 tests; the longest groups
-test_liberty 21.5 min with the regeneration of every combinational table, test_cells 11.5,
-test_routability 8.0, test_block 4.5). The same suite a few commits earlier took 29.9 minutes
-on cores 0,1 (test_liberty 13.7); both runs shared the machine (a VM) with jobs on its other
-cores, and the same work varied by that much between them. On 6 cores 13.7-18.6 minutes. The stage table is printed at the end of every
-run. Generating the library takes 341-441 s on 2 cores (204-234 s on 6): on 2 cores dlat_1
-155 s, maj3_1 133 s, maj3_2 132 s, inv_32 52 s, nand2_2 38 s, buf_1 30 s, the DICE latch's
-parts 22-24 s and its assembly 25 s, nor2_2 22 s, every other cell under 4 s. The routing solver runs one worker with a deterministic-time budget (8 per
+`make test` from a fresh clone on 2 cores (`taskset -c 6,7`, CI=true, shared/ beside it;
+the other six cores busy with jobs pinned away from them), at 5fe5d4a (the release's code;
+after it only the voted flip-flop's Liberty, docs and reports changed): 26.8 minutes (setup
+0.4, cell generation 2.9, the suite 23.6: 506 passed, 0 failed; the longest groups
+test_liberty 1274 s span / 1012 CPU s with the regeneration of every combinational table,
+test_lab34_layout 771, test_cells 660, test_models 660, test_liberty_seq 577,
+test_grader_cases 511, test_block 387, test_bench_cluster 230 s span). The same at the
+final commit on 6 cores: 11.9 minutes (setup 0.4, generation 1.5, suite 10.0, 506 passed).
+Before this release: 42.3 minutes on 2 cores (449 tests). The stage table is printed at the
+end of every run. Generating the library takes 175 s on 2 cores: dlat_1 61 s, maj3_2 49 s,
+dicedff_1 45 s, maj3_1 43 s, nand2_2 20 s, nor2_2 16 s, the DICE latch's parts 15-16 s and
+its assembly 16 s, inv_32 12 s, buf_1 10 s, every other cell under 4 s. The routing solver runs one worker with a deterministic-time budget (8 per
 solve), the only setting whose result is reproducible; a cell that stops at its budget reports
 its gap. The full tool set named by the issues was available; nothing was substituted.
 
