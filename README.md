@@ -268,7 +268,7 @@ its assembly 16 s, inv_32 12 s, buf_1 10 s, every other cell under 4 s. The rout
 solve), the only setting whose result is reproducible; a cell that stops at its budget reports
 its gap. The full tool set named by the issues was available; nothing was substituted.
 
-How the 2 cores are kept busy (branch `ciperf`): the suite runs costliest first
+How the 2 cores are kept busy: the suite runs costliest first
 (`tests/conftest.py` orders by `tests/test_costs.json`, CPU seconds per test of a 2-core run;
 tests that share a module fixture stay together; `--maxschedchunk 1` hands the tests out one
 by one in that order), so the Liberty regeneration and the block and routing flows start at
