@@ -43,7 +43,8 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 `slewlab_dlat_1`, `slewlab_voter_38`,
 `slewlab_buf_16`, `slewlab_tiehi`, `slewlab_tielo`, `slewlab_tap`, `slewlab_fill_{1,2,4,8}`;
 for labs 3 and 4 `slewlab_maj3_{1,2}` (mirror MAJ3 + output inverter) and `slewlab_inv_{16,32}`
-(the voter chain's high drives). 1x = n 0.54 / p 1.08 um (2:1); NAND2 has 2x series n, NOR2 2x
+(the voter chain's high drives); for labs 5 and 6 `slewlab_dicelat_1`, `slewlab_dff_1`,
+`slewlab_dicedff_1` and `slewlab_tmrdff_1` (below). 1x = n 0.54 / p 1.08 um (2:1); NAND2 has 2x series n, NOR2 2x
 series p (textbook sizing for the inverter's drive). Devices: `sky130_fd_pr__nfet_01v8` and
 `sky130_fd_pr__pfet_01v8_hvt` only. Each cell folder holds `report.md` (size, diffusion
 breaks, placement/routing optimality or gap, met1 fraction, via access points per pin),
