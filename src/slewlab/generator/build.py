@@ -255,7 +255,7 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
                         pl.breaks, place_gap=pl.gap, route_gap=rt.gap,
                         met1_fraction=met1_fraction(st, rt.shapes), layers="+".join(rt.layers))
-    (cluster.write if res.parts else draw.write)(cell, gds)
+    draw.write(cell, gds)
     res.seconds = time.perf_counter() - t0
     (out_dir / "build.json").write_text(json.dumps(
         {"name": name, "sites": res.sites, "pins": res.pins, "breaks": res.breaks,

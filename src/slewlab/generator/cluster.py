@@ -26,12 +26,10 @@ parts needs, a part that does not route, or the net the assembler could not plac
 """
 from __future__ import annotations
 
-import datetime
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import gdstk
 from ortools.sat.python import cp_model
 
 from .. import tech
@@ -525,13 +523,3 @@ def describe(c: Clustered) -> str:
                      for p in c.info["parts"])
     return (f"{len(c.parts)} parts in a row ({len(c.cells)} distinct), {len(c.wires)} met1 wires; "
             f"partition {_gap(c.order_gap)}; {each}; track assignment {_gap(c.assembly_gap)}")
-
-
-# GDS header time: fixed, so that two builds of one source are the same bytes
-STAMP = datetime.datetime(2000, 1, 1)
-
-
-def write(cell, path: Path) -> None:
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(cell)
-    lib.write_gds(str(path), timestamp=STAMP)

@@ -1,5 +1,7 @@
 """Draw cells as GDS with gdstk: small functions that return shapes, and one function per
 cell kind that assembles them. Layers and names are the kit's."""
+import datetime
+
 import gdstk
 
 from .. import template as T
@@ -161,7 +163,11 @@ def fill_cell(name: str, sites: int) -> gdstk.Cell:
     return cell
 
 
+# GDS header time: fixed, so that two builds of one source are the same bytes
+STAMP = datetime.datetime(2000, 1, 1)
+
+
 def write(cell: gdstk.Cell, path) -> None:
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell)
-    lib.write_gds(str(path))
+    lib.write_gds(str(path), timestamp=STAMP)
