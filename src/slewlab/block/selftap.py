@@ -14,9 +14,9 @@ import gdstk
 
 from .. import paths, tech
 from .. import template as T
+from ..generator.selftap import TAP, tap_columns
 from ..verify.tools import ToolError
 
-TAP = "slewlab_tap"
 BODIES = ("VPB", "VNB")
 VIEWS = paths.ROOT / "views"
 
@@ -45,29 +45,16 @@ def _width(cell: gdstk.Cell) -> int:
     return round((x1 - x0) * 1000)
 
 
-def tap_spans(cell: gdstk.Cell) -> list[tuple[int, int]]:
-    """x-intervals (nm) of the cell's tap diffusion, overlapping shapes merged."""
-    spans = sorted((round(p.bounding_box()[0][0] * 1000), round(p.bounding_box()[1][0] * 1000))
-                   for p in cell.polygons if (p.layer, p.datatype) == tech.TAP)
-    out: list[list[int]] = []
-    for a, b in spans:
-        if out and a <= out[-1][1]:
-            out[-1][1] = max(out[-1][1], b)
-        else:
-            out.append([a, b])
-    return [(a, b) for a, b in out]
-
-
 def measure(name: str, build: Path = paths.BUILD) -> SelfTapped:
     """The own taps of self-tapped cell `name` from build/cells/<name>/<name>.gds."""
     tap = _cell(build / "cells" / TAP / f"{TAP}.gds", TAP)
-    ref = tap_spans(tap)
+    ref = tap_columns(tap)
     tap_w = _width(tap)
     if len(ref) != 1 or ref[0][0] != tap_w - ref[0][1]:
         raise ToolError(f"{TAP}: tap diffusion is not one span centred in the cell")
     cell = _cell(build / "cells" / name / f"{name}.gds", name)
     taps = []
-    for a, b in tap_spans(cell):
+    for a, b in tap_columns(cell):
         off = a - ref[0][0]
         if b - a != ref[0][1] - ref[0][0] or off % T.SITE_W:
             raise ToolError(f"{name}: tap diffusion at x {a / 1000:.3f}-{b / 1000:.3f} um "

@@ -26,15 +26,24 @@ TAP_W = T.TAP_SITES * T.SITE_W
 Span = tuple[int, int]
 
 
+def tap_columns(cell: gdstk.Cell) -> list[Span]:
+    """x extents of the tap diffusion in a flattened cell, overlapping shapes merged (a tap
+    cell's p and n taps share one column)."""
+    found = sorted((round(p.bounding_box()[0][0] / NM), round(p.bounding_box()[1][0] / NM))
+                   for p in cell.polygons if (p.layer, p.datatype) == tech.TAP)
+    out: list[list[int]] = []
+    for a, b in found:
+        if out and a <= out[-1][1]:
+            out[-1][1] = max(out[-1][1], b)
+        else:
+            out.append([a, b])
+    return [(a, b) for a, b in out]
+
+
 def spans(cell: gdstk.Cell) -> list[Span]:
     """x extents of the tap cells inside a flattened cell: one tap cell's width around each
-    column of tap diffusion (the tap cell's p and n taps share a column)."""
-    xs = set()
-    for p in cell.polygons:
-        if (p.layer, p.datatype) == tech.TAP:
-            (x0, _), (x1, _) = p.bounding_box()
-            xs.add(round((x0 + x1) / 2 / NM))
-    return [(x - TAP_W // 2, x + TAP_W // 2) for x in sorted(xs)]
+    column of tap diffusion."""
+    return [((a + b) // 2 - TAP_W // 2, (a + b) // 2 + TAP_W // 2) for a, b in tap_columns(cell)]
 
 
 def uncovered(width: int, taps: list[Span]) -> Span | None:
