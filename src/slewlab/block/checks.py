@@ -157,13 +157,18 @@ def metrics(logs: Path) -> dict[str, float]:
     if missing:
         raise ToolError(f"ORFS metrics lack {', '.join(missing)}")
     out = {k: float(merged[v]) for k, v in want.items()}
-    iters = sorted((int(k.rsplit(":", 1)[1]), v) for k, v in merged.items()
-                   if k.startswith("detailedroute__route__drc_errors__iter:"))
+    iters = _drt_iters(merged)
     if not iters:
         raise ToolError("ORFS metrics lack the detailed-route iterations")
-    out["drt_first_iter"] = float(iters[0][1])
+    out["drt_first_iter"] = float(iters[0])
     out["drt_iterations"] = float(len(iters))
     return out
+
+
+def _drt_iters(data: dict) -> list[int]:
+    """Detailed-route violations after each iteration, from ORFS's route metrics."""
+    return [int(v) for _, v in sorted((int(k.rsplit(":", 1)[1]), v) for k, v in data.items()
+                                      if k.startswith("detailedroute__route__drc_errors__iter:"))]
 
 
 def drt_per_iteration(logs: Path) -> list[int]:
@@ -171,6 +176,4 @@ def drt_per_iteration(logs: Path) -> list[int]:
     p = logs / "5_2_route.json"
     if not p.is_file():
         raise ToolError(f"ORFS metrics {p} missing")
-    data = json.loads(p.read_text())
-    return [int(v) for _, v in sorted((int(k.rsplit(":", 1)[1]), v) for k, v in data.items()
-                                      if k.startswith("detailedroute__route__drc_errors__iter:"))]
+    return _drt_iters(json.loads(p.read_text()))

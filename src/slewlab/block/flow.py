@@ -113,13 +113,14 @@ def run_block(build: Path, cores: int, kit: bool = True,
         pwr, so = _signoff(run, build, build / "signoff", cores, progress)
         kit_run = f_kit.result() if f_kit else None
     final_def = run.results / "6_final.def"
+    own = selftap.built()       # the self-tapped cells' own taps, measured once
     res = BlockResult(
         ours=PlatformRun("slewlab", checks.metrics(run.logs), so["sta"], secs,
                          checks.drt_per_iteration(run.logs)),
         kit=kit_run, cells=checks.cells_used(pwr),
-        tap_pitch_um=max(checks.tap_pitches(final_def)),
-        self_tapped=checks.self_tapped_faults(final_def)
-        + [f for n in selftap.built() for f in selftap.body_pins(n)],
+        tap_pitch_um=max(checks.tap_pitches(final_def, self_tapped=own)),
+        self_tapped=checks.self_tapped_faults(final_def, self_tapped=own)
+        + [f for n in own for f in selftap.body_pins(n)],
         drc=so["drc"], lvs=so["lvs"], sim=so["sim"],
         seconds=time.perf_counter() - t0, cores=cores)
     res.failures = failures(res)
