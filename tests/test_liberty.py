@@ -146,6 +146,36 @@ def test_runs_per_arc_give_the_one_deck_numbers(tmp_path):
     assert _numbers(runs) != _numbers(whole)
 
 
+def test_step_marks_hold_the_fine_step_near_each_edge(tmp_path):
+    """Step marks (a PWL corner ngspice lands on, the next step a tenth of the gap) keep the
+    fine step through each input ramp and after it, where one largest step for the whole
+    window used to: buf_1, slew 0.024 ns, load 0.07 pF. Against the same point at half the
+    old fine step everywhere, the marked run is within 1 % on every number; without marks
+    the energies are several % off (measured 7 % and 16 %): the marks are what holds them."""
+    name, corner = "slewlab_buf_1", CORNERS[0]
+    built_gds(name)
+    info = ch.cell_info(name)
+    info.netlist = ch.magic.extract(ch.vcell.gds(name), name, tmp_path, "rc")
+    pt = ch.Point(info.arcs[0].pin, ch.slew_axis(name)[1], ch.load_axis(name)[5], "p")
+    half = ch._half_period_ns(info, pt.slew_ns, pt.load_pf)
+    assert len(ch._step_marks(pt.slew_ns, half, ch.T_START_NS + 2 * half, ch._tmax_ns(name, pt))) > 10
+
+    def numbers(tag):
+        r = ch.simulate(info, corner, [pt], tmp_path / tag)[0]["p"]
+        return {(q, d): getattr(r, q)[d] for q in ("delay", "trans", "energy") for d in ("rise", "fall")}
+    marked = numbers("marked")
+    tmax = ch._tmax_ns
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(ch, "_tmax_ns", lambda n, p: min(max(p.slew_ns / 0.6 / 20, 0.001), tmax(n, p)) / 2)
+        mp.setattr(ch, "_step_marks", lambda *a: [])
+        fine = numbers("fine")
+        mp.setattr(ch, "_tmax_ns", tmax)
+        unmarked = numbers("unmarked")
+    off = {k: abs(marked[k] / fine[k] - 1) for k in fine}
+    assert max(off.values()) < 0.01, off
+    assert max(abs(unmarked[k] / fine[k] - 1) for k in fine if k[0] == "energy") > 0.05
+
+
 # --------------------------------------------------------------------------- limits
 
 

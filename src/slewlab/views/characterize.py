@@ -3,8 +3,9 @@
 One ngspice process per (cell, corner): a control-only deck (no analysis card, so
 ``ngspice -b`` runs the ``.control`` block once -- TOOLCHAIN.md) that loads the model
 library once, then for every grid point ``alter``s the input PWL sources and the load
-capacitor and runs one transient (input rise, then fall), and finally one ``op`` per
-input state for leakage. Processes run in parallel; each is deterministic, so the
+capacitor and runs one transient (input rise, then fall; the time step fine near each
+input edge only, held there by the corners of a step-mark source: _step_marks), and
+finally one ``op`` per input state for leakage. Processes run in parallel; each is deterministic, so the
 numbers do not depend on the number of jobs.
 
 Conventions (the kit's): delays 50 % -> 50 %; transitions and the input-slew axis
@@ -16,6 +17,7 @@ energy; in-state leakage is subtracted from both. Units: ns, pF, pJ, nW.
 
 from __future__ import annotations
 
+import functools
 import os
 import re
 import time
@@ -151,6 +153,7 @@ def _n(x: float) -> str:
 STAGE_PAIR_NS = 0.5     # settle time for every two stages of a cell's deepest input-output path
 
 
+@functools.lru_cache(maxsize=None)
 def stage_depth(name: str) -> int:
     """Stages on the cell's deepest input-to-output path in its hand schematic: a stage
     is the channel-connected group that drives a net; each gate it sees is one stage
@@ -190,11 +193,45 @@ def _half_period_ns(info: CellInfo, slew_ns: float, load_pf: float) -> float:
 
 
 def _tmax_ns(name: str, pt: Point) -> float:
-    """Largest time step of a point's transient: a fraction of the input ramp and of the
-    output edge the load gives."""
-    ramp = pt.slew_ns / 0.6
-    return TMAX_SCALE * min(max(ramp / 20, 0.001), 0.02,
-                            max(0.001, (0.01 + 10 * pt.load_pf / drive(name)) / 10))
+    """Largest time step of a point's transient: a tenth of the output edge the load
+    gives, at most 20 ps. Near each input edge the step marks (_step_marks) hold it
+    finer."""
+    return TMAX_SCALE * min(0.02, max(0.001, (0.01 + 10 * pt.load_pf / drive(name)) / 10))
+
+
+MARK_GAP = 5            # step marks inside a ramp: this many fine steps apart
+MARK_GROWTH = 1.5       # after the ramp, each gap between marks this much longer than the last
+
+
+def _step_marks(slew_ns: float, half: float, stop: float, tmax: float) -> list[float]:
+    """Times (ns) of the step marks of a point: ngspice lands a time point on every
+    corner of a PWL source and takes the next step at most a tenth of the gap to the
+    corner after it, so marks hold the step near the fine one (a twentieth of the input
+    ramp, at least 1 ps) through each ramp and let it grow by MARK_GROWTH a mark after
+    it, up to tmax. One largest step for the whole window stepped a 10 ns settle at
+    1 ps (the voter's runs: 1.9x the time points); the numbers move by less than the
+    step's own error (README, "Time on this kind of machine")."""
+    ramp = slew_ns / 0.6
+    fine = max(ramp / 20, 0.001)
+    if fine >= tmax:
+        return []
+    marks = []
+    n = max(1, round(ramp / (MARK_GAP * fine)))
+    for edge in (T_START_NS, T_START_NS + half):
+        marks += [edge + ramp * j / n for j in range(n + 1)]
+        gap, t = ramp / n, edge + ramp
+        while t + gap < edge + half and gap / 10 < tmax:
+            t += gap
+            marks.append(t)
+            gap *= MARK_GROWTH
+    return sorted({round(t, 7) for t in marks if 0 < t < stop})
+
+
+def _pwl_marks(marks: list[float], stop: float) -> str:
+    """The step-mark source's PWL: a corner at each mark (alternating 0 and 1 mV on a
+    node of its own: nothing is connected to it)."""
+    pts = [(0.0, 0.0)] + [(t, 1e-3 * (k % 2)) for k, t in enumerate(marks)] + [(stop, 0.0)]
+    return " ".join(f"{_n(t * 1e-9)} {_n(v)}" for t, v in pts)
 
 
 def _pwl_edges(vdd: float, ramp: float, half: float, ends: float) -> str:
@@ -231,6 +268,7 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
         L.append(f"V_{p} {node[p]} 0 PWL(0 0 1n 0)")
     L.append(f"Xdut {' '.join(node[h] for h in header)} {info.name}")
     L.append(f"Cload {out} 0 1f")
+    L.append("Vmarks n_marks 0 PWL(0 0 1n 0)")      # step marks (_step_marks)
     L += [".control", "set noaskquit"]
     # keep only the vectors the measures read (the same solution; not every node of the
     # R+C network at every time point: the voter's runs take a fifth less CPU)
@@ -254,6 +292,7 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
         else:
             L.append(f"alter cload $cfo4_{pt.fo4_of}")
         tmax = _tmax_ns(info.name, pt)
+        L.append(f"alter @vmarks[pwl] = [ {_pwl_marks(_step_marks(pt.slew_ns, half, stop, tmax), stop)} ]")
         L.append(f"tran {_n(tmax * 1e-10)} {_n(stop * 1e-9)} 0 {_n(tmax * 1e-9)}")
         inp = node[pt.pin]
         names = []
@@ -485,8 +524,11 @@ def run_cost(info: CellInfo, run: DeckRun) -> float:
     largest step) times the extracted circuit's elements (the leakage op: a few steps)."""
     text = info.netlist.read_text() if info.netlist else ""
     elements = sum(1 for ln in text.splitlines() if ln[:1].upper() in "RCXM")
-    steps = sum(2 * _half_period_ns(info, pt.slew_ns, pt.load_pf) / _tmax_ns(info.name, pt)
-                for pt in run.points)
+    def steps(pt):   # the largest step over the window, about four steps a mark
+        half = _half_period_ns(info, pt.slew_ns, pt.load_pf)
+        tmax = _tmax_ns(info.name, pt)
+        return 2 * half / tmax + 4 * len(_step_marks(pt.slew_ns, half, T_START_NS + 2 * half, tmax))
+    steps = sum(steps(pt) for pt in run.points)
     return (steps + 10 * run.leakage) * max(1, elements)
 
 
