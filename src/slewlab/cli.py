@@ -51,11 +51,26 @@ def build_cost(name: str) -> tuple:
             int(sites.group(1)) if sites else 0)
 
 
+def waiting_above(deps: dict[str, set[str]]) -> dict[str, int]:
+    """Per cell, the longest chain of cells of the run that wait for it (the DICE parts:
+    the latch, its flip-flop and the voted flip-flop)."""
+    memo: dict[str, int] = {}
+
+    def height(n: str) -> int:
+        if n not in memo:
+            memo[n] = max((1 + height(m) for m, d in deps.items() if n in d), default=0)
+        return memo[n]
+    return {n: height(n) for n in deps}
+
+
 def generate_all(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
     """Generate every cell in parallel, printing one line per cell as it finishes. A cell
-    starts as soon as the cells it is assembled from are built; of the cells ready, the
-    costliest first (build_cost), so that no long cell starts last."""
+    starts as soon as the cells it is assembled from are built; of the cells ready, those
+    the longest chain of assemblies waits for first (else that chain runs alone at the
+    end: 2 cores idled one for 90 s), then the costliest (build_cost), so that no long
+    cell starts last."""
     deps = build_deps(names)
+    above = waiting_above(deps)
     out: dict[str, gen.CellBuild] = {}
     running: dict = {}
     # spawned, not forked: a child forked from a parent that loaded OR-Tools can wait
@@ -63,7 +78,7 @@ def generate_all(names: list[str], jobs: int) -> dict[str, gen.CellBuild]:
     with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("spawn")) as ex:
         while len(out) < len(deps):
             ready = sorted((n for n in deps if n not in out and n not in running.values()
-                            and deps[n] <= out.keys()), key=lambda n: (tuple(-x for x in build_cost(n)), n))
+                            and deps[n] <= out.keys()), key=lambda n: (-above[n], tuple(-x for x in build_cost(n)), n))
             for n in ready[:max(0, jobs - len(running))]:
                 running[ex.submit(gen.generate, n)] = n
             done, _ = wait(running, return_when=FIRST_COMPLETED)

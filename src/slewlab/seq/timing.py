@@ -289,7 +289,6 @@ def head(dut, corner: str) -> list[str]:
         nodes.append("vdd" if u in ("VPWR", "VPB") else "0" if u in ("VGND", "VNB") else ports.get(p, "0"))
     return [f"* slewlab sequential timing {dut.cell} {corner}", *models.card(section, dut.text),
             ".include dut.spice", f".temp {temp}", ".option noinit",
-            ".option klu",      # sparse solver (characterize.py): same results, less CPU on R+C
             f"Vdd vdd 0 {vdd}",
             "Vd nd 0 PWL(0 0 1n 0)", "Vclk nclk 0 PWL(0 0 1n 0)",
             f"Xdut {' '.join(nodes)} {dut.cell}", "Cload nq 0 1f"]

@@ -1,6 +1,6 @@
 """What every ngspice deck of the project loads from the kit, and how ngspice runs: one place.
 
-* ``card(section, netlist_text)``: the deck's model lines. The combined lib's section loads
+* ``card(section, netlist_text)``: the deck's model lines and its solver (KLU). The combined lib's section loads
   every device of the kit (about 6 s of CPU at each ngspice start); a deck whose netlists use
   only the library's two FETs gets just the section's parameters, models_global and the two
   FETs' subckts (the same files, so the same numbers: tests/test_models.py compares both at
@@ -150,8 +150,15 @@ def only_library_fets(text: str) -> bool:
     return {d.lower() for d in _KIT_DEVICE.findall(text)} <= {tech.NFET.lower(), tech.PFET.lower()}
 
 
+# every deck solves with KLU, ngspice-45's sparse solver for circuits like extracted R+C
+# netlists: the same values to 6-7 digits, 1.5-4x less CPU than its default Sparse 1.3
+# (slewlab_tmrdff_1's capture deck at tt: 65.8 -> 16.0 CPU s)
+SOLVER = ".option klu"
+
+
 def card(section: str, netlist_text: str) -> list[str]:
-    """The deck lines that load the models of `section` for the netlists in `netlist_text`."""
+    """The deck lines that load the models of `section` for the netlists in `netlist_text`,
+    and the solver every deck uses."""
     lib = model_lib()
     if not WHOLE_SECTION and only_library_fets(netlist_text):
         part = fet_section(lib, section)
@@ -160,8 +167,9 @@ def card(section: str, netlist_text: str) -> list[str]:
             small = None if WHOLE_FET_FILE else fet_models(fets)
             if small is not None:
                 part = part.replace(f".include {fets}\n", f".include {small}\n")
-            return [f"* FET part of section {section} of {lib.name} (slewlab.verify.models)", *part.splitlines()]
-    return [f".lib {lib} {section}"]
+            return [f"* FET part of section {section} of {lib.name} (slewlab.verify.models)",
+                    *part.splitlines(), SOLVER]
+    return [f".lib {lib} {section}", SOLVER]
 
 
 def write_spiceinit(folder: Path) -> None:

@@ -262,7 +262,6 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
          ".include dut.spice",
          f".temp {temp}",
          ".option noinit",
-         ".option klu",      # sparse KLU solver: same tables, ~1.5x less CPU on extracted RC
          f"Vdd vdd 0 {vdd}"]
     for p in info.inputs:
         L.append(f"V_{p} {node[p]} 0 PWL(0 0 1n 0)")
