@@ -56,8 +56,19 @@ def test_card_chooses_the_fet_part_only_for_the_two_fets():
         assert not any(models.FET_FILE in ln for ln in part)
         assert not any("models_bjt" in ln or ln.startswith(".lib") for ln in part)
         assert any(f"parameters_fet_{c.section}.spice" in ln for ln in part)
-        assert models.card(c.section, other) == [f".lib {lib} {c.section}"]
-    assert models.card("no_such_corner", fets) == [f".lib {lib} no_such_corner"]
+        assert models.card(c.section, other) == [f".lib {lib} {c.section}", models.SOLVER]
+    assert models.card("no_such_corner", fets) == [f".lib {lib} no_such_corner", models.SOLVER]
+
+
+def test_solver_is_klu_unless_a_node_floats():
+    """KLU finds no operating point for a node that only capacitors touch (Sparse 1.3 does):
+    such netlists keep ngspice's default solver, every other deck gets KLU."""
+    good = ".subckt a A Y VGND\nR0 A Y 10\nC0 Y VGND 1f\n.ends\n"
+    island = ".subckt b A Y VGND\nR0 A Y 10\nC0 isl VGND 1f\nC1 isl Y 1f\n.ends\n"
+    assert models.solver(good) == [models.SOLVER] and models.floating_nodes(good) == []
+    assert models.floating_nodes(good + island) == ["b:isl"] and models.solver(good + island) == []
+    # a name that conducts in one subckt and floats in another is found in the second
+    assert models.floating_nodes(island.replace("isl", "Y2") + good.replace("Y", "Y2")) == ["b:Y2"]
     assert not models.only_library_fets("* comment naming sky130_fd_pr__res_generic_po\n")
 
 

@@ -150,15 +150,55 @@ def only_library_fets(text: str) -> bool:
     return {d.lower() for d in _KIT_DEVICE.findall(text)} <= {tech.NFET.lower(), tech.PFET.lower()}
 
 
-# every deck solves with KLU, ngspice-45's sparse solver for circuits like extracted R+C
+# decks solve with KLU, ngspice-45's sparse solver for circuits like extracted R+C
 # netlists: the same values to 6-7 digits, 1.5-4x less CPU than its default Sparse 1.3
-# (slewlab_tmrdff_1's capture deck at tt: 65.8 -> 16.0 CPU s)
+# (slewlab_tmrdff_1's capture deck at tt: 65.8 -> 16.0 CPU s) -- but it finds no
+# operating point where a node has no DC path (floating_nodes): such a deck keeps Sparse
 SOLVER = ".option klu"
+
+
+def floating_nodes(text: str, cell: str | None = None) -> list[str]:
+    """Nodes of subckt ``cell`` (None: of any subckt, as ``subckt:node``) touched only by
+    capacitors (isolated extracted shapes). They have no DC solution: Sparse 1.3's op then
+    falls back to a transient op whose capacitor currents show up as (wrong) leakage,
+    KLU's fails ("timestep too small")."""
+    conducting: dict[str, set[str]] = {}
+    capped: dict[str, set[str]] = {}
+    name = None
+    for ln in text.splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        head = w[0].lower()
+        if head == ".subckt":
+            name = w[1] if cell is None or w[1] == cell else None
+            if name is not None:
+                conducting[name] = {t for t in w[2:] if "=" not in t}
+                capped[name] = set()
+            continue
+        if head == ".ends":
+            name = None
+            continue
+        if name is None or head.startswith(("*", ".")):
+            continue
+        if head[0] == "c":
+            capped[name].update(w[1:3])
+        elif head[0] in "xm":
+            conducting[name].update([t for t in w[1:] if "=" not in t][:-1])   # last: model
+        else:
+            conducting[name].update(w[1:3])
+    out = [(k, n) for k in capped for n in sorted(capped[k] - conducting[k]) if n != "0"]
+    return [n if cell is not None else f"{k}:{n}" for k, n in out]
+
+
+def solver(netlist_text: str) -> list[str]:
+    """The solver line of a deck of these netlists: KLU unless a node floats."""
+    return [] if floating_nodes(netlist_text) else [SOLVER]
 
 
 def card(section: str, netlist_text: str) -> list[str]:
     """The deck lines that load the models of `section` for the netlists in `netlist_text`,
-    and the solver every deck uses."""
+    and the solver (`solver`)."""
     lib = model_lib()
     if not WHOLE_SECTION and only_library_fets(netlist_text):
         part = fet_section(lib, section)
@@ -168,8 +208,8 @@ def card(section: str, netlist_text: str) -> list[str]:
             if small is not None:
                 part = part.replace(f".include {fets}\n", f".include {small}\n")
             return [f"* FET part of section {section} of {lib.name} (slewlab.verify.models)",
-                    *part.splitlines(), SOLVER]
-    return [f".lib {lib} {section}", SOLVER]
+                    *part.splitlines(), *solver(netlist_text)]
+    return [f".lib {lib} {section}", *solver(netlist_text)]
 
 
 def write_spiceinit(folder: Path) -> None:

@@ -341,38 +341,8 @@ FLOAT_R = "1e15"   # DC path for floating extracted nodes: tau = 1e15 * 0.1 fF =
 
 
 def floating_nodes(text: str, cell: str) -> list[str]:
-    """Nodes of subckt ``cell`` touched only by capacitors (isolated extracted shapes).
-
-    They have no DC solution: ngspice's op then falls back to a transient op whose
-    capacitor currents show up as (wrong) leakage."""
-    conducting: set[str] = set()
-    capped: set[str] = set()
-    inside = False
-    for ln in text.splitlines():
-        w = ln.split()
-        if not w:
-            continue
-        head = w[0].lower()
-        if head == ".subckt":
-            inside = w[1] == cell
-            if inside:
-                conducting.update(t for t in w[2:] if "=" not in t)
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside or head.startswith(("*", ".")):
-            continue
-        if head[0] == "c":
-            capped.update(w[1:3])
-        elif head[0] in "rvl":
-            conducting.update(w[1:3])
-        elif head[0] in "xm":
-            nodes = [t for t in w[1:] if "=" not in t][:-1]   # last word: model/subckt
-            conducting.update(nodes)
-        else:
-            conducting.update(w[1:3])
-    return sorted(n for n in capped - conducting if n != "0")
+    """Nodes of subckt ``cell`` touched only by capacitors (models.floating_nodes)."""
+    return models.floating_nodes(text, cell)
 
 
 def ground_floating(text: str, cell: str) -> str:

@@ -1,4 +1,6 @@
-# Issue 11: where slewlab_voter_38's characterisation time goes (work in progress)
+# Issue 11: where slewlab_voter_38's characterisation time goes
+
+(Issue 18 took the step-mark lever below: see the last section.)
 
 Measured on branch `voterlib`, one core (`taskset -c 6` or `7`), CPU seconds of the ngspice
 children (`getrusage(RUSAGE_CHILDREN)`), cells built by `make cells`. Scripts were throw-away
@@ -45,3 +47,38 @@ is not known before the run (the chain's delay). Next: a breakpoint schedule (co
 corners) dense only around the expected output edge from a first coarse run, or per-point
 windows and step caps from the tables of a previous run, each checked against the fine reference
 on several cells before the files are regenerated.
+
+## Issue 18: step marks (what `views/characterize.py` does now)
+
+The fine step is needed near each input edge only: through the ramp (the input's own
+breakpoints do not hold it there) and while the cell's inner stages switch, where the supply
+current that the energy integrates changes fastest. A PWL voltage source on a node of its own
+(`Vmarks`, nothing connected) gets a corner at each "step mark": ngspice lands a time point on
+every corner and takes the next step at most a tenth of the gap to the next one. Marks every
+5 fine steps (fine = ramp/20, at least 1 ps) through each ramp, then gaps growing 1.5x a mark
+until a tenth of a gap reaches the largest step, which keeps only its load term
+(`min(20 ps, max(1 ps, (0.01 + 10 load/drive)/10 ns))`). Where the fine step is not below
+the largest one (slow ramps), there are no marks and the transient is the old one.
+
+Measured on this machine (AMD EPYC, 8 jobs), CPU s of the ngspice children:
+
+| | old bench | step marks |
+|---|---|---|
+| the three combinational Liberty files (`slewlab liberty`) | 1733 | 812 |
+
+Accuracy against a 4x finer step everywhere (the old rule's step divided by 4; inv_1, nand2_1,
+nor2_1, buf_1, maj3_1, inv_32 at tt), largest error over every table entry: delay 2.27 % (old
+bench 2.27 %, the same 7.4 ps entry of inv_32), transition 0.90 % (0.94 %), pin capacitance
+0.20 % (0.26 %), internal energy 1.9 % of the table's largest value (1.1 %). Against a 16x
+finer step (buf_1, maj3_1): delay 0.31 % (0.14 %), transition 0.81 % (0.81 %), energy 0.80 %
+(0.63 %), capacitance 0.13 % (0.26 %). The regenerated files against the old ones, every cell
+and corner: delay <= 0.56 %, transition <= 1.25 %, capacitance <= 0.22 %, energy <= 2.7 % of
+a table's largest value (99 % of entries <= 0.9 %). Without the marks (the same largest step)
+the energies move by up to 16 % (buf_1, slew 0.024 ns, 70 fF): `tests/test_liberty.py::
+test_step_marks_hold_the_fine_step_near_each_edge` shows both.
+
+Tried and not taken (same session): a coarser largest step alone (energies off by up to 21 %
+of a table's scale); each edge its own transient from the DC state, or the second edge started
+once the output had settled (each halted by `stop when`): 1.2-1.6x less CPU, but the cell's
+inner nodes then start the next edge elsewhere than after the old dwell, which moved delays of
+nor2_1 by 5 % and energies of maj3_1 by 21 %.
