@@ -5,11 +5,18 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
+# OpenROAD runs with jemalloc preloaded (src/slewlab/verify/tools.py JEMALLOC, the same path)
+JEMALLOC ?= /usr/lib/x86_64-linux-gnu/libjemalloc.so.2
+SUDO   := $(if $(filter 0,$(shell id -u)),,sudo)
 
 .PHONY: all setup cells build test clean lef
 all: build
 
-setup: $(VENV)/.installed
+setup: $(VENV)/.installed $(JEMALLOC)
+$(JEMALLOC):
+	$(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -q libjemalloc2 || \
+	  { $(SUDO) apt-get update -q && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -q libjemalloc2; }
+	test -f $@
 $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install -q -r requirements.txt

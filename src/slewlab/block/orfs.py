@@ -14,7 +14,7 @@ from pathlib import Path
 from typing import Callable
 
 from .. import paths
-from ..verify.tools import ToolError, clean_dir
+from ..verify.tools import ToolError, clean_dir, tool_env, tool_wrapper
 from . import platform
 
 DESIGNS = paths.ROOT / "block" / "designs"
@@ -56,10 +56,20 @@ def flow_home() -> Path:
     return Path(home)
 
 
+def openroad_exe() -> Path:
+    """The openroad ORFS starts (its variables.mk): OPENROAD_EXE if set, else its own build."""
+    exe = os.environ.get("OPENROAD_EXE")
+    return Path(exe) if exe else \
+        (flow_home() / ".." / "tools" / "install" / "OpenROAD" / "bin" / "openroad").resolve()
+
+
 def environment(build: Path, cores: int) -> dict[str, str]:
+    """The flow's environment. OpenROAD runs with jemalloc (verify/tools.py) through a
+    wrapper given as OPENROAD_EXE; the flow's other tools keep their malloc."""
     env = dict(os.environ)
     env.update(platform.flow_env(build))
     env["NUM_CORES"] = str(cores)
+    env["OPENROAD_EXE"] = str(tool_wrapper("openroad", openroad_exe(), build / "bin"))
     return env
 
 
@@ -99,7 +109,7 @@ def run_flow(plat: str, build: Path, cores: int,
 def export(run: Run, build: Path, timeout: float = 600) -> Path:
     """The routed netlist with power pins (for LVS) from 6_final.odb."""
     out = run.results / "6_final_pwr.v"
-    env = environment(build, 1)
+    env = tool_env("openroad", environment(build, 1))
     env.update({"ODB": str(run.results / "6_final.odb"), "PWR_V": str(out)})
     try:
         proc = subprocess.run(["openroad", "-exit", "-no_init", str(SCRIPTS / "export.tcl")],

@@ -39,6 +39,55 @@ def pdk_path(*parts: str) -> Path:
     return path
 
 
+# OpenROAD's pin access and detailed router spend about 45 % of their CPU in glibc's
+# malloc/free (perf: drt::FlexGCWorker); with jemalloc preloaded the same runs take about
+# half the CPU and give the same results (README, "OpenROAD runs with jemalloc"). The
+# library is Debian's libjemalloc2, which `make setup` installs (Makefile JEMALLOC).
+JEMALLOC = Path("/usr/lib/x86_64-linux-gnu/libjemalloc.so.2")
+# the tools whose every process runs with it: measured one by one, kept where it helps
+PRELOADED = frozenset({"openroad"})
+
+
+def jemalloc() -> Path:
+    """The jemalloc library to preload; ToolError if it is missing (ld.so would only warn,
+    and the run would silently take twice the CPU)."""
+    if not JEMALLOC.is_file():
+        raise ToolError(f"{JEMALLOC} not found: install libjemalloc2 (make setup does)")
+    return JEMALLOC
+
+
+def tool_env(tool: str, base: dict[str, str] | None = None) -> dict[str, str]:
+    """The environment a `tool` process runs in: `base` (default os.environ), with jemalloc
+    preloaded for the tools of PRELOADED (also for a make whose recipes start them)."""
+    env = dict(os.environ if base is None else base)
+    if tool in PRELOADED:
+        lib = str(jemalloc())
+        pre = env.get("LD_PRELOAD", "").split()
+        if lib not in pre:
+            env["LD_PRELOAD"] = " ".join([lib] + pre)
+    return env
+
+
+def tool_wrapper(tool: str, real: Path, folder: Path) -> Path:
+    """An executable `folder/tool` that starts `real` with tool_env's preload, for a flow
+    that starts the tool itself (ORFS's OPENROAD_EXE): its other processes (make, sh,
+    yosys, python) keep their own malloc, where jemalloc's start-up (about 3 ms a process)
+    only costs."""
+    pre = tool_env(tool, {}).get("LD_PRELOAD")
+    if not Path(real).is_file():
+        raise ToolError(f"{tool} not found at {real}")
+    path = Path(folder) / tool
+    path.parent.mkdir(parents=True, exist_ok=True)
+    line = f'exec "{real}" "$@"' if not pre else \
+        f'LD_PRELOAD="{pre}${{LD_PRELOAD:+ $LD_PRELOAD}}" exec "{real}" "$@"'
+    # written aside and renamed: two flows (ours, the kit's) may write it at once
+    tmp = path.with_name(f".{tool}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(f"#!/bin/sh\n{line}\n")
+    tmp.chmod(0o755)
+    os.replace(tmp, path)
+    return path
+
+
 def _tail(text: str, n: int = 3) -> str:
     """The most telling part of a tool log: its first ERROR line, else the last lines."""
     lines = [ln.strip() for ln in text.splitlines() if ln.strip()]
@@ -47,13 +96,15 @@ def _tail(text: str, n: int = 3) -> str:
 
 
 def run(cmd: Sequence[str | os.PathLike], cwd: Path, timeout: float = 600,
-        ok_codes: Sequence[int] = (0,)) -> str:
-    """Run a tool, return its stdout+stderr; ToolError when missing, timed out or failing."""
+        ok_codes: Sequence[int] = (0,), env: dict[str, str] | None = None) -> str:
+    """Run a tool in its environment (tool_env, on `env` if given), return its
+    stdout+stderr; ToolError when missing, timed out or failing."""
     cmd = [str(c) for c in cmd]
     if shutil.which(cmd[0]) is None:
         raise ToolError(f"{cmd[0]} not found on PATH")
+    env = tool_env(Path(cmd[0]).name, env)
     try:
-        proc = subprocess.run(cmd, cwd=cwd, timeout=timeout, stdin=subprocess.DEVNULL,
+        proc = subprocess.run(cmd, cwd=cwd, timeout=timeout, env=env, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               text=True, errors="replace")
     except subprocess.TimeoutExpired:
