@@ -15,6 +15,27 @@ make test     # venv + Python deps, generate every cell, run the test suite (CI 
 The tools are used where they lie: `$PDK_ROOT/sky130A` (the kit, its magicrc, netgen setup,
 KLayout deck and ngspice models), `magic`, `netgen`, `klayout`, `ngspice`, `iverilog`.
 Python dependencies are pinned in `requirements.txt` and installed into `.venv`.
+Every OpenROAD process runs with jemalloc preloaded (Debian's `libjemalloc2`,
+`/usr/lib/x86_64-linux-gnu/libjemalloc.so.2`; `make setup` installs it with apt-get when the
+file is absent, and without it every OpenROAD use stops with a one-line error rather than run
+slowly): OpenROAD's pin access and detailed route spend about 45 % of their CPU in glibc's
+malloc/free (perf: `drt::FlexGCWorker`). One place starts them so (`verify/tools.py`
+`tool_env`: the pin-access probe, the bench route, the LEF check, the block's export; for
+ORFS an `openroad` wrapper given as `OPENROAD_EXE`, so that make, yosys, KLayout and Python
+keep glibc's malloc, where jemalloc's start-up, about 3 ms a process, only costs). Measured
+(issue 18) on one core a process, glibc -> jemalloc, the runs side by side on a machine of
+the `chip` kind (`lscpu`: AMD EPYC) with other jobs (load average 5-11): the pin-access
+probe of our LEF, its 12 OpenROAD runs, 690 -> 467 CPU s (a self-tapped cell mirrored,
+FN or S, 109-131 -> 75-87 s; unmirrored 33-38 -> 22-27 s; the other cells together 17-18 ->
+11-14 s a run), every `SLEWLAB_AP` line the same in all 12; the bench route 79.9 -> 55.4 CPU s,
+the routed DEF and DRC report byte for byte the same; ORFS with `NUM_CORES=1`, ours from
+synthesis to the detailed route 176 -> 124 CPU s (global route with its pin access 103 ->
+63, detailed route 28 -> 19, from ORFS's logs), the kit's whole flow 87 -> 80 (with the
+preload on make itself 90: every start-up pays it), `1_2_yosys.v`, `5_1_grt.odb`,
+`6_final.def`, `6_final.v` and the export's netlist byte for byte the same on both
+platforms and `6_final.gds` too but for its header's dates (geometry of all 43 cells equal);
+the LEF check 0.19 and the export 0.21 CPU s either way (kept, so that no OpenROAD process is
+left out). OpenSTA (`sta`) and ngspice run without it.
 Generated files (GDS, extraction, reports of runs) go to `build/` and are never committed.
 
 ## The flow, in folders
