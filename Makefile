@@ -6,7 +6,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 # OpenROAD runs with jemalloc preloaded (src/slewlab/verify/tools.py JEMALLOC, the same path)
-JEMALLOC ?= /usr/lib/x86_64-linux-gnu/libjemalloc.so.2
+JEMALLOC := /usr/lib/x86_64-linux-gnu/libjemalloc.so.2
 SUDO   := $(if $(filter 0,$(shell id -u)),,sudo)
 
 .PHONY: all setup cells build test clean lef
