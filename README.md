@@ -35,7 +35,7 @@ preload on make itself 90: every start-up pays it), `1_2_yosys.v`, `5_1_grt.odb`
 `6_final.def`, `6_final.v` and the export's netlist byte for byte the same on both
 platforms and `6_final.gds` too but for its header's dates (geometry of all 43 cells equal);
 the LEF check 0.19 and the export 0.21 CPU s either way (kept, so that no OpenROAD process is
-left out). OpenSTA (`sta`) and ngspice run without it.
+left out). OpenSTA (`sta`: a block corner 0.12-0.17 -> 0.12 CPU s, nothing to gain) and ngspice (no faster with it) run without it.
 Generated files (GDS, extraction, reports of runs) go to `build/` and are never committed.
 
 ## The flow, in folders
