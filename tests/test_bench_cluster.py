@@ -4,7 +4,7 @@ the 28-transistor mirror full adder, the 16-transistor DICE latch with its clock
 the 40-transistor DICE master-slave flip-flop (tests/cases/bench/*.spice). Each: Magic
 drc(full) and the kit's KLayout deck between taps and in an abutment array, netgen LVS of
 the extraction against the benchmark netlist, every pin >= 2 via access points; the
-generator's own CPU seconds are printed. The latch is built twice: the same GDS bytes.
+generator's own CPU seconds are printed. The full adder is built twice: the same GDS bytes.
 A cell that cannot fit fails with one line naming the constraint."""
 import shutil
 import time
@@ -50,7 +50,7 @@ def test_bench_clustered_clean(name, tmp_path):
     net = magic.extract(res.gds, name, tmp_path / "lvs", "lvs")
     r = lvs_mod.lvs(net, name, src, name, tmp_path / "lvs")
     assert r.passed, r.reasons
-    if name == "dicelat16":                 # the cheapest: built again, byte for byte
+    if name == "fa28":    # the cheapest (41 CPU s with its checks, dicelat16 83): built again, byte for byte
         again = _build(name, tmp_path / "again")
         assert again.gds.read_bytes() == res.gds.read_bytes()
 

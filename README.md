@@ -248,7 +248,7 @@ partition's gap and the track assignment's gap.
 
 The benchmarks (`tests/cases/bench/`, `tests/test_bench_cluster.py`; Magic drc(full) and
 KLayout 0 between taps and in an abutment array, LVS match, every pin >= 2 access points;
-the latch built twice gives the same GDS bytes). CPU seconds of the generating process
+the full adder, the cheapest with its checks, built twice gives the same GDS bytes). CPU seconds of the generating process
 (CP-SAT runs one worker in it, so this is the time on one core), from the test file run on
 2 cores (`taskset -c 6,7 pytest -n 2 tests/test_bench_cluster.py`: 359 s for its 8 tests)
 while the machine carried a load average of 17-21 on its 8 cores; the same latch build
