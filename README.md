@@ -513,8 +513,11 @@ through synthesis and repair).
   VPWR and VGND only, in its schematic, model and LEF); pin access once a flow (one
   `pin_access` in the global route's log, none in the detailed route's), its reuse refused
   for an instance moved by one site, resized, with a pin disconnected, or without the record.
-- Time (machine shared with other jobs, load average 9-18 on 8 cores during the runs):
-  `slewlab block -j 6 --write-report` 4.3 min, both platforms side by side (ORFS ours
+- Time: `slewlab block -j 5 --write-report` 1.8 min, both platforms side by side (ORFS ours
+  93 s, the kit's 67 s; OpenROAD with jemalloc; load average 2-4; the report's figures as
+  before but the tt hold slack +0.351 -> +0.352 ns and power 2326.5 -> 2326.8 uW on the
+  regenerated combinational Liberty). Before (machine shared with other jobs, load average
+  9-18 on 8 cores): `slewlab block -j 6 --write-report` 4.3 min (ORFS ours
   212 s, the kit's 88 s; 30/30 cells, detailed-route violations 69, 19, 9, 1, 1, 0, with the
   detailed route reading the global route's access points; with `-j 3` and slewlab_tmrdff_1's
   earlier tables 3.7 min and 41, 18, 9, 0; the placement differs between the two: the new

@@ -22,9 +22,9 @@ the latches are timed against their strobe `err_en`, declared as a clock.
 | worst setup slack ss_100C_1v60 (ns) | +0.381 | -0.314 |
 | worst hold slack ss_100C_1v60 (ns) | +0.254 | +0.846 |
 | worst setup slack tt_025C_1v80 (ns) | +1.000 | +0.979 |
-| worst hold slack tt_025C_1v80 (ns) | +0.351 | +0.500 |
-| power tt_025C_1v80 (uW, OpenSTA default activity) | 2326.5 | 1445.6 |
-| ORFS run (s) | 212 | 88 |
+| worst hold slack tt_025C_1v80 (ns) | +0.352 | +0.500 |
+| power tt_025C_1v80 (uW, OpenSTA default activity) | 2326.8 | 1445.6 |
+| ORFS run (s) | 93 | 67 |
 
 ## Sign-off of the slewlab block (merged GDS from the generated cell layouts)
 
@@ -35,6 +35,6 @@ the latches are timed against their strobe `err_en`, declared as a clock.
 - cells used: buf_1 71, buf_16 1, buf_2 1, buf_4 1, buf_8 9, dff_1 50, dicedff_1 1, dicelat_1 1, dlat_1 1, fill_1 111, fill_2 100, fill_4 82, fill_8 234, inv_1 33, inv_16 1, inv_2 1, inv_32 1, inv_4 1, inv_8 1, maj3_1 15, maj3_2 1, nand2_1 21, nand2_2 1, nor2_1 74, nor2_2 1, tap 78, tiehi 1, tielo 1, tmrdff_1 1, voter_38 1
 - widest tap pitch in a row 28.98 um (a self-tapped cell's own taps counted as the row's)
 - self-tapped cells (slewlab_dicedff_1, slewlab_tmrdff_1) placed FIXED by `block/platform/tapcell.tcl`: none overlaps a tap; no VPB/VNB in their schematics, models and LEF
-- whole flow: 4.3 min on 6 cores
+- whole flow: 1.8 min on 5 cores
 
 Verdict: PASS
