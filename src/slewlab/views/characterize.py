@@ -5,8 +5,8 @@ One ngspice process per (cell, corner): a control-only deck (no analysis card, s
 library once, then for every grid point ``alter``s the input PWL sources and the load
 capacitor and runs one transient (input rise, then fall; the time step fine near each
 input edge only, held there by the corners of a step-mark source: _step_marks), and
-finally one ``op`` per input state for leakage. Processes run in parallel; each is deterministic, so the
-numbers do not depend on the number of jobs.
+finally one ``op`` per input state for leakage. Processes run in parallel; each is
+deterministic, so the numbers do not depend on the number of jobs.
 
 Conventions (the kit's): delays 50 % -> 50 %; transitions and the input-slew axis
 20 % -> 80 % (slew_derate 1.0), so an input ramp lasts slew / 0.6; the load axis is the
@@ -209,8 +209,8 @@ def _step_marks(slew_ns: float, half: float, stop: float, tmax: float) -> list[f
     corner after it, so marks hold the step near the fine one (a twentieth of the input
     ramp, at least 1 ps) through each ramp and let it grow by MARK_GROWTH a mark after
     it, up to tmax. One largest step for the whole window stepped a 10 ns settle at
-    1 ps (the voter's runs: 1.9x the time points); the numbers move by less than the
-    step's own error (README, "Time on this kind of machine")."""
+    1 ps (the three Liberty files: 1733 CPU s, with marks 812); the numbers move by
+    about the step's own error (docs/voter_liberty_profile.md, last section)."""
     ramp = slew_ns / 0.6
     fine = max(ramp / 20, 0.001)
     if fine >= tmax:
