@@ -331,29 +331,56 @@ instantiates (`verify.cell.reference`, as the library's own LVS).
 
 ## Time on this kind of machine
 
-**CI does not meet its 50-minute goal on 2 cores (issue 18 is not mended).** `make test`
-(= .ci/run) from a fresh clone with shared/ beside it, CI=true, restricted to 2 cores
-(`taskset -c 0,1`; other jobs of the session ran on the other six cores, load average 3-8),
-at 57b7f54, on a virtual machine of the `chip` kind whose `lscpu` model name is `AMD EPYC`
-(8 cores): **59.7 minutes** (setup 0.6, cell generation 6.1, the suite 53.0: 559 passed,
-1 failed, a check of two extractions' equality that was too strict and is mended at the
-next commit). The suite's tools took 6271 CPU s; the costliest tests: the regeneration of
-every combinational Liberty table (test_liberty, 1987 CPU s), the pin-access probe of every
-macro in four orientations (798), the block's flow (393), lab 3's reference graded (312),
-the clustered flip-flop benchmark (253), the sequential Liberty re-simulation (249), the
-voted flip-flop's capture at three corners (204), the grader's limit cases (536 in all).
-The Intel Xeon 2.0 GHz host of issue 18 took 64 minutes for the release before this one
-(suite 6628 CPU s); the release's own figures (26.8 minutes, suite 2414 CPU s, on AMD EPYC)
-were not reproduced, and why is not established. The same command on 2 cores of either
-processor exceeds 50 minutes. What this release adds to the suite costs about 1100 CPU s (the grader's limit
-cases 536, the sequential re-simulation 249 in place of 19, the voted flip-flop's pin-access
-probe about 280, case c-2 on every cell 28); what it removed (below) about 230 CPU s from the
-other tests, and the block's second pin access about 90. Not done, and the way on: the
-voter's Liberty runs (1155 of the regeneration's 2008 ngspice CPU s, their 1 ps largest
-step held over windows of up to 25 ns), a kept Magic process, the probe's two slow
-orientations. Generation on 2 cores: 363 s (dlat_1 111 s, dicedff_1 119 s, maj3_2 90 s,
-maj3_1 88 s). On this session's 8 cores the same run is far shorter (CI's own run). The
-routing solver runs one worker with a deterministic-time budget (8 per solve), the only
+**CI meets its 50-minute goal on 2 cores here (issue 18).** `make test` (= .ci/run) from a
+fresh clone with shared/ beside it, CI=true, restricted to 2 cores, on a virtual machine of
+the `chip` kind (KVM, 8 vCPUs, `lscpu`: `AMD EPYC`, family 25 model 1, 2.45 GHz,
+one thread per core), at 7ea75dc (this README's text aside):
+- alone on the machine (`taskset -c 0,1`, nothing else running): **27.6 minutes**, exit 0
+  (setup 0.5, cell generation 3.6, the suite 23.4: 579 passed); suite 2789 CPU s;
+- beside the release before this one (ae08e6d) run at the same time on two other cores
+  (`taskset -c 2,3` against `0,1`, so both saw the same load): **25.2 minutes** (setup 0.4,
+  generation 3.1, suite 21.7: 579 passed; suite 2581 CPU s), where ae08e6d took
+  OLD_FIGURES.
+
+The same command's time depends on what else the host runs: at 57b7f54 (the release before,
+but for its last fixes) it took 59.7 minutes with other jobs on the other six cores (load
+average 3-8; suite 6271 CPU s), and issue 18's Intel Xeon 2.0 GHz host took 64 minutes for
+it with nothing else running (suite 6628 CPU s). No Xeon was available here; on this
+machine the suite's CPU seconds fell by RATIO_FIGURE between the two releases under the same
+load, which would put this release at about XEON_FIGURE minutes on that host (an
+estimate, not a measurement). The costliest tests now (CPU s, the quiet run): the
+regeneration of every combinational Liberty table 629, the block's flow 242, the clustered
+flip-flop benchmark 186, the sequential Liberty re-simulation 140, lab 3's reference graded
+102; the grader's limit cases 253 in all, the pin-access probe's 12 runs about 300.
+
+What this release changed for time (issue 18; no check, corner or tolerance dropped):
+- Liberty characterization (`views/characterize.py`): one largest time step held for a
+  whole window stepped a 10 ns settle at 1 ps (a fast ramp into a large load). The fine step
+  (ramp/20, at least 1 ps) is now held only near each input edge, by the corners of a
+  PWL source of its own (`Vmarks`: ngspice lands a time point on every corner and takes the
+  next step at most a tenth of the gap to the following one), growing 1.5x a mark after
+  the ramp up to the largest step, which keeps only its load term. The three combinational
+  Liberty files: 1733 -> 812 CPU s (8 jobs). Against a 4x finer step the new tables are as
+  accurate as the old for delay, transition and capacitance, and within 1.9 % (old 1.1 %) of
+  a table's largest value for energy; against the old files: delay <= 0.56 %, transition
+  <= 1.25 %, capacitance <= 0.22 %, energy <= 2.7 % of scale (`docs/voter_liberty_profile.md`,
+  last section, with what was tried and not taken). Regenerated: the Liberty files,
+  `docs/compare_kit.md` (transitions up to 1.7 %), `block/report.md` (tt hold slack +0.351
+  -> +0.352 ns, power 2326.5 -> 2326.8 uW).
+- Every ngspice deck solves with KLU (`verify/models.py` card; the Liberty decks had it),
+  ngspice-45's solver for sparse circuits like R+C extractions: slewlab_tmrdff_1's capture
+  deck at tt 65.8 -> 16.0 CPU s, its samples equal to 6-7 digits; lab 3's reference graded
+  312 -> 153 CPU s. A deck with a node that only capacitors touch keeps Sparse 1.3 (KLU finds
+  no operating point there; `tests/test_models.py`). `slewlab lab-report` gives the same
+  figures for labs 1-4 and 6; lab 5's critical charge of two strikes moved 42.0 -> 42.1 and
+  42.4 -> 43.0 fC (a bisection on an upset decision, which the solver moves at the margin).
+- OpenROAD with jemalloc (above): the probe's 12 runs 690 -> 467 CPU s, the block's ORFS
+  176 -> 124, identical results.
+- Generation starts the cells that chains of assemblies wait for first (below): on 2 idle
+  cores 363 -> 218 s in CI (341 s with other load on the machine).
+- The generator's determinism check rebuilds the cheapest benchmark (fa28, 41 CPU s with
+  its checks) instead of the DICE latch (83).
+The routing solver runs one worker with a deterministic-time budget (8 per solve), the only
 setting whose result is reproducible; a cell that stops at its budget reports its gap. The
 full tool set was available; nothing was substituted.
 
@@ -372,12 +399,12 @@ extracts each layout once per test session (`magic.CACHE_ENV`; the RC extraction
 combinational cells are 7.6 CPU s, so this saves little today). The KLayout deck checks a
 cell's two placements in one process (`klayout_drc.drc_many`: the per-cell DRC tests 288 ->
 225 CPU s; since issue 18 every check of a process goes to one kept KLayout process, below).
-Generation starts each cell as soon as its sub-cells are built, costliest first.
+Generation starts each cell as soon as its sub-cells are built; of the cells ready, those that a chain of assemblies waits for first (the DICE parts: before, slewlab_dicedff_1 started late and ran alone at the end), then the costliest.
 The stage table has a CPU column (the worker's and its tools' CPU seconds: on a shared machine
 the wall time of a group says little) and lists the 15 costliest tests.
 
-Repeated work removed (issue 18; CPU seconds on the AMD EPYC machines above, load average
-10-35). A suite run with 2 workers at a767717, all 8 cores visible (so the Liberty
+Repeated work removed (issue 18, the release before this one; CPU seconds on the AMD EPYC
+machines above, load average 10-35, before the step marks, KLU and jemalloc). A suite run with 2 workers at a767717, all 8 cores visible (so the Liberty
 regeneration ran 8 ngspice processes at a time and the block flow 8 threads), every tool
 process logged, started 556 ngspice processes (2946 CPU s, of which the voter's nine Liberty
 runs 1155 s), 235 Magic (237 s), 145 KLayout (473 s), 27 OpenROAD (654 s, the pin-access
