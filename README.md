@@ -331,7 +331,7 @@ instantiates (`verify.cell.reference`, as the library's own LVS).
 
 ## Time on this kind of machine
 
-**CI meets its 50-minute goal on 2 cores here (issue 18).** `make test` (= .ci/run) from a
+**CI meets its 50-minute goal on 2 cores of this machine (issue 18); on the issue's Xeon host it is estimated at about 50 minutes (below).** `make test` (= .ci/run) from a
 fresh clone with shared/ beside it, CI=true, restricted to 2 cores, on a virtual machine of
 the `chip` kind (KVM, 8 vCPUs, `lscpu`: `AMD EPYC`, family 25 model 1, 2.45 GHz,
 one thread per core), at 7ea75dc (this README's text aside):
@@ -340,15 +340,21 @@ one thread per core), at 7ea75dc (this README's text aside):
 - beside the release before this one (ae08e6d) run at the same time on two other cores
   (`taskset -c 2,3` against `0,1`, so both saw the same load): **25.2 minutes** (setup 0.4,
   generation 3.1, suite 21.7: 579 passed; suite 2581 CPU s), where ae08e6d took
-  OLD_FIGURES.
+  34.2 minutes (setup 0.4, generation 3.4, suite 30.4: 572 passed; suite 3624 CPU s, its
+  Liberty regeneration alone 1171);
+- beside the release issue 18 measured (44d4e92), the same way: this release **26.4
+  minutes** (setup 0.4, generation 3.6, suite 22.4: 579 passed; suite 2654 CPU s), 44d4e92
+  33.5 minutes (setup 0.4, generation 3.9, suite 29.1: 506 passed; suite 3479 CPU s).
 
-The same command's time depends on what else the host runs: at 57b7f54 (the release before,
-but for its last fixes) it took 59.7 minutes with other jobs on the other six cores (load
-average 3-8; suite 6271 CPU s), and issue 18's Intel Xeon 2.0 GHz host took 64 minutes for
-it with nothing else running (suite 6628 CPU s). No Xeon was available here; on this
-machine the suite's CPU seconds fell by RATIO_FIGURE between the two releases under the same
-load, which would put this release at about XEON_FIGURE minutes on that host (an
-estimate, not a measurement). The costliest tests now (CPU s, the quiet run): the
+The same command's time depends on the host and on what else it runs: at 57b7f54 (the
+release before, but for its last fixes) it took 59.7 minutes here with other jobs on the
+other six cores (load average 3-8; suite 6271 CPU s), and issue 18's Intel Xeon 2.0 GHz host
+took 64.3 minutes for 44d4e92 with nothing else running (setup 45 s, generation 479, suite
+3330), 1.9-2.0x this machine's figures for the same commit (generation 235, suite 1748). No
+Xeon was available here. Scaled stage by stage by those ratios, this release would take
+about 50.5 minutes on that host (45 + 215 x 2.04 + 1341 x 1.90 s): an estimate, not a
+measurement; within issue 18's 60 minutes, at the guide's 50 there, and 26-28 minutes on
+the AMD EPYC machine named above. The costliest tests now (CPU s, the quiet run): the
 regeneration of every combinational Liberty table 629, the block's flow 242, the clustered
 flip-flop benchmark 186, the sequential Liberty re-simulation 140, lab 3's reference graded
 102; the grader's limit cases 253 in all, the pin-access probe's 12 runs about 300.
