@@ -337,6 +337,8 @@ the `chip` kind (KVM, 8 vCPUs, `lscpu`: `AMD EPYC`, family 25 model 1, 2.45 GHz,
 one thread per core), at 7ea75dc (this README's text aside):
 - alone on the machine (`taskset -c 0,1`, nothing else running): **27.6 minutes**, exit 0
   (setup 0.5, cell generation 3.6, the suite 23.4: 579 passed); suite 2789 CPU s;
+  again at 9379a48 (after it only this README text; the suite's order refreshed from the
+  run at 7ea75dc): **28.5 minutes**, exit 0 (setup 0.5, generation 3.4, suite 24.7: 579 passed);
 - beside the release before this one (ae08e6d) run at the same time on two other cores
   (`taskset -c 2,3` against `0,1`, so both saw the same load): **25.2 minutes** (setup 0.4,
   generation 3.1, suite 21.7: 579 passed; suite 2581 CPU s), where ae08e6d took
