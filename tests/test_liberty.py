@@ -158,7 +158,7 @@ def test_step_marks_hold_the_fine_step_near_each_edge(tmp_path):
     info.netlist = ch.magic.extract(ch.vcell.gds(name), name, tmp_path, "rc")
     pt = ch.Point(info.arcs[0].pin, ch.slew_axis(name)[1], ch.load_axis(name)[5], "p")
     half = ch._half_period_ns(info, pt.slew_ns, pt.load_pf)
-    assert len(ch._step_marks(pt.slew_ns, half, ch.T_START_NS + 2 * half, ch._tmax_ns(name, pt))) > 10
+    assert len(ch._step_marks(pt.slew_ns, half, ch._tmax_ns(name, pt))) > 10
 
     def numbers(tag):
         r = ch.simulate(info, corner, [pt], tmp_path / tag)[0]["p"]
@@ -351,8 +351,8 @@ def test_floating_node_is_grounded_and_detected(tmp_path):
     text = net.read_text().replace(".ends", "Cfloat_test island VNB 0.05f\n.ends")
     info.netlist = tmp_path / "float.spice"
     info.netlist.write_text(text)
-    assert ch.floating_nodes(text, "slewlab_inv_1") == ["island"]
-    assert ch.floating_nodes(net.read_text(), "slewlab_inv_1") == []
+    assert ch.models.floating_nodes(text, "slewlab_inv_1") == ["island"]
+    assert ch.models.floating_nodes(net.read_text(), "slewlab_inv_1") == []
     _, leaks = ch.simulate(info, "tt_025C_1v80", [], tmp_path / "grounded")
     assert all(0 < v < 1e-9 for v in leaks)
     ch.GROUND_FLOATING = False

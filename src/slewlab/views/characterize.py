@@ -203,7 +203,7 @@ MARK_GAP = 5            # step marks inside a ramp: this many fine steps apart
 MARK_GROWTH = 1.5       # after the ramp, each gap between marks this much longer than the last
 
 
-def _step_marks(slew_ns: float, half: float, stop: float, tmax: float) -> list[float]:
+def _step_marks(slew_ns: float, half: float, tmax: float) -> list[float]:
     """Times (ns) of the step marks of a point: ngspice lands a time point on every
     corner of a PWL source and takes the next step at most a tenth of the gap to the
     corner after it, so marks hold the step near the fine one (a twentieth of the input
@@ -224,7 +224,7 @@ def _step_marks(slew_ns: float, half: float, stop: float, tmax: float) -> list[f
             t += gap
             marks.append(t)
             gap *= MARK_GROWTH
-    return sorted({round(t, 7) for t in marks if 0 < t < stop})
+    return sorted({round(t, 7) for t in marks})
 
 
 def _pwl_marks(marks: list[float], stop: float) -> str:
@@ -291,7 +291,7 @@ def build_deck(info: CellInfo, corner: str, header: list[str], points: list[Poin
         else:
             L.append(f"alter cload $cfo4_{pt.fo4_of}")
         tmax = _tmax_ns(info.name, pt)
-        L.append(f"alter @vmarks[pwl] = [ {_pwl_marks(_step_marks(pt.slew_ns, half, stop, tmax), stop)} ]")
+        L.append(f"alter @vmarks[pwl] = [ {_pwl_marks(_step_marks(pt.slew_ns, half, tmax), stop)} ]")
         L.append(f"tran {_n(tmax * 1e-10)} {_n(stop * 1e-9)} 0 {_n(tmax * 1e-9)}")
         inp = node[pt.pin]
         names = []
@@ -340,14 +340,9 @@ _VAL = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*(?:$|\S+=)", re
 FLOAT_R = "1e15"   # DC path for floating extracted nodes: tau = 1e15 * 0.1 fF = 100 s
 
 
-def floating_nodes(text: str, cell: str) -> list[str]:
-    """Nodes of subckt ``cell`` touched only by capacitors (models.floating_nodes)."""
-    return models.floating_nodes(text, cell)
-
-
 def ground_floating(text: str, cell: str) -> str:
     """``text`` with a FLOAT_R resistor to ground on every floating node of ``cell``."""
-    nodes = floating_nodes(text, cell)
+    nodes = models.floating_nodes(text, cell)
     if not nodes:
         return text
     lines = text.splitlines()
@@ -493,11 +488,11 @@ def run_cost(info: CellInfo, run: DeckRun) -> float:
     largest step) times the extracted circuit's elements (the leakage op: a few steps)."""
     text = info.netlist.read_text() if info.netlist else ""
     elements = sum(1 for ln in text.splitlines() if ln[:1].upper() in "RCXM")
-    def steps(pt):   # the largest step over the window, about four steps a mark
+    def point_steps(pt):   # the largest step over the window, about four steps a mark
         half = _half_period_ns(info, pt.slew_ns, pt.load_pf)
         tmax = _tmax_ns(info.name, pt)
-        return 2 * half / tmax + 4 * len(_step_marks(pt.slew_ns, half, T_START_NS + 2 * half, tmax))
-    steps = sum(steps(pt) for pt in run.points)
+        return 2 * half / tmax + 4 * len(_step_marks(pt.slew_ns, half, tmax))
+    steps = sum(point_steps(pt) for pt in run.points)
     return (steps + 10 * run.leakage) * max(1, elements)
 
 
