@@ -95,21 +95,7 @@ def drop_last_but_one_stage(spice: Path, cell: str, out: Path) -> Path:
     return out
 
 
-# ---------------------------------------------------------------------- references pass
-
-
-@pytest.mark.parametrize("lab,name", [(LAB3, MAJ3), (LAB4, VOTER)])
-def test_reference_passes_its_grader(lab, name, tmp_path):
-    g = grader.grade(lab, copy_gds(name, tmp_path), workdir=tmp_path / "wd")
-    assert g.passed, g.text()
-    checks = by_name(g)
-    assert set(checks) == {"template", "drc", "klayout", "lvs", "delay"} | ({"fault"} if lab == LAB4 else set())
-    if lab == LAB3:
-        for pin, x in checks["delay"].data["inputs"].items():
-            assert x["dut"]["g"] == pytest.approx(x["ref"]["g"], rel=0.01), pin
-    else:
-        assert len(checks["fault"].data) == 2          # tt and ss
-        assert all(r["passed"] for rows in checks["fault"].data.values() for r in rows)
+# (the references pass their grades: tests/test_lab_references.py)
 
 
 # ---------------------------------------------------------------------- damage

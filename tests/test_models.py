@@ -56,13 +56,16 @@ def test_card_chooses_the_fet_part_only_for_the_two_fets():
         assert not any(models.FET_FILE in ln for ln in part)
         assert not any("models_bjt" in ln or ln.startswith(".lib") for ln in part)
         assert any(f"parameters_fet_{c.section}.spice" in ln for ln in part)
-        assert models.card(c.section, other) == [f".lib {lib} {c.section}", models.SOLVER]
-    assert models.card("no_such_corner", fets) == [f".lib {lib} no_such_corner", models.SOLVER]
+        assert models.card(c.section, other) == [f".lib {lib} {c.section}"]
+    assert models.card("no_such_corner", fets) == [f".lib {lib} no_such_corner"]
+    assert not any(models.SOLVER in ln for ln in models.card("tt", fets))   # chosen at run time
 
 
-def test_solver_is_klu_unless_a_node_floats():
-    """KLU finds no operating point for a node that only capacitors touch (Sparse 1.3 does):
-    such netlists keep ngspice's default solver, every other deck gets KLU."""
+def test_solver_is_klu_unless_a_node_floats_or_an_element_is_foreign():
+    """KLU finds no operating point for a node that only capacitors (or current sources)
+    touch, in a subckt or at the deck's top level (Sparse 1.3 does), and it was measured only
+    on R, C, independent sources and subckt instances: such decks keep ngspice's default
+    solver, every other deck gets KLU. The control block is no circuit."""
     good = ".subckt a A Y VGND\nR0 A Y 10\nC0 Y VGND 1f\n.ends\n"
     island = ".subckt b A Y VGND\nR0 A Y 10\nC0 isl VGND 1f\nC1 isl Y 1f\n.ends\n"
     assert models.solver(good) == [models.SOLVER] and models.floating_nodes(good) == []
@@ -70,6 +73,34 @@ def test_solver_is_klu_unless_a_node_floats():
     # a name that conducts in one subckt and floats in another is found in the second
     assert models.floating_nodes(island.replace("isl", "Y2") + good.replace("Y", "Y2")) == ["b:Y2"]
     assert not models.only_library_fets("* comment naming sky130_fd_pr__res_generic_po\n")
+    top = good + "Vd d 0 1\nX1 d y 0 a\nIin y 0 EXP(0 1 1n 20p 1n 200p)\n"
+    ctl = ".control\ntran 1p 1n\nlet g = 1\nalter @ihit0[exp] = [ 0 1 ]\n.endc\n"
+    assert models.solver(top + ctl) == [models.SOLVER]
+    assert models.floating_nodes(top + "Cx nx 0 1f\nIx nx 0 1\n") == [f"{models.TOP}:nx"]
+    for foreign in ("Ghit0 hit0 0 shape 0 1", "E1 a 0 b 0 2", "Bx a 0 V=1", "D1 a 0 dmod",
+                    "Fx a 0 Vd 1", "Hx a 0 Vd 1", "a1 [x] [y] seegen"):
+        deck = top + foreign + "\n" + ctl
+        assert models.foreign_elements(deck) == [foreign.split()[0]], foreign
+        assert models.solver(deck) == [], foreign
+
+
+def test_solver_is_written_into_the_deck_and_reads_its_includes(tmp_path):
+    """run() decides on the deck and the netlists it includes (not the model files) and
+    writes its choice after the title line, so that a kept deck shows what ran."""
+    (tmp_path / "dut.spice").write_text(".subckt d A Y\nR0 A Y 1k\nC0 Y 0 1f\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    body = ("* title\n.include dut.spice\nV1 a 0 PWL(0 0 1n 1.8)\nX1 a y d\n"
+            ".control\ntran 10p 1n\nmeas tran vy find v(y) at=1n\nquit\n.endc\n.end\n")
+    deck.write_text(body)
+    models.write_spiceinit(tmp_path)
+    r = models.run(tmp_path, "deck.sp", 60)
+    text = deck.read_text()
+    assert text.splitlines()[1:3] == ["* solver: KLU (slewlab.verify.models)", models.SOLVER], text
+    assert "vy" in r.stdout
+    (tmp_path / "dut.spice").write_text(".subckt d A Y\nR0 A Y 1k\nC0 Y 0 1f\nC1 Y fl 1f\n.ends\n")
+    models.run(tmp_path, "deck.sp", 60)
+    text = deck.read_text()
+    assert models.SOLVER not in text and "* solver: Sparse 1.3" in text and text.count("* solver") == 1
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -89,6 +120,7 @@ def test_characterize_point_and_leakage(inv_rc, tmp_path, corner, monkeypatch):
     _same(fast, whole)
     deck = (tmp_path / "fast" / "deck.sp").read_text()
     assert "* FET part" in deck and ".lib " not in deck
+    assert "* solver: KLU" in deck                   # the Liberty decks keep KLU (issue 26)
     assert ".lib " in (tmp_path / "whole" / "deck.sp").read_text()
 
 
@@ -101,6 +133,7 @@ def test_logic_check_and_tie_level(inv_rc, tmp_path, monkeypatch):
         r = sim.check_logic(inv_rc, INV, ports, table, "ss", 10, 50, tmp_path / tag,
                             inputs=["A"], outputs=["Y"])
         assert r.passed and ("* FET part" in r.deck.read_text()) != whole
+        assert "* solver: KLU" in r.deck.read_text()
         tie = sim.tie_level(inv_rc, INV, ports, "Y", "ss", 10, tmp_path / tag, high=True)
         return {**r.delays_ps, **{f"v{v.step}": v.measured[0] for v in r.vectors}, "tie": tie}
     _same(*both(go, monkeypatch))
@@ -129,5 +162,7 @@ def test_sequential_timing_upset_and_capture(tmp_path, monkeypatch):
         cap = capture.deck(dut, spec, corner)[0]
         assert ("* FET part" in cap) != whole
         assert capture.check(dut, spec, corner, tmp_path / tag / "capture") == []
+        decks = list((tmp_path / tag).rglob("*.sp"))      # each writer's deck keeps KLU
+        assert len(decks) >= 4 and all("* solver: KLU" in d.read_text() for d in decks), decks
         return vals
     _same(*both(go, monkeypatch))

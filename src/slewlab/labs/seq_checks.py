@@ -62,6 +62,11 @@ def _dut(rc_spice: Path, lay: Layout, ref: S.SeqSpec) -> upset.Dut:
     return extracted.dut_from_netlist(rc_spice, spec)
 
 
+def lab_strike(lab: config.Lab) -> Strike:
+    """The strike the lab's grade uses ([grade] strike_ps, else the default pulse)."""
+    return Strike(*lab.grade.get("strike_ps", (Strike.tau_rise_ps, Strike.tau_fall_ps)))
+
+
 def upset_cases(lab: config.Lab, ref: S.SeqSpec, strike: Strike) -> list[upset.Case]:
     q = float(lab.grade["upset_fc"])
     if lab.grade.get("upset") == "sweep":     # voted flip-flop
@@ -72,7 +77,7 @@ def upset_cases(lab: config.Lab, ref: S.SeqSpec, strike: Strike) -> list[upset.C
 
 def check_upset(lab: config.Lab, tgt: config.Target, lay: Layout, rc_spice: Path, wd: Path) -> Check:
     ref = S.load(tgt.reference)
-    strike = Strike(*lab.grade.get("strike_ps", (Strike.tau_rise_ps, Strike.tau_fall_ps)))
+    strike = lab_strike(lab)
     try:
         dut = _dut(rc_spice, lay, ref)
     except SimError as e:

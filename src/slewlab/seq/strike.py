@@ -1,11 +1,13 @@
 """A single-event strike as a double-exponential current (TOOLCHAIN.md, "Single-event upsets").
 
-One shape source ``Vshape`` gives a unit pulse u(t) = (1 - exp(-(t-td)/tau_rise))
-- (1 - exp(-(t-td)/tau_fall)) (ngspice EXP, both ramps from td); each struck node gets a
-voltage-controlled current source g * u(t) out of the node, through a 0 V ammeter so that
-the deck integrates the charge it really took. The integral of u is tau_fall - tau_rise, so
-a charge Q needs g = Q / (tau_fall - tau_rise). A node at 1 is discharged (an n-drain hit),
-a node at 0 charged (a p-drain hit): the sign of g is the node's level at the strike.
+Each struck node gets an independent current source ``Ihit`` out of the node, an ngspice EXP
+pulse g * u(t), u(t) = (1 - exp(-(t-td)/tau_rise)) - (1 - exp(-(t-td)/tau_fall)) (both ramps
+from td), through a 0 V ammeter so that the deck integrates the charge it really took. The
+integral of u is tau_fall - tau_rise, so a charge Q needs g = Q / (tau_fall - tau_rise). A node
+at 1 is discharged (an n-drain hit), a node at 0 charged (a p-drain hit): the sign of g is the
+node's level at the strike. An independent source adds nothing to the circuit matrix (issue 26:
+a voltage-controlled source behind the ammeter left KLU no first time point on the voted
+flip-flop's R+C netlist); its amplitude and start are set per trial by ``alter``.
 """
 from __future__ import annotations
 
@@ -34,14 +36,20 @@ class Strike:
         """Time after the strike's start for the pulse to die away (< 0.1 % left)."""
         return 7 * self.tau_fall_ps * 1e-3
 
-    def shape_exp(self, t_ns: float) -> str:
-        """The EXP vector of the shape source for a strike starting at t_ns."""
-        return (f"0 1 {t_ns:g}n {self.tau_rise_ps:g}p {t_ns:g}n {self.tau_fall_ps:g}p")
+    def pulse(self, t_ns: float, amplitude: str = "0") -> str:
+        """The EXP parameters of a strike starting at t_ns (`amplitude`: amperes, or a
+        control-language substitution such as $&gg)."""
+        return (f"0 {amplitude} {t_ns:g}n {self.tau_rise_ps:g}p {t_ns:g}n {self.tau_fall_ps:g}p")
 
     def lines(self, nodes: list[str], t_ns: float = 1.0) -> list[str]:
-        """Shape source and one ammeter + VCCS per node (gain 0: set by ``alter``)."""
-        L = [f"Vshape shape 0 EXP({self.shape_exp(t_ns)})"]
+        """One ammeter + current source per node (amplitude 0: set by ``alter``)."""
+        L = []
         for k, n in enumerate(nodes):
             L.append(f"Vhit{k} {n} hit{k} 0")
-            L.append(f"Ghit{k} hit{k} 0 shape 0 0")
+            L.append(f"Ihit{k} hit{k} 0 EXP({self.pulse(t_ns)})")
         return L
+
+    @staticmethod
+    def set_line(k: int, pulse: str) -> str:
+        """The control line that gives node k's source the EXP parameters `pulse`."""
+        return f"alter @ihit{k}[exp] = [ {pulse} ]"

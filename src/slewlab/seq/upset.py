@@ -130,7 +130,7 @@ def _trial(c: Case, idx: dict[str, int], observed: list[str], vh: float, strike:
     for n in c.hit:
         k = idx[n]
         L.append(f"let gg = $s_sgn{k} * q / {strike.area_s:.6g}")
-        L.append(f"alter ghit{k} gain = $&gg")
+        L.append(strike.set_line(k, strike.pulse(c.t_hit_ns, "$&gg")))
     L.append(f"tran {TSTEP_PS:g}p {c.t_end_ns + T_PAST_NS:g}n 0 {TMAX_PS:g}p")
     terms = []
     for j, o in enumerate(observed):
@@ -152,9 +152,9 @@ def _trial(c: Case, idx: dict[str, int], observed: list[str], vh: float, strike:
 
 
 def _nominal(c: Case, idx: dict[str, int], observed: list[str], vh: float) -> list[str]:
-    """Strike-free run: reference end state and the sign of a strike on every node."""
-    L = [f"alter ghit{k} gain = 0" for k in idx.values()]
-    L.append(f"tran {TSTEP_PS:g}p {c.t_end_ns + T_PAST_NS:g}n 0 {TMAX_PS:g}p")
+    """Strike-free run (every source at 0, case_lines): reference end state and the sign of
+    a strike on every node."""
+    L = [f"tran {TSTEP_PS:g}p {c.t_end_ns + T_PAST_NS:g}n 0 {TMAX_PS:g}p"]
     for j, o in enumerate(observed):
         L.append(f"meas tran rf{j} find v({o}) at={c.t_end_ns:g}n")
         L.append(f"let rb{j} = rf{j} gt {vh:g}")
@@ -187,9 +187,9 @@ def case_lines(c: Case, dut: Dut, corner: str, strike: Strike, same_stimulus: bo
             raise SimError(f"{dut.cell}: {n} is not a storage node")
     L = [f"* case {c.key}",
          f"alter @vd[pwl] = [ {pwl(c.data, vdd, c.t_end_ns)} ]",
-         f"alter @vclk[pwl] = [ {pwl(c.clock, vdd, c.t_end_ns)} ]",
-         f"alter @vshape[exp] = [ {strike.shape_exp(c.t_hit_ns)} ]"]
-    L += [f"alter ghit{k} gain = 0" for k in idx.values()]   # the last case's strike off
+         f"alter @vclk[pwl] = [ {pwl(c.clock, vdd, c.t_end_ns)} ]"]
+    # the last case's strike off; only the struck nodes' sources are set again (_trial)
+    L += [strike.set_line(k, strike.pulse(c.t_hit_ns)) for k in idx.values()]
     if not same_stimulus:
         L += _nominal(c, idx, observed, vh)
     L.append("compose ladder values " + " ".join(f"{q * 1e-15:.6g}" for q in c.charges_fc))

@@ -1,6 +1,6 @@
 """What every ngspice deck of the project loads from the kit, and how ngspice runs: one place.
 
-* ``card(section, netlist_text)``: the deck's model lines and its solver (KLU). The combined lib's section loads
+* ``card(section, netlist_text)``: the deck's model lines. The combined lib's section loads
   every device of the kit (about 6 s of CPU at each ngspice start); a deck whose netlists use
   only the library's two FETs gets just the section's parameters, models_global and the two
   FETs' subckts (the same files, so the same numbers: tests/test_models.py compares both at
@@ -15,7 +15,8 @@
   (ngspice's default threads spin against each other when several processes run side by
   side, as every bench here does: a 13 s deck took 230 s, 8 at a time; one thread gives the
   same numbers).
-* ``run(folder, deck)``: every ngspice process of the project. With $SLEWLAB_NGSPICE_CACHE
+* ``run(folder, deck)``: every ngspice process of the project, its solver chosen on the
+  whole circuit the deck holds (KLU, or Sparse 1.3: ``solver``). With $SLEWLAB_NGSPICE_CACHE
   set (the test session sets it, as verify/magic.py's extraction cache), a deck whose every
   input (the deck, the files it includes, .spiceinit, ngspice itself) was run before in the
   session gets that run's output instead of a second process: the graders of several tests
@@ -152,36 +153,64 @@ def only_library_fets(text: str) -> bool:
 
 # decks solve with KLU, ngspice-45's sparse solver for circuits like extracted R+C
 # netlists: the same values to 6-7 digits, 1.5-4x less CPU than its default Sparse 1.3
-# (slewlab_tmrdff_1's capture deck at tt: 65.8 -> 16.0 CPU s) -- but it finds no
-# operating point where a node has no DC path (floating_nodes): such a deck keeps Sparse
+# (slewlab_tmrdff_1's capture deck at tt: 65.8 -> 16.0 CPU s). The choice is made per deck,
+# on the whole circuit the deck holds (its own lines and the netlists it includes), when it
+# runs (`run`): KLU finds no operating point where a node has no DC path (floating_nodes),
+# and it was measured only on the elements below -- a voltage-controlled current source
+# behind a 0 V ammeter (the strike of issue 26) left it no first time point on
+# slewlab_tmrdff_1's R+C netlist though the same bench ran on the latch's. Such a deck keeps
+# Sparse, and a KLU run that still fails to converge is run again with Sparse.
 SOLVER = ".option klu"
+KLU_ELEMENTS = frozenset("rcvix")    # resistors, capacitors, independent sources, subckts
+_SOLVER_LINE = re.compile(r"^[ \t]*\.options?[ \t]+klu[ \t]*$", re.I | re.M)
+_SOLVER_FAILED = re.compile(r"timestep too small|singular matrix|gmin stepping failed|"
+                            r"source stepping failed|no convergence", re.I)
+TOP = "(deck)"                       # floating_nodes' name of a deck's top level
 
 
-def floating_nodes(text: str, cell: str | None = None) -> list[str]:
-    """Nodes of subckt ``cell`` (None: of any subckt, as ``subckt:node``) touched only by
-    capacitors (isolated extracted shapes). They have no DC solution: Sparse 1.3's op then
-    falls back to a transient op whose capacitor currents show up as (wrong) leakage,
-    KLU's fails ("timestep too small")."""
-    conducting: dict[str, set[str]] = {}
-    capped: dict[str, set[str]] = {}
-    name = None
+def _circuit_lines(text: str):
+    """(subckt name or TOP, words) of every element line: no comments, dot cards,
+    continuation lines or control block."""
+    name, control = TOP, False
     for ln in text.splitlines():
         w = ln.split()
         if not w:
             continue
         head = w[0].lower()
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif control:
+            continue
+        elif head == ".subckt":
+            yield w[1], w
+        elif head == ".ends":
+            name = TOP
+        elif not head.startswith(("*", ".", "+")):
+            yield name, w
         if head == ".subckt":
-            name = w[1] if cell is None or w[1] == cell else None
-            if name is not None:
-                conducting[name] = {t for t in w[2:] if "=" not in t}
-                capped[name] = set()
+            name = w[1]
+
+
+def floating_nodes(text: str, cell: str | None = None) -> list[str]:
+    """Nodes of subckt ``cell`` (None: of any subckt and of the deck's top level, as
+    ``subckt:node``) touched only by capacitors or current sources (isolated extracted
+    shapes). They have no DC solution: Sparse 1.3's op then falls back to a transient op
+    whose capacitor currents show up as (wrong) leakage, KLU's fails ("timestep too small")."""
+    conducting: dict[str, set[str]] = {}
+    capped: dict[str, set[str]] = {}
+    for name, w in _circuit_lines(text):
+        if cell is not None and name != cell:
             continue
-        if head == ".ends":
-            name = None
+        head = w[0].lower()
+        if head == ".subckt":
+            conducting[name] = {t for t in w[2:] if "=" not in t}
+            capped[name] = set()
             continue
-        if name is None or head.startswith(("*", ".")):
-            continue
-        if head[0] == "c":
+        conducting.setdefault(name, set())
+        capped.setdefault(name, set())
+        if head[0] in "ci":
             capped[name].update(w[1:3])
         elif head[0] in "xm":
             conducting[name].update([t for t in w[1:] if "=" not in t][:-1])   # last: model
@@ -191,14 +220,50 @@ def floating_nodes(text: str, cell: str | None = None) -> list[str]:
     return [n if cell is not None else f"{k}:{n}" for k, n in out]
 
 
-def solver(netlist_text: str) -> list[str]:
-    """The solver line of a deck of these netlists: KLU unless a node floats."""
-    return [] if floating_nodes(netlist_text) else [SOLVER]
+def foreign_elements(text: str) -> list[str]:
+    """Element lines of `text` of a kind KLU was not measured on (KLU_ELEMENTS)."""
+    return [w[0] for _, w in _circuit_lines(text)
+            if w[0][0].lower() not in KLU_ELEMENTS and w[0].lower() != ".subckt"]
+
+
+def solver(text: str) -> list[str]:
+    """The solver line of a deck whose whole circuit is `text`: KLU unless a node floats or
+    an element is not one KLU was measured on."""
+    return [] if floating_nodes(text) or foreign_elements(text) else [SOLVER]
+
+
+def deck_circuit(folder: Path, deck: str) -> str:
+    """The deck's text and, recursively, the netlists it includes; model files (the kit's,
+    and the FET part written under build/models) are left out: they hold no circuit."""
+    kit = os.environ.get("PDK_ROOT")
+    skip = [Path(kit).resolve()] if kit else []
+    skip.append((paths.BUILD / "models").resolve())
+    parts, seen, todo = [], set(), [Path(folder) / deck]
+    while todo:
+        f = todo.pop(0).resolve()
+        if f in seen or not f.is_file() or any(f.is_relative_to(s) for s in skip):
+            continue
+        seen.add(f)
+        text = f.read_text(errors="replace")
+        parts.append(text)
+        todo += [Path(m.group(2)) if Path(m.group(2)).is_absolute() else f.parent / m.group(2)
+                 for m in _INCLUDE.finditer(text) if not m.group(0).lstrip().lower().startswith(".lib")]
+    return "\n".join(parts)
+
+
+def set_solver(deck: Path, lines: list[str], note: str = "") -> None:
+    """Write the solver choice into the deck (after its title line), so that a kept deck
+    shows what ran."""
+    text = _SOLVER_LINE.sub("", Path(deck).read_text())
+    text = re.sub(r"^\* solver: .*\n", "", text, flags=re.M)
+    title, _, rest = text.partition("\n")
+    head = [f"* solver: {'KLU' if lines else 'Sparse 1.3'}{note} (slewlab.verify.models)", *lines]
+    Path(deck).write_text("\n".join([title, *head, rest.lstrip(chr(10))]))
 
 
 def card(section: str, netlist_text: str) -> list[str]:
-    """The deck lines that load the models of `section` for the netlists in `netlist_text`,
-    and the solver (`solver`)."""
+    """The deck lines that load the models of `section` for the netlists in `netlist_text`
+    (the solver is chosen when the deck runs: `run`)."""
     lib = model_lib()
     if not WHOLE_SECTION and only_library_fets(netlist_text):
         part = fet_section(lib, section)
@@ -208,8 +273,8 @@ def card(section: str, netlist_text: str) -> list[str]:
             if small is not None:
                 part = part.replace(f".include {fets}\n", f".include {small}\n")
             return [f"* FET part of section {section} of {lib.name} (slewlab.verify.models)",
-                    *part.splitlines(), *solver(netlist_text)]
-    return [f".lib {lib} {section}", *solver(netlist_text)]
+                    *part.splitlines()]
+    return [f".lib {lib} {section}"]
 
 
 def write_spiceinit(folder: Path) -> None:
@@ -285,13 +350,26 @@ def _listing(folder: Path) -> dict[str, int]:
 
 
 def run(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess:
-    """`ngspice -b deck` in `folder` (SimError if ngspice is missing or times out). A run
-    that exits 0 and writes no file is kept in the session's cache; one that writes a file
-    (wrdata) or fails always runs."""
+    """`ngspice -b deck` in `folder` (SimError if ngspice is missing or times out), with the
+    solver chosen on what the deck holds (`solver`, written into the deck); a KLU run that
+    does not converge runs again with Sparse 1.3."""
     folder = Path(folder)
     tool = shutil.which("ngspice")
     if tool is None:
         raise SimError("ngspice not found on PATH")
+    klu = solver(deck_circuit(folder, deck))
+    set_solver(folder / deck, klu)
+    r = _run_once(folder, deck, tool, timeout)
+    failed = _SOLVER_FAILED.search(r.stdout + r.stderr) if klu else None
+    if failed:
+        set_solver(folder / deck, [], f" (KLU failed: {failed.group(0)})")
+        r = _run_once(folder, deck, tool, timeout)
+    return r
+
+
+def _run_once(folder: Path, deck: str, tool: str, timeout: float) -> subprocess.CompletedProcess:
+    """One ngspice process. A run that exits 0, converges and writes no file is kept in the
+    session's cache; one that writes a file (wrdata) or fails always runs."""
     with _cached(folder, deck, tool) as cache:
         if cache is not None and cache.is_file():
             got = json.loads(cache.read_text())
@@ -304,7 +382,8 @@ def run(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess:
             raise SimError("ngspice not found on PATH") from None
         except subprocess.TimeoutExpired:
             raise SimError(f"ngspice timed out after {timeout:.0f} s on {folder / deck}") from None
-        if cache is not None and r.returncode == 0 and _listing(folder) == before:
+        if (cache is not None and r.returncode == 0 and _listing(folder) == before
+                and not _SOLVER_FAILED.search(r.stdout + r.stderr)):
             tmp = cache.with_suffix(".tmp")
             tmp.write_text(json.dumps({"stdout": r.stdout, "stderr": r.stderr}))
             os.replace(tmp, cache)

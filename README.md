@@ -327,7 +327,15 @@ two-sided g) have no such cases (a grade of the mirror MAJ3 takes about 110 CPU 
 Two faults kept lab 6 from grading any layout, its reference included, until these cases:
 the lab asked for VPB and VNB, which a self-tapped cell does not have (`paths.power_ports`),
 and LVS read the voted flip-flop's hierarchical schematic without the library cells it
-instantiates (`verify.cell.reference`, as the library's own LVS).
+instantiates (`verify.cell.reference`, as the library's own LVS). A third kept it failing its
+own reference after the solver change of issue 18 (issue 26): the upset bench's strikes were
+voltage-controlled sources behind 0 V ammeters, on which KLU found no first time point for
+the voted flip-flop's R+C netlist; the solver was chosen on the cell's netlist, not on the
+deck. Strikes are now independent current sources (`seq/strike.py`, as TOOLCHAIN.md has
+them), the solver is chosen on the whole deck when it runs (below), and
+`tests/test_lab_references.py` grades every lab's reference with every check of its grade:
+lab 6's reference now passes 7 of 7 (`slewlab grade`, 261 s, 490 CPU s; the upset check's
+96 strikes about 4.5 CPU s each with KLU, 10.7 with Sparse 1.3).
 
 ## Time on this kind of machine
 
@@ -375,11 +383,15 @@ What this release changed for time (issue 18; no check, corner or tolerance drop
   last section, with what was tried and not taken). Regenerated: the Liberty files,
   `docs/compare_kit.md` (transitions up to 1.7 %), `block/report.md` (tt hold slack +0.351
   -> +0.352 ns, power 2326.5 -> 2326.8 uW).
-- Every ngspice deck solves with KLU (`verify/models.py` card; the Liberty decks had it),
-  ngspice-45's solver for sparse circuits like R+C extractions: slewlab_tmrdff_1's capture
-  deck at tt 65.8 -> 16.0 CPU s, its samples equal to 6-7 digits; lab 3's reference graded
-  312 -> 153 CPU s. A deck with a node that only capacitors touch keeps Sparse 1.3 (KLU finds
-  no operating point there; `tests/test_models.py`). `slewlab lab-report` gives the same
+- ngspice decks solve with KLU, ngspice-45's solver for sparse circuits like R+C
+  extractions: slewlab_tmrdff_1's capture deck at tt 65.8 -> 16.0 CPU s, its samples equal
+  to 6-7 digits; lab 3's reference graded 312 -> 153 CPU s. The solver is chosen per deck, on
+  the whole circuit it holds (its own lines and the netlists it includes), when it runs
+  (`verify/models.py` run, the choice written into the deck): a deck with a node that only
+  capacitors or current sources touch, or with an element KLU was not measured on (anything
+  but R, C, independent sources and subckt instances, e.g. a controlled source), keeps
+  Sparse 1.3, and a KLU run that does not converge runs again with Sparse 1.3
+  (`tests/test_models.py`; on the graders' own decks `tests/test_solver_decks.py`). `slewlab lab-report` gives the same
   figures for labs 1-4 and 6; lab 5's critical charge of two strikes moved 42.0 -> 42.1 and
   42.4 -> 43.0 fC (a bisection on an upset decision, which the solver moves at the margin).
 - OpenROAD with jemalloc (above): the probe's 12 runs 690 -> 467 CPU s, the block's ORFS
