@@ -1,5 +1,11 @@
-"""SKY130 facts the generator relies on: GDS layer numbers, device names and the
+"""SKY130 facts the generator relies on: the kit, GDS layer numbers, device names and the
 design rules (in nm) that shape the template. Technology only; no cell geometry here."""
+
+# The one kit under $PDK_ROOT the library is built on, and the OpenROAD-flow-scripts platform
+# of that kit ($FLOW_HOME/platforms): named here only; slewlab.kit opens files in both and
+# checks that every kit name a deck, script or config carries is one of these (issue 30).
+KIT = "sky130A"
+FLOW_PLATFORM = "sky130hd"
 
 # (layer, datatype) in the kit's GDS map (libs.tech/magic cifoutput, sky130_fd_pr).
 NWELL = (64, 20)

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import os
 
-from .. import paths
+from .. import paths, tech
 
 
 def cmd_block(args) -> int:
@@ -23,6 +23,6 @@ def add_parsers(sub) -> None:
     b = sub.add_parser("block", help="place and route slewlab_block, sign it off, compare with the kit")
     b.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
                    help="cores for OpenROAD and parallel checks")
-    b.add_argument("--no-kit", action="store_true", help="skip the sky130hd comparison run")
+    b.add_argument("--no-kit", action="store_true", help=f"skip the {tech.FLOW_PLATFORM} comparison run")
     b.add_argument("--write-report", action="store_true", help="rewrite block/report.md")
     b.set_defaults(func=cmd_block)

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from .. import paths, template
+from .. import paths, tech, template
 from ..verify.cell import DrcCount
 from ..verify.lvs import LvsResult
 from . import checks, gatesim, orfs, platform, selftap, signoff, sta
@@ -94,10 +94,10 @@ def _brief(step: str, res) -> str:
 
 
 def _kit(build: Path, cores: int, progress) -> PlatformRun:
-    run, secs = _platform("sky130hd", build, cores, progress)
+    run, secs = _platform(tech.FLOW_PLATFORM, build, cores, progress)
     libs = sta.kit_libs(list(sta.slewlab_libs()))
     corners = _timing(run, libs, build / "kit_sta", 1)
-    return PlatformRun("sky130hd", checks.metrics(run.logs), corners, secs,
+    return PlatformRun(tech.FLOW_PLATFORM, checks.metrics(run.logs), corners, secs,
                        checks.drt_per_iteration(run.logs))
 
 
@@ -106,7 +106,7 @@ def run_block(build: Path, cores: int, kit: bool = True,
     """Everything `slewlab block` does; returns the measured figures."""
     require_cells(paths.BUILD)
     t0 = time.perf_counter()
-    progress(f"block flow on {cores} cores: ORFS slewlab" + (" + sky130hd" if kit else ""))
+    progress(f"block flow on {cores} cores: ORFS slewlab" + (f" + {tech.FLOW_PLATFORM}" if kit else ""))
     with ThreadPoolExecutor(2) as ex:
         f_kit = ex.submit(_kit, build, cores, progress) if kit else None
         run, secs = _platform("slewlab", build, cores, progress)

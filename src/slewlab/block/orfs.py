@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from .. import paths
+from .. import kit, paths, tech
 from ..verify.tools import ToolError, clean_dir, tool_env, tool_wrapper
 from . import platform
 
@@ -21,7 +21,7 @@ DESIGNS = paths.ROOT / "block" / "designs"
 SCRIPTS = paths.ROOT / "block" / "scripts"
 DESIGN = "slewlab_block"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
-PLATFORMS = ("slewlab", "sky130hd")
+PLATFORMS = (kit.OWN, tech.FLOW_PLATFORM)   # ours (block/platform) and the kit's
 
 
 @dataclass
@@ -50,10 +50,13 @@ class Run:
 
 
 def flow_home() -> Path:
-    home = os.environ.get("FLOW_HOME")
-    if not home or not (Path(home) / "Makefile").is_file():
+    try:
+        home = kit.flow_home()
+    except kit.KitError as e:
+        raise ToolError(str(e)) from None
+    if not (home / "Makefile").is_file():
         raise ToolError("FLOW_HOME does not point at OpenROAD-flow-scripts (no Makefile)")
-    return Path(home)
+    return home
 
 
 def openroad_exe() -> Path:

@@ -10,14 +10,13 @@ box and time nothing through it).
 """
 from __future__ import annotations
 
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
-from ..verify.tools import ToolError, clean_dir, run
+from ..verify.tools import ToolError, clean_dir, pdk_path, run
 from . import platform
 
 KIT_LIBS = ("libs.ref", "sky130_fd_sc_hd", "lib")
@@ -51,10 +50,7 @@ def slewlab_libs(views: Path = platform.VIEWS) -> dict[str, tuple[Path, ...]]:
 
 def kit_libs(corners: list[str]) -> dict[str, Path]:
     """The kit's sky130_fd_sc_hd Liberty for each of our corners it has."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ToolError("PDK_ROOT is not set")
-    d = Path(root, "sky130A", *KIT_LIBS)
+    d = pdk_path(*KIT_LIBS)
     return {c: d / f"sky130_fd_sc_hd__{c}.lib" for c in corners
             if (d / f"sky130_fd_sc_hd__{c}.lib").is_file()}
 

@@ -124,4 +124,4 @@ def check(gds: Path, top: str, wd: Path) -> dict[str, tuple[bool, str, list[str]
         fk = ex.submit(run_klayout, p, wd)
         mg, kl = fm.result(), fk.result()
     return {"drc": verdict("Magic drc(full)", split(p, mg)),
-            "klayout": verdict("KLayout sky130A_mr.drc (feol, beol, offgrid)", split(p, kl))}
+            "klayout": verdict(f"KLayout {klayout_drc.DECK[-1]} (feol, beol, offgrid)", split(p, kl))}

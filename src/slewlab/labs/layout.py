@@ -81,8 +81,8 @@ def _mag_to_gds(src: Path, cell: str | None, wd: Path) -> tuple[Path, str]:
     head = src.read_text(errors="replace").splitlines()[:2]
     if len(head) < 2 or head[0].strip() != "magic" or not head[1].startswith("tech "):
         raise InputError("not-a-layout", f"{src.name}: not a Magic layout (no 'magic'/'tech' header)")
-    if head[1].split()[1:2] != ["sky130A"]:
-        raise InputError("not-a-layout", f"{src.name}: technology {head[1][5:].strip()}, not sky130A")
+    if head[1].split()[1:2] != [tech.KIT]:
+        raise InputError("not-a-layout", f"{src.name}: technology {head[1][5:].strip()}, not {tech.KIT}")
     top = src.stem
     if cell and cell != top:
         raise InputError("top-cell", f"{src.name} holds cell {top}, not {cell}")

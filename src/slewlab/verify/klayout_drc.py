@@ -10,6 +10,7 @@ import tempfile
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from .. import tech
 from . import tools
 from .tools import ToolError, clean_dir, pdk_path, run
 
@@ -40,15 +41,20 @@ while (line = STDIN.gets)
 end
 """
 JOBS_PER_SERVER = 200      # then a fresh process (no state can pile up without bound)
+DECK = ("libs.tech", "klayout", "drc", f"{tech.KIT}_mr.drc")
+# feol/beol default to false: the deck would check no rule at all.
+RULE_SETS = ["-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+
+
+def server_command(folder: Path) -> list:
+    """KLayout running folder/server.rb, which runs the kit's deck on each job line."""
+    return ["klayout", "-b", "-r", folder / "server.rb", "-rd", f"deck={pdk_path(*DECK)}", *RULE_SETS]
 
 
 def _start_server() -> tools.CoProcess:
-    deck = pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc")
     wd = Path(tempfile.mkdtemp(prefix="slewlab_klayout_"))
     (wd / "server.rb").write_text(SERVER_RB)
-    # feol/beol default to false: the deck would check no rule at all.
-    return tools.CoProcess(["klayout", "-b", "-r", wd / "server.rb", "-rd", f"deck={deck}",
-                            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"], wd)
+    return tools.CoProcess(server_command(wd), wd)
 
 
 _SERVERS = tools.CoProcesses(_start_server, JOBS_PER_SERVER)
@@ -107,16 +113,19 @@ def standalone(gds: Path, top: str, workdir: Path, threads: int = 1, timeout: fl
     """The deck run as KLayout runs a .drc file, in a process of its own (the reference that
     the tests hold the server's results to)."""
     gds = Path(gds).resolve()
-    deck = pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc")
     wd = clean_dir(Path(workdir) / f"klayout_drc_{top}")
     report = wd / f"{top}.lyrdb"
-    out = run(["klayout", "-b", "-r", deck, "-rd", f"input={gds}", "-rd", f"top_cell={top}",
-               "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
-               "-rd", f"thr={threads}"], cwd=wd, timeout=timeout)
+    out = run(standalone_command(gds, top, report, threads), cwd=wd, timeout=timeout)
     (wd / "klayout.log").write_text(out)
     if not report.is_file():
         raise ToolError(f"KLayout DRC wrote no report for {top}")
     return parse_lyrdb(report, top)
+
+
+def standalone_command(gds: Path, top: str, report: Path, threads: int) -> list:
+    """KLayout running the kit's deck on one layout."""
+    return ["klayout", "-b", "-r", pdk_path(*DECK), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+            "-rd", f"report={report}", *RULE_SETS, "-rd", f"thr={threads}"]
 
 
 def parse_lyrdb(report: Path, top: str | None = None) -> dict[str, int]:

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 
+from .. import tech
 from .tools import ToolError, clean_dir, pdk_path, run
 
 # Our own tap and fill cells hold no devices; the kit setup only ignores
@@ -33,8 +34,9 @@ def _tcl(s: str | Path) -> str:
 
 
 def write_setup(workdir: Path, ignore: Sequence[str] = DEFAULT_IGNORE) -> Path:
-    """Setup wrapper: the kit's sky130A_setup.tcl plus `ignore class` for our cells."""
-    kit = pdk_path("libs.tech", "netgen", "sky130A_setup.tcl")
+    """Setup wrapper: the kit's netgen setup (sky130A_setup.tcl) plus `ignore class` for
+    our cells."""
+    kit = pdk_path("libs.tech", "netgen", f"{tech.KIT}_setup.tcl")
     patterns = " ".join(_tcl(p) for p in ignore)
     setup = Path(workdir) / "slewlab_setup.tcl"
     # `string match` so callers can pass exact names or glob patterns.

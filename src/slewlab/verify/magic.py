@@ -17,7 +17,7 @@ from pathlib import Path
 
 import gdstk
 
-from .. import paths
+from .. import paths, tech
 from . import parasitics
 from .tools import ToolError, clean_dir, pdk_path, run
 
@@ -43,12 +43,21 @@ def _tcl(s: str | Path) -> str:
     return "{" + s + "}"
 
 
+def rcfile() -> Path:
+    """The kit's Magic rcfile: it loads the kit's tech."""
+    return pdk_path("libs.tech", "magic", f"{tech.KIT}.magicrc")
+
+
+def command(script: str) -> list:
+    """Batch Magic on `script` (a file in the run's folder) with the kit's rcfile."""
+    return ["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), script]
+
+
 def _run_magic(body: str, workdir: Path, name: str, timeout: float) -> str:
-    """Run `body` in batch Magic with the sky130A rcfile; return output after checks."""
-    rcfile = pdk_path("libs.tech", "magic", "sky130A.magicrc")
+    """Run `body` in batch Magic with the kit's rcfile; return output after checks."""
     script = workdir / f"{name}.tcl"
     # `catch` turns any Tcl error into a SLEWLAB_FAIL line; SLEWLAB_DONE proves
-    # the whole body ran; SLEWLAB_TECH proves the rcfile loaded the sky130A tech.
+    # the whole body ran; SLEWLAB_TECH proves the rcfile loaded the kit's tech.
     script.write_text(
         'puts "SLEWLAB_TECH [tech name]"\n'
         "if {[catch {\n" + body + "\n} err]} {\n"
@@ -57,11 +66,11 @@ def _run_magic(body: str, workdir: Path, name: str, timeout: float) -> str:
         '    puts "SLEWLAB_DONE"\n'
         "}\n"
         "quit -noprompt\n")
-    out = run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script.name],
-              cwd=workdir, timeout=timeout)
+    cmd = command(script.name)
+    out = run(cmd, cwd=workdir, timeout=timeout)
     (workdir / f"{name}.log").write_text(out)
-    if "SLEWLAB_TECH sky130A" not in out:
-        raise ToolError(f"Magic did not load the sky130A tech from {rcfile}")
+    if f"SLEWLAB_TECH {tech.KIT}" not in out:
+        raise ToolError(f"Magic did not load the {tech.KIT} tech from {cmd[4]}")
     for line in out.splitlines():
         if line.startswith("SLEWLAB_FAIL:"):
             raise ToolError(f"Magic {name}: {line[len('SLEWLAB_FAIL:'):].strip()}")
@@ -167,9 +176,9 @@ def _cache_key(gds: Path, top: str, commands: str) -> str:
     """Everything Magic's netlist depends on: the layout's bytes, the top cell, the
     extraction commands, the tech's rcfile and the Magic binary."""
     h = hashlib.sha256(Path(gds).read_bytes())
-    rcfile = pdk_path("libs.tech", "magic", "sky130A.magicrc")
+    rc = rcfile()
     tool = Path(shutil.which("magic") or "magic")
-    for part in (top, commands, str(rcfile), str(rcfile.stat().st_mtime_ns),
+    for part in (top, commands, str(rc), str(rc.stat().st_mtime_ns),
                  str(tool.resolve()), str(tool.stat().st_mtime_ns) if tool.exists() else ""):
         h.update(b"\0" + part.encode())
     return h.hexdigest()[:40]

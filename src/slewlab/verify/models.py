@@ -35,7 +35,7 @@ import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 
-from .. import paths, tech
+from .. import kit, paths, tech
 from .model import SimError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -51,14 +51,15 @@ WHOLE_FET_FILE = False
 FET_FILE = "models_fet.spice"
 
 
+MODEL_LIB = ("libs.tech", "combined", "sky130.lib.spice")
+
+
 def model_lib() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimError("PDK_ROOT is not set")
-    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise SimError(f"model library not found: {lib}")
-    return lib
+    """The kit's combined model library; SimError if PDK_ROOT, the kit or the file is missing."""
+    try:
+        return kit.path(*MODEL_LIB)
+    except kit.KitError as e:
+        raise SimError(str(e)) from None
 
 
 @functools.lru_cache(maxsize=None)
@@ -240,7 +241,10 @@ def _deck_key(folder: Path, deck: str, tool: str) -> str | None:
     for init in (folder / ".spiceinit", Path.home() / ".spiceinit"):
         h.update(init.read_bytes() if init.is_file() else b"-")
         h.update(b"\0")
-    kit = os.environ.get("PDK_ROOT")
+    try:
+        kit_dir = kit.root().resolve()
+    except kit.KitError:
+        kit_dir = None
     seen: set[Path] = set()
     todo = [folder / deck]
     while todo:
@@ -250,7 +254,7 @@ def _deck_key(folder: Path, deck: str, tool: str) -> str | None:
         seen.add(f)
         if not f.is_file():
             return None
-        if kit and f.resolve().is_relative_to(Path(kit).resolve()):
+        if kit_dir and f.resolve().is_relative_to(kit_dir):
             h.update(_stamp(f.resolve()).encode() + b"\0")
             continue
         data = f.read_bytes()

@@ -18,14 +18,13 @@ point for (DRT-0073) counts 0.
 """
 from __future__ import annotations
 
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .lef_macros import Macro
-from .tools import ToolError, clean_dir, run
+from .tools import ToolError, clean_dir, platform_path, run
 
 ORIENTS = ("N", "FN", "FS", "S")
 ROW_OF = {"N": "N", "FN": "N", "FS": "FS", "S": "FS"}
@@ -45,13 +44,7 @@ class Tracks:
 
 
 def make_tracks_file() -> Path:
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise ToolError("FLOW_HOME is not set (OpenROAD-flow-scripts)")
-    p = Path(home) / "platforms" / "sky130hd" / "make_tracks.tcl"
-    if not p.exists():
-        raise ToolError(f"not found: {p}")
-    return p
+    return platform_path("make_tracks.tcl")
 
 
 def parse_tracks(text: str) -> Tracks:

@@ -14,8 +14,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .pin_access import make_tracks_file, tcl_read
-from .tools import ToolError, clean_dir, run
+from .pin_access import tcl_read
+from .tools import ToolError, clean_dir, platform_path, run
 
 MIN_LAYER, MAX_LAYER = "met1", "met5"     # as the platform's config.mk
 _ITER = re.compile(r"Start (\d+)\w* [a-z ]*iteration")
@@ -36,16 +36,9 @@ class RouteResult:
         return len(self.per_iter)
 
 
-def platform_file(name: str) -> Path:
-    p = make_tracks_file().parent / name
-    if not p.exists():
-        raise ToolError(f"not found: {p}")
-    return p
-
-
 def route_tcl(lefs: list[Path], def_file: str, iters: int) -> str:
     return tcl_read(lefs, def_file) + f"""
-source {{{platform_file('pdn.tcl')}}}
+source {{{platform_path('pdn.tcl')}}}
 pdngen
 place_pins -hor_layers met3 -ver_layers met2
 set_routing_layers -signal {MIN_LAYER}-{MAX_LAYER}

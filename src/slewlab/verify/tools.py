@@ -1,4 +1,4 @@
-"""Shared helpers for the verification wrappers: subprocess runner and PDK paths.
+"""Shared helpers for the verification wrappers: subprocess runner and kit paths.
 
 Every tool failure becomes a ToolError with a one-line message, so a caller
 never mistakes a tool that did not run for a clean result.
@@ -17,6 +17,8 @@ from contextlib import contextmanager
 from pathlib import Path
 from typing import Callable, Sequence
 
+from .. import kit
+
 
 class ToolError(Exception):
     """A verification tool is missing, failed, or produced unusable output."""
@@ -27,16 +29,20 @@ class ToolError(Exception):
 
 
 def pdk_path(*parts: str) -> Path:
-    """Path under $PDK_ROOT/sky130A; ToolError if PDK_ROOT is unset or the path is missing."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        # An empty PDK_ROOT gives an empty -rcfile, and Magic then loads no tech
-        # and reports "No errors found" (TOOLCHAIN.md).
-        raise ToolError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / Path(*parts)
-    if not path.exists():
-        raise ToolError(f"PDK file not found: {path}")
-    return path
+    """A file of the kit (slewlab.kit.path); ToolError if PDK_ROOT is unset or the kit or
+    the file is missing."""
+    try:
+        return kit.path(*parts)
+    except kit.KitError as e:
+        raise ToolError(str(e)) from None
+
+
+def platform_path(*parts: str) -> Path:
+    """A file of the kit's ORFS platform (slewlab.kit.platform_path), else ToolError."""
+    try:
+        return kit.platform_path(*parts)
+    except kit.KitError as e:
+        raise ToolError(str(e)) from None
 
 
 # OpenROAD's pin access and detailed router spend about 45 % of their CPU in glibc's

@@ -1,7 +1,7 @@
 """Our logic row cells against the sky130_fd_sc_hd cell of the same function and nearest
 drive, both simulated the same way on their Magic R+C extraction.
 
-The kit cell is extracted at run time from $PDK_ROOT/.../sky130_fd_sc_hd.gds into
+The kit cell is extracted at run time from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds into
 build/compare/ (measurement only; nothing of the kit is written into the repository).
 
 Per cell and corner, one ngspice process (views/characterize.py machinery), input pin A,

@@ -8,7 +8,6 @@ Works in a temporary directory; writes only OUT.png.
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -18,7 +17,7 @@ from pathlib import Path
 import gdstk
 
 from .. import template as T
-from .. import tech
+from .. import kit, tech
 from ..generator import draw
 
 FILL_SITES = 2
@@ -89,10 +88,15 @@ def _rulers() -> list[dict]:
     return r
 
 
+LYP = ("libs.tech", "klayout", "tech", f"{tech.KIT}.lyp")
+
+
 def lyp() -> str:
     """The kit's KLayout layer colours, where they lie ('' when absent: KLayout's defaults)."""
-    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    return str(p) if p.exists() else ""
+    try:
+        return str(kit.path(*LYP))
+    except kit.KitError:
+        return ""
 
 
 def render(gds: Path, out: Path, box: list[float], rulers: list[dict], width: int = 900) -> Path:

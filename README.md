@@ -14,6 +14,19 @@ make test     # venv + Python deps, generate every cell, run the test suite (CI 
 
 The tools are used where they lie: `$PDK_ROOT/sky130A` (the kit, its magicrc, netgen setup,
 KLayout deck and ngspice models), `magic`, `netgen`, `klayout`, `ngspice`, `iverilog`.
+The kit and its OpenROAD-flow-scripts platform are named in one place, `src/slewlab/tech.py`
+(`KIT`, `FLOW_PLATFORM`); `src/slewlab/kit.py` makes every path the code opens under
+`$PDK_ROOT` or `$FLOW_HOME` and fails with a one-line error when the kit, the platform (one
+whose tech LEF is a cell library of the kit) or the file is not there. `tests/test_kit.py`
+checks positively that every tracked file and every deck, script and command line the project
+writes for a tool names only that kit, its platform or the project's own, in the forms
+`slewlab.kit.references` reads (paths under either root, `/<kit>/libs.ref|libs.tech`,
+`platforms/<name>`, `PLATFORM`/`PDK`/`PROCESS` settings, Magic's `tech` line, `tech load`,
+`-T` and `technology:`, `<name>.magicrc`/`_setup.tcl`/`_mr.drc`/`.lyp`/`.lyt`, a KLayout
+technology's name, ngspice `.lib`/`.include` paths), that each path under either root exists,
+and that no other module reads those variables or spells the kit's name in code. It cannot
+see a process or foundry named in running prose outside those forms: such a name in a page or
+comment is left to review.
 Python dependencies are pinned in `requirements.txt` and installed into `.venv`.
 Every OpenROAD process runs with jemalloc preloaded (Debian's `libjemalloc2`,
 `/usr/lib/x86_64-linux-gnu/libjemalloc.so.2`; `make setup` installs it with apt-get when the
@@ -350,7 +363,7 @@ one thread per core), at 7ea75dc (this README's text aside):
 
 The same command's time depends on the host and on what else it runs: at 57b7f54 (the
 release before, but for its last fixes) it took 59.7 minutes here with other jobs on the
-other six cores (load average 3-8; suite 6271 CPU s), and issue 18's Intel Xeon 2.0 GHz host
+other six cores (load average 3-8; suite 6271 CPU s), and issue 18's Xeon 2.0 GHz host
 took 64.3 minutes for 44d4e92 with nothing else running (setup 45 s, generation 479, suite
 3330), 1.9-2.0x this machine's figures for the same commit (generation 235, suite 1748). No
 Xeon was available here. Scaled stage by stage by those ratios, this release would take
