@@ -236,9 +236,11 @@ def solver(text: str) -> list[str]:
 def deck_circuit(folder: Path, deck: str) -> str:
     """The deck's text and, recursively, the netlists it includes; model files (the kit's,
     and the FET part written under build/models) are left out: they hold no circuit."""
-    kit = os.environ.get("PDK_ROOT")
-    skip = [Path(kit).resolve()] if kit else []
-    skip.append((paths.BUILD / "models").resolve())
+    skip = [(paths.BUILD / "models").resolve()]
+    try:
+        skip.append(kit.pdk_root().resolve())
+    except kit.KitError:
+        pass
     parts, seen, todo = [], set(), [Path(folder) / deck]
     while todo:
         f = todo.pop(0).resolve()

@@ -26,8 +26,8 @@ Search per case: charges 1 x 1.5^k up to 1000 fC until the cell is upset, then 7
 | S | 0 | closed | 64.3 | 43.2 |
 | M | 0 | open | > 1000 (none) | > 1000 (none) |
 | S | 0 | open | > 1000 (none) | > 1000 (none) |
-| M | 1 | closed | 42.1 | 29.0 |
-| S | 1 | closed | 43.0 | 32.5 |
+| M | 1 | closed | 42.0 | 29.0 |
+| S | 1 | closed | 42.4 | 32.5 |
 | M | 1 | open | > 1000 (none) | > 1000 (none) |
 | S | 1 | open | > 1000 (none) | > 1000 (none) |
 
