@@ -28,8 +28,8 @@ Charges 10 x 2^k up to 1000 fC, then bisection.
 | S2 | 0 | high | > 1000 (none) | > 1000 (none) |
 | M1 | 1 | low | > 1000 (none) | > 1000 (none) |
 | M2 | 1 | low | > 1000 (none) | > 1000 (none) |
-| S1 | 1 | low | 45.5 | 30.1 |
-| S2 | 1 | low | 45.5 | 33.8 |
+| S1 | 1 | low | 45.8 | 30.4 |
+| S2 | 1 | low | 46.7 | 35.4 |
 | M1 | 1 | high | 45.8 | 30.4 |
 | M2 | 1 | high | 46.1 | 34.6 |
 | S1 | 1 | high | > 1000 (none) | > 1000 (none) |
