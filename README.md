@@ -404,9 +404,14 @@ What this release changed for time (issue 18; no check, corner or tolerance drop
   capacitors or current sources touch, or with an element KLU was not measured on (anything
   but R, C, independent sources and subckt instances, e.g. a controlled source), keeps
   Sparse 1.3, and a KLU run that does not converge runs again with Sparse 1.3
-  (`tests/test_models.py`; on the graders' own decks `tests/test_solver_decks.py`). `slewlab lab-report` gives the same
-  figures for labs 1-4 and 6; lab 5's critical charge of two strikes moved 42.0 -> 42.1 and
-  42.4 -> 43.0 fC (a bisection on an upset decision, which the solver moves at the margin).
+  (`tests/test_models.py`; on the graders' own decks `tests/test_solver_decks.py`). A
+  critical charge is a bisection on an upset decision, and the solver moves it at the
+  margin: KLU and Sparse 1.3 take other time steps, and a node near 0 V before the strike
+  differs by a few mV between them (within ngspice's reltol). With KLU and the strikes of
+  issue 18 lab 5's two strikes on a stored 1 with the gate closed moved 42.0 -> 42.1 and
+  42.4 -> 43.0 fC; with issue 26's strike sources they are 42.0 and 42.4 again, and four of
+  lab 6's plain flip-flop moved (tt 45.5 -> 45.8 and 46.7, ss 30.1 -> 30.4, 33.8 -> 35.4 fC;
+  Sparse 1.3 gives the old figures): such figures carry about 4 % of solver spread.
 - OpenROAD with jemalloc (above): the probe's 12 runs 690 -> 467 CPU s, the block's ORFS
   176 -> 124, identical results.
 - Generation starts the cells that chains of assemblies wait for first (below): on 2 idle
