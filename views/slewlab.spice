@@ -371,13 +371,13 @@ XMPB p1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=4.32 l=0.15
 .ends
 
 * slewlab_tiehi: constant 1. The n device holds the p gate low; the p device holds HI high.
-.subckt slewlab_tiehi HI VGND VNB VPB VPWR
+.subckt slewlab_tiehi VGND VNB VPB VPWR HI
 XMN lo HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
 XMP HI lo VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
 .ends
 
 * slewlab_tielo: constant 0. The p device holds the n gate high; the n device holds LO low.
-.subckt slewlab_tielo LO VGND VNB VPB VPWR
+.subckt slewlab_tielo VGND VNB VPB VPWR LO
 XMN LO hi VGND VNB sky130_fd_pr__nfet_01v8 w=0.54 l=0.15
 XMP hi LO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.08 l=0.15
 .ends

@@ -1,5 +1,5 @@
 // slewlab_dff_1: positive-edge D flip-flop
-module slewlab_dff_1 (Q, CLK, D);
+module slewlab_dff_1 (CLK, D, Q);
   output Q;
   input CLK, D;
   reg Q;

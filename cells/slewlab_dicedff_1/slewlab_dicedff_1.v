@@ -1,5 +1,5 @@
 // slewlab_dicedff_1: positive-edge D flip-flop of two DICE latches
-module slewlab_dicedff_1 (Q, CLK, D);
+module slewlab_dicedff_1 (CLK, D, Q);
   output Q;
   input CLK, D;
   reg Q;

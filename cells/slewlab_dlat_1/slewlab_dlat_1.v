@@ -1,5 +1,5 @@
 // slewlab_dlat_1: D latch, transparent while GATE = 1
-module slewlab_dlat_1 (Q, D, GATE);
+module slewlab_dlat_1 (D, GATE, Q);
   output Q;
   input D, GATE;
   reg Q;

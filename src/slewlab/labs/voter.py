@@ -20,6 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import ports
 from .. import template as T
 from ..verify import sim
 from ..verify.model import SimError
@@ -27,6 +28,7 @@ from . import bench as B
 from . import config, mirror, sizing
 
 JOBS = 4
+VOTER_IN, VOTER_OUT = ("A", "B", "C"), "X"     # the voter's ports (ports.order puts them in place)
 N_UNIT_W, P_UNIT_W = T.WN_UNIT / 1000, T.WP_UNIT / 1000   # um
 
 
@@ -103,7 +105,7 @@ def schematic(p: sizing.Plan, mirror_spice: Path, mirror_cell: str, load_ff: flo
          f"* F = {p.F:.1f}, N* = {p.n_star:.2f}, N = {p.n}, f = {p.f:.2f}; stage sizes (x unit inverter) "
          + ", ".join(str(u) for u in units) + ".",
          f"* Stage 1 is the mirror stage of {mirror_cell} (output v1).",
-         f".subckt {name} A B C VGND VNB VPB VPWR X"]
+         f".subckt {name} {' '.join(ports.order(VOTER_IN, [VOTER_OUT], ports.POWER))}"]
     for t in devs:   # the mirror stage's output net becomes v1
         L.append(" ".join("v1" if k in (1, 3) and x == pr["stage_output"] else x for k, x in enumerate(t)))
     for k, u in enumerate(units):
@@ -355,7 +357,8 @@ def cell_sources(lab: config.Lab) -> dict[Path, str]:
         raise config.LabError(f"labs/{lab.name}/lab.toml: the sizing gives {name}, the target names {s.reference}")
     folder = paths.CELLS / name
     v = (f"// {name}: TMR voter X = MAJ(A, B, C), mirror stage and a {p.n - 1}-inverter chain "
-         f"sized for {s.load_ff:g} fF\nmodule {name} (X, A, B, C);\n  output X;\n  input A, B, C;\n"
+         f"sized for {s.load_ff:g} fF\nmodule {name} ({', '.join(ports.order(VOTER_IN, [VOTER_OUT], ()))});\n"
+         "  output X;\n  input A, B, C;\n"
          "  assign X = (A & B) | (C & (A | B));\nendmodule\n")
     return {folder / f"{name}.spice": schematic(p, libcell.schematic(s.mirror_cell), s.mirror_cell, s.load_ff),
             folder / f"{name}.v": v}

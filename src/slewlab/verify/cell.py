@@ -6,7 +6,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import corners as _corners, paths
+from .. import corners as _corners, paths, ports
 from ..generator import arrange
 from . import klayout_drc, lvs as lvs_mod, magic, model, sim
 
@@ -110,11 +110,8 @@ def lvs(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> lvs
 
 
 def io(name: str) -> tuple[list[str], list[str]]:
-    """Inputs and outputs of the Verilog model, in its port order."""
-    text = model._strip_comments(verilog(name).read_text())
-    ins = [p for decl in re.findall(r"\binput\s+([^;]+);", text) for p in re.split(r"\s*,\s*", decl.strip())]
-    outs = [p for decl in re.findall(r"\boutput\s+([^;]+);", text) for p in re.split(r"\s*,\s*", decl.strip())]
-    return ins, outs
+    """Inputs and outputs of the Verilog model, in the order it declares them."""
+    return ports.model_io(verilog(name))
 
 
 def logic(name: str, build: Path = paths.BUILD, layout: Path | None = None) -> dict[str, sim.LogicResult]:

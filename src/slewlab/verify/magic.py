@@ -18,6 +18,7 @@ from pathlib import Path
 import gdstk
 
 from .. import paths, tech
+from .. import ports as ports_mod
 from . import parasitics
 from .tools import ToolError, clean_dir, pdk_path, run
 
@@ -157,13 +158,11 @@ def gds_pin_labels(gds: Path, top: str) -> set[str]:
 
 
 def subckt_ports(spice: Path, cell: str) -> list[str]:
-    """Port names of `.subckt cell` in a SPICE file (with + continuation lines)."""
-    text = re.sub(r"\n\+", " ", Path(spice).read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [w for w in words[2:] if "=" not in w]
-    raise ToolError(f"no .subckt {cell} in {spice}")
+    """Port names of `.subckt cell` in a SPICE file, in order (ports.subckt_ports)."""
+    found = ports_mod.subckt_ports(Path(spice).read_text(), cell)
+    if found is None:
+        raise ToolError(f"no .subckt {cell} in {spice}")
+    return found
 
 
 # A folder shared by the processes of one run (the test session sets it): there each
