@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import paths
+from .. import paths, ports
 
 LABS = paths.ROOT / "labs"
 
@@ -25,10 +25,11 @@ class Target:
 
     @property
     def pins(self) -> list[str]:
-        """The signal pins and the reference's power ports: a self-tapped reference (lab 6's
-        voted flip-flop) ties its wells inside and has no VPB/VNB, nor has a trainee's cell
-        of its width (it must carry taps of its own)."""
-        return [*self.inputs, self.output, *paths.power_ports(self.reference)]
+        """The signal pins and the reference's power ports, in the port order of the
+        library's interfaces (ports.py): a self-tapped reference (lab 6's voted flip-flop)
+        ties its wells inside and has no VPB/VNB, nor has a trainee's cell of its width (it
+        must carry taps of its own)."""
+        return ports.order(self.inputs, [self.output], paths.power_ports(self.reference))
 
 
 @dataclass
@@ -85,6 +86,10 @@ def load(name: str) -> Lab:
         tgt = Target(name=_need(t, "name", tw, str), reference=_need(t, "reference", tw, str),
                      inputs=list(_need(t, "inputs", tw, list)), output=_need(t, "output", tw, str),
                      noncontrolling=int(t.get("noncontrolling", 1)))
+        fixed = ports.interface(tgt.reference)
+        if fixed is not None and tgt.pins != fixed:
+            raise LabError(f"{tw} {tgt.name}: pins {' '.join(tgt.pins)} are not those of "
+                           f"{tgt.reference} in its port order ({' '.join(fixed)})")
         targets[tgt.name] = tgt
     if not targets:
         raise LabError(f"{where}: no target")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import gdstk
 
-from .. import tech
+from .. import ports, tech
 from .. import template as T
 from ..verify import magic
 from ..verify.tools import ToolError, clean_dir
@@ -254,9 +254,23 @@ def check_pins(lay: Layout, pins: list[str]) -> None:
                          f"(the lab needs {' '.join(pins)})")
 
 
+def in_port_order(lay: Layout, pins: list[str], wd: Path) -> Path:
+    """A copy of the grader's flat GDS with the pin labels first, in the order of `pins` (the
+    reference's interface, ports.py): Magic numbers ports in the order it reads their labels,
+    a trainee's tool writes them in any order, and LVS holds the extraction's .subckt line to
+    the reference's."""
+    lib = gdstk.read_gds(str(lay.gds))
+    ports.order_labels(next(c for c in lib.cells if c.name == lay.top), pins)
+    out = clean_dir(wd) / lay.gds.name
+    lib.write_gds(str(out))
+    return out
+
+
 def extract(lay: Layout, pins: list[str], wd: Path, mode: str) -> Path:
+    """Magic's netlist of the trainee's cell, its .subckt line in the order of `pins`."""
     try:
-        return magic.extract(lay.gds, lay.top, wd, mode, ports=set(pins))
+        gds = in_port_order(lay, pins, Path(wd) / f"ordered_{mode}")
+        return magic.extract(gds, lay.top, wd, mode, ports=set(pins))
     except ToolError as e:
         if "lacks ports" in str(e):
             raise InputError("missing-pins", f"{e} (a label without metal under it is no pin)") from None

@@ -53,6 +53,18 @@ def _swap_text(text: str, a: str, b: str) -> str:
                   lambda m: b if m.group(0) == a else a, text)
 
 
+def _swap_nets(text: str, top: str, a: str, b: str) -> str:
+    """Exchange two nets of the layout's netlist but not in its top .subckt line (and its +
+    lines): the pin named a is then on b's net, and the ports keep the layout's order."""
+    out, head = [], False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        head = (len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == top.lower()) \
+            or (head and line.startswith("+"))
+        out.append(line if head else _swap_text(line, a, b))
+    return "".join(out)
+
+
 def swapped_pair(spice: Path, top: str, ref: Path, ref_cell: str, pins: list[str],
                  wd: Path) -> tuple[str, str] | None:
     """The pair of pins whose exchange in the layout's netlist makes LVS match (sizes aside)."""
@@ -62,7 +74,7 @@ def swapped_pair(spice: Path, top: str, ref: Path, ref_cell: str, pins: list[str
         a, b = pair
         f = wd / f"swap_{a}_{b}" / Path(spice).name
         f.parent.mkdir(parents=True, exist_ok=True)
-        f.write_text(_swap_text(text, a, b))
+        f.write_text(_swap_nets(text, top, a, b))
         r = lvs_mod.lvs(f, top, ref, ref_cell, f.parent)
         return pair if all("propert" in x for x in r.reasons) else None
 

@@ -2,6 +2,9 @@
 
 netgen exits 0 whatever the result and prints "Circuits match uniquely." even
 when device sizes differ, so a pass is decided from the report text and JSON.
+netgen pairs the top cells' pins by name ("Cell pin lists are equivalent." with two
+ports swapped in a .subckt line), so the port order of both .subckt lines is checked
+here: against each other and against the cell's interface (slewlab/ports.py).
 """
 
 from __future__ import annotations
@@ -11,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 
-from .. import tech
+from .. import ports, tech
 from .tools import ToolError, clean_dir, pdk_path, run
 
 # Our own tap and fill cells hold no devices; the kit setup only ignores
@@ -55,8 +58,10 @@ def write_setup(workdir: Path, ignore: Sequence[str] = DEFAULT_IGNORE) -> Path:
 
 def lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: str,
         workdir: Path, ignore: Sequence[str] = DEFAULT_IGNORE,
-        timeout: float = 600) -> LvsResult:
-    """Compare `layout_cell` of layout_spice with `ref_cell` of ref_spice."""
+        timeout: float = 600, interface: Sequence[str] | None = None) -> LvsResult:
+    """Compare `layout_cell` of layout_spice with `ref_cell` of ref_spice: netgen, and the
+    port order of both .subckt lines against each other and against `interface` (default:
+    the fixed order of the library cell ref_cell, ports.interface; none for another cell)."""
     layout_spice, ref_spice = Path(layout_spice).resolve(), Path(ref_spice).resolve()
     for p in (layout_spice, ref_spice):
         if not p.is_file():
@@ -72,7 +77,35 @@ def lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: str,
         # e.g. "Cannot find cell X in file Y": netgen then skips the comparison.
         why = [ln.strip() for ln in out.splitlines() if ln.startswith(("Cannot", "Error"))]
         raise ToolError(f"netgen wrote no report: {why[0] if why else wd / 'netgen.log'}")
-    return judge(report, out)
+    r = judge(report, out)
+    fixed = ports.interface(ref_cell) if interface is None else list(interface)
+    bad = port_order(ports.subckt_ports(layout_spice.read_text(), layout_cell),
+                     ports.subckt_ports(ref_spice.read_text(), ref_cell), fixed)
+    return LvsResult(passed=r.passed and not bad, reasons=r.reasons + bad, report=r.report)
+
+
+def _shared(a: Sequence[str], b: Sequence[str]) -> list[str]:
+    """a's names that b has too, in a's order (SPICE names are case-insensitive)."""
+    low = {x.lower() for x in b}
+    return [x.lower() for x in a if x.lower() in low]
+
+
+def port_order(layout: Sequence[str] | None, schematic: Sequence[str] | None,
+               interface: Sequence[str] | None) -> list[str]:
+    """Reasons why the ports of the two .subckt lines are not in one order: the schematic's
+    must be the interface exactly; the layout's in the same order as both (a port the layout
+    lacks, or names once for two, as a tap's VPB for VPWR, is netgen's pin check's to judge).
+    A side that netgen could not find (None) is netgen's error already."""
+    out = []
+    if schematic is not None and interface is not None and \
+            [x.lower() for x in schematic] != [x.lower() for x in interface]:
+        out.append(f"port order differs: schematic {' '.join(schematic)} vs the interface "
+                   f"{' '.join(interface)}")
+    for other, what in ((schematic, "schematic"), (interface, "the interface")):
+        if layout is not None and other is not None and _shared(layout, other) != _shared(other, layout):
+            out.append(f"port order differs: layout {' '.join(layout)} vs {what} {' '.join(other)}")
+            break
+    return out
 
 
 def judge(report: Path, out: str) -> LvsResult:
