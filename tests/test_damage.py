@@ -1,11 +1,15 @@
 """Each check fails on a damaged copy: no check can pass silently."""
+import itertools
+import re
+
 import gdstk
 import pytest
 
+from slewlab import ports
 from slewlab import template as T
 from slewlab import tech
 from slewlab.generator import arrange
-from slewlab.verify import cell as check
+from slewlab.verify import cell as check, lvs as lvs_mod, magic
 
 from conftest import _centre, built_gds, cut_inv_output, layer_shapes
 
@@ -108,3 +112,96 @@ def test_staggered_array_catches_tap_without_hvtp(damaged):
     gds, top = arrange.staggered_array(names[:2], build)
     c = check.drc_layout(gds, top, build / "drc" / top)
     assert any(r.startswith("hvtp") for r in c.klayout), c.klayout
+
+
+# ---- LVS: device sizes at netgen's tolerance, ports out of order (issue 29) -----------------
+# The kit's netgen setup gives every FET `tolerance {l 0.01} {w 0.01}`.
+
+def _schematic_lvs(name: str, text: str, wd, ext=None):
+    """LVS of the built cell's extraction (or `ext`) against a schematic of text `text`."""
+    wd.mkdir(parents=True, exist_ok=True)
+    sch = wd / f"{name}.spice"
+    sch.write_text(text)
+    ext = ext or magic.extract(built_gds(name), name, wd / "ext", "lvs")
+    return lvs_mod.lvs(ext, name, sch, name, wd / "run")
+
+
+def _resized(text: str, device: str, key: str, factor: float) -> str:
+    """`device`'s w= or l= times factor (4 decimals, as an edited schematic would carry it)."""
+    line = next(ln for ln in text.splitlines() if ln.split()[:1] == [device])
+    old = re.search(rf"\b{key}=([0-9.]+)", line)
+    new = line.replace(old.group(0), f"{key}={float(old.group(1)) * factor:.4f}")
+    return text.replace(line, new)
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_lvs_holds_device_sizes_to_netgen_tolerance(key, tmp_path):
+    """nand2_1's XMPB (p, next to the output) 1.4 % off fails; 0.6 % off passes."""
+    name = "slewlab_nand2_1"
+    text = check.schematic(name).read_text()
+    ext = magic.extract(built_gds(name), name, tmp_path / "ext", "lvs")
+    past = _schematic_lvs(name, _resized(text, "XMPB", key, 1.014), tmp_path / "past", ext)
+    inside = _schematic_lvs(name, _resized(text, "XMPB", key, 1.006), tmp_path / "inside", ext)
+    assert not past.passed and "property (device size) errors" in past.reasons, past.reasons
+    assert inside.passed, inside.reasons
+
+
+def _swapped_head(text: str, name: str, i: int, j: int) -> str:
+    """The .subckt line of `name` with its ports i and j exchanged (the body unchanged)."""
+    head = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    p = head.group(1).split()
+    p[i], p[j] = p[j], p[i]
+    return text.replace(head.group(0), f".subckt {name} " + " ".join(p))
+
+
+def test_lvs_fails_every_pair_of_ports_swapped_in_the_schematic(tmp_path):
+    """netgen pairs pins by name ("Cell pin lists are equivalent."); the port order check
+    fails each of nand2_1's 21 swaps in the hand schematic's .subckt line."""
+    name = "slewlab_nand2_1"
+    text = check.schematic(name).read_text()
+    ext = magic.extract(built_gds(name), name, tmp_path / "ext", "lvs")
+    assert _schematic_lvs(name, text, tmp_path / "good", ext).passed
+    n = len(ports.interface(name))
+    for i, j in itertools.combinations(range(n), 2):
+        r = _schematic_lvs(name, _swapped_head(text, name, i, j), tmp_path / f"s{i}{j}", ext)
+        assert not r.passed, (i, j)
+        assert any(x.startswith("port order differs: schematic") for x in r.reasons), r.reasons
+
+
+def test_lvs_fails_ports_swapped_in_the_extraction(tmp_path):
+    """The layout's .subckt line (the extraction) with two ports swapped: each pair fails."""
+    name = "slewlab_nand2_1"
+    good = magic.extract(built_gds(name), name, tmp_path / "ext", "lvs")
+    text = good.read_text()
+    assert magic.subckt_ports(good, name) == ports.interface(name)
+    for i, j in [(0, 1), (0, 6), (2, 3), (5, 6)]:
+        bad = tmp_path / f"x{i}{j}" / good.name
+        bad.parent.mkdir()
+        bad.write_text(_swapped_head(text, name, i, j))
+        r = lvs_mod.lvs(bad, name, check.schematic(name), name, bad.parent)
+        assert not r.passed, (i, j)
+        assert any(x.startswith("port order differs: layout") for x in r.reasons), r.reasons
+
+
+def test_lvs_fails_ports_swapped_in_a_hierarchical_schematic(tmp_path):
+    """tmrdff_1 (three flip-flops and a voter, instantiated by position) with CLK and Q
+    swapped in its .subckt line."""
+    name = "slewlab_tmrdff_1"
+    ref = check.reference(name, tmp_path / "ref")
+    ext = magic.extract(built_gds(name), name, tmp_path / "ext", "lvs")
+    assert lvs_mod.lvs(ext, name, ref, name, tmp_path / "good").passed
+    bad = tmp_path / "bad.spice"
+    bad.write_text(_swapped_head(ref.read_text(), name, 0, 4))
+    r = lvs_mod.lvs(ext, name, bad, name, tmp_path / "bad")
+    assert not r.passed and any(x.startswith("port order differs") for x in r.reasons), r.reasons
+
+
+def test_port_order_rule_by_name_case_insensitive():
+    iface = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert lvs_mod.port_order([p.lower() for p in iface], iface, iface) == []
+    # a tap's extraction names VPWR/VPB and VGND/VNB once: the order of what is there
+    assert lvs_mod.port_order(["VNB", "VPB"], ["VGND", "VNB", "VPB", "VPWR"], ["VGND", "VNB", "VPB", "VPWR"]) == []
+    assert lvs_mod.port_order(["VPB", "VNB"], ["VGND", "VNB", "VPB", "VPWR"], None) != []
+    # the schematic must be the interface, no port more or less
+    assert lvs_mod.port_order(iface, iface[:-1], iface) != []
+    assert lvs_mod.port_order(None, None, iface) == []          # netgen's error already

@@ -114,6 +114,31 @@ def test_cut_net_fails_lvs_and_delay(tmp_path):
     assert x is None or x["too_slow"], c["delay"].details
 
 
+def test_extraction_orders_a_trainees_ports_by_the_interface(tmp_path):
+    """A trainee's NAND2 with its pin labels in reverse order: Magic alone extracts the ports
+    in that order and LVS fails it on the port order; the grader's extraction puts them in
+    the reference's order (ports.py) and the same layout matches."""
+    from slewlab.labs import config, layout
+    from slewlab.verify import cell as libcell, lvs as lvs_mod, magic
+
+    def scramble(cell):
+        labels = list(cell.labels)
+        cell.remove(*labels)
+        cell.add(*reversed(labels))
+    src = copy_gds("slewlab_nand2_1", tmp_path, scramble)
+    lay = resolve(src, None, tmp_path / "w")
+    tgt = config.load(LAB2).target_for(lay.top)
+    ref = libcell.schematic(tgt.reference)
+    raw = magic.extract(lay.gds, lay.top, tmp_path / "raw", "lvs")
+    assert magic.subckt_ports(raw, lay.top) == tgt.pins[::-1]
+    r = lvs_mod.lvs(raw, lay.top, ref, tgt.reference, tmp_path / "raw")
+    assert not r.passed and r.reasons == [f"port order differs: layout {' '.join(tgt.pins[::-1])} "
+                                          f"vs schematic {' '.join(tgt.pins)}"], r.reasons
+    ordered = layout.extract(lay, tgt.pins, tmp_path / "ext", "lvs")
+    assert magic.subckt_ports(ordered, lay.top) == tgt.pins
+    assert lvs_mod.lvs(ordered, lay.top, ref, tgt.reference, tmp_path / "ordered").passed
+
+
 def test_oversized_inverter_loads_its_driver(tmp_path):
     """inv_2 under the name of the lab's cell: fast, but its input is too heavy."""
     def rename(cell):

@@ -9,6 +9,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from slewlab import ports
 from slewlab.verify import klayout_drc, lvs, magic
 from slewlab.verify.tools import ToolError, pdk_path
 
@@ -28,14 +29,19 @@ def work(tmp_path_factory):
     kit = gdstk.read_gds(str(pdk_path("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")))
     inv = next(c for c in kit.cells if c.name == CELL)
     assert not inv.references  # flat cell: copying it alone is complete
-    good = _write(inv.copy(CELL), tmp / "inv_1.gds")
+    spice = pdk_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice").read_text()
+    sub = re.search(rf"^\.subckt {CELL} .*?^\.ends\n", spice, re.M | re.S).group(0)
+    as_drawn = _write(inv.copy(CELL), tmp / "inv_1_as_drawn.gds")
+    # the kit's GDS labels Y A VPB VNB VGND VPWR, its spice has A VGND VNB VPB VPWR Y: Magic
+    # numbers ports in label order, so the copy takes its labels in the spice's order
+    in_order = inv.copy(CELL)
+    ports.order_labels(in_order, ports.subckt_ports(sub, CELL))
+    good = _write(in_order, tmp / "inv_1.gds")
     # met1 block 0.10 um below the VPWR rail (y 2.48): met1.2 needs 0.14 um.
     bad_cell = inv.copy(CELL)
     bad_cell.add(gdstk.rectangle((0.5, 2.0), (1.0, 2.38), layer=68, datatype=20))
     bad = _write(bad_cell, tmp / "inv_1_m1space.gds")
 
-    spice = pdk_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice").read_text()
-    sub = re.search(rf"^\.subckt {CELL} .*?^\.ends\n", spice, re.M | re.S).group(0)
     ref = tmp / "ref_inv_1.spice"
     ref.write_text(sub)
     # A and Y swapped in the devices (not just in the port order, which netgen
@@ -43,7 +49,7 @@ def work(tmp_path_factory):
     swapped = tmp / "ref_inv_1_swapped.spice"
     swapped.write_text(sub.replace("VGND A Y", "VGND Y A").replace("VPWR A Y", "VPWR Y A"))
     assert swapped.read_text() != sub
-    return dict(tmp=tmp, good=good, bad=bad, ref=ref, swapped=swapped)
+    return dict(tmp=tmp, good=good, as_drawn=as_drawn, bad=bad, ref=ref, swapped=swapped)
 
 
 def test_magic_drc_lone_cell_errors(work):
@@ -120,6 +126,15 @@ def test_extract_and_lvs(work):
 
     bad = lvs.lvs(net, CELL, work["swapped"], CELL, work["tmp"] / "lvs_bad")
     assert not bad.passed and bad.reasons
+
+
+def test_lvs_fails_the_kits_layout_on_its_port_order(work):
+    """The kit's inv_1 GDS as drawn: netgen matches it to the kit's spice by pin name, but
+    its extraction's .subckt line (Y A VPB VNB VGND VPWR) is not the spice's order."""
+    net = magic.extract(work["as_drawn"], CELL, work["tmp"] / "x_drawn", "lvs")
+    assert magic.subckt_ports(net, CELL) == ["Y", "A", "VPB", "VNB", "VGND", "VPWR"]
+    r = lvs.lvs(net, CELL, work["ref"], CELL, work["tmp"] / "lvs_drawn")
+    assert r.reasons == ["port order differs: layout Y A VPB VNB VGND VPWR vs schematic A VGND VNB VPB VPWR Y"]
 
 
 def test_extract_rc_keeps_ports(work):

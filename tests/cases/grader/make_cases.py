@@ -227,6 +227,18 @@ def swapped_inputs(out: Path) -> Path:
     return _write(lib, out / "swapped_inputs.gds")
 
 
+def scrambled_labels(out: Path) -> Path:
+    """The reference NAND2 renamed, its labels in the reverse order (Magic numbers ports in
+    label order; a trainee's tool writes them in any order)."""
+    lib = _ref("slewlab_nand2_1")
+    c = _cell(lib, "slewlab_nand2_1")
+    c.name = "my_nand2"
+    labels = list(c.labels)
+    c.remove(*labels)
+    c.add(*reversed(labels))
+    return _write(lib, out / "scrambled_labels.gds")
+
+
 def space_in_cell_name(out: Path) -> Path:
     lib = _ref("slewlab_inv_1")
     _cell(lib, "slewlab_inv_1").name = "my inv"
@@ -440,6 +452,8 @@ CASES: list[tuple[Case, object]] = [
     (Case("swapped_inputs", LAB2, "NAND2 with A and B swapped (issue 8.5)", 1,
           dict(template=True, drc=True, klayout=True, lvs=False),
           ["A and B are swapped"], level="lvs"), swapped_inputs),
+    (Case("scrambled_labels", LAB2, "reference NAND2 renamed, its pin labels in reverse order (issue 29)", 0,
+          dict(template=True, lvs=True), ["circuits match uniquely"], level="lvs"), scrambled_labels),
     (Case("narrow_devices", LAB1, f"both devices {NARROW:g} wide instead of the reference's (issue 8.5)", 1,
           dict(template=True, drc=True, klayout=True, lvs=False, delay=False),
           [f"W schematic {T.WN_UNIT * NM:g} um, layout {NARROW:g} um",

@@ -61,6 +61,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`); assembled cells (`assemble.py`), their taps when self-tapped (`selftap.py`) and met3 bridges (`bridge.py`); cells of 16 devices and more that have no assembly.toml: clustered (`cluster.py`, below) | `src/slewlab/generator/` |
 | placement as users do it: between taps, abutment arrays, staggered rows (taps and fillers offset row to row), the grader's arrangements | `src/slewlab/generator/arrange.py` |
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
+| port order of every cell (issue 29): inputs, VGND VNB VPB VPWR, outputs (the kit's), inputs and outputs as the Verilog model declares them; the hand schematics and `views/slewlab.spice`, the Verilog models' headers and `views/slewlab.v`, the LEF's PINs, the generated pin labels and so Magic's extraction all take it. netgen pairs the top cells' pins by name (two ports swapped in a `.subckt` line: "Cell pin lists are equivalent."), so `lvs()` itself fails a schematic whose `.subckt` line is not the cell's interface and an extraction whose order differs from it ("port order differs: ..."). CI: `shared/cases/c-3` on every logic cell (a cell whose model has an output; not slewlab_tmrdff_1, whose schematic is hierarchical and which c-3 refuses: `tests/test_damage.py` swaps its ports), damaged copies (every pair of nand2_1's ports swapped in the schematic, four pairs in the extraction, W and L x1.014 fail and x1.006 pass: netgen's tolerance is 1 %) | `src/slewlab/ports.py`, `src/slewlab/verify/lvs.py`, `tests/test_ports.py`, `tests/test_damage.py` |
 | command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png`, `slewlab render CELL OUT.png [--kit KITCELL\|none]` (a built cell beside the kit's cell of the same function, PNG, never committed) |
 | LEF view (SITE `slewlab_tall` + one MACRO a cell, Magic `lef write -pinonly`; each signal PIN's port is its li1 and met1: all of it in a generated cell; one piece of it where the pin spans sub-cells joined only through met2 or met3, the piece with the most free via crossings, the other pieces OBS: `views/lef_ports.py`, `docs/template.md`), committed | `views/slewlab.lef`, `src/slewlab/views/{lef,lef_ports}.py`, `slewlab lef [--out FILE]` / `make lef` |
 | corners: one table (process section, temperature, VDD; Liberty names derived): tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 | `src/slewlab/corners.py` (a fourth corner is one line) |
@@ -315,7 +316,9 @@ first (origin, height, site grid, rails, nothing outside the boundary but wells 
 line per fault), then Magic `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) on
 four arrangements in one run each (between taps, next to a copy, next to its mirror image,
 under a flipped row; the failing arrangement is named), netgen LVS against the lab's
-reference schematic (device sizes schematic vs layout, swapped pins named), and ngspice on
+reference schematic (device sizes schematic vs layout, swapped pins named; the trainee's
+pin labels are first put in the reference's port order, since Magic numbers ports in label
+order and LVS holds the port order), and ngspice on
 the R+C extraction at tt, the trainee's cell and the reference in the same deck (g limit
 one-sided). tau, p and g are fitted over one fanout list (`[bench] fanouts`) in `grade` and
 `lab-report` alike. Exit 0 all pass, 1 a check failed, 2 usage; bad input: 3 missing file,

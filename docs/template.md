@@ -92,6 +92,14 @@ the cell as in the block (cells sit on whole sites).
   for every pin at least 2 via access points on crossings, in all four orientations
   (`slewlab pin-access`, `tests/test_routability.py`).
 - Power pins: VPWR/VGND on the met1 rails, VPB on the nwell, VNB on the pwell label.
+- **Port order** (`src/slewlab/ports.py`, the kit's): inputs, then VGND VNB VPB VPWR (those
+  the cell has), then outputs, inputs and outputs in the order of the `input` and `output`
+  declarations of the cell's Verilog model. The hand schematic's `.subckt` line,
+  `views/slewlab.spice`, the Verilog model's header (no power ports), the LEF's PINs and
+  the layout's pin labels follow it; Magic numbers a GDS's ports in the order it reads
+  their labels, so the generator writes them in this order (`build.generate`) and the
+  extraction's `.subckt` line and `lef write` follow. LVS fails a schematic or an
+  extraction whose `.subckt` line is in another order (`verify/lvs.py`).
 
 ## Inside the cell
 
