@@ -12,7 +12,7 @@ from pathlib import Path
 
 import gdstk
 
-from slewlab import paths, ports
+from slewlab import paths
 from slewlab.generator import assemble, build as gen
 from slewlab.verify import cell as check, lvs as lvs_mod, magic
 
@@ -38,7 +38,6 @@ def test_dicelat16_assembled_clean(tmp_path, monkeypatch):
         (build / "cells" / n).mkdir(parents=True)
     shutil.copy(built_gds("slewlab_tap"), build / "cells" / "slewlab_tap" / "slewlab_tap.gds")
     gds = build / "cells" / name / f"{name}.gds"
-    ports.order_labels(a.cell, gen.port_order(name, src))     # as build.generate writes a cell
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(a.cell)
     lib.write_gds(str(gds))

@@ -54,6 +54,12 @@ def interface(name: str) -> list[str] | None:
     return order(ins, outs, paths.power_ports(name))
 
 
+def layout_order(name: str, src: Path) -> list[str]:
+    """The order of a cell's ports in its layout: its interface; a cell without a Verilog
+    model (a part, a benchmark, an assembly of a test) keeps its schematic's .subckt order."""
+    return interface(name) or subckt_ports(Path(src).read_text(), name) or []
+
+
 def subckt_ports(text: str, cell: str) -> list[str] | None:
     """Ports of `.subckt cell` in a SPICE text (names are case-insensitive in SPICE; `+`
     continuation lines joined; parameters dropped); None when the text does not define it."""

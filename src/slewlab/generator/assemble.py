@@ -18,7 +18,7 @@ from pathlib import Path
 import gdstk
 from ortools.sat.python import cp_model
 
-from .. import paths
+from .. import paths, ports
 from .. import template as T
 from .. import tech
 from . import bridge, draw, selftap
@@ -929,6 +929,7 @@ def assemble(name: str, build: Path = paths.BUILD, src: Path | None = None) -> A
     total = sum(pl.width for pl in placed)
     bridges = bridge.place(name, list(asm.over), placed, ws, asm.pin_pads == "along")
     cell = draw_cell(asm, placed, ws, not paths.self_tapped(name), bridges)
+    ports.order_labels(cell, ports.layout_order(name, src or paths.CELLS / name / f"{name}.spice"))
     return Assembled(cell, total // T.SITE_W, ws, access(asm, placed, ws, bridges), mir, gap,
                      sorted({v for p in asm.parts for v in p.nodes.values()} | set(internal_nets(asm))),
                      [p.cell for p in asm.parts], selftap.spans(cell), bridges)

@@ -228,12 +228,6 @@ def _named(name: str, kind: str) -> tuple[str, ...]:
     return tuple(n for n in spec.load(name).storage if "." not in n)
 
 
-def port_order(name: str, src: Path) -> list[str]:
-    """The order of the cell's ports in its layout (ports.py): its interface; a cell without a
-    Verilog model (a part, a benchmark) keeps its schematic's .subckt order."""
-    return ports.interface(name) or ports.subckt_ports(src.read_text(), name) or []
-
-
 def generate(name: str, out_dir: Path | None = None, src: Path | None = None) -> CellBuild:
     """Build one cell's GDS in out_dir (default build/cells/NAME) from its hand schematic
     (default cells/NAME/NAME.spice; another file for a variant of a cell)."""
@@ -261,7 +255,7 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
                         pl.breaks, place_gap=pl.gap, route_gap=rt.gap,
                         met1_fraction=met1_fraction(st, rt.shapes), layers="+".join(rt.layers))
-    ports.order_labels(cell, port_order(name, src))
+    ports.order_labels(cell, ports.layout_order(name, src))   # assemble() did it already
     draw.write(cell, gds)
     res.seconds = time.perf_counter() - t0
     (out_dir / "build.json").write_text(json.dumps(
