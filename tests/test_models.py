@@ -72,6 +72,25 @@ def test_solver_is_klu_unless_a_node_floats():
     assert not models.only_library_fets("* comment naming sky130_fd_pr__res_generic_po\n")
 
 
+
+def test_klu_failure_runs_again_on_sparse(tmp_path):
+    """A deck that KLU stops with "timestep too small" (here a node only capacitors touch,
+    driven from t = 0) is run again without the solver line and gives Sparse 1.3's values;
+    the retry leaves no file behind. Without the retry the same deck fails."""
+    body = ("V1 a 0 PWL(0 1 1n 1)\nR1 a b 1k\nC1 b 0 1p\nC2 a isl 1f\nC3 isl 0 1f\n"
+            ".tran 10p 2n\n.meas tran vb FIND v(b) AT=1.5n\n.end\n")
+    (tmp_path / "klu.sp").write_text(f"* island on KLU\n{models.SOLVER}\n{body}")
+    (tmp_path / "plain.sp").write_text(f"* island on Sparse\n{body}")
+    before = sorted(p.name for p in tmp_path.iterdir())
+    klu = models._ngspice(tmp_path, "klu.sp", 60)
+    assert models.KLU_FAILED in (klu.stdout + klu.stderr).lower()        # the failure is real
+    r = models.run(tmp_path, "klu.sp", 60)
+    want = models.run(tmp_path, "plain.sp", 60)
+    vb = [ln for ln in r.stdout.splitlines() if ln.startswith("vb")]
+    assert vb and vb == [ln for ln in want.stdout.splitlines() if ln.startswith("vb")]
+    assert models.KLU_FAILED not in (r.stdout + r.stderr).lower()
+    assert sorted(p.name for p in tmp_path.iterdir()) == before
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_characterize_point_and_leakage(inv_rc, tmp_path, corner, monkeypatch):
     """The Liberty characteriser (views/characterize.py) at every corner."""

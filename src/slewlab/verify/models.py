@@ -19,7 +19,8 @@
   set (the test session sets it, as verify/magic.py's extraction cache), a deck whose every
   input (the deck, the files it includes, .spiceinit, ngspice itself) was run before in the
   session gets that run's output instead of a second process: the graders of several tests
-  simulate the same reference benches.
+  simulate the same reference benches. A deck on KLU that stops with "timestep too small"
+  runs again on Sparse 1.3 (KLU_FAILED).
 """
 from __future__ import annotations
 
@@ -284,10 +285,43 @@ def _listing(folder: Path) -> dict[str, int]:
     return {p.name: p.stat().st_mtime_ns for p in folder.iterdir()}
 
 
+# KLU's failure where Sparse 1.3 goes on: a deck on KLU that prints it runs again without
+# the solver line (slewlab_dicelat_1's upset deck, gate open, D = 0, at ss: KLU's operating
+# point failed on two of three Magic extractions of the same layout, whose last digits differ
+# run to run, and `slewlab lab-report lab5_dice_latch` stopped; Sparse 1.3 solves it)
+KLU_FAILED = "timestep too small"
+
+
+def _ngspice(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess:
+    try:
+        return subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SimError("ngspice not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimError(f"ngspice timed out after {timeout:.0f} s on {folder / deck}") from None
+
+
+def _on_sparse(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess | None:
+    """The deck run again without SOLVER (None: it has no such line). The copy lies beside
+    the deck (its relative includes) only while ngspice runs."""
+    text = (folder / deck).read_text()
+    solver_line = re.compile(rf"^[ \t]*{re.escape(SOLVER)}[ \t]*\n", re.I | re.M)
+    if not solver_line.search(text):
+        return None
+    alt = f"{Path(deck).stem}.sparse{Path(deck).suffix}"
+    (folder / alt).write_text(solver_line.sub("", text))
+    try:
+        return _ngspice(folder, alt, timeout)
+    finally:
+        (folder / alt).unlink()
+
+
 def run(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess:
-    """`ngspice -b deck` in `folder` (SimError if ngspice is missing or times out). A run
-    that exits 0 and writes no file is kept in the session's cache; one that writes a file
-    (wrdata) or fails always runs."""
+    """`ngspice -b deck` in `folder` (SimError if ngspice is missing or times out); a deck
+    on KLU that stops with KLU_FAILED runs again on Sparse 1.3. A run that exits 0 and
+    writes no file is kept in the session's cache; one that writes a file (wrdata) or fails
+    always runs."""
     folder = Path(folder)
     tool = shutil.which("ngspice")
     if tool is None:
@@ -297,13 +331,9 @@ def run(folder: Path, deck: str, timeout: float) -> subprocess.CompletedProcess:
             got = json.loads(cache.read_text())
             return subprocess.CompletedProcess(["ngspice", "-b", deck], 0, got["stdout"], got["stderr"])
         before = _listing(folder)
-        try:
-            r = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                               timeout=timeout, stdin=subprocess.DEVNULL)
-        except FileNotFoundError:
-            raise SimError("ngspice not found on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise SimError(f"ngspice timed out after {timeout:.0f} s on {folder / deck}") from None
+        r = _ngspice(folder, deck, timeout)
+        if KLU_FAILED in (r.stdout + r.stderr).lower():
+            r = _on_sparse(folder, deck, timeout) or r
         if cache is not None and r.returncode == 0 and _listing(folder) == before:
             tmp = cache.with_suffix(".tmp")
             tmp.write_text(json.dumps({"stdout": r.stdout, "stderr": r.stderr}))

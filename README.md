@@ -382,6 +382,12 @@ What this release changed for time (issue 18; no check, corner or tolerance drop
   no operating point there; `tests/test_models.py`). `slewlab lab-report` gives the same
   figures for labs 1-4 and 6; lab 5's critical charge of two strikes moved 42.0 -> 42.1 and
   42.4 -> 43.0 fC (a bisection on an upset decision, which the solver moves at the margin).
+  A deck on KLU that stops with "timestep too small" runs again on Sparse 1.3
+  (`models.KLU_FAILED`, issue 28): `slewlab_dicelat_1`'s upset deck at ss with the gate open
+  and D = 0 did on two of three extractions of the same layout (Magic's last digits differ
+  run to run), and `slewlab lab-report lab5_dice_latch` stopped. On the DICE latch's R+C
+  upset decks KLU takes 27 Newton iterations a time point against Sparse's 2.7 (one case at
+  tt: 10.6 against 0.9 CPU s); the solver choice is left as it is.
 - OpenROAD with jemalloc (above): the probe's 12 runs 690 -> 467 CPU s, the block's ORFS
   176 -> 124, identical results.
 - Generation starts the cells that chains of assemblies wait for first (below): on 2 idle
