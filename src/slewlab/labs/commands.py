@@ -60,7 +60,7 @@ def cmd_lab_report(args) -> int:
             return USAGE
     for n in names:
         text = report.write(n, png=Path(args.png) if args.png else None, load_ff=args.load,
-                            measure=not args.reuse)
+                            measure_again=not args.reuse)
         print(text)
     return 0
 

@@ -431,30 +431,43 @@ def plot(lab: str, r: dict, out: Path) -> list[Path]:
     return files
 
 
-def write(lab_name: str, png: Path | None = None, out: Path | None = None,
-          load_ff: float | None = None, measure: bool = True) -> str:
-    """Measure, write the report (default labs/<lab>/report.md), optionally the plots."""
+def measure(lab_name: str, wd: Path | None = None, load_ff: float | None = None) -> tuple[dict, str]:
+    """The figures and the report text of a lab, measured in `wd` (default
+    build/lab-report/<lab>); no file written (tests/test_lab_reports.py compares the text
+    with the committed report)."""
     lab = config.load(lab_name)
     if lab.report.get("kind") == "upset":   # labs 5, 6 (labs/seq_report.py)
         from . import seq_report
-        return seq_report.write(lab, out, measure)
-    wd = paths.BUILD / "lab-report" / lab_name
+        return seq_report.measure(lab, wd)
+    wd = Path(wd or paths.BUILD / "lab-report" / lab_name)
     for t in lab.targets.values():
         libcell.gds(t.reference)   # FileNotFoundError: run slewlab build first
     kind = lab.report.get("kind")
     if kind == "inverter":
         r = lab1(lab, wd)
-        text = lab1_md(r)
-    elif kind == "gates":
+        return r, lab1_md(r)
+    if kind == "gates":
         r = lab2(lab, wd)
-        text = lab2_md(r) + "\n" + lab2_explain(r)
-    elif kind in ("mirror", "voter"):   # labs 3 and 4: labs/mirror.py, labs/voter.py
+        return r, lab2_md(r) + "\n" + lab2_explain(r)
+    if kind in ("mirror", "voter"):   # labs 3 and 4: labs/mirror.py, labs/voter.py
         from . import report34
-        r, text = report34.measure(lab, wd, load_ff)
-        if load_ff is not None and out is None:   # a trainee's load: not the committed report
-            out = wd / f"report_{load_ff:g}fF.md"
-    else:
-        raise config.LabError(f"labs/{lab_name}/lab.toml: [report] kind must be inverter, gates, mirror or voter")
+        return report34.measure(lab, wd, load_ff)
+    raise config.LabError(f"labs/{lab_name}/lab.toml: [report] kind must be inverter, gates, mirror, voter "
+                          "or upset")
+
+
+def write(lab_name: str, png: Path | None = None, out: Path | None = None,
+          load_ff: float | None = None, measure_again: bool = True) -> str:
+    """Measure, write the report (default labs/<lab>/report.md), optionally the plots."""
+    lab = config.load(lab_name)
+    if lab.report.get("kind") == "upset":   # labs 5, 6 (labs/seq_report.py)
+        from . import seq_report
+        return seq_report.write(lab, out, measure_again)
+    wd = paths.BUILD / "lab-report" / lab_name
+    kind = lab.report.get("kind")
+    r, text = measure(lab_name, wd, load_ff)
+    if kind == "voter" and load_ff is not None and out is None:   # a trainee's load: not the committed report
+        out = wd / f"report_{load_ff:g}fF.md"
     Path(out or lab.folder / "report.md").write_text(text)
     import json
     (wd / "figures.json").write_text(json.dumps(r, indent=1))

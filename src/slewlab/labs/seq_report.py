@@ -4,7 +4,7 @@ sequential cells and their timing, written to labs/<lab>/report.md.
 The benches run on the cells' schematics while their layouts are pending
 (paths.LAYOUT_PENDING), on their extraction once built (seq/extracted.py): lab 5 on the
 R+C extraction; lab 6 strikes on the C-only extraction (the voted flip-flop's R+C netlist,
-3007 resistors, took 27 s a strike against 1.9 s: 672 strikes a report) and captures on
+3007 resistors then, took 27 s a strike against 1.9 s: 672 strikes a report) and captures on
 the R+C one. The report says which. Timing comes from the committed sequential Liberty views.
 """
 from __future__ import annotations
@@ -29,11 +29,13 @@ SUMMARY_SLEW_NS, SUMMARY_LOAD_PF = 0.05, 0.005
 EXTRACTION = {"rc": "R+C extraction", "c": "C-only extraction"}
 
 
-def dut_of(cell: str, mode: str = "rc") -> tuple:
-    """(Dut, 'schematic' | 'R+C extraction' | 'C-only extraction')."""
+def dut_of(cell: str, mode: str = "rc", workdir: Path | None = None) -> tuple:
+    """(Dut, 'schematic' | 'R+C extraction' | 'C-only extraction'); Magic works in `workdir`
+    (default build/seq_extract/<cell>)."""
     if cell in paths.LAYOUT_PENDING:
         return H.schematic_dut(S.load(cell)), "schematic"
-    return extracted.extracted_dut(cell, mode=mode), EXTRACTION[mode]
+    wd = Path(workdir) / cell if workdir else None
+    return extracted.extracted_dut(cell, mode=mode, workdir=wd), EXTRACTION[mode]
 
 
 def device_count(cell: str) -> int:
@@ -61,6 +63,20 @@ def search_of(lab: config.Lab) -> H.Search:
 
 def _fc(o) -> str:
     return f"> {o.survived_fc:.0f} (none)" if o.upset_fc is None else f"{o.critical_fc:.1f}"
+
+
+NONE_CELL = re.compile(r"> ([0-9.]+) \(none\)")
+
+
+def parse_fc(key: str, cell: str, info: dict) -> upset.Outcome:
+    """A table cell written by _fc as an Outcome with that critical charge (or none up to the
+    charge it names); ValueError if it is neither."""
+    m = NONE_CELL.fullmatch(cell.strip())
+    if m:
+        q = float(m.group(1))
+        return upset.Outcome(key, None, q, q, dict(info))
+    q = float(cell)
+    return upset.Outcome(key, q, q, q, dict(info))
 
 
 def _state(o, ff: bool = False) -> str:
@@ -141,18 +157,42 @@ def timing_md(cells: list[str], corners: list[str]) -> list[str]:
 # ------------------------------------------------------------------ lab 5
 
 
-def lab5(lab: config.Lab, wd: Path) -> dict:
-    b, st, se = lab.bench, strike_of(lab), search_of(lab)
+def charge_tables(lab: config.Lab) -> list[tuple[str, str, str, H.Search, str]]:
+    """(key, cell, hits, search, heading) of each critical-charge table of lab 5 or 6: what
+    lab5/lab6 measure, their reports print and seq_recheck.py checks."""
+    b = lab.bench
+    if lab.name.startswith("lab5"):
+        se = search_of(lab)
+        return [("base", b["baseline"], "single", se, f"## {b['baseline']}: critical charge per storage node"),
+                ("dice", b["hardened"], "single", se, f"## {b['hardened']}: single-node strikes"),
+                ("pairs", b["hardened"], "pair", se, f"## {b['hardened']}: node pairs struck together")]
+    return [("plain", b["plain"], "single", FF_SEARCH, f"### {b['plain']}"),
+            ("dice", b["dice"], "single", FF_SEARCH, f"### {b['dice']}")]
+
+
+def lab5_setup(lab: config.Lab, workdir: Path | None = None) -> tuple[dict, dict[str, upset.Dut]]:
+    """What lab 5's report states besides its measurements, and the benches' netlist per cell
+    (extracted in `workdir`, default build/seq_extract)."""
+    st, se = strike_of(lab), search_of(lab)
     r = {"strike_ps": [st.tau_rise_ps, st.tau_fall_ps], "search": vars(se) | {"charges": se.charges},
          "devices": {n: device_count(n) for n in S.seq_cells()}, "corners": {}}
+    duts = {}
+    for _, cell, _, _, _ in charge_tables(lab):
+        if cell not in duts:
+            duts[cell], r["netlist"] = dut_of(cell, "rc", workdir)
+            r.setdefault("netlists", {})[cell] = r["netlist"]
+    return r, duts
+
+
+def lab5(lab: config.Lab, wd: Path) -> dict:
+    r, duts = lab5_setup(lab)
+    st = strike_of(lab)
     for corner in lab.report["corners"]:
         row = {}
-        for key, cell, hits in (("base", b["baseline"], "single"), ("dice", b["hardened"], "single"),
-                                ("pairs", b["hardened"], "pair")):
-            dut, r["netlist"] = dut_of(cell)
-            r.setdefault("netlists", {})[cell] = r["netlist"]
-            row[key] = H.critical_charges(cell, corner, hits, se, st, wd / corner / key, JOBS, dut)
+        for key, cell, hits, search, _ in charge_tables(lab):
+            row[key] = H.critical_charges(cell, corner, hits, search, st, wd / corner / key, JOBS, duts[cell])
         r["corners"][corner] = row
+    r["charge_gap"] = max(charge_check(x) for c in r["corners"].values() for x in c.values())
     return r
 
 
@@ -216,10 +256,22 @@ def _netlists(r: dict) -> str:
                                          else " (generated layout)") for c, k in per.items())
 
 
+def charge_gap(r: dict) -> float:
+    """Largest gap between the integrated and the asked charge over every deciding trial
+    (a figures.json from before it was kept: from the outcomes)."""
+    if "charge_gap" in r:
+        return r["charge_gap"]
+    return max(charge_check(x) for c in r["corners"].values() for x in c.values())
+
+
+CHARGE_GAP = re.compile(r"largest gap to the asked charge over the deciding trials: ([0-9.]+) %")
+
+
 def lab5_md(lab: config.Lab, r: dict) -> str:
     b, rs = lab.bench, r["corners"]
     tr, tf = r["strike_ps"]
     corners = list(rs)
+    head = {key: heading for key, _, _, _, heading in charge_tables(lab)}
     L = [f"# Lab 5 report: upset hardness of {b['baseline']} and {b['hardened']}", "",
          "Regenerated by `slewlab lab-report lab5_dice_latch`. Netlists: " + _netlists(r)
          + ". ngspice, sky130 models.", "",
@@ -227,7 +279,7 @@ def lab5_md(lab: config.Lab, r: dict) -> str:
          f"A double-exponential current I(t) = I0 (exp(-t/{tf:g} ps) - exp(-t/{tr:g} ps)) out of a node "
          f"at 1 (into a node at 0): rise {tr:g} ps, fall (collection) {tf:g} ps; Q = I0 ({tf:g} - {tr:g}) ps. "
          "Each deck integrates the current it injected; largest gap to the asked charge over the "
-         f"deciding trials: {100 * max(charge_check(x) for c in rs.values() for x in c.values()):.2f} %.",
+         f"deciding trials: {100 * charge_gap(r):.2f} %.",
          "", f"Search per case: charges {r['search']['charges'][0]:g} x {r['search']['ratio']:g}^k up to "
          f"{r['search']['q_max_fc']:g} fC until the cell is upset, then {r['search']['bisect']} bisection "
          "steps; the critical charge is the middle of the last bracket. Upset: a storage node or Q on "
@@ -235,8 +287,8 @@ def lab5_md(lab: config.Lab, r: dict) -> str:
          "holds D = v with the gate closed (D then turns to !v) or open (D = v).", "",
          "## Transistors", "", "| cell | transistors |", "|---|---|"]
     L += [f"| {n} | {k} |" for n, k in r["devices"].items()] + [""]
-    L += [f"## {b['baseline']}: critical charge per storage node", ""] + _outcome_rows(rs, "base") + [""]
-    L += [f"## {b['hardened']}: single-node strikes", ""] + _outcome_rows(rs, "dice") + [""]
+    L += [head["base"], ""] + _outcome_rows(rs, "base") + [""]
+    L += [head["dice"], ""] + _outcome_rows(rs, "dice") + [""]
     for c in corners:
         base, dice = min_critical(rs[c]["base"]), min_critical(rs[c]["dice"])
         top = max(o.survived_fc for o in rs[c]["dice"].values())
@@ -244,7 +296,7 @@ def lab5_md(lab: config.Lab, r: dict) -> str:
                  if dice is None else f"upset at {dice:.1f} fC = {dice / base:.1f}x the baseline's {base:.1f} fC")
         L.append(f"- {c}: every single-node strike up to {top:.0f} fC: {ratio} "
                  f"(required: {b['hardness_factor']}x).")
-    L += ["", f"## {b['hardened']}: node pairs struck together", ""] + _outcome_rows(rs, "pairs") + [""]
+    L += ["", head["pairs"], ""] + _outcome_rows(rs, "pairs") + [""]
     worst = {}
     for c in corners:
         for k, q in flipping_pairs(rs[c]["pairs"]).items():
@@ -266,25 +318,33 @@ def lab5_md(lab: config.Lab, r: dict) -> str:
 FF_SEARCH = H.Search(10.0, 1000.0, 2.0, 7)   # flip-flops: a coarser ladder, then bisection
 
 
-def lab6(lab: config.Lab, wd: Path) -> dict:
+def lab6_setup(lab: config.Lab, workdir: Path | None = None) -> tuple[dict, dict[str, tuple], dict[str, tuple]]:
+    """What lab 6's report states besides its measurements, and each cell's (Dut, netlist
+    kind) for the strikes and for the capture (extracted in `workdir`)."""
     b, st = lab.bench, strike_of(lab)
     r = {"strike_ps": [st.tau_rise_ps, st.tau_fall_ps], "sweep_fc": float(b["sweep_fc"]),
          "search": vars(FF_SEARCH) | {"charges": FF_SEARCH.charges},
          "devices": {n: device_count(n) for n in (b["plain"], b["dice"], b["voted"])}, "corners": {}}
-    strike_dut = {n: dut_of(n, "c") for n in (b["plain"], b["dice"], b["voted"])}
-    capture_dut = {n: dut_of(n, "rc") for n in strike_dut}
+    strike_dut = {n: dut_of(n, "c", workdir) for n in (b["plain"], b["dice"], b["voted"])}
+    capture_dut = {n: dut_of(n, "rc", workdir) for n in strike_dut}
     r["netlists"] = {n: {"strikes": strike_dut[n][1], "capture": capture_dut[n][1]} for n in strike_dut}
+    r["areas"] = areas(lab)
+    return r, strike_dut, capture_dut
+
+
+def lab6(lab: config.Lab, wd: Path) -> dict:
+    b, st = lab.bench, strike_of(lab)
+    r, strike_dut, capture_dut = lab6_setup(lab)
     for corner in lab.report["corners"]:
         row = {}
-        for key, cell in (("plain", b["plain"]), ("dice", b["dice"])):
-            row[key] = H.critical_charges(cell, corner, "single", FF_SEARCH, st, wd / corner / key, JOBS,
+        for key, cell, hits, search, _ in charge_tables(lab):
+            row[key] = H.critical_charges(cell, corner, hits, search, st, wd / corner / key, JOBS,
                                           strike_dut[cell][0])
         row["sweep"] = H.voted_sweep(b["voted"], corner, float(b["sweep_fc"]), strike=st,
                                      workdir=wd / corner / "sweep", jobs=JOBS, dut=strike_dut[b["voted"]][0])
         row["capture"] = {n: capture.check(capture_dut[n][0], S.load(n), corner, wd / corner / "capture" / n)
                           for n in capture_dut}
         r["corners"][corner] = row
-    r["areas"] = areas(lab)
     return r
 
 
@@ -306,17 +366,36 @@ def areas(lab: config.Lab) -> dict[str, float | None]:
     return out
 
 
-def _sweep_md(r: dict, voted: str) -> list[str]:
-    L = ["| corner | strikes | Q moved | struck-node extremes (V) |", "|---|---|---|---|"]
-    for c, row in r["corners"].items():
-        res = row["sweep"]
-        bad = [o for o in res.values() if o.upset_fc is not None]
-        lo = min(o.node_v[0] for o in res.values())
-        hi = max(o.node_v[1] for o in res.values())
-        L.append(f"| {c} | {len(res)} | {len(bad)} | {lo:.2f} .. {hi:.2f} |")
-    fails = [(c, o) for c, row in r["corners"].items() for o in row["sweep"].values() if o.upset_fc is not None]
-    L += [""] + [f"- {c}: {o.info['nodes'][0]} value {o.info['value']} phase {o.info['phase']:+.2f}: Q moved"
-                 for c, o in fails]
+def strike_at(info: dict) -> str:
+    """A sweep strike named as the report names it: 'XFA.MX1 D=0 +0.25'."""
+    return f"{info['nodes'][0]} D={info['value']} {info['phase']:+.2f}"
+
+
+def sweep_summary(res: dict[str, upset.Outcome]) -> dict:
+    """What the report prints of a corner's sweep: the strikes, those that moved Q, and the
+    struck node's lowest and highest voltage with the strike that reached each."""
+    lo = min(res.values(), key=lambda o: o.node_v[0])
+    hi = max(res.values(), key=lambda o: o.node_v[1])
+    return {"strikes": len(res), "phases": sorted({o.info["phase"] for o in res.values()}),
+            "moved": [strike_at(o.info) for o in res.values() if o.upset_fc is not None],
+            "lo": lo.node_v[0], "hi": hi.node_v[1], "lo_at": strike_at(lo.info), "hi_at": strike_at(hi.info)}
+
+
+def summaries(rs: dict) -> dict[str, dict]:
+    """Each corner's sweep summary (measured outcomes, or the figures read from a report)."""
+    return {c: row["sweep_summary"] if "sweep_summary" in row else sweep_summary(row["sweep"])
+            for c, row in rs.items()}
+
+
+SWEEP_HEAD = "| corner | strikes | Q moved | struck-node extremes (V) | lowest at | highest at |"
+
+
+def _sweep_md(sums: dict[str, dict]) -> list[str]:
+    L = [SWEEP_HEAD, "|---|---|---|---|---|---|"]
+    for c, s in sums.items():
+        L.append(f"| {c} | {s['strikes']} | {len(s['moved'])} | {s['lo']:.2f} .. {s['hi']:.2f} | "
+                 f"{s['lo_at']} | {s['hi_at']} |")
+    L += [""] + [f"- {c}: {m}: Q moved" for c, s in sums.items() for m in s["moved"]]
     return L
 
 
@@ -334,6 +413,7 @@ def lab6_md(lab: config.Lab, r: dict) -> str:
     b, rs = lab.bench, r["corners"]
     tr, tf = r["strike_ps"]
     n_nodes = len(S.load(b["voted"]).storage)
+    head = {key: heading for key, _, _, _, heading in charge_tables(lab)}
     L = [f"# Lab 6 report: the voted flip-flop {b['voted']}", "",
          "Regenerated by `slewlab lab-report lab6_voted_ff`. Netlists: " + _lab6_netlists(r)
          + ". Strike as in lab 5: double "
@@ -343,15 +423,17 @@ def lab6_md(lab: config.Lab, r: dict) -> str:
     L += [f"## Single-node strikes on the flip-flops (clock held high or low after a capture)", "",
           f"Charges {r['search']['charges'][0]:g} x {r['search']['ratio']:g}^k up to "
           f"{r['search']['q_max_fc']:g} fC, then bisection.", "",
-          f"### {b['plain']}", ""] + _outcome_rows(rs, "plain", True) + ["", f"### {b['dice']}", ""]
+          head["plain"], ""] + _outcome_rows(rs, "plain", True) + ["", head["dice"], ""]
     L += _outcome_rows(rs, "dice", True) + [""]
-    phases = sorted({o.info["phase"] for o in next(iter(rs.values()))["sweep"].values()})
+    sums = summaries(rs)
+    phases = next(iter(sums.values()))["phases"]
     L += [f"## {b['voted']}: upset sweep", "",
           f"One strike of {r['sweep_fc']:g} fC on each of the {n_nodes} storage nodes (master and slave "
           "DICE nodes of the three copies), D held at 0 and at 1 under a running clock (period "
           f"2 ns), the strike at phases {', '.join(f'{p:+.2f}' for p in phases)} of the period after "
           "a rising edge (0: at the edge). Pass: Q never crosses VDD/2 from the strike to 0.8 ns "
-          "after it died away.", ""] + _sweep_md(r, b["voted"]) + [""]
+          "after it died away. The extremes name the strike that reached them (node, D, phase).", ""]
+    L += _sweep_md(sums) + [""]
     L += ["## Clock-edge capture (transistor level)", "",
           "| cell | " + " | ".join(rs) + " |", "|---|" + "---|" * len(rs)]
     for n in rs[next(iter(rs))]["capture"]:
@@ -393,15 +475,24 @@ def markdown(lab: config.Lab, r: dict) -> str:
     return lab5_md(lab, r) if lab.name.startswith("lab5") else lab6_md(lab, r)
 
 
-def write(lab: config.Lab, out: Path | None = None, measure: bool = True) -> str:
-    """Measure (or, measure=False, re-read build/lab-report/<lab>/figures.json) and write
-    the report."""
-    wd = paths.BUILD / "lab-report" / lab.name
+def measure(lab: config.Lab, wd: Path | None = None) -> tuple[dict, str]:
+    """Every figure of lab 5 or 6 measured in `wd` (default build/lab-report/<lab>), as
+    figures.json keeps them, and the report text; no report written."""
+    wd = Path(wd or paths.BUILD / "lab-report" / lab.name)
     wd.mkdir(parents=True, exist_ok=True)
+    r = lab5(lab, wd) if lab.name.startswith("lab5") else lab6(lab, wd)
+    r = json.loads(json.dumps(_jsonable(r)))
+    return r, markdown(lab, _outcomes(r)) + "\n"
+
+
+def write(lab: config.Lab, out: Path | None = None, measure_again: bool = True) -> str:
+    """Measure (or, measure_again=False, re-read build/lab-report/<lab>/figures.json) and
+    write the report."""
+    wd = paths.BUILD / "lab-report" / lab.name
     fig = wd / "figures.json"
-    if measure:
-        r = lab5(lab, wd) if lab.name.startswith("lab5") else lab6(lab, wd)
-        fig.write_text(json.dumps(_jsonable(r), indent=1))
+    if measure_again:
+        r, _ = measure(lab, wd)
+        fig.write_text(json.dumps(r, indent=1))
     elif not fig.exists():
         raise FileNotFoundError(f"{fig} missing: run `slewlab lab-report {lab.name}` first")
     r = _outcomes(json.loads(fig.read_text()))

@@ -36,10 +36,17 @@ def critical_charges(cell: str, corner: str, hits: str = "single", search: Searc
     """Outcome per (struck nodes, value, clock phase) at one corner."""
     spec = S.load(cell)
     dut = dut or schematic_dut(spec)
-    sets = states.singles(spec) if hits == "single" else states.pairs(spec)
-    cases = states.hold_cases(spec, sets, search.charges, search.bisect, strike)
+    cases = hold_cases_of(cell, hits, search, strike)
     wd = Path(workdir or paths.BUILD / "upset" / cell / hits)
     return upset.run(dut, corner, cases, wd, strike, jobs, log)
+
+
+def hold_cases_of(cell: str, hits: str, search: Search = Search(), strike: Strike = Strike()) -> list[upset.Case]:
+    """The cases of critical_charges: every single node ('single') or pair ('pair'), each
+    held value and clock phase, with the search's ladder and bisection."""
+    spec = S.load(cell)
+    sets = states.singles(spec) if hits == "single" else states.pairs(spec)
+    return states.hold_cases(spec, sets, search.charges, search.bisect, strike)
 
 
 def voted_sweep(cell: str, corner: str, charge_fc: float, nodes: list[str] | None = None,

@@ -329,6 +329,57 @@ the lab asked for VPB and VNB, which a self-tapped cell does not have (`paths.po
 and LVS read the voted flip-flop's hierarchical schematic without the library cells it
 instantiates (`verify.cell.reference`, as the library's own LVS).
 
+### The committed reports are checked (issue 28)
+
+A report left from an older layout, recipe or a hand edit used to pass CI (a lab 1 report with
+tau and FO4 doubled: 579 passed). `tests/test_lab_reports.py` now fails when a figure of a
+committed `labs/<lab>/report.md` is not what the layouts give. Costs of a full
+`slewlab lab-report` (CPU s, the command alone, load 6 on 8 cores): lab 1 3.7, lab 2 13.4,
+lab 3 153, lab 4 42.6, lab 5 3000, lab 6 1270 (labs 5 and 6 on 3 jobs: 27 and 8 minutes).
+Made again for this issue, every committed report was up to date: each came out byte for
+byte as committed (lab 5 after the fix below: its first attempt stopped on KLU); lab 6's
+report changed only by the sweep table's two new columns and the sentence that says so.
+
+- Labs 1-4 are made again in full in the suite (`report.measure`, the command's own code) and
+  compared line by line (`labs/report_check.py`): the same words, and every figure the same
+  string, or one unit off in its last printed digit where that is within 1 % of the figure (a
+  rounding flipped by the run-to-run jitter of Magic's extraction, seen in the sixth digit of
+  some capacitances; three regenerations of each lab came out byte for byte the same).
+- Labs 5 and 6 are beyond CI in full; the suite measures again, at both corners, with the
+  reports' own cases (stimulus, struck nodes, strike, netlist, `labs/seq_recheck.py`): every
+  critical charge of every table by two strikes 2 % below (the cell must survive) and 2 % above
+  (it must be upset) the reported figure, a `> 1000 (none)` row by one strike at 1000 fC
+  (the search that made a figure brackets its threshold within 0.5 % and prints 0.1 fC: 2 % is
+  four times that, above the 1.4 % that a change of solver once moved a marginal strike, and
+  catches any figure 2 % or more off); lab 6's voted flip-flop sweep on the strikes its table
+  names (the lowest and the highest struck-node voltage, each strike that moved Q: the table
+  names them since issue 28) and one strike on each of the 24 storage nodes (D and phase in
+  turn; 50 of the 672 strikes with today's report), the named extremes within 2 % (at least
+  0.01 V), none of the others beyond them, Q moved exactly on the named strikes; the
+  clock-edge captures (the same decks as `tests/test_seq_layout.py`'s: the session's ngspice
+  cache runs them once).
+  The rest of those reports (transistor counts, pair distances, areas, the setup, hold,
+  clock-to-Q and pulse widths read from the committed `views/slewlab_seq__<corner>.lib`, and
+  every sentence derived from the figures) is written again from the layouts, the lab's
+  settings and the figures read back, and must be the committed text. Not measured again: lab
+  5's largest integrated-charge gap (each strike still checks its own within 2 %) and the
+  other 622 sweep strikes; the clock-to-Q figures are the Liberty views' to the digit, and the
+  views are checked against re-simulation by `tests/test_liberty_seq.py` (within its 10 %).
+- Each check is shown failing on a copy of a report with one figure changed: tau, p_inv, FO4,
+  a fanout point, the ring period (tau also by 2 %); g and p of a gate input, a unit-device
+  current; the mirror stage's g, p and cell delay (by 2 %); the voter's chain and cell delays,
+  a fault sample, a figure in a sentence; critical charges doubled, 3 % lower, said none where
+  the cell is upset and said upset where it is not; clock-to-Q, transistor counts, a distance,
+  an area, the sweep's strike count, Q moved, its lowest voltage, a strike said to move Q, a
+  capture said wrong; a report whose table lost a row is a one-line error.
+- In the suite (CPU s, `pytest -n 2` of the file alone on a quiet machine, load 0.3-4.8):
+  labs 1-4 226 (lab 3 169), lab 5 155, lab 6 143 (34 of it the captures, which
+  `tests/test_seq_layout.py` runs anyway: shared through the ngspice cache in a full run), the
+  damaged copies 24; with `tests/test_doc_figures.py` (3) about 550 CPU s, 520 beyond what the
+  suite ran before (`tests/test_costs.json` lists them, so they start early). Under a load of
+  10-19 the same tests took up to 1.5x the CPU (lab 3 260). On 2 cores that is about 4.5
+  minutes more for CI: an estimate, the whole CI run was not repeated for this issue.
+
 ## Time on this kind of machine
 
 **CI meets its 50-minute goal on 2 cores of this machine (issue 18); on the issue's Xeon host it is estimated at about 50 minutes (below).** `make test` (= .ci/run) from a

@@ -74,12 +74,12 @@ Charges 10 x 2^k up to 1000 fC, then bisection.
 
 ## slewlab_tmrdff_1: upset sweep
 
-One strike of 300 fC on each of the 24 storage nodes (master and slave DICE nodes of the three copies), D held at 0 and at 1 under a running clock (period 2 ns), the strike at phases -0.05, +0.00, +0.05, +0.25, +0.50, +0.55, +0.75 of the period after a rising edge (0: at the edge). Pass: Q never crosses VDD/2 from the strike to 0.8 ns after it died away.
+One strike of 300 fC on each of the 24 storage nodes (master and slave DICE nodes of the three copies), D held at 0 and at 1 under a running clock (period 2 ns), the strike at phases -0.05, +0.00, +0.05, +0.25, +0.50, +0.55, +0.75 of the period after a rising edge (0: at the edge). Pass: Q never crosses VDD/2 from the strike to 0.8 ns after it died away. The extremes name the strike that reached them (node, D, phase).
 
-| corner | strikes | Q moved | struck-node extremes (V) |
-|---|---|---|---|
-| tt | 336 | 0 | -0.97 .. 2.85 |
-| ss | 336 | 0 | -0.89 .. 2.59 |
+| corner | strikes | Q moved | struck-node extremes (V) | lowest at | highest at |
+|---|---|---|---|---|---|
+| tt | 336 | 0 | -0.97 .. 2.85 | XFA.SX3 D=0 -0.05 | XFA.SX3 D=1 -0.05 |
+| ss | 336 | 0 | -0.89 .. 2.59 | XFB.SX2 D=1 +0.00 | XFB.SX3 D=1 +0.00 |
 
 
 ## Clock-edge capture (transistor level)
