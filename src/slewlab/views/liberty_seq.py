@@ -27,7 +27,7 @@ SEQ_LIB = "slewlab_seq"
 NOT_YET: dict[str, str] = {}
 
 # Built cells characterised on Magic's C-only extraction (devices and parasitic C, no R),
-# not on R+C, and why: on R+C one transient of the voted flip-flop (3007 resistors) took 14x
+# not on R+C, and why: on R+C one transient of the voted flip-flop (3007 resistors then, 2970 today) took 14x
 # as long as on C-only (27 s against 1.9 s a strike), which would be days of CPU; the
 # schematic-level run of the two already took 191.6 CPU-minutes for three corners.
 # Both at three corners on C-only: 7586 s on 2 jobs (12533 CPU s) on a machine shared with

@@ -82,7 +82,7 @@ cliques of shapes, least wire length; deterministic, optimal or gap reported); a
 cannot be placed is named in a one-line error. Sub-cells' storage labels are renamed
 (`nodes` in assembly.toml) and the assembly's own nets labelled. `slewlab_dff_1` is assembled
 too (below). The voter is built, verified (DRC, LVS, extracted simulation at every corner)
-and in the LEF and the Liberty at every corner (its R+C extraction, 763 R and 54 devices,
+and in the LEF and the Liberty at every corner (its R+C extraction, 742 R and 54 devices,
 takes about 320 s a corner on one core with the KLU solver; profile in
 `docs/voter_liberty_profile.md`). The block uses every cell of the LEF (every CORE macro,
 counted on its routed netlist against `views/slewlab.lef`), given to the flow with its
@@ -163,8 +163,9 @@ assembled and self-tapped (above).
 Sequential Liberty exists at every corner (tt, ss, ff): `slewlab_dlat_1`, `slewlab_dicelat_1`
 and `slewlab_dff_1` characterised on their R+C extraction; the two DICE flip-flops not on R+C
 (`views/liberty_seq.NETLIST`), because one transient of the voted flip-flop's R+C netlist
-(3007 resistors) took 14x as long as on Magic's C-only extraction (27 s against 1.9 s a
-strike): both on their C-only extraction. The clock-edge capture of both is checked on R+C at
+(3007 resistors then; today's R+C extraction of it has 2970 resistors and 186 devices) took
+14x as long as on Magic's C-only extraction (27 s against 1.9 s a strike): both on their
+C-only extraction. The clock-edge capture of both is checked on R+C at
 every corner. `slewlab_dlat_1`, `slewlab_dff_1` and `slewlab_dicelat_1` were regenerated on
 the R+C netlists of issue 19 (2836 s on 4 jobs, the three cells at three corners).
 `slewlab_dicedff_1` and `slewlab_tmrdff_1` were regenerated on
@@ -379,6 +380,11 @@ report changed only by the sweep table's two new columns and the sentence that s
   suite ran before (`tests/test_costs.json` lists them, so they start early). Under a load of
   10-19 the same tests took up to 1.5x the CPU (lab 3 260). On 2 cores that is about 4.5
   minutes more for CI: an estimate, the whole CI run was not repeated for this issue.
+
+The README's and docs' netlist sizes and transistor counts (the voter's R+C extraction, the
+voted flip-flop's, the sequential cells' transistors) are recomputed by
+`tests/test_doc_figures.py` (`slewlab/docfigures.py`, a pattern per sentence: a reworded one
+fails until its pattern follows): the README said 763 R for the voter, the recipe gives 742.
 
 ## Time on this kind of machine
 

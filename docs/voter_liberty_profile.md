@@ -10,7 +10,8 @@ children (`getrusage(RUSAGE_CHILDREN)`), cells built by `make cells`. Scripts we
 
 * slewlab_voter_38 at tt_025C_1v80, 3 arcs x 49 points: **393 CPU-s** (512 s wall on the shared
   machine; the 940 s of `paths.LIBERTY_PENDING` was not reproduced here).
-* Netlist: 763 R, 535 C, 54 devices; **817 circuit equations** (inv_1: a few tens).
+* Netlist: 763 R, 535 C, 54 devices; **817 circuit equations** (inv_1: a few tens). (The
+  extraction of that time; today's R+C extraction: 742 R, 568 C, 54 devices.)
 * Step count is set by the largest-step rule, not by ngspice's error control:
   `tmax = min(max(ramp/20, 1 ps), 20 ps, max(1 ps, (0.01 + 10 load/drive)/10 ns))` holds for
   the whole window, so small-slew rows keep 1-2 ps steps through a window of up to
