@@ -103,6 +103,26 @@ def test_solver_is_written_into_the_deck_and_reads_its_includes(tmp_path):
     assert models.SOLVER not in text and "* solver: Sparse 1.3" in text and text.count("* solver") == 1
 
 
+
+def test_klu_failure_runs_again_on_sparse(tmp_path, monkeypatch):
+    """A deck that KLU stops with "timestep too small" (here a node only capacitors touch,
+    which the choice would give Sparse: forced to KLU) runs again on Sparse 1.3 and gives
+    its values; the deck then says why, and no other file is left behind."""
+    body = ("V1 a 0 PWL(0 1 1n 1)\nR1 a b 1k\nC1 b 0 1p\nC2 a isl 1f\nC3 isl 0 1f\n"
+            ".tran 10p 2n\n.meas tran vb FIND v(b) AT=1.5n\n.end\n")
+    (tmp_path / "plain.sp").write_text(f"* island on Sparse\n{body}")
+    want = models.run(tmp_path, "plain.sp", 60)
+    assert "* solver: Sparse 1.3 (slewlab" in (tmp_path / "plain.sp").read_text()
+    (tmp_path / "klu.sp").write_text(f"* island on KLU\n{body}")
+    before = sorted(p.name for p in tmp_path.iterdir())
+    monkeypatch.setattr(models, "solver", lambda text: [models.SOLVER])
+    r = models.run(tmp_path, "klu.sp", 60)
+    assert "* solver: Sparse 1.3 (KLU failed: " in (tmp_path / "klu.sp").read_text()
+    vb = [ln for ln in r.stdout.splitlines() if ln.startswith("vb")]
+    assert vb and vb == [ln for ln in want.stdout.splitlines() if ln.startswith("vb")]
+    assert sorted(p.name for p in tmp_path.iterdir()) == before
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_characterize_point_and_leakage(inv_rc, tmp_path, corner, monkeypatch):
     """The Liberty characteriser (views/characterize.py) at every corner."""
