@@ -33,6 +33,14 @@ def test_changed_figure_fails(extract_dir, old, new):
     assert len(got) == 1 and new.split()[0].strip("(") in got[0], got
 
 
+def test_handout_charge_follows_the_report(extract_dir):
+    """Lab 5's handout quotes the ordinary latch's smallest critical charge of the report."""
+    claim = [c for c in D.CLAIMS if c.file.endswith("handout.md")]
+    assert len(claim) == 1 and D.problems(claim) == []
+    got = D.problems(claim, text_of=lambda f: D.read(f).replace("(28.1 fC at tt", "(30.7 fC at tt"))
+    assert len(got) == 1 and "30.7" in got[0], got
+
+
 def test_reworded_sentence_fails(extract_dir):
     claims = [c for c in D.CLAIMS if c.file.startswith("docs/")]
     got = D.problems(claims, text_of=lambda f: D.read(f).replace("today's R+C extraction:", "now:"),

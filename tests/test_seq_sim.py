@@ -38,6 +38,22 @@ def test_ordinary_latch_critical_charge(tmp_path):
     assert open_.upset_fc is None and open_.survived_fc == 1000   # driven through the open gate
 
 
+def test_largest_step_holds_the_critical_charge(tmp_path, monkeypatch):
+    """upset.TMAX_PS only bounds the quiet stretches: the latch's extracted critical charges
+    (stored 0 and 1, gate closed) within 2 % of those at a 5x smaller largest step (measured:
+    20 against 1 ps 0.36-0.74 %, 5 against 1 ps 0-0.55 %; the search's other spread, the
+    solver's, is of the same size, README). At 100 ps the strike's charge is no longer
+    integrated (SimError: 21.4 of 29.1 fC)."""
+    from slewlab.seq import extracted
+    dut = extracted.extracted_dut("slewlab_dlat_1", workdir=tmp_path / "ext")
+    cases = _cases("slewlab_dlat_1", [("M",)], H.Search().charges, 7, phases=(0,))
+    got = upset.run(dut, "tt", cases, tmp_path / "a", STRIKE, JOBS)
+    monkeypatch.setattr(upset, "TMAX_PS", upset.TMAX_PS / 5)
+    fine = upset.run(dut, "tt", cases, tmp_path / "b", STRIKE, JOBS)
+    for k in got:
+        assert got[k].critical_fc == pytest.approx(fine[k].critical_fc, rel=0.02), k
+
+
 def test_dice_latch_survives_every_single_node_strike(tmp_path):
     cases = _cases("slewlab_dicelat_1", states.singles(S.load("slewlab_dicelat_1")), [HARD_FC])
     res = upset.run(dut_with("slewlab_dicelat_1"), "tt", cases, tmp_path, STRIKE, JOBS)

@@ -49,11 +49,25 @@ def _rc(cell: str, *keys: str):
     return lambda wd: tuple(netlist_counts(cell, "rc", wd)[k] for k in keys)
 
 
+def _smallest_critical(report: str, cell: str, corner_column: int):
+    """The smallest critical charge of `cell`'s per-node table in a committed lab report
+    (itself checked against a re-measurement by tests/test_lab_reports.py)."""
+    def compute(_wd):
+        text = (paths.ROOT / report).read_text()
+        part = text.split(f"## {cell}: critical charge per storage node", 1)[1].split("\n## ", 1)[0]
+        rows = [ln.split("|")[1:-1] for ln in part.splitlines() if ln.startswith("| ")]
+        vals = [float(r[corner_column]) for r in rows if re.fullmatch(r"\s*[0-9.]+\s*", r[corner_column])]
+        return (f"{min(vals):.1f}",)
+    return compute
+
+
 def _fets(cell: str):
     return lambda wd: (transistors(cell),)
 
 
 CLAIMS = [
+    Claim("labs/lab5_dice_latch/handout.md", r"smallest critical charge \(([0-9.]+) fC at tt on its R\+C",
+          _smallest_critical("labs/lab5_dice_latch/report.md", "slewlab_dlat_1", 3)),
     Claim("README.md", r"\(its R\+C extraction, (\d+) R and (\d+) devices,", _rc("slewlab_voter_38", "R", "devices")),
     Claim("README.md", r"today's R\+C extraction of it has (\d+) resistors and (\d+) devices",
           _rc("slewlab_tmrdff_1", "R", "devices")),
@@ -81,7 +95,7 @@ def problems(claims=CLAIMS, text_of: Callable[[str], str] = read, workdir: Path 
         if not m:
             out.append(f"{c.file}: no sentence matches {c.pattern!r} (reworded? follow it in docfigures.CLAIMS)")
             continue
-        said, now = tuple(int(g) for g in m.groups()), c.compute(workdir)
+        said, now = m.groups(), tuple(str(x) for x in c.compute(workdir))
         if said != now:
             out.append(f"{c.file}: {m.group(0)!r} says {', '.join(map(str, said))}; "
                        f"today {', '.join(map(str, now))}")

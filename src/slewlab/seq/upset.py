@@ -29,7 +29,12 @@ from ..verify.model import SimError, _one_line
 from .strike import Strike
 
 RAMP_NS = 0.05                 # data and clock edges, 0-100 %
-TSTEP_PS, TMAX_PS = 1.0, 5.0   # transient step hint and largest step
+# transient step hint and largest step. ngspice's own step control follows the strike and the
+# edges (their sources' breakpoints); the largest step only bounds the quiet stretches. Against
+# a 1 ps largest step, 20 ps moves a critical charge by at most 0.74 % and 5 ps by 0.55 %
+# (slewlab_dlat_1 and slewlab_dff_1, R+C, tt, every single-node case: 12 thresholds), at a
+# third of 5 ps's CPU (13 against 41 s; 147 s at 1 ps): tests/test_seq_sim.py holds it
+TSTEP_PS, TMAX_PS = 1.0, 20.0
 T_PAST_NS = 0.02               # the transient runs a little past t_end
 CHARGE_TOL = 0.02              # integrated charge within 2 % of the asked one
 NGSPICE_TIMEOUT = 3600.0

@@ -475,6 +475,15 @@ What this release changed for time (issue 18; no check, corner or tolerance drop
   catches `slewlab_dicelat_1`'s upset deck at ss with the gate open and D = 0, which KLU
   stopped on two of three extractions of the same layout (Magic's last digits differ run
   to run; found for issue 28).
+- The upset bench's largest time step is 20 ps (was 5 ps; `seq/upset.py` TMAX_PS): ngspice's
+  own step control follows the strike and the edges, the largest step only bounds the quiet
+  stretches. Against a 1 ps largest step, 20 ps moves a critical charge by at most 0.74 % and
+  5 ps by 0.55 % (slewlab_dlat_1 and slewlab_dff_1, R+C, tt, 12 thresholds), at a third of
+  the CPU; at 100 ps the strike's charge is no longer integrated and the bench stops
+  (`tests/test_seq_sim.py`). `slewlab lab-report` for labs 5 and 6: 1609 -> 503 CPU s; lab 6's
+  reference graded 490 -> about 175 CPU s. The reports' critical charges moved by at most
+  1.1 % (lab 5's ordinary latch, M at 0, tt: 27.8 -> 28.1 fC), the voted flip-flop's sweep
+  extremes -0.97 .. 2.85 -> -1.00 .. 2.89 V at tt; no strike's verdict changed.
 - OpenROAD with jemalloc (above): the probe's 12 runs 690 -> 467 CPU s, the block's ORFS
   176 -> 124, identical results.
 - Generation starts the cells that chains of assemblies wait for first (below): on 2 idle

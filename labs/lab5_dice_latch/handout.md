@@ -75,7 +75,7 @@ from a 1x inverter.)
 | upset | R+C extraction, ngspice at tt: a 400 fC strike (20/200 ps) on each labelled storage net alone, stored value 0 and 1, gate closed and open (16 strikes) | no strike changes any storage net or Q once it has died away |
 | clk2q | R+C extraction at tt: the capture bench (D and GATE through every transparent/hold step, Q within 10 % of the rails at each step's end), then gate-to-Q of your cell and of the reference in the same bench (50 ps gate slew, 10 fF on Q) | every step right; gate-to-Q at most 10 % above the reference's |
 
-400 fC is more than ten times the ordinary latch's smallest critical charge (30.7 fC at tt on
+400 fC is more than ten times the ordinary latch's smallest critical charge (28.1 fC at tt on
 its R+C extraction, `report.md`). Exit codes as in lab 1: 0 pass, 1 a check failed, 2 usage, 3..9 bad input
 or set-up, one line each; a cell whose storage nets are not labelled fails `upset` with a
 message naming the missing net.

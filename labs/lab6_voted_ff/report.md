@@ -20,18 +20,18 @@ Charges 10 x 2^k up to 1000 fC, then bisection.
 |---|---|---|---|---|
 | M1 | 0 | low | > 1000 (none) | > 1000 (none) |
 | M2 | 0 | low | > 1000 (none) | > 1000 (none) |
-| S1 | 0 | low | 29.8 | 22.3 |
+| S1 | 0 | low | 30.1 | 22.4 |
 | S2 | 0 | low | 68.6 | 45.2 |
-| M1 | 0 | high | 30.1 | 22.6 |
-| M2 | 0 | high | 68.6 | 45.2 |
+| M1 | 0 | high | 30.2 | 22.7 |
+| M2 | 0 | high | 68.6 | 45.5 |
 | S1 | 0 | high | > 1000 (none) | > 1000 (none) |
 | S2 | 0 | high | > 1000 (none) | > 1000 (none) |
 | M1 | 1 | low | > 1000 (none) | > 1000 (none) |
 | M2 | 1 | low | > 1000 (none) | > 1000 (none) |
-| S1 | 1 | low | 45.8 | 30.4 |
-| S2 | 1 | low | 46.7 | 35.4 |
-| M1 | 1 | high | 45.8 | 30.4 |
-| M2 | 1 | high | 46.1 | 34.6 |
+| S1 | 1 | low | 45.8 | 30.5 |
+| S2 | 1 | low | 47.0 | 35.5 |
+| M1 | 1 | high | 45.8 | 30.5 |
+| M2 | 1 | high | 46.1 | 34.9 |
 | S1 | 1 | high | > 1000 (none) | > 1000 (none) |
 | S2 | 1 | high | > 1000 (none) | > 1000 (none) |
 
@@ -78,8 +78,8 @@ One strike of 300 fC on each of the 24 storage nodes (master and slave DICE node
 
 | corner | strikes | Q moved | struck-node extremes (V) | lowest at | highest at |
 |---|---|---|---|---|---|
-| tt | 336 | 0 | -0.97 .. 2.85 | XFA.SX3 D=0 -0.05 | XFA.SX3 D=1 -0.05 |
-| ss | 336 | 0 | -0.89 .. 2.59 | XFB.SX2 D=1 +0.00 | XFB.SX3 D=1 +0.00 |
+| tt | 336 | 0 | -1.00 .. 2.89 | XFB.SX0 D=1 -0.05 | XFB.SX3 D=1 -0.05 |
+| ss | 336 | 0 | -0.93 .. 2.65 | XFB.SX3 D=0 +0.00 | XFC.SX3 D=1 +0.00 |
 
 
 ## Clock-edge capture (transistor level)
