@@ -10,7 +10,7 @@ boundary read from the layers Magic and the kit use, then:
 3. klayout   the kit's KLayout deck (feol, beol, offgrid) on the same arrangements.
 4. lvs       netgen, devices-only extraction against the target's reference schematic.
 5. delay     ngspice on the R+C extraction at the lab's corner: the trainee's cell and the
-             reference cell in the same deck (same bench, same run), each input measured.
+             reference cell on the same benches (a small deck each), each input measured.
 
 drc and klayout run only on a cell that fits the template (else their errors mislead);
 the work folder is removed after the grade unless asked to keep it.

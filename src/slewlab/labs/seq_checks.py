@@ -126,11 +126,15 @@ def check_clk2q(lab: config.Lab, tgt: config.Target, lay: Layout, rc_spice: Path
     except SimError as e:
         return Check("clk2q", False, f"clock-to-Q did not measure: {e}")
     tol = float(g["delay_tolerance"])
+    # each edge of Q against its own limit: a cell whose rise is late fails however fast its fall
+    slow = {k: not d[k] <= r[k] * (1 + tol) for k in d}      # nan (no edge) fails too
     worst = max(d[k] / r[k] for k in d)
     details = [f"Q {k}: {d[k]:.1f} ps, reference {r[k]:.1f} ps, limit {r[k] * (1 + tol):.1f} ps"
-               for k in sorted(d)]
-    return Check("clk2q", worst <= 1 + tol, f"captures every step; clock-to-Q {worst:.3f} x the "
-                 f"reference (tolerance +{tol * 100:.0f} %)", details, {"dut_ps": d, "ref_ps": r})
+               + (" -> TOO SLOW" if slow[k] else "") for k in sorted(d)]
+    late = [k for k in sorted(d) if slow[k]]
+    return Check("clk2q", not late, f"captures every step; clock-to-Q {worst:.3f} x the reference "
+                 f"(tolerance +{tol * 100:.0f} %)" + (f": too slow (Q {', '.join(late)})" if late else ""),
+                 details, {"dut_ps": d, "ref_ps": r, "too_slow": slow})
 
 
 def run(lab: config.Lab, tgt: config.Target, lay: Layout, rc_spice: Path, wd: Path) -> list[Check]:

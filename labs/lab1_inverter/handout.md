@@ -55,7 +55,7 @@ layer (236/0); a note says which.
 | drc | Magic `drc(full)` of four arrangements, as a library cell is used: between two `slewlab_tap` cells; next to a copy of itself; next to its mirror image; with a flipped row above (and a row above that) | zero errors in every arrangement; each error is listed with its rule, the arrangement it lies in and its box in um (frame of the arrangement's first cell). A cell that is clean between taps but not when abutted is told so |
 | klayout | the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid) on the same four arrangements | zero errors, listed the same way |
 | lvs | Magic extraction (devices) against `slewlab_inv_1.spice`, netgen with the kit's setup | "match uniquely", pins where they belong, no property (size) errors. A device of another size is printed with its schematic and layout W/L; two swapped pins are named ("A and Y are swapped") |
-| delay | Magic R+C extraction, ngspice at tt (25 C, 1.80 V), your cell and `slewlab_inv_1` in the same deck: a reference inverter drives the cell, which drives 4 reference inverters | delay (mean of rise and fall, 50 %-50 %) at most 10 % above the reference's ("too slow" otherwise); the driver's delay into your input at most 10 % above its delay into the reference's ("input too heavy": an oversized input only moves the delay elsewhere) |
+| delay | Magic R+C extraction, ngspice at tt (25 C, 1.80 V), your cell and `slewlab_inv_1` on the same bench (one small deck each): a reference inverter drives the cell, which drives 4 reference inverters | delay (mean of rise and fall, 50 %-50 %) at most 10 % above the reference's ("too slow" otherwise); the driver's delay into your input at most 10 % above its delay into the reference's ("input too heavy": an oversized input only moves the delay elsewhere) |
 
 If you draw in Magic: Magic has no implant layers. It writes nsdm, psdm and hvtp grown around
 your devices (diffusion + 0.125 um, pfet + 0.18 um), not the template's full-width bands,

@@ -46,7 +46,7 @@ reference schematic, and the delay check per input:
 | template | your cell against the `slewlab_tall` template (lab 1 lists what it wants) | no fault |
 | drc, klayout | Magic `drc(full)` and the kit's KLayout deck (feol, beol, offgrid): your cell between two `slewlab_tap` cells, next to a copy of itself, next to its mirror image, with a flipped row above | zero errors in every arrangement (listed with rule, arrangement and location in um) |
 | lvs | extraction against the target's reference schematic, netgen | "match uniquely", no property (size) errors: a device of another size is printed with its schematic and layout W/L; "A and B are swapped" when exchanging them makes the netlists match |
-| delay | ngspice at tt on the R+C extraction, your cell and the reference in the same deck, each input measured with the other input non-controlling (VDD for NAND2, 0 for NOR2) | per input: delay into 4 `slewlab_inv_1` at most 10 % above the reference's ("too slow"); the driver's delay into the input at most 10 % above ("input too heavy"); measured g (fanout chains of your cell, h = 1..4, slope over tau) at most 10 % above the reference's g ("g too high") |
+| delay | ngspice at tt on the R+C extraction, your cell and the reference on the same benches (one small deck each), each input measured with the other input non-controlling (VDD for NAND2, 0 for NOR2) | per input: delay into 4 `slewlab_inv_1` at most 10 % above the reference's ("too slow"); the driver's delay into the input at most 10 % above ("input too heavy"); measured g (fanout chains of your cell, h = 1..4, slope over tau) at most 10 % above the reference's g ("g too high") |
 
 The g limit is one-sided. A lower g means less input capacitance for the same drive: a
 better gate, not a wrong one. A cell that lowers g only by being small or weak does not

@@ -71,7 +71,7 @@ the inner node above it when it switches), and where a late-arriving signal belo
 |---|---|---|
 | drc | Magic `drc(full)`, your cell between two `slewlab_tap` cells | zero errors (listed with rule and location in um) |
 | lvs | extraction against `slewlab_maj3_1.spice`, netgen | "match uniquely", inputs in their stack positions, no property (size) errors |
-| delay | ngspice at tt on the R+C extraction, your cell and the reference in the same deck, each input measured with the other two held at different levels (first input high, second low) | per input: the cell's delay into 4 `slewlab_inv_1` at most 10 % above the reference's ("too slow"); the driver's delay into the input at most 10 % above ("input too heavy"); the mirror stage's g (its output found in your extraction by structure, fanout chains h = 1 and 3) within 10 % of the reference's ("g off") |
+| delay | ngspice at tt on the R+C extraction, your cell and the reference on the same benches (one small deck each), each input measured with the other two held at different levels (first input high, second low) | per input: the cell's delay into 4 `slewlab_inv_1` at most 10 % above the reference's ("too slow"); the driver's delay into the input at most 10 % above ("input too heavy"); the mirror stage's g (its output found in your extraction by structure, fanout chains h = 1..4) within 10 % of the reference's, above or below ("g off") |
 
 Exit codes as in lab 1: 0 pass, 1 a check failed, 2 usage, 3..9 bad input or set-up.
 

@@ -73,7 +73,7 @@ from a 1x inverter.)
 | lvs | extraction against `slewlab_dicelat_1.spice`, netgen | "match uniquely", pins where they belong, no property errors |
 | drc-array | Magic `drc(full)`, a 3-row abutment array (rows flipped, the cell mirrored next to itself) | zero errors |
 | upset | R+C extraction, ngspice at tt: a 400 fC strike (20/200 ps) on each labelled storage net alone, stored value 0 and 1, gate closed and open (16 strikes) | no strike changes any storage net or Q once it has died away |
-| clk2q | R+C extraction at tt: the capture bench (D and GATE through every transparent/hold step, Q within 10 % of the rails at each step's end), then gate-to-Q of your cell and of the reference in the same bench (50 ps gate slew, 10 fF on Q) | every step right; gate-to-Q at most 10 % above the reference's |
+| clk2q | R+C extraction at tt: the capture bench (D and GATE through every transparent/hold step, Q within 10 % of the rails at each step's end), then gate-to-Q of your cell and of the reference in the same bench (50 ps gate slew, 10 fF on Q) | every step right; gate-to-Q of each edge of Q (rise and fall) at most 10 % above the reference's for that edge |
 
 400 fC is more than ten times the ordinary latch's smallest critical charge (30.7 fC at tt on
 its R+C extraction, `report.md`). Exit codes as in lab 1: 0 pass, 1 a check failed, 2 usage, 3..9 bad input

@@ -67,7 +67,7 @@ flip-flop's clock-to-Q.
 | lvs | extraction against `slewlab_tmrdff_1.spice` (with its sub-cells), netgen | "match uniquely", no property errors |
 | drc-array | Magic `drc(full)`, a 3-row abutment array | zero errors |
 | upset | R+C extraction at tt: one 300 fC strike on each storage net, D at 0 and 1, clock high and clock low (phases 0.25 and 0.75 of the period after a rising edge; the report's sweep adds the edges) | Q never crosses VDD/2 from the strike until it has died away, and ends right |
-| clk2q | the capture bench at tt (every step right), then clock-to-Q of your cell and of the reference in the same bench | at most 10 % above the reference's |
+| clk2q | the capture bench at tt (every step right), then clock-to-Q of your cell and of the reference in the same bench | clock-to-Q of each edge of Q (rise and fall) at most 10 % above the reference's for that edge |
 
 Exit codes as in lab 1.
 
