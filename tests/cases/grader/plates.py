@@ -42,7 +42,8 @@ CONTACTS = {tech.LICON: ((tech.DIFF, tech.TAP, tech.POLY), tech.LI), tech.MCON: 
 FIXED = (tech.DIFF, tech.TAP, tech.POLY, tech.LICON, tech.MCON, VIA1, VIA2, VIA3)
 WIRES = (tech.LI, tech.MET1, MET2, MET3)           # may cross a cut line: stretched across the band
 SPACING = {tech.LI: tech.LI_S, tech.MET1: tech.MET1_S, MET2: tech.MET2_S, tech.MCON: tech.MCON_S,
-           VIA1: tech.VIA1_S, tech.POLY: tech.POLY_S, tech.LICON: tech.LICON_S}
+           VIA1: tech.VIA1_S, tech.POLY: tech.POLY_S, tech.LICON: tech.LICON_S,
+           VIA2: tech.VIA2_S, MET3: tech.MET3_S}
 
 # the band: nwell (and hvtp) cut away up to NWELL_TOP, inside NWELL_MARGIN of the band's
 # sides (the cell's own p diffusion keeps its nwell enclosure); what is drawn in it keeps
@@ -265,7 +266,7 @@ def _free(L: dict, shapes: list[gdstk.Polygon]) -> bool:
 
 
 def _layers(cell) -> dict:
-    return {ld: rects(cell, ld) for ld in (*CONDUCTORS, *FIXED)}
+    return {ld: rects(cell, ld) for ld in (*CONDUCTORS, *FIXED, VIA2)}
 
 
 def _stack(x: float, y: float, mcon: bool = True) -> list[gdstk.Polygon]:
@@ -277,13 +278,15 @@ def _stack(x: float, y: float, mcon: bool = True) -> list[gdstk.Polygon]:
                   _rect(MET2, x - PAD_X, y - PAD_Y, x + PAD_X, y + PAD_Y)]
 
 
-def _taps(own_li: np.ndarray) -> list[tuple[float, float]]:
-    """Points of the net's li1 where an mcon fits (on the middle of each rectangle)."""
+def _taps(own_li: np.ndarray, wide: bool = False) -> list[tuple[float, float]]:
+    """Points of the net's li1 where an mcon fits: on the middle of each rectangle, or
+    (wide) anywhere across it."""
     out = []
     for r in own_li:
         if r[2] - r[0] >= C - EPS and r[3] - r[1] >= C - EPS:
-            x = snap((r[0] + r[2]) / 2)
-            out += [(x, float(y)) for y in np.arange(snap(r[1] + C / 2), snap(r[3] - C / 2) + EPS, GRID)]
+            xs = np.arange(snap(r[0] + C / 2), snap(r[2] - C / 2) + EPS, GRID) if wide else [snap((r[0] + r[2]) / 2)]
+            out += [(float(x), float(y)) for x in xs
+                    for y in np.arange(snap(r[1] + C / 2), snap(r[3] - C / 2) + EPS, GRID)]
     return out
 
 
@@ -349,6 +352,18 @@ def _fingers(cell: gdstk.Cell, s: float, width: float, from_left: bool, fingers:
     return out, xs, area
 
 
+def _bus_area(bus: gdstk.Polygon, route: list[gdstk.Polygon]) -> gdstk.Polygon:
+    """The fingers' met1 bus, widened to met1's minimum area (m1.6) where it stands alone:
+    one finger's bus is smaller, and the route's met1 pad joins it only when it lands on it."""
+    x0, y0, x1, y1 = _box(bus)
+    joined = any((p.layer, p.datatype) == tech.MET1 and Nets._overlap(_box(p), (x0, y0, x1, y1)) for p in route)
+    if joined or (x1 - x0) * (y1 - y0) >= tech.MET1_AREA * NM * NM - EPS:
+        return bus
+    half = snap(tech.MET1_AREA * NM * NM / (y1 - y0) / 2 + GRID)
+    xc = (x0 + x1) / 2
+    return _rect(tech.MET1, xc - half, y0, xc + half, y1)
+
+
 def _route(L: dict, own_li: np.ndarray, xl: float) -> list[gdstk.Polygon] | None:
     """From a via stack on the net's li1, met2 along its y to a via stack over the band's
     first finger, li1 down (or up) to the finger's pad on the gate line: every wire runs
@@ -395,6 +410,10 @@ def add_plate(cell: gdstk.Cell, net: str, near: float, fingers: int, height: flo
         route = _route(L, own_li, xs[0])
         if route is None:
             continue
+        if fingers:
+            plate[-1] = _bus_area(plate[-1], route)
+            if not _free(L, plate[-1:]):
+                continue
         cut_wells(trial, s, width)
         trial.add(*route, *plate)
         cell.remove(*cell.polygons)
@@ -450,15 +469,41 @@ def _drop(x: float, y: float) -> list[gdstk.Polygon]:
             *_stack(x, y)[::-1][1:]]
 
 
-def _series_ways(L: dict, own_li: np.ndarray, own_m3: np.ndarray, s: float, width: float):
+WIRE3 = 0.4                           # met3 wire width: encloses a via2 by 0.1 (m3.4: 0.065)
+
+
+def _via2_pad(x: float, y: float) -> list[gdstk.Polygon]:
+    """via2 in a met2 pad (as _drop) and a met3 pad: from met2 up to a met3 wire at (x, y)."""
+    return [_rect(VIA2, x - V2 / 2, y - V2 / 2, x + V2 / 2, y + V2 / 2),
+            _rect(MET2, x - V2 / 2 - 0.04, y - V2 / 2 - 0.085, x + V2 / 2 + 0.04, y + V2 / 2 + 0.085),
+            _rect(MET3, x - WIRE3 / 2, y - WIRE3 / 2, x + WIRE3 / 2, y + WIRE3 / 2)]
+
+
+def _met3(x0: float, x1: float, y: float) -> gdstk.Polygon:
+    return _rect(MET3, min(x0, x1) - WIRE3 / 2, y - WIRE3 / 2, max(x0, x1) + WIRE3 / 2, y + WIRE3 / 2)
+
+
+def _hops(x0: float, x1: float, y: float):
+    """Ways from li1 at (x0, y) to li1 at (x1, y): met2 between two via stacks, or met3
+    between two drops (over a cell whose met2 runs across the way)."""
+    yield _stack(x0, y) + [_rect(MET2, min(x0, x1), y - WIRE2 / 2, max(x0, x1), y + WIRE2 / 2)] + _stack(x1, y)
+    yield _drop(x0, y) + _via2_pad(x0, y)[2:] + [_met3(x0, x1, y)] + _drop(x1, y)
+
+
+def _series_ways(L: dict, own_li: np.ndarray, own_m3: np.ndarray, s: float, width: float,
+                 free_hand: bool = False):
     """(x of the landing, y, step of the legs, shapes): an li1 tap of the net and met2 into the
-    band, or a drop from the net's own met3 where it crosses the band."""
-    for x, y in sorted(_taps(own_li), key=lambda p: (abs(p[0] - s - width / 2), abs(p[1] - GATE_Y))):
+    band, or a drop from the net's own met3 where it crosses the band. `free_hand`: a tap
+    anywhere on the net's li1, and met3 where met2 finds no way (the split and source edits;
+    add_series keeps its issue-21 layouts)."""
+    taps = _taps(own_li, wide=free_hand)
+    for x, y in sorted(taps, key=lambda p: (abs(p[0] - s - width / 2), abs(p[1] - GATE_Y))):
         right = x < s               # the legs run away from the side the wire comes in
         xl = s + PLATE_MARGIN if right else s + width - PLATE_MARGIN
-        shapes = _stack(x, y) + [_rect(MET2, min(x, xl), y - WIRE2 / 2, max(x, xl), y + WIRE2 / 2)] + _stack(xl, y)
-        if _free(L, shapes):
-            yield xl, y, LEG_PITCH if right else -LEG_PITCH, shapes
+        for shapes in list(_hops(x, xl, y))[:2 if free_hand else 1]:
+            if _free(L, shapes):
+                yield xl, y, LEG_PITCH if right else -LEG_PITCH, shapes
+                break
     for r in own_m3:
         if r[0] < s - EPS and r[2] > s + width + EPS:
             xl, y = s + PLATE_MARGIN, snap((r[1] + r[3]) / 2)
@@ -501,6 +546,179 @@ def add_series(cell: gdstk.Cell, pin: str, legs: int, height: float, near: float
             cell.add(*trial.polygons, *trial.labels)
             return Series(pin, (s, s + width), legs, squares)
     raise ValueError(f"{cell.name}: no band for a resistor on {pin} at any clean cut line")
+
+
+def _cut(cell: gdstk.Cell, nets: Nets, n: int, y0: float, y1: float, x0: float, x1: float) -> None:
+    """Cut the net's li1 (drawing and pin) across y0..y1 (li1 spacing), where it crosses
+    that slot between x0 and x1. Only the net's own shapes are cut (the cut ends face each
+    other across the slot: no spacing to another shape changes). Refused where nothing of
+    the net crosses it, or a contact lies in the slot."""
+    own = [tuple(r) for r in nets.of(n, tech.LI) if r[1] < y0 + EPS and r[3] > y1 - EPS and r[2] > x0 and r[0] < x1]
+    if not own:
+        raise ValueError(f"{cell.name}: no li1 of the net crosses y {y0:.3f}-{y1:.3f}")
+    slot = (min(b[0] for b in own), y0, max(b[2] for b in own), y1)
+    if any(_hits(rects(cell, c), slot).any() for c in (tech.LICON, tech.MCON)):
+        raise ValueError(f"{cell.name}: a contact in the cut at y {y0:.3f}-{y1:.3f}")
+    hole = gdstk.rectangle(slot[:2], slot[2:])
+    for lay in (tech.LI, tech.LI_PIN):       # the drawing shape and the pin shape over it
+        hit = [p for p in cell.polygons if (p.layer, p.datatype) == lay and _box(p)[1] < y1 - EPS
+               and _box(p)[3] > y0 + EPS and any(_box(p)[0] >= b[0] - EPS and _box(p)[2] <= b[2] + EPS
+                                                 and _box(p)[1] >= b[1] - EPS and _box(p)[3] <= b[3] + EPS
+                                                 for b in own)]
+        cell.remove(*hit)
+        cell.add(*gdstk.boolean(hit, hole, "not", layer=lay[0], datatype=lay[1]))
+
+
+RAILS = {"p": ("VPWR", T.HEIGHT * NM), "n": ("VGND", 0.0)}     # side -> rail net, its y
+
+
+def _pieces(nets: Nets, net: int, side: str) -> list[int]:
+    """Indices of the net's diffusion pieces on one side of the gate line."""
+    d = nets.shapes[tech.DIFF]
+    return [i for i in range(len(d)) if nets._find(nets.offset[tech.DIFF] + i) == net
+            and ((d[i, 1] + d[i, 3]) / 2 > GATE_Y) == (side == "p")]
+
+
+def _beside(nets: Nets, piece: int) -> list[int]:
+    """Diffusion pieces across a gate from this one (the devices' other terminals)."""
+    d, poly = nets.shapes[tech.DIFF], nets.shapes[tech.POLY]
+    r, out = d[piece], []
+    for g in poly:
+        if g[1] < r[3] and g[3] > r[1] and (abs(g[0] - r[2]) < EPS or abs(g[2] - r[0]) < EPS):
+            for j in range(len(d)):
+                q = d[j]
+                if j != piece and q[1] < g[3] and q[3] > g[1] and (abs(q[0] - g[2]) < EPS or abs(q[2] - g[0]) < EPS):
+                    out.append(j)
+    return out
+
+
+def _gated(nets: Nets, net: int, side: str) -> list[int]:
+    """Diffusion pieces beside a gate of the net on one side of the gate line."""
+    d, poly = nets.shapes[tech.DIFF], nets.shapes[tech.POLY]
+    out = []
+    for k, g in enumerate(poly):
+        if nets._find(nets.offset[tech.POLY] + k) != net:
+            continue
+        for j, q in enumerate(d):
+            if ((q[1] + q[3]) / 2 > GATE_Y) == (side == "p") and q[1] < g[3] and q[3] > g[1] \
+                    and (abs(q[0] - g[2]) < EPS or abs(q[2] - g[0]) < EPS):
+                out.append(j)
+    return out
+
+
+SOURCE_LINES = 12       # add_source tries the band at the 12 best cut lines (fewest wires crossing, nearest)
+
+
+def _source_band(cell: gdstk.Cell, cut: gdstk.Cell, src_li: np.ndarray, legs: int, height: float,
+                 near: float | None, side: str, rail_y: float, rail_li: float):
+    """add_source's band, serpentine and last leg into the rail for the cut cell `cut`, or
+    None; on success `cell` becomes the edited cell. Returns (band, legs, squares)."""
+    if near is None:
+        near = float(((src_li[:, 0] + src_li[:, 2]) / 2).mean())
+    width = max(MIN_SITES, math.ceil((legs * LEG_PITCH + 2 * PLATE_MARGIN) / SITE - EPS)) * SITE
+    w = tech.LI_W * NM
+    lines = cut_lines(cut, cell_box(cut))
+    for s in sorted(lines, key=lambda s: (lines[s], abs(s - near)))[:SOURCE_LINES]:
+        trial = cut.copy(cut.name, deep_copy=True)
+        stretch(trial, s, width)
+        L = _layers(trial)
+        for xl, y, step, shapes in _series_ways(L, shifted(src_li, s, width), np.zeros((0, 4)), s, width, True):
+            if not LEG_Y0 + 0.2 <= y <= LEG_Y0 + height - 0.2:
+                continue
+            snake, (xe, ye), squares = _serpentine(xl, step, y, legs, height)
+            # the last leg on into the rail's li1 (checked short of it: it is to touch it)
+            edge = rail_li + (-1 if side == "p" else 1) * tech.LI_S * NM
+            probe = _rect(tech.LI, xe - w / 2, min(ye, edge), xe + w / 2, max(ye, edge))
+            if not _free(L, snake + [probe]):
+                continue
+            cut_wells(trial, s, width)
+            trial.add(*shapes, *snake, _rect(tech.LI, xe - w / 2, min(ye, rail_y), xe + w / 2, max(ye, rail_y)))
+            cell.remove(*cell.polygons)
+            cell.remove(*cell.labels)
+            cell.add(*trial.polygons, *trial.labels)
+            return (s, s + width), legs, squares + abs(rail_li - ye) / w
+    return None
+
+
+def add_source(cell: gdstk.Cell, pin: str, side: str, legs: int, height: float,
+               near: float | None = None, gated: bool = False) -> Series:
+    """A resistor in the source of the device that drives the pin from one side ('p': up
+    from VPWR, 'n': down to VGND), or (gated) of the devices the pin's net gates there: the
+    li1 from the source contacts to the rail is cut, and the source joined to the rail
+    through an li1 serpentine of `legs` legs `height` um tall in a band (add_series), whose
+    last leg runs on into the rail. Only the edge those devices drive sees the resistor,
+    and the serpentine's capacitance hangs on the source, not on the pin. The cell is
+    edited in place (flat)."""
+    if side not in RAILS:
+        raise ValueError(f"side must be p or n, not {side!r}")
+    if (legs % 2 == 1) != (side == "p"):
+        raise ValueError(f"a serpentine into the {RAILS[side][0]} rail needs an {'odd' if side == 'p' else 'even'} "
+                         "number of legs (it ends at the top of its window after an odd number)")
+    rail_name, rail_y = RAILS[side]
+    nets = Nets(cell)
+    n = pin_net(cell, nets, pin)
+    rail = nets.at(tech.MET1, cell_box(cell)[0] + SITE / 2, rail_y)
+    d = nets.shapes[tech.DIFF]
+    near_pin = _gated(nets, n, side) if gated else [j for i in _pieces(nets, n, side) for j in _beside(nets, i)]
+    sources = sorted({j for j in near_pin if nets._find(nets.offset[tech.DIFF] + j) == rail})
+    if not sources:
+        raise ValueError(f"{cell.name}: no {side} device drives {pin} from {rail_name}")
+    lic = rects(cell, tech.LICON)
+    box = (d[sources, 0].min(), d[sources, 1].min(), d[sources, 2].max(), d[sources, 3].max())
+    mine = lic[_hits(lic, box)]
+    li = nets.of(rail, tech.LI)
+    grip = li[[bool(_hits(mine, r).any()) for r in li]]          # li1 on the source contacts
+    # the slot halfway between the contacts' li1 and the rail's li1, else nearer the rail
+    # (more of the strap left on the source for a via stack to land on)
+    sign = 1 if side == "p" else -1
+    top = (mine[:, 3].max() if side == "p" else mine[:, 1].min()) + sign * tech.LI_LICON_ENC1 * NM
+    rail_li = rail_y - sign * T.RAIL_LI_HALF * NM
+    slot = tech.LI_S * NM
+    mid = snap((top + rail_li) / 2) - slot / 2
+    ends = sorted(np.arange(mid, rail_li - slot + EPS, GRID * 20) if side == "p" else
+                  np.arange(mid, rail_li - EPS, -GRID * 20), key=lambda y: abs(y - mid))
+    for y0 in ends:
+        cut = cell.copy(cell.name, deep_copy=True)
+        _cut(cut, nets, rail, y0, y0 + slot, grip[:, 0].min() - EPS, grip[:, 2].max() + EPS)
+        after = Nets(cut)
+        src = {after.at(tech.LI, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for r in mine}
+        new_rail = after.at(tech.MET1, cell_box(cut)[0] + SITE / 2, rail_y)
+        if len(src) != 1 or new_rail in src:
+            raise ValueError(f"{cell.name}: cutting {rail_name} above the source of {pin}'s {side} device "
+                             "does not part it")
+        done = _source_band(cell, cut, after.of(src.pop(), tech.LI), legs, height, near, side, rail_y, rail_li)
+        if done is not None:
+            return Series(pin, *done)
+    raise ValueError(f"{cell.name}: no band for a resistor in the source of {pin}'s {side} device")
+
+
+def _rise_to(L: dict, own_li: np.ndarray, y: float):
+    """From the net's li1 up to a met3 wire at height y: a via stack on an li1 tap, met2 up
+    (or down) to y, a via2 (shapes, x)."""
+    for x, yt in sorted(_taps(own_li, wide=True), key=lambda p: abs(p[1] - y)):
+        shapes = _stack(x, yt) + [_rect(MET2, x - WIRE2 / 2, min(y, yt), x + WIRE2 / 2, max(y, yt))] + _via2_pad(x, y)
+        if _free(L, shapes):
+            yield shapes, x
+
+
+def add_tie(cell: gdstk.Cell, a: str, b: str) -> tuple[float, float, float]:
+    """Join net b to net a (pins or named nodes) with a met3 wire over the cell: a wiring
+    fault (LVS sees one net), for the upset checks' cases. Returns (x of a, x of b, y)."""
+    nets = Nets(cell)
+    li = {p: nets.of(pin_net(cell, nets, p), tech.LI) for p in (a, b)}
+    L = _layers(cell)
+    top = T.HEIGHT * NM - T.RAIL_MET1_HALF * NM - 0.5
+    for y in np.arange(snap(top), 1.0, -GRID):
+        for sa, xa in _rise_to(L, li[a], y):
+            for sb, xb in _rise_to(L, li[b], y):
+                wire = _met3(xa, xb, y)
+                if _free(L, [wire]) and not _hits(np.array([_box(p) for p in sa if (p.layer, p.datatype) == MET2]),
+                                                  _box(sb[-1]), tech.MET2_S * NM).any():
+                    cell.add(*sa, *sb, wire)
+                    return xa, xb, float(y)
+                break
+            break
+    raise ValueError(f"{cell.name}: no met3 way from {a} to {b}")
 
 
 def add_stack(cell: gdstk.Cell, net: str, nets: Nets | None = None) -> tuple[float, float]:
