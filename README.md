@@ -316,8 +316,8 @@ line per fault), then Magic `drc(full)` and the kit's KLayout deck (feol, beol, 
 four arrangements in one run each (between taps, next to a copy, next to its mirror image,
 under a flipped row; the failing arrangement is named), netgen LVS against the lab's
 reference schematic (device sizes schematic vs layout, swapped pins named), and ngspice on
-the R+C extraction at tt, the trainee's cell and the reference in the same deck (g limit
-one-sided). tau, p and g are fitted over one fanout list (`[bench] fanouts`) in `grade` and
+the R+C extraction at tt, the trainee's cell and the reference on the same benches, a small
+deck each (g limit one-sided in lab 2, two-sided in lab 3). tau, p and g are fitted over one fanout list (`[bench] fanouts`) in `grade` and
 `lab-report` alike. Exit 0 all pass, 1 a check failed, 2 usage; bad input: 3 missing file,
 4 not a layout, 5 top cell, 6 missing pins, 7 no placement boundary, 8 Magic cannot extract,
 9 set-up, 11 a file or cell name with a space. Plots (`--png`: points, the fitted lines from
@@ -325,18 +325,61 @@ h = 0, tau and p marked) need matplotlib (in `requirements.txt`) and are never c
 Grader cases are made at test time from the built cells by `tests/cases/grader/make_cases.py`.
 
 The limits the handouts state (at most 10 % above the reference: the delay into the fixed
-load, the driver's delay into each input, lab 2's g, lab 4's delay and input load, labs 5-6's
-clock-to-Q) are held by layouts at each limit, made at test time from the built cells by
-`tests/cases/grader/limits.py` (`tests/cases/grader/plates.py` draws them) and asserted by
-`tests/test_grader_limits.py`: for every limit one layout just past it and one just inside,
-each figure asserted in its band (clear of the limit by 2 % at least, a past one below
-1 + 2 x 10 %) and the grader's verdict on it, and every other check passing. A case changes
-no device: poly fingers over the bare substrate of an empty band of sites inserted into the
-cell, joined to a net (capacitance on an output or an input), a via stack (a little), or a
-pin moved behind an li1 serpentine in such a band (a resistor into lab 4's 500 fF and labs
-5-6's 10 fF loads). `python tests/cases/grader/limits.py OUT_DIR` grades them all and prints
-every figure with its margin. Lab 3's limits (the same delay and input-load rules, a
-two-sided g) have no such cases (a grade of the mirror MAJ3 takes about 110 CPU s).
+load, the driver's delay into each input, lab 2's g, lab 3's delay and input load, lab 4's
+delay and input load, labs 5-6's clock-to-Q of each edge of Q; lab 3's g within 10 % of the
+reference's either way) are held by layouts at each limit, made at test time from the built
+cells by `tests/cases/grader/limits.py` (`tests/cases/grader/plates.py` draws them) and
+asserted by `tests/test_grader_limits.py`: for every limit one layout just past it and one
+just inside, each figure asserted in its band (clear of the limit by 2 % at least, a past
+one below 1 + 2 x 10 %), the grader's own flag on each figure, the limit it prints and its
+verdict, and every other check passing. A case changes no device: poly fingers over the bare
+substrate of an empty band of sites inserted into the cell, joined to a net (capacitance on
+an output or an input), a via stack (a little), a pin moved behind an li1 serpentine in such
+a band (a resistor into lab 4's 500 fF and labs 5-6's 10 fF loads, or in front of an input),
+or the li1 from a device's source contacts to its rail cut and the source joined to the rail
+through such a serpentine (`plates.add_source`: a weaker pull-up or pull-down; the
+serpentine's own capacitance hangs on the source, not on the output).
+`python tests/cases/grader/limits.py OUT_DIR [CASE...]` grades them and prints every figure
+with its margin.
+
+A limit over several items (the inputs of labs 2 and 3, the two edges of Q in labs 5-6, the
+two sides of lab 3's g) has for each item and side a case with that item alone past it and
+every other item inside (issue 27; `test_bands_clear_the_limit` requires them): a grader that
+judges the best item (the faster edge, the best input), the first input only, or one side of
+g only gives that case another verdict or flag. A resistor in front of one input delays that
+input alone, and its own capacitance loads that input more than its resistance delays it
+(100 squares of li1 before the MAJ3's A: A's delay +4 %, its g +18 %): a case with one
+input's delay past has that input's g (and input load) past too, never another input's.
+A poly finger on one input moves its g alone past (lab 2's A and B, lab 3's A); a plate on
+X delays every MAJ3 input alike (`l3_slow`: a grader at twice lab 3's delay limit passes it).
+Each edge of Q: a resistor in the source of the output's pull-up delays Q's rise alone (lab 5:
+rise 1.15 x the reference, fall 1.01; lab 6: 1.15, 1.02); in the source of the DICE
+node X1's keeper pull-up, Q's fall (lab 5: fall 1.13, rise 0.91: the keeper fights X1's
+fall less); in the sources of copies A's and B's output pull-downs, the voted Q's fall (lab 6:
+1.16, rise 1.01). A cell that a strike upsets fails the upset check: lab 5's case is the
+planted fault of `seq/faults.py` (X0's n contacts removed; LVS fails it too), 5 of its 16
+strikes upset it; lab 6's joins the outputs of copies A and B with a met3 wire (LVS fails it
+too), so a strike that flips copy A's SX1 moves Q; that case runs the 4 strikes on that node
+(all 96 take about 380 CPU s).
+
+What no edit reaches: lab 3's g below the reference's (`limits.UNREACHED`). LVS holds the
+devices to the reference's sizes, so an edit of the built cell only adds to it: capacitance on
+an input raises that input's g, resistance in the stage raises it, a resistor in front of an
+input raises it more with its capacitance than it lowers it by shielding (above). The lowest
+g the reference's own devices and wiring reach is that of its C-only extraction, no wire
+resistance at all: 0.928, 0.908 and 0.905 x the reference's (A, B, C), inside the limit;
+only a layout with much less wiring capacitance than the library's reaches below (the devices
+alone, no wiring at all: 0.65-0.68 x). The grader's lower side of g is held instead on figures
+it is handed: `tests/test_grader_verdicts.py` runs each grader check (labs 1-3's delay, labs
+5-6's clock-to-Q and upset) with its simulations replaced by written figures, one item at a
+time just past its limit (each input and figure, each side of lab 3's g, each edge of Q, one
+strike), and asserts the verdict and every item's flag, in under a second.
+
+Lab 3's grade runs each bench as a small deck of one cell (and the unit inverter): the
+reference's and the inverter's decks are the same in every grade, so a test session's
+ngspice cache simulates them once. A grade of the reference MAJ3 takes 43 CPU s (`slewlab grade`, 23 s on
+2 cores); a lab 3 case (its own benches, template, DRC, KLayout, LVS) 23-28 CPU s once the
+reference's benches are cached (the first of a session 43).
 Two faults kept lab 6 from grading any layout, its reference included, until these cases:
 the lab asked for VPB and VNB, which a self-tapped cell does not have (`paths.power_ports`),
 and LVS read the voted flip-flop's hierarchical schematic without the library cells it
