@@ -494,8 +494,8 @@ def _series_ways(L: dict, own_li: np.ndarray, own_m3: np.ndarray, s: float, widt
                  free_hand: bool = False):
     """(x of the landing, y, step of the legs, shapes): an li1 tap of the net and met2 into the
     band, or a drop from the net's own met3 where it crosses the band. `free_hand`: a tap
-    anywhere on the net's li1, and met3 where met2 finds no way (the split and source edits;
-    add_series keeps its issue-21 layouts)."""
+    anywhere on the net's li1, and met3 where met2 finds no way (add_source; add_series
+    keeps its issue-21 layouts)."""
     taps = _taps(own_li, wide=free_hand)
     for x, y in sorted(taps, key=lambda p: (abs(p[0] - s - width / 2), abs(p[1] - GATE_Y))):
         right = x < s               # the legs run away from the side the wire comes in
@@ -709,15 +709,18 @@ def add_tie(cell: gdstk.Cell, a: str, b: str) -> tuple[float, float, float]:
     L = _layers(cell)
     top = T.HEIGHT * NM - T.RAIL_MET1_HALF * NM - 0.5
     for y in np.arange(snap(top), 1.0, -GRID):
-        for sa, xa in _rise_to(L, li[a], y):
-            for sb, xb in _rise_to(L, li[b], y):
-                wire = _met3(xa, xb, y)
-                if _free(L, [wire]) and not _hits(np.array([_box(p) for p in sa if (p.layer, p.datatype) == MET2]),
-                                                  _box(sb[-1]), tech.MET2_S * NM).any():
-                    cell.add(*sa, *sb, wire)
-                    return xa, xb, float(y)
-                break
-            break
+        up_a = next(_rise_to(L, li[a], y), None)
+        if up_a is None:
+            continue
+        probe = cell.copy(cell.name, deep_copy=True)
+        probe.add(*up_a[0])
+        up_b = next(_rise_to(_layers(probe), li[b], y), None)      # clear of a's way up too
+        if up_b is None:
+            continue
+        wire = _met3(up_a[1], up_b[1], y)
+        if _free(L, [wire]):
+            cell.add(*up_a[0], *up_b[0], wire)
+            return up_a[1], up_b[1], float(y)
     raise ValueError(f"{cell.name}: no met3 way from {a} to {b}")
 
 

@@ -378,8 +378,8 @@ strike), and asserts the verdict and every item's flag, in under a second.
 Lab 3's grade runs each bench as a small deck of one cell (and the unit inverter): the
 reference's and the inverter's decks are the same in every grade, so a test session's
 ngspice cache simulates them once. A grade of the reference MAJ3 takes 43 CPU s (`slewlab grade`, 23 s on
-2 cores); a lab 3 case (its own benches, template, DRC, KLayout, LVS) 23-28 CPU s once the
-reference's benches are cached (the first of a session 43).
+2 cores); a lab 3 case (its own benches, template, DRC, KLayout, LVS) 23-34 CPU s once the
+reference's benches are cached (the first of a session 43-50).
 Two faults kept lab 6 from grading any layout, its reference included, until these cases:
 the lab asked for VPB and VNB, which a self-tapped cell does not have (`paths.power_ports`),
 and LVS read the voted flip-flop's hierarchical schematic without the library cells it
