@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import paths
+from .. import paths, ports
 from .. import template as T
 from . import (apart, assemble, cluster, connected, draw, fill_contacts, fingers, layout, netlist,
                place, route, selftap)
@@ -255,6 +255,7 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
                         pl.breaks, place_gap=pl.gap, route_gap=rt.gap,
                         met1_fraction=met1_fraction(st, rt.shapes), layers="+".join(rt.layers))
+    ports.order_labels(cell, ports.layout_order(name, src))   # assemble() did it already
     draw.write(cell, gds)
     res.seconds = time.perf_counter() - t0
     (out_dir / "build.json").write_text(json.dumps(

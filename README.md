@@ -61,6 +61,7 @@ Generated files (GDS, extraction, reports of runs) go to `build/` and are never 
 | generator: fold devices into fingers and pair them into gate columns (`fingers.py`), order and orient the columns (CP-SAT, `place.py`), the fixed geometry of a placement (`layout.py`), gate contacts and straps (`gates.py`), the routing grid (`grid.py`), a first routing by negotiated congestion (`pathfind.py`), the routing model and its solve (CP-SAT, `route.py`), drawing (gdstk, `draw.py`), one cell end to end (`build.py`); assembled cells (`assemble.py`), their taps when self-tapped (`selftap.py`) and met3 bridges (`bridge.py`); cells of 16 devices and more that have no assembly.toml: clustered (`cluster.py`, below) | `src/slewlab/generator/` |
 | placement as users do it: between taps, abutment arrays, staggered rows (taps and fillers offset row to row), the grader's arrangements | `src/slewlab/generator/arrange.py` |
 | verification: Magic DRC, KLayout deck, netgen LVS, ngspice | `src/slewlab/verify/` |
+| port order of every cell (issue 29): inputs, VGND VNB VPB VPWR, outputs (the kit's), inputs and outputs as the Verilog model declares them; the hand schematics and `views/slewlab.spice`, the Verilog models' headers and `views/slewlab.v`, the LEF's PINs, the generated pin labels and so Magic's extraction all take it. netgen pairs the top cells' pins by name (two ports swapped in a `.subckt` line: "Cell pin lists are equivalent."), so `lvs()` itself fails a schematic whose `.subckt` line is not the cell's interface and an extraction whose order differs from it ("port order differs: ..."). CI: `shared/cases/c-3` on every logic cell (a cell whose model has an output; not slewlab_tmrdff_1, whose schematic is hierarchical and which c-3 refuses: `tests/test_damage.py` swaps its ports), damaged copies (every pair of nand2_1's ports swapped in the schematic, four pairs in the extraction, W and L x1.014 fail and x1.006 pass: netgen's tolerance is 1 %) | `src/slewlab/ports.py`, `src/slewlab/verify/lvs.py`, `tests/test_ports.py`, `tests/test_damage.py` |
 | command line | `slewlab build [CELL...] [-j N] [--no-verify]`, `slewlab template-png OUT.png`, `slewlab render CELL OUT.png [--kit KITCELL\|none]` (a built cell beside the kit's cell of the same function, PNG, never committed) |
 | LEF view (SITE `slewlab_tall` + one MACRO a cell, Magic `lef write -pinonly`; each signal PIN's port is its li1 and met1: all of it in a generated cell; one piece of it where the pin spans sub-cells joined only through met2 or met3, the piece with the most free via crossings, the other pieces OBS: `views/lef_ports.py`, `docs/template.md`), committed | `views/slewlab.lef`, `src/slewlab/views/{lef,lef_ports}.py`, `slewlab lef [--out FILE]` / `make lef` |
 | corners: one table (process section, temperature, VDD; Liberty names derived): tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 | `src/slewlab/corners.py` (a fourth corner is one line) |
@@ -95,7 +96,7 @@ cliques of shapes, least wire length; deterministic, optimal or gap reported); a
 cannot be placed is named in a one-line error. Sub-cells' storage labels are renamed
 (`nodes` in assembly.toml) and the assembly's own nets labelled. `slewlab_dff_1` is assembled
 too (below). The voter is built, verified (DRC, LVS, extracted simulation at every corner)
-and in the LEF and the Liberty at every corner (its R+C extraction, 763 R and 54 devices,
+and in the LEF and the Liberty at every corner (its R+C extraction, 742 R and 54 devices,
 takes about 320 s a corner on one core with the KLU solver; profile in
 `docs/voter_liberty_profile.md`). The block uses every cell of the LEF (every CORE macro,
 counted on its routed netlist against `views/slewlab.lef`), given to the flow with its
@@ -176,8 +177,9 @@ assembled and self-tapped (above).
 Sequential Liberty exists at every corner (tt, ss, ff): `slewlab_dlat_1`, `slewlab_dicelat_1`
 and `slewlab_dff_1` characterised on their R+C extraction; the two DICE flip-flops not on R+C
 (`views/liberty_seq.NETLIST`), because one transient of the voted flip-flop's R+C netlist
-(3007 resistors) took 14x as long as on Magic's C-only extraction (27 s against 1.9 s a
-strike): both on their C-only extraction. The clock-edge capture of both is checked on R+C at
+(3007 resistors then; today's R+C extraction of it has 2970 resistors and 186 devices) took
+14x as long as on Magic's C-only extraction (27 s against 1.9 s a strike): both on their
+C-only extraction. The clock-edge capture of both is checked on R+C at
 every corner. `slewlab_dlat_1`, `slewlab_dff_1` and `slewlab_dicelat_1` were regenerated on
 the R+C netlists of issue 19 (2836 s on 4 jobs, the three cells at three corners).
 `slewlab_dicedff_1` and `slewlab_tmrdff_1` were regenerated on
@@ -315,7 +317,9 @@ first (origin, height, site grid, rails, nothing outside the boundary but wells 
 line per fault), then Magic `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) on
 four arrangements in one run each (between taps, next to a copy, next to its mirror image,
 under a flipped row; the failing arrangement is named), netgen LVS against the lab's
-reference schematic (device sizes schematic vs layout, swapped pins named), and ngspice on
+reference schematic (device sizes schematic vs layout, swapped pins named; the trainee's
+pin labels are first put in the reference's port order, since Magic numbers ports in label
+order and LVS holds the port order), and ngspice on
 the R+C extraction at tt, the trainee's cell and the reference on the same benches, a small
 deck each (g limit one-sided in lab 2, two-sided in lab 3). tau, p and g are fitted over one fanout list (`[bench] fanouts`) in `grade` and
 `lab-report` alike. Exit 0 all pass, 1 a check failed, 2 usage; bad input: 3 missing file,
@@ -393,6 +397,62 @@ them), the solver is chosen on the whole deck when it runs (below), and
 lab 6's reference now passes 7 of 7 (`slewlab grade`, 261 s, 490 CPU s; the upset check's
 96 strikes about 4.5 CPU s each with KLU, 10.7 with Sparse 1.3).
 
+### The committed reports are checked (issue 28)
+
+A report left from an older layout, recipe or a hand edit used to pass CI (a lab 1 report with
+tau and FO4 doubled: 579 passed). `tests/test_lab_reports.py` now fails when a figure of a
+committed `labs/<lab>/report.md` is not what the layouts give. Costs of a full
+`slewlab lab-report` (CPU s, the command alone, load 6 on 8 cores): lab 1 3.7, lab 2 13.4,
+lab 3 153, lab 4 42.6, lab 5 3000, lab 6 1270 (labs 5 and 6 on 3 jobs: 27 and 8 minutes).
+Made again for this issue, every committed report was up to date: each came out byte for
+byte as committed (lab 5 after the fix below: its first attempt stopped on KLU); lab 6's
+report changed only by the sweep table's two new columns and the sentence that says so.
+
+- Labs 1-4 are made again in full in the suite (`report.measure`, the command's own code) and
+  compared line by line (`labs/report_check.py`): the same words, and every figure the same
+  string, or one unit off in its last printed digit where that is within 1 % of the figure (a
+  rounding flipped by the run-to-run jitter of Magic's extraction, seen in the sixth digit of
+  some capacitances; three regenerations of each lab came out byte for byte the same).
+- Labs 5 and 6 are beyond CI in full; the suite measures again, at both corners, with the
+  reports' own cases (stimulus, struck nodes, strike, netlist, `labs/seq_recheck.py`): every
+  critical charge of every table by two strikes 2 % below (the cell must survive) and 2 % above
+  (it must be upset) the reported figure, a `> 1000 (none)` row by one strike at 1000 fC
+  (the search that made a figure brackets its threshold within 0.5 % and prints 0.1 fC: 2 % is
+  four times that, above the 1.4 % that a change of solver once moved a marginal strike, and
+  catches any figure 2 % or more off); lab 6's voted flip-flop sweep on the strikes its table
+  names (the lowest and the highest struck-node voltage, each strike that moved Q: the table
+  names them since issue 28) and one strike on each of the 24 storage nodes (D and phase in
+  turn; 50 of the 672 strikes with today's report), the named extremes within 2 % (at least
+  0.01 V), none of the others beyond them, Q moved exactly on the named strikes; the
+  clock-edge captures (the same decks as `tests/test_seq_layout.py`'s: the session's ngspice
+  cache runs them once).
+  The rest of those reports (transistor counts, pair distances, areas, the setup, hold,
+  clock-to-Q and pulse widths read from the committed `views/slewlab_seq__<corner>.lib`, and
+  every sentence derived from the figures) is written again from the layouts, the lab's
+  settings and the figures read back, and must be the committed text. Not measured again: lab
+  5's largest integrated-charge gap (each strike still checks its own within 2 %) and the
+  other 622 sweep strikes; the clock-to-Q figures are the Liberty views' to the digit, and the
+  views are checked against re-simulation by `tests/test_liberty_seq.py` (within its 10 %).
+- Each check is shown failing on a copy of a report with one figure changed: tau, p_inv, FO4,
+  a fanout point, the ring period (tau also by 2 %); g and p of a gate input, a unit-device
+  current; the mirror stage's g, p and cell delay (by 2 %); the voter's chain and cell delays,
+  a fault sample, a figure in a sentence; critical charges doubled, 3 % lower, said none where
+  the cell is upset and said upset where it is not; clock-to-Q, transistor counts, a distance,
+  an area, the sweep's strike count, Q moved, its lowest voltage, a strike said to move Q, a
+  capture said wrong; a report whose table lost a row is a one-line error.
+- In the suite (CPU s, `pytest -n 2` of the file alone on a quiet machine, load 0.3-4.8):
+  labs 1-4 226 (lab 3 169), lab 5 155, lab 6 143 (34 of it the captures, which
+  `tests/test_seq_layout.py` runs anyway: shared through the ngspice cache in a full run), the
+  damaged copies 24; with `tests/test_doc_figures.py` (3) about 550 CPU s, 520 beyond what the
+  suite ran before (`tests/test_costs.json` lists them, so they start early). Under a load of
+  10-19 the same tests took up to 1.5x the CPU (lab 3 260). On 2 cores that is about 4.5
+  minutes more for CI: an estimate, the whole CI run was not repeated for this issue.
+
+The README's and docs' netlist sizes and transistor counts (the voter's R+C extraction, the
+voted flip-flop's, the sequential cells' transistors) are recomputed by
+`tests/test_doc_figures.py` (`slewlab/docfigures.py`, a pattern per sentence: a reworded one
+fails until its pattern follows): the README said 763 R for the voter, the recipe gives 742.
+
 ## Time on this kind of machine
 
 **CI meets its 50-minute goal on 2 cores of this machine (issue 18); on the issue's Xeon host it is estimated at about 50 minutes (below).** `make test` (= .ci/run) from a
@@ -447,9 +507,17 @@ What this release changed for time (issue 18; no check, corner or tolerance drop
   capacitors or current sources touch, or with an element KLU was not measured on (anything
   but R, C, independent sources and subckt instances, e.g. a controlled source), keeps
   Sparse 1.3, and a KLU run that does not converge runs again with Sparse 1.3
-  (`tests/test_models.py`; on the graders' own decks `tests/test_solver_decks.py`). `slewlab lab-report` gives the same
-  figures for labs 1-4 and 6; lab 5's critical charge of two strikes moved 42.0 -> 42.1 and
-  42.4 -> 43.0 fC (a bisection on an upset decision, which the solver moves at the margin).
+  (`tests/test_models.py`; on the graders' own decks `tests/test_solver_decks.py`). A
+  critical charge is a bisection on an upset decision, and the solver moves it at the
+  margin: KLU and Sparse 1.3 take other time steps, and a node near 0 V before the strike
+  differs by a few mV between them (within ngspice's reltol). With KLU and the strikes of
+  issue 18 lab 5's two strikes on a stored 1 with the gate closed moved 42.0 -> 42.1 and
+  42.4 -> 43.0 fC; with issue 26's strike sources they are 42.0 and 42.4 again, and four of
+  lab 6's plain flip-flop moved (tt 45.5 -> 45.8 and 46.7, ss 30.1 -> 30.4, 33.8 -> 35.4 fC;
+  Sparse 1.3 gives the old figures): such figures carry about 4 % of solver spread. The fallback to Sparse 1.3 also
+  catches `slewlab_dicelat_1`'s upset deck at ss with the gate open and D = 0, which KLU
+  stopped on two of three extractions of the same layout (Magic's last digits differ run
+  to run; found for issue 28).
 - OpenROAD with jemalloc (above): the probe's 12 runs 690 -> 467 CPU s, the block's ORFS
   176 -> 124, identical results.
 - Generation starts the cells that chains of assemblies wait for first (below): on 2 idle
