@@ -394,8 +394,9 @@ the voted flip-flop's R+C netlist; the solver was chosen on the cell's netlist, 
 deck. Strikes are now independent current sources (`seq/strike.py`, as TOOLCHAIN.md has
 them), the solver is chosen on the whole deck when it runs (below), and
 `tests/test_lab_references.py` grades every lab's reference with every check of its grade:
-lab 6's reference now passes 7 of 7 (`slewlab grade`, 261 s, 490 CPU s; the upset check's
-96 strikes about 4.5 CPU s each with KLU, 10.7 with Sparse 1.3).
+lab 6's reference now passes 7 of 7 (`slewlab grade`: 97 s, 168 CPU s with the upset bench's
+20 ps largest step, below; 261 s and 490 CPU s at 5 ps, where a strike took 4.5 CPU s with KLU
+and 10.7 with Sparse 1.3).
 
 ### The committed reports are checked (issue 28)
 

@@ -57,7 +57,7 @@ flip-flop's clock-to-Q.
    reference (taps inside, every stretch within 14.54 um of one: the copies of
    `slewlab_dicedff_1` bring two each), which ties the wells to the rails, hence no VPB/VNB.
 5. Grade it: `slewlab grade lab6_voted_ff my_tmrdff.gds [--json out.json]` (the reference
-   takes about 4.5 minutes with two ngspice processes, 490 CPU s, most of it the 96 strikes).
+   takes about 1.6 minutes with two ngspice processes, 168 CPU s, most of it the 96 strikes).
 
 ## What the grader checks
 
