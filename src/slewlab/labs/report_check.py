@@ -1,7 +1,7 @@
 """A committed lab report against a text made again from measurements (tests/test_lab_reports.py).
 
 A report is read as words and figures: every number that stands alone (not part of a name
-such as slewlab_inv_1 or tt_025C_1v80, nor of a range such as 1..4) is a figure, the rest
+such as slewlab_inv_1 or a Liberty corner's, nor of a range such as 1..4) is a figure, the rest
 is its skeleton. Two reports agree when their skeletons are the same, line by line, and each
 figure is the same string, or (`flip` > 0) differs by one unit in its last printed digit and
 by at most `flip` of its value: a rounding that flipped, because Magic's extraction of one

@@ -364,7 +364,7 @@ fall less); in the sources of copies A's and B's output pull-downs, the voted Q'
 planted fault of `seq/faults.py` (X0's n contacts removed; LVS fails it too), 5 of its 16
 strikes upset it; lab 6's joins the outputs of copies A and B with a met3 wire (LVS fails it
 too), so a strike that flips copy A's SX1 moves Q; that case runs the 4 strikes on that node
-(all 96 take about 380 CPU s).
+(all 96 took about 380 CPU s at the 5 ps step; the reference's 96 take about 150 at 20 ps).
 
 What no edit reaches: lab 3's g below the reference's (`limits.UNREACHED`). LVS holds the
 devices to the reference's sizes, so an edit of the built cell only adds to it: capacitance on
@@ -404,7 +404,9 @@ A report left from an older layout, recipe or a hand edit used to pass CI (a lab
 tau and FO4 doubled: 579 passed). `tests/test_lab_reports.py` now fails when a figure of a
 committed `labs/<lab>/report.md` is not what the layouts give. Costs of a full
 `slewlab lab-report` (CPU s, the command alone, load 6 on 8 cores): lab 1 3.7, lab 2 13.4,
-lab 3 153, lab 4 42.6, lab 5 3000, lab 6 1270 (labs 5 and 6 on 3 jobs: 27 and 8 minutes).
+lab 3 153, lab 4 42.6, lab 5 3000, lab 6 1270 (labs 5 and 6 on 3 jobs: 27 and 8 minutes);
+since issue 26's strike sources and the upset bench's 20 ps largest step (below), with one
+ngspice process: lab 5 128 s (128 CPU s), lab 6 574 s (419 CPU s).
 Made again for this issue, every committed report was up to date: each came out byte for
 byte as committed (lab 5 after the fix below: its first attempt stopped on KLU); lab 6's
 report changed only by the sweep table's two new columns and the sentence that says so.
@@ -442,7 +444,7 @@ report changed only by the sweep table's two new columns and the sentence that s
   an area, the sweep's strike count, Q moved, its lowest voltage, a strike said to move Q, a
   capture said wrong; a report whose table lost a row is a one-line error.
 - In the suite (CPU s, `pytest -n 2` of the file alone on a quiet machine, load 0.3-4.8):
-  labs 1-4 226 (lab 3 169), lab 5 155, lab 6 143 (34 of it the captures, which
+  labs 1-4 226 (lab 3 169), lab 5 155, lab 6 143 (82 since the 20 ps step; 34 of it the captures, which
   `tests/test_seq_layout.py` runs anyway: shared through the ngspice cache in a full run), the
   damaged copies 24; with `tests/test_doc_figures.py` (3) about 550 CPU s, 520 beyond what the
   suite ran before (`tests/test_costs.json` lists them, so they start early). Under a load of

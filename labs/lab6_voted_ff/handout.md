@@ -39,7 +39,7 @@ flip-flop's clock-to-Q.
 
 ## Tasks
 
-1. Run `slewlab lab-report lab6_voted_ff` (68 minutes with one ngspice process, SLEWLAB_JOBS=1; default 3) and read
+1. Run `slewlab lab-report lab6_voted_ff` (about 10 minutes with one ngspice process, SLEWLAB_JOBS=1; default 3) and read
    `labs/lab6_voted_ff/report.md`: the critical charges of the plain and the DICE flip-flop
    (clock held high and low), the voted flip-flop's sweep (a strike of 300 fC on each of its
    24 storage nodes, D at 0 and at 1, at 7 phases of the clock around and between edges: Q
