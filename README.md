@@ -458,20 +458,33 @@ fails until its pattern follows): the README said 763 R for the voter, the recip
 
 ## Time on this kind of machine
 
-**CI meets its 50-minute goal on 2 cores of this machine (issue 18); on the issue's Xeon host it is estimated at about 50 minutes (below).** `make test` (= .ci/run) from a
-fresh clone with shared/ beside it, CI=true, restricted to 2 cores, on a virtual machine of
-the `chip` kind (KVM, 8 vCPUs, `lscpu`: `AMD EPYC`, family 25 model 1, 2.45 GHz,
-one thread per core), at 7ea75dc (this README's text aside):
+**CI takes 40.2 minutes on 2 cores of this machine (05f71b7, issues 26-30), under its
+50-minute goal; on issue 18's slower Xeon host it would take about 77 minutes (an estimate,
+below), over it.** `make test` (= .ci/run) from a fresh clone with shared/ beside it,
+CI=true, `taskset -c 0,1`, nothing else running, on a virtual machine of the `chip` kind
+(KVM, 8 vCPUs, `lscpu`: `AMD EPYC`, family 25 model 1, 2.45 GHz, one thread per core):
+exit 0, setup 0.4, cell generation 3.2, the suite 36.6 minutes (727 passed; suite 4331 CPU
+s). What issues 26-30 added to the suite (CPU s in that run): the lab reports checked
+(`tests/test_lab_reports.py`) 601, lab 3 of it 315; the grader's limit cases 743 in all
+(was 253: lab 3's cases and the single-item cases of issue 27); every lab's reference graded
+(`tests/test_lab_references.py`) 261, lab 6 of it 184, where the two reference grades it
+replaces took 116; the port-order, kit, solver and handed-figure tests about 40. Scaled stage
+by stage by the ratios issue 18's host showed for the same commit (generation 2.04x, suite
+1.90x), this run would take 24 + 193 x 2.04 + 2195 x 1.90 s, about 77 minutes there: no Xeon
+was available here to measure it.
+
+Issue 18's measurements (the same command and machine,
+at 7ea75dc, this README's text aside):
 - alone on the machine (`taskset -c 0,1`, nothing else running): **27.6 minutes**, exit 0
   (setup 0.5, cell generation 3.6, the suite 23.4: 579 passed); suite 2789 CPU s;
   again at 9379a48 (after it only this README text; the suite's order refreshed from the
   run at 7ea75dc): **28.5 minutes**, exit 0 (setup 0.5, generation 3.4, suite 24.7: 579 passed);
-- beside the release before this one (ae08e6d) run at the same time on two other cores
+- beside the release before that one (ae08e6d) run at the same time on two other cores
   (`taskset -c 2,3` against `0,1`, so both saw the same load): **25.2 minutes** (setup 0.4,
   generation 3.1, suite 21.7: 579 passed; suite 2581 CPU s), where ae08e6d took
   34.2 minutes (setup 0.4, generation 3.4, suite 30.4: 572 passed; suite 3624 CPU s, its
   Liberty regeneration alone 1171);
-- beside the release issue 18 measured (44d4e92), the same way: this release **26.4
+- beside the release issue 18 measured (44d4e92), the same way: 7ea75dc **26.4
   minutes** (setup 0.4, generation 3.6, suite 22.4: 579 passed; suite 2654 CPU s), 44d4e92
   33.5 minutes (setup 0.4, generation 3.9, suite 29.1: 506 passed; suite 3479 CPU s).
 
@@ -480,15 +493,15 @@ release before, but for its last fixes) it took 59.7 minutes here with other job
 other six cores (load average 3-8; suite 6271 CPU s), and issue 18's Xeon 2.0 GHz host
 took 64.3 minutes for 44d4e92 with nothing else running (setup 45 s, generation 479, suite
 3330), 1.9-2.0x this machine's figures for the same commit (generation 235, suite 1748). No
-Xeon was available here. Scaled stage by stage by those ratios, this release would take
-about 50.5 minutes on that host (45 + 215 x 2.04 + 1341 x 1.90 s): an estimate, not a
+Xeon was available here. Scaled stage by stage by those ratios, issue 18's release (7ea75dc)
+would have taken about 50.5 minutes on that host (45 + 215 x 2.04 + 1341 x 1.90 s): an estimate, not a
 measurement; within issue 18's 60 minutes, at the guide's 50 there, and 26-28 minutes on
-the AMD EPYC machine named above. The costliest tests now (CPU s, the quiet run): the
+the AMD EPYC machine named above. The costliest tests then (CPU s, the quiet run): the
 regeneration of every combinational Liberty table 629, the block's flow 242, the clustered
 flip-flop benchmark 186, the sequential Liberty re-simulation 140, lab 3's reference graded
 102; the grader's limit cases 253 in all, the pin-access probe's 12 runs about 300.
 
-What this release changed for time (issue 18; no check, corner or tolerance dropped):
+What issue 18's release changed for time (no check, corner or tolerance dropped):
 - Liberty characterization (`views/characterize.py`): one largest time step held for a
   whole window stepped a 10 ns settle at 1 ps (a fast ramp into a large load). The fine step
   (ramp/20, at least 1 ps) is now held only near each input edge, by the corners of a
