@@ -77,6 +77,7 @@ def test_solver_is_klu_unless_a_node_floats_or_an_element_is_foreign():
     ctl = ".control\ntran 1p 1n\nlet g = 1\nalter @ihit0[exp] = [ 0 1 ]\n.endc\n"
     assert models.solver(top + ctl) == [models.SOLVER]
     assert models.floating_nodes(top + "Cx nx 0 1f\nIx nx 0 1\n") == [f"{models.TOP}:nx"]
+    assert models.floating_nodes(top + "Cx nx 0 1f\nRx ny\n+ nx 1k\n") == []      # a continued line
     for foreign in ("Ghit0 hit0 0 shape 0 1", "E1 a 0 b 0 2", "Bx a 0 V=1", "D1 a 0 dmod",
                     "Fx a 0 Vd 1", "Hx a 0 Vd 1", "a1 [x] [y] seegen"):
         deck = top + foreign + "\n" + ctl

@@ -170,10 +170,10 @@ TOP = "(deck)"                       # floating_nodes' name of a deck's top leve
 
 
 def _circuit_lines(text: str):
-    """(subckt name or TOP, words) of every element line: no comments, dot cards,
-    continuation lines or control block."""
+    """(subckt name or TOP, words) of every element line (its continuation lines joined): no
+    comments, dot cards or control block."""
     name, control = TOP, False
-    for ln in text.splitlines():
+    for ln in re.sub(r"\n[ \t]*\+", " ", text).splitlines():     # continuation lines joined
         w = ln.split()
         if not w:
             continue
