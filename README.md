@@ -458,20 +458,26 @@ fails until its pattern follows): the README said 763 R for the voter, the recip
 
 ## Time on this kind of machine
 
-**CI takes 40.2 minutes on 2 cores of this machine (05f71b7, issues 26-30), under its
-50-minute goal; on issue 18's slower Xeon host it would take about 77 minutes (an estimate,
+**CI takes 30.0 minutes on 2 cores of this machine at 5bb9f54 (issues 26-30), 40.2 at
+05f71b7 an hour before (the same suite but for a few lines of code): under its 50-minute goal
+both times; on issue 18's slower Xeon host it would take about 57-77 minutes (an estimate,
 below), over it.** `make test` (= .ci/run) from a fresh clone with shared/ beside it,
-CI=true, `taskset -c 0,1`, nothing else running, on a virtual machine of the `chip` kind
+CI=true, `taskset -c 0,1`, nothing else running on the virtual machine, of the `chip` kind
 (KVM, 8 vCPUs, `lscpu`: `AMD EPYC`, family 25 model 1, 2.45 GHz, one thread per core):
-exit 0, setup 0.4, cell generation 3.2, the suite 36.6 minutes (727 passed; suite 4331 CPU
-s). What issues 26-30 added to the suite (CPU s in that run): the lab reports checked
-(`tests/test_lab_reports.py`) 601, lab 3 of it 315; the grader's limit cases 743 in all
-(was 253: lab 3's cases and the single-item cases of issue 27); every lab's reference graded
-(`tests/test_lab_references.py`) 261, lab 6 of it 184, where the two reference grades it
-replaces took 116; the port-order, kit, solver and handed-figure tests about 40. Scaled stage
-by stage by the ratios issue 18's host showed for the same commit (generation 2.04x, suite
-1.90x), this run would take 24 + 193 x 2.04 + 2195 x 1.90 s, about 77 minutes there: no Xeon
-was available here to measure it.
+- 5bb9f54: exit 0, setup 0.5, cell generation 3.2, the suite 26.3 minutes (727 passed;
+  suite 3118 CPU s);
+- 05f71b7: exit 0, setup 0.4, cell generation 3.2, the suite 36.6 minutes (727 passed;
+  suite 4331 CPU s).
+The same tests took 1.4x the CPU seconds in the earlier run (05f71b7): on this VM a run's CPU seconds
+follow what the host's other guests do (issue 18 saw 2x). What issues 26-30 added to the
+suite (CPU s, the 5bb9f54 run, the other in brackets): the lab reports checked
+(`tests/test_lab_reports.py`) 375 (601), lab 3 of it 211 (315); the grader's limit cases 491
+(743) in all, was 253 (lab 3's cases and the single-item cases of issue 27); every lab's
+reference graded (`tests/test_lab_references.py`) 245 (261), lab 6 of it 183 (184), where the
+two reference grades it replaces took 116; the port-order, kit, solver and handed-figure
+tests about 40. Scaled stage by stage by the ratios issue 18's host showed for the same
+commit (generation 2.04x, suite 1.90x), these runs would take 27 + 192 x 2.04 + 1579 x 1.90 s
+= 57 minutes and 77 minutes there: no Xeon was available here to measure it.
 
 Issue 18's measurements (the same command and machine,
 at 7ea75dc, this README's text aside):
