@@ -534,7 +534,7 @@ What issue 18's release changed for time (no check, corner or tolerance dropped)
   margin: KLU and Sparse 1.3 take other time steps, and a node near 0 V before the strike
   differs by a few mV between them (within ngspice's reltol). With KLU and the strikes of
   issue 18 lab 5's two strikes on a stored 1 with the gate closed moved 42.0 -> 42.1 and
-  42.4 -> 43.0 fC; with issue 26's strike sources they are 42.0 and 42.4 again, and four of
+  42.4 -> 43.0 fC; with issue 26's strike sources they were 42.0 and 42.4 again (42.3, 42.7 after the 20 ps step below), and four of
   lab 6's plain flip-flop moved (tt 45.5 -> 45.8 and 46.7, ss 30.1 -> 30.4, 33.8 -> 35.4 fC;
   Sparse 1.3 gives the old figures): such figures carry about 4 % of solver spread. The fallback to Sparse 1.3 also
   catches `slewlab_dicelat_1`'s upset deck at ss with the gate open and D = 0, which KLU
