@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import bisect
 import itertools
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,10 +87,10 @@ def signal_ports(src: Path, name: str) -> list[str]:
         text = src.read_text()
     except OSError as e:
         raise NetlistError(f"{src}: unreadable ({e.strerror})") from None
-    m = re.search(r"^\s*\.subckt\s+" + re.escape(name) + r"\s+([^\n]*)$", text, re.I | re.M)
-    if not m:
+    found = ports.subckt_ports(text, name)
+    if found is None:
         raise NetlistError(f"{src}: no .subckt {name}")
-    return [p for p in m.group(1).split() if "=" not in p and p not in POWER]
+    return [p for p in found if p not in POWER]
 
 
 def load(name: str, src: Path | None = None) -> Assembly:

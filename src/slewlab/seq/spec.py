@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import paths
+from .. import ports as port_order
 
 KINDS = ("latch", "ff")
 
@@ -99,10 +100,10 @@ def load(name: str, folder: Path = paths.CELLS) -> SeqSpec:
 
 
 def ports(text: str, cell: str) -> list[str]:
-    m = re.search(r"^\s*\.subckt\s+" + re.escape(cell) + r"\s+([^\n]*)$", text, re.I | re.M)
-    if not m:
+    found = port_order.subckt_ports(text, cell)
+    if found is None:
         raise SpecError(f"no .subckt {cell}")
-    return [t for t in m.group(1).split() if "=" not in t]
+    return found
 
 
 def subcell_source(sub: str, owner: SeqSpec) -> Path:

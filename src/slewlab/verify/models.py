@@ -188,7 +188,7 @@ def _circuit_lines(text: str):
             yield w[1], w
         elif head == ".ends":
             name = TOP
-        elif not head.startswith(("*", ".", "+")):
+        elif not head.startswith(("*", ".")):
             yield name, w
         if head == ".subckt":
             name = w[1]
@@ -249,8 +249,7 @@ def deck_circuit(folder: Path, deck: str) -> str:
         seen.add(f)
         text = f.read_text(errors="replace")
         parts.append(text)
-        todo += [Path(m.group(2)) if Path(m.group(2)).is_absolute() else f.parent / m.group(2)
-                 for m in _INCLUDE.finditer(text) if not m.group(0).lstrip().lower().startswith(".lib")]
+        todo += _included(f, text, libs=False)
     return "\n".join(parts)
 
 
@@ -261,7 +260,7 @@ def set_solver(deck: Path, lines: list[str], note: str = "") -> None:
     text = re.sub(r"^\* solver: .*\n", "", text, flags=re.M)
     title, _, rest = text.partition("\n")
     head = [f"* solver: {'KLU' if lines else 'Sparse 1.3'}{note} (slewlab.verify.models)", *lines]
-    Path(deck).write_text("\n".join([title, *head, rest.lstrip(chr(10))]))
+    Path(deck).write_text("\n".join([title, *head, rest.lstrip("\n")]))
 
 
 def card(section: str, netlist_text: str) -> list[str]:
@@ -291,6 +290,13 @@ _INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc|lib)[ \t]+(\"?)([^\s\"]+)\1", re
 # control commands that read a file the key would not see: such a deck is never cached
 _READS = re.compile(r"^[ \t]*(?:source|load|codemodel|input|setcs)\b", re.I | re.M)
 _ENV = ("SPICE_LIB_DIR", "SPICE_SCRIPTS", "SPICE_ASCIIRAWFILE", "NGSPICE_INPUT_DIR", "HOME")
+
+
+def _included(f: Path, text: str, libs: bool = True) -> list[Path]:
+    """The files `text` (of file f) reads by .include (and .lib, unless not `libs`), relative
+    paths from f's folder."""
+    return [Path(m.group(2)) if Path(m.group(2)).is_absolute() else f.parent / m.group(2)
+            for m in _INCLUDE.finditer(text) if libs or not m.group(0).lstrip().lower().startswith(".lib")]
 
 
 def _stamp(path: Path) -> str:
@@ -330,8 +336,7 @@ def _deck_key(folder: Path, deck: str, tool: str) -> str | None:
         text = data.decode(errors="replace")
         if _READS.search(text):
             return None
-        todo += [Path(m.group(2)) if Path(m.group(2)).is_absolute() else f.parent / m.group(2)
-                 for m in _INCLUDE.finditer(text)]
+        todo += _included(f, text)
     return h.hexdigest()[:40]
 
 
