@@ -59,12 +59,15 @@ def root() -> Path:
     return r
 
 
+def _existing(p: Path, what: str) -> Path:
+    if not p.exists():
+        raise KitError(f"{what} not found: {p}")
+    return p
+
+
 def path(*parts: str) -> Path:
     """A file or folder of the kit."""
-    p = root().joinpath(*parts)
-    if not p.exists():
-        raise KitError(f"PDK file not found: {p}")
-    return p
+    return _existing(root().joinpath(*parts), "PDK file")
 
 
 def _platform_config(d: Path) -> str:
@@ -88,10 +91,7 @@ def platform_dir() -> Path:
 
 def platform_path(*parts: str) -> Path:
     """A file of the kit's ORFS platform."""
-    p = platform_dir().joinpath(*parts)
-    if not p.exists():
-        raise KitError(f"ORFS platform file not found: {p}")
-    return p
+    return _existing(platform_dir().joinpath(*parts), "ORFS platform file")
 
 
 def platform_process() -> str:
