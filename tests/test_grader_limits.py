@@ -59,7 +59,7 @@ def test_limit_case(name, tmp_path):
         assert flag is r.past, (name, r.what, v, flag, checks[key].details)     # the grader's own flag
     assert checks[key].passed is case.passes, (name, report, checks[key].summary, checks[key].details)
     # the limit the verdict prints is the reference's figure + 10 % (lab 3's g: -10 % .. +10 %),
-    # one for each figure that has a limit (lab 1 has no g limit; lab 4 prints the tolerance only)
+    # one for each figure that has a limit (lab 1 has no g limit)
     printed = 0
     for line in checks[key].details:
         for m in PRINTED.finditer(line):
@@ -71,7 +71,7 @@ def test_limit_case(name, tmp_path):
                                            pytest.approx(ref * (1 + limits.LIMIT), abs=0.0011)), line
             printed += 1
     with_limit = [k for k in got if not (case.lab == limits.LAB1 and k.endswith(".g"))]
-    assert printed == (0 if case.lab == limits.LAB4 else len(with_limit)), (name, checks[key].details)
+    assert printed == len(with_limit), (name, checks[key].details)
 
 
 def assert_upset(case, check):

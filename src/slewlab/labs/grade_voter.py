@@ -67,16 +67,17 @@ def check_delay(lab, s: voter.Setup, texts, inv, gates, wd: Path) -> Check:
     x = {k: {"delay_ps": B.edge_delays(v, k)[2] * 1e12, "driver_ps": B.edge_delays(v, f"{k}_drv")[2] * 1e12}
          for k in gates}
     r, t = x["ref"], x["dut"]
-    slow = not t["delay_ps"] <= r["delay_ps"] * (1 + tol)
-    heavy = not t["driver_ps"] <= r["driver_ps"] * (1 + tol_in)
-    details = [f"delay A -> X into {s.load_ff:g} fF: {t['delay_ps']:.1f} ps, reference {r['delay_ps']:.1f} ps "
-               f"(limit +{tol * 100:.0f} %)" + (" -> TOO SLOW" if slow else ""),
-               f"driver delay into A: {t['driver_ps']:.1f} ps, reference {r['driver_ps']:.1f} ps "
-               f"(limit +{tol_in * 100:.0f} %)" + (" -> INPUT TOO HEAVY" if heavy else "")]
+    lim, lim_in = r["delay_ps"] * (1 + tol), r["driver_ps"] * (1 + tol_in)
+    slow = not t["delay_ps"] <= lim              # nan (no switching) fails too
+    heavy = not t["driver_ps"] <= lim_in
+    details = [f"delay A -> X into {s.load_ff:g} fF: {t['delay_ps']:.1f} ps, reference {r['delay_ps']:.1f} ps, "
+               f"limit {lim:.1f} ps (+{tol * 100:.0f} %)" + (" -> TOO SLOW" if slow else ""),
+               f"driver delay into A: {t['driver_ps']:.1f} ps, reference {r['driver_ps']:.1f} ps, "
+               f"limit {lim_in:.1f} ps (+{tol_in * 100:.0f} %)" + (" -> INPUT TOO HEAVY" if heavy else "")]
     bad = [w for f, w in ((slow, "too slow"), (heavy, "input too heavy")) if f]
     return Check("delay", not bad, f"ngspice {gr['corner']}, R+C extraction, {s.load_ff:g} fF: delay against "
                  f"the reference {s.reference}" + (": " + "; ".join(bad) if bad else ""), details,
-                 {**x, "too_slow": slow, "input_too_heavy": heavy})
+                 {**x, "too_slow": slow, "input_too_heavy": heavy, "delay_limit_ps": lim, "driver_limit_ps": lim_in})
 
 
 def _benches(lab: config.Lab, lay, spice: Path, wd: Path):
