@@ -237,13 +237,14 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{name}.gds"
     kind = paths.kind(name)
+    assembled = assemble.is_assembled(name)
     # an assembled cell's schematic may be hierarchical (library cells as instances)
-    sub = None if assemble.is_assembled(name) else netlist.parse(src, name)
+    sub = None if assembled else netlist.parse(src, name)
     if kind == "tap":
         cell, res = draw.tap_cell(name), CellBuild(name, gds, T.TAP_SITES)
     elif kind == "fill":
         cell, res = draw.fill_cell(name, fill_sites(name)), CellBuild(name, gds, fill_sites(name))
-    elif assemble.is_assembled(name):
+    elif assembled:
         cell, res = _assembled(name, gds, src)
     elif cluster.too_big(sub):
         cell, res = _clustered(sub, gds, out_dir, _named(name, kind))
@@ -255,7 +256,8 @@ def generate(name: str, out_dir: Path | None = None, src: Path | None = None) ->
         res = CellBuild(name, gds, st.sites, {p: len(a) for p, a in rt.access.items()},
                         pl.breaks, place_gap=pl.gap, route_gap=rt.gap,
                         met1_fraction=met1_fraction(st, rt.shapes), layers="+".join(rt.layers))
-    ports.order_labels(cell, ports.layout_order(name, src))   # assemble() did it already
+    if not assembled:       # assemble() writes an assembled cell's labels in port order itself
+        ports.order_labels(cell, ports.layout_order(name, src))
     draw.write(cell, gds)
     res.seconds = time.perf_counter() - t0
     (out_dir / "build.json").write_text(json.dumps(
