@@ -53,7 +53,6 @@ class Edit:
     near: float | None = None      # x (um) the band goes nearest (default: the net's own)
     side: str = ""                 # source: the devices behind the resistor (p: pull-up, n: pull-down)
     to: str = ""                   # tie: the net joined to `net`
-    gated: bool = False            # source: of the devices `net` gates (else: that drive it)
 
     def apply(self, cell) -> str:
         if self.kind == "cut":       # on the written layout (LimitCase.make)
@@ -68,8 +67,8 @@ class Edit:
             if self.kind == "series":
                 s, what = plates.add_series(cell, self.net, self.n, self.height, self.near), self.net
             else:
-                s = plates.add_source(cell, self.net, self.side, self.n, self.height, self.near, self.gated)
-                what = f"the source of the {self.side} devices {self.net} " + ("gates" if self.gated else "drives")
+                s = plates.add_source(cell, self.net, self.side, self.n, self.height, self.near)
+                what = f"the source of the {self.side} devices {self.net} drives"
             return (f"{what} behind an li1 serpentine of {s.squares:.0f} squares in a band at "
                     f"x {s.band[0]:.2f}-{s.band[1]:.2f}")
         nets = plates.Nets(cell)
@@ -153,13 +152,8 @@ def R(what: str, lo: float, hi: float) -> Ratio:
     return Ratio(what, lo, hi)
 
 
-def inside2(pin: str) -> list[Ratio]:
-    """The other NAND2 input, unchanged (within 3 % of the reference)."""
-    return [R(f"{pin}.delay", 0.98, 1.03), R(f"{pin}.driver", 0.98, 1.03), R(f"{pin}.g", 0.98, 1.03)]
-
-
-def inside3(*pins: str) -> list[Ratio]:
-    """The other MAJ3 inputs, unchanged (within 3 % of the reference)."""
+def inside(*pins: str) -> list[Ratio]:
+    """The other inputs of a NAND2 or MAJ3, unchanged (within 3 % of the reference)."""
     return [R(f"{p}.{f}", 0.98, 1.03) for p in pins for f in ("delay", "driver", "g")]
 
 
@@ -200,20 +194,20 @@ CASES = [
     LimitCase("l2_a_slow", LAB2, "slewlab_nand2_1",
               [Edit("series", "A", 12, 3.0)],
               [R("A.delay", 1.16, 1.19), R("A.driver", 1.12, 1.135), R("A.g", 1.35, 1.6),
-               *inside2("B")],
+               *inside("B")],
               "NAND2, A behind an li1 resistor: A's delay and input load just past (its g far past), B inside"),
     LimitCase("l2_b_slow", LAB2, "slewlab_nand2_1",
               [Edit("series", "B", 13, 3.0)],
               [R("B.delay", 1.16, 1.195), R("B.driver", 1.12, 1.14), R("B.g", 1.35, 1.6),
-               *inside2("A")],
+               *inside("A")],
               "NAND2, B behind an li1 resistor: B's delay and input load just past (its g far past), A inside"),
     LimitCase("l2_a_g", LAB2, "slewlab_nand2_1",
               [Edit("plate", "A", 1, 1.0)],
-              [R("A.g", 1.13, 1.17), R("A.driver", 1.05, 1.075), R("A.delay", 1.0, 1.04), *inside2("B")],
+              [R("A.g", 1.13, 1.17), R("A.driver", 1.05, 1.075), R("A.delay", 1.0, 1.04), *inside("B")],
               "NAND2, a poly finger on A: A's g just past, its input load inside, B inside"),
     LimitCase("l2_b_g", LAB2, "slewlab_nand2_1",
               [Edit("plate", "B", 1, 1.0)],
-              [R("B.g", 1.13, 1.17), R("B.driver", 1.05, 1.075), R("B.delay", 1.0, 1.04), *inside2("A")],
+              [R("B.g", 1.13, 1.17), R("B.driver", 1.05, 1.075), R("B.delay", 1.0, 1.04), *inside("A")],
               "NAND2, a poly finger on B: B's g just past, its input load inside, A inside"),
     # lab 3: the MAJ3's delay, input load and both sides of its g, per input (issue 27). A
     # plate on X delays every input alike; one input's resistor and plate move that input
@@ -232,21 +226,21 @@ CASES = [
               "MAJ3, poly fingers on X: every input's delay just past, input load and g inside"),
     LimitCase("l3_a_slow", LAB3, "slewlab_maj3_1",
               [Edit("series", "A", 20, 3.0), Edit("plate", "A", 1, 1.0)],
-              [R("A.delay", 1.13, 1.17), R("A.driver", 1.125, 1.16), R("A.g", 1.35, 1.7), *inside3("B", "C")],
+              [R("A.delay", 1.13, 1.17), R("A.driver", 1.125, 1.16), R("A.g", 1.35, 1.7), *inside("B", "C")],
               "MAJ3, A behind an li1 resistor and a poly finger on A: A's delay and input load just past "
               "(its g far past), B and C inside"),
     LimitCase("l3_b_slow", LAB3, "slewlab_maj3_1",
               [Edit("series", "B", 20, 3.0), Edit("plate", "B", 1, 1.0)],
-              [R("B.delay", 1.14, 1.18), R("B.driver", 1.13, 1.17), R("B.g", 1.35, 1.7), *inside3("A", "C")],
+              [R("B.delay", 1.14, 1.18), R("B.driver", 1.13, 1.17), R("B.g", 1.35, 1.7), *inside("A", "C")],
               "MAJ3, B behind an li1 resistor and a poly finger on B: B's delay and input load just past "
               "(its g far past), A and C inside"),
     LimitCase("l3_c_slow", LAB3, "slewlab_maj3_1",
               [Edit("series", "C", 26, 3.0)],
-              [R("C.delay", 1.12, 1.15), R("C.driver", 1.25, 1.4), R("C.g", 1.8, 2.3), *inside3("A", "B")],
+              [R("C.delay", 1.12, 1.15), R("C.driver", 1.25, 1.4), R("C.g", 1.8, 2.3), *inside("A", "B")],
               "MAJ3, C behind an li1 resistor: C's delay just past (its input load and g far past), A and B inside"),
     LimitCase("l3_a_g", LAB3, "slewlab_maj3_1",
               [Edit("plate", "A", 1, 1.6)],
-              [R("A.g", 1.12, 1.14), R("A.driver", 1.055, 1.075), R("A.delay", 1.0, 1.03), *inside3("B", "C")],
+              [R("A.g", 1.12, 1.14), R("A.driver", 1.055, 1.075), R("A.delay", 1.0, 1.03), *inside("B", "C")],
               "MAJ3, a poly finger on A: A's g just past, its input load inside, B and C inside"),
     # lab 4: the voter's delay into 500 fF and the driver's delay into A
     LimitCase("l4_inside", LAB4, "slewlab_voter_38",

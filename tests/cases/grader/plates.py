@@ -579,31 +579,15 @@ def _pieces(nets: Nets, net: int, side: str) -> list[int]:
             and ((d[i, 1] + d[i, 3]) / 2 > GATE_Y) == (side == "p")]
 
 
+def _abuts(a, b) -> bool:
+    """Two boxes side by side in x (a diffusion piece and a gate), overlapping in y."""
+    return a[1] < b[3] and a[3] > b[1] and (abs(a[0] - b[2]) < EPS or abs(a[2] - b[0]) < EPS)
+
+
 def _beside(nets: Nets, piece: int) -> list[int]:
     """Diffusion pieces across a gate from this one (the devices' other terminals)."""
     d, poly = nets.shapes[tech.DIFF], nets.shapes[tech.POLY]
-    r, out = d[piece], []
-    for g in poly:
-        if g[1] < r[3] and g[3] > r[1] and (abs(g[0] - r[2]) < EPS or abs(g[2] - r[0]) < EPS):
-            for j in range(len(d)):
-                q = d[j]
-                if j != piece and q[1] < g[3] and q[3] > g[1] and (abs(q[0] - g[2]) < EPS or abs(q[2] - g[0]) < EPS):
-                    out.append(j)
-    return out
-
-
-def _gated(nets: Nets, net: int, side: str) -> list[int]:
-    """Diffusion pieces beside a gate of the net on one side of the gate line."""
-    d, poly = nets.shapes[tech.DIFF], nets.shapes[tech.POLY]
-    out = []
-    for k, g in enumerate(poly):
-        if nets._find(nets.offset[tech.POLY] + k) != net:
-            continue
-        for j, q in enumerate(d):
-            if ((q[1] + q[3]) / 2 > GATE_Y) == (side == "p") and q[1] < g[3] and q[3] > g[1] \
-                    and (abs(q[0] - g[2]) < EPS or abs(q[2] - g[0]) < EPS):
-                out.append(j)
-    return out
+    return [j for g in poly if _abuts(g, d[piece]) for j in range(len(d)) if j != piece and _abuts(d[j], g)]
 
 
 SOURCE_LINES = 12       # add_source tries the band at the 12 best cut lines (fewest wires crossing, nearest)
@@ -641,10 +625,9 @@ def _source_band(cell: gdstk.Cell, cut: gdstk.Cell, src_li: np.ndarray, legs: in
 
 
 def add_source(cell: gdstk.Cell, pin: str, side: str, legs: int, height: float,
-               near: float | None = None, gated: bool = False) -> Series:
+               near: float | None = None) -> Series:
     """A resistor in the source of the device that drives the pin from one side ('p': up
-    from VPWR, 'n': down to VGND), or (gated) of the devices the pin's net gates there: the
-    li1 from the source contacts to the rail is cut, and the source joined to the rail
+    from VPWR, 'n': down to VGND): the li1 from the source contacts to the rail is cut, and the source joined to the rail
     through an li1 serpentine of `legs` legs `height` um tall in a band (add_series), whose
     last leg runs on into the rail. Only the edge those devices drive sees the resistor,
     and the serpentine's capacitance hangs on the source, not on the pin. The cell is
@@ -659,7 +642,7 @@ def add_source(cell: gdstk.Cell, pin: str, side: str, legs: int, height: float,
     n = pin_net(cell, nets, pin)
     rail = nets.at(tech.MET1, cell_box(cell)[0] + SITE / 2, rail_y)
     d = nets.shapes[tech.DIFF]
-    near_pin = _gated(nets, n, side) if gated else [j for i in _pieces(nets, n, side) for j in _beside(nets, i)]
+    near_pin = [j for i in _pieces(nets, n, side) for j in _beside(nets, i)]
     sources = sorted({j for j in near_pin if nets._find(nets.offset[tech.DIFF] + j) == rail})
     if not sources:
         raise ValueError(f"{cell.name}: no {side} device drives {pin} from {rail_name}")
