@@ -103,28 +103,19 @@ def cases(inputs: list[str], figures: list[str], low: set[str] = frozenset()):
     return out
 
 
-@pytest.mark.parametrize("lab_name", ["lab1_inverter", "lab2_nand_nor"])
+@pytest.mark.parametrize("lab_name", ["lab1_inverter", "lab2_nand_nor", "lab3_maj3"])
 def test_delay_check_judges_every_input_and_figure(monkeypatch, lab_name):
+    """Labs 1-2 (grader.check_delay: g one-sided) and lab 3 (grade_mirror: g both sides)."""
     lab = config.load(lab_name)
     tgt = next(iter(lab.targets.values()))
     figures = ["delay", "driver"] + (["g"] if "g_tolerance" in lab.grade else [])
-    for cid, dut, past in cases(tgt.inputs, figures):
-        _, ch = run_check_delay(monkeypatch, lab_name, dut)
+    mirror = lab.grade.get("checks") == "mirror"
+    for cid, dut, past in cases(tgt.inputs, figures, low={"g"} if mirror else set()):
+        _, ch = run_mirror(monkeypatch, dut) if mirror else run_check_delay(monkeypatch, lab_name, dut)
         for pin in tgt.inputs:
             for f in figures:
                 assert ch.data["inputs"][pin][FLAG[f]] is ((pin, f) in past), (lab_name, cid, pin, f, ch.details)
-        assert ch.passed is (not past), (lab_name, cid, ch.summary)
-
-
-def test_mirror_check_judges_every_input_both_sides_of_g(monkeypatch):
-    lab = config.load("lab3_maj3")
-    tgt = next(iter(lab.targets.values()))
-    for cid, dut, past in cases(tgt.inputs, ["delay", "driver", "g"], low={"g"}):
-        _, ch = run_mirror(monkeypatch, dut)
-        for pin in tgt.inputs:
-            for f in ("delay", "driver", "g"):
-                assert ch.data["inputs"][pin][FLAG[f]] is ((pin, f) in past), (cid, pin, f, ch.details)
-        assert ch.passed is (not past), (cid, ch.summary, ch.details)
+        assert ch.passed is (not past), (lab_name, cid, ch.summary, ch.details)
 
 
 def test_mirror_check_fails_a_figure_that_did_not_measure(monkeypatch):

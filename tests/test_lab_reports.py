@@ -125,18 +125,20 @@ def test_damaged_prose_figure_fails(made_again):
 
 @pytest.fixture(scope="module")
 def lab5(tmp_path_factory):
-    """(lab, lab5_setup, the committed report's figures read back); extracted in a folder of
-    this worker's own (another worker may extract the same cell at the same time)."""
-    lab = config.load("lab5_dice_latch")
-    setup = R.lab5_setup(lab, tmp_path_factory.mktemp("lab5_extract"))
-    return lab, setup, Q.claimed(lab, committed(lab.name), setup)
+    """(lab, its seq_report.setup, the committed report's figures read back); extracted in a
+    folder of this worker's own (another worker may extract the same cell at the same time)."""
+    return _read_back("lab5_dice_latch", tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
 def lab6(tmp_path_factory):
-    lab = config.load("lab6_voted_ff")
-    setup = R.lab6_setup(lab, tmp_path_factory.mktemp("lab6_extract"))
-    return lab, setup, Q.claimed(lab, committed(lab.name), setup)
+    return _read_back("lab6_voted_ff", tmp_path_factory)
+
+
+def _read_back(name: str, tmp_path_factory):
+    lab = config.load(name)
+    setup = R.setup(lab, tmp_path_factory.mktemp(f"{name[:4]}_extract"))
+    return lab, setup, Q.claimed(lab, committed(name), setup)
 
 
 def test_lab5_report_holds(lab5, tmp_path):
@@ -146,12 +148,12 @@ def test_lab5_report_holds(lab5, tmp_path):
 
 
 def test_lab6_report_holds(lab6, tmp_path):
-    lab, (_, strike, cap), r = lab6
+    lab, setup, r = lab6
     assert Q.consistency(lab, committed(lab.name), r) == []
-    duts = {n: d for n, (d, _) in strike.items()}
+    duts = R.strike_duts(lab, setup)
     assert Q.charge_problems(lab, r, duts, tmp_path / "charges") == []
     assert Q.sweep_problems(lab, r, duts[lab.bench["voted"]], tmp_path / "sweep") == []
-    assert Q.capture_problems(lab, r, cap, tmp_path / "capture") == []
+    assert Q.capture_problems(lab, r, setup[2], tmp_path / "capture") == []
 
 
 def _key(lab, table: str, nodes: tuple, value: int, clock: int) -> str:
@@ -185,8 +187,7 @@ def test_damaged_critical_charge_fails(request, kind, tmp_path):
     bad = edit(committed(lab.name), heading, row, col, fn)
     r = Q.claimed(lab, bad, setup)
     assert Q.consistency(lab, bad, r) == []            # nothing derived gives it away
-    duts = setup[1] if lab.name.startswith("lab5") else {n: d for n, (d, _) in setup[1].items()}
-    got = Q.charge_problems(lab, r, duts, tmp_path, only={_key(lab, table, *case)})
+    got = Q.charge_problems(lab, r, R.strike_duts(lab, setup), tmp_path, only={_key(lab, table, *case)})
     assert len(got) == 1 and row.strip("| ").split(" | ")[0] in got[0], got
 
 

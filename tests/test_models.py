@@ -104,7 +104,6 @@ def test_solver_is_written_into_the_deck_and_reads_its_includes(tmp_path):
     assert models.SOLVER not in text and "* solver: Sparse 1.3" in text and text.count("* solver") == 1
 
 
-
 def test_klu_failure_runs_again_on_sparse(tmp_path, monkeypatch):
     """A deck that KLU stops with "timestep too small" (here a node only capacitors touch,
     which the choice would give Sparse: forced to KLU) runs again on Sparse 1.3 and gives

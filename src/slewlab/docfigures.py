@@ -49,15 +49,15 @@ def _rc(cell: str, *keys: str):
     return lambda wd: tuple(netlist_counts(cell, "rc", wd)[k] for k in keys)
 
 
-def _smallest_critical(report: str, cell: str, corner_column: int):
-    """The smallest critical charge of `cell`'s per-node table in a committed lab report
-    (itself checked against a re-measurement by tests/test_lab_reports.py)."""
+def _smallest_critical(report: str, cell: str, corner: str):
+    """The smallest critical charge at `corner` of `cell`'s per-node table in a committed lab
+    report (itself checked against a re-measurement by tests/test_lab_reports.py)."""
     def compute(_wd):
-        text = (paths.ROOT / report).read_text()
-        part = text.split(f"## {cell}: critical charge per storage node", 1)[1].split("\n## ", 1)[0]
-        rows = [ln.split("|")[1:-1] for ln in part.splitlines() if ln.startswith("| ")]
-        vals = [float(r[corner_column]) for r in rows if re.fullmatch(r"\s*[0-9.]+\s*", r[corner_column])]
-        return (f"{min(vals):.1f}",)
+        from .labs import seq_recheck
+        header, rows = seq_recheck.table((paths.ROOT / report).read_text(),
+                                         f"## {cell}: critical charge per storage node")
+        j = header.index(f"{corner} (fC)")
+        return (f"{min(float(r[j]) for r in rows if re.fullmatch(r'[0-9.]+', r[j])):.1f}",)
     return compute
 
 
@@ -67,7 +67,7 @@ def _fets(cell: str):
 
 CLAIMS = [
     Claim("labs/lab5_dice_latch/handout.md", r"smallest critical charge \(([0-9.]+) fC at tt on its R\+C",
-          _smallest_critical("labs/lab5_dice_latch/report.md", "slewlab_dlat_1", 3)),
+          _smallest_critical("labs/lab5_dice_latch/report.md", "slewlab_dlat_1", "tt")),
     Claim("README.md", r"\(its R\+C extraction, (\d+) R and (\d+) devices,", _rc("slewlab_voter_38", "R", "devices")),
     Claim("README.md", r"today's R\+C extraction of it has (\d+) resistors and (\d+) devices",
           _rc("slewlab_tmrdff_1", "R", "devices")),

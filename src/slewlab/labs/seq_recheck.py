@@ -142,9 +142,9 @@ def claimed_captures(lab: config.Lab, text: str, cells: list[str]) -> dict[str, 
 def claimed(lab: config.Lab, text: str, setup: tuple | None = None) -> dict:
     """The report's figures as lab5/lab6 would have measured them (markdown writes the same
     text from them): measured figures read from `text`, the rest from the lab and the layouts
-    (`setup`: seq_report.lab5_setup / lab6_setup, reused when given)."""
+    (`setup`: seq_report.setup, reused when given)."""
     lab5 = lab.name.startswith("lab5")
-    setup = setup or (R.lab5_setup(lab) if lab5 else R.lab6_setup(lab))
+    setup = setup or R.setup(lab)
     r = dict(setup[0], corners={})
     charges = claimed_charges(lab, text)
     for c in lab.report["corners"]:
@@ -283,13 +283,12 @@ def capture_problems(lab: config.Lab, r: dict, capture_dut: dict[str, tuple], wd
 
 def recheck(lab: config.Lab, text: str, wd: Path, jobs: int = 2) -> list[str]:
     """Everything wrong with the committed report `text` of lab 5 or 6 (empty: it holds)."""
-    lab5 = lab.name.startswith("lab5")
-    setup = R.lab5_setup(lab) if lab5 else R.lab6_setup(lab)
+    setup = R.setup(lab)
     r = claimed(lab, text, setup)
     out = consistency(lab, text, r)
-    duts = setup[1] if lab5 else {n: d for n, (d, _) in setup[1].items()}
+    duts = R.strike_duts(lab, setup)
     out += charge_problems(lab, r, duts, wd / "charges", jobs)
-    if not lab5:
+    if not lab.name.startswith("lab5"):
         out += sweep_problems(lab, r, duts[lab.bench["voted"]], wd / "sweep", jobs)
         out += capture_problems(lab, r, setup[2], wd / "capture")
     return out

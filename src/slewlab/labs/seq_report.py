@@ -192,7 +192,6 @@ def lab5(lab: config.Lab, wd: Path) -> dict:
         for key, cell, hits, search, _ in charge_tables(lab):
             row[key] = H.critical_charges(cell, corner, hits, search, st, wd / corner / key, JOBS, duts[cell])
         r["corners"][corner] = row
-    r["charge_gap"] = max(charge_check(x) for c in r["corners"].values() for x in c.values())
     return r
 
 
@@ -257,8 +256,9 @@ def _netlists(r: dict) -> str:
 
 
 def charge_gap(r: dict) -> float:
-    """Largest gap between the integrated and the asked charge over every deciding trial
-    (a figures.json from before it was kept: from the outcomes)."""
+    """Largest gap between the integrated and the asked charge over every deciding trial: from
+    the outcomes, or as a report read back states it (seq_recheck.claimed: its outcomes hold no
+    integrated charge)."""
     if "charge_gap" in r:
         return r["charge_gap"]
     return max(charge_check(x) for c in r["corners"].values() for x in c.values())
@@ -330,6 +330,16 @@ def lab6_setup(lab: config.Lab, workdir: Path | None = None) -> tuple[dict, dict
     r["netlists"] = {n: {"strikes": strike_dut[n][1], "capture": capture_dut[n][1]} for n in strike_dut}
     r["areas"] = areas(lab)
     return r, strike_dut, capture_dut
+
+
+def setup(lab: config.Lab, workdir: Path | None = None) -> tuple:
+    """lab5_setup or lab6_setup, as the lab is."""
+    return lab5_setup(lab, workdir) if lab.name.startswith("lab5") else lab6_setup(lab, workdir)
+
+
+def strike_duts(lab: config.Lab, st: tuple) -> dict[str, upset.Dut]:
+    """Cell -> the Dut its strikes run on, from a setup (lab 6's also names the netlist kind)."""
+    return st[1] if lab.name.startswith("lab5") else {n: d for n, (d, _) in st[1].items()}
 
 
 def lab6(lab: config.Lab, wd: Path) -> dict:
@@ -491,11 +501,11 @@ def write(lab: config.Lab, out: Path | None = None, measure_again: bool = True) 
     wd = paths.BUILD / "lab-report" / lab.name
     fig = wd / "figures.json"
     if measure_again:
-        r, _ = measure(lab, wd)
+        r, text = measure(lab, wd)
         fig.write_text(json.dumps(r, indent=1))
     elif not fig.exists():
         raise FileNotFoundError(f"{fig} missing: run `slewlab lab-report {lab.name}` first")
-    r = _outcomes(json.loads(fig.read_text()))
-    text = markdown(lab, r)
-    Path(out or lab.folder / "report.md").write_text(text + "\n")
-    return text
+    else:
+        text = markdown(lab, _outcomes(json.loads(fig.read_text()))) + "\n"
+    Path(out or lab.folder / "report.md").write_text(text)
+    return text.removesuffix("\n")
