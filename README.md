@@ -462,13 +462,15 @@ fails until its pattern follows): the README said 763 R for the voter, the recip
 
 ## Time on this kind of machine
 
-**CI takes 27.8 minutes on 2 cores of this machine at 20e99e4 (issues 26-30, the final
-code), 25.6 at 77d9db2 half an hour before it, 30.0 at 5bb9f54 and 40.2 at 05f71b7 (the same suite
+**CI takes 27.6 minutes on 2 cores of this machine at 67d8600 (issues 26-30, the final
+code), 27.8 at 20e99e4, 25.6 at 77d9db2, 30.0 at 5bb9f54 and 40.2 at 05f71b7 (the same suite
 but for a few lines of code): under its 50-minute goal each time; on issue 18's slower Xeon
-host it would take about 49-77 minutes (an estimate, below), over 50 for three of the four.**
+host it would take about 49-77 minutes (an estimate, below), over 50 for four of the five.**
 `make test` (= .ci/run) from a fresh clone with shared/ beside it, CI=true, `taskset -c 0,1`,
 nothing else running on the virtual machine, of the `chip` kind (KVM, 8 vCPUs, `lscpu`:
 `AMD EPYC`, family 25 model 1, 2.45 GHz, one thread per core):
+- 67d8600: exit 0, setup 0.3, cell generation 2.7, the suite 24.6 minutes (727 passed;
+  suite 2914 CPU s);
 - 20e99e4: exit 0, setup 0.6, cell generation 2.9, the suite 24.4 minutes (727 passed;
   suite 2879 CPU s);
 - 77d9db2: exit 0, setup 0.3, cell generation 2.5, the suite 22.8 minutes (727 passed;
@@ -485,8 +487,8 @@ suite (CPU s, the 5bb9f54 run, the other in brackets): the lab reports checked
 reference graded (`tests/test_lab_references.py`) 245 (261), lab 6 of it 183 (184), where the
 two reference grades it replaces took 116; the port-order, kit, solver and handed-figure
 tests about 40. Scaled stage by stage by the ratios issue 18's host showed for the same
-commit (generation 2.04x, suite 1.90x), these runs would take 35 + 173 x 2.04 + 1461 x 1.90 s
-= 53 minutes (20e99e4), 49 (77d9db2), 57 (5bb9f54) and 77 minutes (05f71b7) there: no Xeon was available here to measure it.
+commit (generation 2.04x, suite 1.90x), these runs would take 20 + 160 x 2.04 + 1477 x 1.90 s
+= 53 minutes (67d8600; 20e99e4 53 as well), 49 (77d9db2), 57 (5bb9f54) and 77 minutes (05f71b7) there: no Xeon was available here to measure it.
 
 Issue 18's measurements (the same command and machine,
 at 7ea75dc, this README's text aside):
